@@ -1,0 +1,71 @@
+`timescale 1ps/1ps
+
+// d_cosim takes the inputs, then the outputs, in the order declared here, so the
+// vectors of the deck's d_cosim instance must follow it.
+module loop_logic (
+  input  logic refb,
+  input  logic rst_n,
+  input  logic enable,
+  input  logic snap0, snap1, snap2, snap3, snap4, snap5, snap6, snap7,
+  output logic band0, band1, band2, band3, band4,
+  output logic fine0, fine1, fine2, fine3, fine4, fine5, fine6, fine7,
+  output logic str0, str1, str2, str3,
+  output logic inj_en,
+  output logic seld0, seld1, seld2, seld3, seld4, seld5, seld6, seld7
+);
+
+  logic [4:0]  band_preset = 5'd12;
+  logic [7:0]  fine_preset = 8'd128;
+  logic [3:0]  str_preset  = 4'd8;
+  logic [20:0] fcw         = 21'd16 << 16;
+  logic        boot_n      = 1'b1;
+  logic [4:0]  band;
+  logic [7:0]  fine;
+  logic [3:0]  str;
+  logic [7:0]  seld;
+
+  // PRESETS FROM PLUSARGS
+  // +fcw= takes either a real word (16.015625) or the 21-bit integer (1049600).
+  initial begin
+    int    value;
+    real   word;
+    string text;
+
+    if ($value$plusargs("band=%d", value)) band_preset = value[4:0];
+    if ($value$plusargs("fine=%d", value)) fine_preset = value[7:0];
+    if ($value$plusargs("str=%d", value))  str_preset  = value[3:0];
+    if ($value$plusargs("fcw=%s", text)) begin
+      if (text.len() > 0 && $sscanf(text, "%f", word) == 1 && word < 32.0)
+        fcw = $rtoi(word * 65536.0 + 0.5);
+      else if ($sscanf(text, "%d", value) == 1)
+        fcw = value[20:0];
+    end
+
+    // ngspice sets the ports before any process runs, so the reset edge at time zero
+    // is lost. This pulse, after every process has started, loads the presets instead.
+    #0 boot_n = 1'b0;
+    #0 boot_n = 1'b1;
+  end
+
+  ricochet_ctrl ctrl (
+    .refb        (refb),
+    .rst_n       (rst_n && boot_n),
+    .fcw         (fcw),
+    .enable      (enable),
+    .band_preset (band_preset),
+    .fine_preset (fine_preset),
+    .str_preset  (str_preset),
+    .snap        ({snap7, snap6, snap5, snap4, snap3, snap2, snap1, snap0}),
+    .band        (band),
+    .fine        (fine),
+    .str         (str),
+    .inj_en      (inj_en),
+    .seld        (seld)
+  );
+
+  assign {band4, band3, band2, band1, band0} = band;
+  assign {fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0} = fine;
+  assign {str3, str2, str1, str0} = str;
+  assign {seld7, seld6, seld5, seld4, seld3, seld2, seld1, seld0} = seld;
+
+endmodule

@@ -1,0 +1,60 @@
+// Tracking filter of the FLL that integrates the early or late sign into a dithered fine code.
+
+`timescale 1ps/1ps
+
+module fll_track (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              load,
+  input  logic       [7:0]  preset,
+  input  logic              track,
+  input  logic              early,
+  input  logic signed [1:0] residue_sign,
+  output logic       [13:0] code,          // 8.6 format
+  output logic       [7:0]  fine
+);
+
+  localparam logic [13:0] CodeMax = {8'd255, 6'd0};
+
+  logic signed [2:0]  error;
+  logic signed [15:0] sum;
+  logic        [13:0] code_next;
+  logic        [5:0]  dither;
+  logic        [6:0]  dither_sum;
+  logic        [8:0]  fine_sum;
+
+  // CORRECTED SIGN
+  // Removing the sign that the MASH alone would cause keeps the code on the mean phase.
+  assign error = (early ? 3'sd1 : -3'sd1) - residue_sign;
+
+  // INTEGRATOR
+  assign sum = $signed({2'b00, code}) + $signed({{13{error[2]}}, error});
+
+  assign code_next = (sum < 0) ? '0
+                   : (sum > $signed({2'b00, CodeMax})) ? CodeMax
+                   : sum[13:0];
+
+  // FIRST-ORDER DITHER
+  assign dither_sum = {1'b0, dither} + {1'b0, code[5:0]};
+  assign fine_sum   = {1'b0, code[13:6]} + dither_sum[6];
+
+  // The output takes the preset asynchronously under reset, so a bench that starts in
+  // lock sees its code from the first instant. The integrator itself waits for a load.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code   <= '0;
+      dither <= '0;
+      fine   <= preset;
+    end else if (load) begin
+      code   <= {preset, 6'd0};
+      dither <= '0;
+      fine   <= preset;
+    end else begin
+      if (track)
+        code <= code_next;
+      dither <= dither_sum[5:0];
+      fine   <= fine_sum[8] ? 8'd255 : fine_sum[7:0];
+    end
+  end
+
+endmodule

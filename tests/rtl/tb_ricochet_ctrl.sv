@@ -1,0 +1,232 @@
+`timescale 1ps/1ps
+
+module tb_ricochet_ctrl;
+
+  localparam int Period = 4000;
+
+  logic        refb = 1'b0;
+  logic        rst_n = 1'b1;
+  logic [20:0] fcw = 21'd16 << 16;
+  logic        enable = 1'b0;
+  logic [4:0]  band_preset = 5'd12;
+  logic [7:0]  fine_preset = 8'd128;
+  logic [3:0]  str_preset = 4'd8;
+  logic [7:0]  snap = '0;
+  logic [4:0]  band;
+  logic [7:0]  fine;
+  logic [3:0]  str;
+  logic        inj_en;
+  logic [7:0]  seld;
+
+  int errors = 0;
+
+  ricochet_ctrl dut (.*);
+
+  // REFERENCE
+  always #(Period / 2) refb = ~refb;
+
+  // RETIME AND RING
+  // The retime flops load seld on the falling edge of refb. The ring runs at exactly
+  // FCW times the reference, with its phase at the first injected edge on ph0 plus
+  // a fixed lead. Phases are in 1/8192 eighth, so one ring period is 65536.
+  logic [7:0] sel = 8'd1;
+  int         ring_phase = 0;
+  int         lead_offset = 0;
+  int         worst_lead = 0;
+  int         pulses = 0;
+  logic       tie = 1'b0;
+
+  always @(negedge refb) sel <= seld;
+
+  function automatic int wrap(input int phase);
+    int folded;
+    folded = ((phase % 65536) + 65536) % 65536;
+    return (folded >= 32768) ? folded - 65536 : folded;
+  endfunction
+
+  always @(posedge refb) begin
+    int lead;
+    int selected;
+
+    #30;
+    if (inj_en) begin
+      selected = -1;
+      for (int k = 0; k < 8; k++) begin
+        lead = wrap(ring_phase + lead_offset - k * 8192);
+        if (lead == 0) begin
+          snap[k] = tie;
+          tie = ~tie;
+        end else begin
+          snap[k] = (lead > 0);
+        end
+        if (sel[k]) selected = k;
+      end
+      if (!$onehot(sel)) begin
+        $display("ERROR: sel %b is not one-hot at %0t", sel, $time);
+        errors++;
+      end
+      lead = wrap(ring_phase - selected * 8192);
+      if (lead < 0) lead = -lead;
+      if (lead > worst_lead) worst_lead = lead;
+      pulses++;
+      ring_phase = wrap(ring_phase + int'(fcw[15:0]));
+    end
+  end
+
+  task automatic check_known(input string where);
+    if ($isunknown({band, fine, str, inj_en, seld})) begin
+      $display("ERROR: %s: unknown output", where);
+      errors++;
+    end
+  endtask
+
+  // ONE WORD
+  // Starts from disabled, enables injection and tracks for the given number of
+  // periods. Returns the lowest and highest code seen after the first tracking edge.
+  task automatic run_word(input int word, input int offset, input int periods,
+                          output int low, output int high);
+    enable = 1'b0;
+    @(posedge refb);
+    @(posedge refb);
+    fcw = 21'(word);
+    lead_offset = offset;
+    ring_phase = 0;
+    worst_lead = 0;
+    pulses = 0;
+    @(posedge refb);
+    #700 enable = 1'b1;
+    @(posedge inj_en);
+    @(posedge refb);
+    #1;
+    low = dut.code;
+    high = dut.code;
+    repeat (periods) begin
+      @(posedge refb);
+      #1;
+      if (dut.code < low) low = dut.code;
+      if (dut.code > high) high = dut.code;
+      if (!$onehot(seld)) begin
+        $display("ERROR: seld %b is not one-hot", seld);
+        errors++;
+      end
+    end
+  endtask
+
+  initial begin
+    int  low;
+    int  high;
+    time seen;
+    time risen;
+    int  code_before;
+
+    // RESET
+    #10 rst_n = 1'b0;
+    #1;
+    check_known("under reset");
+    if (band != 5'd12 || fine != 8'd128 || str != 4'd8 || inj_en || seld != 8'd1) begin
+      $display("ERROR: reset gave band %0d fine %0d str %0d inj_en %b seld %b",
+               band, fine, str, inj_en, seld);
+      errors++;
+    end
+    #(3 * Period) rst_n = 1'b1;
+
+    // PRESETS LOAD WHILE DISABLED
+    band_preset = 5'd7;
+    fine_preset = 8'd40;
+    str_preset = 4'd3;
+    @(posedge refb);
+    #1;
+    if (band != 5'd7 || fine != 8'd40 || str != 4'd3) begin
+      $display("ERROR: presets did not load while disabled");
+      errors++;
+    end
+    band_preset = 5'd12;
+    fine_preset = 8'd128;
+    str_preset = 4'd8;
+    @(posedge refb);
+
+    // INJECTION ENABLE TIMING
+    #300 enable = 1'b1;
+    @(posedge refb);
+    seen = $time;
+    @(posedge inj_en);
+    risen = $time;
+    if (risen != seen + Period / 2) begin
+      $display("ERROR: inj_en rose %0t after the edge that saw enable, expected %0t",
+               risen - seen, Period / 2);
+      errors++;
+    end
+    #300 enable = 1'b0;
+    @(posedge refb);
+    seen = $time;
+    @(negedge inj_en);
+    if ($time != seen + Period / 2) begin
+      $display("ERROR: inj_en fell %0t after the edge that saw enable low", $time - seen);
+      errors++;
+    end
+    check_known("after enable");
+    $display("inj_en moves half a period after the rising edge that sees enable");
+
+    // INTEGER MODE, RING EARLY
+    run_word(16 << 16, 2000, 40, low, high);
+    if (low != 128 * 64 || high != 128 * 64 + 40) begin
+      $display("ERROR: integer mode, ring early: code %.4f to %.4f, expected 128 to %.4f",
+               low / 64.0, high / 64.0, 128 + 40 / 64.0);
+      errors++;
+    end
+    if (seld != 8'd1) begin
+      $display("ERROR: integer mode moved the pointer (seld %b)", seld);
+      errors++;
+    end
+    $display("integer mode, ring early: code %.4f to %.4f over 40 periods", low / 64.0, high / 64.0);
+
+    // INTEGER MODE, RING LATE
+    run_word(16 << 16, -2000, 40, low, high);
+    if (low != 128 * 64 - 40 || high != 128 * 64) begin
+      $display("ERROR: integer mode, ring late: code %.4f to %.4f", low / 64.0, high / 64.0);
+      errors++;
+    end
+
+    // FRACTIONAL WORDS, EXACT RING
+    // The corrected sign is zero at every edge, so the code must stay put. A pointer
+    // or snapshot one period out of step would read the wrong pair and drift.
+    for (int i = 0; i < 5; i++) begin
+      int word;
+      int periods;
+      case (i)
+        0: begin word = (16 << 16) + 1;     periods = 16400; end
+        1: begin word = (16 << 16) + 1024;  periods = 2000;  end
+        2: begin word = (16 << 16) + 32768; periods = 200;   end
+        3: begin word = (14 << 16) + 43690; periods = 4000;  end
+        default: begin word = (17 << 16) + 65535; periods = 4000; end
+      endcase
+      run_word(word, 0, periods, low, high);
+      $display("word %.6f, exact ring: code %.4f to %.4f, pulse within %.3f eighth of the ideal",
+               word / 65536.0, low / 64.0, high / 64.0, worst_lead / 8192.0);
+      if (low < 128 * 64 - 1 || high > 128 * 64 + 1) begin
+        $display("ERROR: code wandered at word %.6f", word / 65536.0);
+        errors++;
+      end
+      if (worst_lead >= 8192) begin
+        $display("ERROR: pulse landed a whole eighth or more from the ideal phase");
+        errors++;
+      end
+    end
+
+    // TRACKING STOPS WITH ENABLE
+    enable = 1'b0;
+    @(posedge refb);
+    @(posedge refb);
+    #1;
+    code_before = dut.code;
+    if (fine != 8'd128 || code_before != 128 * 64 || inj_en) begin
+      $display("ERROR: disable did not reload the preset");
+      errors++;
+    end
+
+    if (errors == 0) $display("PASS tb_ricochet_ctrl");
+    else $display("FAIL tb_ricochet_ctrl: %0d errors", errors);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,2 @@
+class MeasureError(ValueError):
+    """A waveform or edge list that cannot give a trustworthy figure."""
