@@ -103,7 +103,7 @@ def deck_head(env, title):
         f".include {run / 'kitcells.sp'}",
         env["netlist"],
         f".include {ROOT / 'circuits/ricochet.sp'}",
-        ".option method=trap",
+        ".option method=trap klu",
         "",
         "* SUPPLIES",
         "vsupa supa 0 {vdd}",
@@ -151,9 +151,12 @@ def reference(vdd, first_edge):
 
 
 def ring_kick(vdd):
-    # travelling-wave snapshot just after a rising edge of ph0
+    # The whole deck has no DC solution that Newton finds (latches, dividers and a ring at
+    # its metastable point), so runs start from these initial conditions with uic: charged
+    # supplies and a travelling-wave snapshot of the ring just after a rising edge of ph0.
     levels = [vdd / 2, 0, 0, 0, vdd / 2, vdd, vdd, vdd]
-    return ".ic " + " ".join(f"v(xtop.ph{k})={level:.4f}" for k, level in enumerate(levels))
+    return (f".ic v(vdda)={vdd} v(vddd)={vdd} "
+            + " ".join(f"v(xtop.ph{k})={level:.4f}" for k, level in enumerate(levels)))
 
 
 def static_codes(vdd, band, fine, strength):
@@ -197,7 +200,7 @@ def control(wr_path, vectors, t_stop, t_step_max):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        f"tran {t_step_max / 2:.3e} {t_stop:.6e} 0 {t_step_max:.3e}",
+        f"tran {t_step_max / 2:.3e} {t_stop:.6e} 0 {t_step_max:.3e} uic",
         f"wrdata {wr_path.name} " + " ".join(vectors),
         "quit",
         ".endc",
@@ -251,14 +254,28 @@ def calibrate(env, log):
     if band < 31 and abs(freq(band + 1, FINE_MID) - F_OUT) < abs(freq(band, FINE_MID) - F_OUT):
         band += 1
 
-    # fine gain from two codes either side of mid-scale
-    low, high = FINE_MID - 64, FINE_MID + 64
-    gain = (freq(band, low) - freq(band, high)) / (high - low)
-    if gain <= 0:
-        raise BenchError(f"fine code does not slow the ring at band {band}")
-    fine = int(round(FINE_MID + (freq(band, FINE_MID) - F_OUT) / gain))
-    if not 0 <= fine <= 255:
-        raise BenchError(f"4 GHz is outside the fine range of band {band} (fine {fine})")
+    # fine code by bracketing: the DAC is monotonic but not linear, so interpolate
+    # inside the bracket and measure again
+    low, high = 0, 255
+    for code in (FINE_MID - 64, FINE_MID + 64):
+        if freq(band, code) > F_OUT:
+            low = max(low, code)
+        else:
+            high = min(high, code)
+    if freq(band, low) < F_OUT or freq(band, high) > F_OUT:
+        raise BenchError(f"4 GHz is outside the fine range of band {band}")
+    for _ in range(6):
+        if high - low <= 1:
+            break
+        f_low, f_high = freq(band, low), freq(band, high)
+        code = low + (f_low - F_OUT) / (f_low - f_high) * (high - low)
+        code = min(max(int(round(code)), low + 1), high - 1)
+        if freq(band, code) > F_OUT:
+            low = code
+        else:
+            high = code
+    fine = min((low, high), key=lambda code: abs(freq(band, code) - F_OUT))
+    gain = (freq(band, FINE_MID - 64) - freq(band, FINE_MID + 64)) / 128
     return band, fine, gain, freq(band, fine), cpu_total
 
 
@@ -281,11 +298,14 @@ def start_timing(env, band, fine):
     deck.write_text(text)
     wave, cpu = ngspice(deck, run / "cal_timing.log", t_stop, wr)
     t = wave["time"]
+    # uic start-up leaves a glitch on tsam in the first tens of ps
     tsam = crossings(t, wave["v(tsam)"], vdd / 2, "rise")
+    tsam = tsam[tsam > probe_edge / 2]
     if tsam.size != 1:
         raise BenchError(f"expected one tsam edge in the timing run, found {tsam.size}")
     ring = crossings_diff(t, wave[f"v(xtop.ph{POINTER})"], wave[f"v(xtop.ph{POINTER + 4})"], "rise")
-    return ring, tsam[0] - probe_edge, cpu
+    settled = ring[ring > CAL_FROM]
+    return ring, tsam[0] - probe_edge, 1 / np.mean(np.diff(settled)), cpu
 
 
 def first_reference_edge(ring, tsam_delay, target_error):
@@ -374,7 +394,7 @@ def main():
     band, fine, gain, f_cal, cpu_cal = calibrate(env, log)
     log(f"presets: band {band}, fine {fine}, fine gain {gain / 1e6:.3f} MHz per code, "
         f"ring {f_cal / 1e9:.5f} GHz")
-    ring, tsam_delay, cpu = start_timing(env, band, fine)
+    ring, tsam_delay, f_cal, cpu = start_timing(env, band, fine)
     cpu_cal += cpu
 
     # aim the first pulse so that the error left after lock is START_ERROR away

@@ -15,3 +15,27 @@ Kit cells rejected by the simulator
 - Fix: tools/kitcells.py copies the cells that a deck needs, with their parasitic subcircuits,
   into the run folder, renames M to N and drops W. Nothing of the kit is copied into the
   repository.
+
+No operating point for the whole deck
+-------------------------------------
+
+- Symptom: the first deck with all nine blocks spent twelve CPU minutes in the operating point
+  and failed gmin and source stepping; with the divider removed it still failed after the
+  transient ramp.
+- Cause: the ring at its metastable point, the cross-coupled latches, the sense amplifiers and
+  the divider's flip-flops give Newton many nearby solutions, and the ring's .ic values fight
+  its own latches.
+- Fix: every loop deck starts with uic from initial conditions (charged supplies and a
+  travelling-wave snapshot of the ring). The ring start is then the same in the calibration runs
+  and the closed loop, which the start-error placement relies on.
+
+Loop run far over its CPU budget
+--------------------------------
+
+- Symptom: one nanosecond of the whole transistor deck took 74 CPU seconds, so the 100 ns run
+  would have taken two hours a corner.
+- Cause: the first divider used 53 kit cells (18 flip-flops). The kit's cell netlists carry
+  their extracted RC, and these cells alone took 85% of the run time (0.3 ns: 27 s with the
+  divider, 4.3 s without it).
+- Fix: the counter and sampling flops are built from our own transistors, and the deck runs with
+  the KLU solver (16.6 s against 27 s for the same 0.3 ns).

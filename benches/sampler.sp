@@ -1,0 +1,175 @@
+* sampler aperture offset and clock-to-q
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include ../circuits/sampler.sp
+.temp 25
+.param vdd=0.7 cfac=1.0 rfac=1.0 wire=1
+.param delay=0 order=1 edge=38p tstart=200p
+.csparam half={vdd/2}
+.csparam tend=450p
+
+* SUPPLY
+Vsupply supply 0 {vdd}
+Rsupply supply vdda 1
+Cdecouple vdda 0 10p
+
+* SAMPLING CLOCK
+Vtsam tsam_src 0 PULSE(0 {vdd} {tstart} 18p 18p 1.982n 4n)
+Rtsam tsam_src tsam 200
+Ctsam tsam 0 {1f*cfac*wire}
+
+* PHASE INPUTS
+* ph0 and ph4 are opposite 38 ps ramps (23 ps 20-80 %) crossing at tstart + delay.
+* order = 1 lets ph0 rise, order = -1 lets it fall. The other phases sit at the rails.
+Vph0 ph0_src 0 PWL(0 {(1-order)/2*vdd} {tstart+delay-edge/2} {(1-order)/2*vdd} {tstart+delay+edge/2} {(1+order)/2*vdd})
+Vph4 ph4_src 0 PWL(0 {(1+order)/2*vdd} {tstart+delay-edge/2} {(1+order)/2*vdd} {tstart+delay+edge/2} {(1-order)/2*vdd})
+Vhigh high_src 0 {vdd}
+Rph0 ph0_src ph0 200
+Rph1 high_src ph1 200
+Rph2 high_src ph2 200
+Rph3 high_src ph3 200
+Rph4 ph4_src ph4 200
+Rph5 0 ph5 200
+Rph6 0 ph6 200
+Rph7 0 ph7 200
+Cph0 ph0 0 {1f*cfac*wire}
+Cph1 ph1 0 {1f*cfac*wire}
+Cph2 ph2 0 {1f*cfac*wire}
+Cph3 ph3 0 {1f*cfac*wire}
+Cph4 ph4 0 {1f*cfac*wire}
+Cph5 ph5 0 {1f*cfac*wire}
+Cph6 ph6 0 {1f*cfac*wire}
+Cph7 ph7 0 {1f*cfac*wire}
+
+Xsampler tsam ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 snap0 snap1 snap2 snap3 snap4 snap5 snap6 snap7 vdda 0 sampler
+
+* SNAPSHOT LOADS
+* 0.5 fF stands for the D pin of a kit flop in the logic.
+Csnap0 snap0 0 0.5f
+Csnap1 snap1 0 0.5f
+Csnap2 snap2 0 0.5f
+Csnap3 snap3 0 0.5f
+Csnap4 snap4 0 0.5f
+Csnap5 snap5 0 0.5f
+Csnap6 snap6 0 0.5f
+Csnap7 snap7 0 0.5f
+
+* Both flops start at 0, so the flop that decides 1 shows its clock-to-q.
+.ic v(snap0)=0 v(snap4)=0
+.option method=trap
+
+.control
+set noaskquit
+let aborted = 0
+let aperture = vector(2)
+let ctq_far = vector(2)
+let ctq_near = vector(2)
+let table_errors = 0
+let slot = 0
+
+foreach order 1 -1
+  alterparam order=$order
+
+  * FAR FROM THE FLIP
+  alterparam delay=-25p
+  reset
+  tran 0.5p $&tend 0 0.5p
+  if time[length(time)-1] lt tend - 1e-12
+    let aborted = aborted + 1
+  end
+  meas tran ts when v(tsam)=$&half rise=1 td=150p
+  if $order = 1
+    meas tran tq when v(snap0)=$&half rise=1 td=150p
+  else
+    meas tran tq when v(snap4)=$&half rise=1 td=150p
+  end
+  let ctq_far[slot] = tq - ts
+  destroy all
+
+  * BISECTION TO 0.1 PS
+  * hit = 1 when the flop decides as for a crossing well before the decision
+  let early = -20e-12
+  let late = 40e-12
+  let skew_early = 0
+  let skew_late = 0
+  while late - early gt 0.1e-12
+    let d = (early + late) / 2
+    alterparam delay=$&d
+    reset
+    tran 0.5p $&tend 0 0.5p
+    if time[length(time)-1] lt tend - 1e-12
+      let aborted = aborted + 1
+    end
+    meas tran ts when v(tsam)=$&half rise=1 td=150p
+    meas tran tc when v(ph0)=v(ph4)
+    let dec = v(snap0)[length(v(snap0))-1] gt half
+    let hit = (1 + $order) / 2 * dec + (1 - $order) / 2 * (1 - dec)
+    if hit
+      let early = d
+      let skew_early = tc - ts
+    else
+      let late = d
+      let skew_late = tc - ts
+    end
+    destroy all
+  end
+  let aperture[slot] = (skew_early + skew_late) / 2
+  let flipdelay = (early + late) / 2
+
+  * 1 PS STEPS AROUND THE FLIP
+  let step = -4
+  let near_worst = 0
+  while step le 4
+    if step ne 0
+      let d = flipdelay + step * 1e-12
+      alterparam delay=$&d
+      reset
+      tran 0.5p $&tend 0 0.5p
+      if time[length(time)-1] lt tend - 1e-12
+        let aborted = aborted + 1
+      end
+      meas tran ts when v(tsam)=$&half rise=1 td=150p
+      meas tran tc when v(ph0)=v(ph4)
+      let dec = v(snap0)[length(v(snap0))-1] gt half
+      let hit = (1 + $order) / 2 * dec + (1 - $order) / 2 * (1 - dec)
+      if hit ne (step lt 0)
+        let table_errors = table_errors + 1
+      end
+      if dec
+        meas tran tq when v(snap0)=$&half rise=1 td=150p
+      else
+        meas tran tq when v(snap4)=$&half rise=1 td=150p
+      end
+      let skew_ps = (tc - ts) * 1e12
+      let ctq_ps = (tq - ts) * 1e12
+      echo order $order skew_ps $&skew_ps snap0 $&dec clk_to_q_ps $&ctq_ps
+      if abs(step) = 1
+        if ctq_ps gt near_worst
+          let near_worst = ctq_ps
+        end
+      end
+      destroy all
+    end
+    let step = step + 1
+  end
+  let ctq_near[slot] = near_worst * 1e-12
+  let slot = slot + 1
+end
+
+* FIGURES
+let aperture_ps = mean(aperture) * 1e12
+let order_diff_ps = abs(aperture[0] - aperture[1]) * 1e12
+let ctq_ps = maximum(ctq_far) * 1e12
+let ctq_1ps = maximum(ctq_near) * 1e12
+let rising_ps = aperture[0] * 1e12
+let falling_ps = aperture[1] * 1e12
+echo aperture_rising_ph0_ps = $&rising_ps
+echo aperture_falling_ph0_ps = $&falling_ps
+echo aperture_ps = $&aperture_ps
+echo aperture_order_diff_ps = $&order_diff_ps
+echo clk_to_q_ps = $&ctq_ps
+echo clk_to_q_at_1ps_ps = $&ctq_1ps
+echo resolution_ps = 0.1
+echo step_table_errors = $&table_errors
+echo aborted_runs = $&aborted
+.endc
+.end
