@@ -282,30 +282,39 @@ def calibrate(env, log):
 # START TIMING
 
 def start_timing(env, band, fine):
-    """Ring crossings after the kick and the delay from a reference edge to tsam."""
+    """Ring crossings after the kick, the delay from a reference edge to tsam, and the ring's
+    frequency over one whole reference period.
+
+    The sampler loads the ring more while tsam is high, so the free-running frequency that the
+    loop sees is the average over a reference period with the reference running.
+    """
     run = env["dir"]
     vdd = env["vdd"]
-    probe_edge = 2.0e-9
-    t_stop = 6.0e-9
-    deck = run / "cal_timing.sp"
-    wr = run / "cal_timing.txt"
+    first_edge = 0.5e-9
+    t_stop = first_edge + T_REF + 1.5e-9
+    deck = run / f"cal_timing_f{fine}.sp"
+    wr = run / f"cal_timing_f{fine}.txt"
     text = deck_head(env, "ring start timing")
     text += top_instance()
-    text += reference(vdd, probe_edge)
+    text += reference(vdd, first_edge)
     text += static_codes(vdd, band, fine, STRENGTH)
     text += ring_kick(vdd) + "\n"
     text += control(wr, [f"v(xtop.ph{POINTER})", f"v(xtop.ph{POINTER + 4})", "v(tsam)"], t_stop, T_STEP_MAX)
     deck.write_text(text)
-    wave, cpu = ngspice(deck, run / "cal_timing.log", t_stop, wr)
+    wave, cpu = ngspice(deck, run / f"cal_timing_f{fine}.log", t_stop, wr)
     t = wave["time"]
+
     # uic start-up leaves a glitch on tsam in the first tens of ps
     tsam = crossings(t, wave["v(tsam)"], vdd / 2, "rise")
-    tsam = tsam[tsam > probe_edge / 2]
-    if tsam.size != 1:
-        raise BenchError(f"expected one tsam edge in the timing run, found {tsam.size}")
+    tsam = tsam[tsam > first_edge / 2]
+    if tsam.size != 2:
+        raise BenchError(f"expected two tsam edges in the timing run, found {tsam.size}")
     ring = crossings_diff(t, wave[f"v(xtop.ph{POINTER})"], wave[f"v(xtop.ph{POINTER + 4})"], "rise")
-    settled = ring[ring > CAL_FROM]
-    return ring, tsam[0] - probe_edge, 1 / np.mean(np.diff(settled)), cpu
+    period = ring[(ring >= tsam[0]) & (ring <= tsam[1])]
+    if period.size < N_INT - 1:
+        raise BenchError(f"only {period.size} ring crossings in one reference period")
+    f_ring = (period.size - 1) / (period[-1] - period[0])
+    return ring, tsam[0] - first_edge, f_ring, cpu
 
 
 def first_reference_edge(ring, tsam_delay, target_error):
@@ -394,8 +403,15 @@ def main():
     band, fine, gain, f_cal, cpu_cal = calibrate(env, log)
     log(f"presets: band {band}, fine {fine}, fine gain {gain / 1e6:.3f} MHz per code, "
         f"ring {f_cal / 1e9:.5f} GHz")
-    ring, tsam_delay, f_cal, cpu = start_timing(env, band, fine)
-    cpu_cal += cpu
+    # trim the fine code on the frequency seen with the reference running
+    for _ in range(3):
+        ring, tsam_delay, f_cal, cpu = start_timing(env, band, fine)
+        cpu_cal += cpu
+        log(f"ring with reference running, fine {fine}: {f_cal / 1e9:.5f} GHz")
+        step = int(round((f_cal - F_OUT) / gain))
+        if step == 0:
+            break
+        fine = min(max(fine + step, 0), 255)
 
     # aim the first pulse so that the error left after lock is START_ERROR away
     drift = (f_cal - F_OUT) / F_OUT * T_REF
