@@ -294,10 +294,12 @@ def start_timing(env, band, fine):
     t_stop = first_edge + T_REF + 1.5e-9
     deck = run / f"cal_timing_f{fine}.sp"
     wr = run / f"cal_timing_f{fine}.txt"
+    # the logic drives the codes here too, with injection held off, so that the ring sees
+    # the same code start-up as in the closed loop
     text = deck_head(env, "ring start timing")
     text += top_instance()
     text += reference(vdd, first_edge)
-    text += static_codes(vdd, band, fine, STRENGTH)
+    text += cosim(env, band, fine, STRENGTH, enable=False)
     text += ring_kick(vdd) + "\n"
     text += control(wr, [f"v(xtop.ph{POINTER})", f"v(xtop.ph{POINTER + 4})", "v(tsam)"], t_stop, T_STEP_MAX)
     deck.write_text(text)
@@ -329,7 +331,7 @@ def first_reference_edge(ring, tsam_delay, target_error):
 
 # LOOP RUN
 
-def cosim(env, band, fine, strength):
+def cosim(env, band, fine, strength, enable=True):
     vdd = env["vdd"]
     inputs = ["refb", "rst_n", "enable"] + [f"snap{k}" for k in range(8)]
     outputs = ([f"band{i}" for i in range(5)] + [f"fine{i}" for i in range(8)]
@@ -342,7 +344,7 @@ def cosim(env, band, fine, strength):
         f".model logic d_cosim simulation=\"ivlng\" delay=10e-12 sim_args=[\"loop_logic.vvp\" "
         f"\"+band={band}\" \"+fine={fine}\" \"+str={strength}\" \"+fcw={N_INT << 16}\"]",
         "vrst_n rst_n_a 0 PWL(0 0 0.3n 0 0.32n {vdd})",
-        "venable enable_a 0 {vdd}",
+        f"venable enable_a 0 {vdd if enable else 0}",
         "aref_in [refb rst_n_a enable_a " + " ".join(f"snap{k}" for k in range(8)) + "] "
         "[d_refb d_rst_n d_enable " + " ".join(f"d_snap{k}" for k in range(8)) + "] to_logic",
         "alogic [" + " ".join("d_" + n for n in inputs) + "] [" + " ".join("d_" + n for n in outputs) + "] logic",
