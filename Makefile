@@ -35,13 +35,13 @@ ring-bench:
 	tools/run_deck.sh benches/ring.sp build/benches/ring
 
 kick-bench:
-	tools/run_deck.sh benches/kick.sp build/benches/kick
+	$(PYTHON) benches/kick.py --run build/benches/kick --codes 0,4,12,15
 
 sampler-bench:
 	tools/run_deck.sh benches/sampler.sp build/benches/sampler
 
 divider-bench:
-	tools/run_deck.sh benches/divider.sp build/benches/divider
+	$(PYTHON) benches/divider.py --run build/benches/divider
 
 clean:
 	rm -rf build

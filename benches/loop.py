@@ -28,7 +28,7 @@ T_OUT = 1 / F_OUT
 # RUN SETTINGS
 T_STOP = 100e-9            # the whole transistor run
 T_STEP_MAX = 1e-12
-START_ERROR = 30e-12       # ring early by this much at the first injection
+START_ERROR = -30e-12      # ring late by this much at the first injection, where the kick is strongest
 POINTER = 0                # integer mode: the pointer rests on ph0/ph4
 STRENGTH = 8               # preset strength code
 SETTLE_PERIODS = 10        # lock error and spur window, reference periods
@@ -320,7 +320,7 @@ def start_timing(env, band, fine):
 
 
 def first_reference_edge(ring, tsam_delay, target_error):
-    """Reference edge 0 placed so that the pulse on edge 1 meets the ring target_error late."""
+    """Reference edge 0 placed so that tsam on edge 1 leads the ring crossing by target_error."""
     earliest = 0.4e-9
     for crossing in ring:
         edge = crossing + target_error - tsam_delay - T_REF
