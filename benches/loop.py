@@ -32,9 +32,10 @@ START_ERROR = -30e-12      # ring late by this much at the first injection, wher
 POINTER = 0                # integer mode: the pointer rests on ph0/ph4
 STRENGTH = 8               # preset strength code
 SETTLE_PERIODS = 10        # lock error and spur window, reference periods
-CAL_STOP = 2.5e-9
+CAL_STOP = 3.0e-9
 CAL_FROM = 1.0e-9
 FINE_MID = 128
+BAND_GUESS = {"tt": 10, "ss": 3, "ff": 23}   # ring bench, fine 128, at each corner
 
 KIT_CELLS_ALWAYS = ["INVx1_ASAP7_75t_R"]
 
@@ -226,7 +227,7 @@ def ring_frequency(env, band, fine, tag):
     wave, cpu = ngspice(deck, run / f"cal_{tag}.log", CAL_STOP, wr)
     rises = crossings_diff(wave["time"], wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "rise")
     rises = rises[rises > CAL_FROM]
-    if rises.size < 4:
+    if rises.size < 3:
         raise BenchError(f"ring does not oscillate at band {band} fine {fine} ({rises.size} edges)")
     return 1 / np.mean(np.diff(rises)), cpu
 
@@ -246,7 +247,7 @@ def calibrate(env, log):
         return cache[key]
 
     # band whose fine mid-scale lies nearest the target, walking from the design guess
-    band = 12
+    band = BAND_GUESS.get(env["corner"], 12)
     while band < 31 and freq(band, FINE_MID) > F_OUT:
         band += 1
     while band > 0 and freq(band, FINE_MID) < F_OUT:

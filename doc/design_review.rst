@@ -51,7 +51,8 @@ First review
      - Count and prescaler state are both sampled on tsam, and the counter steps on the prescaler's
        1 to 2 transition. Sign and lock error come from the snapshot alone.
      - Divider bench (count consistent at every tsam phase); FLL settling in the logic bench.
-     - built (divider); logic bench not yet built
+     - built (divider, consistent at 4 and 7 GHz at tt); a 15 ps window above 7 GHz and the
+       logic bench not yet built
    * - R5
      - medium
      - The transistor loop could neither start with 25 ps of error nor fit a 0.5 us ramp into the

@@ -39,3 +39,58 @@ Loop run far over its CPU budget
   divider, 4.3 s without it).
 - Fix: the counter and sampling flops are built from our own transistors, and the deck runs with
   the KLU solver (16.6 s against 27 s for the same 0.3 ns).
+
+Presets lost at time zero in co-simulation
+------------------------------------------
+
+- Symptom: in the first co-simulated deck every code stayed unknown until the first reference
+  edge, although the logic resets asynchronously.
+- Cause: d_cosim sets the module's ports before any Verilog process starts, so the falling edge
+  of the reset at time zero never reaches the flops.
+- Fix: the co-simulation wrapper pulses its own reset once every process has started, which loads
+  the presets at once.
+
+Fine DAC step at the major carry
+--------------------------------
+
+- Symptom: at band 10 the ring ran 47 MHz faster at fine code 53 than at code 64, about forty
+  fine steps in one, so the fine code chosen by interpolation missed 4 GHz by 52 MHz.
+- Cause: each fine bit was sized as a plain binary capacitor, but a capacitor behind an off
+  switch still loads the node through the switch's drain capacitance (77 aF for one fin), so the
+  small bits changed the node far less than their share.
+- Fix: every fine bit is sized from dC = C^2/(C + Cd) with the measured Cd and trimmed from
+  simulation, which brings the major-carry steps within 0.1 LSB. The loop bench also finds the
+  fine code by bracketing on measured frequency instead of trusting a straight line.
+
+Ring frequency changed with the reference running
+-------------------------------------------------
+
+- Symptom: the closed loop drifted by 2.2 ps a period although calibration had put the ring
+  within 0.1 MHz of 4 GHz.
+- Cause: the sense amplifiers load the phase nodes more while tsam is high (0.20 fF against
+  0.09 fF per node), which lengthens the ring period by 0.35 ps for half of every reference period.
+  Calibration ran without a reference.
+- Fix: the fine code is trimmed on the frequency measured over one whole reference period with
+  the reference running and injection off.
+
+Start error missed by 13 ps
+---------------------------
+
+- Symptom: the first injection met the ring 43 ps early where 30 ps had been aimed for.
+- Cause: the logic's outputs start low, so for the first 30 ps the ring ran at band 0 and fine 0
+  while the timing run had held its codes from time zero.
+- Fix: the timing run drives the codes through the same co-simulated logic, with injection held
+  off, so both runs see the same start.
+
+Kick saturated and the loop drifted to the other crossing
+---------------------------------------------------------
+
+- Symptom: started 43 ps early, the loop never pulled in. The error grew by 0.5 to 4 ps a period
+  and passed 90 ps by the end of the run.
+- Cause: with a 34 ps pulse the kick was linear only within 5 ps and fell to 0.7 ps at 30 ps on
+  the early side, because the 60-fin ring stages hold the nodes at the rails outside the
+  crossing. A small frequency error was then enough to carry the phase past the midpoint, where
+  the same injector pulls toward the opposite crossing.
+- Fix: the pulse window was widened to about 100 ps with a 7-fin injector, which raises the kick
+  at 30 ps to 3.2 ps on the late side and 2.4 ps on the early side with beta still 0.12 at
+  strength 8. The loop bench starts with the ring late, on the stronger side.
