@@ -9,7 +9,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$run"
 cd "$run"
 printf 'set num_threads=1\nosdi %s\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
-cells=$(grep -h '^\* kit cells:' "$root"/circuits/*.sp | cut -d: -f2 | tr ' ' '\n' | sort -u | tr '\n' ' ')
+cells=$( (grep -h '^\* kit cells:' "$root"/circuits/*.sp || true) | cut -d: -f2 | tr ' ' '\n' | sort -u | tr '\n' ' ')
 python3 "$root/tools/kitcells.py" -o kitcells.sp INVx1_ASAP7_75t_R $cells
 ngspice -b "$deck" 2>&1 | tee run.log
 if grep -qiE '(^|[^a-z])error|aborted|timestep too small' run.log; then
