@@ -392,6 +392,62 @@ def phase_errors(wave, vdd, t_enable):
     return tsam, tsam - nearest
 
 
+def measure_loop(run, vdd, wave):
+    """Figures of the closed-loop run, from its waveforms."""
+    t = wave["time"]
+    enable = crossings(t, wave["v(xtop.inj_en)"], vdd / 2, "rise")
+    if enable.size != 1:
+        raise BenchError(f"inj_en rose {enable.size} times")
+    t_enable = enable[0]
+    tsam, error = phase_errors(wave, vdd, t_enable)
+    offset = np.mean(error[-5:])
+    residual = error - offset
+    beta = np.mean([1 - residual[n + 1] / residual[n] for n in range(3)])
+
+    # output clock over the last reference periods
+    t_end = T_STOP
+    t_start = t_end - SETTLE_PERIODS * T_REF
+    rises = crossings(t, wave["v(clkout)"], vdd / 2, "rise")
+    falls = crossings(t, wave["v(clkout)"], vdd / 2, "fall")
+    window = rises[(rises >= t_start) & (rises <= t_end)]
+    window = window[: (window.size // N_INT) * N_INT]
+    lock = lock_error_ps(window, T_OUT, t_start, t_end)
+    spur = ref_spur_dbc(window, F_OUT, F_REF)
+    pulse = min_pulse_pct(rises, falls, T_OUT, t_enable)
+
+    # both supplies, last reference periods
+    inside = (t >= t_start) & (t <= t_end)
+    current = -(wave["i(vsupa)"] + wave["i(vsupd)"])
+    power = vdd * np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+
+    # phase record for the lock plot
+    with open(run / "loop_phase.csv", "w") as handle:
+        handle.write("time_ns,error_ps\n")
+        for time, value in zip(tsam, error):
+            handle.write(f"{time * 1e9:.4f},{value * 1e12:.3f}\n")
+
+    print(f"# first injection at {tsam[0] * 1e9:.3f} ns, shortest pulse {pulse.level} "
+          f"at {pulse.start * 1e9:.3f} ns", flush=True)
+    return {
+        "start_error_ps": f"{abs(residual[0]) * 1e12:.2f}",
+        "start_offset_ps": f"{error[0] * 1e12:.2f}",
+        "lock_offset_ps": f"{offset * 1e12:.2f}",
+        "beta": f"{beta:.4f}",
+        "lock_error_ps": f"{lock:.3f}",
+        "ref_spur_dbc": f"{spur:.2f}",
+        "min_pulse_pct": f"{pulse.pct:.2f}",
+        "power_mw": f"{power * 1e3:.4f}",
+    }
+
+
+def remeasure(folder, vdd):
+    """Figures of a finished run folder, without simulating again."""
+    folder = Path(folder)
+    wave = read_wrdata(folder / "loop.txt")
+    for name, value in measure_loop(folder, vdd, wave).items():
+        print(f"{name} = {value}")
+
+
 def main():
     env = environment()
     run = env["dir"]
@@ -426,60 +482,24 @@ def main():
 
     # closed loop
     wave, cpu_loop = loop_run(env, band, fine, first_edge)
-    t = wave["time"]
-    enable = crossings(t, wave["v(xtop.inj_en)"], vdd / 2, "rise")
-    if enable.size != 1:
-        raise BenchError(f"inj_en rose {enable.size} times")
-    t_enable = enable[0]
-    tsam, error = phase_errors(wave, vdd, t_enable)
-    offset = np.mean(error[-5:])
-    residual = error - offset
-    beta = np.mean([1 - residual[n + 1] / residual[n] for n in range(3)])
-
-    # output clock over the last reference periods
-    t_end = T_STOP
-    t_start = t_end - SETTLE_PERIODS * T_REF
-    rises = crossings(t, wave["v(clkout)"], vdd / 2, "rise")
-    falls = crossings(t, wave["v(clkout)"], vdd / 2, "fall")
-    window = rises[(rises >= t_start) & (rises <= t_end)]
-    window = window[: (window.size // N_INT) * N_INT]
-    lock = lock_error_ps(window, T_OUT, t_start, t_end)
-    spur = ref_spur_dbc(window, F_OUT, F_REF)
-    pulse = min_pulse_pct(rises, falls, T_OUT, t_enable)
-
-    # both supplies, last reference periods
-    inside = (t >= t_start) & (t <= t_end)
-    current = -(wave["i(vsupa)"] + wave["i(vsupd)"])
-    power = vdd * np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0])
-
-    # phase record for the lock plot
-    with open(run / "loop_phase.csv", "w") as handle:
-        handle.write("time_ns,error_ps\n")
-        for time, value in zip(tsam, error):
-            handle.write(f"{time * 1e9:.4f},{value * 1e12:.3f}\n")
-
-    log(f"first injection at {tsam[0] * 1e9:.3f} ns, raw error {error[0] * 1e12:.2f} ps, "
-        f"lock offset {offset * 1e12:.2f} ps, shortest pulse {pulse.level} at {pulse.start * 1e9:.3f} ns")
+    figures = measure_loop(run, vdd, wave)
     print(f"band = {band}")
     print(f"fine = {fine}")
     print(f"fine_gain_mhz = {gain / 1e6:.4f}")
     print(f"ring_cal_ghz = {f_cal / 1e9:.5f}")
     print(f"tsam_delay_ps = {tsam_delay * 1e12:.2f}")
-    print(f"start_error_ps = {abs(residual[0]) * 1e12:.2f}")
-    print(f"start_offset_ps = {error[0] * 1e12:.2f}")
-    print(f"lock_offset_ps = {offset * 1e12:.2f}")
-    print(f"beta = {beta:.4f}")
-    print(f"lock_error_ps = {lock:.3f}")
-    print(f"ref_spur_dbc = {spur:.2f}")
-    print(f"min_pulse_pct = {pulse.pct:.2f}")
-    print(f"power_mw = {power * 1e3:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     print(f"cpu_cal_min = {cpu_cal / 60:.2f}")
     print(f"cpu_min = {cpu_loop / 60:.2f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if len(sys.argv) == 4 and sys.argv[1] == "--remeasure":
+            remeasure(sys.argv[2], float(sys.argv[3]))
+        else:
+            main()
     except (BenchError, MeasureError, subprocess.CalledProcessError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -51,3 +51,11 @@ def test_garbled_files(name, message):
 
 def test_measure_error_is_value_error():
     assert issubclass(MeasureError, ValueError)
+
+
+def test_repeated_time_keeps_last_row():
+    # an event breakpoint of a mixed-mode run writes the same time point more than once
+    waves = read_wrdata(CASES / "repeated_time.txt")
+    np.testing.assert_allclose(waves["time"], [0.0, 1e-12, 2e-12])
+    np.testing.assert_allclose(waves["v(in)"], [0.0, 0.2, 0.3])
+    np.testing.assert_allclose(waves["v(out)"], [0.0, 5e-3, 9e-3])

@@ -11,7 +11,8 @@ def read_wrdata(path, vectors=None):
 
     The file must be written with wr_singlescale and wr_vecnames set, so it holds
     one header line of names and then one row per time point. The first column is
-    the scale (time) and must be strictly increasing. If vectors is given, every
+    the scale (time) and must not decrease. Rows that repeat the previous time are
+    dropped but for the last of them. If vectors is given, every
     name in it must be present.
     """
     path = Path(path)
@@ -50,9 +51,16 @@ def read_wrdata(path, vectors=None):
 
     time = data[:, 0]
     steps = np.diff(time)
-    if np.any(steps <= 0):
-        first = int(np.argmax(steps <= 0)) + 3  # first row is line 2
+    if np.any(steps < 0):
+        first = int(np.argmax(steps < 0)) + 3  # first row is line 2
         raise MeasureError(f"{path}: {names[0]} does not increase at line {first}")
+
+    # ngspice repeats a time point at each event breakpoint of a mixed-mode run, so of
+    # rows with equal time only the last, which holds the solution after the event, is kept
+    keep = np.append(steps > 0, True)
+    data = data[keep]
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two distinct time points")
 
     # requested vectors
     if vectors is not None:
