@@ -94,3 +94,27 @@ Kick saturated and the loop drifted to the other crossing
 - Fix: the pulse window was widened to about 100 ps with a 7-fin injector, which raises the kick
   at 30 ps to 3.2 ps on the late side and 2.4 ps on the early side with beta still 0.12 at
   strength 8. The loop bench starts with the ring late, on the stronger side.
+
+Repeated time points rejected by the waveform reader
+----------------------------------------------------
+
+- Symptom: the first whole 100 ns run at every corner finished its simulation and then failed
+  with "time does not increase at line 14653".
+- Cause: with the logic co-simulated, ngspice writes a time point more than once at each event
+  breakpoint, and the reader treated every repeat as a garbled file.
+- Fix: the reader keeps the last of the rows that repeat a time and still fails on time that
+  goes backwards. A test case with repeated rows covers it, and the loop bench can re-measure a
+  finished run folder (benches/loop.py --remeasure FOLDER VDD) so the figures of those runs were
+  recovered without simulating again.
+
+Start error short of its aim (open)
+-----------------------------------
+
+- Symptom: aimed at 30 ps with the ring late, the first injection at tt measured 23.0 ps, so the
+  start-error row is missed.
+- Cause: the widened pulse begins about 50 ps before tsam, so by the time the crossing is
+  measured the first pulse has already removed about 7 ps. The timing run, which has injection
+  off, cannot see that.
+- Fix (not yet applied): aim about 7 ps further out, or place the first pulse from a timing run
+  with one injection on. The change needs a new 100 ns run at every corner to confirm that lock
+  still settles within the run, which did not fit in this round.
