@@ -118,3 +118,15 @@ Start error short of its aim (open)
 - Fix (not yet applied): aim about 7 ps further out, or place the first pulse from a timing run
   with one injection on. The change needs a new 100 ns run at every corner to confirm that lock
   still settles within the run, which did not fit in this round.
+
+Fine trim leaves an unmeasured code (open)
+------------------------------------------
+
+- Symptom: at ss the closed loop ran at fine 95 (4.0015 GHz with the reference running), while
+  the first pulse had been placed from the timing run at fine 96 (3.9987 GHz). The ring then ran
+  1.5 MHz fast, and the phase drifted through the weak kick instead of locking.
+- Cause: the trim in benches/loop.py alternated between 95 and 96 (half a code apart in
+  frequency at ss, where a code is 2.2 MHz) and, on its last pass, stepped the code once more
+  after the last measurement.
+- Fix (not yet applied): keep every trimmed code with its timing run and run the loop at the
+  measured code nearest 4 GHz. It changes the ss run, so it waits for a new run at every corner.

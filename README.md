@@ -46,7 +46,7 @@ and `make kick-bench`, `make divider-bench` and `make sampler-bench` (commit 725
 | shortest high or low time from enable (% of period) | pulse_enable | at least 45 | 49.4 | 48.0 | 49.1 | met |
 | power, both supplies (mW) | power | at most 10 at tt | 1.66 | 1.02 | 2.73 | met |
 | beta seen in the first injections | none | | 0.109 | 0.051 | 0.176 | |
-| presets (band, fine) | none | | 10, 105 | 3, 96 | 23, 182 | |
+| presets (band, fine) | none | | 10, 105 | 3, 95 | 23, 182 | ss ran at fine 95 with timing taken at fine 96 (doc/failures.rst) |
 | loop run time, one core (min) | none | | 38.7 | | | wall time of the 100 ns run, measured from file times |
 | calibration time before the run (min) | none | | 11.8 | | | |
 
