@@ -1,6 +1,6 @@
 * injection pulse generator
 
-.subckt injgen refb inj_en str0 str1 str2 str3 pulse tsam vdd vss
+.subckt injgen refb inj_en str0 str1 str2 str3 band0 band1 band2 band3 band4 pulse tsam vdd vss
 
 * WINDOW DELAY
 Ndlyp1 dly1 refb vdd vdd pmos_lvt l=40n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin, l=40n: three stages into Cdly set the 100 ps window

@@ -7,8 +7,7 @@
 + seld_b0 seld_b1 seld_b2 seld_b3 seld_b4 seld_b5 seld_b6 seld_b7
 + rst_b
 + snap0 snap1 snap2 snap3 snap4 snap5 snap6 snap7
-+ scnt0 scnt1 scnt2 scnt3 scnt4 scnt5 scnt6 scnt7
-+ spre0 spre1 pre1 clk_div refb refbn tsam
++ spre0 spre1 pre1 refb refbn tsam
 + vdda vddd vss
 
 * LOGIC DRIVERS
@@ -73,7 +72,7 @@ cw_rst rst vss {0.15f*cfac*wire}
 
 * REFERENCE AND INJECTION
 xrefbuf ref ref_en refb refbn vddd vss refbuf
-xinjgen refb inj_en str0 str1 str2 str3 pulse tsam vdda vss injgen
+xinjgen refb inj_en str0 str1 str2 str3 band0 band1 band2 band3 band4 pulse tsam vdda vss injgen
 xretime seld0 seld1 seld2 seld3 seld4 seld5 seld6 seld7 refbn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 vddd vss retime
 xgating pulse sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
@@ -86,7 +85,7 @@ xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3 band4
 
 * PHASE READOUT
 xsampler tsam ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 snap0 snap1 snap2 snap3 snap4 snap5 snap6 snap7 vdda vss sampler
-xdivider ph0 tsam rst pre1 scnt0 scnt1 scnt2 scnt3 scnt4 scnt5 scnt6 scnt7 spre0 spre1 clk_div vddd vss divider
+xdivider ph0 tsam rst pre1 spre0 spre1 vddd vss divider
 
 * OUTPUT
 xoutbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkout vddd vss outbuf
