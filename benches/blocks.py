@@ -1,0 +1,145 @@
+"""Ring measurements on the reduced deck: the whole top level with the logic replaced by code sources."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import deck  # noqa: E402
+from benches.deck import BenchError, T_REF  # noqa: E402
+from tools.edges import crossings_diff  # noqa: E402
+
+T_STEP_MAX = 1e-12
+SEGMENT = 0.8e-9             # one code setting of a stepped run
+SETTLE = 0.25e-9             # left out after each code change
+FIRST_SETTLE = 0.6e-9        # ring start-up from the travelling-wave start
+CODE_EDGE = 10e-12
+FINE_MID = 128
+BAND_GUESS = {"tt": 10, "ss": 3, "ff": 23}   # 4.0 GHz at fine 128 in the first ring bench
+
+
+def _code_sources(vdd, schedule, t_stop):
+    """PWL sources for the complemented code inputs; schedule is a list of (start, band, fine, strength)."""
+    lines = ["* STEPPED CODES"]
+    for name, index, width in (("band_b", 1, 5), ("fine_b", 2, 8), ("str_b", 3, 4)):
+        for bit in range(width):
+            points = []
+            for start, *codes in schedule:
+                level = 0.0 if (codes[index - 1] >> bit) & 1 else vdd
+                if points:
+                    points.append((start, points[-1][1]))
+                    points.append((start + CODE_EDGE, level))
+                else:
+                    points.append((0.0, level))
+            points.append((t_stop, points[-1][1]))
+            pwl = " ".join(f"{time:.5e} {level:.4f}" for time, level in points)
+            lines.append(f"v{name}{bit} {name}{bit} 0 PWL({pwl})")
+    for k in range(8):
+        lines.append(f"vseld_b{k} seld_b{k} 0 {0 if k == 0 else vdd}")
+    lines.append(f"vinj_en_b inj_en_b 0 {vdd}")
+    lines.append(f"vrst_b rst_b 0 {vdd}")
+    return "\n".join(lines) + "\n"
+
+
+def stepped_frequencies(env, settings, tag):
+    """Ring frequency at each (band, fine) of one transient that steps through them, reference held low."""
+    run = env["dir"]
+    vdd = env["vdd"]
+    starts = [0.0] + [FIRST_SETTLE - SETTLE + SEGMENT * (i + 1) for i in range(len(settings) - 1)]
+    t_stop = FIRST_SETTLE - SETTLE + SEGMENT * len(settings)
+    schedule = [(start, band, fine, 0) for start, (band, fine) in zip(starts, settings)]
+    deck_path = run / f"ring_{tag}.sp"
+    wr = run / f"ring_{tag}.txt"
+    text = deck.deck_head(env, f"ring frequency, {len(settings)} code settings")
+    text += deck.top_instance()
+    text += deck.reference(vdd, [], t_stop)
+    text += _code_sources(vdd, schedule, t_stop)
+    text += deck.ring_kick(vdd)
+    text += deck.control(wr, ["v(xtop.ph0)", "v(xtop.ph4)"], t_stop, T_STEP_MAX)
+    deck_path.write_text(text)
+    wave, cpu = deck.ngspice(deck_path, run / f"ring_{tag}.log", t_stop, wr)
+    rises = crossings_diff(wave["time"], wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "rise")
+    result = []
+    for i, (band, fine) in enumerate(settings):
+        begin = FIRST_SETTLE if i == 0 else starts[i] + SETTLE
+        end = starts[i + 1] if i + 1 < len(settings) else t_stop
+        inside = rises[(rises >= begin) & (rises <= end)]
+        if inside.size < 3:
+            raise BenchError(f"ring does not oscillate at band {band} fine {fine} ({inside.size} edges)")
+        result.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return result, cpu
+
+
+def ring_frequency(env, band, fine):
+    values, cpu = stepped_frequencies(env, [(band, fine)], f"b{band}_f{fine}")
+    return values[0], cpu
+
+
+def calibrate(env, f_target, log=print):
+    """Band and fine code nearest f_target with the reference held, and the fine gain (Hz per code)."""
+    cpu_total = 0.0
+    guess = BAND_GUESS.get(env["corner"], 12)
+    bands = [band for band in range(guess - 2, guess + 3) if 0 <= band <= 31]
+    values, cpu = stepped_frequencies(env, [(band, FINE_MID) for band in bands], "bands")
+    cpu_total += cpu
+    table = dict(zip(bands, values))
+    for band, value in table.items():
+        log(f"ring band {band:2d} fine {FINE_MID}: {value / 1e9:.4f} GHz")
+    # walk further out if the target lies beyond the stepped bands
+    while min(table.values()) > f_target and max(table) < 31:
+        band = max(table) + 1
+        table[band], cpu = ring_frequency(env, band, FINE_MID)
+        cpu_total += cpu
+    while max(table.values()) < f_target and min(table) > 0:
+        band = min(table) - 1
+        table[band], cpu = ring_frequency(env, band, FINE_MID)
+        cpu_total += cpu
+    band = min(table, key=lambda b: abs(table[b] - f_target))
+
+    codes = [0, 64, 128, 192, 255]
+    values, cpu = stepped_frequencies(env, [(band, code) for code in codes], f"b{band}_fine")
+    cpu_total += cpu
+    fine_table = dict(zip(codes, values))
+    for code, value in fine_table.items():
+        log(f"ring band {band:2d} fine {code:3d}: {value / 1e9:.4f} GHz")
+    if not fine_table[255] < f_target < fine_table[0]:
+        raise BenchError(f"{f_target / 1e9:.3f} GHz is outside the fine range of band {band}")
+    fine = interpolate_code(fine_table, f_target)
+    low = max(code for code in codes if code <= fine) if fine < 255 else 192
+    high = min(code for code in codes if code > low)
+    gain = (fine_table[high] - fine_table[low]) / (high - low)
+    return band, fine, gain, cpu_total
+
+
+def interpolate_code(table, f_target):
+    """Fine code at f_target from frequencies measured at a few codes; the DAC is monotonic, not linear."""
+    codes = sorted(table)
+    freqs = [table[code] for code in codes]
+    if any(b >= a for a, b in zip(freqs, freqs[1:])):
+        raise BenchError("fine tuning is not monotonic: " + ", ".join(f"{f / 1e9:.4f}" for f in freqs))
+    code = np.interp(f_target, freqs[::-1], codes[::-1])
+    return int(min(max(round(float(code)), 0), 255))
+
+
+def running_frequency(env, codes_deck, tag, first_edge=0.5e-9, periods=1):
+    """Ring frequency over whole reference periods with the reference running and injection off.
+
+    The sampler and the pulse path load the ring differently while the reference is high, so the
+    frequency that the loop sees is an average over whole reference periods.
+    """
+    run = env["dir"]
+    vdd = env["vdd"]
+    rises_ref = [first_edge + k * T_REF for k in range(periods + 2)]
+    t_stop = first_edge + (periods + 0.4) * T_REF
+    deck_path = run / f"running_{tag}.sp"
+    wr = run / f"running_{tag}.txt"
+    text = deck.deck_head(env, "ring with the reference running")
+    text += deck.top_instance()
+    text += deck.reference(vdd, rises_ref, t_stop)
+    text += codes_deck
+    text += deck.ring_kick(vdd)
+    text += deck.control(wr, ["v(xtop.ph0)", "v(xtop.ph4)", "v(tsam)"], t_stop, T_STEP_MAX)
+    deck_path.write_text(text)
+    return deck.ngspice(deck_path, run / f"running_{tag}.log", t_stop, wr)
