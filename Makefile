@@ -5,24 +5,38 @@ CONFIG := signoff/ricochet.toml
 LOOP_TT := build/signoff/ricochet.sim.loop/spec/loop/tt
 PLOTS := doc/plots
 
-.PHONY: all check test test-py loop-tt plots ring-bench kick-bench divider-bench sampler-bench clean
+PYDEPS := build/.python-packages
+CORNER ?= tt
 
-all: rtl loop-tt plots
+.PHONY: all check test test-py loop-tt loop-full plots ring-bench kick-bench divider-bench sampler-bench clean
+
+all: $(PYDEPS) rtl loop-tt plots
+
+# PYTHON PACKAGES
+$(PYDEPS): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(dir $@)
+	@touch $@
 
 include mk/logic.mk
 
 # TESTS
 test: test-py test-rtl
 
-test-py:
+test-py: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: $(PYDEPS) test
 	$(SIGNOFF) run $(CONFIG)
 
 # LOOP AT TYPICAL
 loop-tt:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# the whole transistor loop from a 30 ps error with the tracker on, outside sign-off
+loop-full: $(PYDEPS)
+	$(PYTHON) benches/loop.py --full $(CORNER) > build/loop_full_$(CORNER).log 2>&1 || { cat build/loop_full_$(CORNER).log; exit 1; }
+	cat build/loop_full_$(CORNER).log
 
 plots: $(PLOTS)/lock_transient.png
 

@@ -45,6 +45,30 @@ def environment():
     }
 
 
+def standalone_environment(corner, run):
+    """The same settings as environment() for a run outside sign-off, from the locked corners."""
+    import tomllib
+    limits = tomllib.loads((ROOT / "signoff/ricochet.limits.toml").read_text())
+    config = tomllib.loads((ROOT / "signoff/ricochet.toml").read_text())
+    found = [entry for entry in limits["corner"] if entry["name"] == corner]
+    if not found:
+        raise BenchError(f"no corner named {corner!r} in the limits")
+    entry = found[0]
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set")
+    params = " ".join(f"{name}={value}" for name, value in entry.get("params", {}).items())
+    header = "\n".join([
+        f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
+        f".temp {entry['temp']}",
+        f".param vdd={entry['vdd']} {params}",
+    ])
+    pattern = config["library"]["netlist"]
+    netlist = "\n".join((ROOT / pattern.format(cell=cell)).read_text() for cell in config["library"]["cells"])
+    return {"dir": Path(run), "header": header, "netlist": netlist, "vdd": float(entry["vdd"]),
+            "corner": corner, "temp": float(entry["temp"])}
+
+
 # RUN FOLDER
 
 def kit_cells():
