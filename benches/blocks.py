@@ -12,9 +12,9 @@ from benches.deck import BenchError, T_REF  # noqa: E402
 from tools.edges import crossings_diff  # noqa: E402
 
 T_STEP_MAX = 1e-12
-SEGMENT = 0.8e-9             # one code setting of a stepped run
-SETTLE = 0.25e-9             # left out after each code change
-FIRST_SETTLE = 0.6e-9        # ring start-up from the travelling-wave start
+SEGMENT = 1.0e-9             # one code setting of a stepped run
+SETTLE = 0.15e-9             # left out after each code change
+FIRST_SETTLE = 0.35e-9       # ring start-up from the travelling-wave start
 CODE_EDGE = 10e-12
 FINE_MID = 128
 BAND_GUESS = {"tt": 10, "ss": 3, "ff": 23}   # 4.0 GHz at fine 128 in the first ring bench
@@ -47,8 +47,8 @@ def stepped_frequencies(env, settings, tag):
     """Ring frequency at each (band, fine) of one transient that steps through them, reference held low."""
     run = env["dir"]
     vdd = env["vdd"]
-    starts = [0.0] + [FIRST_SETTLE - SETTLE + SEGMENT * (i + 1) for i in range(len(settings) - 1)]
-    t_stop = FIRST_SETTLE - SETTLE + SEGMENT * len(settings)
+    starts = [SEGMENT * i for i in range(len(settings))]
+    t_stop = SEGMENT * len(settings)
     schedule = [(start, band, fine, 0) for start, (band, fine) in zip(starts, settings)]
     deck_path = run / f"ring_{tag}.sp"
     wr = run / f"ring_{tag}.txt"
@@ -63,8 +63,8 @@ def stepped_frequencies(env, settings, tag):
     rises = crossings_diff(wave["time"], wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "rise")
     result = []
     for i, (band, fine) in enumerate(settings):
-        begin = FIRST_SETTLE if i == 0 else starts[i] + SETTLE
-        end = starts[i + 1] if i + 1 < len(settings) else t_stop
+        begin = starts[i] + (FIRST_SETTLE if i == 0 else SETTLE)
+        end = starts[i] + SEGMENT
         inside = rises[(rises >= begin) & (rises <= end)]
         if inside.size < 3:
             raise BenchError(f"ring does not oscillate at band {band} fine {fine} ({inside.size} edges)")
