@@ -6,23 +6,42 @@ module loop_logic (
   input  logic refb,
   input  logic rst_n,
   input  logic enable,
+  input  logic pre1,
+  input  logic spre0, spre1,
   input  logic snap0, snap1, snap2, snap3, snap4, snap5, snap6, snap7,
   output logic band0, band1, band2, band3, band4,
   output logic fine0, fine1, fine2, fine3, fine4, fine5, fine6, fine7,
   output logic str0, str1, str2, str3,
   output logic inj_en,
-  output logic seld0, seld1, seld2, seld3, seld4, seld5, seld6, seld7
+  output logic seld0, seld1, seld2, seld3, seld4, seld5, seld6, seld7,
+  output logic ref_en,
+  output logic clk_div,
+  output logic lock,
+  output logic lol,
+  output logic lor,
+  output logic freq_err,
+  output logic cal_fail,
+  output logic test_done,
+  output logic test_pass
 );
 
   logic [4:0]  band_preset = 5'd12;
   logic [7:0]  fine_preset = 8'd128;
   logic [3:0]  str_preset  = 4'd8;
+  logic        str_from_table = 1'b1;
+  logic [2:0]  pointer_preset = 3'd0;
+  logic        manual = 1'b1;
+  logic        track = 1'b1;
+  logic        selftest = 1'b0;
   logic [20:0] fcw         = 21'd16 << 16;
   logic        boot_n      = 1'b1;
+  logic [3:0]  str_target;
   logic [4:0]  band;
   logic [7:0]  fine;
   logic [3:0]  str;
   logic [7:0]  seld;
+  logic [4:0]  rise_gray;
+  logic [4:0]  fall_gray;
 
   // PRESETS FROM PLUSARGS
   // +fcw= takes either a real word (16.015625) or the 21-bit integer (1049600).
@@ -33,7 +52,14 @@ module loop_logic (
 
     if ($value$plusargs("band=%d", value)) band_preset = value[4:0];
     if ($value$plusargs("fine=%d", value)) fine_preset = value[7:0];
-    if ($value$plusargs("str=%d", value))  str_preset  = value[3:0];
+    if ($value$plusargs("str=%d", value) && value >= 0) begin
+      str_preset     = value[3:0];
+      str_from_table = 1'b0;
+    end
+    if ($value$plusargs("pointer=%d", value)) pointer_preset = value[2:0];
+    if ($value$plusargs("manual=%d", value))  manual = (value != 0);
+    if ($value$plusargs("track=%d", value))   track = (value != 0);
+    if ($value$plusargs("selftest=%d", value)) selftest = (value != 0);
     if ($value$plusargs("fcw=%s", text)) begin
       if (text.len() > 0 && $sscanf(text, "%f", word) == 1 && word < 32.0)
         fcw = $rtoi(word * 65536.0 + 0.5);
@@ -47,25 +73,46 @@ module loop_logic (
     #0 boot_n = 1'b1;
   end
 
+  strength_table table_lookup (.band (band_preset), .target (str_target));
+
   ricochet_ctrl ctrl (
-    .refb        (refb),
-    .rst_n       (rst_n && boot_n),
-    .fcw         (fcw),
-    .enable      (enable),
-    .band_preset (band_preset),
-    .fine_preset (fine_preset),
-    .str_preset  (str_preset),
-    .snap        ({snap7, snap6, snap5, snap4, snap3, snap2, snap1, snap0}),
-    .band        (band),
-    .fine        (fine),
-    .str         (str),
-    .inj_en      (inj_en),
-    .seld        (seld)
+    .refb           (refb),
+    .rst_n          (rst_n && boot_n),
+    .fcw            (fcw),
+    .enable         (enable),
+    .track_enable   (track),
+    .pointer_preset (pointer_preset),
+    .band_preset    (band_preset),
+    .fine_preset    (fine_preset),
+    .str_preset     (str_from_table ? str_target : str_preset),
+    .snap           ({snap7, snap6, snap5, snap4, snap3, snap2, snap1, snap0}),
+    .band           (band),
+    .fine           (fine),
+    .str            (str),
+    .inj_en         (inj_en),
+    .seld           (seld)
+  );
+
+  pre_counter counter (
+    .pre1      (pre1),
+    .rst_n     (rst_n && boot_n),
+    .rise_gray (rise_gray),
+    .fall_gray (fall_gray),
+    .clk_div   (clk_div)
   );
 
   assign {band4, band3, band2, band1, band0} = band;
   assign {fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0} = fine;
   assign {str3, str2, str1, str0} = str;
   assign {seld7, seld6, seld5, seld4, seld3, seld2, seld1, seld0} = seld;
+
+  assign ref_en    = 1'b1;
+  assign lock      = 1'b0;
+  assign lol       = 1'b0;
+  assign lor       = 1'b0;
+  assign freq_err  = 1'b0;
+  assign cal_fail  = 1'b0;
+  assign test_done = 1'b0;
+  assign test_pass = 1'b0;
 
 endmodule

@@ -6,6 +6,7 @@ module inj_pointer (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              clear,
+  input  logic       [2:0]  start,         // pointer after reset or clear
   input  logic              advance,
   input  logic       [2:0]  m,
   input  logic signed [2:0] y,
@@ -20,11 +21,11 @@ module inj_pointer (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      pointer <= 3'd0;
-      seld    <= 8'b0000_0001;
+      pointer <= start;
+      seld    <= 8'b0000_0001 << start;
     end else if (clear) begin
-      pointer <= 3'd0;
-      seld    <= 8'b0000_0001;
+      pointer <= start;
+      seld    <= 8'b0000_0001 << start;
     end else if (advance) begin
       pointer <= next;
       seld    <= 8'b0000_0001 << next;

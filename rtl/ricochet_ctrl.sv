@@ -7,6 +7,8 @@ module ricochet_ctrl (
   input  logic        rst_n,
   input  logic [20:0] fcw,              // N_int and F
   input  logic        enable,
+  input  logic        track_enable,
+  input  logic [2:0]  pointer_preset,
   input  logic [4:0]  band_preset,
   input  logic [7:0]  fine_preset,
   input  logic [3:0]  str_preset,
@@ -31,6 +33,7 @@ module ricochet_ctrl (
   logic [2:0]         pointer_last;     // pointer of the pulse that the snapshot saw
   logic signed [1:0]  residue_sign_last;
   logic [13:0]        code;
+  logic [7:0]         fine_track;
   logic               early;
 
   // ENABLE AND INJECTION GATE
@@ -50,22 +53,32 @@ module ricochet_ctrl (
     if (!rst_n)
       inj_en <= 1'b0;
     else
-      inj_en <= enable_q;
+      inj_en <= enable;
   end
 
   assign load = !enable_q;
 
   // WORD AND PRESETS
-  // Band and strength take their presets asynchronously under reset, like the fine code.
+  // Codes move on the falling edge, half a period from any pulse, and take their
+  // presets asynchronously under reset.
   always_ff @(posedge refb or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n)
       frac <= '0;
-      band <= band_preset;
-      str  <= str_preset;
-    end else if (load) begin
+    else if (load)
       frac <= fcw[15:0];
+  end
+
+  always_ff @(negedge refb or negedge rst_n) begin
+    if (!rst_n) begin
       band <= band_preset;
       str  <= str_preset;
+      fine <= fine_preset;
+    end else begin
+      if (load) begin
+        band <= band_preset;
+        str  <= str_preset;
+      end
+      fine <= fine_track;
     end
   end
 
@@ -86,6 +99,7 @@ module ricochet_ctrl (
     .clk     (refb),
     .rst_n   (rst_n),
     .clear   (load),
+    .start   (pointer_preset),
     .advance (inj_en),
     .m       (m),
     .y       (y),
@@ -110,7 +124,7 @@ module ricochet_ctrl (
   end
 
   assign early = snap[pointer_last];
-  assign track = inj_en && inj_q;
+  assign track = inj_en && inj_q && track_enable;
 
   // TRACKING FILTER
   fll_track tracker (
@@ -122,7 +136,7 @@ module ricochet_ctrl (
     .early        (early),
     .residue_sign (residue_sign_last),
     .code         (code),
-    .fine         (fine)
+    .fine         (fine_track)
   );
 
 endmodule

@@ -8,6 +8,8 @@ module tb_ricochet_ctrl;
   logic        rst_n = 1'b1;
   logic [20:0] fcw = 21'd16 << 16;
   logic        enable = 1'b0;
+  logic        track_enable = 1'b1;
+  logic [2:0]  pointer_preset = 3'd0;
   logic [4:0]  band_preset = 5'd12;
   logic [7:0]  fine_preset = 8'd128;
   logic [3:0]  str_preset = 4'd8;
@@ -136,6 +138,12 @@ module tb_ricochet_ctrl;
     str_preset = 4'd3;
     @(posedge refb);
     #1;
+    if (band != 5'd12) begin
+      $display("ERROR: band moved on the rising edge of refb");
+      errors++;
+    end
+    @(negedge refb);
+    #1;
     if (band != 5'd7 || fine != 8'd40 || str != 4'd3) begin
       $display("ERROR: presets did not load while disabled");
       errors++;
@@ -147,25 +155,24 @@ module tb_ricochet_ctrl;
 
     // INJECTION ENABLE TIMING
     #300 enable = 1'b1;
-    @(posedge refb);
     seen = $time;
     @(posedge inj_en);
     risen = $time;
-    if (risen != seen + Period / 2) begin
-      $display("ERROR: inj_en rose %0t after the edge that saw enable, expected %0t",
-               risen - seen, Period / 2);
+    if (risen != seen + Period / 2 - 300) begin
+      $display("ERROR: inj_en rose %0t after enable, expected %0t",
+               risen - seen, Period / 2 - 300);
       errors++;
     end
-    #300 enable = 1'b0;
     @(posedge refb);
+    #300 enable = 1'b0;
     seen = $time;
     @(negedge inj_en);
-    if ($time != seen + Period / 2) begin
-      $display("ERROR: inj_en fell %0t after the edge that saw enable low", $time - seen);
+    if ($time != seen + Period / 2 - 300) begin
+      $display("ERROR: inj_en fell %0t after enable went low", $time - seen);
       errors++;
     end
     check_known("after enable");
-    $display("inj_en moves half a period after the rising edge that sees enable");
+    $display("inj_en follows enable on the next falling edge of refb");
 
     // INTEGER MODE, RING EARLY
     run_word(16 << 16, 2000, 40, low, high);
