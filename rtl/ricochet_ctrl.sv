@@ -20,7 +20,6 @@ module ricochet_ctrl (
   output logic [7:0]  seld
 );
 
-  logic               enable_q;
   logic               inj_q;
   logic               load;
   logic               track;
@@ -39,10 +38,8 @@ module ricochet_ctrl (
   // ENABLE AND INJECTION GATE
   always_ff @(posedge refb or negedge rst_n) begin
     if (!rst_n) begin
-      enable_q <= 1'b0;
       inj_q    <= 1'b0;
     end else begin
-      enable_q <= enable;
       inj_q    <= inj_en;
     end
   end
@@ -56,7 +53,7 @@ module ricochet_ctrl (
       inj_en <= enable;
   end
 
-  assign load = !enable_q;
+  assign load = !inj_en;
 
   // WORD AND PRESETS
   // Codes move on the falling edge, half a period from any pulse, and take their
