@@ -1,0 +1,408 @@
+import math
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import deck  # noqa: E402
+from benches.deck import BenchError, F_REF, T_REF  # noqa: E402
+from tools.edges import crossings  # noqa: E402
+from tools.waveform import read_wrdata  # noqa: E402
+
+VERILOG_A = ROOT / "model/ring_phase.va"
+RTL_DIR = ROOT / "rtl"
+LOGIC_WRAPPER = ROOT / "benches/loop_logic.sv"
+KICK_POINTS_MAX = 16          # table size of the Verilog-A model
+FRACTION_BITS = 16
+
+# RUN SETTINGS
+T_STEP_MAX = 10e-12           # resolves pre1 edges to a small part of its 1 ns period
+RESET_UNTIL = 0.3e-9
+FIRST_EDGE = 1.0e-9           # one reference period with enable low before the arming edge
+ENABLE_AFTER_ARM = 0.1e-9
+PULSE_SIGMA = 10e-12
+WINDOW_RAMP = 20e-12
+READ_AFTER_TSAM = T_REF / 8   # the held error is read here, after the kick, before sel moves
+LOGIC_DELAY = 10e-12          # d_cosim output delay
+BRIDGE_DELAY = 1e-12
+DAC_EDGE = 10e-12
+
+
+class ModelError(BenchError):
+    pass
+
+
+@dataclass
+class Params:
+    f_free_hz: float              # ring at the held codes, reference running, injection off
+    fine0: int                    # held fine code
+    fine_gain_hz: float           # Hz per fine code, negative
+    kick_offsets_s: list          # phase error before the injection, positive when the ring is early
+    kick_s: list                  # change of that error caused by one injection
+    tsam_delay_s: float           # refb edge to tsam
+    band: int
+    strength: int
+    vdd: float
+    n_word: float = 16.0
+    divider_delay_s: float = 0.0  # ph0 edge to the prescaler state that tsam samples
+    band_gain_hz: float = 0.0     # Hz per band code, used when the logic moves the band
+    supply_gain_hz_per_v: float = 0.0
+
+    def __post_init__(self):
+        self.validate()
+
+    def validate(self):
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if item.name.startswith("kick"):
+                continue
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+                raise ModelError(f"parameter {item.name} is not a number ({value!r})")
+            if not math.isfinite(float(value)):
+                raise ModelError(f"parameter {item.name} is not finite ({value!r})")
+        for name, low, high in (("fine0", 0, 255), ("band", 0, 31), ("strength", 0, 15)):
+            value = getattr(self, name)
+            if int(value) != value or not low <= value <= high:
+                raise ModelError(f"parameter {name} must be a code from {low} to {high} ({value!r})")
+        if self.fine_gain_hz >= 0:
+            raise ModelError(f"fine_gain_hz must be negative, the ring slows as fine rises ({self.fine_gain_hz})")
+        if not 13.875 <= self.n_word <= 18.25:
+            raise ModelError(f"n_word {self.n_word} is outside the word range")
+        if abs(self.n_word * 2 ** FRACTION_BITS - round(self.n_word * 2 ** FRACTION_BITS)) > 1e-6:
+            raise ModelError(f"n_word {self.n_word} is not a multiple of 2^-{FRACTION_BITS}")
+        if abs(self.f_free_hz / (self.n_word * F_REF) - 1) > 0.05:
+            raise ModelError(f"f_free_hz {self.f_free_hz:.6g} is more than 5% off the word")
+        if not 0 < self.tsam_delay_s < T_REF / 4:
+            raise ModelError(f"tsam_delay_s {self.tsam_delay_s!r} must lie between 0 and a quarter period")
+        if not 0.3 < self.vdd < 1.2:
+            raise ModelError(f"vdd {self.vdd!r} is not a supply voltage")
+        if not 0 <= self.divider_delay_s < 0.5 / (self.n_word * F_REF):
+            raise ModelError(f"divider_delay_s {self.divider_delay_s!r} must lie within half a ring period")
+        kick_table(self)
+
+
+def kick_table(params):
+    """The measured kick curve as arrays, checked: increasing offsets inside half a ring period."""
+    try:
+        offsets = np.asarray(params.kick_offsets_s, dtype=float)
+        kicks = np.asarray(params.kick_s, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("the kick curve holds a value that is not a number") from None
+    if offsets.ndim != 1 or kicks.ndim != 1 or offsets.size != kicks.size:
+        raise ModelError(f"kick curve: {offsets.size} offsets and {kicks.size} kicks")
+    if not 2 <= offsets.size <= KICK_POINTS_MAX:
+        raise ModelError(f"kick curve has {offsets.size} points, 2 to {KICK_POINTS_MAX} are needed")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(kicks))):
+        raise ModelError("kick curve holds a value that is not finite")
+    if np.any(np.diff(offsets) <= 0):
+        raise ModelError("kick offsets must increase")
+    half = 0.5 / (params.n_word * F_REF)
+    if offsets[0] <= -half or offsets[-1] >= half:
+        raise ModelError("kick offsets must lie within half a ring period")
+    if np.any(np.abs(kicks) >= half):
+        raise ModelError("a kick of half a ring period or more is not a measured kick")
+    return offsets, kicks
+
+
+def kick_at(params, errors):
+    """Kick for the given errors, interpolated exactly as the Verilog-A model does.
+
+    The table is closed by zero kick at half a ring period on each side and joined by a
+    monotone cubic (Fritsch and Carlson slopes, secant slopes at the ends).
+    """
+    offsets, kicks = kick_table(params)
+    half = 0.5 / (params.n_word * F_REF)
+    xs = np.concatenate([[-half], offsets, [half]])
+    ys = np.concatenate([[0.0], kicks, [0.0]])
+    secant = np.diff(ys) / np.diff(xs)
+    widths = np.diff(xs)
+    slopes = np.empty_like(xs)
+    slopes[0], slopes[-1] = secant[0], secant[-1]
+    for i in range(1, xs.size - 1):
+        left, right = secant[i - 1], secant[i]
+        if left * right <= 0:
+            slopes[i] = 0.0
+        else:
+            w_left = 2 * widths[i] + widths[i - 1]
+            w_right = widths[i] + 2 * widths[i - 1]
+            slopes[i] = (w_left + w_right) / (w_left / left + w_right / right)
+    errors = np.asarray(errors, dtype=float)
+    period = 2 * half
+    wrapped = errors - period * np.round(errors / period)
+    segment = np.clip(np.searchsorted(xs, wrapped, side="right") - 1, 0, xs.size - 2)
+    h = widths[segment]
+    t = (wrapped - xs[segment]) / h
+    return (ys[segment] * (2 * t**3 - 3 * t**2 + 1) + h * slopes[segment] * (t**3 - 2 * t**2 + t)
+            + ys[segment + 1] * (3 * t**2 - 2 * t**3) + h * slopes[segment + 1] * (t**3 - t**2))
+
+
+def drift_per_period(params):
+    """Change of the error over one reference period from the ring's offset at the held codes."""
+    f_nom = params.n_word * F_REF
+    return (params.f_free_hz - f_nom) / f_nom * T_REF
+
+
+def lock_error(params):
+    """Error that the held codes settle to, where the kick cancels the drift of one period."""
+    offsets, _ = kick_table(params)
+    drift = drift_per_period(params)
+    grid = np.linspace(offsets[0], offsets[-1], 4001)
+    balance = kick_at(params, grid) + drift
+    change = np.flatnonzero((balance[:-1] > 0) & (balance[1:] <= 0))
+    if change.size == 0:
+        raise ModelError(f"no error inside the kick curve holds a drift of {drift * 1e12:.3f} ps a period")
+    low, high = grid[change[0]], grid[change[0] + 1]
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if kick_at(params, middle) + drift > 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+# RUN FOLDER
+
+def prepare(run_dir):
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for tool in ("openvaf", "iverilog", "ngspice"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"{tool} is not on PATH")
+    osdi = run_dir / "ring_phase.osdi"
+    result = subprocess.run(["openvaf", str(VERILOG_A), "-o", str(osdi)], capture_output=True, text=True)
+    if result.returncode != 0 or not osdi.is_file():
+        raise ModelError(f"openvaf failed on {VERILOG_A.name}:\n{result.stdout}{result.stderr}")
+    # ngspice lowers the case of sim_args, so the image gets a lower-case name
+    sources = sorted(RTL_DIR.glob("*.sv")) + [LOGIC_WRAPPER]
+    result = subprocess.run(["iverilog", "-g2012", "-s", "loop_logic", "-o", str(run_dir / "loop_logic.vvp")]
+                            + [str(path) for path in sources], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed on the logic:\n{result.stdout}{result.stderr}")
+    (run_dir / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    return run_dir
+
+
+# DECK
+
+def _pwl(points):
+    return "PWL(" + " ".join(f"{time:.9e} {value:.9g}" for time, value in points) + ")"
+
+
+def tsam_timing(tsams, t_stop):
+    """Sources for the time from the nearest tsam edge (ps) and the window around each edge.
+
+    The time jumps halfway between edges, where the window is closed, so nothing in the
+    model sees the jump.
+    """
+    bounds = [0.0] + [0.5 * (a + b) for a, b in zip(tsams[:-1], tsams[1:])] + [t_stop]
+    delta, window = [], []
+    for index, tsam in enumerate(tsams):
+        start, end = bounds[index], bounds[index + 1]
+        if index > 0:
+            start += 0.5e-12
+        for time in sorted({start, tsam - 6 * PULSE_SIGMA, tsam, tsam + 6 * PULSE_SIGMA, end}):
+            if start <= time <= end:
+                delta.append((time, (time - tsam) * 1e12))
+        opened = max(start + 2 * WINDOW_RAMP, tsam - 0.4 * T_REF)
+        closed = min(end - 2 * WINDOW_RAMP, tsam + 0.4 * T_REF)
+        if index == 0:
+            window.append((0.0, 0.0))
+        window += [(opened - WINDOW_RAMP, 0.0), (opened, 1.0), (closed, 1.0), (closed + WINDOW_RAMP, 0.0)]
+    window.append((t_stop, 0.0))
+    return "\n".join(["* TSAM TIMING", f"vtdelta tdelta 0 {_pwl(delta)}", f"vwindow window 0 {_pwl(window)}", ""])
+
+
+def model_card(params, t_origin, strength_scaled=False):
+    offsets, kicks = kick_table(params)
+    f_nom = params.n_word * F_REF
+    values = {
+        "f_nom": f_nom, "t_ref": T_REF, "t_origin": t_origin,
+        "f_free": params.f_free_hz, "fine_ref": params.fine0, "fine_gain": params.fine_gain_hz,
+        "band_ref": params.band, "band_gain": params.band_gain_hz,
+        "vdd0": params.vdd, "supply_gain": params.supply_gain_hz_per_v, "vdd": params.vdd,
+        "strength_ref": params.strength, "strength_scaled": 1 if strength_scaled else 0,
+        "pulse_sigma": PULSE_SIGMA, "divider_delay": params.divider_delay_s, "kick_n": offsets.size,
+    }
+    for i, (offset, kick) in enumerate(zip(offsets, kicks)):
+        values[f"kick_x{i}"] = offset
+        values[f"kick_y{i}"] = kick
+    lines = [".model ring ring_phase"]
+    lines += [f"+ {name}={value:.12g}" for name, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def logic(params, plusargs, enable_at, run_from_start=False):
+    vdd = params.vdd
+    args = " ".join(f'"+{name}={value}"' for name, value in plusargs.items())
+    outputs = deck.CODE_OUTPUTS + deck.FLAG_OUTPUTS
+    seld = [f"seld{k}" for k in range(8)]
+    analog_out = [name for name in deck.CODE_OUTPUTS if name not in seld] + [f"sel{k}" for k in range(8)]
+    lines = [
+        "* LOGIC",
+        f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
+        f"rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
+        f".model from_logic dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} "
+        f"t_rise={DAC_EDGE} t_fall={DAC_EDGE})",
+        f".model inverted d_inverter(rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
+        f".model flop d_dff(clk_delay={BRIDGE_DELAY} set_delay={BRIDGE_DELAY} reset_delay={BRIDGE_DELAY} "
+        f"rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
+        ".model high d_pullup",
+        f'.model logic d_cosim simulation="ivlng" delay={LOGIC_DELAY} sim_args=["loop_logic.vvp" {args}]',
+        f"vrst_n rst_n 0 PWL(0 0 {RESET_UNTIL:.4e} 0 {RESET_UNTIL + 20e-12:.4e} {vdd})",
+        f"venable enable 0 PWL(0 0 {enable_at:.6e} 0 {enable_at + 20e-12:.6e} {vdd})",
+        "alogic_in [ref rst_n enable pre1 spre0 spre1 " + " ".join(f"snap{k}" for k in range(8)) + "] ["
+        + " ".join("d_" + name for name in deck.LOGIC_INPUTS) + "] to_logic",
+        "alogic [" + " ".join("d_" + name for name in deck.LOGIC_INPUTS) + "] ["
+        + " ".join("d_" + name for name in outputs) + "] logic",
+        "",
+        "* RETIME ON REFBN",
+        "arefbn d_refb d_refbn inverted",
+    ]
+    lines += [f"aretime{k} d_seld{k} d_refbn NULL NULL d_sel{k} NULL flop" for k in range(8)]
+    lines.append("")
+    if run_from_start:
+        lines.append(f"vrun run 0 {vdd}")
+    else:
+        # the ring phase stays on the ideal ramp until injection is enabled, so the error
+        # at the first injection is set by the phase origin alone
+        lines += ["apull d_one high", "arun d_one d_inj_en NULL NULL d_run NULL flop",
+                  "arun_out [d_run] [run] from_logic"]
+    lines.append("aout [" + " ".join("d_" + name for name in analog_out) + "] [" + " ".join(analog_out)
+                 + "] from_logic")
+    lines.append("aflags [" + " ".join("d_" + name for name in deck.FLAG_OUTPUTS) + "] ["
+                 + " ".join("flag_" + name for name in deck.FLAG_OUTPUTS) + "] from_logic")
+    return "\n".join(lines) + "\n"
+
+
+def ring_instance():
+    ports = (["tdelta", "window", "run", "inj_en"] + [f"sel{k}" for k in range(8)]
+             + [f"band{i}" for i in range(5)] + [f"fine{i}" for i in range(8)]
+             + [f"str{i}" for i in range(4)] + ["vsense", "pre1", "spre0", "spre1"]
+             + [f"snap{k}" for k in range(8)] + ["inj_error", "lead"])
+    return "* RING\nnring " + " ".join(ports) + " ring\n"
+
+
+def control(wr_name, vectors, t_stop):
+    return "\n".join([
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"tran {T_STEP_MAX / 10:.3e} {t_stop:.9e} 0 {T_STEP_MAX:.3e} uic",
+        f"wrdata {wr_name} " + " ".join(vectors),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# RUNS
+
+def _plan(params, periods, step_s, step_after):
+    """Reference edges, the index of the first injection's edge, and the stop time."""
+    if int(periods) != periods or periods < 1:
+        raise ModelError(f"periods must be a positive whole number ({periods!r})")
+    arm = 1
+    first = arm + 1
+    rises = [FIRST_EDGE + index * T_REF for index in range(first + periods + 1)]
+    for index in range(first + step_after, len(rises)):
+        rises[index] += step_s
+    tsams = [rise + params.tsam_delay_s for rise in rises]
+    t_stop = tsams[first + periods - 1] + READ_AFTER_TSAM + 0.1e-9
+    return rises, tsams, arm, first, t_stop
+
+
+def _run(run_dir, params, start_error_s, periods, track, step_s=0.0, step_after=0, name="settle"):
+    if not isinstance(params, Params):
+        raise ModelError(f"params must be a Params, not {type(params).__name__}")
+    params.validate()
+    for label, value in (("start error", start_error_s), ("step", step_s)):
+        if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+            raise ModelError(f"{label} {value!r} is not a number")
+    period = 1 / (params.n_word * F_REF)
+    if abs(start_error_s) >= 0.5 * period:
+        raise ModelError(f"start error {start_error_s!r} is half a ring period or more")
+    run_dir = prepare(run_dir)
+    vdd = params.vdd
+    f_nom = params.n_word * F_REF
+    rises, tsams, arm, first, t_stop = _plan(params, periods, step_s, step_after)
+
+    # phase origin: the ring leads node 0 of the first injection's tsam by start_error_s
+    armed = rises[arm] + T_REF / 2 + BRIDGE_DELAY + LOGIC_DELAY + BRIDGE_DELAY + DAC_EDGE / 2
+    lead_at_first = (params.f_free_hz - f_nom) / f_nom * (tsams[first] - armed)
+    t_origin = tsams[first] - start_error_s + lead_at_first
+
+    plusargs = {"fcw": int(round(params.n_word * 2 ** FRACTION_BITS)), "manual": 1, "band": params.band,
+                "fine": params.fine0, "str": params.strength, "track": 1 if track else 0, "pointer": 0}
+    text = "\n".join([f"* ricochet-edge loop model, {name} run", ".option method=trap reltol=1e-6", ""])
+    text += deck.reference(vdd, rises, t_stop)
+    text += tsam_timing(tsams, t_stop)
+    text += logic(params, plusargs, rises[arm] + ENABLE_AFTER_ARM)
+    text += f"vsense vsense 0 {vdd}\n"
+    text += ring_instance()
+    text += model_card(params, t_origin)
+    vectors = (["v(ref)", "v(inj_en)", "v(run)", "v(inj_error)", "v(lead)", "v(pre1)", "v(spre0)", "v(spre1)",
+                "v(snap0)"] + [f"v(fine{i})" for i in range(8)] + [f"v(sel{k})" for k in range(8)])
+    text += control(f"{name}.txt", vectors, t_stop)
+    deck_path = run_dir / f"{name}.sp"
+    deck_path.write_text(text)
+    wave, cpu = deck.ngspice(deck_path, run_dir / f"{name}.log", t_stop, run_dir / f"{name}.txt")
+    missing = [vector for vector in vectors if vector not in wave]
+    if missing:
+        raise ModelError(f"{name}: vectors {', '.join(missing)} missing from the run")
+    return _results(wave, params, tsams, first, periods, cpu, name)
+
+
+def _results(wave, params, tsams, first, periods, cpu, name):
+    t = wave["time"]
+    vdd = params.vdd
+    enabled = crossings(t, wave["v(inj_en)"], vdd / 2, "rise")
+    if enabled.size != 1:
+        raise ModelError(f"{name}: inj_en rose {enabled.size} times, once is expected")
+    tsams = np.asarray(tsams)
+    injections = tsams[tsams > enabled[0]]
+    if params.n_word != round(params.n_word) and injections[0] != tsams[first]:
+        # in fractional mode the start phase holds for one reference edge only
+        raise ModelError(f"{name}: the first injection came at {injections[0] * 1e9:.3f} ns, "
+                         f"not at {tsams[first] * 1e9:.3f} ns")
+    injections = injections[:periods]
+    if injections.size < periods:
+        raise ModelError(f"{name}: {injections.size} injections of {periods} inside the run")
+    reads = injections + READ_AFTER_TSAM
+    if reads[-1] > t[-1]:
+        raise ModelError(f"{name}: the run ends before the last injection was read")
+    error = np.interp(reads, t, wave["v(inj_error)"]) * 1e-12
+    fine = np.zeros(injections.size, dtype=int)
+    for i in range(8):
+        fine += (np.interp(injections, t, wave[f"v(fine{i})"]) > vdd / 2).astype(int) << i
+    selected = np.array([[np.interp(read, t, wave[f"v(sel{k})"]) > vdd / 2 for k in range(8)] for read in reads])
+    if np.any(selected.sum(axis=1) != 1):
+        raise ModelError(f"{name}: the select is not one-hot at every injection")
+    if not np.all(np.isfinite(error)):
+        raise ModelError(f"{name}: the model's error is not finite")
+    return {"tsam": injections, "error": error, "fine": fine, "pointer": np.argmax(selected, axis=1),
+            "cpu_s": cpu}
+
+
+def settling_run(run_dir, params, start_error_s, periods=100, track=True):
+    """The model with the logic in manual mode from start_error_s at the first injection, for periods
+    reference periods; the error (s) at each injection is positive when the ring is early."""
+    return _run(run_dir, params, start_error_s, periods, track, name="settle")
+
+
+def step_run(run_dir, params, step_s, periods=22, step_after=2):
+    """The model started in lock with the fine code held, the reference delayed by step_s from
+    injection step_after on, so the error rises by step_s there."""
+    if int(step_after) != step_after or not 0 <= step_after < periods:
+        raise ModelError(f"step_after must be a whole number below periods ({step_after!r})")
+    return _run(run_dir, params, lock_error(params), periods, False, step_s=step_s,
+                step_after=int(step_after), name="step")
