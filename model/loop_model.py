@@ -33,6 +33,7 @@ READ_AFTER_TSAM = T_REF / 8   # the held error is read here, after the kick, bef
 LOGIC_DELAY = 10e-12          # d_cosim output delay
 BRIDGE_DELAY = 1e-12
 DAC_EDGE = 10e-12
+RUN_DELAY = 50e-12            # codes that move with inj_en settle before the ring phase runs
 
 
 class ModelError(BenchError):
@@ -171,7 +172,7 @@ def lock_error(params):
 # RUN FOLDER
 
 def prepare(run_dir):
-    run_dir = Path(run_dir)
+    run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     for tool in ("openvaf", "iverilog", "ngspice"):
         if shutil.which(tool) is None:
@@ -273,7 +274,10 @@ def logic(params, plusargs, enable_at, run_from_start=False):
     else:
         # the ring phase stays on the ideal ramp until injection is enabled, so the error
         # at the first injection is set by the phase origin alone
-        lines += ["apull d_one high", "arun d_one d_inj_en NULL NULL d_run NULL flop",
+        lines += [f".model run_flop d_dff(clk_delay={RUN_DELAY} set_delay={BRIDGE_DELAY} "
+                  f"reset_delay={BRIDGE_DELAY} rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
+                  "apull d_one high", "areset d_rst_n d_reset inverted",
+                  "arun d_one d_inj_en NULL d_reset d_run NULL run_flop",
                   "arun_out [d_run] [run] from_logic"]
     lines.append("aout [" + " ".join("d_" + name for name in analog_out) + "] [" + " ".join(analog_out)
                  + "] from_logic")
@@ -313,7 +317,7 @@ def _plan(params, periods, step_s, step_after):
         raise ModelError(f"periods must be a positive whole number ({periods!r})")
     arm = 1
     first = arm + 1
-    rises = [FIRST_EDGE + index * T_REF for index in range(first + periods + 1)]
+    rises = [FIRST_EDGE + index * T_REF for index in range(first + periods)]
     for index in range(first + step_after, len(rises)):
         rises[index] += step_s
     tsams = [rise + params.tsam_delay_s for rise in rises]
@@ -337,7 +341,7 @@ def _run(run_dir, params, start_error_s, periods, track, step_s=0.0, step_after=
     rises, tsams, arm, first, t_stop = _plan(params, periods, step_s, step_after)
 
     # phase origin: the ring leads node 0 of the first injection's tsam by start_error_s
-    armed = rises[arm] + T_REF / 2 + BRIDGE_DELAY + LOGIC_DELAY + BRIDGE_DELAY + DAC_EDGE / 2
+    armed = rises[arm] + T_REF / 2 + BRIDGE_DELAY + LOGIC_DELAY + RUN_DELAY + DAC_EDGE / 2
     lead_at_first = (params.f_free_hz - f_nom) / f_nom * (tsams[first] - armed)
     t_origin = tsams[first] - start_error_s + lead_at_first
 

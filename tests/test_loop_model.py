@@ -1,0 +1,149 @@
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import model.loop_model as loop_model
+from model.loop_model import ModelError, Params, kick_at, lock_error, settling_run, step_run
+
+CASES = Path(__file__).resolve().parent / "cases"
+BETA = 0.13
+OFFSET_HZ = 1e6
+WORD_HZ = 16 * 250e6
+DRIFT = OFFSET_HZ / WORD_HZ * 4e-9          # 1 ps a reference period, ring early
+START = 25e-12
+
+
+def linear_params(**changes):
+    # points out to 60 ps keep the interpolated curve exactly linear within 45 ps
+    offsets = [x * 1e-12 for x in (-60, -45, -30, -15, 0, 15, 30, 45, 60)]
+    values = dict(f_free_hz=WORD_HZ + OFFSET_HZ, fine0=128, fine_gain_hz=-1.25e6,
+                  kick_offsets_s=offsets, kick_s=[-BETA * x for x in offsets], tsam_delay_s=60e-12,
+                  band=10, strength=8, vdd=0.7)
+    values.update(changes)
+    return Params(**values)
+
+
+# KICK CURVE
+
+def test_kick_is_linear_inside_the_table():
+    params = linear_params()
+    errors = np.linspace(-45e-12, 45e-12, 7)
+    assert kick_at(params, errors) == pytest.approx(-BETA * errors, abs=1e-18)
+
+
+def test_kick_closes_to_zero_at_half_a_period():
+    params = linear_params()
+    assert kick_at(params, [-125e-12, 125e-12]) == pytest.approx([0, 0], abs=1e-18)
+    assert kick_at(params, 100e-12) < 0 < kick_at(params, -100e-12)
+
+
+def test_lock_error_balances_the_drift():
+    assert lock_error(linear_params()) == pytest.approx(DRIFT / BETA, rel=1e-6)
+    assert lock_error(linear_params(f_free_hz=WORD_HZ - OFFSET_HZ)) == pytest.approx(-DRIFT / BETA, rel=1e-6)
+
+
+# RUNS
+
+def test_settling_decays_with_beta_to_the_drift(tmp_path):
+    result = settling_run(tmp_path / "settle", linear_params(), START, periods=40, track=False)
+    error = result["error"]
+    assert error.size == 40 and result["tsam"].size == 40
+    assert np.all(np.diff(result["tsam"]) == pytest.approx(4e-9, rel=1e-9))
+    assert error[0] == pytest.approx(START, abs=0.02e-12)
+
+    # e[n+1] = (1 - beta) e[n] + drift, so the distance to drift/beta shrinks by 1 - beta
+    settled = DRIFT / BETA
+    ratios = (error[1:11] - settled) / (error[:10] - settled)
+    assert ratios == pytest.approx(np.full(10, 1 - BETA), abs=0.002)
+    expected = settled + (START - settled) * (1 - BETA) ** np.arange(40)
+    assert error == pytest.approx(expected, abs=0.03e-12)
+    assert np.all(result["fine"] == 128)
+    assert np.all(result["pointer"] == 0)
+    assert result["cpu_s"] > 0
+
+
+def test_ring_late_settles_late(tmp_path):
+    params = linear_params(f_free_hz=WORD_HZ - OFFSET_HZ)
+    error = settling_run(tmp_path / "late", params, -START, periods=40, track=False)["error"]
+    assert error[0] == pytest.approx(-START, abs=0.02e-12)
+    expected = -DRIFT / BETA + (-START + DRIFT / BETA) * (1 - BETA) ** np.arange(40)
+    assert error == pytest.approx(expected, abs=0.03e-12)
+
+
+def test_step_moves_the_error_by_the_step_and_decays(tmp_path):
+    step = 25e-12
+    error = step_run(tmp_path / "step", linear_params(), step, periods=12, step_after=2)["error"]
+    settled = DRIFT / BETA
+    assert error[:2] == pytest.approx([settled, settled], abs=0.02e-12)
+    assert error[2] == pytest.approx(settled + step, abs=0.02e-12)
+    assert error[3:] - settled == pytest.approx(step * (1 - BETA) ** np.arange(1, 10), abs=0.03e-12)
+
+
+# PARAMETERS
+
+def test_missing_parameter_fails():
+    values = dict(f_free_hz=WORD_HZ, fine0=128, fine_gain_hz=-1.25e6, kick_offsets_s=[-1e-11, 1e-11],
+                  kick_s=[1e-12, -1e-12], tsam_delay_s=60e-12, band=10, strength=8)
+    with pytest.raises(TypeError):
+        Params(**values)
+
+
+@pytest.mark.parametrize("changes", [
+    {"fine_gain_hz": 1.25e6},
+    {"fine_gain_hz": math.nan},
+    {"f_free_hz": "4e9"},
+    {"fine0": 300},
+    {"band": 10.5},
+    {"vdd": None},
+    {"tsam_delay_s": -5e-12},
+    {"n_word": 16.1},
+    {"kick_s": [0.0] * 8},
+    {"kick_s": ["a"] * 9},
+    {"kick_offsets_s": [x * 1e-12 for x in (-60, -45, -30, 0, -15, 15, 30, 45, 60)]},
+    {"kick_offsets_s": [x * 1e-12 for x in (-130, -45, -30, -15, 0, 15, 30, 45, 60)]},
+])
+def test_garbled_parameter_fails(changes):
+    with pytest.raises(ModelError):
+        linear_params(**changes)
+
+
+def test_parameter_garbled_after_construction_fails_before_a_run(tmp_path):
+    params = linear_params()
+    params.f_free_hz = math.inf
+    with pytest.raises(ModelError):
+        settling_run(tmp_path / "garbled", params, START, periods=3)
+    with pytest.raises(ModelError):
+        settling_run(tmp_path / "garbled", replace(linear_params(), kick_s=[]), START, periods=3)
+
+
+# FAILED RUNS
+
+def test_garbled_model_source_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop_model, "VERILOG_A", CASES / "model_garbled.va")
+    with pytest.raises(ModelError, match="openvaf"):
+        settling_run(tmp_path / "source", linear_params(), START, periods=3)
+
+
+def test_missing_logic_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop_model, "LOGIC_WRAPPER", CASES / "model_no_such_wrapper.sv")
+    with pytest.raises(ModelError, match="iverilog"):
+        settling_run(tmp_path / "logic", linear_params(), START, periods=3)
+
+
+def test_unfinished_analysis_fails(tmp_path, monkeypatch):
+    control = loop_model.control
+    monkeypatch.setattr(loop_model, "control", lambda name, vectors, t_stop: control(name, vectors, t_stop / 2))
+    with pytest.raises(loop_model.BenchError, match="stopped"):
+        settling_run(tmp_path / "short", linear_params(), START, periods=3)
+
+
+def test_missing_vector_fails(tmp_path, monkeypatch):
+    control = loop_model.control
+    monkeypatch.setattr(loop_model, "control",
+                        lambda name, vectors, t_stop: control(name, [v for v in vectors if v != "v(inj_error)"],
+                                                              t_stop))
+    with pytest.raises(ModelError, match="inj_error"):
+        settling_run(tmp_path / "vector", linear_params(), START, periods=3)
