@@ -35,13 +35,10 @@ module loop_logic (
   logic        selftest = 1'b0;
   logic [20:0] fcw         = 21'd16 << 16;
   logic        boot_n      = 1'b1;
-  logic [3:0]  str_target;
   logic [4:0]  band;
   logic [7:0]  fine;
   logic [3:0]  str;
   logic [7:0]  seld;
-  logic [4:0]  rise_gray;
-  logic [4:0]  fall_gray;
 
   // PRESETS FROM PLUSARGS
   // +fcw= takes either a real word (16.015625) or the 21-bit integer (1049600).
@@ -73,46 +70,43 @@ module loop_logic (
     #0 boot_n = 1'b1;
   end
 
-  strength_table table_lookup (.band (band_preset), .target (str_target));
-
   ricochet_ctrl ctrl (
-    .refb           (refb),
-    .rst_n          (rst_n && boot_n),
-    .fcw            (fcw),
-    .enable         (enable),
-    .track_enable   (track),
-    .pointer_preset (pointer_preset),
-    .band_preset    (band_preset),
-    .fine_preset    (fine_preset),
-    .str_preset     (str_from_table ? str_target : str_preset),
-    .snap           ({snap7, snap6, snap5, snap4, snap3, snap2, snap1, snap0}),
-    .band           (band),
-    .fine           (fine),
-    .str            (str),
-    .inj_en         (inj_en),
-    .seld           (seld)
-  );
-
-  pre_counter counter (
-    .pre1      (pre1),
-    .rst_n     (rst_n && boot_n),
-    .rise_gray (rise_gray),
-    .fall_gray (fall_gray),
-    .clk_div   (clk_div)
+    .refb            (refb),
+    .rst_n           (rst_n && boot_n),
+    .enable          (enable),
+    .pre1            (pre1),
+    .spre            ({spre1, spre0}),
+    .snap            ({snap7, snap6, snap5, snap4, snap3, snap2, snap1, snap0}),
+    .pclk            (refb),
+    .write           (1'b0),
+    .address         (3'd0),
+    .write_data      (21'd0),
+    .read_data       (),
+    .ctrl_preset     ({1'b0, selftest, manual, 1'b1}),
+    .fcw_preset      (fcw),
+    .strength_preset ({!str_from_table, 3'd3, str_preset}),
+    .codes_preset    ({band_preset, fine_preset}),
+    .track_enable    (track),
+    .pointer_preset  (pointer_preset),
+    .band            (band),
+    .fine            (fine),
+    .str             (str),
+    .inj_en          (inj_en),
+    .seld            (seld),
+    .ref_en          (ref_en),
+    .clk_div         (clk_div),
+    .lock            (lock),
+    .lol             (lol),
+    .lor             (lor),
+    .freq_err        (freq_err),
+    .cal_fail        (cal_fail),
+    .test_done       (test_done),
+    .test_pass       (test_pass)
   );
 
   assign {band4, band3, band2, band1, band0} = band;
   assign {fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0} = fine;
   assign {str3, str2, str1, str0} = str;
   assign {seld7, seld6, seld5, seld4, seld3, seld2, seld1, seld0} = seld;
-
-  assign ref_en    = 1'b1;
-  assign lock      = 1'b0;
-  assign lol       = 1'b0;
-  assign lor       = 1'b0;
-  assign freq_err  = 1'b0;
-  assign cal_fail  = 1'b0;
-  assign test_done = 1'b0;
-  assign test_pass = 1'b0;
 
 endmodule

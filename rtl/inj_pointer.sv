@@ -6,7 +6,8 @@ module inj_pointer (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              clear,
-  input  logic       [2:0]  start,         // pointer after reset or clear
+  input  logic       [2:0]  preset,        // pointer after reset
+  input  logic       [2:0]  start,         // pointer after clear
   input  logic              advance,
   input  logic       [2:0]  m,
   input  logic signed [2:0] y,
@@ -21,8 +22,8 @@ module inj_pointer (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      pointer <= start;
-      seld    <= 8'b0000_0001 << start;
+      pointer <= preset;
+      seld    <= 8'b0000_0001 << preset;
     end else if (clear) begin
       pointer <= start;
       seld    <= 8'b0000_0001 << start;

@@ -5,6 +5,7 @@ module tb_inj_pointer;
   logic              clk = 1'b0;
   logic              rst_n = 1'b1;
   logic       [2:0]  start = 3'd0;
+  logic       [2:0]  preset = 3'd0;
   logic              clear = 1'b0;
   logic              advance = 1'b0;
   logic       [2:0]  m = '0;

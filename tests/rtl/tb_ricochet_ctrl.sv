@@ -6,23 +6,52 @@ module tb_ricochet_ctrl;
 
   logic        refb = 1'b0;
   logic        rst_n = 1'b1;
-  logic [20:0] fcw = 21'd16 << 16;
   logic        enable = 1'b0;
+  logic        pre1 = 1'b0;
+  logic [1:0]  spre = 2'd0;
+  logic [7:0]  snap = '0;
+  logic        pclk = 1'b0;
+  logic        write = 1'b0;
+  logic [2:0]  address = 3'd0;
+  logic [20:0] write_data = '0;
+  logic [20:0] read_data;
+  logic [3:0]  ctrl_preset = 4'b0011;
+  logic [20:0] fcw_preset = 21'd16 << 16;
+  logic [7:0]  strength_preset = {1'b1, 3'd3, 4'd8};
+  logic [12:0] codes_preset = {5'd12, 8'd128};
   logic        track_enable = 1'b1;
   logic [2:0]  pointer_preset = 3'd0;
-  logic [4:0]  band_preset = 5'd12;
-  logic [7:0]  fine_preset = 8'd128;
-  logic [3:0]  str_preset = 4'd8;
-  logic [7:0]  snap = '0;
   logic [4:0]  band;
   logic [7:0]  fine;
   logic [3:0]  str;
   logic        inj_en;
   logic [7:0]  seld;
+  logic        ref_en;
+  logic        clk_div;
+  logic        lock;
+  logic        lol;
+  logic        lor;
+  logic        freq_err;
+  logic        cal_fail;
+  logic        test_done;
+  logic        test_pass;
+  logic [20:0] fcw = 21'd16 << 16;
 
   int errors = 0;
 
   ricochet_ctrl dut (.*);
+
+  // REGISTER PORT
+  always #5000 pclk = ~pclk;
+
+  task automatic register_write(input logic [2:0] where, input logic [20:0] value);
+    @(negedge pclk);
+    address    = where;
+    write_data = value;
+    write      = 1'b1;
+    @(negedge pclk);
+    write = 1'b0;
+  endtask
 
   // REFERENCE
   always #(Period / 2) refb = ~refb;
@@ -75,9 +104,19 @@ module tb_ricochet_ctrl;
     end
   end
 
+  // CODE TIMING
+  always @(band or fine or str or inj_en)
+    if (rst_n && refb) begin
+      $display("ERROR: a code or inj_en moved while refb was high at %0t", $time);
+      errors++;
+    end
+
   task automatic check_known(input string where);
-    if ($isunknown({band, fine, str, inj_en, seld})) begin
-      $display("ERROR: %s: unknown output", where);
+    // A reduction XOR is unknown when any bit is, whatever the width.
+    if ((^{band, fine, str, inj_en, seld, ref_en, lock, lol, lor, cal_fail,
+           test_done, test_pass}) === 1'bx) begin
+      $display("ERROR: %s: unknown output %b %b %b %b %b %b %b %b %b %b %b %b",
+               where, band, fine, str, inj_en, seld, ref_en, lock, lol, lor, cal_fail, test_done, test_pass);
       errors++;
     end
   endtask
@@ -91,6 +130,8 @@ module tb_ricochet_ctrl;
     @(posedge refb);
     @(posedge refb);
     fcw = 21'(word);
+    register_write(3'd1, fcw);
+    repeat (20) @(posedge refb);
     lead_offset = offset;
     ring_phase = 0;
     worst_lead = 0;
@@ -125,33 +166,31 @@ module tb_ricochet_ctrl;
     #10 rst_n = 1'b0;
     #1;
     check_known("under reset");
-    if (band != 5'd12 || fine != 8'd128 || str != 4'd8 || inj_en || seld != 8'd1) begin
+    if (band != 5'd12 || fine != 8'd128 || str != 4'd8 || inj_en || seld != 8'd1
+        || lock || lol || lor || cal_fail || !ref_en) begin
       $display("ERROR: reset gave band %0d fine %0d str %0d inj_en %b seld %b",
                band, fine, str, inj_en, seld);
       errors++;
     end
     #(3 * Period) rst_n = 1'b1;
 
-    // PRESETS LOAD WHILE DISABLED
-    band_preset = 5'd7;
-    fine_preset = 8'd40;
-    str_preset = 4'd3;
-    @(posedge refb);
-    #1;
-    if (band != 5'd12) begin
-      $display("ERROR: band moved on the rising edge of refb");
-      errors++;
-    end
+    // CODES FROM THE REGISTER PORT
+    register_write(3'd3, {5'd7, 8'd40});
+    register_write(3'd2, {1'b1, 3'd3, 4'd3});
+    repeat (20) @(posedge refb);
     @(negedge refb);
     #1;
     if (band != 5'd7 || fine != 8'd40 || str != 4'd3) begin
-      $display("ERROR: presets did not load while disabled");
+      $display("ERROR: register codes did not reach the outputs");
       errors++;
     end
-    band_preset = 5'd12;
-    fine_preset = 8'd128;
-    str_preset = 4'd8;
-    @(posedge refb);
+    register_write(3'd3, {5'd12, 8'd128});
+    register_write(3'd2, {1'b1, 3'd3, 4'd8});
+    repeat (20) @(posedge refb);
+    if (band != 5'd12 || str != 4'd8) begin
+      $display("ERROR: codes did not follow the register");
+      errors++;
+    end
 
     // INJECTION ENABLE TIMING
     #300 enable = 1'b1;
