@@ -23,7 +23,8 @@ KICK_POINTS_MAX = 16          # table size of the Verilog-A model
 FRACTION_BITS = 16
 
 # RUN SETTINGS
-T_STEP_MAX = 10e-12           # resolves pre1 edges to a small part of its 1 ns period
+T_RECORD = 25e-12            # written record
+T_STEP_MAX = 50e-12           # pre1 edges need only be seen, the kicks are placed by breakpoints
 RESET_UNTIL = 0.3e-9
 FIRST_EDGE = 1.0e-9           # one reference period with enable low before the arming edge
 ENABLE_AFTER_ARM = 0.1e-9
@@ -295,12 +296,22 @@ def ring_instance():
 
 
 def control(wr_name, vectors, t_stop):
+    # the written record is resampled on a uniform grid, because the solver's own points
+    # are far too many for a long run, and the codes are written as numbers
+    vdd = "v(vsense)"
+    fine = " + ".join(f"{2 ** i}*v(fine{i})" for i in range(8))
+    pointer = " + ".join(f"{k}*v(sel{k})" for k in range(1, 8))
+    selected = " + ".join(f"v(sel{k})" for k in range(8))
     return "\n".join([
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        f"tran {T_STEP_MAX / 10:.3e} {t_stop:.9e} 0 {T_STEP_MAX:.3e} uic",
+        f"tran {T_RECORD:.3e} {t_stop:.9e} 0 {T_STEP_MAX:.3e} uic",
+        "linearize",
+        f"let fine_code = ({fine}) / {vdd}",
+        f"let pointer_code = ({pointer}) / {vdd}",
+        f"let sel_count = ({selected}) / {vdd}",
         f"wrdata {wr_name} " + " ".join(vectors),
         "quit",
         ".endc",
@@ -322,6 +333,7 @@ def _plan(params, periods, step_s, step_after):
         rises[index] += step_s
     tsams = [rise + params.tsam_delay_s for rise in rises]
     t_stop = tsams[first + periods - 1] + READ_AFTER_TSAM + 0.1e-9
+    t_stop = math.ceil(t_stop / T_RECORD) * T_RECORD      # the resampled record ends on its grid
     return rises, tsams, arm, first, t_stop
 
 
@@ -354,8 +366,8 @@ def _run(run_dir, params, start_error_s, periods, track, step_s=0.0, step_after=
     text += f"vsense vsense 0 {vdd}\n"
     text += ring_instance()
     text += model_card(params, t_origin)
-    vectors = (["v(ref)", "v(inj_en)", "v(run)", "v(inj_error)", "v(lead)", "v(pre1)", "v(spre0)", "v(spre1)",
-                "v(snap0)"] + [f"v(fine{i})" for i in range(8)] + [f"v(sel{k})" for k in range(8)])
+    vectors = ["v(inj_en)", "v(run)", "v(inj_error)", "v(lead)", "v(pre1)", "v(spre0)", "v(spre1)", "v(snap0)",
+               "fine_code", "pointer_code", "sel_count"]
     text += control(f"{name}.txt", vectors, t_stop)
     deck_path = run_dir / f"{name}.sp"
     deck_path.write_text(text)
@@ -385,16 +397,15 @@ def _results(wave, params, tsams, first, periods, cpu, name):
     if reads[-1] > t[-1]:
         raise ModelError(f"{name}: the run ends before the last injection was read")
     error = np.interp(reads, t, wave["v(inj_error)"]) * 1e-12
-    fine = np.zeros(injections.size, dtype=int)
-    for i in range(8):
-        fine += (np.interp(injections, t, wave[f"v(fine{i})"]) > vdd / 2).astype(int) << i
-    selected = np.array([[np.interp(read, t, wave[f"v(sel{k})"]) > vdd / 2 for k in range(8)] for read in reads])
-    if np.any(selected.sum(axis=1) != 1):
+    fine = np.rint(np.interp(injections, t, wave["fine_code"])).astype(int)
+    pointer = np.rint(np.interp(reads, t, wave["pointer_code"])).astype(int)
+    if np.any(np.abs(np.interp(reads, t, wave["sel_count"]) - 1) > 0.01):
         raise ModelError(f"{name}: the select is not one-hot at every injection")
     if not np.all(np.isfinite(error)):
         raise ModelError(f"{name}: the model's error is not finite")
-    return {"tsam": injections, "error": error, "fine": fine, "pointer": np.argmax(selected, axis=1),
-            "cpu_s": cpu}
+    # the lead on the ideal ramp is the output's phase deviation, kept for spur analysis
+    return {"tsam": injections, "error": error, "fine": fine, "pointer": pointer, "cpu_s": cpu,
+            "time": t, "lead": wave["v(lead)"] * 1e-12}
 
 
 def settling_run(run_dir, params, start_error_s, periods=100, track=True):
