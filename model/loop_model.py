@@ -170,6 +170,41 @@ def lock_error(params):
     return 0.5 * (low + high)
 
 
+def worst_spur_dbc(time, lead, f_carrier, start, periods, samples=16):
+    """Worst spur of the output in dBc and its offset in Hz, from the lead of its phase on the
+    ideal ramp (s) over whole reference periods from start.
+
+    The lead is resampled samples times a reference period, and the change from the first
+    sample to the one a whole record later, a frequency offset, is removed as a ramp. Each DFT bin gives the peak phase theta = 2 pi f_carrier a, and the
+    spur is 20 log10(theta / 2) for narrowband phase modulation. DC and whole multiples of the
+    reference are left out, because those are the reference spur and not a fractional one.
+    """
+    time = np.asarray(time, dtype=float)
+    lead = np.asarray(lead, dtype=float)
+    if time.ndim != 1 or lead.shape != time.shape or time.size < 2:
+        raise ModelError("time and lead must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(lead))):
+        raise ModelError("time or lead holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ModelError("time does not increase")
+    if int(periods) != periods or periods < 4 or f_carrier <= 0:
+        raise ModelError(f"{periods!r} periods at {f_carrier!r} Hz cannot give a spectrum")
+    count = int(periods) * samples
+    grid = start + np.arange(count + 1) * (T_REF / samples)
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise ModelError(f"the record covers {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, not the "
+                         f"{periods} periods from {start * 1e9:.3f} ns")
+    phase = np.interp(grid, time, lead)
+    phase = phase[:-1] - (phase[-1] - phase[0]) * np.arange(count) / count
+    amplitude = 2 * np.abs(np.fft.rfft(phase)) / count
+    bins = np.arange(amplitude.size)
+    keep = (bins > 0) & (bins % int(periods) != 0) & (bins < count / 2)
+    worst = bins[keep][np.argmax(amplitude[keep])]
+    theta = 2 * np.pi * f_carrier * amplitude[worst]
+    offset = worst / (periods * T_REF)
+    return (float(20 * np.log10(theta / 2)) if theta > 0 else float("-inf")), float(offset)
+
+
 # RUN FOLDER
 
 def prepare(run_dir):
@@ -421,3 +456,35 @@ def step_run(run_dir, params, step_s, periods=22, step_after=2):
         raise ModelError(f"step_after must be a whole number below periods ({step_after!r})")
     return _run(run_dir, params, lock_error(params), periods, False, step_s=step_s,
                 step_after=int(step_after), name="step")
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(description="settling run of the loop model with a linear kick, for bring-up")
+    parser.add_argument("run_dir")
+    parser.add_argument("--word", type=float, default=16.0)
+    parser.add_argument("--beta", type=float, default=0.13)
+    parser.add_argument("--offset-mhz", type=float, default=1.0, help="ring against the word at the held codes")
+    parser.add_argument("--start-ps", type=float, default=30.0)
+    parser.add_argument("--periods", type=int, default=100)
+    parser.add_argument("--hold", action="store_true", help="fine code held (+track=0)")
+    args = parser.parse_args(argv)
+
+    offsets = [x * 1e-12 for x in (-60, -45, -30, -15, 0, 15, 30, 45, 60)]
+    params = Params(f_free_hz=args.word * F_REF + args.offset_mhz * 1e6, fine0=128, fine_gain_hz=-1.25e6,
+                    kick_offsets_s=offsets, kick_s=[-args.beta * x for x in offsets], tsam_delay_s=60e-12,
+                    band=10, strength=8, vdd=0.7, n_word=args.word)
+    result = settling_run(args.run_dir, params, args.start_ps * 1e-12, periods=args.periods, track=not args.hold)
+    for index, (error, fine) in enumerate(zip(result["error"], result["fine"])):
+        print(f"error_ps_period {index} {error * 1e12:.4f} fine {fine} pointer {result['pointer'][index]}")
+    print(f"expected_offset_ps = {drift_per_period(params) / args.beta * 1e12:.4f}")
+    print(f"cpu_s = {result['cpu_s']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"loop model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 import model.loop_model as loop_model
-from model.loop_model import ModelError, Params, kick_at, lock_error, settling_run, step_run
+from model.loop_model import ModelError, Params, kick_at, lock_error, settling_run, step_run, worst_spur_dbc
 
 CASES = Path(__file__).resolve().parent / "cases"
 BETA = 0.13
@@ -147,3 +147,50 @@ def test_missing_vector_fails(tmp_path, monkeypatch):
                                                               t_stop))
     with pytest.raises(ModelError, match="inj_error"):
         settling_run(tmp_path / "vector", linear_params(), START, periods=3)
+
+
+# SPURS
+
+def tones(*pairs, periods=64, slope=0.0):
+    time = np.arange(periods * 160 + 1) * 25e-12
+    lead = slope * time
+    for frequency, amplitude in pairs:
+        lead = lead + amplitude * np.sin(2 * np.pi * frequency * time + 0.3)
+    return time, lead
+
+
+def test_spur_of_a_known_tone():
+    # 1 ps at 4 GHz is 0.02513 rad of peak phase, -38.02 dBc
+    time, lead = tones((31.25e6, 1e-12))
+    level, offset = worst_spur_dbc(time, lead, 4e9, 0.0, 64)
+    assert level == pytest.approx(20 * np.log10(np.pi * 4e9 * 1e-12), abs=0.01)
+    assert level == pytest.approx(-38.02, abs=0.01)
+    assert offset == pytest.approx(31.25e6)
+    doubled, _ = worst_spur_dbc(time, 2 * lead, 4e9, 0.0, 64)
+    assert doubled - level == pytest.approx(6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second, worst", [(1e-12, 0.5e-12, 3.90625e6), (0.5e-12, 1e-12, 31.25e6)])
+def test_spur_takes_the_larger_tone_in_either_order(first, second, worst):
+    time, lead = tones((3.90625e6, first), (31.25e6, second))
+    level, offset = worst_spur_dbc(time, lead, 4e9, 0.0, 64)
+    assert offset == pytest.approx(worst)
+    assert level == pytest.approx(-38.02, abs=0.01)
+
+
+def test_spur_leaves_out_the_drift_and_the_reference():
+    time, lead = tones((250e6, 4e-12), (31.25e6, 0.01e-12), slope=1e-4)
+    level, offset = worst_spur_dbc(time, lead, 4e9, 0.0, 64)
+    assert offset == pytest.approx(31.25e6)
+    assert level == pytest.approx(-78.02, abs=0.05)
+
+
+def test_spur_fails_on_a_short_or_garbled_record():
+    time, lead = tones((31.25e6, 1e-12))
+    with pytest.raises(ModelError):
+        worst_spur_dbc(time, lead, 4e9, 0.0, 128)
+    lead[100] = math.nan
+    with pytest.raises(ModelError):
+        worst_spur_dbc(time, lead, 4e9, 0.0, 64)
+    with pytest.raises(ModelError):
+        worst_spur_dbc(time[:10], lead, 4e9, 0.0, 64)
