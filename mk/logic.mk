@@ -23,3 +23,9 @@ model-behav: $(RTL_IMAGE)
 	@grep -E '^(error_ps_period|lock_error_ps|static_offset_ps)' build/model/loop_behav.log
 	@if grep -E 'Unable to open|mismatched XSPICE|^ERROR' build/model/loop_behav.log; then exit 1; fi
 	@grep -q '^lock_error_ps' build/model/loop_behav.log
+
+# LOGIC BENCH
+# The loops closed around a behavioural ring and divider in Icarus, every case.
+.PHONY: logic-bench
+logic-bench:
+	tclsh tests/logic/run.tcl

@@ -38,11 +38,11 @@ module fll_track (
   assign dither_sum = {1'b0, dither} + {1'b0, code[5:0]};
   assign fine_sum   = {1'b0, code[13:6]} + dither_sum[6];
 
-  // The output takes the preset asynchronously under reset, so a bench that starts in
-  // lock sees its code from the first instant. The integrator itself waits for a load.
+  // Code and output take the preset asynchronously under reset, so a bench that starts
+  // in lock sees its code from the first instant and can track from the first pulse.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      code   <= '0;
+      code   <= {preset, 6'd0};
       dither <= '0;
       fine   <= preset;
     end else if (load) begin

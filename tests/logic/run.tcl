@@ -1,0 +1,107 @@
+#!/usr/bin/env tclsh
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set build $env(SIGNOFF_DIR)
+} else {
+    set build [file join $root build logic]
+}
+file mkdir $build
+
+set sources [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
+set bench [file join $here tb_logic.sv]
+set image [file join $build tb_logic.vvp]
+
+# COMPILE
+if {[llength $sources] == 0} {
+    puts "no RTL sources found"
+    exit 1
+}
+if {[catch {exec iverilog -g2012 -Wall -s tb_logic -o $image $bench {*}$sources 2>@1} log]} {
+    puts "compile failed"
+    puts $log
+    exit 1
+}
+
+# RUNS
+# Each run is a case, a corner of the ring model and a word. The words 14.0,
+# 16 + 1/64, 18.0 and 16 + 15/128 lock at every corner, and 15.0 and 17.2 widen the
+# sweep over the band edges.
+set runs {}
+foreach corner {tt ss ff} {
+    foreach {tag word} {w14 14.0 w16f64 16.015625 w18 18.0 w16f15 16.1171875 w15 15.0 w17p2 17.2} {
+        lappend runs [list lock_${corner}_$tag lock $corner $word]
+    }
+}
+lappend runs {cal_fail cal_fail tt 18.0}
+lappend runs {word_change word_change tt 16.0}
+lappend runs {lor_quarter lor_quarter tt 16.015625}
+lappend runs {lor_search lor_search tt 16.0}
+lappend runs {lor_detuned lor_detuned tt 16.0}
+lappend runs {lor_manual_w14 lor_manual tt 14.0}
+lappend runs {lor_manual_w16f64 lor_manual tt 16.015625}
+lappend runs {lor_manual_w18 lor_manual tt 18.0}
+lappend runs {self_test self_test tt 16.0}
+lappend runs {reset reset tt 16.0}
+
+set failures 0
+set unknowns 0
+set flag_worst 0.0
+set lock_worst 0.0
+set figures {}
+
+foreach run $runs {
+    lassign $run name test corner word
+    set status [catch {exec vvp -n $image +case=$test +corner=$corner +word=$word 2>@1} log]
+    set text [string map {\n "\n    "} [string trimright $log]]
+    set logfile [open [file join $build $name.log] w]
+    puts $logfile $log
+    close $logfile
+
+    # A run that crashed, stopped early or printed no error count cannot pass.
+    if {$status != 0 || ![regexp -line {^DONE$} $log]
+        || ![regexp -line {^RESULT errors (\d+)$} $log -> errors]
+        || ![regexp -line {^RESULT reset_unknowns (\d+)$} $log -> reset_count]
+        || [regexp -line {VVP ERROR|^Error|internal error} $log]} {
+        puts "$name: no result"
+        puts "    $text"
+        exit 1
+    }
+
+    incr failures $errors
+    incr unknowns $reset_count
+    foreach line [split $log \n] {
+        if {[regexp {^ERROR: (.*)$} $line -> message]} {
+            puts "$name: $message"
+        }
+    }
+    if {$errors > 0} {
+        puts "$name: $errors failed checks"
+    } else {
+        puts "$name: passed"
+    }
+
+    # FIGURES
+    if {[regexp -line {^RESULT lock_time_us ([0-9.]+)$} $log -> took]} {
+        if {$corner eq "tt"} {
+            lappend figures "lock_time_us_[string range $name 8 end] = $took"
+        }
+        if {$took > $lock_worst} {set lock_worst $took}
+    }
+    foreach {line value} [regexp -all -inline -line {^RESULT lor_flag_periods ([0-9.]+)$} $log] {
+        if {$value > $flag_worst} {set flag_worst $value}
+    }
+    if {$test eq "self_test" && [regexp -line {^RESULT selftest_items (\d+)$} $log -> items]} {
+        lappend figures "selftest_items = $items"
+    }
+}
+
+foreach figure $figures {
+    puts $figure
+}
+puts "lock_time_us_worst = $lock_worst"
+puts "lor_flag_periods_worst = $flag_worst"
+puts "runs = [llength $runs]"
+puts "reset_unknowns = $unknowns"
+puts "failures = $failures"

@@ -1,0 +1,548 @@
+`timescale 1ps/1ps
+
+module tb_logic;
+
+  localparam real RefPeriod = 4000.0;     // ps
+  localparam real TsamDelay = 60.0;       // refb to tsam
+  localparam real DividerDelay = 20.0;    // ph0 to prescaler state
+  localparam real KickLimit = 3.0;        // ps, edge of the kick's linear range
+
+  // CASE
+  string case_name = "lock";
+  string corner = "tt";
+  real   word = 16.0;
+  real   speed = 1.0;
+  real   beta_scale = 1.0;
+  int    errors = 0;
+
+  // DUT PORTS
+  logic        refb;
+  logic        rst_n = 1'b1;
+  logic        enable = 1'b0;
+  logic        pre1 = 1'b0;
+  logic [1:0]  spre = 2'd0;
+  logic [7:0]  snap = '0;
+  logic        pclk = 1'b0;
+  logic        write = 1'b0;
+  logic [2:0]  address = '0;
+  logic [20:0] write_data = '0;
+  logic [20:0] read_data;
+  logic [3:0]  ctrl_preset = 4'b0001;
+  logic [20:0] fcw_preset = 21'd16 << 16;
+  logic [7:0]  strength_preset = {1'b0, 3'd3, 4'd0};
+  logic [12:0] codes_preset = {5'd16, 8'd128};
+  logic        track_enable = 1'b1;
+  logic [2:0]  pointer_preset = '0;
+  logic [4:0]  band;
+  logic [7:0]  fine;
+  logic [3:0]  str;
+  logic        inj_en;
+  logic [7:0]  seld;
+  logic        ref_en;
+  logic        clk_div;
+  logic        lock;
+  logic        lol;
+  logic        lor;
+  logic        freq_err;
+  logic        cal_fail;
+  logic        test_done;
+  logic        test_pass;
+
+  ricochet_ctrl dut (.*);
+
+  function automatic void fail(input string text);
+    $display("ERROR: %s at %0.3f us", text, $realtime / 1e6);
+    errors++;
+  endfunction
+
+  // RING MODEL
+  // Frequency from the first cut's tuning, f = speed * 7.92 GHz / (1 + 0.0972 band
+  // + 6.1e-4 fine), which gives 1.90 GHz at band 31 fine 255, 1.22 MHz per fine code
+  // near 4 GHz and a fine range of 1.6 band steps. Phase is in ring cycles.
+  real theta_base = 0.0;
+  real time_base = 0.0;
+  real frequency = 0.0;                   // cycles per ps
+  real detune = 1.0;
+
+  function automatic real ring_frequency(input int b, input int f);
+    return speed * detune * 7.92e-3 / (1.0 + 0.0972 * b + 6.1e-4 * f);
+  endfunction
+
+  function automatic real theta_at(input real t);
+    return theta_base + frequency * (t - time_base);
+  endfunction
+
+  task automatic retune();
+    theta_base = theta_at($realtime);
+    time_base  = $realtime;
+    frequency  = ring_frequency(band, fine);
+  endtask
+
+  always @(band or fine) retune();
+
+  // Beta against strength at tt from the first cut, scaled by corner.
+  function automatic real beta_of(input int code);
+    real table_beta [5] = '{0.0, 0.06, 0.124, 0.228, 0.31};
+    real position;
+    int  low;
+    position = code / 4.0;
+    low = (code >= 12) ? 3 : code / 4;
+    if (code >= 12)
+      return beta_scale * (0.228 + (0.31 - 0.228) * (code - 12) / 3.0);
+    return beta_scale * (table_beta[low] + (table_beta[low + 1] - table_beta[low])
+                         * (position - low));
+  endfunction
+
+  function automatic real wrap(input real x);
+    real folded;
+    folded = x - $floor(x);
+    return (folded > 0.5) ? folded - 1.0 : folded;
+  endfunction
+
+  // DIVIDER
+  // pre1 follows the count of ph0 rising edges (integer crossings of the phase) one
+  // divider delay late: high for counts 2 and 3 modulo 4.
+  initial begin
+    real th;
+    real target;
+    real wait_ps;
+    forever begin
+      th = theta_at($realtime);
+      target = 2.0 * ($floor(th / 2.0) + 1.0);
+      wait_ps = (target - th) / frequency;
+      if (wait_ps < 1.0) wait_ps = 1.0;
+      #(wait_ps);
+      th = theta_at($realtime);
+      if (th >= target - 1e-9)
+        pre1 <= #(DividerDelay) ((int'($floor(th + 1e-9)) % 4) >= 2);
+    end
+  end
+
+  // REFERENCE
+  logic ref_clock = 1'b0;
+  logic ref_running = 1'b1;
+  real  last_ref_rise = 0.0;
+
+  assign refb = ref_clock & ref_en;
+
+  initial begin
+    #(RefPeriod);
+    forever begin
+      wait (ref_running);
+      ref_clock = 1'b1;
+      last_ref_rise = $realtime;
+      #(RefPeriod / 2);
+      ref_clock = 1'b0;
+      #(RefPeriod / 2);
+    end
+  end
+
+  always #5000 pclk = ~pclk;
+
+  // RETIME, SAMPLER AND INJECTION
+  logic [7:0] sel = 8'd1;
+  int         pulses = 0;
+  real        last_error = 0.0;           // cycles, positive when early
+  real        ideal = 0.0;
+  real        deviation_low = 0.0;
+  real        deviation_high = 0.0;
+  real        measure_theta = 0.0;
+  int         measure_periods = 0;
+  logic       measuring = 1'b0;
+
+  always @(negedge refb) sel <= seld;
+
+  always @(posedge refb) begin
+    real th;
+    real x;
+    real kick;
+    real limit;
+    int  pair;
+    logic pulse;
+    pulse = inj_en;
+    #(TsamDelay);
+    th = theta_at($realtime);
+    for (int k = 0; k < 8; k++) begin
+      x = th - k / 8.0;
+      snap[k] = ((x - $floor(x)) > 0.0) && ((x - $floor(x)) < 0.5);
+    end
+    spre = 2'(int'($floor(theta_at($realtime - DividerDelay))) % 4);
+
+    if (measuring) begin
+      x = th - ideal;
+      if (measure_periods == 0) begin
+        measure_theta = th;
+        deviation_low = 0.0;
+        deviation_high = 0.0;
+        ideal = th;
+      end else begin
+        if (th - ideal < deviation_low) deviation_low = th - ideal;
+        if (th - ideal > deviation_high) deviation_high = th - ideal;
+      end
+      ideal = ideal + word;
+      measure_periods++;
+    end
+
+    if (pulse) begin
+      pair = -1;
+      for (int k = 0; k < 8; k++)
+        if (sel[k]) pair = k;
+      if (!$onehot(sel)) fail("select is not one-hot");
+      x = wrap(th - pair / 8.0);
+      last_error = x;
+      kick = -beta_of(str) * x;
+      limit = KickLimit * frequency;
+      if (kick > limit) kick = limit;
+      if (kick < -limit) kick = -limit;
+      theta_base = th + kick;
+      time_base = $realtime;
+      pulses++;
+    end
+  end
+
+  // CODE TIMING AND UNKNOWNS
+  // Codes move only while refb is low. inj_en may also fall at once on loss of reference.
+  int code_moves_high = 0;
+  int unknown_outputs = 0;
+  logic checking = 1'b0;
+
+  always @(band or fine or str)
+    if (checking && refb === 1'b1) code_moves_high++;
+
+  always @(posedge inj_en)
+    if (checking && refb === 1'b1) code_moves_high++;
+
+  always @(negedge inj_en)
+    if (checking && refb === 1'b1 && !lor) code_moves_high++;
+
+  function automatic int unknown_count();
+    logic [37:0] outputs;
+    int count;
+    outputs = {band, fine, str, inj_en, seld, ref_en, clk_div, lock, lol, lor,
+               freq_err, cal_fail, test_done, test_pass};
+    count = 0;
+    for (int i = 0; i < 38; i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
+    return count;
+  endfunction
+
+  always @(negedge ref_clock)
+    if (checking && unknown_count() != 0) unknown_outputs++;
+
+  // HOLD CHECKS
+  // While the watchdog flag is up there must be no injection and no code change.
+  int  lor_flags = 0;
+  real lor_rise = 0.0;
+  real lor_fall = 0.0;
+  logic [16:0] held_codes;
+  int  hold_breaks = 0;
+
+  always @(posedge lor) begin
+    lor_flags++;
+    lor_rise = $realtime;
+    held_codes = {band, fine, str};
+    #1;
+    if (inj_en) fail("inj_en still high 1 ps after the watchdog flag");
+  end
+
+  always @(negedge lor) lor_fall = $realtime;
+
+  always @(band or fine or str or inj_en)
+    if (lor === 1'b1 && ({band, fine, str} !== held_codes || inj_en)) hold_breaks++;
+
+  // REGISTER WRITES
+  task automatic register_write(input logic [2:0] where, input logic [20:0] value);
+    @(negedge pclk);
+    address    = where;
+    write_data = value;
+    write      = 1'b1;
+    @(negedge pclk);
+    write = 1'b0;
+  endtask
+
+  function automatic logic [20:0] word_code(input real w);
+    return 21'($rtoi(w * 65536.0 + 0.5));
+  endfunction
+
+  // WAITS
+  task automatic wait_for_lock(input real limit_us, output real took_us);
+    real start;
+    start = $realtime;
+    fork : waiting
+      begin
+        wait (lock === 1'b1);
+        disable waiting;
+      end
+      begin
+        #(limit_us * 1e6);
+        disable waiting;
+      end
+    join
+    took_us = ($realtime - start) / 1e6;
+  endtask
+
+  task automatic run_periods(input int count);
+    repeat (count) @(posedge ref_clock);
+  endtask
+
+  // Phase held against the reference grid over a number of periods.
+  task automatic check_held(input int periods, input string where);
+    real span;
+    real drift_ppm;
+    measure_periods = 0;
+    measuring = 1'b1;
+    run_periods(periods);
+    measuring = 1'b0;
+    span = deviation_high - deviation_low;
+    $display("RESULT %s_phase_span_cycles %0.4f", where, span);
+    if (span > 0.35) fail($sformatf("%s: phase moved %0.3f cycles against the reference", where, span));
+    if (!lock) fail($sformatf("%s: lock dropped", where));
+  endtask
+
+  // RESET
+  task automatic reset_dut();
+    #1 rst_n = 1'b0;
+    #1;
+    $display("RESULT reset_unknowns %0d", unknown_count());
+    if (unknown_count() != 0)
+      $display("NOTE: outputs under reset %b %b %b %b %b %b %b %b %b %b %b %b %b %b", band, fine, str,
+               inj_en, seld, ref_en, clk_div, lock, lol, lor, freq_err, cal_fail, test_done, test_pass);
+    #(3 * RefPeriod);
+    rst_n = 1'b1;
+    checking = 1'b1;
+  endtask
+
+  // Band and fine for a ring frequency, by the model itself, for manual starts.
+  task automatic model_codes(input real target, output int band_found, output int fine_found);
+    real best;
+    real f;
+    int  fine_code;
+    best = 1e9;
+    band_found = 0;
+    fine_found = 128;
+    for (int b = 0; b < 32; b++) begin
+      f = (speed * detune * 7.92e-3 / target - 1.0 - 0.0972 * b) / 6.1e-4;
+      fine_code = $rtoi(f + 0.5);
+      if (fine_code >= 0 && fine_code <= 255 && (f - 128.0) * (f - 128.0) < best) begin
+        best = (f - 128.0) * (f - 128.0);
+        band_found = b;
+        fine_found = fine_code;
+      end
+    end
+  endtask
+
+  // CASES
+  task automatic case_lock();
+    real took;
+    reset_dut();
+    enable = 1'b1;
+    wait_for_lock(8.0, took);
+    if (!lock) begin
+      fail($sformatf("no lock at word %0.6f", word));
+      return;
+    end
+    $display("RESULT lock_time_us %0.3f", took);
+    $display("RESULT band %0d", band);
+    $display("RESULT strength %0d", str);
+    if (took > 5.0) fail("lock took longer than 5 us");
+    check_held(600, "lock");
+    if (freq_err) fail("frequency monitor flags a locked ring");
+    if (lol) fail("loss of lock flagged in lock");
+    if (cal_fail) fail("cal_fail in lock");
+    if (lor_flags != 0) fail("watchdog flagged with the reference running");
+  endtask
+
+  task automatic case_cal_fail();
+    reset_dut();
+    enable = 1'b1;
+    fork : waiting
+      begin
+        wait (cal_fail === 1'b1);
+        disable waiting;
+      end
+      begin
+        #(8e6);
+        disable waiting;
+      end
+    join
+    $display("RESULT cal_fail_time_us %0.3f", $realtime / 1e6);
+    if (!cal_fail) fail("cal_fail did not rise");
+    run_periods(20);
+    if (inj_en) fail("injection on after cal_fail");
+    if (lock) fail("lock with cal_fail");
+  endtask
+
+  task automatic case_word_change();
+    real took;
+    real written;
+    reset_dut();
+    enable = 1'b1;
+    wait_for_lock(8.0, took);
+    if (!lock) begin
+      fail("no lock at word 16.0");
+      return;
+    end
+    run_periods(100);
+    for (int step = 0; step < 2; step++) begin
+      word = (step == 0) ? 16.9 : 16.0;
+      written = $realtime;
+      register_write(3'd1, word_code(word));
+      fork : dropping
+        begin
+          wait (inj_en === 1'b0);
+          disable dropping;
+        end
+        begin
+          #(40 * RefPeriod);
+          disable dropping;
+        end
+      join
+      if (inj_en) fail($sformatf("injection still on after the write of %0.1f", word));
+      $display("RESULT word_change_drop_periods_%0d %0.1f", step, ($realtime - written) / RefPeriod);
+      wait (lock === 1'b0);
+      wait_for_lock(8.0, took);
+      if (!lock) begin
+        fail($sformatf("no relock at word %0.1f", word));
+        return;
+      end
+      $display("RESULT relock_time_us_%0d %0.3f", step, took);
+      if (took > 5.0) fail("relock took longer than 5 us");
+      check_held(300, $sformatf("change%0d", step));
+    end
+  endtask
+
+  // Loss of reference: the reference stops after a rising edge and comes back after
+  // a gap, a quarter period off its old grid.
+  task automatic cut_reference(input int gap_periods, input real detune_step);
+    real flag_periods;
+    real back;
+    @(negedge ref_clock);
+    ref_running = 1'b0;
+    fork : flagging
+      begin
+        wait (lor === 1'b1);
+        disable flagging;
+      end
+      begin
+        #(gap_periods * RefPeriod);
+        disable flagging;
+      end
+    join
+    flag_periods = lor ? (lor_rise - last_ref_rise) / RefPeriod : 99.0;
+    $display("RESULT lor_flag_periods %0.2f", flag_periods);
+    if (flag_periods > 4.0) fail($sformatf("watchdog flagged %0.2f periods after the last edge", flag_periods));
+    detune = detune * (1.0 + detune_step);
+    retune();
+    back = last_ref_rise + (gap_periods + 0.25) * RefPeriod;
+    if (back > $realtime) #(back - $realtime);
+    ref_running = 1'b1;
+    wait (lor === 1'b0);
+    $display("RESULT lor_release_periods %0.2f", (lor_fall - back) / RefPeriod);
+    if ((lor_fall - back) / RefPeriod < 15.0)
+      fail("watchdog released before 16 reference periods");
+    @(negedge ref_clock);
+    if (inj_en) fail("injection on straight after release");
+  endtask
+
+  task automatic case_lor(input string variant);
+    real took;
+    reset_dut();
+    enable = 1'b1;
+    if (variant == "search") begin
+      run_periods(150);
+      if (lock || inj_en) fail("search case: already locked");
+      cut_reference(12, 0.0);
+    end else begin
+      wait_for_lock(8.0, took);
+      if (!lock) begin
+        fail("no lock before the reference cut");
+        return;
+      end
+      run_periods(50);
+      cut_reference(12, (variant == "detuned") ? 0.02 : 0.0);
+    end
+    wait_for_lock(8.0, took);
+    if (!lock) begin
+      fail($sformatf("no relock after the reference returned (%s)", variant));
+      return;
+    end
+    $display("RESULT relock_time_us %0.3f", took);
+    check_held(300, "relock");
+    if (hold_breaks != 0) fail($sformatf("%0d code or injection moves under the watchdog flag", hold_breaks));
+  endtask
+
+  task automatic case_lor_manual();
+    int  band_code;
+    int  fine_code;
+    real took;
+    model_codes(word * 250e6 * 1e-12, band_code, fine_code);
+    ctrl_preset  = 4'b0011;
+    codes_preset = {5'(band_code), 8'(fine_code)};
+    reset_dut();
+    if (band != band_code || fine != fine_code) fail("manual codes not applied from reset");
+    enable = 1'b1;
+    run_periods(400);
+    $display("NOTE: manual start, error %0.4f cycles, fine %0d", last_error, fine);
+    if (!lock) fail("manual mode did not lock");
+    cut_reference(8, 0.0);
+    if (hold_breaks != 0) fail($sformatf("%0d code or injection moves under the watchdog flag", hold_breaks));
+  endtask
+
+  task automatic case_self_test();
+    ctrl_preset = 4'b0101;
+    reset_dut();
+    enable = 1'b1;
+    fork : testing
+      begin
+        wait (test_done === 1'b1);
+        disable testing;
+      end
+      begin
+        #(60e6);
+        disable testing;
+      end
+    join
+    $display("RESULT selftest_time_us %0.3f", $realtime / 1e6);
+    if (!test_done) fail("self-test did not finish");
+    else if (!test_pass) fail($sformatf("self-test failed, items %b", dut.tester.items));
+    $display("RESULT selftest_items %0d", $countones(dut.tester.items));
+  endtask
+
+  initial begin
+    void'($value$plusargs("case=%s", case_name));
+    void'($value$plusargs("corner=%s", corner));
+    void'($value$plusargs("word=%f", word));
+    // Icarus does not take a string as a case expression, hence the if chains.
+    if (corner == "ss") begin
+      speed = 0.8;
+      beta_scale = 0.4;
+    end else if (corner == "ff") begin
+      speed = 1.2;
+      beta_scale = 1.42;
+    end else if (corner != "tt") begin
+      fail($sformatf("unknown corner %s", corner));
+    end
+    if (case_name == "cal_fail") speed = 0.45;
+    fcw_preset = word_code(word);
+    frequency = ring_frequency(codes_preset[12:8], codes_preset[7:0]);
+
+    if (case_name == "lock")             case_lock();
+    else if (case_name == "cal_fail")    case_cal_fail();
+    else if (case_name == "word_change") case_word_change();
+    else if (case_name == "lor_quarter") case_lor("quarter");
+    else if (case_name == "lor_search")  case_lor("search");
+    else if (case_name == "lor_detuned") case_lor("detuned");
+    else if (case_name == "lor_manual")  case_lor_manual();
+    else if (case_name == "self_test")   case_self_test();
+    else if (case_name == "reset")       reset_dut();
+    else fail($sformatf("unknown case %s", case_name));
+
+    if (code_moves_high != 0) fail($sformatf("%0d code or inj_en moves while refb was high", code_moves_high));
+    if (unknown_outputs != 0) fail($sformatf("unknown outputs at %0d edges after reset", unknown_outputs));
+    $display("RESULT errors %0d", errors);
+    $display("RESULT sim_time_us %0.3f", $realtime / 1e6);
+    $display("DONE");
+    $finish;
+  end
+
+endmodule
