@@ -116,8 +116,9 @@ def kick_table(params):
 def kick_at(params, errors):
     """Kick for the given errors, interpolated exactly as the Verilog-A model does.
 
-    The table is closed by zero kick at half a ring period on each side and joined by a
-    monotone cubic (Fritsch and Carlson slopes, secant slopes at the ends).
+    The table is closed by zero kick at half a ring period on each side. Inside the measured
+    points it is a monotone cubic (Fritsch and Carlson slopes), with the measured secant as
+    the slope at its ends, so a straight table stays straight out to its last points.
     """
     offsets, kicks = kick_table(params)
     half = 0.5 / (params.n_word * F_REF)
@@ -126,8 +127,7 @@ def kick_at(params, errors):
     secant = np.diff(ys) / np.diff(xs)
     widths = np.diff(xs)
     slopes = np.empty_like(xs)
-    slopes[0], slopes[-1] = secant[0], secant[-1]
-    for i in range(1, xs.size - 1):
+    for i in range(2, xs.size - 2):
         left, right = secant[i - 1], secant[i]
         if left * right <= 0:
             slopes[i] = 0.0
@@ -135,6 +135,8 @@ def kick_at(params, errors):
             w_left = 2 * widths[i] + widths[i - 1]
             w_right = widths[i] + 2 * widths[i - 1]
             slopes[i] = (w_left + w_right) / (w_left / left + w_right / right)
+    slopes[1], slopes[-2] = secant[1], secant[-2]
+    slopes[0], slopes[-1] = secant[0], secant[-1]
     errors = np.asarray(errors, dtype=float)
     period = 2 * half
     wrapped = errors - period * np.round(errors / period)

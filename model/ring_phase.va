@@ -128,8 +128,9 @@ module ring_phase(tdelta, window, run, inj_en,
     xs[count - 1] = 0.5 * period;
     ys[count - 1] = 0;
 
-    // monotone cubic slopes (Fritsch and Carlson), three-point ends
-    for (i = 1; i < count - 1; i = i + 1) begin
+    // monotone cubic slopes (Fritsch and Carlson) inside the measured points, the measured
+    // secant at its ends, and the closing secant at half a period
+    for (i = 2; i < count - 2; i = i + 1) begin
       d_left = (ys[i] - ys[i - 1]) / (xs[i] - xs[i - 1]);
       d_right = (ys[i + 1] - ys[i]) / (xs[i + 1] - xs[i]);
       if (d_left * d_right <= 0) begin
@@ -140,6 +141,8 @@ module ring_phase(tdelta, window, run, inj_en,
         slopes[i] = (w_left + w_right) / (w_left / d_left + w_right / d_right);
       end
     end
+    slopes[1] = (ys[2] - ys[1]) / (xs[2] - xs[1]);
+    slopes[count - 2] = (ys[count - 2] - ys[count - 3]) / (xs[count - 2] - xs[count - 3]);
     slopes[0] = (ys[1] - ys[0]) / (xs[1] - xs[0]);
     slopes[count - 1] = (ys[count - 1] - ys[count - 2]) / (xs[count - 1] - xs[count - 2]);
 

@@ -82,6 +82,19 @@ def test_step_moves_the_error_by_the_step_and_decays(tmp_path):
     assert error[3:] - settled == pytest.approx(step * (1 - BETA) ** np.arange(1, 10), abs=0.03e-12)
 
 
+def test_curved_kick_follows_the_interpolated_map(tmp_path):
+    # a saturating curve, so the model's own interpolation between the points is exercised
+    offsets = [x * 1e-12 for x in (-30, -20, -10, -5, 5, 10, 20, 30)]
+    kicks = [-4e-12 * math.tanh(x / 15e-12) for x in offsets]
+    params = linear_params(kick_offsets_s=offsets, kick_s=kicks)
+    error = settling_run(tmp_path / "curved", params, 28e-12, periods=15, track=False)["error"]
+    expected = [28e-12]
+    for _ in range(14):
+        expected.append(expected[-1] + float(kick_at(params, expected[-1])) + DRIFT)
+    assert error == pytest.approx(np.array(expected), abs=0.03e-12)
+    assert kick_at(params, 25e-12) < kick_at(params, 20e-12) < 0
+
+
 # PARAMETERS
 
 def test_missing_parameter_fails():
