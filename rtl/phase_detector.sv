@@ -18,8 +18,11 @@ module phase_detector (
   logic [4:0] rise_count;
   logic [4:0] fall_count;
   logic [6:0] edges;
+  logic [9:0] phase_raw;
   logic [9:0] phase;
   logic [9:0] phase_last;
+  logic [9:0] advance_last;
+  logic signed [9:0] surprise;
 
   function automatic logic [4:0] gray_to_binary(input logic [4:0] gray);
     logic [4:0] binary;
@@ -63,7 +66,23 @@ module phase_detector (
     endcase
   end
 
-  assign phase = {edges, eighth};
+  assign phase_raw = {edges, eighth};
+
+  // LOW BITS FROM THE SNAPSHOT
+  // The prescaler state steps one divider delay after ph0, so a tsam in the first
+  // eighth after a ph0 edge can read one ring cycle low (and a tsam in the last eighth
+  // one high where the divider leads the crossing). The snapshot places such a tsam,
+  // and an advance that differs from the last one by about a ring cycle is taken back
+  // by one. Band steps are larger, so they are never mistaken for it.
+  assign surprise = $signed(phase_raw - phase_last - advance_last);
+
+  always_comb begin
+    phase = phase_raw;
+    if (eighth == 3'd0 && surprise >= -10'sd12 && surprise <= -10'sd4)
+      phase = phase_raw + 10'd8;
+    else if (eighth == 3'd7 && surprise >= 10'sd4 && surprise <= 10'sd12)
+      phase = phase_raw - 10'd8;
+  end
 
   // PERIOD ADVANCE
   // Snapshot and prescaler state are stable from tsam on, so the falling edge of refb
@@ -72,11 +91,13 @@ module phase_detector (
 
   always_ff @(negedge refb or negedge rst_n) begin
     if (!rst_n) begin
-      phase_last <= '0;
-      valid      <= 1'b0;
+      phase_last   <= '0;
+      advance_last <= '0;
+      valid        <= 1'b0;
     end else begin
-      phase_last <= phase;
-      valid      <= !hold;
+      phase_last   <= phase;
+      advance_last <= period_eighths;
+      valid        <= !hold;
     end
   end
 

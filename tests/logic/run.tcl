@@ -34,7 +34,10 @@ foreach corner {tt ss ff} {
         lappend runs [list lock_${corner}_$tag lock $corner $word]
     }
 }
-lappend runs {cal_fail cal_fail tt 18.0}
+lappend runs {cal_fail_band cal_fail_band tt 18.0}
+lappend runs {cal_fail_rail cal_fail_rail tt 14.0}
+lappend runs {cal_fail_timeout cal_fail_timeout tt 16.0}
+lappend runs {monitor monitor tt 16.0}
 lappend runs {word_change word_change tt 16.0}
 lappend runs {lor_quarter lor_quarter tt 16.015625}
 lappend runs {lor_search lor_search tt 16.0}

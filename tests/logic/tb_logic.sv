@@ -80,6 +80,18 @@ module tb_logic;
 
   always @(band or fine) retune();
 
+  // Drift of the ring's speed, for a ring that nothing can hold. It moves faster than
+  // the tracker slews (about 5 MHz/us), so without injection the loop never locks.
+  real drift_per_us = 0.0;
+
+  initial forever begin
+    #(100e3);
+    if (drift_per_us != 0.0) begin
+      detune = detune + drift_per_us * 0.1;
+      retune();
+    end
+  end
+
   // Beta against strength at tt from the first cut, scaled by corner.
   function automatic real beta_of(input int code);
     real table_beta [5] = '{0.0, 0.06, 0.124, 0.228, 0.31};
@@ -142,6 +154,7 @@ module tb_logic;
   // RETIME, SAMPLER AND INJECTION
   logic [7:0] sel = 8'd1;
   int         pulses = 0;
+  logic       checking = 1'b0;            // from the end of reset
   real        last_error = 0.0;           // cycles, positive when early
   real        ideal = 0.0;
   real        deviation_low = 0.0;
@@ -151,6 +164,29 @@ module tb_logic;
   logic       measuring = 1'b0;
 
   always @(negedge refb) sel <= seld;
+
+  // PHASE DETECTOR CHECK
+  // The advance that the logic reads must equal the model's own, in whole eighths,
+  // once the band is chosen. During the band search a ring cycle more or less at a
+  // band step moves a 32-period count by 0.2%, far below a band step.
+  int tsam_eighths = 0;
+  int tsam_eighths_last = 0;
+  int count_slips = 0;
+  int count_checks = 0;
+
+  always @(negedge refb) begin
+    if (checking && dut.period_valid && !lor
+        && (dut.control.state == dut.control.Settle && dut.control.updates >= 4'd2
+            || dut.control.state >= dut.control.Align && dut.control.state <= dut.control.Track)) begin
+      count_checks++;
+      if (int'(dut.period_eighths) != ((tsam_eighths - tsam_eighths_last) % 1024 + 1024) % 1024) begin
+        count_slips++;
+        if (count_slips <= 5)
+          $display("NOTE: advance read %0d, model %0d, eighth %0d", dut.period_eighths,
+                   tsam_eighths - tsam_eighths_last, dut.eighth);
+      end
+    end
+  end
 
   always @(posedge refb) begin
     real th;
@@ -167,6 +203,8 @@ module tb_logic;
       snap[k] = ((x - $floor(x)) > 0.0) && ((x - $floor(x)) < 0.5);
     end
     spre = 2'(int'($floor(theta_at($realtime - DividerDelay))) % 4);
+    tsam_eighths_last = tsam_eighths;
+    tsam_eighths = $rtoi($floor(8.0 * th));
 
     if (measuring) begin
       x = th - ideal;
@@ -204,7 +242,6 @@ module tb_logic;
   // Codes move only while refb is low. inj_en may also fall at once on loss of reference.
   int code_moves_high = 0;
   int unknown_outputs = 0;
-  logic checking = 1'b0;
 
   always @(band or fine or str)
     if (checking && refb === 1'b1) code_moves_high++;
@@ -352,7 +389,8 @@ module tb_logic;
     if (lor_flags != 0) fail("watchdog flagged with the reference running");
   endtask
 
-  task automatic case_cal_fail();
+  task automatic case_cal_fail(input real earliest_us, input real latest_us);
+    real took;
     reset_dut();
     enable = 1'b1;
     fork : waiting
@@ -365,8 +403,13 @@ module tb_logic;
         disable waiting;
       end
     join
-    $display("RESULT cal_fail_time_us %0.3f", $realtime / 1e6);
+    took = $realtime / 1e6;
+    $display("RESULT cal_fail_time_us %0.3f", took);
+    $display("RESULT band %0d", band);
+    $display("RESULT fine %0d", fine);
     if (!cal_fail) fail("cal_fail did not rise");
+    else if (took < earliest_us || took > latest_us)
+      fail($sformatf("cal_fail rose at %0.3f us, outside %0.1f to %0.1f us", took, earliest_us, latest_us));
     run_periods(20);
     if (inj_en) fail("injection on after cal_fail");
     if (lock) fail("lock with cal_fail");
@@ -488,6 +531,26 @@ module tb_logic;
     if (hold_breaks != 0) fail($sformatf("%0d code or injection moves under the watchdog flag", hold_breaks));
   endtask
 
+  // Free-running ring in manual mode with no injection, 2% and then 0.5% off the word.
+  task automatic case_monitor();
+    int band_code;
+    int fine_code;
+    model_codes(word * 1.02 * 250e6 * 1e-12, band_code, fine_code);
+    ctrl_preset     = 4'b0011;
+    codes_preset    = {5'(band_code), 8'(fine_code)};
+    strength_preset = {1'b1, 3'd3, 4'd0};
+    track_enable    = 1'b0;
+    beta_scale      = 0.0;
+    reset_dut();
+    enable = 1'b1;
+    run_periods(600);
+    if (!freq_err) fail("frequency monitor missed a ring 2% off the word");
+    model_codes(word * 1.005 * 250e6 * 1e-12, band_code, fine_code);
+    register_write(3'd3, {5'(band_code), 8'(fine_code)});
+    run_periods(600);
+    if (freq_err) fail("frequency monitor flagged a ring 0.5% off the word");
+  endtask
+
   task automatic case_self_test();
     ctrl_preset = 4'b0101;
     reset_dut();
@@ -522,12 +585,22 @@ module tb_logic;
     end else if (corner != "tt") begin
       fail($sformatf("unknown corner %s", corner));
     end
-    if (case_name == "cal_fail") speed = 0.45;
+    // Rings that cannot lock: too slow for the word at band 0, too fast at band 31 by
+    // more than the fine code reaches, and one with no injection at all.
+    if (case_name == "cal_fail_band") speed = 0.45;
+    if (case_name == "cal_fail_rail") speed = 1.85;
+    if (case_name == "cal_fail_timeout") begin
+      beta_scale = 0.0;
+      drift_per_us = 0.005;
+    end
     fcw_preset = word_code(word);
     frequency = ring_frequency(codes_preset[12:8], codes_preset[7:0]);
 
     if (case_name == "lock")             case_lock();
-    else if (case_name == "cal_fail")    case_cal_fail();
+    else if (case_name == "cal_fail_band")    case_cal_fail(0.0, 2.0);
+    else if (case_name == "cal_fail_rail")    case_cal_fail(1.5, 4.0);
+    else if (case_name == "cal_fail_timeout") case_cal_fail(4.9, 5.6);
+    else if (case_name == "monitor")     case_monitor();
     else if (case_name == "word_change") case_word_change();
     else if (case_name == "lor_quarter") case_lor("quarter");
     else if (case_name == "lor_search")  case_lor("search");
@@ -539,6 +612,8 @@ module tb_logic;
 
     if (code_moves_high != 0) fail($sformatf("%0d code or inj_en moves while refb was high", code_moves_high));
     if (unknown_outputs != 0) fail($sformatf("unknown outputs at %0d edges after reset", unknown_outputs));
+    $display("RESULT count_slips %0d of %0d", count_slips, count_checks);
+    if (count_slips != 0) fail($sformatf("%0d period advances read wrong after the band search", count_slips));
     $display("RESULT errors %0d", errors);
     $display("RESULT sim_time_us %0.3f", $realtime / 1e6);
     $display("DONE");
