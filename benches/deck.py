@@ -199,7 +199,9 @@ def cosim(vdd, plusargs, enable_at=None, reset_until=0.3e-9):
         "t_rise=10e-12 t_fall=10e-12)",
         ".model inverted d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
         f'.model logic d_cosim simulation="ivlng" delay=10e-12 sim_args=["loop_logic.vvp" {args}]',
-        f"vrst_n rst_n_a 0 PWL(0 0 {reset_until:.4e} 0 {reset_until + 20e-12:.4e} {vdd})",
+        # reset falls after time zero, because the logic cannot see an edge that ngspice sets
+        # before the first Icarus process runs
+        f"vrst_n rst_n_a 0 PWL(0 {vdd} 50p {vdd} 70p 0 {reset_until:.4e} 0 {reset_until + 20e-12:.4e} {vdd})",
     ]
     if enable_at is None:
         lines.append("venable enable_a 0 0")
