@@ -52,6 +52,7 @@ set failures 0
 set unknowns 0
 set flag_worst 0.0
 set lock_worst 0.0
+set align_worst 0.0
 set figures {}
 
 foreach run $runs {
@@ -92,6 +93,9 @@ foreach run $runs {
         }
         if {$took > $lock_worst} {set lock_worst $took}
     }
+    if {[regexp -line {^RESULT align_error_cycles ([0-9.]+)$} $log -> align]} {
+        if {$align > $align_worst} {set align_worst $align}
+    }
     foreach {line value} [regexp -all -inline -line {^RESULT lor_flag_periods ([0-9.]+)$} $log] {
         if {$value > $flag_worst} {set flag_worst $value}
     }
@@ -105,6 +109,7 @@ foreach figure $figures {
 }
 puts "lock_time_us_worst = $lock_worst"
 puts "lor_flag_periods_worst = $flag_worst"
+puts "align_error_cycles_worst = $align_worst"
 puts "runs = [llength $runs]"
 puts "reset_unknowns = $unknowns"
 puts "failures = $failures"

@@ -155,6 +155,8 @@ module tb_logic;
   logic [7:0] sel = 8'd1;
   int         pulses = 0;
   logic       checking = 1'b0;            // from the end of reset
+  logic       first_pulse = 1'b1;
+  real        align_worst = 0.0;          // cycles, first pulse after injection starts
   real        last_error = 0.0;           // cycles, positive when early
   real        ideal = 0.0;
   real        deviation_low = 0.0;
@@ -221,6 +223,7 @@ module tb_logic;
       measure_periods++;
     end
 
+    if (!pulse) first_pulse = 1'b1;
     if (pulse) begin
       pair = -1;
       for (int k = 0; k < 8; k++)
@@ -228,6 +231,10 @@ module tb_logic;
       if (!$onehot(sel)) fail("select is not one-hot");
       x = wrap(th - pair / 8.0);
       last_error = x;
+      if (first_pulse && !dut.ctrl[1]) begin
+        if ((x < 0 ? -x : x) > align_worst) align_worst = (x < 0 ? -x : x);
+      end
+      first_pulse = 1'b0;
       kick = -beta_of(str) * x;
       limit = KickLimit * frequency;
       if (kick > limit) kick = limit;
@@ -612,6 +619,8 @@ module tb_logic;
 
     if (code_moves_high != 0) fail($sformatf("%0d code or inj_en moves while refb was high", code_moves_high));
     if (unknown_outputs != 0) fail($sformatf("unknown outputs at %0d edges after reset", unknown_outputs));
+    $display("RESULT align_error_cycles %0.4f", align_worst);
+    if (align_worst > 0.135) fail($sformatf("first pulse %0.3f cycles from its pair", align_worst));
     $display("RESULT count_slips %0d of %0d", count_slips, count_checks);
     if (count_slips != 0) fail($sformatf("%0d period advances read wrong after the band search", count_slips));
     $display("RESULT errors %0d", errors);
