@@ -55,6 +55,7 @@ module ricochet_ctrl (
   logic               period_valid;
   logic [1:0]         hold_sync;
   logic               hold;
+  logic               hold_load;
   logic               pointer_run;
   logic [2:0]         pointer_start;
   logic [15:0]        frac;
@@ -121,11 +122,12 @@ module ricochet_ctrl (
 
   // HOLD
   // Set at once by the watchdog, released on the second falling edge after it clears.
-  always_ff @(negedge refb or negedge rst_n or posedge lor) begin
-    if (!rst_n)
-      hold_sync <= '0;
-    else if (lor)
-      hold_sync <= 2'b11;
+  // Reset and the flag share one asynchronous load, because the flag is low in reset.
+  assign hold_load = lor || !rst_n;
+
+  always_ff @(negedge refb or posedge hold_load) begin
+    if (hold_load)
+      hold_sync <= {lor, lor};
     else
       hold_sync <= {hold_sync[0], 1'b0};
   end

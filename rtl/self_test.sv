@@ -42,6 +42,7 @@ module self_test (
   logic        cut;
   logic        restore;
   logic [1:0]  cut_sync;
+  logic        release_gate;
 
   // STATUS INTO CLK_DIV
   always_ff @(posedge clk_div or negedge rst_n) begin
@@ -178,23 +179,17 @@ module self_test (
 
   // REFERENCE GATE
   // ref_en falls from a flop on refbn, so the reference is cut while low and no short
-  // high phase is passed on.
-  always_ff @(negedge refb or negedge rst_n or posedge restore) begin
-    if (!rst_n)
-      cut_sync <= '0;
-    else if (restore)
-      cut_sync <= '0;
-    else
-      cut_sync <= {cut_sync[0], cut};
-  end
+  // high phase is passed on. Reset and restore share one asynchronous input.
+  assign release_gate = !rst_n || restore;
 
-  always_ff @(negedge refb or negedge rst_n or posedge restore) begin
-    if (!rst_n)
-      ref_en <= 1'b1;
-    else if (restore)
-      ref_en <= 1'b1;
-    else
-      ref_en <= !cut_sync[1];
+  always_ff @(negedge refb or posedge release_gate) begin
+    if (release_gate) begin
+      cut_sync <= '0;
+      ref_en   <= 1'b1;
+    end else begin
+      cut_sync <= {cut_sync[0], cut};
+      ref_en   <= !cut_sync[1];
+    end
   end
 
 endmodule
