@@ -53,6 +53,7 @@ set unknowns 0
 set flag_worst 0.0
 set lock_worst 0.0
 set align_worst 0.0
+set fll_worst 0.0
 set figures {}
 
 foreach run $runs {
@@ -93,6 +94,9 @@ foreach run $runs {
         }
         if {$took > $lock_worst} {set lock_worst $took}
     }
+    if {[regexp -line {^RESULT fll_bandwidth_mhz ([0-9.]+)$} $log -> bandwidth]} {
+        if {$bandwidth > $fll_worst} {set fll_worst $bandwidth}
+    }
     if {[regexp -line {^RESULT align_error_cycles ([0-9.]+)$} $log -> align]} {
         if {$align > $align_worst} {set align_worst $align}
     }
@@ -110,6 +114,7 @@ foreach figure $figures {
 puts "lock_time_us_worst = $lock_worst"
 puts "lor_flag_periods_worst = $flag_worst"
 puts "align_error_cycles_worst = $align_worst"
+puts "fll_bandwidth_mhz_worst = $fll_worst"
 puts "runs = [llength $runs]"
 puts "reset_unknowns = $unknowns"
 puts "failures = $failures"

@@ -343,6 +343,22 @@ module tb_logic;
     if (!lock) fail($sformatf("%s: lock dropped", where));
   endtask
 
+  // FLL BANDWIDTH
+  // Loop gain of one update (33 periods) from the model's fine gain at the chosen
+  // codes and the logic's gain of (band + 11)/64 codes per eighth.
+  task automatic report_fll();
+    real gain;
+    real eighths_per_code;
+    real bandwidth;
+    eighths_per_code = 32.0 * 8.0 * (ring_frequency(band, fine) - ring_frequency(band, fine + 1))
+                       * 1e12 / 250e6;
+    gain = eighths_per_code * (band + 11) / 64.0;
+    bandwidth = -$ln(1.0 - gain) * 250.0 / 33.0 / (2.0 * 3.14159265);
+    $display("RESULT fll_loop_gain %0.3f", gain);
+    $display("RESULT fll_bandwidth_mhz %0.3f", bandwidth);
+    if (bandwidth > 1.0) fail($sformatf("FLL bandwidth %0.2f MHz", bandwidth));
+  endtask
+
   // RESET
   task automatic reset_dut();
     #1 rst_n = 1'b0;
@@ -386,6 +402,7 @@ module tb_logic;
       return;
     end
     $display("RESULT lock_time_us %0.3f", took);
+    report_fll();
     $display("RESULT band %0d", band);
     $display("RESULT strength %0d", str);
     if (took > 5.0) fail("lock took longer than 5 us");
