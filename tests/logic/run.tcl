@@ -26,11 +26,15 @@ if {[catch {exec iverilog -g2012 -Wall -s tb_logic -o $image $bench {*}$sources 
 
 # RUNS
 # Each run is a case, a corner of the ring model and a word. The words 14.0,
-# 16 + 1/64, 18.0 and 16 + 15/128 lock at every corner, and 15.0 and 17.2 widen the
-# sweep over the band edges.
+# 16 + 1/64, 18.0 and 16 + 15/128 lock at every corner, and the rest sweep the range
+# in half steps.
 set runs {}
+set words {
+    w14 14.0 w16f64 16.015625 w18 18.0 w16f15 16.1171875
+    w14p5 14.5 w15 15.0 w15p5 15.5 w16p5 16.5 w17 17.0 w17p2 17.2 w17p5 17.5
+}
 foreach corner {tt ss ff} {
-    foreach {tag word} {w14 14.0 w16f64 16.015625 w18 18.0 w16f15 16.1171875 w15 15.0 w17p2 17.2} {
+    foreach {tag word} $words {
         lappend runs [list lock_${corner}_$tag lock $corner $word]
     }
 }

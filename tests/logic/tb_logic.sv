@@ -599,7 +599,9 @@ module tb_logic;
     void'($value$plusargs("case=%s", case_name));
     void'($value$plusargs("corner=%s", corner));
     void'($value$plusargs("word=%f", word));
-    // Icarus does not take a string as a case expression, hence the if chains.
+    // Corner models scale the ring's speed by 0.8 (ss) and 1.2 (ff), and beta by the
+    // first cut's ratios at code 8 (0.05 and 0.176 against 0.124). Icarus does not take
+    // a string as a case expression, hence the if chains.
     if (corner == "ss") begin
       speed = 0.8;
       beta_scale = 0.4;
