@@ -360,16 +360,22 @@ module tb_logic;
   endtask
 
   // RESET
+  // Outputs are counted unknown 1 ps into reset and at the first falling edge of the
+  // reference after it.
   task automatic reset_dut();
+    int unknown_bits;
     #1 rst_n = 1'b0;
     #1;
-    $display("RESULT reset_unknowns %0d", unknown_count());
-    if (unknown_count() != 0)
+    unknown_bits = unknown_count();
+    if (unknown_bits != 0)
       $display("NOTE: outputs under reset %b %b %b %b %b %b %b %b %b %b %b %b %b %b", band, fine, str,
                inj_en, seld, ref_en, clk_div, lock, lol, lor, freq_err, cal_fail, test_done, test_pass);
     #(3 * RefPeriod);
     rst_n = 1'b1;
     checking = 1'b1;
+    @(negedge ref_clock);
+    unknown_bits += unknown_count();
+    $display("RESULT reset_unknowns %0d", unknown_bits);
   endtask
 
   // Band and fine for a ring frequency, by the model itself, for manual starts.

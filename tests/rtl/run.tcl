@@ -2,7 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-set build [file join $root build tests rtl]
+set build [file join $root build rtl tests]
 file mkdir $build
 
 set sources [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
