@@ -49,10 +49,10 @@ module sequencer (
 
   state_t             state;
   logic [5:0]         periods;
-  logic [12:0]        sum;
-  logic [12:0]        target;
-  logic signed [13:0] error;
-  logic signed [13:0] error_first;
+  logic [13:0]        sum;
+  logic [13:0]        target;
+  logic signed [14:0] error;
+  logic signed [14:0] error_first;
   logic [2:0]         bit_index;
   logic [4:0]         band_search;
   logic [3:0]         updates;
@@ -72,7 +72,7 @@ module sequencer (
 
   // TARGETS
   // 32 periods of FCW*8 eighths is fcw/256.
-  assign target = 13'(fcw >> 8);
+  assign target = 14'(fcw >> 8);
   assign error  = $signed({1'b0, target}) - $signed({1'b0, sum});
 
   strength_table table_lookup (.band (band), .target (table_target));
@@ -89,8 +89,8 @@ module sequencer (
   // The ring's relative gain per fine code falls as 1/(11 + band) in units of the
   // band step, so the gain is scaled by (band + 11)/64 to hold about 0.4 a step.
   assign step      = (22'(error) * $signed({16'd0, band + 6'd11}) + 22'sd32) >>> 6;
-  assign fine_next = (step > 22'sd255)  ? 10'sd255 + $signed({2'b00, fine_command})
-                   : (step < -22'sd255) ? $signed({2'b00, fine_command}) - 10'sd255
+  assign fine_next = (step > 22'sd255)  ? $signed({2'b00, fine_command}) - 10'sd255
+                   : (step < -22'sd255) ? $signed({2'b00, fine_command}) + 10'sd255
                    : $signed({2'b00, fine_command}) - 10'(step);
 
   assign tracking = (state == Track || state == Ramp || state == Manual && track_enable)
@@ -144,7 +144,7 @@ module sequencer (
       if (period_valid && periods != 6'd33) begin
         periods <= periods + 6'd1;
         if (periods != 6'd0)
-          sum <= sum + 13'(period_eighths);
+          sum <= sum + 14'(period_eighths);
       end
 
       if (state != Idle && state != Fail && state != Manual && !locked && !timed_out)
@@ -219,14 +219,14 @@ module sequencer (
               updates <= '0;
               rail    <= '0;
               if (band == band_search) begin
-                if (-error > 14'(target >> 5)) begin
+                if (-error > $signed(15'(target >> 5))) begin
                   state    <= Fail;
                   cal_fail <= 1'b1;
                 end
               end else if ((error < 0 ? -error : error)
                            > (error_first < 0 ? -error_first : error_first)) begin
                 band <= band_search;
-                if (band_search == 5'd0 && error_first > 14'(target >> 5)) begin
+                if (band_search == 5'd0 && error_first > $signed(15'(target >> 5))) begin
                   state    <= Fail;
                   cal_fail <= 1'b1;
                 end

@@ -38,6 +38,8 @@ foreach corner {tt ss ff} {
         lappend runs [list lock_${corner}_$tag lock $corner $word]
     }
 }
+lappend runs {lock_band_first lock tt 16.0 +speed=0.55}
+lappend runs {lock_band_last lock tt 16.0 +speed=2.06}
 lappend runs {cal_fail_band cal_fail_band tt 18.0}
 lappend runs {cal_fail_rail cal_fail_rail tt 14.0}
 lappend runs {cal_fail_timeout cal_fail_timeout tt 16.0}
@@ -61,8 +63,8 @@ set fll_worst 0.0
 set figures {}
 
 foreach run $runs {
-    lassign $run name test corner word
-    set status [catch {exec vvp -n $image +case=$test +corner=$corner +word=$word 2>@1} log]
+    lassign $run name test corner word extra
+    set status [catch {exec vvp -n $image +case=$test +corner=$corner +word=$word {*}$extra 2>@1} log]
     set text [string map {\n "\n    "} [string trimright $log]]
     set logfile [open [file join $build $name.log] w]
     puts $logfile $log
@@ -93,7 +95,7 @@ foreach run $runs {
 
     # FIGURES
     if {[regexp -line {^RESULT lock_time_us ([0-9.]+)$} $log -> took]} {
-        if {$corner eq "tt"} {
+        if {$corner eq "tt" && [string match lock_tt_* $name]} {
             lappend figures "lock_time_us_[string range $name 8 end] = $took"
         }
         if {$took > $lock_worst} {set lock_worst $took}

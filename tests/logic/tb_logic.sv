@@ -617,6 +617,9 @@ module tb_logic;
     end else if (corner != "tt") begin
       fail($sformatf("unknown corner %s", corner));
     end
+    // A ring model of another speed puts the word at the ends of the band range.
+    void'($value$plusargs("speed=%f", speed));
+
     // Rings that cannot lock: too slow for the word at band 0, too fast at band 31 by
     // more than the fine code reaches, and one with no injection at all.
     if (case_name == "cal_fail_band") speed = 0.45;
