@@ -192,6 +192,28 @@ module tb_ricochet_ctrl;
       errors++;
     end
 
+    // READ-BACK
+    @(negedge pclk);
+    address = 3'd3;
+    #1;
+    if (read_data != {8'd0, 5'd12, 8'd128}) begin
+      $display("ERROR: CODES read back %h", read_data);
+      errors++;
+    end
+    address = 3'd1;
+    #1;
+    if (read_data != fcw_preset) begin
+      $display("ERROR: FCW read back %h", read_data);
+      errors++;
+    end
+    address = 3'd4;
+    #1;
+    if (read_data != 21'd0) begin
+      $display("ERROR: STATUS read back %b with nothing flagged", read_data[6:0]);
+      errors++;
+    end
+    @(posedge refb);
+
     // INJECTION ENABLE TIMING
     #300 enable = 1'b1;
     seen = $time;
