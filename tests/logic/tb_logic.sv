@@ -482,6 +482,14 @@ module tb_logic;
       if (took > 5.0) fail("relock took longer than 5 us");
       check_held(300, $sformatf("change%0d", step));
     end
+
+    // A soft reset through CTRL reruns the acquisition as well.
+    register_write(3'd0, 21'b1001);
+    wait (lock === 1'b0);
+    if (inj_en) fail("injection on straight after the soft reset");
+    wait_for_lock(8.0, took);
+    if (!lock) fail("no relock after the soft reset");
+    $display("RESULT soft_reset_relock_us %0.3f", took);
   endtask
 
   // Loss of reference: the reference stops after a rising edge and comes back after
