@@ -34,8 +34,9 @@ module phase_detector (
 
   // COUNT CAPTURE
   // Both counts are taken on the rising edge, ahead of tsam. The prescaler state then
-  // picks the count whose last step was at least one ring period earlier, so a count
-  // caught in transition is never used.
+  // picks the count whose last step was at least one ring period before tsam, so a
+  // count caught in transition is never used as long as the delay from refb to tsam
+  // plus the divider's delay stays below one ring period (219 ps at 4.56 GHz).
   always_ff @(posedge refb or negedge rst_n) begin
     if (!rst_n) begin
       rise_count <= '0;
