@@ -1,0 +1,255 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools.measure_error import MeasureError  # noqa: E402
+from tools.tuning import band_overlap, pair_crossings, supply_sensitivity, window_frequency  # noqa: E402
+from tools.waveform import read_wrdata  # noqa: E402
+
+DECK = ROOT / "benches/osc.sp"
+BANDS = 32
+FINE_TOP = 255
+
+# SWEEP SCHEDULE
+# Every setting dwells for 2.2 periods of the ring at ss and 125 C, the slowest case, where band 0
+# fine 0 runs at 0.178 ns and each band code adds 11.8 % of that. Faster corners get more periods.
+START = 1.0e-9               # supply ramp and ring start, added to the first setting
+PERIOD_BAND0 = 0.178e-9
+PERIOD_PER_BAND = 0.118
+PERIOD_FINE = 0.08           # fine 0 to 255, relative
+DWELL_PERIODS = 2.2
+SETTLE = 0.35                # part of each dwell left out of the measurement
+TAIL = 1.0e-9                # keeps the last setting's crossings inside the run
+EDGE = 20e-12
+
+# SUPPLY STEP RUN
+SUPPLY_STEP = 0.02
+SEGMENT = 1.0e-9             # nominal, low and high supply, after START
+SEGMENT_SETTLE = 0.3e-9
+TARGET = 4.0e9
+
+CODE_VECTORS = [f"v(band{i})" for i in range(5)] + [f"v(fine{i})" for i in range(8)]
+PHASE_VECTORS = [f"v(ph{k})" for k in range(8)]
+
+
+def settings():
+    """Band and fine code of each setting, fine 0 and 255 in turn so that each step moves one code."""
+    order = []
+    for band in range(BANDS):
+        fines = (0, FINE_TOP) if band % 2 == 0 else (FINE_TOP, 0)
+        order += [(band, fine) for fine in fines]
+    return order
+
+
+def schedule():
+    """(start, end, band, fine) of each setting."""
+    rows = []
+    time = 0.0
+    for index, (band, fine) in enumerate(settings()):
+        period = PERIOD_BAND0 * (1 + PERIOD_PER_BAND * band) * (1 + PERIOD_FINE * fine / FINE_TOP)
+        dwell = round(DWELL_PERIODS * period, 12)
+        if index == 0:
+            dwell += START
+        rows.append((time, time + dwell, band, fine))
+        time = round(time + dwell, 12)
+    return rows
+
+
+def sweep_stop():
+    return schedule()[-1][1] + TAIL
+
+
+def windows():
+    """Measurement window of each setting, the part of its dwell after the settling time."""
+    rows = []
+    for index, (start, end, _, _) in enumerate(schedule()):
+        dwell = end - start - (START if index == 0 else 0)
+        rows.append((end - (1 - SETTLE) * dwell, end))
+    return rows
+
+
+# DECK TEXT
+
+def pwl(points, per_line=6):
+    pairs = [f"{time * 1e9:.4f}n {level}" for time, level in points]
+    rows = [" ".join(pairs[i:i + per_line]) for i in range(0, len(pairs), per_line)]
+    return "PWL(" + "\n+ ".join(rows) + ")"
+
+
+def code_points(level_of):
+    high = "{vdd*sweep}"
+    points = [(0.0, high if level_of(settings()[0]) else 0)]
+    for start, _, band, fine in schedule()[1:]:
+        old = points[-1][1]
+        new = high if level_of((band, fine)) else 0
+        if new != old:
+            points += [(start - EDGE / 2, old), (start + EDGE / 2, new)]
+    return points
+
+
+def code_sources():
+    lines = []
+    for bit in range(5):
+        points = code_points(lambda setting, bit=bit: (setting[0] >> bit) & 1)
+        lines += (f"vband{bit} band{bit}_sweep 0 " + pwl(points)).splitlines()
+    lines += ("vfine fine_sweep 0 " + pwl(code_points(lambda setting: setting[1] == FINE_TOP))).splitlines()
+    return lines
+
+
+def window_vectors():
+    starts = [f"{start * 1e9:.4f}n" for start, _ in windows()]
+    return [f"compose window_from values " + " ".join(starts)]
+
+
+def generated_sections():
+    """The two blocks of benches/osc.sp that follow from the schedule above."""
+    return {"SWEEP SOURCES": code_sources(), "SWEEP WINDOWS": window_vectors(),
+            "SWEEP STOP": [f".param sweep_stop={sweep_stop() * 1e9:.4f}n"]}
+
+
+def deck_section(text, name):
+    match = re.search(rf"^\* BEGIN {name}\n(.*?)^\* END {name}\n", text, re.M | re.S)
+    if not match:
+        raise MeasureError(f"{DECK.name}: no generated section {name}")
+    return [line for line in match.group(1).splitlines() if line.strip()]
+
+
+def write_sections(path):
+    text = path.read_text()
+    for name, lines in generated_sections().items():
+        body = "".join(line + "\n" for line in lines)
+        text, count = re.subn(rf"(^\* BEGIN {name}\n).*?(^\* END {name}\n)",
+                              lambda match: match.group(1) + body + match.group(2), text,
+                              flags=re.M | re.S)
+        if count != 1:
+            raise MeasureError(f"{path.name}: section {name} found {count} times")
+    path.write_text(text)
+
+
+# FIGURES
+
+def decode(wave, time, vdd):
+    """Band and fine codes at a time point, read from the code nodes."""
+    index = min(int(wave["time"].searchsorted(time)), wave["time"].size - 1)
+    bits = [wave[name][index] > vdd / 2 for name in CODE_VECTORS]
+    band = sum(int(bit) << i for i, bit in enumerate(bits[:5]))
+    fine = sum(int(bit) << i for i, bit in enumerate(bits[5:]))
+    return band, fine
+
+
+def sweep_frequencies(wave, vdd):
+    edges = pair_crossings(wave["time"], [wave[name] for name in PHASE_VECTORS])
+    high = {}
+    low = {}
+    for (t_from, t_to), (_, _, band, fine) in zip(windows(), schedule()):
+        read = decode(wave, 0.5 * (t_from + t_to), vdd)
+        if read != (band, fine):
+            raise MeasureError(f"codes read band {read[0]} fine {read[1]} where the schedule "
+                               f"has band {band} fine {fine}")
+        frequency = window_frequency(edges, t_from, t_to)
+        (high if fine == 0 else low)[band] = frequency
+    return [high[band] for band in range(BANDS)], [low[band] for band in range(BANDS)]
+
+
+def supply_figures(wave, vdd):
+    edges = pair_crossings(wave["time"], [wave[name] for name in PHASE_VECTORS])
+    frequencies = []
+    supplies = []
+    for segment in range(3):
+        t_from = START + segment * SEGMENT + SEGMENT_SETTLE
+        t_to = START + (segment + 1) * SEGMENT
+        inside = (wave["time"] >= t_from) & (wave["time"] <= t_to)
+        frequencies.append(window_frequency(edges, t_from, t_to))
+        supplies.append(float(wave["v(vdda)"][inside].mean()))
+    nominal, low, high = frequencies
+    sensitivity = supply_sensitivity(low, nominal, high, supplies[1], supplies[0], supplies[2])
+    band, fine = decode(wave, START, vdd)
+
+    # header drop and analog supply power at the nominal supply, over whole ring periods
+    rises = edges[0][(edges[0] >= START + SEGMENT_SETTLE) & (edges[0] <= START + SEGMENT)]
+    if rises.size < 3:
+        raise MeasureError("fewer than two ring periods at the nominal supply")
+    inside = (wave["time"] >= rises[0]) & (wave["time"] <= rises[-1])
+    t = wave["time"][inside]
+    drop = np.trapezoid(wave["v(vdda)"][inside] - wave["v(xring.vddr)"][inside], t) / (t[-1] - t[0])
+    power = np.trapezoid(-wave["v(vdda)"][inside] * wave["i(vsupa)"][inside], t) / (t[-1] - t[0])
+    return {"sens_ghz": nominal / 1e9, "supply_sens_pct_per_pct": sensitivity, "sens_band": band,
+            "sens_fine": fine, "header_drop_mv": drop * 1e3, "vdda_power_mw": power * 1e3}
+
+
+def analysis_seconds(log):
+    seconds = [float(value) for value in
+               re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)]
+    if len(seconds) != 2:
+        raise MeasureError(f"expected two analysis times in the deck's log, found {len(seconds)}")
+    return sum(seconds)
+
+
+def figures(folder, vdd, log_text):
+    sweep = read_wrdata(folder / "osc_sweep.txt", PHASE_VECTORS + CODE_VECTORS)
+    if sweep["time"][-1] < sweep_stop() * (1 - 1e-6):
+        raise MeasureError(f"sweep stopped at {sweep['time'][-1] * 1e9:.3f} ns")
+    f_high, f_low = sweep_frequencies(sweep, vdd)
+    overlap, worst = band_overlap(f_low, f_high)
+
+    supply = read_wrdata(folder / "osc_supply.txt",
+                         PHASE_VECTORS + CODE_VECTORS + ["v(vdda)", "v(xring.vddr)", "i(vsupa)"])
+    if supply["time"][-1] < (START + 3 * SEGMENT) * (1 - 1e-6):
+        raise MeasureError(f"supply run stopped at {supply['time'][-1] * 1e9:.3f} ns")
+    near = supply_figures(supply, vdd)
+
+    with open(folder / "osc_tuning.csv", "w") as handle:
+        handle.write("band,f_fine0_ghz,f_fine255_ghz\n")
+        for code in range(BANDS):
+            handle.write(f"{code},{f_high[code] / 1e9:.6f},{f_low[code] / 1e9:.6f}\n")
+    return [
+        ("f_min_ghz", f"{f_low[BANDS - 1] / 1e9:.5f}"),
+        ("f_max_ghz", f"{f_high[0] / 1e9:.5f}"),
+        ("band_overlap", f"{overlap:.4f}"),
+        ("overlap_band", f"{worst}"),
+        ("supply_sens_pct_per_pct", f"{near['supply_sens_pct_per_pct']:.4f}"),
+        ("sens_band", f"{near['sens_band']}"),
+        ("sens_fine", f"{near['sens_fine']}"),
+        ("sens_ghz", f"{near['sens_ghz']:.5f}"),
+        ("header_drop_mv", f"{near['header_drop_mv']:.2f}"),
+        ("vdda_power_mw", f"{near['vdda_power_mw']:.4f}"),
+        ("cpu_min", f"{analysis_seconds(log_text) / 60:.3f}"),
+    ]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--write-deck", action="store_true",
+                        help="rewrite the generated sections of benches/osc.sp")
+    parser.add_argument("--folder", help="measure a finished run folder")
+    parser.add_argument("--vdd", type=float)
+    args = parser.parse_args()
+    if args.write_deck:
+        write_sections(DECK)
+        return
+
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR", ""))
+    vdd = args.vdd or float(os.environ.get("SIGNOFF_VDD", "0"))
+    if not folder.is_dir() or vdd <= 0:
+        raise MeasureError("run folder or supply unknown (SIGNOFF_DIR, SIGNOFF_VDD)")
+    logs = [path for path in (folder / "run.log", folder / "osc.log") if path.is_file()]
+    if not logs:
+        raise MeasureError(f"{folder}: no ngspice log")
+    for name, value in figures(folder, vdd, logs[0].read_text(errors="replace")):
+        print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError) as error:
+        print(f"osc bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
