@@ -1,16 +1,19 @@
 #!/usr/bin/env python3
-import math
-import subprocess
 import sys
-from dataclasses import replace
 from pathlib import Path
 
-import numpy as np
-
+# A script's own folder comes first on the path, where benches/select.py would hide the
+# standard module that subprocess needs, so the project root takes its place.
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path[0] = str(ROOT)
 
-from benches import deck, loop  # noqa: E402
+import math  # noqa: E402
+import subprocess  # noqa: E402
+from dataclasses import replace  # noqa: E402
+
+import numpy as np  # noqa: E402
+
+from benches import blocks, deck, loop  # noqa: E402
 from benches.deck import BenchError, F_REF, T_REF  # noqa: E402
 from model import loop_model  # noqa: E402
 from tools.loop_measure import beta_from_changes  # noqa: E402
@@ -23,6 +26,9 @@ BETA_FIT = 8                 # errors used for beta, before the drift offset dom
 FRACTIONAL_WORD = 16 + 1 / 64
 SPUR_SETTLE = 200            # tracker and injection settle, reference periods
 SPUR_RECORD = 256            # a whole number of the word's 64-period pattern
+BAND_SPAN = 5                # band tuning from the bands this far either side of the anchor
+LOCK_WORDS = [14.0, 16 + 1 / 64, 18.0]
+LOCK_RUN = 5.05e-6           # a lock flag at the 5 us limit is still seen
 
 
 def log(text):
@@ -76,11 +82,35 @@ def main():
         f"worst spur at {offset / 1e6:.3f} MHz")
     figures["frac_spur_dbc"] = level
 
-    # Cold start at three words, the FLL bandwidth, self-test, the 16 + 2^-16 pattern, the
-    # reference return and the supply step need the sequencer (manual=0), which this bench
-    # does not run yet, so it prints no figure for them.
-    log("not run: lock_time_us, fll_bw_mhz, selftest_failures, selftest_items, "
-        "16 + 2^-16 pattern, reference return, supply step")
+    # band tuning for the sequencer's search
+    bands = sorted({max(params.band - BAND_SPAN, 0), min(params.band + BAND_SPAN, 31)})
+    values, band_cpu = blocks.stepped_frequencies(env, [(band, blocks.FINE_MID) for band in bands], "model_bands")
+    cpu += band_cpu
+    band_period = (1 / values[-1] - 1 / values[0]) / (bands[-1] - bands[0])
+    log("bands " + ", ".join(f"{band}: {value / 1e9:.4f} GHz" for band, value in zip(bands, values))
+        + f" at fine {blocks.FINE_MID}, {band_period * 1e12:.3f} ps of period per band")
+    params = replace(params, band_period_s=band_period)
+
+    # cold start from reset at three words, the whole sequencer co-simulated
+    lock_times = []
+    for word in LOCK_WORDS:
+        start = loop_model.cold_start_run(run / f"model_cold_{word:.6f}", params, word, LOCK_RUN)
+        cpu += start["cpu_s"]
+        raised = [flag for flag in ("cal_fail", "lol", "lor", "freq_err") if start["flags"][flag]]
+        log(f"cold start at word {word}: lock after "
+            + (f"{start['lock_time_s'] * 1e6:.3f} us" if start["lock_time_s"] is not None else "none")
+            + f", band {start['band']} fine {start['fine']}"
+            + (", flags " + " ".join(raised) if raised else ""))
+        lock_times.append(start["lock_time_s"])
+    if all(time is not None for time in lock_times):
+        figures["lock_time_us"] = max(lock_times) * 1e6
+    else:
+        log(f"no lock flag within {LOCK_RUN * 1e6:.1f} us at every word, so lock_time_us is not printed")
+
+    # The FLL bandwidth, self-test, the 16 + 2^-16 pattern, the reference return and the
+    # supply step are not run by this bench yet, so it prints no figure for them.
+    log("not run: fll_bw_mhz, selftest_failures, selftest_items, 16 + 2^-16 pattern, "
+        "reference return, supply step")
 
     figures["cpu_min"] = cpu / 60
     for name, value in figures.items():

@@ -2,7 +2,7 @@ import math
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -54,7 +54,7 @@ class Params:
     vdd: float
     n_word: float = 16.0
     divider_delay_s: float = 0.0  # ph0 edge to the prescaler state that tsam samples
-    band_gain_hz: float = 0.0     # Hz per band code, used when the logic moves the band
+    band_period_s: float = 0.0    # ring period per band code, used when the logic moves the band
     supply_gain_hz_per_v: float = 0.0
 
     def __post_init__(self):
@@ -79,8 +79,10 @@ class Params:
             raise ModelError(f"n_word {self.n_word} is outside the word range")
         if abs(self.n_word * 2 ** FRACTION_BITS - round(self.n_word * 2 ** FRACTION_BITS)) > 1e-6:
             raise ModelError(f"n_word {self.n_word} is not a multiple of 2^-{FRACTION_BITS}")
-        if abs(self.f_free_hz / (self.n_word * F_REF) - 1) > 0.05:
-            raise ModelError(f"f_free_hz {self.f_free_hz:.6g} is more than 5% off the word")
+        if abs(self.f_free_hz / (self.n_word * F_REF) - 1) > 0.2:
+            raise ModelError(f"f_free_hz {self.f_free_hz:.6g} is more than 20% off the word")
+        if not 0 <= self.band_period_s < 0.1 / self.f_free_hz:
+            raise ModelError(f"band_period_s {self.band_period_s!r} is not a step of the ring period")
         if not 0 < self.tsam_delay_s < T_REF / 4:
             raise ModelError(f"tsam_delay_s {self.tsam_delay_s!r} must lie between 0 and a quarter period")
         if not 0.3 < self.vdd < 1.2:
@@ -265,7 +267,7 @@ def model_card(params, t_origin, strength_scaled=False):
     values = {
         "f_nom": f_nom, "t_ref": T_REF, "t_origin": t_origin,
         "f_free": params.f_free_hz, "fine_ref": params.fine0, "fine_gain": params.fine_gain_hz,
-        "band_ref": params.band, "band_gain": params.band_gain_hz,
+        "band_ref": params.band, "band_period": params.band_period_s,
         "vdd0": params.vdd, "supply_gain": params.supply_gain_hz_per_v, "vdd": params.vdd,
         "strength_ref": params.strength, "strength_scaled": 1 if strength_scaled else 0,
         "pulse_sigma": PULSE_SIGMA, "divider_delay": params.divider_delay_s, "kick_n": offsets.size,
@@ -332,23 +334,24 @@ def ring_instance():
     return "* RING\nnring " + " ".join(ports) + " ring\n"
 
 
-def control(wr_name, vectors, t_stop):
+def control(wr_name, vectors, t_stop, record=T_RECORD, vdd=0.7):
     # the written record is resampled on a uniform grid, because the solver's own points
     # are far too many for a long run, and the codes are written as numbers
-    vdd = "v(vsense)"
     fine = " + ".join(f"{2 ** i}*v(fine{i})" for i in range(8))
     pointer = " + ".join(f"{k}*v(sel{k})" for k in range(1, 8))
     selected = " + ".join(f"v(sel{k})" for k in range(8))
+    band = " + ".join(f"{2 ** i}*v(band{i})" for i in range(5))
     return "\n".join([
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        f"tran {T_RECORD:.3e} {t_stop:.9e} 0 {T_STEP_MAX:.3e} uic",
+        f"tran {record:.3e} {t_stop:.9e} 0 {T_STEP_MAX:.3e} uic",
         "linearize",
-        f"let fine_code = ({fine}) / {vdd}",
-        f"let pointer_code = ({pointer}) / {vdd}",
-        f"let sel_count = ({selected}) / {vdd}",
+        f"let fine_code = ({fine}) / {vdd:.6g}",
+        f"let pointer_code = ({pointer}) / {vdd:.6g}",
+        f"let sel_count = ({selected}) / {vdd:.6g}",
+        f"let band_code = ({band}) / {vdd:.6g}",
         f"wrdata {wr_name} " + " ".join(vectors),
         "quit",
         ".endc",
@@ -405,7 +408,7 @@ def _run(run_dir, params, start_error_s, periods, track, step_s=0.0, step_after=
     text += model_card(params, t_origin)
     vectors = ["v(inj_en)", "v(run)", "v(inj_error)", "v(lead)", "v(pre1)", "v(spre0)", "v(spre1)", "v(snap0)",
                "fine_code", "pointer_code", "sel_count"]
-    text += control(f"{name}.txt", vectors, t_stop)
+    text += control(f"{name}.txt", vectors, t_stop, vdd=vdd)
     deck_path = run_dir / f"{name}.sp"
     deck_path.write_text(text)
     wave, cpu = deck.ngspice(deck_path, run_dir / f"{name}.log", t_stop, run_dir / f"{name}.txt")
@@ -459,6 +462,55 @@ def step_run(run_dir, params, step_s, periods=22, step_after=2):
     return _run(run_dir, params, lock_error(params), periods, False, step_s=step_s,
                 step_after=int(step_after), name="step")
 
+
+def cold_start_run(run_dir, params, word, duration_s, selftest=False):
+    """The whole sequencer from reset (+manual=0) at the given word, for duration_s.
+
+    The ring is the fitted model around the measured codes, with its period linear in the
+    band and fine codes, and the kick scaled by the strength code against the measured one.
+    Returns the time from reset to the first lock flag (None without one), the codes at the
+    end, the flags at the end and the CPU seconds.
+    """
+    if not isinstance(params, Params):
+        raise ModelError(f"params must be a Params, not {type(params).__name__}")
+    params = replace(params, n_word=word)
+    if params.band_period_s <= 0:
+        raise ModelError("a cold start needs the band tuning (band_period_s)")
+    run_dir = prepare(run_dir)
+    vdd = params.vdd
+    name = "cold"
+    record = 100e-12
+    count = int(math.ceil(duration_s / T_REF))
+    rises = [FIRST_EDGE + index * T_REF for index in range(count)]
+    tsams = [rise + params.tsam_delay_s for rise in rises]
+    t_stop = math.ceil((tsams[-1] + 0.5e-9) / record) * record
+
+    plusargs = {"fcw": int(round(word * 2 ** FRACTION_BITS)), "manual": 0, "selftest": 1 if selftest else 0}
+    text = "\n".join([f"* ricochet-edge loop model, cold start at word {word}", ".option method=trap reltol=1e-6", ""])
+    text += deck.reference(vdd, rises, t_stop)
+    text += tsam_timing(tsams, t_stop)
+    text += logic(params, plusargs, RESET_UNTIL + 0.1e-9, run_from_start=True)
+    text += f"vsense vsense 0 {vdd}\n"
+    text += ring_instance()
+    text += model_card(params, 0.0, strength_scaled=True)
+    flags = [f"v(flag_{flag})" for flag in deck.FLAG_OUTPUTS]
+    vectors = ["v(inj_en)", "v(lead)", "fine_code", "band_code"] + flags
+    text += control(f"{name}.txt", vectors, t_stop, record, vdd)
+    deck_path = run_dir / f"{name}.sp"
+    deck_path.write_text(text)
+    wave, cpu = deck.ngspice(deck_path, run_dir / f"{name}.log", t_stop, run_dir / f"{name}.txt")
+    missing = [vector for vector in vectors if vector not in wave]
+    if missing:
+        raise ModelError(f"{name}: vectors {', '.join(missing)} missing from the run")
+    t = wave["time"]
+    locked = crossings(t, wave["v(flag_lock)"], vdd / 2, "rise")
+    return {
+        "lock_time_s": float(locked[0] - RESET_UNTIL) if locked.size else None,
+        "band": int(round(wave["band_code"][-1])),
+        "fine": int(round(wave["fine_code"][-1])),
+        "flags": {flag: bool(wave[f"v(flag_{flag})"][-1] > vdd / 2) for flag in deck.FLAG_OUTPUTS},
+        "cpu_s": cpu, "time": t, "wave": wave,
+    }
 
 def main(argv=None):
     import argparse

@@ -40,7 +40,7 @@ module ring_phase(tdelta, window, run, inj_en,
   parameter real fine_ref = 128;
   parameter real fine_gain = -1.25e6;         // Hz per code
   parameter real band_ref = 12;
-  parameter real band_gain = 0;               // Hz per code
+  parameter real band_period = 0;             // s of ring period per band code
   parameter real vdd0 = 0.7;
   parameter real supply_gain = 0;             // Hz per V on vsense
   parameter real vdd = 0.7;                   // logic level of every code input
@@ -152,7 +152,8 @@ module ring_phase(tdelta, window, run, inj_en,
     band = (V(band0) + 2 * V(band1) + 4 * V(band2) + 8 * V(band3) + 16 * V(band4)) / vdd;
     strength = (V(str0) + 2 * V(str1) + 4 * V(str2) + 8 * V(str3)) / vdd;
     scale = (strength_scaled != 0 && strength_ref > 0) ? strength / strength_ref : 1;
-    freq = f_free + fine_gain * (fine - fine_ref) + band_gain * (band - band_ref)
+    // The banks add capacitance, so the period is taken as linear in both codes.
+    freq = 1 / (1 / f_free - fine_gain / (f_free * f_free) * (fine - fine_ref) + band_period * (band - band_ref))
            + supply_gain * (V(vsense) - vdd0);
     run_level = min(max(V(run) / vdd, 0), 1);
     inj_level = min(max(V(inj_en) / vdd, 0), 1);

@@ -148,7 +148,8 @@ def test_missing_logic_fails(tmp_path, monkeypatch):
 
 def test_unfinished_analysis_fails(tmp_path, monkeypatch):
     control = loop_model.control
-    monkeypatch.setattr(loop_model, "control", lambda name, vectors, t_stop: control(name, vectors, t_stop / 2))
+    monkeypatch.setattr(loop_model, "control",
+                        lambda name, vectors, t_stop, **options: control(name, vectors, t_stop / 2, **options))
     with pytest.raises(loop_model.BenchError, match="stopped"):
         settling_run(tmp_path / "short", linear_params(), START, periods=3)
 
@@ -156,8 +157,8 @@ def test_unfinished_analysis_fails(tmp_path, monkeypatch):
 def test_missing_vector_fails(tmp_path, monkeypatch):
     control = loop_model.control
     monkeypatch.setattr(loop_model, "control",
-                        lambda name, vectors, t_stop: control(name, [v for v in vectors if v != "v(inj_error)"],
-                                                              t_stop))
+                        lambda name, vectors, t_stop, **options: control(
+                            name, [v for v in vectors if v != "v(inj_error)"], t_stop, **options))
     with pytest.raises(ModelError, match="inj_error"):
         settling_run(tmp_path / "vector", linear_params(), START, periods=3)
 
@@ -207,3 +208,8 @@ def test_spur_fails_on_a_short_or_garbled_record():
         worst_spur_dbc(time, lead, 4e9, 0.0, 64)
     with pytest.raises(ModelError):
         worst_spur_dbc(time[:10], lead, 4e9, 0.0, 64)
+
+
+def test_cold_start_needs_the_band_tuning(tmp_path):
+    with pytest.raises(ModelError, match="band"):
+        loop_model.cold_start_run(tmp_path / "cold", linear_params(), 16.0, 1e-6)
