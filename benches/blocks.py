@@ -11,7 +11,10 @@ from benches import deck  # noqa: E402
 from benches.deck import BenchError, T_REF  # noqa: E402
 from tools.edges import crossings_diff  # noqa: E402
 
-T_STEP_MAX = 1e-12
+# Every transistor run of the loop bench takes this step limit. Against half of it the ring moves
+# by 1.09 MHz (1 ps against 0.5 ps: 0.27 MHz), so calibration, timing and loop runs share the
+# same offset, and the limit is not changed for one run alone.
+T_STEP_MAX = 2e-12
 SEGMENT = 1.0e-9             # one code setting of a stepped run
 SETTLE = 0.15e-9             # left out after each code change
 FIRST_SETTLE = 0.35e-9       # ring start-up from the travelling-wave start
