@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -218,8 +219,10 @@ def measure_blocks(env):
     cpu += cpu_trim
 
     from benches.kick import kick_at
-    kicks, kick_tsam_delay, cpu_kick = kick_at(env, band, fine, strength, KICK_OFFSETS)
-    cpu += cpu_kick
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    kicks, kick_tsam_delay = kick_at(env, band, fine, strength, KICK_OFFSETS)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log(f"refb to tsam: {tsam_delay * 1e12:.1f} ps in the timing run, {kick_tsam_delay * 1e12:.1f} ps "
         "in the kick run")
     for offset, kick in zip(KICK_OFFSETS, kicks):
