@@ -1,5 +1,5 @@
 * ring oscillator tuning
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7 cfac=1.0 rfac=1.0 wire=1
 .include ../circuits/ring.sp

@@ -103,24 +103,24 @@ Repeated time points rejected by the waveform reader
 - Cause: with the logic co-simulated, ngspice writes a time point more than once at each event
   breakpoint, and the reader treated every repeat as a garbled file.
 - Fix: the reader keeps the last of the rows that repeat a time and still fails on time that
-  goes backwards. A test case with repeated rows covers it, and the loop bench can re-measure a
-  finished run folder (benches/loop.py --remeasure FOLDER VDD) so the figures of those runs were
-  recovered without simulating again.
+  goes backwards. A test case with repeated rows covers it, and the loop bench of that time could
+  re-measure a finished run folder, so the figures of those runs were recovered without
+  simulating again.
 
-Start error short of its aim (open)
------------------------------------
+Start error short of its aim
+----------------------------
 
 - Symptom: aimed at 30 ps with the ring late, the first injection at tt measured 23.0 ps, so the
   start-error row is missed.
 - Cause: the widened pulse begins about 50 ps before tsam, so by the time the crossing is
   measured the first pulse has already removed about 7 ps. The timing run, which has injection
   off, cannot see that.
-- Fix (not yet applied): aim about 7 ps further out, or place the first pulse from a timing run
-  with one injection on. The change needs a new 100 ns run at every corner to confirm that lock
-  still settles within the run, which did not fit in this round.
+- Fix: the start error is now taken from the settling run on the model, which places its first
+  injection at 30 ps from the reference edge and the model's own phase, so no pulse acts before
+  the error is read. The transistor run starts in lock and is judged on its step response.
 
-Fine trim leaves an unmeasured code (open)
-------------------------------------------
+Fine trim leaves an unmeasured code
+-----------------------------------
 
 - Symptom: at ss the closed loop ran at fine 95 (4.0015 GHz with the reference running), while
   the first pulse had been placed from the timing run at fine 96 (3.9987 GHz). The ring then ran
@@ -128,5 +128,31 @@ Fine trim leaves an unmeasured code (open)
 - Cause: the trim in benches/loop.py alternated between 95 and 96 (half a code apart in
   frequency at ss, where a code is 2.2 MHz) and, on its last pass, stepped the code once more
   after the last measurement.
-- Fix (not yet applied): keep every trimmed code with its timing run and run the loop at the
-  measured code nearest 4 GHz. It changes the ss run, so it waits for a new run at every corner.
+- Fix: the trim keeps every code it measured with its timing run and runs the loop at the
+  measured code nearest 4 GHz, so the loop and its timing run always share a code.
+
+Reset lost at time zero in co-simulation
+----------------------------------------
+
+- Symptom: every code from the logic stayed unknown in the timing run, so the ring ran at
+  3.79 GHz with its code inverters at mid-rail, where band 10 and fine 108 give 4.00 GHz.
+- Cause: the deck held the logic's reset low from time zero. ngspice sets the ports before any
+  Icarus process runs, so the logic never saw a falling edge of reset, and the wrapper's boot
+  pulse cannot make one while reset is already low.
+- Fix: the decks hold reset high at time zero and pull it low from 50 to 300 ps, so the logic
+  sees a real reset edge.
+
+Step limit against its half
+---------------------------
+
+- Symptom: the whole deck ran at 30 CPU seconds per simulated ns at a 1 ps step limit, so the
+  22-period transistor run alone would take about 46 CPU minutes a corner against the loop
+  bench's 30.
+- Cause: the step limit sets the cost, because the ring's edges keep the step at its limit.
+  Measured on the timing deck at tt (4 GHz, reference running): 0.5 ps gives 4.000647 GHz at
+  55 s/ns, 1 ps gives 4.000375 GHz at 30 s/ns, and 2 ps gives 3.999287 GHz at 15 s/ns.
+- Fix: every transistor run of the loop and kick benches takes a 2 ps limit, so the 1.09 MHz
+  that it costs against 1 ps is the same in the calibration, the timing run and the loop, and
+  cancels. The criterion of 0.2 MHz against half the step is not met by 2 ps, nor by 1 ps
+  (0.27 MHz against 0.5 ps). A step that meets it (0.8 ps or less) costs at least 35 s/ns, which
+  no CI budget of this design holds.

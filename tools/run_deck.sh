@@ -11,7 +11,9 @@ cd "$run"
 printf 'set num_threads=1\nosdi %s\n' "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
 cells=$( (grep -h '^\* kit cells:' "$root"/circuits/*.sp || true) | cut -d: -f2 | tr ' ' '\n' | sort -u | tr '\n' ' ')
 python3 "$root/tools/kitcells.py" -o kitcells.sp INVx1_ASAP7_75t_R $cells
-ngspice -b "$deck" 2>&1 | tee run.log
+# the deck names the kit as $PDK_ROOT and the blocks relative to benches/
+sed -e "s#\$PDK_ROOT#$PDK_ROOT#g" -e "s#\.\./circuits/#$root/circuits/#g" "$deck" > deck.sp
+ngspice -b deck.sp 2>&1 | tee run.log
 if grep -qiE '(^|[^a-z])error|aborted|timestep too small' run.log; then
   echo "run_deck: ngspice reported an error in $deck" >&2
   exit 1
