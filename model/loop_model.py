@@ -209,6 +209,33 @@ def worst_spur_dbc(time, lead, f_carrier, start, periods, samples=16):
     return (float(20 * np.log10(theta / 2)) if theta > 0 else float("-inf")), float(offset)
 
 
+def settling_bandwidth_mhz(times, codes, smallest=3):
+    """Closed-loop bandwidth of a first-order loop from the codes it steps through, in MHz.
+
+    The distance of each code from the last one is fitted as an exponential in time by least
+    squares on its logarithm, and the bandwidth is 1 / (2 pi tau). Codes within smallest of
+    the last are left out, because rounding sets them more than the loop does.
+    """
+    times = np.asarray(times, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if times.ndim != 1 or codes.shape != times.shape:
+        raise ModelError("times and codes must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(codes))):
+        raise ModelError("a time or code is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise ModelError("times do not increase")
+    distance = codes - codes[-1]
+    used = np.abs(distance) >= smallest
+    if np.count_nonzero(used) < 3:
+        raise ModelError(f"{np.count_nonzero(used)} codes lie {smallest} or more from the last, 3 are needed")
+    if np.any(np.sign(distance[used]) != np.sign(distance[used][0])):
+        raise ModelError("the codes cross their final value, which a first-order loop does not do")
+    slope = np.polyfit(times[used], np.log(np.abs(distance[used])), 1)[0]
+    if slope >= 0:
+        raise ModelError("the codes move away from their final value")
+    return float(-slope / (2 * np.pi) / 1e6)
+
+
 # RUN FOLDER
 
 def prepare(run_dir):
@@ -334,9 +361,11 @@ def ring_instance():
     return "* RING\nnring " + " ".join(ports) + " ring\n"
 
 
-def control(wr_name, vectors, t_stop, record=T_RECORD, vdd=0.7):
-    # the written record is resampled on a uniform grid, because the solver's own points
-    # are far too many for a long run, and the codes are written as numbers
+def control(wr_name, vectors, t_stop, record=T_RECORD, vdd=0.7, stop_when=None):
+    # The written record is resampled on a uniform grid, because the solver's own points
+    # are far too many for a long run, and the codes are written as numbers. A run that
+    # stops on a condition keeps its own points, because the resampled grid would run on
+    # to t_stop past the stop.
     fine = " + ".join(f"{2 ** i}*v(fine{i})" for i in range(8))
     pointer = " + ".join(f"{k}*v(sel{k})" for k in range(1, 8))
     selected = " + ".join(f"v(sel{k})" for k in range(8))
@@ -346,8 +375,9 @@ def control(wr_name, vectors, t_stop, record=T_RECORD, vdd=0.7):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
+        f"stop when {stop_when}" if stop_when else "",
         f"tran {record:.3e} {t_stop:.9e} 0 {T_STEP_MAX:.3e} uic",
-        "linearize",
+        "" if stop_when else "linearize",
         f"let fine_code = ({fine}) / {vdd:.6g}",
         f"let pointer_code = ({pointer}) / {vdd:.6g}",
         f"let sel_count = ({selected}) / {vdd:.6g}",
@@ -463,13 +493,13 @@ def step_run(run_dir, params, step_s, periods=22, step_after=2):
                 step_after=int(step_after), name="step")
 
 
-def cold_start_run(run_dir, params, word, duration_s, selftest=False):
+def cold_start_run(run_dir, params, word, duration_s, selftest=False, stop_at_lock=True):
     """The whole sequencer from reset (+manual=0) at the given word, for duration_s.
 
     The ring is the fitted model around the measured codes, with its period linear in the
     band and fine codes, and the kick scaled by the strength code against the measured one.
     Returns the time from reset to the first lock flag (None without one), the codes at the
-    end, the flags at the end and the CPU seconds.
+    end, the flags at the end and the CPU seconds. With stop_at_lock the run ends at the flag.
     """
     if not isinstance(params, Params):
         raise ModelError(f"params must be a Params, not {type(params).__name__}")
@@ -493,24 +523,49 @@ def cold_start_run(run_dir, params, word, duration_s, selftest=False):
     text += f"vsense vsense 0 {vdd}\n"
     text += ring_instance()
     text += model_card(params, 0.0, strength_scaled=True)
-    flags = [f"v(flag_{flag})" for flag in deck.FLAG_OUTPUTS]
-    vectors = ["v(inj_en)", "v(lead)", "fine_code", "band_code"] + flags
-    text += control(f"{name}.txt", vectors, t_stop, record, vdd)
+    flag_names = ["lock", "lol", "cal_fail"]
+    vectors = ["v(inj_en)", "fine_code", "band_code"] + [f"v(flag_{flag})" for flag in flag_names]
+    text += control(f"{name}.txt", vectors, t_stop, record, vdd,
+                    stop_when=f"v(flag_lock) > {vdd / 2:.4f}" if stop_at_lock else None)
     deck_path = run_dir / f"{name}.sp"
     deck_path.write_text(text)
-    wave, cpu = deck.ngspice(deck_path, run_dir / f"{name}.log", t_stop, run_dir / f"{name}.txt")
+    # the finish is checked here, because a run that stops at the lock flag ends early
+    wave, cpu = deck.ngspice(deck_path, run_dir / f"{name}.log", 0.0, run_dir / f"{name}.txt")
     missing = [vector for vector in vectors if vector not in wave]
     if missing:
         raise ModelError(f"{name}: vectors {', '.join(missing)} missing from the run")
     t = wave["time"]
-    locked = crossings(t, wave["v(flag_lock)"], vdd / 2, "rise")
+    locked = crossings(t, wave["v(flag_lock)"], vdd / 2, "rise", hysteresis=0.0)
+    if t[-1] < t_stop * (1 - 1e-6) and not (stop_at_lock and wave["v(flag_lock)"][-1] > vdd / 2):
+        raise ModelError(f"{name}: analysis stopped at {t[-1]:.4e} s of {t_stop:.4e} s without a lock flag")
+
+    # codes once a period, at the rising reference edge, half a period from any change
+    rises = np.asarray(rises)
+    rises = rises[rises < t[-1]]
     return {
         "lock_time_s": float(locked[0] - RESET_UNTIL) if locked.size else None,
         "band": int(round(wave["band_code"][-1])),
         "fine": int(round(wave["fine_code"][-1])),
-        "flags": {flag: bool(wave[f"v(flag_{flag})"][-1] > vdd / 2) for flag in deck.FLAG_OUTPUTS},
+        "flags": {flag: bool(wave[f"v(flag_{flag})"][-1] > vdd / 2) for flag in flag_names},
+        "edges": rises,
+        "band_codes": np.rint(np.interp(rises, t, wave["band_code"])).astype(int),
+        "fine_codes": np.rint(np.interp(rises, t, wave["fine_code"])).astype(int),
+        "injecting": np.interp(rises, t, wave["v(inj_en)"]) > vdd / 2,
         "cpu_s": cpu, "time": t, "wave": wave,
     }
+
+
+def fll_codes(start):
+    """Fine codes that the FLL steps to in a cold start, after the last band change and before
+    the first injection, with the time of each step."""
+    edges, bands, fines = start["edges"], start["band_codes"], start["fine_codes"]
+    injecting = np.flatnonzero(start["injecting"])
+    end = injecting[0] if injecting.size else edges.size
+    band_steps = np.flatnonzero(np.diff(bands[:end])) + 1
+    begin = band_steps[-1] if band_steps.size else 0
+    # the mid-scale start is left out, because the first update waits for a settled count
+    steps = begin + np.flatnonzero(np.diff(fines[begin:end])) + 1
+    return edges[steps], fines[steps]
 
 def main(argv=None):
     import argparse

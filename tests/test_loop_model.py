@@ -213,3 +213,26 @@ def test_spur_fails_on_a_short_or_garbled_record():
 def test_cold_start_needs_the_band_tuning(tmp_path):
     with pytest.raises(ModelError, match="band"):
         loop_model.cold_start_run(tmp_path / "cold", linear_params(), 16.0, 1e-6)
+
+
+# FLL BANDWIDTH
+
+@pytest.mark.parametrize("start", [150.0, 106.0])
+def test_bandwidth_of_a_rounded_exponential(start):
+    # a first-order loop updated every 132 ns that keeps 0.7 of its error: 0.43 MHz
+    target = 128.0
+    times = 132e-9 * np.arange(12)
+    codes = np.rint(target + (start - target) * 0.7 ** np.arange(12))
+    expected = -math.log(0.7) / 132e-9 / (2 * math.pi) / 1e6
+    assert loop_model.settling_bandwidth_mhz(times, codes) == pytest.approx(expected, rel=0.15)
+    assert expected == pytest.approx(0.430, abs=0.001)
+
+
+def test_bandwidth_fails_on_too_few_or_garbled_codes():
+    times = 132e-9 * np.arange(6)
+    with pytest.raises(ModelError):
+        loop_model.settling_bandwidth_mhz(times, [130, 129, 129, 128, 128, 128])
+    with pytest.raises(ModelError):
+        loop_model.settling_bandwidth_mhz(times, [150, 110, 140, 120, 135, 128])
+    with pytest.raises(ModelError):
+        loop_model.settling_bandwidth_mhz(times, [150, 140, math.nan, 131, 129, 128])
