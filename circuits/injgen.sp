@@ -2,64 +2,298 @@
 
 .subckt injgen refb inj_en str0 str1 str2 str3 band0 band1 band2 band3 band4 pulse tsam vdd vss
 
-* WINDOW DELAY
-Ndlyp1 dly1 refb vdd vdd pmos_lvt l=40n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin, l=40n: three stages into Cdly set the 100 ps window
-Ndlyn1 dly1 refb vss vss nmos_lvt l=40n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin, l=40n: three stages into Cdly set the 100 ps window
-Ndlyp2 dly2 dly1 vdd vdd pmos_lvt l=40n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ndlyp1
-Ndlyn2 dly2 dly1 vss vss nmos_lvt l=40n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ndlyn1
-Ndlyp3 dly3 dly2 vdd vdd pmos_lvt l=40n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ndlyp1
-Ndlyn3 dly3 dly2 vss vss nmos_lvt l=40n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ndlyn1
-Cdly1 dly1 vss {1.3f*cfac}
-Cdly2 dly2 vss {1.3f*cfac}
-Cdly3 dly3 vss {1.3f*cfac}
+* ENABLE
+* Code 0 holds the window shut at the NAND. The slowest varactor ramp still crosses the
+* injector threshold at the fast corner, and a weak pulse every period pulls the ring off frequency.
+Nzp0 zs1 str0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: static code, settles long before the next refb edge
+Nzp1 zs2 str1 zs1 vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nzp0
+Nzp2 zs3 str2 zs2 vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nzp0
+Nzp3 zero str3 zs3 vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nzp0
+Nzn0 zero str0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nzp0
+Nzn1 zero str1 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nzp0
+Nzn2 zero str2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nzp0
+Nzn3 zero str3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nzp0
+Nenp en_b inj_en vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: inj_en moves on the falling refb edge, far from any pulse
+Nenn en_b inj_en vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nenp
+Narmp1 arm_s en_b vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nenp
+Narmp2 arm zero arm_s vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nenp
+Narmn1 arm en_b vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nenp
+Narmn2 arm zero vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nenp
+
+* VARACTOR CONTROL
+* A strength bit at 0 connects its capacitor, so a higher code gives a steeper ramp.
+Nsbp0 strb0 str0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nzp0
+Nsbn0 strb0 str0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nzp0
+Nsbp1 strb1 str1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nzp0
+Nsbn1 strb1 str1 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nzp0
+Nsbp2 strb2 str2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nzp0
+Nsbn2 strb2 str2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nzp0
+Nsbp3 strb3 str3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nzp0
+Nsbn3 strb3 str3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nzp0
+
+* REPLICA INPUT
+Nrinp refn refb vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ replica stage size: stage 1 sees a ring-like edge on both inputs
+Nrinn refn refb vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nrinp
+
+* REPLICA STAGES
+* Four stages of the ring at a sixth of its width. The window runs from the stage 1 output to the
+* stage 4 output, three stage delays or 0.375 of the ring period.
+Nspa1 a1 refb vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ 10 fins at 2x length: a sixth of the ring stage, same flavour and length
+Nsna1 a1 refb vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ 10 fins at 2x length: a sixth of the ring stage
+Nspb1 b1 refn vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nspa1
+Nsnb1 b1 refn vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nsna1
+Nlpa1 a1 b1 vdd vdd pmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ 7 fins: a sixth of the ring latch
+Nlna1 a1 b1 vss vss nmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ 7 fins: a sixth of the ring latch
+Nlpb1 b1 a1 vdd vdd pmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlpa1
+Nlnb1 b1 a1 vss vss nmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlna1
+
+Nspa2 a2 a1 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nspa1
+Nsna2 a2 a1 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nsna1
+Nspb2 b2 b1 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nspa1
+Nsnb2 b2 b1 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nsna1
+Nlpa2 a2 b2 vdd vdd pmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlpa1
+Nlna2 a2 b2 vss vss nmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlna1
+Nlpb2 b2 a2 vdd vdd pmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlpa1
+Nlnb2 b2 a2 vss vss nmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlna1
+
+Nspa3 a3 a2 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nspa1
+Nsna3 a3 a2 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nsna1
+Nspb3 b3 b2 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nspa1
+Nsnb3 b3 b2 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nsna1
+Nlpa3 a3 b3 vdd vdd pmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlpa1
+Nlna3 a3 b3 vss vss nmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlna1
+Nlpb3 b3 a3 vdd vdd pmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlpa1
+Nlnb3 b3 a3 vss vss nmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlna1
+
+Nspa4 a4 a3 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nspa1
+Nsna4 a4 a3 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nsna1
+Nspb4 b4 b3 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nspa1
+Nsnb4 b4 b3 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nsna1
+Nlpa4 a4 b4 vdd vdd pmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlpa1
+Nlna4 a4 b4 vss vss nmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlna1
+Nlpb4 b4 a4 vdd vdd pmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlpa1
+Nlnb4 b4 a4 vss vss nmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlna1
+
+* STAGE 4 LOAD
+Ndpa da a4 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ next-stage gate load that every ring node carries
+Ndna da a4 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Ndpa
+Ndpb db b4 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ next-stage gate load that every ring node carries
+Ndnb db b4 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Ndpb
+
+* REPLICA BANDS
+* Each replica node carries a sixth of the ring's coarse bank on the same band code, and Cfix
+* stands for a sixth of the fine bank at mid-scale and of the phase-bus loads.
+Cba1_0 a1 a1_0 {0.7123f*cfac}
+Nba1_0 a1_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: a sixth of the ring switch, same RC
+Cba1_1 a1 a1_1 {1.398f*cfac}
+Nba1_1 a1_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins: a sixth of the ring switch, same RC
+Cba1_2 a1 a1_2 {2.768f*cfac}
+Nba1_2 a1_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: a sixth of the ring switch, same RC
+Cba1_3 a1 a1_3 {5.507f*cfac}
+Nba1_3 a1_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ 8 fins: a sixth of the ring switch, same RC
+Cba1_4 a1 a1_4 {10.99f*cfac}
+Nba1_4 a1_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ 16 fins: a sixth of the ring switch, same RC
+Cfixa1 a1 vss {1f*cfac}
+Cbb1_0 b1 b1_0 {0.7123f*cfac}
+Nbb1_0 b1_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
+Cbb1_1 b1 b1_1 {1.398f*cfac}
+Nbb1_1 b1_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nba1_1
+Cbb1_2 b1 b1_2 {2.768f*cfac}
+Nbb1_2 b1_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nba1_2
+Cbb1_3 b1 b1_3 {5.507f*cfac}
+Nbb1_3 b1_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_3
+Cbb1_4 b1 b1_4 {10.99f*cfac}
+Nbb1_4 b1_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_4
+Cfixb1 b1 vss {1f*cfac}
+
+Cba2_0 a2 a2_0 {0.7123f*cfac}
+Nba2_0 a2_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
+Cba2_1 a2 a2_1 {1.398f*cfac}
+Nba2_1 a2_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nba1_1
+Cba2_2 a2 a2_2 {2.768f*cfac}
+Nba2_2 a2_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nba1_2
+Cba2_3 a2 a2_3 {5.507f*cfac}
+Nba2_3 a2_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_3
+Cba2_4 a2 a2_4 {10.99f*cfac}
+Nba2_4 a2_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_4
+Cfixa2 a2 vss {1f*cfac}
+Cbb2_0 b2 b2_0 {0.7123f*cfac}
+Nbb2_0 b2_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
+Cbb2_1 b2 b2_1 {1.398f*cfac}
+Nbb2_1 b2_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nba1_1
+Cbb2_2 b2 b2_2 {2.768f*cfac}
+Nbb2_2 b2_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nba1_2
+Cbb2_3 b2 b2_3 {5.507f*cfac}
+Nbb2_3 b2_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_3
+Cbb2_4 b2 b2_4 {10.99f*cfac}
+Nbb2_4 b2_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_4
+Cfixb2 b2 vss {1f*cfac}
+
+Cba3_0 a3 a3_0 {0.7123f*cfac}
+Nba3_0 a3_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
+Cba3_1 a3 a3_1 {1.398f*cfac}
+Nba3_1 a3_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nba1_1
+Cba3_2 a3 a3_2 {2.768f*cfac}
+Nba3_2 a3_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nba1_2
+Cba3_3 a3 a3_3 {5.507f*cfac}
+Nba3_3 a3_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_3
+Cba3_4 a3 a3_4 {10.99f*cfac}
+Nba3_4 a3_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_4
+Cfixa3 a3 vss {1f*cfac}
+Cbb3_0 b3 b3_0 {0.7123f*cfac}
+Nbb3_0 b3_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
+Cbb3_1 b3 b3_1 {1.398f*cfac}
+Nbb3_1 b3_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nba1_1
+Cbb3_2 b3 b3_2 {2.768f*cfac}
+Nbb3_2 b3_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nba1_2
+Cbb3_3 b3 b3_3 {5.507f*cfac}
+Nbb3_3 b3_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_3
+Cbb3_4 b3 b3_4 {10.99f*cfac}
+Nbb3_4 b3_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_4
+Cfixb3 b3 vss {1f*cfac}
+
+Cba4_0 a4 a4_0 {0.7123f*cfac}
+Nba4_0 a4_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
+Cba4_1 a4 a4_1 {1.398f*cfac}
+Nba4_1 a4_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nba1_1
+Cba4_2 a4 a4_2 {2.768f*cfac}
+Nba4_2 a4_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nba1_2
+Cba4_3 a4 a4_3 {5.507f*cfac}
+Nba4_3 a4_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_3
+Cba4_4 a4 a4_4 {10.99f*cfac}
+Nba4_4 a4_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_4
+Cfixa4 a4 vss {1f*cfac}
+Cbb4_0 b4 b4_0 {0.7123f*cfac}
+Nbb4_0 b4_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
+Cbb4_1 b4 b4_1 {1.398f*cfac}
+Nbb4_1 b4_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nba1_1
+Cbb4_2 b4 b4_2 {2.768f*cfac}
+Nbb4_2 b4_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nba1_2
+Cbb4_3 b4 b4_3 {5.507f*cfac}
+Nbb4_3 b4_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_3
+Cbb4_4 b4 b4_4 {10.99f*cfac}
+Nbb4_4 b4_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_4
+Cfixb4 b4 vss {1f*cfac}
 
 * WINDOW NAND
-Nfirep1 fire refb vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins: ends the window against the whole bank
-Nfirep2 fire dly3 vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nfirep1
-Nfirep3 fire inj_en vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nfirep1
-Nfiren1 fire refb fire_s1 vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins: the stack current and the bank set the fall of fire
-Nfiren2 fire_s1 dly3 fire_s2 vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nfiren1
-Nfiren3 fire_s2 inj_en vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nfiren1
+Nfirep1 fire b1 vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins: ends the window into the driver gates within a few ps
+Nfirep2 fire b4 vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nfirep1
+Nfirep3 fire arm vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nfirep1
+Nfiren1 fire b1 fs1 vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ 3 fins: the series stack opens the window as fast as the pull-up ends it
+Nfiren2 fs1 b4 fs2 vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nfiren1
+Nfiren3 fs2 arm vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nfiren1
 
-* STRENGTH BANK
-* A bit at 0 ties its bottom plate to vdd and slows the fall of fire, so the driver opens less within
-* the window and the pulse peaks lower. The bank sits on fire rather than on pulse because fire only
-* falls. On a rising node a floating bottom plate would go above vdd and turn its switch back on.
-Cbank0 fire bank0 {0.5f*cfac}
-Nbank0 bank0 str0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: switch RC well under the window
-Cbank1 fire bank1 {1f*cfac}
-Nbank1 bank1 str1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: switch RC well under the window
-Cbank2 fire bank2 {2f*cfac}
-Nbank2 bank2 str2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: switch RC well under the window
-Cbank3 fire bank3 {4f*cfac}
-Nbank3 bank3 str3 vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins: switch RC well under the window
+* GATE DRIVER
+* The driver ramps pulse up for the whole window and down at the same rate after it, so the
+* injector conducts in a triangle centred on the window end. The varactor sets the ramp rate and
+* so the peak, which sets beta. The bank copy slows the ramp with the band as the ring slows.
+Ndrvp pulse fire vdd vdd pmos_lvt l=40n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ 18 fins, ring device and length: the peak stays below vdd at code 15 and ss
+Ndrvn pulse fire vss vss nmos_lvt l=40n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ 18 fins: falls at the rate of the rise, holds vss between pulses
+Cbp_0 pulse p_0 {0.7123f*cfac}
+Nbp_0 p_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
+Cbp_1 pulse p_1 {1.398f*cfac}
+Nbp_1 p_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nba1_1
+Cbp_2 pulse p_2 {2.768f*cfac}
+Nbp_2 p_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nba1_2
+Cbp_3 pulse p_3 {5.507f*cfac}
+Nbp_3 p_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_3
+Cbp_4 pulse p_4 {10.99f*cfac}
+Nbp_4 p_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_4
 
-* PULSE DRIVER
-Ndrvp pulse fire vdd vdd pmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: 70 ps rise into the injector gates, full pulse from code 12
-Ndrvn pulse fire vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins: 70 ps fall to match the rise, holds vss when idle
+* STRENGTH VARACTOR
+Cstr0 pulse v0 {1.5f*cfac}
+Nstr0 v0 strb0 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins: RC about 6 ps, well inside the ramp
+Cstr1 pulse v1 {3f*cfac}
+Nstr1 v1 strb1 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: as Nstr0
+Cstr2 pulse v2 {6f*cfac}
+Nstr2 v2 strb2 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ 8 fins: as Nstr0
+Cstr3 pulse v3 {12f*cfac}
+Nstr3 v3 strb3 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ 16 fins: as Nstr0
 
 * TSAM BUFFER
-* tsam is taken from the middle of the window chain and not from a replica of the pulse ramp, because
-* the ramp crosses a usable level too late to lead the injection by the sampler's aperture offset.
-* The chain tap tracks the window delay over the corners.
-Ntsambp tsam_b dly2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: light load on the window chain
-Ntsambn tsam_b dly2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin
+* tsam is tapped one replica stage before the window end, which leads the kick zero by about the
+* sampler's aperture delay at every corner.
+Ntsambp tsam_b b3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: light load on the replica, sets the last few ps of tsam
+Ntsambn tsam_b b3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntsambp
 Ntsamp tsam tsam_b vdd vdd pmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ 6 fins: eight sampler clocks and the divider flops
-Ntsamn tsam tsam_b vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ 6 fins
-Ctrim tsam_b vss {0.1f*cfac} $ puts the sampler decision on the kick zero
+Ntsamn tsam tsam_b vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ as Ntsamp
 
 * WIRE
-Cw_dly1 dly1 vss {0.15f*cfac*wire}
-Cw_dly2 dly2 vss {0.15f*cfac*wire}
-Cw_dly3 dly3 vss {0.15f*cfac*wire}
+Cw_zs1 zs1 vss {0.15f*cfac*wire}
+Cw_zs2 zs2 vss {0.15f*cfac*wire}
+Cw_zs3 zs3 vss {0.15f*cfac*wire}
+Cw_zero zero vss {0.15f*cfac*wire}
+Cw_en_b en_b vss {0.15f*cfac*wire}
+Cw_arm_s arm_s vss {0.15f*cfac*wire}
+Cw_arm arm vss {0.15f*cfac*wire}
+Cw_strb0 strb0 vss {0.15f*cfac*wire}
+Cw_strb1 strb1 vss {0.15f*cfac*wire}
+Cw_strb2 strb2 vss {0.15f*cfac*wire}
+Cw_strb3 strb3 vss {0.15f*cfac*wire}
+Cw_refn refn vss {0.15f*cfac*wire}
+Cw_a1 a1 vss {0.15f*cfac*wire}
+Cw_b1 b1 vss {0.15f*cfac*wire}
+Cw_a2 a2 vss {0.15f*cfac*wire}
+Cw_b2 b2 vss {0.15f*cfac*wire}
+Cw_a3 a3 vss {0.15f*cfac*wire}
+Cw_b3 b3 vss {0.15f*cfac*wire}
+Cw_a4 a4 vss {0.15f*cfac*wire}
+Cw_b4 b4 vss {0.15f*cfac*wire}
+Cw_da da vss {0.15f*cfac*wire}
+Cw_db db vss {0.15f*cfac*wire}
+Cw_a1_0 a1_0 vss {0.15f*cfac*wire}
+Cw_a1_1 a1_1 vss {0.15f*cfac*wire}
+Cw_a1_2 a1_2 vss {0.15f*cfac*wire}
+Cw_a1_3 a1_3 vss {0.15f*cfac*wire}
+Cw_a1_4 a1_4 vss {0.15f*cfac*wire}
+Cw_b1_0 b1_0 vss {0.15f*cfac*wire}
+Cw_b1_1 b1_1 vss {0.15f*cfac*wire}
+Cw_b1_2 b1_2 vss {0.15f*cfac*wire}
+Cw_b1_3 b1_3 vss {0.15f*cfac*wire}
+Cw_b1_4 b1_4 vss {0.15f*cfac*wire}
+Cw_a2_0 a2_0 vss {0.15f*cfac*wire}
+Cw_a2_1 a2_1 vss {0.15f*cfac*wire}
+Cw_a2_2 a2_2 vss {0.15f*cfac*wire}
+Cw_a2_3 a2_3 vss {0.15f*cfac*wire}
+Cw_a2_4 a2_4 vss {0.15f*cfac*wire}
+Cw_b2_0 b2_0 vss {0.15f*cfac*wire}
+Cw_b2_1 b2_1 vss {0.15f*cfac*wire}
+Cw_b2_2 b2_2 vss {0.15f*cfac*wire}
+Cw_b2_3 b2_3 vss {0.15f*cfac*wire}
+Cw_b2_4 b2_4 vss {0.15f*cfac*wire}
+Cw_a3_0 a3_0 vss {0.15f*cfac*wire}
+Cw_a3_1 a3_1 vss {0.15f*cfac*wire}
+Cw_a3_2 a3_2 vss {0.15f*cfac*wire}
+Cw_a3_3 a3_3 vss {0.15f*cfac*wire}
+Cw_a3_4 a3_4 vss {0.15f*cfac*wire}
+Cw_b3_0 b3_0 vss {0.15f*cfac*wire}
+Cw_b3_1 b3_1 vss {0.15f*cfac*wire}
+Cw_b3_2 b3_2 vss {0.15f*cfac*wire}
+Cw_b3_3 b3_3 vss {0.15f*cfac*wire}
+Cw_b3_4 b3_4 vss {0.15f*cfac*wire}
+Cw_a4_0 a4_0 vss {0.15f*cfac*wire}
+Cw_a4_1 a4_1 vss {0.15f*cfac*wire}
+Cw_a4_2 a4_2 vss {0.15f*cfac*wire}
+Cw_a4_3 a4_3 vss {0.15f*cfac*wire}
+Cw_a4_4 a4_4 vss {0.15f*cfac*wire}
+Cw_b4_0 b4_0 vss {0.15f*cfac*wire}
+Cw_b4_1 b4_1 vss {0.15f*cfac*wire}
+Cw_b4_2 b4_2 vss {0.15f*cfac*wire}
+Cw_b4_3 b4_3 vss {0.15f*cfac*wire}
+Cw_b4_4 b4_4 vss {0.15f*cfac*wire}
 Cw_fire fire vss {0.15f*cfac*wire}
-Cw_fire_s1 fire_s1 vss {0.15f*cfac*wire}
-Cw_fire_s2 fire_s2 vss {0.15f*cfac*wire}
-Cw_bank0 bank0 vss {0.15f*cfac*wire}
-Cw_bank1 bank1 vss {0.15f*cfac*wire}
-Cw_bank2 bank2 vss {0.15f*cfac*wire}
-Cw_bank3 bank3 vss {0.15f*cfac*wire}
+Cw_fs1 fs1 vss {0.15f*cfac*wire}
+Cw_fs2 fs2 vss {0.15f*cfac*wire}
+Cw_p_0 p_0 vss {0.15f*cfac*wire}
+Cw_p_1 p_1 vss {0.15f*cfac*wire}
+Cw_p_2 p_2 vss {0.15f*cfac*wire}
+Cw_p_3 p_3 vss {0.15f*cfac*wire}
+Cw_p_4 p_4 vss {0.15f*cfac*wire}
+Cw_v0 v0 vss {0.15f*cfac*wire}
+Cw_v1 v1 vss {0.15f*cfac*wire}
+Cw_v2 v2 vss {0.15f*cfac*wire}
+Cw_v3 v3 vss {0.15f*cfac*wire}
 Cw_tsam_b tsam_b vss {0.15f*cfac*wire}
 Cw_pulse pulse vss {1f*cfac*wire}
 Cw_tsam tsam vss {1f*cfac*wire}
-.ends
+.ends injgen
