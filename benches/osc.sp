@@ -116,8 +116,9 @@ wrdata osc_sweep.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(v
 + v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7)
 
 * SETTING NEAREST 4 GHZ
-* A coarse frequency from two rising crossings of ph0 - ph4 picks the band whose fine range holds
-* 4 GHz nearest its middle, and the fine code by straight-line interpolation.
+* A coarse frequency from the first rising and falling crossings of ph0 - ph4 in each window picks
+* the band whose fine range holds 4 GHz nearest its middle, and the fine code by straight-line
+* interpolation. Two rising crossings would not both fit in the short windows at ss and 125 C.
 * BEGIN SWEEP WINDOWS
 compose window_from values 1.1372n 1.5400n 1.9806n 2.4413n 2.8954n 3.3930n 3.9336n 4.4915n 5.0376n 5.6300n 6.2702n 6.9251n 7.5642n 8.2517n 8.9912n 9.7432n 10.4743n 11.2567n 12.0962n 12.9455n 13.7689n 14.6467n 15.5862n 16.5330n 17.4491n 18.4217n 19.4612n 20.5052n 21.5137n 22.5817n 23.7212n 24.8628n 25.9639n 27.1263n 28.3649n 29.6029n 30.7960n 32.0534n 33.3918n 34.7275n 36.0136n 37.3663n 38.8049n 40.2377n 41.6158n 43.0633n 44.6019n 46.1319n 47.6023n 49.1454n 50.7839n 52.4115n 53.9746n 55.6120n 57.3495n 59.0737n 60.7287n 62.4610n 64.2985n 66.1202n 67.8683n 69.6960n 71.6335n 73.5524n
 * END SWEEP WINDOWS
@@ -129,8 +130,8 @@ while k < 64
   let ta = 0
   let tb = 0
   meas tran ta when vd=0 rise=1 from=$&t_from
-  meas tran tb when vd=0 rise=2 from=$&t_from
-  let f_setting[k] = 1/(tb - ta)
+  meas tran tb when vd=0 fall=1 from=$&t_from
+  let f_setting[k] = 0.5/abs(tb - ta)
   let k = k + 1
 end
 let target = 4e9
