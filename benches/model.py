@@ -20,7 +20,7 @@ from tools.loop_measure import beta_from_changes  # noqa: E402
 from tools.measure_error import MeasureError  # noqa: E402
 
 # RUNS
-BETA_START = 25e-12          # integer mode, fine code held
+BETA_STEP = 8e-12            # start error from the lock point, integer mode, fine code held
 BETA_PERIODS = 12
 BETA_FIT = 8                 # errors used for beta, before the drift offset dominates
 FRACTIONAL_WORD = 16 + 1 / 64
@@ -59,8 +59,13 @@ def main():
         f"{params.fine_gain_hz / 1e6:.3f} MHz per code, strength {params.strength}, "
         f"refb to tsam {params.tsam_delay_s * 1e12:.1f} ps")
 
-    # injection response, integer mode with the fine code held
-    response = loop_model.settling_run(run / "model_beta", params, BETA_START, periods=BETA_PERIODS, track=False)
+    # injection response near the lock point, integer mode with the fine code held
+    # The kick's zero need not sit on tsam, so the step is taken from where the kick
+    # holds the drift and not from zero error.
+    locked = loop_model.lock_error(params)
+    log(f"model lock point {locked * 1e12:+.2f} ps, step response from {(locked + BETA_STEP) * 1e12:+.2f} ps")
+    response = loop_model.settling_run(run / "model_beta", params, locked + BETA_STEP, periods=BETA_PERIODS,
+                                       track=False)
     cpu += response["cpu_s"]
     beta = beta_from_changes(response["error"][:BETA_FIT])
     if not 0 < beta < 1:
