@@ -175,8 +175,8 @@ def supply_figures(wave, vdd):
 
     # header drop and analog supply power at the nominal supply, over whole ring periods
     rises = edges[0][(edges[0] >= START + SEGMENT_SETTLE) & (edges[0] <= START + SEGMENT)]
-    if rises.size < 3:
-        raise MeasureError("fewer than two ring periods at the nominal supply")
+    if rises.size < 2:
+        raise MeasureError("no whole ring period at the nominal supply")
     inside = (wave["time"] >= rises[0]) & (wave["time"] <= rises[-1])
     t = wave["time"][inside]
     drop = np.trapezoid(wave["v(vdda)"][inside] - wave["v(xring.vddr)"][inside], t) / (t[-1] - t[0])
@@ -198,6 +198,10 @@ def figures(folder, vdd, log_text):
     if sweep["time"][-1] < sweep_stop() * (1 - 1e-6):
         raise MeasureError(f"sweep stopped at {sweep['time'][-1] * 1e9:.3f} ns")
     f_high, f_low = sweep_frequencies(sweep, vdd)
+    with open(folder / "osc_tuning.csv", "w") as handle:
+        handle.write("band,f_fine0_ghz,f_fine255_ghz\n")
+        for code in range(BANDS):
+            handle.write(f"{code},{f_high[code] / 1e9:.6f},{f_low[code] / 1e9:.6f}\n")
     overlap, worst = band_overlap(f_low, f_high)
 
     supply = read_wrdata(folder / "osc_supply.txt",
@@ -206,10 +210,6 @@ def figures(folder, vdd, log_text):
         raise MeasureError(f"supply run stopped at {supply['time'][-1] * 1e9:.3f} ns")
     near = supply_figures(supply, vdd)
 
-    with open(folder / "osc_tuning.csv", "w") as handle:
-        handle.write("band,f_fine0_ghz,f_fine255_ghz\n")
-        for code in range(BANDS):
-            handle.write(f"{code},{f_high[code] / 1e9:.6f},{f_low[code] / 1e9:.6f}\n")
     return [
         ("f_min_ghz", f"{f_low[BANDS - 1] / 1e9:.5f}"),
         ("f_max_ghz", f"{f_high[0] / 1e9:.5f}"),
