@@ -14,7 +14,6 @@ if str(ROOT) not in sys.path:
 from benches import deck  # noqa: E402
 from benches.deck import BenchError, F_REF, T_REF  # noqa: E402
 from tools.edges import crossings  # noqa: E402
-from tools.waveform import read_wrdata  # noqa: E402
 
 VERILOG_A = ROOT / "model/ring_phase.va"
 RTL_DIR = ROOT / "rtl"
@@ -23,7 +22,7 @@ KICK_POINTS_MAX = 16          # table size of the Verilog-A model
 FRACTION_BITS = 16
 
 # RUN SETTINGS
-T_RECORD = 25e-12            # written record
+T_RECORD = 25e-12             # written record
 T_STEP_MAX = 50e-12           # pre1 edges need only be seen, the kicks are placed by breakpoints
 RESET_UNTIL = 0.3e-9
 FIRST_EDGE = 1.0e-9           # one reference period with enable low before the arming edge
