@@ -82,6 +82,12 @@ def ring_frequency(env, band, fine):
 
 def calibrate(env, f_target, log=print):
     """Band and fine code nearest f_target with the reference held, and the fine gain (Hz per code)."""
+    band, fine, gain, cpu, _ = calibrate_bands(env, f_target, log)
+    return band, fine, gain, cpu
+
+
+def calibrate_bands(env, f_target, log=print):
+    """As calibrate, and the frequency of every band that was run at fine mid-scale."""
     cpu_total = 0.0
     guess = BAND_GUESS.get(env["corner"], 12)
     bands = [band for band in range(guess - 2, guess + 3) if 0 <= band <= 31]
@@ -113,7 +119,7 @@ def calibrate(env, f_target, log=print):
     low = max(code for code in codes if code <= fine) if fine < 255 else 192
     high = min(code for code in codes if code > low)
     gain = (fine_table[high] - fine_table[low]) / (high - low)
-    return band, fine, gain, cpu_total
+    return band, fine, gain, cpu_total, table
 
 
 def interpolate_code(table, f_target):

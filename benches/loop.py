@@ -212,11 +212,27 @@ def write_phase(path, tsam, errors):
 # BLOCK MEASUREMENTS
 
 def measure_blocks(env):
-    band, fine, gain, cpu = blocks.calibrate(env, F_OUT, log)
+    band, fine, gain, cpu, bands = blocks.calibrate_bands(env, F_OUT, log)
     strength = table_strength(env["dir"], band)
     log(f"band {band}, fine {fine} from the stepped runs, {gain / 1e6:.3f} MHz per code, strength {strength}")
     fine, ring, tsam_delay, f_ring, cpu_trim = trim(env, band, fine, gain, strength)
     cpu += cpu_trim
+
+    # A fine step at the slow corner is over 2 MHz, so the nearest code can miss the word by more
+    # than the transistor run allows. The neighbouring band puts its codes on another grid.
+    if abs(f_ring - F_OUT) > MAX_OFFSET:
+        sides = [side for side in (band - 1, band + 1) if side in bands]
+        side = min(sides, key=lambda b: abs(bands[b] - F_OUT)) if sides else None
+        if side is not None:
+            side_gain = gain * (bands[side] / bands[band]) ** 2
+            side_fine = int(min(max(round(blocks.FINE_MID + (F_OUT - bands[side]) / side_gain), 0), 255))
+            side_strength = table_strength(env["dir"], side)
+            log(f"{(f_ring - F_OUT) / 1e6:+.3f} MHz off at band {band}, trying band {side} fine {side_fine}")
+            trial = trim(env, side, side_fine, side_gain, side_strength)
+            cpu += trial[-1]
+            if abs(trial[3] - F_OUT) < abs(f_ring - F_OUT):
+                band, gain, strength = side, side_gain, side_strength
+                fine, ring, tsam_delay, f_ring = trial[:4]
 
     from benches.kick import kick_at
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
