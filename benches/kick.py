@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-import argparse
-import os
-import re
-import resource
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -13,354 +7,432 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import blocks, deck  # noqa: E402
+from benches.deck import BenchError  # noqa: E402
 from tools.edges import crossings, crossings_diff  # noqa: E402
 from tools.measure_error import MeasureError  # noqa: E402
-from tools.waveform import read_wrdata  # noqa: E402
 
-CORNERS = {
-    "tt": ("TT", 25, 0.700, 1.00),
-    "ss": ("SS", 125, 0.665, 1.15),
-    "ff": ("FF", -40, 0.735, 0.85),
-}
-
-# SWEEP
-POINTER = 0                          # injector pair ph0/ph4, kicked at the rising ph0 crossing
-COARSE_PS = [-40.0, -30.0, -20.0, -10.0, 10.0, 20.0, 30.0, 40.0]
-ZERO_GUESS_PS = 3.0                  # the kick zero lags the pulse peak
-DENSE_PS = [ZERO_GUESS_PS + x for x in (-3.0, -1.5, 0.0, 1.5, 3.0)]  # where the sampler should flip
-CURVE_PS = [-40, -30, -20, -10, -5, 0, 5, 10, 20, 30, 40]  # printed kick curve
-SLOPE_PS = [ZERO_GUESS_PS - 4.0, ZERO_GUESS_PS + 4.0]  # for each other strength code
-OTHER_CODES = [0, 15]                # --codes 0,4,12,15 for the full table
-BETA_GUESS = 0.13                    # only places the pulses
-SPAN_GUESS_PS = 20                   # the placing model saturates the kick beyond about this
-FIT_PS = 5                           # beta is the slope within this of the zero
+F_TARGET = 4.0e9
+POINTER = 0                  # injector on the ph0/ph4 pair
 
 # TIMING
-T_STEP = 0.5e-12
-T_STEP_MAX = 1e-12
-RING_CYCLES_APART = 4                # pulses this many ring periods apart
-PRE_CYCLES = 2                       # crossings averaged before a pulse
-POST_SKIP = 1                        # crossings left out after a pulse
-T_START = 1.5e-9                     # ring start-up before the pilot fit
-T_PILOT = 1.0e-9
-PULSE_SPAN = 400e-12                 # search for the pulse peak this long after the refb edge
-REF_HIGH = 0.5e-9                    # ref high time, leaves the sampler 0.5 ns of precharge
+# A run at 1 ps moved no kick by more than 0.05 ps against this step.
+T_STEP_MAX = 2e-12
+SPACING = 0.75e-9            # reference edges three ring periods apart
+REF_HIGH = 0.35e-9           # leaves the sampler 0.4 ns of precharge
+FIRST_EDGE = 0.05e-9         # loads the retime flops on its falling edge, injection off
+QUIET_FIRST = 0.8e-9
+QUIET_EDGES = 2              # injection off, gives the period and the refb-to-tsam delay
+QUIET_EVERY = 3              # every third edge of a kick run has injection off
+CODE_EDGE = 10e-12
 
-# LOADS
-REFB_LOAD = 3e-15                    # logic bridge on refb
-REFBN_LOAD = 3e-15                   # retime flops on refbn
-TSAM_LOAD = 3e-15                    # divider sample flops on tsam
-OUTBUF_LOAD = 0.5e-15                # output buffer input on every phase node
+# SEARCH
+# Band guesses at fine 128 by corner and temperature, from the first kick runs.
+BAND_GUESS = {("tt", 25): 10, ("tt", -40): 12, ("tt", 125): 7, ("ss", 125): 3, ("ss", -40): 6,
+              ("ff", -40): 23, ("ff", 125): 17}
+FINE_MID = 128
+FINE_PROBE = 64
+SEARCH_SEGMENT = 1.1e-9
 
+# PLAN
+ZERO_GUESS = -13e-12         # kick zero against the tsam edge, about the sampler's aperture delay
+CURVE_PS = [-30, -20, -10, 0, 10, 20, 30]
+NEAR = 3e-12                 # beta points either side of the zero at the nominal code
+OTHER = 4e-12                # beta points at the other codes
+CODE0 = 2e-12                # code 0 points, which also place the sampler's decision
+QUIET_SPREAD = 8e-12         # quiet edges either side of the sampler's decision
+BETA_GUESS = 0.13            # only places the pulses
+SPAN_GUESS = 20e-12          # the placing model saturates the kick beyond this
 
-class BenchError(RuntimeError):
-    pass
-
-
-def header(corner):
-    model, temp, vdd, passive = CORNERS[corner]
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return (f"* injection kick against pulse timing, {corner}\n"
-            f".include {pdk}/asap7/models/ngspice/7nm_{model}.pm\n"
-            f".temp {temp}\n"
-            f".param vdd={vdd} cfac={passive} rfac={passive} wire=1\n"), vdd
-
-
-def prepare(run):
-    run.mkdir(parents=True, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (run / ".spiceinit").write_text(
-        f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+# STRENGTH TABLE
+# Target code by band, as measured on this bench at both temperature ends of every corner.
+STRENGTH_TABLE = [14, 14, 14, 12, 10, 8, 6, 5, 4, 3, 3, 2] + [1] * 20
 
 
-def bits(value, width):
-    return [(value >> i) & 1 for i in range(width)]
+class Plan:
+    """Reference edges of one kick run: (e aimed at, strength code, injection enabled).
+
+    An edge with injection off follows every two kicked edges, alternately on either side of
+    the sampler's decision, and the run opens and closes with one.
+    """
+
+    def __init__(self, kicked):
+        self.points = []
+        side = -1
+        for index, point in enumerate(kicked):
+            if index % (QUIET_EVERY - 1) == 0:
+                self.points.append((ZERO_GUESS + side * QUIET_SPREAD, 0, False))
+                side = -side
+            self.points.append(point)
+        self.points += [(ZERO_GUESS + side * QUIET_SPREAD, 0, False),
+                        (ZERO_GUESS - side * QUIET_SPREAD, 0, False)]
 
 
-def code_source(name, schedule, vdd):
-    """One code bit from a source behind 1 kohm, stepped at the given (time, bit) pairs."""
-    level = vdd * schedule[0][1]
-    points = [f"0 {level}"]
-    for time, bit in schedule[1:]:
-        if vdd * bit != level:
-            points += [f"{time:.6e} {level}", f"{time + 20e-12:.6e} {vdd * bit}"]
-            level = vdd * bit
-    wave = points[0].split()[1] if len(points) == 1 else f"pwl({' '.join(points)})"
-    return [f"v{name} {name}_src 0 {wave}", f"r{name} {name}_src {name} 1k"]
+# DECK
+
+def reference(vdd, rises, t_stop):
+    """Reference source as in deck.reference, but high for REF_HIGH so that edges can come every SPACING."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        fall = rise + REF_HIGH
+        for time, level in ((rise - deck.EDGE / 2, 0.0), (rise + deck.EDGE / 2, vdd),
+                            (fall - deck.EDGE / 2, vdd), (fall + deck.EDGE / 2, 0.0)):
+            points.append((max(time, points[-1][0] + 1e-15), level))
+    points.append((max(t_stop, points[-1][0] + 1e-12), points[-1][1]))
+    pwl = " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
+    return "\n".join(["* REFERENCE", f"vrefsrc refsrc 0 PWL({pwl})",
+                      f"rrefsrc refsrc ref {deck.REF_IMPEDANCE}", ""])
 
 
-def netlist(args, vdd, pulses, strength_steps, t_stop, enable_steps, name):
-    lines = []
-    for block in ["refbuf", "ring", "injgen", "gating", "injector"]:
-        lines.append(f".include {args.ring if block == 'ring' and args.ring else ROOT / 'circuits' / (block + '.sp')}")
-    lines.append(f".include {ROOT / 'circuits/sampler.sp'}")
-    lines.append("")
+def code_sources(vdd, band, fine, rises, codes, enables, t_stop):
+    """Complemented code inputs; strength and inj_en step half-way between reference edges."""
+    lines = ["* CODES"]
+    for name, value, width in (("band_b", band, 5), ("fine_b", fine, 8)):
+        for i, bit in enumerate(deck.bits(value, width)):
+            lines.append(f"v{name}{i} {name}{i} 0 {0 if bit else vdd}")
 
-    # SUPPLIES
-    lines += [
-        "vsupa vsrca 0 {vdd}", "rsupa vsrca vdda 1", "cdeca vdda 0 10p",
-        "vsupd vsrcd 0 {vdd}", "rsupd vsrcd vddd 1", "cdecd vddd 0 10p", ""]
+    def stepped(name, levels):
+        points = [(0.0, levels[0])]
+        for rise, level in zip(rises[1:], levels[1:]):
+            if level != points[-1][1]:
+                change = rise - SPACING / 2
+                points += [(change, points[-1][1]), (change + CODE_EDGE, level)]
+        points.append((t_stop, points[-1][1]))
+        pwl = " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
+        lines.append(f"v{name} {name} 0 PWL({pwl})")
 
-    # REFERENCE EDGES
-    # The reference buffer itself drives refb, fed through 200 ohm with 15 ps edges.
-    points = ["0 0"]
-    for edge in pulses:
-        points += [f"{edge:.6e} 0", f"{edge + 15e-12:.6e} {vdd}",
-                   f"{edge + REF_HIGH:.6e} {vdd}", f"{edge + REF_HIGH + 15e-12:.6e} 0"]
-    lines += [f"vref ref_src 0 pwl({' '.join(points)})",
-              "rref ref_src ref 200"]
-    lines += code_source("ref_en", [(0, 1)], vdd)
-    lines += ["xrefbuf ref ref_en refb refbn vddd 0 refbuf",
-              f"cref refb 0 {REFB_LOAD}", f"crefn refbn 0 {REFBN_LOAD}", ""]
-
-    # CODES AND SELECTS
-    # Static codes come from sources behind 1 kohm, which the blocks see as a
-    # slow driver. The strength code steps between pulses.
-    for i in range(5):
-        lines += code_source(f"band{i}", [(0, bits(args.band, 5)[i])], vdd)
-    for i in range(8):
-        lines += code_source(f"fine{i}", [(0, bits(args.fine, 8)[i])], vdd)
     for i in range(4):
-        lines += code_source(f"str{i}", [(time, bits(code, 4)[i]) for time, code in strength_steps], vdd)
-    lines += code_source("inj_en", enable_steps, vdd)
+        stepped(f"str_b{i}", [0.0 if (code >> i) & 1 else vdd for code in codes])
+    stepped("inj_en_b", [0.0 if enable else vdd for enable in enables])
     for k in range(8):
-        on = 1 if k == POINTER else 0
-        lines += code_source(f"sel{k}", [(0, on)], vdd)
-        lines += code_source(f"selb{k}", [(0, 1 - on)], vdd)
-    lines.append("")
-
-    # BLOCKS
-    phases = " ".join(f"ph{k}" for k in range(8))
-    lines += [
-        "xinjgen refb inj_en str0 str1 str2 str3 pulse tsam vdda 0 injgen",
-        "xgating pulse " + " ".join(f"sel{k}" for k in range(8)) + " "
-        + " ".join(f"selb{k}" for k in range(8)) + " " + " ".join(f"ig{k}" for k in range(8)) + " vdda 0 gating",
-        "xinjector " + " ".join(f"ig{k}" for k in range(8)) + f" {phases} 0 injector",
-        f"xring {phases} " + " ".join(f"band{i}" for i in range(5)) + " "
-        + " ".join(f"fine{i}" for i in range(8)) + " vdda 0 ring",
-    ]
-    lines.append(f"xsampler tsam {phases} " + " ".join(f"snap{k}" for k in range(8)) + " vdda 0 sampler")
-    lines.append(f"ctsam tsam 0 {TSAM_LOAD}")
-    lines += [f"cout{k} ph{k} 0 {OUTBUF_LOAD}" for k in range(8)]
-    # the ring starts from a consistent half-high pattern
-    lines.append(".ic " + " ".join(f"v(ph{k})={vdd if k < 4 else 0}" for k in range(8)))
-    lines.append("")
-
-    vectors = [f"v(ph{POINTER})", f"v(ph{POINTER + 4})", f"v(ig{POINTER})", "v(tsam)", "v(refb)",
-               f"v(snap{POINTER})"]
-    lines += [
-        ".option method=trap",
-        f".tran {T_STEP} {t_stop:.6e} 0 {T_STEP_MAX}",
-        ".control",
-        "set wr_singlescale", "set wr_vecnames",
-        "run",
-        f"wrdata {name}.txt " + " ".join(vectors),
-        ".endc", ".end", ""]
-    return "\n".join(lines)
+        lines.append(f"vseld_b{k} seld_b{k} 0 {0 if k == POINTER else vdd}")
+    lines.append(f"vrst_b rst_b 0 {vdd}")
+    return "\n".join(lines) + "\n"
 
 
-def simulate(run, text, name):
-    (run / f"{name}.sp").write_text(text)
-    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
-    (run / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "simulation(s) aborted" in result.stdout + result.stderr \
-            or "Timestep too small" in result.stdout + result.stderr:
-        raise BenchError(f"{name}: transient failed, see {run / name}.log")
-    wave = read_wrdata(run / f"{name}.txt")
-    if wave["time"][-1] < 0.999 * float(re.search(r"\.tran \S+ (\S+)", text).group(1)):
-        raise BenchError(f"{name}: transient stopped at {wave['time'][-1] * 1e9:.3f} ns")
+def run_deck(env, band, fine, rises, codes, enables, t_stop, tag):
+    run = env["dir"]
+    vdd = env["vdd"]
+    text = deck.deck_head(env, f"injection kick, band {band} fine {fine}")
+    text += deck.top_instance()
+    text += reference(vdd, rises, t_stop)
+    text += code_sources(vdd, band, fine, rises, codes, enables, t_stop)
+    text += deck.ring_kick(vdd)
+    vectors = [f"v(xtop.ph{POINTER})", f"v(xtop.ph{POINTER + 4})", "v(tsam)", f"v(snap{POINTER})",
+               f"v(xtop.ig{POINTER})", "v(xtop.xinjgen.b1)", "v(xtop.xinjgen.b4)", "v(refb)"]
+    text += deck.control(run / f"{tag}.txt", vectors, t_stop, T_STEP_MAX)
+    path = run / f"{tag}.sp"
+    path.write_text(text)
+    wave, cpu = deck.ngspice(path, run / f"{tag}.log", t_stop, run / f"{tag}.txt")
     return wave, cpu
 
 
-def ring_crossings(wave):
+# MEASUREMENT
+
+def edge_times(wave, vdd):
     t = wave["time"]
-    return crossings_diff(t, wave[f"v(ph{POINTER})"], wave[f"v(ph{POINTER + 4})"], "rise")
+    ring = crossings_diff(t, wave[f"v(xtop.ph{POINTER})"], wave[f"v(xtop.ph{POINTER + 4})"], "rise")
+    tsam = crossings(t, wave["v(tsam)"], vdd / 2, "rise")
+    return ring, tsam
 
 
-def pulse_peaks(wave, pulses):
-    t = wave["time"]
-    peaks = []
-    for edge in pulses:
-        window = (t > edge) & (t < edge + PULSE_SPAN)
-        peaks.append(t[window][np.argmax(wave[f"v(ig{POINTER})"][window])])
-    return np.array(peaks)
+def pulse_table(ring, tsam, rises, snap_at):
+    """Error e, phase before, and snapshot for every reference edge.
 
-
-def measure(kicked, quiet, vdd, pulses, period):
-    """Offset, kick, snapshot, tsam lead, ring lag, peak time and the step of the
-    crossing under the pulse, for every pulse.
-
-    The quiet run has the same reference edges with injection off, so the
-    steps from refbuf, tsam and sampler kickback cancel in the difference of
-    crossing times. A kick is the step of that difference across a pulse,
-    positive when the injection advances the ring.
+    e is the tsam edge minus the nearest ring crossing. The phase before is the crossing one
+    period ahead of that crossing, which no pulse has reached yet.
     """
-    ring = ring_crossings(kicked)
-    base = ring_crossings(quiet)
-    count = min(ring.size, base.size)
-    ring, base = ring[:count], base[:count]
-    if np.any(np.abs(ring - base) > 0.4 * period):
-        raise BenchError("the kicked ring moved by more than 0.4 of a period against the quiet one")
-    shift = ring - base
-    peaks = pulse_peaks(kicked, pulses)
-    t = kicked["time"]
-    tsam = crossings(t, kicked["v(tsam)"], vdd / 2, "rise")
+    ring = np.asarray(ring, dtype=float)
     rows = []
-    for index, peak in enumerate(peaks):
-        following = peaks[index + 1] if index + 1 < peaks.size else ring[-1] + period
-        before = np.flatnonzero(base < peak - 0.5 * period)[-PRE_CYCLES:]
-        after = np.flatnonzero((base > peak + (POST_SKIP + 0.5) * period) & (base < following - 0.5 * period))
-        if before.size < PRE_CYCLES or after.size < 1:
-            raise BenchError(f"too few ring crossings around the pulse at {peak * 1e9:.3f} ns")
-        nearest = np.argmin(np.abs(base - peak))
-        crossing = base[nearest] + shift[before].mean()
-        sample = tsam[tsam > pulses[index]][0]
-        # read after tsam has fallen, because a decision near the crossing regenerates slowly
-        snap = float(kicked[f"v(snap{POINTER})"][np.searchsorted(t, sample + REF_HIGH + 0.2e-9)] > vdd / 2)
-        rows.append(((peak - crossing) * 1e12, -(shift[after].mean() - shift[before].mean()) * 1e12,
-                     snap, (sample - peak) * 1e12, shift[before].mean(), peak,
-                     -(shift[nearest] - shift[before].mean()) * 1e12))
+    for index, rise in enumerate(rises):
+        after = tsam[(tsam > rise) & (tsam < rise + SPACING / 2)]
+        if after.size != 1:
+            raise MeasureError(f"{after.size} tsam edges after the reference edge at {rise * 1e9:.3f} ns")
+        sample = after[0]
+        nearest = int(np.argmin(np.abs(ring - sample)))
+        if nearest < 1 or nearest + 1 >= ring.size:
+            raise MeasureError(f"no ring crossings around the tsam edge at {sample * 1e9:.3f} ns")
+        rows.append((sample - ring[nearest], ring[nearest - 1], sample, snap_at(index)))
     return np.array(rows)
 
 
-def pair_disturbance(kicked, quiet, peak, lag):
-    """Largest change of ph0 - ph4 that a pulse makes, against the quiet ring delayed by lag."""
-    t = kicked["time"]
-    window = (t > peak - PULSE_SPAN / 2) & (t < peak + PULSE_SPAN / 2)
-    pair = kicked[f"v(ph{POINTER})"] - kicked[f"v(ph{POINTER + 4})"]
-    quiet_pair = quiet[f"v(ph{POINTER})"] - quiet[f"v(ph{POINTER + 4})"]
-    reference = np.interp(t[window] - lag, quiet["time"], quiet_pair)
-    return float(np.max(np.abs(pair[window] - reference)))
+def kicks_from_phases(before, times, period, quiet, snaps):
+    """Kick of every edge but the last, from the phase before it and the next one.
+
+    A pulse that advances the ring makes the next phase early against the quiet advance of
+    whole periods, which raises e, so the kick is positive. quiet is a mask of edges with
+    injection off. The ring's period still drifts slowly after the start (the floating plates
+    of the off bank switches settle), and the sampler's kickback follows its decision, so the
+    quiet step is fitted as a quadratic in time plus a term for the snapshot, and that fit is
+    the reference for every edge.
+    """
+    before = np.asarray(before, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if before.size < 2 or times.size != before.size:
+        raise MeasureError("fewer than two reference edges, or edge times that do not match them")
+    if np.any(np.diff(before) <= 0):
+        raise MeasureError("ring phases are not increasing")
+    spans = np.diff(before)
+    step = np.round(spans / period) * period - spans
+    quiet = np.asarray(quiet[:-1], dtype=bool)
+    snaps = np.asarray(snaps[:-1], dtype=float)
+    scale = times[:-1] / max(times[-1], 1e-30)
+    columns = [np.ones_like(scale)]
+    if 0 < snaps[quiet].sum() < quiet.sum():
+        columns.append(snaps)
+    # a short run takes the drift as a straight line, or not at all
+    for power in (1, 2):
+        if quiet.sum() > len(columns) + 1:
+            columns.append(scale ** power)
+    terms = np.column_stack(columns)
+    if quiet.sum() < terms.shape[1] + 1:
+        raise MeasureError(f"{quiet.sum()} edges with injection off, too few for the quiet reference")
+    fit, *_ = np.linalg.lstsq(terms[quiet], step[quiet], rcond=None)
+    return step - terms @ fit
 
 
-def zero_and_slope(offset, kick):
-    order = np.argsort(offset)
-    offset, kick = offset[order], kick[order]
-    inner = np.abs(offset) < 30
-    offset, kick = offset[inner], kick[inner]
-    change = np.flatnonzero((kick[:-1] > 0) & (kick[1:] <= 0))
+def zero_and_slope(errors, kicks, fit):
+    """Kick zero (e) and slope from the points within fit of the only sign change."""
+    order = np.argsort(errors)
+    errors = np.asarray(errors, dtype=float)[order]
+    kicks = np.asarray(kicks, dtype=float)[order]
+    change = np.flatnonzero((kicks[:-1] > 0) & (kicks[1:] <= 0))
     if change.size != 1:
-        raise BenchError(f"kick changes sign {change.size} times within 30 ps")
+        raise MeasureError(f"the kick changes sign from positive to negative {change.size} times")
     i = change[0]
-    guess = offset[i] - kick[i] * (offset[i + 1] - offset[i]) / (kick[i + 1] - kick[i])
-    near = np.abs(offset - guess) <= FIT_PS
+    guess = errors[i] - kicks[i] * (errors[i + 1] - errors[i]) / (kicks[i + 1] - kicks[i])
+    near = np.abs(errors - guess) <= fit
     if near.sum() < 2:
-        raise BenchError("fewer than two points near the kick zero")
-    slope, intercept = np.polyfit(offset[near], kick[near], 1)
+        raise MeasureError("fewer than two points near the kick zero")
+    slope, intercept = np.polyfit(errors[near], kicks[near], 1)
+    if slope >= 0:
+        raise MeasureError("the kick does not restore near its zero")
     return -intercept / slope, slope
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Ring kick and sampler decision against injection pulse timing.")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
-    parser.add_argument("--band", type=int, default=10)
-    parser.add_argument("--fine", type=int, default=128)
-    parser.add_argument("--str", dest="strength", type=int, default=8, help="nominal strength code")
-    parser.add_argument("--codes", default=",".join(str(c) for c in OTHER_CODES), help="other strength codes")
-    parser.add_argument("--ring", help="ring netlist in place of circuits/ring.sp")
-    parser.add_argument("--run", help="run folder (default a new temporary folder)")
-    args = parser.parse_args(argv)
+def sampler_flip(errors, snaps):
+    """e at which the snapshot changes from 0 (ring late) to 1 (ring early), and the gap it lies in."""
+    errors = np.asarray(errors, dtype=float)
+    snaps = np.asarray(snaps)
+    if not np.all((snaps == 0) | (snaps == 1)):
+        raise MeasureError("snapshot values must be 0 or 1")
+    low, high = errors[snaps == 0], errors[snaps == 1]
+    if low.size == 0 or high.size == 0:
+        raise MeasureError("the snapshot never changes over the measured errors")
+    if low.max() > high.min():
+        raise MeasureError(f"snapshot is not monotonic in e ({low.max() * 1e12:.2f} ps reads 0, "
+                           f"{high.min() * 1e12:.2f} ps reads 1)")
+    return 0.5 * (low.max() + high.min()), high.min() - low.max()
 
-    run = Path(args.run) if args.run else Path(tempfile.mkdtemp(prefix="kick_"))
-    prepare(run)
-    head, vdd = header(args.corner)
-    codes = [int(c) for c in args.codes.split(",") if c != "" and int(c) != args.strength]
 
-    # PILOT RUN
-    # One reference edge with injection off gives the ring's period and the
-    # step that refbuf, tsam and the sampler leave on it. A second edge with
-    # injection on gives the delay from the reference edge to the pulse peak.
-    first = T_START + T_PILOT
-    second = first + T_PILOT
-    enable = [(0, 0), (first + REF_HIGH + 0.1e-9, 1)]
-    wave, cpu_total = simulate(run, head + netlist(args, vdd, [first, second], [(0, args.strength)],
-                                                   second + 0.3e-9, enable, "pilot"), "pilot")
+def restoring_everywhere(errors, kicks, zero, margin):
+    """True when every kick farther than margin from the zero has the sign opposite to e - zero."""
+    errors = np.asarray(errors, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    far = np.abs(errors - zero) > margin
+    if not far.any():
+        raise MeasureError("no point away from the kick zero")
+    return bool(np.all(np.sign(kicks[far]) == -np.sign(errors[far] - zero)))
+
+
+def frequency_shift(kicks, f_ring):
+    """Ring frequency change from the largest kick, as if it came every reference period."""
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.size == 0:
+        raise MeasureError("no kicks to take a frequency shift from")
+    return float(np.max(np.abs(kicks))) / deck.T_REF * f_ring
+
+
+# RUNS
+
+def pilot(env, band, fine):
+    """Quiet reference edges only: the ring period with the reference running and the refb-to-tsam delay."""
+    vdd = env["vdd"]
+    rises = [FIRST_EDGE] + [QUIET_FIRST + SPACING * i for i in range(QUIET_EDGES)]
+    t_stop = rises[-1] + SPACING
+    wave, cpu = run_deck(env, band, fine, rises, [0] * len(rises), [False] * len(rises), t_stop, "pilot")
+    ring, tsam = edge_times(wave, vdd)
+    table = pulse_table(ring, tsam, rises[1:], lambda index: 0)
+    steps = np.diff(table[:, 1])
+    cycles = np.round(steps * F_TARGET)
+    period = steps.sum() / cycles.sum()
+    cycles = int(cycles[-1])
+    delay = float(np.mean(table[:, 2] - np.array(rises[1:])))
+    refb = crossings(wave["time"], wave["v(refb)"], vdd / 2, "rise")
+    refb_tsam = float(np.mean([sample - refb[refb < sample][-1] for sample in table[:, 2]]))
+    return {"period": period, "cycles": cycles, "delay": delay, "refb_tsam": refb_tsam, "last": table[-1],
+            "rises": rises, "t_stop": t_stop}, cpu
+
+
+def kick_run(env, band, fine, plan, start, tag="kicked"):
+    """Runs the pilot's quiet edges and then one edge for each plan point, placed by prediction."""
+    vdd = env["vdd"]
+    period, cycles, delay = start["period"], start["cycles"], start["delay"]
+    rises = list(start["rises"])
+    codes = [0] * len(rises)
+    enables = [False] * len(rises)
+    # next crossing after the pilot's last tsam, one period after its phase-before crossing
+    crossing = start["last"][1] + period
+    last_rise = rises[-1]
+    for aim, code, enable in plan.points:
+        last_rise += SPACING
+        crossing += cycles * period
+        while crossing - aim - delay < last_rise - period / 2:
+            crossing += period
+        rise = crossing + aim - delay
+        rises.append(rise)
+        codes.append(code)
+        enables.append(enable)
+        last_rise = rise
+        if enable and code:
+            crossing -= BETA_GUESS * SPAN_GUESS * np.tanh((aim - ZERO_GUESS) / SPAN_GUESS)
+    t_stop = rises[-1] + SPACING
+    wave, cpu = run_deck(env, band, fine, rises, codes, enables, t_stop, tag)
+    ring, tsam = edge_times(wave, vdd)
     t = wave["time"]
-    ring = ring_crossings(wave)
-    fit = ring[(ring > T_START) & (ring < first)]
-    if fit.size < 4:
-        raise BenchError(f"ring gave {fit.size} crossings in the pilot run, not oscillating")
-    period, phase = np.polyfit(np.arange(fit.size), fit, 1)
-    later = ring[(ring > first + REF_HIGH + 0.1e-9) & (ring < second - 0.5 * period)]
-    quiet_step = np.mean(later - (phase + np.round((later - phase) / period) * period))
-    window = (t > second) & (t < second + PULSE_SPAN)
-    ig = wave[f"v(ig{POINTER})"][window]
-    delay = t[window][np.argmax(ig)] - second
-    above = t[window][ig > 0.5 * ig.max()]
+    snap_wave = wave[f"v(snap{POINTER})"]
 
-    # PULSE PLAN
-    # The first decision of the sampler after start-up is unreliable near the
-    # crossing, so the plan opens with the earliest coarse point. Points near
-    # the zero follow while the placement error is still small, and the other
-    # coarse points alternate early and late so that their kicks cancel.
-    earliest = min(COARSE_PS)
-    plan = [(earliest, args.strength)] + [(x, args.strength) for x in DENSE_PS]
-    for code in codes:
-        plan += [(x, code) for x in SLOPE_PS]
-    rest = sorted((x for x in COARSE_PS if x != earliest), key=lambda x: (abs(x), x))
-    plan += [(x, args.strength) for x in rest]
-    cross = phase + np.ceil((second - phase) / period) * period + period
-    drift, pulses, steps = quiet_step, [], [(0, plan[0][1])]
-    for offset, code in plan:
-        pulses.append(cross + drift + offset * 1e-12 - delay)
-        if code != steps[-1][1]:
-            steps.append((pulses[-1] - 0.6e-9, code))
-        drift += BETA_GUESS * SPAN_GUESS_PS * np.tanh((offset - ZERO_GUESS_PS) / SPAN_GUESS_PS) * 1e-12 + quiet_step
-        cross += RING_CYCLES_APART * period
-    t_stop = pulses[-1] + delay + (POST_SKIP + PRE_CYCLES + 1) * period
+    def snap_at(index):
+        # read just before the next edge, because a decision near the crossing regenerates slowly
+        when = rises[1 + index] + SPACING - 0.05e-9
+        return float(snap_wave[min(np.searchsorted(t, when), t.size - 1)] > vdd / 2)
 
-    # KICKED AND QUIET RUNS
-    kicked, cpu = simulate(run, head + netlist(args, vdd, pulses, steps, t_stop, [(0, 1)], "kicked"), "kicked")
+    # the pilot's edges are left out, because the ring is still starting then
+    first = len(start["rises"])
+    table = pulse_table(ring, tsam, rises[first:], lambda index: snap_at(index + first - 1))
+    opens = crossings(t, wave["v(xtop.xinjgen.b1)"], vdd / 2, "rise")
+    closes = crossings(t, wave["v(xtop.xinjgen.b4)"], vdd / 2, "fall")
+    windows = [closes[closes > rise][0] - opens[opens > rise][0] for rise in rises[first:-1]]
+    gate = wave[f"v(xtop.ig{POINTER})"]
+    peaks = np.array([gate[(t > rise) & (t < rise + SPACING / 2)].max() for rise in rises[first:-1]])
+    quiet = ~np.array(enables[first:])
+    kicks = kicks_from_phases(table[:, 1], table[:, 2], period, quiet, table[:, 3])
+    return {"errors": table[:-1, 0], "kicks": kicks, "snaps": table[:-1, 3], "codes": np.array(codes[first:-1]),
+            "enabled": np.array(enables[first:-1]), "peaks": peaks,
+            "window": float(np.mean(windows)), "refb_tsam": start["refb_tsam"], "delay": delay, "period": period, "t_stop": t_stop}, cpu
+
+
+def kick_at(env, band, fine, strength, offsets_s):
+    """Kick (s) at each phase error e (s) and the delay from a refb edge to tsam."""
+    deck.prepare(env["dir"], logic=False)
+    start, _ = pilot(env, band, fine)
+    plan = Plan([(offset, strength, True) for offset in offsets_s])
+    result, _ = kick_run(env, band, fine, plan, start, tag=f"kick_at_{strength}")
+    # edges land within a few ps of their aim, so the measured curve is read at the offsets asked for
+    kicked = result["enabled"]
+    order = np.argsort(result["errors"][kicked])
+    errors, kicks = result["errors"][kicked][order], result["kicks"][kicked][order]
+    return np.interp(np.asarray(offsets_s, dtype=float), errors, kicks), result["refb_tsam"]
+
+
+def find_codes(env, log):
+    """Band and fine code for F_TARGET: three bands at mid-scale and a fine probe, one stepped run."""
+    # The stepped run's default segment leaves 0.55 ns after settling, two or three periods near
+    # 4 GHz, and it stops on two edges. A longer segment gives at least three.
+    blocks.SEGMENT = SEARCH_SEGMENT
+    guess = BAND_GUESS.get((env["corner"], int(round(env["temp"]))), blocks.BAND_GUESS.get(env["corner"], 12))
+    cpu_total = 0.0
+    bands = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31]
+    settings = [(b, FINE_MID) for b in bands] + [(guess, FINE_PROBE)]
+    while True:
+        values, cpu = blocks.stepped_frequencies(env, settings, f"search_{guess}")
+        cpu_total += cpu
+        table = dict(zip(settings, values))
+        gain = (table[(guess, FINE_PROBE)] - table[(guess, FINE_MID)]) / (FINE_PROBE - FINE_MID)
+        for (b, f), value in table.items():
+            log(f"band {b:2d} fine {f:3d}: {value / 1e9:.4f} GHz")
+        mids = {b: table[(b, FINE_MID)] for b in bands}
+        if min(mids.values()) > F_TARGET + 100 * abs(gain) and max(bands) < 31:
+            guess = min(max(bands) + 2, 30)
+        elif max(mids.values()) < F_TARGET - 100 * abs(gain) and min(bands) > 0:
+            guess = max(min(bands) - 2, 1)
+        else:
+            break
+        bands = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31]
+        settings = [(b, FINE_MID) for b in bands] + [(guess, FINE_PROBE)]
+    band = min(bands, key=lambda b: abs(mids[b] - F_TARGET))
+    # fine gain scales with the band's frequency squared over the probed band's
+    scaled = gain * (mids[band] / mids[guess]) ** 2
+    fine = int(np.clip(round(FINE_MID + (F_TARGET - mids[band]) / scaled), 0, 255))
+    return band, fine, cpu_total
+
+
+def default_plan(strength, others):
+    near = [(ZERO_GUESS - NEAR, strength, True), (ZERO_GUESS + NEAR, strength, True)]
+    curve = sorted((x * 1e-12 for x in CURVE_PS), key=lambda x: (abs(x - ZERO_GUESS), x))
+    points = near + [(x, strength, True) for x in curve]
+    for code in others:
+        spread = CODE0 if code == 0 else OTHER
+        points += [(ZERO_GUESS - spread, code, True), (ZERO_GUESS + spread, code, True)]
+    return Plan(points)
+
+
+def main():
+    env = deck.environment()
+    run = env["dir"]
+    deck.prepare(run, logic=False)
+    cpu_total = 0.0
+    simulated = 0.0
+
+    def log(text):
+        print(text, flush=True)
+
+    band, fine, cpu = find_codes(env, log)
     cpu_total += cpu
-    quiet, cpu = simulate(run, head + netlist(args, vdd, pulses, steps, t_stop, [(0, 0)], "quiet"), "quiet")
+    strength = STRENGTH_TABLE[band]
+    others = [0]
+    start, cpu = pilot(env, band, fine)
     cpu_total += cpu
-    rows = measure(kicked, quiet, vdd, pulses, period)
-    codes_of = np.array([code for _, code in plan])
+    kick_cpu = cpu
+    simulated += start["t_stop"]
+    plan = default_plan(strength, others)
+    result, cpu = kick_run(env, band, fine, plan, start)
+    cpu_total += cpu
+    kick_cpu += cpu
+    simulated += result["t_stop"]
+    errors, kicks, snaps, codes, enabled = (result[k] for k in ("errors", "kicks", "snaps", "codes", "enabled"))
 
-    # RESULTS
-    print("code offset_ps kick_ps snap")
-    for index in np.lexsort((rows[:, 0], codes_of != args.strength)):
-        print(f"{codes_of[index]:4d} {rows[index, 0]:9.2f} {rows[index, 1]:8.3f} {int(rows[index, 2])}")
-    nominal = codes_of == args.strength
-    offsets, kicks, snaps = rows[nominal, 0], rows[nominal, 1], rows[nominal, 2]
-    kick_zero, slope = zero_and_slope(offsets, kicks)
-    low, high = offsets[snaps == 0], offsets[snaps == 1]
-    if low.size == 0 or high.size == 0 or low.max() > high.min():
-        raise BenchError("snapshot does not flip once across the offsets")
-    sampler_zero = 0.5 * (low.max() + high.min())
+    log("code  e_ps  kick_ps  snap")
+    for e, k, s, c, on in zip(errors, kicks, snaps, codes, enabled):
+        log(f"{c if on else '-':>4} {e * 1e12:7.2f} {k * 1e12:8.3f} {int(s)}")
 
-    print(f"ring_freq_ghz = {1e-9 / period:.4f}")
-    print(f"pulse_peak_v = {ig.max():.3f}")
-    print(f"pulse_width_ps = {(above[-1] - above[0]) * 1e12:.1f}")
-    print(f"tsam_lead_ps = {-np.median(rows[nominal, 3]):.2f}")
-    print(f"quiet_step_ps = {quiet_step * 1e12:.3f}")
-    print(f"str_nominal = {args.strength}")
-    print(f"kick_zero_ps = {kick_zero:.2f}")
-    print(f"sampler_zero_ps = {sampler_zero:.2f}")
-    print(f"sampler_step_ps = {high.min() - low.max():.2f}")
-    print(f"skew_ps = {kick_zero - sampler_zero:.2f}")
-    locked = np.flatnonzero(nominal)[np.argmin(np.abs(offsets - kick_zero))]
-    print(f"pair_disturbance_mv = {1e3 * pair_disturbance(kicked, quiet, rows[locked, 5], rows[locked, 4]):.1f}")
-    print(f"locked_edge_step_ps = {rows[locked, 6]:.3f}")
+    nominal = enabled & (codes == strength)
+    zero, slope = zero_and_slope(errors[nominal], kicks[nominal], 6e-12)
+    flip, gap = sampler_flip(errors[enabled], snaps[enabled])
+    order = np.argsort(errors[nominal])
+    curve_e, curve_k = errors[nominal][order], kicks[nominal][order]
+
+    print(f"band = {band}")
+    print(f"fine = {fine}")
+    print(f"ring_freq_ghz = {1e-9 / result['period']:.4f}")
+    print(f"refb_tsam_ps = {result['refb_tsam'] * 1e12:.2f}")
+    print(f"window_fraction = {result['window'] / result['period']:.3f}")
+    print(f"pulse_peak_v = {result['peaks'][nominal].max():.3f}")
+    print(f"strength = {strength}")
+    print(f"kick_zero_ps = {zero * 1e12:.2f}")
+    print(f"sampler_flip_ps = {flip * 1e12:.2f}")
+    print(f"sampler_gap_ps = {gap * 1e12:.2f}")
     print(f"beta = {-slope:.4f}")
-    print(f"beta_str_{args.strength} = {-slope:.4f}")
-    for code in codes:
-        mine = codes_of == code
-        print(f"beta_str_{code} = {-np.polyfit(rows[mine, 0], rows[mine, 1], 1)[0]:.4f}")
-    order = np.argsort(offsets)
-    for error in (30.0, -30.0):
-        kick = np.interp(kick_zero + error, offsets[order], kicks[order])
-        print(f"error_after_{'early' if error > 0 else 'late'}30_ps = {error + kick:.2f}")
-
-    # KICK CURVE
-    # Offsets are pulse peak minus ring crossing, as in the table. Beyond the
-    # outermost measured points the nearest point is printed.
+    print(f"tsam_skew_ps = {(flip - zero) * 1e12:.2f}")
+    print(f"beta_str_{strength} = {-slope:.4f}")
+    print(f"tsam_skew_str_{strength}_ps = {(flip - zero) * 1e12:.2f}")
+    for code in others:
+        mine = enabled & (codes == code)
+        fit = np.polyfit(errors[mine], kicks[mine], 1)
+        print(f"beta_str_{code} = {-fit[0]:.4f}")
+    code0 = enabled & (codes == 0)
+    shift = frequency_shift(kicks[code0], 1 / result["period"])
+    print(f"code0_shift_mhz = {shift / 1e6:.3f}")
     for offset in CURVE_PS:
         name = f"{'m' if offset < 0 else 'p'}{abs(offset)}" if offset else "0"
-        print(f"kick_{name}_ps = {np.interp(offset, offsets[order], kicks[order]):.3f}")
-    print(f"cpu_s = {cpu_total:.1f}")
+        print(f"kick_{name}_ps = {np.interp(offset * 1e-12, curve_e, curve_k) * 1e12:.3f}")
+    print(f"cpu_s_per_ns = {kick_cpu / (simulated * 1e9):.1f}")
+    print(f"cpu_min = {cpu_total / 60:.2f}")
+
+    pulls = restoring_everywhere(curve_e, curve_k, zero, 2e-12)
+    if not pulls or curve_e.min() > -30e-12 + 3e-12 or curve_e.max() < 30e-12 - 3e-12:
+        log("kick: error: the curve does not pull toward the crossing from both sides out to 30 ps")
+        return 1
     return 0
 
 
