@@ -283,7 +283,7 @@ def main():
                    tsam_delay_ps=measured["tsam_delay"] * 1e12, cpu_blocks_min=measured["cpu"] / 60)
 
     # settling run on the model
-    from model.loop_model import settling_run, step_run
+    from model.loop_model import lock_error, settling_run, step_run
     params = model_params(measured, vdd)
     settle = settling_run(run / "model_settle", params, START_ERROR, periods=SETTLE_PERIODS, track=True)
     errors = np.asarray(settle["error"])
@@ -301,9 +301,8 @@ def main():
             print(f"{name} = {value:.4f}")
         raise BenchError(f"the ring starts {offset_hz / 1e6:+.3f} MHz off the word, more than "
                          f"{MAX_OFFSET / 1e6:.0f} MHz")
-    beta_guess = -np.polyfit(KICK_OFFSETS, measured["kicks"], 1)[0]
-    drift = offset_hz / F_OUT * T_REF
-    lock_offset = drift / beta_guess
+    # the error where the measured kick cancels the drift of one period, as the model's step run starts
+    lock_offset = lock_error(params)
     first = first_injection_edge(measured["ring"], measured["tsam_delay"], lock_offset)
     edges = reference_edges(first, RUN_PERIODS, STEP)
     t_stop = edges[1] + RUN_PERIODS * T_REF + STEP
