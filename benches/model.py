@@ -29,6 +29,8 @@ SPUR_RECORD = 256            # a whole number of the word's 64-period pattern
 BAND_SPAN = 5                # band tuning from the bands this far either side of the anchor
 LOCK_WORDS = [14.0, 16 + 1 / 64, 18.0]
 LOCK_RUN = 5.05e-6           # a lock flag at the 5 us limit is still seen
+SELFTEST_WORD = 16.0
+SELFTEST_RUN = 12e-6         # the run stops at test_done
 
 
 def log(text):
@@ -122,9 +124,29 @@ def main():
     if all(bandwidth is not None for bandwidth in bandwidths):
         figures["fll_bw_mhz"] = max(bandwidths)
 
-    # Self-test, the 16 + 2^-16 pattern, the reference return and the supply step are not
-    # run by this bench yet, so it prints no figure for them.
-    log("not run: selftest_failures, selftest_items, 16 + 2^-16 pattern, reference return, supply step")
+    # self-test from reset, each item shown by its own status flag
+    test = loop_model.self_test_run(run / "model_selftest", params, SELFTEST_WORD, SELFTEST_RUN)
+    cpu += test["cpu_s"]
+    seen, later = test["seen"], test["seen_after_lock"]
+    items = {
+        "calibration": test["band_moved"] and not seen["cal_fail"],
+        "lock": seen["lock"],
+        "frequency monitor": later["freq_err"],
+        "loss of lock": later["lol"],
+        "loss of reference": later["lor"],
+    }
+    log("self-test items seen: " + ", ".join(name for name, shown in items.items() if shown))
+    if test["done_time_s"] is None:
+        log(f"self-test gave no test_done within {SELFTEST_RUN * 1e6:.1f} us, so its figures are not printed")
+    else:
+        log(f"self-test done after {test['done_time_s'] * 1e6:.3f} us, test_pass {int(test['passed'])}")
+        figures["selftest_items"] = sum(items.values())
+        # a failed self-test counts each item whose flag never showed, and at least one
+        figures["selftest_failures"] = 0 if test["passed"] else max(1, len(items) - sum(items.values()))
+
+    # The 16 + 2^-16 pattern, the reference return and the supply step are not run by this
+    # bench yet, so it prints no figure for them.
+    log("not run: 16 + 2^-16 pattern, reference return, supply step")
 
     figures["cpu_min"] = cpu / 60
     for name, value in figures.items():

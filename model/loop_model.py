@@ -325,8 +325,11 @@ def logic(params, plusargs, enable_at, run_from_start=False):
         f'.model logic d_cosim simulation="ivlng" delay={LOGIC_DELAY} sim_args=["loop_logic.vvp" {args}]',
         f"vrst_n rst_n 0 PWL(0 0 {RESET_UNTIL:.4e} 0 {RESET_UNTIL + 20e-12:.4e} {vdd})",
         f"venable enable 0 PWL(0 0 {enable_at:.6e} 0 {enable_at + 20e-12:.6e} {vdd})",
+        f".model gate d_and(rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
         "alogic_in [ref rst_n enable pre1 spre0 spre1 " + " ".join(f"snap{k}" for k in range(8)) + "] ["
-        + " ".join("d_" + name for name in deck.LOGIC_INPUTS) + "] to_logic",
+        + " ".join("d_" + name for name in ["ref_raw"] + deck.LOGIC_INPUTS[1:]) + "] to_logic",
+        "* ref_en gates the reference as the NAND of the reference buffer does",
+        "aref_gate [d_ref_raw d_ref_en] d_refb gate",
         "alogic [" + " ".join("d_" + name for name in deck.LOGIC_INPUTS) + "] ["
         + " ".join("d_" + name for name in outputs) + "] logic",
         "",
@@ -349,11 +352,12 @@ def logic(params, plusargs, enable_at, run_from_start=False):
                  + "] from_logic")
     lines.append("aflags [" + " ".join("d_" + name for name in deck.FLAG_OUTPUTS) + "] ["
                  + " ".join("flag_" + name for name in deck.FLAG_OUTPUTS) + "] from_logic")
+    lines.append(f"bwindow_open window_open 0 V={{v(window) * min(max(v(flag_ref_en) / {vdd:.4f}, 0), 1)}}")
     return "\n".join(lines) + "\n"
 
 
 def ring_instance():
-    ports = (["tdelta", "window", "run", "inj_en"] + [f"sel{k}" for k in range(8)]
+    ports = (["tdelta", "window_open", "run", "inj_en"] + [f"sel{k}" for k in range(8)]
              + [f"band{i}" for i in range(5)] + [f"fine{i}" for i in range(8)]
              + [f"str{i}" for i in range(4)] + ["vsense", "pre1", "spre0", "spre1"]
              + [f"snap{k}" for k in range(8)] + ["inj_error", "lead"])
@@ -369,11 +373,15 @@ def control(wr_name, vectors, t_stop, record=T_RECORD, vdd=0.7, stop_when=None):
     pointer = " + ".join(f"{k}*v(sel{k})" for k in range(1, 8))
     selected = " + ".join(f"v(sel{k})" for k in range(8))
     band = " + ".join(f"{2 ** i}*v(band{i})" for i in range(5))
+    # only what is written is kept, which holds the memory of a long run down
+    saved = ([vector for vector in vectors if vector.startswith("v(")] + [f"v(fine{i})" for i in range(8)]
+             + [f"v(sel{k})" for k in range(8)] + [f"v(band{i})" for i in range(5)])
     return "\n".join([
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
+        "save " + " ".join(sorted(set(saved))),
         f"stop when {stop_when}" if stop_when else "",
         f"tran {record:.3e} {t_stop:.9e} 0 {T_STEP_MAX:.3e} uic",
         "" if stop_when else "linearize",
@@ -492,14 +500,7 @@ def step_run(run_dir, params, step_s, periods=22, step_after=2):
                 step_after=int(step_after), name="step")
 
 
-def cold_start_run(run_dir, params, word, duration_s, selftest=False, stop_at_lock=True):
-    """The whole sequencer from reset (+manual=0) at the given word, for duration_s.
-
-    The ring is the fitted model around the measured codes, with its period linear in the
-    band and fine codes, and the kick scaled by the strength code against the measured one.
-    Returns the time from reset to the first lock flag (None without one), the codes at the
-    end, the flags at the end and the CPU seconds. With stop_at_lock the run ends at the flag.
-    """
+def _sequencer_run(run_dir, params, word, duration_s, selftest, vectors, stop_when, name):
     if not isinstance(params, Params):
         raise ModelError(f"params must be a Params, not {type(params).__name__}")
     params = replace(params, n_word=word)
@@ -507,7 +508,6 @@ def cold_start_run(run_dir, params, word, duration_s, selftest=False, stop_at_lo
         raise ModelError("a cold start needs the band tuning (band_period_s)")
     run_dir = prepare(run_dir)
     vdd = params.vdd
-    name = "cold"
     record = 100e-12
     count = int(math.ceil(duration_s / T_REF))
     rises = [FIRST_EDGE + index * T_REF for index in range(count)]
@@ -515,31 +515,44 @@ def cold_start_run(run_dir, params, word, duration_s, selftest=False, stop_at_lo
     t_stop = math.ceil((tsams[-1] + 0.5e-9) / record) * record
 
     plusargs = {"fcw": int(round(word * 2 ** FRACTION_BITS)), "manual": 0, "selftest": 1 if selftest else 0}
-    text = "\n".join([f"* ricochet-edge loop model, cold start at word {word}", ".option method=trap reltol=1e-6", ""])
+    text = "\n".join([f"* ricochet-edge loop model, {name} at word {word}", ".option method=trap reltol=1e-6", ""])
     text += deck.reference(vdd, rises, t_stop)
     text += tsam_timing(tsams, t_stop)
     text += logic(params, plusargs, RESET_UNTIL + 0.1e-9, run_from_start=True)
     text += f"vsense vsense 0 {vdd}\n"
     text += ring_instance()
     text += model_card(params, 0.0, strength_scaled=True)
-    flag_names = ["lock", "lol", "cal_fail"]
-    vectors = ["v(inj_en)", "fine_code", "band_code"] + [f"v(flag_{flag})" for flag in flag_names]
-    text += control(f"{name}.txt", vectors, t_stop, record, vdd,
-                    stop_when=f"v(flag_lock) > {vdd / 2:.4f}" if stop_at_lock else None)
+    text += control(f"{name}.txt", vectors, t_stop, record, vdd, stop_when=stop_when)
     deck_path = run_dir / f"{name}.sp"
     deck_path.write_text(text)
-    # the finish is checked here, because a run that stops at the lock flag ends early
+    # the finish is checked by the caller, because a run that stops on a flag ends early
     wave, cpu = deck.ngspice(deck_path, run_dir / f"{name}.log", 0.0, run_dir / f"{name}.txt")
     missing = [vector for vector in vectors if vector not in wave]
     if missing:
         raise ModelError(f"{name}: vectors {', '.join(missing)} missing from the run")
+    return wave, cpu, np.asarray(rises), t_stop
+
+
+def cold_start_run(run_dir, params, word, duration_s, stop_at_lock=True):
+    """The whole sequencer from reset (+manual=0) at the given word, for duration_s.
+
+    The ring is the fitted model around the measured codes, with its period linear in the
+    band and fine codes, and the kick scaled by the strength code against the measured one.
+    Returns the time from reset to the first lock flag (None without one), the codes at the
+    end, the flags at the end and the CPU seconds. With stop_at_lock the run ends at the flag.
+    """
+    vdd = params.vdd if isinstance(params, Params) else 0.0
+    flag_names = ["lock", "lol", "cal_fail"]
+    vectors = ["v(inj_en)", "fine_code", "band_code"] + [f"v(flag_{flag})" for flag in flag_names]
+    wave, cpu, rises, t_stop = _sequencer_run(
+        run_dir, params, word, duration_s, False, vectors,
+        f"v(flag_lock) > {vdd / 2:.4f}" if stop_at_lock else None, "cold")
     t = wave["time"]
     locked = crossings(t, wave["v(flag_lock)"], vdd / 2, "rise", hysteresis=0.0)
     if t[-1] < t_stop * (1 - 1e-6) and not (stop_at_lock and wave["v(flag_lock)"][-1] > vdd / 2):
-        raise ModelError(f"{name}: analysis stopped at {t[-1]:.4e} s of {t_stop:.4e} s without a lock flag")
+        raise ModelError(f"cold start: analysis stopped at {t[-1]:.4e} s of {t_stop:.4e} s without a lock flag")
 
     # codes once a period, at the rising reference edge, half a period from any change
-    rises = np.asarray(rises)
     rises = rises[rises < t[-1]]
     return {
         "lock_time_s": float(locked[0] - RESET_UNTIL) if locked.size else None,
@@ -550,6 +563,38 @@ def cold_start_run(run_dir, params, word, duration_s, selftest=False, stop_at_lo
         "band_codes": np.rint(np.interp(rises, t, wave["band_code"])).astype(int),
         "fine_codes": np.rint(np.interp(rises, t, wave["fine_code"])).astype(int),
         "injecting": np.interp(rises, t, wave["v(inj_en)"]) > vdd / 2,
+        "cpu_s": cpu, "time": t, "wave": wave,
+    }
+
+
+def self_test_run(run_dir, params, word, duration_s):
+    """The sequencer from reset with self-test started after calibration (+selftest=1).
+
+    Returns when test_done rose, test_pass then, which status flags rose at any time and which
+    after the first lock, with the CPU seconds. The run stops at test_done.
+    """
+    vdd = params.vdd if isinstance(params, Params) else 0.0
+    flag_names = ["lock", "lol", "lor", "freq_err", "cal_fail", "test_done", "test_pass"]
+    vectors = ["band_code"] + [f"v(flag_{flag})" for flag in flag_names]
+    wave, cpu, _, t_stop = _sequencer_run(run_dir, params, word, duration_s, True, vectors,
+                                          f"v(flag_test_done) > {0.95 * vdd:.4f}", "selftest")
+    t = wave["time"]
+    # the resampled record runs on past a stop, so it is cut where test_done has risen
+    finished = np.flatnonzero(wave["v(flag_test_done)"] > 0.95 * vdd)
+    if finished.size:
+        wave = {name: values[:finished[0] + 1] for name, values in wave.items()}
+        t = wave["time"]
+    elif t[-1] < t_stop * (1 - 1e-6):
+        raise ModelError(f"self-test: analysis stopped at {t[-1]:.4e} s of {t_stop:.4e} s")
+    done = crossings(t, wave["v(flag_test_done)"], vdd / 2, "rise", hysteresis=0.0)
+    first_lock = crossings(t, wave["v(flag_lock)"], vdd / 2, "rise", hysteresis=0.0)
+    after = t > (first_lock[0] if first_lock.size else t[-1])
+    return {
+        "done_time_s": float(done[0] - RESET_UNTIL) if done.size else None,
+        "passed": bool(finished.size and wave["v(flag_test_pass)"][-1] > vdd / 2),
+        "seen_after_lock": {flag: bool(np.any(wave[f"v(flag_{flag})"][after] > vdd / 2)) for flag in flag_names},
+        "seen": {flag: bool(np.max(wave[f"v(flag_{flag})"]) > vdd / 2) for flag in flag_names},
+        "band_moved": bool(np.ptp(np.rint(wave["band_code"][t > FIRST_EDGE])) > 0),
         "cpu_s": cpu, "time": t, "wave": wave,
     }
 
@@ -565,6 +610,7 @@ def fll_codes(start):
     # the mid-scale start is left out, because the first update waits for a settled count
     steps = begin + np.flatnonzero(np.diff(fines[begin:end])) + 1
     return edges[steps], fines[steps]
+
 
 def main(argv=None):
     import argparse
