@@ -211,8 +211,9 @@ Cstr3 pulse v3 {12f*cfac}
 Nstr3 v3 strb3 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ 16 fins: as Nstr0
 
 * TSAM BUFFER
-* tsam is tapped one replica stage before the window end, which leads the kick zero by about the
-* sampler's aperture delay at every corner.
+* tsam is tapped one replica stage before the window end. That stage delay stands in for the
+* driver delay plus the sampler's aperture delay, and it follows the ring over corners where they
+* do not, so the skew still moves by a few ps.
 Ntsambp tsam_b b3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: light load on the replica, sets the last few ps of tsam
 Ntsambn tsam_b b3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntsambp
 Ntsamp tsam tsam_b vdd vdd pmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ 6 fins: eight sampler clocks and the divider flops
