@@ -23,7 +23,7 @@ REF_HIGH = 0.35e-9           # leaves the sampler 0.4 ns of precharge
 FIRST_EDGE = 0.05e-9         # loads the retime flops on its falling edge, injection off
 QUIET_FIRST = 0.8e-9
 QUIET_EDGES = 2              # injection off, gives the period and the refb-to-tsam delay
-QUIET_EVERY = 3              # every third edge of a kick run has injection off
+QUIET_EVERY = 4              # every fourth edge of a kick run has injection off
 CODE_EDGE = 10e-12
 
 # SEARCH
@@ -285,7 +285,8 @@ def kick_run(env, band, fine, plan, start, tag="kicked"):
         enables.append(enable)
         last_rise = rise
         if enable and code:
-            crossing -= BETA_GUESS * SPAN_GUESS * np.tanh((aim - ZERO_GUESS) / SPAN_GUESS)
+            # a restoring kick moves the crossing toward the tsam edge
+            crossing += BETA_GUESS * SPAN_GUESS * np.tanh((aim - ZERO_GUESS) / SPAN_GUESS)
     t_stop = rises[-1] + SPACING
     wave, cpu = run_deck(env, band, fine, rises, codes, enables, t_stop, tag)
     ring, tsam = edge_times(wave, vdd)
@@ -328,8 +329,10 @@ def kick_at(env, band, fine, strength, offsets_s):
 def find_codes(env, log):
     """Band and fine code for F_TARGET: three bands at mid-scale and a fine probe, one stepped run."""
     # The stepped run's default segment leaves 0.55 ns after settling, two or three periods near
-    # 4 GHz, and it stops on two edges. A longer segment gives at least three.
+    # 4 GHz, and it stops on two edges. A longer segment gives at least three. The search runs at
+    # the kick runs' step, because the step moves the ring by about 1 MHz.
     blocks.SEGMENT = SEARCH_SEGMENT
+    blocks.T_STEP_MAX = T_STEP_MAX
     guess = BAND_GUESS.get((env["corner"], int(round(env["temp"]))), blocks.BAND_GUESS.get(env["corner"], 12))
     cpu_total = 0.0
     bands = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31]
