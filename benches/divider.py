@@ -1,136 +1,304 @@
 #!/usr/bin/env python3
+"""Prescaler state bench: tsam stepped through a whole prescaler cycle on the real ring."""
 import argparse
+import math
 import os
-import re
-import subprocess
 import sys
-import tempfile
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "divider.sp"
-BLOCK = ROOT / "circuits" / "divider.sp"
-VDD = 0.7
-REFERENCE_PERIOD = 4e-9
-SETTLE = 0.2e-9  # tsam to settled scnt and spre
-DRIVERS = ["INVx1_ASAP7_75t_R"]  # bench drivers of ph0 and tsam
+sys.path.insert(0, str(ROOT))
+
+from benches import deck  # noqa: E402
+from benches.deck import BenchError  # noqa: E402
+from tools.edges import crossings, crossings_diff  # noqa: E402
+
+LIMITS = ROOT / "signoff/ricochet.limits.toml"
+CELLS = ["ring", "sampler", "divider", "outbuf", "injector"]
+STEP = 5e-12
+TIE = 2.5e-12                # tsam this close to a ring edge may read the count on either side of it
+T_STEP_MAX = 2e-12
+RESET_NEAR = 0.8e-9          # first reset release, moved to the middle of a low half of ph0
+RESET_AGAIN = 0.4e-9         # second reset pulse after the sweep
+SOURCE_EDGE = 20e-12
+TSAM_IMPEDANCE = 100         # ohm, into the bench's copy of the tsam buffer
+
+# Fastest settings of the band search (fine at mid-scale) and beyond, from the reduced deck:
+# ff band 8 runs at 6.85 GHz at fine 128 and 7.12 GHz at fine 0, ss band 0 at 5.12 and 5.62 GHz.
+SETTINGS = {"ss": (0, 0), "ff": (8, 0), "tt": (4, 0)}
 
 
-def run_deck(run):
+# CORNERS
+
+def corner_env(name, run):
+    limits = tomllib.loads(LIMITS.read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    if name not in corners:
+        raise BenchError(f"corner {name} is not in {LIMITS.name}")
+    corner = corners[name]
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
-        sys.exit("divider: PDK_ROOT is not set")
-    run.mkdir(parents=True, exist_ok=True)
-    (run / ".spiceinit").write_text(f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-    subprocess.run([sys.executable, str(ROOT / "tools" / "kitcells.py"), "-o", str(run / "kitcells.sp"), *DRIVERS],
-                   check=True)
-    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=run, capture_output=True, text=True)
-    (run / "divider.log").write_text(result.stdout + result.stderr)
-    return result.stdout + result.stderr
+        raise BenchError("PDK_ROOT is not set")
+    card = Path(pdk) / f"asap7/models/ngspice/7nm_{corner['process'].upper()}.pm"
+    if not card.is_file():
+        raise BenchError(f"{card}: no model card")
+    params = " ".join(f"{key}={value}" for key, value in corner["params"].items())
+    return {
+        "dir": run,
+        "vdd": corner["vdd"],
+        "corner": name,
+        "temp": corner["temp"],
+        "header": f".include {card}\n.temp {corner['temp']}\n.param vdd={corner['vdd']} {params}",
+        "netlist": "\n".join(f".include {ROOT / 'circuits' / cell}.sp" for cell in
+                             ["refbuf", "injgen", "gating", "retime", "injector", "ring", "sampler",
+                              "divider", "outbuf"]),
+    }
 
 
-def crossings(time, wave, rising=True):
-    above = wave > VDD / 2
-    index = np.where(above[1:] & ~above[:-1])[0] if rising else np.where(~above[1:] & above[:-1])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (VDD / 2 - v0) * (t1 - t0) / (v1 - v0)
+# DECK
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in points) + ")"
 
 
-def gray_to_binary(bits):
-    value = 0
-    acc = 0
-    for bit in reversed(bits):
-        acc ^= bit
-        value = (value << 1) | acc
-    return value
+def pulses(vdd, rises, high, t_stop):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        for time, level in ((rise, 0.0), (rise + SOURCE_EDGE, vdd),
+                            (rise + high, vdd), (rise + high + SOURCE_EDGE, 0.0)):
+            points.append((time, level))
+    points.append((t_stop, 0.0))
+    return pwl(points)
 
 
-def load_case(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    return {name.lower(): data[:, column] for column, name in enumerate(names)}
+def build(env, band, fine, tsam_rises, tsam_high, resets, t_stop, tag):
+    vdd = env["vdd"]
+    codes = [("band", band, 5), ("fine", fine, 8)]
+    rst_points = [(0.0, vdd)]
+    for start, end in resets:
+        if start > 0:
+            rst_points += [(start, 0.0), (start + SOURCE_EDGE, vdd)]
+        rst_points += [(end, vdd), (end + SOURCE_EDGE, 0.0)]
+    rst_points.append((t_stop, 0.0))
+    lines = [deck.deck_head(env, f"prescaler state, {env['corner']}")]
+    lines += [
+        "* BLOCKS ON THE RING",
+        "xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3 band4",
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 vdda 0 ring",
+        "xinjector 0 0 0 0 0 0 0 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 injector",
+        "xsampler tsam ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 snap0 snap1 snap2 snap3 snap4 snap5 snap6 snap7"
+        " vdda 0 sampler",
+        "xdivider ph0 tsam rst pre1 spre0 spre1 vddd 0 divider",
+        "xoutbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkout vddd 0 outbuf",
+        "cclkout clkout 0 20f",
+        "",
+        "* LOGIC INPUTS",
+        "* 0.5 fF stands for the D pin of a kit flop.",
+    ]
+    lines += [f"cl_{node} {node} 0 0.5f" for node in
+              ["pre1", "spre0", "spre1"] + [f"snap{k}" for k in range(8)]]
+    lines += ["", "* STATIC CODES"]
+    for name, value, width in codes:
+        for bit in range(width):
+            level = vdd if (value >> bit) & 1 else 0
+            lines += [f"v{name}{bit} {name}s{bit} 0 {level}", f"r{name}{bit} {name}s{bit} {name}{bit} 1k"]
+    lines += [
+        "",
+        "* TSAM",
+        "* A copy of the injection generator's tsam buffer: 2 fins into 6 fins.",
+        f"vtsam tsamsrc 0 {pulses(vdd, tsam_rises, tsam_high, t_stop)}",
+        f"rtsam tsamsrc tsamin {TSAM_IMPEDANCE}",
+        "Ntsambp tsamb tsamin vdda vdda pmos_lvt l=20n nfin=2",
+        "Ntsambn tsamb tsamin 0 0 nmos_lvt l=20n nfin=2",
+        "Ntsamp tsam tsamb vdda vdda pmos_lvt l=20n nfin=6",
+        "Ntsamn tsam tsamb 0 0 nmos_lvt l=20n nfin=6",
+        "ctsam tsam 0 {1f*cfac*wire}",
+        "",
+        "* RESET",
+        "* The logic's kit inverter has about 200 ohm of drive.",
+        f"vrst rstsrc 0 {pwl(rst_points)}",
+        "rrst rstsrc rst 200",
+        "",
+        # same travelling-wave start as the shared ring kick, on this deck's node names
+        f".ic v(vdda)={vdd} v(vddd)={vdd} "
+        + " ".join(f"v(ph{k})={level:.4f}" for k, level in
+                   enumerate([vdd / 2, 0, 0, 0, vdd / 2, vdd, vdd, vdd])),
+    ]
+    wr = env["dir"] / f"divider_{tag}.txt"
+    lines.append(deck.control(wr, ["v(ph0)", "v(ph4)", "v(tsam)", "v(rst)", "v(pre1)", "v(spre0)", "v(spre1)"],
+                              t_stop, T_STEP_MAX))
+    path = env["dir"] / f"divider_{tag}.sp"
+    path.write_text("\n".join(lines))
+    return path, wr
 
 
-def analyse(case, stop):
-    time = case["time"]
-    if time[-1] < stop * 0.999:
-        raise RuntimeError(f"run stopped at {time[-1]:.3e} s of {stop:.3e} s")
-    released = crossings(time, case["v(rst)"], rising=False)[0]
-    ring_edges = crossings(time, case["v(ph0)"])
-    ring_edges = ring_edges[ring_edges > released]
-    period = np.median(np.diff(ring_edges))
+# ANALYSIS
 
-    samples = []
-    for edge in crossings(time, case["v(tsam)"]):
-        at = min(edge + SETTLE, time[-1])
-        level = {name: int(np.interp(at, time, wave) > VDD / 2) for name, wave in case.items()}
-        gray = [level[f"v(scnt{bit})"] for bit in range(8)]
-        count = gray_to_binary(gray)
-        state = 2 * level["v(spre1)"] + level["v(spre0)"]
-        cycles = 4 * count + state - (4 if state >= 2 else 0)
-        true_cycles = int(np.sum(ring_edges < edge))
-        since = edge - ring_edges[ring_edges < edge].max() if true_cycles else float("nan")
-        samples.append(dict(edge=edge, count=count, state=state, error=cycles - true_cycles, since=since))
-    return period, samples
+def ring_edges(wave):
+    return crossings_diff(wave["time"], wave["v(ph0)"], wave["v(ph4)"], "rise")
+
+
+def compare(edges, tsam, states, released):
+    """Sampled states against the count of ring edges between the reset release and each tsam edge.
+
+    Returns one row per tsam edge: (tsam time, phase in the prescaler cycle, expected S, read S).
+    """
+    edges = np.asarray(edges)
+    rows = []
+    after = edges[edges > released]
+    if after.size == 0:
+        raise BenchError("no ring edge after the reset release")
+    for time, state in zip(tsam, states):
+        count = int(np.searchsorted(after, time))
+        # phase from the edge that made the count a multiple of 4
+        zero = count - count % 4 - 1
+        phase = time - after[zero] if zero >= 0 else None
+        rows.append((time, phase, count % 4, state))
+    return rows
+
+
+def read_states(wave, tsam, ends, vdd):
+    """S just before each end, and the last time that it moved after its tsam edge."""
+    time = wave["time"]
+    high = {name: wave[f"v({name})"] > vdd / 2 for name in ("spre0", "spre1")}
+    states, settle = [], []
+    for start, end in zip(tsam, ends):
+        at = np.searchsorted(time, end - 10e-12)
+        states.append(2 * int(high["spre1"][at]) + int(high["spre0"][at]))
+        window = (time > start) & (time < end - 10e-12)
+        moved = 0.0
+        for name in high:
+            bits = high[name][window]
+            changes = np.flatnonzero(bits[1:] != bits[:-1])
+            if changes.size:
+                moved = max(moved, time[window][changes[-1] + 1] - start)
+        settle.append(moved)
+    return states, settle
+
+
+# RUN
+
+def run_corner(name, run, log, limit=None):
+    env = corner_env(name, run / name)
+    deck.prepare(env["dir"], logic=False)
+    vdd = env["vdd"]
+    band, fine = SETTINGS[name]
+    cpu_total = 0.0
+
+    # ring period and phase from a short run without tsam, reset held
+    t_probe = 2.0e-9
+    path, wr = build(env, band, fine, [], 0.1e-9, [(0, t_probe)], t_probe, "probe")
+    wave, cpu = deck.ngspice(path, run / name / "probe.log", t_probe, wr)
+    cpu_total += cpu
+    edges = ring_edges(wave)
+    falls = crossings_diff(wave["time"], wave["v(ph0)"], wave["v(ph4)"], "fall")
+    edges = edges[edges > 0.6e-9]
+    falls = falls[falls > 0.6e-9]
+    if edges.size < 4:
+        raise BenchError(f"{name}: the ring did not start ({edges.size} edges)")
+    period = float(np.median(np.diff(edges)))
+    cycle = 4 * period
+
+    def low_middle(near):
+        fall = falls[np.argmin(np.abs(falls - near))] if near < falls[-1] else \
+            falls[-1] + round((near - falls[-1]) / period) * period
+        return fall + period / 4 - SOURCE_EDGE / 2
+
+    release = low_middle(RESET_NEAR)
+
+    # tsam half a prescaler cycle and half a step apart: the even edges walk through one half of the
+    # cycle and the odd ones through the other, STEP apart and offset by half a step
+    steps = int(math.ceil(cycle / STEP)) + 2
+    if limit:
+        steps = min(steps, limit)
+    spacing = cycle / 2 + STEP / 2
+    first = release + 5 * period
+    sweep_rises = [first + k * spacing for k in range(steps)]
+    start_again = sweep_rises[-1] + spacing
+    again = (start_again, low_middle(start_again + RESET_AGAIN))
+    tsam_rises = sweep_rises + [again[1] + 2.3 * period]
+    t_stop = tsam_rises[-1] + max(spacing, cycle)
+    tsam_high = 0.45 * spacing
+    path, wr = build(env, band, fine, tsam_rises, tsam_high, [(0, release), again], t_stop, "sweep")
+    wave, cpu = deck.ngspice(path, run / name / "sweep.log", t_stop, wr)
+    cpu_total += cpu
+
+    time = wave["time"]
+    edges = ring_edges(wave)
+    tsam = crossings(time, wave["v(tsam)"], vdd / 2, "rise")
+    released = crossings(time, wave["v(rst)"], vdd / 2, "fall")
+    if tsam.size != len(tsam_rises) or released.size != 2:
+        raise BenchError(f"{name}: {tsam.size} tsam edges and {released.size} reset releases found")
+    ends = list(tsam[1:steps]) + [again[0], t_stop]
+    states, settle = read_states(wave, tsam, ends, vdd)
+    rows = compare(edges, tsam[:steps], states[:steps], released[0])
+    mismatches = [row for row in rows if row[2] != row[3]]
+    errors = 0
+    ties = 0
+    for time_k, _, expected, state in mismatches:
+        near = edges[np.argmin(np.abs(edges - time_k))]
+        including = expected if time_k > near else (expected + 1) % 4
+        if abs(time_k - near) <= TIE and state in (including, (including - 1) % 4):
+            ties += 1
+        else:
+            errors += 1
+    phases = np.sort([row[1] for row in rows if row[1] is not None])
+    gap = float(np.max(np.diff(np.concatenate([phases, [phases[0] + cycle]]))))
+
+    # reset: low outputs in reset, then the count restarts from the release
+    in_reset = (time > again[0] + 0.2e-9) & (time < released[1] - 20e-12)
+    held = all(float(np.max(wave[f"v({node})"][in_reset])) < vdd / 2 for node in ("spre0", "spre1", "pre1"))
+    restart = compare(edges, tsam[-1:], states[-1:], released[1])[0]
+    reset_ok = held and restart[2] == restart[3]
+
+    for time_k, phase, expected, state in mismatches:
+        edge = edges[np.argmin(np.abs(edges - time_k))]
+        where = f"{phase * 1e12:.1f} ps" if phase is not None else "before the first cycle"
+        log(f"{name}: mismatch at tsam {time_k * 1e9:.4f} ns, phase {where}, "
+            f"{(time_k - edge) * 1e12:+.1f} ps from a ring edge, S {state} for {expected}")
+    return {
+        "corner": name, "band": band, "fine": fine, "f_ghz": 1e-9 / period, "steps": len(rows),
+        "mismatches": len(mismatches), "ties": ties, "errors": errors, "gap_ps": gap * 1e12, "settle_ps": max(settle) * 1e12,
+        "reset_ok": reset_ok, "cpu_s": cpu_total,
+    }
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Divider bench at 4 and 7 GHz.")
-    parser.add_argument("--run", type=Path, help="run folder (default: a new temporary folder)")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", type=Path, default=ROOT / "build/benches/divider")
+    parser.add_argument("--corners", default="ss,ff")
+    parser.add_argument("--steps", type=int, help="stop after this many steps (a partial sweep fails)")
     args = parser.parse_args()
-    run = args.run or Path(tempfile.mkdtemp(prefix="divider_"))
 
-    log = run_deck(run)
-    stops = {int(k): float(s) for k, s in re.findall(r"case (\d+) done at (\S+)", log)}
-    if len(stops) != 17:
-        print(log[-3000:])
-        sys.exit(f"divider: {len(stops)} of 17 cases finished, see {run}/divider.log")
-
-    # RESULTS
-    print(f"{'case':>4} {'f_ring GHz':>10} {'tsam ns':>8} {'after ph0 ps':>12} {'spre':>4} {'count':>5} {'error':>5}")
-    consistent = {4: True, 7: True}
-    steps = {}
-    for index in sorted(stops):
-        case = load_case(run / f"divider_case{index}.txt")
-        period, samples = analyse(case, stops[index])
-        ghz = 4 if index < 8 or index == 16 else 7
-        for sample in samples:
-            print(f"{index:>4} {1e-9 / period:>10.3f} {sample['edge'] * 1e9:>8.3f} {sample['since'] * 1e12:>12.1f}"
-                  f" {sample['state']:>4} {sample['count']:>5} {sample['error']:>5}")
-            # a sample within the prescaler lag after a ring edge reads one cycle low, which the snapshot resolves
-            if sample["error"] not in (0, -1):
-                consistent[ghz] = False
-        if len(samples) >= 2:
-            changes = {(later["count"] - earlier["count"]) % 256 for earlier, later in zip(samples, samples[1:])}
-            steps[ghz] = (changes.pop() if len(changes) == 1 else None, round(REFERENCE_PERIOD / period / 4))
-        if index == 16:
-            divided = crossings(case["time"], case["v(clk_div)"])
-            clk_div_mhz = 1e-6 / np.median(np.diff(divided))
-
-    print()
+    devices = sum(1 for line in (ROOT / "circuits/divider.sp").read_text().splitlines()
+                  if line[:1].upper() == "N")
+    results = []
     ok = True
-    for ghz in (4, 7):
-        step, expected = steps.get(ghz, (None, None))
-        print(f"count_step = {step} at {ghz} GHz (expected {expected})")
-        print(f"count_consistent = {int(consistent[ghz])} at {ghz} GHz")
-        ok &= step == expected and consistent[ghz]
-    fmax_ok = int(steps.get(7, (0, 1))[0] == steps.get(7, (0, 1))[1] and consistent[7])
-    print(f"fmax_ok = {fmax_ok}")
-    print(f"clk_div_mhz = {clk_div_mhz:.1f} at 4 GHz")
+    for name in args.corners.split(","):
+        try:
+            results.append(run_corner(name, args.run.resolve(), print, args.steps))
+        except BenchError as error:
+            print(f"divider: {name}: {error}")
+            ok = False
 
-    cpu = re.findall(r"cpu run done at (\S+)\s+Transient analysis time = (\S+)", log)
-    if not cpu or float(cpu[-1][0]) < 20e-9 * 0.999:
-        print("divider: the 20 ns run did not finish")
-        ok = False
-    else:
-        print(f"cpu_20ns_s = {float(cpu[-1][1]):.1f}")
-    devices = sum(1 for line in BLOCK.read_text().splitlines() if line[:1].upper() == "N")
+    print(f"{'corner':>6} {'band':>4} {'fine':>4} {'f_ring GHz':>10} {'steps':>5} {'mismatches':>10} {'ties':>4} "
+          f"{'largest gap ps':>14} {'settle ps':>9} {'reset':>5} {'cpu s':>6}")
+    for r in results:
+        print(f"{r['corner']:>6} {r['band']:>4} {r['fine']:>4} {r['f_ghz']:>10.3f} {r['steps']:>5} "
+              f"{r['mismatches']:>10} {r['ties']:>4} {r['gap_ps']:>14.1f} {r['settle_ps']:>9.0f} "
+              f"{'ok' if r['reset_ok'] else 'FAIL':>5} {r['cpu_s']:>6.0f}")
+        ok &= r["errors"] == 0 and r["gap_ps"] <= STEP * 1e12 * 1.2 and r["reset_ok"]
+    if results:
+        print(f"steps = {sum(r['steps'] for r in results)}")
+        print(f"mismatches = {sum(r['mismatches'] for r in results)}")
+        print(f"mismatches_within_{TIE * 1e12:.1f}ps_of_an_edge = {sum(r['ties'] for r in results)}")
+        print(f"fastest_ghz = {max(r['f_ghz'] for r in results):.3f}")
+        print(f"cpu_s = {sum(r['cpu_s'] for r in results):.0f}")
     print(f"devices = {devices}")
-    print(f"run folder: {run}")
+    print(f"divider bench: {'PASS' if ok else 'FAIL'}")
     return 0 if ok else 1
 
 

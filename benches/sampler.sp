@@ -1,9 +1,12 @@
 * sampler aperture offset and clock-to-q
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../circuits/sampler.sp
+.include ../circuits/ring.sp
+.include ../circuits/injector.sp
+.include ../circuits/outbuf.sp
 .temp 25
 .param vdd=0.7 cfac=1.0 rfac=1.0 wire=1
-.param delay=0 order=1 edge=38p tstart=200p
+.param delay=0 order=1 edge=38p tstart=200p ringon=0
 .csparam half={vdd/2}
 .csparam tend=450p
 
@@ -53,8 +56,33 @@ Csnap5 snap5 0 0.5f
 Csnap6 snap6 0 0.5f
 Csnap7 snap7 0 0.5f
 
+* RING LOAD RUN
+* A second sampler on a running ring, with the injector and output buffer on the same nodes, at band 10
+* and fine 128 (about 4 GHz). Its tsam is low, then high, then low again, and the ring period is compared
+* between the halves. The ring is unpowered during the aperture runs.
+Vring ringsrc 0 {vdd*ringon}
+Rring ringsrc vring 1
+Cring vring 0 10p
+Xring rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7 0 vring 0 vring 0 0 0 0 0 0 0 0 vring vring 0 ring
+Xrinj 0 0 0 0 0 0 0 0 rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7 0 injector
+Xrout rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7 rclk vring 0 outbuf
+Crclk rclk 0 20f
+Vtsr tsr_src 0 PWL(0 0 1.9n 0 1.918n {vdd*ringon} 3.1n {vdd*ringon} 3.118n 0)
+Rtsr tsr_src tsr 200
+Ctsr tsr 0 {1f*cfac*wire}
+Xsring tsr rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7 rsnap0 rsnap1 rsnap2 rsnap3 rsnap4 rsnap5 rsnap6 rsnap7 vring 0 sampler
+Crsnap0 rsnap0 0 0.5f
+Crsnap1 rsnap1 0 0.5f
+Crsnap2 rsnap2 0 0.5f
+Crsnap3 rsnap3 0 0.5f
+Crsnap4 rsnap4 0 0.5f
+Crsnap5 rsnap5 0 0.5f
+Crsnap6 rsnap6 0 0.5f
+Crsnap7 rsnap7 0 0.5f
+Bdiff rdiff 0 V=v(rph0)-v(rph4)
+
 * Both flops start at 0, so the flop that decides 1 shows its clock-to-q.
-.ic v(snap0)=0 v(snap4)=0
+.ic v(snap0)=0 v(snap4)=0 v(rph4)=0
 .option method=trap
 
 .control
@@ -155,6 +183,32 @@ foreach order 1 -1
   let slot = slot + 1
 end
 
+* RING PERIOD WITH TSAM LOW AND HIGH
+alterparam ringon=1
+reset
+tran 1p 4.3n 0 1p
+if time[length(time)-1] lt 4.3e-9 - 1e-12
+  let aborted = aborted + 1
+end
+meas tran la when v(rdiff)=0 rise=1 td=0.8n
+meas tran lb when v(rdiff)=0 rise=4 td=0.8n
+meas tran ha when v(rdiff)=0 rise=1 td=2.0n
+meas tran hb when v(rdiff)=0 rise=4 td=2.0n
+meas tran ma when v(rdiff)=0 rise=1 td=3.2n
+meas tran mb when v(rdiff)=0 rise=4 td=3.2n
+let period_low = ((lb - la) + (mb - ma)) / 6
+let period_high = (hb - ha) / 3
+let dperiod = period_high - period_low
+* a square change of period gives a triangle of N dT / 4 peak to peak over the reference period
+let f_ring = 1 / period_low
+let n_ref = f_ring / 250e6
+let tri_pp = n_ref * abs(dperiod) / 4
+let spur_dbc = 20 * log10(2 * pi * f_ring * 8 / pi / pi * tri_pp / 4 + 1e-30)
+let dperiod_fs = dperiod * 1e15
+let f_ring_ghz = f_ring / 1e9
+let tri_pp_ps = tri_pp * 1e12
+destroy all
+
 * FIGURES
 let aperture_ps = mean(aperture) * 1e12
 let order_diff_ps = abs(aperture[0] - aperture[1]) * 1e12
@@ -170,6 +224,10 @@ echo clk_to_q_ps = $&ctq_ps
 echo clk_to_q_at_1ps_ps = $&ctq_1ps
 echo resolution_ps = 0.1
 echo step_table_errors = $&table_errors
+echo ring_ghz = $&f_ring_ghz
+echo ring_period_change_fs = $&dperiod_fs
+echo ring_triangle_pp_ps = $&tri_pp_ps
+echo tsam_load_spur_dbc = $&spur_dbc
 echo aborted_runs = $&aborted
 .endc
 .end

@@ -229,4 +229,55 @@ Csnapb7 snapb7 vss {0.15f*cfac*wire}
 Csetm7 setm7 vss {0.15f*cfac*wire}
 Crstm7 rstm7 vss {0.15f*cfac*wire}
 
+* DUMMY INPUT PAIRS
+* A ring node loads its two input devices more while they evaluate (tsam high) than while they wait
+* (tsam low). Each phase pair therefore also drives a dummy pair of twice the width, which evaluates while
+* tsam is low and waits, at the same node voltages, while tsam is high. The ring sees the same load in
+* both halves of the reference period. The dummy drains have no latch, so its current stops once they discharge.
+Ndclk1p tsamn tsam vdd vdd pmos_lvt l=20n nfin=1 asej=1.20e-15 adej=1.20e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: the only added load on tsam
+Ndclk1n tsamn tsam vss vss nmos_lvt l=20n nfin=1 asej=1.20e-15 adej=1.20e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: the only added load on tsam
+Ndclk2p tsamr tsamn vdd vdd pmos_lvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: 32 pull-up gates and the next inverter
+Ndclk2n tsamr tsamn vss vss nmos_lvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: 32 pull-up gates and the next inverter
+Ndclk3p tsamd tsamr vdd vdd pmos_lvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: 32 dummy tail gates
+Ndclk3n tsamd tsamr vss vss nmos_lvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: 32 dummy tail gates
+* ph0 and ph4, as in flops 0 and 4
+Ndtail0 dtail0 tsamd vss vss nmos_slvt l=20n nfin=8 asej=9.60e-15 adej=9.60e-15 psej=5.2e-07 pdej=5.2e-07 $ 8 fins: the two tails of flops 0 and 4
+Ndinp0 dxp0 ph0 dtail0 vss nmos_slvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: the two input devices on this node
+Ndinn0 dxn0 ph4 dtail0 vss nmos_slvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: the two input devices on this node
+Ndpup0 vdd tsamr dxp0 vss nmos_lvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins lvt: holds the drain at vdd - Vt like the latch devices
+Ndpun0 vdd tsamr dxn0 vss nmos_lvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins lvt: holds the drain at vdd - Vt like the latch devices
+* ph1 and ph5, as in flops 1 and 5
+Ndtail1 dtail1 tsamd vss vss nmos_slvt l=20n nfin=8 asej=9.60e-15 adej=9.60e-15 psej=5.2e-07 pdej=5.2e-07 $ 8 fins: the two tails of flops 1 and 5
+Ndinp1 dxp1 ph1 dtail1 vss nmos_slvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: the two input devices on this node
+Ndinn1 dxn1 ph5 dtail1 vss nmos_slvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: the two input devices on this node
+Ndpup1 vdd tsamr dxp1 vss nmos_lvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins lvt: holds the drain at vdd - Vt like the latch devices
+Ndpun1 vdd tsamr dxn1 vss nmos_lvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins lvt: holds the drain at vdd - Vt like the latch devices
+* ph2 and ph6, as in flops 2 and 6
+Ndtail2 dtail2 tsamd vss vss nmos_slvt l=20n nfin=8 asej=9.60e-15 adej=9.60e-15 psej=5.2e-07 pdej=5.2e-07 $ 8 fins: the two tails of flops 2 and 6
+Ndinp2 dxp2 ph2 dtail2 vss nmos_slvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: the two input devices on this node
+Ndinn2 dxn2 ph6 dtail2 vss nmos_slvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: the two input devices on this node
+Ndpup2 vdd tsamr dxp2 vss nmos_lvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins lvt: holds the drain at vdd - Vt like the latch devices
+Ndpun2 vdd tsamr dxn2 vss nmos_lvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins lvt: holds the drain at vdd - Vt like the latch devices
+* ph3 and ph7, as in flops 3 and 7
+Ndtail3 dtail3 tsamd vss vss nmos_slvt l=20n nfin=8 asej=9.60e-15 adej=9.60e-15 psej=5.2e-07 pdej=5.2e-07 $ 8 fins: the two tails of flops 3 and 7
+Ndinp3 dxp3 ph3 dtail3 vss nmos_slvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: the two input devices on this node
+Ndinn3 dxn3 ph7 dtail3 vss nmos_slvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: the two input devices on this node
+Ndpup3 vdd tsamr dxp3 vss nmos_lvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins lvt: holds the drain at vdd - Vt like the latch devices
+Ndpun3 vdd tsamr dxn3 vss nmos_lvt l=20n nfin=4 asej=4.80e-15 adej=4.80e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins lvt: holds the drain at vdd - Vt like the latch devices
+Cw_tsamn tsamn vss {0.15f*cfac*wire}
+Cw_tsamr tsamr vss {0.15f*cfac*wire}
+Cw_tsamd tsamd vss {0.15f*cfac*wire}
+Cw_dtail0 dtail0 vss {0.15f*cfac*wire}
+Cw_dxp0 dxp0 vss {0.15f*cfac*wire}
+Cw_dxn0 dxn0 vss {0.15f*cfac*wire}
+Cw_dtail1 dtail1 vss {0.15f*cfac*wire}
+Cw_dxp1 dxp1 vss {0.15f*cfac*wire}
+Cw_dxn1 dxn1 vss {0.15f*cfac*wire}
+Cw_dtail2 dtail2 vss {0.15f*cfac*wire}
+Cw_dxp2 dxp2 vss {0.15f*cfac*wire}
+Cw_dxn2 dxn2 vss {0.15f*cfac*wire}
+Cw_dtail3 dtail3 vss {0.15f*cfac*wire}
+Cw_dxp3 dxp3 vss {0.15f*cfac*wire}
+Cw_dxn3 dxn3 vss {0.15f*cfac*wire}
+
 .ends sampler
