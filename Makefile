@@ -19,6 +19,7 @@ $(PYDEPS): requirements.txt
 	@touch $@
 
 include mk/logic.mk
+include mk/osc.mk
 
 # TESTS
 test: test-py test-rtl
