@@ -22,8 +22,8 @@ Nmirrorp mirror ph4b vdd vdd pmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 pse
 Nmirrorn mirror ph4b vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ matches stage1
 Nstage2p late early vdd vdd pmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ 8 fins: fanout near 3
 Nstage2n late early vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ 8 fins: fanout near 3
-Ndrivep clkout late vdd vdd pmos_lvt l=20n nfin=20 asej=2.4e-14 adej=2.4e-14 psej=1.17e-06 pdej=1.17e-06 $ 20 fins: 17 ps edges into the 20 fF serializer load
-Ndriven clkout late vss vss nmos_lvt l=20n nfin=20 asej=2.4e-14 adej=2.4e-14 psej=1.17e-06 pdej=1.17e-06 $ 20 fins: 17 ps edges into the 20 fF serializer load
+Ndrivep clkout late vdd vdd pmos_lvt l=20n nfin=20 asej=2.4e-14 adej=2.4e-14 psej=1.17e-06 pdej=1.17e-06 $ 20 fins: fanout 2.5 from stage2 into the 20 fF serializer load
+Ndriven clkout late vss vss nmos_lvt l=20n nfin=20 asej=2.4e-14 adej=2.4e-14 psej=1.17e-06 pdej=1.17e-06 $ 20 fins: fanout 2.5 from stage2 into the 20 fF serializer load
 
 * DUMMY INPUT STAGES
 * ph4 is loaded by its own input stage, so six dummies complete the set of eight.

@@ -9,12 +9,12 @@ Nnandna gate ref stack vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=
 Nnandnb stack ref_en vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ matches nandna
 
 * TAPERED CHAIN
-Nbufp drive gate vdd vdd pmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ 3 fins: fanout 4 into comp
-Nbufn drive gate vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ 3 fins: fanout 4 into comp
-Ncompp refbn drive vdd vdd pmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ 6 fins: 12 ps edges into 3 fF plus the true stage
-Ncompn refbn drive vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ 6 fins: 12 ps edges into 3 fF plus the true stage
-Ntruep refb refbn vdd vdd pmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ 8 fins: 10 ps edges into 3 fF plus the bus
-Ntruen refb refbn vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ 8 fins: 10 ps edges into 3 fF plus the bus
+Nbufp drive gate vdd vdd pmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ 3 fins: fanout 2 into comp
+Nbufn drive gate vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ 3 fins: fanout 2 into comp
+Ncompp refbn drive vdd vdd pmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ 6 fins: drives the 48 retime clock fins and the true stage
+Ncompn refbn drive vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ 6 fins: drives the 48 retime clock fins and the true stage
+Ntruep refb refbn vdd vdd pmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ 8 fins: drives the 40 injection generator fins and the bus
+Ntruen refb refbn vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ 8 fins: drives the 40 injection generator fins and the bus
 
 * WIRE LOADS
 Cgate gate vss {0.15f*cfac*wire}

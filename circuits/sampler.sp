@@ -6,7 +6,7 @@
 * while setb and rstb are high, which saves two devices a flop and shortens the aperture offset.
 
 * FLOP 0: ph0 AGAINST ph4
-Ntail0 tail0 tsam vss vss nmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ slvt 4 fins: fast turn-on keeps the aperture offset near 12 ps
+Ntail0 tail0 tsam vss vss nmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ slvt 4 fins: fast turn-on keeps the aperture offset short
 Ninp0 xp0 ph0 tail0 vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins only: gate load on the ring node, slvt for gain at mid-rail
 Ninn0 xn0 ph4 tail0 vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ matches inp
 Nlatnp0 setb0 rstb0 xp0 vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ regeneration
@@ -34,7 +34,7 @@ Csetm0 setm0 vss {0.15f*cfac*wire}
 Crstm0 rstm0 vss {0.15f*cfac*wire}
 
 * FLOP 1: ph1 AGAINST ph5
-Ntail1 tail1 tsam vss vss nmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ slvt 4 fins: fast turn-on keeps the aperture offset near 12 ps
+Ntail1 tail1 tsam vss vss nmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ slvt 4 fins: fast turn-on keeps the aperture offset short
 Ninp1 xp1 ph1 tail1 vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins only: gate load on the ring node, slvt for gain at mid-rail
 Ninn1 xn1 ph5 tail1 vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ matches inp
 Nlatnp1 setb1 rstb1 xp1 vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ regeneration
@@ -62,7 +62,7 @@ Csetm1 setm1 vss {0.15f*cfac*wire}
 Crstm1 rstm1 vss {0.15f*cfac*wire}
 
 * FLOP 2: ph2 AGAINST ph6
-Ntail2 tail2 tsam vss vss nmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ slvt 4 fins: fast turn-on keeps the aperture offset near 12 ps
+Ntail2 tail2 tsam vss vss nmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ slvt 4 fins: fast turn-on keeps the aperture offset short
 Ninp2 xp2 ph2 tail2 vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins only: gate load on the ring node, slvt for gain at mid-rail
 Ninn2 xn2 ph6 tail2 vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ matches inp
 Nlatnp2 setb2 rstb2 xp2 vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ regeneration
@@ -90,7 +90,7 @@ Csetm2 setm2 vss {0.15f*cfac*wire}
 Crstm2 rstm2 vss {0.15f*cfac*wire}
 
 * FLOP 3: ph3 AGAINST ph7
-Ntail3 tail3 tsam vss vss nmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ slvt 4 fins: fast turn-on keeps the aperture offset near 12 ps
+Ntail3 tail3 tsam vss vss nmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ slvt 4 fins: fast turn-on keeps the aperture offset short
 Ninp3 xp3 ph3 tail3 vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins only: gate load on the ring node, slvt for gain at mid-rail
 Ninn3 xn3 ph7 tail3 vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ matches inp
 Nlatnp3 setb3 rstb3 xp3 vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ regeneration
@@ -118,7 +118,7 @@ Csetm3 setm3 vss {0.15f*cfac*wire}
 Crstm3 rstm3 vss {0.15f*cfac*wire}
 
 * FLOP 4: ph4 AGAINST ph0
-Ntail4 tail4 tsam vss vss nmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ slvt 4 fins: fast turn-on keeps the aperture offset near 12 ps
+Ntail4 tail4 tsam vss vss nmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ slvt 4 fins: fast turn-on keeps the aperture offset short
 Ninp4 xp4 ph4 tail4 vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins only: gate load on the ring node, slvt for gain at mid-rail
 Ninn4 xn4 ph0 tail4 vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ matches inp
 Nlatnp4 setb4 rstb4 xp4 vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ regeneration
@@ -146,7 +146,7 @@ Csetm4 setm4 vss {0.15f*cfac*wire}
 Crstm4 rstm4 vss {0.15f*cfac*wire}
 
 * FLOP 5: ph5 AGAINST ph1
-Ntail5 tail5 tsam vss vss nmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ slvt 4 fins: fast turn-on keeps the aperture offset near 12 ps
+Ntail5 tail5 tsam vss vss nmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ slvt 4 fins: fast turn-on keeps the aperture offset short
 Ninp5 xp5 ph5 tail5 vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins only: gate load on the ring node, slvt for gain at mid-rail
 Ninn5 xn5 ph1 tail5 vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ matches inp
 Nlatnp5 setb5 rstb5 xp5 vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ regeneration
@@ -174,7 +174,7 @@ Csetm5 setm5 vss {0.15f*cfac*wire}
 Crstm5 rstm5 vss {0.15f*cfac*wire}
 
 * FLOP 6: ph6 AGAINST ph2
-Ntail6 tail6 tsam vss vss nmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ slvt 4 fins: fast turn-on keeps the aperture offset near 12 ps
+Ntail6 tail6 tsam vss vss nmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ slvt 4 fins: fast turn-on keeps the aperture offset short
 Ninp6 xp6 ph6 tail6 vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins only: gate load on the ring node, slvt for gain at mid-rail
 Ninn6 xn6 ph2 tail6 vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ matches inp
 Nlatnp6 setb6 rstb6 xp6 vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ regeneration
@@ -202,7 +202,7 @@ Csetm6 setm6 vss {0.15f*cfac*wire}
 Crstm6 rstm6 vss {0.15f*cfac*wire}
 
 * FLOP 7: ph7 AGAINST ph3
-Ntail7 tail7 tsam vss vss nmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ slvt 4 fins: fast turn-on keeps the aperture offset near 12 ps
+Ntail7 tail7 tsam vss vss nmos_slvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ slvt 4 fins: fast turn-on keeps the aperture offset short
 Ninp7 xp7 ph7 tail7 vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins only: gate load on the ring node, slvt for gain at mid-rail
 Ninn7 xn7 ph3 tail7 vss nmos_slvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ matches inp
 Nlatnp7 setb7 rstb7 xp7 vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ regeneration
