@@ -16,7 +16,7 @@ F_TARGET = 4.0e9
 POINTER = 0                  # injector on the ph0/ph4 pair
 
 # TIMING
-# A run at 1 ps moved no kick by more than 0.05 ps against this step.
+# A run at 1 ps moved no kick by more than 0.05 ps against this step, and the ring by 1 MHz.
 T_STEP_MAX = 2e-12
 SPACING = 0.75e-9            # reference edges three ring periods apart
 REF_HIGH = 0.35e-9           # leaves the sampler 0.4 ns of precharge
@@ -37,6 +37,7 @@ SEARCH_SEGMENT = 1.1e-9
 # PLAN
 ZERO_GUESS = -13e-12         # kick zero against the tsam edge, about the sampler's aperture delay
 CURVE_PS = [-30, -20, -10, 0, 10, 20, 30]
+CURVE_AIM_PS = [-38, -20, -10, 0, 10, 20, 38]  # the ends land up to 5 ps inside their aim
 NEAR = 3e-12                 # beta points either side of the zero at the nominal code
 OTHER = 4e-12                # beta points at the other codes
 CODE0 = 2e-12                # code 0 points, which also place the sampler's decision
@@ -362,7 +363,7 @@ def find_codes(env, log):
 
 def default_plan(strength, others):
     near = [(ZERO_GUESS - NEAR, strength, True), (ZERO_GUESS + NEAR, strength, True)]
-    curve = sorted((x * 1e-12 for x in CURVE_PS), key=lambda x: (abs(x - ZERO_GUESS), x))
+    curve = sorted((x * 1e-12 for x in CURVE_AIM_PS), key=lambda x: (abs(x - ZERO_GUESS), x))
     points = near + [(x, strength, True) for x in curve]
     for code in others:
         spread = CODE0 if code == 0 else OTHER
@@ -401,7 +402,11 @@ def main():
 
     nominal = enabled & (codes == strength)
     zero, slope = zero_and_slope(errors[nominal], kicks[nominal], 6e-12)
-    flip, gap = sampler_flip(errors[enabled], snaps[enabled])
+    # edges with injection off are sampler decisions too, and narrow the gap
+    try:
+        flip, gap = sampler_flip(errors, snaps)
+    except MeasureError:
+        flip, gap = sampler_flip(errors[enabled], snaps[enabled])
     order = np.argsort(errors[nominal])
     curve_e, curve_k = errors[nominal][order], kicks[nominal][order]
 
@@ -433,7 +438,7 @@ def main():
     print(f"cpu_min = {cpu_total / 60:.2f}")
 
     pulls = restoring_everywhere(curve_e, curve_k, zero, 2e-12)
-    if not pulls or curve_e.min() > -30e-12 + 3e-12 or curve_e.max() < 30e-12 - 3e-12:
+    if not pulls or curve_e.min() > -30e-12 or curve_e.max() < 30e-12:
         log("kick: error: the curve does not pull toward the crossing from both sides out to 30 ps")
         return 1
     return 0
