@@ -6,7 +6,7 @@
 .include ../circuits/outbuf.sp
 .temp 25
 .param vdd=0.7 cfac=1.0 rfac=1.0 wire=1
-.param delay=0 order=1 edge=38p tstart=200p ringon=0
+.param delay=0 order=1 edge=38p tstart=200p ringon=1
 .csparam half={vdd/2}
 .csparam tend=450p
 
@@ -59,7 +59,8 @@ Csnap7 snap7 0 0.5f
 * RING LOAD RUN
 * A second sampler on a running ring, with the injector and output buffer on the same nodes, at band 10
 * and fine 128 (about 4 GHz). Its tsam is low, then high, then low again, and the ring period is compared
-* between the halves. The ring is unpowered during the aperture runs.
+* between the halves. The ring also runs during the aperture runs, because an unpowered ring stalls
+* the operating point, and it shares no node with them.
 Vring ringsrc 0 {vdd*ringon}
 Rring ringsrc vring 1
 Cring vring 0 10p
@@ -184,8 +185,6 @@ foreach order 1 -1
 end
 
 * RING PERIOD WITH TSAM LOW AND HIGH
-alterparam ringon=1
-reset
 tran 1p 4.3n 0 1p
 if time[length(time)-1] lt 4.3e-9 - 1e-12
   let aborted = aborted + 1
