@@ -92,17 +92,22 @@ module tb_logic;
     end
   end
 
-  // Beta against strength at tt from the first cut, scaled by corner.
+  // Beta against strength from the kick bench on transistors, read as the chord 9 to 17 ps
+  // before tsam: ss at 125 C on band 3, tt at 125 C on band 7, ff at -40 C on band 23.
   function automatic real beta_of(input int code);
-    real table_beta [5] = '{0.0, 0.06, 0.124, 0.228, 0.31};
-    real position;
-    int  low;
-    position = code / 4.0;
-    low = (code >= 12) ? 3 : code / 4;
-    if (code >= 12)
-      return beta_scale * (0.228 + (0.31 - 0.228) * (code - 12) / 3.0);
-    return beta_scale * (table_beta[low] + (table_beta[low + 1] - table_beta[low])
-                         * (position - low));
+    real ss_beta [16] = '{0.0, 0.037, 0.046, 0.050, 0.058, 0.062, 0.069, 0.074,
+                          0.086, 0.094, 0.106, 0.116, 0.131, 0.141, 0.153, 0.159};
+    real tt_beta [16] = '{0.0, 0.094, 0.107, 0.114, 0.125, 0.130, 0.140, 0.144,
+                          0.155, 0.158, 0.164, 0.166, 0.172, 0.176, 0.181, 0.178};
+    real ff_beta [16] = '{0.0, 0.148, 0.150, 0.150, 0.151, 0.150, 0.150, 0.149,
+                          0.149, 0.148, 0.148, 0.147, 0.147, 0.146, 0.147, 0.146};
+    if (code <= 0 || code > 15)
+      return 0.0;
+    if (corner == "ss")
+      return beta_scale * ss_beta[code];
+    if (corner == "ff")
+      return beta_scale * ff_beta[code];
+    return beta_scale * tt_beta[code];
   endfunction
 
   function automatic real wrap(input real x);
@@ -613,15 +618,13 @@ module tb_logic;
     void'($value$plusargs("case=%s", case_name));
     void'($value$plusargs("corner=%s", corner));
     void'($value$plusargs("word=%f", word));
-    // Corner models scale the ring's speed by 0.8 (ss) and 1.2 (ff), and beta by the
-    // first cut's ratios at code 8 (0.05 and 0.176 against 0.124). Icarus does not take
-    // a string as a case expression, hence the if chains.
+    // Corner models scale the ring's speed by 0.8 (ss) and 1.2 (ff), and take beta from
+    // the corner's own table. Icarus does not take a string as a case expression, hence
+    // the if chains.
     if (corner == "ss") begin
       speed = 0.8;
-      beta_scale = 0.4;
     end else if (corner == "ff") begin
       speed = 1.2;
-      beta_scale = 1.42;
     end else if (corner != "tt") begin
       fail($sformatf("unknown corner %s", corner));
     end
