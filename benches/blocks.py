@@ -46,12 +46,12 @@ def _code_sources(vdd, schedule, t_stop):
     return "\n".join(lines) + "\n"
 
 
-def stepped_frequencies(env, settings, tag):
+def stepped_frequencies(env, settings, tag, segment=SEGMENT):
     """Ring frequency at each (band, fine) of one transient that steps through them, reference held low."""
     run = env["dir"]
     vdd = env["vdd"]
-    starts = [SEGMENT * i for i in range(len(settings))]
-    t_stop = SEGMENT * len(settings)
+    starts = [segment * i for i in range(len(settings))]
+    t_stop = segment * len(settings)
     schedule = [(start, band, fine, 0) for start, (band, fine) in zip(starts, settings)]
     deck_path = run / f"ring_{tag}.sp"
     wr = run / f"ring_{tag}.txt"
@@ -67,7 +67,7 @@ def stepped_frequencies(env, settings, tag):
     result = []
     for i, (band, fine) in enumerate(settings):
         begin = starts[i] + (FIRST_SETTLE if i == 0 else SETTLE)
-        end = starts[i] + SEGMENT
+        end = starts[i] + segment
         inside = rises[(rises >= begin) & (rises <= end)]
         if inside.size < 3:
             raise BenchError(f"ring does not oscillate at band {band} fine {fine} ({inside.size} edges)")

@@ -145,11 +145,11 @@ def top_instance(ref_en="vddd"):
     ])
 
 
-def reference(vdd, rises, t_stop):
-    """Reference source with 50 % of each rising edge at the given times, high for half a period."""
+def reference(vdd, rises, t_stop, high=T_REF / 2):
+    """Reference source with 50 % of each rising edge at the given times, high for the given time."""
     points = [(0.0, 0.0)]
     for rise in rises:
-        fall = rise + T_REF / 2
+        fall = rise + high
         for time, level in ((rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
                             (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)):
             if time > points[-1][0]:

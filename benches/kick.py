@@ -17,7 +17,7 @@ POINTER = 0                  # injector on the ph0/ph4 pair
 
 # TIMING
 # A run at 1 ps moved no kick by more than 0.05 ps against this step, and the ring by 1 MHz.
-T_STEP_MAX = 2e-12
+T_STEP_MAX = blocks.T_STEP_MAX       # the loop bench runs at the same step
 SPACING = 0.75e-9            # reference edges three ring periods apart
 REF_HIGH = 0.35e-9           # leaves the sampler 0.4 ns of precharge
 FIRST_EDGE = 0.05e-9         # loads the retime flops on its falling edge, injection off
@@ -71,20 +71,6 @@ class Plan:
 
 # DECK
 
-def reference(vdd, rises, t_stop):
-    """Reference source as in deck.reference, but high for REF_HIGH so that edges can come every SPACING."""
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        fall = rise + REF_HIGH
-        for time, level in ((rise - deck.EDGE / 2, 0.0), (rise + deck.EDGE / 2, vdd),
-                            (fall - deck.EDGE / 2, vdd), (fall + deck.EDGE / 2, 0.0)):
-            points.append((max(time, points[-1][0] + 1e-15), level))
-    points.append((max(t_stop, points[-1][0] + 1e-12), points[-1][1]))
-    pwl = " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
-    return "\n".join(["* REFERENCE", f"vrefsrc refsrc 0 PWL({pwl})",
-                      f"rrefsrc refsrc ref {deck.REF_IMPEDANCE}", ""])
-
-
 def code_sources(vdd, band, fine, rises, codes, enables, t_stop):
     """Complemented code inputs; strength and inj_en step half-way between reference edges."""
     lines = ["* CODES"]
@@ -116,7 +102,7 @@ def run_deck(env, band, fine, rises, codes, enables, t_stop, tag):
     vdd = env["vdd"]
     text = deck.deck_head(env, f"injection kick, band {band} fine {fine}")
     text += deck.top_instance()
-    text += reference(vdd, rises, t_stop)
+    text += deck.reference(vdd, rises, t_stop, high=REF_HIGH)
     text += code_sources(vdd, band, fine, rises, codes, enables, t_stop)
     text += deck.ring_kick(vdd)
     vectors = [f"v(xtop.ph{POINTER})", f"v(xtop.ph{POINTER + 4})", "v(tsam)", f"v(snap{POINTER})",
@@ -329,17 +315,12 @@ def kick_at(env, band, fine, strength, offsets_s):
 
 def find_codes(env, log):
     """Band and fine code for F_TARGET: three bands at mid-scale and a fine probe, one stepped run."""
-    # The stepped run's default segment leaves 0.55 ns after settling, two or three periods near
-    # 4 GHz, and it stops on two edges. A longer segment gives at least three. The search runs at
-    # the kick runs' step, because the step moves the ring by about 1 MHz.
-    blocks.SEGMENT = SEARCH_SEGMENT
-    blocks.T_STEP_MAX = T_STEP_MAX
     guess = BAND_GUESS.get((env["corner"], int(round(env["temp"]))), blocks.BAND_GUESS.get(env["corner"], 12))
     cpu_total = 0.0
     bands = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31]
     settings = [(b, FINE_MID) for b in bands] + [(guess, FINE_PROBE)]
     while True:
-        values, cpu = blocks.stepped_frequencies(env, settings, f"search_{guess}")
+        values, cpu = blocks.stepped_frequencies(env, settings, f"search_{guess}", segment=SEARCH_SEGMENT)
         cpu_total += cpu
         table = dict(zip(settings, values))
         gain = (table[(guess, FINE_PROBE)] - table[(guess, FINE_MID)]) / (FINE_PROBE - FINE_MID)
