@@ -50,7 +50,7 @@ ring-bench:
 	tools/run_deck.sh benches/ring.sp build/benches/ring
 
 kick-bench:
-	$(PYTHON) benches/kick.py --run build/benches/kick --codes 0,4,12,15
+	$(SIGNOFF) sim $(CONFIG) kick --corner $(CORNER)
 
 sampler-bench:
 	tools/run_deck.sh benches/sampler.sp build/benches/sampler
