@@ -36,14 +36,14 @@ First review
      - The sign is integrated into a fine code with 6 fractional bits and a first-order
        delta-sigma dithers the LSB every reference period.
      - RTL test of the tracker; jitter and frac_spur rows of the model.
-     - built (logic); model rows not yet built
+     - built (logic; frac_spur from the model with the logic co-simulated); jitter not yet built
    * - R3
      - high
      - With the fine range at 4/3 of a band step, a binary search at mid-scale can end a whole
        step away while the fine code reaches only 2/3 of a step, so about 30% of words fail.
      - After the search the chosen band and its neighbour are counted and the nearer is kept.
      - Logic bench word sweep; lock_time row.
-     - not yet built
+     - built
    * - R4
      - medium
      - Count sampled on refb but prescaler state on tsam, and the counter stepping on the prescaler
@@ -51,8 +51,8 @@ First review
      - Count and prescaler state are both sampled on tsam, and the counter steps on the prescaler's
        1 to 2 transition. Sign and lock error come from the snapshot alone.
      - Divider bench (count consistent at every tsam phase); FLL settling in the logic bench.
-     - built (divider, consistent at 4 and 7 GHz at tt); a 15 ps window above 7 GHz and the
-       logic bench not yet built
+     - built (prescaler state sampled on tsam, count chosen in the logic from two counters);
+       divider bench at ss and ff right except within 2.5 ps of a ring edge (pending)
    * - R5
      - medium
      - The transistor loop could neither start with 25 ps of error nor fit a 0.5 us ramp into the
@@ -66,7 +66,7 @@ First review
      - Self-test in the reference domain stops its own clock when it cuts the reference.
      - Self-test runs on clk_div and lowers ref_en from a flop on refbn while the reference is low.
      - selftest rows; logic bench.
-     - not yet built
+     - built (logic bench and model bench self-test)
    * - R7
      - high
      - A reference returning at a random phase with injection resumed at full strength moves an
@@ -74,35 +74,35 @@ First review
      - The flag sets the hold asynchronously and releases it synchronously, and acquisition
        restarts at strength 0 (see also S4).
      - Model return run; logic bench; lor_codes_held row.
-     - not yet built
+     - built (logic bench return cases, lor bench)
    * - R8
      - high
      - A watchdog on f_ring/8 has no threshold that both flags within 4 periods and never flags
        during the band search.
      - The watchdog counts pre1 (f_ring/4) and flags at the last full count plus 3.
      - Logic bench at 14.0, 16 + 1/64 and 18.0; lor_flag row.
-     - not yet built
+     - built (logic bench, lor bench)
    * - R9
      - medium
      - A word change while locked moves edges by 5% plus the MASH term, and a change of N_int slips
        cycles for about 13 us.
      - A write of FCW drops injection at a refbn edge and reruns acquisition (see also S2).
      - Logic bench word-change case; model word-change run.
-     - not yet built
+     - built (logic bench word change); model word-change run not yet built
    * - R10
      - high
      - At ss, 125 C and word 18 the target lies above band 0, no cal_fail rises and the sequencer
        waits for ever.
      - cal_fail also rises at a fine end with unchanged error and at 5 us without lock.
      - Logic bench calibration-failure case.
-     - not yet built
+     - built (logic bench calibration-failure cases)
    * - R11
      - high
      - A coarse bank of 1.7 times the fixed capacitance at an on-to-off ratio of 6 gives a tuning
        ratio of 2.1 against the 2.6 needed.
      - The bank switches about 3 times the fixed capacitance at a ratio above 8.
      - osc_low, osc_high, band_overlap rows.
-     - built (ring); osc bench not yet built
+     - built (osc bench at both temperature ends of every corner)
    * - R12
      - high
      - The reference spur terms all sit at f_ref and add in amplitude, and sampler skew had no
@@ -110,13 +110,13 @@ First review
      - Pulse disturbance and supply coupling get -46 dBc each, tsam skew is held within 2 ps and
        the FLL gain is scaled by the band code.
      - Kick bench skew; ref_spur and fll_bandwidth rows.
-     - built (skew, spur measured); FLL gain scaling not yet built
+     - built; tsam skew up to 4.7 ps (pending)
    * - R13
      - high
      - At beta = 0.25 a +2 eighth select step gives a 43.75% high time.
      - Beta is held between 0.10 and 0.16 by a strength target indexed by the band code.
      - pulse_select and injection_bandwidth rows; beta printed by the loop bench.
-     - built (strength preset); band-indexed table not yet built
+     - built (band-indexed table)
    * - R14
      - medium
      - 120 ns of the whole transistor loop takes 25 to 60 CPU minutes a corner.
@@ -153,14 +153,14 @@ Second review
        the worst code the search can leave, and rerun acquisition from the band search on loss of
        lock.
      - Ring bench supply sensitivity; osc bench; logic bench loss-of-lock case.
-     - not yet built
+     - relock from the band search built; fine range against drift not yet checked
    * - S2
      - high
      - A new fraction with the same N_int reruns acquisition from the FLL in the old band. From
        16.0 to 16.9 the fine code needs 225 MHz and has 160 MHz, so the part never locks.
      - Every FCW write reruns the band search (2.6 us in all).
      - Logic bench writes of 16.0 to 16.9 and back.
-     - not yet built
+     - built (logic bench)
    * - S3
      - high
      - Near an integer word (16 + 2^-16) the early or late sign follows the MASH residue for
@@ -177,7 +177,7 @@ Second review
        pull, and the part never relocks.
      - Restart from the band search with injection off once the hold is released.
      - Logic bench return after an interrupted search and with the ring detuned by 2%.
-     - not yet built
+     - built (logic bench)
    * - S5
      - medium
      - At 16 + 15/128 the residue reaches 15/16 of an eighth, so the snapshot error passes one
@@ -185,4 +185,141 @@ Second review
      - Judge the snapshot against the pointer corrected by the MASH residue rounded to the nearest
        eighth.
      - Lock tests at 16 + 15/128 with jitter.
-     - not yet built
+     - built (logic bench at 16 + 15/128)
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop on transistors was read as a review reads a design: netlists, benches,
+measurement code and the recorded figures, with short injgen runs at ss and ff and the whole loop
+at tt run again with the strength code at 0. Each finding below changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25 10
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - high
+     - The lock error fits only the phase of a 4 GHz grid over ten periods, so a free-running ring
+       within 1 MHz passes, and with a pure drift the bench read beta 0.05 and a 31 ps start.
+     - Lock is shown by the count in every period, a correction of the right sign after a phase
+       step and a held phase at the end of the settling run. Beta comes from successive changes
+       of the error.
+     - Rows lock_count, lock_correction and lock_held; tests of the loop measurements on a decay,
+       a drift, early and late starts, a factor of 2 and a missing edge.
+     - built
+   * - L2
+     - high
+     - The injection window was three small inverters into 1.3 fF, 139 ps at ss and 47 ps at ff,
+       so beta spread 3.5 times and ss did not lock.
+     - Window and gate driver come from replica ring stages on the same band code, the varactor
+       sets the slope, and a strength table by band removes what is left.
+     - Kick bench beta at every corner; lock rows at every corner.
+     - built; beta 0.13 to 0.15 at tt, ss and ff at both temperature ends
+   * - L3
+     - high
+     - tsam came from the window chain with a trim that held at tt and one code only, 34.5 ps from
+       the kick centroid at ss.
+     - tsam is tapped from the replica chain at the pulse's centroid.
+     - Kick bench skew at every corner and code; ref_spur at every corner.
+     - built; skew up to 4.7 ps against the 2 ps aim (pending)
+   * - L4
+     - high
+     - The whole deck cost 23 CPU seconds per simulated ns, so the 100 ns loop and its calibration
+       took 51 minutes a corner and CI 57 minutes.
+     - Two-run loop bench, calibration on stepped-code runs of the reduced deck, the counter in
+       the logic, a CPU budget for every bench.
+     - CPU minutes printed by every bench; CI wall time in the README.
+     - built; loop bench over its CPU budget (pending)
+   * - L5
+     - medium
+     - The ring moves 1.28% per % of supply while injection holds about 0.06%.
+     - The header stays near triode, the sensitivity is measured and stated, and loss of lock
+       reruns acquisition from the band search.
+     - osc bench supply sensitivity; model run with a 7 mV supply step.
+     - sensitivity measured (1.08 to 1.57 %/%); supply-step model run not yet built
+   * - L6
+     - medium
+     - The sampler loaded the ring more while tsam was high (about -43 dBc at f_ref), and codes
+       changed on refb's rising edge inside the injection window.
+     - Sampler input load equal in both clock phases; codes change on refb's falling edge.
+     - Sampler bench period change; ref_spur; wrapper test of the code timing.
+     - built
+   * - L7
+     - medium
+     - No test reached the loop bench's own measurement.
+     - The loop measurements live in tools/ with short tests.
+     - tests of tools/loop_measure.py.
+     - built
+   * - L8
+     - medium
+     - Figures were reported from a run that never locked.
+     - Each figure is reported with the run that shows lock, and everything not built is listed.
+     - Pending list.
+     - built
+   * - L9
+     - high
+     - With strength code 0 the first cut still pushed the ring 2.7 MHz off the word.
+     - The kick curve is measured on the reduced deck with every real load, at the table's codes
+       and at code 0, out to +-30 ps on both sides.
+     - Kick bench at every corner (code 0 shift within 0.2 MHz); lock_correction.
+     - built; code 0 within 0.02 MHz at every corner
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25 10
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - P1
+     - high
+     - A starved header costs band 0 at ss and 125 C its 4.6 GHz and still passes most of a
+       supply change.
+     - The header stays near triode and a supply move beyond the hold range is a loss of lock,
+       flagged and relocked from the band search.
+     - osc at ss and 125 C; model run with a 7 mV step.
+     - osc at ss and 125 C built (f_max 5.63 GHz); supply-step model run not yet built
+   * - P2
+     - high
+     - Reduced decks without the divider leave ph0 lighter, so the transistor run started 1.4 to
+       10 MHz off the word.
+     - Reduced decks keep every load on ph0 to ph7 and drop only the logic; the transistor run
+       fails above 1 MHz of offset and prints its drift before the step.
+     - Loop bench ring_offset_mhz and pre_step_drift_ps at every corner.
+     - built
+   * - P3
+     - high
+     - The tracker's dither at ss moves the phase as much as a step's corrections, and a
+       settling run that stops when the phase stops moving cannot fail lock_held.
+     - The transistor run holds the fine code, the step is 25 ps, a correction must remove 5%,
+       and the settling run has 100 periods.
+     - Rows lock_correction and lock_held.
+     - built
+   * - P4
+     - medium
+     - A 200-device divider saves too little CPU time, and the varactor fault cannot fail
+       injection_bandwidth.
+     - Counter in the logic; the varactor fault aims at the project's own beta row.
+     - CPU minutes of every bench; the varactor fault.
+     - built
+   * - P5
+     - medium
+     - The Gray count changes one counter delay after the prescaler's step, so a tsam in that gap
+       reads four cycles low.
+     - The count is chosen from two counters on opposite pre1 edges by the sampled prescaler
+       state, which is right at every tsam position.
+     - Divider bench with tsam stepped by 5 ps through a prescaler cycle at ss and ff; logic bench.
+     - built; ties within 2.5 ps of a ring edge (pending)
