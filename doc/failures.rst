@@ -156,3 +156,111 @@ Step limit against its half
   cancels. The criterion of 0.2 MHz against half the step is not met by 2 ps, nor by 1 ps
   (0.27 MHz against 0.5 ps). A step that meets it (0.8 ps or less) costs at least 35 s/ns, which
   no CI budget of this design holds.
+
+Pulse window from small inverters
+---------------------------------
+
+- Symptom: beta spread 3.5 times over corners and ss never locked; at ss the window was 139 ps
+  and at ff 47 ps while the ring period stayed at 250 ps.
+- Cause: the window came from three 1-fin inverters into 1.3 fF, whose delay follows the corner
+  and not the ring.
+- Fix: four replica ring stages at a sixth of the ring's width, each loaded by a sixth of the
+  coarse bank on the same band code, time the window (0.34 to 0.37 of the period at every
+  corner), and the strength table by band sets the varactor.
+
+Strength range short at the slow corner
+---------------------------------------
+
+- Symptom: with a 4 to 7-fin gate driver, beta at ss reached only 0.08 at code 15 (pulse peak
+  0.51 V).
+- Cause: the driver could not lift the injector gates far enough within the window.
+- Fix: an 18-fin driver and the band copy on the pulse node; ss now needs code 12 for 0.131.
+
+Code 0 still injected
+---------------------
+
+- Symptom: with strength code 0 the slowest varactor ramp still crossed the injector threshold at
+  ff, and a weak pulse every period pulled the ring off its frequency.
+- Fix: the window NAND takes inj_en and a code other than 0, so code 0 holds injection off
+  (0.002 to 0.018 MHz of shift at the three corners).
+
+tsam at the window end
+----------------------
+
+- Symptom: the sampler decided about 31 ps after the kick zero.
+- Fix: tsam is tapped one replica stage earlier. The skew left is up to 4.7 ps (pending), because
+  the sampler's own decision delay moves more over corners than the tap.
+
+Prescaler state read through charge sharing
+-------------------------------------------
+
+- Symptom: the state-1 region read S = 3 at ff.
+- Cause: the sample flops took q0 and q1 directly, which float while their TSPC stage precharges,
+  and a master pass gate opening onto them shared its charge.
+- Fix: the flops sample the static copies q0b and pre1n, and the flop that sees ph0 at tsam has
+  its clock delayed by four inverters so that it samples at the tsam crossing.
+
+Sampler loading the ring in one clock phase
+-------------------------------------------
+
+- Symptom: the ring's period changed by 381 fs between tsam high and low, a 1.52 ps triangle and
+  about -42 dBc at f_ref.
+- Fix: a dummy input pair per phase pair, clocked on the opposite phase, so the load is the same
+  in both phases (-3.2 fs, -84 dBc at tt; -69 dBc at ss).
+
+Count one ring cycle low
+------------------------
+
+- Symptom: in the logic bench, 50 to 92 of about 1350 periods counted one ring cycle low.
+- Cause: the prescaler state lags ph0, so a tsam just after a ph0 edge sees the old state.
+- Fix: the phase detector corrects the count from the snapshot and the previous period.
+
+Logic codes unknown under reset
+-------------------------------
+
+- Symptom: the sequencer's codes came out unknown after reset.
+- Cause: their reset values came from registers reset on the same edge.
+- Fix: reset values are taken straight from the preset ports, and the tracker's integrator loads
+  the preset fine code under reset, so manual mode holds its code from the first period.
+
+False cal_fail at band 0
+------------------------
+
+- Symptom: cal_fail rose when band 0 was the right answer.
+- Cause: a signed error was compared with an unsigned limit.
+- Fix: signed comparison, and logic bench cases that lock at band 0 and band 31.
+
+Model error off the discrete map
+--------------------------------
+
+- Symptom: the model's error drifted 0.03 ps an injection away from the sampled-loop map.
+- Cause: the held phase converged only to the default reltol of 1e-3.
+- Fix: the model deck runs at reltol 1e-6.
+
+Model beta from a saturated kick
+--------------------------------
+
+- Symptom: the model bench read beta = -0.03 at tt.
+- Cause: it started 25 ps off, where the measured kick has turned over.
+- Fix: beta is taken from a small step off the lock point.
+
+Bench scripts hiding standard modules
+-------------------------------------
+
+- Symptom: a bench named select.py broke every script started from benches/ with "module
+  'select' has no attribute 'select'", and benches/model.py hid the model package from the loop
+  bench.
+- Cause: a script's own folder comes first on Python's path.
+- Fix: the select bench is benches/phase_select.py and model/ is a package.
+
+Transistor step not corrected at ss
+-----------------------------------
+
+- Symptom: at ss the 22-period transistor run held its phase before the step, then the error grew
+  from 35 to 118 ps over the 20 periods after a 25 ps step, while the model restored it.
+- Cause: the run started at 10.9 ps, placed from a straight-line fit of the kick curve, not at
+  the point where the measured kick cancels the ring's drift. The step then took the error to
+  35 ps, beyond the range where the kick restores in the loop, and the kick curve of the kick
+  bench does not show that edge.
+- Fix (partial): the run now starts at the lock point that the model computes from the measured
+  kick curve. Whether the kick in the closed loop restores out to 30 ps at every corner is open.
