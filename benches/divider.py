@@ -146,7 +146,12 @@ def compare(edges, tsam, states, released):
 
     Returns one row per tsam edge: (tsam time, phase in the prescaler cycle, expected S, read S).
     """
-    edges = np.asarray(edges)
+    edges = np.asarray(edges, dtype=float)
+    tsam = np.asarray(tsam, dtype=float)
+    if tsam.size == 0 or tsam.size != len(states):
+        raise BenchError(f"{tsam.size} tsam edges for {len(states)} states")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(tsam)) and np.isfinite(released)):
+        raise BenchError("a ring edge, tsam edge or release time is not a number")
     rows = []
     after = edges[edges > released]
     if after.size == 0:
@@ -163,6 +168,15 @@ def compare(edges, tsam, states, released):
 def read_states(wave, tsam, ends, vdd):
     """S just before each end, and the last time that it moved after its tsam edge."""
     time = wave["time"]
+    tsam = np.asarray(tsam, dtype=float)
+    ends = np.asarray(ends, dtype=float)
+    if tsam.size == 0 or tsam.size != ends.size:
+        raise BenchError(f"{tsam.size} tsam edges for {ends.size} read times")
+    if not (np.all(np.isfinite(tsam)) and np.all(np.isfinite(ends)) and np.isfinite(vdd)):
+        raise BenchError("a tsam edge, read time or supply is not a number")
+    for name in ("spre0", "spre1"):
+        if not np.all(np.isfinite(wave[f"v({name})"])):
+            raise BenchError(f"v({name}) holds a sample that is not a number")
     high = {name: wave[f"v({name})"] > vdd / 2 for name in ("spre0", "spre1")}
     states, settle = [], []
     for start, end in zip(tsam, ends):

@@ -74,14 +74,10 @@ def test_no_edge_after_release_raises(edges, released):
 
 
 @pytest.mark.parametrize("edges, tsam, states", [
-    pytest.param(EDGES, [], [], marks=pytest.mark.xfail(
-        strict=True, reason="compare returns no rows for an empty tsam list")),
-    pytest.param(EDGES, [float("nan")], [0], marks=pytest.mark.xfail(
-        strict=True, reason="compare counts every edge for a NaN tsam time")),
-    pytest.param(np.where(EDGES == 300 * PS, np.nan, EDGES), [550 * PS], [0], marks=pytest.mark.xfail(
-        strict=True, reason="compare drops a NaN ring edge and counts one edge short")),
-    pytest.param(EDGES, [250 * PS, 550 * PS], [1], marks=pytest.mark.xfail(
-        strict=True, reason="compare drops tsam edges that have no state")),
+    pytest.param(EDGES, [], []),
+    pytest.param(EDGES, [float("nan")], [0]),
+    pytest.param(np.where(EDGES == 300 * PS, np.nan, EDGES), [550 * PS], [0]),
+    pytest.param(EDGES, [250 * PS, 550 * PS], [1]),
 ])
 def test_garbled_compare_input_raises(edges, tsam, states):
     with pytest.raises(Exception):
@@ -153,7 +149,7 @@ def test_missing_wave_data_raises():
     with pytest.raises(IndexError):
         divider.read_states(data, [100 * PS], [1100 * PS], VDD)
 
-    with pytest.raises(IndexError):
+    with pytest.raises(BenchError, match="not a number"):
         divider.read_states(data, [100 * PS], [float("nan")], VDD)
 
 
@@ -163,16 +159,11 @@ def nan_at_read(data):
 
 
 @pytest.mark.parametrize("data, tsam, ends, vdd", [
-    pytest.param(wave([], []), [], [], VDD, marks=pytest.mark.xfail(
-        strict=True, reason="read_states returns no states for an empty tsam list")),
-    pytest.param(nan_at_read(wave([], [])), [100 * PS], [400 * PS], VDD, marks=pytest.mark.xfail(
-        strict=True, reason="read_states reads a NaN sample as a low bit")),
-    pytest.param(wave([], [200.5]), [100 * PS], [400 * PS], float("nan"), marks=pytest.mark.xfail(
-        strict=True, reason="read_states reads every bit low for a NaN supply")),
-    pytest.param(wave([200.5], []), [float("nan")], [400 * PS], VDD, marks=pytest.mark.xfail(
-        strict=True, reason="read_states gives a settle of zero for a NaN tsam time")),
-    pytest.param(wave([], []), [100 * PS, 400 * PS], [400 * PS], VDD, marks=pytest.mark.xfail(
-        strict=True, reason="read_states drops tsam edges that have no end")),
+    pytest.param(wave([], []), [], [], VDD),
+    pytest.param(nan_at_read(wave([], [])), [100 * PS], [400 * PS], VDD),
+    pytest.param(wave([], [200.5]), [100 * PS], [400 * PS], float("nan")),
+    pytest.param(wave([200.5], []), [float("nan")], [400 * PS], VDD),
+    pytest.param(wave([], []), [100 * PS, 400 * PS], [400 * PS], VDD),
 ])
 def test_garbled_read_input_raises(data, tsam, ends, vdd):
     with pytest.raises(Exception):
