@@ -8,7 +8,7 @@ PLOTS := doc/plots
 PYDEPS := build/.python-packages
 CORNER ?= tt
 
-.PHONY: all check test test-py loop-tt loop-full plots ring-bench kick-bench divider-bench sampler-bench clean
+.PHONY: all check test test-py loop-tt loop-full plots ring-bench kick-bench logic-bench divider-bench sampler-bench clean
 
 all: $(PYDEPS) rtl loop-tt plots
 
@@ -51,6 +51,9 @@ ring-bench:
 
 kick-bench:
 	$(SIGNOFF) sim $(CONFIG) kick --corner $(CORNER)
+
+logic-bench:
+	$(SIGNOFF) sim $(CONFIG) logic
 
 sampler-bench:
 	tools/run_deck.sh benches/sampler.sp build/benches/sampler
