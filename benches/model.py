@@ -26,6 +26,7 @@ BETA_FIT = 8                 # errors used for beta, before the drift offset dom
 FRACTIONAL_WORD = 16 + 1 / 64
 SPUR_SETTLE = 200            # tracker and injection settle, reference periods
 SPUR_RECORD = 256            # a whole number of the word's 64-period pattern
+BAND_SEGMENT = 1.6e-9
 BAND_SPAN = 5                # band tuning from the bands this far either side of the anchor
 LOCK_WORDS = [14.0, 16 + 1 / 64, 18.0]
 LOCK_RUN = 5.05e-6           # a lock flag at the 5 us limit is still seen
@@ -91,7 +92,9 @@ def main():
 
     # band tuning for the sequencer's search
     bands = sorted({max(params.band - BAND_SPAN, 0), min(params.band + BAND_SPAN, 31)})
-    values, band_cpu = blocks.stepped_frequencies(env, [(band, blocks.FINE_MID) for band in bands], "model_bands")
+    # the slow band runs near 2.9 GHz at ss, so its segment holds longer than the 4 GHz default
+    values, band_cpu = blocks.stepped_frequencies(env, [(band, blocks.FINE_MID) for band in bands], "model_bands",
+                                                  segment=BAND_SEGMENT)
     cpu += band_cpu
     band_period = (1 / values[-1] - 1 / values[0]) / (bands[-1] - bands[0])
     log("bands " + ", ".join(f"{band}: {value / 1e9:.4f} GHz" for band, value in zip(bands, values))
