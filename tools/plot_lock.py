@@ -35,7 +35,7 @@ def main():
     right.set_title("25 ps step, fine held (schematic)", fontsize=10)
     for axis in (left, right):
         axis.grid(alpha=0.3)
-    figure.suptitle("Lock at N = 16, typical corner", fontsize=11)
+    figure.suptitle("Loop bench at N = 16, typical corner", fontsize=11)
     figure.tight_layout()
     figure.savefig(sys.argv[2])
 
