@@ -67,8 +67,9 @@ Step limit against its half).
 | CPU minutes: block measurements, transistor run | none | | | 10.1, 27.1 | 9.5, 25.2 | 10.7, 28.6 | |
 | CPU seconds per simulated ns, transistor run | none | | | 17.5 | 16.3 | 18.5 | |
 
-At ff the loop holds its phase before the step and removes the step geometrically, and every
-lock row is met there. At tt and ss the transistor run does not correct the step: the error
+At ff the loop holds its phase before the step and removes the step at about 1.5 ps a period,
+the kick's saturated level, so beta from successive changes reads only 0.02, and every lock row
+is met there. At tt and ss the transistor run does not correct the step: the error
 stays put or grows after it, and at ss it already drifts by the ring's full offset before the
 step. The kick curve that the kick bench measures with reference edges 0.75 ns apart restores
 from both sides out to 30 ps at every corner, and the model fitted to it restores the step, so
