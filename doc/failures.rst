@@ -253,14 +253,19 @@ Bench scripts hiding standard modules
 - Cause: a script's own folder comes first on Python's path.
 - Fix: the select bench is benches/phase_select.py and model/ is a package.
 
-Transistor step not corrected at ss
------------------------------------
+Transistor step not corrected at tt and ss (open)
+-------------------------------------------------
 
-- Symptom: at ss the 22-period transistor run held its phase before the step, then the error grew
-  from 35 to 118 ps over the 20 periods after a 25 ps step, while the model restored it.
-- Cause: the run started at 10.9 ps, placed from a straight-line fit of the kick curve, not at
-  the point where the measured kick cancels the ring's drift. The step then took the error to
-  35 ps, beyond the range where the kick restores in the loop, and the kick curve of the kick
-  bench does not show that edge.
-- Fix (partial): the run now starts at the lock point that the model computes from the measured
-  kick curve. Whether the kick in the closed loop restores out to 30 ps at every corner is open.
+- Symptom: the first ss run, started at 10.9 ps from a straight-line fit of the kick curve, let
+  the error grow from 35 to 118 ps after the 25 ps step. With the start moved to the point where
+  the measured kick cancels the drift, the sign-off rehearsal still failed at tt and ss: the
+  error stays near 10.5 ps after the step at tt and then grows, and at ss it drifts by the ring's
+  whole 0.92 MHz offset even before the step. At ff the same bench holds its phase and removes the
+  step at the kick's saturated rate of about 1.5 ps a period.
+- Cause (not yet confirmed): the kick bench, whose curve places the run and fits the model,
+  fires reference edges 0.75 ns apart with a 0.35 ns high time, while the loop runs at 4 ns with
+  a 2 ns high time. The kick that the loop sees at tt and ss is much weaker than the bench's
+  (about -0.3 ps against -1.6 ps at +10 ps at tt), while at ff, where the replica chain settles
+  fastest, the two agree.
+- Fix (not yet applied): measure the kick curve at the loop's reference rate and mend the pulse
+  generator where the two differ; then the model and the lock point follow.
