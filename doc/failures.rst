@@ -265,7 +265,7 @@ Transistor step not corrected at tt and ss (open)
 - Cause (not yet confirmed): the kick bench, whose curve places the run and fits the model,
   fires reference edges 0.75 ns apart with a 0.35 ns high time, while the loop runs at 4 ns with
   a 2 ns high time. The kick that the loop sees at tt and ss is much weaker than the bench's
-  (about -0.3 ps against -1.6 ps at +10 ps at tt), while at ff, where the replica chain settles
+  (about -0.6 ps against -1.6 ps at +10 ps at tt), while at ff, where the replica chain settles
   fastest, the two agree.
 - Fix (not yet applied): measure the kick curve at the loop's reference rate and mend the pulse
   generator where the two differ; then the model and the lock point follow.
