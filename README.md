@@ -156,11 +156,12 @@ because no row takes its figures.
 
 ### CI
 
-Run A (the CI rehearsal) took 40 minutes for the sign-off's spec check on 8 cores and about 30
-more for the three faults, which rerun the logic, select and model benches at every corner, so
-CI takes about 70 minutes against its 30-minute aim and 45-minute bound (signoff/pending,
-bench_budgets). The unit tests take under a minute.
-
+A second rehearsal on a clean clone of commit a013f3d (the final code and configuration) gave the
+same figures and ended its spec check OPEN after 52 minutes on 8 cores, with every miss in
+signoff/pending and the osc rows met at all six points. The three faults rerun the logic, select
+and model benches at every corner and take about 25 minutes more, so CI takes about 75 minutes
+against its 30-minute aim and 45-minute bound (signoff/pending, bench_budgets). The unit tests
+take under a minute.
 
 ## Use
 
