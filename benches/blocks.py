@@ -130,25 +130,3 @@ def interpolate_code(table, f_target):
         raise BenchError("fine tuning is not monotonic: " + ", ".join(f"{f / 1e9:.4f}" for f in freqs))
     code = np.interp(f_target, freqs[::-1], codes[::-1])
     return int(min(max(round(float(code)), 0), 255))
-
-
-def running_frequency(env, codes_deck, tag, first_edge=0.5e-9, periods=1):
-    """Ring frequency over whole reference periods with the reference running and injection off.
-
-    The sampler and the pulse path load the ring differently while the reference is high, so the
-    frequency that the loop sees is an average over whole reference periods.
-    """
-    run = env["dir"]
-    vdd = env["vdd"]
-    rises_ref = [first_edge + k * T_REF for k in range(periods + 2)]
-    t_stop = first_edge + (periods + 0.4) * T_REF
-    deck_path = run / f"running_{tag}.sp"
-    wr = run / f"running_{tag}.txt"
-    text = deck.deck_head(env, "ring with the reference running")
-    text += deck.top_instance()
-    text += deck.reference(vdd, rises_ref, t_stop)
-    text += codes_deck
-    text += deck.ring_kick(vdd)
-    text += deck.control(wr, ["v(xtop.ph0)", "v(xtop.ph4)", "v(tsam)"], t_stop, T_STEP_MAX)
-    deck_path.write_text(text)
-    return deck.ngspice(deck_path, run / f"running_{tag}.log", t_stop, wr)
