@@ -67,8 +67,15 @@ module sequencer (
   logic               timed_out;
   logic [7:0]         detuned;
   logic               inj_q;
-  logic signed [21:0] step;
-  logic signed [9:0]  fine_next;
+  logic [5:0]         fine_fraction;    // FLL state below the fine LSB
+  logic [9:0]         band_weight;
+  logic [9:0]         word_weight;
+  logic [19:0]        gain_product;
+  logic [11:0]        gain;             // fine codes per count, in 2^-12
+  logic signed [27:0] step;             // in 1/64 of a fine code
+  logic signed [28:0] fine_next;        // in 1/64 of a fine code
+  logic               fine_low;
+  logic               fine_high;
 
   // TARGETS
   // 32 periods of FCW*8 eighths is fcw/256.
@@ -86,12 +93,23 @@ module sequencer (
   assign detuned     = (fine_track < 8'd128) ? fine_track + 8'd40 : fine_track - 8'd40;
 
   // FLL STEP
-  // The ring's relative gain per fine code falls as 1/(11 + band) in units of the
-  // band step, so the gain is scaled by (band + 11)/64 to hold about 0.4 a step.
-  assign step      = (22'(error) * $signed({16'd0, band + 6'd11}) + 22'sd32) >>> 6;
-  assign fine_next = (step > 22'sd255)  ? $signed({2'b00, fine_command}) - 10'sd255
-                   : (step < -22'sd255) ? $signed({2'b00, fine_command}) + 10'sd255
-                   : $signed({2'b00, fine_command}) - 10'(step);
+  // A fine code moves the count by about 256 N / (r (band + b0)), where r is the fine
+  // codes in a band step (147 at ss, 153 at tt, 158 at ff) and b0 is the ring's fixed
+  // period in band steps (9.4 at ss, 10.6 at tt, 13.3 at ff), so b0 rises with the band
+  // that a corner lands on. The gain of (17 band + 109) / (64 N) codes a count, with 1/N
+  // taken as (512 - 16 N) / 4096, holds the loop gain of one update at 0.32 to 0.38 on
+  // the fitted rings of the three corners over words 14 to 18.
+  assign band_weight  = 10'(band) * 10'd17 + 10'd109;
+  assign word_weight  = 10'd512 - {1'b0, fcw[20:12]};
+  assign gain_product = band_weight * word_weight;
+  assign gain         = gain_product[17:6];
+  assign step         = (28'(error) * $signed({16'd0, gain}) + 28'sd32) >>> 6;
+
+  // The loop keeps six bits below the fine LSB, because a rounded step of whole codes
+  // leaves a dead band of half a code over the loop gain.
+  assign fine_next = $signed({1'b0, fine_command, fine_fraction}) - 29'(step);
+  assign fine_low  = fine_next < 0;
+  assign fine_high = fine_next > 29'sd16383;
 
   assign tracking = (state == Track || state == Ramp || state == Manual && track_enable)
                     && inj_en && inj_q;
@@ -118,6 +136,7 @@ module sequencer (
       band          <= band_reset;
       fine          <= fine_reset;
       fine_command  <= fine_reset;
+      fine_fraction <= 6'd32;
       str           <= manual_reset ? str_reset : 4'd0;
       inj_request   <= 1'b0;
       run_request   <= 1'b0;
@@ -177,15 +196,16 @@ module sequencer (
         case (state)
 
           Idle: begin
-            state        <= Search;
-            bit_index    <= 3'd4;
-            band_search  <= '0;
-            band         <= 5'd16;
-            fine_command <= 8'd128;
-            str          <= 4'd0;
-            elapsed      <= '0;
-            periods      <= '0;
-            sum          <= '0;
+            state         <= Search;
+            bit_index     <= 3'd4;
+            band_search   <= '0;
+            band          <= 5'd16;
+            fine_command  <= 8'd128;
+            fine_fraction <= 6'd32;
+            str           <= 4'd0;
+            elapsed       <= '0;
+            periods       <= '0;
+            sum           <= '0;
           end
 
           // BINARY BAND SEARCH
@@ -241,18 +261,20 @@ module sequencer (
             if (updates != 4'd15)
               updates <= updates + 4'd1;
 
-            if (fine_next < 0 || fine_next > 10'sd255) begin
-              fine_command <= (fine_next < 0) ? 8'd0 : 8'd255;
-              rail         <= rail + 4'd1;
+            if (fine_low || fine_high) begin
+              fine_command  <= fine_low ? 8'd0 : 8'd255;
+              fine_fraction <= 6'd32;
+              rail          <= rail + 4'd1;
             end else begin
-              fine_command <= 8'(fine_next);
-              rail         <= '0;
+              fine_command  <= fine_next[13:6];
+              fine_fraction <= fine_next[5:0];
+              rail          <= '0;
             end
 
-            if (rail == 4'd7 && (fine_next < 0 || fine_next > 10'sd255)) begin
+            if (rail == 4'd7 && (fine_low || fine_high)) begin
               state    <= Fail;
               cal_fail <= 1'b1;
-            end else if (updates >= 4'd11 && fine_next >= 0 && fine_next <= 10'sd255) begin
+            end else if (updates >= 4'd11 && !fine_low && !fine_high) begin
               state <= Align;
             end
           end
