@@ -56,16 +56,20 @@ module tb_logic;
   endfunction
 
   // RING MODEL
-  // Frequency from the first cut's tuning, f = speed * 7.92 GHz / (1 + 0.0972 band
-  // + 6.1e-4 fine), which gives 1.90 GHz at band 31 fine 255, 1.22 MHz per fine code
-  // near 4 GHz and a fine range of 1.6 band steps. Phase is in ring cycles.
+  // Period linear in the codes, base + band step * band + fine step * fine, as in the
+  // loop model that the model bench fits to the transistor ring at each corner (ps).
+  // At tt that is 1.92 GHz at band 31 fine 255 and 1.29 MHz per fine code near 4 GHz.
+  // Phase is in ring cycles.
   real theta_base = 0.0;
   real time_base = 0.0;
   real frequency = 0.0;                   // cycles per ps
   real detune = 1.0;
+  real period_base = 119.115;
+  real band_step = 12.297;
+  real fine_step = 0.080548;
 
   function automatic real ring_frequency(input int b, input int f);
-    return speed * detune * 7.92e-3 / (1.0 + 0.0972 * b + 6.1e-4 * f);
+    return speed * detune / (period_base + band_step * b + fine_step * f);
   endfunction
 
   function automatic real theta_at(input real t);
@@ -349,19 +353,50 @@ module tb_logic;
   endtask
 
   // FLL BANDWIDTH
-  // Loop gain of one update (33 periods) from the model's fine gain at the chosen
-  // codes and the logic's gain of (band + 11)/64 codes per eighth.
+  // The logic's gain in fine codes a count is read from its own step on the update with
+  // the largest count error, away from the rails. The step is kept to 1/64 of a code,
+  // so even an error of one count reads the gain within 9%. The loop gain multiplies it
+  // by the model's count change a code at the final codes, and one update takes 34
+  // reference periods.
+  real fll_codes_per_count = 0.0;
+  int  fll_largest_error = 0;
+
+  always @(negedge refb) begin
+    int   count_error;
+    int   size;
+    int   previous;
+    logic railed;
+    if (dut.control.state == dut.control.Settle && dut.control.window_done) begin
+      count_error = dut.control.error;
+      previous = {dut.control.fine_command, dut.control.fine_fraction};
+      railed = dut.control.fine_low || dut.control.fine_high;
+      #1;
+      size = (count_error < 0) ? -count_error : count_error;
+      if (!railed && size > fll_largest_error) begin
+        fll_codes_per_count = (previous - int'({dut.control.fine_command, dut.control.fine_fraction}))
+                              / 64.0 / count_error;
+        fll_largest_error = size;
+      end
+    end
+  end
+
   task automatic report_fll();
     real gain;
     real eighths_per_code;
     real bandwidth;
+    if (fll_largest_error == 0) begin
+      fail("no FLL update with a count error");
+      return;
+    end
     eighths_per_code = 32.0 * 8.0 * (ring_frequency(band, fine) - ring_frequency(band, fine + 1))
                        * 1e12 / 250e6;
-    gain = eighths_per_code * (band + 11) / 64.0;
-    bandwidth = -$ln(1.0 - gain) * 250.0 / 33.0 / (2.0 * 3.14159265);
+    gain = eighths_per_code * fll_codes_per_count;
+    bandwidth = -$ln(1.0 - gain) * 250.0 / 34.0 / (2.0 * 3.14159265);
+    $display("RESULT fll_codes_per_count %0.4f", fll_codes_per_count);
     $display("RESULT fll_loop_gain %0.3f", gain);
     $display("RESULT fll_bandwidth_mhz %0.3f", bandwidth);
-    if (bandwidth > 1.0) fail($sformatf("FLL bandwidth %0.2f MHz", bandwidth));
+    if (gain <= 0.0 || gain >= 1.0) fail($sformatf("FLL loop gain %0.3f", gain));
+    else if (bandwidth > 1.0) fail($sformatf("FLL bandwidth %0.2f MHz", bandwidth));
   endtask
 
   // RESET
@@ -392,7 +427,7 @@ module tb_logic;
     band_found = 0;
     fine_found = 128;
     for (int b = 0; b < 32; b++) begin
-      f = (speed * detune * 7.92e-3 / target - 1.0 - 0.0972 * b) / 6.1e-4;
+      f = (speed * detune / target - period_base - band_step * b) / fine_step;
       fine_code = $rtoi(f + 0.5);
       if (fine_code >= 0 && fine_code <= 255 && (f - 128.0) * (f - 128.0) < best) begin
         best = (f - 128.0) * (f - 128.0);
@@ -618,13 +653,16 @@ module tb_logic;
     void'($value$plusargs("case=%s", case_name));
     void'($value$plusargs("corner=%s", corner));
     void'($value$plusargs("word=%f", word));
-    // Corner models scale the ring's speed by 0.8 (ss) and 1.2 (ff), and take beta from
-    // the corner's own table. Icarus does not take a string as a case expression, hence
-    // the if chains.
+    // Corner models take the fitted ring and beta table of their own corner. Icarus
+    // does not take a string as a case expression, hence the if chains.
     if (corner == "ss") begin
-      speed = 0.8;
+      period_base = 174.614;
+      band_step   = 20.846;
+      fine_step   = 0.142123;
     end else if (corner == "ff") begin
-      speed = 1.2;
+      period_base = 85.152;
+      band_step   = 6.845;
+      fine_step   = 0.043244;
     end else if (corner != "tt") begin
       fail($sformatf("unknown corner %s", corner));
     end
@@ -632,9 +670,11 @@ module tb_logic;
     void'($value$plusargs("speed=%f", speed));
 
     // Rings that cannot lock: too slow for the word at band 0, too fast at band 31 by
-    // more than the fine code reaches, and one with no injection at all.
+    // more than the fine code reaches, and one with no injection at all. The second is
+    // 2.5% fast at fine 128, inside the 3% that the band search lets through, so the
+    // FLL runs onto its rail.
     if (case_name == "cal_fail_band") speed = 0.45;
-    if (case_name == "cal_fail_rail") speed = 1.85;
+    if (case_name == "cal_fail_rail") speed = 1.833;
     if (case_name == "cal_fail_timeout") begin
       beta_scale = 0.0;
       drift_per_us = 0.005;
