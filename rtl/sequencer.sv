@@ -95,18 +95,26 @@ module sequencer (
   // FLL STEP
   // A fine code moves the count by about 256 N / (r (band + b0)), where r is the fine
   // codes in a band step (147 at ss, 153 at tt, 158 at ff) and b0 is the ring's fixed
-  // period in band steps (9.4 at ss, 10.6 at tt, 13.3 at ff), so b0 rises with the band
+  // period in band steps (9.3 at ss, 10.5 at tt, 13.2 at ff), so b0 rises with the band
   // that a corner lands on. The gain of (17 band + 109) / (64 N) codes a count, with 1/N
   // taken as (512 - 16 N) / 4096, holds the loop gain of one update at 0.32 to 0.38 on
   // the fitted rings of the three corners over words 14 to 18.
   assign band_weight  = 10'(band) * 10'd17 + 10'd109;
   assign word_weight  = 10'd512 - {1'b0, fcw[20:12]};
   assign gain_product = band_weight * word_weight;
-  assign gain         = gain_product[17:6];
   assign step         = (28'(error) * $signed({16'd0, gain}) + 28'sd32) >>> 6;
 
+  // The gain is registered to keep its product off the path from the count. It follows
+  // the band one period late, and the first update comes 34 periods after a band change.
+  always_ff @(negedge refb or negedge rst_n) begin
+    if (!rst_n)
+      gain <= '0;
+    else
+      gain <= gain_product[17:6];
+  end
+
   // The loop keeps six bits below the fine LSB, because a rounded step of whole codes
-  // leaves a dead band of half a code over the loop gain.
+  // leaves a dead band of half a code divided by the loop gain.
   assign fine_next = $signed({1'b0, fine_command, fine_fraction}) - 29'(step);
   assign fine_low  = fine_next < 0;
   assign fine_high = fine_next > 29'sd16383;
