@@ -7,6 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import numpy as np  # noqa: E402
+
 from benches import blocks, deck  # noqa: E402
 from benches.deck import BenchError, F_REF, T_REF  # noqa: E402
 from benches.loop import table_strength  # noqa: E402
@@ -28,9 +30,23 @@ FIRST_INJECTION = 2.5e-9    # earliest; edge 0 falls at 2.1 ns
 POINTER = 0
 STEPS = [+1, +2, -1, 0]
 INJ_EN_AT = ARM_EDGE + T_REF / 2 + 0.2e-9
-SELECT_DELAY = 0.5e-9       # after each rising reference edge, as the logic changes seld
 TAIL = 1.5e-9               # after the last injection
 TIMING_STOP = FIRST_INJECTION + 1.1e-9
+
+# SELECT DRIVER
+# The logic changes seld from a flop on the rising edge of refb, and hands it over in complement
+# (QN). A kit flop into the IP's seld driver gives its delay and edge at the corner, and the
+# select run moves seld_b by that much after its own refb edges. The logic's clock tree would
+# only add to this delay.
+FLOP_CELL = "DFFHQNx1_ASAP7_75t_R"
+LOAD_CELL = "INVx1_ASAP7_75t_R"
+ROUTE_CAP = "1f"            # seld_b route from the logic to the IP, scaled by cfac
+FLOP_EDGES = [0.2e-9, 1.2e-9, 2.2e-9]
+FLOP_HIGH = 0.5e-9
+FLOP_STOP = 2.7e-9
+EDGE_MATCH = 1e-12          # refb edges of the select run against the timing run
+GATE_LEVEL = 0.25           # of vdd, peak that counts as a pulse on an injector gate
+GATE_SPAN = 1.0e-9          # window after each edge, inside the tail
 
 
 def log(text):
@@ -44,19 +60,32 @@ def pointers():
     return values
 
 
-def code_sources(vdd, band, fine, strength, select_times, inj_en_at):
+def ramp(edge):
+    """Full swing time of a linear edge with the given 10 to 90 % time."""
+    return edge / 0.8
+
+
+def select_levels(vdd, select_edges, driver):
+    """PWL points of every seld_b input: the new pointer falls and the old one rises after its refb edge."""
+    levels = [[(0.0, 0.0 if k == POINTER else vdd)] for k in range(8)]
+    for edge, old, new in zip(select_edges, pointers(), pointers()[1:]):
+        if new == old:
+            continue
+        for k, level, delay, width in ((old, vdd, driver["rise_delay"], ramp(driver["rise_edge"])),
+                                       (new, 0.0, driver["fall_delay"], ramp(driver["fall_edge"]))):
+            middle = edge + delay
+            levels[k] += [(middle - width / 2, levels[k][-1][1]), (middle + width / 2, level)]
+    return levels
+
+
+def code_sources(vdd, band, fine, strength, select_edges, driver, inj_en_at):
     """Static band, fine and strength; seld_b and inj_en_b as PWL, every code in complement."""
     lines = ["* CODES"]
     for name, value, width in (("band_b", band, 5), ("fine_b", fine, 8), ("str_b", strength, 4)):
         for i, bit in enumerate(deck.bits(value, width)):
             lines.append(f"v{name}{i} {name}{i} 0 {0 if bit else vdd}")
-    for k in range(8):
-        points = [(0.0, 0.0 if k == POINTER else vdd)]
-        for time, pointer in zip(select_times, pointers()[1:]):
-            level = 0.0 if k == pointer else vdd
-            if level != points[-1][1]:
-                points += [(time, points[-1][1]), (time + 20e-12, level)]
-        lines.append(f"vseld_b{k} seld_b{k} 0 PWL(" + " ".join(f"{t:.5e} {v:.4f}" for t, v in points) + ")")
+    for k, points in enumerate(select_levels(vdd, select_edges, driver)):
+        lines.append(f"vseld_b{k} seld_b{k} 0 PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")")
     if inj_en_at is None:
         lines.append(f"vinj_en_b inj_en_b 0 {vdd}")
     else:
@@ -65,10 +94,19 @@ def code_sources(vdd, band, fine, strength, select_times, inj_en_at):
     return "\n".join(lines) + "\n"
 
 
+def edge_time(t, v, vdd, direction):
+    """10 to 90 % time of the first edge in the given direction."""
+    low = crossings(t, v, 0.1 * vdd, direction)
+    high = crossings(t, v, 0.9 * vdd, direction)
+    if low.size == 0 or high.size == 0:
+        raise BenchError(f"no whole {direction} edge")
+    return abs(high[0] - low[0])
+
+
 # TIMING RUN
 
 def timing_run(env, band, fine, strength):
-    """Injection off: ring crossings up to the first injection and the delay from ref to tsam."""
+    """Injection off: ring crossings up to the first injection, refb's edge and the delay from ref to tsam."""
     run = env["dir"]
     vdd = env["vdd"]
     rises = [ARM_EDGE, FIRST_INJECTION]
@@ -77,9 +115,9 @@ def timing_run(env, band, fine, strength):
     text = deck.deck_head(env, f"select timing run, band {band} fine {fine}")
     text += deck.top_instance()
     text += deck.reference(vdd, rises, TIMING_STOP)
-    text += code_sources(vdd, band, fine, strength, [], None)
+    text += code_sources(vdd, band, fine, strength, [], None, None)
     text += deck.ring_kick(vdd)
-    text += deck.control(wr, ["v(xtop.ph0)", "v(xtop.ph4)", "v(tsam)"], TIMING_STOP, T_STEP_MAX)
+    text += deck.control(wr, ["v(xtop.ph0)", "v(xtop.ph4)", "v(tsam)", "v(refb)"], TIMING_STOP, T_STEP_MAX)
     deck_path.write_text(text)
     wave, cpu = deck.ngspice(deck_path, run / "timing.log", TIMING_STOP, wr)
     t = wave["time"]
@@ -88,8 +126,14 @@ def timing_run(env, band, fine, strength):
     if tsam.size != 1:
         raise BenchError(f"expected one tsam edge after the reference edge at "
                          f"{FIRST_INJECTION * 1e9:.2f} ns, found {tsam.size}")
+    late = t > FIRST_INJECTION - 0.2e-9
+    refb = crossings(t[late], wave["v(refb)"][late], vdd / 2, "rise")
+    if refb.size != 1:
+        raise BenchError(f"expected one refb edge after the reference edge at "
+                         f"{FIRST_INJECTION * 1e9:.2f} ns, found {refb.size}")
+    refb_edge = edge_time(t[late], wave["v(refb)"][late], vdd, "rise")
     ring = crossings_diff(t, wave[f"v(xtop.ph{POINTER})"], wave[f"v(xtop.ph{POINTER + 4})"], "rise")
-    return ring, tsam[0] - FIRST_INJECTION, cpu
+    return ring, tsam[0] - FIRST_INJECTION, refb[0] - FIRST_INJECTION, refb_edge, cpu
 
 
 def first_injection_edge(ring, tsam_delay):
@@ -100,48 +144,146 @@ def first_injection_edge(ring, tsam_delay):
     raise BenchError("the timing run ends before a ring crossing that the first injection can meet")
 
 
+# FLOP RUN
+
+def flop_run(env, clock_edge):
+    """Clock to QN of the kit flop into the seld driver, on a clock with refb's edge."""
+    run = env["dir"]
+    vdd = env["vdd"]
+    cells = run / "flop_cells.sp"
+    subprocess.run([sys.executable, str(ROOT / "tools/kitcells.py"), "-o", str(cells), FLOP_CELL, LOAD_CELL],
+                   check=True)
+    width = ramp(clock_edge)
+    clock = [(0.0, 0.0)]
+    for rise in FLOP_EDGES:
+        for time, level in ((rise - width / 2, 0.0), (rise + width / 2, vdd),
+                            (rise + FLOP_HIGH - width / 2, vdd), (rise + FLOP_HIGH + width / 2, 0.0)):
+            clock.append((time, level))
+    # D is taken low, high, low by the three edges, so QN falls at the second and rises at the third
+    data_high, data_low = FLOP_EDGES[0] + FLOP_HIGH, FLOP_EDGES[1] + FLOP_HIGH
+    data = [(0.0, 0.0), (data_high, 0.0), (data_high + 20e-12, vdd), (data_low, vdd), (data_low + 20e-12, 0.0)]
+    deck_path = run / "flop.sp"
+    wr = run / "flop.txt"
+    text = "\n".join([
+        f"* seld flop, {FLOP_CELL} into {LOAD_CELL}",
+        env["header"],
+        f".include {cells.resolve()}",
+        ".option method=trap klu",
+        f"vdd vdd 0 {vdd}",
+        "vclk clk 0 PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in clock) + ")",
+        "vd d 0 PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in data) + ")",
+        f"xflop 0 vdd clk d seld_b {FLOP_CELL}",
+        f"croute seld_b 0 {{{ROUTE_CAP}*cfac}}",
+        f"xdriver 0 vdd seld_b seld {LOAD_CELL}",
+        "cseld seld 0 {0.15f*cfac}",
+        "",
+    ])
+    text += deck.control(wr, ["v(clk)", "v(seld_b)"], FLOP_STOP, T_STEP_MAX)
+    deck_path.write_text(text)
+    wave, cpu = deck.ngspice(deck_path, run / "flop.log", FLOP_STOP, wr)
+    t = wave["time"]
+    clocks = crossings(t, wave["v(clk)"], vdd / 2, "rise")
+    if clocks.size != len(FLOP_EDGES):
+        raise BenchError(f"flop run: {clocks.size} clock edges, expected {len(FLOP_EDGES)}")
+    driver = {}
+    for name, direction, clock in (("fall", "fall", clocks[1]), ("rise", "rise", clocks[2])):
+        after = (t > clock) & (t < clock + FLOP_HIGH)
+        edges = crossings(t[after], wave["v(seld_b)"][after], vdd / 2, direction)
+        if edges.size != 1:
+            raise BenchError(f"flop run: QN does not {direction} once after the clock at {clock * 1e9:.2f} ns")
+        driver[f"{name}_delay"] = edges[0] - clock
+        driver[f"{name}_edge"] = edge_time(t[after], wave["v(seld_b)"][after], vdd, direction)
+    return driver, cpu
+
+
 # SELECT RUN
 
-def select_run(env, band, fine, strength, first):
+def select_run(env, band, fine, strength, first, refb_delay, driver):
     run = env["dir"]
     vdd = env["vdd"]
     injections = [first + k * T_REF for k in range(len(STEPS) + 1)]
     rises = [ARM_EDGE] + injections
-    select_times = [edge + SELECT_DELAY for edge in injections[:-1]]
+    select_edges = [edge + refb_delay for edge in injections[:-1]]
     t_stop = injections[-1] + TAIL
     deck_path = run / "select.sp"
     wr = run / "select.txt"
-    vectors = (["v(clkout)", "v(tsam)", "v(xtop.ph0)", "v(xtop.ph4)", "v(xtop.pulse)"]
+    vectors = (["v(clkout)", "v(tsam)", "v(refb)", "v(xtop.ph0)", "v(xtop.ph4)", "v(xtop.pulse)"]
                + [f"v(xtop.ig{k})" for k in range(8)])
     text = deck.deck_head(env, f"select steps {STEPS} at band {band} fine {fine} strength {strength}")
     text += deck.top_instance()
     text += deck.reference(vdd, rises, t_stop)
-    text += code_sources(vdd, band, fine, strength, select_times, INJ_EN_AT)
+    text += code_sources(vdd, band, fine, strength, select_edges, driver, INJ_EN_AT)
     text += deck.ring_kick(vdd)
     text += deck.control(wr, vectors, t_stop, T_STEP_MAX)
     deck_path.write_text(text)
     wave, cpu = deck.ngspice(deck_path, run / "select.log", t_stop, wr)
+    refb = crossings(wave["time"], wave["v(refb)"], vdd / 2, "rise")
+    for edge in select_edges:
+        nearest = refb[abs(refb - edge).argmin()] if refb.size else np.inf
+        if abs(nearest - edge) > EDGE_MATCH:
+            raise BenchError(f"refb rose at {nearest * 1e9:.4f} ns in the select run, "
+                             f"{edge * 1e9:.4f} ns in the timing run")
     return wave, injections, t_stop, cpu
 
 
-def injected_nodes(wave, vdd, injections):
-    """Injector gate that carries the pulse after each injection edge, to check the select path."""
-    nodes = []
-    for edge in injections:
-        window = (wave["time"] > edge) & (wave["time"] < edge + T_REF / 2)
-        peaks = [wave[f"v(xtop.ig{k})"][window].max() for k in range(8)]
-        best = max(range(8), key=lambda k: peaks[k])
-        if peaks[best] < vdd / 4:
-            raise BenchError(f"no injector gate rises after the reference edge at {edge * 1e9:.3f} ns")
-        nodes.append(best)
-    return nodes
+# INJECTOR GATES
+
+def gate_pulses(t, gates, edges, span):
+    """Peak and area of every injector gate from each edge for span; arrays of edges by gates."""
+    t = np.asarray(t, dtype=float)
+    gates = np.asarray(gates, dtype=float)
+    if t.ndim != 1 or gates.ndim != 2 or gates.shape[1] != t.size:
+        raise MeasureError(f"gate waveforms of shape {gates.shape} do not match {t.size} time points")
+    if not np.all(np.isfinite(gates)) or not np.all(np.isfinite(t)):
+        raise MeasureError("gate waveforms hold a non-finite value")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    if span <= 0:
+        raise MeasureError(f"window must be positive ({span})")
+    peaks = np.empty((len(edges), gates.shape[0]))
+    areas = np.empty_like(peaks)
+    for j, edge in enumerate(edges):
+        if edge < t[0] or edge + span > t[-1]:
+            raise MeasureError(f"window at {edge:.6g} s runs outside the waveform")
+        inside = (t >= edge) & (t <= edge + span)
+        if np.count_nonzero(inside) < 3:
+            raise MeasureError(f"window at {edge:.6g} s holds fewer than three samples")
+        peaks[j] = gates[:, inside].max(axis=1)
+        areas[j] = np.trapezoid(gates[:, inside], t[inside], axis=1)
+    return peaks, areas
 
 
-def figures(wave, vdd, injections, t_stop):
-    nodes = injected_nodes(wave, vdd, injections)
-    if nodes != pointers():
-        raise BenchError(f"pulses reached injectors {nodes}, the select schedule is {pointers()}")
+def injector_check(peaks, areas, scheduled, level):
+    """Pulses on gates off the schedule, scheduled gates left without one, and the least scheduled area in %
+    of the largest."""
+    peaks = np.asarray(peaks, dtype=float)
+    areas = np.asarray(areas, dtype=float)
+    if peaks.ndim != 2 or peaks.shape != areas.shape:
+        raise MeasureError(f"peaks {peaks.shape} and areas {areas.shape} differ")
+    if len(scheduled) != peaks.shape[0]:
+        raise MeasureError(f"{len(scheduled)} scheduled gates for {peaks.shape[0]} edges")
+    if any(not 0 <= k < peaks.shape[1] for k in scheduled):
+        raise MeasureError(f"scheduled gate out of range in {list(scheduled)}")
+    pulsed = peaks >= level
+    rows = np.arange(peaks.shape[0])
+    own = np.zeros_like(pulsed)
+    own[rows, list(scheduled)] = True
+    wrong = int(np.count_nonzero(pulsed & ~own))
+    missing = int(np.count_nonzero(~pulsed[rows, list(scheduled)]))
+    scheduled_areas = areas[rows, list(scheduled)]
+    if scheduled_areas.max() <= 0:
+        raise MeasureError("no scheduled gate carries a pulse")
+    least = 100 * max(scheduled_areas.min(), 0.0) / scheduled_areas.max()
+    return wrong, missing, float(least)
+
+
+def figures(wave, vdd, injections):
     t = wave["time"]
+    gates = [wave[f"v(xtop.ig{k})"] for k in range(8)]
+    peaks, areas = gate_pulses(t, gates, injections, GATE_SPAN)
+    wrong, missing, least = injector_check(peaks, areas, pointers(), GATE_LEVEL * vdd)
+    fired = [[k for k in range(8) if peaks[j, k] >= GATE_LEVEL * vdd] for j in range(len(injections))]
+    log(f"gates pulsed {fired}, select schedule {pointers()}")
     rises = crossings(t, wave["v(clkout)"], vdd / 2, "rise")
     falls = crossings(t, wave["v(clkout)"], vdd / 2, "fall")
     pulse = min_pulse_pct(rises, falls, T_OUT, injections[1])
@@ -150,7 +292,8 @@ def figures(wave, vdd, injections, t_stop):
     ring = crossings_diff(t, wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "rise")
     first_tsam = tsam[tsam > injections[0]][0]
     nearest = ring[abs(ring - first_tsam).argmin()]
-    return {"min_pulse_pct": pulse.pct, "start_error_ps": (first_tsam - nearest) * 1e12}
+    return {"min_pulse_pct": pulse.pct, "start_error_ps": (first_tsam - nearest) * 1e12,
+            "wrong_gate_pulses": wrong, "missing_gate_pulses": missing, "least_gate_area_pct": least}
 
 
 def main():
@@ -162,20 +305,30 @@ def main():
     band, fine, gain, cpu = blocks.calibrate(env, F_OUT, log)
     strength = table_strength(run, band)
     log(f"band {band}, fine {fine}, {gain / 1e6:.3f} MHz per code, strength {strength}")
-    ring, tsam_delay, cpu_timing = timing_run(env, band, fine, strength)
+    ring, tsam_delay, refb_delay, refb_edge, cpu_timing = timing_run(env, band, fine, strength)
     cpu += cpu_timing
     first = first_injection_edge(ring, tsam_delay)
-    log(f"ref to tsam {tsam_delay * 1e12:.1f} ps, first injection edge {first * 1e9:.4f} ns, "
-        f"pointers {pointers()}")
+    log(f"ref to tsam {tsam_delay * 1e12:.1f} ps, ref to refb {refb_delay * 1e12:.1f} ps "
+        f"({refb_edge * 1e12:.1f} ps edge), first injection edge {first * 1e9:.4f} ns, pointers {pointers()}")
+    driver, cpu_flop = flop_run(env, refb_edge)
+    cpu += cpu_flop
+    log(f"refb to seld_b {driver['fall_delay'] * 1e12:.1f} ps falling ({driver['fall_edge'] * 1e12:.1f} ps edge), "
+        f"{driver['rise_delay'] * 1e12:.1f} ps rising ({driver['rise_edge'] * 1e12:.1f} ps edge)")
 
-    wave, injections, t_stop, cpu_select = select_run(env, band, fine, strength, first)
+    wave, injections, t_stop, cpu_select = select_run(env, band, fine, strength, first, refb_delay, driver)
     cpu += cpu_select
-    result = figures(wave, vdd, injections, t_stop)
+    result = figures(wave, vdd, injections)
     print(f"band = {band}")
     print(f"fine = {fine}")
     print(f"strength = {strength}")
     print(f"tsam_delay_ps = {tsam_delay * 1e12:.2f}")
+    print(f"refb_delay_ps = {refb_delay * 1e12:.2f}")
+    print(f"seld_fall_delay_ps = {driver['fall_delay'] * 1e12:.2f}")
+    print(f"seld_rise_delay_ps = {driver['rise_delay'] * 1e12:.2f}")
     print(f"start_error_ps = {result['start_error_ps']:.2f}")
+    print(f"wrong_gate_pulses = {result['wrong_gate_pulses']}")
+    print(f"missing_gate_pulses = {result['missing_gate_pulses']}")
+    print(f"least_gate_area_pct = {result['least_gate_area_pct']:.2f}")
     print(f"min_pulse_pct = {result['min_pulse_pct']:.3f}")
     print(f"cpu_select_min = {cpu_select / 60:.2f}")
     print(f"cpu_min = {cpu / 60:.2f}")
