@@ -15,64 +15,42 @@ from tools.edges import crossings_diff  # noqa: E402
 # by 1.09 MHz (1 ps against 0.5 ps: 0.27 MHz), so calibration, timing and loop runs share the
 # same offset, and the limit is not changed for one run alone.
 T_STEP_MAX = 2e-12
-SEGMENT = 1.0e-9             # one code setting of a stepped run
-SETTLE = 0.15e-9             # left out after each code change
+SEGMENT = 0.85e-9            # measured part of each run
 FIRST_SETTLE = 0.35e-9       # ring start-up from the travelling-wave start
-CODE_EDGE = 10e-12
 FINE_MID = 128
 BAND_GUESS = {"tt": 10, "ss": 3, "ff": 23}   # 4.0 GHz at fine 128 in the first ring bench
 
 
-def _code_sources(vdd, schedule, t_stop):
-    """PWL sources for the complemented code inputs; schedule is a list of (start, band, fine, strength)."""
-    lines = ["* STEPPED CODES"]
-    for name, index, width in (("band_b", 1, 5), ("fine_b", 2, 8), ("str_b", 3, 4)):
-        for bit in range(width):
-            points = []
-            for start, *codes in schedule:
-                level = 0.0 if (codes[index - 1] >> bit) & 1 else vdd
-                if points:
-                    points.append((start, points[-1][1]))
-                    points.append((start + CODE_EDGE, level))
-                else:
-                    points.append((0.0, level))
-            points.append((t_stop, points[-1][1]))
-            pwl = " ".join(f"{time:.5e} {level:.4f}" for time, level in points)
-            lines.append(f"v{name}{bit} {name}{bit} 0 PWL({pwl})")
-    for k in range(8):
-        lines.append(f"vseld_b{k} seld_b{k} 0 {0 if k == 0 else vdd}")
-    lines.append(f"vinj_en_b inj_en_b 0 {vdd}")
-    lines.append(f"vrst_b rst_b 0 {vdd}")
-    return "\n".join(lines) + "\n"
-
-
 def stepped_frequencies(env, settings, tag, segment=SEGMENT):
-    """Ring frequency at each (band, fine) of one transient that steps through them, reference held low."""
+    """Ring frequency at each (band, fine), one short run a setting with the reference held low.
+
+    Each run starts with the bank plates where the codes leave them, because a plate that has to
+    charge through its pull-up after a code change takes about 1.5 ns to settle.
+    """
     run = env["dir"]
     vdd = env["vdd"]
-    starts = [segment * i for i in range(len(settings))]
-    t_stop = segment * len(settings)
-    schedule = [(start, band, fine, 0) for start, (band, fine) in zip(starts, settings)]
-    deck_path = run / f"ring_{tag}.sp"
-    wr = run / f"ring_{tag}.txt"
-    text = deck.deck_head(env, f"ring frequency, {len(settings)} code settings")
-    text += deck.top_instance()
-    text += deck.reference(vdd, [], t_stop)
-    text += _code_sources(vdd, schedule, t_stop)
-    text += deck.ring_kick(vdd)
-    text += deck.control(wr, ["v(xtop.ph0)", "v(xtop.ph4)"], t_stop, T_STEP_MAX)
-    deck_path.write_text(text)
-    wave, cpu = deck.ngspice(deck_path, run / f"ring_{tag}.log", t_stop, wr)
-    rises = crossings_diff(wave["time"], wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "rise")
+    t_stop = FIRST_SETTLE + segment
     result = []
-    for i, (band, fine) in enumerate(settings):
-        begin = starts[i] + (FIRST_SETTLE if i == 0 else SETTLE)
-        end = starts[i] + segment
-        inside = rises[(rises >= begin) & (rises <= end)]
+    cpu_total = 0.0
+    for band, fine in settings:
+        name = f"ring_{tag}_b{band}_f{fine}"
+        deck_path = run / f"{name}.sp"
+        wr = run / f"{name}.txt"
+        text = deck.deck_head(env, f"ring frequency at band {band} fine {fine}")
+        text += deck.top_instance()
+        text += deck.reference(vdd, [], t_stop)
+        text += deck.static_codes(vdd, band, fine, 0)
+        text += deck.ring_kick(vdd, band, fine)
+        text += deck.control(wr, ["v(xtop.ph0)", "v(xtop.ph4)"], t_stop, T_STEP_MAX)
+        deck_path.write_text(text)
+        wave, cpu = deck.ngspice(deck_path, run / f"{name}.log", t_stop, wr)
+        cpu_total += cpu
+        rises = crossings_diff(wave["time"], wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "rise")
+        inside = rises[rises >= FIRST_SETTLE]
         if inside.size < 3:
             raise BenchError(f"ring does not oscillate at band {band} fine {fine} ({inside.size} edges)")
         result.append((inside.size - 1) / (inside[-1] - inside[0]))
-    return result, cpu
+    return result, cpu_total
 
 
 def ring_frequency(env, band, fine):

@@ -165,13 +165,30 @@ def reference(vdd, rises, t_stop, high=T_REF / 2):
     ])
 
 
-def ring_kick(vdd):
+def ring_kick(vdd, band=None, fine=None):
     # The whole deck has no DC solution that Newton finds (latches, dividers and a ring at
     # its metastable point), so runs start from these initial conditions with uic: charged
     # supplies and a travelling-wave snapshot of the ring just after a rising edge of ph0.
     levels = [vdd / 2, 0, 0, 0, vdd / 2, vdd, vdd, vdd]
-    return (f".ic v(vdda)={vdd} v(vddd)={vdd} "
+    text = (f".ic v(vdda)={vdd} v(vddd)={vdd} "
             + " ".join(f"v(xtop.ph{k})={level:.4f}" for k, level in enumerate(levels)) + "\n")
+    if band is not None and fine is not None:
+        text += "".join(f".ic v({node})={vdd}\n" for node in off_plates(band, fine))
+    return text
+
+
+def off_plates(band, fine):
+    """Bank plates whose switch is off at these codes. They rest at vdd, where their pull-up holds
+    them, so a run that sets them there starts with the banks settled."""
+    plates = []
+    for bit in range(5):
+        if not (band >> bit) & 1:
+            plates += [f"xtop.xring.b{k}_{bit}" for k in range(8)]
+            plates += [f"xtop.xinjgen.{side}{stage}_{bit}" for side in "ab" for stage in range(1, 5)]
+    for bit in range(8):
+        if not (fine >> bit) & 1:
+            plates += [f"xtop.xring.f{k}_{bit}" for k in range(8)]
+    return plates
 
 
 def static_codes(vdd, band, fine, strength, pointer=0, inj_en=False):

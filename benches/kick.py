@@ -32,7 +32,7 @@ BAND_GUESS = {("tt", 25): 10, ("tt", -40): 12, ("tt", 125): 7, ("ss", 125): 3, (
               ("ff", -40): 23, ("ff", 125): 17}
 FINE_MID = 128
 FINE_PROBE = 64
-SEARCH_SEGMENT = 1.1e-9
+SEARCH_SEGMENT = 0.95e-9
 
 # PLAN
 ZERO_GUESS = -13e-12         # kick zero against the tsam edge, about the sampler's aperture delay
@@ -104,7 +104,7 @@ def run_deck(env, band, fine, rises, codes, enables, t_stop, tag):
     text += deck.top_instance()
     text += deck.reference(vdd, rises, t_stop, high=REF_HIGH)
     text += code_sources(vdd, band, fine, rises, codes, enables, t_stop)
-    text += deck.ring_kick(vdd)
+    text += deck.ring_kick(vdd, band, fine)
     vectors = [f"v(xtop.ph{POINTER})", f"v(xtop.ph{POINTER + 4})", "v(tsam)", f"v(snap{POINTER})",
                f"v(xtop.ig{POINTER})", "v(xtop.xinjgen.b1)", "v(xtop.xinjgen.b4)", "v(refb)"]
     text += deck.control(run / f"{tag}.txt", vectors, t_stop, T_STEP_MAX)

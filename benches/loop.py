@@ -91,7 +91,7 @@ def timing_run(env, band, fine, strength):
     text += deck.top_instance()
     text += deck.reference(vdd, rises, t_stop)
     text += deck.cosim(vdd, logic_args(band, fine, strength, False))
-    text += deck.ring_kick(vdd)
+    text += deck.ring_kick(vdd, band, fine)
     text += deck.control(wr, ["v(xtop.ph0)", "v(xtop.ph4)", "v(tsam)"], t_stop, T_STEP_MAX)
     deck_path.write_text(text)
     wave, cpu = deck.ngspice(deck_path, run / f"timing_f{fine}.log", t_stop, wr)
@@ -161,7 +161,7 @@ def transistor_run(env, band, fine, strength, edges, t_stop, track, name):
     text += deck.reference(vdd, edges, t_stop)
     # enable rises just after edge 0, so inj_en rises on its falling edge
     text += deck.cosim(vdd, logic_args(band, fine, strength, track), enable_at=edges[0] + 0.1e-9)
-    text += deck.ring_kick(vdd)
+    text += deck.ring_kick(vdd, band, fine)
     text += deck.control(wr, vectors, t_stop, T_STEP_MAX)
     deck_path.write_text(text)
     return deck.ngspice(deck_path, run / f"{name}.log", t_stop, wr)
