@@ -301,7 +301,8 @@ def kick_run(env, band, fine, plan, start, tag="kicked"):
 
 
 def kick_at(env, band, fine, strength, offsets_s):
-    """Kick (s) at each phase error e (s) and the delay from a refb edge to tsam."""
+    """Kick (s) at each phase error e (s), the delay from a refb edge to tsam, and the e at which
+    the snapshot flips."""
     deck.prepare(env["dir"], logic=False)
     start, _ = pilot(env, band, fine)
     plan = Plan([(offset, strength, True) for offset in offsets_s])
@@ -310,7 +311,11 @@ def kick_at(env, band, fine, strength, offsets_s):
     kicked = result["enabled"]
     order = np.argsort(result["errors"][kicked])
     errors, kicks = result["errors"][kicked][order], result["kicks"][kicked][order]
-    return np.interp(np.asarray(offsets_s, dtype=float), errors, kicks), result["refb_tsam"]
+    try:
+        flip, _ = sampler_flip(result["errors"], result["snaps"])
+    except MeasureError:
+        flip, _ = sampler_flip(result["errors"][kicked], result["snaps"][kicked])
+    return np.interp(np.asarray(offsets_s, dtype=float), errors, kicks), result["refb_tsam"], flip
 
 
 def find_codes(env, log):

@@ -40,7 +40,7 @@ MAX_OFFSET = 1e6            # Hz, ring against the word when the transistor run 
 FIRST_EDGE = 0.5e-9         # timing run, first reference edge
 EARLIEST_EDGE = 0.4e-9
 TRIM_PASSES = 3
-KICK_OFFSETS = [-30e-12, -15e-12, -5e-12, 5e-12, 15e-12, 30e-12]
+KICK_OFFSETS = [x * 1e-12 for x in (-30, -20, -15, -10, -5, 0, 5, 15, 30)]   # dense where the snapshot flips
 FULL_STOP = 100e-9          # whole transistor loop from a 30 ps error (make loop-full)
 
 
@@ -236,17 +236,18 @@ def measure_blocks(env):
 
     from benches.kick import kick_at
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    kicks, kick_tsam_delay = kick_at(env, band, fine, strength, KICK_OFFSETS)
+    kicks, kick_tsam_delay, flip = kick_at(env, band, fine, strength, KICK_OFFSETS)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log(f"refb to tsam: {tsam_delay * 1e12:.1f} ps in the timing run, {kick_tsam_delay * 1e12:.1f} ps "
         "in the kick run")
     for offset, kick in zip(KICK_OFFSETS, kicks):
         log(f"kick at {offset * 1e12:+.0f} ps: {kick * 1e12:+.3f} ps")
+    log(f"snapshot flips at {flip * 1e12:+.2f} ps")
     return {
         "band": band, "fine": fine, "gain": gain, "strength": strength,
         "ring": ring, "tsam_delay": tsam_delay, "f_ring": f_ring,
-        "kicks": np.asarray(kicks), "cpu": cpu,
+        "kicks": np.asarray(kicks), "flip": flip, "cpu": cpu,
     }
 
 
@@ -259,6 +260,7 @@ def model_params(blocks_measured, vdd):
         kick_offsets_s=list(KICK_OFFSETS),
         kick_s=list(blocks_measured["kicks"]),
         tsam_delay_s=blocks_measured["tsam_delay"],
+        sample_offset_s=blocks_measured["flip"],
         band=blocks_measured["band"],
         strength=blocks_measured["strength"],
         vdd=vdd,
@@ -280,7 +282,8 @@ def main():
     offset_hz = measured["f_ring"] - F_OUT
     figures.update(band=measured["band"], fine=measured["fine"], strength=measured["strength"],
                    fine_gain_mhz=measured["gain"] / 1e6, ring_offset_mhz=offset_hz / 1e6,
-                   tsam_delay_ps=measured["tsam_delay"] * 1e12, cpu_blocks_min=measured["cpu"] / 60)
+                   tsam_delay_ps=measured["tsam_delay"] * 1e12, snapshot_flip_ps=measured["flip"] * 1e12,
+                   cpu_blocks_min=measured["cpu"] / 60)
 
     # settling run on the model
     from model.loop_model import lock_error, settling_run, step_run

@@ -53,6 +53,7 @@ class Params:
     vdd: float
     n_word: float = 16.0
     divider_delay_s: float = 0.0  # ph0 edge to the prescaler state that tsam samples
+    sample_offset_s: float = 0.0  # error at which the snapshot flips
     band_period_s: float = 0.0    # ring period per band code, used when the logic moves the band
     supply_gain_hz_per_v: float = 0.0
 
@@ -82,6 +83,8 @@ class Params:
             raise ModelError(f"f_free_hz {self.f_free_hz:.6g} is more than 20% off the word")
         if not 0 <= self.band_period_s < 0.1 / self.f_free_hz:
             raise ModelError(f"band_period_s {self.band_period_s!r} is not a step of the ring period")
+        if not abs(self.sample_offset_s) < 0.25 / self.f_free_hz:
+            raise ModelError(f"sample_offset_s {self.sample_offset_s!r} is a quarter ring period or more")
         if not 0 < self.tsam_delay_s < T_REF / 4:
             raise ModelError(f"tsam_delay_s {self.tsam_delay_s!r} must lie between 0 and a quarter period")
         if not 0.3 < self.vdd < 1.2:
@@ -296,7 +299,8 @@ def model_card(params, t_origin, strength_scaled=False):
         "band_ref": params.band, "band_period": params.band_period_s,
         "vdd0": params.vdd, "supply_gain": params.supply_gain_hz_per_v, "vdd": params.vdd,
         "strength_ref": params.strength, "strength_scaled": 1 if strength_scaled else 0,
-        "pulse_sigma": PULSE_SIGMA, "divider_delay": params.divider_delay_s, "kick_n": offsets.size,
+        "pulse_sigma": PULSE_SIGMA, "divider_delay": params.divider_delay_s,
+        "sample_offset": params.sample_offset_s, "kick_n": offsets.size,
     }
     for i, (offset, kick) in enumerate(zip(offsets, kicks)):
         values[f"kick_x{i}"] = offset

@@ -85,6 +85,7 @@ module ring_phase(tdelta, window, run, inj_en,
 
   // DIVIDER AND SAMPLER
   parameter real divider_delay = 0;           // ph0 edge to prescaler state
+  parameter real sample_offset = 0;           // error at which the snapshot flips, s
   parameter real hold_tau = 5e-12;
   parameter real sample_tau = 2e-12;
   parameter real gate_edge = 2e-12;              // gate transitions
@@ -95,7 +96,7 @@ module ring_phase(tdelta, window, run, inj_en,
   real slopes[0:17];
   real period, t_now, td, tnear, open, hold_gate, sample_gate;
   real fine, band, strength, scale, freq, run_level, inj_level, pulse;
-  real theta_near, held, sampled, theta_live, x, e, kick, drive, error_sum;
+  real theta_near, held, sampled, decided, theta_live, x, e, kick, drive, error_sum;
   real drift, h, t, d_left, d_right, w_left, w_right, left, right;
   real sel_level[0:7];
   integer count, i, k, segment;
@@ -189,6 +190,8 @@ module ring_phase(tdelta, window, run, inj_en,
     I(sample_sin) <+ sample_tau * ddt(V(sample_sin)) + sample_gate * (V(sample_sin) - V(hold_sin));
     held = atan2(V(hold_sin), V(hold_cos)) / `M_PI_2;
     sampled = atan2(V(sample_sin), V(sample_cos)) / `M_PI_2;
+    // the sampler decides a little before or after tsam, as its flip was measured
+    decided = sampled - f_nom * sample_offset;
 
     // KICK AT THE SELECTED NODES
     // The phase is held five pulse widths before tsam, so the drift over that time is added back.
@@ -221,14 +224,14 @@ module ring_phase(tdelta, window, run, inj_en,
     V(pre1) <+ 0.5 * vdd * (1 - tanh(sharpness * sin(`M_PI_2 * theta_live)));
     V(spre1) <+ 0.5 * vdd * (1 - tanh(sharpness * sin(`M_PI_2 * (sampled - f_nom * divider_delay))));
     V(spre0) <+ 0.5 * vdd * (1 - tanh(sharpness * sin(`M_PI * (sampled - f_nom * divider_delay))));
-    V(snap0) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(`M_TWO_PI * sampled)));
-    V(snap1) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(`M_TWO_PI * (sampled - 1 / 8.0))));
-    V(snap2) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(`M_TWO_PI * (sampled - 2 / 8.0))));
-    V(snap3) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(`M_TWO_PI * (sampled - 3 / 8.0))));
-    V(snap4) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(`M_TWO_PI * (sampled - 4 / 8.0))));
-    V(snap5) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(`M_TWO_PI * (sampled - 5 / 8.0))));
-    V(snap6) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(`M_TWO_PI * (sampled - 6 / 8.0))));
-    V(snap7) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(`M_TWO_PI * (sampled - 7 / 8.0))));
+    V(snap0) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(`M_TWO_PI * decided)));
+    V(snap1) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(`M_TWO_PI * (decided - 1 / 8.0))));
+    V(snap2) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(`M_TWO_PI * (decided - 2 / 8.0))));
+    V(snap3) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(`M_TWO_PI * (decided - 3 / 8.0))));
+    V(snap4) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(`M_TWO_PI * (decided - 4 / 8.0))));
+    V(snap5) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(`M_TWO_PI * (decided - 5 / 8.0))));
+    V(snap6) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(`M_TWO_PI * (decided - 6 / 8.0))));
+    V(snap7) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(`M_TWO_PI * (decided - 7 / 8.0))));
     V(inj_error) <+ 1e12 * error_sum;
   end
 

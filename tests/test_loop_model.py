@@ -95,6 +95,21 @@ def test_curved_kick_follows_the_interpolated_map(tmp_path):
     assert kick_at(params, 25e-12) < kick_at(params, 20e-12) < 0
 
 
+@pytest.mark.parametrize("flip", [-10e-12, 8e-12])
+def test_tracker_holds_the_phase_where_the_snapshot_flips(tmp_path, flip):
+    # kick zero and snapshot flip at the same error, ring on the word
+    offsets = [x * 1e-12 for x in (-60, -45, -30, -15, 0, 15, 30, 45, 60)]
+    params = linear_params(f_free_hz=WORD_HZ, kick_offsets_s=offsets,
+                           kick_s=[-BETA * (x - flip) for x in offsets], sample_offset_s=flip)
+    error = settling_run(tmp_path / "flip", params, 0.0, periods=60, track=True)["error"]
+    assert np.mean(error[-20:]) == pytest.approx(flip, abs=2e-12)
+
+
+def test_sample_offset_of_a_quarter_period_fails():
+    with pytest.raises(ModelError):
+        linear_params(sample_offset_s=70e-12)
+
+
 # PARAMETERS
 
 def test_missing_parameter_fails():
