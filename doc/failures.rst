@@ -253,19 +253,32 @@ Bench scripts hiding standard modules
 - Cause: a script's own folder comes first on Python's path.
 - Fix: the select bench is benches/phase_select.py and model/ is a package.
 
-Transistor step not corrected at tt and ss (open)
--------------------------------------------------
+Ring frequency creeping after the start
+---------------------------------------
 
-- Symptom: the first ss run, started at 10.9 ps from a straight-line fit of the kick curve, let
-  the error grow from 35 to 118 ps after the 25 ps step. With the start moved to the point where
-  the measured kick cancels the drift, the sign-off rehearsal still failed at tt and ss: the
-  error stays near 10.5 ps after the step at tt and then grows, and at ss it drifts by the ring's
-  whole 0.92 MHz offset even before the step. At ff the same bench holds its phase and removes the
-  step at the kick's saturated rate of about 1.5 ps a period.
-- Cause (not yet confirmed): the kick bench, whose curve places the run and fits the model,
-  fires reference edges 0.75 ns apart with a 0.35 ns high time, while the loop runs at 4 ns with
-  a 2 ns high time. The kick that the loop sees at tt and ss is much weaker than the bench's
-  (about -0.6 ps against -1.6 ps at +10 ps at tt), while at ff, where the replica chain settles
-  fastest, the two agree.
-- Fix (not yet applied): measure the kick curve at the loop's reference rate and mend the pulse
-  generator where the two differ; then the model and the lock point follow.
+- Symptom: the transistor step run at tt and ss did not correct a 25 ps step. At tt the error
+  held near 10.5 ps for a few periods and then grew by 0.2 to 1.5 ps a period, faster each
+  period. The kick curve from the kick bench looked right, and the ring's phase after one
+  injection at a 4 ns reference period moved as a clean step (3.0 ps at tt, 3.4 ps at ss) with
+  no tail.
+- Cause: the ring's frequency rose by about 0.1 MHz a nanosecond from the start (2.7 MHz in 26 ns
+  at tt, with the reference running and injection off). The plate of every bank capacitor whose
+  switch is off floated, started at 0 V, dipped below vss on each low half-cycle so that the
+  switch conducted, and crept up over microseconds. The short timing run set the fine code on
+  the early frequency, and the loop then ran against a growing drift. At ff and -40 C the leakage
+  is smallest and the loop held.
+- Fix: every off plate of the ring's banks and of the replica stages in the pulse generator is
+  held at vdd through 2 Mohm a switch fin, which settles in about 1.5 ns. The benches start with
+  the off plates at vdd and run each code setting of a stepped measurement from its own start.
+  At tt the ring then holds its frequency within 0.03 MHz from 3.5 ns to 20 ns.
+
+Transistor step not corrected at tt and ss
+------------------------------------------
+
+- Symptom: the sign-off rehearsal left the 25 ps step uncorrected at tt and ss, while ff held its
+  phase and removed the step at the kick's saturated rate of about 1.5 ps a period.
+- Cause: the ring's creeping frequency (previous entry), not the kick. The kick bench's edges
+  0.75 ns apart and the loop's 4 ns period see the same kick, as the run with one injection at a
+  4 ns period showed.
+- Fix: with the bank plates held, the step run at tt and ss removes the step with no wrong
+  correction and a grid error of 3.6 ps at tt and 3.8 ps at ss.
