@@ -265,8 +265,8 @@ Ring frequency creeping after the start
   at tt, with the reference running and injection off). The plate of every bank capacitor whose
   switch is off floated, started at 0 V, dipped below vss on each low half-cycle so that the
   switch conducted, and crept up over microseconds. The short timing run set the fine code on
-  the early frequency, and the loop then ran against a growing drift. At ff and -40 C the leakage
-  is smallest and the loop held.
+  the early frequency, and the loop then ran against a growing drift. The creep at ff was not
+  measured, and the loop held there.
 - Fix: every off plate of the ring's banks and of the replica stages in the pulse generator is
   held at vdd through 2 Mohm a switch fin, which settles in about 1.5 ns. The benches start with
   the off plates at vdd and run each code setting of a stepped measurement from its own start.
