@@ -37,7 +37,8 @@ SEARCH_SEGMENT = 0.95e-9
 # PLAN
 ZERO_GUESS = -13e-12         # kick zero against the tsam edge, about the sampler's aperture delay
 CURVE_PS = [-30, -20, -10, 0, 10, 20, 30]
-CURVE_AIM_PS = [-38, -20, -10, 0, 10, 20, 38]  # the ends land up to 5 ps inside their aim
+CURVE_AIM_PS = [-38, -20, -10, 0, 10, 20, 38]  # the ends land within about 6 ps of their aim
+SPAN_JUDGED = 30e-12
 NEAR = 3e-12                 # beta points either side of the zero at the nominal code
 OTHER = 4e-12                # beta points at the other codes
 CODE0 = 2e-12                # code 0 points, which also place the sampler's decision
@@ -47,7 +48,7 @@ SPAN_GUESS = 20e-12          # the placing model saturates the kick beyond this
 
 # STRENGTH TABLE
 # Target code by band, as measured on this bench at both temperature ends of every corner.
-STRENGTH_TABLE = [14, 14, 14, 12, 10, 8, 6, 5, 4, 3, 3, 2] + [1] * 20
+STRENGTH_TABLE = [14, 14, 14, 11, 10, 8, 6, 5, 4, 3, 3, 2] + [1] * 20
 
 
 class Plan:
@@ -423,8 +424,16 @@ def main():
     print(f"cpu_s_per_ns = {kick_cpu / (simulated * 1e9):.1f}")
     print(f"cpu_min = {cpu_total / 60:.2f}")
 
-    pulls = restoring_everywhere(curve_e, curve_k, zero, 2e-12)
-    if not pulls or curve_e.min() > -30e-12 or curve_e.max() < 30e-12:
+    # judged from -30 to +30 ps, with the ends read from the curve, because an end point can land
+    # beyond 30 ps where the kick fades toward the opposite crossing
+    if curve_e.min() > -SPAN_JUDGED or curve_e.max() < SPAN_JUDGED:
+        log("kick: error: the curve does not reach 30 ps on both sides")
+        return 1
+    inside = np.abs(curve_e) < SPAN_JUDGED
+    judged_e = np.concatenate([[-SPAN_JUDGED], curve_e[inside], [SPAN_JUDGED]])
+    judged_k = np.interp(judged_e, curve_e, curve_k)
+    pulls = restoring_everywhere(judged_e, judged_k, zero, 2e-12)
+    if not pulls:
         log("kick: error: the curve does not pull toward the crossing from both sides out to 30 ps")
         return 1
     return 0
