@@ -124,8 +124,14 @@ def main():
         figures["lock_time_us"] = max(lock_times) * 1e6
     else:
         log(f"no lock flag within {LOCK_RUN * 1e6:.2f} us at every word, so lock_time_us is not printed")
-    if all(bandwidth is not None for bandwidth in bandwidths):
-        figures["fll_bw_mhz"] = max(bandwidths)
+    # A word whose FLL ends only a few codes from mid-scale leaves too few codes for a fit, so
+    # the figure is the worst of the words that settled far enough, and at least two must.
+    fitted = [bandwidth for bandwidth in bandwidths if bandwidth is not None]
+    figures["fll_fits"] = len(fitted)
+    if len(fitted) >= 2:
+        figures["fll_bw_mhz"] = max(fitted)
+    else:
+        log(f"only {len(fitted)} of {len(bandwidths)} words gave an FLL bandwidth, so fll_bw_mhz is not printed")
 
     # self-test from reset, each item shown by its own status flag
     test = loop_model.self_test_run(run / "model_selftest", params, SELFTEST_WORD, SELFTEST_RUN)

@@ -15,6 +15,7 @@ module fll_track (
 );
 
   localparam logic [13:0] CodeMax = {8'd255, 6'd0};
+  localparam logic [4:0]  PullIn  = 5'd16;   // periods of injection alone after a load
 
   logic signed [2:0]  error;
   logic signed [15:0] sum;
@@ -22,13 +23,18 @@ module fll_track (
   logic        [5:0]  dither;
   logic        [6:0]  dither_sum;
   logic        [8:0]  fine_sum;
+  logic        [4:0]  pulled;
 
   // CORRECTED SIGN
   // Removing the sign that the MASH alone would cause keeps the code on the mean phase.
   assign error = (early ? 3'sd1 : -3'sd1) - residue_sign;
 
   // INTEGRATOR
-  assign sum = $signed({2'b00, code}) + $signed({{13{error[2]}}, error});
+  // Two fraction LSBs a period, and only after the injection has pulled the phase in for
+  // PullIn periods. Integrating from the first pulse wound the code up during the pull-in,
+  // and at one LSB a period the phase still moved after 100 periods at tt, where the
+  // sampler flips 5.5 ps after the kick's zero and the code must move by about one step.
+  assign sum = $signed({2'b00, code}) + ($signed({{13{error[2]}}, error}) <<< 1);
 
   assign code_next = (sum < 0) ? '0
                    : (sum > $signed({2'b00, CodeMax})) ? CodeMax
@@ -45,12 +51,16 @@ module fll_track (
       code   <= {preset, 6'd0};
       dither <= '0;
       fine   <= preset;
+      pulled <= '0;
     end else if (load) begin
       code   <= {preset, 6'd0};
       dither <= '0;
       fine   <= preset;
+      pulled <= '0;
     end else begin
-      if (track)
+      if (track && pulled != PullIn)
+        pulled <= pulled + 5'd1;
+      if (track && pulled == PullIn)
         code <= code_next;
       dither <= dither_sum[5:0];
       fine   <= fine_sum[8] ? 8'd255 : fine_sum[7:0];

@@ -84,31 +84,44 @@ module tb_fll_track;
       errors++;
     end
 
-    // DIRECTION AND STEP SIZE
+    // PULL-IN, DIRECTION AND STEP SIZE
     track = 1'b1;
     early = 1'b1;
-    for (int i = 1; i <= 64; i++) begin
+    for (int i = 1; i <= 16; i++) begin
       tick();
-      expect_code(100 * 64 + i, "early step");
+      expect_code(100 * 64, "pull-in");
+    end
+    for (int i = 1; i <= 32; i++) begin
+      tick();
+      expect_code(100 * 64 + 2 * i, "early step");
     end
     early = 1'b0;
-    for (int i = 1; i <= 128; i++) begin
+    for (int i = 1; i <= 64; i++) begin
       tick();
-      expect_code(101 * 64 - i, "late step");
+      expect_code(101 * 64 - 2 * i, "late step");
     end
-    $display("early raises and late lowers the code by 1/64 per period");
+    $display("the code holds for 16 periods, then early raises and late lowers it by 2/64 per period");
 
     // HOLD WHEN NOT TRACKING
     track = 1'b0;
     repeat (10) tick();
     expect_code(99 * 64, "hold");
 
+    // PULL-IN RESTARTS ON A LOAD
+    preset_to(100);
+    track = 1'b1;
+    for (int i = 1; i <= 17; i++) begin
+      tick();
+      expect_code(i <= 16 ? 100 * 64 : 100 * 64 - 2, "pull-in after a load");
+    end
+    track = 1'b0;
+
     // DITHER MEAN
-    for (int fraction = 1; fraction < 64; fraction += 5) begin
+    for (int fraction = 2; fraction < 64; fraction += 6) begin
       preset_to(100);
       track = 1'b1;
       early = 1'b1;
-      repeat (fraction) tick();
+      repeat (16 + fraction / 2) tick();
       track = 1'b0;
       sum = 0;
       tick();
@@ -186,7 +199,8 @@ module tb_fll_track;
     end
     $display("corrected tracker: code %.4f to %.4f (start 128)", low / 64.0, high / 64.0);
     $display("uncorrected tracker: code %.4f to %.4f (start 128)", plain_low / 64.0, plain_high / 64.0);
-    if (low < start - 1 || high > start + 1) begin
+    // one period's largest step, a corrected sign of 2 at two LSBs, either way
+    if (low < start - 4 || high > start + 4) begin
       $display("ERROR: corrected tracker wandered from 128");
       errors++;
     end

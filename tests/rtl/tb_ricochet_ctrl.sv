@@ -237,9 +237,10 @@ module tb_ricochet_ctrl;
 
     // INTEGER MODE, RING EARLY
     run_word(16 << 16, 2000, 40, low, high);
-    if (low != 128 * 64 || high != 128 * 64 + 40) begin
+    // 16 periods of pull-in, then two fraction LSBs a period
+    if (low != 128 * 64 || high != 128 * 64 + 2 * (40 - 16)) begin
       $display("ERROR: integer mode, ring early: code %.4f to %.4f, expected 128 to %.4f",
-               low / 64.0, high / 64.0, 128 + 40 / 64.0);
+               low / 64.0, high / 64.0, 128 + 2 * (40 - 16) / 64.0);
       errors++;
     end
     if (seld != 8'd1) begin
@@ -250,7 +251,7 @@ module tb_ricochet_ctrl;
 
     // INTEGER MODE, RING LATE
     run_word(16 << 16, -2000, 40, low, high);
-    if (low != 128 * 64 - 40 || high != 128 * 64) begin
+    if (low != 128 * 64 - 2 * (40 - 16) || high != 128 * 64) begin
       $display("ERROR: integer mode, ring late: code %.4f to %.4f", low / 64.0, high / 64.0);
       errors++;
     end
@@ -271,7 +272,8 @@ module tb_ricochet_ctrl;
       run_word(word, 0, periods, low, high);
       $display("word %.6f, exact ring: code %.4f to %.4f, pulse within %.3f eighth of the ideal",
                word / 65536.0, low / 64.0, high / 64.0, worst_lead / 8192.0);
-      if (low < 128 * 64 - 1 || high > 128 * 64 + 1) begin
+      // one integrator step, two fraction LSBs, either way
+      if (low < 128 * 64 - 2 || high > 128 * 64 + 2) begin
         $display("ERROR: code wandered at word %.6f", word / 65536.0);
         errors++;
       end
