@@ -282,3 +282,50 @@ Transistor step not corrected at tt and ss
   4 ns period showed.
 - Fix: with the bank plates held, the step run at tt and ss removes the step with no wrong
   correction and a grid error of 3.6 ps at tt and 3.8 ps at ss.
+Tracker still moving after 100 periods
+--------------------------------------
+
+- Symptom: with the held plates, the model's settling run at tt still moved 0.13 to 0.17 ps a
+  period over its last 40 periods, while ss and ff held.
+- Cause: the sampler flips 5.5 ps after the kick's zero at tt, so the tracker has to move the
+  fine code by about one step to hold the phase at the flip. At one fraction LSB a period, and
+  after winding up in the wrong direction during the 30 ps pull-in, it needed more than 100
+  periods. The model also decided at tsam rather than at the measured flip, which hid part of
+  this.
+- Fix: the model's snapshot decides at the flip that the loop bench measures, and the tracker
+  waits 16 periods of injection alone before it integrates, then steps two fraction LSBs a
+  period. The model then reads 0.02 ps a period at tt, -0.02 at ss and -0.002 at ff, and the
+  fractional spur is unchanged (-39.1 dBc at tt, -37.8 dBc at ss).
+
+FLL bandwidth over the limit at ss
+----------------------------------
+
+- Symptom: the model bench read 1.07 MHz at ss.
+- Cause: the gain law (band + 11)/64 took the ring's fixed period as 11 band steps at every
+  corner and ignored the word. The fitted rings give about 9.3 at ss, 10.5 at tt and 13.2 at ff.
+- Fix: a gain of (17 band + 109)(512 - fcw[20:12])/2^18 fine codes a count, which holds the loop
+  gain of one update at 0.32 to 0.38 over words 14 to 18 at every corner, with six fraction bits
+  in the FLL state so that rounding to whole codes leaves no dead band of up to 1.6 codes at ss.
+  The logic bench now runs a ring fitted at each corner, and reads the FLL gain from the logic's
+  own step.
+
+FLL bandwidth not printed at tt
+-------------------------------
+
+- Symptom: after the held plates moved tt's 4 GHz point to fine 124, the model bench printed no
+  FLL bandwidth at tt.
+- Cause: at word 16 + 1/64 the FLL started only 7 codes from its end, too few for the fit, and
+  the bench printed the figure only when every word gave one.
+- Fix: the figure is the worst of the words that give a fit, and at least two must.
+
+Retime fault not seen by the select bench
+-----------------------------------------
+
+- Symptom: with the retime flops clocked on refb, the select bench still read 48.55 % at tt.
+- Cause: the bench moved seld 0.5 ns after the reference edge. With the product's timing (seld
+  one flop delay after refb's rising edge) the fault cuts off the outgoing gate pulse of that
+  same edge, which weakens the kick but widens, not shortens, the output pulse.
+- Fix: the bench drives seld with the product's timing and measures every injector gate pulse.
+  Project rows judge the smallest scheduled gate pulse area and any missing or misrouted pulse,
+  and the fault is aimed at the area (19.8 % at tt, 64.9 % at ss, 4.8 % at ff with the fault,
+  95.2 % or more without).
