@@ -213,7 +213,7 @@ at tt run again with the strength code at 0. Each finding below changed the plan
        of the error.
      - Rows lock_count, lock_correction and lock_held; tests of the loop measurements on a decay,
        a drift, early and late starts, a factor of 2 and a missing edge.
-     - built
+     - built; every lock row met at tt, ss and ff (README, Lock)
    * - L2
      - high
      - The injection window was three small inverters into 1.3 fF, 139 ps at ss and 47 ps at ff,
@@ -221,14 +221,16 @@ at tt run again with the strength code at 0. Each finding below changed the plan
      - Window and gate driver come from replica ring stages on the same band code, the varactor
        sets the slope, and a strength table by band removes what is left.
      - Kick bench beta at every corner; lock rows at every corner.
-     - built; beta 0.13 to 0.15 at tt, ss and ff at both temperature ends
+     - built; beta 0.135 to 0.153 at six of the seven corner and temperature points, 0.163 at tt
+       and -40 C on code 1, the lowest code (pending)
    * - L3
      - high
      - tsam came from the window chain with a trim that held at tt and one code only, 34.5 ps from
        the kick centroid at ss.
      - tsam is tapped from the replica chain at the pulse's centroid.
      - Kick bench skew at every corner and code; ref_spur at every corner.
-     - built; skew up to 4.7 ps against the 2 ps aim (pending)
+     - built; skew up to 5.2 ps against the 2 ps aim (pending); the model decides at the
+       measured flip
    * - L4
      - high
      - The whole deck cost 23 CPU seconds per simulated ns, so the 100 ns loop and its calibration
@@ -269,7 +271,7 @@ at tt run again with the strength code at 0. Each finding below changed the plan
      - The kick curve is measured on the reduced deck with every real load, at the table's codes
        and at code 0, out to +-30 ps on both sides.
      - Kick bench at every corner (code 0 shift within 0.2 MHz); lock_correction.
-     - built; code 0 within 0.02 MHz at every corner
+     - built; code 0 within 0.022 MHz at every corner
 
 Review of the changed plan
 --------------------------
