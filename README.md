@@ -30,138 +30,156 @@ transistors, and the logic is synthesisable SystemVerilog co-simulated in ngspic
 
 Every figure below comes from schematic simulation (BSIM-CMG transistors with junction areas and
 estimated wire loads) or from the loop model fitted to those transistors at the same corner, as
-the Source column says. The runs that made them:
+the Source column says. No layout has been extracted. The runs that made them:
 
 | Run | What it is |
 |---|---|
-| A | CI rehearsal, `.ci/run` on a clean clone of commit 7fc9e0a with an empty HOME, started 16:28 and ended SIGNOFF FAIL: three osc rows could not run and the model bench stopped at ss, both since mended, and eight rows that fail are now in signoff/pending |
-| B | `signoff sim signoff/ricochet.toml model --corner ss` on commit 7b45f15, after the band-tuning segment of the model bench was mended |
-| C | `signoff run` with the osc bench alone on commit 7b45f15 with the schematic key of commit 20d9bdb (osc at both temperature ends of every corner) |
-| D | `signoff sim` of the kick bench at tt, ss and ff on the pulse generator of commit e7c7923; ss and ff ran the bench of commit 24b7a3e, tt the revision before it, which aims the curve's end points 8 ps closer in |
-| E | the block benches of the readout work on commit 4d58989: `make divider-bench` (ff; ss re-measured from its saved waveform after the bench's restart check was mended) and the ring-load part of the sampler deck at tt, with corner copies at ss and ff |
+| CI | `.ci/run` on a clean clone of commit 16fb01f with an empty HOME, started 22:41 on 8 cores; its spec check ended OPEN after 53.5 minutes with 30 of 34 items passed and every miss in signoff/pending (jitter and the three flow rows) |
+| K | the kick bench (`signoff sim signoff/ricochet.toml kick`) on commit 6cfddb9 at tt, ss and ff and at both temperature ends, except ff at -40 C, which ran on commit 38f35b2 with the same circuits and strength code |
+| L | `make loop-full` at tt and ss on commit 4d1c15a, whose tracker integrated one fraction LSB a period from the first pulse |
+| T | `make osc-tt` on commit 16fb01f, for the tuning plot |
+| E | the block benches of the readout work on commit 4d58989, before the bank plates were held at vdd: `make divider-bench` (ss and ff) and the ring-load part of the sampler deck at tt, with corner copies at ss and ff |
 
 The loop bench is the two-run alternative of the plan. Its settling run is the loop model (the
 Verilog-A ring fitted to block measurements on the reduced deck, with the logic co-simulated)
-from a 30 ps start for 100 reference periods. Its transistor run is the whole deck with the logic
-co-simulated, started at the lock point with the fine code held, with a 25 ps reference phase
-step after two periods, for 22 periods. Every transistor run takes a 2 ps step limit (doc/failures.rst,
-Step limit against its half).
+from a 30 ps start for 100 reference periods with the tracker on. Its transistor run is the whole
+deck with the logic co-simulated, started at the lock point with the fine code held, with a 25 ps
+reference phase step after two periods, for 22 periods. Every transistor run takes a 2 ps step
+limit (doc/failures.rst, Step limit against its half).
 
-### Lock (loop bench, run A)
+### Lock (loop bench, run CI)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
 | start error (ps) | lock_start | at least 25 | model, settling run | 30.0 | 30.0 | 30.0 | met |
-| phase slope, last 40 of 100 periods (ps a period) | lock_held | at most 0.1 | model, settling run | 0.147 | 0.293 | 0.074 | missed at tt and ss |
+| phase slope, last 40 of 100 periods (ps a period) | lock_held | at most 0.1 | model, settling run | 0.020 | 0.0002 | 0.002 | met |
 | periods without exactly 16 ring cycles | lock_count | at most 0 | schematic, transistor run | 0 | 0 | 0 | met |
-| wrong corrections of the first five after the step | lock_correction | at most 0 | schematic, transistor run | 5 | 5 | 0 | missed at tt and ss |
-| grid error, last ten periods (ps) | lock_typical, lock | at most 5 | schematic, transistor run | 7.39 | 27.0 | 3.82 | met at ff only |
-| reference spur (dBc) | ref_spur | at most -32 | schematic, transistor run | -39.8 | -36.7 | -50.5 | met |
-| shortest high or low time from enable (%) | pulse_enable | at least 45 | schematic, transistor run | 49.4 | 47.7 | 49.7 | met |
-| power, both supplies (mW) | power | at most 10 at tt | schematic, transistor run | 1.67 | 1.03 | 2.76 | met |
-| model against transistors after the step (% of step) | model_agreement | at most 20 | both | 140 | 319 | 9.4 | met at ff only |
-| beta from successive changes after the step | none | | schematic | -0.12 | -0.10 | 0.02 | |
-| ring against the word at the held code (MHz) | none | within 1 | schematic, reduced deck | 0.34 | 0.92 | 0.30 | |
-| drift before the step (ps a period) | none | | schematic | 0.41 | 0.93 | 0.02 | |
-| codes (band, fine, strength) | none | | | 10, 98, 3 | 3, 90, 12 | 23, 171, 1 | |
-| CPU minutes: block measurements, transistor run | none | | | 10.1, 27.1 | 9.5, 25.2 | 10.7, 28.6 | |
-| CPU seconds per simulated ns, transistor run | none | | | 17.5 | 16.3 | 18.5 | |
+| wrong corrections of the first five after the step | lock_correction | at most 0 | schematic, transistor run | 0 | 0 | 0 | met |
+| grid error, last ten periods (ps) | lock_typical, lock | at most 5 | schematic, transistor run | 3.78 | 4.14 | 4.52 | met |
+| reference spur (dBc) | ref_spur | at most -32 | schematic, transistor run | -57.6 | -54.5 | -55.0 | met |
+| shortest high or low time from enable (%) | pulse_enable | at least 45 | schematic, transistor run | 49.4 | 49.1 | 49.7 | met |
+| power, both supplies (mW) | power | at most 10 at tt | schematic, transistor run | 1.88 | 1.13 | 3.24 | met |
+| model against transistors after the step (% of step) | model_agreement | at most 20 | both | 7.8 | 12.3 | 10.6 | met |
+| beta from successive changes after the step | none | | schematic | 0.047 | 0.053 | 0.020 | |
+| ring against the word at the held code (MHz) | none | within 1 | schematic, reduced deck | -0.51 | -0.36 | 0.08 | |
+| drift before the step (ps a period) | none | | schematic | -0.13 | -0.41 | -0.31 | |
+| snapshot flip against tsam (ps) | none | | schematic, reduced deck | -11.1 | -17.7 | -9.7 | |
+| codes (band, fine, strength) | none | | | 10, 124, 3 | 3, 118, 11 | 23, 180, 1 | |
+| CPU minutes: block measurements, transistor run | none | | | 11.7, 26.7 | 11.1, 24.9 | 10.6, 27.6 | |
+| CPU seconds per simulated ns, transistor run | none | | | 17.3 | 16.2 | 17.9 | |
 
-At ff the loop holds its phase before the step and removes the step at about 1.5 ps a period,
-the kick's saturated level, so beta from successive changes reads only 0.02, and every lock row
-is met there. At tt and ss the transistor run does not correct the step: the error
-stays put or grows after it, and at ss it already drifts by the ring's full offset before the
-step. The kick curve that the kick bench measures with reference edges 0.75 ns apart restores
-from both sides out to 30 ps at every corner, and the model fitted to it restores the step, so
-the kick seen in the loop with a 4 ns reference period differs from the bench's at tt and ss.
-This is open (doc/failures.rst, signoff/pending).
+At every corner the transistor run removes the 25 ps step with no wrong correction, at the kick's
+saturated rate of 1.5 to 2 ps a period, so beta from successive changes reads low. The lock error
+at ff leaves 0.48 ps of margin. The settling run (doc/plots/lock_transient.png, tt) pulls in
+from 30 ps on the injection alone and then the tracker, after its 16-period wait, moves the phase
+to where the snapshot flips.
 
-### Oscillator (osc bench, run C)
+The whole transistor loop from a 31 ps error with the tracker on (run L, 100 ns, the earlier
+tracker) pulls in at 1 to 3.6 ps a period with no count error at tt and ss, but is still moving
+when the run ends: drift 2.2 and 1.6 ps a period over its last ten periods, grid error 11.5 and
+9.5 ps. It was not run at ff or on the present tracker (signoff/pending, loop_full_runs).
+
+### Oscillator (osc bench, run CI)
 
 | Figure | Row | Limit | Source | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lowest frequency, band 31 fine 255 (GHz) | osc_low | at most 3.4 | schematic | 2.118 | 1.709 | 1.377 | 1.117 | 3.242 | 2.612 | met |
-| highest frequency, band 0 fine 0 (GHz) | osc_high | at least 4.6 | schematic | 9.000 | 7.114 | 7.083 | 5.605 | 11.03 | 8.763 | met |
-| least band overlap (of the smaller fine range) | band_overlap | at least 0.25 | schematic | 0.384 | 0.392 | 0.393 | 0.399 | 0.369 | 0.381 | met |
-| supply sensitivity near 4 GHz (% per %) | none | | schematic | 1.33 | 1.20 | 1.56 | 1.31 | 1.12 | 1.08 | |
-| header drop near 4 GHz (mV) | none | | schematic | 30.2 | 37.5 | 27.7 | 35.1 | 33.0 | 39.4 | |
-| ring power near 4 GHz (mW) | none | | schematic | 1.71 | 1.45 | 1.11 | 0.94 | 2.62 | 2.21 | |
-| CPU minutes | none | | | 15.3 | 15.0 | 15.1 | 14.5 | 16.5 | 15.7 | |
+| lowest frequency, band 31 fine 255 (GHz) | osc_low | at most 3.4 | schematic | 2.115 | 1.708 | 1.375 | 1.116 | 3.238 | 2.609 | met |
+| highest frequency, band 0 fine 0 (GHz) | osc_high | at least 4.6 | schematic | 9.137 | 7.242 | 7.198 | 5.718 | 11.19 | 8.906 | met |
+| least band overlap (of the smaller fine range) | band_overlap | at least 0.25 | schematic | 0.402 | 0.400 | 0.406 | 0.405 | 0.387 | 0.391 | met |
+| supply sensitivity near 4 GHz (% per %) | none | | schematic | 1.34 | 1.20 | 1.57 | 1.31 | 1.13 | 1.09 | |
+| header drop near 4 GHz (mV) | none | | schematic | 30.4 | 37.8 | 27.8 | 35.3 | 33.1 | 39.6 | |
+| ring power near 4 GHz (mW) | none | | schematic | 1.95 | 1.63 | 1.25 | 1.06 | 3.04 | 2.54 | |
+| CPU minutes | none | | | 13.9 | 13.0 | 12.9 | 12.7 | 15.2 | 13.8 | |
 
-Every ring started from 0 V with no latch-up. The tuning curves at tt are in
-doc/plots/tuning_curves.png.
+Every ring started from 0 V with no latch-up. The sweep steps the codes within one run, and a
+bank plate that a code turns off charges to vdd through its pull-up in about 1.5 ns, so each
+setting's first part is left out of its measurement. The tuning curves at tt and 25 C (run T) are
+in doc/plots/tuning_curves.png.
 
-### Phase select and loss of reference (run A)
+### Phase select and loss of reference (run CI)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
-| shortest high or low time, select -1 to +2 eighths (%) | pulse_select | at least 45 | schematic | 48.56 | 47.97 | 48.57 | met |
-| last reference edge to flag (periods) | lor_flag | at most 4 | schematic with co-simulated logic | 2.56 | 2.58 | 2.56 | met |
+| shortest high or low time, select -1 to +2 eighths (%) | pulse_select | at least 45 | schematic | 48.22 | 47.76 | 48.53 | met |
+| smallest scheduled injector gate pulse area (% of the largest) | gate_pulse_area (project) | at least 85 | schematic | 96.4 | 93.7 | 99.1 | met |
+| gate pulses on an unscheduled injector | gate_pulse_wrong (project) | at most 0 | schematic | 0 | 0 | 0 | met |
+| scheduled gates without a pulse | gate_pulse_missing (project) | at most 0 | schematic | 0 | 0 | 0 | met |
+| last reference edge to flag (periods) | lor_flag | at most 4 | schematic with co-simulated logic | 2.56 | 2.57 | 2.74 | met |
 | pulses after the flag | lor_injection_off | at most 0 | same | 0 | 0 | 0 | met |
 | code changes after the flag | lor_codes_held | at most 0 | same | 0 | 0 | 0 | met |
-| shortest high or low time through loss of reference (%) | pulse_lor | at least 45 | same | 49.44 | 49.08 | 49.72 | met |
-| CPU minutes (select, lor) | none | | | 10.0, 17.2 | 9.4, 16.5 | 10.3, 18.7 | |
+| shortest high or low time through loss of reference (%) | pulse_lor | at least 45 | same | 49.41 | 49.01 | 49.71 | met |
+| CPU minutes (select, lor) | none | | | 10.6, 18.4 | 9.9, 17.2 | 11.1, 19.0 | |
 
-With the reference stopped there are no refb edges, so lor_codes_held would also read 0 without
-the hold. The logic bench checks the hold itself.
+The select bench moves seld one kit flop delay after refb's rising edge (57 ps at tt, 81 to 83 ps
+at ss, 40 to 41 ps at ff), as the logic does. With the reference stopped there are no refb edges,
+so lor_codes_held would also read 0 without the hold. The logic bench checks the hold itself.
 
-### Loop model (model bench, runs A and B)
+### Loop model (model bench, run CI)
 
-| Figure | Row | Limit | Source | tt (A) | ss (B) | ff (A) | Status |
+| Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
-| reset to lock flag, worst of 14.0, 16 + 1/64, 18.0 (us) | lock_time | at most 5 | model | 3.20 | 3.30 | 2.89 | met |
-| worst fractional spur at 16 + 1/64 (dBc) | frac_spur | at most -30 | model | -40.7 | -37.4 | -37.8 | met (stretch -35 met) |
-| FLL bandwidth (MHz) | fll_bandwidth | at most 1 | model | 0.85 | 1.07 | 0.72 | missed at ss |
-| injection bandwidth (MHz) | injection_bandwidth | at most 25 | model | 4.86 | 4.12 | 5.64 | met |
-| beta, step off the lock point | model_beta (project) | 0.10 to 0.16 | model | 0.115 | 0.098 | 0.132 | missed at ss |
+| reset to lock flag, worst of 14.0, 16 + 1/64, 18.0 (us) | lock_time | at most 5 | model | 2.94 | 3.10 | 2.89 | met |
+| worst fractional spur at 16 + 1/64 (dBc) | frac_spur | at most -30 | model | -39.1 | -37.7 | -37.9 | met (stretch -35 met) |
+| FLL bandwidth, worst of the words that give a fit (MHz) | fll_bandwidth | at most 1 | model | 0.596 (2 words) | 0.596 | 0.551 | met |
+| injection bandwidth (MHz) | injection_bandwidth | at most 25 | model | 6.23 | 5.80 | 5.86 | met |
+| beta, step off the lock point | model_beta (project) | 0.10 to 0.16 | model | 0.145 | 0.136 | 0.137 | met |
 | self-test failures, items | selftest, selftest_items | 0, at least 5 | model with co-simulated logic | 0, 5 | 0, 5 | 0, 5 | met |
 | integrated jitter | jitter | at most 4 ps | | | | | not built |
-| CPU minutes | none | | | 18.2 | 19 | 19.4 | |
+| CPU minutes | none | | | 20.2 | 19.8 | 19.1 | |
 
 The model bench measures the ring and the kick on the reduced transistor deck at the same corner,
-fits the Verilog-A ring to them and runs the logic co-simulated from reset.
+fits the Verilog-A ring to them and runs the logic co-simulated from reset. At tt the FLL at
+16 + 1/64 ends only 7 codes from mid-scale, too few for a fit, so the figure comes from 14.0 and
+18.0.
 
-### Logic (logic bench, run A)
+### Logic (logic bench, run CI)
 
 | Figure | Row | Limit | Value | Status |
 |---|---|---|---|---|
-| failures over 48 runs (words 14.0 to 18.0 in half steps, 16 + 1/64, 16 + 15/128, calibration failure, word change, loss of reference and return, self-test; ss, tt and ff ring models) | logic_bench | at most 0 | 0 | met |
+| failures over 48 runs (words 14.0 to 18.0 in half steps, 16 + 1/64, 16 + 15/128, calibration failure, word change, loss of reference and return, self-test; rings fitted at ss, tt and ff) | logic_bench | at most 0 | 0 | met |
 | outputs unknown after reset | logic_reset | at most 0 | 0 | met |
-| worst lock time in the logic bench (us) | none | | 3.09 | |
-| worst loss-of-reference flag (periods) | none | | 2.7 | |
+| worst FLL bandwidth in the logic bench (MHz) | none | | 0.593 | |
+| worst loss-of-reference flag (periods) | none | | 2.67 | |
 
-### Injection path (kick bench, run D)
+### Injection path (kick bench, run K)
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| band, fine at 4 GHz | 10, 99 | 3, 91 | 23, 187 |
-| strength code from the table | 3 | 12 | 1 |
-| beta at that code | 0.154 | 0.152 | 0.154 |
-| tsam skew (kick zero against sampler flip, ps) | +3.8 | -4.7 | -0.5 |
-| ring shift with code 0 against injection off (MHz) | 0.013 | 0.002 | 0.018 |
-| window over ring period | 0.354 | 0.366 | 0.343 |
-| CPU minutes | 6.2 | 6.6 | 7.3 |
+| Figure | tt -40 | tt 25 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 |
+|---|---|---|---|---|---|---|---|
+| band at 4 GHz | 12 | 10 | 8 | 6 | 3 | 23 | 16 |
+| strength code from the table | 1 | 3 | 4 | 6 | 11 | 1 | 1 |
+| beta at that code | 0.163 | 0.148 | 0.135 | 0.150 | 0.153 | 0.153 | 0.140 |
+| tsam skew (sampler flip against kick zero, ps) | +5.1 | +5.2 | +2.4 | +2.8 | -2.6 | -0.3 | +2.0 |
+| ring shift with code 0 against injection off (MHz) | 0.013 | 0.021 | 0.015 | 0.014 | 0.022 | 0.011 | 0.013 |
+| CPU minutes | 6.7 | 6.6 | 6.5 | 6.7 | 6.2 | 7.4 | 6.9 |
 
-Beta lies between 0.13 and 0.15 at the table's code at tt, ss and ff at both temperature ends
-(chord of the kick curve 9 to 17 ps before tsam). The kick bench is not part of `signoff run`,
-because no row takes its figures.
+Beta is the slope of the kick curve within 6 ps of its zero. At tt and -40 C it is over the
+table's aim of 0.16 on code 1, the lowest code that injects (signoff/pending,
+strength_table_spare). Every curve pulls toward the crossing from both sides out to 30 ps. The
+kick bench is not part of `signoff run`, because no row takes its figures.
 
-### Block benches
+### Faults (run CI)
+
+| Fault | Aimed at | Caught |
+|---|---|---|
+| watchdog margin raised from 3 to 12 | logic_bench | yes, 6 failures in the logic bench |
+| varactor bits reversed | model_beta | yes, beta 0.165 at tt (0.156 at ss, 0.154 at ff) |
+| retime flops clocked on refb | gate_pulse_area | yes, 19.7 % at tt, 62.7 % at ss, 4.8 % at ff, with 3 gates missing their pulse at ff |
+
+### Block benches (run E)
 
 | Figure | Value | Bench |
 |---|---|---|
-| divider: prescaler state against the ring's count, tsam stepped by 5 ps (run E) | right at every step except within 2.5 ps of a ring edge (ff band 8 at 7.08 GHz: 1 of 115; ss band 0 at 5.59 GHz: 3 of 146) | divider-bench |
-| sampler: ring period change between tsam high and low (run E) | -3.2 fs at tt (-84 dBc), -17 fs at ss (-69 dBc), -1.8 fs at ff (-89 dBc) | sampler-bench |
-| sampler aperture offset, ph0 rising (run E) | 11.6 ps at tt | sampler-bench |
+| divider: prescaler state against the ring's count, tsam stepped by 5 ps | right at every step except within 2.5 ps of a ring edge (ff band 8 at 7.08 GHz: 1 of 115; ss band 0 at 5.59 GHz: 3 of 146) | divider-bench |
+| sampler: ring period change between tsam high and low | -3.2 fs at tt (-84 dBc), -17 fs at ss (-69 dBc), -1.8 fs at ff (-89 dBc) | sampler-bench |
+| sampler aperture offset, ph0 rising | 11.6 ps at tt | sampler-bench |
 
 ### CI
 
-A second rehearsal on a clean clone of commit a013f3d (the final code and configuration) gave the
-same figures and ended its spec check OPEN after 52 minutes on 8 cores, with every miss in
-signoff/pending and the osc rows met at all six points. The three faults rerun the logic, select
-and model benches at every corner and take about 25 minutes more, so CI takes about 75 minutes
-against its 30-minute aim and 45-minute bound (signoff/pending, bench_budgets). The unit tests
-take under a minute.
+Run CI took 90 minutes on 8 cores: 26 seconds of unit tests, the RTL tests, 53.5 minutes of
+spec check (the loop bench at ff is the longest job, 38 CPU minutes) and 36 minutes of faults,
+whose model runs at three corners take the most. This is over the 30-minute aim and the 45-minute
+bound of the plan (signoff/pending, bench_budgets). The faults caught every planted bug, and the
+run ended `SIGNOFF OPEN` with the jitter and flow rows pending.
 
 ## Use
 
