@@ -46,10 +46,6 @@ QUIET_SPREAD = 8e-12         # quiet edges either side of the sampler's decision
 BETA_GUESS = 0.13            # only places the pulses
 SPAN_GUESS = 20e-12          # the placing model saturates the kick beyond this
 
-# STRENGTH TABLE
-# Target code by band, as measured on this bench at both temperature ends of every corner.
-STRENGTH_TABLE = [14, 14, 14, 11, 10, 8, 6, 5, 4, 3, 3, 2] + [1] * 20
-
 
 class Plan:
     """Reference edges of one kick run: (e aimed at, strength code, injection enabled).
@@ -213,6 +209,14 @@ def sampler_flip(errors, snaps):
     return 0.5 * (low.max() + high.min()), high.min() - low.max()
 
 
+def decision_flip(errors, snaps, enabled):
+    """Sampler flip over every edge, or over the kicked edges alone when the quiet ones disagree."""
+    try:
+        return sampler_flip(errors, snaps)
+    except MeasureError:
+        return sampler_flip(errors[enabled], snaps[enabled])
+
+
 def restoring_everywhere(errors, kicks, zero, margin):
     """True when every kick farther than margin from the zero has the sign opposite to e - zero."""
     errors = np.asarray(errors, dtype=float)
@@ -312,10 +316,7 @@ def kick_at(env, band, fine, strength, offsets_s):
     kicked = result["enabled"]
     order = np.argsort(result["errors"][kicked])
     errors, kicks = result["errors"][kicked][order], result["kicks"][kicked][order]
-    try:
-        flip, _ = sampler_flip(result["errors"], result["snaps"])
-    except MeasureError:
-        flip, _ = sampler_flip(result["errors"][kicked], result["snaps"][kicked])
+    flip, _ = decision_flip(result["errors"], result["snaps"], kicked)
     return np.interp(np.asarray(offsets_s, dtype=float), errors, kicks), result["refb_tsam"], flip
 
 
@@ -370,7 +371,8 @@ def main():
 
     band, fine, cpu = find_codes(env, log)
     cpu_total += cpu
-    strength = STRENGTH_TABLE[band]
+    from benches.loop import table_strength
+    strength = table_strength(run, band)
     others = [0]
     start, cpu = pilot(env, band, fine)
     cpu_total += cpu
@@ -390,10 +392,7 @@ def main():
     nominal = enabled & (codes == strength)
     zero, slope = zero_and_slope(errors[nominal], kicks[nominal], 6e-12)
     # edges with injection off are sampler decisions too, and narrow the gap
-    try:
-        flip, gap = sampler_flip(errors, snaps)
-    except MeasureError:
-        flip, gap = sampler_flip(errors[enabled], snaps[enabled])
+    flip, gap = decision_flip(errors, snaps, enabled)
     order = np.argsort(errors[nominal])
     curve_e, curve_k = errors[nominal][order], kicks[nominal][order]
 

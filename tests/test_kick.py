@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.kick import (frequency_shift, kicks_from_phases, restoring_everywhere, sampler_flip,
+from benches.kick import (decision_flip, frequency_shift, kicks_from_phases, restoring_everywhere, sampler_flip,
                           zero_and_slope)
 from tools.measure_error import MeasureError
 
@@ -109,3 +109,12 @@ def test_frequency_shift_takes_the_largest_kick(order):
 def test_frequency_shift_without_kicks_fails():
     with pytest.raises(MeasureError):
         frequency_shift(np.array([]), 4e9)
+
+
+def test_decision_flip_leaves_out_quiet_edges_that_disagree():
+    errors = np.array([-20, -12, -8, -4, 2]) * 1e-12
+    snaps = np.array([0, 1, 0, 1, 1])            # the quiet edge at -12 ps reads early
+    enabled = np.array([True, False, True, True, True])
+    flip, gap = decision_flip(errors, snaps, enabled)
+    assert flip == pytest.approx(-6e-12) and gap == pytest.approx(4e-12)
+    assert decision_flip(errors, np.array([0, 0, 0, 1, 1]), enabled)[0] == pytest.approx(-6e-12)
