@@ -58,11 +58,12 @@ def standalone_environment(corner, run):
     if not pdk:
         raise BenchError("PDK_ROOT is not set")
     params = " ".join(f"{name}={value}" for name, value in entry.get("params", {}).items())
+    includes = [ROOT / path for path in config.get("spice", {}).get("include", [])]
     header = "\n".join([
         f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
         f".temp {entry['temp']}",
         f".param vdd={entry['vdd']} {params}",
-    ])
+    ] + [f".include {path}" for path in includes])
     pattern = config["library"]["netlist"]
     netlist = "\n".join((ROOT / pattern.format(cell=cell)).read_text() for cell in config["library"]["cells"])
     return {"dir": Path(run), "header": header, "netlist": netlist, "vdd": float(entry["vdd"]),
@@ -108,7 +109,6 @@ def deck_head(env, title, step_options="method=trap klu"):
     return "\n".join([
         f"* {title}",
         env["header"],
-        ".param wire=1",
         f".include {env['dir'] / 'kitcells.sp'}",
         env["netlist"],
         f".include {ROOT / 'circuits/ricochet.sp'}",

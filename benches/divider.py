@@ -51,7 +51,8 @@ def corner_env(name, run):
         "vdd": corner["vdd"],
         "corner": name,
         "temp": corner["temp"],
-        "header": f".include {card}\n.temp {corner['temp']}\n.param vdd={corner['vdd']} {params}",
+        "header": f".include {card}\n.temp {corner['temp']}\n.param vdd={corner['vdd']} {params}\n"
+                  f".include {ROOT / 'circuits/wire_loads.sp'}",
         "netlist": "\n".join(f".include {ROOT / 'circuits' / cell}.sp" for cell in
                              ["refbuf", "injgen", "gating", "retime", "injector", "ring", "sampler",
                               "divider", "outbuf"]),

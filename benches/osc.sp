@@ -1,6 +1,5 @@
 * ricochet-edge ring tuning curves and supply sensitivity from a cold start
 
-.param wire=1
 .param sweep=1 hold_band=0 hold_fine=0 supply_step=0
 .param max_step=2p
 .csparam max_step={max_step}

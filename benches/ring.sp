@@ -1,7 +1,8 @@
 * ring oscillator tuning
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .temp 25
-.param vdd=0.7 cfac=1.0 rfac=1.0 wire=1
+.param vdd=0.7 cfac=1.0 rfac=1.0
+.include ../circuits/wire_loads.sp
 .include ../circuits/ring.sp
 
 .param band=0 fine=0 supply_scale=1

@@ -5,7 +5,8 @@
 .include ../circuits/injector.sp
 .include ../circuits/outbuf.sp
 .temp 25
-.param vdd=0.7 cfac=1.0 rfac=1.0 wire=1
+.param vdd=0.7 cfac=1.0 rfac=1.0
+.include ../circuits/wire_loads.sp
 .param delay=0 order=1 edge=38p tstart=200p ringon=1
 .csparam half={vdd/2}
 .csparam tend=450p
