@@ -43,7 +43,8 @@ module tb_loop_logic;
   always #500 pre1 = ~pre1;
 
   function automatic logic [3:0] table_entry(input int b);
-    if (b <= 2)  return 4'd14;
+    if (b <= 1)  return 4'd14;
+    if (b == 2)  return 4'd13;
     if (b == 3)  return 4'd11;
     if (b == 4)  return 4'd10;
     if (b == 5)  return 4'd8;
