@@ -33,12 +33,45 @@ SETTINGS = {"ss": (0, 0), "ff": (8, 0), "tt": (4, 0)}
 
 # CORNERS
 
-def corner_env(name, run):
+def crossing(settings):
+    """NAME=VALUE strings as a dict of floats, in the order given."""
+    values = {}
+    for setting in settings or []:
+        key, sep, text = setting.partition("=")
+        key = key.strip()
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not sep or not key or not math.isfinite(value):
+            raise BenchError(f"--at {setting!r}: expected NAME=NUMBER")
+        if key in values:
+            raise BenchError(f"--at {key} is given twice")
+        values[key] = value
+    return values
+
+
+def crossing_label(name, at):
+    return "_".join([name] + [f"{key}_{value:g}" for key, value in (at or {}).items()])
+
+
+def corner_env(name, run, at=None):
     limits = tomllib.loads(LIMITS.read_text())
     corners = {corner["name"]: corner for corner in limits["corner"]}
     if name not in corners:
         raise BenchError(f"corner {name} is not in {LIMITS.name}")
-    corner = corners[name]
+    corner = dict(corners[name])
+    corner["params"] = dict(corner["params"])
+
+    # crossing on top of the named corner
+    for key, value in (at or {}).items():
+        if key in ("vdd", "temp"):
+            corner[key] = value
+        elif key in corner["params"]:
+            corner["params"][key] = value
+        else:
+            raise BenchError(f"--at {key}: not vdd, temp or a corner parameter "
+                             f"({', '.join(corner['params'])})")
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise BenchError("PDK_ROOT is not set")
@@ -196,8 +229,9 @@ def read_states(wave, tsam, ends, vdd):
 
 # RUN
 
-def run_corner(name, run, log, limit=None):
-    env = corner_env(name, run / name)
+def run_corner(name, run, log, limit=None, at=None):
+    label = crossing_label(name, at)
+    env = corner_env(name, run / label, at)
     deck.prepare(env["dir"], logic=False)
     vdd = env["vdd"]
     band, fine = SETTINGS[name]
@@ -206,14 +240,14 @@ def run_corner(name, run, log, limit=None):
     # ring period and phase from a short run without tsam, reset held
     t_probe = 2.0e-9
     path, wr = build(env, band, fine, [], 0.1e-9, [(0, t_probe)], t_probe, "probe")
-    wave, cpu = deck.ngspice(path, run / name / "probe.log", t_probe, wr)
+    wave, cpu = deck.ngspice(path, env["dir"] / "probe.log", t_probe, wr)
     cpu_total += cpu
     edges = ring_edges(wave)
     falls = crossings_diff(wave["time"], wave["v(ph0)"], wave["v(ph4)"], "fall")
     edges = edges[edges > 0.6e-9]
     falls = falls[falls > 0.6e-9]
     if edges.size < 4:
-        raise BenchError(f"{name}: the ring did not start ({edges.size} edges)")
+        raise BenchError(f"{label}: the ring did not start ({edges.size} edges)")
     period = float(np.median(np.diff(edges)))
     cycle = 4 * period
 
@@ -238,7 +272,7 @@ def run_corner(name, run, log, limit=None):
     t_stop = tsam_rises[-1] + max(spacing, cycle)
     tsam_high = 0.45 * spacing
     path, wr = build(env, band, fine, tsam_rises, tsam_high, [(0, release), again], t_stop, "sweep")
-    wave, cpu = deck.ngspice(path, run / name / "sweep.log", t_stop, wr)
+    wave, cpu = deck.ngspice(path, env["dir"] / "sweep.log", t_stop, wr)
     cpu_total += cpu
 
     time = wave["time"]
@@ -246,7 +280,7 @@ def run_corner(name, run, log, limit=None):
     tsam = crossings(time, wave["v(tsam)"], vdd / 2, "rise")
     released = crossings(time, wave["v(rst)"], vdd / 2, "fall")
     if tsam.size != len(tsam_rises) or released.size != 2:
-        raise BenchError(f"{name}: {tsam.size} tsam edges and {released.size} reset releases found")
+        raise BenchError(f"{label}: {tsam.size} tsam edges and {released.size} reset releases found")
     ends = list(tsam[1:steps]) + [again[0], t_stop]
     states, settle = read_states(wave, tsam, ends, vdd)
     rows = compare(edges, tsam[:steps], states[:steps], released[0])
@@ -272,10 +306,10 @@ def run_corner(name, run, log, limit=None):
     for time_k, phase, expected, state in mismatches:
         edge = edges[np.argmin(np.abs(edges - time_k))]
         where = f"{phase * 1e12:.1f} ps" if phase is not None else "before the first cycle"
-        log(f"{name}: mismatch at tsam {time_k * 1e9:.4f} ns, phase {where}, "
+        log(f"{label}: mismatch at tsam {time_k * 1e9:.4f} ns, phase {where}, "
             f"{(time_k - edge) * 1e12:+.1f} ps from a ring edge, S {state} for {expected}")
     return {
-        "corner": name, "band": band, "fine": fine, "f_ghz": 1e-9 / period, "steps": len(rows),
+        "corner": label, "band": band, "fine": fine, "f_ghz": 1e-9 / period, "steps": len(rows),
         "mismatches": len(mismatches), "ties": ties, "errors": errors, "gap_ps": gap * 1e12, "settle_ps": max(settle) * 1e12,
         "reset_ok": reset_ok, "cpu_s": cpu_total,
     }
@@ -286,7 +320,13 @@ def main():
     parser.add_argument("--run", type=Path, default=ROOT / "build/benches/divider")
     parser.add_argument("--corners", default="ss,ff")
     parser.add_argument("--steps", type=int, help="stop after this many steps (a partial sweep fails)")
+    parser.add_argument("--at", action="append", metavar="NAME=VALUE",
+                        help="set vdd, temp, cfac or rfac on top of each named corner; repeat for several")
     args = parser.parse_args()
+    try:
+        at = crossing(args.at)
+    except BenchError as error:
+        parser.error(str(error))
 
     devices = sum(1 for line in (ROOT / "circuits/divider.sp").read_text().splitlines()
                   if line[:1].upper() == "N")
@@ -294,9 +334,9 @@ def main():
     ok = True
     for name in args.corners.split(","):
         try:
-            results.append(run_corner(name, args.run.resolve(), print, args.steps))
+            results.append(run_corner(name, args.run.resolve(), print, args.steps, at))
         except BenchError as error:
-            print(f"divider: {name}: {error}")
+            print(f"divider: {crossing_label(name, at)}: {error}")
             ok = False
 
     print(f"{'corner':>6} {'band':>4} {'fine':>4} {'f_ring GHz':>10} {'steps':>5} {'mismatches':>10} {'ties':>4} "

@@ -168,3 +168,74 @@ def nan_at_read(data):
 def test_garbled_read_input_raises(data, tsam, ends, vdd):
     with pytest.raises(Exception):
         divider.read_states(data, tsam, ends, vdd)
+
+
+# CROSSINGS
+
+@pytest.fixture
+def kit(tmp_path, monkeypatch):
+    cards = tmp_path / "asap7/models/ngspice"
+    cards.mkdir(parents=True)
+    for process in ("TT", "SS", "FF"):
+        (cards / f"7nm_{process}.pm").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return tmp_path
+
+
+def header_values(header):
+    temp = next(line.split()[1] for line in header.splitlines() if line.startswith(".temp"))
+    param = next(line for line in header.splitlines() if line.startswith(".param"))
+    values = dict(item.split("=") for item in param.split()[1:])
+    return float(temp), {key: float(value) for key, value in values.items()}
+
+
+def test_named_corner_is_unchanged_without_crossing(kit, tmp_path):
+    env = divider.corner_env("ss", tmp_path / "ss")
+    assert env["vdd"] == 0.665 and env["temp"] == 125
+    assert env["dir"] == tmp_path / "ss"
+    assert "7nm_SS.pm" in env["header"]
+    assert header_values(env["header"]) == (125, {"vdd": 0.665, "cfac": 1.15, "rfac": 1.15})
+    assert divider.crossing_label("ss", {}) == "ss"
+    assert divider.crossing([]) == {} and divider.crossing(None) == {}
+
+
+def test_crossing_sits_on_top_of_the_corner(kit, tmp_path):
+    at = divider.crossing(["temp=125", "vdd=0.665"])
+    env = divider.corner_env("ff", tmp_path, at)
+    assert env["vdd"] == 0.665 and env["temp"] == 125
+    assert "7nm_FF.pm" in env["header"]
+    assert header_values(env["header"]) == (125, {"vdd": 0.665, "cfac": 0.85, "rfac": 0.85})
+    assert divider.crossing_label("ff", at) == "ff_temp_125_vdd_0.665"
+
+
+def test_passives_cross_one_at_a_time(kit, tmp_path):
+    env = divider.corner_env("ss", tmp_path, divider.crossing(["cfac=0.85"]))
+    assert header_values(env["header"]) == (125, {"vdd": 0.665, "cfac": 0.85, "rfac": 1.15})
+    env = divider.corner_env("ss", tmp_path, divider.crossing(["rfac=0.85"]))
+    assert header_values(env["header"]) == (125, {"vdd": 0.665, "cfac": 1.15, "rfac": 0.85})
+
+    # the corner table itself is left alone for the next corner
+    env = divider.corner_env("ss", tmp_path)
+    assert header_values(env["header"]) == (125, {"vdd": 0.665, "cfac": 1.15, "rfac": 1.15})
+
+
+def test_negative_temperature(kit, tmp_path):
+    env = divider.corner_env("ss", tmp_path, divider.crossing(["temp=-40"]))
+    assert env["temp"] == -40 and env["vdd"] == 0.665
+    assert divider.crossing_label("ss", {"temp": -40.0}) == "ss_temp_-40"
+
+
+@pytest.mark.parametrize("settings", [
+    ["temp"], ["temp="], ["=125"], ["temp=hot"], ["temp=nan"], ["vdd=inf"],
+    ["temp=125", "temp=-40"], ["vdd=0.665,0.735"],
+])
+def test_garbled_crossing_raises(settings):
+    with pytest.raises(BenchError):
+        divider.crossing(settings)
+
+
+def test_unknown_crossing_name_raises(kit, tmp_path):
+    with pytest.raises(BenchError, match="corner parameter"):
+        divider.corner_env("tt", tmp_path, {"wire": 2.0})
+    with pytest.raises(BenchError, match="not in"):
+        divider.corner_env("nokit", tmp_path, {"temp": 25.0})
