@@ -108,3 +108,46 @@ def interpolate_code(table, f_target):
         raise BenchError("fine tuning is not monotonic: " + ", ".join(f"{f / 1e9:.4f}" for f in freqs))
     code = np.interp(f_target, freqs[::-1], codes[::-1])
     return int(min(max(round(float(code)), 0), 255))
+
+
+def supply_sensitivity(env, band, fine, step=0.01, segment=0.6e-9):
+    """Ring frequency change per supply change, both relative, at (band, fine) from three short runs
+    with both supplies at vdd and at vdd times 1 - step and 1 + step, every load of the ring in place.
+
+    The supply is read as the mean of vdda over the measured part, after its 1 ohm feed.
+    """
+    from tools.tuning import supply_sensitivity as sensitivity
+
+    run = env["dir"]
+    vdd = env["vdd"]
+    t_stop = FIRST_SETTLE + segment
+    frequencies, supplies = [], []
+    cpu_total = 0.0
+    for scale in (1 - step, 1.0, 1 + step):
+        name = f"ring_supply_b{band}_f{fine}_{scale:.4f}"
+        deck_path = run / f"{name}.sp"
+        wr = run / f"{name}.txt"
+        level = vdd * scale
+        text = deck.deck_head(env, f"ring frequency at band {band} fine {fine}, supply {scale:.4f} vdd")
+        for source in ("vsupa supa", "vsupd supd"):
+            if f"{source} 0 {{vdd}}\n" not in text:
+                raise BenchError(f"the deck head has no supply source '{source} 0 {{vdd}}'")
+            text = text.replace(f"{source} 0 {{vdd}}\n", f"{source} 0 {{vdd*{scale:.6f}}}\n")
+        text += deck.top_instance()
+        text += deck.reference(vdd, [], t_stop)
+        text += deck.static_codes(level, band, fine, 0)
+        text += deck.ring_kick(level, band, fine)
+        text += deck.control(wr, ["v(xtop.ph0)", "v(xtop.ph4)", "v(vdda)"], t_stop, T_STEP_MAX)
+        deck_path.write_text(text)
+        wave, cpu = deck.ngspice(deck_path, run / f"{name}.log", t_stop, wr)
+        cpu_total += cpu
+        rises = crossings_diff(wave["time"], wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "rise")
+        inside = rises[rises >= FIRST_SETTLE]
+        if inside.size < 3:
+            raise BenchError(f"ring does not oscillate at band {band} fine {fine}, supply {scale:.4f} vdd")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+        measured = (wave["time"] >= inside[0]) & (wave["time"] <= inside[-1])
+        t = wave["time"][measured]
+        supplies.append(float(np.trapezoid(wave["v(vdda)"][measured], t) / (t[-1] - t[0])))
+    low, nominal, high = frequencies
+    return sensitivity(low, nominal, high, *supplies), frequencies, supplies, cpu_total

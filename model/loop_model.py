@@ -34,6 +34,7 @@ LOGIC_DELAY = 10e-12          # d_cosim output delay
 BRIDGE_DELAY = 1e-12
 DAC_EDGE = 10e-12
 RUN_DELAY = 50e-12            # codes that move with inj_en settle before the ring phase runs
+SUPPLY_EDGE = 100e-12         # supply step, 0 to 100 %
 
 
 class ModelError(BenchError):
@@ -55,7 +56,7 @@ class Params:
     divider_delay_s: float = 0.0  # ph0 edge to the prescaler state that tsam samples
     sample_offset_s: float = 0.0  # error at which the snapshot flips
     band_period_s: float = 0.0    # ring period per band code, used when the logic moves the band
-    supply_gain_hz_per_v: float = 0.0
+    supply_sens: float = 0.0      # fraction of ring frequency per fraction of vdd
 
     def __post_init__(self):
         self.validate()
@@ -89,6 +90,8 @@ class Params:
             raise ModelError(f"tsam_delay_s {self.tsam_delay_s!r} must lie between 0 and a quarter period")
         if not 0.3 < self.vdd < 1.2:
             raise ModelError(f"vdd {self.vdd!r} is not a supply voltage")
+        if not 0 <= self.supply_sens < 5:
+            raise ModelError(f"supply_sens {self.supply_sens!r} is not a ring's supply sensitivity (0 to 5)")
         if not 0 <= self.divider_delay_s < 0.5 / (self.n_word * F_REF):
             raise ModelError(f"divider_delay_s {self.divider_delay_s!r} must lie within half a ring period")
         kick_table(self)
@@ -238,6 +241,71 @@ def settling_bandwidth_mhz(times, codes, smallest=3):
     return float(-slope / (2 * np.pi) / 1e6)
 
 
+def supply_step_figures(steps, vdd, relock_mv=None):
+    """Largest supply step held and smallest lost (mV), and the worst relock time (s) of the steps
+    of relock_mv, from the lock flag around each step.
+
+    steps holds (size_mv, time, flag, t_step, t_end) for every step, the size signed, and only
+    [t_step, t_end] of each flag is read. The flag must be up at t_step. A size is held when it was
+    stepped both ways and the flag never fell, and lost when any of its steps dropped the flag. A
+    step that kept the flag relocks in zero time, and one whose flag did not rise again by t_end
+    leaves the relock time at None.
+    """
+    outcomes = []
+    for entry in steps:
+        try:
+            size, time, flag, t_step, t_end = entry
+            size, t_step, t_end = float(size), float(t_step), float(t_end)
+            time = np.asarray(time, dtype=float)
+            flag = np.asarray(flag, dtype=float)
+        except (TypeError, ValueError):
+            raise ModelError(f"a supply step is not (size_mv, time, flag, t_step, t_end): {entry!r:.80}") from None
+        if size == 0 or not all(math.isfinite(value) for value in (size, t_step, t_end)):
+            raise ModelError(f"supply step of {size!r} mV at {t_step!r} s is not a step")
+        if time.ndim != 1 or flag.shape != time.shape or time.size < 2:
+            raise ModelError(f"{size:+g} mV step: time and flag must be 1-D arrays of equal length")
+        if not (np.all(np.isfinite(time)) and np.all(np.isfinite(flag))):
+            raise ModelError(f"{size:+g} mV step: time or flag holds a value that is not finite")
+        if np.any(np.diff(time) <= 0):
+            raise ModelError(f"{size:+g} mV step: time does not increase")
+        if not time[0] <= t_step < t_end <= time[-1]:
+            raise ModelError(f"{size:+g} mV step: {t_step!r} to {t_end!r} s lies outside the record")
+        inside = (time >= t_step) & (time <= t_end)
+        high = flag[inside] > vdd / 2
+        if not high[0]:
+            raise ModelError(f"{size:+g} mV step came with the lock flag down")
+        low = np.flatnonzero(~high)
+        if low.size == 0:
+            outcomes.append((size, False, 0.0))
+            continue
+        again = np.flatnonzero(high[low[0]:])
+        relock = float(time[inside][low[0] + again[0]] - t_step) if again.size else None
+        outcomes.append((size, True, relock))
+    if not outcomes:
+        raise ModelError("no supply steps")
+
+    sizes = sorted({abs(size) for size, _, _ in outcomes})
+    lost = [size for size in sizes if any(fell for step, fell, _ in outcomes if abs(step) == size)]
+    for size in sizes:
+        signs = {math.copysign(1, step) for step, _, _ in outcomes if abs(step) == size}
+        if size not in lost and len(signs) < 2:
+            raise ModelError(f"the {size:g} mV step held but was not made in both directions")
+    held = [size for size in sizes if size not in lost]
+    relock = None
+    if relock_mv is not None:
+        relocks = [(step, time) for step, _, time in outcomes if abs(step) == relock_mv]
+        if {math.copysign(1, step) for step, _ in relocks} != {-1.0, 1.0}:
+            raise ModelError(f"the {relock_mv:g} mV step for the relock time was not made in both directions")
+        times = [time for _, time in relocks]
+        relock = None if None in times else max(times)
+    return {
+        "held_mv": max(held) if held else 0.0,
+        "lost_mv": min(lost) if lost else None,
+        "relock_s": relock,
+        "fell": [(size, fell) for size, fell, _ in outcomes],
+    }
+
+
 # RUN FOLDER
 
 def prepare(run_dir):
@@ -297,7 +365,7 @@ def model_card(params, t_origin, strength_scaled=False):
         "f_nom": f_nom, "t_ref": T_REF, "t_origin": t_origin,
         "f_free": params.f_free_hz, "fine_ref": params.fine0, "fine_gain": params.fine_gain_hz,
         "band_ref": params.band, "band_period": params.band_period_s,
-        "vdd0": params.vdd, "supply_gain": params.supply_gain_hz_per_v, "vdd": params.vdd,
+        "vdd0": params.vdd, "supply_sens": params.supply_sens, "vdd": params.vdd,
         "strength_ref": params.strength, "strength_scaled": 1 if strength_scaled else 0,
         "pulse_sigma": PULSE_SIGMA, "divider_delay": params.divider_delay_s,
         "sample_offset": params.sample_offset_s, "kick_n": offsets.size,
@@ -418,11 +486,11 @@ def _plan(params, periods, step_s, step_after):
     return rises, tsams, arm, first, t_stop
 
 
-def _run(run_dir, params, start_error_s, periods, track, step_s=0.0, step_after=0, name="settle"):
+def _run(run_dir, params, start_error_s, periods, track, step_s=0.0, step_after=0, name="settle", supply_v=0.0):
     if not isinstance(params, Params):
         raise ModelError(f"params must be a Params, not {type(params).__name__}")
     params.validate()
-    for label, value in (("start error", start_error_s), ("step", step_s)):
+    for label, value in (("start error", start_error_s), ("step", step_s), ("supply offset", supply_v)):
         if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
             raise ModelError(f"{label} {value!r} is not a number")
     period = 1 / (params.n_word * F_REF)
@@ -435,7 +503,8 @@ def _run(run_dir, params, start_error_s, periods, track, step_s=0.0, step_after=
 
     # phase origin: the ring leads node 0 of the first injection's tsam by start_error_s
     armed = rises[arm] + T_REF / 2 + BRIDGE_DELAY + LOGIC_DELAY + RUN_DELAY + DAC_EDGE / 2
-    lead_at_first = (params.f_free_hz - f_nom) / f_nom * (tsams[first] - armed)
+    f_run = params.f_free_hz * (1 + params.supply_sens * supply_v / vdd)
+    lead_at_first = (f_run - f_nom) / f_nom * (tsams[first] - armed)
     t_origin = tsams[first] - start_error_s + lead_at_first
 
     plusargs = {"fcw": int(round(params.n_word * 2 ** FRACTION_BITS)), "manual": 1, "band": params.band,
@@ -444,7 +513,7 @@ def _run(run_dir, params, start_error_s, periods, track, step_s=0.0, step_after=
     text += deck.reference(vdd, rises, t_stop)
     text += tsam_timing(tsams, t_stop)
     text += logic(params, plusargs, rises[arm] + ENABLE_AFTER_ARM)
-    text += f"vsense vsense 0 {vdd}\n"
+    text += f"vsense vsense 0 {vdd + supply_v:.9g}\n"
     text += ring_instance()
     text += model_card(params, t_origin)
     vectors = ["v(inj_en)", "v(run)", "v(inj_error)", "v(lead)", "v(pre1)", "v(spre0)", "v(spre1)", "v(snap0)",
@@ -489,10 +558,11 @@ def _results(wave, params, tsams, first, periods, cpu, name):
             "time": t, "lead": wave["v(lead)"] * 1e-12}
 
 
-def settling_run(run_dir, params, start_error_s, periods=100, track=True):
+def settling_run(run_dir, params, start_error_s, periods=100, track=True, supply_v=0.0):
     """The model with the logic in manual mode from start_error_s at the first injection, for periods
-    reference periods; the error (s) at each injection is positive when the ring is early."""
-    return _run(run_dir, params, start_error_s, periods, track, name="settle")
+    reference periods, the ring's supply supply_v from vdd; the error (s) at each injection is
+    positive when the ring is early."""
+    return _run(run_dir, params, start_error_s, periods, track, name="settle", supply_v=supply_v)
 
 
 def step_run(run_dir, params, step_s, periods=22, step_after=2):
@@ -504,7 +574,26 @@ def step_run(run_dir, params, step_s, periods=22, step_after=2):
                 step_after=int(step_after), name="step")
 
 
-def _sequencer_run(run_dir, params, word, duration_s, selftest, vectors, stop_when, name):
+def supply_source(vdd, steps, t_stop, arm_at=None):
+    """Supply of the ring model: vdd, moved to vdd + level at each (time, level) of steps over SUPPLY_EDGE.
+    With arm_at, supply_arm rises there for a stop condition."""
+    points = [(0.0, vdd)]
+    for time, level in steps:
+        if not (math.isfinite(time) and math.isfinite(level)) or abs(level) >= 0.1 * vdd:
+            raise ModelError(f"supply step ({time!r}, {level!r}) is not a small move of vdd")
+        if time <= points[-1][0] or time + SUPPLY_EDGE >= t_stop:
+            raise ModelError(f"supply step at {time:.4e} s is not after the last one and inside the run")
+        points += [(time, points[-1][1]), (time + SUPPLY_EDGE, vdd + level)]
+    points.append((t_stop, points[-1][1]))
+    text = f"vsense vsense 0 {_pwl(points)}\n"
+    if arm_at is not None:
+        if not 0 < arm_at < t_stop:
+            raise ModelError(f"stop armed at {arm_at!r} s, outside the run")
+        text += f"vsupply_arm supply_arm 0 {_pwl([(0.0, 0.0), (arm_at, 0.0), (arm_at + 1e-12, 1.0), (t_stop, 1.0)])}\n"
+    return text
+
+
+def _sequencer_run(run_dir, params, word, duration_s, selftest, vectors, stop_when, name, supply=(), arm_at=None):
     if not isinstance(params, Params):
         raise ModelError(f"params must be a Params, not {type(params).__name__}")
     params = replace(params, n_word=word)
@@ -523,7 +612,7 @@ def _sequencer_run(run_dir, params, word, duration_s, selftest, vectors, stop_wh
     text += deck.reference(vdd, rises, t_stop)
     text += tsam_timing(tsams, t_stop)
     text += logic(params, plusargs, RESET_UNTIL + 0.1e-9, run_from_start=True)
-    text += f"vsense vsense 0 {vdd}\n"
+    text += supply_source(vdd, supply, t_stop, arm_at)
     text += ring_instance()
     text += model_card(params, 0.0, strength_scaled=True)
     text += control(f"{name}.txt", vectors, t_stop, record, vdd, stop_when=stop_when)
@@ -569,6 +658,23 @@ def cold_start_run(run_dir, params, word, duration_s, stop_at_lock=True):
         "injecting": np.interp(rises, t, wave["v(inj_en)"]) > vdd / 2,
         "cpu_s": cpu, "time": t, "wave": wave,
     }
+
+
+def supply_step_run(run_dir, params, word, steps, duration_s, stop_when=None, arm_at=None):
+    """The whole sequencer from reset at the given word, with the supply moved as steps gives
+    (time, volts from vdd), for duration_s or until stop_when. The condition may name
+    v(supply_arm), which rises at arm_at.
+
+    Returns the time, the lock flag and the supply seen by the ring, with the CPU seconds.
+    """
+    vectors = ["v(flag_lock)", "v(flag_lol)", "v(vsense)", "band_code", "fine_code"]
+    wave, cpu, _, t_stop = _sequencer_run(run_dir, params, word, duration_s, False, vectors, stop_when,
+                                          "supply", supply=steps, arm_at=arm_at)
+    t = wave["time"]
+    if stop_when is None and t[-1] < t_stop * (1 - 1e-6):
+        raise ModelError(f"supply run: analysis stopped at {t[-1]:.4e} s of {t_stop:.4e} s")
+    return {"time": t, "lock": wave["v(flag_lock)"], "supply": wave["v(vsense)"], "band": wave["band_code"],
+            "fine": wave["fine_code"], "t_stop": t_stop, "cpu_s": cpu}
 
 
 def self_test_run(run_dir, params, word, duration_s):

@@ -42,7 +42,7 @@ module ring_phase(tdelta, window, run, inj_en,
   parameter real band_ref = 12;
   parameter real band_period = 0;             // s of ring period per band code
   parameter real vdd0 = 0.7;
-  parameter real supply_gain = 0;             // Hz per V on vsense
+  parameter real supply_sens = 0;             // fraction of frequency per fraction of vdd0 on vsense
   parameter real vdd = 0.7;                   // logic level of every code input
 
   // INJECTION
@@ -155,7 +155,7 @@ module ring_phase(tdelta, window, run, inj_en,
     scale = (strength_scaled != 0 && strength_ref > 0) ? strength / strength_ref : 1;
     // The banks add capacitance, so the period is taken as linear in both codes.
     freq = 1 / (1 / f_free - fine_gain / (f_free * f_free) * (fine - fine_ref) + band_period * (band - band_ref))
-           + supply_gain * (V(vsense) - vdd0);
+           * (1 + supply_sens * (V(vsense) - vdd0) / vdd0);
     run_level = min(max(V(run) / vdd, 0), 1);
     inj_level = min(max(V(inj_en) / vdd, 0), 1);
     sel_level[0] = V(sel0) / vdd;

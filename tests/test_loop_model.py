@@ -110,6 +110,46 @@ def test_sample_offset_of_a_quarter_period_fails():
         linear_params(sample_offset_s=70e-12)
 
 
+# SUPPLY
+
+def test_supply_offset_moves_the_ring_as_a_frequency_offset(tmp_path):
+    # 0.1 mV at 1.3 %/% moves 4 GHz by 0.743 MHz, which must settle as that offset does
+    sens, supply = 1.3, 0.1e-3
+    shift = WORD_HZ * sens * supply / 0.7
+    supplied = settling_run(tmp_path / "supplied", linear_params(f_free_hz=WORD_HZ, supply_sens=sens), START,
+                            periods=30, track=False, supply_v=supply)["error"]
+    offset = settling_run(tmp_path / "offset", linear_params(f_free_hz=WORD_HZ + shift), START,
+                          periods=30, track=False)["error"]
+    assert supplied == pytest.approx(offset, abs=0.02e-12)
+    assert supplied[-1] == pytest.approx(shift / WORD_HZ * 4e-9 / BETA, rel=0.05)
+
+
+def test_supply_without_sensitivity_does_nothing(tmp_path):
+    params = linear_params()
+    moved = settling_run(tmp_path / "moved", params, START, periods=10, track=False, supply_v=5e-3)["error"]
+    still = settling_run(tmp_path / "still", params, START, periods=10, track=False)["error"]
+    assert moved == pytest.approx(still, abs=1e-15)
+
+
+def test_supply_source_steps_and_holds():
+    text = loop_model.supply_source(0.7, [(1e-6, 7e-3), (2e-6, 0.0)], 3e-6)
+    values = [float(x) for x in text[text.index("PWL(") + 4:text.rindex(")")].split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == pytest.approx([0, 1e-6, 1.0001e-6, 2e-6, 2.0001e-6, 3e-6], rel=1e-9)
+    assert levels == pytest.approx([0.7, 0.7, 0.707, 0.707, 0.7, 0.7])
+
+
+@pytest.mark.parametrize("steps", [
+    [(1e-6, 0.1)],
+    [(2e-6, 1e-3), (1e-6, 0.0)],
+    [(3e-6, 1e-3)],
+    [(1e-6, math.nan)],
+])
+def test_garbled_supply_steps_fail(steps):
+    with pytest.raises(ModelError):
+        loop_model.supply_source(0.7, steps, 3e-6)
+
+
 # PARAMETERS
 
 def test_missing_parameter_fails():
@@ -132,6 +172,10 @@ def test_missing_parameter_fails():
     {"kick_s": ["a"] * 9},
     {"kick_offsets_s": [x * 1e-12 for x in (-60, -45, -30, 0, -15, 15, 30, 45, 60)]},
     {"kick_offsets_s": [x * 1e-12 for x in (-130, -45, -30, -15, 0, 15, 30, 45, 60)]},
+    {"supply_sens": -0.5},
+    {"supply_sens": 128.0},
+    {"supply_sens": math.nan},
+    {"supply_sens": "1.3"},
 ])
 def test_garbled_parameter_fails(changes):
     with pytest.raises(ModelError):
