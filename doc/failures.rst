@@ -329,3 +329,17 @@ Retime fault not seen by the select bench
   Project rows judge the smallest scheduled gate pulse area and any missing or misrouted pulse,
   and the fault is aimed at the area (19.8 % at tt, 64.9 % at ss, 4.8 % at ff with the fault,
   95.2 % or more without).
+
+Fine DAC step at the major carry with the doubled wire load
+-----------------------------------------------------------
+
+- Symptom: with the ring's wire loads doubled, the loop bench's trim at ff (band 23) read
+  4.0010 GHz at fine 127 and 3.9943 GHz at fine 128, a step of 9.5 LSB.
+- Cause: each bank capacitor changes the node by C^2/(C + Cp). Doubling the plate's wire load
+  raised Cp from about 0.16 to 0.31 fF on the small fine bits, which shrank their steps by up to
+  37 %, while the large bits hardly moved. The coarse LSB shrank by 3 % against the MSB for the
+  same reason.
+- Fix: every coarse and fine capacitor was resized to keep its on-to-off change with the new Cp.
+  That first pass left the MSB 1 to 2 LSB short (fine 128 ran faster than 127 at ff), so bits 6
+  and 7 were raised a further 1.3 and 1.8 % from ring runs at tt and ff. The major-carry steps now
+  read 0.3 to 1.6 LSB at both corners (run D, below the table in the README).
