@@ -40,6 +40,7 @@ CURVE_PS = [-30, -20, -10, 0, 10, 20, 30]
 CURVE_AIM_PS = [-38, -20, -10, 0, 10, 20, 38]  # the ends land within about 6 ps of their aim
 SPAN_JUDGED = 30e-12
 NEAR = 3e-12                 # beta points either side of the zero at the nominal code
+ZERO_FIT = 6e-12             # the slope is fitted over this much either side of the zero
 OTHER = 4e-12                # beta points at the other codes
 CODE0 = 2e-12                # code 0 points, which also place the sampler's decision
 QUIET_SPREAD = 8e-12         # quiet edges either side of the sampler's decision
@@ -175,8 +176,8 @@ def kicks_from_phases(before, times, period, quiet, snaps):
     return step - terms @ fit
 
 
-def zero_and_slope(errors, kicks, fit):
-    """Kick zero (e) and slope from the points within fit of the only sign change."""
+def zero_crossing(errors, kicks):
+    """e where the kick changes sign from positive to negative, between the two points either side."""
     order = np.argsort(errors)
     errors = np.asarray(errors, dtype=float)[order]
     kicks = np.asarray(kicks, dtype=float)[order]
@@ -184,7 +185,20 @@ def zero_and_slope(errors, kicks, fit):
     if change.size != 1:
         raise MeasureError(f"the kick changes sign from positive to negative {change.size} times")
     i = change[0]
-    guess = errors[i] - kicks[i] * (errors[i + 1] - errors[i]) / (kicks[i + 1] - kicks[i])
+    return errors[i] - kicks[i] * (errors[i + 1] - errors[i]) / (kicks[i + 1] - kicks[i])
+
+
+def near_zero(errors, kicks, fit):
+    """Number of points within fit of the kick zero."""
+    guess = zero_crossing(errors, kicks)
+    return int(np.sum(np.abs(np.asarray(errors, dtype=float) - guess) <= fit))
+
+
+def zero_and_slope(errors, kicks, fit):
+    """Kick zero (e) and slope from the points within fit of the only sign change."""
+    guess = zero_crossing(errors, kicks)
+    errors = np.asarray(errors, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
     near = np.abs(errors - guess) <= fit
     if near.sum() < 2:
         raise MeasureError("fewer than two points near the kick zero")
@@ -385,12 +399,31 @@ def main():
     simulated += result["t_stop"]
     errors, kicks, snaps, codes, enabled = (result[k] for k in ("errors", "kicks", "snaps", "codes", "enabled"))
 
+    # A zero far from the guess (ss at -40 C put it near -21 ps) leaves too few points for the
+    # slope, so a second run places two more either side of the zero that the first one found.
+    nominal = enabled & (codes == strength)
+    if near_zero(errors[nominal], kicks[nominal], ZERO_FIT) < 2:
+        zero = zero_crossing(errors[nominal], kicks[nominal])
+        log(f"kick zero near {zero * 1e12:.1f} ps, refined by a second run")
+        start, cpu = pilot(env, band, fine)
+        cpu_total += cpu
+        kick_cpu += cpu
+        simulated += start["t_stop"]
+        refine = Plan([(zero - NEAR, strength, True), (zero + NEAR, strength, True)])
+        extra, cpu = kick_run(env, band, fine, refine, start, tag="refined")
+        cpu_total += cpu
+        kick_cpu += cpu
+        simulated += extra["t_stop"]
+        errors, kicks, snaps, codes, enabled, peaks = (
+            np.concatenate([result[k], extra[k]]) for k in ("errors", "kicks", "snaps", "codes", "enabled", "peaks"))
+        result = dict(result, peaks=peaks)
+
     log("code  e_ps  kick_ps  snap")
     for e, k, s, c, on in zip(errors, kicks, snaps, codes, enabled):
         log(f"{c if on else '-':>4} {e * 1e12:7.2f} {k * 1e12:8.3f} {int(s)}")
 
     nominal = enabled & (codes == strength)
-    zero, slope = zero_and_slope(errors[nominal], kicks[nominal], 6e-12)
+    zero, slope = zero_and_slope(errors[nominal], kicks[nominal], ZERO_FIT)
     # edges with injection off are sampler decisions too, and narrow the gap
     flip, gap = decision_flip(errors, snaps, enabled)
     order = np.argsort(errors[nominal])

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches.kick import (decision_flip, frequency_shift, kicks_from_phases, restoring_everywhere, sampler_flip,
-                          zero_and_slope)
+                          zero_and_slope, zero_crossing, near_zero)
 from tools.measure_error import MeasureError
 
 PERIOD = 250e-12
@@ -118,3 +118,23 @@ def test_decision_flip_leaves_out_quiet_edges_that_disagree():
     flip, gap = decision_flip(errors, snaps, enabled)
     assert flip == pytest.approx(-6e-12) and gap == pytest.approx(4e-12)
     assert decision_flip(errors, np.array([0, 0, 0, 1, 1]), enabled)[0] == pytest.approx(-6e-12)
+
+
+def test_zero_crossing_between_the_points_either_side():
+    errors = np.array([-30e-12, -20e-12, -10e-12, 0.0])
+    kicks = np.array([2e-12, 1e-12, -1e-12, -2e-12])
+    assert zero_crossing(errors, kicks) == pytest.approx(-15e-12, abs=1e-15)
+    assert zero_crossing(errors[::-1], kicks[::-1]) == pytest.approx(-15e-12, abs=1e-15)
+
+
+def test_near_zero_counts_points_within_the_fit():
+    errors = np.array([-35e-12, -19.6e-12, -14.7e-12, -1e-12])
+    kicks = np.array([1.78e-12, -0.26e-12, -0.9e-12, -1.5e-12])
+    # the zero lies near -21.7 ps, so only the point at -19.6 ps is within 6 ps of it
+    assert near_zero(errors, kicks, 6e-12) == 1
+    assert near_zero(errors, kicks, 8e-12) == 2
+
+
+def test_zero_crossing_without_a_sign_change_fails():
+    with pytest.raises(MeasureError):
+        zero_crossing(np.array([-1e-12, 1e-12]), np.array([-1e-12, -2e-12]))
