@@ -1,0 +1,503 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+# A script's own folder comes first on the path, where benches/select.py would hide the
+# standard module that subprocess needs, so the project root takes its place.
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[0] = str(ROOT)
+
+import argparse  # noqa: E402
+import re  # noqa: E402
+import resource  # noqa: E402
+import subprocess  # noqa: E402
+
+import numpy as np  # noqa: E402
+
+from benches import deck  # noqa: E402
+from benches.deck import BenchError, F_REF  # noqa: E402
+from tools import phase_noise as pn  # noqa: E402
+from tools.edges import crossings, crossings_diff  # noqa: E402
+from tools.measure_error import MeasureError  # noqa: E402
+from tools.waveform import read_wrdata  # noqa: E402
+
+F_OUT = 4.0e9
+BAND = (10e3, 125e6)
+BINS = 400
+T_STEP_MAX = 2e-12           # as every ring run of the loop bench
+
+# KICK RUN
+KICKS = 20
+KICK_CHARGE = 3e-15          # about 5 % of the node's charge swing, so the shift stays linear
+KICK_WIDTH = 3e-12
+KICK_START = 1.6e-9          # the bank plates settle after start-up, so the period creeps for about 2 ns
+SETTLE = 0.55                # periods left out after a kick while the amplitude recovers
+STEP_CURRENT = 50e-6         # DC current into vddr for the mean supply-node sensitivity
+BIAS_POINTS = 16
+
+# NOISE ANALYSIS
+F_FLICKER = 1e6              # flicker coefficient read at this offset
+NOISE_OPTIONS = "method=trap"    # KLU breaks .noise, so these decks keep the default solver
+
+# REFERENCE PATH RUN
+REF_RISES = [0.6e-9]             # after the start from rest has settled
+REF_AFTER = 0.7e-9
+REFBUF_NODES = ["xrefbuf.gate", "xrefbuf.drive", "refbn", "refb"]
+INJGEN_NODES = (["xinjgen.refn"] + [f"xinjgen.{side}{stage}" for stage in range(1, 5) for side in "ab"]
+                + ["xinjgen.fire", "pulse"])
+OUTBUF_NODES = ["xtop.xoutbuf.ph0b", "xtop.xoutbuf.ph4b", "xtop.xoutbuf.early", "xtop.xoutbuf.late", "clkout"]
+
+
+def cpu_of(start):
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime)
+
+
+def level_codes(vdd, band, fine):
+    lines = []
+    for i, bit in enumerate(deck.bits(band, 5)):
+        lines.append(f"vband{i} band{i} 0 {vdd if bit else 0}")
+    for i, bit in enumerate(deck.bits(fine, 8)):
+        lines.append(f"vfine{i} fine{i} 0 {vdd if bit else 0}")
+    return lines
+
+
+# IMPULSE SENSITIVITY
+
+def kick_schedule(period):
+    """Kick centroids that walk once through the cycle, a little over two periods apart."""
+    spacing = (2 + 1 / KICKS) * period
+    kicks = KICK_START + spacing * np.arange(KICKS)
+    bias_from = kicks[-1] + SETTLE * period
+    step = kicks[-1] + 2.8 * period
+    return kicks, bias_from, step, step + 2.0 * period
+
+
+def kick_run(env, band, fine):
+    run = env["dir"]
+    vdd = env["vdd"]
+    period = 1 / F_OUT
+    kicks, bias_from, step, t_stop = kick_schedule(period)
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = ["0 0"]
+    for centre in kicks:
+        points += [f"{centre - KICK_WIDTH / 2:.6e} 0", f"{centre:.6e} {peak:.6e}", f"{centre + KICK_WIDTH / 2:.6e} 0"]
+    vectors = ([f"v(xtop.ph{k})" for k in range(8)] + ["v(xtop.xring.vddr)"]
+               + [f"v({node})" for node in OUTBUF_NODES])
+    wr = run / "noise_kicks.txt"
+    text = deck.deck_head(env, f"ring impulse sensitivity at band {band} fine {fine}")
+    text += deck.top_instance()
+    text += deck.reference(vdd, [], t_stop)
+    text += deck.static_codes(vdd, band, fine, 0)
+    text += deck.ring_kick(vdd, band, fine)
+    text += "* KICKS\n"
+    text += "ikick 0 xtop.ph0 PWL(" + " ".join(points) + ")\n"
+    text += f"istep 0 xtop.xring.vddr PWL(0 0 {step - 10e-12:.6e} 0 {step + 10e-12:.6e} {STEP_CURRENT:.4e})\n"
+    text += deck.control(wr, vectors, t_stop, T_STEP_MAX)
+    path = run / "noise_kicks.sp"
+    path.write_text(text)
+    wave, cpu = deck.ngspice(path, run / "noise_kicks.log", t_stop, wr)
+    result = kick_figures(wave, vectors, kicks, bias_from, step, period)
+    result["cpu"] = cpu
+    return result
+
+
+def kick_figures(wave, vectors, kicks, bias_from, step, period):
+    time = wave["time"]
+    rises = crossings_diff(time, wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "rise")
+    falls = crossings_diff(time, wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "fall")
+    start = KICK_START - 3 * period
+    rises = rises[rises > start]
+    falls = falls[falls > start]
+    charges = np.full(KICKS, KICK_CHARGE)
+    phases, isf, fitted, change = pn.isf_from_edges(rises, falls, kicks, charges, SETTLE * period, step)
+    gap = np.max(np.diff(np.sort(np.concatenate([phases, phases[:1] + 1]))))
+    if gap > 3 / KICKS:
+        raise BenchError(f"the kicks leave {gap:.2f} of the cycle unsampled (ring period "
+                         f"{fitted * 1e12:.2f} ps against {period * 1e12:.2f} ps planned)")
+    mean_vddr = change / (fitted * STEP_CURRENT)
+
+    # bias points over one clean cycle after the last kick
+    after = rises[rises > bias_from]
+    if after.size < 2 or after[1] > step:
+        raise BenchError("no whole clean cycle between the last kick and the supply step")
+    times = after[0] + fitted * np.arange(BIAS_POINTS) / BIAS_POINTS
+    bias = {name[2:-1]: np.interp(times, time, wave[name]) for name in vectors}
+    outbuf = {name[2:-1]: wave[name] for name in vectors}
+    return {"phases": phases, "isf": isf, "period": fitted, "mean_vddr": mean_vddr, "bias": bias,
+            "time": time, "wave": outbuf, "cycle": (after[0], after[1])}
+
+
+# NOISE DECKS
+
+def run_noise_deck(path):
+    """Runs a .noise deck and returns its per-generator table, its printed lines and CPU seconds."""
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log_path = path.with_suffix(".log")
+    with open(log_path, "w") as log_file:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=log_file,
+                                stderr=subprocess.STDOUT)
+    cpu = cpu_of(start)
+    log = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode}, see {log_path}")
+    for pattern in (r"\berror\b", r"aborted", r"no such plot", r"not found", r"solution failed", r"could not be simulated"):
+        match = re.search(pattern, log, re.IGNORECASE)
+        if match:
+            line = log[log.rfind("\n", 0, match.start()) + 1:log.find("\n", match.end())]
+            raise BenchError(f"ngspice reported '{line.strip()}', see {log_path}")
+    table = pn.read_noise_table(path.with_suffix(".txt"))
+    return table, log, cpu
+
+
+def noise_control(output, source, table):
+    return "\n".join([
+        ".control",
+        f"noise v({output}) {source} lin 2 {F_FLICKER:.4e} {F_OUT:.4e} 1",
+        "setplot noise1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"wrdata {table} all",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def white_and_flicker(table, generator, weight, deck_name):
+    total = table.get(f"onoise_{generator}")
+    flicker = table.get(f"onoise_{generator}_1overf")
+    if total is None or flicker is None:
+        raise BenchError(f"{deck_name}: no noise of {generator}")
+    # rows: F_FLICKER, then F_OUT; densities are V/sqrt(Hz) of 1 ohm per ampere
+    white = max(total[1] ** 2 - flicker[1] ** 2, 0.0) / weight ** 2
+    return white, flicker[0] ** 2 * F_FLICKER / weight ** 2
+
+
+# RING DEVICES
+
+def ring_devices(netlist):
+    """(name, drain, source) of every device and resistor of the ring subcircuit."""
+    inside = False
+    devices = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "ring"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "NnRr":
+            devices.append((words[0], words[1], words[3] if words[0][0] in "Nn" else words[2]))
+    if not any(name.lower() == "nheader" for name, _, _ in devices):
+        raise BenchError("the ring subcircuit has no header device")
+    return devices
+
+
+def ring_node(net):
+    """Phase index whose node takes a device's current, 'vddr', or None for a held supply."""
+    match = re.fullmatch(r"ph(\d)", net) or re.fullmatch(r"[bf](\d)_\d", net)
+    if match:
+        return int(match.group(1))
+    return "vddr" if net == "vddr" else None
+
+
+def ring_noise(env, band, fine, bias, period_phases, isf, mean_vddr, log):
+    run = env["dir"]
+    vdd = env["vdd"]
+    devices = ring_devices(env["netlist"])
+    weights = {None: 0, "vddr": 2}
+
+    def weight(net):
+        node = ring_node(net)
+        return weights.get(node, 1) if not isinstance(node, int) else 1
+
+    def sensitivity(net, phase):
+        node = ring_node(net)
+        if node is None:
+            return 0.0
+        if node == "vddr":
+            return mean_vddr
+        # node k runs k/8 of a period behind ph0 (ph0, ph5, ph2, ph7, ph4, ph1, ph6, ph3 in turn)
+        return float(pn.periodic_interp(period_phases, isf, phase - node / 8))
+
+    kept = [(name, drain, source) for name, drain, source in devices if weight(drain) != weight(source)]
+    shape = (len(kept), BIAS_POINTS)
+    gains, whites, flickers = np.zeros(shape), np.zeros(shape), np.zeros(shape)
+    cpu = 0.0
+    for point in range(BIAS_POINTS):
+        phase = point / BIAS_POINTS
+        lines = [f"* ring noise at bias point {point} of {BIAS_POINTS}", env["header"], env["netlist"],
+                 f".option {NOISE_OPTIONS}", f"vdda vdda 0 dc {vdd} ac 1",
+                 "xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3 band4",
+                 "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 vdda 0 ring"]
+        lines += level_codes(vdd, band, fine)
+        lines += [f"vf{k} ph{k} 0 dc {bias[f'xtop.ph{k}'][point]:.6f}" for k in range(8)]
+        lines.append(f"vfr xring.vddr 0 dc {bias['xtop.xring.vddr'][point]:.6f}")
+        # the output sums the held currents: a phase node counts once and vddr twice, so that a
+        # stage device from vddr to a phase node still shows
+        lines.append("hsum0 sum1 0 vf0 1")
+        lines += [f"hsum{k} sum{k + 1} sum{k} vf{k} 1" for k in range(1, 8)]
+        lines.append("hsumr sum9 sum8 vfr 2")
+        name = f"noise_ring_{point:02d}"
+        lines.append(noise_control("sum9", "vdda", f"{name}.txt"))
+        path = run / f"{name}.sp"
+        path.write_text("\n".join(lines))
+        table, _, seconds = run_noise_deck(path)
+        cpu += seconds
+        for row, (device, drain, source) in enumerate(kept):
+            generator = f"{device[0].lower()}.xring.{device.lower()}"
+            white, flicker = white_and_flicker(table, generator, weight(drain) - weight(source), name)
+            whites[row, point] = white
+            flickers[row, point] = flicker
+            gains[row, point] = sensitivity(drain, phase) - sensitivity(source, phase)
+
+    header = np.array([device.lower() == "nheader" for device, _, _ in kept])
+    ring_sums = pn.cyclostationary(gains[~header], whites[~header], flickers[~header])
+    header_sums = pn.cyclostationary(gains[header], whites[header], flickers[header])
+    log(f"ring devices: white {ring_sums[0]:.4e} s^2/Hz, flicker {ring_sums[1]:.4e} s^2 "
+        f"({len(kept) - 1} devices and resistors over {BIAS_POINTS} bias points)")
+    log(f"header: white {header_sums[0]:.4e} s^2/Hz, flicker {header_sums[1]:.4e} s^2")
+    return ring_sums, header_sums, cpu
+
+
+# SWITCHING EDGES
+
+def source_name(node):
+    return re.sub(r"\W", "_", node)
+
+
+def edge_noise(env, tag, instance_lines, forced, measured, node_waves, time, window, rate, source, log):
+    """Timing PSD terms of every crossing of the listed nodes inside window, one .noise deck each."""
+    run = env["dir"]
+    vdd = env["vdd"]
+    terms = []
+    cpu = 0.0
+    inside = (time >= window[0] - 0.3e-9) & (time <= window[1] + 0.1e-9)
+    for node in measured:
+        wave = node_waves[node]
+        low, high = float(np.min(wave[inside])), float(np.max(wave[inside]))
+        swing = high - low
+        if swing < 0.2 * vdd:
+            continue
+        middle = (low + high) / 2
+        edges = np.concatenate([crossings(time, wave, middle, "rise"), crossings(time, wave, middle, "fall")])
+        for count, at in enumerate(sorted(edges[(edges >= window[0]) & (edges <= window[1])])):
+            slope = abs(float(np.interp(at + 1e-12, time, wave) - np.interp(at - 1e-12, time, wave)) / 2e-12)
+            if slope == 0:
+                raise BenchError(f"{node} crosses with no slope at {at:.4e} s")
+            held = {other: float(np.interp(at, time, node_waves[other])) for other in forced}
+            held[node] = middle
+            safe = source_name(node)
+            name = f"noise_{tag}_{safe}_{count}"
+            lines = [f"* {tag} noise at the crossing of {node}", env["header"], env["netlist"],
+                     f".option {NOISE_OPTIONS}"] + instance_lines
+            lines += [f"vf_{source_name(other)} {other} 0 dc {value:.6f}" for other, value in held.items()]
+            lines.append(f"hout out 0 vf_{safe} 1")
+            control = noise_control("out", source, f"{name}.txt")
+            control = control.replace(".control\n", f".control\nop\nprint i(vf_{safe})\n", 1)
+            lines.append(control)
+            path = run / f"{name}.sp"
+            path.write_text("\n".join(lines))
+            table, printed, seconds = run_noise_deck(path)
+            cpu += seconds
+            found = re.search(rf"i\(vf_{safe}\)\s*=\s*(\S+)", printed, re.IGNORECASE)
+            if not found:
+                raise BenchError(f"{name}: no held current printed")
+            current = float(found.group(1))
+            total = table.get("onoise_spectrum")
+            if total is None:
+                raise BenchError(f"{name}: no output noise")
+            flicker_parts = [values for key, values in table.items() if key.endswith("_1overf")]
+            flicker = sum(values[0] ** 2 for values in flicker_parts) * F_FLICKER
+            white = max(total[1] ** 2 - sum(values[1] ** 2 for values in flicker_parts), 0.0)
+            terms.append((node, swing / slope, current, white, flicker, rate))
+            log(f"{tag} {node} at {at * 1e12:.1f} ps: window {swing / slope * 1e12:.1f} ps, "
+                f"current {current * 1e6:.1f} uA, white {white:.3e} A^2/Hz, flicker {flicker:.3e} A^2")
+    if not terms:
+        raise BenchError(f"no {tag} node crosses inside its window")
+    return terms, cpu
+
+
+def reference_path(env, band, strength, log):
+    run = env["dir"]
+    vdd = env["vdd"]
+    t_stop = REF_RISES[-1] + REF_AFTER
+    sel = ([f"vsel0 sel0 0 {vdd}"] + [f"vsel{k} sel{k} 0 0" for k in range(1, 8)]
+           + [f"vselb0 selb0 0 0"] + [f"vselb{k} selb{k} 0 {vdd}" for k in range(1, 8)])
+    codes = [f"vstr{i} str{i} 0 {vdd if bit else 0}" for i, bit in enumerate(deck.bits(strength, 4))]
+    codes += [f"vband{i} band{i} 0 {vdd if bit else 0}" for i, bit in enumerate(deck.bits(band, 5))]
+    blocks = [
+        "xrefbuf ref vddd refb refbn vddd 0 refbuf",
+        "xinjgen refb vdda str0 str1 str2 str3 band0 band1 band2 band3 band4 pulse tsam vdda 0 injgen",
+        "xgating pulse sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7",
+        "+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 ig0 ig1 ig2 ig3 ig4 ig5 ig6 ig7 vdda 0 gating",
+        "xinjector ig0 ig1 ig2 ig3 ig4 ig5 ig6 ig7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 injector",
+    ]
+    # The ring's nodes sit at mid-rail, where the injected pair crosses in lock.
+    ring = [f"vph{k} ph{k} 0 {vdd / 2:.4f}" for k in range(8)]
+    plates = [f"xinjgen.{side}{stage}_{bit}" for bit in range(5) if not (band >> bit) & 1
+              for side in "ab" for stage in range(1, 5)]
+    nodes = REFBUF_NODES + INJGEN_NODES
+    wr = run / "noise_reference.txt"
+    text = deck.deck_head(env, "reference path edge for its timing noise")
+    text += "\n".join(["* BLOCKS"] + blocks + sel + codes + ring) + "\n"
+    text += deck.reference(vdd, REF_RISES, t_stop)
+    text += f".ic v(vdda)={vdd} v(vddd)={vdd} " + " ".join(f"v({plate})={vdd}" for plate in plates) + "\n"
+    text += deck.control(wr, ["v(ref)"] + [f"v({node})" for node in nodes], t_stop, T_STEP_MAX)
+    path = run / "noise_reference.sp"
+    path.write_text(text)
+    wave, cpu = deck.ngspice(path, run / "noise_reference.log", t_stop, wr)
+    time = wave["time"]
+    waves = {node: wave[f"v({node})"] for node in nodes}
+    waves["ref"] = wave["v(ref)"]
+    refs = crossings(time, waves["ref"], vdd / 2, "rise")
+    refs = refs[refs > REF_RISES[-1] - 0.1e-9]
+    pulse = waves["pulse"]
+    if refs.size != 1 or np.max(pulse[time > refs[0]]) < 0.2 * vdd:
+        raise BenchError("the reference path gave no injection pulse on the measured edge")
+    late = time > refs[0]
+    peak_at = time[late][np.argmax(pulse[late])]
+    ends = crossings(time, pulse, np.max(pulse[late]) / 2, "fall")
+    ends = ends[ends > peak_at]
+    if ends.size == 0:
+        raise BenchError("the injection pulse does not end inside the run")
+    window = (refs[0] - 20e-12, ends[0] + 5e-12)
+
+    instance = [f"vsupa vdda 0 dc {vdd} ac 1", f"vsupd vddd 0 dc {vdd}"]
+    instance += [line for line in blocks if not line.startswith("xretime")] + sel + codes + ring
+    # the reference source is a bench stimulus, so its node is held but not counted
+    terms, noise_cpu = edge_noise(env, "ref", instance, ["ref"] + nodes, nodes, waves, time, window, F_REF,
+                                  "vsupa", log)
+    return terms, cpu + noise_cpu
+
+
+def output_buffer(env, kicked, log):
+    vdd = env["vdd"]
+    time = kicked["time"]
+    waves = dict(kicked["wave"])
+    cycle_start, cycle_end = kicked["cycle"]
+    clock = waves["clkout"]
+    rises = crossings(time, clock, vdd / 2, "rise")
+    rises = rises[(rises > cycle_start) & (rises < cycle_end + kicked["period"])]
+    if rises.size == 0:
+        raise BenchError("clkout does not rise in the clean cycle")
+    window = (rises[0] - kicked["period"] / 2, rises[0] + 1e-12)
+    rename = {node: node.replace("xtop.", "") for node in OUTBUF_NODES}
+    rename.update({f"xtop.ph{k}": f"ph{k}" for k in range(8)})
+    waves = {rename[name]: values for name, values in waves.items() if name in rename}
+    instance = [f"vsupd vddd 0 dc {vdd} ac 1",
+                "xoutbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkout vddd 0 outbuf",
+                "cserial clkout 0 20f"]
+    measured = [rename[node] for node in OUTBUF_NODES]
+    forced = [f"ph{k}" for k in range(8)] + measured
+    # the ring's nodes are held at their waveforms, and their noise is the ring's own
+    return edge_noise(env, "outbuf", instance, forced, measured, waves, time, window, F_OUT, "vsupd", log)
+
+
+# BUDGET
+
+def budget(env, band, fine, beta, fine_gain_hz, log):
+    """Phase noise by source and integrated jitter at 4.0 GHz integer mode (model estimate)."""
+    from benches.loop import table_strength
+    run = env["dir"]
+    if not (run / "kitcells.sp").is_file() or not (run / ".spiceinit").is_file():
+        deck.prepare(run, logic=False)
+    cpu = 0.0
+
+    kicked = kick_run(env, band, fine)
+    cpu += kicked["cpu"]
+    order = np.argsort(kicked["phases"])
+    log("impulse sensitivity of ph0 (phase after its rising crossing: ps per fC): "
+        + ", ".join(f"{kicked['phases'][i]:.3f}: {kicked['isf'][i] * 1e-3:+.3f}" for i in order))
+    log(f"ring period {kicked['period'] * 1e12:.3f} ps, vddr mean sensitivity "
+        f"{kicked['mean_vddr'] * 1e-3:+.4f} ps per fC")
+    (ring_white, ring_flicker), (header_white, header_flicker), seconds = ring_noise(
+        env, band, fine, kicked["bias"], kicked["phases"], kicked["isf"], kicked["mean_vddr"], log)
+    cpu += seconds
+
+    strength = table_strength(run, band)
+    reference_terms, seconds = reference_path(env, band, strength, log)
+    cpu += seconds
+    outbuf_terms, seconds = output_buffer(env, kicked, log)
+    cpu += seconds
+
+    edges, offsets = pn.offset_bins(BAND[0], BAND[1], BINS)
+    high = pn.high_pass(offsets, beta, F_REF)
+    low = pn.low_pass(offsets, beta, F_REF)
+    densities = {
+        "ring": pn.free_timing_psd(ring_white, ring_flicker, offsets) * high,
+        "header": pn.free_timing_psd(header_white, header_flicker, offsets) * high,
+        "ref": sum(pn.edge_timing_psd(white, flicker, window, current, rate, offsets)
+                   for _, window, current, white, flicker, rate in reference_terms) * low,
+        "outbuf": sum(pn.edge_timing_psd(white, flicker, window, current, rate, offsets)
+                      for _, window, current, white, flicker, rate in outbuf_terms),
+    }
+
+    # tracker dither, the mean over where the word falls between two fine codes
+    lines = None
+    dither = []
+    for fraction in np.arange(16) / 16 + 1 / 32:
+        errors = pn.tracker_dither(beta, fine_gain_hz, F_OUT, F_REF, fraction, 1 << 14)
+        lines, density = pn.sequence_psd(errors, F_REF)
+        dither.append(density)
+    densities["dither"] = pn.rebin(lines, np.mean(dither, axis=0), edges)
+    densities["total"] = sum(densities.values())
+
+    figures = {"jitter_ps": pn.integrated_rms(edges, densities["total"]) * 1e12}
+    for name in ("ring", "header", "ref", "dither", "outbuf"):
+        figures[f"jitter_{name}_ps"] = pn.integrated_rms(edges, densities[name]) * 1e12
+    for offset in (1e5, 1e6, 1e7):
+        index = int(np.argmin(np.abs(offsets - offset)))
+        log(f"L({offset / 1e6:g} MHz): " + ", ".join(
+            f"{name} {float(pn.phase_noise_dbc(densities[name][index:index + 1], F_OUT)[0]):.1f}"
+            for name in densities) + " dBc/Hz")
+    free = pn.free_timing_psd(ring_white + header_white, ring_flicker + header_flicker, np.array([1e6]))
+    log(f"free-running ring L(1 MHz) {float(pn.phase_noise_dbc(free, F_OUT)[0]):.1f} dBc/Hz, "
+        f"high-pass corner {pn.high_pass_corner(beta, F_REF) / 1e6:.2f} MHz at beta {beta:.3f}")
+
+    columns = ["ring", "header", "ref", "dither", "outbuf", "total"]
+    table = np.column_stack([offsets] + [pn.phase_noise_dbc(densities[name], F_OUT) for name in columns])
+    np.savetxt(run / "phase_noise.csv", table, delimiter=",", fmt="%.6g",
+               header="offset_hz," + ",".join(f"{name}_dbc_hz" for name in columns), comments="")
+    figures["cpu_s"] = cpu
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="noise budget at 4.0 GHz integer mode")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--beta", type=float, default=0.13)
+    parser.add_argument("--band", type=int)
+    parser.add_argument("--fine", type=int)
+    parser.add_argument("--gain", type=float, help="fine gain in Hz per code, with --band and --fine")
+    args = parser.parse_args()
+
+    def log(text):
+        print("# " + text, flush=True)
+
+    from benches import blocks
+    env = deck.standalone_environment(args.corner, ROOT / "build/noise" / args.corner)
+    deck.prepare(env["dir"], logic=False)
+    calibration = 0.0
+    if args.band is None or args.fine is None or args.gain is None:
+        band, fine, gain, calibration, _ = blocks.calibrate_bands(env, F_OUT, log)
+    else:
+        band, fine, gain = args.band, args.fine, args.gain
+    log(f"band {band}, fine {fine}, {gain / 1e6:.3f} MHz per code, beta {args.beta}")
+    figures = budget(env, band, fine, args.beta, gain, log)
+    figures["cpu_noise_min"] = figures.pop("cpu_s") / 60
+    figures["cpu_calibration_min"] = calibration / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, subprocess.CalledProcessError, OSError, ImportError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
