@@ -18,7 +18,7 @@ T_STEP_MAX = 2e-12
 SEGMENT = 0.85e-9            # measured part of each run
 FIRST_SETTLE = 0.35e-9       # ring start-up from the travelling-wave start
 FINE_MID = 128
-BAND_GUESS = {"tt": 10, "ss": 3, "ff": 23}   # 4.0 GHz at fine 128 in the first ring bench
+BAND_GUESS = {"tt": 10, "ss": 2, "ff": 23}   # 4.0 GHz near fine 128 with the doubled wire loads
 
 
 def stepped_frequencies(env, settings, tag, segment=SEGMENT):
@@ -48,7 +48,8 @@ def stepped_frequencies(env, settings, tag, segment=SEGMENT):
         rises = crossings_diff(wave["time"], wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "rise")
         inside = rises[rises >= FIRST_SETTLE]
         if inside.size < 3:
-            raise BenchError(f"ring does not oscillate at band {band} fine {fine} ({inside.size} edges)")
+            raise BenchError(f"fewer than three ring edges at band {band} fine {fine} ({inside.size}): "
+                             "no oscillation, or a segment too short for the band")
         result.append((inside.size - 1) / (inside[-1] - inside[0]))
     return result, cpu_total
 

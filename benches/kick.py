@@ -27,9 +27,10 @@ QUIET_EVERY = 4              # every fourth edge of a kick run has injection off
 CODE_EDGE = 10e-12
 
 # SEARCH
-# Band guesses at fine 128 by corner and temperature, from the first kick runs.
-BAND_GUESS = {("tt", 25): 10, ("tt", -40): 12, ("tt", 125): 7, ("ss", 125): 3, ("ss", -40): 6,
-              ("ff", -40): 23, ("ff", 125): 17}
+# Band guesses at fine 128 by corner and temperature, from the kick runs with the doubled wire
+# loads (tt 10, ss 2 at 125 C and 5 at -40 C, ff 23) and from the earlier runs less one band.
+BAND_GUESS = {("tt", 25): 10, ("tt", -40): 11, ("tt", 125): 6, ("ss", 125): 2, ("ss", -40): 5,
+              ("ff", -40): 23, ("ff", 125): 16}
 FINE_MID = 128
 FINE_PROBE = 64
 SEARCH_SEGMENT = 0.95e-9
