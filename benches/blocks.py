@@ -18,6 +18,7 @@ T_STEP_MAX = 2e-12
 SEGMENT = 0.85e-9            # measured part of each run
 FIRST_SETTLE = 0.35e-9       # ring start-up from the travelling-wave start
 FINE_MID = 128
+BAND_RUN = 1.1e-9            # three whole periods of the slowest band that a search steps, ss band 5 at 3.2 GHz
 BAND_GUESS = {"tt": 10, "ss": 2, "ff": 23}   # 4.0 GHz near fine 128 with the doubled wire loads
 
 
@@ -54,8 +55,8 @@ def stepped_frequencies(env, settings, tag, segment=SEGMENT):
     return result, cpu_total
 
 
-def ring_frequency(env, band, fine):
-    values, cpu = stepped_frequencies(env, [(band, fine)], f"b{band}_f{fine}")
+def ring_frequency(env, band, fine, segment=SEGMENT):
+    values, cpu = stepped_frequencies(env, [(band, fine)], f"b{band}_f{fine}", segment=segment)
     return values[0], cpu
 
 
@@ -70,7 +71,7 @@ def calibrate_bands(env, f_target, log=print):
     cpu_total = 0.0
     guess = BAND_GUESS.get(env["corner"], 12)
     bands = [band for band in range(guess - 2, guess + 3) if 0 <= band <= 31]
-    values, cpu = stepped_frequencies(env, [(band, FINE_MID) for band in bands], "bands")
+    values, cpu = stepped_frequencies(env, [(band, FINE_MID) for band in bands], "bands", segment=BAND_RUN)
     cpu_total += cpu
     table = dict(zip(bands, values))
     for band, value in table.items():
@@ -78,11 +79,11 @@ def calibrate_bands(env, f_target, log=print):
     # walk further out if the target lies beyond the stepped bands
     while min(table.values()) > f_target and max(table) < 31:
         band = max(table) + 1
-        table[band], cpu = ring_frequency(env, band, FINE_MID)
+        table[band], cpu = ring_frequency(env, band, FINE_MID, BAND_RUN)
         cpu_total += cpu
     while max(table.values()) < f_target and min(table) > 0:
         band = min(table) - 1
-        table[band], cpu = ring_frequency(env, band, FINE_MID)
+        table[band], cpu = ring_frequency(env, band, FINE_MID, BAND_RUN)
         cpu_total += cpu
     band = min(table, key=lambda b: abs(table[b] - f_target))
 
