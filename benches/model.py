@@ -32,6 +32,13 @@ LOCK_WORDS = [14.0, 16 + 1 / 64, 18.0]
 LOCK_RUN = 5.05e-6           # a lock flag at the 5 us limit is still seen
 SELFTEST_WORD = 16.0
 SELFTEST_RUN = 12e-6         # the run stops at test_done
+SUPPLY_WORD = 16.0
+SUPPLY_SIZES_MV = [0.25, 0.5, 1.0, 2.0, 3.5, 7.0]
+RELOCK_MV = 7.0
+SUPPLY_AFTER_LOCK = 0.2e-6   # lock flag to the first step
+SUPPLY_HOLD = 0.4e-6         # each smaller step and its return
+RELOCK_RUN = 5.1e-6          # a relock at the 5 us limit of the lock time is still seen
+RELOCK_ARM = 0.5e-6          # the run stops at a relock from this long after the last step
 
 
 def log(text):
@@ -44,6 +51,86 @@ def fractional_params(params, word):
     fine = int(min(max(round(params.fine0 + (target - params.f_free_hz) / params.fine_gain_hz), 0), 255))
     return replace(params, n_word=word, fine0=fine,
                    f_free_hz=params.f_free_hz + params.fine_gain_hz * (fine - params.fine0))
+
+
+def supply_steps(env, run, params):
+    """Supply sensitivity of the ring on transistors, and the model's lock flag through supply steps.
+
+    Every step comes a fixed time after a lock flag, so a cold start to lock at the word gives that
+    time first, and the same cold start leads each run of steps. The smaller sizes go up and back in
+    rising order, and their run stops where the flag first falls, because the sizes after it would
+    land in the relock. The relock step goes up, and back after one relock time.
+    """
+    figures = {}
+    sens, frequencies, supplies, cpu = blocks.supply_sensitivity(env, params.band, params.fine0)
+    log(f"ring at band {params.band} fine {params.fine0}: "
+        + ", ".join(f"{f / 1e9:.5f} GHz at {v * 1e3:.2f} mV" for f, v in zip(frequencies, supplies))
+        + f", {sens:.3f} % per %")
+    figures["supply_sens_pct_per_pct"] = sens
+    params = replace(params, supply_sens=sens)
+    vdd = params.vdd
+
+    start = loop_model.cold_start_run(run / "model_supply_lock", params, SUPPLY_WORD, LOCK_RUN)
+    cpu += start["cpu_s"]
+    if start["lock_time_s"] is None:
+        log(f"no lock flag within {LOCK_RUN * 1e6:.2f} us at word {SUPPLY_WORD}, so no supply step was run")
+        return figures, cpu
+    first = start["lock_time_s"] + loop_model.RESET_UNTIL + SUPPLY_AFTER_LOCK
+
+    # plans in mV from vdd, each level held to the next
+    smaller = [size for size in SUPPLY_SIZES_MV if size != RELOCK_MV]
+    small_plan = []
+    for index, size in enumerate(smaller):
+        small_plan += [(first + 2 * index * SUPPLY_HOLD, size), (first + (2 * index + 1) * SUPPLY_HOLD, 0.0)]
+    relock_back = first + RELOCK_RUN
+    relock_plan = [(first, RELOCK_MV), (relock_back, 0.0)]
+
+    small_run = loop_model.supply_step_run(
+        run / "model_supply_small", params, SUPPLY_WORD, [(at, mv * 1e-3) for at, mv in small_plan],
+        small_plan[-1][0] + SUPPLY_HOLD, f"v(flag_lock) < {vdd / 2:.4f} when v(supply_arm) > 0.5", arm_at=first)
+    cpu += small_run["cpu_s"]
+    relock_run = loop_model.supply_step_run(
+        run / "model_supply_relock", params, SUPPLY_WORD, [(at, mv * 1e-3) for at, mv in relock_plan],
+        relock_back + RELOCK_RUN, f"v(flag_lock) > {vdd / 2:.4f} when v(supply_arm) > 0.5",
+        arm_at=relock_back + RELOCK_ARM)
+    cpu += relock_run["cpu_s"]
+
+    # a run that ended early must have ended on its stop condition
+    for name, result, stop_high in (("smaller steps", small_run, False), ("relock", relock_run, True)):
+        if result["time"][-1] < result["t_stop"] * (1 - 1e-6) and (result["lock"][-1] > vdd / 2) != stop_high:
+            raise loop_model.ModelError(f"{name} run ended at {result['time'][-1] * 1e6:.3f} us without its stop")
+
+    # each step is read up to the next one or to the end of its run
+    steps = []
+    for result, plan in ((small_run, small_plan), (relock_run, relock_plan)):
+        time, flag = result["time"], result["lock"]
+        level = 0.0
+        for index, (at, mv) in enumerate(plan):
+            if at >= time[-1]:
+                break
+            end = plan[index + 1][0] if index + 1 < len(plan) else time[-1]
+            steps.append((round(mv - level, 6), time, flag, at, min(end, time[-1])))
+            level = mv
+    back_up = np.interp(relock_back, relock_run["time"], relock_run["lock"]) > vdd / 2
+    if not back_up:
+        log(f"no relock within {RELOCK_RUN * 1e6:.1f} us of the +{RELOCK_MV:g} mV step, so the step back "
+            "was not judged and supply_relock_us is not printed")
+        steps = steps[:-1]
+    found = loop_model.supply_step_figures(steps, vdd, RELOCK_MV if back_up else None)
+    log("supply steps (mV, flag fell): " + ", ".join(f"{size:+g} {'yes' if fell else 'no'}"
+                                                   for size, fell in found["fell"]))
+    if not any(fell for size, fell in found["fell"] if abs(size) == RELOCK_MV):
+        log(f"the {RELOCK_MV:g} mV steps did not drop the lock flag")
+    figures["supply_step_held_mv"] = found["held_mv"]
+    if found["lost_mv"] is None:
+        log("no step size dropped the lock flag, so supply_step_lost_mv is not printed")
+    else:
+        figures["supply_step_lost_mv"] = found["lost_mv"]
+    if found["relock_s"] is not None:
+        figures["supply_relock_us"] = found["relock_s"] * 1e6
+    elif back_up:
+        log(f"the flag did not rise again after the -{RELOCK_MV:g} mV step, so supply_relock_us is not printed")
+    return figures, cpu
 
 
 def main():
@@ -153,9 +240,18 @@ def main():
         # a failed self-test counts each item whose flag never showed, and at least one
         figures["selftest_failures"] = 0 if test["passed"] else max(1, len(items) - sum(items.values()))
 
-    # The 16 + 2^-16 pattern, the reference return and the supply step are not run by this
-    # bench yet, so it prints no figure for them.
-    log("not run: 16 + 2^-16 pattern, reference return, supply step")
+    # supply steps in lock, integer mode
+    try:
+        supply, supply_cpu = supply_steps(env, run, params)
+        cpu += supply_cpu
+        figures.update(supply)
+        figures["cpu_supply_min"] = supply_cpu / 60
+    except (BenchError, MeasureError) as error:
+        log(f"supply steps failed, so their figures are not printed: {error}")
+
+    # The 16 + 2^-16 pattern and the reference return are not run by this bench yet, so it
+    # prints no figure for them.
+    log("not run: 16 + 2^-16 pattern, reference return")
 
     figures["cpu_min"] = cpu / 60
     for name, value in figures.items():

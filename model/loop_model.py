@@ -668,6 +668,8 @@ def supply_step_run(run_dir, params, word, steps, duration_s, stop_when=None, ar
     Returns the time, the lock flag and the supply seen by the ring, with the CPU seconds.
     """
     vectors = ["v(flag_lock)", "v(flag_lol)", "v(vsense)", "band_code", "fine_code"]
+    if arm_at is not None:
+        vectors.append("v(supply_arm)")     # a stop condition finds only saved vectors
     wave, cpu, _, t_stop = _sequencer_run(run_dir, params, word, duration_s, False, vectors, stop_when,
                                           "supply", supply=steps, arm_at=arm_at)
     t = wave["time"]
