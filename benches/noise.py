@@ -19,7 +19,6 @@ from benches.deck import BenchError, F_REF  # noqa: E402
 from tools import phase_noise as pn  # noqa: E402
 from tools.edges import crossings, crossings_diff  # noqa: E402
 from tools.measure_error import MeasureError  # noqa: E402
-from tools.waveform import read_wrdata  # noqa: E402
 
 F_OUT = 4.0e9
 BAND = (10e3, 125e6)
@@ -111,7 +110,8 @@ def kick_figures(wave, vectors, kicks, bias_from, step, period):
     falls = falls[falls > start]
     charges = np.full(KICKS, KICK_CHARGE)
     phases, isf, fitted, change = pn.isf_from_edges(rises, falls, kicks, charges, SETTLE * period, step)
-    gap = np.max(np.diff(np.sort(np.concatenate([phases, phases[:1] + 1]))))
+    ordered = np.sort(phases)
+    gap = np.max(np.diff(np.concatenate([ordered, ordered[:1] + 1])))
     if gap > 3 / KICKS:
         raise BenchError(f"the kicks leave {gap:.2f} of the cycle unsampled (ring period "
                          f"{fitted * 1e12:.2f} ps against {period * 1e12:.2f} ps planned)")
@@ -141,7 +141,8 @@ def run_noise_deck(path):
     log = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode}, see {log_path}")
-    for pattern in (r"\berror\b", r"aborted", r"no such plot", r"not found", r"solution failed", r"could not be simulated"):
+    for pattern in (r"\berror\b", r"aborted", r"no such plot", r"not found", r"solution failed",
+                    r"could not be simulated"):
         match = re.search(pattern, log, re.IGNORECASE)
         if match:
             line = log[log.rfind("\n", 0, match.start()) + 1:log.find("\n", match.end())]

@@ -75,10 +75,10 @@ def isf_from_edges(rises, falls, kicks, charges, settle, step=None):
         columns = [np.asarray(stretch == index, dtype=float) for index in window]
         columns += [centre, centre ** 2, fall]
         late = np.asarray(stretch == boundary + 1, dtype=float)
-        if period_change:
-            columns.append(late * (position - np.min(position[use & (late > 0)])))
         counts = [int(np.sum(use & (stretch == index))) for index in (boundary, boundary + 1)]
-        if min(counts) < 1 or np.sum(use) < len(columns) + 1:
+        if period_change and counts[1] > 0:
+            columns.append(late * (position - np.min(position[use & (late > 0)])))
+        if min(counts) < 1 or np.sum(use) < len(columns) + 1 + period_change:
             raise MeasureError(f"the stretches either side of boundary {boundary} hold too few settled "
                                f"edges ({counts[0]} and {counts[1]})")
         matrix = np.column_stack(columns)[use]
