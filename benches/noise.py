@@ -64,12 +64,12 @@ def level_codes(vdd, band, fine):
 # IMPULSE SENSITIVITY
 
 def kick_schedule(period):
-    """Kick centroids that walk once through the cycle, a little over two periods apart."""
+    """Kick centroids that walk once through the cycle, a little over two periods apart, the start
+    of the clean cycle for the bias points, the supply step and the end of the run."""
     spacing = (2 + 1 / KICKS) * period
     kicks = KICK_START + spacing * np.arange(KICKS)
-    bias_from = kicks[-1] + SETTLE * period
-    step = kicks[-1] + 2.8 * period
-    return kicks, bias_from, step, step + 2.0 * period
+    step = kicks[-1] + spacing
+    return kicks, KICK_START - 2.2 * period, step, step + 2.0 * period
 
 
 def kick_run(env, band, fine):
@@ -117,10 +117,10 @@ def kick_figures(wave, vectors, kicks, bias_from, step, period):
                          f"{fitted * 1e12:.2f} ps against {period * 1e12:.2f} ps planned)")
     mean_vddr = change / (fitted * STEP_CURRENT)
 
-    # bias points over one clean cycle after the last kick
+    # bias points over one clean cycle before the first kick
     after = rises[rises > bias_from]
-    if after.size < 2 or after[1] > step:
-        raise BenchError("no whole clean cycle between the last kick and the supply step")
+    if after.size < 2 or after[1] > kicks[0]:
+        raise BenchError("no whole clean cycle before the first kick")
     times = after[0] + fitted * np.arange(BIAS_POINTS) / BIAS_POINTS
     bias = {name[2:-1]: np.interp(times, time, wave[name]) for name in vectors}
     outbuf = {name[2:-1]: wave[name] for name in vectors}
@@ -271,7 +271,8 @@ def source_name(node):
     return re.sub(r"\W", "_", node)
 
 
-def edge_noise(env, tag, instance_lines, forced, measured, node_waves, time, window, rate, source, log):
+def edge_noise(env, tag, instance_lines, forced, measured, node_waves, time, window, rate, source, log,
+               guesses=None):
     """Timing PSD terms of every crossing of the listed nodes inside window, one .noise deck each."""
     run = env["dir"]
     vdd = env["vdd"]
@@ -298,6 +299,11 @@ def edge_noise(env, tag, instance_lines, forced, measured, node_waves, time, win
                      f".option {NOISE_OPTIONS}"] + instance_lines
             lines += [f"vf_{source_name(other)} {other} 0 dc {value:.6f}" for other, value in held.items()]
             lines.append(f"hout out 0 vf_{safe} 1")
+            if guesses:
+                # starting Newton from the transient's own node voltages avoids a slow gmin stepping
+                guess_time, guess_waves = guesses
+                lines.append(".nodeset " + " ".join(f"v({other})={float(np.interp(at, guess_time, values)):.5f}"
+                                                    for other, values in guess_waves.items() if other not in held))
             control = noise_control("out", source, f"{name}.txt")
             control = control.replace(".control\n", f".control\nop\nprint i(vf_{safe})\n", 1)
             lines.append(control)
@@ -321,6 +327,22 @@ def edge_noise(env, tag, instance_lines, forced, measured, node_waves, time, win
     if not terms:
         raise BenchError(f"no {tag} node crosses inside its window")
     return terms, cpu
+
+
+def node_voltages(path):
+    """Time and the plain node voltages, keyed by node name, of a wrdata file of every vector."""
+    try:
+        names = path.read_text().split("\n", 1)[0].split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if not names or names[0] != "time" or data.shape[1] != len(names):
+        raise BenchError(f"{path}: header does not match its rows")
+    voltages = {}
+    for index, name in enumerate(names[1:], start=1):
+        if "#" not in name and "(" not in name and "branch" not in name:
+            voltages.setdefault(name, data[:, index])
+    return data[:, 0], voltages
 
 
 def reference_path(env, band, strength, log):
@@ -348,10 +370,12 @@ def reference_path(env, band, strength, log):
     text += "\n".join(["* BLOCKS"] + blocks + sel + codes + ring) + "\n"
     text += deck.reference(vdd, REF_RISES, t_stop)
     text += f".ic v(vdda)={vdd} v(vddd)={vdd} " + " ".join(f"v({plate})={vdd}" for plate in plates) + "\n"
-    text += deck.control(wr, ["v(ref)"] + [f"v({node})" for node in nodes], t_stop, T_STEP_MAX)
+    control = deck.control(wr, ["v(ref)"] + [f"v({node})" for node in nodes], t_stop, T_STEP_MAX)
+    text += control.replace("quit\n", "wrdata noise_reference_all.txt all\nquit\n", 1)
     path = run / "noise_reference.sp"
     path.write_text(text)
     wave, cpu = deck.ngspice(path, run / "noise_reference.log", t_stop, wr)
+    guesses = node_voltages(run / "noise_reference_all.txt")
     time = wave["time"]
     waves = {node: wave[f"v({node})"] for node in nodes}
     waves["ref"] = wave["v(ref)"]
@@ -372,7 +396,7 @@ def reference_path(env, band, strength, log):
     instance += [line for line in blocks if not line.startswith("xretime")] + sel + codes + ring
     # the reference source is a bench stimulus, so its node is held but not counted
     terms, noise_cpu = edge_noise(env, "ref", instance, ["ref"] + nodes, nodes, waves, time, window, F_REF,
-                                  "vsupa", log)
+                                  "vsupa", log, guesses)
     return terms, cpu + noise_cpu
 
 
