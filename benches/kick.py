@@ -401,7 +401,7 @@ def main():
     errors, kicks, snaps, codes, enabled = (result[k] for k in ("errors", "kicks", "snaps", "codes", "enabled"))
 
     # A zero far from the guess (ss at -40 C put it near -21 ps) leaves too few points for the
-    # slope, so a second run places two more either side of the zero that the first one found.
+    # slope, so a second run places more points either side of the zero that the first one found.
     nominal = enabled & (codes == strength)
     if near_zero(errors[nominal], kicks[nominal], ZERO_FIT) < 2:
         zero = zero_crossing(errors[nominal], kicks[nominal])
@@ -410,7 +410,8 @@ def main():
         cpu_total += cpu
         kick_cpu += cpu
         simulated += start["t_stop"]
-        refine = Plan([(zero - NEAR, strength, True), (zero + NEAR, strength, True)])
+        # six points, so that the run also holds enough quiet edges for its own reference
+        refine = Plan([(zero + side * NEAR * scale, strength, True) for scale in (1, 2, 0.5) for side in (-1, 1)])
         extra, cpu = kick_run(env, band, fine, refine, start, tag="refined")
         cpu_total += cpu
         kick_cpu += cpu
