@@ -27,9 +27,9 @@ T_STEP_MAX = 2e-12           # as every ring run of the loop bench
 
 # KICK RUN
 KICKS = 20
-KICK_CHARGE = 3e-15          # about 5 % of the node's charge swing, so the shift stays linear
+KICK_CHARGE = 3e-15          # moves an edge by at most 1.5 ps at tt, well clear of the fit's 0.01 ps
 KICK_WIDTH = 3e-12
-KICK_START = 1.6e-9          # the bank plates settle after start-up, so the period creeps for about 2 ns
+KICK_START = 1.6e-9          # the off bank plates settle for about 2 ns after start-up, and the period with them
 SETTLE = 0.55                # periods left out after a kick while the amplitude recovers
 STEP_CURRENT = 50e-6         # DC current into vddr for the mean supply-node sensitivity
 BIAS_POINTS = 16
@@ -123,9 +123,9 @@ def kick_figures(wave, vectors, kicks, bias_from, step, period):
         raise BenchError("no whole clean cycle before the first kick")
     times = after[0] + fitted * np.arange(BIAS_POINTS) / BIAS_POINTS
     bias = {name[2:-1]: np.interp(times, time, wave[name]) for name in vectors}
-    outbuf = {name[2:-1]: wave[name] for name in vectors}
+    waves = {name[2:-1]: wave[name] for name in vectors}
     return {"phases": phases, "isf": isf, "period": fitted, "mean_vddr": mean_vddr, "bias": bias,
-            "time": time, "wave": outbuf, "cycle": (after[0], after[1])}
+            "time": time, "waves": waves, "cycle": (after[0], after[1])}
 
 
 # NOISE DECKS
@@ -403,7 +403,7 @@ def reference_path(env, band, strength, log):
 def output_buffer(env, kicked, log):
     vdd = env["vdd"]
     time = kicked["time"]
-    waves = dict(kicked["wave"])
+    waves = dict(kicked["waves"])
     cycle_start, cycle_end = kicked["cycle"]
     clock = waves["clkout"]
     rises = crossings(time, clock, vdd / 2, "rise")
