@@ -429,8 +429,12 @@ def budget(env, band, fine, beta, fine_gain_hz, log):
     """Phase noise by source and integrated jitter at 4.0 GHz integer mode (model estimate)."""
     from benches.loop import table_strength
     run = env["dir"]
-    if not (run / "kitcells.sp").is_file() or not (run / ".spiceinit").is_file():
-        deck.prepare(run, logic=False)
+    try:
+        if not (run / "kitcells.sp").is_file() or not (run / ".spiceinit").is_file():
+            deck.prepare(run, logic=False)
+        strength = table_strength(run, band)
+    except subprocess.CalledProcessError as error:
+        raise BenchError(f"noise bench set-up failed: {error}") from None
     cpu = 0.0
 
     kicked = kick_run(env, band, fine)
@@ -444,7 +448,6 @@ def budget(env, band, fine, beta, fine_gain_hz, log):
         env, band, fine, kicked["bias"], kicked["phases"], kicked["isf"], kicked["mean_vddr"], log)
     cpu += seconds
 
-    strength = table_strength(run, band)
     reference_terms, seconds = reference_path(env, band, strength, log)
     cpu += seconds
     outbuf_terms, seconds = output_buffer(env, kicked, log)
@@ -480,6 +483,10 @@ def budget(env, band, fine, beta, fine_gain_hz, log):
         log(f"L({offset / 1e6:g} MHz): " + ", ".join(
             f"{name} {float(pn.phase_noise_dbc(densities[name][index:index + 1], F_OUT)[0]):.1f}"
             for name in densities) + " dBc/Hz")
+    white_only = pn.integrated_rms(edges, pn.free_timing_psd(ring_white, 0.0, offsets) * high)
+    flicker_only = pn.integrated_rms(edges, pn.free_timing_psd(0.0, ring_flicker, offsets) * high)
+    log(f"ring devices after the high-pass: {white_only * 1e12:.3f} ps from white noise, "
+        f"{flicker_only * 1e12:.3f} ps from flicker")
     free = pn.free_timing_psd(ring_white + header_white, ring_flicker + header_flicker, np.array([1e6]))
     log(f"free-running ring L(1 MHz) {float(pn.phase_noise_dbc(free, F_OUT)[0]):.1f} dBc/Hz, "
         f"high-pass corner {pn.high_pass_corner(beta, F_REF) / 1e6:.2f} MHz at beta {beta:.3f}")
