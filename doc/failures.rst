@@ -343,3 +343,25 @@ Fine DAC step at the major carry with the doubled wire load
   That first pass left the MSB 1 to 2 LSB short (fine 128 ran faster than 127 at ff), so bits 6
   and 7 were raised a further 1.3 and 1.8 % from ring runs at tt and ff. The major-carry steps now
   read 0.3 to 1.6 LSB at both corners (run D, below the table in the README).
+
+Calibration stopped at ss with the doubled wire loads
+-----------------------------------------------------
+
+- Symptom: the loop bench at ss stopped in calibration with "ring does not oscillate at band 5
+  fine 128 (2 edges)".
+- Cause: the doubled loads moved 4.0 GHz at ss from band 3 to band 2, but the search still
+  stepped bands 1 to 5 around the old guess. Band 5 runs near 3.2 GHz there, and a 0.85 ns
+  segment can hold only two of its rising edges.
+- Fix: the band guesses follow the doubled loads (ss starts at band 2), and the band runs of the
+  calibration hold 1.1 ns, three whole periods of the slowest band a search steps. The error now
+  says that a segment can be too short as well as that the ring may not oscillate.
+
+Kick zero too far from the bench's guess
+----------------------------------------
+
+- Symptom: the kick bench at ss and -40 C stopped with "fewer than two points near the kick zero".
+- Cause: its points are placed around a fixed guess of -13 ps for the kick zero, and at that
+  crossing the zero lies near -21 ps, so only one point fell within the 6 ps of the fit.
+- Fix: when fewer than two points lie within 6 ps of the zero, a second run places six more
+  around the zero that the first run found. Run X1 (kick at ss and -40 C) then read beta 0.146
+  with the zero at -21.2 ps.
