@@ -23,13 +23,13 @@ from tools.measure_error import MeasureError  # noqa: E402
 F_OUT = 4.0e9
 BAND = (10e3, 125e6)
 BINS = 400
-T_STEP_MAX = 2e-12           # as every ring run of the loop bench
+T_STEP_MAX = 2.5e-12         # 100 steps a period: the shifts are differences within one run
 
 # KICK RUN
 KICKS = 20
 KICK_CHARGE = 3e-15          # moves an edge by at most 1.5 ps at tt, well clear of the fit's 0.01 ps
 KICK_WIDTH = 3e-12
-KICK_START = 1.6e-9          # the off bank plates settle for about 2 ns after start-up, and the period with them
+KICK_START = 1.2e-9          # the off bank plates settle for about 2 ns after start-up, and the period with them
 SETTLE = 0.55                # periods left out after a kick while the amplitude recovers
 STEP_CURRENT = 50e-6         # DC current into vddr for the mean supply-node sensitivity
 BIAS_POINTS = 16
@@ -69,7 +69,7 @@ def kick_schedule(period):
     spacing = (2 + 1 / KICKS) * period
     kicks = KICK_START + spacing * np.arange(KICKS)
     step = kicks[-1] + spacing
-    return kicks, KICK_START - 2.2 * period, step, step + 2.0 * period
+    return kicks, KICK_START - 2.2 * period, step, step + 3.0 * period
 
 
 def kick_run(env, band, fine):

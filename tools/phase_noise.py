@@ -78,7 +78,7 @@ def isf_from_edges(rises, falls, kicks, charges, settle, step=None):
         counts = [int(np.sum(use & (stretch == index))) for index in (boundary, boundary + 1)]
         if period_change and counts[1] > 0:
             columns.append(late * (position - np.min(position[use & (late > 0)])))
-        if min(counts) < 1 or np.sum(use) < len(columns) + 1 + period_change:
+        if min(counts) < 1 or np.sum(use) < len(columns) + 1:
             raise MeasureError(f"the stretches either side of boundary {boundary} hold too few settled "
                                f"edges ({counts[0]} and {counts[1]})")
         matrix = np.column_stack(columns)[use]
