@@ -36,8 +36,8 @@ def main():
     figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for index, name in enumerate(LABELS, start=1):
         wide = name == "total"
-        axis.semilogx(data[:, 0], data[:, index], linewidth=1.6 if wide else 0.9,
-                      color="black" if wide else None, label=LABELS[name])
+        axis.semilogx(data[:, 0], data[:, index], linewidth=1.2 if wide else 0.9,
+                      color="black" if wide else None, linestyle="--" if wide else "-", label=LABELS[name])
     axis.set_xlabel("offset from 4.0 GHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_title("Phase noise by source, typical corner (model estimate)", fontsize=10)
