@@ -112,7 +112,7 @@ def interpolate_code(table, f_target):
     return int(min(max(round(float(code)), 0), 255))
 
 
-def supply_sensitivity(env, band, fine, step=0.01, segment=0.6e-9):
+def supply_sensitivity(env, band, fine, step=0.01, segment=0.75e-9):
     """Ring frequency change per supply change, both relative, at (band, fine) from three short runs
     with both supplies at vdd and at vdd times 1 - step and 1 + step, every load of the ring in place.
 
