@@ -8,7 +8,7 @@ PLOTS := doc/plots
 PYDEPS := build/.python-packages
 CORNER ?= tt
 
-.PHONY: all check test test-py loop-tt loop-full plots ring-bench kick-bench logic-bench divider-bench sampler-bench clean
+.PHONY: all check test test-py loop-tt loop-full plots ring-bench kick-bench mismatch-bench logic-bench divider-bench sampler-bench clean
 
 all: $(PYDEPS) rtl loop-tt plots
 
@@ -20,6 +20,7 @@ $(PYDEPS): requirements.txt
 
 include mk/logic.mk
 include mk/osc.mk
+include mk/noise.mk
 
 # TESTS
 test: test-py test-rtl
@@ -51,6 +52,9 @@ ring-bench:
 
 kick-bench:
 	$(SIGNOFF) sim $(CONFIG) kick --corner $(CORNER)
+
+mismatch-bench:
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt
 
 logic-bench:
 	$(SIGNOFF) sim $(CONFIG) logic
