@@ -13,7 +13,7 @@ from dataclasses import replace  # noqa: E402
 
 import numpy as np  # noqa: E402
 
-from benches import blocks, deck, loop  # noqa: E402
+from benches import blocks, deck, loop, noise  # noqa: E402
 from benches.deck import BenchError, F_REF, T_REF  # noqa: E402
 from model import loop_model  # noqa: E402
 from tools.loop_measure import beta_from_changes  # noqa: E402
@@ -142,7 +142,7 @@ def main():
     cpu = 0.0
 
     # block measurements on the reduced deck
-    measured = loop.measure_blocks(env)
+    measured = loop.measure_blocks(env, near_word=False)
     cpu += measured["cpu"]
     params = loop.model_params(measured, vdd)
     log(f"model: ring {params.f_free_hz / 1e9:.5f} GHz at band {params.band} fine {params.fine0}, "
@@ -162,6 +162,12 @@ def main():
         raise BenchError(f"the model's injection gives beta = {beta:.4f}, not a lock")
     figures["beta"] = beta
     figures["inj_bw_mhz"] = -math.log(1 - beta) * F_REF / (2 * math.pi) / 1e6
+
+    # noise budget at the measured codes, through the loop at this beta
+    log("jitter is an estimate from .noise and the impulse sensitivity function, not from a noisy run")
+    jitter = noise.budget(env, measured["band"], measured["fine"], beta, params.fine_gain_hz, log)
+    cpu += jitter.pop("cpu_s")
+    figures.update(jitter)
 
     # fractional lock at 16 + 1/64 with the tracker on
     fractional = fractional_params(params, FRACTIONAL_WORD)
