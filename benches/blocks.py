@@ -26,33 +26,43 @@ def stepped_frequencies(env, settings, tag, segment=SEGMENT):
     """Ring frequency at each (band, fine), one short run a setting with the reference held low.
 
     Each run starts with the bank plates where the codes leave them, because a plate that has to
-    charge through its pull-up after a code change takes about 1.5 ns to settle.
+    charge through its pull-up after a code change takes about 1.5 ns to settle. A setting that
+    shows fewer than three edges runs once more for twice the segment, because a band search at a
+    crossing (ff at 125 C and 0.665 V) can step bands slower than the segment was sized for.
     """
-    run = env["dir"]
-    vdd = env["vdd"]
-    t_stop = FIRST_SETTLE + segment
     result = []
     cpu_total = 0.0
     for band, fine in settings:
-        name = f"ring_{tag}_b{band}_f{fine}"
-        deck_path = run / f"{name}.sp"
-        wr = run / f"{name}.txt"
-        text = deck.deck_head(env, f"ring frequency at band {band} fine {fine}")
-        text += deck.top_instance()
-        text += deck.reference(vdd, [], t_stop)
-        text += deck.static_codes(vdd, band, fine, 0)
-        text += deck.ring_kick(vdd, band, fine)
-        text += deck.control(wr, ["v(xtop.ph0)", "v(xtop.ph4)"], t_stop, T_STEP_MAX)
-        deck_path.write_text(text)
-        wave, cpu = deck.ngspice(deck_path, run / f"{name}.log", t_stop, wr)
-        cpu_total += cpu
-        rises = crossings_diff(wave["time"], wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "rise")
-        inside = rises[rises >= FIRST_SETTLE]
-        if inside.size < 3:
-            raise BenchError(f"fewer than three ring edges at band {band} fine {fine} ({inside.size}): "
-                             "no oscillation, or a segment too short for the band")
+        for length in (segment, 2 * segment):
+            inside, cpu = ring_edges(env, band, fine, tag, length)
+            cpu_total += cpu
+            if inside.size >= 3:
+                break
+        else:
+            raise BenchError(f"fewer than three ring edges at band {band} fine {fine} in {2 * segment * 1e9:.2f} ns "
+                             f"({inside.size}): the ring does not oscillate")
         result.append((inside.size - 1) / (inside[-1] - inside[0]))
     return result, cpu_total
+
+
+def ring_edges(env, band, fine, tag, segment):
+    """Rising crossings of ph0 against ph4 after the start-up, in one run of the given segment."""
+    run = env["dir"]
+    vdd = env["vdd"]
+    t_stop = FIRST_SETTLE + segment
+    name = f"ring_{tag}_b{band}_f{fine}_{round(segment * 1e12)}ps"
+    deck_path = run / f"{name}.sp"
+    wr = run / f"{name}.txt"
+    text = deck.deck_head(env, f"ring frequency at band {band} fine {fine}")
+    text += deck.top_instance()
+    text += deck.reference(vdd, [], t_stop)
+    text += deck.static_codes(vdd, band, fine, 0)
+    text += deck.ring_kick(vdd, band, fine)
+    text += deck.control(wr, ["v(xtop.ph0)", "v(xtop.ph4)"], t_stop, T_STEP_MAX)
+    deck_path.write_text(text)
+    wave, cpu = deck.ngspice(deck_path, run / f"{name}.log", t_stop, wr)
+    rises = crossings_diff(wave["time"], wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "rise")
+    return rises[rises >= FIRST_SETTLE], cpu
 
 
 def ring_frequency(env, band, fine, segment=SEGMENT):
