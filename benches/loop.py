@@ -108,14 +108,14 @@ def timing_run(env, band, fine, strength):
     return ring, tsam[0] - FIRST_EDGE, f_ring, cpu
 
 
-def trim(env, band, fine, gain, strength, passes=TRIM_PASSES):
+def trim(env, band, fine, gain, strength):
     """Fine code whose measured frequency with the reference running lies nearest the word.
 
     Only codes that were measured are chosen, so the loop never runs one code away from its timing run.
     """
     measured = {}
     cpu_total = 0.0
-    for _ in range(passes):
+    for _ in range(TRIM_PASSES):
         if fine in measured:
             break
         ring, tsam_delay, f_ring, cpu = timing_run(env, band, fine, strength)
@@ -211,20 +211,16 @@ def write_phase(path, tsam, errors):
 
 # BLOCK MEASUREMENTS
 
-def measure_blocks(env, near_word=True):
-    """Ring, timing and kick on the reduced deck. near_word trims the fine code to within MAX_OFFSET of
-    the word, which only the transistor run needs; without it one timing run measures the stepped
-    runs' code, and the model takes the ring's offset from the word as it is."""
+def measure_blocks(env):
     band, fine, gain, cpu, bands = blocks.calibrate_bands(env, F_OUT, log)
     strength = table_strength(env["dir"], band)
     log(f"band {band}, fine {fine} from the stepped runs, {gain / 1e6:.3f} MHz per code, strength {strength}")
-    fine, ring, tsam_delay, f_ring, cpu_trim = trim(env, band, fine, gain, strength,
-                                                    TRIM_PASSES if near_word else 1)
+    fine, ring, tsam_delay, f_ring, cpu_trim = trim(env, band, fine, gain, strength)
     cpu += cpu_trim
 
     # A fine step at the slow corner is over 2 MHz, so the nearest code can miss the word by more
     # than the transistor run allows. The neighbouring band puts its codes on another grid.
-    if near_word and abs(f_ring - F_OUT) > MAX_OFFSET:
+    if abs(f_ring - F_OUT) > MAX_OFFSET:
         sides = [side for side in (band - 1, band + 1) if side in bands]
         side = min(sides, key=lambda b: abs(bands[b] - F_OUT)) if sides else None
         if side is not None:

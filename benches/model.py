@@ -142,7 +142,7 @@ def main():
     cpu = 0.0
 
     # block measurements on the reduced deck
-    measured = loop.measure_blocks(env, near_word=False)
+    measured = loop.measure_blocks(env)
     cpu += measured["cpu"]
     params = loop.model_params(measured, vdd)
     log(f"model: ring {params.f_free_hz / 1e9:.5f} GHz at band {params.band} fine {params.fine0}, "
