@@ -45,6 +45,25 @@ def environment():
     }
 
 
+def inline_includes(netlist, depth=4):
+    """The netlist with every .include replaced by the file's text, so that the cells' cards can be edited."""
+    lines = []
+    for line in netlist.split("\n"):
+        match = re.match(r"\s*\.inc(?:lude)?\s+[\"']?([^\"'\s]+)", line, re.IGNORECASE)
+        if not match:
+            lines.append(line)
+            continue
+        path = Path(match.group(1))
+        if not path.is_absolute():
+            path = ROOT / path
+        if not path.is_file():
+            raise BenchError(f"{path}: included by the netlist and not found")
+        if depth == 0:
+            raise BenchError(f"{path}: includes nested too deep")
+        lines.append(inline_includes(path.read_text(), depth - 1))
+    return "\n".join(lines)
+
+
 def standalone_environment(corner, run):
     """The same settings as environment() for a run outside sign-off, from the locked corners."""
     import tomllib

@@ -40,25 +40,6 @@ LEAST_PERIODS = 3            # of the output; the window holds one fewer whole r
 
 # OFFSETS
 
-def inline_includes(netlist, depth=4):
-    """The netlist with every .include replaced by the file's text, so that the cells' cards can be edited."""
-    lines = []
-    for line in netlist.split("\n"):
-        match = re.match(r"\s*\.inc(?:lude)?\s+[\"']?([^\"'\s]+)", line, re.IGNORECASE)
-        if not match:
-            lines.append(line)
-            continue
-        path = Path(match.group(1))
-        if not path.is_absolute():
-            path = ROOT / path
-        if not path.is_file():
-            raise BenchError(f"{path}: included by the netlist and not found")
-        if depth == 0:
-            raise BenchError(f"{path}: includes nested too deep")
-        lines.append(inline_includes(path.read_text(), depth - 1))
-    return "\n".join(lines)
-
-
 def cell_devices(netlist, cells=CELLS):
     """(cell, device) for every transistor of the cells, in netlist order, and the line that ends each.
 
@@ -217,7 +198,7 @@ def main():
         return 0
     run = env["dir"]
     deck.prepare(run, logic=False)
-    env["netlist"] = inline_includes(env["netlist"])
+    env["netlist"] = deck.inline_includes(env["netlist"])
     devices, ends = cell_devices(env["netlist"])
 
     start = ring_start(env, BAND, FINE)

@@ -209,7 +209,7 @@ def ring_node(net):
 def ring_noise(env, band, fine, bias, period_phases, isf, mean_vddr, log):
     run = env["dir"]
     vdd = env["vdd"]
-    devices = ring_devices(env["netlist"])
+    devices = ring_devices(deck.inline_includes(env["netlist"]))
     weights = {None: 0, "vddr": 2}
 
     def weight(net):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import mismatch
+from benches import deck, mismatch
 from benches.deck import ROOT, BenchError
 from tools.measure_error import MeasureError
 
@@ -88,10 +88,10 @@ def test_measure_too_short_fails():
 
 def test_included_cells_are_read():
     netlist = f'* cells\n.include "{ROOT / "tests/cases/mismatch_cells.sp"}"\n'
-    devices, _ = mismatch.cell_devices(mismatch.inline_includes(netlist))
+    devices, _ = mismatch.cell_devices(deck.inline_includes(netlist))
     assert len(devices) == 4
 
 
 def test_missing_include_fails():
     with pytest.raises(BenchError, match="not found"):
-        mismatch.inline_includes(".include /nonexistent/nokit.sp")
+        deck.inline_includes(".include /nonexistent/nokit.sp")
