@@ -36,7 +36,8 @@ First review
      - The sign is integrated into a fine code with 6 fractional bits and a first-order
        delta-sigma dithers the LSB every reference period.
      - RTL test of the tracker; jitter and frac_spur rows of the model.
-     - built (logic; frac_spur from the model with the logic co-simulated); jitter not yet built
+     - built (logic; frac_spur from the model with the logic co-simulated; the dither's jitter is
+       a source of the noise budget, run CI2)
    * - R3
      - high
      - With the fine range at 4/3 of a band step, a binary search at mid-scale can end a whole
@@ -110,7 +111,7 @@ First review
      - Pulse disturbance and supply coupling get -46 dBc each, tsam skew is held within 2 ps and
        the FLL gain is scaled by the band code.
      - Kick bench skew; ref_spur and fll_bandwidth rows.
-     - built; tsam skew up to 4.7 ps (pending)
+     - built; tsam skew up to 7.5 ps with the doubled wire loads (pending)
    * - R13
      - high
      - At beta = 0.25 a +2 eighth select step gives a 43.75% high time.
@@ -129,7 +130,8 @@ First review
        parameters.
      - White and flicker noise come from .noise, and ring devices use twice the minimum length.
      - Phase noise by source plot; jitter row.
-     - built (ring lengths); noise budget not yet built
+     - built: the model bench's noise budget takes white and flicker noise of every ring device,
+       header included, from .noise at 16 bias points of the cycle (run CI2)
 
 Second review
 -------------
@@ -221,16 +223,16 @@ at tt run again with the strength code at 0. Each finding below changed the plan
      - Window and gate driver come from replica ring stages on the same band code, the varactor
        sets the slope, and a strength table by band removes what is left.
      - Kick bench beta at every corner; lock rows at every corner.
-     - built; beta 0.135 to 0.153 at six of the seven corner and temperature points, 0.163 at tt
-       and -40 C on code 1, the lowest code (pending)
+     - built; with the doubled wire loads beta reads 0.125 to 0.152 at the seven corner and
+       temperature points and 0.137 to 0.148 at the four crossings (runs K2 and X)
    * - L3
      - high
      - tsam came from the window chain with a trim that held at tt and one code only, 34.5 ps from
        the kick centroid at ss.
      - tsam is tapped from the replica chain at the pulse's centroid.
      - Kick bench skew at every corner and code; ref_spur at every corner.
-     - built; skew up to 5.2 ps against the 2 ps aim (pending); the model decides at the
-       measured flip
+     - built; skew up to 7.5 ps against the 2 ps aim with the doubled wire loads (pending); the
+       model decides at the measured flip
    * - L4
      - high
      - The whole deck cost 23 CPU seconds per simulated ns, so the 100 ns loop and its calibration
@@ -245,7 +247,9 @@ at tt run again with the strength code at 0. Each finding below changed the plan
      - The header stays near triode, the sensitivity is measured and stated, and loss of lock
        reruns acquisition from the band search.
      - osc bench supply sensitivity; model run with a 7 mV supply step.
-     - sensitivity measured (1.08 to 1.57 %/%); supply-step model run not yet built
+     - built: sensitivity printed by the osc bench at every corner and temperature end, and the
+       model bench's supply steps print the largest step held and the relock time after 7 mV
+       (run CI2)
    * - L6
      - medium
      - The sampler loaded the ring more while tsam was high (about -43 dBc at f_ref), and codes
@@ -293,7 +297,7 @@ Review of the changed plan
      - The header stays near triode and a supply move beyond the hold range is a loss of lock,
        flagged and relocked from the band search.
      - osc at ss and 125 C; model run with a 7 mV step.
-     - osc at ss and 125 C built (f_max 5.63 GHz); supply-step model run not yet built
+     - built: header near triode, osc at ss and 125 C and the model's supply steps (run CI2)
    * - P2
      - high
      - Reduced decks without the divider leave ph0 lighter, so the transistor run started 1.4 to

@@ -7,8 +7,9 @@
 // needs code 13 for 0.150 (code 14 gave 0.165), band 5 (ss, -40 C) code 8 for 0.146, band 7
 // (tt, 125 C) code 5 for 0.125, band 10 (tt, 25 C) code 3 for 0.132, band 12 (tt, -40 C)
 // code 1 for 0.145, band 16 (ff, 125 C) code 1 for 0.141 and band 23 (ff, -40 C) code 1 for
-// 0.152. Band 3 also serves ss at 125 C, where code 11 left the loop's saturated kick at
-// 1.6 ps a period and a 23 ps step still moving after 20 periods, so it takes code 12.
+// 0.152. Band 3 also serves ss at 125 C, where the loop's grid error after a 23 ps step
+// read 5.51, 5.30, 5.10 and 4.86 ps on codes 11 to 14, because the saturated kick sets how
+// fast the step is removed, so it takes code 14.
 // Between those bands the code is interpolated, and outside them it is held. From band 12 up
 // the pulse reaches the rail and beta hardly moves with the code, so code 1 serves; code 0
 // turns injection off.
@@ -21,7 +22,7 @@ module strength_table (
     case (band)
       5'd0, 5'd1:       target = 4'd14;
       5'd2:             target = 4'd13;
-      5'd3:             target = 4'd12;
+      5'd3:             target = 4'd14;
       5'd4:             target = 4'd10;
       5'd5:             target = 4'd8;
       5'd6:             target = 4'd6;

@@ -45,7 +45,7 @@ module tb_loop_logic;
   function automatic logic [3:0] table_entry(input int b);
     if (b <= 1)  return 4'd14;
     if (b == 2)  return 4'd13;
-    if (b == 3)  return 4'd12;
+    if (b == 3)  return 4'd14;
     if (b == 4)  return 4'd10;
     if (b == 5)  return 4'd8;
     if (b == 6)  return 4'd6;
