@@ -365,3 +365,18 @@ Kick zero too far from the bench's guess
 - Fix: when fewer than two points lie within 6 ps of the zero, a second run places six more
   around the zero that the first run found. Run X1 (kick at ss and -40 C) then read beta 0.146
   with the zero at -21.2 ps.
+
+Step still moving at ss with the doubled wire loads
+---------------------------------------------------
+
+- Symptom: the loop bench at ss read a grid error of 5.51 ps over the last ten periods, against
+  the limit of 5 ps, where the single wire load had given 4.14 ps. Count and corrections were
+  right.
+- Cause: at ss the loop calibrates at band 3, whose strength code 11 came from the single wire
+  load. The doubled phase-bus load takes more charge for the same kick, so the kick's peak fell
+  from 1.85 to 1.63 ps a period. The 23 ps step is removed at that saturated rate, so the phase was
+  still moving through the last ten periods.
+- Fix: three further codes were run at ss, each a whole loop bench run: code 12 read 5.30 ps,
+  code 13 read 5.10 ps and code 14 read 4.86 ps (kick peak 2.13 ps a period). Band 3 takes code
+  14. The margin is small, because the saturated kick and not beta sets the recovery, and a wider
+  linear range of the kick is the lever that is left.
