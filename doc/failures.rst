@@ -380,3 +380,18 @@ Step still moving at ss with the doubled wire loads
   code 13 read 5.10 ps and code 14 read 4.86 ps (kick peak 2.13 ps a period). Band 3 takes code
   14. The margin is small, because the saturated kick and not beta sets the recovery, and a wider
   linear range of the kick is the lever that is left.
+
+Tracker still moving at tt with the doubled wire loads
+------------------------------------------------------
+
+- Symptom: run CI2 read lock_held 0.176 ps a period at tt (limit 0.1), where the single wire
+  load had given 0.020. ss and ff read 0.017 and 0.054.
+- Cause: with the doubled loads the sampler flips 12.4 ps from the point where injection alone
+  holds the ring at tt (8.8 ps before). The tracker integrates two fraction LSBs a period after
+  its 16-period wait, and the injection lags each code change by about seven periods, so the
+  phase crawls to the flip at about 0.25 ps a period, reaches it near period 90 and overshoots by
+  1.8 ps. The last 40 periods hold part of that swing. The settling run's errors were reproduced
+  from the logged block figures with the model alone (0.0568 CPU minutes a run).
+- Fix: not made yet. A tracker that steps faster while its sign holds and slower after a sign
+  change would reach the flip sooner with a smaller swing; it must be checked against the
+  fractional spur and the dither's jitter before it replaces the present one.
