@@ -392,6 +392,10 @@ Tracker still moving at tt with the doubled wire loads
   phase crawls to the flip at about 0.25 ps a period, reaches it near period 90 and overshoots by
   1.8 ps. The last 40 periods hold part of that swing. The settling run's errors were reproduced
   from the logged block figures with the model alone (0.0568 CPU minutes a run).
-- Fix: not made yet. A tracker that steps faster while its sign holds and slower after a sign
-  change would reach the flip sooner with a smaller swing; it must be checked against the
-  fractional spur and the dither's jitter before it replaces the present one.
+- Fix: not made yet. Two trackers were tried on the same reproduction at tt, ss and ff and
+  neither is kept: four LSBs a period while the sign repeats and one after a change read 0.111,
+  0.023 and 0.018 ps a period; four LSBs after the sign has held four periods and one otherwise
+  read 0.231, 0.077 and 0.050. Both reach the flip sooner but swing around it for longer, because
+  the sign-only integrator has no damping against the injection's lag. A proportional path on
+  the fine code is the next candidate, and it must be checked against the fractional spur and
+  the dither's jitter before it replaces the present tracker.
