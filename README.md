@@ -246,7 +246,7 @@ What the crossings found and what was mended:
 | Fault | Aimed at | Caught |
 |---|---|---|
 | watchdog margin raised from 3 to 12 | logic_bench | yes, 6 failures in the logic bench |
-| varactor bits reversed | model_beta | yes at tt, model beta 0.174 (0.133 without); its ss and ff runs were still going when this was written |
+| varactor bits reversed | model_beta | yes, model beta 0.174 at tt and 0.060 at ss (0.133 and 0.129 without); its ff run was still going when this was written |
 | retime flops clocked on refb | gate_pulse_area | yes, 25.5 % at tt, 84.4 % at ss, 5.4 % at ff |
 
 ### Block benches (run E, single wire load)
