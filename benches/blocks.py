@@ -1,5 +1,7 @@
 """Ring measurements on the reduced deck: the whole top level with the logic replaced by code sources."""
+import subprocess
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import deck  # noqa: E402
 from benches.deck import BenchError, T_REF  # noqa: E402
-from tools.edges import crossings_diff  # noqa: E402
+from tools.edges import crossings, crossings_diff  # noqa: E402
 
 # Every transistor run of the loop bench takes this step limit. Against half of it the ring moves
 # by 1.09 MHz (1 ps against 0.5 ps: 0.27 MHz), so calibration, timing and loop runs share the
@@ -163,3 +165,126 @@ def supply_sensitivity(env, band, fine, step=0.01, segment=0.75e-9):
         supplies.append(float(np.trapezoid(wave["v(vdda)"][measured], t) / (t[-1] - t[0])))
     low, nominal, high = frequencies
     return sensitivity(low, nominal, high, *supplies), frequencies, supplies, cpu_total
+
+
+# PRESET CODES
+
+PRESET_EDGE = 0.5e-9          # first reference edge of a preset timing run
+PRESET_STOP = PRESET_EDGE + 1.3 * T_REF
+PRESET_TIMING_RUNS = 2
+
+
+@dataclass
+class Preset:
+    """Codes that put the ring near a target with the reference running, and what the timing run saw.
+
+    ring holds the rising crossings of ph0 against ph4 over the timing run, tsam_delay and
+    refb_delay run from the 50 % point of the reference edge at edge, and refb_edge is refb's
+    10 to 90 % rise time.
+    """
+    band: int
+    fine: int
+    strength: int
+    gain: float
+    f_ring: float
+    tolerance: float
+    ring: np.ndarray
+    edge: float
+    tsam_delay: float
+    refb_delay: float
+    refb_edge: float
+    bands: dict = field(default_factory=dict)
+    cpu: float = 0.0
+
+
+def table_strength(run, band):
+    """Strength target that the logic's band-indexed table gives, read from the RTL itself."""
+    bench = run / "strength_query.sv"
+    bench.write_text(
+        "module strength_query;\n"
+        "  logic [3:0] target;\n"
+        f"  strength_table table_under_query (.band(5'd{band}), .target(target));\n"
+        "  initial begin #1 $display(\"target=%0d\", target); $finish; end\n"
+        "endmodule\n")
+    image = run / "strength_query.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "strength_query",
+                    str(ROOT / "rtl/strength_table.sv"), str(bench)], check=True)
+    output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
+    for line in output.splitlines():
+        if line.startswith("target="):
+            value = line.split("=", 1)[1].strip()
+            if value.isdigit():
+                return int(value)
+    raise BenchError(f"strength table gave no target for band {band}: {output.strip()!r}")
+
+
+def preset_timing(env, band, fine, strength):
+    """The reduced deck with the reference running and injection off, codes from static sources."""
+    run = env["dir"]
+    vdd = env["vdd"]
+    name = f"preset_b{band}_f{fine}"
+    deck_path = run / f"{name}.sp"
+    wr = run / f"{name}.txt"
+    text = deck.deck_head(env, f"preset timing run, band {band} fine {fine}")
+    text += deck.top_instance()
+    text += deck.reference(vdd, [PRESET_EDGE, PRESET_EDGE + T_REF], PRESET_STOP)
+    text += deck.static_codes(vdd, band, fine, strength)
+    text += deck.ring_kick(vdd, band, fine)
+    text += deck.control(wr, ["v(xtop.ph0)", "v(xtop.ph4)", "v(tsam)", "v(refb)"], PRESET_STOP, T_STEP_MAX)
+    deck_path.write_text(text)
+    wave, cpu = deck.ngspice(deck_path, run / f"{name}.log", PRESET_STOP, wr)
+    t = wave["time"]
+    tsam = crossings(t, wave["v(tsam)"], vdd / 2, "rise")
+    tsam = tsam[tsam > PRESET_EDGE / 2]      # uic start-up can glitch tsam
+    if tsam.size != 2:
+        raise BenchError(f"expected two tsam edges in the preset timing run, found {tsam.size}")
+    refb = crossings(t, wave["v(refb)"], vdd / 2, "rise")
+    refb = refb[refb > PRESET_EDGE - 0.2e-9]
+    if refb.size != 2:
+        raise BenchError(f"expected two refb edges in the preset timing run, found {refb.size}")
+    late = (t > PRESET_EDGE - 0.2e-9) & (t < PRESET_EDGE + T_REF / 2)
+    low = crossings(t[late], wave["v(refb)"][late], 0.1 * vdd, "rise")
+    high = crossings(t[late], wave["v(refb)"][late], 0.9 * vdd, "rise")
+    if low.size == 0 or high.size == 0:
+        raise BenchError("no whole rising refb edge in the preset timing run")
+    ring = crossings_diff(t, wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "rise")
+    period = ring[(ring >= tsam[0]) & (ring <= tsam[1])]
+    if period.size < 8:
+        raise BenchError(f"only {period.size} ring crossings in one reference period")
+    f_ring = (period.size - 1) / (period[-1] - period[0])
+    return {"ring": ring, "tsam_delay": tsam[0] - PRESET_EDGE, "refb_delay": refb[0] - PRESET_EDGE,
+            "refb_edge": abs(high[0] - low[0]), "f_ring": f_ring}, cpu
+
+
+def find_preset(env, f_target, log=print):
+    """Band, fine and strength for f_target, confirmed with the reference running.
+
+    The stepped runs give the band and a first fine code, the strength comes from the RTL table,
+    and at most two timing runs confirm the ring within the larger of 1 MHz and half a fine step.
+    """
+    band, fine, gain, cpu, bands = calibrate_bands(env, f_target, log)
+    strength = table_strength(env["dir"], band)
+    tolerance = max(1e6, abs(gain) / 2)
+    measured = {}
+    for _ in range(PRESET_TIMING_RUNS):
+        if fine in measured:
+            break
+        timing, seconds = preset_timing(env, band, fine, strength)
+        cpu += seconds
+        measured[fine] = timing
+        log(f"preset band {band} fine {fine} strength {strength}: {timing['f_ring'] / 1e9:.5f} GHz "
+            "with the reference running")
+        if abs(timing["f_ring"] - f_target) <= tolerance:
+            break
+        fine = int(min(max(fine + round((f_target - timing["f_ring"]) / gain), 0), 255))
+    best = min(measured, key=lambda code: abs(measured[code]["f_ring"] - f_target))
+    timing = measured[best]
+    if abs(timing["f_ring"] - f_target) > tolerance:
+        raise BenchError(f"no preset within {tolerance / 1e6:.2f} MHz of {f_target / 1e9:.4f} GHz: band {band} "
+                         f"fine {best} runs {(timing['f_ring'] - f_target) / 1e6:+.3f} MHz off")
+    log(f"preset band {band} fine {best} strength {strength}, {(timing['f_ring'] - f_target) / 1e6:+.3f} MHz "
+        f"against {tolerance / 1e6:.2f} MHz, {cpu / 60:.2f} CPU minutes")
+    return Preset(band=band, fine=best, strength=strength, gain=gain, f_ring=timing["f_ring"],
+                  tolerance=tolerance, ring=timing["ring"], edge=PRESET_EDGE,
+                  tsam_delay=timing["tsam_delay"], refb_delay=timing["refb_delay"],
+                  refb_edge=timing["refb_edge"], bands=bands, cpu=cpu)

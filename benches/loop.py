@@ -50,25 +50,7 @@ def log(text):
 
 # STRENGTH TABLE
 
-def table_strength(run, band):
-    """Strength target that the logic's band-indexed table gives, read from the RTL itself."""
-    bench = run / "strength_query.sv"
-    bench.write_text(
-        "module strength_query;\n"
-        "  logic [3:0] target;\n"
-        f"  strength_table table_under_query (.band(5'd{band}), .target(target));\n"
-        "  initial begin #1 $display(\"target=%0d\", target); $finish; end\n"
-        "endmodule\n")
-    image = run / "strength_query.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "strength_query",
-                    str(ROOT / "rtl/strength_table.sv"), str(bench)], check=True)
-    output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
-    for line in output.splitlines():
-        if line.startswith("target="):
-            value = line.split("=", 1)[1].strip()
-            if value.isdigit():
-                return int(value)
-    raise BenchError(f"strength table gave no target for band {band}: {output.strip()!r}")
+table_strength = blocks.table_strength
 
 
 # TIMING RUN
