@@ -1,12 +1,19 @@
 SHELL := bash
-PYTHON ?= python3
-SIGNOFF ?= signoff
 CONFIG := signoff/ricochet.toml
 LOOP_TT := build/signoff/ricochet.sim.loop/spec/loop/tt
 PLOTS := doc/plots
-
-PYDEPS := build/.python-packages
 CORNER ?= tt
+
+# PYTHON ENVIRONMENT
+# The pinned packages go into a virtual environment under build/, and every recipe (signoff's
+# bench commands among them) finds its python3 there first, so a system Python that refuses
+# pip does not stop the build.
+BASE_PYTHON := $(shell command -v python3)
+VENV := build/venv
+PYDEPS := $(VENV)/.installed
+PYTHON := $(abspath $(VENV))/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+SIGNOFF ?= signoff
 
 .PHONY: all check test test-py loop-tt loop-full plots ring-bench kick-bench mismatch-bench logic-bench divider-bench sampler-bench clean
 
@@ -14,8 +21,9 @@ all: $(PYDEPS) rtl loop-tt plots
 
 # PYTHON PACKAGES
 $(PYDEPS): requirements.txt
+	@test -n "$(BASE_PYTHON)" || { echo "make: python3 is not on PATH" >&2; exit 1; }
+	$(BASE_PYTHON) -m venv --clear $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@mkdir -p $(dir $@)
 	@touch $@
 
 include mk/logic.mk
@@ -32,7 +40,7 @@ check: $(PYDEPS) test
 	$(SIGNOFF) run $(CONFIG)
 
 # LOOP AT TYPICAL
-loop-tt:
+loop-tt: $(PYDEPS)
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 # the whole transistor loop from a 30 ps error with the tracker on, outside sign-off
@@ -42,27 +50,27 @@ loop-full: $(PYDEPS)
 
 plots: $(PLOTS)/lock_transient.png
 
-$(PLOTS)/lock_transient.png: $(LOOP_TT)/loop_phase.csv tools/plot_lock.py
+$(PLOTS)/lock_transient.png: $(LOOP_TT)/loop_phase.csv tools/plot_lock.py | $(PYDEPS)
 	@mkdir -p $(PLOTS)
 	$(PYTHON) tools/plot_lock.py $(LOOP_TT) $@
 
 # BLOCK BENCHES
-ring-bench:
+ring-bench: $(PYDEPS)
 	tools/run_deck.sh benches/ring.sp build/benches/ring
 
-kick-bench:
+kick-bench: $(PYDEPS)
 	$(SIGNOFF) sim $(CONFIG) kick --corner $(CORNER)
 
-mismatch-bench:
+mismatch-bench: $(PYDEPS)
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt
 
-logic-bench:
+logic-bench: $(PYDEPS)
 	$(SIGNOFF) sim $(CONFIG) logic
 
-sampler-bench:
+sampler-bench: $(PYDEPS)
 	tools/run_deck.sh benches/sampler.sp build/benches/sampler
 
-divider-bench:
+divider-bench: $(PYDEPS)
 	$(PYTHON) benches/divider.py --run build/benches/divider
 
 clean:

@@ -9,9 +9,9 @@ $(RTL_IMAGE): $(RTL_SOURCES) benches/loop_logic.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s loop_logic -o $@ $(RTL_SOURCES) benches/loop_logic.sv
 
-test-rtl:
+test-rtl: $(PYDEPS)
 	tclsh tests/rtl/run.tcl
 
 # the model compiles itself and the logic into its run folder
-model-behav:
+model-behav: $(PYDEPS)
 	$(PYTHON) model/loop_model.py build/model

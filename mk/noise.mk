@@ -9,6 +9,6 @@ noise: $(PYDEPS)
 
 noise-plot: $(PLOTS)/phase_noise.png
 
-$(PLOTS)/phase_noise.png: $(NOISE_TT)/phase_noise.csv tools/plot_noise.py
+$(PLOTS)/phase_noise.png: $(NOISE_TT)/phase_noise.csv tools/plot_noise.py | $(PYDEPS)
 	@mkdir -p $(PLOTS)
 	$(PYTHON) tools/plot_noise.py $< $@

@@ -2,11 +2,11 @@ OSC_TT := build/signoff/ricochet.sim.osc/spec/osc/tt_temp_25.0
 
 .PHONY: osc-tt tuning-plot
 
-osc-tt:
+osc-tt: $(PYDEPS)
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt --at temp=25
 
 tuning-plot: $(PLOTS)/tuning_curves.png
 
-$(PLOTS)/tuning_curves.png: $(OSC_TT)/osc_tuning.csv tools/plot_tuning.py
+$(PLOTS)/tuning_curves.png: $(OSC_TT)/osc_tuning.csv tools/plot_tuning.py | $(PYDEPS)
 	@mkdir -p $(PLOTS)
 	$(PYTHON) tools/plot_tuning.py $(OSC_TT) $@
