@@ -1,24 +1,60 @@
 * ricochet-edge ring tuning curves and supply sensitivity from a cold start
 
+* The sections between BEGIN and END lines are written by benches/osc.py (--write-deck) from its
+* schedules, and a test checks that they agree.
 .param sweep=1 hold_band=0 hold_fine=0 supply_step=0
 .param max_step=2p
 .csparam max_step={max_step}
 * BEGIN SWEEP STOP
-.param sweep_stop=75.7380n
+.param sweep_stop=58.1240n
+.param supply_stop=3.4000n
 * END SWEEP STOP
 .csparam sweep_stop={sweep_stop}
+.csparam supply_stop={supply_stop}
 
 * SUPPLIES
 * Both supplies ramp from 0 V and the run starts with every node at 0 V, so a ring that latches
 * shows as a setting without oscillation. The later steps are used by the supply run only.
-vsupa supa 0 PWL(0 0 0.2n {vdd} 2n {vdd} 2.02n {vdd*(1-supply_step)} 3n {vdd*(1-supply_step)}
-+ 3.02n {vdd*(1+supply_step)})
+* BEGIN SUPPLY SOURCES
+vsupa supa 0 PWL(0.0000n 0 0.2000n {vdd} 1.8000n {vdd} 1.8200n {vdd*(1-supply_step)}
++ 2.6000n {vdd*(1-supply_step)} 2.6200n {vdd*(1+supply_step)})
+vsupd supd 0 PWL(0.0000n 0 0.2000n {vdd} 1.8000n {vdd} 1.8200n {vdd*(1-supply_step)}
++ 2.6000n {vdd*(1-supply_step)} 2.6200n {vdd*(1+supply_step)})
+* END SUPPLY SOURCES
 rsupa supa vdda 1
 csupa vdda 0 10p
-vsupd supd 0 PWL(0 0 0.2n {vdd} 2n {vdd} 2.02n {vdd*(1-supply_step)} 3n {vdd*(1-supply_step)}
-+ 3.02n {vdd*(1+supply_step)})
 rsupd supd vddd 1
 csupd vddd 0 10p
+
+* DIVIDER INPUT STAGE
+* The prescaler's first stage, its q0b inverter and the ph0 buffer are every device of the divider
+* on ph0, with their own sizes and wire loads, so they stand in for the whole divider, whose other
+* devices only add run time.
+.subckt divider_input ph0 vdd vss
+Nin0p ps0a q0 vdd vdd pmos_lvt l=20n nfin=2 asej=2.40e-15 adej=2.40e-15 psej=1.96e-07 pdej=1.96e-07
+Nck0p pa0 ph0 ps0a vdd pmos_lvt l=20n nfin=2 asej=2.40e-15 adej=2.40e-15 psej=1.96e-07 pdej=1.96e-07
+Nin0n pa0 q0 vss vss nmos_lvt l=20n nfin=2 asej=2.40e-15 adej=2.40e-15 psej=1.96e-07 pdej=1.96e-07
+Npre0 pb0 ph0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.20e-15 adej=1.20e-15 psej=1.42e-07 pdej=1.42e-07
+Nev0 pb0 pa0 ps0b vss nmos_lvt l=20n nfin=2 asej=2.40e-15 adej=2.40e-15 psej=1.96e-07 pdej=1.96e-07
+Nevck0 ps0b ph0 vss vss nmos_lvt l=20n nfin=2 asej=2.40e-15 adej=2.40e-15 psej=1.96e-07 pdej=1.96e-07
+Nout0p q0 pb0 vdd vdd pmos_lvt l=20n nfin=2 asej=2.40e-15 adej=2.40e-15 psej=1.96e-07 pdej=1.96e-07
+Nout0n q0 pb0 ps0c vss nmos_lvt l=20n nfin=2 asej=2.40e-15 adej=2.40e-15 psej=1.96e-07 pdej=1.96e-07
+Noutck0 ps0c ph0 vss vss nmos_lvt l=20n nfin=1 asej=1.20e-15 adej=1.20e-15 psej=1.42e-07 pdej=1.42e-07
+Nrsta0 pa0 vss vss vss nmos_lvt l=20n nfin=2 asej=2.40e-15 adej=2.40e-15 psej=1.96e-07 pdej=1.96e-07 $ reset held off
+Nrstb0 pb0 vdd vdd vdd pmos_lvt l=20n nfin=1 asej=1.20e-15 adej=1.20e-15 psej=1.42e-07 pdej=1.42e-07 $ reset held off
+Nq0bp q0b q0 vdd vdd pmos_lvt l=20n nfin=2 asej=2.40e-15 adej=2.40e-15 psej=1.96e-07 pdej=1.96e-07
+Nq0bn q0b q0 vss vss nmos_lvt l=20n nfin=2 asej=2.40e-15 adej=2.40e-15 psej=1.96e-07 pdej=1.96e-07
+Nphbp phb ph0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.20e-15 adej=1.20e-15 psej=1.42e-07 pdej=1.42e-07
+Nphbn phb ph0 vss vss nmos_lvt l=20n nfin=1 asej=1.20e-15 adej=1.20e-15 psej=1.42e-07 pdej=1.42e-07
+Cw_pa0 pa0 vss {0.15f*cfac*wire}
+Cw_pb0 pb0 vss {0.15f*cfac*wire}
+Cw_ps0a ps0a vss {0.15f*cfac*wire}
+Cw_ps0b ps0b vss {0.15f*cfac*wire}
+Cw_ps0c ps0c vss {0.15f*cfac*wire}
+Cw_q0 q0 vss {0.15f*cfac*wire}
+Cw_q0b q0b vss {0.15f*cfac*wire}
+Cw_phb phb vss {0.15f*cfac*wire}
+.ends divider_input
 
 * RING AND ITS LOADS
 xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3 band4
@@ -27,7 +63,7 @@ xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3 band4
 xinjector 0 0 0 0 0 0 0 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 0 injector
 * tsam rests low while the reference is stopped.
 xsampler 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 snap0 snap1 snap2 snap3 snap4 snap5 snap6 snap7 vdda 0 sampler
-xdivider ph0 0 0 pre1 spre0 spre1 vddd 0 divider
+xdivider ph0 vddd 0 divider_input
 xoutbuf ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clkout vddd 0 outbuf
 cserial clkout 0 20f
 
@@ -35,40 +71,40 @@ cserial clkout 0 20f
 * Each code bit is the sweep waveform plus a held level for the supply run, behind 1 kohm
 * in place of the logic's code driver.
 * BEGIN SWEEP SOURCES
-vband0 band0_sweep 0 PWL(0.0000n 0 1.8050n 0 1.8250n {vdd*sweep} 2.7160n {vdd*sweep} 2.7360n 0 3.7230n 0
-+ 3.7430n {vdd*sweep} 4.8260n {vdd*sweep} 4.8460n 0 6.0250n 0 6.0450n {vdd*sweep} 7.3200n {vdd*sweep}
-+ 7.3400n 0 8.7110n 0 8.7310n {vdd*sweep} 10.1980n {vdd*sweep} 10.2180n 0 11.7810n 0
-+ 11.8010n {vdd*sweep} 13.4600n {vdd*sweep} 13.4800n 0 15.2360n 0 15.2560n {vdd*sweep} 17.1080n {vdd*sweep}
-+ 17.1280n 0 19.0760n 0 19.0960n {vdd*sweep} 21.1400n {vdd*sweep} 21.1600n 0 23.3010n 0
-+ 23.3210n {vdd*sweep} 25.5580n {vdd*sweep} 25.5780n 0 27.9100n 0 27.9300n {vdd*sweep} 30.3580n {vdd*sweep}
-+ 30.3780n 0 32.9020n 0 32.9220n {vdd*sweep} 35.5430n {vdd*sweep} 35.5630n 0 38.2800n 0
-+ 38.3000n {vdd*sweep} 41.1130n {vdd*sweep} 41.1330n 0 44.0420n 0 44.0620n {vdd*sweep} 47.0670n {vdd*sweep}
-+ 47.0870n 0 50.1890n 0 50.2090n {vdd*sweep} 53.4070n {vdd*sweep} 53.4270n 0 56.7200n 0
-+ 56.7400n {vdd*sweep} 60.1290n {vdd*sweep} 60.1490n 0 63.6340n 0 63.6540n {vdd*sweep} 67.2360n {vdd*sweep}
-+ 67.2560n 0 70.9340n 0 70.9540n {vdd*sweep})
-vband1 band1_sweep 0 PWL(0.0000n 0 2.7160n 0 2.7360n {vdd*sweep} 4.8260n {vdd*sweep} 4.8460n 0 7.3200n 0
-+ 7.3400n {vdd*sweep} 10.1980n {vdd*sweep} 10.2180n 0 13.4600n 0 13.4800n {vdd*sweep} 17.1080n {vdd*sweep}
-+ 17.1280n 0 21.1400n 0 21.1600n {vdd*sweep} 25.5580n {vdd*sweep} 25.5780n 0 30.3580n 0
-+ 30.3780n {vdd*sweep} 35.5430n {vdd*sweep} 35.5630n 0 41.1130n 0 41.1330n {vdd*sweep} 47.0670n {vdd*sweep}
-+ 47.0870n 0 53.4070n 0 53.4270n {vdd*sweep} 60.1290n {vdd*sweep} 60.1490n 0 67.2360n 0
-+ 67.2560n {vdd*sweep})
-vband2 band2_sweep 0 PWL(0.0000n 0 4.8260n 0 4.8460n {vdd*sweep} 10.1980n {vdd*sweep} 10.2180n 0 17.1080n 0
-+ 17.1280n {vdd*sweep} 25.5580n {vdd*sweep} 25.5780n 0 35.5430n 0 35.5630n {vdd*sweep} 47.0670n {vdd*sweep}
-+ 47.0870n 0 60.1290n 0 60.1490n {vdd*sweep})
-vband3 band3_sweep 0 PWL(0.0000n 0 10.1980n 0 10.2180n {vdd*sweep} 25.5580n {vdd*sweep} 25.5780n 0 47.0670n 0
-+ 47.0870n {vdd*sweep})
-vband4 band4_sweep 0 PWL(0.0000n 0 25.5580n 0 25.5780n {vdd*sweep})
-vfine fine_sweep 0 PWL(0.0000n 0 1.3820n 0 1.4020n {vdd*sweep} 2.2780n {vdd*sweep} 2.2980n 0 3.2000n 0
-+ 3.2200n {vdd*sweep} 4.2960n {vdd*sweep} 4.3160n 0 5.4020n 0 5.4220n {vdd*sweep} 6.6970n {vdd*sweep}
-+ 6.7170n 0 7.9890n 0 8.0090n {vdd*sweep} 9.4830n {vdd*sweep} 9.5030n 0 10.9590n 0
-+ 10.9790n {vdd*sweep} 12.6530n {vdd*sweep} 12.6730n 0 14.3140n 0 14.3340n {vdd*sweep} 16.2080n {vdd*sweep}
-+ 16.2280n 0 18.0540n 0 18.0740n {vdd*sweep} 20.1480n {vdd*sweep} 20.1680n 0 22.1790n 0
-+ 22.1990n {vdd*sweep} 24.4730n {vdd*sweep} 24.4930n 0 26.6890n 0 26.7090n {vdd*sweep} 29.1810n {vdd*sweep}
-+ 29.2010n 0 31.5810n 0 31.6010n {vdd*sweep} 34.2730n {vdd*sweep} 34.2930n 0 36.8590n 0
-+ 36.8790n {vdd*sweep} 39.7510n {vdd*sweep} 39.7710n 0 42.5210n 0 42.5410n {vdd*sweep} 45.6130n {vdd*sweep}
-+ 45.6330n 0 48.5680n 0 48.5880n {vdd*sweep} 51.8600n {vdd*sweep} 51.8800n 0 55.0000n 0
-+ 55.0200n {vdd*sweep} 58.4900n {vdd*sweep} 58.5100n 0 61.8140n 0 61.8340n {vdd*sweep} 65.5040n {vdd*sweep}
-+ 65.5240n 0 69.0140n 0 69.0340n {vdd*sweep} 72.9040n {vdd*sweep} 72.9240n 0)
+vband0 band0_sweep 0 PWL(0.0000n 0 1.8480n 0 1.8680n {vdd*sweep} 2.7650n {vdd*sweep} 2.7850n 0 3.7420n 0
++ 3.7620n {vdd*sweep} 4.7790n {vdd*sweep} 4.7990n 0 5.8750n 0 5.8950n {vdd*sweep} 7.0310n {vdd*sweep}
++ 7.0510n 0 8.2460n 0 8.2660n {vdd*sweep} 9.5210n {vdd*sweep} 9.5410n 0 10.8560n 0
++ 10.8760n {vdd*sweep} 12.2500n {vdd*sweep} 12.2700n 0 13.7040n 0 13.7240n {vdd*sweep} 15.2180n {vdd*sweep}
++ 15.2380n 0 16.7910n 0 16.8110n {vdd*sweep} 18.4240n {vdd*sweep} 18.4440n 0 20.1170n 0
++ 20.1370n {vdd*sweep} 21.8690n {vdd*sweep} 21.8890n 0 23.6810n 0 23.7010n {vdd*sweep} 25.5520n {vdd*sweep}
++ 25.5720n 0 27.4830n 0 27.5030n {vdd*sweep} 29.4740n {vdd*sweep} 29.4940n 0 31.5240n 0
++ 31.5440n {vdd*sweep} 33.6340n {vdd*sweep} 33.6540n 0 35.8040n 0 35.8240n {vdd*sweep} 38.0330n {vdd*sweep}
++ 38.0530n 0 40.3220n 0 40.3420n {vdd*sweep} 42.6710n {vdd*sweep} 42.6910n 0 45.0790n 0
++ 45.0990n {vdd*sweep} 47.5470n {vdd*sweep} 47.5670n 0 50.0740n 0 50.0940n {vdd*sweep} 52.6610n {vdd*sweep}
++ 52.6810n 0 55.3080n 0 55.3280n {vdd*sweep})
+vband1 band1_sweep 0 PWL(0.0000n 0 2.7650n 0 2.7850n {vdd*sweep} 4.7790n {vdd*sweep} 4.7990n 0 7.0310n 0
++ 7.0510n {vdd*sweep} 9.5210n {vdd*sweep} 9.5410n 0 12.2500n 0 12.2700n {vdd*sweep} 15.2180n {vdd*sweep}
++ 15.2380n 0 18.4240n 0 18.4440n {vdd*sweep} 21.8690n {vdd*sweep} 21.8890n 0 25.5520n 0
++ 25.5720n {vdd*sweep} 29.4740n {vdd*sweep} 29.4940n 0 33.6340n 0 33.6540n {vdd*sweep} 38.0330n {vdd*sweep}
++ 38.0530n 0 42.6710n 0 42.6910n {vdd*sweep} 47.5470n {vdd*sweep} 47.5670n 0 52.6610n 0
++ 52.6810n {vdd*sweep})
+vband2 band2_sweep 0 PWL(0.0000n 0 4.7790n 0 4.7990n {vdd*sweep} 9.5210n {vdd*sweep} 9.5410n 0 15.2180n 0
++ 15.2380n {vdd*sweep} 21.8690n {vdd*sweep} 21.8890n 0 29.4740n 0 29.4940n {vdd*sweep} 38.0330n {vdd*sweep}
++ 38.0530n 0 47.5470n 0 47.5670n {vdd*sweep})
+vband3 band3_sweep 0 PWL(0.0000n 0 9.5210n 0 9.5410n {vdd*sweep} 21.8690n {vdd*sweep} 21.8890n 0 38.0330n 0
++ 38.0530n {vdd*sweep})
+vband4 band4_sweep 0 PWL(0.0000n 0 21.8690n 0 21.8890n {vdd*sweep})
+vfine fine_sweep 0 PWL(0.0000n 0 1.3930n 0 1.4130n {vdd*sweep} 2.3320n {vdd*sweep} 2.3520n 0 3.2280n 0
++ 3.2480n {vdd*sweep} 4.2860n {vdd*sweep} 4.3060n 0 5.3010n 0 5.3210n {vdd*sweep} 6.4790n {vdd*sweep}
++ 6.4990n 0 7.6130n 0 7.6330n {vdd*sweep} 8.9090n {vdd*sweep} 8.9290n 0 10.1630n 0
++ 10.1830n {vdd*sweep} 11.5790n {vdd*sweep} 11.5990n 0 12.9510n 0 12.9710n {vdd*sweep} 14.4870n {vdd*sweep}
++ 14.5070n 0 15.9790n 0 15.9990n {vdd*sweep} 17.6330n {vdd*sweep} 17.6530n 0 19.2450n 0
++ 19.2650n {vdd*sweep} 21.0190n {vdd*sweep} 21.0390n 0 22.7490n 0 22.7690n {vdd*sweep} 24.6420n {vdd*sweep}
++ 24.6620n 0 26.4920n 0 26.5120n {vdd*sweep} 28.5040n {vdd*sweep} 28.5240n 0 30.4730n 0
++ 30.4930n {vdd*sweep} 32.6050n {vdd*sweep} 32.6250n 0 34.6930n 0 34.7130n {vdd*sweep} 36.9440n {vdd*sweep}
++ 36.9640n 0 39.1520n 0 39.1720n {vdd*sweep} 41.5220n {vdd*sweep} 41.5420n 0 43.8490n 0
++ 43.8690n {vdd*sweep} 46.3390n {vdd*sweep} 46.3590n 0 48.7850n 0 48.8050n {vdd*sweep} 51.3930n {vdd*sweep}
++ 51.4130n 0 53.9590n 0 53.9790n {vdd*sweep} 56.6870n {vdd*sweep} 56.7070n 0)
 * END SWEEP SOURCES
 vband0_hold band0_code band0_sweep {vdd*(floor(hold_band/1)-2*floor(hold_band/2))}
 vband1_hold band1_code band1_sweep {vdd*(floor(hold_band/2)-2*floor(hold_band/4))}
@@ -119,7 +155,7 @@ wrdata osc_sweep.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(v
 * the band whose fine range holds 4 GHz nearest its middle, and the fine code by straight-line
 * interpolation. Two rising crossings would not both fit in the short windows at ss and 125 C.
 * BEGIN SWEEP WINDOWS
-compose window_from values 1.1372n 1.5400n 1.9806n 2.4413n 2.8954n 3.3930n 3.9336n 4.4915n 5.0376n 5.6300n 6.2702n 6.9251n 7.5642n 8.2517n 8.9912n 9.7432n 10.4743n 11.2567n 12.0962n 12.9455n 13.7689n 14.6467n 15.5862n 16.5330n 17.4491n 18.4217n 19.4612n 20.5052n 21.5137n 22.5817n 23.7212n 24.8628n 25.9639n 27.1263n 28.3649n 29.6029n 30.7960n 32.0534n 33.3918n 34.7275n 36.0136n 37.3663n 38.8049n 40.2377n 41.6158n 43.0633n 44.6019n 46.1319n 47.6023n 49.1454n 50.7839n 52.4115n 53.9746n 55.6120n 57.3495n 59.0737n 60.7287n 62.4610n 64.2985n 66.1202n 67.8683n 69.6960n 71.6335n 73.5524n
+compose window_from values 1.1499n 1.5535n 2.0077n 2.4921n 2.9252n 3.3879n 3.9020n 4.4464n 4.9386n 5.4612n 6.0354n 6.6388n 7.1910n 7.7726n 8.4058n 9.0691n 9.6813n 10.3229n 11.0161n 11.7385n 12.4097n 13.1113n 13.8645n 14.6469n 15.3781n 16.1387n 16.9509n 17.7932n 18.5844n 19.4050n 20.2772n 21.1786n 22.0288n 22.9094n 23.8406n 24.8020n 25.7121n 26.6518n 27.6429n 28.6643n 29.6335n 30.6331n 31.6843n 32.7647n 33.7939n 34.8535n 35.9637n 37.1041n 38.1932n 39.3119n 40.4820n 41.6824n 42.8306n 44.0092n 45.2394n 46.4988n 47.7070n 48.9446n 50.2338n 51.5531n 52.8213n 54.1189n 55.4681n 56.8465n
 * END SWEEP WINDOWS
 let vd = v(ph0) - v(ph4)
 let f_setting = vector(64)
@@ -169,7 +205,7 @@ alterparam hold_band=$pick_band_text
 alterparam hold_fine=$pick_fine_text
 alterparam supply_step=0.02
 reset
-tran 1p 4n 0 $&max_step uic
+tran 1p $&supply_stop 0 $&max_step uic
 rusage time
 wrdata osc_supply.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(vdda)
 + v(xring.vddr) i(vsupa) v(band0) v(band1) v(band2) v(band3) v(band4)

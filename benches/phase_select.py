@@ -10,8 +10,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from benches import blocks, deck  # noqa: E402
-from benches.deck import BenchError, F_REF, T_REF  # noqa: E402
-from benches.loop import table_strength  # noqa: E402
+from benches.deck import BenchError, F_REF  # noqa: E402
 from tools.edges import crossings, crossings_diff  # noqa: E402
 from tools.measure_error import MeasureError  # noqa: E402
 from tools.pulse import min_pulse_pct  # noqa: E402
@@ -22,16 +21,23 @@ T_OUT = 1 / F_OUT
 T_STEP_MAX = blocks.T_STEP_MAX
 
 # REFERENCE AND SELECT SCHEDULE
-# Edge 0 loads the first select into the retime flops on its falling edge with injection still
-# off. Injection starts at edge 1, placed so that tsam meets the pointer's crossing, and the select
-# then steps once a reference period through every step that the MASH can give.
+# A short arming edge loads the first select into the retime flops on its falling edge with
+# injection still off. Injection starts at the next edge, placed so that tsam meets the pointer's
+# crossing, and the select then steps once an edge through every step that the MASH can give.
+# The edges are four ring periods apart in place of sixteen. Every row reads the gate pulse of
+# each edge and the output cycles right after it, and the ring runs free between edges, so the
+# twelve periods left out would only add run time. refb stays high for half of the spacing, and
+# the gate pulse is over about 0.24 ns after the edge at tt, so the retime still loads well clear
+# of the pulse and of the next edge.
 ARM_EDGE = 0.1e-9
-FIRST_INJECTION = 2.5e-9    # earliest; edge 0 falls at 2.1 ns
+ARM_HIGH = 0.2e-9
+INJ_EN_DELAY = 0.1e-9       # after the arming edge falls, and again before the first injection
+EARLIEST_INJECTION = ARM_EDGE + ARM_HIGH + 2 * INJ_EN_DELAY
 POINTER = 0
 STEPS = [+1, +2, -1, 0]
-INJ_EN_AT = ARM_EDGE + T_REF / 2 + 0.2e-9
-TAIL = 1.5e-9               # after the last injection
-TIMING_STOP = FIRST_INJECTION + 1.1e-9
+RING_PERIODS = 4            # between reference edges
+TAIL = 0.5e-9               # after the last injection
+START_LIMIT = 5e-12         # tsam against the pointer's crossing at the first injection
 
 # SELECT DRIVER
 # The logic changes seld from a flop on the rising edge of refb, and hands it over in complement
@@ -41,12 +47,12 @@ TIMING_STOP = FIRST_INJECTION + 1.1e-9
 FLOP_CELL = "DFFHQNx1_ASAP7_75t_R"
 LOAD_CELL = "INVx1_ASAP7_75t_R"
 ROUTE_CAP = "1f"            # seld_b route from the logic to the IP, scaled by cfac
-FLOP_EDGES = [0.2e-9, 1.2e-9, 2.2e-9]
-FLOP_HIGH = 0.5e-9
-FLOP_STOP = 2.7e-9
-EDGE_MATCH = 1e-12          # refb edges of the select run against the timing run
+FLOP_EDGES = [0.1e-9, 0.5e-9, 0.9e-9]
+FLOP_HIGH = 0.2e-9
+FLOP_STOP = 1.2e-9
+EDGE_MATCH = 1e-12          # refb edges of the select run against the preset's timing run
 GATE_LEVEL = 0.25           # of vdd, peak that counts as a pulse on an injector gate
-GATE_SPAN = 1.0e-9          # window after each edge, inside the tail
+GATE_SPAN = 0.45e-9         # window after each edge, inside the tail
 
 
 def log(text):
@@ -86,10 +92,7 @@ def code_sources(vdd, band, fine, strength, select_edges, driver, inj_en_at):
             lines.append(f"v{name}{i} {name}{i} 0 {0 if bit else vdd}")
     for k, points in enumerate(select_levels(vdd, select_edges, driver)):
         lines.append(f"vseld_b{k} seld_b{k} 0 PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")")
-    if inj_en_at is None:
-        lines.append(f"vinj_en_b inj_en_b 0 {vdd}")
-    else:
-        lines.append(f"vinj_en_b inj_en_b 0 PWL(0 {vdd} {inj_en_at:.5e} {vdd} {inj_en_at + 20e-12:.5e} 0)")
+    lines.append(f"vinj_en_b inj_en_b 0 PWL(0 {vdd} {inj_en_at:.5e} {vdd} {inj_en_at + 20e-12:.5e} 0)")
     lines.append(f"vrst_b rst_b 0 {vdd}")
     return "\n".join(lines) + "\n"
 
@@ -103,45 +106,41 @@ def edge_time(t, v, vdd, direction):
     return abs(high[0] - low[0])
 
 
-# TIMING RUN
-
-def timing_run(env, band, fine, strength):
-    """Injection off: ring crossings up to the first injection, refb's edge and the delay from ref to tsam."""
-    run = env["dir"]
-    vdd = env["vdd"]
-    rises = [ARM_EDGE, FIRST_INJECTION]
-    deck_path = run / "timing.sp"
-    wr = run / "timing.txt"
-    text = deck.deck_head(env, f"select timing run, band {band} fine {fine}")
-    text += deck.top_instance()
-    text += deck.reference(vdd, rises, TIMING_STOP)
-    text += code_sources(vdd, band, fine, strength, [], None, None)
-    text += deck.ring_kick(vdd, band, fine)
-    text += deck.control(wr, ["v(xtop.ph0)", "v(xtop.ph4)", "v(tsam)", "v(refb)"], TIMING_STOP, T_STEP_MAX)
-    deck_path.write_text(text)
-    wave, cpu = deck.ngspice(deck_path, run / "timing.log", TIMING_STOP, wr)
-    t = wave["time"]
-    tsam = crossings(t, wave["v(tsam)"], vdd / 2, "rise")
-    tsam = tsam[tsam > FIRST_INJECTION - 0.2e-9]
-    if tsam.size != 1:
-        raise BenchError(f"expected one tsam edge after the reference edge at "
-                         f"{FIRST_INJECTION * 1e9:.2f} ns, found {tsam.size}")
-    late = t > FIRST_INJECTION - 0.2e-9
-    refb = crossings(t[late], wave["v(refb)"][late], vdd / 2, "rise")
-    if refb.size != 1:
-        raise BenchError(f"expected one refb edge after the reference edge at "
-                         f"{FIRST_INJECTION * 1e9:.2f} ns, found {refb.size}")
-    refb_edge = edge_time(t[late], wave["v(refb)"][late], vdd, "rise")
-    ring = crossings_diff(t, wave[f"v(xtop.ph{POINTER})"], wave[f"v(xtop.ph{POINTER + 4})"], "rise")
-    return ring, tsam[0] - FIRST_INJECTION, refb[0] - FIRST_INJECTION, refb_edge, cpu
+def reference(vdd, edges, t_stop):
+    """Reference source PWL from (rise, high time) pairs, 50 % of each edge at the given time."""
+    points = [(0.0, 0.0)]
+    for rise, high in edges:
+        for time, level in ((rise - deck.EDGE / 2, 0.0), (rise + deck.EDGE / 2, vdd),
+                            (rise + high - deck.EDGE / 2, vdd), (rise + high + deck.EDGE / 2, 0.0)):
+            if time <= points[-1][0]:
+                raise BenchError(f"reference edges overlap at {time * 1e9:.4f} ns")
+            points.append((time, level))
+    points.append((max(t_stop, points[-1][0] + deck.EDGE), 0.0))
+    return "\n".join([
+        "* REFERENCE",
+        "vrefsrc refsrc 0 PWL(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in points) + ")",
+        f"rrefsrc refsrc ref {deck.REF_IMPEDANCE}",
+        "",
+    ])
 
 
-def first_injection_edge(ring, tsam_delay):
-    for crossing in ring:
-        edge = crossing - tsam_delay
-        if edge >= FIRST_INJECTION:
-            return edge
-    raise BenchError("the timing run ends before a ring crossing that the first injection can meet")
+# INJECTION EDGES
+
+def injection_edges(ring, tsam_delay, earliest, count, spacing):
+    """Reference edges that put tsam on the pointer's crossings, every spacing crossings from the
+    first that an edge at or after earliest can meet."""
+    ring = np.asarray(ring, dtype=float)
+    if ring.ndim != 1 or np.any(np.diff(ring) <= 0):
+        raise BenchError("ring crossings must be an increasing 1-D array")
+    if count < 1 or spacing < 1:
+        raise BenchError(f"need one edge or more and a spacing of one crossing or more ({count}, {spacing})")
+    first = np.flatnonzero(ring - tsam_delay >= earliest)
+    if first.size == 0:
+        raise BenchError(f"no ring crossing after {(earliest + tsam_delay) * 1e9:.3f} ns in the timing run")
+    chosen = first[0] + spacing * np.arange(count)
+    if chosen[-1] >= ring.size:
+        raise BenchError(f"the timing run holds {ring.size} crossings, the last edge needs crossing {chosen[-1]}")
+    return [float(time) for time in ring[chosen] - tsam_delay]
 
 
 # FLOP RUN
@@ -198,22 +197,26 @@ def flop_run(env, clock_edge):
 
 # SELECT RUN
 
-def select_run(env, band, fine, strength, first, refb_delay, driver):
+def select_run(env, preset, injections, driver):
     run = env["dir"]
     vdd = env["vdd"]
-    injections = [first + k * T_REF for k in range(len(STEPS) + 1)]
-    rises = [ARM_EDGE] + injections
-    select_edges = [edge + refb_delay for edge in injections[:-1]]
+    high = (injections[1] - injections[0]) / 2
+    inj_en_at = ARM_EDGE + ARM_HIGH + INJ_EN_DELAY
+    if inj_en_at + INJ_EN_DELAY > injections[0]:
+        raise BenchError(f"injection enabled at {inj_en_at * 1e9:.3f} ns, too close to the first "
+                         f"injection at {injections[0] * 1e9:.3f} ns")
+    select_edges = [edge + preset.refb_delay for edge in injections[:-1]]
     t_stop = injections[-1] + TAIL
     deck_path = run / "select.sp"
     wr = run / "select.txt"
     vectors = (["v(clkout)", "v(tsam)", "v(refb)", "v(xtop.ph0)", "v(xtop.ph4)", "v(xtop.pulse)"]
                + [f"v(xtop.ig{k})" for k in range(8)])
-    text = deck.deck_head(env, f"select steps {STEPS} at band {band} fine {fine} strength {strength}")
+    text = deck.deck_head(env, f"select steps {STEPS} at band {preset.band} fine {preset.fine} "
+                               f"strength {preset.strength}")
     text += deck.top_instance()
-    text += deck.reference(vdd, rises, t_stop)
-    text += code_sources(vdd, band, fine, strength, select_edges, driver, INJ_EN_AT)
-    text += deck.ring_kick(vdd, band, fine)
+    text += reference(vdd, [(ARM_EDGE, ARM_HIGH)] + [(edge, high) for edge in injections], t_stop)
+    text += code_sources(vdd, preset.band, preset.fine, preset.strength, select_edges, driver, inj_en_at)
+    text += deck.ring_kick(vdd, preset.band, preset.fine)
     text += deck.control(wr, vectors, t_stop, T_STEP_MAX)
     deck_path.write_text(text)
     wave, cpu = deck.ngspice(deck_path, run / "select.log", t_stop, wr)
@@ -222,8 +225,8 @@ def select_run(env, band, fine, strength, first, refb_delay, driver):
         nearest = refb[abs(refb - edge).argmin()] if refb.size else np.inf
         if abs(nearest - edge) > EDGE_MATCH:
             raise BenchError(f"refb rose at {nearest * 1e9:.4f} ns in the select run, "
-                             f"{edge * 1e9:.4f} ns in the timing run")
-    return wave, injections, t_stop, cpu
+                             f"{edge * 1e9:.4f} ns from the preset's timing run")
+    return wave, cpu
 
 
 # INJECTOR GATES
@@ -302,27 +305,24 @@ def main():
     vdd = env["vdd"]
     deck.prepare(run, logic=False)
 
-    band, fine, gain, cpu = blocks.calibrate(env, F_OUT, log)
-    strength = table_strength(run, band)
-    log(f"band {band}, fine {fine}, {gain / 1e6:.3f} MHz per code, strength {strength}")
-    ring, tsam_delay, refb_delay, refb_edge, cpu_timing = timing_run(env, band, fine, strength)
-    cpu += cpu_timing
-    first = first_injection_edge(ring, tsam_delay)
-    log(f"ref to tsam {tsam_delay * 1e12:.1f} ps, ref to refb {refb_delay * 1e12:.1f} ps "
-        f"({refb_edge * 1e12:.1f} ps edge), first injection edge {first * 1e9:.4f} ns, pointers {pointers()}")
-    driver, cpu_flop = flop_run(env, refb_edge)
-    cpu += cpu_flop
+    preset = blocks.find_preset(env, F_OUT, log)
+    injections = injection_edges(preset.ring, preset.tsam_delay, EARLIEST_INJECTION, len(STEPS) + 1,
+                                 RING_PERIODS)
+    log(f"ref to tsam {preset.tsam_delay * 1e12:.1f} ps, ref to refb {preset.refb_delay * 1e12:.1f} ps "
+        f"({preset.refb_edge * 1e12:.1f} ps edge), injection edges "
+        + ", ".join(f"{edge * 1e9:.4f}" for edge in injections) + f" ns, pointers {pointers()}")
+    driver, cpu_flop = flop_run(env, preset.refb_edge)
     log(f"refb to seld_b {driver['fall_delay'] * 1e12:.1f} ps falling ({driver['fall_edge'] * 1e12:.1f} ps edge), "
         f"{driver['rise_delay'] * 1e12:.1f} ps rising ({driver['rise_edge'] * 1e12:.1f} ps edge)")
 
-    wave, injections, t_stop, cpu_select = select_run(env, band, fine, strength, first, refb_delay, driver)
-    cpu += cpu_select
+    wave, cpu_select = select_run(env, preset, injections, driver)
     result = figures(wave, vdd, injections)
-    print(f"band = {band}")
-    print(f"fine = {fine}")
-    print(f"strength = {strength}")
-    print(f"tsam_delay_ps = {tsam_delay * 1e12:.2f}")
-    print(f"refb_delay_ps = {refb_delay * 1e12:.2f}")
+    print(f"band = {preset.band}")
+    print(f"fine = {preset.fine}")
+    print(f"strength = {preset.strength}")
+    print(f"ring_offset_mhz = {(preset.f_ring - F_OUT) / 1e6:.3f}")
+    print(f"tsam_delay_ps = {preset.tsam_delay * 1e12:.2f}")
+    print(f"refb_delay_ps = {preset.refb_delay * 1e12:.2f}")
     print(f"seld_fall_delay_ps = {driver['fall_delay'] * 1e12:.2f}")
     print(f"seld_rise_delay_ps = {driver['rise_delay'] * 1e12:.2f}")
     print(f"start_error_ps = {result['start_error_ps']:.2f}")
@@ -330,8 +330,13 @@ def main():
     print(f"missing_gate_pulses = {result['missing_gate_pulses']}")
     print(f"least_gate_area_pct = {result['least_gate_area_pct']:.2f}")
     print(f"min_pulse_pct = {result['min_pulse_pct']:.3f}")
+    print(f"cpu_preset_min = {preset.cpu / 60:.2f}")
+    print(f"cpu_flop_min = {cpu_flop / 60:.2f}")
     print(f"cpu_select_min = {cpu_select / 60:.2f}")
-    print(f"cpu_min = {cpu / 60:.2f}")
+    print(f"cpu_min = {(preset.cpu + cpu_flop + cpu_select) / 60:.2f}")
+    if abs(result["start_error_ps"]) > START_LIMIT * 1e12:
+        raise BenchError(f"tsam met the ring {result['start_error_ps']:.2f} ps from the pointer's crossing at "
+                         "the first injection, so the steps are not the scheduled eighths")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,13 @@
 OSC_TT := build/signoff/ricochet.sim.osc/spec/osc/tt_temp_25.0
 
-.PHONY: osc-tt tuning-plot
+.PHONY: osc-tt osc-divider-check tuning-plot
 
 osc-tt:
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt --at temp=25
+
+# the stand-in for the divider against the whole divider, outside sign-off
+osc-divider-check:
+	$(PYTHON) benches/osc.py --divider-check $(CORNER)
 
 tuning-plot: $(PLOTS)/tuning_curves.png
 

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import osc  # noqa: E402
 from tools.measure_error import MeasureError  # noqa: E402
+from tools.tuning import window_frequency  # noqa: E402
 
 
 def test_deck_matches_schedule():
@@ -67,3 +68,62 @@ def test_codes_off_schedule_fail():
     wave["v(band2)"] = np.zeros_like(wave["time"])
     with pytest.raises(MeasureError, match="schedule"):
         osc.sweep_frequencies(wave, 0.7)
+
+
+def test_unsettled_code_line_fails():
+    wave = synthetic_wave()
+    t_from = osc.windows()[5][0]
+    index = int(wave["time"].searchsorted(t_from))
+    wave["v(fine3)"] = wave["v(fine3)"].copy()
+    wave["v(fine3)"][index - 5:index + 5] = 0.35
+    with pytest.raises(MeasureError, match="still moving"):
+        osc.sweep_frequencies(wave, 0.7)
+
+
+def ideal_edges(period, phase, t_stop):
+    """Crossing lists of an ideal ring: eight lists an eighth of a period apart."""
+    return [np.arange(phase + k / 8, t_stop / period + 1) * period for k in range(8)]
+
+
+@pytest.mark.parametrize("slower", [1.0, 1.05])
+def test_every_window_holds_two_whole_periods(slower):
+    for (t_from, t_to), (_, _, band, fine) in zip(osc.windows(), osc.schedule()):
+        true_period = slower * osc.period(band, fine)
+        for phase in np.linspace(0, 1, 24, endpoint=False):
+            edges = ideal_edges(true_period, phase, t_to + true_period)
+            assert window_frequency(edges, t_from, t_to) == pytest.approx(1 / true_period, rel=1e-9)
+
+
+def test_a_much_slower_ring_is_caught():
+    t_from, t_to = osc.windows()[-1]
+    _, _, band, fine = osc.schedule()[-1]
+    true_period = 1.2 * osc.period(band, fine)
+    failures = 0
+    for phase in np.linspace(0, 1, 24, endpoint=False):
+        try:
+            window_frequency(ideal_edges(true_period, phase, t_to + true_period), t_from, t_to)
+        except MeasureError:
+            failures += 1
+    assert failures > 0
+
+
+def test_supply_steps_meet_the_segments():
+    text = " ".join(osc.supply_sources())
+    for index, sign in ((1, "-"), (2, "+")):
+        step = osc.SUPPLY_START + index * osc.SEGMENT
+        assert f"{(step + osc.EDGE) * 1e9:.4f}n {{vdd*(1{sign}supply_step)}}" in text
+    assert osc.supply_stop() == pytest.approx(osc.SUPPLY_START + 3 * osc.SEGMENT)
+    assert osc.SEGMENT - osc.SEGMENT_SETTLE > 2 / osc.TARGET
+
+
+def test_divider_check_swaps_the_stand_in():
+    body = osc.DECK.read_text()
+    stand_in = osc.check_deck(body, 10, 128, whole_divider=False)
+    whole = osc.check_deck(body, 10, 128, whole_divider=True)
+    assert osc.STAND_IN in stand_in and osc.WHOLE_DIVIDER not in stand_in
+    assert osc.WHOLE_DIVIDER in whole and osc.STAND_IN + "\n" not in whole
+    for text in (stand_in, whole):
+        assert ".param sweep=0 hold_band=10 hold_fine=128" in text
+        assert text.count("tran ") == 1
+    with pytest.raises(MeasureError, match="stand-in"):
+        osc.check_deck(body.replace(osc.STAND_IN, "xdivider ph0 0 divider_input"), 10, 128, False)

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from benches.deck import BenchError
-from benches.phase_select import (edge_time, gate_pulses, injector_check, pointers, ramp,
-                                  select_levels)
+from benches.phase_select import (edge_time, gate_pulses, injection_edges, injector_check, pointers,
+                                  ramp, reference, select_levels)
 from tools.edges import crossings
 from tools.measure_error import MeasureError
 
@@ -126,3 +126,47 @@ def test_edge_time_of_a_ramp():
     assert edge_time(T, VDD - v, VDD, "fall") == pytest.approx(32e-12, rel=1e-3)
     with pytest.raises(BenchError):
         edge_time(T, VDD - v, VDD, "rise")
+
+
+# INJECTION EDGES
+
+RING = 0.3e-9 + 250e-12 * np.arange(24)
+
+
+def test_edges_meet_every_fourth_crossing():
+    edges = injection_edges(RING, 80e-12, 0.9e-9, 5, 4)
+    # the first crossing that an edge at or after 0.9 ns meets is 1.05 ns
+    assert edges == pytest.approx([1.05e-9 - 80e-12 + k * 1e-9 for k in range(5)], abs=1e-15)
+
+
+def test_edges_follow_the_measured_crossings():
+    ring = RING.copy()
+    ring[11:] += 3e-12
+    edges = injection_edges(ring, 80e-12, 0.9e-9, 3, 4)
+    assert edges[1] - edges[0] == pytest.approx(1e-9, abs=1e-15)
+    assert edges[2] - edges[1] == pytest.approx(1.003e-9, abs=1e-15)
+
+
+def test_too_few_crossings_fail():
+    with pytest.raises(BenchError, match="crossing"):
+        injection_edges(RING, 80e-12, 0.9e-9, 7, 4)
+    with pytest.raises(BenchError, match="no ring crossing"):
+        injection_edges(RING, 80e-12, 7e-9, 1, 4)
+
+
+def test_garbled_crossings_fail():
+    with pytest.raises(BenchError, match="increasing"):
+        injection_edges(RING[::-1], 80e-12, 0.9e-9, 5, 4)
+    with pytest.raises(BenchError, match="spacing"):
+        injection_edges(RING, 80e-12, 0.9e-9, 5, 0)
+
+
+def test_reference_edges_and_overlap():
+    text = reference(VDD, [(0.1e-9, 0.2e-9), (1e-9, 0.5e-9)], 2e-9)
+    pwl = text.split("PWL(")[1].split(")")[0].split()
+    points = np.array(pwl, dtype=float).reshape(-1, 2)
+    wave = np.interp(T, points[:, 0], points[:, 1])
+    assert crossings(T, wave, VDD / 2, "rise") == pytest.approx([0.1e-9, 1e-9], abs=0.5e-12)
+    assert crossings(T, wave, VDD / 2, "fall") == pytest.approx([0.3e-9, 1.5e-9], abs=0.5e-12)
+    with pytest.raises(BenchError, match="overlap"):
+        reference(VDD, [(0.1e-9, 0.5e-9), (0.5e-9, 0.5e-9)], 2e-9)
