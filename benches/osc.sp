@@ -27,9 +27,11 @@ rsupd supd vddd 1
 csupd vddd 0 10p
 
 * DIVIDER INPUT STAGE
-* The prescaler's first stage, its q0b inverter and the ph0 buffer are every device of the divider
-* on ph0, with their own sizes and wire loads, so they stand in for the whole divider, whose other
-* devices only add run time.
+* The ph0 buffer and the prescaler's first stage with its q0b inverter hold every device of the
+* divider whose gate is on ph0, with their own sizes and wire loads, so they stand in for the whole
+* divider, whose other devices only add run time. A 3 ns run at tt, band 10 fine 128 (make osc-divider-check on commit
+* f3902e1) put the ring at 3.878008 GHz with the stand-in and 3.878062 GHz with the whole divider,
+* 0.053 MHz apart, where dropping the divider moves it by about 2 MHz.
 .subckt divider_input ph0 vdd vss
 Nin0p ps0a q0 vdd vdd pmos_lvt l=20n nfin=2 asej=2.40e-15 adej=2.40e-15 psej=1.96e-07 pdej=1.96e-07
 Nck0p pa0 ph0 ps0a vdd pmos_lvt l=20n nfin=2 asej=2.40e-15 adej=2.40e-15 psej=1.96e-07 pdej=1.96e-07
