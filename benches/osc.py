@@ -24,9 +24,9 @@ FINE_TOP = 255
 # Every setting dwells while its code lines settle and then for 1.35 periods of the ring at ss and
 # 125 C, the slowest case. The eight crossing lists of the four pairs lie an eighth of a period
 # apart, so any window longer than 1.25 periods holds two whole periods, and the rest is margin
-# for the period model. The model is fitted to run CI2 at ss and 125 C (5.334 GHz at band 0 fine
-# 0, 1.099 GHz at band 31 fine 255, bands overlapping by 0.42), with the band and fine banks
-# adding to the period in proportion to their codes. Faster corners get more periods.
+# for the period model. The model is fitted to run CI2 at ss and 125 C (5.334 GHz at band 0 and
+# fine 0, 1.099 GHz at band 31 and fine 255, bands overlapping by 0.42), with the band and fine
+# banks adding to the period in proportion to their codes. Faster corners get more periods.
 START = 1.0e-9               # supply ramp and ring start, added to the first setting
 PERIOD_BAND0 = 0.1875e-9
 PERIOD_PER_BAND = 0.1178     # of the band 0 period, for each band code
@@ -131,12 +131,11 @@ def window_vectors():
 
 
 def supply_sources():
-    def level(scale):
-        return "{vdd}" if scale == "nominal" else f"{{vdd*(1{scale}supply_step)}}"
-    points = [(0.0, "0"), (SUPPLY_RAMP, level("nominal"))]
-    for index, scale in ((1, "-"), (2, "+")):
+    nominal, low, high = "{vdd}", "{vdd*(1-supply_step)}", "{vdd*(1+supply_step)}"
+    points = [(0.0, "0"), (SUPPLY_RAMP, nominal)]
+    for index, level in ((1, low), (2, high)):
         step = SUPPLY_START + index * SEGMENT
-        points += [(step, points[-1][1]), (step + EDGE, level(scale))]
+        points += [(step, points[-1][1]), (step + EDGE, level)]
     lines = []
     for name in ("a", "d"):
         lines += (f"vsup{name} sup{name} 0 " + pwl(points, per_line=4)).splitlines()
