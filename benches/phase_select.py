@@ -26,9 +26,9 @@ T_STEP_MAX = blocks.T_STEP_MAX
 # crossing, and the select then steps once an edge through every step that the MASH can give.
 # The edges are four ring periods apart in place of sixteen. Every row reads the gate pulse of
 # each edge and the output cycles right after it, and the ring runs free between edges, so the
-# twelve periods left out would only add run time. refb stays high for half of the spacing, and
-# the gate pulse is over about 0.24 ns after the edge at tt, so the retime still loads well clear
-# of the pulse and of the next edge.
+# twelve periods left out would only add run time. refb stays high for half of the spacing. The
+# gate pulse is over 0.24 ns (tt) to 0.26 ns (ss) after the edge and refb falls about 0.54 ns
+# after it, so the retime still loads well clear of the pulse and of the next edge.
 ARM_EDGE = 0.1e-9
 ARM_HIGH = 0.2e-9
 INJ_EN_DELAY = 0.1e-9       # after the arming edge falls, and again before the first injection
