@@ -23,6 +23,8 @@ from tools.measure_error import MeasureError  # noqa: E402
 F_OUT = 4.0e9
 BAND = (10e3, 125e6)
 BINS = 400
+DITHER_FRACTIONS = np.arange(16) / 16 + 1 / 32
+DITHER_PERIODS = 1 << 14
 T_STEP_MAX = 2.5e-12         # 100 steps a period: the shifts are differences within one run
 
 # KICK RUN
@@ -36,6 +38,7 @@ BIAS_POINTS = 16
 
 # NOISE ANALYSIS
 F_FLICKER = 1e6              # flicker coefficient read at this offset
+FOM_OFFSET = 1e6
 NOISE_OPTIONS = "method=trap"    # KLU breaks .noise, so these decks keep the default solver
 
 # REFERENCE PATH RUN
@@ -92,13 +95,25 @@ def kick_run(env, band, fine):
     text += "* KICKS\n"
     text += "ikick 0 xtop.ph0 PWL(" + " ".join(points) + ")\n"
     text += f"istep 0 xtop.xring.vddr PWL(0 0 {step - 10e-12:.6e} 0 {step + 10e-12:.6e} {STEP_CURRENT:.4e})\n"
-    text += deck.control(wr, vectors, t_stop, T_STEP_MAX)
+    text += deck.control(wr, vectors + ["i(vsupa)"], t_stop, T_STEP_MAX)
     path = run / "noise_kicks.sp"
     path.write_text(text)
     wave, cpu = deck.ngspice(path, run / "noise_kicks.log", t_stop, wr)
     result = kick_figures(wave, vectors, kicks, bias_from, step, period)
+    result["power"] = supply_power(wave, vdd, bias_from, step)
     result["cpu"] = cpu
     return result
+
+
+def supply_power(wave, vdd, start, end):
+    """Mean power of the analog supply over the whole ring cycles from start to end."""
+    time = wave["time"]
+    rises = crossings_diff(time, wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "rise")
+    whole = rises[(rises >= start) & (rises <= end)]
+    if whole.size < 2:
+        raise BenchError("no whole ring cycle to measure the supply power over")
+    inside = (time >= whole[0]) & (time <= whole[-1])
+    return float(vdd * np.trapezoid(-wave["i(vsupa)"][inside], time[inside]) / (whole[-1] - whole[0]))
 
 
 def kick_figures(wave, vectors, kicks, bias_from, step, period):
@@ -206,31 +221,73 @@ def ring_node(net):
     return "vddr" if net == "vddr" else None
 
 
+def net_weight(net):
+    """How often a net's held current counts in the summed output of the ring's noise decks."""
+    node = ring_node(net)
+    if node is None:
+        return 0
+    return 2 if node == "vddr" else 1
+
+
+def net_sensitivity(net, phase, isf_phases, isf, mean_vddr):
+    node = ring_node(net)
+    if node is None:
+        return 0.0
+    if node == "vddr":
+        return mean_vddr
+    # node k runs k/8 of a period behind ph0 (ph0, ph5, ph2, ph7, ph4, ph1, ph6, ph3 in turn)
+    return float(pn.periodic_interp(isf_phases, isf, phase - node / 8))
+
+
+def noisy_devices(devices):
+    """(name, drain, source, weight) of every device whose noise moves the ring's timing.
+
+    A device with both ends on one node or on held supplies is left out. One across two nodes of
+    equal weight would cancel in the summed output, so it fails rather than drop out unseen.
+    """
+    kept = []
+    for name, drain, source in devices:
+        if ring_node(drain) == ring_node(source):
+            continue
+        weight = net_weight(drain) - net_weight(source)
+        if weight == 0:
+            raise BenchError(f"{name} joins {drain} and {source}, whose currents cancel in the summed output")
+        kept.append((name, drain, source, weight))
+    return kept
+
+
+def ring_terms(devices, tables, isf_phases, isf, mean_vddr):
+    """Sensitivity (s/C), white noise (A^2/Hz) and flicker coefficient (A^2) of every noisy device at
+    each bias point, from one noise table a bias point, the points equally spaced over the cycle from
+    the rising crossing of ph0."""
+    kept = noisy_devices(devices)
+    shape = (len(kept), len(tables))
+    gains, whites, flickers = np.zeros(shape), np.zeros(shape), np.zeros(shape)
+    for point, table in enumerate(tables):
+        phase = point / len(tables)
+        for row, (device, drain, source, weight) in enumerate(kept):
+            generator = f"{device[0].lower()}.xring.{device.lower()}"
+            whites[row, point], flickers[row, point] = white_and_flicker(table, generator, weight,
+                                                                         f"bias point {point}")
+            gains[row, point] = (net_sensitivity(drain, phase, isf_phases, isf, mean_vddr)
+                                 - net_sensitivity(source, phase, isf_phases, isf, mean_vddr))
+    return kept, gains, whites, flickers
+
+
+def ring_sums(kept, gains, whites, flickers):
+    """Cyclostationary white and flicker sums of the ring's devices and of its header apart."""
+    header = np.array([name.lower() == "nheader" for name, *_ in kept])
+    return (pn.cyclostationary(gains[~header], whites[~header], flickers[~header]),
+            pn.cyclostationary(gains[header], whites[header], flickers[header]))
+
+
 def ring_noise(env, band, fine, bias, period_phases, isf, mean_vddr, log):
     run = env["dir"]
     vdd = env["vdd"]
     devices = ring_devices(deck.inline_includes(env["netlist"]))
-    weights = {None: 0, "vddr": 2}
-
-    def weight(net):
-        node = ring_node(net)
-        return weights.get(node, 1) if not isinstance(node, int) else 1
-
-    def sensitivity(net, phase):
-        node = ring_node(net)
-        if node is None:
-            return 0.0
-        if node == "vddr":
-            return mean_vddr
-        # node k runs k/8 of a period behind ph0 (ph0, ph5, ph2, ph7, ph4, ph1, ph6, ph3 in turn)
-        return float(pn.periodic_interp(period_phases, isf, phase - node / 8))
-
-    kept = [(name, drain, source) for name, drain, source in devices if weight(drain) != weight(source)]
-    shape = (len(kept), BIAS_POINTS)
-    gains, whites, flickers = np.zeros(shape), np.zeros(shape), np.zeros(shape)
+    tables = []
     cpu = 0.0
     for point in range(BIAS_POINTS):
-        phase = point / BIAS_POINTS
         lines = [f"* ring noise at bias point {point} of {BIAS_POINTS}", env["header"], env["netlist"],
                  f".option {NOISE_OPTIONS}", f"vdda vdda 0 dc {vdd} ac 1",
                  "xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 band3 band4",
@@ -249,20 +306,14 @@ def ring_noise(env, band, fine, bias, period_phases, isf, mean_vddr, log):
         path.write_text("\n".join(lines))
         table, _, seconds = run_noise_deck(path)
         cpu += seconds
-        for row, (device, drain, source) in enumerate(kept):
-            generator = f"{device[0].lower()}.xring.{device.lower()}"
-            white, flicker = white_and_flicker(table, generator, weight(drain) - weight(source), name)
-            whites[row, point] = white
-            flickers[row, point] = flicker
-            gains[row, point] = sensitivity(drain, phase) - sensitivity(source, phase)
+        tables.append(table)
 
-    header = np.array([device.lower() == "nheader" for device, _, _ in kept])
-    ring_sums = pn.cyclostationary(gains[~header], whites[~header], flickers[~header])
-    header_sums = pn.cyclostationary(gains[header], whites[header], flickers[header])
-    log(f"ring devices: white {ring_sums[0]:.4e} s^2/Hz, flicker {ring_sums[1]:.4e} s^2 "
+    kept, gains, whites, flickers = ring_terms(devices, tables, period_phases, isf, mean_vddr)
+    ring_part, header_part = ring_sums(kept, gains, whites, flickers)
+    log(f"ring devices: white {ring_part[0]:.4e} s^2/Hz, flicker {ring_part[1]:.4e} s^2 "
         f"({len(kept) - 1} devices and resistors over {BIAS_POINTS} bias points)")
-    log(f"header: white {header_sums[0]:.4e} s^2/Hz, flicker {header_sums[1]:.4e} s^2")
-    return ring_sums, header_sums, cpu
+    log(f"header: white {header_part[0]:.4e} s^2/Hz, flicker {header_part[1]:.4e} s^2")
+    return ring_part, header_part, cpu
 
 
 # SWITCHING EDGES
@@ -425,9 +476,21 @@ def output_buffer(env, kicked, log):
 
 # BUDGET
 
+def dither_density(beta, fine_gain_hz, edges, fractions=DITHER_FRACTIONS):
+    """Timing PSD of the tracker's dither on the offset bins, the mean over where the word falls
+    between two fine codes."""
+    lines = None
+    densities = []
+    for fraction in fractions:
+        errors = pn.tracker_dither(beta, fine_gain_hz, F_OUT, F_REF, fraction, DITHER_PERIODS)
+        lines, density = pn.sequence_psd(errors, F_REF)
+        densities.append(density)
+    return pn.rebin(lines, np.mean(densities, axis=0), edges)
+
+
 def budget(env, band, fine, beta, fine_gain_hz, log):
     """Phase noise by source and integrated jitter at 4.0 GHz integer mode (model estimate)."""
-    from benches.loop import table_strength
+    from benches.blocks import table_strength
     run = env["dir"]
     try:
         if not (run / "kitcells.sp").is_file() or not (run / ".spiceinit").is_file():
@@ -465,14 +528,7 @@ def budget(env, band, fine, beta, fine_gain_hz, log):
                       for _, window, current, white, flicker, rate in outbuf_terms),
     }
 
-    # tracker dither, the mean over where the word falls between two fine codes
-    lines = None
-    dither = []
-    for fraction in np.arange(16) / 16 + 1 / 32:
-        errors = pn.tracker_dither(beta, fine_gain_hz, F_OUT, F_REF, fraction, 1 << 14)
-        lines, density = pn.sequence_psd(errors, F_REF)
-        dither.append(density)
-    densities["dither"] = pn.rebin(lines, np.mean(dither, axis=0), edges)
+    densities["dither"] = dither_density(beta, fine_gain_hz, edges)
     densities["total"] = sum(densities.values())
 
     figures = {"jitter_ps": pn.integrated_rms(edges, densities["total"]) * 1e12}
@@ -487,9 +543,16 @@ def budget(env, band, fine, beta, fine_gain_hz, log):
     flicker_only = pn.integrated_rms(edges, pn.free_timing_psd(0.0, ring_flicker, offsets) * high)
     log(f"ring devices after the high-pass: {white_only * 1e12:.3f} ps from white noise, "
         f"{flicker_only * 1e12:.3f} ps from flicker")
-    free = pn.free_timing_psd(ring_white + header_white, ring_flicker + header_flicker, np.array([1e6]))
-    log(f"free-running ring L(1 MHz) {float(pn.phase_noise_dbc(free, F_OUT)[0]):.1f} dBc/Hz, "
+    free = pn.free_timing_psd(ring_white + header_white, ring_flicker + header_flicker, np.array([FOM_OFFSET]))
+    free_dbc = float(pn.phase_noise_dbc(free, F_OUT)[0])
+    log(f"free-running ring L({FOM_OFFSET / 1e6:g} MHz) {free_dbc:.1f} dBc/Hz, "
         f"high-pass corner {pn.high_pass_corner(beta, F_REF) / 1e6:.2f} MHz at beta {beta:.3f}")
+    # The power is the whole analog supply of the kick run, so the idle injection path and the
+    # sampler count with the ring and the figure reads a little worse than the ring's own.
+    fom = pn.figure_of_merit(free_dbc, F_OUT, FOM_OFFSET, kicked["power"])
+    log(f"free-running ring figure of merit {fom:.1f} dBc/Hz from L({FOM_OFFSET / 1e6:g} MHz) at "
+        f"{F_OUT / 1e9:.1f} GHz and {kicked['power'] * 1e3:.3f} mW, the analog supply's power in the kick run "
+        "(ring, idle injection path and sampler, reference held low)")
 
     columns = ["ring", "header", "ref", "dither", "outbuf", "total"]
     table = np.column_stack([offsets] + [pn.phase_noise_dbc(densities[name], F_OUT) for name in columns])
@@ -516,7 +579,8 @@ def main():
     deck.prepare(env["dir"], logic=False)
     calibration = 0.0
     if args.band is None or args.fine is None or args.gain is None:
-        band, fine, gain, calibration, _ = blocks.calibrate_bands(env, F_OUT, log)
+        preset = blocks.find_preset(env, F_OUT, log)
+        band, fine, gain, calibration = preset.band, preset.fine, preset.gain, preset.cpu
     else:
         band, fine, gain = args.band, args.fine, args.gain
     log(f"band {band}, fine {fine}, {gain / 1e6:.3f} MHz per code, beta {args.beta}")

@@ -302,6 +302,15 @@ def phase_noise_dbc(timing_psd, f_carrier):
         return 10 * np.log10((2 * np.pi * f_carrier) ** 2 * psd / 2)
 
 
+def figure_of_merit(l_dbc_hz, f_carrier, offset, power_w):
+    """Oscillator figure of merit (dBc/Hz): L at offset, less 20 log10(f_carrier / offset), plus
+    10 log10 of the power in mW."""
+    if f_carrier <= 0 or offset <= 0 or power_w <= 0 or not math.isfinite(l_dbc_hz):
+        raise MeasureError(f"figure of merit needs a finite L and positive carrier, offset and power "
+                           f"({l_dbc_hz}, {f_carrier}, {offset}, {power_w})")
+    return l_dbc_hz - 20 * math.log10(f_carrier / offset) + 10 * math.log10(power_w / 1e-3)
+
+
 # NOISE TABLES
 
 def read_noise_table(path):
