@@ -1,16 +1,20 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import blocks, deck  # noqa: E402
-from benches.deck import BenchError, F_REF, T_REF  # noqa: E402
+from benches.deck import BenchError, EDGE, F_REF, REF_IMPEDANCE, T_REF  # noqa: E402
 from tools.edges import crossings, crossings_diff  # noqa: E402
-from tools.lor import code_changes, flag_periods, pulses_after  # noqa: E402
+from tools.loop_measure import phase_errors  # noqa: E402
+from tools.lor import code_changes, flag_periods, pulses_between  # noqa: E402
 from tools.measure_error import MeasureError  # noqa: E402
 from tools.pulse import min_pulse_pct  # noqa: E402
 from tools.waveform import read_wrdata  # noqa: E402
@@ -21,16 +25,24 @@ T_OUT = 1 / F_OUT
 T_STEP_MAX = blocks.T_STEP_MAX
 
 # REFERENCE
-# Edge 0 arms inj_en and loads the select on its falling edge. Injections 1 to 4 follow, the
-# first placed so that tsam meets the ph0 - ph4 crossing, and then the reference stops low.
-ARM_EDGE = 0.1e-9
-FIRST_INJECTION = 2.5e-9    # earliest; edge 0 falls at 2.1 ns
+# The arm edge rises in reset and falls just after it, which loads inj_en and the select. The
+# injections follow one period apart from the first ring crossing that tsam can meet, and then
+# the reference stops low. One stray edge comes after the flag, and the reference returns for
+# good a quarter period off the old grid.
+ARM_RISE = 0.1e-9
+ARM_HIGH = 0.35e-9          # falls 0.13 ns after the reset release
+EARLIEST_INJECTION = 0.7e-9
 INJECTIONS = 4
-RUN_PERIODS = 12
-TIMING_STOP = FIRST_INJECTION + 1.1e-9
+STRAY_AFTER = 3.5           # periods after the last injection; the flag comes near 2.6
+RETURN_AFTER = 4.25
+RETURN_EDGES = 1
+TAIL = 0.6e-9
 
-CODE_NODES = ([f"v(xtop.band{i})" for i in range(5)] + [f"v(xtop.fine{i})" for i in range(8)]
-              + [f"v(xtop.str{i})" for i in range(4)])
+CODES = {
+    "band": [f"v(xtop.band{i})" for i in range(5)],
+    "fine": [f"v(xtop.fine{i})" for i in range(8)],
+    "str": [f"v(xtop.str{i})" for i in range(4)],
+}
 GATE_NODES = [f"v(xtop.ig{k})" for k in range(8)]
 
 
@@ -38,89 +50,132 @@ def log(text):
     print("# " + text, flush=True)
 
 
-def logic_args(band, fine):
+def logic_args(preset):
     # manual codes with the tracker on, so that the fine code moves until the hold
-    return {"fcw": N_INT << 16, "manual": 1, "band": band, "fine": fine, "str": -1, "track": 1,
-            "pointer": 0}
+    return {"fcw": N_INT << 16, "manual": 1, "band": preset.band, "fine": preset.fine,
+            "str": preset.strength, "track": 1, "pointer": 0}
 
 
-def timing_run(env, band, fine):
-    """The lor deck with injection never enabled: ring crossings and the delay from ref to tsam."""
+# SCHEDULE
+
+def ring_crossing_after(preset, earliest):
+    """First rising ph0 - ph4 crossing of the preset's timing run at or after earliest, carried on
+    at f_ring past the end of the run."""
+    ring = np.asarray(preset.ring, dtype=float)
+    later = ring[ring >= earliest]
+    if later.size:
+        return float(later[0])
+    if ring.size == 0:
+        raise BenchError("the preset's timing run shows no ring crossing")
+    periods = np.ceil((earliest - ring[-1]) * preset.f_ring)
+    return float(ring[-1] + periods / preset.f_ring)
+
+
+def schedule(preset):
+    first = ring_crossing_after(preset, EARLIEST_INJECTION + preset.tsam_delay) - preset.tsam_delay
+    injections = [first + k * T_REF for k in range(INJECTIONS)]
+    last = injections[-1]
+    stray = last + STRAY_AFTER * T_REF
+    returns = [last + (RETURN_AFTER + k) * T_REF for k in range(RETURN_EDGES)]
+    return {"arm": ARM_RISE, "injections": injections, "stray": stray, "returns": returns,
+            "stop": returns[-1] + TAIL}
+
+
+def reference(vdd, plan):
+    """Reference source: the arm pulse, then every later edge high for half a period."""
+    pulses = ([(plan["arm"], ARM_HIGH)]
+              + [(rise, T_REF / 2) for rise in plan["injections"] + [plan["stray"]] + plan["returns"]])
+    points = [(0.0, 0.0)]
+    for rise, high in pulses:
+        fall = rise + high
+        for time, level in ((rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
+                            (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)):
+            if time <= points[-1][0]:
+                raise BenchError(f"reference edges overlap at {time * 1e9:.3f} ns")
+            points.append((time, level))
+    if points[-1][0] < plan["stop"]:
+        points.append((plan["stop"], points[-1][1]))
+    pwl = " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
+    return "\n".join(["* REFERENCE", f"vrefsrc refsrc 0 PWL({pwl})", f"rrefsrc refsrc ref {REF_IMPEDANCE}", ""])
+
+
+# RUN
+
+def lor_run(env, preset, plan):
     run = env["dir"]
     vdd = env["vdd"]
-    deck_path = run / "timing.sp"
-    wr = run / "timing.txt"
-    text = deck.deck_head(env, f"lor timing run, band {band} fine {fine}")
-    text += deck.top_instance()
-    text += deck.reference(vdd, [ARM_EDGE, FIRST_INJECTION], TIMING_STOP)
-    text += deck.cosim(vdd, logic_args(band, fine))
-    text += deck.ring_kick(vdd, band, fine)
-    text += deck.control(wr, ["v(xtop.ph0)", "v(xtop.ph4)", "v(tsam)"], TIMING_STOP, T_STEP_MAX)
-    deck_path.write_text(text)
-    wave, cpu = deck.ngspice(deck_path, run / "timing.log", TIMING_STOP, wr)
-    t = wave["time"]
-    tsam = crossings(t, wave["v(tsam)"], vdd / 2, "rise")
-    tsam = tsam[tsam > FIRST_INJECTION - 0.2e-9]
-    if tsam.size != 1:
-        raise BenchError(f"expected one tsam edge after the reference edge at "
-                         f"{FIRST_INJECTION * 1e9:.2f} ns, found {tsam.size}")
-    ring = crossings_diff(t, wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "rise")
-    return ring, tsam[0] - FIRST_INJECTION, cpu
-
-
-def first_injection_edge(ring, tsam_delay):
-    for crossing in ring:
-        edge = crossing - tsam_delay
-        if edge >= FIRST_INJECTION:
-            return edge
-    raise BenchError("the timing run ends before a ring crossing that the first injection can meet")
-
-
-def lor_run(env, band, fine, first):
-    run = env["dir"]
-    vdd = env["vdd"]
-    rises = [ARM_EDGE] + [first + k * T_REF for k in range(INJECTIONS)]
-    t_stop = RUN_PERIODS * T_REF
     deck_path = run / "lor.sp"
     wr = run / "lor.txt"
-    vectors = (["v(ref)", "v(clkout)", "v(tsam)", "v(flag_lor)", "v(xtop.inj_en)"]
-               + GATE_NODES + CODE_NODES)
-    text = deck.deck_head(env, f"loss of reference at band {band} fine {fine}")
+    vectors = (["v(ref)", "v(clkout)", "v(tsam)", "v(flag_lor)", "v(xtop.inj_en)", "v(xtop.ph0)", "v(xtop.ph4)"]
+               + GATE_NODES + [name for bits in CODES.values() for name in bits])
+    text = deck.deck_head(env, f"loss of reference at band {preset.band} fine {preset.fine}")
     text += deck.top_instance()
-    text += deck.reference(vdd, rises, t_stop)
-    text += deck.cosim(vdd, logic_args(band, fine), enable_at=ARM_EDGE + 0.1e-9)
-    text += deck.ring_kick(vdd, band, fine)
-    text += deck.control(wr, vectors, t_stop, T_STEP_MAX)
+    text += reference(vdd, plan)
+    text += deck.cosim(vdd, logic_args(preset), enable_at=ARM_RISE + 0.1e-9)
+    text += deck.ring_kick(vdd, preset.band, preset.fine)
+    text += deck.control(wr, vectors, plan["stop"], T_STEP_MAX)
     deck_path.write_text(text)
-    wave, cpu = deck.ngspice(deck_path, run / "lor.log", t_stop, wr)
-    return wave, rises, cpu
+    return deck.ngspice(deck_path, run / "lor.log", plan["stop"], wr)
 
 
-def figures(wave, vdd, rises):
-    """Flag delay, pulses and code changes after the flag, and the shortest output pulse."""
+# FIGURES
+
+def figures(wave, vdd, plan):
     t = wave["time"]
-    reference = crossings(t, wave["v(ref)"], vdd / 2, "rise")
-    if reference.size != len(rises):
-        raise BenchError(f"{reference.size} reference edges in the run, {len(rises)} were set")
-    flag = crossings(t, wave["v(flag_lor)"], vdd / 2, "rise")
-    periods = flag_periods(reference, flag, T_REF)
-    t_flag = flag[0]
+    scheduled = [plan["arm"]] + plan["injections"] + [plan["stray"]] + plan["returns"]
+    reference_edges = crossings(t, wave["v(ref)"], vdd / 2, "rise")
+    if reference_edges.size != len(scheduled) or np.max(np.abs(reference_edges - scheduled)) > 20e-12:
+        raise BenchError(f"{reference_edges.size} reference edges in the run against {len(scheduled)} set")
+    injections = reference_edges[1:1 + INJECTIONS]
+    stray = reference_edges[1 + INJECTIONS]
+    back = reference_edges[2 + INJECTIONS]
 
+    # ring against tsam at the injections
+    tsam = crossings(t, wave["v(tsam)"], vdd / 2, "rise")
+    tsam = tsam[(tsam > injections[0]) & (tsam < injections[-1] + T_REF / 2)]
+    ring = crossings_diff(t, wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "rise")
+    if tsam.size != INJECTIONS:
+        raise BenchError(f"{tsam.size} tsam edges at the {INJECTIONS} injections")
+    errors = phase_errors(tsam, ring, T_OUT)
+    log("error at each injection, tsam less the nearest ring crossing: "
+        + ", ".join(f"{error * 1e12:+.2f} ps" for error in errors))
+
+    # flag
+    flag_rises = crossings(t, wave["v(flag_lor)"], vdd / 2, "rise")
+    flag_falls = crossings(t, wave["v(flag_lor)"], vdd / 2, "fall")
+    periods = flag_periods(injections, flag_rises, T_REF)
+    t_flag = float(flag_rises[0])
+    if t_flag >= stray:
+        raise BenchError(f"the flag came {periods:.2f} periods after the last edge, after the stray edge "
+                         f"at {STRAY_AFTER} periods, so the stray edge tests nothing")
+    if flag_falls[flag_falls > t_flag].size or flag_rises.size > 1:
+        log(f"the flag rose at {', '.join(f'{x * 1e9:.3f}' for x in flag_rises)} ns and fell at "
+            f"{', '.join(f'{x * 1e9:.3f}' for x in flag_falls)} ns")
+
+    # pulses from the flag until injection is enabled again
     enable = crossings(t, wave["v(xtop.inj_en)"], vdd / 2, "rise")
-    if enable.size != 1 or enable[0] > reference[1]:
-        raise BenchError("inj_en did not rise once before the first injection")
-    pulses, pulses_before = pulses_after(t, [wave[name] for name in GATE_NODES], t_flag, vdd)
-    if pulses_before < INJECTIONS:
-        raise BenchError(f"only {pulses_before} injection pulses seen before the flag, "
-                         f"{INJECTIONS} were sent")
-    changes, _ = code_changes(t, [wave[name] for name in CODE_NODES], t_flag, vdd)
+    if enable.size == 0 or enable[0] > injections[0]:
+        raise BenchError("inj_en did not rise before the first injection")
+    again = enable[enable > t_flag]
+    t_end = float(again[0]) if again.size else float(t[-1])
+    gates = [wave[name] for name in GATE_NODES]
+    before = pulses_between(t, gates, float(enable[0]), t_flag, vdd)
+    if before != INJECTIONS:
+        raise BenchError(f"{before} gate pulses before the flag against {INJECTIONS} injections")
+    pulses = pulses_between(t, gates, t_flag, t_end, vdd)
+
+    # codes from the flag until the reference is back for good
+    codes = [[wave[name] for name in bits] for bits in CODES.values()]
+    changes = code_changes(t, codes, t_flag, float(back), vdd)
+    changes_before = code_changes(t, codes, float(enable[0]), t_flag, vdd)
 
     clock_rises = crossings(t, wave["v(clkout)"], vdd / 2, "rise")
     clock_falls = crossings(t, wave["v(clkout)"], vdd / 2, "fall")
-    pulse = min_pulse_pct(clock_rises, clock_falls, T_OUT, reference[1])
-    log(f"flag at {t_flag * 1e9:.3f} ns, last reference edge at {reference[-1] * 1e9:.3f} ns, "
-        f"{pulses_before} pulses before the flag, shortest output pulse {pulse.level} at "
-        f"{pulse.start * 1e9:.3f} ns")
+    pulse = min_pulse_pct(clock_rises, clock_falls, T_OUT, float(injections[0]))
+    log(f"flag at {t_flag * 1e9:.3f} ns, last injection at {injections[-1] * 1e9:.3f} ns, stray edge at "
+        f"{stray * 1e9:.3f} ns, back for good at {back * 1e9:.3f} ns, pulses counted to {t_end * 1e9:.3f} ns")
+    log(f"{before} gate pulses and {changes_before} code changes before the flag, shortest output pulse "
+        f"{pulse.level} at {pulse.start * 1e9:.3f} ns")
     return {"flag_periods": periods, "pulses_after_flag": pulses, "code_changes": changes,
             "min_pulse_pct": pulse.pct}
 
@@ -128,44 +183,43 @@ def figures(wave, vdd, rises):
 def main():
     env = deck.environment()
     run = env["dir"]
-    vdd = env["vdd"]
     deck.prepare(run)
 
-    band, fine, gain, cpu = blocks.calibrate(env, F_OUT, log)
-    log(f"band {band}, fine {fine}, {gain / 1e6:.3f} MHz per code")
-    ring, tsam_delay, cpu_timing = timing_run(env, band, fine)
-    cpu += cpu_timing
-    first = first_injection_edge(ring, tsam_delay)
-    log(f"ref to tsam {tsam_delay * 1e12:.1f} ps, first injection edge {first * 1e9:.4f} ns")
+    preset = blocks.find_preset(env, F_OUT, log)
+    plan = schedule(preset)
+    (run / "lor_schedule.json").write_text(json.dumps(plan))
+    log(f"ref to tsam {preset.tsam_delay * 1e12:.1f} ps, injections from {plan['injections'][0] * 1e9:.4f} ns, "
+        f"stray edge at {plan['stray'] * 1e9:.3f} ns, back at {plan['returns'][0] * 1e9:.3f} ns, "
+        f"stop at {plan['stop'] * 1e9:.3f} ns")
 
-    wave, rises, cpu_lor = lor_run(env, band, fine, first)
-    cpu += cpu_lor
-    result = figures(wave, vdd, rises)
-    print(f"band = {band}")
-    print(f"fine = {fine}")
+    wave, cpu_lor = lor_run(env, preset, plan)
+    result = figures(wave, env["vdd"], plan)
+    print(f"band = {preset.band}")
+    print(f"fine = {preset.fine}")
+    print(f"strength = {preset.strength}")
     print(f"flag_periods = {result['flag_periods']:.3f}")
     print(f"pulses_after_flag = {result['pulses_after_flag']}")
     print(f"code_changes = {result['code_changes']}")
     print(f"min_pulse_pct = {result['min_pulse_pct']:.3f}")
+    print(f"cpu_preset_min = {preset.cpu / 60:.2f}")
     print(f"cpu_lor_min = {cpu_lor / 60:.2f}")
-    print(f"cpu_min = {cpu / 60:.2f}")
+    print(f"cpu_min = {(preset.cpu + cpu_lor) / 60:.2f}")
 
 
-def remeasure(folder, vdd, first):
-    wave = read_wrdata(Path(folder) / "lor.txt")
-    rises = [ARM_EDGE] + [first + k * T_REF for k in range(INJECTIONS)]
-    for name, value in figures(wave, vdd, rises).items():
+def remeasure(folder, vdd):
+    folder = Path(folder)
+    plan = json.loads((folder / "lor_schedule.json").read_text())
+    for name, value in figures(read_wrdata(folder / "lor.txt"), vdd, plan).items():
         print(f"{name} = {value}")
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="loss-of-reference bench, run by signoff")
-    parser.add_argument("--remeasure", nargs=3, metavar=("FOLDER", "VDD", "FIRST_EDGE"),
-                        help="figures of a finished run folder")
+    parser.add_argument("--remeasure", nargs=2, metavar=("FOLDER", "VDD"), help="figures of a finished run folder")
     args = parser.parse_args()
     try:
         if args.remeasure:
-            remeasure(args.remeasure[0], float(args.remeasure[1]), float(args.remeasure[2]))
+            remeasure(args.remeasure[0], float(args.remeasure[1]))
         else:
             main()
     except (BenchError, MeasureError, subprocess.CalledProcessError, OSError) as error:
