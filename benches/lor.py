@@ -51,9 +51,14 @@ def log(text):
 
 
 def logic_args(preset):
-    # manual codes with the tracker on, so that the fine code moves until the hold
+    # The wrapper writes the next band on the first injection edge. It reaches the reference domain
+    # on the stray edge and shows as a band change unless the hold keeps it out.
     return {"fcw": N_INT << 16, "manual": 1, "band": preset.band, "fine": preset.fine,
-            "str": preset.strength, "track": 1, "pointer": 0}
+            "str": preset.strength, "track": 1, "pointer": 0, "write_band": written_band(preset.band)}
+
+
+def written_band(band):
+    return band + 1 if band < 31 else band - 1
 
 
 # SCHEDULE
@@ -111,7 +116,10 @@ def lor_run(env, preset, plan):
     text = deck.deck_head(env, f"loss of reference at band {preset.band} fine {preset.fine}")
     text += deck.top_instance()
     text += reference(vdd, plan)
-    text += deck.cosim(vdd, logic_args(preset), enable_at=ARM_RISE + 0.1e-9)
+    logic = deck.cosim(vdd, logic_args(preset), enable_at=ARM_RISE + 0.1e-9)
+    if 'sim_args=["loop_logic.vvp"' not in logic:
+        raise BenchError("the logic instance does not name loop_logic.vvp, so the lor wrapper cannot take its place")
+    text += logic.replace('sim_args=["loop_logic.vvp"', 'sim_args=["lor_logic.vvp"')
     text += deck.ring_kick(vdd, preset.band, preset.fine)
     text += deck.control(wr, vectors, plan["stop"], T_STEP_MAX)
     deck_path.write_text(text)
@@ -176,6 +184,8 @@ def figures(wave, vdd, plan):
         f"{stray * 1e9:.3f} ns, back for good at {back * 1e9:.3f} ns, pulses counted to {t_end * 1e9:.3f} ns")
     log(f"{before} gate pulses and {changes_before} code changes before the flag, shortest output pulse "
         f"{pulse.level} at {pulse.start * 1e9:.3f} ns")
+    if changes_before:
+        raise BenchError(f"{changes_before} code changes before the flag, where the codes must stay at the preset")
     return {"flag_periods": periods, "pulses_after_flag": pulses, "code_changes": changes,
             "min_pulse_pct": pulse.pct}
 
@@ -184,6 +194,9 @@ def main():
     env = deck.environment()
     run = env["dir"]
     deck.prepare(run)
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/lor_logic.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(run / "lor_logic.vvp"), "-s", "lor_logic"]
+                   + [str(path) for path in sources], check=True)
 
     preset = blocks.find_preset(env, F_OUT, log)
     plan = schedule(preset)
