@@ -191,17 +191,3 @@ def test_reference_edges_cross_where_scheduled():
     expected = [plan["arm"]] + plan["injections"] + [plan["stray"]] + plan["returns"]
     assert rises * 1e9 == pytest.approx(np.array(expected) * 1e9, abs=1e-6)
 
-
-# PLANTED BUG
-
-def test_hold_gate_patch_applies(tmp_path):
-    import shutil
-    import subprocess
-    from pathlib import Path
-    root = Path(__file__).resolve().parents[1]
-    (tmp_path / "rtl").mkdir()
-    shutil.copy(root / "rtl/sequencer.sv", tmp_path / "rtl/sequencer.sv")
-    subprocess.run(["git", "apply", str(root / "tests/faults/hold_gate.patch")], cwd=tmp_path, check=True)
-    patched = (tmp_path / "rtl/sequencer.sv").read_text()
-    assert "assign inj_en      = inj_request;" in patched
-    assert "inj_request && !hold" not in patched

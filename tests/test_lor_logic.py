@@ -1,4 +1,3 @@
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -53,18 +52,20 @@ module lor_logic_bench;
     $display("band %0t %0d", $time, {{band4, band3, band2, band1, band0}});
   always @(posedge lor) $display("lor %0t", $time);
   always @(posedge inj_en) $display("inj_en %0t", $time);
+  always @(negedge inj_en) $display("inj_off %0t", $time);
 
   initial #{STOP} $finish;
 endmodule
 """
 
 
-def run_bench(tmp_path, sequencer_text=None):
-    sources = [path for path in sorted((ROOT / "rtl").glob("*.sv"))]
-    if sequencer_text is not None:
-        patched = tmp_path / "sequencer.sv"
-        patched.write_text(sequencer_text)
-        sources = [patched if path.name == "sequencer.sv" else path for path in sources]
+def run_bench(tmp_path, patch=None):
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if patch is not None:
+        (tmp_path / "rtl").mkdir()
+        shutil.copy(ROOT / "rtl/sequencer.sv", tmp_path / "rtl/sequencer.sv")
+        subprocess.run(["git", "apply", str(ROOT / "tests/faults" / patch)], cwd=tmp_path, check=True)
+        sources = [tmp_path / "rtl/sequencer.sv" if path.name == "sequencer.sv" else path for path in sources]
     bench = tmp_path / "lor_logic_bench.sv"
     bench.write_text(bench_text())
     image = tmp_path / "bench.vvp"
@@ -74,7 +75,7 @@ def run_bench(tmp_path, sequencer_text=None):
     output = subprocess.run(["vvp", "-n", str(image), "+band=9", "+fine=181", "+str=3", "+manual=1",
                              "+track=1", "+pointer=0", "+fcw=1048576", "+write_band=10"],
                             check=True, capture_output=True, text=True).stdout
-    events = {"band": [], "lor": [], "inj_en": []}
+    events = {"band": [], "lor": [], "inj_en": [], "inj_off": []}
     for line in output.splitlines():
         words = line.split()
         if words and words[0] in events:
@@ -88,13 +89,18 @@ def test_write_waits_for_the_hold(tmp_path):
     assert len(flags) == 1 and INJECTIONS[-1] < flags[0] < STRAY
     assert [band for _, band in events["band"]] == [9]
     assert [time for (time,) in events["inj_en"]] == [pytest.approx(ARM + ARM_HIGH, abs=50)]
+    # the hold drops injection at the flag itself
+    assert [time for (time,) in events["inj_off"] if time > 0] == [pytest.approx(flags[0], abs=50)]
 
 
-def test_write_shows_when_the_codes_are_not_held(tmp_path):
-    text = (ROOT / "rtl/sequencer.sv").read_text()
-    unheld = re.sub(r"end else if \(hold\) begin", "end else if (1'b0) begin", text, count=1)
-    assert unheld != text
-    events = run_bench(tmp_path, unheld)
+def test_codes_hold_bug_shows_on_the_stray_edge(tmp_path):
+    events = run_bench(tmp_path, "codes_hold.patch")
     changes = [(time, band) for time, band in events["band"] if time > 0]
     # the write reaches the reference domain on the stray edge and the band loads as it falls
     assert changes == [(int(STRAY + T_REF // 2), 10)]
+
+
+def test_hold_gate_bug_leaves_injection_on_for_the_stray_edge(tmp_path):
+    events = run_bench(tmp_path, "hold_gate.patch")
+    assert [time for (time,) in events["inj_off"] if time > 0] == [pytest.approx(STRAY + T_REF // 2, abs=50)]
+    assert [band for _, band in events["band"]] == [9]
