@@ -399,3 +399,50 @@ Tracker still moving at tt with the doubled wire loads
   the sign-only integrator has no damping against the injection's lag. A proportional path on
   the fine code is the next candidate, and it must be checked against the fractional spur and
   the dither's jitter before it replaces the present tracker.
+
+Loss-of-reference rows that could not fail
+------------------------------------------
+
+- Symptom: run CI2 read 0 for lor_injection_off and lor_codes_held at every corner, and the
+  rows would have read 0 with no watchdog at all.
+- Cause: the reference stopped for good, so no edge of refb came after the flag to fire a pulse
+  or load a code. Giving one edge back was not enough for the codes. In manual mode the tracker
+  is still in its 16-period wait, so no code of the lor run moves on any edge, held or not.
+- Fix: the lor bench gives one stray edge 3.5 periods after the last injection, after the flag,
+  and the reference returns for good 4.25 periods after it, a quarter period off the old grid.
+  Its wrapper (benches/lor_logic.sv) writes the next band through the register port on the first
+  injection edge, and the handshake hands the write to the reference domain on the stray edge,
+  where the sequencer loads it unless the hold keeps it out. Two planted bugs show that both rows
+  can now fail, in Icarus (tests/test_lor_logic.py) and in one lor run each at tt on a copy of
+  commit eaaf30d. With hold_gate.patch (inj_en not gated by the hold) the bench read one pulse
+  after the flag, on ig0 0.12 ns after the stray edge. With codes_hold.patch (codes not frozen
+  under the hold) it read one code change, the band write loading on the stray edge's fall. The
+  unpatched bench read 0 and 0 at tt and ss.
+
+Whole deck ahead of the preset's timing run
+-------------------------------------------
+
+- Symptom: the lor bench places its first injection so that tsam meets a ring crossing of the
+  preset's timing run, but at tt it read tsam 13.9 ps after the crossing (ss: 1.8 ps before it).
+- Cause: with the same codes and initial conditions, the whole co-simulated deck runs its ring
+  14.0 ps ahead of the reduced deck from the first crossing on (0.220 against 0.234 ns at tt),
+  and the gap stays at 12.7 to 14.0 ps over the next 20 crossings. The two decks differ in the
+  divider's reset for the first 0.3 ns and in how the codes arrive (bridges from the logic
+  against static sources). Which of these moves the start was not traced.
+- Fix: none in the lor bench, which needs the ring held and not placed at a given error. Its
+  error at the four injections stayed within 0.3 ps at tt (13.9 to 14.2 ps) and 0.7 ps at ss,
+  where injection alone holds the ring. A bench that places a start error in the whole deck from
+  the preset's crossings must measure this offset in its own deck.
+
+Test tolerances lost in pytest.approx
+-------------------------------------
+
+- Symptom: the tracker dither test passed anything from 0.05 to 3 ps. Pinned to 10 % of a
+  hand-derived cycle, it still passed a model whose injection removed half of beta.
+- Cause: pytest.approx keeps its absolute tolerance of 1e-12 when only rel is given, and a time
+  in seconds is smaller than that, so any two such values compare equal. For the same reason the
+  white floor test passed with a wrong literal: -120 dBc/Hz from 10 kHz to 125 MHz at 4 GHz is
+  0.6291 ps with both sidebands, as phase_noise_dbc defines L, not 0.4446 ps.
+- Fix: the noise tests set abs=0 wherever they compare seconds. test_kick.py, test_duty.py,
+  test_phase_select.py and test_waveform.py still compare times with the default and were not
+  changed here.
