@@ -20,9 +20,20 @@ LIMITS = ROOT / "signoff/ricochet.limits.toml"
 CELLS = ["ring", "sampler", "divider", "outbuf", "injector"]
 STEP = 5e-12
 TIE = 2.5e-12                # tsam this close to a ring edge may read the count on either side of it
+GAP_LIMIT = 1.2 * STEP
+EXTRA_STEPS = 6              # beyond one prescaler cycle, against a small error in the measured period
 T_STEP_MAX = 2e-12
 RESET_NEAR = 0.8e-9          # first reset release, moved to the middle of a low half of ph0
 RESET_AGAIN = 0.4e-9         # second reset pulse after the sweep
+PROBE_HOLD = 1.0e-9          # probe run: reset held to here, then the divider runs
+PROBE_RUN = 3.0e-9
+PROBE_SETTLE = 0.5e-9        # left out of the running period after the probe's release
+RESTART_PERIODS = 2.5        # restart read, half way between the third and fourth edges after the release
+PHASE_SLACK = 2              # eighths between the corrected phase and the ring's own, a count error is 8
+
+# The phase detector captures its Gray counts on refb, which leads tsam by less than one ring
+# period. The bench has no injection generator, so refb is placed half a ring period ahead of tsam.
+REFB_LEAD = 0.5
 SOURCE_EDGE = 20e-12
 TSAM_IMPEDANCE = 100         # ohm, into the bench's copy of the tsam buffer
 
@@ -94,6 +105,12 @@ def corner_env(name, run, at=None):
 
 # DECK
 
+def off_plates(band, fine):
+    plates = [f"xring.b{k}_{bit}" for bit in range(5) if not (band >> bit) & 1 for k in range(8)]
+    plates += [f"xring.f{k}_{bit}" for bit in range(8) if not (fine >> bit) & 1 for k in range(8)]
+    return plates
+
+
 def pwl(points):
     return "PWL(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in points) + ")"
 
@@ -134,6 +151,8 @@ def build(env, band, fine, tsam_rises, tsam_high, resets, t_stop, tag):
     ]
     lines += [f"cl_{node} {node} 0 0.5f" for node in
               ["pre1", "spre0", "spre1"] + [f"snap{k}" for k in range(8)]]
+    lines += ["", "* OFF PLATES", "* Off bank plates start at vdd, where their pull-ups settle them, so the period holds from the start."]
+    lines += [f".ic v({plate})={vdd}" for plate in off_plates(band, fine)]
     lines += ["", "* STATIC CODES"]
     for name, value, width in codes:
         for bit in range(width):
@@ -162,8 +181,8 @@ def build(env, band, fine, tsam_rises, tsam_high, resets, t_stop, tag):
                    enumerate([vdd / 2, 0, 0, 0, vdd / 2, vdd, vdd, vdd])),
     ]
     wr = env["dir"] / f"divider_{tag}.txt"
-    lines.append(deck.control(wr, ["v(ph0)", "v(ph4)", "v(tsam)", "v(rst)", "v(pre1)", "v(spre0)", "v(spre1)"],
-                              t_stop, T_STEP_MAX))
+    lines.append(deck.control(wr, ["v(ph0)", "v(ph4)", "v(tsam)", "v(rst)", "v(pre1)", "v(spre0)", "v(spre1)"]
+                              + [f"v(snap{k})" for k in range(8)], t_stop, T_STEP_MAX))
     path = env["dir"] / f"divider_{tag}.sp"
     path.write_text("\n".join(lines))
     return path, wr
@@ -199,6 +218,54 @@ def compare(edges, tsam, states, released):
     return rows
 
 
+def running_period(edges, start, least=8):
+    """Median ring period from the edges after start."""
+    edges = np.asarray(edges, dtype=float)
+    if not (np.all(np.isfinite(edges)) and np.isfinite(start)):
+        raise BenchError("a ring edge or the start time is not a number")
+    after = edges[edges > start]
+    if after.size < least:
+        raise BenchError(f"{after.size} ring edges after {start * 1e9:.3f} ns, {least} needed for the period")
+    steps = np.diff(after)
+    if np.any(steps <= 0):
+        raise BenchError("ring edges are not in time order")
+    return float(np.median(steps))
+
+
+def phase_gap(phases, cycle):
+    """Largest hole in the prescaler cycle that the sampled phases leave, wrapping at the cycle."""
+    phases = np.asarray([phase for phase in phases if phase is not None], dtype=float)
+    if phases.size < 2 or not np.all(np.isfinite(phases)) or not cycle > 0:
+        raise BenchError(f"{phases.size} phases for a cycle of {cycle}: no gap to measure")
+    if np.any(phases < 0):
+        raise BenchError("a phase is negative")
+    phases = np.sort(phases % cycle)
+    return float(np.max(np.diff(np.concatenate([phases, [phases[0] + cycle]]))))
+
+
+def judge(rows, edges, tie=TIE):
+    """Mismatched rows split into ties and errors.
+
+    A mismatch is a tie only when tsam lies within tie of a ring edge and S is one of the two counts
+    on either side of that edge. Any other mismatch is an error.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise BenchError("no ring edges to judge the reads against")
+    ties, errors = [], []
+    for row in rows:
+        time, _, expected, state = row
+        if state == expected:
+            continue
+        near = edges[np.argmin(np.abs(edges - time))]
+        counted = expected if time > near else (expected + 1) % 4
+        if abs(time - near) <= tie and state in (counted, (counted - 1) % 4):
+            ties.append(row)
+        else:
+            errors.append(row)
+    return ties, errors
+
+
 def read_states(wave, tsam, ends, vdd):
     """S just before each end, and the last time that it moved after its tsam edge."""
     time = wave["time"]
@@ -227,6 +294,116 @@ def read_states(wave, tsam, ends, vdd):
     return states, settle
 
 
+# COUNT CORRECTION
+# The functions below follow rtl/phase_detector.sv and rtl/pre_counter.sv bit for bit.
+
+def read_snapshots(wave, ends, vdd):
+    """Snapshot bits snap0 to snap7 10 ps before each end."""
+    time = wave["time"]
+    ends = np.asarray(ends, dtype=float)
+    if ends.size == 0 or not (np.all(np.isfinite(ends)) and np.isfinite(vdd)):
+        raise BenchError("no read time, or a read time or supply that is not a number")
+    levels = [np.asarray(wave[f"v(snap{k})"], dtype=float) for k in range(8)]
+    if not all(np.all(np.isfinite(level)) for level in levels):
+        raise BenchError("a snapshot sample is not a number")
+    snapshots = []
+    for end in ends:
+        at = np.searchsorted(time, end - 10e-12)
+        snapshots.append([int(level[at] > vdd / 2) for level in levels])
+    return snapshots
+
+
+def eighth(snap):
+    """The last pair of the run of ones, as the phase detector decodes it (0 for no run)."""
+    if len(snap) != 8 or any(bit not in (0, 1) for bit in snap):
+        raise BenchError(f"snapshot {snap!r} is not eight bits")
+    value = 0
+    for k in range(7, -1, -1):
+        if snap[k] and not snap[(k + 1) % 8]:
+            value = k
+    return value
+
+
+def thermometer(snap):
+    """True for four ones in a row around the ring, the only pattern that a running ring leaves."""
+    return sum(snap) == 4 and sum(1 for k in range(8) if snap[k] and not snap[(k + 1) % 8]) == 1
+
+
+def counts_at(time, rises, falls, released):
+    """rise_count and fall_count of the pre1 counter at a capture time, both modulo 32."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    rises = rises[rises > released]
+    falls = falls[falls > released]
+    rise_count = int(np.searchsorted(rises, time)) % 32
+    before = falls[falls < time]
+    fall_count = int(np.searchsorted(rises, before[-1])) % 32 if before.size else 0
+    return rise_count, fall_count
+
+
+def edges_raw(rise_count, fall_count, state):
+    """Ring edges at tsam, 7 bits, from the counts captured on refb and the prescaler state."""
+    if state in (1, 2):
+        return (4 * fall_count + state) % 128
+    if state == 3:
+        return (4 * ((rise_count - 1) % 32) + 3) % 128
+    return (4 * rise_count) % 128
+
+
+def signed10(value):
+    value %= 1024
+    return value - 1024 if value >= 512 else value
+
+
+def correct(phase_raw, eighth_value, phase_last, advance_last):
+    """Phase in eighths after the snapshot correction of the low count bits, 10 bits."""
+    surprise = signed10(phase_raw - phase_last - advance_last)
+    if eighth_value == 0 and -12 <= surprise <= -4:
+        return (phase_raw + 8) % 1024
+    if eighth_value == 7 and 4 <= surprise <= 12:
+        return (phase_raw - 8) % 1024
+    return phase_raw % 1024
+
+
+def corrected_reads(steps, seed=2):
+    """Each step's raw and corrected phase against the ring's own phase.
+
+    steps holds one (tsam, true phase in eighths, rise_count, fall_count, state, snapshot) a tsam
+    edge, in time order, one step standing for one reference period. The first seed steps load the
+    detector's history with the ring's own phase, as a period in lock would. Returns rows of
+    (tsam, true phase, raw phase, corrected phase, eighth, raw error, corrected error), the errors
+    in eighths and wrapped to 10 bits.
+    """
+    if len(steps) <= seed:
+        raise BenchError(f"{len(steps)} steps, more than {seed} needed")
+    rows = []
+    phase_last = advance_last = None
+    for index, (time, true_phase, rise_count, fall_count, state, snap) in enumerate(steps):
+        if not np.isfinite(true_phase):
+            raise BenchError(f"step {index}: the ring's phase is not a number")
+        value = eighth(snap)
+        raw = (8 * edges_raw(rise_count, fall_count, state) + value) % 1024
+        if index < seed:
+            phase = int(math.floor(true_phase)) % 1024
+        else:
+            phase = correct(raw, value, phase_last, advance_last)
+        if phase_last is not None:
+            advance_last = (phase - phase_last) % 1024
+        phase_last = phase
+        rows.append((time, true_phase, raw, phase, value,
+                     signed10(raw - round(true_phase)), signed10(phase - round(true_phase))))
+    return rows[seed:]
+
+
+def true_phase(edges, released, time, period):
+    """Ring phase in eighths at time: eight for every edge after the release, plus the part since the last."""
+    after = np.asarray(edges, dtype=float)
+    after = after[after > released]
+    count = int(np.searchsorted(after, time))
+    since = (time - after[count - 1]) / period if count else 0.0
+    return 8.0 * (count + since)
+
+
 # RUN
 
 def run_corner(name, run, log, limit=None, at=None):
@@ -237,38 +414,52 @@ def run_corner(name, run, log, limit=None, at=None):
     band, fine = SETTINGS[name]
     cpu_total = 0.0
 
-    # ring period and phase from a short run without tsam, reset held
-    t_probe = 2.0e-9
-    path, wr = build(env, band, fine, [], 0.1e-9, [(0, t_probe)], t_probe, "probe")
+    # PROBE
+    # Reset is held to PROBE_HOLD, which places the release, and the divider then runs with tsam
+    # pulsing, which gives the period that the sweep is spaced by. The held period is shorter by
+    # 0.2 to 1 ps, enough to leave holes in the sweep.
+    t_probe = PROBE_HOLD + PROBE_RUN
+    rough = [PROBE_HOLD + 0.1e-9 + k * 0.5e-9 for k in range(int(PROBE_RUN / 0.5e-9) - 1)]
+    path, wr = build(env, band, fine, rough, 0.2e-9, [(0, PROBE_HOLD)], t_probe, "probe")
     wave, cpu = deck.ngspice(path, env["dir"] / "probe.log", t_probe, wr)
     cpu_total += cpu
     edges = ring_edges(wave)
     falls = crossings_diff(wave["time"], wave["v(ph0)"], wave["v(ph4)"], "fall")
-    edges = edges[edges > 0.6e-9]
-    falls = falls[falls > 0.6e-9]
-    if edges.size < 4:
-        raise BenchError(f"{label}: the ring did not start ({edges.size} edges)")
-    period = float(np.median(np.diff(edges)))
+    held_edges = edges[(edges > 0.4e-9) & (edges < PROBE_HOLD)]
+    falls = falls[(falls > 0.4e-9) & (falls < PROBE_HOLD - 0.1e-9)]
+    if held_edges.size < 3 or falls.size < 2:
+        raise BenchError(f"{label}: the ring did not start ({held_edges.size} edges in reset)")
+    held_period = float(np.median(np.diff(held_edges)))
+    period = running_period(edges, PROBE_HOLD + PROBE_SETTLE)
     cycle = 4 * period
+    log(f"{label}: ring period {period * 1e12:.2f} ps with the divider running, "
+        f"{held_period * 1e12:.2f} ps in reset")
 
-    def low_middle(near):
-        fall = falls[np.argmin(np.abs(falls - near))] if near < falls[-1] else \
-            falls[-1] + round((near - falls[-1]) / period) * period
-        return fall + period / 4 - SOURCE_EDGE / 2
+    release = falls[np.argmin(np.abs(falls - RESET_NEAR))] + held_period / 4 - SOURCE_EDGE / 2
 
-    release = low_middle(RESET_NEAR)
+    # ring edges later in the sweep, extrapolated from the running part of the probe
+    running_rises = edges[edges > PROBE_HOLD + PROBE_SETTLE]
+    running_falls = crossings_diff(wave["time"], wave["v(ph0)"], wave["v(ph4)"], "fall")
+    running_falls = running_falls[running_falls > PROBE_HOLD + PROBE_SETTLE]
+    if running_falls.size == 0:
+        raise BenchError(f"{label}: no ring edge after the probe's release")
 
+    def next_edge(after, grid):
+        return grid[0] + math.ceil((after - grid[0]) / period) * period
+
+    # SWEEP
     # tsam half a prescaler cycle and half a step apart: the even edges walk through one half of the
     # cycle and the odd ones through the other, STEP apart and offset by half a step
-    steps = int(math.ceil(cycle / STEP)) + 2
+    steps = int(math.ceil(cycle / STEP)) + 2 + EXTRA_STEPS
     if limit:
         steps = min(steps, limit)
     spacing = cycle / 2 + STEP / 2
     first = release + 5 * period
     sweep_rises = [first + k * spacing for k in range(steps)]
     start_again = sweep_rises[-1] + spacing
-    again = (start_again, low_middle(start_again + RESET_AGAIN))
-    tsam_rises = sweep_rises + [again[1] + 2.3 * period]
+    release_again = next_edge(start_again + RESET_AGAIN, running_falls) + period / 4 - SOURCE_EDGE / 2
+    again = (start_again, release_again)
+    tsam_rises = sweep_rises + [next_edge(release_again, running_rises) + RESTART_PERIODS * period]
     t_stop = tsam_rises[-1] + max(spacing, cycle)
     tsam_high = 0.45 * spacing
     path, wr = build(env, band, fine, tsam_rises, tsam_high, [(0, release), again], t_stop, "sweep")
@@ -284,34 +475,55 @@ def run_corner(name, run, log, limit=None, at=None):
     ends = list(tsam[1:steps]) + [again[0], t_stop]
     states, settle = read_states(wave, tsam, ends, vdd)
     rows = compare(edges, tsam[:steps], states[:steps], released[0])
+    ties, errors = judge(rows, edges)
     mismatches = [row for row in rows if row[2] != row[3]]
-    errors = 0
-    ties = 0
-    for time_k, _, expected, state in mismatches:
-        near = edges[np.argmin(np.abs(edges - time_k))]
-        including = expected if time_k > near else (expected + 1) % 4
-        if abs(time_k - near) <= TIE and state in (including, (including - 1) % 4):
-            ties += 1
-        else:
-            errors += 1
-    phases = np.sort([row[1] for row in rows if row[1] is not None])
-    gap = float(np.max(np.diff(np.concatenate([phases, [phases[0] + cycle]]))))
+    period_in_sweep = running_period(edges, released[0] + period, least=2 * steps)
+    gap = phase_gap([row[1] for row in rows], 4 * period_in_sweep)
 
-    # reset: low outputs in reset, then the count restarts from the release
+    # RESET
+    # Outputs low in reset, then the count restarts from the release. The restart read takes the
+    # same tie allowance as the sweep.
     in_reset = (time > again[0] + 0.2e-9) & (time < released[1] - 20e-12)
     held = all(float(np.max(wave[f"v({node})"][in_reset])) < vdd / 2 for node in ("spre0", "spre1", "pre1"))
-    restart = compare(edges, tsam[-1:], states[-1:], released[1])[0]
-    reset_ok = held and restart[2] == restart[3]
+    restart = compare(edges, tsam[-1:], states[-1:], released[1])
+    restart_ties, restart_errors = judge(restart, edges)
+    restart_edge = float(np.min(np.abs(edges - tsam[-1])))
+    reset_ok = held and not restart_errors
+
+    # COUNT CORRECTION
+    snapshots = read_snapshots(wave, ends[:steps], vdd)
+    pre1_rises = crossings(time, wave["v(pre1)"], vdd / 2, "rise")
+    pre1_falls = crossings(time, wave["v(pre1)"], vdd / 2, "fall")
+    inputs = []
+    for time_k, state, snap in zip(tsam[:steps], states[:steps], snapshots):
+        rise_count, fall_count = counts_at(time_k - REFB_LEAD * period, pre1_rises, pre1_falls, released[0])
+        inputs.append((time_k, true_phase(edges, released[0], time_k, period), rise_count, fall_count,
+                       state, snap))
+    corrected = corrected_reads(inputs)
+    raw_wrong = [row for row in corrected if abs(row[5]) > PHASE_SLACK]
+    still_wrong = [row for row in corrected if abs(row[6]) > PHASE_SLACK]
+    broken = sum(1 for snap in snapshots if not thermometer(snap))
 
     for time_k, phase, expected, state in mismatches:
         edge = edges[np.argmin(np.abs(edges - time_k))]
         where = f"{phase * 1e12:.1f} ps" if phase is not None else "before the first cycle"
-        log(f"{label}: mismatch at tsam {time_k * 1e9:.4f} ns, phase {where}, "
+        kind = "tie" if any(row[0] == time_k for row in ties) else "ERROR"
+        log(f"{label}: mismatch ({kind}) at tsam {time_k * 1e9:.4f} ns, phase {where}, "
             f"{(time_k - edge) * 1e12:+.1f} ps from a ring edge, S {state} for {expected}")
+    for row in raw_wrong + still_wrong:
+        edge = edges[np.argmin(np.abs(edges - row[0]))]
+        log(f"{label}: {'corrected' if row in still_wrong else 'raw'} phase {row[3] if row in still_wrong else row[2]} "
+            f"for {row[1]:.1f} eighths at tsam {row[0] * 1e9:.4f} ns, {(row[0] - edge) * 1e12:+.1f} ps from a ring edge, "
+            f"snapshot eighth {row[4]}")
+    log(f"{label}: restart read {restart_edge * 1e12:.1f} ps from a ring edge, "
+        f"S {restart[0][3]} for {restart[0][2]}{' (tie)' if restart_ties else ''}")
     return {
         "corner": label, "band": band, "fine": fine, "f_ghz": 1e-9 / period, "steps": len(rows),
-        "mismatches": len(mismatches), "ties": ties, "errors": errors, "gap_ps": gap * 1e12, "settle_ps": max(settle) * 1e12,
-        "reset_ok": reset_ok, "cpu_s": cpu_total,
+        "mismatches": len(mismatches), "ties": len(ties), "errors": len(errors), "gap_ps": gap * 1e12,
+        "settle_ps": max(settle) * 1e12, "period_ps": period * 1e12, "held_period_ps": held_period * 1e12,
+        "sweep_period_ps": period_in_sweep * 1e12, "reset_ok": reset_ok,
+        "raw_wrong": len(raw_wrong), "corrected_wrong": len(still_wrong), "snap_broken": broken,
+        "cpu_s": cpu_total,
     }
 
 
@@ -339,19 +551,27 @@ def main():
             print(f"divider: {crossing_label(name, at)}: {error}")
             ok = False
 
-    print(f"{'corner':>6} {'band':>4} {'fine':>4} {'f_ring GHz':>10} {'steps':>5} {'mismatches':>10} {'ties':>4} "
-          f"{'largest gap ps':>14} {'settle ps':>9} {'reset':>5} {'cpu s':>6}")
+    print(f"{'corner':>22} {'band':>4} {'fine':>4} {'f_ring GHz':>10} {'period ps':>9} {'in reset':>8} "
+          f"{'steps':>5} {'mismatch':>8} {'ties':>4} {'errors':>6} {'gap ps':>6} {'settle ps':>9} {'reset':>5} "
+          f"{'raw off':>7} {'corr off':>8} {'cpu s':>6}")
     for r in results:
-        print(f"{r['corner']:>6} {r['band']:>4} {r['fine']:>4} {r['f_ghz']:>10.3f} {r['steps']:>5} "
-              f"{r['mismatches']:>10} {r['ties']:>4} {r['gap_ps']:>14.1f} {r['settle_ps']:>9.0f} "
-              f"{'ok' if r['reset_ok'] else 'FAIL':>5} {r['cpu_s']:>6.0f}")
-        ok &= r["errors"] == 0 and r["gap_ps"] <= STEP * 1e12 * 1.2 and r["reset_ok"]
+        print(f"{r['corner']:>22} {r['band']:>4} {r['fine']:>4} {r['f_ghz']:>10.3f} {r['period_ps']:>9.2f} "
+              f"{r['held_period_ps']:>8.2f} {r['steps']:>5} {r['mismatches']:>8} {r['ties']:>4} {r['errors']:>6} "
+              f"{r['gap_ps']:>6.1f} {r['settle_ps']:>9.0f} {'ok' if r['reset_ok'] else 'FAIL':>5} "
+              f"{r['raw_wrong']:>7} {r['corrected_wrong']:>8} {r['cpu_s']:>6.0f}")
+        ok &= (r["errors"] == 0 and r["gap_ps"] <= GAP_LIMIT * 1e12 and r["reset_ok"]
+               and r["corrected_wrong"] == 0)
     if results:
         print(f"steps = {sum(r['steps'] for r in results)}")
         print(f"mismatches = {sum(r['mismatches'] for r in results)}")
         print(f"mismatches_within_{TIE * 1e12:.1f}ps_of_an_edge = {sum(r['ties'] for r in results)}")
+        print(f"largest_gap_ps = {max(r['gap_ps'] for r in results):.2f}")
+        print(f"raw_phase_off = {sum(r['raw_wrong'] for r in results)}")
+        print(f"corrected_phase_off = {sum(r['corrected_wrong'] for r in results)}")
+        print(f"snapshots_not_thermometer = {sum(r['snap_broken'] for r in results)}")
         print(f"fastest_ghz = {max(r['f_ghz'] for r in results):.3f}")
         print(f"cpu_s = {sum(r['cpu_s'] for r in results):.0f}")
+        print(f"cpu_min = {sum(r['cpu_s'] for r in results) / 60:.2f}")
     print(f"devices = {devices}")
     print(f"divider bench: {'PASS' if ok else 'FAIL'}")
     return 0 if ok else 1
