@@ -239,3 +239,284 @@ def test_unknown_crossing_name_raises(kit, tmp_path):
         divider.corner_env("tt", tmp_path, {"wire": 2.0})
     with pytest.raises(BenchError, match="not in"):
         divider.corner_env("nokit", tmp_path, {"temp": 25.0})
+
+
+# RUNNING PERIOD AND PHASE GAP
+
+def test_running_period_skips_the_edges_before_start():
+    edges = np.concatenate([np.arange(0, 5) * 140 * PS, 700 * PS + np.arange(1, 11) * 143 * PS])
+    assert divider.running_period(edges, 650 * PS) == pytest.approx(143 * PS, abs=1e-18)
+    assert divider.running_period(edges, -1 * PS, least=4) == pytest.approx(143 * PS, abs=1e-18)
+
+
+@pytest.mark.parametrize("edges, start", [
+    (np.arange(1, 6) * 100 * PS, 0.0),
+    (np.array([100, 200, np.nan, 400, 500, 600, 700, 800, 900]) * PS, 0.0),
+    (np.arange(1, 11) * 100 * PS, float("nan")),
+    (np.array([100, 200, 300, 250, 500, 600, 700, 800, 900]) * PS, 0.0),
+])
+def test_garbled_period_input_raises(edges, start):
+    with pytest.raises(BenchError):
+        divider.running_period(edges, start)
+
+
+def test_gap_is_the_largest_hole():
+    phases = [0, 5, 10, 15, 30, 35] + [None]
+    assert divider.phase_gap(phases, 40) == pytest.approx(15)
+    assert divider.phase_gap(phases[::-1], 40) == pytest.approx(15)
+    # a hole of 10 is half the 20 that a factor of 2 in the spacing would leave
+    assert divider.phase_gap(np.arange(0, 40, 5).tolist(), 40) == pytest.approx(5)
+    assert divider.phase_gap([0, 10, 20, 25, 30, 35], 40) == pytest.approx(10)
+
+
+def test_gap_wraps_at_the_cycle():
+    assert divider.phase_gap([5, 10, 15, 20], 40) == pytest.approx(25)
+    # a phase a little past the cycle belongs at its start
+    assert divider.phase_gap([2, 10, 20, 30, 41], 40) == pytest.approx(11)
+
+
+@pytest.mark.parametrize("phases, cycle", [([5], 40), ([None, None], 40), ([5, float("nan")], 40),
+                                           ([5, 10], 0), ([-1, 10], 40)])
+def test_garbled_gap_input_raises(phases, cycle):
+    with pytest.raises(BenchError):
+        divider.phase_gap(phases, cycle)
+
+
+# TIE ALLOWANCE
+
+def test_read_either_side_of_an_edge_is_a_tie():
+    # edge at 500 ps; before it the count is 0 (mod 4 here 3), after it 0
+    before = (498.5 * PS, None, 3, 0)     # S already stepped
+    after = (501.5 * PS, None, 0, 3)      # S not yet stepped
+    ties, errors = divider.judge([before, after], EDGES)
+    assert ties == [before, after] and errors == []
+
+
+def test_tie_allowance_hides_no_wrong_read():
+    far = (503 * PS, None, 0, 3)          # 3 ps after the edge, beyond the allowance
+    two_off = (501 * PS, None, 0, 2)      # next to the edge, but two counts low
+    middle = (550 * PS, None, 0, 1)       # half way between edges
+    before_wrong = (499 * PS, None, 3, 1)
+    ties, errors = divider.judge([far, two_off, middle, before_wrong], EDGES)
+    assert ties == [] and errors == [far, two_off, middle, before_wrong]
+
+
+def test_matching_reads_are_neither():
+    assert divider.judge([(550 * PS, None, 1, 1), (500.5 * PS, None, 0, 0)], EDGES) == ([], [])
+
+
+def test_tie_needs_edges():
+    with pytest.raises(BenchError):
+        divider.judge([(550 * PS, None, 1, 0)], np.array([]))
+
+
+# COUNT CORRECTION
+
+def ring_snapshot(eighth):
+    """Snapshot of a ring whose pair 0 crossed eighth eighths ago: pairs eighth-3 to eighth read 1."""
+    return [1 if (eighth - k) % 8 < 4 else 0 for k in range(8)]
+
+
+@pytest.mark.parametrize("value", range(8))
+def test_eighth_decodes_every_phase(value):
+    snap = ring_snapshot(value)
+    assert divider.eighth(snap) == value
+    assert divider.thermometer(snap)
+
+
+def test_broken_snapshots():
+    assert not divider.thermometer([1, 1, 1, 0, 0, 0, 0, 0])
+    assert not divider.thermometer([1, 1, 0, 1, 1, 0, 0, 0])
+    assert not divider.thermometer([1] * 5 + [0] * 3)
+    # two runs of ones: the lowest pair that ends a run wins, as in the RTL loop
+    assert divider.eighth([1, 0, 0, 1, 1, 0, 0, 0]) == 0
+    assert divider.eighth([0] * 8) == 0 and divider.eighth([1] * 8) == 0
+    for garbled in ([1, 0, 0], [2, 0, 0, 0, 0, 0, 0, 0]):
+        with pytest.raises(BenchError):
+            divider.eighth(garbled)
+
+
+def test_counts_follow_pre1():
+    rises = np.array([50, 100, 300, 500, 700]) * PS   # the first is before the release
+    falls = np.array([200, 400, 600]) * PS
+    assert divider.counts_at(250 * PS, rises, falls, 80 * PS) == (1, 1)
+    assert divider.counts_at(450 * PS, rises, falls, 80 * PS) == (2, 2)
+    assert divider.counts_at(550 * PS, rises, falls, 80 * PS) == (3, 2)
+    assert divider.counts_at(90 * PS, rises, falls, 80 * PS) == (0, 0)
+    many = np.arange(1, 41) * 100 * PS
+    assert divider.counts_at(3350 * PS, many, many + 50 * PS, 0.0) == (33 % 32, 32 % 32)
+
+
+def test_edges_from_each_state():
+    assert divider.edges_raw(5, 4, 0) == 20
+    assert divider.edges_raw(5, 5, 1) == 21
+    assert divider.edges_raw(5, 5, 2) == 22
+    assert divider.edges_raw(5, 4, 3) == 19
+    assert divider.edges_raw(0, 31, 3) == 127
+    assert divider.edges_raw(0, 31, 2) == 126
+
+
+def test_correction_rule():
+    # one cycle low just after pair 0 crossed: taken up
+    assert divider.correct(800, 0, 784, 24) == 808
+    # one cycle high just before: taken down
+    assert divider.correct(815, 7, 784, 23) == 807
+    # the same surprise in a middle eighth is left alone, so a wrong read stays wrong
+    assert divider.correct(803, 3, 787, 24) == 803
+    # small surprises are phase noise, not a count error
+    assert divider.correct(805, 0, 784, 24) == 805
+    assert divider.correct(810, 7, 784, 23) == 810
+    # band steps are beyond the window
+    assert divider.correct(795, 0, 784, 24) == 795
+    # wrap at 10 bits
+    assert divider.correct(1016, 0, 1000, 24) == 0
+
+
+def steps_from_ring(period, times, late_edges=()):
+    """Steps of an ideal ring with edges at k times period; the state steps 4 ps late after each edge,
+    and at the times in late_edges it has not stepped yet."""
+    rises = np.arange(1, 200) * 4 * period - 2 * period       # pre1 rises on the 1 to 2 step
+    falls = rises + 2 * period
+    steps = []
+    for time in times:
+        count = int(time // period)
+        phase = 8 * time / period
+        state = count % 4 if time - count * period > 4 * PS else (count - 1) % 4
+        if time in late_edges:
+            state = (state - 1) % 4
+        rise_count, fall_count = divider.counts_at(time - period / 2, rises, falls, 0.0)
+        steps.append((time, phase, rise_count, fall_count, state,
+                      ring_snapshot(int(phase) % 8)))
+    return steps
+
+
+def test_corrected_reads_take_up_a_late_state():
+    period = 200 * PS
+    spacing = 2 * 4 * period + 30 * PS
+    times = [5 * period + 100 * PS + k * spacing for k in range(6)]
+    times[4] = times[4] - (times[4] % period) + 2 * PS      # 2 ps after an edge: state not yet stepped
+    rows = divider.corrected_reads(steps_from_ring(period, times))
+
+    assert len(rows) == 4
+    raw_errors = [row[5] for row in rows]
+    assert raw_errors[2] == -8 and all(abs(e) <= 1 for i, e in enumerate(raw_errors) if i != 2)
+    assert all(abs(row[6]) <= 1 for row in rows)
+    assert rows[2][4] == 0
+
+
+def test_wrong_state_far_from_an_edge_stays_wrong():
+    period = 200 * PS
+    spacing = 2 * 4 * period + 30 * PS
+    times = [5 * period + 100 * PS + k * spacing for k in range(6)]
+    rows = divider.corrected_reads(steps_from_ring(period, times, late_edges=(times[3],)))
+    assert -9 <= rows[1][5] <= -7 and rows[1][6] == rows[1][5]
+    assert [abs(row[6]) <= 1 for row in rows] == [True, False, True, True]
+
+
+def test_garbled_correction_input_raises():
+    period = 200 * PS
+    steps = steps_from_ring(period, [1100 * PS, 2800 * PS, 4500 * PS])
+    with pytest.raises(BenchError):
+        divider.corrected_reads(steps[:2])
+    broken = list(steps)
+    broken[2] = (broken[2][0], float("nan")) + broken[2][2:]
+    with pytest.raises(BenchError):
+        divider.corrected_reads(broken)
+
+
+def test_true_phase_counts_from_the_release():
+    assert divider.true_phase(EDGES, RELEASED, 250 * PS, 100 * PS) == pytest.approx(8.0 + 4.0)
+    assert divider.true_phase(EDGES, RELEASED, 180 * PS, 100 * PS) == 0.0
+    assert divider.true_phase(EDGES, 250 * PS, 725 * PS, 100 * PS) == pytest.approx(8 * 5 + 2.0)
+
+
+def test_snapshots_read_before_each_end():
+    time = np.arange(0, 1001) * PS
+    data = {"time": time}
+    for k in range(8):
+        data[f"v(snap{k})"] = np.where(time > 500 * PS, VDD * ring_snapshot(5)[k], VDD * ring_snapshot(2)[k])
+    assert divider.read_snapshots(data, [400 * PS, 900 * PS], VDD) == [ring_snapshot(2), ring_snapshot(5)]
+    del data["v(snap6)"]
+    with pytest.raises(KeyError):
+        divider.read_snapshots(data, [400 * PS], VDD)
+    data["v(snap6)"] = np.full(time.shape, np.nan)
+    with pytest.raises(BenchError):
+        divider.read_snapshots(data, [400 * PS], VDD)
+
+
+# AGAINST THE RTL
+
+def gray(value):
+    return value ^ (value >> 1)
+
+
+def detector_vectors(count=60):
+    """A ring advancing 129 eighths a period, with states one step late or early next to pair 0's
+    crossing, a few in middle eighths, and broken snapshots."""
+    rng = np.random.default_rng(7)
+    vectors = []
+    for k in range(count):
+        phase = 37 + 129 * k + int(rng.integers(-1, 2))
+        edges, value = phase // 8, phase % 8
+        state = edges % 4
+        if value == 0 and k % 2:
+            state = (state - 1) % 4
+        elif value == 7 and k % 3 == 0:
+            state = (state + 1) % 4
+        elif k % 11 == 5:
+            state = (state - 1) % 4
+        snap = ring_snapshot(value) if k % 13 != 6 else [int(b) for b in rng.integers(0, 2, 8)]
+        rise, fall = ((edges + 2) // 4) % 32, (edges // 4) % 32
+        if state == 3 and edges % 4 == 0:      # early by one: the count it lands on is the next one
+            rise = ((edges + 4) // 4) % 32
+        vectors.append((rise, fall, state, snap))
+    return vectors
+
+
+def test_correction_matches_the_rtl(tmp_path):
+    import shutil
+    import subprocess
+    from pathlib import Path
+
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is not installed, so the RTL cannot be compared")
+    root = Path(divider.__file__).resolve().parents[1]
+    vectors = detector_vectors()
+    lines = ["`timescale 1ps/1ps", "module tb;",
+             "  logic refb = 0, rst_n = 0, hold = 0;",
+             "  logic [4:0] rise_gray = 0, fall_gray = 0;",
+             "  logic [1:0] spre = 0;",
+             "  logic [7:0] snap = 0;",
+             "  logic [2:0] eighth; logic [9:0] period_eighths; logic valid;",
+             "  phase_detector dut (.*);",
+             "  initial begin",
+             "    #10 rst_n = 1;"]
+    for rise, fall, state, snap in vectors:
+        bits = "".join(str(b) for b in reversed(snap))
+        lines += [f"    rise_gray = 5'd{gray(rise)}; fall_gray = 5'd{gray(fall)}; spre = 2'd{state}; snap = 8'b{bits};",
+                  "    #10 refb = 1;",
+                  '    #10 $display("phase %0d", dut.phase);',
+                  "    #10 refb = 0;",
+                  "    #10;"]
+    lines += ["    $finish;", "  end", "endmodule", ""]
+    bench = tmp_path / "tb.sv"
+    bench.write_text("\n".join(lines))
+    image = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "tb",
+                    str(root / "rtl/phase_detector.sv"), str(bench)], check=True)
+    output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
+    rtl = [int(line.split()[1]) for line in output.splitlines() if line.startswith("phase ")]
+    assert len(rtl) == len(vectors)
+
+    ours = []
+    phase_last = advance_last = 0
+    for rise, fall, state, snap in vectors:
+        value = divider.eighth(snap)
+        raw = (8 * divider.edges_raw(rise, fall, state) + value) % 1024
+        phase = divider.correct(raw, value, phase_last, advance_last)
+        advance_last, phase_last = (phase - phase_last) % 1024, phase
+        ours.append(phase)
+    assert ours == rtl
+    # the vectors reach both corrections and leave some reads uncorrected
+    raws = [(8 * divider.edges_raw(r, f, s) + divider.eighth(n)) % 1024 for r, f, s, n in vectors]
+    assert any(p - q == 8 for p, q in zip(ours, raws)) and any(q - p == 8 for p, q in zip(ours, raws))
