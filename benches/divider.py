@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import deck  # noqa: E402
+from benches import blocks, deck  # noqa: E402
 from benches.deck import BenchError  # noqa: E402
 from tools.edges import crossings, crossings_diff  # noqa: E402
 
@@ -31,9 +31,7 @@ PROBE_SETTLE = 0.5e-9        # left out of the running period after the probe's 
 RESTART_PERIODS = 2.5        # restart read, half way between the third and fourth edges after the release
 PHASE_SLACK = 2              # eighths between the corrected phase and the ring's own, a count error is 8
 
-# The phase detector captures its Gray counts on refb, which leads tsam by less than one ring
-# period. The bench has no injection generator, so refb is placed half a ring period ahead of tsam.
-REFB_LEAD = 0.5
+LEAD_STEP = 1e-12            # refb lead scan for the capture margin
 SOURCE_EDGE = 20e-12
 TSAM_IMPEDANCE = 100         # ohm, into the bench's copy of the tsam buffer
 
@@ -395,6 +393,29 @@ def corrected_reads(steps, seed=2):
     return rows[seed:]
 
 
+def capture_steps(edges, released, period, tsam, states, snapshots, pre1_rises, pre1_falls, lead):
+    """Inputs of corrected_reads, with the counts captured on a refb edge lead ahead of each tsam."""
+    steps = []
+    for time, state, snap in zip(tsam, states, snapshots):
+        rise_count, fall_count = counts_at(time - lead, pre1_rises, pre1_falls, released)
+        steps.append((time, true_phase(edges, released, time, period), rise_count, fall_count, state, snap))
+    return steps
+
+
+def largest_lead(reads, period, step=LEAD_STEP):
+    """Largest refb lead, in whole steps from zero, up to which every corrected phase is right.
+
+    reads(lead) returns the rows of corrected_reads for that lead. None when even a capture at tsam
+    itself leaves a wrong phase.
+    """
+    best = None
+    for index in range(int(period / step) + 1):
+        if any(abs(row[6]) > PHASE_SLACK for row in reads(index * step)):
+            break
+        best = index * step
+    return best
+
+
 def true_phase(edges, released, time, period):
     """Ring phase in eighths at time: eight for every edge after the release, plus the part since the last."""
     after = np.asarray(edges, dtype=float)
@@ -436,6 +457,15 @@ def run_corner(name, run, log, limit=None, at=None):
         f"{held_period * 1e12:.2f} ps in reset")
 
     release = falls[np.argmin(np.abs(falls - RESET_NEAR))] + held_period / 4 - SOURCE_EDGE / 2
+
+    # REFB TO TSAM
+    # The phase detector captures the Gray counts on refb, so the counts are read at refb's edge.
+    # The delay comes from the reduced deck's timing run at the same codes, since this deck has no
+    # injection generator.
+    strength = blocks.table_strength(env["dir"], band)
+    timing, cpu = blocks.preset_timing(env, band, fine, strength)
+    cpu_total += cpu
+    lead = timing["tsam_delay"] - timing["refb_delay"]
 
     # ring edges later in the sweep, extrapolated from the running part of the probe
     running_rises = edges[edges > PROBE_HOLD + PROBE_SETTLE]
@@ -494,12 +524,13 @@ def run_corner(name, run, log, limit=None, at=None):
     snapshots = read_snapshots(wave, ends[:steps], vdd)
     pre1_rises = crossings(time, wave["v(pre1)"], vdd / 2, "rise")
     pre1_falls = crossings(time, wave["v(pre1)"], vdd / 2, "fall")
-    inputs = []
-    for time_k, state, snap in zip(tsam[:steps], states[:steps], snapshots):
-        rise_count, fall_count = counts_at(time_k - REFB_LEAD * period, pre1_rises, pre1_falls, released[0])
-        inputs.append((time_k, true_phase(edges, released[0], time_k, period), rise_count, fall_count,
-                       state, snap))
-    corrected = corrected_reads(inputs)
+
+    def reads(capture_lead):
+        return corrected_reads(capture_steps(edges, released[0], period, tsam[:steps], states[:steps], snapshots,
+                                             pre1_rises, pre1_falls, capture_lead))
+
+    corrected = reads(lead)
+    margin = largest_lead(reads, period)
     raw_wrong = [row for row in corrected if abs(row[5]) > PHASE_SLACK]
     still_wrong = [row for row in corrected if abs(row[6]) > PHASE_SLACK]
     broken = sum(1 for snap in snapshots if not thermometer(snap))
@@ -510,11 +541,14 @@ def run_corner(name, run, log, limit=None, at=None):
         kind = "tie" if any(row[0] == time_k for row in ties) else "ERROR"
         log(f"{label}: mismatch ({kind}) at tsam {time_k * 1e9:.4f} ns, phase {where}, "
             f"{(time_k - edge) * 1e12:+.1f} ps from a ring edge, S {state} for {expected}")
-    for row in raw_wrong + still_wrong:
-        edge = edges[np.argmin(np.abs(edges - row[0]))]
-        log(f"{label}: {'corrected' if row in still_wrong else 'raw'} phase {row[3] if row in still_wrong else row[2]} "
-            f"for {row[1]:.1f} eighths at tsam {row[0] * 1e9:.4f} ns, {(row[0] - edge) * 1e12:+.1f} ps from a ring edge, "
-            f"snapshot eighth {row[4]}")
+    for row in corrected:
+        if abs(row[5]) > PHASE_SLACK or abs(row[6]) > PHASE_SLACK:
+            edge = edges[np.argmin(np.abs(edges - row[0]))]
+            log(f"{label}: {'WRONG' if abs(row[6]) > PHASE_SLACK else 'corrected'} at tsam {row[0] * 1e9:.4f} ns, "
+                f"{(row[0] - edge) * 1e12:+.1f} ps from a ring edge: phase {row[1] % 1024:.1f} eighths, raw {row[2]}, "
+                f"corrected {row[3]}, snapshot eighth {row[4]}")
+    log(f"{label}: refb to tsam {lead * 1e12:.1f} ps at strength {strength}; every corrected phase right up to a "
+        f"lead of {'none' if margin is None else f'{margin * 1e12:.0f} ps'}")
     log(f"{label}: restart read {restart_edge * 1e12:.1f} ps from a ring edge, "
         f"S {restart[0][3]} for {restart[0][2]}{' (tie)' if restart_ties else ''}")
     return {
@@ -523,6 +557,7 @@ def run_corner(name, run, log, limit=None, at=None):
         "settle_ps": max(settle) * 1e12, "period_ps": period * 1e12, "held_period_ps": held_period * 1e12,
         "sweep_period_ps": period_in_sweep * 1e12, "reset_ok": reset_ok,
         "raw_wrong": len(raw_wrong), "corrected_wrong": len(still_wrong), "snap_broken": broken,
+        "lead_ps": lead * 1e12, "lead_limit_ps": None if margin is None else margin * 1e12,
         "cpu_s": cpu_total,
     }
 
@@ -553,12 +588,13 @@ def main():
 
     print(f"{'corner':>22} {'band':>4} {'fine':>4} {'f_ring GHz':>10} {'period ps':>9} {'in reset':>8} "
           f"{'steps':>5} {'mismatch':>8} {'ties':>4} {'errors':>6} {'gap ps':>6} {'settle ps':>9} {'reset':>5} "
-          f"{'raw off':>7} {'corr off':>8} {'cpu s':>6}")
+          f"{'raw off':>7} {'corr off':>8} {'lead ps':>7} {'limit ps':>8} {'cpu s':>6}")
     for r in results:
         print(f"{r['corner']:>22} {r['band']:>4} {r['fine']:>4} {r['f_ghz']:>10.3f} {r['period_ps']:>9.2f} "
               f"{r['held_period_ps']:>8.2f} {r['steps']:>5} {r['mismatches']:>8} {r['ties']:>4} {r['errors']:>6} "
               f"{r['gap_ps']:>6.1f} {r['settle_ps']:>9.0f} {'ok' if r['reset_ok'] else 'FAIL':>5} "
-              f"{r['raw_wrong']:>7} {r['corrected_wrong']:>8} {r['cpu_s']:>6.0f}")
+              f"{r['raw_wrong']:>7} {r['corrected_wrong']:>8} {r['lead_ps']:>7.1f} "
+              f"{'none' if r['lead_limit_ps'] is None else format(r['lead_limit_ps'], '.0f'):>8} {r['cpu_s']:>6.0f}")
         ok &= (r["errors"] == 0 and r["gap_ps"] <= GAP_LIMIT * 1e12 and r["reset_ok"]
                and r["corrected_wrong"] == 0)
     if results:

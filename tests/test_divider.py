@@ -520,3 +520,55 @@ def test_correction_matches_the_rtl(tmp_path):
     # the vectors reach both corrections and leave some reads uncorrected
     raws = [(8 * divider.edges_raw(r, f, s) + divider.eighth(n)) % 1024 for r, f, s, n in vectors]
     assert any(p - q == 8 for p, q in zip(ours, raws)) and any(q - p == 8 for p, q in zip(ours, raws))
+
+
+# CAPTURE ON REFB
+
+def capture_ring(delay, period=200 * PS):
+    """An ideal ring from a release at 0, with pre1 stepping delay after the ring edges 4m + 2 and 4m + 4,
+    and tsam every three periods and 9 ps, so that it walks through the ring period at a steady advance."""
+    edges = np.arange(1, 400) * period
+    rises = edges[1::4] + delay                     # edge 4m + 2
+    falls = edges[3::4] + delay                     # edge 4m + 4
+    tsam = [10 * period + 1 * PS + j * (3 * period + 9 * PS) for j in range(70)]
+    states = [int(t // period) % 4 for t in tsam]
+    snaps = [ring_snapshot(int(8 * (t % period) / period)) for t in tsam]
+    return edges, period, tsam, states, snaps, rises, falls
+
+
+def expected_lead(tsam, states, period, delay):
+    """Least time from the pre1 step that each read needs to its tsam: states 1 and 3 need the step
+    one edge back, states 0 and 2 the one two edges back."""
+    return min((1 if state % 2 else 2) * period + t % period - delay for t, state in zip(tsam, states))
+
+
+def test_capture_at_tsam_reads_every_phase_right():
+    edges, period, tsam, states, snaps, rises, falls = capture_ring(80 * PS)
+    steps = divider.capture_steps(edges, 0.0, period, tsam, states, snaps, rises, falls, 0.0)
+    assert all(abs(row[6]) <= 1 for row in divider.corrected_reads(steps))
+
+
+@pytest.mark.parametrize("delay", [60 * PS, 110 * PS])
+def test_largest_lead_is_a_period_less_the_divider_delay(delay):
+    edges, period, tsam, states, snaps, rises, falls = capture_ring(delay)
+
+    def reads(lead):
+        return divider.corrected_reads(divider.capture_steps(edges, 0.0, period, tsam, states, snaps,
+                                                             rises, falls, lead))
+
+    limit = divider.largest_lead(reads, period)
+    expected = expected_lead(tsam, states, period, delay)
+    assert period - delay < expected < period - delay + 20 * PS
+    assert expected - 1 * PS <= limit <= expected
+    assert any(abs(row[6]) > 2 for row in reads(limit + 5 * PS))
+
+
+def test_no_lead_when_tsam_itself_is_too_early():
+    edges, period, tsam, states, snaps, rises, falls = capture_ring(250 * PS)
+    assert expected_lead(tsam, states, period, 250 * PS) < 0
+
+    def reads(lead):
+        return divider.corrected_reads(divider.capture_steps(edges, 0.0, period, tsam, states, snaps,
+                                                             rises, falls, lead))
+
+    assert divider.largest_lead(reads, period) is None
