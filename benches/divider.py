@@ -427,12 +427,12 @@ def true_phase(edges, released, time, period):
 
 # RUN
 
-def run_corner(name, run, log, limit=None, at=None):
-    label = crossing_label(name, at)
+def run_corner(name, run, log, limit=None, at=None, codes=None):
+    band, fine = codes or SETTINGS[name]
+    label = crossing_label(name, at) + (f"_b{band}_f{fine}" if codes else "")
     env = corner_env(name, run / label, at)
     deck.prepare(env["dir"], logic=False)
     vdd = env["vdd"]
-    band, fine = SETTINGS[name]
     cpu_total = 0.0
 
     # PROBE
@@ -569,11 +569,20 @@ def main():
     parser.add_argument("--steps", type=int, help="stop after this many steps (a partial sweep fails)")
     parser.add_argument("--at", action="append", metavar="NAME=VALUE",
                         help="set vdd, temp, cfac or rfac on top of each named corner; repeat for several")
+    parser.add_argument("--codes", metavar="BAND,FINE", help="ring codes in place of the fastest setting of each corner")
     args = parser.parse_args()
     try:
         at = crossing(args.at)
     except BenchError as error:
         parser.error(str(error))
+    codes = None
+    if args.codes:
+        try:
+            codes = tuple(int(text) for text in args.codes.split(","))
+        except ValueError:
+            codes = ()
+        if len(codes) != 2 or not (0 <= codes[0] <= 31 and 0 <= codes[1] <= 255):
+            parser.error(f"--codes {args.codes!r}: expected BAND,FINE within 0 to 31 and 0 to 255")
 
     devices = sum(1 for line in (ROOT / "circuits/divider.sp").read_text().splitlines()
                   if line[:1].upper() == "N")
@@ -581,7 +590,7 @@ def main():
     ok = True
     for name in args.corners.split(","):
         try:
-            results.append(run_corner(name, args.run.resolve(), print, args.steps, at))
+            results.append(run_corner(name, args.run.resolve(), print, args.steps, at, codes))
         except BenchError as error:
             print(f"divider: {crossing_label(name, at)}: {error}")
             ok = False
