@@ -30,7 +30,6 @@ PROBE_RUN = 3.0e-9
 PROBE_SETTLE = 0.5e-9        # left out of the running period after the probe's release
 RESTART_PERIODS = 2.5        # restart read, half way between the third and fourth edges after the release
 PHASE_SLACK = 2              # eighths between the corrected phase and the ring's own, a count error is 8
-
 LEAD_STEP = 1e-12            # refb lead scan for the capture margin
 SOURCE_EDGE = 20e-12
 TSAM_IMPEDANCE = 100         # ohm, into the bench's copy of the tsam buffer

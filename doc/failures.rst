@@ -399,3 +399,129 @@ Tracker still moving at tt with the doubled wire loads
   the sign-only integrator has no damping against the injection's lag. A proportional path on
   the fine code is the next candidate, and it must be checked against the fractional spur and
   the dither's jitter before it replaces the present tracker.
+
+Step limit against its half, further attempts
+---------------------------------------------
+
+- Symptom: at the 2 ps step limit of every transistor bench the ring moves by about 1 MHz against
+  1 ps, so the plan's criterion (0.2 MHz and 0.1 ps of edge time against a run at half the step)
+  is not met, and a fixed step that meets it costs over 35 CPU seconds per ns.
+- Runs: one short ring run per setting through blocks.ring_edges on the reduced deck at tt, band
+  10 fine 128, 0.35 ns of start-up and 1.25 ns measured, schematic. The runs were made on commits
+  ad8920c to 40eb378, which share every circuit and benches/blocks.py and benches/deck.py. The step
+  options were set at run time in place of the ".option method=trap klu" line and the tran step
+  limit. A run at 0.25 ps serves as the reference (3.876711 GHz, 115 CPU s per ns).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Setting
+       - GHz
+       - Against its half
+       - Edges (ps)
+       - CPU s per ns
+     * - trap, 2 ps limit (as the benches run)
+       - 3.875393
+       - -1.004 MHz
+       - 0.42
+       - 14.3
+     * - trap, 1 ps limit
+       - 3.876397
+       - -0.313 MHz (against 0.25 ps)
+       - 0.13
+       - 35.0
+     * - trap, trtol 1 in place of 7, 2 ps limit
+       - 3.875392
+       - -1.009 MHz
+       - 0.43
+       - 16.1
+     * - gear, second order, 2 ps limit
+       - 3.871936
+       - -3.531 MHz
+       - 1.50
+       - 17.7
+     * - trap, no step limit, reltol 1e-4, trtol 1
+       - 3.875941
+       - -0.270 MHz
+       - 0.14
+       - 15.4
+     * - trap, no step limit, reltol 1e-4, trtol 0.5
+       - 3.876211
+       - -0.335 MHz
+       - 0.11
+       - 19.8
+     * - trap, no step limit, reltol 1e-4, trtol 0.25
+       - 3.876546
+       - -0.026 MHz
+       - 0.03
+       - 23.0
+     * - trap, no step limit, reltol 1e-4, trtol 0.125
+       - 3.876571
+       - finest of the series
+       - finest of the series
+       - 34.5
+
+  The half of a fixed limit is the limit halved, and the half of a tolerance run is the run at
+  half its trtol. No 0.5 ps run was made, so the 1 ps row is taken against the reference.
+- Cause: with trap the ring's period error goes as the square of the step (1.32 MHz at 2 ps and
+  0.31 MHz at 1 ps against 0.25 ps). A tighter trtol changes nothing while the fixed limit sets the
+  step. Gear damps the ring's edges and reads three times further off. Without a fixed limit the
+  truncation error of the ring's own edges sets the step, short at the edges and long between
+  them: at trtol 0.25 the steps run from 0.51 to 2.56 ps (1.66 ps on average), and the run reads
+  0.026 MHz and 0.03 ps from its half and 0.165 MHz and 0.08 ps from the 0.25 ps reference.
+- Fix: not made. trap with no fixed limit, reltol 1e-4 and trtol 0.25 meets the criterion on the
+  ring at tt, but costs 23.0 CPU seconds per ns against 14.3 in these short runs, and 24.1 against
+  12.2 over a 4 ns segment (run of commit 40eb378). That doubles every transistor bench, which is
+  already over its budget at 2 ps, so the benches keep the 2 ps limit and its offset cancels as
+  before. The setting was not tried on the whole deck, where the divider's and the logic's edges
+  also shorten the step, nor at ss or ff. trtol 1 with no fixed limit costs the same as the 2 ps
+  limit and halves the offset to the reference (0.77 MHz), but it does not meet the criterion.
+
+Divider sweep spaced by the period in reset
+-------------------------------------------
+
+- Symptom: at the four crossings (run X) the divider bench read every count right except within
+  2 ps of a ring edge, but its tsam sweep left holes of 7.3, 32.0, 60.1 and 6.4 ps in the
+  prescaler cycle against its limit of 6 ps.
+- Cause: the sweep places each tsam from a ring period that a probe measured with the divider
+  held in reset and the bank plates starting at 0 V. The sweep walks the prescaler cycle at 5 ps
+  a pair of edges, four ring periods apart, so an error of a fraction of a picosecond in the period
+  piles up over the 150 edges into holes of tens of picoseconds.
+- Fix: the probe holds reset only to 1 ns, then runs the divider with tsam pulsing for 3 ns and
+  measures the period there, and every run starts with the off plates at vdd. The held and
+  running periods now differ by 0.15 ps at ss and 0.07 ps at ff. The sweep also takes six steps
+  beyond one cycle, and the hole is measured against four times the period seen in the sweep
+  itself.
+
+Restart read on a ring edge
+---------------------------
+
+- Symptom: at ss with cfac and rfac at 0.85 the reset check failed, with tsam 1 ps from a ring
+  edge after the second reset.
+- Cause: the restart read was placed 2.3 periods after the release, and the release sits a
+  quarter period before a rising edge, so the read fell 0.05 of a period after an edge, within
+  a few picoseconds of it at every corner. The check also had no tie allowance.
+- Fix: the read is placed half way between the third and fourth edges after the release, from
+  the edges of the probe extrapolated at the running period, and it is judged with the sweep's
+  tie allowance: a read within 2.5 ps of a ring edge may give the count on either side of that
+  edge, and any other mismatch fails.
+
+Count captured on refb too late at ss
+-------------------------------------
+
+- Symptom: with the phase detector's correction applied to every step of the divider bench at
+  ss (band 0, fine 0, 5.33 GHz, commit 2a5d210), six steps read the phase 32 eighths (four ring
+  cycles) low after the correction, from 1 ps before to 15 ps after the ring edge that takes the
+  prescaler to state 3. Every other step, the 21 that the snapshot corrected included, read right.
+- Cause: the phase detector captures both Gray counts on refb and, in state 3, takes the rising
+  count less one, whose last step came one ring edge before tsam. It needs the delay from refb to
+  tsam plus the divider's delay from ph0 to pre1 to stay under one ring period. The reduced deck's
+  timing run at the same codes gives 116 ps from refb to tsam, pre1 follows ph0 by 90 to 121 ps
+  at ss, and the period is 187.5 ps. At 4 GHz at ss (band 3, fine 29) refb to tsam is 133 ps, so
+  the margin there is at most a few picoseconds. The bench reads the counts at the measured refb
+  edge and finds every corrected phase right up to a lead of 83 ps.
+- Fix: not made, because the phase detector belongs to the logic. Taking the rising count in
+  states 0 and 1 and the falling count in states 2 and 3 (edges = 4 x count + state) uses a count
+  whose last step came two ring edges before tsam in every state. Applied to the same ss run, it
+  reads every phase right at the measured 116 ps and up to a lead of 264 ps. It has not been run in
+  the logic bench.
