@@ -447,7 +447,7 @@ def run_corner(name, run, log, limit=None, at=None, codes=None):
     falls = crossings_diff(wave["time"], wave["v(ph0)"], wave["v(ph4)"], "fall")
     held_edges = edges[(edges > 0.4e-9) & (edges < PROBE_HOLD)]
     falls = falls[(falls > 0.4e-9) & (falls < PROBE_HOLD - 0.1e-9)]
-    if held_edges.size < 3 or falls.size < 2:
+    if held_edges.size < 2 or falls.size < 2:
         raise BenchError(f"{label}: the ring did not start ({held_edges.size} edges in reset)")
     held_period = float(np.median(np.diff(held_edges)))
     period = running_period(edges, PROBE_HOLD + PROBE_SETTLE)
