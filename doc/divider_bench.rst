@@ -43,8 +43,9 @@ RTL bit for bit, which a test checks against the RTL in Icarus.
 Results
 -------
 
-Commit 2a5d210, schematic, 2 ps step limit. The corner codes are the bench's own, and each
-crossing is the named corner with the settings given.
+Commit 2a5d210, schematic, 2 ps step limit, one run a column. The crossings are c1 (ss at -40 C),
+c2 (ff at 125 C and 0.665 V), c3 (ss with cfac and rfac at 0.85) and c4 (ff with cfac and rfac at
+1.15), each run with the bench's --at option on the named corner's codes.
 
 .. list-table::
    :header-rows: 1
@@ -52,57 +53,121 @@ crossing is the named corner with the settings given.
    * - Figure
      - ss
      - ff
+     - c1
+     - c2
+     - c3
+     - c4
+   * - codes (band, fine)
+     - 0, 0
+     - 8, 0
+     - 0, 0
+     - 8, 0
+     - 0, 0
+     - 8, 0
    * - ring (GHz)
      - 5.333
      - 6.959
+     - 6.713
+     - 4.975
+     - 5.580
+     - 6.065
    * - period running, in reset (ps)
      - 187.52, 187.67
      - 143.69, 143.76
+     - 148.97, 149.09
+     - 201.00, 201.08
+     - 179.22, 179.37
+     - 164.87, 164.91
    * - steps
      - 159
      - 123
+     - 128
+     - 169
+     - 152
+     - 140
    * - mismatches, all within 2.5 ps of an edge
      - 3
      - 1
+     - 3
+     - 2
+     - 1
+     - 0
    * - other mismatches
      - 0
      - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - largest hole in the cycle (ps)
-     - 5.13
-     - 5.06
+     - 5.1
+     - 5.1
+     - 5.2
+     - 5.0
+     - 5.1
+     - 5.1
    * - reset, restart read from the nearest edge (ps)
      - right, 58.3
      - right, 52.2
-   * - phases off before the correction, all corrected
+     - right, 43.6
+     - right, 78.1
+     - right, 59.9
+     - right, 58.2
+   * - phases off before the correction
      - 21
      - 7
+     - 21
+     - 10
+     - 21
+     - 8
    * - phases wrong after the correction
      - 6
+     - 0
+     - 9
+     - 0
+     - 7
      - 0
    * - refb to tsam (ps)
      - 116.0
      - 75.4
+     - 95.0
+     - 101.4
+     - 108.5
+     - 84.5
    * - largest refb lead with every phase right (ps)
      - 83
      - 89
+     - 57
+     - 131
+     - 83
+     - 108
    * - CPU minutes
-     - 12.0
-     - 11.6
+     - 12.01
+     - 11.62
+     - 10.10
+     - 15.75
+     - 11.26
+     - 12.65
    * - bench verdict
-     - FAIL (corrected phase)
+     - FAIL
+     - PASS
+     - FAIL
+     - PASS
+     - FAIL
      - PASS
 
 Every phase that the correction changed was read with the snapshot already past pair 0's crossing
-and the state one step behind, between 13.5 and 1.0 ps before a ring edge, because the sampler
-decides later after tsam than the prescaler state does. The rule took each of them back to the
-ring's phase.
+and the state one step behind, from 13.6 ps before to 0.5 ps after a ring edge, because the
+sampler decides later after tsam than the prescaler state does. The rule took each of the 66 back
+by one ring cycle to the ring's phase, and no correction went the other way.
 
-The six wrong phases at ss lie from 1 ps before to 15 ps after the ring edge that takes the
-prescaler to state 3, and each reads four ring cycles low. In state 3 the detector takes the
-rising count less one, whose last step came one edge before tsam, so the delay from refb to tsam
-plus the divider's delay from ph0 to pre1 (90 to 121 ps at ss) must stay under one ring period.
-At ss 116 ps of refb lead leaves no room for that at 187.5 ps. A choice of counts that leaves two
-edges in every state is given in doc/failures.rst (Count captured on refb too late at ss).
+The wrong phases at ss and at c1 and c3 lie from 2 ps before to 23 ps after the ring edge that
+takes the prescaler to state 3, and each reads four ring cycles low. In state 3 the detector takes
+the rising count less one, whose last step came one edge before tsam, so the delay from refb to
+tsam plus the divider's delay from ph0 to pre1 (90 to 121 ps at ss) must stay under one ring
+period. At the three slow columns the measured refb lead exceeds the largest lead that reads right,
+by 33, 38 and 26 ps, while ff, c2 and c4 keep 14 to 30 ps in hand. A choice of counts that leaves
+two edges in every state is given in doc/failures.rst (Count captured on refb too late at ss).
 
 Not covered
 -----------

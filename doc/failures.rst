@@ -509,19 +509,20 @@ Restart read on a ring edge
 Count captured on refb too late at ss
 -------------------------------------
 
-- Symptom: with the phase detector's correction applied to every step of the divider bench at
-  ss (band 0, fine 0, 5.33 GHz, commit 2a5d210), six steps read the phase 32 eighths (four ring
-  cycles) low after the correction, from 1 ps before to 15 ps after the ring edge that takes the
-  prescaler to state 3. Every other step, the 21 that the snapshot corrected included, read right.
+- Symptom: with the phase detector's correction applied to every step of the divider bench
+  (commit 2a5d210), 6 steps at ss, 9 at ss and -40 C and 7 at ss with the passives at 0.85 read
+  the phase 32 eighths (four ring cycles) low after the correction, from 2 ps before to 23 ps
+  after the ring edge that takes the prescaler to state 3. Every other step, those that the
+  snapshot corrected included, read right, and ff and its two crossings read right throughout.
 - Cause: the phase detector captures both Gray counts on refb and, in state 3, takes the rising
   count less one, whose last step came one ring edge before tsam. It needs the delay from refb to
-  tsam plus the divider's delay from ph0 to pre1 to stay under one ring period. The reduced deck's
-  timing run at the same codes gives 116 ps from refb to tsam, pre1 follows ph0 by 90 to 121 ps
-  at ss, and the period is 187.5 ps. At 4 GHz at ss (band 3, fine 29) refb to tsam is 133 ps, so
-  the margin there is at most a few picoseconds. The bench reads the counts at the measured refb
-  edge and finds every corrected phase right up to a lead of 83 ps.
+  tsam plus the divider's delay from ph0 to pre1 to stay under one ring period. At ss the reduced
+  deck's timing run at the bench's codes gives 116 ps from refb to tsam, pre1 follows ph0 by 90 to
+  121 ps in the same run, and the period is 187.5 ps. The largest refb lead that reads every phase
+  right is 83 ps at ss, 57 ps at ss and -40 C and 83 ps with the passives at 0.85, against
+  measured leads of 116, 95 and 108.5 ps.
 - Fix: not made, because the phase detector belongs to the logic. Taking the rising count in
   states 0 and 1 and the falling count in states 2 and 3 (edges = 4 x count + state) uses a count
-  whose last step came two ring edges before tsam in every state. Applied to the same ss run, it
-  reads every phase right at the measured 116 ps and up to a lead of 264 ps. It has not been run in
-  the logic bench.
+  whose last step came two ring edges before tsam in every state. Applied to the waveforms of the
+  same three runs, it reads every phase right at the measured leads, and up to leads of 264, 201
+  and 257 ps. It has not been run in the logic bench.

@@ -53,7 +53,7 @@ bench. All runs are schematic simulations on commit 3e6029a.
 
 At band 10 the fine range is 322 MHz (8.3 % of the frequency at fine 128), split 169 MHz above
 fine 128 and 153 MHz below. The steps to bands 9 and 11 are 196 and 177 MHz. The worst headroom is
-therefore 169 - 98 = 71 MHz toward fine 0 and 153 - 89 = 65 MHz toward fine 255, or 1.67 % of the
+therefore 169 - 98 = 71 MHz toward fine 0 and 153 - 88.5 = 64.6 MHz toward fine 255, or 1.67 % of the
 frequency, in line with o·R/2 from the osc bench's overlap (0.20 of 8.3 %).
 
 The drift figures are:
