@@ -43,9 +43,12 @@ RTL bit for bit, which a test checks against the RTL in Icarus.
 Results
 -------
 
-Commit 2a5d210, schematic, 2 ps step limit, one run a column. The crossings are c1 (ss at -40 C),
-c2 (ff at 125 C and 0.665 V), c3 (ss with cfac and rfac at 0.85) and c4 (ff with cfac and rfac at
-1.15), each run with the bench's --at option on the named corner's codes.
+Schematic, 2 ps step limit, one run a column, commit 2a5d210 except the last column. The crossings
+are c1 (ss at -40 C), c2 (ff at 125 C and 0.665 V), c3 (ss with cfac and rfac at 0.85) and c4 (ff
+with cfac and rfac at 1.15), each run with the bench's --at option on the named corner's codes.
+The last column is ss at the loop's 4 GHz codes (--codes 3,29, commit 65429e8, whose probe accepts
+two ring edges in reset where the others needed three). One of its snapshots was not four ones in
+a row, and its phase still read right.
 
 .. list-table::
    :header-rows: 1
@@ -57,6 +60,7 @@ c2 (ff at 125 C and 0.665 V), c3 (ss with cfac and rfac at 0.85) and c4 (ff with
      - c2
      - c3
      - c4
+     - ss 4 GHz
    * - codes (band, fine)
      - 0, 0
      - 8, 0
@@ -64,6 +68,7 @@ c2 (ff at 125 C and 0.665 V), c3 (ss with cfac and rfac at 0.85) and c4 (ff with
      - 8, 0
      - 0, 0
      - 8, 0
+     - 3, 29
    * - ring (GHz)
      - 5.333
      - 6.959
@@ -71,6 +76,7 @@ c2 (ff at 125 C and 0.665 V), c3 (ss with cfac and rfac at 0.85) and c4 (ff with
      - 4.975
      - 5.580
      - 6.065
+     - 3.997
    * - period running, in reset (ps)
      - 187.52, 187.67
      - 143.69, 143.76
@@ -78,6 +84,7 @@ c2 (ff at 125 C and 0.665 V), c3 (ss with cfac and rfac at 0.85) and c4 (ff with
      - 201.00, 201.08
      - 179.22, 179.37
      - 164.87, 164.91
+     - 250.16, 250.32
    * - steps
      - 159
      - 123
@@ -85,6 +92,7 @@ c2 (ff at 125 C and 0.665 V), c3 (ss with cfac and rfac at 0.85) and c4 (ff with
      - 169
      - 152
      - 140
+     - 209
    * - mismatches, all within 2.5 ps of an edge
      - 3
      - 1
@@ -92,7 +100,9 @@ c2 (ff at 125 C and 0.665 V), c3 (ss with cfac and rfac at 0.85) and c4 (ff with
      - 2
      - 1
      - 0
+     - 2
    * - other mismatches
+     - 0
      - 0
      - 0
      - 0
@@ -106,6 +116,7 @@ c2 (ff at 125 C and 0.665 V), c3 (ss with cfac and rfac at 0.85) and c4 (ff with
      - 5.0
      - 5.1
      - 5.1
+     - 5.4
    * - reset, restart read from the nearest edge (ps)
      - right, 58.3
      - right, 52.2
@@ -113,6 +124,7 @@ c2 (ff at 125 C and 0.665 V), c3 (ss with cfac and rfac at 0.85) and c4 (ff with
      - right, 78.1
      - right, 59.9
      - right, 58.2
+     - right, 56.1
    * - phases off before the correction
      - 21
      - 7
@@ -120,12 +132,14 @@ c2 (ff at 125 C and 0.665 V), c3 (ss with cfac and rfac at 0.85) and c4 (ff with
      - 10
      - 21
      - 8
+     - 22
    * - phases wrong after the correction
      - 6
      - 0
      - 9
      - 0
      - 7
+     - 0
      - 0
    * - refb to tsam (ps)
      - 116.0
@@ -134,6 +148,7 @@ c2 (ff at 125 C and 0.665 V), c3 (ss with cfac and rfac at 0.85) and c4 (ff with
      - 101.4
      - 108.5
      - 84.5
+     - 133.0
    * - largest refb lead with every phase right (ps)
      - 83
      - 89
@@ -141,6 +156,7 @@ c2 (ff at 125 C and 0.665 V), c3 (ss with cfac and rfac at 0.85) and c4 (ff with
      - 131
      - 83
      - 108
+     - 147
    * - CPU minutes
      - 12.01
      - 11.62
@@ -148,12 +164,14 @@ c2 (ff at 125 C and 0.665 V), c3 (ss with cfac and rfac at 0.85) and c4 (ff with
      - 15.75
      - 11.26
      - 12.65
+     - 20.15
    * - bench verdict
      - FAIL
      - PASS
      - FAIL
      - PASS
      - FAIL
+     - PASS
      - PASS
 
 Every phase that the correction changed was read with the snapshot already past pair 0's crossing
@@ -166,8 +184,9 @@ takes the prescaler to state 3, and each reads four ring cycles low. In state 3 
 the rising count less one, whose last step came one edge before tsam, so the delay from refb to
 tsam plus the divider's delay from ph0 to pre1 (90 to 121 ps at ss) must stay under one ring
 period. At the three slow columns the measured refb lead exceeds the largest lead that reads right,
-by 33, 38 and 26 ps, while ff, c2 and c4 keep 14 to 30 ps in hand. A choice of counts that leaves
-two edges in every state is given in doc/failures.rst (Count captured on refb too late at ss).
+by 33, 38 and 26 ps, while ff, c2 and c4 keep 14 to 30 ps in hand, and ss at 4 GHz keeps 14 ps. A
+choice of counts that leaves two edges in every state is given in doc/failures.rst (Count captured
+on refb too late at ss).
 
 Not covered
 -----------

@@ -520,7 +520,9 @@ Count captured on refb too late at ss
   deck's timing run at the bench's codes gives 116 ps from refb to tsam, pre1 follows ph0 by 90 to
   121 ps in the same run, and the period is 187.5 ps. The largest refb lead that reads every phase
   right is 83 ps at ss, 57 ps at ss and -40 C and 83 ps with the passives at 0.85, against
-  measured leads of 116, 95 and 108.5 ps.
+  measured leads of 116, 95 and 108.5 ps. At the loop's 4 GHz codes at ss (band 3, fine 29,
+  commit 65429e8) the lead is 133 ps and every phase reads right up to 147 ps, so the lock
+  point keeps only 14 ps.
 - Fix: not made, because the phase detector belongs to the logic. Taking the rising count in
   states 0 and 1 and the falling count in states 2 and 3 (edges = 4 x count + state) uses a count
   whose last step came two ring edges before tsam in every state. Applied to the waveforms of the
