@@ -17,7 +17,7 @@ def test_known_duty_and_period():
     rises, falls = edges(0.47)
     clock = clock_timing(rises, falls, 0)
     assert clock.duty_pct == pytest.approx(47, abs=1e-9)
-    assert clock.period == pytest.approx(PERIOD, rel=1e-12)
+    assert clock.period == pytest.approx(PERIOD, rel=1e-12, abs=0)
     assert clock.cycles == 6
 
 
@@ -28,7 +28,7 @@ def test_swapped_edges_give_the_complement():
 
 def test_period_is_not_halved_or_doubled():
     rises, falls = edges(0.5, period=2 * PERIOD)
-    assert clock_timing(rises, falls, 0).period == pytest.approx(2 * PERIOD, rel=1e-12)
+    assert clock_timing(rises, falls, 0).period == pytest.approx(2 * PERIOD, rel=1e-12, abs=0)
 
 
 def test_average_over_unequal_periods():

@@ -30,7 +30,7 @@ def gates_on(schedule, widths=None, delay=100e-12):
 
 def test_triangle_area_and_peak():
     peaks, areas = gate_pulses(T, gates_on([3, 3, 3, 3, 3]), EDGES, T_REF / 2)
-    assert areas[0, 3] == pytest.approx(0.5 * 0.6 * 100e-12, rel=1e-3)
+    assert areas[0, 3] == pytest.approx(0.5 * 0.6 * 100e-12, rel=1e-3, abs=0)
     assert peaks[0, 3] == pytest.approx(0.6, rel=1e-3)
     assert np.all(areas[:, [0, 1, 2, 4, 5, 6, 7]] == 0)
 
@@ -122,8 +122,8 @@ def test_select_levels_are_one_hot_between_changes():
 
 def test_edge_time_of_a_ramp():
     v = np.clip((T - 1e-9) / 40e-12, 0, 1) * VDD
-    assert edge_time(T, v, VDD, "rise") == pytest.approx(32e-12, rel=1e-3)
-    assert edge_time(T, VDD - v, VDD, "fall") == pytest.approx(32e-12, rel=1e-3)
+    assert edge_time(T, v, VDD, "rise") == pytest.approx(32e-12, rel=1e-3, abs=0)
+    assert edge_time(T, VDD - v, VDD, "fall") == pytest.approx(32e-12, rel=1e-3, abs=0)
     with pytest.raises(BenchError):
         edge_time(T, VDD - v, VDD, "rise")
 

@@ -14,7 +14,7 @@ def test_reads_ngspice_file():
     waves = read_wrdata(CASES / "clock_wrdata.txt", ["v(in)", "v(out)"])
     assert list(waves) == ["time", "v(in)", "v(out)"]
     assert waves["time"].size == 201
-    assert waves["time"][-1] == pytest.approx(500e-12)
+    assert waves["time"][-1] == pytest.approx(500e-12, rel=1e-9, abs=0)
 
     # the source ramps 0 to 0.7 V in 15 ps from 50 ps, so crosses 0.35 V mid-ramp
     rises = crossings(waves["time"], waves["v(in)"], 0.35, "rise")
