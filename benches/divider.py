@@ -31,6 +31,7 @@ PROBE_SETTLE = 0.5e-9        # left out of the running period after the probe's 
 RESTART_PERIODS = 2.5        # restart read, half way between the third and fourth edges after the release
 PHASE_SLACK = 2              # eighths between the corrected phase and the ring's own, a count error is 8
 LEAD_STEP = 1e-12            # refb lead scan for the capture margin
+LEAD_SPAN = 3                # periods; the count that the phase detector reads stepped at least two ring edges back
 SOURCE_EDGE = 20e-12
 TSAM_IMPEDANCE = 100         # ohm, into the bench's copy of the tsam buffer
 
@@ -340,11 +341,8 @@ def counts_at(time, rises, falls, released):
 
 def edges_raw(rise_count, fall_count, state):
     """Ring edges at tsam, 7 bits, from the counts captured on refb and the prescaler state."""
-    if state in (1, 2):
-        return (4 * fall_count + state) % 128
-    if state == 3:
-        return (4 * ((rise_count - 1) % 32) + 3) % 128
-    return (4 * rise_count) % 128
+    count = rise_count if state in (0, 1) else fall_count
+    return (4 * count + state) % 128
 
 
 def signed10(value):
@@ -408,7 +406,7 @@ def largest_lead(reads, period, step=LEAD_STEP):
     itself leaves a wrong phase.
     """
     best = None
-    for index in range(int(period / step) + 1):
+    for index in range(int(LEAD_SPAN * period / step) + 1):
         if any(abs(row[6]) > PHASE_SLACK for row in reads(index * step)):
             break
         best = index * step

@@ -570,8 +570,9 @@ Count captured on refb too late at ss
   measured leads of 116, 95 and 108.5 ps. At the loop's 4 GHz codes at ss (band 3, fine 29,
   commit 65429e8) the lead is 133 ps and every phase reads right up to 147 ps, so the lock
   point keeps only 14 ps.
-- Fix: not made, because the phase detector belongs to the logic. Taking the rising count in
-  states 0 and 1 and the falling count in states 2 and 3 (edges = 4 x count + state) uses a count
-  whose last step came two ring edges before tsam in every state. Applied to the waveforms of the
-  same three runs, it reads every phase right at the measured leads, and up to leads of 264, 201
-  and 257 ps. It has not been run in the logic bench.
+- Fix: the phase detector takes the rising count in states 0 and 1 and the falling count in
+  states 2 and 3 (edges = 4 x count + state), a count whose last step came two ring edges before
+  tsam in every state. Applied to the waveforms of the same three runs, it reads every phase right
+  at the measured leads, and up to leads of 264, 201 and 257 ps. With it the RTL tests and the
+  logic bench (48 runs) pass. The divider bench was not rerun with the changed logic, because it
+  applies the correction rule in its own code.

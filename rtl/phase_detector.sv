@@ -34,9 +34,10 @@ module phase_detector (
 
   // COUNT CAPTURE
   // Both counts are taken on the rising edge, ahead of tsam. The prescaler state then
-  // picks the count whose last step was at least one ring period before tsam, so a
+  // picks the count whose last step was at least two ring periods before tsam, so a
   // count caught in transition is never used as long as the delay from refb to tsam
-  // plus the divider's delay stays below one ring period (219 ps at 4.56 GHz).
+  // plus the divider's delay stays below two ring periods. One period was not enough
+  // at ss, where pre1 lags ph0 by up to 121 ps and refb leads tsam by up to 116 ps.
   always_ff @(posedge refb or negedge rst_n) begin
     if (!rst_n) begin
       rise_count <= '0;
@@ -58,12 +59,12 @@ module phase_detector (
   end
 
   // RING EDGES AT TSAM
-  // pre1 rises on the 1 to 2 step of the prescaler and falls on the 3 to 0 step.
+  // pre1 rises on the 1 to 2 step of the prescaler and falls on the 3 to 0 step, so
+  // states 0 and 1 read the rising count and states 2 and 3 the falling one.
   always_comb begin
     case (spre)
-      2'd1, 2'd2: edges = {fall_count, 2'b00} + 7'(spre);
-      2'd3:       edges = {rise_count - 5'd1, 2'b11};
-      default:    edges = {rise_count, 2'b00};
+      2'd0, 2'd1: edges = {rise_count, 2'b00} + 7'(spre);
+      default:    edges = {fall_count, 2'b00} + 7'(spre);
     endcase
   end
 

@@ -537,9 +537,11 @@ def capture_ring(delay, period=200 * PS):
 
 
 def expected_lead(tsam, states, period, delay):
-    """Least time from the pre1 step that each read needs to its tsam: states 1 and 3 need the step
-    one edge back, states 0 and 2 the one two edges back."""
-    return min((1 if state % 2 else 2) * period + t % period - delay for t, state in zip(tsam, states))
+    """Least time from the pre1 step that each read needs to its tsam: the count that states 0 and 2
+    read last stepped two edges back, and the one that states 1 and 3 read three edges back. The
+    first two reads seed the detector's history and are not judged."""
+    return min((3 if state % 2 else 2) * period + t % period - delay
+               for t, state in zip(tsam[2:], states[2:]))
 
 
 def test_capture_at_tsam_reads_every_phase_right():
@@ -549,7 +551,7 @@ def test_capture_at_tsam_reads_every_phase_right():
 
 
 @pytest.mark.parametrize("delay", [60 * PS, 110 * PS])
-def test_largest_lead_is_a_period_less_the_divider_delay(delay):
+def test_largest_lead_is_two_periods_less_the_divider_delay(delay):
     edges, period, tsam, states, snaps, rises, falls = capture_ring(delay)
 
     def reads(lead):
@@ -558,14 +560,14 @@ def test_largest_lead_is_a_period_less_the_divider_delay(delay):
 
     limit = divider.largest_lead(reads, period)
     expected = expected_lead(tsam, states, period, delay)
-    assert period - delay < expected < period - delay + 20 * PS
+    assert 2 * period - delay < expected < 2 * period - delay + 20 * PS
     assert expected - 1 * PS <= limit <= expected
     assert any(abs(row[6]) > 2 for row in reads(limit + 5 * PS))
 
 
 def test_no_lead_when_tsam_itself_is_too_early():
-    edges, period, tsam, states, snaps, rises, falls = capture_ring(250 * PS)
-    assert expected_lead(tsam, states, period, 250 * PS) < 0
+    edges, period, tsam, states, snaps, rises, falls = capture_ring(450 * PS)
+    assert expected_lead(tsam, states, period, 450 * PS) < 0
 
     def reads(lead):
         return divider.corrected_reads(divider.capture_steps(edges, 0.0, period, tsam, states, snaps,
