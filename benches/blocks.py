@@ -170,7 +170,7 @@ def supply_sensitivity(env, band, fine, step=0.01, segment=0.75e-9):
 # PRESET CODES
 
 PRESET_EDGE = 0.5e-9          # first reference edge of a preset timing run
-PRESET_STOP = PRESET_EDGE + 1.3 * T_REF
+PRESET_STOP = PRESET_EDGE + T_REF + 0.5e-9     # second tsam edge and two ring periods after it
 PRESET_TIMING_RUNS = 2
 
 
@@ -256,15 +256,230 @@ def preset_timing(env, band, fine, strength):
             "refb_edge": abs(high[0] - low[0]), "f_ring": f_ring}, cpu
 
 
+# PRESET SEARCH
+
+# Band nearest 4 GHz at fine 128 by corner and temperature, from the kick runs K2 and K3 with the
+# doubled wire loads, at each corner's own supply.
+BAND_AT_TEMP = {("tt", 25): 9, ("tt", -40): 12, ("tt", 125): 7, ("ss", 125): 2, ("ss", -40): 5,
+                ("ff", -40): 23, ("ff", 125): 16}
+F_GUESS = 4.0e9
+BAND_PERIOD = 0.095           # period added by one band code, of the band 0 fine 0 period
+SUPPLY_EXPONENT = 1.3         # ring frequency against its supply, from the osc bench near 4 GHz
+SEARCH_FINE = (0, FINE_MID, 255)
+SEARCH_DWELL = 0.65e-9        # measured part of a setting, two crossings at 3.1 GHz
+SETTLE_ON = 0.2e-9            # after a change that only turns bits on
+SETTLE_OFF = 1.5e-9           # an off plate charges to vdd through its pull-up
+CODE_EDGE = 10e-12
+SEARCH_WALKS = 4
+# The sampler loads the ring more while tsam is high, so the ring runs slower with the reference
+# running than in the stepped run (about 1 MHz near 4 GHz in the preset runs at tt, ss and ff).
+RUNNING_SHIFT = -2.5e-4
+
+
+def corner_vdd(corner):
+    import tomllib
+    limits = tomllib.loads((ROOT / "signoff/ricochet.limits.toml").read_text())
+    for entry in limits["corner"]:
+        if entry["name"] == corner:
+            return float(entry["vdd"])
+    raise BenchError(f"no corner named {corner!r} in the limits")
+
+
+def band_estimate(corner, temp, vdd, vdd_corner, f_target):
+    """Band whose fine 128 lies nearest f_target, from the table and the supply's pull on the ring.
+
+    Between the table's temperatures the band is interpolated, and a supply away from the corner's
+    own moves the frequency by SUPPLY_EXPONENT percent a percent.
+    """
+    known = sorted((t, band) for (name, t), band in BAND_AT_TEMP.items() if name == corner)
+    if not known:
+        raise BenchError(f"no band guess for corner {corner!r}")
+    temps, bands = zip(*known)
+    band = float(np.interp(temp, temps, bands))
+    ratio = (vdd / vdd_corner) ** SUPPLY_EXPONENT * F_GUESS / f_target
+    band = ((1 + BAND_PERIOD * band) * ratio - 1) / BAND_PERIOD
+    return int(min(max(round(band), 0), 31))
+
+
+def first_settings(guess):
+    """Settings of the first stepped run and the band that carries the fine codes.
+
+    The guessed band and its neighbours run at fine 128, and the fine codes go on whichever of the
+    three lets the run turn a bit off only once.
+    """
+    bands = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 31]
+    choices = []
+    for profile in sorted(bands, key=lambda band: abs(band - guess)):
+        settings = sorted({(band, FINE_MID) for band in bands} | {(profile, code) for code in SEARCH_FINE})
+        choices.append((search_schedule(search_order(settings))[-1][2], settings, profile))
+    _, settings, profile = min(choices, key=lambda choice: choice[0])
+    return settings, profile
+
+
+def turns_off(old, new):
+    """True when a band or fine bit that is on in old is off in new."""
+    return bool((old[0] & ~new[0]) or (old[1] & ~new[1]))
+
+
+def search_order(settings):
+    """Settings in the order that needs the least settling.
+
+    The first setting starts with its off plates at vdd, a step that only turns bits on settles at
+    once, and a step that turns a bit off leaves a plate to charge through its pull-up.
+    """
+    from itertools import permutations
+    settings = sorted(set(settings))
+    if len(settings) > 8:
+        raise BenchError(f"{len(settings)} settings in one stepped run, at most 8")
+
+    def cost(order):
+        return sum(SETTLE_OFF if turns_off(a, b) else SETTLE_ON for a, b in zip(order, order[1:]))
+    return list(min(permutations(settings), key=cost))
+
+
+def search_schedule(order, dwell=SEARCH_DWELL):
+    """(start, measured from, end, band, fine) of each setting of one stepped run."""
+    rows = []
+    time = 0.0
+    previous = None
+    for setting in order:
+        if previous is None:
+            settle = FIRST_SETTLE
+        else:
+            settle = SETTLE_OFF if turns_off(previous, setting) else SETTLE_ON
+        rows.append((time, time + settle, time + settle + dwell, *setting))
+        time += settle + dwell
+        previous = setting
+    return rows
+
+
+def window_frequencies(rises, schedule):
+    """Ring frequency over the measured part of each setting, from whole periods inside it."""
+    rises = np.asarray(rises, dtype=float)
+    values = []
+    for _, begin, end, band, fine in schedule:
+        inside = rises[(rises >= begin) & (rises <= end)]
+        if inside.size < 2:
+            raise BenchError(f"{inside.size} ring edges at band {band} fine {fine} in "
+                             f"{(end - begin) * 1e9:.2f} ns: the ring does not oscillate")
+        values.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return values
+
+
+def fine_profile(frequencies, band):
+    """Period change from fine 128 at every code measured on band, as (codes, seconds)."""
+    codes = sorted(code for b, code in frequencies if b == band)
+    if FINE_MID not in codes or len(codes) < 2:
+        raise BenchError(f"band {band} has no fine profile through code {FINE_MID}")
+    periods = np.array([1 / frequencies[(band, code)] for code in codes])
+    if np.any(np.diff(periods) <= 0):
+        raise BenchError("fine tuning is not monotonic: " + ", ".join(
+            f"{code} {frequencies[(band, code)] / 1e9:.4f}" for code in codes))
+    return np.array(codes), periods - 1 / frequencies[(band, FINE_MID)]
+
+
+def fine_for_target(profile, f_mid, f_target):
+    """Fine code and gain (Hz a code) for f_target on a band that runs at f_mid at fine 128.
+
+    The fine bank adds the same period at every band, so the profile of one band carries over
+    to its neighbours. It is interpolated in period and the gain is that of the segment the
+    code falls in.
+    """
+    codes, offsets = profile
+    wanted = 1 / f_target - 1 / f_mid
+    if not offsets[0] <= wanted <= offsets[-1]:
+        raise BenchError(f"{f_target / 1e9:.4f} GHz is outside the fine range of the band at "
+                         f"{f_mid / 1e9:.4f} GHz")
+    code = int(min(max(round(float(np.interp(wanted, offsets, codes))), 0), 255))
+    segment = min(max(int(np.searchsorted(codes, code)) - 1, 0), codes.size - 2)
+    slope = (offsets[segment + 1] - offsets[segment]) / (codes[segment + 1] - codes[segment])
+    period = 1 / f_mid + float(np.interp(code, codes, offsets))
+    return code, -slope / period ** 2
+
+
+def preset_tolerance(gain):
+    return max(1e6, abs(gain) / 2)
+
+
+def nearest_band(bands, f_target):
+    return min(bands, key=lambda band: (abs(bands[band] - f_target), band))
+
+
+def missing_bands(bands, f_target):
+    """Bands at fine 128 still to be run: the neighbours of the nearest band, or a jump toward the
+    target from the band period fitted over the bands run so far when none brackets it."""
+    band = nearest_band(bands, f_target)
+    wanted = {band - 1, band + 1}
+    beyond = f_target > max(bands.values()) or f_target < min(bands.values())
+    if beyond and len(bands) >= 2:
+        known = sorted(bands)
+        slope, intercept = np.polyfit(known, [1 / bands[b] for b in known], 1)
+        if slope > 0:
+            jump = int(round((1 / f_target - intercept) / slope))
+            wanted |= {jump - 1, jump, jump + 1}
+    return sorted(b for b in wanted if 0 <= b <= 31 and b not in bands)
+
+
+def stepped_run(env, order, tag):
+    """Frequencies of the settings in one transient with the reference held low."""
+    run = env["dir"]
+    vdd = env["vdd"]
+    schedule = search_schedule(order)
+    t_stop = schedule[-1][2]
+    name = f"preset_search_{tag}"
+    deck_path = run / f"{name}.sp"
+    wr = run / f"{name}.txt"
+    first_band, first_fine = order[0]
+    text = deck.deck_head(env, f"preset search, {len(order)} settings from band {first_band} fine {first_fine}")
+    text += deck.top_instance()
+    text += deck.reference(vdd, [], t_stop)
+    text += deck.stepped_codes(vdd, [(start, band, fine) for start, _, _, band, fine in schedule],
+                               t_stop, CODE_EDGE)
+    text += deck.ring_kick(vdd, first_band, first_fine)
+    text += deck.control(wr, ["v(xtop.ph0)", "v(xtop.ph4)"], t_stop, T_STEP_MAX)
+    deck_path.write_text(text)
+    wave, cpu = deck.ngspice(deck_path, run / f"{name}.log", t_stop, wr)
+    rises = crossings_diff(wave["time"], wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "rise")
+    values = window_frequencies(rises, schedule)
+    return dict(zip(order, values)), cpu, t_stop
+
+
+def search_codes(env, f_target, log=print):
+    """Band, fine code, gain and the bands at fine 128, from stepped runs with the reference held."""
+    guess = band_estimate(env["corner"], env["temp"], env["vdd"], corner_vdd(env["corner"]), f_target)
+    settings, profile = first_settings(guess)
+    frequencies = {}
+    cpu = 0.0
+    for walk in range(SEARCH_WALKS):
+        order = search_order(settings)
+        values, seconds, t_stop = stepped_run(env, order, str(walk))
+        cpu += seconds
+        frequencies.update(values)
+        log(f"preset search {walk}: {len(order)} settings over {t_stop * 1e9:.2f} ns, "
+            f"{seconds / 60:.2f} CPU minutes")
+        for (band, fine), value in sorted(values.items()):
+            log(f"ring band {band:2d} fine {fine:3d}: {value / 1e9:.4f} GHz")
+        bands = {band: value for (band, fine), value in frequencies.items() if fine == FINE_MID}
+        settings = [(band, FINE_MID) for band in missing_bands(bands, f_target)]
+        if not settings:
+            break
+    else:
+        raise BenchError(f"no band brackets {f_target / 1e9:.4f} GHz after {SEARCH_WALKS} stepped runs")
+    band = nearest_band(bands, f_target)
+    aim = f_target * (1 - RUNNING_SHIFT)
+    fine, gain = fine_for_target(fine_profile(frequencies, profile), bands[band], aim)
+    return band, fine, gain, cpu, bands
+
+
 def find_preset(env, f_target, log=print):
     """Band, fine and strength for f_target, confirmed with the reference running.
 
-    The stepped runs give the band and a first fine code, the strength comes from the RTL table,
+    One stepped run gives the band and a first fine code, the strength comes from the RTL table,
     and at most two timing runs confirm the ring within the larger of 1 MHz and half a fine step.
     """
-    band, fine, gain, cpu, bands = calibrate_bands(env, f_target, log)
+    band, fine, gain, cpu, bands = search_codes(env, f_target, log)
     strength = table_strength(env["dir"], band)
-    tolerance = max(1e6, abs(gain) / 2)
+    tolerance = preset_tolerance(gain)
     measured = {}
     for _ in range(PRESET_TIMING_RUNS):
         if fine in measured:
@@ -288,3 +503,27 @@ def find_preset(env, f_target, log=print):
                   tolerance=tolerance, ring=timing["ring"], edge=PRESET_EDGE,
                   tsam_delay=timing["tsam_delay"], refb_delay=timing["refb_delay"],
                   refb_edge=timing["refb_edge"], bands=bands, cpu=cpu)
+
+
+# BENCH
+
+def main():
+    env = deck.environment()
+    deck.prepare(env["dir"], logic=False)
+    preset = find_preset(env, F_GUESS)
+    print(f"band = {preset.band}")
+    print(f"fine = {preset.fine}")
+    print(f"strength = {preset.strength}")
+    print(f"fine_gain_mhz = {preset.gain / 1e6:.4f}")
+    print(f"ring_offset_mhz = {(preset.f_ring - F_GUESS) / 1e6:.4f}")
+    print(f"tolerance_mhz = {preset.tolerance / 1e6:.4f}")
+    print(f"tsam_delay_ps = {preset.tsam_delay * 1e12:.2f}")
+    print(f"cpu_min = {preset.cpu / 60:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"preset: error: {error}", file=sys.stderr)
+        sys.exit(1)

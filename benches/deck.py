@@ -223,6 +223,28 @@ def static_codes(vdd, band, fine, strength, pointer=0, inj_en=False):
     return "\n".join(lines) + "\n"
 
 
+def stepped_codes(vdd, settings, t_stop, edge, strength=0):
+    """Code sources that step through (start, band, fine) settings, in complement as static_codes."""
+    lines = ["* STEPPED CODES"]
+    for name, index, width in (("band_b", 1, 5), ("fine_b", 2, 8)):
+        for i in range(width):
+            levels = [0.0 if (setting[index] >> i) & 1 else vdd for setting in settings]
+            points = [(0.0, levels[0])]
+            for setting, level in zip(settings[1:], levels[1:]):
+                if level != points[-1][1]:
+                    points += [(setting[0] - edge / 2, points[-1][1]), (setting[0] + edge / 2, level)]
+            points.append((t_stop, points[-1][1]))
+            pwl = " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
+            lines.append(f"v{name}{i} {name}{i} 0 PWL({pwl})")
+    for i, bit in enumerate(bits(strength, 4)):
+        lines.append(f"vstr_b{i} str_b{i} 0 {0 if bit else vdd}")
+    for k in range(8):
+        lines.append(f"vseld_b{k} seld_b{k} 0 {0 if k == 0 else vdd}")
+    lines.append(f"vinj_en_b inj_en_b 0 {vdd}")
+    lines.append(f"vrst_b rst_b 0 {vdd}")
+    return "\n".join(lines) + "\n"
+
+
 def cosim(vdd, plusargs, enable_at=None, reset_until=0.3e-9):
     """The logic through d_cosim; plusargs is a dict of the wrapper's +name=value settings."""
     args = " ".join(f'"+{name}={value}"' for name, value in plusargs.items())

@@ -1,0 +1,131 @@
+import numpy as np
+import pytest
+
+from benches import blocks
+from benches.deck import BenchError
+
+
+def ring_model(band, fine):
+    """Stand-in ring: the band and fine banks add period, the fine bank slightly bowed."""
+    period = 125e-12 * (1 + 0.095 * band) + 0.08e-12 * fine + 2e-17 * fine * (255 - fine)
+    return 1 / period
+
+
+# SCHEDULE
+
+def test_turning_a_bit_off_is_found_in_either_field():
+    assert blocks.turns_off((9, 128), (10, 128))
+    assert blocks.turns_off((9, 255), (9, 128))
+    assert not blocks.turns_off((8, 0), (9, 128))
+    assert not blocks.turns_off((9, 128), (9, 128))
+
+
+@pytest.mark.parametrize("guess", range(1, 31))
+def test_first_run_turns_a_bit_off_once(guess):
+    settings, profile = blocks.first_settings(guess)
+    order = blocks.search_order(settings)
+    assert sum(blocks.turns_off(a, b) for a, b in zip(order, order[1:])) == 1
+    assert {(profile, code) for code in blocks.SEARCH_FINE} <= set(order)
+    assert {(band, blocks.FINE_MID) for band in (guess - 1, guess, guess + 1)} <= set(order)
+
+
+def test_bands_at_the_ends_of_the_range():
+    settings, _ = blocks.first_settings(0)
+    assert min(band for band, _ in settings) == 0
+    settings, _ = blocks.first_settings(31)
+    assert max(band for band, _ in settings) == 31
+
+
+def test_schedule_settles_long_only_after_a_bit_turns_off():
+    order = [(9, 0), (9, 128), (8, 128), (10, 128)]
+    rows = blocks.search_schedule(order, dwell=0.5e-9)
+    settles = [begin - start for start, begin, _, _, _ in rows]
+    assert settles == pytest.approx([blocks.FIRST_SETTLE, blocks.SETTLE_ON, blocks.SETTLE_OFF, blocks.SETTLE_ON])
+    for (_, _, end, _, _), (start, _, _, _, _) in zip(rows, rows[1:]):
+        assert start == pytest.approx(end)
+    assert [row[3:] for row in rows] == order
+
+
+def test_window_frequencies_use_whole_periods_inside_each_window():
+    rows = [(0.0, 0.3e-9, 1.0e-9, 9, 0), (1.0e-9, 1.2e-9, 2.0e-9, 9, 128)]
+    first = np.arange(0.05e-9, 1.0e-9, 0.25e-9)
+    second = 1.0e-9 + np.arange(0.1e-9, 1.0e-9, 0.2e-9)
+    values = blocks.window_frequencies(np.concatenate([first, second]), rows)
+    assert values == pytest.approx([4e9, 5e9])
+
+
+def test_window_with_one_edge_fails():
+    with pytest.raises(BenchError, match="does not oscillate"):
+        blocks.window_frequencies(np.array([0.5e-9]), [(0.0, 0.3e-9, 1.0e-9, 9, 0)])
+
+
+# INTERPOLATION
+
+def test_fine_code_found_on_a_neighbour_band_from_the_profile():
+    measured = {(9, code): ring_model(9, code) for code in blocks.SEARCH_FINE}
+    profile = blocks.fine_profile(measured, 9)
+    target = ring_model(10, 70)
+    code, gain = blocks.fine_for_target(profile, ring_model(10, 128), target)
+    assert abs(code - 70) <= 1
+    exact = ring_model(10, 71) - ring_model(10, 70)
+    assert gain == pytest.approx(exact, rel=0.1)
+    assert gain < 0
+
+
+def test_fine_code_in_both_segments():
+    measured = {(9, code): ring_model(9, code) for code in blocks.SEARCH_FINE}
+    profile = blocks.fine_profile(measured, 9)
+    for wanted in (20, 200):
+        code, _ = blocks.fine_for_target(profile, ring_model(9, 128), ring_model(9, wanted))
+        assert abs(code - wanted) <= 1
+
+
+def test_target_outside_the_fine_range_fails():
+    measured = {(9, code): ring_model(9, code) for code in blocks.SEARCH_FINE}
+    profile = blocks.fine_profile(measured, 9)
+    with pytest.raises(BenchError, match="outside the fine range"):
+        blocks.fine_for_target(profile, ring_model(9, 128), ring_model(9, 0) * 1.01)
+
+
+def test_profile_that_is_not_monotonic_fails():
+    measured = {(9, 0): 4.1e9, (9, 128): 4.2e9, (9, 255): 3.9e9}
+    with pytest.raises(BenchError, match="not monotonic"):
+        blocks.fine_profile(measured, 9)
+
+
+def test_profile_without_fine_128_fails():
+    with pytest.raises(BenchError, match="no fine profile"):
+        blocks.fine_profile({(9, 0): 4.1e9, (9, 255): 3.9e9}, 9)
+
+
+def test_nearest_band_and_its_neighbours():
+    bands = {band: ring_model(band, 128) for band in (8, 9, 10)}
+    target = ring_model(9, 150)
+    assert blocks.nearest_band(bands, target) == 9
+    assert blocks.missing_bands(bands, target) == []
+    # nearest at the edge of what was run: its outer neighbour is still missing
+    assert blocks.missing_bands(bands, ring_model(10, 200)) == [11]
+
+
+def test_walk_jumps_toward_a_target_far_outside():
+    bands = {band: ring_model(band, 128) for band in (8, 9, 10)}
+    assert blocks.missing_bands(bands, ring_model(15, 128)) == [11, 14, 15, 16]
+    assert blocks.missing_bands(bands, ring_model(3, 128)) == [2, 3, 4, 7]
+
+
+def test_band_estimate_from_the_table_and_the_supply():
+    assert blocks.band_estimate("tt", 25, 0.70, 0.70, 4e9) == 9
+    assert blocks.band_estimate("ss", -40, 0.665, 0.665, 4e9) == 5
+    assert blocks.band_estimate("tt", 0, 0.70, 0.70, 4e9) in (10, 11)
+    # a lower supply slows the ring, so fewer band codes
+    assert blocks.band_estimate("ff", 125, 0.665, 0.735, 4e9) < 16
+    with pytest.raises(BenchError):
+        blocks.band_estimate("sf", 25, 0.7, 0.7, 4e9)
+
+
+# TOLERANCE
+
+def test_tolerance_is_the_larger_of_1_mhz_and_half_a_step():
+    assert blocks.preset_tolerance(-1.25e6) == pytest.approx(1e6)
+    assert blocks.preset_tolerance(-2.2e6) == pytest.approx(1.1e6)
+    assert blocks.preset_tolerance(2.2e6) == pytest.approx(1.1e6)
