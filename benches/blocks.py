@@ -367,7 +367,7 @@ def window_frequencies(rises, schedule):
 
 
 def fine_profile(frequencies, band):
-    """Period change from fine 128 at every code measured on band, as (codes, seconds)."""
+    """Period at every code measured on band, relative to fine 128, as (codes, fractions)."""
     codes = sorted(code for b, code in frequencies if b == band)
     if FINE_MID not in codes or len(codes) < 2:
         raise BenchError(f"band {band} has no fine profile through code {FINE_MID}")
@@ -375,25 +375,26 @@ def fine_profile(frequencies, band):
     if np.any(np.diff(periods) <= 0):
         raise BenchError("fine tuning is not monotonic: " + ", ".join(
             f"{code} {frequencies[(band, code)] / 1e9:.4f}" for code in codes))
-    return np.array(codes), periods - 1 / frequencies[(band, FINE_MID)]
+    return np.array(codes), periods * frequencies[(band, FINE_MID)] - 1
 
 
 def fine_for_target(profile, f_mid, f_target):
     """Fine code and gain (Hz a code) for f_target on a band that runs at f_mid at fine 128.
 
-    The fine bank adds the same period at every band, so the profile of one band carries over
-    to its neighbours. It is interpolated in period and the gain is that of the segment the
-    code falls in.
+    The fine bank lengthens the period by the same fraction at every band (at ff, 125 C and
+    0.665 V a band 4 % faster took 4 % less period from the same codes), so the profile of one
+    band carries over to its neighbours. It is interpolated in period, and the gain is that of
+    the segment the code falls in.
     """
-    codes, offsets = profile
-    wanted = 1 / f_target - 1 / f_mid
-    if not offsets[0] <= wanted <= offsets[-1]:
+    codes, fractions = profile
+    wanted = f_mid / f_target - 1
+    if not fractions[0] <= wanted <= fractions[-1]:
         raise BenchError(f"{f_target / 1e9:.4f} GHz is outside the fine range of the band at "
                          f"{f_mid / 1e9:.4f} GHz")
-    code = int(min(max(round(float(np.interp(wanted, offsets, codes))), 0), 255))
+    code = int(min(max(round(float(np.interp(wanted, fractions, codes))), 0), 255))
     segment = min(max(int(np.searchsorted(codes, code)) - 1, 0), codes.size - 2)
-    slope = (offsets[segment + 1] - offsets[segment]) / (codes[segment + 1] - codes[segment])
-    period = 1 / f_mid + float(np.interp(code, codes, offsets))
+    slope = (fractions[segment + 1] - fractions[segment]) / (codes[segment + 1] - codes[segment]) / f_mid
+    period = (1 + float(np.interp(code, codes, fractions))) / f_mid
     return code, -slope / period ** 2
 
 

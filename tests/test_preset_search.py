@@ -6,8 +6,8 @@ from benches.deck import BenchError
 
 
 def ring_model(band, fine):
-    """Stand-in ring: the band and fine banks add period, the fine bank slightly bowed."""
-    period = 125e-12 * (1 + 0.095 * band) + 0.08e-12 * fine + 2e-17 * fine * (255 - fine)
+    """Stand-in ring: the band adds period, and the fine bank, slightly bowed, scales it."""
+    period = 125e-12 * (1 + 0.095 * band) * (1 + 3.2e-4 * fine + 1e-7 * fine * (255 - fine))
     return 1 / period
 
 
