@@ -269,6 +269,7 @@ SEARCH_FINE = (0, FINE_MID, 255)
 SEARCH_DWELL = 0.65e-9        # measured part of a setting, two crossings at 3.1 GHz
 SETTLE_ON = 0.2e-9            # after a change that only turns bits on
 SETTLE_OFF = 1.5e-9           # an off plate charges to vdd through its pull-up
+SETTLE_COARSE = 0.8e-9        # the same, before a band that only picks the band and its neighbours
 CODE_EDGE = 10e-12
 SEARCH_WALKS = 4
 # The sampler loads the ring more while tsam is high, so the ring runs slower with the reference
@@ -302,18 +303,9 @@ def band_estimate(corner, temp, vdd, vdd_corner, f_target):
 
 
 def first_settings(guess):
-    """Settings of the first stepped run and the band that carries the fine codes.
-
-    The guessed band and its neighbours run at fine 128, and the fine codes go on whichever of the
-    three lets the run turn a bit off only once.
-    """
-    bands = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 31]
-    choices = []
-    for profile in sorted(bands, key=lambda band: abs(band - guess)):
-        settings = sorted({(band, FINE_MID) for band in bands} | {(profile, code) for code in SEARCH_FINE})
-        choices.append((search_schedule(search_order(settings))[-1][2], settings, profile))
-    _, settings, profile = min(choices, key=lambda choice: choice[0])
-    return settings, profile
+    """Fine codes of the guessed band, and its neighbours at fine 128."""
+    return sorted({(guess, code) for code in SEARCH_FINE}
+                  | {(band, FINE_MID) for band in (guess - 1, guess + 1) if 0 <= band <= 31})
 
 
 def turns_off(old, new):
@@ -321,11 +313,21 @@ def turns_off(old, new):
     return bool((old[0] & ~new[0]) or (old[1] & ~new[1]))
 
 
-def search_order(settings):
+def settle_time(previous, setting, profiles):
+    if previous is None:
+        return FIRST_SETTLE
+    if not turns_off(previous, setting):
+        return SETTLE_ON
+    # a band that is run only at fine 128 needs its frequency within a few MHz, not a fine step
+    return SETTLE_OFF if setting[0] in profiles else SETTLE_COARSE
+
+
+def search_order(settings, profiles=()):
     """Settings in the order that needs the least settling.
 
     The first setting starts with its off plates at vdd, a step that only turns bits on settles at
-    once, and a step that turns a bit off leaves a plate to charge through its pull-up.
+    once, and a step that turns a bit off leaves a plate to charge through its pull-up. The bands
+    in profiles carry fine codes and are measured settled.
     """
     from itertools import permutations
     settings = sorted(set(settings))
@@ -333,20 +335,17 @@ def search_order(settings):
         raise BenchError(f"{len(settings)} settings in one stepped run, at most 8")
 
     def cost(order):
-        return sum(SETTLE_OFF if turns_off(a, b) else SETTLE_ON for a, b in zip(order, order[1:]))
+        return sum(settle_time(a, b, profiles) for a, b in zip(order, order[1:]))
     return list(min(permutations(settings), key=cost))
 
 
-def search_schedule(order, dwell=SEARCH_DWELL):
+def search_schedule(order, profiles=(), dwell=SEARCH_DWELL):
     """(start, measured from, end, band, fine) of each setting of one stepped run."""
     rows = []
     time = 0.0
     previous = None
     for setting in order:
-        if previous is None:
-            settle = FIRST_SETTLE
-        else:
-            settle = SETTLE_OFF if turns_off(previous, setting) else SETTLE_ON
+        settle = settle_time(previous, setting, profiles)
         rows.append((time, time + settle, time + settle + dwell, *setting))
         time += settle + dwell
         previous = setting
@@ -381,10 +380,7 @@ def fine_profile(frequencies, band):
 def fine_for_target(profile, f_mid, f_target):
     """Fine code and gain (Hz a code) for f_target on a band that runs at f_mid at fine 128.
 
-    The fine bank lengthens the period by the same fraction at every band (at ff, 125 C and
-    0.665 V a band 4 % faster took 4 % less period from the same codes), so the profile of one
-    band carries over to its neighbours. It is interpolated in period, and the gain is that of
-    the segment the code falls in.
+    The profile is interpolated in period, and the gain is that of the segment the code falls in.
     """
     codes, fractions = profile
     wanted = f_mid / f_target - 1
@@ -421,11 +417,11 @@ def missing_bands(bands, f_target):
     return sorted(b for b in wanted if 0 <= b <= 31 and b not in bands)
 
 
-def stepped_run(env, order, tag):
+def stepped_run(env, order, profiles, tag):
     """Frequencies of the settings in one transient with the reference held low."""
     run = env["dir"]
     vdd = env["vdd"]
-    schedule = search_schedule(order)
+    schedule = search_schedule(order, profiles)
     t_stop = schedule[-1][2]
     name = f"preset_search_{tag}"
     deck_path = run / f"{name}.sp"
@@ -445,30 +441,39 @@ def stepped_run(env, order, tag):
     return dict(zip(order, values)), cpu, t_stop
 
 
+def next_settings(frequencies, f_target):
+    """Settings still to run: the bands that missing_bands asks for at fine 128, and the fine codes
+    of the nearest band when it has none."""
+    bands = {band: value for (band, fine), value in frequencies.items() if fine == FINE_MID}
+    settings = {(band, FINE_MID) for band in missing_bands(bands, f_target)}
+    nearest = nearest_band(bands, f_target)
+    settings |= {(nearest, code) for code in SEARCH_FINE if (nearest, code) not in frequencies}
+    return sorted(settings), bands, nearest
+
+
 def search_codes(env, f_target, log=print):
     """Band, fine code, gain and the bands at fine 128, from stepped runs with the reference held."""
     guess = band_estimate(env["corner"], env["temp"], env["vdd"], corner_vdd(env["corner"]), f_target)
-    settings, profile = first_settings(guess)
+    settings = first_settings(guess)
     frequencies = {}
     cpu = 0.0
     for walk in range(SEARCH_WALKS):
-        order = search_order(settings)
-        values, seconds, t_stop = stepped_run(env, order, str(walk))
+        profiles = {band for band, fine in settings if fine != FINE_MID}
+        order = search_order(settings, profiles)
+        values, seconds, t_stop = stepped_run(env, order, profiles, str(walk))
         cpu += seconds
         frequencies.update(values)
         log(f"preset search {walk}: {len(order)} settings over {t_stop * 1e9:.2f} ns, "
             f"{seconds / 60:.2f} CPU minutes")
         for (band, fine), value in sorted(values.items()):
             log(f"ring band {band:2d} fine {fine:3d}: {value / 1e9:.4f} GHz")
-        bands = {band: value for (band, fine), value in frequencies.items() if fine == FINE_MID}
-        settings = [(band, FINE_MID) for band in missing_bands(bands, f_target)]
+        settings, bands, band = next_settings(frequencies, f_target)
         if not settings:
             break
     else:
         raise BenchError(f"no band brackets {f_target / 1e9:.4f} GHz after {SEARCH_WALKS} stepped runs")
-    band = nearest_band(bands, f_target)
     aim = f_target * (1 - RUNNING_SHIFT)
-    fine, gain = fine_for_target(fine_profile(frequencies, profile), bands[band], aim)
+    fine, gain = fine_for_target(fine_profile(frequencies, band), bands[band], aim)
     return band, fine, gain, cpu, bands
 
 

@@ -20,27 +20,30 @@ def test_turning_a_bit_off_is_found_in_either_field():
     assert not blocks.turns_off((9, 128), (9, 128))
 
 
-@pytest.mark.parametrize("guess", range(1, 31))
-def test_first_run_turns_a_bit_off_once(guess):
-    settings, profile = blocks.first_settings(guess)
-    order = blocks.search_order(settings)
-    assert sum(blocks.turns_off(a, b) for a, b in zip(order, order[1:])) == 1
-    assert {(profile, code) for code in blocks.SEARCH_FINE} <= set(order)
-    assert {(band, blocks.FINE_MID) for band in (guess - 1, guess, guess + 1)} <= set(order)
+@pytest.mark.parametrize("guess", range(32))
+def test_first_run_settles_long_only_on_the_guessed_band(guess):
+    settings = blocks.first_settings(guess)
+    assert {(guess, code) for code in blocks.SEARCH_FINE} <= set(settings)
+    assert {(band, blocks.FINE_MID) for band in (guess - 1, guess + 1) if 0 <= band <= 31} <= set(settings)
+    order = blocks.search_order(settings, {guess})
+    rows = blocks.search_schedule(order, {guess})
+    # the guessed band's codes follow one another with bits turning on only
+    profile = [row for row in rows if row[3] == guess]
+    assert [row[4] for row in profile] == list(blocks.SEARCH_FINE)
+    assert rows[-1][2] <= 5.6e-9 + 1e-15
 
 
 def test_bands_at_the_ends_of_the_range():
-    settings, _ = blocks.first_settings(0)
-    assert min(band for band, _ in settings) == 0
-    settings, _ = blocks.first_settings(31)
-    assert max(band for band, _ in settings) == 31
+    assert min(band for band, _ in blocks.first_settings(0)) == 0
+    assert max(band for band, _ in blocks.first_settings(31)) == 31
 
 
-def test_schedule_settles_long_only_after_a_bit_turns_off():
-    order = [(9, 0), (9, 128), (8, 128), (10, 128)]
-    rows = blocks.search_schedule(order, dwell=0.5e-9)
+def test_schedule_settles_by_what_the_setting_is_for():
+    order = [(9, 0), (9, 128), (8, 128), (10, 128), (9, 255)]
+    rows = blocks.search_schedule(order, {9}, dwell=0.5e-9)
     settles = [begin - start for start, begin, _, _, _ in rows]
-    assert settles == pytest.approx([blocks.FIRST_SETTLE, blocks.SETTLE_ON, blocks.SETTLE_OFF, blocks.SETTLE_ON])
+    assert settles == pytest.approx([blocks.FIRST_SETTLE, blocks.SETTLE_ON, blocks.SETTLE_COARSE,
+                                     blocks.SETTLE_ON, blocks.SETTLE_OFF])
     for (_, _, end, _, _), (start, _, _, _, _) in zip(rows, rows[1:]):
         assert start == pytest.approx(end)
     assert [row[3:] for row in rows] == order
@@ -61,23 +64,14 @@ def test_window_with_one_edge_fails():
 
 # INTERPOLATION
 
-def test_fine_code_found_on_a_neighbour_band_from_the_profile():
-    measured = {(9, code): ring_model(9, code) for code in blocks.SEARCH_FINE}
-    profile = blocks.fine_profile(measured, 9)
-    target = ring_model(10, 70)
-    code, gain = blocks.fine_for_target(profile, ring_model(10, 128), target)
-    assert abs(code - 70) <= 1
-    exact = ring_model(10, 71) - ring_model(10, 70)
-    assert gain == pytest.approx(exact, rel=0.1)
-    assert gain < 0
-
-
 def test_fine_code_in_both_segments():
     measured = {(9, code): ring_model(9, code) for code in blocks.SEARCH_FINE}
     profile = blocks.fine_profile(measured, 9)
     for wanted in (20, 200):
-        code, _ = blocks.fine_for_target(profile, ring_model(9, 128), ring_model(9, wanted))
+        code, gain = blocks.fine_for_target(profile, ring_model(9, 128), ring_model(9, wanted))
         assert abs(code - wanted) <= 1
+        exact = ring_model(9, wanted + 1) - ring_model(9, wanted)
+        assert gain == pytest.approx(exact, rel=0.1) and gain < 0
 
 
 def test_target_outside_the_fine_range_fails():
@@ -105,6 +99,16 @@ def test_nearest_band_and_its_neighbours():
     assert blocks.missing_bands(bands, target) == []
     # nearest at the edge of what was run: its outer neighbour is still missing
     assert blocks.missing_bands(bands, ring_model(10, 200)) == [11]
+
+
+def test_next_run_takes_the_fine_codes_of_a_new_nearest_band():
+    measured = {(9, code): ring_model(9, code) for code in blocks.SEARCH_FINE}
+    measured.update({(band, 128): ring_model(band, 128) for band in (8, 10)})
+    settings, _, nearest = blocks.next_settings(measured, ring_model(9, 100))
+    assert settings == [] and nearest == 9
+    settings, _, nearest = blocks.next_settings(measured, ring_model(10, 140))
+    assert nearest == 10
+    assert settings == [(10, 0), (10, 255), (11, 128)]
 
 
 def test_walk_jumps_toward_a_target_far_outside():
