@@ -18,7 +18,7 @@ from tools.loop_measure import (beta_from_changes, count_errors, counts_per_peri
                                 phase_errors, response_difference_pct, wrong_corrections)
 from tools.measure_error import MeasureError  # noqa: E402
 from tools.pulse import min_pulse_pct  # noqa: E402
-from tools.spur import ref_spur_dbc  # noqa: E402
+from tools.spur import amplitude_sum_dbc, kick_zero_and_beta, ref_spur_dbc, skew_spur_dbc  # noqa: E402
 
 # FREQUENCY PLAN
 N_INT = 16
@@ -30,18 +30,18 @@ T_STEP_MAX = blocks.T_STEP_MAX
 START_ERROR = 30e-12        # settling run, error at the first injection
 SETTLE_PERIODS = 100        # settling run, fixed in advance
 HELD_PERIODS = 40           # settling run, slope window
-STEP = 25e-12               # transistor run, reference phase step
+STEP = 30e-12               # transistor run, reference phase step
 STEP_AFTER = 2              # transistor run, injections before the step
 RUN_PERIODS = 22            # transistor run
 WINDOW = 10                 # lock error, spur and power over the last periods
 CORRECTIONS = 5
 AGREEMENT_PERIODS = 20
-MAX_OFFSET = 1e6            # Hz, ring against the word when the transistor run starts
-FIRST_EDGE = 0.5e-9         # timing run, first reference edge
 EARLIEST_EDGE = 0.4e-9
-TRIM_PASSES = 3
-KICK_OFFSETS = [x * 1e-12 for x in (-30, -20, -15, -10, -5, 0, 5, 15, 30)]   # dense where the snapshot flips
-FULL_STOP = 100e-9          # whole transistor loop from a 30 ps error (make loop-full)
+KICK_OFFSETS = [x * 1e-12 for x in (-30, -20, -15, -10, 0, 15, 30)]   # dense where the kick crosses zero
+# The co-simulated decks take plain inverters for the kit's code drivers, which only hold static
+# codes and inj_en. At tt, band 9 fine 181, they moved the ring by 0.004 MHz in a timing run and
+# left the kick curve's beta at 0.1348.
+OWN_DRIVERS = True
 
 
 def log(text):
@@ -53,60 +53,11 @@ def log(text):
 table_strength = blocks.table_strength
 
 
-# TIMING RUN
+# LOGIC
 
 def logic_args(band, fine, strength, track):
     return {"fcw": N_INT << 16, "manual": 1, "band": band, "fine": fine, "str": strength,
             "track": 1 if track else 0, "pointer": 0}
-
-
-def timing_run(env, band, fine, strength):
-    """The loop deck with injection held off: ring crossings, refb-to-tsam delay and the ring's frequency
-    over one whole reference period with the reference running."""
-    run = env["dir"]
-    vdd = env["vdd"]
-    t_stop = FIRST_EDGE + 1.3 * T_REF
-    rises = [FIRST_EDGE, FIRST_EDGE + T_REF]
-    deck_path = run / f"timing_f{fine}.sp"
-    wr = run / f"timing_f{fine}.txt"
-    text = deck.deck_head(env, f"loop timing run, band {band} fine {fine}")
-    text += deck.top_instance()
-    text += deck.reference(vdd, rises, t_stop)
-    text += deck.cosim(vdd, logic_args(band, fine, strength, False))
-    text += deck.ring_kick(vdd, band, fine)
-    text += deck.control(wr, ["v(xtop.ph0)", "v(xtop.ph4)", "v(tsam)"], t_stop, T_STEP_MAX)
-    deck_path.write_text(text)
-    wave, cpu = deck.ngspice(deck_path, run / f"timing_f{fine}.log", t_stop, wr)
-    t = wave["time"]
-    tsam = crossings(t, wave["v(tsam)"], vdd / 2, "rise")
-    tsam = tsam[tsam > FIRST_EDGE / 2]      # uic start-up can glitch tsam
-    if tsam.size != 2:
-        raise BenchError(f"expected two tsam edges in the timing run, found {tsam.size}")
-    ring = crossings_diff(t, wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "rise")
-    period = ring[(ring >= tsam[0]) & (ring <= tsam[1])]
-    if period.size < N_INT - 1:
-        raise BenchError(f"only {period.size} ring crossings in one reference period")
-    f_ring = (period.size - 1) / (period[-1] - period[0])
-    return ring, tsam[0] - FIRST_EDGE, f_ring, cpu
-
-
-def trim(env, band, fine, gain, strength):
-    """Fine code whose measured frequency with the reference running lies nearest the word.
-
-    Only codes that were measured are chosen, so the loop never runs one code away from its timing run.
-    """
-    measured = {}
-    cpu_total = 0.0
-    for _ in range(TRIM_PASSES):
-        if fine in measured:
-            break
-        ring, tsam_delay, f_ring, cpu = timing_run(env, band, fine, strength)
-        cpu_total += cpu
-        measured[fine] = (ring, tsam_delay, f_ring)
-        log(f"ring with the reference running, band {band} fine {fine}: {f_ring / 1e9:.5f} GHz")
-        fine = int(min(max(fine + round((F_OUT - f_ring) / gain), 0), 255))
-    best = min(measured, key=lambda code: abs(measured[code][2] - F_OUT))
-    return best, *measured[best], cpu_total
 
 
 # PLACING THE REFERENCE
@@ -138,7 +89,7 @@ def transistor_run(env, band, fine, strength, edges, t_stop, track, name):
     vectors = (["v(clkout)", "v(tsam)", "v(xtop.inj_en)", "v(xtop.ph0)", "v(xtop.ph4)",
                 "i(vsupa)", "i(vsupd)"]
                + [f"v(xtop.fine{i})" for i in range(8)] + [f"v(xtop.ig{k})" for k in range(8)])
-    text = deck.deck_head(env, f"ricochet-edge loop at N = {N_INT}, {name}")
+    text = deck.deck_head(env, f"ricochet-edge loop at N = {N_INT}, {name}", own_drivers=OWN_DRIVERS)
     text += deck.top_instance()
     text += deck.reference(vdd, edges, t_stop)
     # enable rises just after edge 0, so inj_en rises on its falling edge
@@ -193,44 +144,36 @@ def write_phase(path, tsam, errors):
 
 # BLOCK MEASUREMENTS
 
-def measure_blocks(env):
-    band, fine, gain, cpu, bands = blocks.calibrate_bands(env, F_OUT, log)
-    strength = table_strength(env["dir"], band)
-    log(f"band {band}, fine {fine} from the stepped runs, {gain / 1e6:.3f} MHz per code, strength {strength}")
-    fine, ring, tsam_delay, f_ring, cpu_trim = trim(env, band, fine, gain, strength)
-    cpu += cpu_trim
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
-    # A fine step at the slow corner is over 2 MHz, so the nearest code can miss the word by more
-    # than the transistor run allows. The neighbouring band puts its codes on another grid.
-    if abs(f_ring - F_OUT) > MAX_OFFSET:
-        sides = [side for side in (band - 1, band + 1) if side in bands]
-        side = min(sides, key=lambda b: abs(bands[b] - F_OUT)) if sides else None
-        if side is not None:
-            side_gain = gain * (bands[side] / bands[band]) ** 2
-            side_fine = int(min(max(round(blocks.FINE_MID + (F_OUT - bands[side]) / side_gain), 0), 255))
-            side_strength = table_strength(env["dir"], side)
-            log(f"{(f_ring - F_OUT) / 1e6:+.3f} MHz off at band {band}, trying band {side} fine {side_fine}")
-            trial = trim(env, side, side_fine, side_gain, side_strength)
-            cpu += trial[-1]
-            if abs(trial[3] - F_OUT) < abs(f_ring - F_OUT):
-                band, gain, strength = side, side_gain, side_strength
-                fine, ring, tsam_delay, f_ring = trial[:4]
 
+def block_measurements(env):
+    """Preset and kick curve, and the CPU seconds of each."""
     from benches.kick import kick_at
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    kicks, kick_tsam_delay, flip = kick_at(env, band, fine, strength, KICK_OFFSETS)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log(f"refb to tsam: {tsam_delay * 1e12:.1f} ps in the timing run, {kick_tsam_delay * 1e12:.1f} ps "
+    # The preset's timing runs take this bench's own deck, so its crossings place the transistor run.
+    preset = blocks.find_preset(env, F_OUT, log, logic=lambda band, fine, strength: logic_args(
+        band, fine, strength, False), own_drivers=OWN_DRIVERS)
+
+    before = child_cpu()
+    kicks, kick_tsam_delay, flip = kick_at(env, preset.band, preset.fine, preset.strength, KICK_OFFSETS)
+    kick_cpu = child_cpu() - before
+    log(f"refb to tsam: {preset.tsam_delay * 1e12:.1f} ps in the timing run, {kick_tsam_delay * 1e12:.1f} ps "
         "in the kick run")
     for offset, kick in zip(KICK_OFFSETS, kicks):
         log(f"kick at {offset * 1e12:+.0f} ps: {kick * 1e12:+.3f} ps")
     log(f"snapshot flips at {flip * 1e12:+.2f} ps")
-    return {
-        "band": band, "fine": fine, "gain": gain, "strength": strength,
-        "ring": ring, "tsam_delay": tsam_delay, "f_ring": f_ring,
-        "kicks": np.asarray(kicks), "flip": flip, "cpu": cpu,
+    measured = {
+        "band": preset.band, "fine": preset.fine, "gain": preset.gain, "strength": preset.strength,
+        "ring": preset.ring, "tsam_delay": preset.tsam_delay, "f_ring": preset.f_ring,
+        "kicks": np.asarray(kicks), "flip": flip, "cpu": preset.cpu + kick_cpu,
     }
+    return measured, {"preset": preset.cpu, "kick": kick_cpu}
+
+
+def measure_blocks(env):
+    return block_measurements(env)[0]
 
 
 def model_params(blocks_measured, vdd):
@@ -252,19 +195,33 @@ def model_params(blocks_measured, vdd):
 
 # BENCH
 
-def main():
-    env = deck.environment()
+def set_word(word):
+    """Integer word of the run, 16 in sign-off."""
+    global N_INT, F_OUT, T_OUT
+    if word != int(word) or not 14 <= word <= 18:
+        raise BenchError(f"the loop bench runs integer words from 14 to 18, not {word}")
+    N_INT = int(word)
+    F_OUT = N_INT * F_REF
+    T_OUT = 1 / F_OUT
+
+
+def main(env):
     run = env["dir"]
     vdd = env["vdd"]
     deck.prepare(run)
     figures = {}
 
     # block measurements on the reduced deck
-    measured = measure_blocks(env)
+    measured, block_cpu = block_measurements(env)
     offset_hz = measured["f_ring"] - F_OUT
+    tolerance = blocks.preset_tolerance(measured["gain"])
+    zero, kick_beta = kick_zero_and_beta(KICK_OFFSETS, measured["kicks"])
     figures.update(band=measured["band"], fine=measured["fine"], strength=measured["strength"],
                    fine_gain_mhz=measured["gain"] / 1e6, ring_offset_mhz=offset_hz / 1e6,
                    tsam_delay_ps=measured["tsam_delay"] * 1e12, snapshot_flip_ps=measured["flip"] * 1e12,
+                   kick_zero_ps=zero * 1e12, kick_beta=kick_beta,
+                   tsam_skew_ps=(measured["flip"] - zero) * 1e12,
+                   cpu_preset_min=block_cpu["preset"] / 60, cpu_kick_min=block_cpu["kick"] / 60,
                    cpu_blocks_min=measured["cpu"] / 60)
 
     # settling run on the model
@@ -275,17 +232,17 @@ def main():
     if errors.size < SETTLE_PERIODS:
         raise BenchError(f"settling run gave {errors.size} errors of {SETTLE_PERIODS}")
     write_phase(run / "settle_phase.csv", settle["tsam"], errors)
-    figures.update(start_error_ps=abs(errors[0]) * 1e12,
+    figures.update(model_start_error_ps=abs(errors[0]) * 1e12,
                    drift_ps=abs(mean_slope(errors[:SETTLE_PERIODS] * 1e12, HELD_PERIODS)),
                    settled_error_ps=float(np.mean(errors[SETTLE_PERIODS - WINDOW:SETTLE_PERIODS])) * 1e12,
                    cpu_settle_min=settle["cpu_s"] / 60)
 
     # transistor run, started in lock with the fine code held
-    if abs(offset_hz) > MAX_OFFSET:
-        for name, value in figures.items():
-            print(f"{name} = {value:.4f}")
+    # The ring may sit half a fine step off the word where one step is over 2 MHz (ss).
+    if abs(offset_hz) > tolerance:
+        print_figures(figures)
         raise BenchError(f"the ring starts {offset_hz / 1e6:+.3f} MHz off the word, more than "
-                         f"{MAX_OFFSET / 1e6:.0f} MHz")
+                         f"{tolerance / 1e6:.2f} MHz")
     # the error where the measured kick cancels the drift of one period, as the model's step run starts
     lock_offset = lock_error(params)
     first = first_injection_edge(measured["ring"], measured["tsam_delay"], lock_offset)
@@ -303,15 +260,22 @@ def main():
     settled = float(np.mean(error[:STEP_AFTER]))
     after = error[STEP_AFTER:]
     figures.update(
+        start_error_ps=abs(after[0] - settled) * 1e12,
         pre_step_drift_ps=(error[STEP_AFTER - 1] - error[0]) * 1e12 / (STEP_AFTER - 1),
         pre_step_error_ps=settled * 1e12,
         count_errors=count_errors(counts, N_INT),
         wrong_corrections=wrong_corrections(after, settled, CORRECTIONS),
         beta=beta_from_changes(after[:8]),
-        cpu_min=cpu / 60,
+        cpu_transistor_min=cpu / 60,
         cpu_s_per_ns=cpu / (t_stop * 1e9),
     )
-    figures.update(output_figures(wave, vdd, t_enable, t_stop))
+    output = output_figures(wave, vdd, t_enable, t_stop)
+    # The run holds the fine code at the injection-only lock point, while the tracker holds the
+    # phase where the snapshot flips, so the standing skew's spur is added to what the run shows.
+    measured_spur = output.pop("ref_spur_dbc")
+    skew_spur = skew_spur_dbc(F_OUT, kick_beta, measured["flip"] - zero)
+    figures.update(output, ref_spur_measured_dbc=measured_spur, ref_spur_skew_dbc=skew_spur,
+                   ref_spur_dbc=amplitude_sum_dbc(measured_spur, skew_spur))
 
     # the model's run of the same step
     model = step_run(run / "model_step", params, STEP, periods=RUN_PERIODS, step_after=STEP_AFTER)
@@ -322,44 +286,25 @@ def main():
     count = min(AGREEMENT_PERIODS, after.size)
     figures["model_error_pct"] = response_difference_pct(model_response[:count], after[:count] - settled, STEP)
     figures["cpu_model_step_min"] = model["cpu_s"] / 60
+    figures["cpu_min"] = (measured["cpu"] + settle["cpu_s"] + cpu + model["cpu_s"]) / 60
+    print_figures(figures)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
-
-def full(corner):
-    """Whole transistor loop from a 30 ps error with the tracker on, outside sign-off."""
-    env = deck.standalone_environment(corner, ROOT / "build/loop_full" / corner)
-    run = env["dir"]
-    vdd = env["vdd"]
-    deck.prepare(run)
-    measured = measure_blocks(env)
-    first = first_injection_edge(measured["ring"], measured["tsam_delay"], START_ERROR)
-    periods = int((FULL_STOP - first) / T_REF)
-    edges = reference_edges(first, periods, 0.0)
-    wave, cpu = transistor_run(env, measured["band"], measured["fine"], measured["strength"],
-                               edges, FULL_STOP, track=True, name="loop_full")
-    t_enable, tsam, error, ring = loop_errors(wave, vdd)
-    write_phase(run / "loop_phase.csv", tsam, error)
-    counts = counts_per_period(tsam, ring, T_OUT)
-    figures = {
-        "start_error_ps": abs(error[0]) * 1e12,
-        "count_errors_last_ten": count_errors(counts[-WINDOW:], N_INT),
-        "drift_last_ten_ps": abs(mean_slope(error[-WINDOW:] * 1e12, WINDOW)),
-        "beta": beta_from_changes(error[:8]),
-        "cpu_min": cpu / 60,
-    }
-    figures.update(output_figures(wave, vdd, t_enable, FULL_STOP))
+def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description="loop bench; run by signoff, or with --full by make loop-full")
-    parser.add_argument("--full", metavar="CORNER", help="whole transistor loop at this corner")
+    parser = argparse.ArgumentParser(description="loop bench; run by signoff, or at another word outside sign-off")
+    parser.add_argument("--word", type=float, help="integer word at tt, outside sign-off")
     args = parser.parse_args()
     try:
-        full(args.full) if args.full else main()
+        if args.word is None:
+            main(deck.environment())
+        else:
+            set_word(args.word)
+            main(deck.standalone_environment("tt", ROOT / f"build/loop_word/{args.word:g}"))
     except (BenchError, MeasureError, subprocess.CalledProcessError, OSError, ImportError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
