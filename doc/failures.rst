@@ -399,3 +399,19 @@ Tracker still moving at tt with the doubled wire loads
   the sign-only integrator has no damping against the injection's lag. A proportional path on
   the fine code is the next candidate, and it must be checked against the fractional spur and
   the dither's jitter before it replaces the present tracker.
+
+Fine profile carried to another band
+------------------------------------
+
+- Symptom: the first preset finder in one stepped run needed a second timing run at tt and
+  -40 C (band 12 fine 82 ran 1.01 MHz fast with the reference running, against 1 MHz) and at ff,
+  125 C and 0.665 V (band 12 fine 177 ran 2.2 MHz fast), which took it to 4.4 and 4.5 CPU
+  minutes against 4.
+- Cause: to turn a bit off only once in the run, the fine codes 0, 128 and 255 went on a
+  neighbour of the chosen band, and the code was read from that band's profile. Taken as a
+  constant period step, the profile put band 12 at tt and -40 C within 0.7 codes but missed by
+  two at ff; taken as a fraction of the period, it hit at ff and missed by 1.3 at tt. Neither
+  holds to the 0.8 codes that a 1 MHz tolerance leaves at a 1.2 MHz step.
+- Fix: the fine codes run on the guessed band itself, and a neighbour that is run only at fine
+  128 settles for 0.8 ns after a bit turns off instead of 1.5 ns, which keeps the run within
+  5.6 ns. When the nearest band is not the guessed one, the next stepped run adds its fine codes.
