@@ -170,7 +170,7 @@ def supply_sensitivity(env, band, fine, step=0.01, segment=0.75e-9):
 # PRESET CODES
 
 PRESET_EDGE = 0.5e-9          # first reference edge of a preset timing run
-PRESET_STOP = PRESET_EDGE + T_REF + 0.5e-9     # second tsam edge and two ring periods after it
+PRESET_STOP = PRESET_EDGE + T_REF + 0.4e-9     # second tsam edge and a ring period after it
 PRESET_TIMING_RUNS = 2
 
 
@@ -270,10 +270,13 @@ F_GUESS = 4.0e9
 BAND_PERIOD = 0.095           # period added by one band code, of the band 0 fine 0 period
 SUPPLY_EXPONENT = 1.3         # ring frequency against its supply, from the osc bench near 4 GHz
 SEARCH_FINE = (0, FINE_MID, 255)
-SEARCH_DWELL = 0.65e-9        # measured part of a setting, two crossings at 3.1 GHz
+SEARCH_DWELL = 0.6e-9         # measured part of a setting, two crossings down to 3.3 GHz
 SETTLE_ON = 0.2e-9            # after a change that only turns bits on
 SETTLE_OFF = 1.5e-9           # an off plate charges to vdd through its pull-up
 SETTLE_COARSE = 0.8e-9        # the same, before a band that only picks the band and its neighbours
+# The ring reads up to 5 MHz slow in the first nanosecond after the start (ss, band 2) and still
+# about 1 MHz slow at 3 ns, so the fine codes are measured from this time on.
+WARM_UP = 3.3e-9
 CODE_EDGE = 10e-12
 SEARCH_WALKS = 4
 # The sampler loads the ring more while tsam is high, so the ring runs slower with the reference
@@ -327,20 +330,17 @@ def settle_time(previous, setting, profiles):
 
 
 def search_order(settings, profiles=()):
-    """Settings in the order that needs the least settling.
+    """Settings in the order that gives the shortest run.
 
     The first setting starts with its off plates at vdd, a step that only turns bits on settles at
     once, and a step that turns a bit off leaves a plate to charge through its pull-up. The bands
-    in profiles carry fine codes and are measured settled.
+    in profiles carry fine codes and are measured settled, after the ring's own start.
     """
     from itertools import permutations
     settings = sorted(set(settings))
     if len(settings) > 8:
         raise BenchError(f"{len(settings)} settings in one stepped run, at most 8")
-
-    def cost(order):
-        return sum(settle_time(a, b, profiles) for a, b in zip(order, order[1:]))
-    return list(min(permutations(settings), key=cost))
+    return list(min(permutations(settings), key=lambda order: search_schedule(order, profiles)[-1][2]))
 
 
 def search_schedule(order, profiles=(), dwell=SEARCH_DWELL):
@@ -350,6 +350,8 @@ def search_schedule(order, profiles=(), dwell=SEARCH_DWELL):
     previous = None
     for setting in order:
         settle = settle_time(previous, setting, profiles)
+        if setting[0] in profiles:
+            settle = max(settle, WARM_UP - time)
         rows.append((time, time + settle, time + settle + dwell, *setting))
         time += settle + dwell
         previous = setting

@@ -63,8 +63,17 @@ def logic_args(band, fine, strength, track):
 # PLACING THE REFERENCE
 
 def first_injection_edge(ring, tsam_delay, error):
-    """Reference edge, at least one period after the earliest edge, whose tsam leads a ring crossing by error."""
-    for crossing in ring:
+    """Reference edge, at least one period after the earliest edge, whose tsam leads a ring crossing by error.
+
+    Crossings beyond the timing run's end are extrapolated from its last ten periods.
+    """
+    ring = np.asarray(ring, dtype=float)
+    if ring.size < 11:
+        raise BenchError(f"{ring.size} ring crossings in the timing run, too few to place the first injection")
+    period = (ring[-1] - ring[-11]) / 10
+    crossing = ring[0]
+    for index in range(ring.size + int(T_REF / period) + 1):
+        crossing = ring[index] if index < ring.size else ring[-1] + (index - ring.size + 1) * period
         edge = crossing + error - tsam_delay
         if edge >= EARLIEST_EDGE + T_REF:
             return edge

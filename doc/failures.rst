@@ -415,3 +415,15 @@ Fine profile carried to another band
 - Fix: the fine codes run on the guessed band itself, and a neighbour that is run only at fine
   128 settles for 0.8 ns after a bit turns off instead of 1.5 ns, which keeps the run within
   5.6 ns. When the nearest band is not the guessed one, the next stepped run adds its fine codes.
+
+Fine codes read during the ring's start
+---------------------------------------
+
+- Symptom: with the guessed band's fine codes first in the stepped run, the loop bench's preset
+  at ss read band 2 fine 0 5.5 MHz and fine 128 2.4 MHz lower than the same codes read after
+  3 ns, and its first timing runs missed by 3.7 MHz at ss and 2.2 MHz at tt, so both took a
+  second run (3.8 and 4.0 CPU minutes).
+- Cause: the ring starts slow after the travelling-wave start and recovers with a time constant
+  of about 1 ns, still about 1 MHz slow at 3 ns.
+- Fix: the fine codes are measured from 3.3 ns on, and the neighbour bands at fine 128, which
+  need only a few MHz, fill the time before.

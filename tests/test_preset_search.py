@@ -27,10 +27,11 @@ def test_first_run_settles_long_only_on_the_guessed_band(guess):
     assert {(band, blocks.FINE_MID) for band in (guess - 1, guess + 1) if 0 <= band <= 31} <= set(settings)
     order = blocks.search_order(settings, {guess})
     rows = blocks.search_schedule(order, {guess})
-    # the guessed band's codes follow one another with bits turning on only
+    # the guessed band's codes follow one another with bits turning on only, after the start
     profile = [row for row in rows if row[3] == guess]
     assert [row[4] for row in profile] == list(blocks.SEARCH_FINE)
-    assert rows[-1][2] <= 5.6e-9 + 1e-15
+    assert min(row[1] for row in profile) >= blocks.WARM_UP - 1e-15
+    assert rows[-1][2] <= 6.1e-9 + 1e-15
 
 
 def test_bands_at_the_ends_of_the_range():
@@ -39,14 +40,17 @@ def test_bands_at_the_ends_of_the_range():
 
 
 def test_schedule_settles_by_what_the_setting_is_for():
-    order = [(9, 0), (9, 128), (8, 128), (10, 128), (9, 255)]
-    rows = blocks.search_schedule(order, {9}, dwell=0.5e-9)
+    order = [(8, 128), (10, 128), (9, 0), (9, 128), (9, 255), (8, 128)]
+    rows = blocks.search_schedule(order, {9}, dwell=1.0e-9)
     settles = [begin - start for start, begin, _, _, _ in rows]
-    assert settles == pytest.approx([blocks.FIRST_SETTLE, blocks.SETTLE_ON, blocks.SETTLE_COARSE,
-                                     blocks.SETTLE_ON, blocks.SETTLE_OFF])
+    assert settles == pytest.approx([blocks.FIRST_SETTLE, blocks.SETTLE_ON, blocks.SETTLE_OFF,
+                                     blocks.SETTLE_ON, blocks.SETTLE_ON, blocks.SETTLE_COARSE])
     for (_, _, end, _, _), (start, _, _, _, _) in zip(rows, rows[1:]):
         assert start == pytest.approx(end)
     assert [row[3:] for row in rows] == order
+    # a fine code is not measured during the ring's start
+    rows = blocks.search_schedule([(9, 0), (9, 128)], {9}, dwell=1.0e-9)
+    assert rows[0][1] == pytest.approx(blocks.WARM_UP)
 
 
 def test_window_frequencies_use_whole_periods_inside_each_window():
