@@ -427,3 +427,19 @@ Fine codes read during the ring's start
   of about 1 ns, still about 1 MHz slow at 3 ns.
 - Fix: the fine codes are measured from 3.3 ns on, and the neighbour bands at fine 128, which
   need only a few MHz, fill the time before.
+
+Preset confirmed on static codes, loop run on co-simulated logic
+----------------------------------------------------------------
+
+- Symptom: the first loop bench run on the shared preset at ss (band 2 fine 166, confirmed
+  +0.28 MHz from the word) read five wrong corrections of five. After the 30 ps step the error
+  sat near +19 ps for 20 periods, and between pulses the ring ran 1.85 MHz fast.
+- Cause: the preset's timing run holds the codes with static sources, while the loop runs the
+  logic co-simulated. At the same codes the co-simulated deck ran the ring 1.08 MHz faster
+  (4.00136 against 4.00028 GHz with the reference running), and its start lagged the static one
+  by 2.1 ps at ss and 11.8 ps at tt. Pulsing the IP's reset in the static deck (4.000272 GHz) or
+  adding the logic's input bridges alone (4.000277 GHz) did not move the static deck, so the
+  difference lies in the co-simulation itself and was not traced further. The saturated kick of
+  about 1.6 ps a period at strength 13 cannot hold 1.85 MHz.
+- Fix: find_preset takes the bench's own deck for its timing runs, so the loop bench confirms its
+  code and places its first injection on the co-simulated deck that its transistor run uses.
