@@ -218,7 +218,7 @@ def table_strength(run, band):
     raise BenchError(f"strength table gave no target for band {band}: {output.strip()!r}")
 
 
-def preset_timing(env, band, fine, strength, logic=None, own_drivers=False):
+def preset_timing(env, band, fine, strength, logic=None):
     """The reduced deck with the reference running and injection off, codes from static sources
     or, given logic (band, fine, strength to plusargs), from the co-simulated logic."""
     run = env["dir"]
@@ -226,7 +226,7 @@ def preset_timing(env, band, fine, strength, logic=None, own_drivers=False):
     name = f"preset_b{band}_f{fine}"
     deck_path = run / f"{name}.sp"
     wr = run / f"{name}.txt"
-    text = deck.deck_head(env, f"preset timing run, band {band} fine {fine}", own_drivers=own_drivers)
+    text = deck.deck_head(env, f"preset timing run, band {band} fine {fine}")
     text += deck.top_instance()
     text += deck.reference(vdd, [PRESET_EDGE, PRESET_EDGE + T_REF], PRESET_STOP)
     if logic is None:
@@ -483,13 +483,14 @@ def search_codes(env, f_target, log=print):
     return band, fine, gain, cpu, bands
 
 
-def find_preset(env, f_target, log=print, logic=None, own_drivers=False):
+def find_preset(env, f_target, log=print, logic=None):
     """Band, fine and strength for f_target, confirmed with the reference running.
 
     One stepped run gives the band and a first fine code, the strength comes from the RTL table,
     and at most two timing runs confirm the ring within the larger of 1 MHz and half a fine step.
-    A bench that runs the logic co-simulated passes logic and own_drivers as its own deck takes
-    them, because its ring can run 1 MHz away from the static codes' (ss, band 2 fine 166).
+    A bench that runs the logic co-simulated passes logic (band, fine, strength to plusargs), so
+    that the timing runs take its own deck, because that ring can run 1 MHz away from the static
+    codes' (ss, band 2 fine 166).
     """
     band, fine, gain, cpu, bands = search_codes(env, f_target, log)
     strength = table_strength(env["dir"], band)
@@ -498,7 +499,7 @@ def find_preset(env, f_target, log=print, logic=None, own_drivers=False):
     for _ in range(PRESET_TIMING_RUNS):
         if fine in measured:
             break
-        timing, seconds = preset_timing(env, band, fine, strength, logic, own_drivers)
+        timing, seconds = preset_timing(env, band, fine, strength, logic)
         cpu += seconds
         measured[fine] = timing
         log(f"preset band {band} fine {fine} strength {strength}: {timing['f_ring'] / 1e9:.5f} GHz "

@@ -16,16 +16,6 @@ T_REF = 1 / F_REF
 EDGE = 20e-12                 # reference source edge, 0 to 100 %
 REF_IMPEDANCE = 100           # ohm, reference source
 KIT_CELLS_ALWAYS = ["INVx1_ASAP7_75t_R"]
-CODE_DRIVER = "INVx1_ASAP7_75t_R"
-
-# Two-device inverter under the kit cell's name, with the kit cell's devices and without its
-# parasitic network. It drives only static code lines and inj_en, and runs the whole deck faster.
-OWN_CODE_DRIVER = f"""\
-.subckt {CODE_DRIVER} VSS VDD A Y
-Nn Y A VSS VSS nmos_rvt l=20n nfin=3
-Np Y A VDD VDD pmos_rvt l=20n nfin=3
-.ends
-"""
 
 # logic wrapper ports, in the order of benches/loop_logic.sv
 LOGIC_INPUTS = (["refb", "rst_n", "enable", "pre1", "spre0", "spre1"]
@@ -134,15 +124,11 @@ def bits(value, width):
     return [(value >> i) & 1 for i in range(width)]
 
 
-def deck_head(env, title, step_options="method=trap klu", own_drivers=False):
-    if own_drivers and kit_cells() != [CODE_DRIVER]:
-        raise BenchError("own code drivers replace the kit's inverter, but the circuits use other kit cells: "
-                         + ", ".join(kit_cells()))
-    cells = OWN_CODE_DRIVER if own_drivers else f".include {env['dir'] / 'kitcells.sp'}"
+def deck_head(env, title, step_options="method=trap klu"):
     return "\n".join([
         f"* {title}",
         env["header"],
-        cells,
+        f".include {env['dir'] / 'kitcells.sp'}",
         env["netlist"],
         f".include {ROOT / 'circuits/ricochet.sp'}",
         f".option {step_options}",

@@ -38,10 +38,6 @@ CORRECTIONS = 5
 AGREEMENT_PERIODS = 20
 EARLIEST_EDGE = 0.4e-9
 KICK_OFFSETS = [x * 1e-12 for x in (-30, -20, -15, -10, 0, 15, 30)]   # dense where the kick crosses zero
-# The co-simulated decks take plain inverters for the kit's code drivers, which only hold static
-# codes and inj_en. At tt, band 9 fine 181, they moved the ring by 0.004 MHz in a timing run and
-# left the kick curve's beta at 0.1348.
-OWN_DRIVERS = True
 
 
 def log(text):
@@ -98,7 +94,7 @@ def transistor_run(env, band, fine, strength, edges, t_stop, track, name):
     vectors = (["v(clkout)", "v(tsam)", "v(xtop.inj_en)", "v(xtop.ph0)", "v(xtop.ph4)",
                 "i(vsupa)", "i(vsupd)"]
                + [f"v(xtop.fine{i})" for i in range(8)] + [f"v(xtop.ig{k})" for k in range(8)])
-    text = deck.deck_head(env, f"ricochet-edge loop at N = {N_INT}, {name}", own_drivers=OWN_DRIVERS)
+    text = deck.deck_head(env, f"ricochet-edge loop at N = {N_INT}, {name}")
     text += deck.top_instance()
     text += deck.reference(vdd, edges, t_stop)
     # enable rises just after edge 0, so inj_en rises on its falling edge
@@ -163,7 +159,7 @@ def block_measurements(env):
     from benches.kick import kick_at
     # The preset's timing runs take this bench's own deck, so its crossings place the transistor run.
     preset = blocks.find_preset(env, F_OUT, log, logic=lambda band, fine, strength: logic_args(
-        band, fine, strength, False), own_drivers=OWN_DRIVERS)
+        band, fine, strength, False))
 
     before = child_cpu()
     kicks, kick_tsam_delay, flip = kick_at(env, preset.band, preset.fine, preset.strength, KICK_OFFSETS)
