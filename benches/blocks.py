@@ -278,6 +278,7 @@ SETTLE_COARSE = 0.8e-9        # the same, before a band that only picks the band
 # about 1 MHz slow at 3 ns, so the fine codes are measured from this time on.
 WARM_UP = 3.3e-9
 CODE_EDGE = 10e-12
+SEARCH_TAIL = 50e-12
 SEARCH_WALKS = 4
 # The sampler loads the ring more while tsam is high, so the ring runs slower with the reference
 # running than in the stepped run (about 1 MHz near 4 GHz in the preset runs at tt, ss and ff).
@@ -428,7 +429,8 @@ def stepped_run(env, order, profiles, tag):
     run = env["dir"]
     vdd = env["vdd"]
     schedule = search_schedule(order, profiles)
-    t_stop = schedule[-1][2]
+    # ngspice stops with a time step too small when the run ends on a window's end
+    t_stop = schedule[-1][2] + SEARCH_TAIL
     name = f"preset_search_{tag}"
     deck_path = run / f"{name}.sp"
     wr = run / f"{name}.txt"
