@@ -443,3 +443,17 @@ Preset confirmed on static codes, loop run on co-simulated logic
   about 1.6 ps a period at strength 13 cannot hold 1.85 MHz.
 - Fix: find_preset takes the bench's own deck for its timing runs, so the loop bench confirms its
   code and places its first injection on the co-simulated deck that its transistor run uses.
+
+Step removed too slowly at word 14
+----------------------------------
+
+- Symptom: the loop bench at tt and word 14.0, outside sign-off, read five wrong corrections of
+  five and a grid error of 5.92 ps over the last ten periods. After the 30 ps step the error fell
+  by 1.08 to 1.17 ps every period, from 28.7 ps above the settled error, and was still moving when
+  the run ended. Count, start error (28.7 ps) and model agreement (10.5 %) were right.
+- Cause: at 3.5 GHz the preset lands on band 12, where the strength table gives code 1. The kick
+  there has beta 0.103 and saturates near 2 ps, and the ring's drift takes part of it, so each
+  correction removes 3.8 % of the error, under the 5 % that lock_correction asks. The table was
+  set from the bands that 4 GHz uses at the three corners.
+- Fix: not made. Band 12 needs a higher code in rtl/strength_table.sv, to be chosen from kick
+  runs at band 12 and then a loop run at word 14.
