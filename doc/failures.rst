@@ -453,7 +453,7 @@ Step removed too slowly at word 14
   the run ended. Count, start error (28.7 ps) and model agreement (10.5 %) were right.
 - Cause: at 3.5 GHz the preset lands on band 12, where the strength table gives code 1. The kick
   there has beta 0.103 and saturates near 2 ps, and the ring's drift takes part of it, so each
-  correction removes 3.8 % of the error, under the 5 % that lock_correction asks. The table was
-  set from the bands that 4 GHz uses at the three corners.
+  correction removes 3.8 % of the error, under the 5 % that lock_correction asks. Code 1 at band
+  12 comes from tt at -40 C and 4 GHz, where the kick bench read beta 0.145.
 - Fix: not made. Band 12 needs a higher code in rtl/strength_table.sv, to be chosen from kick
   runs at band 12 and then a loop run at word 14.
