@@ -576,3 +576,61 @@ Count captured on refb too late at ss
   at the measured leads, and up to leads of 264, 201 and 257 ps. With it the RTL tests and the
   logic bench (48 runs) pass. The divider bench was not rerun with the changed logic, because it
   applies the correction rule in its own code.
+
+Fine profile carried to another band
+------------------------------------
+
+- Symptom: the first preset finder in one stepped run needed a second timing run at tt and
+  -40 C (band 12 fine 82 ran 1.01 MHz fast with the reference running, against 1 MHz) and at ff,
+  125 C and 0.665 V (band 12 fine 177 ran 2.2 MHz fast), which took it to 4.4 and 4.5 CPU
+  minutes against 4.
+- Cause: to turn a bit off only once in the run, the fine codes 0, 128 and 255 went on a
+  neighbour of the chosen band, and the code was read from that band's profile. Taken as a
+  constant period step, the profile put band 12 at tt and -40 C within 0.7 codes but missed by
+  two at ff; taken as a fraction of the period, it hit at ff and missed by 1.3 at tt. Neither
+  holds to the 0.8 codes that a 1 MHz tolerance leaves at a 1.2 MHz step.
+- Fix: the fine codes run on the guessed band itself, and a neighbour that is run only at fine
+  128 settles for 0.8 ns after a bit turns off instead of 1.5 ns, which keeps the run within
+  5.6 ns. When the nearest band is not the guessed one, the next stepped run adds its fine codes.
+
+Fine codes read during the ring's start
+---------------------------------------
+
+- Symptom: with the guessed band's fine codes first in the stepped run, the loop bench's preset
+  at ss read band 2 fine 0 5.5 MHz and fine 128 2.4 MHz lower than the same codes read after
+  3 ns, and its first timing runs missed by 3.7 MHz at ss and 2.2 MHz at tt, so both took a
+  second run (3.8 and 4.0 CPU minutes).
+- Cause: the ring starts slow after the travelling-wave start and recovers with a time constant
+  of about 1 ns, still about 1 MHz slow at 3 ns.
+- Fix: the fine codes are measured from 3.3 ns on, and the neighbour bands at fine 128, which
+  need only a few MHz, fill the time before.
+
+Preset confirmed on static codes, loop run on co-simulated logic
+----------------------------------------------------------------
+
+- Symptom: the first loop bench run on the shared preset at ss (band 2 fine 166, confirmed
+  +0.28 MHz from the word) read five wrong corrections of five. After the 30 ps step the error
+  sat near +19 ps for 20 periods, and between pulses the ring ran 1.85 MHz fast.
+- Cause: the preset's timing run holds the codes with static sources, while the loop runs the
+  logic co-simulated. At the same codes the co-simulated deck ran the ring 1.08 MHz faster
+  (4.00136 against 4.00028 GHz with the reference running), and its start lagged the static one
+  by 2.1 ps at ss and 11.8 ps at tt. Pulsing the IP's reset in the static deck (4.000272 GHz) or
+  adding the logic's input bridges alone (4.000277 GHz) did not move the static deck, so the
+  difference lies in the co-simulation itself and was not traced further. The saturated kick of
+  about 1.6 ps a period at strength 13 cannot hold 1.85 MHz.
+- Fix: find_preset takes the bench's own deck for its timing runs, so the loop bench confirms its
+  code and places its first injection on the co-simulated deck that its transistor run uses.
+
+Step removed too slowly at word 14
+----------------------------------
+
+- Symptom: the loop bench at tt and word 14.0, outside sign-off, read five wrong corrections of
+  five and a grid error of 5.92 ps over the last ten periods. After the 30 ps step the error fell
+  by 1.08 to 1.17 ps every period, from 28.7 ps above the settled error, and was still moving when
+  the run ended. Count, start error (28.7 ps) and model agreement (10.5 %) were right.
+- Cause: at 3.5 GHz the preset lands on band 12, where the strength table gives code 1. The kick
+  there has beta 0.103 and saturates near 2 ps, and the ring's drift takes part of it, so each
+  correction removes 3.8 % of the error, under the 5 % that lock_correction asks. Code 1 at band
+  12 comes from tt at -40 C and 4 GHz, where the kick bench read beta 0.145.
+- Fix: not made. Band 12 needs a higher code in rtl/strength_table.sv, to be chosen from kick
+  runs at band 12 and then a loop run at word 14.
