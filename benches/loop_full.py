@@ -20,12 +20,18 @@ from tools.measure_error import MeasureError  # noqa: E402
 
 # RUN
 START = 30e-12              # first injection, from the kick zero on the early side
-# At the saturated kick of 1 to 2 ps a period the 30 ps start reaches the linear part of the
-# curve (about 10 ps) within 10 to 20 periods, and from there the error falls by (1 - beta) a
-# period, 10 ps to 0.5 ps in 28 periods at beta = 0.10. That is 48 periods at the slowest,
-# which leaves the last ten of 60 for the lock error and the drift.
+# From 30 ps the error falls at the saturated kick of 1 to 2 ps a period until it reaches the
+# linear part of the curve, about 10 ps from the zero, which takes 10 to 20 periods. From there
+# it falls by (1 - beta) a period, 10 ps to 0.5 ps in 28 periods at beta = 0.10. That is 48
+# periods at the slowest, so the last ten of 60 see the lock point. The settling that the
+# bench's own kick curve and ring offset predict is printed before the run.
 PERIODS = 60
 CORRECTIONS = 5
+PILOT_AFTER = 0.5e-9        # pilot run ends this long after the first injection edge
+
+# VERDICT
+LOCK_ERROR_MAX = 5e-12      # lock row
+DRIFT_MAX = 0.1e-12         # lock_held row, ps a period
 
 # KICK CURVE
 # Dense from -22 to -6 ps, where the kick zero lay at every corner so far, and out to +30 ps so
@@ -35,6 +41,7 @@ ZERO_FIT = 6e-12            # slope fitted this far either side of the zero
 LINEAR = 8e-12              # run's beta from errors this close to the zero
 BETA_POINTS = 8
 SETTLED = 1e-12             # predicted settling, within this of the final error
+PREDICTED = 200             # periods of the prediction, so that its end is the lock point
 
 
 def log(text):
@@ -163,11 +170,27 @@ def main(corner, periods):
     report("kick_at_start_ps", kick_start * 1e12)
     if kick_start >= 0:
         raise BenchError(f"the kick at the start ({kick_start * 1e12:+.3f} ps) does not pull toward the zero")
-    predicted = predicted_errors(KICK_OFFSETS, kicks, start, drift, periods)
+    predicted = predicted_errors(KICK_OFFSETS, kicks, start, drift, PREDICTED)
     report("predicted_settle_periods", settle_period(predicted))
+    report("predicted_lock_ps", (predicted[-1] - zero) * 1e12)
+
+    # pilot of the same deck up to the first injection
+    # The preset's crossings come from the deck with static codes. Under co-simulation the codes
+    # are undefined until the logic's reset, so the ring's phase at the first injection differs
+    # (by 15 ps at tt). A short run of the whole deck measures the start, and the edges are moved
+    # by what it missed.
+    first = first_injection_edge(preset.ring, preset.tsam_delay, start)
+    pilot_stop = first + PILOT_AFTER
+    wave, cpu_pilot = transistor_run(env, preset.band, preset.fine, preset.strength,
+                                     reference_edges(first, 0, 0.0), pilot_stop, track=True, name="pilot")
+    _, _, pilot_error, _ = loop_errors(wave, vdd)
+    if pilot_error.size != 1:
+        raise BenchError(f"the pilot run gave {pilot_error.size} injections, not one")
+    report("pilot_start_error_ps", (pilot_error[0] - zero) * 1e12)
+    report("cpu_pilot_min", cpu_pilot / 60)
+    first += start - pilot_error[0]
 
     # whole transistor loop, tracker on
-    first = first_injection_edge(preset.ring, preset.tsam_delay, start)
     edges = reference_edges(first, periods - 1, 0.0)
     t_stop = first + (periods - 1) * T_REF + T_REF / 2
     log(f"first injection edge {first * 1e9:.4f} ns, e placed at {start * 1e12:.2f} ps, "
@@ -176,7 +199,7 @@ def main(corner, periods):
                                    track=True, name="loop_full")
     report("cpu_run_min", cpu_run / 60)
     report("cpu_s_per_ns", cpu_run / (t_stop * 1e9))
-    report("cpu_min", (preset.cpu + cpu_kick + cpu_run) / 60)
+    report("cpu_min", (preset.cpu + cpu_kick + cpu_pilot + cpu_run) / 60)
 
     t_enable, tsam, error, ring = loop_errors(wave, vdd)
     write_phase(run / "loop_phase.csv", tsam, error)
@@ -192,12 +215,30 @@ def main(corner, periods):
     report("wrong_corrections", wrong)
     last = min(WINDOW, error.size)
     report("settled_error_ps", float(np.mean(error[-last:]) - zero) * 1e12)
-    report("drift_last_ten_ps", mean_slope(error * 1e12, last))
+    drift_ps = mean_slope(error * 1e12, last)
+    report("drift_last_ten_ps", drift_ps)
     report("fine_first", fine_code(wave, vdd, tsam[0]))
     report("fine_last", fine_code(wave, vdd, tsam[-1]))
-    for name, value in output_figures(wave, vdd, t_enable, t_stop).items():
+    outputs = output_figures(wave, vdd, t_enable, t_stop)
+    for name, value in outputs.items():
         report(name, value)
-    report("beta_run", beta_near_zero(error, zero))
+    try:
+        report("beta_run", beta_near_zero(error, zero))
+    except MeasureError as error_beta:
+        report("beta_run", f"none, {error_beta}")
+
+    # verdict
+    misses = []
+    if count_errors(counts, N_INT):
+        misses.append("count error")
+    if wrong:
+        misses.append("wrong correction")
+    if outputs["lock_error_ps"] > LOCK_ERROR_MAX * 1e12:
+        misses.append("lock error")
+    if abs(drift_ps) > DRIFT_MAX * 1e12:
+        misses.append("drift")
+    print("loop_full: " + ("settled" if not misses else "not settled: " + ", ".join(misses)), flush=True)
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":
@@ -206,7 +247,8 @@ if __name__ == "__main__":
     parser.add_argument("--periods", type=int, default=PERIODS, help="reference periods from the first injection")
     args = parser.parse_args()
     try:
-        main(args.corner, args.periods)
+        status = main(args.corner, args.periods)
     except (BenchError, MeasureError, subprocess.CalledProcessError, OSError) as error:
         print(f"loop_full: error: {error}", file=sys.stderr)
         sys.exit(1)
+    sys.exit(status)
