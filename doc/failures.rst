@@ -399,3 +399,19 @@ Tracker still moving at tt with the doubled wire loads
   the sign-only integrator has no damping against the injection's lag. A proportional path on
   the fine code is the next candidate, and it must be checked against the fractional spur and
   the dither's jitter before it replaces the present tracker.
+
+Whole loop started 15 ps off its placed error
+---------------------------------------------
+
+- Symptom: the first short run of benches/loop_full.py at tt placed its first injection 30 ps
+  from the kick zero (e = 11.0 ps against a zero at -19.0 ps) and read 45.3 ps at that injection.
+  Over the next five periods the error grew by 0.4 ps a period, because the kick fades that far
+  from its zero (-0.48 ps at 49 ps) and the ring ran 0.49 MHz fast.
+- Cause: the edges were placed from the crossings of the preset's timing run, whose deck drives
+  the codes from static sources. In the co-simulated deck the fine code lines stay at 0 V for the
+  first 60 to 100 ps, until the logic has left its reset, so the ring runs at fine code 0 for that
+  time. Its crossings in the two decks differ by -14.0 ps from the first ring cycle and by -14.5 ps
+  after 5 ns.
+- Fix: a pilot run of the same co-simulated deck stops 0.5 ns after the first injection edge, and
+  every edge of the whole run is moved by what the pilot missed (1.4 CPU minutes at tt). The
+  second short run then read 29.97 ps at the first injection.
