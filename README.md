@@ -43,7 +43,7 @@ The runs that made the figures:
 | X | the crossings, outside CI, on commits eda44e3 to 4132170 (below) |
 | D | major-carry steps of the fine DAC at tt (band 10) and ff (band 23) on the reduced deck, commit a98bb82 |
 | N | `make noise` at tt on commit 5bdef85, for the phase noise plot |
-| L | `make loop-full` at tt and ss on commit 4d1c15a, with the single wire load and an earlier tracker |
+| LF | `python3 benches/loop_full.py --corner CORNER` at tt, ss and ff on commit 7b07347, three runs side by side |
 | E | the block benches of the readout work on commit 4d58989, with the single wire load |
 
 The loop bench is the two-run alternative of the plan. Its settling run is the loop model (the
@@ -82,10 +82,57 @@ tracker, after its 16-period wait, moves the phase to where the snapshot flips. 
 the flip only near period 90 of 100 and overshoots it by 1.8 ps, so lock_held misses its limit
 there (signoff/pending; Design failures, Tracker still moving at tt with the doubled wire loads).
 
-The whole transistor loop from a 31 ps error with the tracker on (run L, 100 ns, the single wire
-load and an earlier tracker) pulled in at 1 to 3.6 ps a period with no count error at tt and ss,
-but was still moving when the run ended. It was not run at ff, on the present tracker or with the
-doubled loads (signoff/pending, loop_full_runs).
+### Whole transistor loop (run LF)
+
+The whole transistor deck with the logic co-simulated and the tracker on runs 60 reference
+periods from a first injection placed 30 ps early of the kick zero. The codes come from the
+preset finder, and the kick zero and the snapshot flip come from the run's own kick curve at
+ten offsets on the reduced deck. A pilot run of the same co-simulated deck up to the first
+injection places the edges (Design failures, Whole loop started 15 ps off its placed error). The
+run is judged against the lock row (at most 5 ps) and the lock_held limit (at most 0.1 ps a
+period over the last ten periods), with a count of exactly 16 in every period and every one of
+the first five corrections toward the kick zero. Every figure is from the schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| codes (band, fine, strength) | 9, 181, 3 | 2, 166, 13 | 23, 88, 1 |
+| ring against the word at the preset (MHz) | +0.49 | +0.28 | -0.35 |
+| kick zero on the tsam axis (ps) | -19.0 | -16.2 | -13.2 |
+| snapshot flip against the kick zero (ps) | +4.0 | -0.8 | +3.1 |
+| beta, kick curve at its zero | 0.139 | 0.157 | 0.153 |
+| kick at the start (ps a period) | -1.28 | -1.59 | -1.57 |
+| settling predicted from the kick curve (periods) | 37 | 29 | 25 |
+| pilot's error at the first injection, before the edges were moved (ps) | 45.28 | 30.08 | 138.96 |
+| start error against the kick zero (ps) | 29.97 | 30.00 | 29.90 |
+| periods without exactly 16 ring cycles, of 59 | 0 | 0 | 0 |
+| signs of the first five corrections | ----- | ----- | ----- |
+| lock error, last ten periods (ps) | 1.05 | 2.14 | 1.15 |
+| mean error against the kick zero, last ten periods (ps) | 1.47 | -4.62 | 0.35 |
+| drift, last ten periods (ps a period) | +0.072 | -0.322 | +0.089 |
+| fine code at the first and last injection | 181, 182 | 166, 167 | 88, 87 |
+| beta from successive changes near the zero | 0.388 | 0.513 | 0.122 |
+| reference spur, last ten periods (dBc) | -58.1 | -58.2 | -56.4 |
+| shortest output high or low time (%) | 49.4 | 49.1 | 49.7 |
+| power, both supplies (mW) | 1.87 | 1.12 | 3.21 |
+| CPU minutes: preset, kick, pilot, run | 7.6, 5.2, 1.6, 71.8 | 7.4, 4.5, 1.4, 66.7 | 6.2, 5.3, 1.5, 74.5 |
+| CPU minutes in all | 86.2 | 80.0 | 87.6 |
+| verdict | settled | not settled: drift | settled |
+
+At every corner the ring counted 16 cycles in each of the 59 periods and the first five
+corrections moved toward the kick zero. tt and ff settled. ss did not. Its phase passed the kick
+zero near period 47 and was still moving late at 0.32 ps a period when the run ended. Over the
+last ten periods its error averaged 4.6 ps late of the zero and 3.8 ps late of the snapshot flip.
+
+At tt and ss the pull-in is slower than the kick curve predicts. For its first 16 periods the
+tracker waits, so the fine code is held, and over those periods the error fell by 0.25 ps a
+period at ss and 0.36 ps a period at tt, where the kick curve and the preset's offset give 1.31
+and 0.80. At ff the first correction read 1.92 ps, as the curve predicts. The tracker then
+integrates the early sign for about 30 periods, which winds the fine code up (166 to 167 at ss),
+so the phase runs through the lock point and the tracker has to unwind. At ss this overshoot was
+not over by period 60 (Design failures, Whole loop still moving at ss). Beta from successive
+changes reads 0.39 and 0.51 at tt and ss, because the tracker's moving code adds a changing
+drift inside its window. The reference spur is the measured one alone, because the tracker
+holds the phase near the flip and the skew's share is part of the measurement.
 
 ### Oscillator (osc bench, run CI2)
 
@@ -281,7 +328,7 @@ Other targets run one bench while designing:
 
 | Target | Bench |
 |---|---|
-| `make loop-full CORNER=ss` | the whole transistor loop from a 30 ps error with the tracker on, 100 ns, outside sign-off |
+| `make loop-full CORNER=ss` | the whole transistor loop with the tracker on, 60 reference periods from 30 ps off the kick zero, outside sign-off |
 | `make kick-bench CORNER=ss` | kick curve, beta, tsam skew and code 0 shift on the reduced deck |
 | `make noise CORNER=ss`, `make noise-plot` | the noise budget at one corner, outside sign-off, and the phase noise plot from the tt run (doc/plots/phase_noise.png) |
 | `make mismatch-bench` | ring and output buffer over ten seeds of threshold offsets at tt |
