@@ -419,18 +419,18 @@ Whole loop started 15 ps off its placed error
 Whole loop still moving at ss
 -----------------------------
 
-- Symptom: run LF of benches/loop_full.py (commit 7b07347) at ss counted 16 cycles in every one
-  of 59 periods and corrected toward the kick zero, but its phase was still moving late at
-  0.32 ps a period over the last ten periods, 4.6 ps past the zero. tt and ff settled (0.072 and
-  0.089 ps a period).
+- Symptom: run LF of benches/loop_full.py (commit 7b07347) at ss counted 16 cycles in every one of
+  59 periods and corrected toward the kick zero, but its phase was still moving late at 0.32 ps a
+  period over the last ten periods, 4.6 ps past the zero. tt and ff settled (0.072 and 0.089 ps a
+  period).
 - Cause: partly found. While the tracker waits its 16 periods, the error fell by only 0.25 ps a
   period at ss (0.36 at tt), where the kick curve of the same run at the start offset (-1.59 ps)
-  and the preset's offset (+0.28 MHz) give 1.31. At ff the first correction matched the curve.
-  The tracker then integrates the early sign for about 30 periods and winds the fine code from
-  166 to 167, so the phase runs through the lock point, and 60 periods do not hold the unwinding.
-  The pilot's crossings follow the preset's within 0.4 MHz, so the shortfall is in the kick of the
-  whole deck 25 to 30 ps from its zero against the kick bench's curve, not in the ring's offset.
-  Why the two decks differ there was not found. The kick deck spaces its edges 0.75 ns apart with
-  refb high for 0.35 ns, where the loop runs 4 ns periods, and that is the first difference to
-  test.
+  and the preset's offset (+0.28 MHz) give 1.31. At ff the first correction matched the curve. The
+  tracker then integrates the early sign for about 30 periods and winds the fine code from 166 to
+  167, so the phase runs through the lock point, and 60 periods do not hold the unwinding. The
+  pilot's crossings follow the preset's within 0.6 MHz (0.03, 0.36 and 0.54 MHz at tt, ss and ff),
+  so the shortfall is in the kick of the whole deck 25 to 30 ps from its zero against the kick
+  bench's curve, not in the ring's offset. Why the two decks differ there was not found. The kick
+  deck spaces its edges 0.75 ns apart with refb high for 0.35 ns, where the loop runs 4 ns
+  periods, and that is the first difference to test.
 - Fix: not made yet.
