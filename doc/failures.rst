@@ -429,7 +429,7 @@ Whole loop still moving at ss
   tracker then integrates the early sign for about 30 periods and winds the fine code from 166 to
   167, so the phase runs through the lock point, and 60 periods do not hold the unwinding. The
   pilot's crossings follow the preset's within 0.6 MHz (0.03, 0.36 and 0.54 MHz at tt, ss and ff),
-  so the shortfall is in the kick of the whole deck 25 to 30 ps from its zero against the kick
+  so most of the shortfall lies in the kick of the whole deck 25 to 30 ps from its zero against the kick
   bench's curve, not in the ring's offset. Why the two decks differ there was not found. The kick
   deck spaces its edges 0.75 ns apart with refb high for 0.35 ns, where the loop runs 4 ns
   periods, and that is the first difference to test.
