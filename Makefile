@@ -15,7 +15,7 @@ PYTHON := $(abspath $(VENV))/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 SIGNOFF ?= signoff
 
-.PHONY: all check test test-py loop-tt loop-full plots ring-bench kick-bench mismatch-bench logic-bench divider-bench sampler-bench clean
+.PHONY: all check test test-py loop-tt loop-full plots ring-bench kick-bench preset-bench mismatch-bench logic-bench divider-bench sampler-bench clean
 
 all: $(PYDEPS) rtl loop-tt plots
 
@@ -43,9 +43,10 @@ check: $(PYDEPS) test
 loop-tt: $(PYDEPS)
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
-# the whole transistor loop from a 30 ps error with the tracker on, outside sign-off
+# the whole transistor loop from 30 ps off its kick zero with the tracker on, outside sign-off
 loop-full: $(PYDEPS)
-	$(PYTHON) benches/loop.py --full $(CORNER) > build/loop_full_$(CORNER).log 2>&1 || { cat build/loop_full_$(CORNER).log; exit 1; }
+	@mkdir -p build
+	$(PYTHON) benches/loop_full.py --corner $(CORNER) > build/loop_full_$(CORNER).log 2>&1 || { cat build/loop_full_$(CORNER).log; exit 1; }
 	cat build/loop_full_$(CORNER).log
 
 plots: $(PLOTS)/lock_transient.png
@@ -59,7 +60,10 @@ ring-bench: $(PYDEPS)
 	tools/run_deck.sh benches/ring.sp build/benches/ring
 
 kick-bench: $(PYDEPS)
-	$(SIGNOFF) sim $(CONFIG) kick --corner $(CORNER)
+	$(PYTHON) benches/kick.py --corner $(CORNER)
+
+preset-bench: $(PYDEPS)
+	$(PYTHON) benches/blocks.py --corner $(CORNER)
 
 mismatch-bench: $(PYDEPS)
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt

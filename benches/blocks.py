@@ -525,7 +525,11 @@ def find_preset(env, f_target, log=print, logic=None):
 # BENCH
 
 def main():
-    env = deck.environment()
+    import argparse
+    parser = argparse.ArgumentParser(description="preset codes near 4 GHz at one corner, outside sign-off")
+    parser.add_argument("--corner", required=True)
+    args = parser.parse_args()
+    env = deck.standalone_environment(args.corner, ROOT / "build/preset" / args.corner)
     deck.prepare(env["dir"], logic=False)
     preset = find_preset(env, F_GUESS)
     print(f"band = {preset.band}")
