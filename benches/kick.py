@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import sys
 from pathlib import Path
 
@@ -25,15 +26,6 @@ QUIET_FIRST = 0.8e-9
 QUIET_EDGES = 2              # injection off, gives the period and the refb-to-tsam delay
 QUIET_EVERY = 4              # every fourth edge of a kick run has injection off
 CODE_EDGE = 10e-12
-
-# SEARCH
-# Band guesses at fine 128 by corner and temperature, from the kick runs with the doubled wire
-# loads (tt 10, ss 2 at 125 C and 5 at -40 C, ff 23) and from the earlier runs less one band.
-BAND_GUESS = {("tt", 25): 10, ("tt", -40): 11, ("tt", 125): 6, ("ss", 125): 2, ("ss", -40): 5,
-              ("ff", -40): 23, ("ff", 125): 16}
-FINE_MID = 128
-FINE_PROBE = 64
-SEARCH_SEGMENT = 0.95e-9
 
 # PLAN
 ZERO_GUESS = -13e-12         # kick zero against the tsam edge, about the sampler's aperture delay
@@ -335,35 +327,6 @@ def kick_at(env, band, fine, strength, offsets_s):
     return np.interp(np.asarray(offsets_s, dtype=float), errors, kicks), result["refb_tsam"], flip
 
 
-def find_codes(env, log):
-    """Band and fine code for F_TARGET: three bands at mid-scale and a fine probe, one stepped run."""
-    guess = BAND_GUESS.get((env["corner"], int(round(env["temp"]))), blocks.BAND_GUESS.get(env["corner"], 12))
-    cpu_total = 0.0
-    bands = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31]
-    settings = [(b, FINE_MID) for b in bands] + [(guess, FINE_PROBE)]
-    while True:
-        values, cpu = blocks.stepped_frequencies(env, settings, f"search_{guess}", segment=SEARCH_SEGMENT)
-        cpu_total += cpu
-        table = dict(zip(settings, values))
-        gain = (table[(guess, FINE_PROBE)] - table[(guess, FINE_MID)]) / (FINE_PROBE - FINE_MID)
-        for (b, f), value in table.items():
-            log(f"band {b:2d} fine {f:3d}: {value / 1e9:.4f} GHz")
-        mids = {b: table[(b, FINE_MID)] for b in bands}
-        if min(mids.values()) > F_TARGET + 100 * abs(gain) and max(bands) < 31:
-            guess = min(max(bands) + 2, 30)
-        elif max(mids.values()) < F_TARGET - 100 * abs(gain) and min(bands) > 0:
-            guess = max(min(bands) - 2, 1)
-        else:
-            break
-        bands = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31]
-        settings = [(b, FINE_MID) for b in bands] + [(guess, FINE_PROBE)]
-    band = min(bands, key=lambda b: abs(mids[b] - F_TARGET))
-    # fine gain scales with the band's frequency squared over the probed band's
-    scaled = gain * (mids[band] / mids[guess]) ** 2
-    fine = int(np.clip(round(FINE_MID + (F_TARGET - mids[band]) / scaled), 0, 255))
-    return band, fine, cpu_total
-
-
 def default_plan(strength, others):
     near = [(ZERO_GUESS - NEAR, strength, True), (ZERO_GUESS + NEAR, strength, True)]
     curve = sorted((x * 1e-12 for x in CURVE_AIM_PS), key=lambda x: (abs(x - ZERO_GUESS), x))
@@ -374,20 +337,18 @@ def default_plan(strength, others):
     return Plan(points)
 
 
-def main():
-    env = deck.environment()
+def main(corner=None):
+    env = deck.environment() if corner is None else deck.standalone_environment(corner, ROOT / "build/kick" / corner)
     run = env["dir"]
     deck.prepare(run, logic=False)
-    cpu_total = 0.0
     simulated = 0.0
 
     def log(text):
         print(text, flush=True)
 
-    band, fine, cpu = find_codes(env, log)
-    cpu_total += cpu
-    from benches.loop import table_strength
-    strength = table_strength(run, band)
+    preset = blocks.find_preset(env, F_TARGET, log)
+    band, fine, strength = preset.band, preset.fine, preset.strength
+    cpu_total = preset.cpu
     others = [0]
     start, cpu = pilot(env, band, fine)
     cpu_total += cpu
@@ -474,8 +435,11 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="kick curve on the reduced deck; make kick-bench runs it outside sign-off")
+    parser.add_argument("--corner", help="run at this corner of the limits, not under signoff")
+    args = parser.parse_args()
     try:
-        sys.exit(main())
+        sys.exit(main(args.corner))
     except (BenchError, MeasureError) as error:
         print(f"kick: error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -241,9 +241,10 @@ def settling_bandwidth_mhz(times, codes, smallest=3):
     return float(-slope / (2 * np.pi) / 1e6)
 
 
-def supply_step_figures(steps, vdd, relock_mv=None):
+def supply_step_figures(steps, vdd, relock_mv=None, relock_both=True):
     """Largest supply step held and smallest lost (mV), and the worst relock time (s) of the steps
-    of relock_mv, from the lock flag around each step.
+    of relock_mv, from the lock flag around each step. With relock_both the relock size must have
+    been stepped both ways, and without it one step of that size is enough.
 
     steps holds (size_mv, time, flag, t_step, t_end) for every step, the size signed, and only
     [t_step, t_end] of each flag is read. The flag must be up at t_step. A size is held when it was
@@ -294,7 +295,9 @@ def supply_step_figures(steps, vdd, relock_mv=None):
     relock = None
     if relock_mv is not None:
         relocks = [(step, time) for step, _, time in outcomes if abs(step) == relock_mv]
-        if {math.copysign(1, step) for step, _ in relocks} != {-1.0, 1.0}:
+        if not relocks:
+            raise ModelError(f"no {relock_mv:g} mV step for the relock time")
+        if relock_both and {math.copysign(1, step) for step, _ in relocks} != {-1.0, 1.0}:
             raise ModelError(f"the {relock_mv:g} mV step for the relock time was not made in both directions")
         times = [time for _, time in relocks]
         relock = None if None in times else max(times)

@@ -106,3 +106,14 @@ def test_step_with_the_flag_down_fails():
 def test_garbled_step_fails(entry):
     with pytest.raises(ModelError):
         supply_step_figures([entry], VDD)
+
+
+def test_relock_from_one_direction_when_allowed():
+    figures = supply_step_figures(relock_steps(2.5, 1.1)[:1] + small_steps(), VDD, 7, relock_both=False)
+    assert figures["relock_s"] == pytest.approx(2.5e-6, abs=2e-9)
+    assert (figures["held_mv"], figures["lost_mv"]) == (0.25, 0.5)
+
+
+def test_relock_size_never_stepped_fails():
+    with pytest.raises(ModelError, match="no 7 mV step"):
+        supply_step_figures(small_steps(), VDD, 7, relock_both=False)

@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+import subprocess
+import sys
+from pathlib import Path
+
+# benches/select.py would hide the standard module that subprocess needs
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[0] = str(ROOT)
+
+import numpy as np  # noqa: E402
+
+from benches import blocks, deck, kick  # noqa: E402
+from benches.deck import BenchError  # noqa: E402
+from model import loop_model  # noqa: E402
+from tools.loop_measure import beta_from_changes  # noqa: E402
+from tools.measure_error import MeasureError  # noqa: E402
+
+F_TARGET = 4.0e9
+N_WORD = 16.0
+
+# KICK RUN
+# Kick zero against tsam by corner from runs K3 and CI2 (flip less skew), so that a handful of
+# points lands on both sides of it.
+ZERO_GUESS = {"tt": -19e-12, "ss": -16e-12, "ff": -12e-12}
+# The ring runs up to about 1 MHz off the word, which puts the lock point up to 8 ps either side
+# of the zero, and the model's step goes 8 ps further, so the points reach further on the late side.
+AIMS_PS = [-3, 3, -9, 9, 16]
+ZERO_FIT = kick.ZERO_FIT
+KICK_FIRST = kick.FIRST_EDGE + kick.SPACING   # first measured edge
+
+# MODEL STEP
+MODEL_STEP = 8e-12           # small enough to stay on the linear part of the kick
+MODEL_PERIODS = 12
+STEP_AFTER = 2
+BETA_FIT = 8
+
+
+def log(text):
+    print("# " + text, flush=True)
+
+
+# KICK FROM THE PRESET
+
+def start_from_preset(preset):
+    """Stand-in for the kick bench's pilot, taken from the preset's timing run.
+
+    The kick deck starts from the same ring state as the timing run, so its crossings are
+    predicted from the timing run's and its f_ring, which saves the pilot's three nanoseconds.
+    """
+    period = 1 / preset.f_ring
+    ring = np.asarray(preset.ring, dtype=float)
+    settled = ring[ring >= blocks.FIRST_SETTLE]
+    if settled.size == 0:
+        raise BenchError("the preset timing run has no ring crossing after the start-up")
+    cycles = int(round(kick.SPACING / period))
+    # kick_run adds whole periods to this crossing until the first edge lands after KICK_FIRST
+    target = KICK_FIRST + preset.tsam_delay - (cycles + 2) * period
+    anchor = settled[0] + period * np.floor((target - settled[0]) / period)
+    return {"period": period, "cycles": cycles, "delay": preset.tsam_delay,
+            "refb_tsam": preset.tsam_delay - preset.refb_delay, "last": (np.nan, anchor),
+            "rises": [kick.FIRST_EDGE]}
+
+
+def slope_near(errors, kicks, fit):
+    """Kick zero and slope within fit of the zero, or over the pair either side of it when too
+    few points lie that close."""
+    try:
+        return kick.zero_and_slope(errors, kicks, fit)
+    except MeasureError as error:
+        if "fewer than two" not in str(error):
+            raise
+    zero = kick.zero_crossing(errors, kicks)
+    errors = np.asarray(errors, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    below = np.flatnonzero(errors <= zero)
+    above = np.flatnonzero(errors > zero)
+    pair = [below[np.argmax(errors[below])], above[np.argmin(errors[above])]]
+    slope = (kicks[pair[1]] - kicks[pair[0]]) / (errors[pair[1]] - errors[pair[0]])
+    if slope >= 0:
+        raise MeasureError("the kick does not restore near its zero")
+    return zero, slope
+
+
+def kick_table(errors, kicks):
+    """Kicked points in rising e, as the model takes them."""
+    order = np.argsort(errors)
+    errors = np.asarray(errors, dtype=float)[order]
+    kicks = np.asarray(kicks, dtype=float)[order]
+    if np.any(np.diff(errors) <= 0):
+        raise MeasureError("two kicked edges landed at the same error")
+    return errors, kicks
+
+
+def measure_kick(env, preset, aims_s, tag="beta_kick"):
+    """One kick run at the preset strength, placed from the preset's timing run."""
+    start = start_from_preset(preset)
+    plan = kick.Plan([(aim, preset.strength, True) for aim in aims_s])
+    result, cpu = kick.kick_run(env, preset.band, preset.fine, plan, start, tag=tag)
+    enabled = result["enabled"]
+    errors, kicks = kick_table(result["errors"][enabled], result["kicks"][enabled])
+    zero, slope = slope_near(errors, kicks, ZERO_FIT)
+    flip, gap = kick.decision_flip(result["errors"], result["snaps"], enabled)
+    return dict(result, table_errors=errors, table_kicks=kicks, zero=zero, slope=slope, flip=flip, gap=gap,
+                cpu=cpu)
+
+
+def model_params(preset, measured, vdd):
+    return loop_model.Params(
+        f_free_hz=preset.f_ring,
+        fine0=preset.fine,
+        fine_gain_hz=preset.gain,
+        kick_offsets_s=list(measured["table_errors"]),
+        kick_s=list(measured["table_kicks"]),
+        tsam_delay_s=preset.tsam_delay,
+        sample_offset_s=measured["flip"],
+        band=preset.band,
+        strength=preset.strength,
+        vdd=vdd,
+        n_word=N_WORD,
+    )
+
+
+def model_step_beta(run, params):
+    """Beta of the model from a step off its lock point with the fine code held."""
+    locked = loop_model.lock_error(params)
+    top = params.kick_offsets_s[-1]
+    if locked + MODEL_STEP > top:
+        log(f"the step reaches {(locked + MODEL_STEP) * 1e12:+.2f} ps, beyond the last kicked point at "
+            f"{top * 1e12:+.2f} ps, where the model closes the curve toward zero")
+    result = loop_model.step_run(run / "model_step", params, MODEL_STEP, periods=MODEL_PERIODS,
+                                 step_after=STEP_AFTER)
+    after = np.asarray(result["error"])[STEP_AFTER:STEP_AFTER + BETA_FIT]
+    beta = beta_from_changes(after)
+    log(f"model lock point {locked * 1e12:+.2f} ps, errors after the step "
+        + " ".join(f"{value * 1e12:.2f}" for value in after))
+    if not 0 < beta < 1:
+        raise BenchError(f"the model's injection gives beta = {beta:.4f}, not a lock")
+    return beta, result["cpu_s"]
+
+
+def print_kick(measured):
+    log("code  e_ps  kick_ps  snap")
+    for e, k, s, c, on in zip(*(measured[key] for key in ("errors", "kicks", "snaps", "codes", "enabled"))):
+        log(f"{c if on else '-':>4} {e * 1e12:7.2f} {k * 1e12:8.3f} {int(s)}")
+
+
+# BENCH
+
+def main():
+    env = deck.environment()
+    run = env["dir"]
+    deck.prepare(run, logic=False)
+    figures = {}
+
+    preset = blocks.find_preset(env, F_TARGET, log)
+    cpu = preset.cpu
+    figures.update(band=preset.band, fine=preset.fine, strength=preset.strength,
+                   ring_offset_mhz=(preset.f_ring - F_TARGET) / 1e6, cpu_preset_min=preset.cpu / 60)
+
+    guess = ZERO_GUESS.get(env["corner"], kick.ZERO_GUESS)
+    measured = measure_kick(env, preset, [guess + aim * 1e-12 for aim in AIMS_PS])
+    cpu += measured["cpu"]
+    print_kick(measured)
+    figures.update(beta_transistor=-measured["slope"], kick_zero_ps=measured["zero"] * 1e12,
+                   sampler_flip_ps=measured["flip"] * 1e12, sampler_gap_ps=measured["gap"] * 1e12,
+                   tsam_skew_ps=(measured["flip"] - measured["zero"]) * 1e12,
+                   cpu_kick_min=measured["cpu"] / 60)
+
+    params = model_params(preset, measured, env["vdd"])
+    beta, model_cpu = model_step_beta(run, params)
+    cpu += model_cpu
+    figures.update(model_beta=beta, cpu_model_min=model_cpu / 60, cpu_min=cpu / 60)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError, subprocess.CalledProcessError, OSError) as error:
+        print(f"beta bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
