@@ -26,7 +26,11 @@ ZERO_GUESS = {"tt": -19e-12, "ss": -16e-12, "ff": -12e-12}
 # of the zero, and the model's step goes 8 ps further, so the points reach further on the late side.
 AIMS_PS = [-3, 3, -9, 9, 16]
 ZERO_FIT = kick.ZERO_FIT
-KICK_FIRST = kick.FIRST_EDGE + kick.SPACING   # first measured edge
+# The quiet step still settles after the start with a time constant of about 1 ns (ss read -0.52,
+# -0.24 and +0.05 ps at 0.8, 1.55 and 4.6 ns), so two quiet edges go before the measured ones, as
+# in the kick bench's pilot, and are left out.
+SETTLE_EDGES = [kick.FIRST_EDGE, kick.FIRST_EDGE + kick.SPACING, kick.FIRST_EDGE + 2 * kick.SPACING]
+KICK_FIRST = SETTLE_EDGES[-1] + kick.SPACING   # first measured edge
 
 # MODEL STEP
 MODEL_STEP = 8e-12           # small enough to stay on the linear part of the kick
@@ -58,7 +62,7 @@ def start_from_preset(preset):
     anchor = settled[0] + period * np.floor((target - settled[0]) / period)
     return {"period": period, "cycles": cycles, "delay": preset.tsam_delay,
             "refb_tsam": preset.tsam_delay - preset.refb_delay, "last": (np.nan, anchor),
-            "rises": [kick.FIRST_EDGE]}
+            "rises": list(SETTLE_EDGES)}
 
 
 def slope_near(errors, kicks, fit):
