@@ -22,9 +22,10 @@ N_WORD = 16.0
 # Kick zero against tsam by corner from runs K3 and CI2 (flip less skew), so that a handful of
 # points lands on both sides of it.
 ZERO_GUESS = {"tt": -19e-12, "ss": -16e-12, "ff": -12e-12}
-# The ring runs up to about 1 MHz off the word, which puts the lock point up to 8 ps either side
-# of the zero, and the model's step goes 8 ps further, so the points reach further on the late side.
-AIMS_PS = [-3, 3, -9, 9, 16]
+# The zero has landed up to 6 ps from these guesses (the varactor fault at tt), the lock point
+# lies a few ps off the zero and the model steps 8 ps either way from it, so the points reach
+# 16 ps to either side.
+AIMS_PS = [-3, 3, -9, 9, -16, 16]
 ZERO_FIT = kick.ZERO_FIT
 # The quiet step still settles after the start with a time constant of about 1 ns (ss read -0.52,
 # -0.24 and +0.05 ps at 0.8, 1.55 and 4.6 ns), so two quiet edges go before the measured ones, as
@@ -33,7 +34,7 @@ SETTLE_EDGES = [kick.FIRST_EDGE, kick.FIRST_EDGE + kick.SPACING, kick.FIRST_EDGE
 KICK_FIRST = SETTLE_EDGES[-1] + kick.SPACING   # first measured edge
 
 # MODEL STEP
-MODEL_STEP = 8e-12           # small enough to stay on the linear part of the kick
+MODEL_STEPS = [8e-12, -8e-12]   # the kick is steeper on its early side, so both are averaged
 MODEL_PERIODS = 12
 STEP_AFTER = 2
 BETA_FIT = 8
@@ -125,21 +126,29 @@ def model_params(preset, measured, vdd):
 
 
 def model_step_beta(run, params):
-    """Beta of the model from a step off its lock point with the fine code held."""
+    """Beta of the model from steps off its lock point with the fine code held, one each way,
+    with each step's own beta and the CPU seconds."""
     locked = loop_model.lock_error(params)
-    top = params.kick_offsets_s[-1]
-    if locked + MODEL_STEP > top:
-        log(f"the step reaches {(locked + MODEL_STEP) * 1e12:+.2f} ps, beyond the last kicked point at "
-            f"{top * 1e12:+.2f} ps, where the model closes the curve toward zero")
-    result = loop_model.step_run(run / "model_step", params, MODEL_STEP, periods=MODEL_PERIODS,
-                                 step_after=STEP_AFTER)
-    after = np.asarray(result["error"])[STEP_AFTER:STEP_AFTER + BETA_FIT]
-    beta = beta_from_changes(after)
-    log(f"model lock point {locked * 1e12:+.2f} ps, errors after the step "
-        + " ".join(f"{value * 1e12:.2f}" for value in after))
-    if not 0 < beta < 1:
-        raise BenchError(f"the model's injection gives beta = {beta:.4f}, not a lock")
-    return beta, result["cpu_s"]
+    offsets = params.kick_offsets_s
+    log(f"model lock point {locked * 1e12:+.2f} ps, kicked points from {offsets[0] * 1e12:+.2f} to "
+        f"{offsets[-1] * 1e12:+.2f} ps")
+    betas, cpu = [], 0.0
+    for step in MODEL_STEPS:
+        if not offsets[0] <= locked + step <= offsets[-1]:
+            log(f"the step to {(locked + step) * 1e12:+.2f} ps leaves the kicked points, where the model closes "
+                "the curve toward zero")
+        result = loop_model.step_run(run / f"model_step_{'late' if step > 0 else 'early'}", params, step,
+                                     periods=MODEL_PERIODS, step_after=STEP_AFTER)
+        cpu += result["cpu_s"]
+        after = np.asarray(result["error"])[STEP_AFTER:STEP_AFTER + BETA_FIT]
+        betas.append(beta_from_changes(after))
+        log(f"step {step * 1e12:+.0f} ps, errors after it " + " ".join(f"{value * 1e12:.2f}" for value in after)
+            + f", beta {betas[-1]:.4f}")
+    beta = float(np.mean(betas))
+    if not all(0 < value < 1 for value in betas):
+        raise BenchError("the model's injection gives beta " + ", ".join(f"{value:.4f}" for value in betas)
+                         + ", not a lock")
+    return beta, betas, cpu
 
 
 def print_kick(measured):
@@ -171,9 +180,10 @@ def main():
                    cpu_kick_min=measured["cpu"] / 60)
 
     params = model_params(preset, measured, env["vdd"])
-    beta, model_cpu = model_step_beta(run, params)
+    beta, betas, model_cpu = model_step_beta(run, params)
     cpu += model_cpu
-    figures.update(model_beta=beta, cpu_model_min=model_cpu / 60, cpu_min=cpu / 60)
+    figures.update(model_beta=beta, model_beta_late=betas[0], model_beta_early=betas[1],
+                   cpu_model_min=model_cpu / 60, cpu_min=cpu / 60)
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

@@ -37,7 +37,7 @@ SUPPLY_WORD = 14.0           # an integer word of the cold starts, whose lock ti
 SUPPLY_SIZES_MV = [0.25, 0.5, 1.0, 2.0, 3.5]
 RELOCK_MV = 7.0
 SUPPLY_AFTER_LOCK = 0.2e-6   # lock flag to the relock step
-RELOCK_MARGIN = 1.0e-6       # relock time allowed beyond the cold start's lock time
+RELOCK_MARGIN = 0.5e-6       # relock time allowed beyond the cold start's lock time
 SUPPLY_HOLD = 0.4e-6         # each smaller step and its return
 
 
@@ -141,7 +141,7 @@ def main():
 
     # The model_beta row is judged by the beta bench. This beta sets the injection bandwidth and
     # the noise budget's loop.
-    beta, beta_cpu = beta_bench.model_step_beta(run, params)
+    beta, _, beta_cpu = beta_bench.model_step_beta(run, params)
     cpu += beta_cpu
     figures["step_beta"] = beta
     figures["inj_bw_mhz"] = -math.log(1 - beta) * F_REF / (2 * math.pi) / 1e6

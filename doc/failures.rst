@@ -399,3 +399,16 @@ Tracker still moving at tt with the doubled wire loads
   the sign-only integrator has no damping against the injection's lag. A proportional path on
   the fine code is the next candidate, and it must be checked against the fractional spur and
   the dither's jitter before it replaces the present tracker.
+
+Kick steps biased by the start-up in the beta bench
+---------------------------------------------------
+
+- Symptom: the first beta bench at ss read model_beta 0.097, below its 0.10 limit, and the two
+  quiet edges with the same snapshot disagreed by 0.55 ps where the kicks are 0.3 to 1.6 ps.
+- Cause: to save the pilot's run, the bench placed its edges from the preset's timing run and
+  measured from the first edge at 0.8 ns. The quiet step of the ring still settles for a few
+  nanoseconds after the start (-0.52, -0.24 and +0.05 ps at 0.8, 1.55 and 4.6 ns at ss), and a run
+  with three quiet edges can fit only an offset and the snapshot's kickback, so the settling went
+  into every kick.
+- Fix: two quiet edges go before the measured ones and are left out, as in the kick bench's pilot,
+  so that the first measured edge comes at 2.3 ns.
