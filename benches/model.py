@@ -22,8 +22,8 @@ F_OUT = 16 * F_REF
 
 # KICK RUN
 # Alignment leaves tsam within 15.6 ps of a crossing, which lies up to 35 ps late of the kick
-# zero, so the points reach further than the beta bench's on that side.
-KICK_AIMS_PS = [-3, 3, -10, 10, 20, 32]
+# zero, so one point reaches further than the beta bench's on that side.
+KICK_AIMS_PS = beta_bench.AIMS_PS + [30]
 
 # RUNS
 FRACTIONAL_WORD = 16 + 1 / 64

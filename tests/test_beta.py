@@ -1,10 +1,13 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
 from benches import kick
-from benches.beta import KICK_FIRST, kick_table, slope_near, start_from_preset
+from benches.beta import KICK_FIRST, kick_table, model_step_beta, slope_near, start_from_preset
 from benches.blocks import Preset
 from benches.deck import BenchError
+from model.loop_model import Params
 from tools.measure_error import MeasureError
 
 PERIOD = 250e-12
@@ -75,3 +78,28 @@ def test_kick_table_in_rising_error():
 def test_kick_table_with_a_repeated_error_fails():
     with pytest.raises(MeasureError):
         kick_table(np.array([1e-12, 1e-12]), np.array([0.0, -0.1e-12]))
+
+
+# MODEL STEP
+
+def linear_params(beta, offset_hz):
+    offsets = [x * 1e-12 for x in (-60, -30, -15, 0, 15, 30, 60)]
+    return Params(f_free_hz=4e9 + offset_hz, fine0=128, fine_gain_hz=-1.25e6, kick_offsets_s=offsets,
+                  kick_s=[-beta * x for x in offsets], tsam_delay_s=60e-12, band=10, strength=3, vdd=0.7)
+
+
+@pytest.mark.parametrize("beta", [0.13, 0.06])
+def test_model_beta_of_a_straight_kick_both_ways(tmp_path, beta):
+    found, each, _ = model_step_beta(tmp_path, linear_params(beta, 0.5e6))
+    assert found == pytest.approx(beta, abs=0.003)
+    assert each == pytest.approx([beta, beta], abs=0.003)
+
+
+def test_model_beta_averages_a_steeper_early_side(tmp_path):
+    # 0.16 on the early side and 0.10 on the late side of a zero at 0
+    offsets = [x * 1e-12 for x in (-60, -30, -15, 0, 15, 30, 60)]
+    kicks = [-(0.16 if x < 0 else 0.10) * x for x in offsets]
+    params = replace(linear_params(0.13, 0.0), kick_offsets_s=offsets, kick_s=kicks)
+    found, (late, early), _ = model_step_beta(tmp_path, params)
+    assert late < found < early
+    assert late == pytest.approx(0.10, abs=0.015) and early == pytest.approx(0.16, abs=0.015)
