@@ -69,8 +69,8 @@ def test_sampler_flip_between_points():
     errors = np.array([-20, -8, -5, -1, 3, 10]) * 1e-12
     snaps = np.array([0, 0, 0, 1, 1, 1])
     flip, gap = sampler_flip(errors, snaps)
-    assert flip == pytest.approx(-3e-12)
-    assert gap == pytest.approx(4e-12)
+    assert flip == pytest.approx(-3e-12, abs=1e-15)
+    assert gap == pytest.approx(4e-12, abs=1e-15)
 
 
 def test_sampler_flip_swapped_sense_fails():
@@ -116,8 +116,8 @@ def test_decision_flip_leaves_out_quiet_edges_that_disagree():
     snaps = np.array([0, 1, 0, 1, 1])            # the quiet edge at -12 ps reads early
     enabled = np.array([True, False, True, True, True])
     flip, gap = decision_flip(errors, snaps, enabled)
-    assert flip == pytest.approx(-6e-12) and gap == pytest.approx(4e-12)
-    assert decision_flip(errors, np.array([0, 0, 0, 1, 1]), enabled)[0] == pytest.approx(-6e-12)
+    assert flip == pytest.approx(-6e-12, abs=1e-15) and gap == pytest.approx(4e-12, abs=1e-15)
+    assert decision_flip(errors, np.array([0, 0, 0, 1, 1]), enabled)[0] == pytest.approx(-6e-12, abs=1e-15)
 
 
 def test_zero_crossing_between_the_points_either_side():
