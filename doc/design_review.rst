@@ -329,3 +329,162 @@ Review of the changed plan
        state, which is right at every tsam position.
      - Divider bench with tsam stepped by 5 ps through a prescaler cycle at ss and ff; logic bench.
      - built; ties within 2.5 ps of a ring edge (pending)
+
+Review of the loop at three corners
+-----------------------------------
+
+The loop with the doubled wire loads was read again as a whole: netlists, benches, the loop
+model, the measurement code, the logic, the CI script and the sign-off configuration, with the
+whole transistor loop run at tt, ss and ff, the model bench at tt, short injection-path runs at
+the three corners, the noise budget at tt and Yosys mapping of the logic onto the kit's flops.
+V2, V3, V5, V8 and V9 are circuit and logic repairs that come after the sign-off time is cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25 10
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - high
+     - CI took 109 of its 120 minutes. The spec check used about 381 CPU minutes and the
+       varactor fault reran the 30 to 39 minute model bench at every corner. Every command
+       bench repeated the band search and trim.
+     - Each bench finds its own preset codes in one stepped transient and at most two timing
+       runs. The varactor fault moves to a short beta bench, osc takes the divider's input stage
+       only, and every bench keeps a CPU budget, 300 CPU minutes for the whole of CI.
+     - CPU minutes of every bench printed by the bench and summed in the README; CI's wall time.
+     - built; four benches over their budgets (pending)
+   * - V2
+     - high
+     - The sampler decides 7.5 ps (tt, -40 C) to -1.7 ps (ss, 125 C) from the kick zero, so the
+       tracker parks the phase where half the saturated kick is spent every period, the ring
+       sits about 1 MHz off the word and lock_held misses at tt.
+     - tsam from replica stages on the ring's supply with scaled loads, through a copy of the
+       driver and gating delay less the sampler's aperture, or a trim set at calibration. The
+       loop bench adds the skew's spur term to the measured spur.
+     - Row tsam_skew on the beta bench at every corner and a recorded run at both temperature
+       ends and words 14 and 18; lock_held; ref_spur with the skew term.
+     - spur term built; tsam path not yet built
+   * - V3
+     - high
+     - The pulse bus, the sel and selb lines and the code lines across the ring carry the single
+       wire estimate. At ss, 125 C, 1.15 fF more on pulse costs about 0.18 ps of lock error
+       against 0.14 ps of margin.
+     - Doubled loads on every net of the ring, injector and gating array, and strength headroom
+       at bands 2 and 3.
+     - Kick and loop benches at ss with the doubled loads; doc/wire_loads.rst.
+     - not yet built
+   * - V4
+     - high
+     - A supply step of 0.5 mV drops lock at every corner and relock takes 2.9 to 3.5 us,
+       because the header rejects nothing and injection holds about 2 MHz.
+     - The datasheet states the step held and the relock time. A regulated ring supply is the
+       first mode planned once the specification is built.
+     - Supply steps of the model bench at every corner.
+     - built (stated, not mended)
+   * - V5
+     - medium
+     - Off bank plates pulled to vdd through 2 Mohm a fin swing from 0.39 to 1.02 V at tt, so the
+       bank switches see up to 1.5 times vdd.
+     - Off plates biased inside the rails, no device above vdd + 10 %.
+     - Ring run printing the largest voltage across any bank switch.
+     - not yet built
+   * - V6
+     - high
+     - lock_start read back the model's own placement, lor_injection_off and lor_codes_held read
+       0 with or without the watchdog because a stopped reference has no refb edges, and a
+       22-period run started within 1 MHz cannot slip a cycle.
+     - lock_start is read on transistors at the first injection after the step. The lor bench
+       gives the reference back as a stray edge and then for good. lock_count is stated as a
+       set-up check and loop-full carries the count.
+     - lock_start at every corner; a recorded lor run on a copy whose watchdog does not gate.
+     - built
+   * - V7
+     - medium
+     - The whole transistor loop from a start placed on the tsam-to-crossing axis was still
+       moving at 100 ns at every corner.
+     - loop-full places its start from the kick zero and runs a fixed count of periods.
+     - make loop-full at tt, ss and ff, recorded in the README.
+     - built; ss still moving (pending)
+   * - V8
+     - high
+     - 195 flops have signal reset values, which the kit's flops cannot map.
+     - Constant reset values, presets loaded synchronously, hold_sync set and reset
+       asynchronously; the reset test checks internal state.
+     - Yosys mapping with no unmapped cell; flow rows.
+     - not yet built
+   * - V9
+     - high
+     - lock stays high through a loss of reference, the watchdog never flags after a reset with
+       no reference, detune and force_error cross clock domains unsynchronised, and an FCW write
+       never reaches the MASH in manual mode.
+     - lock cleared on hold, watchdog armed at reset, two-flop synchronisers, FCW loads in
+       manual mode.
+     - Logic bench cases for each.
+     - not yet built
+   * - V10
+     - medium
+     - The noise budget's assembly had no test and the dither test passed anything from 0.05 to
+       3 ps.
+     - Known-answer tests of the assembly on a small netlist and the dither pinned to 10 %; the
+       budget states its figure of merit.
+     - Tests of the noise budget.
+     - built
+
+Review of the plan as changed for V1 to V10
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25 10
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - high
+     - The first budgets added to 261 CPU minutes before tests, below what the benches could
+       reach, and the stray-edge and flip runs would add 50 to 100 more.
+     - Budgets restated from measured rates (about 280 for benches and 45 for faults), osc on the
+       divider's input stage and a shorter dwell, one stray edge, the skew spur computed.
+     - CPU minutes of every bench and their sum in the README.
+     - built
+   * - W2
+     - high
+     - A committed preset table is checked only by frequency, which strength moves by 0.02 MHz,
+       so a stale strength passes, and at ss one fine code is 2.2 MHz.
+     - No committed presets. Each bench finds its own codes, strength comes from the RTL table
+       at run time, and the confirmation passes within the larger of 1 MHz and half a fine step.
+     - Preset CPU minutes printed by every bench.
+     - built; mismatch bench excepted (pending)
+   * - W3
+     - medium
+     - With the fine code held, the transistor run cannot be parked at the flip.
+     - The skew's spur term is computed from the bench's own kick curve and flip and added in
+       amplitude to the measured spur.
+     - ref_spur with both parts printed.
+     - built
+   * - W4
+     - high
+     - A tsam trim table by band cannot hold 2 ps, because one band serves points 6 ps apart,
+       and a table written from the sign-off points meets the row by construction.
+     - Repair the path, or let the chip set the trim at calibration.
+     - tsam_skew row and the recorded off-corner run.
+     - not yet built
+   * - W5
+     - high
+     - Synchronising every crossing would stop self-test's restore of ref_en and delay the
+       watchdog's gating, and a watchdog armed from a partial first interval flags a running
+       reference at about half of all reset phases at ff.
+     - Synchronisers on data crossings only, the three asynchronous paths kept, the arming
+       constant held until the first full interval, reset released at several phases.
+     - Logic bench cases.
+     - not yet built
