@@ -37,7 +37,7 @@ WINDOW = 10                 # lock error, spur and power over the last periods
 CORRECTIONS = 5
 AGREEMENT_PERIODS = 20
 EARLIEST_EDGE = 0.4e-9
-KICK_OFFSETS = [x * 1e-12 for x in (-30, -20, -15, -10, 0, 15, 30)]   # dense where the kick crosses zero
+KICK_OFFSETS = [x * 1e-12 for x in (-50, -40, -30, -20, -15, -10, 0, 15, 30)]   # dense where the kick crosses zero
 
 
 def log(text):
@@ -74,6 +74,15 @@ def first_injection_edge(ring, tsam_delay, error):
         if edge >= EARLIEST_EDGE + T_REF:
             return edge
     raise BenchError("the timing run is too short to place the first injection")
+
+
+def step_toward_zero(lock_offset, zero, size=STEP):
+    """Reference step that carries the error across the kick zero from the lock point.
+
+    The injection-only lock point sits a few ps to one side of the zero (5.5 ps late of it at tt),
+    and a step away from the zero left the error past the 30 ps that the kick restores at tt and ff.
+    """
+    return -size if lock_offset > zero else size
 
 
 def reference_edges(first_injection, periods, step):
@@ -250,11 +259,12 @@ def main(env):
                          f"{tolerance / 1e6:.2f} MHz")
     # the error where the measured kick cancels the drift of one period, as the model's step run starts
     lock_offset = lock_error(params)
+    step = step_toward_zero(lock_offset, zero)
     first = first_injection_edge(measured["ring"], measured["tsam_delay"], lock_offset)
-    edges = reference_edges(first, RUN_PERIODS, STEP)
-    t_stop = edges[1] + RUN_PERIODS * T_REF + STEP
+    edges = reference_edges(first, RUN_PERIODS, step)
+    t_stop = edges[1] + RUN_PERIODS * T_REF + abs(step)
     log(f"first injection edge {first * 1e9:.4f} ns, expected lock offset {lock_offset * 1e12:.2f} ps, "
-        f"run to {t_stop * 1e9:.2f} ns")
+        f"step {step * 1e12:+.0f} ps, run to {t_stop * 1e9:.2f} ns")
     wave, cpu = transistor_run(env, measured["band"], measured["fine"], measured["strength"],
                                edges, t_stop, track=False, name="loop")
     t_enable, tsam, error, ring = loop_errors(wave, vdd)
@@ -283,13 +293,14 @@ def main(env):
                    ref_spur_dbc=amplitude_sum_dbc(measured_spur, skew_spur))
 
     # the model's run of the same step
-    model = step_run(run / "model_step", params, STEP, periods=RUN_PERIODS, step_after=STEP_AFTER)
+    model = step_run(run / "model_step", params, step, periods=RUN_PERIODS, step_after=STEP_AFTER)
     model_error = np.asarray(model["error"])
     if model_error.size < STEP_AFTER + AGREEMENT_PERIODS:
         raise BenchError(f"model step run gave {model_error.size} errors")
     model_response = model_error[STEP_AFTER:STEP_AFTER + AGREEMENT_PERIODS] - np.mean(model_error[:STEP_AFTER])
     count = min(AGREEMENT_PERIODS, after.size)
-    figures["model_error_pct"] = response_difference_pct(model_response[:count], after[:count] - settled, STEP)
+    figures["model_error_pct"] = response_difference_pct(model_response[:count], after[:count] - settled, step)
+    figures["step_ps"] = step * 1e12
     figures["cpu_model_step_min"] = model["cpu_s"] / 60
     figures["cpu_min"] = (measured["cpu"] + settle["cpu_s"] + cpu + model["cpu_s"]) / 60
     print_figures(figures)

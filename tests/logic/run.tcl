@@ -124,3 +124,14 @@ puts "fll_bandwidth_mhz_worst = $fll_worst"
 puts "runs = [llength $runs]"
 puts "reset_unknowns = $unknowns"
 puts "failures = $failures"
+
+# CPU OF THE SIMULATORS
+# Every exec above has been waited for, so the child times of this process hold them. The
+# fields after the command name are counted from the closing parenthesis.
+set handle [open /proc/[pid]/stat]
+set stat [read -nonewline $handle]
+close $handle
+set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end] " "]
+set ticks [exec getconf CLK_TCK]
+set child [expr {[lindex $fields 13] + [lindex $fields 14]}]
+puts [format "cpu_min = %.2f" [expr {double($child) / $ticks / 60.0}]]

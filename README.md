@@ -316,8 +316,10 @@ far over the plan's 30-minute aim and 45-minute bound (signoff/pending, bench_bu
 
 ## Use
 
-Two commands cover the project, and each installs the pinned Python packages it uses
-(requirements.txt) before it starts:
+Two commands cover the project. Each first installs the pinned Python packages
+(requirements.txt) into a virtual environment under build/venv and then runs every step, the
+sign-off benches included, with that environment's python3 first on the path, so a system Python
+that refuses pip does not stop them:
 
 | Command | What it does |
 |---|---|
@@ -329,22 +331,24 @@ Other targets run one bench while designing:
 | Target | Bench |
 |---|---|
 | `make loop-full CORNER=ss` | the whole transistor loop with the tracker on, 60 reference periods from 30 ps off the kick zero, outside sign-off |
-| `make kick-bench CORNER=ss` | kick curve, beta, tsam skew and code 0 shift on the reduced deck |
+| `make kick-bench CORNER=ss` | kick curve, beta, tsam skew and code 0 shift on the reduced deck, outside sign-off |
+| `make preset-bench CORNER=ss` | the preset codes near 4 GHz that every bench finds for itself, with their CPU minutes |
 | `make noise CORNER=ss`, `make noise-plot` | the noise budget at one corner, outside sign-off, and the phase noise plot from the tt run (doc/plots/phase_noise.png) |
 | `make mismatch-bench` | ring and output buffer over ten seeds of threshold offsets at tt |
 | `make osc-tt`, `make tuning-plot` | tuning curves at tt and their plot (doc/plots/tuning_curves.png) |
-| `make divider-bench` | prescaler state against the ring's count, tsam stepped by 5 ps at ss and ff (`python3 benches/divider.py --corners ss --at temp=-40` for a crossing) |
+| `make divider-bench` | prescaler state against the ring's count and the phase detector's corrected phase, tsam stepped by 5 ps at ss and ff (`python3 benches/divider.py --corners ss --at temp=-40` for a crossing) |
 | `make sampler-bench`, `make ring-bench` | sampler aperture and load, ring tuning at tt |
 | `make logic-bench`, `make test-rtl` | the logic bench and the RTL unit tests in Icarus |
 | `make model-behav` | the loop model's bring-up run |
 
 The project needs these tools on the machine: ngspice 45 with OSDI and d_cosim, OpenVAF,
-Icarus Verilog 13, Tcl 8.6, Python 3.11, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command of this machine. `signoff run` compares the locked limits, runs every bench at
+Icarus Verilog 13, Tcl 8.6, GNU make and patch, Python 3.11 with its venv module, the ASAP7 kit
+under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` compares the locked limits, runs every bench at
 the tt, ss and ff corners and judges each figure against the specification. Only a last line of
 `SIGNOFF PASS` is signed off. Until every row is met the run ends `SIGNOFF OPEN`, and everything
-that is still open is listed, with its reason, in signoff/pending. CI (`.ci/run`) runs
-`make check`, prints that list and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+that is still open is listed, with its reason, in signoff/pending. CI (`.ci/run`) installs make,
+Tcl and patch where they are missing, names any other missing tool and stops, runs `make check`,
+prints that list and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 ## Layout
 
@@ -352,9 +356,9 @@ that is still open is listed, with its reason, in signoff/pending. CI (`.ci/run`
 |---|---|
 | circuits/ | one SPICE subcircuit per block, the top level ricochet.sp and the wire-load factors (wire_loads.sp) |
 | rtl/ | the logic: sequencer, phase detector, MASH, pointer, tracker, lock detection, frequency monitor, watchdog, registers, self-test |
-| benches/ | the loop, kick, osc, select, lor, model, noise, mismatch and block benches, and the logic's co-simulation wrapper |
+| benches/ | the preset finder, the loop, beta, osc, select, lor, model, noise and mismatch benches, the whole loop (loop_full.py), the kick and block benches, and the logic's co-simulation wrappers |
 | model/ | the Verilog-A phase-domain ring and the loop model around it |
 | tools/ | measurement code, the kit-cell converter and plotting |
 | tests/ | unit tests, the logic bench (tests/logic), fault patches (tests/faults); tests/cases holds inputs written by the project |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, the doubled wire loads with every margin before and after, and plots |
+| doc/ | design review, design failures, the doubled wire loads with every margin before and after, the divider bench's readout, the fine range against drift, and plots |
