@@ -682,3 +682,30 @@ Kick steps biased by the start-up in the beta bench
   into every kick.
 - Fix: two quiet edges go before the measured ones and are left out, as in the kick bench's pilot,
   so that the first measured edge comes at 2.3 ns.
+
+Step carried past the kick's reach at tt and ff
+-----------------------------------------------
+
+- Symptom: in run CI3 the loop bench's transistor run made five wrong corrections at tt (beta
+  read 0.71 from successive changes) and left a grid error of 6.42 ps at ff, where the 25 ps step
+  of run CI2 had been corrected at every corner. Model agreement at tt read 27.8 %.
+- Cause: the step had been raised to 30 ps so that lock_start, now read on transistors, reads at
+  least 25 ps, and it always delayed the reference. The injection-only lock point sits 5.5 ps
+  late of the kick zero at tt and 2.9 ps at ff, so the delayed reference put the error 35 and
+  33 ps past the zero, beyond the 30 ps that the kick restores. At ss the lock point sits 6.1 ps
+  early of the zero and the same step was corrected.
+- Fix: the step now goes toward the far side of the kick zero (earlier at tt and ff, later at
+  ss), so the error after it lies 23 to 27 ps from the zero, and the kick table runs from -50 to
+  +30 ps on the tsam axis so that the model sees the same part of the curve.
+
+Settling run pushed away from its start at tt
+---------------------------------------------
+
+- Symptom: in run CI3 the settling run at tt moved from its 30 ps start to 41 ps before the
+  tracker turned it, then overshot to -28 ps, and lock_held read 1.36 ps a period.
+- Cause: the run starts 30 ps from the tsam-to-crossing axis, which is 49 ps late of the kick
+  zero at tt. The kick there is -0.48 ps a period, and the preset left the ring 0.73 MHz fast,
+  which adds 0.73 ps a period the other way. Run CI2's preset had left the ring 0.65 MHz slow, so
+  the same start pulled in.
+- Fix: not made. Placing the settling run's start from the kick zero, as the whole loop now does,
+  is the repair. lock_held at tt is pending for the sampler's skew in any case.
