@@ -32,7 +32,7 @@ def main():
     left.set_title("Settling run (model)", fontsize=10)
     right.plot(np.arange(step_error.size), step_error, "o-", markersize=3)
     right.set_xlabel("reference period after enable")
-    right.set_title("25 ps step, fine held (schematic)", fontsize=10)
+    right.set_title("30 ps reference step, fine held (schematic)", fontsize=10)
     for axis in (left, right):
         axis.grid(alpha=0.3)
     figure.suptitle("Loop bench at N = 16, typical corner", fontsize=11)

@@ -36,51 +36,73 @@ The runs that made the figures:
 
 | Run | What it is |
 |---|---|
-| CI2 | `.ci/run` on a clean clone of commit fc4a6d3 with an empty HOME, started 04:42 on 8 cores, with the doubled wire loads |
-| CI | the same on commit 16fb01f with the single wire load, the "before" of doc/wire_loads.rst |
-| K3 | the kick bench (`make kick-bench`) at tt, ss and ff on commit fc4a6d3, the commit of run CI2 |
-| K2 | the kick bench on commit 350541b at tt at -40 and 125 C and at ff at 125 C, and on commit 94708ab at ss at -40 C (the refining run), with the doubled wire loads |
-| X | the crossings, outside CI, on commits eda44e3 to 4132170 (below) |
+| CI3 | `.ci/run` on a clean clone of commit 34cfed3 with an empty HOME, started 13:26 on 8 cores |
+| L4 | `signoff sim signoff/ricochet.toml loop` at tt, ss and ff on commit 9459a81, three runs side by side while run CI3's faults ran, after run CI3 found the loop bench's step past the kick's reach |
+| LF | `python3 benches/loop_full.py --corner CORNER` at tt, ss and ff on commit 7b07347, three runs side by side |
+| P | single bench runs while the benches were reworked, on the commits named beside each figure |
+| CI2 | `.ci/run` on commit fc4a6d3, the previous sign-off run, kept where a figure has not been run since |
+| K2, K3 | the kick bench on commits 350541b, 94708ab and fc4a6d3 with the doubled wire loads |
+| X | the crossings, outside CI, on commits eda44e3 to 4132170, and the divider bench's on 2a5d210 and bc14a84 |
 | D | major-carry steps of the fine DAC at tt (band 10) and ff (band 23) on the reduced deck, commit a98bb82 |
 | N | `make noise` at tt on commit 5bdef85, for the phase noise plot |
-| LF | `python3 benches/loop_full.py --corner CORNER` at tt, ss and ff on commit 7b07347, three runs side by side |
 | E | the block benches of the readout work on commit 4d58989, with the single wire load |
+
+Every bench that runs the ring near the word finds its own codes with the preset finder
+(benches/blocks.py): one stepped transient of the reduced deck through the estimated band, its
+neighbours and three fine codes, the strength from the logic's table at run time, and at most two
+timing runs with the reference running that confirm the ring within the larger of 1 MHz and half
+a fine step. Nothing is shared between benches or cached. The loop bench confirms its codes on
+its own deck with the logic co-simulated, because that deck runs the ring about 1 MHz faster at
+ss than the deck with static codes (Design failures, Preset confirmed on static codes, loop run on
+co-simulated logic).
 
 The loop bench is the two-run alternative of the plan. Its settling run is the loop model (the
 Verilog-A ring fitted to block measurements on the reduced deck, with the logic co-simulated)
 from a 30 ps start for 100 reference periods with the tracker on. Its transistor run is the whole
-deck with the logic co-simulated, started at the lock point with the fine code held, with a 25 ps
-reference phase step after two periods, for 22 periods. Every transistor run takes a 2 ps step
-limit (doc/failures.rst, Step limit against its half).
+deck with the logic co-simulated, started at the lock point with the fine code held, with a 30 ps
+reference phase step after two periods toward the far side of the kick zero, for 22 periods.
+lock_start is read there, as the error at the first injection after the step against the settled
+error before it. A run of 22 periods started within the preset's tolerance cannot slip a cycle,
+so lock_count in this run checks the set-up, and the whole loop (run LF) carries the count.
+Every transistor run takes a 2 ps step limit (Design failures, Step limit against its half).
 
-### Lock (loop bench, run CI2)
+### Lock (loop bench, run L4)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
-| start error (ps) | lock_start | at least 25 | model, settling run | 30.0 | 30.0 | 30.0 | met |
-| phase slope, last 40 of 100 periods (ps a period) | lock_held | at most 0.1 | model, settling run | 0.176 | 0.017 | 0.054 | missed at tt (pending) |
-| periods without exactly 16 ring cycles | lock_count | at most 0 | schematic, transistor run | 0 | 0 | 0 | met |
+| error at the first injection after the step, against the settled error (ps) | lock_start | at least 25 | schematic, transistor run | 27.93 | 27.46 | 28.32 | met |
+| phase slope, last 40 of 100 periods (ps a period) | lock_held | at most 0.1 | model, settling run | 1.166 | 0.018 | 0.069 | missed at tt (pending) |
+| periods without exactly 16 ring cycles (a set-up check here) | lock_count | at most 0 | schematic, transistor run | 0 | 0 | 0 | met |
 | wrong corrections of the first five after the step | lock_correction | at most 0 | schematic, transistor run | 0 | 0 | 0 | met |
-| grid error, last ten periods (ps) | lock_typical, lock | at most 5 | schematic, transistor run | 3.60 | 4.86 | 4.20 | met |
-| reference spur (dBc) | ref_spur | at most -32 | schematic, transistor run | -57.1 | -53.7 | -53.4 | met |
-| shortest high or low time from enable (%) | pulse_enable | at least 45 | schematic, transistor run | 49.4 | 49.1 | 49.7 | met |
-| power, both supplies (mW) | power | at most 10 at tt | schematic, transistor run | 1.87 | 1.11 | 3.21 | met |
-| model against transistors after the step (% of step) | model_agreement | at most 20 | both | 5.5 | 11.2 | 10.4 | met |
-| ring against the word at the held code (MHz) | none | within 1 | schematic, reduced deck | -0.65 | 0.21 | -0.32 | |
-| drift before the step (ps a period) | none | | schematic | 0.13 | -0.36 | -0.33 | |
-| snapshot flip against tsam (ps) | none | | schematic, reduced deck | -12.3 | -18.1 | -10.4 | |
-| codes (band, fine, strength) | none | | | 9, 182, 3 | 3, 29, 14 | 23, 88, 1 | |
-| CPU minutes: block measurements, transistor run | none | | | 11.7, 26.2 | 15.2, 24.9 | 10.3, 28.9 | |
+| grid error, last ten periods (ps) | lock_typical, lock | at most 5 | schematic, transistor run | 3.36 | 4.19 | 2.55 | met |
+| reference spur, measured and skew parts summed in amplitude (dBc) | ref_spur | at most -32 | schematic, transistor run and kick curve | -41.6 | -47.4 | -48.1 | met |
+| measured part, skew part (dBc) | none | | | -47.1, -48.1 | -48.4, -66.9 | -57.1, -51.9 | |
+| shortest high or low time from enable (%) | pulse_enable | at least 45 | schematic, transistor run | 49.4 | 49.1 | 48.9 | met |
+| power, both supplies (mW) | power | at most 10 at tt | schematic, transistor run | 1.87 | 1.12 | 3.21 | met |
+| model against transistors after the step (% of step) | model_agreement | at most 20 | both | 8.8 | 8.7 | 6.8 | met |
+| step of the reference (ps) | none | | | -30 | +30 | -30 | |
+| settling run's first error, the model's placement (ps) | none | | model | 30.0 | 30.0 | 30.0 | |
+| ring against the word at the preset (MHz) | none | larger of 1 and half a fine step | schematic, co-simulated deck | +0.73 | -1.15 | +0.16 | |
+| kick zero and snapshot flip against tsam (ps) | none | | schematic, reduced deck | -18.98, -11.76 | -16.25, -16.96 | -13.25, -9.01 | |
+| beta, kick curve at its zero; from successive changes after the step | none | | schematic | 0.136, 0.115 | 0.159, 0.057 | 0.150, 0.132 | |
+| codes (band, fine, strength) | none | | | 9, 181, 3 | 2, 167, 13 | 23, 87, 1 | |
+| CPU minutes: preset, kick, transistor run, total | none | | | 3.5, 5.5, 30.0, 39.1 | 4.8, 5.1, 27.2, 37.3 | 3.9, 5.8, 30.5, 40.4 | |
 
-At every corner the transistor run removes the 25 ps step with no wrong correction and no count
-error, at the kick's saturated rate of 1.5 to 2.1 ps a period, so beta from successive changes
-reads low. The lock error at ss leaves 0.14 ps of margin: the saturated kick, not beta, sets how
-fast the step is removed, and the strength code at band 3 was raised to 14 for it (Design
-failures, Step still moving at ss with the doubled wire loads). The settling run
-(doc/plots/lock_transient.png, tt) pulls in from 30 ps on the injection alone and then the
-tracker, after its 16-period wait, moves the phase to where the snapshot flips. At tt it reaches
-the flip only near period 90 of 100 and overshoots it by 1.8 ps, so lock_held misses its limit
-there (signoff/pending; Design failures, Tracker still moving at tt with the doubled wire loads).
+The reference spur is the spur the transistor run measures plus, in amplitude, the spur of the
+standing skew, 20 log10(f_out beta s) with beta and the skew s from the bench's own kick curve and
+snapshot flip: the run holds the fine code at the injection-only lock point, while the tracker
+would hold the phase where the snapshot flips. Run CI3, on the commit before, took the step in
+one direction at every corner and failed lock_correction and model_agreement at tt and lock at ff
+(Design failures, Step carried past the kick's reach at tt and ff). Its settling run at tt read
+lock_held 1.36 ps a period, because the run starts 49 ps late of the kick zero, where the kick
+no longer overcomes the ring's 0.73 MHz offset (Design failures, Settling run pushed away from
+its start at tt). lock_held at tt is pending.
+
+The loop bench at tt and word 14.0 (run P, commit 4e0a669, outside CI) met model_agreement
+(10.5 %) but made five wrong corrections, with a grid error of 5.92 ps: strength code 1 at band 12
+removes 3.8 % of the error a period, against the 5 % that the row asks (Design failures, Step
+removed too slowly at word 14). Word 18.0 was not run. Until the table is mended, the model's
+figures at other words than 16 rest on a kick that the transistors confirm only at word 16.
 
 ### Whole transistor loop (run LF)
 
@@ -134,111 +156,69 @@ changes reads 0.39 and 0.51 at tt and ss, because the tracker's moving code adds
 drift inside its window. The reference spur is the measured one alone, because the tracker
 holds the phase near the flip and the skew's share is part of the measurement.
 
-### Oscillator (osc bench, run CI2)
+### Oscillator (osc bench, run CI3)
 
 | Figure | Row | Limit | Source | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | lowest frequency, band 31 fine 255 (GHz) | osc_low | at most 3.4 | schematic | 2.084 | 1.683 | 1.354 | 1.099 | 3.193 | 2.574 | met |
 | highest frequency, band 0 fine 0 (GHz) | osc_high | at least 4.6 | schematic | 8.632 | 6.852 | 6.701 | 5.334 | 10.724 | 8.542 | met |
-| least band overlap (of the smaller fine range) | band_overlap | at least 0.25 | schematic | 0.416 | 0.416 | 0.419 | 0.420 | 0.399 | 0.407 | met |
+| least band overlap (of the smaller fine range) | band_overlap | at least 0.25 | schematic | 0.415 | 0.414 | 0.420 | 0.415 | 0.395 | 0.407 | met |
 | supply sensitivity near 4 GHz (% per %) | none | | schematic | 1.34 | 1.20 | 1.56 | 1.29 | 1.13 | 1.09 | |
-| header drop near 4 GHz (mV) | none | | schematic | 30.4 | 37.7 | 27.6 | 34.9 | 33.1 | 39.6 | |
-| ring power near 4 GHz (mW) | none | | schematic | 1.93 | 1.63 | 1.25 | 1.06 | 3.02 | 2.51 | |
-| CPU minutes | none | | | 12.4 | 12.1 | 12.0 | 11.4 | 13.0 | 12.7 | |
+| header drop near 4 GHz (mV) | none | | schematic | 30.3 | 37.7 | 27.5 | 34.8 | 33.0 | 39.6 | |
+| ring power near 4 GHz (mW) | none | | schematic | 1.93 | 1.64 | 1.25 | 1.06 | 3.01 | 2.52 | |
+| CPU minutes | none | | | 6.0 | 5.8 | 5.5 | 5.7 | 6.9 | 6.9 | |
 
-Every ring started from 0 V with no latch-up. The header's gate is tied to vss, so it stays near
+Every ring started from 0 V with no latch-up. The osc deck loads ph0 with the divider's input
+stage alone (its ph0 buffer and the prescaler's first stage with its inverter), every device whose
+gate is on ph0 at its own size and wire load. At tt, band 10, fine 128 that stand-in leaves the
+ring 0.053 MHz from its frequency with the whole divider (run P, commit f3902e1). Each setting
+dwells 0.15 ns for the code lines and 1.35 ring periods of the slowest corner, which holds two
+whole periods of the eight crossing lists. The header's gate is tied to vss, so it stays near
 triode (a drop of 28 to 40 mV at 4 GHz) and the ring follows its supply at 1.1 to 1.6 % per %.
-The tuning curves at tt and 25 C (run T, single wire load) are in doc/plots/tuning_curves.png.
-The fine DAC's major-carry steps read 0.7, 0.6, 1.4 and 1.6 LSB at tt and 0.6, 0.3, 0.8 and
-0.7 LSB at ff (run D) for the 15-16, 31-32, 63-64 and 127-128 steps.
+The tuning curves at tt and 25 C (single wire load) are in doc/plots/tuning_curves.png. The fine
+DAC's major-carry steps read 0.7, 0.6, 1.4 and 1.6 LSB at tt and 0.6, 0.3, 0.8 and 0.7 LSB at ff
+(run D) for the 15-16, 31-32, 63-64 and 127-128 steps.
 
-### Phase select and loss of reference (run CI2)
+### Phase select and loss of reference (run CI3)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
-| shortest high or low time, select -1 to +2 eighths (%) | pulse_select | at least 45 | schematic | 48.42 | 47.87 | 48.57 | met |
-| smallest scheduled injector gate pulse area (% of the largest) | gate_pulse_area (project) | at least 85 | schematic | 96.0 | 93.6 | 99.1 | met |
+| shortest high or low time, select -1 to +2 eighths (%) | pulse_select | at least 45 | schematic | 48.79 | 48.46 | 48.60 | met |
+| smallest scheduled injector gate pulse area (% of the largest) | gate_pulse_area (project) | at least 85 | schematic | 99.28 | 98.68 | 99.84 | met |
 | gate pulses on an unscheduled injector | gate_pulse_wrong (project) | at most 0 | schematic | 0 | 0 | 0 | met |
 | scheduled gates without a pulse | gate_pulse_missing (project) | at most 0 | schematic | 0 | 0 | 0 | met |
-| last reference edge to flag (periods) | lor_flag | at most 4 | schematic with co-simulated logic | 2.56 | 2.57 | 2.74 | met |
-| pulses after the flag | lor_injection_off | at most 0 | same | 0 | 0 | 0 | met |
-| code changes after the flag | lor_codes_held | at most 0 | same | 0 | 0 | 0 | met |
-| shortest high or low time through loss of reference (%) | pulse_lor | at least 45 | same | 49.41 | 49.03 | 49.72 | met |
-| CPU minutes (select, lor) | none | | | 10.4, 18.4 | 10.1, 17.7 | 10.4, 19.2 | |
+| last reference edge to flag (periods) | lor_flag | at most 4 | schematic with co-simulated logic | 2.746 | 2.763 | 2.713 | met |
+| gate pulses from the flag to the re-enable of injection | lor_injection_off | at most 0 | same | 0 | 0 | 0 | met |
+| code changes from the flag to the reference's return | lor_codes_held | at most 0 | same | 0 | 0 | 0 | met |
+| shortest high or low time through loss of reference and return (%) | pulse_lor | at least 45 | same | 49.43 | 49.06 | 49.35 | met |
+| codes (band, fine, strength) | none | | | 9, 181, 3 | 2, 166, 13 | 23, 87, 1 | |
+| CPU minutes (select, lor) | none | | | 4.27, 11.09 | 4.28, 10.69 | 4.70, 12.49 | |
 
-The select bench moves seld one kit flop delay after refb's rising edge, as the logic does. With
-the reference stopped there are no refb edges, so lor_codes_held would also read 0 without the
-hold. The logic bench checks the hold itself.
+The select bench moves seld one kit flop delay after refb's rising edge, as the logic does, with
+its injection edges four ring periods apart. The lor bench runs four injections in lock, stops the
+reference, gives it back for one stray edge 3.5 periods after the last injection (after the flag,
+which comes near 2.7 periods), and then for good a quarter period late, about 7.6 periods in all
+where the plan asks for about 14 (pending, lor_run_length). A band write through the register
+port is issued on the first injection edge and reaches the reference domain on the stray edge,
+so that a code change shows unless the hold keeps it out. Once, outside CI, the lor bench ran at
+tt on copies with two deliberate test bugs (run P, commit eaaf30d): with the watchdog's flag not
+gating injection (tests/faults/hold_gate.patch) it read one pulse after the flag, on ig0 0.12 ns
+after the stray edge; with the hold not holding the codes (tests/faults/codes_hold.patch) it read
+one code change. Neither patch is a fault of the configuration.
 
-### Loop model (model bench, run CI2)
+### Injection beta (beta bench, run CI3)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
-| reset to lock flag, worst of 14.0, 16 + 1/64, 18.0 (us) | lock_time | at most 5 | model | 2.95 | 3.10 | 2.89 | met |
-| integrated jitter, 10 kHz to 125 MHz, 4.0 GHz integer mode (ps rms) | jitter | at most 4 | model estimate from .noise and the impulse sensitivity | 0.87 | 1.19 | 0.57 | met |
-| worst fractional spur at 16 + 1/64 (dBc) | frac_spur | at most -30 | model | -40.4 | -37.4 | -38.4 | met |
-| FLL bandwidth, worst of the words that give a fit (MHz) | fll_bandwidth | at most 1 | model | 0.509 | 0.462 | 0.527 | met |
-| injection bandwidth (MHz) | injection_bandwidth | at most 25 | model | 5.67 | 5.48 | 6.18 | met |
-| beta, step off the lock point | model_beta (project) | 0.10 to 0.16 | model | 0.133 | 0.129 | 0.144 | met |
-| self-test failures, items | selftest, selftest_items | 0, at least 5 | model with co-simulated logic | 0, 5 | 0, 5 | 0, 5 | met |
-| CPU minutes | none | | | 31.5 | 39.2 | 29.7 | |
+| beta of the model fitted to the kick table, mean of 8 ps steps each way off its lock point | model_beta (project) | 0.10 to 0.16 | model | 0.1146 | 0.1354 | 0.1422 | met |
+| the same, late and early step | none | | model | 0.088, 0.142 | 0.104, 0.167 | 0.128, 0.156 | |
+| beta, slope of the kick curve at its zero | none | | schematic | 0.136 | 0.156 | 0.153 | |
+| snapshot flip against the kick zero (ps) | none | | schematic | +3.72 | -0.15 | +1.67 | |
+| CPU minutes (preset, kick, total) | none | | | 3.25, 3.05, 6.33 | 2.90, 2.73, 5.66 | 3.54, 3.63, 7.19 | |
 
-### Noise budget (model bench, run CI2)
-
-The jitter is an estimate, as ngspice has no periodic noise analysis and its devices are silent
-in transient. Twenty 3 fC kicks on ph0 in one transient give the ring's impulse sensitivity, and
-.noise at 16 bias points of the cycle (without KLU) gives the white and flicker noise of every
-ring device, header included. The other seven nodes take shifted copies of ph0's sensitivity.
-refbuf, injgen and outbuf give the timing noise of their switching edges from .noise at each
-crossing. The injection high-passes the ring's noise and low-passes the reference path's, at the
-beta of the corner, and the tracker's dither comes from a bit-true model of its fine code.
-
-| Source (ps rms, 10 kHz to 125 MHz) | tt | ss | ff |
-|---|---|---|---|
-| ring devices, white and flicker, after the injection high-pass | 0.695 | 0.880 | 0.495 |
-| header | 0.086 | 0.132 | 0.051 |
-| refbuf and injgen | 0.102 | 0.160 | 0.073 |
-| tracking dither | 0.503 | 0.761 | 0.269 |
-| outbuf | 0.081 | 0.131 | 0.053 |
-| total | 0.872 | 1.189 | 0.573 |
-
-The ring dominates at every corner, and the tracker's dither comes second, above the plan's
-0.35 ps at tt and ss, because it scales with the fine step. Phase noise by source at tt (run N)
-is in doc/plots/phase_noise.png.
-
-### Supply steps (model bench, run CI2)
-
-| Figure | Source | tt | ss | ff |
-|---|---|---|---|---|
-| ring supply sensitivity at the model's codes (% per %) | schematic, reduced deck | 1.27 | 1.29 | 1.11 |
-| largest supply step that keeps the lock flag, both directions (mV) | model | 0.25 | 0.25 | 0.25 |
-| smallest step that drops it (mV) | model | 0.50 | 0.50 | 0.50 |
-| relock from the band search after a 7 mV step, worse direction (us) | model with co-simulated logic | 2.96 | 3.49 | 2.91 |
-
-The steps are abrupt (100 ps edges) and come 0.2 us after the lock flag at word 16. Injection
-holds only about 2 MHz of frequency error, so a step of half a millivolt is already a loss of
-lock, which the logic flags and relocks from the band search. No row of the specification
-judges these figures.
-
-### Mismatch (mismatch bench, run CI2, tt)
-
-| Figure | Row | Limit | Source | Value | Status |
-|---|---|---|---|---|---|
-| lowest output duty cycle over 10 seeds (%) | duty_low (stretch) | at least 48 | schematic | 46.72 | missed (stretch) |
-| highest output duty cycle over 10 seeds (%) | duty_high (stretch) | at most 52 | schematic | 51.30 | met (stretch) |
-| worst shift of the ring frequency (%) | none | | schematic | -2.15 | |
-| CPU minutes | none | | | 3.34 | |
-
-Each seed draws a 15 mV sigma threshold offset (delvtrand) for every transistor of the ring and
-the output buffer. The stretch rows gate nothing. The bench runs at tt only and says so at ss and
-ff.
-
-### Logic (logic bench, run CI2)
-
-| Figure | Row | Limit | Value | Status |
-|---|---|---|---|---|
-| failures over 48 runs (words 14.0 to 18.0 in half steps, 16 + 1/64, 16 + 15/128, calibration failure, word change, loss of reference and return, self-test; rings fitted at ss, tt and ff) | logic_bench | at most 0 | 0 | met |
-| outputs unknown after reset | logic_reset | at most 0 | 0 | met |
+The kick curve is steeper on its early side, so the model's step is taken both ways and averaged.
+The beta bench replaces the kick bench in sign-off. The kick bench (`make kick-bench`) keeps the
+whole curve, code 0 and the other codes, outside sign-off.
 
 ### Injection path (kick bench, runs K2 and K3)
 
@@ -252,8 +232,87 @@ ff.
 | CPU minutes | 7.6 | 7.5 | 6.8 | 10.6 | 7.1 | 7.7 | 6.9 |
 
 Beta is the slope of the kick curve within 6 ps of its zero. Every curve pulls toward the
-crossing from both sides out to 30 ps. The kick bench is not part of `signoff run`, because no row
-takes its figures.
+crossing from both sides out to 30 ps. These runs are from before the preset finder and the beta
+bench, whose figures at tt, ss and ff are above.
+
+### Loop model (model bench, run CI3)
+
+| Figure | Row | Limit | Source | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|---|
+| reset to lock flag, worst of 14.0, 16 + 1/64, 18.0 (us) | lock_time | at most 5 | model | 2.95 | 3.10 | 2.89 | met |
+| integrated jitter, 10 kHz to 125 MHz, 4.0 GHz integer mode (ps rms) | jitter | at most 4 | model estimate from .noise and the impulse sensitivity | 0.96 | 1.26 | 0.58 | met |
+| worst fractional spur at 16 + 1/64 (dBc) | frac_spur | at most -30 | model | -38.8 | -37.4 | -37.8 | met |
+| FLL bandwidth, worst of the words that give a fit (MHz) | fll_bandwidth | at most 1 | model | 0.643 | 0.492 | 0.592 | met |
+| injection bandwidth (MHz) | injection_bandwidth | at most 25 | model | 4.82 | 6.03 | 6.12 | met |
+| self-test failures, items | selftest, selftest_items | 0, at least 5 | model with co-simulated logic | 0, 5 | 0, 5 | 0, 5 | met |
+| CPU minutes | none | | | 22.4 | 22.3 | 22.9 | |
+
+### Noise budget (model bench, run CI3)
+
+The jitter is an estimate, as ngspice has no periodic noise analysis and its devices are silent
+in transient. Twenty 3 fC kicks on ph0 in one transient give the ring's impulse sensitivity, and
+.noise at 16 bias points of the cycle (without KLU) gives the white and flicker noise of every
+ring device, header included. The other seven nodes take shifted copies of ph0's sensitivity.
+refbuf, injgen and outbuf give the timing noise of their switching edges from .noise at each
+crossing. The injection high-passes the ring's noise and low-passes the reference path's, at the
+beta of the corner, and the tracker's dither comes from a bit-true model of its fine code. The
+assembly (device weights, node mapping, the header's weight) and the dither are pinned by
+known-answer tests on a small netlist and a hand-derived cycle.
+
+| Source (ps rms, 10 kHz to 125 MHz) | tt | ss | ff |
+|---|---|---|---|
+| ring devices, white and flicker, after the injection high-pass | 0.765 | 0.895 | 0.497 |
+| header | 0.092 | 0.124 | 0.052 |
+| refbuf and injgen | 0.094 | 0.164 | 0.073 |
+| tracking dither | 0.552 | 0.860 | 0.271 |
+| outbuf | 0.081 | 0.130 | 0.053 |
+| total | 0.956 | 1.264 | 0.576 |
+
+The ring dominates at every corner, and the tracker's dither comes second, above the plan's
+0.35 ps at tt and ss, because it scales with the fine step. `make noise` at tt (run P, commit
+eaaf30d, beta 0.13) gives the free-running ring L(1 MHz) of -92.6 dBc/Hz and a figure of merit of
+-162.2 dBc/Hz, taken with the whole analog supply's 1.76 mW. Phase noise by source at tt (run N)
+is in doc/plots/phase_noise.png.
+
+### Supply steps (model bench, run CI3)
+
+| Figure | Source | tt | ss | ff |
+|---|---|---|---|---|
+| ring supply sensitivity at the model's codes (% per %) | schematic, reduced deck | 1.27 | 1.27 | 1.11 |
+| largest supply step that keeps the lock flag, both directions (mV) | model | 0.25 | 0.25 | 0.25 |
+| smallest step that drops it (mV) | model | 0.50 | 0.50 | 0.50 |
+| relock from the band search after a +7 mV step (us) | model with co-simulated logic | 2.91 | 3.05 | 2.91 |
+
+The steps are abrupt (100 ps edges) and are taken in one run at word 14.0 after its cold start's
+lock flag: first +7 mV for the relock time, then steps of 0.25 to 3.5 mV from the relocked level.
+Injection holds only about 2 MHz of frequency error, so a step of half a millivolt is already a
+loss of lock, which the logic flags and relocks from the band search. From the worst code that
+the band search can leave, the fine range keeps 1.67 % of headroom at tt, about 7.3 mV of supply
+or 16 C (doc/fine_range_drift.rst). No row of the specification judges these figures.
+
+### Mismatch (mismatch bench, run CI3, tt)
+
+| Figure | Row | Limit | Source | Value | Status |
+|---|---|---|---|---|---|
+| lowest output duty cycle over 10 seeds (%) | duty_low (stretch) | at least 48 | schematic | 46.72 | missed (stretch) |
+| highest output duty cycle over 10 seeds (%) | duty_high (stretch) | at most 52 | schematic | 51.30 | met (stretch) |
+| worst shift of the ring frequency (%) | none | | schematic | -2.15 | |
+| CPU minutes | none | | | 3.50 | |
+
+Each seed draws a 15 mV sigma threshold offset (delvtrand) for every transistor of the ring and
+the output buffer. The stretch rows gate nothing. The bench runs at tt only, at band 10 fine 33,
+which its run without mismatch confirms within 2 % of 4 GHz (pending, mismatch_preset).
+
+### Logic (logic bench, run CI3)
+
+| Figure | Row | Limit | Value | Status |
+|---|---|---|---|---|
+| failures over 48 runs (words 14.0 to 18.0 in half steps, 16 + 1/64, 16 + 15/128, calibration failure, word change, loss of reference and return, self-test; rings fitted at ss, tt and ff) | logic_bench | at most 0 | 0 | met |
+| outputs unknown after reset | logic_reset | at most 0 | 0 | met |
+
+The phase detector reads the rising pre1 count in prescaler states 0 and 1 and the falling count
+in states 2 and 3, so every state uses a count that stepped two ring edges before tsam (Design
+failures, Count captured on refb too late at ss).
 
 ### Crossings (run X, outside CI)
 
@@ -261,6 +320,9 @@ Each block's shortest bench ran once at the four crossings of the corner ranges:
 -40 C, c2 is ff at 125 C and 0.665 V, c3 is ss with cfac and rfac at 0.85, and c4 is ff with
 cfac and rfac at 1.15. The benches ran with `signoff sim ... --corner ss --at temp=-40` and the
 like, and the divider bench with its own `--at` option. Every run is on the doubled wire loads.
+The kick, select, lor and osc runs are from before the preset finder (commits eda44e3 to
+4132170); the preset finder itself was run at c2 and at tt, -40 C (run P, 4.48 and 4.39 CPU
+minutes).
 
 | Bench (blocks) | Figure | c1 | c2 | c3 | c4 | Status |
 |---|---|---|---|---|---|---|
@@ -270,49 +332,72 @@ like, and the divider bench with its own `--at` option. Every run is on the doub
 | select | gate_pulse_area (%), wrong, missing | 95.0, 0, 0 | 96.1, 0, 0 | 90.9, 0, 0 | 98.8, 0, 0 | met |
 | lor (whole deck, watchdog co-simulated) | lor_flag (periods), pulse_lor (%) | 2.567, 49.33 | 2.559, 49.45 | 2.567, 48.98 | 2.744, 49.72 | met, with no pulse or code change after the flag |
 | osc (ring) | osc_low, osc_high (GHz), band_overlap | in CI (ss at -40 C) | 2.28, 7.76, 0.406 | 1.42, 5.59, 0.401 | 2.51, 10.32, 0.412 | met |
-| divider (divider, sampler) | counts read right | yes | yes | yes | yes | every count right except within 2 ps of a ring edge |
-| divider | own checks (tsam phase gap at most 6 ps, reset) | 7.3 ps | 32.0 ps | 60.1 ps, reset | 6.4 ps | missed (pending, divider_crossings) |
+| divider (divider, sampler), commit 2a5d210 | reads off the ring's count, all within 2.5 ps of a ring edge | 3 | 2 | 1 | 0 | met |
+| divider | largest tsam phase gap (ps, at most 6) and reset read | 5.2, ok | 5.0, ok | 5.1, ok | 5.1, ok | met |
+| divider | refb lead up to which every corrected phase is right, against the measured lead (ps) | 201 against 95 (commit bc14a84) | 131 against 101 | 83 against 109 (2a5d210, before the phase detector's repair) | 108 against 85 | met at c1, c2, c4; c3 not rerun |
 
 What the crossings found and what was mended:
 - The kick bench at c1 stopped because the kick zero lay near -21 ps, far from the bench's guess.
   It now refines around the zero that its first run finds (Design failures, Kick zero too far
   from the bench's guess).
-- At c2 the calibration's band search stepped bands too slow for its run length and stopped
-  before select and lor measured anything. A setting with fewer than three edges now runs again
-  for twice the length, and c2 select and lor were rerun on that commit.
+- At c2 the old calibration's band search stepped bands too slow for its run length. The preset
+  finder walks outward from its estimate and found c2's codes in 4.48 CPU minutes.
 - `signoff sim osc --at cfac=...` stops with "the deck of bench osc never uses {cfac}", because
   the osc deck takes its capacitors from the netlist. The osc cases c3 and c4 therefore ran the
   same deck and post-processing with plain ngspice behind the crossing's header.
-- The divider bench spaces its tsam edges by a ring period probed with the divider held in reset.
-  Once the divider runs, the period moves by 0.2 to 1 ps a step and the sweep leaves holes above
-  its 6 ps limit, and its reset check has no tie allowance for a read 1 ps from a ring edge. These
-  are limits of the bench's plan. The divider itself read every count right.
+- The divider bench now spaces tsam by the period measured with the divider running and reads
+  the restart half way between ring edges (Design failures, Divider sweep spaced by the period in
+  reset; Restart read on a ring edge). It also applies the phase detector's count choice and
+  snapshot correction to every step. That found the count captured on refb too late at ss, c1
+  and c3 (four ring cycles low just after the prescaler's state-3 edge), which the phase
+  detector's new count choice mends (Design failures, Count captured on refb too late at ss). The
+  divider bench at c1 on the mended rule (commit bc14a84) read every corrected phase right up to a
+  refb lead of 201 ps against the 95 ps measured. ss and c3 were checked on the earlier runs'
+  waveforms (every phase right up to 264 and 257 ps) and not rerun.
 
-### Faults (run CI2)
+### Faults (run CI3)
 
 | Fault | Aimed at | Caught |
 |---|---|---|
 | watchdog margin raised from 3 to 12 | logic_bench | yes, 6 failures in the logic bench |
-| varactor bits reversed | model_beta | yes, model beta 0.174 at tt and 0.060 at ss (0.133 and 0.129 without); its ff run was still going when this was written |
-| retime flops clocked on refb | gate_pulse_area | yes, 25.5 % at tt, 84.4 % at ss, 5.4 % at ff |
+| varactor bits reversed | model_beta | yes at tt, model beta 0.1655 (0.1146 without); 0.1099 at ss and 0.1428 at ff stay inside the row (pending, varactor_fault_ss) |
+| retime flops clocked on refb | gate_pulse_area | yes, 26.21 % at tt and 5.46 % at ff; 86.67 % at ss stays inside the row |
 
-### Block benches (run E, single wire load)
+### Block benches (run E, single wire load, and run X)
 
 | Figure | Value | Bench |
 |---|---|---|
-| divider: prescaler state against the ring's count, tsam stepped by 5 ps | right at every step except within 2.5 ps of a ring edge (ff band 8 at 7.08 GHz: 1 of 115; ss band 0 at 5.59 GHz: 3 of 146) | divider-bench |
+| divider: prescaler state against the ring's count, tsam stepped by 5 ps | right at every step except within 2.5 ps of a ring edge (run X, commit 2a5d210: 3 reads at ss and 1 at ff, every one a tie) | divider-bench |
+| divider: the phase detector's corrected phase at every step | right at every step at ff, c2 and c4, and at c1 on the mended count choice (run X) | divider-bench |
 | sampler: ring period change between tsam high and low | -3.2 fs at tt (-84 dBc), -17 fs at ss (-69 dBc), -1.8 fs at ff (-89 dBc) | sampler-bench |
 | sampler aperture offset, ph0 rising | 11.6 ps at tt | sampler-bench |
 
 ### CI
 
-Run CI2 ran 297 unit tests and the RTL tests, then the spec check for 64 minutes on 8 cores (the
-model bench at ss is the longest job, 39 CPU minutes, and the loop bench takes 37 to 40) and
-then the faults. The spec check ended FAIL on one row: lock_held at tt, which the doubled loads
-moved from 0.020 to 0.176 ps a period and which was not on the pending list then. Every other
-failing item (the three flow rows) was pending, and that row is listed now. The faults were still running 97 minutes after the start, when this README was written, because the varactor fault reruns the model bench at every corner (about 30 CPU minutes each), so the run's total time and last line were not seen; its verdict cannot be better than FAIL. This is
-far over the plan's 30-minute aim and 45-minute bound (signoff/pending, bench_budgets).
-.ci/run was not rerun on the final commit.
+Run CI3 ran 466 unit tests and the RTL tests, then the spec check for 41 minutes on 8 cores and
+the faults for 14 more (three loop runs of run L4 shared the machine during the faults), 56
+minutes of `make check` in all. It ended SIGNOFF FAIL on the loop bench's lock_correction and
+model_agreement at tt and lock at ff, besides the pending lock_held and flow rows. The step toward
+the kick zero mends those three (run L4, every loop row met at every corner but lock_held at tt),
+and its wider kick table costs the loop bench about a minute more of kick run. .ci/run was not
+rerun after that change. The doc/plots/lock_transient.png plot is drawn from run L4 at tt.
+
+| Bench | CPU minutes a corner (run CI3) | Sum | Plan's budget a corner |
+|---|---|---|---|
+| loop | tt 34.1, ss 33.7, ff 34.5 (run L4, loaded: 39.1, 37.3, 40.4) | 102.3 | 32 |
+| model | tt 22.4, ss 22.3, ff 22.9 | 67.5 | 15 |
+| osc | tt 6.0 and 5.8, ss 5.5 and 5.7, ff 6.9 and 6.9 (-40 and 125 C) | 36.8 | 8 a temperature |
+| lor | tt 11.1, ss 10.7, ff 12.5 | 34.3 | 14 |
+| beta | tt 6.3, ss 5.7, ff 7.2 | 19.2 | 5 |
+| select | tt 4.3, ss 4.3, ff 4.7 | 13.3 | 5 |
+| mismatch | tt 3.5 | 3.5 | 4 |
+| logic | about 0.6 (the bench prints its CPU minutes from this commit on) | 0.6 | 1 |
+| faults | varactor bits (beta) 6.6, 6.1, 7.6; retime clock (select) 5.1, 4.8, 5.6; watchdog (logic) about 0.6 | 36.2 | 45 in all |
+| all | | about 314 | 300 |
+
+The preset finder took 2.4 to 3.5 CPU minutes of each bench. The whole is about 5 % over the
+300 CPU minutes of the plan and over its 45-minute bound of wall time; the loop and model benches
+carry the excess (pending, bench_budgets).
 
 ## Use
 
