@@ -27,7 +27,7 @@ T_OUT = 1 / F_OUT
 
 # RUNS
 T_STEP_MAX = blocks.T_STEP_MAX
-START_ERROR = 30e-12        # settling run, error at the first injection
+START_ERROR = 30e-12        # settling run, first injection's distance late of the kick zero
 SETTLE_PERIODS = 100        # settling run, fixed in advance
 HELD_PERIODS = 40           # settling run, slope window
 STEP = 30e-12               # transistor run, reference phase step
@@ -241,12 +241,14 @@ def main(env):
     # settling run on the model
     from model.loop_model import lock_error, settling_run, step_run
     params = model_params(measured, vdd)
-    settle = settling_run(run / "model_settle", params, START_ERROR, periods=SETTLE_PERIODS, track=True)
+    # The start is placed from the kick zero, not from the tsam-to-crossing axis: 30 ps on that axis
+    # left the ring 49 ps from the zero at tt, where the kick no longer outweighs the preset's offset.
+    settle = settling_run(run / "model_settle", params, zero + START_ERROR, periods=SETTLE_PERIODS, track=True)
     errors = np.asarray(settle["error"])
     if errors.size < SETTLE_PERIODS:
         raise BenchError(f"settling run gave {errors.size} errors of {SETTLE_PERIODS}")
     write_phase(run / "settle_phase.csv", settle["tsam"], errors)
-    figures.update(model_start_error_ps=abs(errors[0]) * 1e12,
+    figures.update(model_start_error_ps=abs(errors[0] - zero) * 1e12,
                    drift_ps=abs(mean_slope(errors[:SETTLE_PERIODS] * 1e12, HELD_PERIODS)),
                    settled_error_ps=float(np.mean(errors[SETTLE_PERIODS - WINDOW:SETTLE_PERIODS])) * 1e12,
                    cpu_settle_min=settle["cpu_s"] / 60)

@@ -707,5 +707,7 @@ Settling run pushed away from its start at tt
   zero at tt. The kick there is -0.48 ps a period, and the preset left the ring 0.73 MHz fast,
   which adds 0.73 ps a period the other way. Run CI2's preset had left the ring 0.65 MHz slow, so
   the same start pulled in.
-- Fix: not made. Placing the settling run's start from the kick zero, as the whole loop now does,
-  is the repair. lock_held at tt is pending for the sampler's skew in any case.
+- Fix: the settling run now starts 30 ps late of the kick zero that the bench's own kick table
+  gives, as the whole loop does. The model alone, fitted to the kick tables and presets of runs L4
+  (tt) and CI3 (ss, ff), then reads 0.039, 0.012 and 0.004 ps a period at tt, ss and ff, and
+  settles 0.1 to 0.5 ps from the snapshot flip.
