@@ -39,6 +39,10 @@ module loop_logic (
   logic [7:0]  fine;
   logic [3:0]  str;
   logic [7:0]  seld;
+  logic        write;
+  logic        write_on = 1'b0;
+  logic [12:0] codes_written;
+  logic [1:0]  falls = 2'd0;              // falling edges of refb since reset
 
   // PRESETS FROM PLUSARGS
   // +fcw= takes either a real word (16.015625) or the 21-bit integer (1049600).
@@ -57,6 +61,10 @@ module loop_logic (
     if ($value$plusargs("manual=%d", value))  manual = (value != 0);
     if ($value$plusargs("track=%d", value))   track = (value != 0);
     if ($value$plusargs("selftest=%d", value)) selftest = (value != 0);
+    if ($value$plusargs("write_band=%d", value)) begin
+      codes_written = {value[4:0], fine_preset};
+      write_on      = 1'b1;
+    end
     if ($value$plusargs("fcw=%s", text)) begin
       if (text.len() > 0 && $sscanf(text, "%f", word) == 1 && word < 32.0)
         fcw = $rtoi(word * 65536.0 + 0.5);
@@ -70,6 +78,16 @@ module loop_logic (
     #0 boot_n = 1'b1;
   end
 
+  // CODES WRITE
+  // With +write_band, a write is held from the first falling edge of refb after reset to the
+  // second, so the register port, which runs on refb here, takes it on one rising edge. The
+  // handshake then hands it to the reference domain on the third rising edge after that one.
+  always_ff @(negedge refb)
+    if (rst_n && boot_n && write_on && falls != 2'd2)
+      falls <= falls + 2'd1;
+
+  assign write = write_on && (falls == 2'd1);
+
   ricochet_ctrl ctrl (
     .refb            (refb),
     .rst_n           (rst_n && boot_n),
@@ -78,9 +96,9 @@ module loop_logic (
     .spre            ({spre1, spre0}),
     .snap            ({snap7, snap6, snap5, snap4, snap3, snap2, snap1, snap0}),
     .pclk            (refb),
-    .write           (1'b0),
-    .address         (3'd0),
-    .write_data      (21'd0),
+    .write           (write),
+    .address         (3'd3),
+    .write_data      (21'(codes_written)),
     .read_data       (),
     .ctrl_preset     ({1'b0, selftest, manual, 1'b1}),
     .fcw_preset      (fcw),

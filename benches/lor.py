@@ -116,10 +116,7 @@ def lor_run(env, preset, plan):
     text = deck.deck_head(env, f"loss of reference at band {preset.band} fine {preset.fine}")
     text += deck.top_instance()
     text += reference(vdd, plan)
-    logic = deck.cosim(vdd, logic_args(preset), enable_at=ARM_RISE + 0.1e-9)
-    if 'sim_args=["loop_logic.vvp"' not in logic:
-        raise BenchError("the logic instance does not name loop_logic.vvp, so the lor wrapper cannot take its place")
-    text += logic.replace('sim_args=["loop_logic.vvp"', 'sim_args=["lor_logic.vvp"')
+    text += deck.cosim(vdd, logic_args(preset), enable_at=ARM_RISE + 0.1e-9)
     text += deck.ring_kick(vdd, preset.band, preset.fine)
     text += deck.control(wr, vectors, plan["stop"], T_STEP_MAX)
     deck_path.write_text(text)
@@ -194,9 +191,6 @@ def main():
     env = deck.environment()
     run = env["dir"]
     deck.prepare(run)
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/lor_logic.sv"]
-    subprocess.run(["iverilog", "-g2012", "-o", str(run / "lor_logic.vvp"), "-s", "lor_logic"]
-                   + [str(path) for path in sources], check=True)
 
     preset = blocks.find_preset(env, F_OUT, log)
     plan = schedule(preset)

@@ -410,7 +410,7 @@ Loss-of-reference rows that could not fail
   is still in its 16-period wait, so no code of the lor run moves on any edge, held or not.
 - Fix: the lor bench gives one stray edge 3.5 periods after the last injection, after the flag,
   and the reference returns for good 4.25 periods after it, a quarter period off the old grid.
-  Its wrapper (benches/lor_logic.sv) writes the next band through the register port on the first
+  Its logic wrapper (then benches/lor_logic.sv, now the loop wrapper with +write_band) writes the next band through the register port on the first
   injection edge, and the handshake hands the write to the reference domain on the stray edge,
   where the sequencer loads it unless the hold keeps it out. Two planted bugs show that both rows
   can now fail, in Icarus (tests/test_lor_logic.py) and in one lor run each at tt on a copy of

@@ -31,7 +31,7 @@ module lor_logic_bench;
   logic refb = 0, rst_n = 1, enable = 0, pre1 = 0;
   logic {", ".join(OUTPUTS)};
 
-  lor_logic dut (
+  loop_logic dut (
 {ports}
   );
 
@@ -70,7 +70,7 @@ def run_bench(tmp_path, patch=None):
     bench.write_text(bench_text())
     image = tmp_path / "bench.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "lor_logic_bench"]
-                   + [str(path) for path in sources] + [str(ROOT / "benches/lor_logic.sv"), str(bench)],
+                   + [str(path) for path in sources] + [str(ROOT / "benches/loop_logic.sv"), str(bench)],
                    check=True)
     output = subprocess.run(["vvp", "-n", str(image), "+band=9", "+fine=181", "+str=3", "+manual=1",
                              "+track=1", "+pointer=0", "+fcw=1048576", "+write_band=10"],
