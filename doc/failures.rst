@@ -635,6 +635,25 @@ Step removed too slowly at word 14
 - Fix: not made. Band 12 needs a higher code in rtl/strength_table.sv, to be chosen from kick
   runs at band 12 and then a loop run at word 14.
 
+Step removed too slowly at word 18
+----------------------------------
+
+- Symptom: the loop bench at tt and word 18.0, outside sign-off (run W18, commit 49cc7be), read
+  five wrong corrections of five, beta -0.026 from successive changes, a grid error of 5.33 ps
+  and model agreement 17.1 %. After the 30 ps step (from -19.5 to +9.7 ps) the error fell by 1.09
+  to 1.27 ps every period and was still 8.3 ps above the settled error when the run ended. Count
+  (0 errors) and start error (29.2 ps) were right.
+- Cause: at 4.5 GHz the preset lands on band 7, where the strength table gives code 5. The kick
+  there peaks at -1.21 ps (at 0 ps on the tsam axis) against -1.56 ps at word 16, so 25 ps from
+  the zero it is saturated and each correction removes about 4 % of the error, under the 5 % that
+  lock_correction asks. Successive changes of a saturated kick are nearly equal, so the beta
+  estimate from them reads near zero, and the model fitted to the nine-offset table follows the
+  saturated part less closely than at word 16.
+- Fix: not made. Band 7 needs a higher code in rtl/strength_table.sv, as band 12 does at word 14,
+  to be chosen from kick runs at band 7 and then a loop run at word 18. Until then the datasheet
+  may not take lock_correction, beta or the model's step response at words 14 and 18 from the
+  model.
+
 Whole loop started 15 ps off its placed error
 ---------------------------------------------
 
