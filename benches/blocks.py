@@ -170,17 +170,18 @@ SUPPLY_EXPONENT = 1.3         # ring frequency against its supply, from the osc 
 SEARCH_FINE = (0, FINE_MID, 255)
 SEARCH_DWELL = 0.6e-9         # measured part of a setting, two crossings down to 3.3 GHz
 SETTLE_ON = 0.2e-9            # after a change that only turns bits on
-SETTLE_OFF = 1.5e-9           # an off plate charges to vdd through its pull-up
-SETTLE_COARSE = 0.8e-9        # the same, before a band that only picks the band and its neighbours
-# The ring reads up to 5 MHz slow in the first nanosecond after the start (ss, band 2) and still
-# about 1 MHz slow at 3 ns, so the fine codes are measured from this time on.
-WARM_UP = 3.3e-9
+SETTLE_OFF = 0.75e-9          # an off plate charges to vdd through its pull-up
+SETTLE_COARSE = 0.6e-9        # the same, before a band that only picks the band and its neighbours
+# The ring reads up to 5 MHz slow in the first nanosecond after the start (ss, band 2) and then
+# creeps up by 0.3 to 0.4 MHz a nanosecond, so the fine codes are measured from this time on.
+WARM_UP = 2.5e-9
 CODE_EDGE = 10e-12
 SEARCH_TAIL = 50e-12
 SEARCH_WALKS = 4
 # The sampler loads the ring more while tsam is high, so the ring runs slower with the reference
-# running than in the stepped run (about 1 MHz near 4 GHz in the preset runs at tt, ss and ff).
-RUNNING_SHIFT = -2.5e-4
+# running than in the stepped run. At the codes found, the timing runs read 0.57, 0.84 and 0.37 MHz
+# below the stepped run's profile at tt, ss and ff.
+RUNNING_SHIFT = -1.5e-4
 
 
 def corner_vdd(corner):
@@ -242,8 +243,9 @@ def search_order(settings, profiles=()):
     return list(min(permutations(settings), key=lambda order: search_schedule(order, profiles)[-1][2]))
 
 
-def search_schedule(order, profiles=(), dwell=SEARCH_DWELL):
+def search_schedule(order, profiles=(), dwell=None):
     """(start, measured from, end, band, fine) of each setting of one stepped run."""
+    dwell = SEARCH_DWELL if dwell is None else dwell
     rows = []
     time = 0.0
     previous = None

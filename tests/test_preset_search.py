@@ -31,7 +31,7 @@ def test_first_run_settles_long_only_on_the_guessed_band(guess):
     profile = [row for row in rows if row[3] == guess]
     assert [row[4] for row in profile] == list(blocks.SEARCH_FINE)
     assert min(row[1] for row in profile) >= blocks.WARM_UP - 1e-15
-    assert rows[-1][2] <= 6.1e-9 + 1e-15
+    assert rows[-1][2] <= 5.1e-9 + 1e-15
 
 
 def test_bands_at_the_ends_of_the_range():
