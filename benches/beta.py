@@ -27,11 +27,6 @@ ZERO_GUESS = {"tt": -19e-12, "ss": -16e-12, "ff": -12e-12}
 # 16 ps to either side.
 AIMS_PS = [-3, 3, -9, 9, -16, 16]
 ZERO_FIT = kick.ZERO_FIT
-# The quiet step still settles after the start with a time constant of about 1 ns (ss read -0.52,
-# -0.24 and +0.05 ps at 0.8, 1.55 and 4.6 ns), so two quiet edges go before the measured ones, as
-# in the kick bench's pilot, and are left out.
-SETTLE_EDGES = [kick.FIRST_EDGE, kick.FIRST_EDGE + kick.SPACING, kick.FIRST_EDGE + 2 * kick.SPACING]
-KICK_FIRST = SETTLE_EDGES[-1] + kick.SPACING   # first measured edge
 
 # MODEL STEP
 MODEL_STEPS = [8e-12, -8e-12]   # the kick is steeper on its early side, so both are averaged
@@ -45,26 +40,6 @@ def log(text):
 
 
 # KICK FROM THE PRESET
-
-def start_from_preset(preset):
-    """Stand-in for the kick bench's pilot, taken from the preset's timing run.
-
-    The kick deck starts from the same ring state as the timing run, so its crossings are
-    predicted from the timing run's and its f_ring, which saves the pilot's three nanoseconds.
-    """
-    period = 1 / preset.f_ring
-    ring = np.asarray(preset.ring, dtype=float)
-    settled = ring[ring >= blocks.FIRST_SETTLE]
-    if settled.size == 0:
-        raise BenchError("the preset timing run has no ring crossing after the start-up")
-    cycles = int(round(kick.SPACING / period))
-    # kick_run adds whole periods to this crossing until the first edge lands after KICK_FIRST
-    target = KICK_FIRST + preset.tsam_delay - (cycles + 2) * period
-    anchor = settled[0] + period * np.floor((target - settled[0]) / period)
-    return {"period": period, "cycles": cycles, "delay": preset.tsam_delay,
-            "refb_tsam": preset.tsam_delay - preset.refb_delay, "last": (np.nan, anchor),
-            "rises": list(SETTLE_EDGES)}
-
 
 def slope_near(errors, kicks, fit):
     """Kick zero and slope within fit of the zero, or over the pair either side of it when too
@@ -98,7 +73,7 @@ def kick_table(errors, kicks):
 
 def measure_kick(env, preset, aims_s, tag="beta_kick"):
     """One kick run at the preset strength, placed from the preset's timing run."""
-    start = start_from_preset(preset)
+    start = kick.start_from_preset(preset)
     plan = kick.Plan([(aim, preset.strength, True) for aim in aims_s])
     result, cpu = kick.kick_run(env, preset.band, preset.fine, plan, start, tag=tag)
     enabled = result["enabled"]

@@ -26,6 +26,13 @@ QUIET_FIRST = 0.8e-9
 QUIET_EDGES = 2              # injection off, gives the period and the refb-to-tsam delay
 QUIET_EVERY = 4              # every fourth edge of a kick run has injection off
 CODE_EDGE = 10e-12
+# The loop and beta benches take their kick tables at two ring periods an edge. The reference stays
+# high until the injection window has closed, and the sampler's precharge at the tsam fall, which
+# moves the ring, must come before the next edge's phase-before crossing, T - e - SHORT_HIGH after
+# it. An edge aimed late of the tsam edge (e above LATE_EDGE) is followed three periods later.
+SHORT_SPACING = 0.5e-9
+SHORT_HIGH = 0.2e-9
+LATE_EDGE = 0.0
 
 # PLAN
 ZERO_GUESS = -13e-12         # kick zero against the tsam edge, about the sampler's aperture delay
@@ -39,6 +46,7 @@ CODE0 = 2e-12                # code 0 points, which also place the sampler's dec
 QUIET_SPREAD = 8e-12         # quiet edges either side of the sampler's decision
 BETA_GUESS = 0.13            # only places the pulses
 SPAN_GUESS = 20e-12          # the placing model saturates the kick beyond this
+LANDING = 3e-12              # first edge of a kick run placed from the preset
 
 
 class Plan:
@@ -62,7 +70,7 @@ class Plan:
 
 # DECK
 
-def code_sources(vdd, band, fine, rises, codes, enables, t_stop):
+def code_sources(vdd, band, fine, rises, codes, enables, t_stop, spacing=SPACING):
     """Complemented code inputs; strength and inj_en step half-way between reference edges."""
     lines = ["* CODES"]
     for name, value, width in (("band_b", band, 5), ("fine_b", fine, 8)):
@@ -73,7 +81,7 @@ def code_sources(vdd, band, fine, rises, codes, enables, t_stop):
         points = [(0.0, levels[0])]
         for rise, level in zip(rises[1:], levels[1:]):
             if level != points[-1][1]:
-                change = rise - SPACING / 2
+                change = rise - spacing / 2
                 points += [(change, points[-1][1]), (change + CODE_EDGE, level)]
         points.append((t_stop, points[-1][1]))
         pwl = " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
@@ -88,13 +96,13 @@ def code_sources(vdd, band, fine, rises, codes, enables, t_stop):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(env, band, fine, rises, codes, enables, t_stop, tag):
+def run_deck(env, band, fine, rises, codes, enables, t_stop, tag, spacing=SPACING, high=REF_HIGH):
     run = env["dir"]
     vdd = env["vdd"]
     text = deck.deck_head(env, f"injection kick, band {band} fine {fine}")
     text += deck.top_instance()
-    text += deck.reference(vdd, rises, t_stop, high=REF_HIGH)
-    text += code_sources(vdd, band, fine, rises, codes, enables, t_stop)
+    text += deck.reference(vdd, rises, t_stop, high=high)
+    text += code_sources(vdd, band, fine, rises, codes, enables, t_stop, spacing)
     text += deck.ring_kick(vdd, band, fine)
     vectors = [f"v(xtop.ph{POINTER})", f"v(xtop.ph{POINTER + 4})", "v(tsam)", f"v(snap{POINTER})",
                f"v(xtop.ig{POINTER})", "v(xtop.xinjgen.b1)", "v(xtop.xinjgen.b4)", "v(refb)"]
@@ -244,12 +252,8 @@ def frequency_shift(kicks, f_ring):
 
 # RUNS
 
-def pilot(env, band, fine):
-    """Quiet reference edges only: the ring period with the reference running and the refb-to-tsam delay."""
-    vdd = env["vdd"]
-    rises = [FIRST_EDGE] + [QUIET_FIRST + SPACING * i for i in range(QUIET_EDGES)]
-    t_stop = rises[-1] + SPACING
-    wave, cpu = run_deck(env, band, fine, rises, [0] * len(rises), [False] * len(rises), t_stop, "pilot")
+def quiet_start(wave, vdd, rises):
+    """Period, delay and last phase of the quiet edges rises[1:], as a kick run is placed from."""
     ring, tsam = edge_times(wave, vdd)
     table = pulse_table(ring, tsam, rises[1:], lambda index: 0)
     steps = np.diff(table[:, 1])
@@ -260,22 +264,60 @@ def pilot(env, band, fine):
     refb = crossings(wave["time"], wave["v(refb)"], vdd / 2, "rise")
     refb_tsam = float(np.mean([sample - refb[refb < sample][-1] for sample in table[:, 2]]))
     return {"period": period, "cycles": cycles, "delay": delay, "refb_tsam": refb_tsam, "last": table[-1],
-            "rises": rises, "t_stop": t_stop}, cpu
+            "rises": list(rises)}
 
 
-def kick_run(env, band, fine, plan, start, tag="kicked"):
-    """Runs the pilot's quiet edges and then one edge for each plan point, placed by prediction."""
-    vdd = env["vdd"]
+def pilot(env, band, fine):
+    """Quiet reference edges only: the ring period with the reference running and the refb-to-tsam delay."""
+    rises = [FIRST_EDGE] + [QUIET_FIRST + SPACING * i for i in range(QUIET_EDGES)]
+    t_stop = rises[-1] + SPACING
+    wave, cpu = run_deck(env, band, fine, rises, [0] * len(rises), [False] * len(rises), t_stop, "pilot")
+    return dict(quiet_start(wave, env["vdd"], rises), t_stop=t_stop), cpu
+
+
+# The kick deck starts from the same ring state as the preset's timing run, so a kick run can be
+# placed from that run's crossings in place of a pilot. The quiet step still settles after the
+# start with a time constant of about 1 ns (ss read -0.52, -0.24 and +0.05 ps at 0.8, 1.55 and
+# 4.6 ns), so the pilot's quiet edges still open the run and are left out of the table.
+SETTLE_EDGES = [FIRST_EDGE] + [QUIET_FIRST + SPACING * i for i in range(QUIET_EDGES)]
+KICK_FIRST = SETTLE_EDGES[-1] + SPACING      # first plan edge
+
+
+def start_from_preset(preset):
+    """Stand-in for the pilot, taken from the preset's timing run and its f_ring."""
+    period = 1 / preset.f_ring
+    ring = np.asarray(preset.ring, dtype=float)
+    settled = ring[ring >= blocks.FIRST_SETTLE]
+    if settled.size == 0:
+        raise BenchError("the preset timing run has no ring crossing after the start-up")
+    cycles = int(round(SPACING / period))
+    # kick_run adds whole periods to this crossing until the first edge lands after KICK_FIRST
+    target = KICK_FIRST + preset.tsam_delay - (cycles + 2) * period
+    anchor = settled[0] + period * np.floor((target - settled[0]) / period)
+    return {"period": period, "cycles": cycles, "delay": preset.tsam_delay,
+            "refb_tsam": preset.tsam_delay - preset.refb_delay, "last": (np.nan, anchor),
+            "rises": list(SETTLE_EDGES)}
+
+
+def place(plan, start, short=False):
+    """Reference edges, strength codes and enables of a kick run: the start's quiet edges, then one
+    edge for each plan point, placed by predicting the ring's crossings."""
     period, cycles, delay = start["period"], start["cycles"], start["delay"]
+    spacing = SHORT_SPACING if short else SPACING
+    if short:
+        cycles = int(round(SHORT_SPACING / period))
     rises = list(start["rises"])
     codes = [0] * len(rises)
     enables = [False] * len(rises)
     # next crossing after the pilot's last tsam, one period after its phase-before crossing
     crossing = start["last"][1] + period
     last_rise = rises[-1]
+    late = False
     for aim, code, enable in plan.points:
-        last_rise += SPACING
-        crossing += cycles * period
+        turns = cycles + 1 if short and late else cycles
+        last_rise += spacing * turns / cycles
+        crossing += turns * period
+        late = aim > LATE_EDGE
         while crossing - aim - delay < last_rise - period / 2:
             crossing += period
         rise = crossing + aim - delay
@@ -286,15 +328,33 @@ def kick_run(env, band, fine, plan, start, tag="kicked"):
         if enable and code:
             # a restoring kick moves the crossing toward the tsam edge
             crossing += BETA_GUESS * SPAN_GUESS * np.tanh((aim - ZERO_GUESS) / SPAN_GUESS)
-    t_stop = rises[-1] + SPACING
-    wave, cpu = run_deck(env, band, fine, rises, codes, enables, t_stop, tag)
+    return rises, codes, enables
+
+
+def kick_run(env, band, fine, plan, start, tag="kicked", remeasure=False, short=False):
+    """Runs the pilot's quiet edges and then one edge for each plan point, placed by prediction.
+
+    With remeasure, the period and the refb-to-tsam delay are read again from the run's own
+    quiet edges at its start, as the pilot reads them, and the prediction only places the edges.
+    With short, the plan's edges follow at SHORT_SPACING.
+    """
+    vdd = env["vdd"]
+    period, delay = start["period"], start["delay"]
+    spacing, high = (SHORT_SPACING, SHORT_HIGH) if short else (SPACING, REF_HIGH)
+    rises, codes, enables = place(plan, start, short)
+    t_stop = rises[-1] + spacing
+    wave, cpu = run_deck(env, band, fine, rises, codes, enables, t_stop, tag, spacing, high)
+    if remeasure:
+        start = quiet_start(wave, vdd, start["rises"])
+        period = start["period"]
     ring, tsam = edge_times(wave, vdd)
     t = wave["time"]
     snap_wave = wave[f"v(snap{POINTER})"]
 
     def snap_at(index):
         # read just before the next edge, because a decision near the crossing regenerates slowly
-        when = rises[1 + index] + SPACING - 0.05e-9
+        edge = 1 + index
+        when = (rises[edge + 1] if short and edge + 1 < len(rises) else rises[edge] + spacing) - 0.05e-9
         return float(snap_wave[min(np.searchsorted(t, when), t.size - 1)] > vdd / 2)
 
     # the pilot's edges are left out, because the ring is still starting then
@@ -312,13 +372,41 @@ def kick_run(env, band, fine, plan, start, tag="kicked"):
             "window": float(np.mean(windows)), "refb_tsam": start["refb_tsam"], "delay": delay, "period": period, "t_stop": t_stop}, cpu
 
 
-def kick_at(env, band, fine, strength, offsets_s):
+def first_landing(errors, plan):
+    """Distance of the first plan edge, which no kick has moved yet, from its aim."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or len(plan.points) == 0:
+        raise MeasureError("no plan edge to check the placing on")
+    if not np.isfinite(errors[0]):
+        raise MeasureError("the first plan edge has no error")
+    return abs(float(errors[0]) - plan.points[0][0])
+
+
+def kick_at(env, band, fine, strength, offsets_s, preset=None):
     """Kick (s) at each phase error e (s), the delay from a refb edge to tsam, and the e at which
-    the snapshot flips."""
+    the snapshot flips.
+
+    Without a preset, a pilot places one kick run at three periods an edge. Given the preset found
+    at these codes, the run is placed from its timing run at SHORT_SPACING and needs no pilot. A
+    preset from another deck (the co-simulated logic) can start the ring elsewhere, so a run whose
+    first edge lands farther than LANDING from its aim is run again after a pilot.
+    """
     deck.prepare(env["dir"], logic=False)
-    start, _ = pilot(env, band, fine)
     plan = Plan([(offset, strength, True) for offset in offsets_s])
-    result, _ = kick_run(env, band, fine, plan, start, tag=f"kick_at_{strength}")
+    result = None
+    if preset is not None:
+        if (preset.band, preset.fine) != (band, fine):
+            raise BenchError(f"preset at band {preset.band} fine {preset.fine}, kick asked at band {band} fine {fine}")
+        result, _ = kick_run(env, band, fine, plan, start_from_preset(preset), tag=f"kick_at_{strength}",
+                             remeasure=True, short=True)
+        off = first_landing(result["errors"], plan)
+        if off > LANDING:
+            print(f"first kick edge landed {off * 1e12:.1f} ps from its aim, placed again from a pilot", flush=True)
+            start, _ = pilot(env, band, fine)
+            result, _ = kick_run(env, band, fine, plan, start, tag=f"kick_at_{strength}", short=True)
+    else:
+        start, _ = pilot(env, band, fine)
+        result, _ = kick_run(env, band, fine, plan, start, tag=f"kick_at_{strength}")
     # edges land within a few ps of their aim, so the measured curve is read at the offsets asked for
     kicked = result["enabled"]
     order = np.argsort(result["errors"][kicked])

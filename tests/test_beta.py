@@ -4,9 +4,10 @@ import numpy as np
 import pytest
 
 from benches import kick
-from benches.beta import KICK_FIRST, kick_table, model_step_beta, slope_near, start_from_preset
+from benches.beta import kick_table, model_step_beta, slope_near
 from benches.blocks import Preset
 from benches.deck import BenchError
+from benches.kick import KICK_FIRST, start_from_preset
 from model.loop_model import Params
 from tools.measure_error import MeasureError
 
