@@ -75,7 +75,7 @@ def measure_kick(env, preset, aims_s, tag="beta_kick"):
     """One kick run at the preset strength, placed from the preset's timing run."""
     start = kick.start_from_preset(preset)
     plan = kick.Plan([(aim, preset.strength, True) for aim in aims_s])
-    result, cpu = kick.kick_run(env, preset.band, preset.fine, plan, start, tag=tag)
+    result, cpu = kick.kick_run(env, preset.band, preset.fine, plan, start, tag=tag, short=True)
     enabled = result["enabled"]
     errors, kicks = kick_table(result["errors"][enabled], result["kicks"][enabled])
     zero, slope = slope_near(errors, kicks, ZERO_FIT)
