@@ -26,7 +26,7 @@ QUIET_FIRST = 0.8e-9
 QUIET_EDGES = 2              # injection off, gives the period and the refb-to-tsam delay
 QUIET_EVERY = 4              # every fourth edge of a kick run has injection off
 CODE_EDGE = 10e-12
-# The loop and beta benches take their kick tables at two ring periods an edge. The reference stays
+# The beta bench takes its kick table at two ring periods an edge. The reference stays
 # high until the injection window has closed, and the sampler's precharge at the tsam fall, which
 # moves the ring, must come before the next edge's phase-before crossing, T - e - SHORT_HIGH after
 # it. An edge aimed late of the tsam edge (e above LATE_EDGE) is followed three periods later.
@@ -46,7 +46,6 @@ CODE0 = 2e-12                # code 0 points, which also place the sampler's dec
 QUIET_SPREAD = 8e-12         # quiet edges either side of the sampler's decision
 BETA_GUESS = 0.13            # only places the pulses
 SPAN_GUESS = 20e-12          # the placing model saturates the kick beyond this
-LANDING = 3e-12              # first edge of a kick run placed from the preset
 
 
 class Plan:
@@ -252,8 +251,12 @@ def frequency_shift(kicks, f_ring):
 
 # RUNS
 
-def quiet_start(wave, vdd, rises):
-    """Period, delay and last phase of the quiet edges rises[1:], as a kick run is placed from."""
+def pilot(env, band, fine):
+    """Quiet reference edges only: the ring period with the reference running and the refb-to-tsam delay."""
+    vdd = env["vdd"]
+    rises = [FIRST_EDGE] + [QUIET_FIRST + SPACING * i for i in range(QUIET_EDGES)]
+    t_stop = rises[-1] + SPACING
+    wave, cpu = run_deck(env, band, fine, rises, [0] * len(rises), [False] * len(rises), t_stop, "pilot")
     ring, tsam = edge_times(wave, vdd)
     table = pulse_table(ring, tsam, rises[1:], lambda index: 0)
     steps = np.diff(table[:, 1])
@@ -264,15 +267,7 @@ def quiet_start(wave, vdd, rises):
     refb = crossings(wave["time"], wave["v(refb)"], vdd / 2, "rise")
     refb_tsam = float(np.mean([sample - refb[refb < sample][-1] for sample in table[:, 2]]))
     return {"period": period, "cycles": cycles, "delay": delay, "refb_tsam": refb_tsam, "last": table[-1],
-            "rises": list(rises)}
-
-
-def pilot(env, band, fine):
-    """Quiet reference edges only: the ring period with the reference running and the refb-to-tsam delay."""
-    rises = [FIRST_EDGE] + [QUIET_FIRST + SPACING * i for i in range(QUIET_EDGES)]
-    t_stop = rises[-1] + SPACING
-    wave, cpu = run_deck(env, band, fine, rises, [0] * len(rises), [False] * len(rises), t_stop, "pilot")
-    return dict(quiet_start(wave, env["vdd"], rises), t_stop=t_stop), cpu
+            "rises": rises, "t_stop": t_stop}, cpu
 
 
 # The kick deck starts from the same ring state as the preset's timing run, so a kick run can be
@@ -331,22 +326,15 @@ def place(plan, start, short=False):
     return rises, codes, enables
 
 
-def kick_run(env, band, fine, plan, start, tag="kicked", remeasure=False, short=False):
+def kick_run(env, band, fine, plan, start, tag="kicked", short=False):
     """Runs the pilot's quiet edges and then one edge for each plan point, placed by prediction.
-
-    With remeasure, the period and the refb-to-tsam delay are read again from the run's own
-    quiet edges at its start, as the pilot reads them, and the prediction only places the edges.
-    With short, the plan's edges follow at SHORT_SPACING.
-    """
+    With short, the plan's edges follow at SHORT_SPACING."""
     vdd = env["vdd"]
     period, delay = start["period"], start["delay"]
     spacing, high = (SHORT_SPACING, SHORT_HIGH) if short else (SPACING, REF_HIGH)
     rises, codes, enables = place(plan, start, short)
     t_stop = rises[-1] + spacing
     wave, cpu = run_deck(env, band, fine, rises, codes, enables, t_stop, tag, spacing, high)
-    if remeasure:
-        start = quiet_start(wave, vdd, start["rises"])
-        period = start["period"]
     ring, tsam = edge_times(wave, vdd)
     t = wave["time"]
     snap_wave = wave[f"v(snap{POINTER})"]
@@ -372,41 +360,13 @@ def kick_run(env, band, fine, plan, start, tag="kicked", remeasure=False, short=
             "window": float(np.mean(windows)), "refb_tsam": start["refb_tsam"], "delay": delay, "period": period, "t_stop": t_stop}, cpu
 
 
-def first_landing(errors, plan):
-    """Distance of the first plan edge, which no kick has moved yet, from its aim."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.size == 0 or len(plan.points) == 0:
-        raise MeasureError("no plan edge to check the placing on")
-    if not np.isfinite(errors[0]):
-        raise MeasureError("the first plan edge has no error")
-    return abs(float(errors[0]) - plan.points[0][0])
-
-
-def kick_at(env, band, fine, strength, offsets_s, preset=None):
+def kick_at(env, band, fine, strength, offsets_s):
     """Kick (s) at each phase error e (s), the delay from a refb edge to tsam, and the e at which
-    the snapshot flips.
-
-    Without a preset, a pilot places one kick run at three periods an edge. Given the preset found
-    at these codes, the run is placed from its timing run at SHORT_SPACING and needs no pilot. A
-    preset from another deck (the co-simulated logic) can start the ring elsewhere, so a run whose
-    first edge lands farther than LANDING from its aim is run again after a pilot.
-    """
+    the snapshot flips."""
     deck.prepare(env["dir"], logic=False)
+    start, _ = pilot(env, band, fine)
     plan = Plan([(offset, strength, True) for offset in offsets_s])
-    result = None
-    if preset is not None:
-        if (preset.band, preset.fine) != (band, fine):
-            raise BenchError(f"preset at band {preset.band} fine {preset.fine}, kick asked at band {band} fine {fine}")
-        result, _ = kick_run(env, band, fine, plan, start_from_preset(preset), tag=f"kick_at_{strength}",
-                             remeasure=True, short=True)
-        off = first_landing(result["errors"], plan)
-        if off > LANDING:
-            print(f"first kick edge landed {off * 1e12:.1f} ps from its aim, placed again from a pilot", flush=True)
-            start, _ = pilot(env, band, fine)
-            result, _ = kick_run(env, band, fine, plan, start, tag=f"kick_at_{strength}", short=True)
-    else:
-        start, _ = pilot(env, band, fine)
-        result, _ = kick_run(env, band, fine, plan, start, tag=f"kick_at_{strength}")
+    result, _ = kick_run(env, band, fine, plan, start, tag=f"kick_at_{strength}")
     # edges land within a few ps of their aim, so the measured curve is read at the offsets asked for
     kicked = result["enabled"]
     order = np.argsort(result["errors"][kicked])

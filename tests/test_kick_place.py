@@ -2,7 +2,6 @@ import numpy as np
 import pytest
 
 from benches import kick
-from tools.measure_error import MeasureError
 
 PERIOD = 250e-12
 DELAY = 120e-12
@@ -49,15 +48,3 @@ def test_restoring_kick_is_predicted_into_the_next_edge():
     assert moved < 0
     assert np.allclose(crossings_hit(rises, [-30e-12, -13e-12], [2, 2]), [0, moved], atol=1e-18)
     assert codes[3:] == [3, 0] and enables[3:] == [True, False]
-
-
-def test_first_landing_in_either_direction():
-    plan = quiet_plan([-21e-12, -5e-12])
-    assert kick.first_landing(np.array([-23.5e-12, 0.0]), plan) == pytest.approx(2.5e-12)
-    assert kick.first_landing(np.array([-17e-12, 0.0]), plan) == pytest.approx(4e-12)
-
-
-@pytest.mark.parametrize("errors", [np.array([]), np.array([np.nan, 1e-12])])
-def test_first_landing_without_a_first_edge_fails(errors):
-    with pytest.raises(MeasureError):
-        kick.first_landing(errors, quiet_plan([-21e-12]))
