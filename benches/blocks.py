@@ -243,9 +243,8 @@ def search_order(settings, profiles=()):
     return list(min(permutations(settings), key=lambda order: search_schedule(order, profiles)[-1][2]))
 
 
-def search_schedule(order, profiles=(), dwell=None):
+def search_schedule(order, profiles=(), dwell=SEARCH_DWELL):
     """(start, measured from, end, band, fine) of each setting of one stepped run."""
-    dwell = SEARCH_DWELL if dwell is None else dwell
     rows = []
     time = 0.0
     previous = None

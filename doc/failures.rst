@@ -709,3 +709,40 @@ Settling run pushed away from its start at tt
   the same start pulled in.
 - Fix: not made. Placing the settling run's start from the kick zero, as the whole loop now does,
   is the repair. lock_held at tt is pending for the sampler's skew in any case.
+
+Preset window with one crossing
+-------------------------------
+
+- Symptom: with the stepped search's windows cut from 0.6 to 0.45 ns, the search at ss stopped
+  with one ring edge at band 2 fine 255.
+- Cause: the ring runs at 3.81 GHz there, a period of 263 ps, and a window holds two crossings
+  only when it lasts two periods.
+- Fix: the windows stay at 0.6 ns, two periods at 3.3 GHz. The search was shortened by its
+  settling times instead.
+
+Fine code moved at ff by the earlier profile
+--------------------------------------------
+
+- Symptom: with the fine codes measured from 2.5 ns in place of 3.3 ns, the search at ff
+  estimated fine 86.31, which rounds to 86 and would have confirmed 0.86 MHz fast, where the
+  finder had confirmed 87 at +0.13 MHz.
+- Cause: the ring still creeps up by 0.3 to 0.4 MHz a nanosecond after the start, so the earlier
+  windows read fine 0 0.5 MHz slow and fine 128 0.2 MHz slow. At band 23 a fine code moves the
+  ring by only 0.73 MHz, so the flatter profile moved the estimate by 0.4 of a code.
+- Fix: the running shift was taken again from the timing runs at the codes found, which read
+  0.57, 0.84 and 0.37 MHz below the new profile at tt, ss and ff, and set to -1.5e-4. The
+  estimates are now 181.34, 166.23 and 86.86.
+
+Kick table moved by placing from the preset
+-------------------------------------------
+
+- Symptom: kick_at placed from the preset's timing run at two ring periods an edge, with no
+  pilot, read the kicks at 0 and +15 ps 0.18 and 0.17 ps smaller and the snapshot flip 1.1 ps
+  later than the pilot-placed run at tt, where 0.05 ps and 0.3 ps were allowed.
+- Cause: the timing run's f_ring leaves out the 0.5 ps that each quiet edge and the start-up add
+  to the pilot's period (250.147 against 249.970 ps at tt), so the edges drifted up to 5 ps early
+  of the pilot-placed run's. The kicks at the offsets are interpolated between nine points, and
+  the flip is the middle of a 4 to 5 ps gap between decisions, so both follow where the edges
+  land. Wherever the placed run had a point within 4 ps of a point of the pilot-placed run, the
+  two curves agree within 0.1 ps.
+- Fix: not made. kick_at keeps its pilot and its spacing.
