@@ -746,3 +746,15 @@ Kick table moved by placing from the preset
   land. Wherever the placed run had a point within 4 ps of a point of the pilot-placed run, the
   two curves agree within 0.1 ps.
 - Fix: not made. kick_at keeps its pilot and its spacing.
+
+Beta bench skew moved at ss by the shorter kick spacing
+-------------------------------------------------------
+
+- Symptom: with the beta bench's kick edges two ring periods apart, the tsam skew at ss read
+  +0.45 ps against -0.15 ps at three periods, where model_beta and the transistor beta moved by
+  1.8 % and 3.0 % and tt and ff moved the skew by 0.09 and 0.16 ps.
+- Cause: the edges landed about 0.5 ps later on the error axis (the last decision at 0 from
+  -19.22 to -18.69 ps, the first at 1 from -14.18 to -13.84 ps). The flip is read as the middle
+  of that gap of about 5 ps, so it moved by 0.43 ps, and the kick zero moved by 0.18 ps the
+  other way.
+- Fix: not made. The skew is known only to half the sampler gap (2.4 ps at ss) at either spacing.
