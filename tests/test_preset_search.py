@@ -61,6 +61,13 @@ def test_window_frequencies_use_whole_periods_inside_each_window():
     assert values == pytest.approx([4e9, 5e9])
 
 
+def test_every_window_holds_two_periods_of_a_slow_ring():
+    # a window shorter than two periods can hold a single crossing (ss, band 2 fine 255 at 0.45 ns)
+    assert blocks.SEARCH_DWELL >= 2 / 3.35e9
+    rows = blocks.search_schedule(blocks.search_order(blocks.first_settings(2), {2}), {2})
+    assert min(end - begin for _, begin, end, _, _ in rows) >= 2 / 3.35e9
+
+
 def test_window_with_one_edge_fails():
     with pytest.raises(BenchError, match="does not oscillate"):
         blocks.window_frequencies(np.array([0.5e-9]), [(0.0, 0.3e-9, 1.0e-9, 9, 0)])
