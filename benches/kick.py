@@ -26,6 +26,13 @@ QUIET_FIRST = 0.8e-9
 QUIET_EDGES = 2              # injection off, gives the period and the refb-to-tsam delay
 QUIET_EVERY = 4              # every fourth edge of a kick run has injection off
 CODE_EDGE = 10e-12
+# The beta bench takes its kick table at two ring periods an edge. The reference stays
+# high until the injection window has closed, and the sampler's precharge at the tsam fall, which
+# moves the ring, must come before the next edge's phase-before crossing, T - e - SHORT_HIGH after
+# it. An edge aimed late of the tsam edge (e above LATE_EDGE) is followed three periods later.
+SHORT_SPACING = 0.5e-9
+SHORT_HIGH = 0.2e-9
+LATE_EDGE = 0.0
 
 # PLAN
 ZERO_GUESS = -13e-12         # kick zero against the tsam edge, about the sampler's aperture delay
@@ -62,7 +69,7 @@ class Plan:
 
 # DECK
 
-def code_sources(vdd, band, fine, rises, codes, enables, t_stop):
+def code_sources(vdd, band, fine, rises, codes, enables, t_stop, spacing=SPACING):
     """Complemented code inputs; strength and inj_en step half-way between reference edges."""
     lines = ["* CODES"]
     for name, value, width in (("band_b", band, 5), ("fine_b", fine, 8)):
@@ -73,7 +80,7 @@ def code_sources(vdd, band, fine, rises, codes, enables, t_stop):
         points = [(0.0, levels[0])]
         for rise, level in zip(rises[1:], levels[1:]):
             if level != points[-1][1]:
-                change = rise - SPACING / 2
+                change = rise - spacing / 2
                 points += [(change, points[-1][1]), (change + CODE_EDGE, level)]
         points.append((t_stop, points[-1][1]))
         pwl = " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
@@ -88,13 +95,13 @@ def code_sources(vdd, band, fine, rises, codes, enables, t_stop):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(env, band, fine, rises, codes, enables, t_stop, tag):
+def run_deck(env, band, fine, rises, codes, enables, t_stop, tag, spacing=SPACING, high=REF_HIGH):
     run = env["dir"]
     vdd = env["vdd"]
     text = deck.deck_head(env, f"injection kick, band {band} fine {fine}")
     text += deck.top_instance()
-    text += deck.reference(vdd, rises, t_stop, high=REF_HIGH)
-    text += code_sources(vdd, band, fine, rises, codes, enables, t_stop)
+    text += deck.reference(vdd, rises, t_stop, high=high)
+    text += code_sources(vdd, band, fine, rises, codes, enables, t_stop, spacing)
     text += deck.ring_kick(vdd, band, fine)
     vectors = [f"v(xtop.ph{POINTER})", f"v(xtop.ph{POINTER + 4})", "v(tsam)", f"v(snap{POINTER})",
                f"v(xtop.ig{POINTER})", "v(xtop.xinjgen.b1)", "v(xtop.xinjgen.b4)", "v(refb)"]
@@ -263,19 +270,49 @@ def pilot(env, band, fine):
             "rises": rises, "t_stop": t_stop}, cpu
 
 
-def kick_run(env, band, fine, plan, start, tag="kicked"):
-    """Runs the pilot's quiet edges and then one edge for each plan point, placed by prediction."""
-    vdd = env["vdd"]
+# The kick deck starts from the same ring state as the preset's timing run, so a kick run can be
+# placed from that run's crossings in place of a pilot. The quiet step still settles after the
+# start with a time constant of about 1 ns (ss read -0.52, -0.24 and +0.05 ps at 0.8, 1.55 and
+# 4.6 ns), so the pilot's quiet edges still open the run and are left out of the table.
+SETTLE_EDGES = [FIRST_EDGE] + [QUIET_FIRST + SPACING * i for i in range(QUIET_EDGES)]
+KICK_FIRST = SETTLE_EDGES[-1] + SPACING      # first plan edge
+
+
+def start_from_preset(preset):
+    """Stand-in for the pilot, taken from the preset's timing run and its f_ring."""
+    period = 1 / preset.f_ring
+    ring = np.asarray(preset.ring, dtype=float)
+    settled = ring[ring >= blocks.FIRST_SETTLE]
+    if settled.size == 0:
+        raise BenchError("the preset timing run has no ring crossing after the start-up")
+    cycles = int(round(SPACING / period))
+    # kick_run adds whole periods to this crossing until the first edge lands after KICK_FIRST
+    target = KICK_FIRST + preset.tsam_delay - (cycles + 2) * period
+    anchor = settled[0] + period * np.floor((target - settled[0]) / period)
+    return {"period": period, "cycles": cycles, "delay": preset.tsam_delay,
+            "refb_tsam": preset.tsam_delay - preset.refb_delay, "last": (np.nan, anchor),
+            "rises": list(SETTLE_EDGES)}
+
+
+def place(plan, start, short=False):
+    """Reference edges, strength codes and enables of a kick run: the start's quiet edges, then one
+    edge for each plan point, placed by predicting the ring's crossings."""
     period, cycles, delay = start["period"], start["cycles"], start["delay"]
+    spacing = SHORT_SPACING if short else SPACING
+    if short:
+        cycles = int(round(SHORT_SPACING / period))
     rises = list(start["rises"])
     codes = [0] * len(rises)
     enables = [False] * len(rises)
     # next crossing after the pilot's last tsam, one period after its phase-before crossing
     crossing = start["last"][1] + period
     last_rise = rises[-1]
+    late = False
     for aim, code, enable in plan.points:
-        last_rise += SPACING
-        crossing += cycles * period
+        turns = cycles + 1 if short and late else cycles
+        last_rise += spacing * turns / cycles
+        crossing += turns * period
+        late = aim > LATE_EDGE
         while crossing - aim - delay < last_rise - period / 2:
             crossing += period
         rise = crossing + aim - delay
@@ -286,15 +323,26 @@ def kick_run(env, band, fine, plan, start, tag="kicked"):
         if enable and code:
             # a restoring kick moves the crossing toward the tsam edge
             crossing += BETA_GUESS * SPAN_GUESS * np.tanh((aim - ZERO_GUESS) / SPAN_GUESS)
-    t_stop = rises[-1] + SPACING
-    wave, cpu = run_deck(env, band, fine, rises, codes, enables, t_stop, tag)
+    return rises, codes, enables
+
+
+def kick_run(env, band, fine, plan, start, tag="kicked", short=False):
+    """Runs the pilot's quiet edges and then one edge for each plan point, placed by prediction.
+    With short, the plan's edges follow at SHORT_SPACING."""
+    vdd = env["vdd"]
+    period, delay = start["period"], start["delay"]
+    spacing, high = (SHORT_SPACING, SHORT_HIGH) if short else (SPACING, REF_HIGH)
+    rises, codes, enables = place(plan, start, short)
+    t_stop = rises[-1] + spacing
+    wave, cpu = run_deck(env, band, fine, rises, codes, enables, t_stop, tag, spacing, high)
     ring, tsam = edge_times(wave, vdd)
     t = wave["time"]
     snap_wave = wave[f"v(snap{POINTER})"]
 
     def snap_at(index):
         # read just before the next edge, because a decision near the crossing regenerates slowly
-        when = rises[1 + index] + SPACING - 0.05e-9
+        edge = 1 + index
+        when = (rises[edge + 1] if short and edge + 1 < len(rises) else rises[edge] + spacing) - 0.05e-9
         return float(snap_wave[min(np.searchsorted(t, when), t.size - 1)] > vdd / 2)
 
     # the pilot's edges are left out, because the ring is still starting then

@@ -31,7 +31,7 @@ def test_first_run_settles_long_only_on_the_guessed_band(guess):
     profile = [row for row in rows if row[3] == guess]
     assert [row[4] for row in profile] == list(blocks.SEARCH_FINE)
     assert min(row[1] for row in profile) >= blocks.WARM_UP - 1e-15
-    assert rows[-1][2] <= 6.1e-9 + 1e-15
+    assert rows[-1][2] <= 5.1e-9 + 1e-15
 
 
 def test_bands_at_the_ends_of_the_range():
@@ -59,6 +59,13 @@ def test_window_frequencies_use_whole_periods_inside_each_window():
     second = 1.0e-9 + np.arange(0.1e-9, 1.0e-9, 0.2e-9)
     values = blocks.window_frequencies(np.concatenate([first, second]), rows)
     assert values == pytest.approx([4e9, 5e9])
+
+
+def test_every_window_holds_two_periods_of_a_slow_ring():
+    # a window shorter than two periods can hold a single crossing (ss, band 2 fine 255 at 0.45 ns)
+    assert blocks.SEARCH_DWELL >= 2 / 3.35e9
+    rows = blocks.search_schedule(blocks.search_order(blocks.first_settings(2), {2}), {2})
+    assert min(end - begin for _, begin, end, _, _ in rows) >= 2 / 3.35e9
 
 
 def test_window_with_one_edge_fails():
