@@ -393,7 +393,12 @@ def find_preset(env, f_target, log=print, logic=None):
     that the timing runs take its own deck, because that ring can run 1 MHz away from the static
     codes' (ss, band 2 fine 166).
     """
-    band, fine, gain, cpu, bands = search_codes(env, f_target, log)
+    return confirm_preset(env, f_target, search_codes(env, f_target, log), log, logic)
+
+
+def confirm_preset(env, f_target, searched, log=print, logic=None):
+    """find_preset's timing runs, from what search_codes returned."""
+    band, fine, gain, cpu, bands = searched
     strength = table_strength(env["dir"], band)
     tolerance = preset_tolerance(gain)
     measured = {}

@@ -1,7 +1,6 @@
 """Deck pieces shared by the transistor benches that include the whole top level."""
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -301,15 +300,16 @@ def control(wr_path, vectors, t_stop, t_step_max):
 
 def ngspice(deck_path, log_path, t_stop, wr_path):
     """Runs a deck to its end and returns its waveforms and the CPU seconds it took."""
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # the run's own usage, so that runs in parallel threads of one bench are not counted twice
     with open(log_path, "w") as log_file:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                                stdout=log_file, stderr=subprocess.STDOUT)
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime)
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                                   stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     log = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode}, see {log_path}")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited {process.returncode}, see {log_path}")
     # d_cosim keeps running with dead outputs when the logic image fails to load
     for pattern in (r"\berror\b", r"aborted", r"timestep too small", r"doAnalyses: .*failed",
                     r"unable to open", r"mismatched XSPICE"):

@@ -3,6 +3,7 @@ import argparse
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -37,6 +38,7 @@ WINDOW = 10                 # lock error, spur and power over the last periods
 CORRECTIONS = 5
 AGREEMENT_PERIODS = 20
 EARLIEST_EDGE = 0.4e-9
+KICK_FINE_SPREAD = 1        # fine codes between the kick run and the preset
 KICK_OFFSETS = [x * 1e-12 for x in (-50, -40, -30, -20, -15, -10, 0, 15, 30)]   # dense where the kick crosses zero
 
 
@@ -166,13 +168,29 @@ def child_cpu():
 def block_measurements(env):
     """Preset and kick curve, and the CPU seconds of each."""
     from benches.kick import kick_at
-    # The preset's timing runs take this bench's own deck, so its crossings place the transistor run.
-    preset = blocks.find_preset(env, F_OUT, log, logic=lambda band, fine, strength: logic_args(
-        band, fine, strength, False))
+    searched = blocks.search_codes(env, F_OUT, log)
+    band, fine = searched[0], searched[1]
+    strength = table_strength(env["dir"], band)
+    kick_env = dict(env, dir=env["dir"] / "kick")
 
+    # The kick run, on its own static-code deck, goes alongside the preset's timing runs, which
+    # take this bench's co-simulated deck so that their crossings place the transistor run.
     before = child_cpu()
-    kicks, kick_tsam_delay, flip = kick_at(env, preset.band, preset.fine, preset.strength, KICK_OFFSETS)
-    kick_cpu = child_cpu() - before
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        kick_job = pool.submit(kick_at, kick_env, band, fine, strength, KICK_OFFSETS)
+        preset = blocks.confirm_preset(env, F_OUT, searched, log, logic=lambda band, fine, strength: logic_args(
+            band, fine, strength, False))
+        kicks, kick_tsam_delay, flip = kick_job.result()
+    kick_cpu = child_cpu() - before - (preset.cpu - searched[3])
+    # One fine code moves the ring by 0.06 % at most, which the kick does not see; further off,
+    # the kick runs again at the preset.
+    if abs(preset.fine - fine) > KICK_FINE_SPREAD or preset.strength != strength:
+        log(f"kick run at fine {fine} is {preset.fine - fine:+d} codes off the preset, run again")
+        before = child_cpu()
+        kicks, kick_tsam_delay, flip = kick_at(kick_env, preset.band, preset.fine, preset.strength, KICK_OFFSETS)
+        kick_cpu += child_cpu() - before
+        fine = preset.fine
+    log(f"kick table at band {band} fine {fine} strength {strength}")
     log(f"refb to tsam: {preset.tsam_delay * 1e12:.1f} ps in the timing run, {kick_tsam_delay * 1e12:.1f} ps "
         "in the kick run")
     for offset, kick in zip(KICK_OFFSETS, kicks):
