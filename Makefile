@@ -36,8 +36,16 @@ test: test-py test-rtl
 test-py: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
 
-check: $(PYDEPS) test
-	$(SIGNOFF) run $(CONFIG)
+# The tests run while sign-off starts, and sign-off's log follows them, so that its verdict stays
+# the last line.
+check: $(PYDEPS)
+	@mkdir -p build
+	@$(SIGNOFF) run $(CONFIG) > build/signoff_run.log 2>&1 & signoff_pid=$$!; \
+	status=0; \
+	$(MAKE) --no-print-directory test || status=$$?; \
+	tail --pid=$$signoff_pid -n +1 -f build/signoff_run.log; \
+	wait $$signoff_pid || status=$$?; \
+	exit $$status
 
 # LOOP AT TYPICAL
 loop-tt: $(PYDEPS)
