@@ -21,21 +21,41 @@ BANDS = 32
 FINE_TOP = 255
 
 # SWEEP SCHEDULE
-# Every setting dwells while its code lines settle and then for 1.35 periods of the ring at ss and
-# 125 C, the slowest case. The eight crossing lists of the four pairs lie an eighth of a period
-# apart, so any window longer than 1.25 periods holds two whole periods, and the rest is margin
-# for the period model. The model is fitted to run CI2 at ss and 125 C (5.334 GHz at band 0 and
-# fine 0, 1.099 GHz at band 31 and fine 255, bands overlapping by 0.42), with the band and fine
-# banks adding to the period in proportion to their codes. Faster corners get more periods.
+# The first setting (band 0, fine 0) holds from the cold start for START, then the code lines'
+# settling time and 1.35 periods of the ring at ss and 125 C, so its window is the same at every
+# corner. Every later setting dwells while the code lines that it changes settle and then for
+# WINDOW_PERIODS periods of the period model, scaled by the corner's speed. The eight crossing lists
+# of the four pairs lie an eighth of a period apart, so any window longer than 1.25 periods holds
+# two whole periods, and the rest is margin for the period model. The model is fitted to run CI2 at
+# ss and 125 C (5.334 GHz at band 0 and fine 0, 1.099 GHz at band 31 and fine 255, bands overlapping
+# by 0.42), with the band and fine banks adding to the period in proportion to their codes. Its
+# shape is kept at every corner, because the band 31 to band 0 period ratio is largest near ss (4.85
+# at 125 C and 4.95 at -40 C in run CI3, 3.36 at ff and -40 C).
 START = 1.0e-9               # supply ramp and ring start, added to the first setting
 PERIOD_BAND0 = 0.1875e-9
 PERIOD_PER_BAND = 0.1178     # of the band 0 period, for each band code
 PERIOD_FINE = 0.203          # of the band 0 period, fine 0 to 255
-SETTLE = 0.15e-9             # code lines through 1 kohm, left out of the measurement
-WINDOW_PERIODS = 1.35
+FIRST_SETTLE = 0.15e-9
+FIRST_WINDOW_PERIODS = 1.35
+WINDOW_PERIODS = 1.3
 TAIL = 0.1e-9                # keeps the last window's crossings inside the run
 EDGE = 20e-12
 CODE_SETTLED = 0.1           # of vdd from either rail at the start of a window
+
+# Code line settling after a change, from the middle of its edge. Each line drives its switch gates
+# through 1 kohm and came within 5 % of its rail in 8 to 121 ps at ff and -40 C and ss and 125 C
+# (run CI3's waveforms on commit 49cc7be), longest on band 4.
+SETTLE_BAND = (30e-12, 45e-12, 70e-12, 120e-12, 160e-12)
+SETTLE_FINE = 45e-12
+
+# SPEED PROBE
+# A short cold start at band 0 and fine 0 before the sweep gives the ring period that scales the
+# schedule. The ring oscillates from about 0.25 ns at ss and 125 C and at ff and -40 C, and its
+# plates are still settling there, which makes the probe read slow and the windows longer.
+PROBE_FROM = 0.55e-9
+PROBE_STOP = 1.0e-9
+SCALE_DIGITS = 4             # the scale is rounded in the deck and read back from its log
+SCALE_LIMITS = (0.3, 1.3)
 
 # SUPPLY STEP RUN
 SUPPLY_STEP = 0.02
@@ -71,26 +91,49 @@ def period(band, fine):
     return PERIOD_BAND0 * (1 + PERIOD_PER_BAND * band + PERIOD_FINE * fine / FINE_TOP)
 
 
-def schedule():
-    """(start, end, band, fine) of each setting."""
+def settle(before, after):
+    """Settling time of the code lines that change between two settings."""
+    times = [SETTLE_BAND[bit] for bit in range(5) if (before[0] ^ after[0]) >> bit & 1]
+    if before[1] != after[1]:
+        times.append(SETTLE_FINE)
+    if not times:
+        raise MeasureError(f"settings {before} and {after} are the same")
+    return max(times)
+
+
+def schedule_terms():
+    """(fixed, scaled) parts of each setting's start and end, so that a time is fixed + scaled * scale."""
     rows = []
-    time = 0.0
-    for index, (band, fine) in enumerate(settings()):
-        dwell = round(SETTLE + WINDOW_PERIODS * period(band, fine), 12)
+    fixed, scaled = 0.0, 0.0
+    order = settings()
+    for index, (band, fine) in enumerate(order):
         if index == 0:
-            dwell += START
-        rows.append((time, time + dwell, band, fine))
-        time = round(time + dwell, 12)
+            end = (round(START + FIRST_SETTLE + FIRST_WINDOW_PERIODS * period(band, fine), 12), 0.0)
+        else:
+            end = (round(fixed + settle(order[index - 1], (band, fine)), 12),
+                   scaled + WINDOW_PERIODS * period(band, fine))
+        rows.append(((fixed, scaled), end, band, fine))
+        fixed, scaled = end
     return rows
 
 
-def sweep_stop():
-    return schedule()[-1][1] + TAIL
+def schedule(scale=1.0):
+    """(start, end, band, fine) of each setting at a speed scale (ring period over the model's)."""
+    return [(start[0] + start[1] * scale, end[0] + end[1] * scale, band, fine)
+            for start, end, band, fine in schedule_terms()]
 
 
-def windows():
+def sweep_stop(scale=1.0):
+    return schedule(scale)[-1][1] + TAIL
+
+
+def windows(scale=1.0):
     """Measurement window of each setting, the part of its dwell after the settling time."""
-    return [(end - WINDOW_PERIODS * period(band, fine), end) for _, end, band, fine in schedule()]
+    rows = []
+    for index, (_, end, band, fine) in enumerate(schedule(scale)):
+        length = FIRST_WINDOW_PERIODS * period(band, fine) if index == 0 else WINDOW_PERIODS * period(band, fine) * scale
+        rows.append((end - length, end))
+    return rows
 
 
 def supply_stop():
@@ -99,20 +142,26 @@ def supply_stop():
 
 # DECK TEXT
 
+def time_text(fixed, scaled=0.0):
+    if scaled == 0:
+        return f"{fixed * 1e9:.4f}n"
+    return f"{{{fixed * 1e9:.4f}e-9+{scaled * 1e9:.4f}e-9*time_scale}}"
+
+
 def pwl(points, per_line=6):
-    pairs = [f"{time * 1e9:.4f}n {level}" for time, level in points]
+    pairs = [f"{text} {level}" for text, level in points]
     rows = [" ".join(pairs[i:i + per_line]) for i in range(0, len(pairs), per_line)]
     return "PWL(" + "\n+ ".join(rows) + ")"
 
 
 def code_points(level_of):
     high = "{vdd*sweep}"
-    points = [(0.0, high if level_of(settings()[0]) else 0)]
-    for start, _, band, fine in schedule()[1:]:
+    points = [(time_text(0.0), high if level_of(settings()[0]) else 0)]
+    for (fixed, scaled), _, band, fine in schedule_terms()[1:]:
         old = points[-1][1]
         new = high if level_of((band, fine)) else 0
         if new != old:
-            points += [(start - EDGE / 2, old), (start + EDGE / 2, new)]
+            points += [(time_text(fixed - EDGE / 2, scaled), old), (time_text(fixed + EDGE / 2, scaled), new)]
     return points
 
 
@@ -120,14 +169,17 @@ def code_sources():
     lines = []
     for bit in range(5):
         points = code_points(lambda setting, bit=bit: (setting[0] >> bit) & 1)
-        lines += (f"vband{bit} band{bit}_sweep 0 " + pwl(points)).splitlines()
-    lines += ("vfine fine_sweep 0 " + pwl(code_points(lambda setting: setting[1] == FINE_TOP))).splitlines()
+        lines += (f"vband{bit} band{bit}_sweep 0 " + pwl(points, per_line=3)).splitlines()
+    points = code_points(lambda setting: setting[1] == FINE_TOP)
+    lines += ("vfine fine_sweep 0 " + pwl(points, per_line=3)).splitlines()
     return lines
 
 
 def window_vectors():
-    starts = [f"{start * 1e9:.4f}n" for start, _ in windows()]
-    return [f"compose window_from values " + " ".join(starts)]
+    starts = [window[0] for window in windows(0.0)]
+    slopes = [one[0] - zero for one, zero in zip(windows(1.0), starts)]
+    return ["compose window_fixed values " + " ".join(f"{start * 1e9:.4f}n" for start in starts),
+            "compose window_scaled values " + " ".join(f"{slope * 1e9:.4f}n" for slope in slopes)]
 
 
 def supply_sources():
@@ -136,6 +188,7 @@ def supply_sources():
     for index, level in ((1, low), (2, high)):
         step = SUPPLY_START + index * SEGMENT
         points += [(step, points[-1][1]), (step + EDGE, level)]
+    points = [(time_text(time), level) for time, level in points]
     lines = []
     for name in ("a", "d"):
         lines += (f"vsup{name} sup{name} 0 " + pwl(points, per_line=4)).splitlines()
@@ -145,7 +198,10 @@ def supply_sources():
 def generated_sections():
     """The blocks of benches/osc.sp that follow from the schedules above."""
     return {"SWEEP SOURCES": code_sources(), "SWEEP WINDOWS": window_vectors(),
-            "SWEEP STOP": [f".param sweep_stop={sweep_stop() * 1e9:.4f}n",
+            "SWEEP STOP": [f".param sweep_fixed={sweep_stop(0.0) * 1e9:.4f}n",
+                           f".param sweep_scaled={(sweep_stop(1.0) - sweep_stop(0.0)) * 1e9:.4f}n",
+                           f".param probe_from={PROBE_FROM * 1e9:.4f}n probe_stop={PROBE_STOP * 1e9:.4f}n",
+                           f".param period_band0={PERIOD_BAND0 * 1e9:.4f}n",
                            f".param supply_stop={supply_stop() * 1e9:.4f}n"],
             "SUPPLY SOURCES": supply_sources()}
 
@@ -184,11 +240,11 @@ def decode(wave, time, vdd):
     return band, fine
 
 
-def sweep_frequencies(wave, vdd):
+def sweep_frequencies(wave, vdd, scale):
     edges = pair_crossings(wave["time"], [wave[name] for name in PHASE_VECTORS])
     high = {}
     low = {}
-    for (t_from, t_to), (_, _, band, fine) in zip(windows(), schedule()):
+    for (t_from, t_to), (_, _, band, fine) in zip(windows(scale), schedule(scale)):
         read = decode(wave, t_from, vdd)
         if read != (band, fine):
             raise MeasureError(f"codes read band {read[0]} fine {read[1]} where the schedule "
@@ -225,18 +281,35 @@ def supply_figures(wave, vdd):
 
 
 def analysis_seconds(log):
+    """CPU seconds of the probe, sweep and supply runs."""
     seconds = [float(value) for value in
                re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)]
-    if len(seconds) != 2:
-        raise MeasureError(f"expected two analysis times in the deck's log, found {len(seconds)}")
-    return sum(seconds)
+    if len(seconds) != 3:
+        raise MeasureError(f"expected three analysis times in the deck's log, found {len(seconds)}")
+    return seconds
+
+
+def speed_scale(log):
+    """The schedule's speed scale as the deck used it."""
+    found = re.findall(r"^time_scale = (\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"expected one time_scale line in the deck's log, found {len(found)}")
+    try:
+        scale = float(found[0])
+    except ValueError:
+        raise MeasureError(f"time_scale '{found[0]}' is not a number") from None
+    if not SCALE_LIMITS[0] <= scale <= SCALE_LIMITS[1]:
+        raise MeasureError(f"time_scale {scale} outside {SCALE_LIMITS[0]} to {SCALE_LIMITS[1]}")
+    return scale
 
 
 def figures(folder, vdd, log_text):
+    scale = speed_scale(log_text)
+    seconds = analysis_seconds(log_text)
     sweep = read_wrdata(folder / "osc_sweep.txt", PHASE_VECTORS + CODE_VECTORS)
-    if sweep["time"][-1] < sweep_stop() * (1 - 1e-6):
+    if sweep["time"][-1] < sweep_stop(scale) * (1 - 1e-6):
         raise MeasureError(f"sweep stopped at {sweep['time'][-1] * 1e9:.3f} ns")
-    f_high, f_low = sweep_frequencies(sweep, vdd)
+    f_high, f_low = sweep_frequencies(sweep, vdd, scale)
     with open(folder / "osc_tuning.csv", "w") as handle:
         handle.write("band,f_fine0_ghz,f_fine255_ghz\n")
         for code in range(BANDS):
@@ -260,7 +333,12 @@ def figures(folder, vdd, log_text):
         ("sens_ghz", f"{near['sens_ghz']:.5f}"),
         ("header_drop_mv", f"{near['header_drop_mv']:.2f}"),
         ("vdda_power_mw", f"{near['vdda_power_mw']:.4f}"),
-        ("cpu_min", f"{analysis_seconds(log_text) / 60:.3f}"),
+        ("time_scale", f"{scale}"),
+        ("sweep_ns", f"{sweep_stop(scale) * 1e9:.3f}"),
+        ("cpu_probe_min", f"{seconds[0] / 60:.3f}"),
+        ("cpu_sweep_min", f"{seconds[1] / 60:.3f}"),
+        ("cpu_supply_min", f"{seconds[2] / 60:.3f}"),
+        ("cpu_min", f"{sum(seconds) / 60:.3f}"),
     ]
 
 

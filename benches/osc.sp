@@ -2,14 +2,21 @@
 
 * The sections between BEGIN and END lines are written by benches/osc.py (--write-deck) from its
 * schedules, and a test checks that they agree.
-.param sweep=1 hold_band=0 hold_fine=0 supply_step=0
+.param sweep=1 hold_band=0 hold_fine=0 supply_step=0 time_scale=1
 .param max_step=2p
 .csparam max_step={max_step}
 * BEGIN SWEEP STOP
-.param sweep_stop=58.1240n
+.param sweep_fixed=4.4630n
+.param sweep_scaled=45.4237n
+.param probe_from=0.5500n probe_stop=1.0000n
+.param period_band0=0.1875n
 .param supply_stop=3.4000n
 * END SWEEP STOP
-.csparam sweep_stop={sweep_stop}
+.csparam sweep_fixed={sweep_fixed}
+.csparam sweep_scaled={sweep_scaled}
+.csparam probe_from={probe_from}
+.csparam probe_stop={probe_stop}
+.csparam period_band0={period_band0}
 .csparam supply_stop={supply_stop}
 
 * SUPPLIES
@@ -71,42 +78,72 @@ cserial clkout 0 20f
 
 * CODE SOURCES
 * Each code bit is the sweep waveform plus a held level for the supply run, behind 1 kohm
-* in place of the logic's code driver.
+* in place of the logic's code driver. The sweep's times after its first setting scale with
+* time_scale, which the speed probe sets.
 * BEGIN SWEEP SOURCES
-vband0 band0_sweep 0 PWL(0.0000n 0 1.8480n 0 1.8680n {vdd*sweep} 2.7650n {vdd*sweep} 2.7850n 0 3.7420n 0
-+ 3.7620n {vdd*sweep} 4.7790n {vdd*sweep} 4.7990n 0 5.8750n 0 5.8950n {vdd*sweep} 7.0310n {vdd*sweep}
-+ 7.0510n 0 8.2460n 0 8.2660n {vdd*sweep} 9.5210n {vdd*sweep} 9.5410n 0 10.8560n 0
-+ 10.8760n {vdd*sweep} 12.2500n {vdd*sweep} 12.2700n 0 13.7040n 0 13.7240n {vdd*sweep} 15.2180n {vdd*sweep}
-+ 15.2380n 0 16.7910n 0 16.8110n {vdd*sweep} 18.4240n {vdd*sweep} 18.4440n 0 20.1170n 0
-+ 20.1370n {vdd*sweep} 21.8690n {vdd*sweep} 21.8890n 0 23.6810n 0 23.7010n {vdd*sweep} 25.5520n {vdd*sweep}
-+ 25.5720n 0 27.4830n 0 27.5030n {vdd*sweep} 29.4740n {vdd*sweep} 29.4940n 0 31.5240n 0
-+ 31.5440n {vdd*sweep} 33.6340n {vdd*sweep} 33.6540n 0 35.8040n 0 35.8240n {vdd*sweep} 38.0330n {vdd*sweep}
-+ 38.0530n 0 40.3220n 0 40.3420n {vdd*sweep} 42.6710n {vdd*sweep} 42.6910n 0 45.0790n 0
-+ 45.0990n {vdd*sweep} 47.5470n {vdd*sweep} 47.5670n 0 50.0740n 0 50.0940n {vdd*sweep} 52.6610n {vdd*sweep}
-+ 52.6810n 0 55.3080n 0 55.3280n {vdd*sweep})
-vband1 band1_sweep 0 PWL(0.0000n 0 2.7650n 0 2.7850n {vdd*sweep} 4.7790n {vdd*sweep} 4.7990n 0 7.0310n 0
-+ 7.0510n {vdd*sweep} 9.5210n {vdd*sweep} 9.5410n 0 12.2500n 0 12.2700n {vdd*sweep} 15.2180n {vdd*sweep}
-+ 15.2380n 0 18.4240n 0 18.4440n {vdd*sweep} 21.8690n {vdd*sweep} 21.8890n 0 25.5520n 0
-+ 25.5720n {vdd*sweep} 29.4740n {vdd*sweep} 29.4940n 0 33.6340n 0 33.6540n {vdd*sweep} 38.0330n {vdd*sweep}
-+ 38.0530n 0 42.6710n 0 42.6910n {vdd*sweep} 47.5470n {vdd*sweep} 47.5670n 0 52.6610n 0
-+ 52.6810n {vdd*sweep})
-vband2 band2_sweep 0 PWL(0.0000n 0 4.7790n 0 4.7990n {vdd*sweep} 9.5210n {vdd*sweep} 9.5410n 0 15.2180n 0
-+ 15.2380n {vdd*sweep} 21.8690n {vdd*sweep} 21.8890n 0 29.4740n 0 29.4940n {vdd*sweep} 38.0330n {vdd*sweep}
-+ 38.0530n 0 47.5470n 0 47.5670n {vdd*sweep})
-vband3 band3_sweep 0 PWL(0.0000n 0 9.5210n 0 9.5410n {vdd*sweep} 21.8690n {vdd*sweep} 21.8890n 0 38.0330n 0
-+ 38.0530n {vdd*sweep})
-vband4 band4_sweep 0 PWL(0.0000n 0 21.8690n 0 21.8890n {vdd*sweep})
-vfine fine_sweep 0 PWL(0.0000n 0 1.3930n 0 1.4130n {vdd*sweep} 2.3320n {vdd*sweep} 2.3520n 0 3.2280n 0
-+ 3.2480n {vdd*sweep} 4.2860n {vdd*sweep} 4.3060n 0 5.3010n 0 5.3210n {vdd*sweep} 6.4790n {vdd*sweep}
-+ 6.4990n 0 7.6130n 0 7.6330n {vdd*sweep} 8.9090n {vdd*sweep} 8.9290n 0 10.1630n 0
-+ 10.1830n {vdd*sweep} 11.5790n {vdd*sweep} 11.5990n 0 12.9510n 0 12.9710n {vdd*sweep} 14.4870n {vdd*sweep}
-+ 14.5070n 0 15.9790n 0 15.9990n {vdd*sweep} 17.6330n {vdd*sweep} 17.6530n 0 19.2450n 0
-+ 19.2650n {vdd*sweep} 21.0190n {vdd*sweep} 21.0390n 0 22.7490n 0 22.7690n {vdd*sweep} 24.6420n {vdd*sweep}
-+ 24.6620n 0 26.4920n 0 26.5120n {vdd*sweep} 28.5040n {vdd*sweep} 28.5240n 0 30.4730n 0
-+ 30.4930n {vdd*sweep} 32.6050n {vdd*sweep} 32.6250n 0 34.6930n 0 34.7130n {vdd*sweep} 36.9440n {vdd*sweep}
-+ 36.9640n 0 39.1520n 0 39.1720n {vdd*sweep} 41.5220n {vdd*sweep} 41.5420n 0 43.8490n 0
-+ 43.8690n {vdd*sweep} 46.3390n {vdd*sweep} 46.3590n 0 48.7850n 0 48.8050n {vdd*sweep} 51.3930n {vdd*sweep}
-+ 51.4130n 0 53.9590n 0 53.9790n {vdd*sweep} 56.6870n {vdd*sweep} 56.7070n 0)
+vband0 band0_sweep 0 PWL(0.0000n 0 {1.4380e-9+0.2932e-9*time_scale} 0 {1.4580e-9+0.2932e-9*time_scale} {vdd*sweep}
++ {1.5130e-9+0.8876e-9*time_scale} {vdd*sweep} {1.5330e-9+0.8876e-9*time_scale} 0 {1.6030e-9+1.5395e-9*time_scale} 0
++ {1.6230e-9+1.5395e-9*time_scale} {vdd*sweep} {1.6780e-9+2.2487e-9*time_scale} {vdd*sweep} {1.6980e-9+2.2487e-9*time_scale} 0
++ {1.7930e-9+3.0154e-9*time_scale} 0 {1.8130e-9+3.0154e-9*time_scale} {vdd*sweep} {1.8680e-9+3.8396e-9*time_scale} {vdd*sweep}
++ {1.8880e-9+3.8396e-9*time_scale} 0 {1.9580e-9+4.7211e-9*time_scale} 0 {1.9780e-9+4.7211e-9*time_scale} {vdd*sweep}
++ {2.0330e-9+5.6601e-9*time_scale} {vdd*sweep} {2.0530e-9+5.6601e-9*time_scale} 0 {2.1980e-9+6.6565e-9*time_scale} 0
++ {2.2180e-9+6.6565e-9*time_scale} {vdd*sweep} {2.2730e-9+7.7103e-9*time_scale} {vdd*sweep} {2.2930e-9+7.7103e-9*time_scale} 0
++ {2.3630e-9+8.8216e-9*time_scale} 0 {2.3830e-9+8.8216e-9*time_scale} {vdd*sweep} {2.4380e-9+9.9902e-9*time_scale} {vdd*sweep}
++ {2.4580e-9+9.9902e-9*time_scale} 0 {2.5530e-9+11.2164e-9*time_scale} 0 {2.5730e-9+11.2164e-9*time_scale} {vdd*sweep}
++ {2.6280e-9+12.4999e-9*time_scale} {vdd*sweep} {2.6480e-9+12.4999e-9*time_scale} 0 {2.7180e-9+13.8409e-9*time_scale} 0
++ {2.7380e-9+13.8409e-9*time_scale} {vdd*sweep} {2.7930e-9+15.2393e-9*time_scale} {vdd*sweep} {2.8130e-9+15.2393e-9*time_scale} 0
++ {2.9980e-9+16.6951e-9*time_scale} 0 {3.0180e-9+16.6951e-9*time_scale} {vdd*sweep} {3.0730e-9+18.2083e-9*time_scale} {vdd*sweep}
++ {3.0930e-9+18.2083e-9*time_scale} 0 {3.1630e-9+19.7790e-9*time_scale} 0 {3.1830e-9+19.7790e-9*time_scale} {vdd*sweep}
++ {3.2380e-9+21.4071e-9*time_scale} {vdd*sweep} {3.2580e-9+21.4071e-9*time_scale} 0 {3.3530e-9+23.0926e-9*time_scale} 0
++ {3.3730e-9+23.0926e-9*time_scale} {vdd*sweep} {3.4280e-9+24.8356e-9*time_scale} {vdd*sweep} {3.4480e-9+24.8356e-9*time_scale} 0
++ {3.5180e-9+26.6360e-9*time_scale} 0 {3.5380e-9+26.6360e-9*time_scale} {vdd*sweep} {3.5930e-9+28.4938e-9*time_scale} {vdd*sweep}
++ {3.6130e-9+28.4938e-9*time_scale} 0 {3.7580e-9+30.4090e-9*time_scale} 0 {3.7780e-9+30.4090e-9*time_scale} {vdd*sweep}
++ {3.8330e-9+32.3817e-9*time_scale} {vdd*sweep} {3.8530e-9+32.3817e-9*time_scale} 0 {3.9230e-9+34.4118e-9*time_scale} 0
++ {3.9430e-9+34.4118e-9*time_scale} {vdd*sweep} {3.9980e-9+36.4993e-9*time_scale} {vdd*sweep} {4.0180e-9+36.4993e-9*time_scale} 0
++ {4.1130e-9+38.6443e-9*time_scale} 0 {4.1330e-9+38.6443e-9*time_scale} {vdd*sweep} {4.1880e-9+40.8467e-9*time_scale} {vdd*sweep}
++ {4.2080e-9+40.8467e-9*time_scale} 0 {4.2780e-9+43.1065e-9*time_scale} 0 {4.2980e-9+43.1065e-9*time_scale} {vdd*sweep})
+vband1 band1_sweep 0 PWL(0.0000n 0 {1.5130e-9+0.8876e-9*time_scale} 0 {1.5330e-9+0.8876e-9*time_scale} {vdd*sweep}
++ {1.6780e-9+2.2487e-9*time_scale} {vdd*sweep} {1.6980e-9+2.2487e-9*time_scale} 0 {1.8680e-9+3.8396e-9*time_scale} 0
++ {1.8880e-9+3.8396e-9*time_scale} {vdd*sweep} {2.0330e-9+5.6601e-9*time_scale} {vdd*sweep} {2.0530e-9+5.6601e-9*time_scale} 0
++ {2.2730e-9+7.7103e-9*time_scale} 0 {2.2930e-9+7.7103e-9*time_scale} {vdd*sweep} {2.4380e-9+9.9902e-9*time_scale} {vdd*sweep}
++ {2.4580e-9+9.9902e-9*time_scale} 0 {2.6280e-9+12.4999e-9*time_scale} 0 {2.6480e-9+12.4999e-9*time_scale} {vdd*sweep}
++ {2.7930e-9+15.2393e-9*time_scale} {vdd*sweep} {2.8130e-9+15.2393e-9*time_scale} 0 {3.0730e-9+18.2083e-9*time_scale} 0
++ {3.0930e-9+18.2083e-9*time_scale} {vdd*sweep} {3.2380e-9+21.4071e-9*time_scale} {vdd*sweep} {3.2580e-9+21.4071e-9*time_scale} 0
++ {3.4280e-9+24.8356e-9*time_scale} 0 {3.4480e-9+24.8356e-9*time_scale} {vdd*sweep} {3.5930e-9+28.4938e-9*time_scale} {vdd*sweep}
++ {3.6130e-9+28.4938e-9*time_scale} 0 {3.8330e-9+32.3817e-9*time_scale} 0 {3.8530e-9+32.3817e-9*time_scale} {vdd*sweep}
++ {3.9980e-9+36.4993e-9*time_scale} {vdd*sweep} {4.0180e-9+36.4993e-9*time_scale} 0 {4.1880e-9+40.8467e-9*time_scale} 0
++ {4.2080e-9+40.8467e-9*time_scale} {vdd*sweep})
+vband2 band2_sweep 0 PWL(0.0000n 0 {1.6780e-9+2.2487e-9*time_scale} 0 {1.6980e-9+2.2487e-9*time_scale} {vdd*sweep}
++ {2.0330e-9+5.6601e-9*time_scale} {vdd*sweep} {2.0530e-9+5.6601e-9*time_scale} 0 {2.4380e-9+9.9902e-9*time_scale} 0
++ {2.4580e-9+9.9902e-9*time_scale} {vdd*sweep} {2.7930e-9+15.2393e-9*time_scale} {vdd*sweep} {2.8130e-9+15.2393e-9*time_scale} 0
++ {3.2380e-9+21.4071e-9*time_scale} 0 {3.2580e-9+21.4071e-9*time_scale} {vdd*sweep} {3.5930e-9+28.4938e-9*time_scale} {vdd*sweep}
++ {3.6130e-9+28.4938e-9*time_scale} 0 {3.9980e-9+36.4993e-9*time_scale} 0 {4.0180e-9+36.4993e-9*time_scale} {vdd*sweep})
+vband3 band3_sweep 0 PWL(0.0000n 0 {2.0330e-9+5.6601e-9*time_scale} 0 {2.0530e-9+5.6601e-9*time_scale} {vdd*sweep}
++ {2.7930e-9+15.2393e-9*time_scale} {vdd*sweep} {2.8130e-9+15.2393e-9*time_scale} 0 {3.5930e-9+28.4938e-9*time_scale} 0
++ {3.6130e-9+28.4938e-9*time_scale} {vdd*sweep})
+vband4 band4_sweep 0 PWL(0.0000n 0 {2.7930e-9+15.2393e-9*time_scale} 0 {2.8130e-9+15.2393e-9*time_scale} {vdd*sweep})
+vfine fine_sweep 0 PWL(0.0000n 0 1.3930n 0 1.4130n {vdd*sweep}
++ {1.4680e-9+0.6152e-9*time_scale} {vdd*sweep} {1.4880e-9+0.6152e-9*time_scale} 0 {1.5580e-9+1.1888e-9*time_scale} 0
++ {1.5780e-9+1.1888e-9*time_scale} {vdd*sweep} {1.6330e-9+1.9188e-9*time_scale} {vdd*sweep} {1.6530e-9+1.9188e-9*time_scale} 0
++ {1.7480e-9+2.6073e-9*time_scale} 0 {1.7680e-9+2.6073e-9*time_scale} {vdd*sweep} {1.8230e-9+3.4522e-9*time_scale} {vdd*sweep}
++ {1.8430e-9+3.4522e-9*time_scale} 0 {1.9130e-9+4.2556e-9*time_scale} 0 {1.9330e-9+4.2556e-9*time_scale} {vdd*sweep}
++ {1.9880e-9+5.2153e-9*time_scale} {vdd*sweep} {2.0080e-9+5.2153e-9*time_scale} 0 {2.1530e-9+6.1335e-9*time_scale} 0
++ {2.1730e-9+6.1335e-9*time_scale} {vdd*sweep} {2.2280e-9+7.2081e-9*time_scale} {vdd*sweep} {2.2480e-9+7.2081e-9*time_scale} 0
++ {2.3180e-9+8.2412e-9*time_scale} 0 {2.3380e-9+8.2412e-9*time_scale} {vdd*sweep} {2.3930e-9+9.4306e-9*time_scale} {vdd*sweep}
++ {2.4130e-9+9.4306e-9*time_scale} 0 {2.5080e-9+10.5786e-9*time_scale} 0 {2.5280e-9+10.5786e-9*time_scale} {vdd*sweep}
++ {2.5830e-9+11.8829e-9*time_scale} {vdd*sweep} {2.6030e-9+11.8829e-9*time_scale} 0 {2.6730e-9+13.1456e-9*time_scale} 0
++ {2.6930e-9+13.1456e-9*time_scale} {vdd*sweep} {2.7480e-9+14.5648e-9*time_scale} {vdd*sweep} {2.7680e-9+14.5648e-9*time_scale} 0
++ {2.9530e-9+15.9424e-9*time_scale} 0 {2.9730e-9+15.9424e-9*time_scale} {vdd*sweep} {3.0280e-9+17.4764e-9*time_scale} {vdd*sweep}
++ {3.0480e-9+17.4764e-9*time_scale} 0 {3.1180e-9+18.9689e-9*time_scale} 0 {3.1380e-9+18.9689e-9*time_scale} {vdd*sweep}
++ {3.1930e-9+20.6178e-9*time_scale} {vdd*sweep} {3.2130e-9+20.6178e-9*time_scale} 0 {3.3080e-9+22.2251e-9*time_scale} 0
++ {3.3280e-9+22.2251e-9*time_scale} {vdd*sweep} {3.3830e-9+23.9889e-9*time_scale} {vdd*sweep} {3.4030e-9+23.9889e-9*time_scale} 0
++ {3.4730e-9+25.7110e-9*time_scale} 0 {3.4930e-9+25.7110e-9*time_scale} {vdd*sweep} {3.5480e-9+27.5896e-9*time_scale} {vdd*sweep}
++ {3.5680e-9+27.5896e-9*time_scale} 0 {3.7130e-9+29.4267e-9*time_scale} 0 {3.7330e-9+29.4267e-9*time_scale} {vdd*sweep}
++ {3.7880e-9+31.4201e-9*time_scale} {vdd*sweep} {3.8080e-9+31.4201e-9*time_scale} 0 {3.8780e-9+33.3720e-9*time_scale} 0
++ {3.8980e-9+33.3720e-9*time_scale} {vdd*sweep} {3.9530e-9+35.4803e-9*time_scale} {vdd*sweep} {3.9730e-9+35.4803e-9*time_scale} 0
++ {4.0680e-9+37.5471e-9*time_scale} 0 {4.0880e-9+37.5471e-9*time_scale} {vdd*sweep} {4.1430e-9+39.7702e-9*time_scale} {vdd*sweep}
++ {4.1630e-9+39.7702e-9*time_scale} 0 {4.2330e-9+41.9518e-9*time_scale} 0 {4.2530e-9+41.9518e-9*time_scale} {vdd*sweep}
++ {4.3080e-9+44.2898e-9*time_scale} {vdd*sweep} {4.3280e-9+44.2898e-9*time_scale} 0)
 * END SWEEP SOURCES
 vband0_hold band0_code band0_sweep {vdd*(floor(hold_band/1)-2*floor(hold_band/2))}
 vband1_hold band1_code band1_sweep {vdd*(floor(hold_band/2)-2*floor(hold_band/4))}
@@ -145,7 +182,30 @@ save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(vdda) v(xring.vdd
 + v(band0) v(band1) v(band2) v(band3) v(band4)
 + v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7)
 
+* SPEED PROBE
+* The ring period at band 0 and fine 0 over the model's scales the sweep's schedule. A scale
+* outside 0.3 to 1.3 (a failed meas leaves 0) stops the deck before the sweep.
+tran 1p $&probe_stop 0 $&max_step uic
+rusage time
+let vd = v(ph0) - v(ph4)
+let probe_first = 0
+let probe_second = 0
+meas tran probe_first when vd=0 rise=1 from=$&probe_from
+meas tran probe_second when vd=0 rise=2 from=$&probe_from
+let time_scale = floor(1e4*(probe_second - probe_first)/period_band0 + 0.5)/1e4
+echo time_scale = $&time_scale
+if time_scale < 0.3
+  quit
+end
+if time_scale > 1.3
+  quit
+end
+set time_scale_text = "$&time_scale"
+alterparam time_scale=$time_scale_text
+reset
+
 * SWEEP
+let sweep_stop = sweep_fixed + sweep_scaled*time_scale
 tran 1p $&sweep_stop 0 $&max_step uic
 rusage time
 wrdata osc_sweep.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(vdda)
@@ -157,8 +217,10 @@ wrdata osc_sweep.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(v
 * the band whose fine range holds 4 GHz nearest its middle, and the fine code by straight-line
 * interpolation. Two rising crossings would not both fit in the short windows at ss and 125 C.
 * BEGIN SWEEP WINDOWS
-compose window_from values 1.1499n 1.5535n 2.0077n 2.4921n 2.9252n 3.3879n 3.9020n 4.4464n 4.9386n 5.4612n 6.0354n 6.6388n 7.1910n 7.7726n 8.4058n 9.0691n 9.6813n 10.3229n 11.0161n 11.7385n 12.4097n 13.1113n 13.8645n 14.6469n 15.3781n 16.1387n 16.9509n 17.7932n 18.5844n 19.4050n 20.2772n 21.1786n 22.0288n 22.9094n 23.8406n 24.8020n 25.7121n 26.6518n 27.6429n 28.6643n 29.6335n 30.6331n 31.6843n 32.7647n 33.7939n 34.8535n 35.9637n 37.1041n 38.1932n 39.3119n 40.4820n 41.6824n 42.8306n 44.0092n 45.2394n 46.4988n 47.7070n 48.9446n 50.2338n 51.5531n 52.8213n 54.1189n 55.4681n 56.8465n
+compose window_fixed values 1.1499n 1.4480n 1.4780n 1.5230n 1.5680n 1.6130n 1.6430n 1.6880n 1.7580n 1.8030n 1.8330n 1.8780n 1.9230n 1.9680n 1.9980n 2.0430n 2.1630n 2.2080n 2.2380n 2.2830n 2.3280n 2.3730n 2.4030n 2.4480n 2.5180n 2.5630n 2.5930n 2.6380n 2.6830n 2.7280n 2.7580n 2.8030n 2.9630n 3.0080n 3.0380n 3.0830n 3.1280n 3.1730n 3.2030n 3.2480n 3.3180n 3.3630n 3.3930n 3.4380n 3.4830n 3.5280n 3.5580n 3.6030n 3.7230n 3.7680n 3.7980n 3.8430n 3.8880n 3.9330n 3.9630n 4.0080n 4.0780n 4.1230n 4.1530n 4.1980n 4.2430n 4.2880n 4.3180n 4.3630n
+compose window_scaled values 0.0000n 0.0000n 0.2932n 0.6152n 0.8876n 1.1888n 1.5395n 1.9188n 2.2487n 2.6073n 3.0154n 3.4522n 3.8396n 4.2556n 4.7211n 5.2153n 5.6601n 6.1335n 6.6565n 7.2081n 7.7103n 8.2412n 8.8216n 9.4306n 9.9902n 10.5786n 11.2164n 11.8829n 12.4999n 13.1456n 13.8409n 14.5648n 15.2393n 15.9424n 16.6951n 17.4764n 18.2083n 18.9689n 19.7790n 20.6178n 21.4071n 22.2251n 23.0926n 23.9889n 24.8356n 25.7110n 26.6360n 27.5896n 28.4938n 29.4267n 30.4090n 31.4201n 32.3817n 33.3720n 34.4118n 35.4803n 36.4993n 37.5471n 38.6443n 39.7702n 40.8467n 41.9518n 43.1065n 44.2898n
 * END SWEEP WINDOWS
+let window_from = window_fixed + window_scaled*time_scale
 let vd = v(ph0) - v(ph4)
 let f_setting = vector(64)
 let k = 0
