@@ -220,7 +220,7 @@ wrdata osc_sweep.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(v
 compose window_fixed values 1.1499n 1.4480n 1.4780n 1.5230n 1.5680n 1.6130n 1.6430n 1.6880n 1.7580n 1.8030n 1.8330n 1.8780n 1.9230n 1.9680n 1.9980n 2.0430n 2.1630n 2.2080n 2.2380n 2.2830n 2.3280n 2.3730n 2.4030n 2.4480n 2.5180n 2.5630n 2.5930n 2.6380n 2.6830n 2.7280n 2.7580n 2.8030n 2.9630n 3.0080n 3.0380n 3.0830n 3.1280n 3.1730n 3.2030n 3.2480n 3.3180n 3.3630n 3.3930n 3.4380n 3.4830n 3.5280n 3.5580n 3.6030n 3.7230n 3.7680n 3.7980n 3.8430n 3.8880n 3.9330n 3.9630n 4.0080n 4.0780n 4.1230n 4.1530n 4.1980n 4.2430n 4.2880n 4.3180n 4.3630n
 compose window_scaled values 0.0000n 0.0000n 0.2932n 0.6152n 0.8876n 1.1888n 1.5395n 1.9188n 2.2487n 2.6073n 3.0154n 3.4522n 3.8396n 4.2556n 4.7211n 5.2153n 5.6601n 6.1335n 6.6565n 7.2081n 7.7103n 8.2412n 8.8216n 9.4306n 9.9902n 10.5786n 11.2164n 11.8829n 12.4999n 13.1456n 13.8409n 14.5648n 15.2393n 15.9424n 16.6951n 17.4764n 18.2083n 18.9689n 19.7790n 20.6178n 21.4071n 22.2251n 23.0926n 23.9889n 24.8356n 25.7110n 26.6360n 27.5896n 28.4938n 29.4267n 30.4090n 31.4201n 32.3817n 33.3720n 34.4118n 35.4803n 36.4993n 37.5471n 38.6443n 39.7702n 40.8467n 41.9518n 43.1065n 44.2898n
 * END SWEEP WINDOWS
-let window_from = window_fixed + window_scaled*time_scale
+let window_from = window_fixed + window_scaled*$time_scale_text
 let vd = v(ph0) - v(ph4)
 let f_setting = vector(64)
 let k = 0

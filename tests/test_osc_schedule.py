@@ -25,24 +25,82 @@ def test_every_setting_once():
         assert (band != next_band) + (fine != next_fine) == 1
 
 
-def test_windows_inside_dwell():
-    for (start, end, _, _), (t_from, t_to) in zip(osc.schedule(), osc.windows()):
+@pytest.mark.parametrize("scale", [0.45, 1.0])
+def test_windows_inside_dwell(scale):
+    for (start, end, _, _), (t_from, t_to) in zip(osc.schedule(scale), osc.windows(scale)):
         assert start < t_from < t_to == end
-    assert osc.sweep_stop() > osc.schedule()[-1][1]
+    assert osc.sweep_stop(scale) > osc.schedule(scale)[-1][1]
 
 
-def synthetic_wave(vdd=0.7):
+def test_first_setting_does_not_scale():
+    slow, fast = osc.schedule(1.0), osc.schedule(0.5)
+    assert slow[0] == fast[0]
+    assert osc.windows(1.0)[0] == osc.windows(0.5)[0]
+    assert osc.windows(1.0)[0][0] == pytest.approx(1.149875e-9)
+
+
+def test_later_settings_scale():
+    slow, fast = osc.schedule(1.0), osc.schedule(0.5)
+    first_end = slow[0][1]
+    # the window parts halve and the settling parts stay
+    settles = sum(osc.settle(a, b) for a, b in zip(osc.settings(), osc.settings()[1:]))
+    assert fast[-1][1] - first_end == pytest.approx(settles + 0.5 * (slow[-1][1] - first_end - settles))
+    for (t_from, t_to), (_, _, band, fine) in zip(osc.windows(0.5)[1:], fast[1:]):
+        assert t_to - t_from == pytest.approx(0.5 * osc.WINDOW_PERIODS * osc.period(band, fine))
+
+
+def test_settle_follows_the_slowest_line():
+    assert osc.settle((7, 0), (8, 0)) == osc.SETTLE_BAND[3]
+    assert osc.settle((15, 255), (16, 255)) == osc.SETTLE_BAND[4]
+    assert osc.settle((2, 0), (2, 255)) == osc.SETTLE_FINE
+    assert osc.settle((0, 255), (1, 255)) == osc.SETTLE_BAND[0]
+    with pytest.raises(MeasureError, match="same"):
+        osc.settle((3, 0), (3, 0))
+
+
+LOG = """No. of Data Rows : 480
+Total analysis time (seconds) = 6.5
+probe_first         =  5.61e-10
+time_scale = 0.4983
+Total analysis time (seconds) = 180.25
+Total analysis time (seconds) = 21.0
+"""
+
+
+def test_scale_and_times_from_the_log():
+    assert osc.speed_scale(LOG) == 0.4983
+    assert osc.analysis_seconds(LOG) == [6.5, 180.25, 21.0]
+
+
+@pytest.mark.parametrize("log, message", [
+    (LOG.replace("time_scale = 0.4983\n", ""), "found 0"),
+    (LOG + "time_scale = 0.5\n", "found 2"),
+    (LOG.replace("0.4983", "0.0000"), "outside"),
+    (LOG.replace("0.4983", "1.8"), "outside"),
+    (LOG.replace("0.4983", "0.49.83"), "not a number"),
+])
+def test_bad_scale_fails(log, message):
+    with pytest.raises(MeasureError, match=message):
+        osc.speed_scale(log)
+
+
+def test_missing_analysis_time_fails():
+    with pytest.raises(MeasureError, match="three"):
+        osc.analysis_seconds(LOG.replace("Total analysis time (seconds) = 21.0\n", ""))
+
+
+def synthetic_wave(vdd=0.7, scale=1.0):
     # ring slows by 2 % each setting; code nodes follow the schedule
     step = 1e-12
-    t = np.arange(0, osc.sweep_stop(), step)
+    t = np.arange(0, osc.sweep_stop(scale), step)
     frequency = np.zeros(t.size)
     band = np.zeros(t.size, int)
     fine = np.zeros(t.size, int)
-    for index, (start, end, code_band, code_fine) in enumerate(osc.schedule()):
+    for index, (start, end, code_band, code_fine) in enumerate(osc.schedule(scale)):
         inside = (t >= start) & (t < end)
-        frequency[inside] = 5e9 * 0.98 ** index
+        frequency[inside] = 5e9 * 0.98 ** index / scale
         band[inside], fine[inside] = code_band, code_fine
-    frequency[t >= osc.schedule()[-1][1]] = frequency[t < osc.schedule()[-1][1]][-1]
+    frequency[t >= osc.schedule(scale)[-1][1]] = frequency[t < osc.schedule(scale)[-1][1]][-1]
     phase = 2 * np.pi * np.cumsum(frequency) * step
     wave = {"time": t}
     for k in range(8):
@@ -54,20 +112,28 @@ def synthetic_wave(vdd=0.7):
     return wave
 
 
-def test_sweep_frequencies_known_answer():
-    wave = synthetic_wave()
-    fine_zero, fine_top = osc.sweep_frequencies(wave, 0.7)
-    expected = {setting: 5e9 * 0.98 ** index for index, setting in enumerate(osc.settings())}
+@pytest.mark.parametrize("scale", [0.5, 1.0])
+def test_sweep_frequencies_known_answer(scale):
+    wave = synthetic_wave(scale=scale)
+    fine_zero, fine_top = osc.sweep_frequencies(wave, 0.7, scale)
+    expected = {setting: 5e9 * 0.98 ** index / scale for index, setting in enumerate(osc.settings())}
     assert fine_zero[0] == pytest.approx(expected[(0, 0)], rel=2e-3)
     assert fine_top[31] == pytest.approx(expected[(31, 255)], rel=2e-3)
     assert fine_zero[7] == pytest.approx(expected[(7, 0)], rel=2e-3)
+    assert fine_top[6] == pytest.approx(expected[(6, 255)], rel=2e-3)
+
+
+def test_wrong_scale_fails():
+    wave = synthetic_wave(scale=0.5)
+    with pytest.raises(MeasureError):
+        osc.sweep_frequencies(wave, 0.7, 1.0)
 
 
 def test_codes_off_schedule_fail():
     wave = synthetic_wave()
     wave["v(band2)"] = np.zeros_like(wave["time"])
     with pytest.raises(MeasureError, match="schedule"):
-        osc.sweep_frequencies(wave, 0.7)
+        osc.sweep_frequencies(wave, 0.7, 1.0)
 
 
 def test_unsettled_code_line_fails():
@@ -77,7 +143,7 @@ def test_unsettled_code_line_fails():
     wave["v(fine3)"] = wave["v(fine3)"].copy()
     wave["v(fine3)"][index - 5:index + 5] = 0.35
     with pytest.raises(MeasureError, match="still moving"):
-        osc.sweep_frequencies(wave, 0.7)
+        osc.sweep_frequencies(wave, 0.7, 1.0)
 
 
 def ideal_edges(period, phase, t_stop):
@@ -85,10 +151,11 @@ def ideal_edges(period, phase, t_stop):
     return [np.arange(phase + k / 8, t_stop / period + 1) * period for k in range(8)]
 
 
-@pytest.mark.parametrize("slower", [1.0, 1.05])
-def test_every_window_holds_two_whole_periods(slower):
-    for (t_from, t_to), (_, _, band, fine) in zip(osc.windows(), osc.schedule()):
-        true_period = slower * osc.period(band, fine)
+@pytest.mark.parametrize("scale", [0.5, 1.0])
+@pytest.mark.parametrize("slower", [1.0, 1.035])
+def test_every_window_holds_two_whole_periods(slower, scale):
+    for (t_from, t_to), (_, _, band, fine) in zip(osc.windows(scale), osc.schedule(scale)):
+        true_period = slower * scale * osc.period(band, fine)
         for phase in np.linspace(0, 1, 24, endpoint=False):
             edges = ideal_edges(true_period, phase, t_to + true_period)
             assert window_frequency(edges, t_from, t_to) == pytest.approx(1 / true_period, rel=1e-9)
