@@ -24,13 +24,15 @@ FINE_TOP = 255
 # The first setting (band 0, fine 0) holds from the cold start for START, then the code lines'
 # settling time and 1.35 periods of the ring at ss and 125 C, so its window is the same at every
 # corner. Every later setting dwells while the code lines that it changes settle and then for
-# WINDOW_PERIODS periods of the period model, scaled by the corner's speed. The eight crossing lists
-# of the four pairs lie an eighth of a period apart, so any window longer than 1.25 periods holds
-# two whole periods, and the rest is margin for the period model. The model is fitted to run CI2 at
-# ss and 125 C (5.334 GHz at band 0 and fine 0, 1.099 GHz at band 31 and fine 255, bands overlapping
-# by 0.42), with the band and fine banks adding to the period in proportion to their codes. Its
-# shape is kept at every corner, because the band 31 to band 0 period ratio is largest near ss (4.85
-# at 125 C and 4.95 at -40 C in run CI3, 3.36 at ff and -40 C).
+# WINDOW_PERIODS periods of the period model at the corner's speed. The eight crossing lists of the
+# four pairs lie an eighth of a period apart, so any window longer than 1.25 periods holds two whole
+# periods, and the rest is margin for the period model. The model is fitted to run CI2 at ss and
+# 125 C (5.334 GHz at band 0 and fine 0, 1.099 GHz at band 31 and fine 255, bands overlapping by
+# 0.42), with the band and fine banks adding to the period in proportion to their codes. The speed
+# probe scales its band 0 period and the banks' share apart, because the band 31 to band 0 period
+# ratio runs from 3.4 at ff and -40 C to 4.95 at ss and -40 C (run CI3). Scaled from band 0 and
+# band 15 in this way, run CI3's tables at ff -40 C, tt 25 C and ss 125 C lie within 2.4 % of the
+# model, and the margin covers that.
 START = 1.0e-9               # supply ramp and ring start, added to the first setting
 PERIOD_BAND0 = 0.1875e-9
 PERIOD_PER_BAND = 0.1178     # of the band 0 period, for each band code
@@ -49,13 +51,18 @@ SETTLE_BAND = (30e-12, 45e-12, 70e-12, 120e-12, 160e-12)
 SETTLE_FINE = 45e-12
 
 # SPEED PROBE
-# A short cold start at band 0 and fine 0 before the sweep gives the ring period that scales the
-# schedule. The ring oscillates from about 0.25 ns at ss and 125 C and at ff and -40 C, and its
-# plates are still settling there, which makes the probe read slow and the windows longer.
+# A short cold start before the sweep reads the ring period at band 0 and fine 0 (two rising
+# crossings), then turns band bits 0 to 3 on and reads band 15 (a rising and a falling crossing,
+# which fit in the run at a ring 30 % slower than the model). The ring oscillates from about
+# 0.25 ns at ss and 125 C and at ff and -40 C. The plates of the bits that are off are still
+# settling there, which makes the probe read slow and the windows longer.
 PROBE_FROM = 0.55e-9
-PROBE_STOP = 1.0e-9
-SCALE_DIGITS = 4             # the scale is rounded in the deck and read back from its log
-SCALE_LIMITS = (0.3, 1.3)
+PROBE_SWITCH = 1.0e-9
+PROBE_SLOW_FROM = 1.15e-9
+PROBE_STOP = 1.85e-9
+PROBE_BAND = 15
+SPEED_LIMITS = {"time_scale": (0.3, 1.3), "slope_scale": (0.1, 1.5)}
+MODEL_SPEED = (1.0, 1.0)
 
 # SUPPLY STEP RUN
 SUPPLY_STEP = 0.02
@@ -86,9 +93,13 @@ def settings():
     return order
 
 
-def period(band, fine):
-    """Ring period that the schedule assumes, at ss and 125 C."""
-    return PERIOD_BAND0 * (1 + PERIOD_PER_BAND * band + PERIOD_FINE * fine / FINE_TOP)
+def bank_share(band, fine):
+    return PERIOD_PER_BAND * band + PERIOD_FINE * fine / FINE_TOP
+
+
+def period(band, fine, speed=MODEL_SPEED):
+    """Ring period that the schedule assumes; speed (1, 1) is ss and 125 C."""
+    return PERIOD_BAND0 * (speed[0] + speed[1] * bank_share(band, fine))
 
 
 def settle(before, after):
@@ -102,38 +113,56 @@ def settle(before, after):
 
 
 def schedule_terms():
-    """(fixed, scaled) parts of each setting's start and end, so that a time is fixed + scaled * scale."""
+    """Start and end of each setting as (fixed, per time_scale, per slope_scale) terms."""
     rows = []
-    fixed, scaled = 0.0, 0.0
+    now = (0.0, 0.0, 0.0)
     order = settings()
     for index, (band, fine) in enumerate(order):
         if index == 0:
-            end = (round(START + FIRST_SETTLE + FIRST_WINDOW_PERIODS * period(band, fine), 12), 0.0)
+            end = (round(START + FIRST_SETTLE + FIRST_WINDOW_PERIODS * period(band, fine), 12), 0.0, 0.0)
         else:
-            end = (round(fixed + settle(order[index - 1], (band, fine)), 12),
-                   scaled + WINDOW_PERIODS * period(band, fine))
-        rows.append(((fixed, scaled), end, band, fine))
-        fixed, scaled = end
+            end = (round(now[0] + settle(order[index - 1], (band, fine)), 12),
+                   now[1] + WINDOW_PERIODS * PERIOD_BAND0,
+                   now[2] + WINDOW_PERIODS * PERIOD_BAND0 * bank_share(band, fine))
+        rows.append((now, end, band, fine))
+        now = end
     return rows
 
 
-def schedule(scale=1.0):
-    """(start, end, band, fine) of each setting at a speed scale (ring period over the model's)."""
-    return [(start[0] + start[1] * scale, end[0] + end[1] * scale, band, fine)
+def at_speed(terms, speed):
+    return terms[0] + terms[1] * speed[0] + terms[2] * speed[1]
+
+
+def schedule(speed=MODEL_SPEED):
+    """(start, end, band, fine) of each setting at a speed (time_scale, slope_scale)."""
+    return [(at_speed(start, speed), at_speed(end, speed), band, fine)
             for start, end, band, fine in schedule_terms()]
 
 
-def sweep_stop(scale=1.0):
-    return schedule(scale)[-1][1] + TAIL
+def stop_terms():
+    fixed, per_time, per_slope = schedule_terms()[-1][1]
+    return fixed + TAIL, per_time, per_slope
 
 
-def windows(scale=1.0):
-    """Measurement window of each setting, the part of its dwell after the settling time."""
+def sweep_stop(speed=MODEL_SPEED):
+    return at_speed(stop_terms(), speed)
+
+
+def window_terms():
+    """Start and end of each measurement window, the part of its dwell after the settling time."""
     rows = []
-    for index, (_, end, band, fine) in enumerate(schedule(scale)):
-        length = FIRST_WINDOW_PERIODS * period(band, fine) if index == 0 else WINDOW_PERIODS * period(band, fine) * scale
-        rows.append((end - length, end))
+    for index, (_, end, band, fine) in enumerate(schedule_terms()):
+        if index == 0:
+            start = (end[0] - FIRST_WINDOW_PERIODS * period(band, fine), 0.0, 0.0)
+        else:
+            length = WINDOW_PERIODS * PERIOD_BAND0
+            start = (end[0], end[1] - length, end[2] - length * bank_share(band, fine))
+        rows.append((start, end))
     return rows
+
+
+def windows(speed=MODEL_SPEED):
+    return [(at_speed(start, speed), at_speed(end, speed)) for start, end in window_terms()]
 
 
 def supply_stop():
@@ -142,10 +171,11 @@ def supply_stop():
 
 # DECK TEXT
 
-def time_text(fixed, scaled=0.0):
-    if scaled == 0:
+def time_text(terms):
+    fixed, per_time, per_slope = terms
+    if per_time == 0 and per_slope == 0:
         return f"{fixed * 1e9:.4f}n"
-    return f"{{{fixed * 1e9:.4f}e-9+{scaled * 1e9:.4f}e-9*time_scale}}"
+    return f"{{{fixed * 1e9:.4f}e-9+{per_time * 1e9:.4f}e-9*time_scale+{per_slope * 1e9:.4f}e-9*slope_scale}}"
 
 
 def pwl(points, per_line=6):
@@ -156,12 +186,13 @@ def pwl(points, per_line=6):
 
 def code_points(level_of):
     high = "{vdd*sweep}"
-    points = [(time_text(0.0), high if level_of(settings()[0]) else 0)]
-    for (fixed, scaled), _, band, fine in schedule_terms()[1:]:
+    points = [(time_text((0.0, 0.0, 0.0)), high if level_of(settings()[0]) else 0)]
+    for (fixed, per_time, per_slope), _, band, fine in schedule_terms()[1:]:
         old = points[-1][1]
         new = high if level_of((band, fine)) else 0
         if new != old:
-            points += [(time_text(fixed - EDGE / 2, scaled), old), (time_text(fixed + EDGE / 2, scaled), new)]
+            points += [(time_text((fixed - EDGE / 2, per_time, per_slope)), old),
+                       (time_text((fixed + EDGE / 2, per_time, per_slope)), new)]
     return points
 
 
@@ -169,17 +200,16 @@ def code_sources():
     lines = []
     for bit in range(5):
         points = code_points(lambda setting, bit=bit: (setting[0] >> bit) & 1)
-        lines += (f"vband{bit} band{bit}_sweep 0 " + pwl(points, per_line=3)).splitlines()
+        lines += (f"vband{bit} band{bit}_sweep 0 " + pwl(points, per_line=2)).splitlines()
     points = code_points(lambda setting: setting[1] == FINE_TOP)
-    lines += ("vfine fine_sweep 0 " + pwl(points, per_line=3)).splitlines()
+    lines += ("vfine fine_sweep 0 " + pwl(points, per_line=2)).splitlines()
     return lines
 
 
 def window_vectors():
-    starts = [window[0] for window in windows(0.0)]
-    slopes = [one[0] - zero for one, zero in zip(windows(1.0), starts)]
-    return ["compose window_fixed values " + " ".join(f"{start * 1e9:.4f}n" for start in starts),
-            "compose window_scaled values " + " ".join(f"{slope * 1e9:.4f}n" for slope in slopes)]
+    starts = [start for start, _ in window_terms()]
+    return [f"compose window_{name} values " + " ".join(f"{terms[index] * 1e9:.4f}n" for terms in starts)
+            for index, name in enumerate(("fixed", "time", "slope"))]
 
 
 def supply_sources():
@@ -188,7 +218,7 @@ def supply_sources():
     for index, level in ((1, low), (2, high)):
         step = SUPPLY_START + index * SEGMENT
         points += [(step, points[-1][1]), (step + EDGE, level)]
-    points = [(time_text(time), level) for time, level in points]
+    points = [(time_text((time, 0.0, 0.0)), level) for time, level in points]
     lines = []
     for name in ("a", "d"):
         lines += (f"vsup{name} sup{name} 0 " + pwl(points, per_line=4)).splitlines()
@@ -198,10 +228,12 @@ def supply_sources():
 def generated_sections():
     """The blocks of benches/osc.sp that follow from the schedules above."""
     return {"SWEEP SOURCES": code_sources(), "SWEEP WINDOWS": window_vectors(),
-            "SWEEP STOP": [f".param sweep_fixed={sweep_stop(0.0) * 1e9:.4f}n",
-                           f".param sweep_scaled={(sweep_stop(1.0) - sweep_stop(0.0)) * 1e9:.4f}n",
-                           f".param probe_from={PROBE_FROM * 1e9:.4f}n probe_stop={PROBE_STOP * 1e9:.4f}n",
-                           f".param period_band0={PERIOD_BAND0 * 1e9:.4f}n",
+            "SWEEP STOP": [".param " + " ".join(f"sweep_{name}={value * 1e9:.4f}n" for name, value in
+                                                zip(("fixed", "time", "slope"), stop_terms())),
+                           f".param probe_from={PROBE_FROM * 1e9:.4f}n probe_switch={PROBE_SWITCH * 1e9:.4f}n",
+                           f".param probe_slow_from={PROBE_SLOW_FROM * 1e9:.4f}n probe_stop={PROBE_STOP * 1e9:.4f}n",
+                           f".param probe_band={PROBE_BAND} period_band0={PERIOD_BAND0 * 1e9:.4f}n",
+                           f".param period_per_band={PERIOD_BAND0 * PERIOD_PER_BAND * 1e9:.6f}n",
                            f".param supply_stop={supply_stop() * 1e9:.4f}n"],
             "SUPPLY SOURCES": supply_sources()}
 
@@ -240,11 +272,11 @@ def decode(wave, time, vdd):
     return band, fine
 
 
-def sweep_frequencies(wave, vdd, scale):
+def sweep_frequencies(wave, vdd, speed):
     edges = pair_crossings(wave["time"], [wave[name] for name in PHASE_VECTORS])
     high = {}
     low = {}
-    for (t_from, t_to), (_, _, band, fine) in zip(windows(scale), schedule(scale)):
+    for (t_from, t_to), (_, _, band, fine) in zip(windows(speed), schedule(speed)):
         read = decode(wave, t_from, vdd)
         if read != (band, fine):
             raise MeasureError(f"codes read band {read[0]} fine {read[1]} where the schedule "
@@ -289,27 +321,30 @@ def analysis_seconds(log):
     return seconds
 
 
-def speed_scale(log):
-    """The schedule's speed scale as the deck used it."""
-    found = re.findall(r"^time_scale = (\S+)\s*$", log, re.M)
-    if len(found) != 1:
-        raise MeasureError(f"expected one time_scale line in the deck's log, found {len(found)}")
-    try:
-        scale = float(found[0])
-    except ValueError:
-        raise MeasureError(f"time_scale '{found[0]}' is not a number") from None
-    if not SCALE_LIMITS[0] <= scale <= SCALE_LIMITS[1]:
-        raise MeasureError(f"time_scale {scale} outside {SCALE_LIMITS[0]} to {SCALE_LIMITS[1]}")
-    return scale
+def speed(log):
+    """(time_scale, slope_scale) as the deck used them."""
+    values = []
+    for name, (low, high) in SPEED_LIMITS.items():
+        found = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise MeasureError(f"expected one {name} line in the deck's log, found {len(found)}")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise MeasureError(f"{name} '{found[0]}' is not a number") from None
+        if not low <= value <= high:
+            raise MeasureError(f"{name} {value} outside {low} to {high}")
+        values.append(value)
+    return tuple(values)
 
 
 def figures(folder, vdd, log_text):
-    scale = speed_scale(log_text)
+    scales = speed(log_text)
     seconds = analysis_seconds(log_text)
     sweep = read_wrdata(folder / "osc_sweep.txt", PHASE_VECTORS + CODE_VECTORS)
-    if sweep["time"][-1] < sweep_stop(scale) * (1 - 1e-6):
+    if sweep["time"][-1] < sweep_stop(scales) * (1 - 1e-6):
         raise MeasureError(f"sweep stopped at {sweep['time'][-1] * 1e9:.3f} ns")
-    f_high, f_low = sweep_frequencies(sweep, vdd, scale)
+    f_high, f_low = sweep_frequencies(sweep, vdd, scales)
     with open(folder / "osc_tuning.csv", "w") as handle:
         handle.write("band,f_fine0_ghz,f_fine255_ghz\n")
         for code in range(BANDS):
@@ -333,8 +368,9 @@ def figures(folder, vdd, log_text):
         ("sens_ghz", f"{near['sens_ghz']:.5f}"),
         ("header_drop_mv", f"{near['header_drop_mv']:.2f}"),
         ("vdda_power_mw", f"{near['vdda_power_mw']:.4f}"),
-        ("time_scale", f"{scale}"),
-        ("sweep_ns", f"{sweep_stop(scale) * 1e9:.3f}"),
+        ("time_scale", f"{scales[0]}"),
+        ("slope_scale", f"{scales[1]}"),
+        ("sweep_ns", f"{sweep_stop(scales) * 1e9:.3f}"),
         ("cpu_probe_min", f"{seconds[0] / 60:.3f}"),
         ("cpu_sweep_min", f"{seconds[1] / 60:.3f}"),
         ("cpu_supply_min", f"{seconds[2] / 60:.3f}"),
@@ -354,6 +390,9 @@ def check_deck(text, band, fine, whole_divider):
                           f"hold_fine={fine}", text, flags=re.M)
     if count != 1:
         raise MeasureError(f"{DECK.name}: no parameter line of the sweep and hold codes")
+    text, count = re.subn(r"^\.param probe=1$", ".param probe=0", text, flags=re.M)
+    if count != 1:
+        raise MeasureError(f"{DECK.name}: no parameter line of the speed probe")
     control = "\n".join([
         ".control",
         "set wr_singlescale",

@@ -25,28 +25,42 @@ def test_every_setting_once():
         assert (band != next_band) + (fine != next_fine) == 1
 
 
-@pytest.mark.parametrize("scale", [0.45, 1.0])
-def test_windows_inside_dwell(scale):
-    for (start, end, _, _), (t_from, t_to) in zip(osc.schedule(scale), osc.windows(scale)):
-        assert start < t_from < t_to == end
-    assert osc.sweep_stop(scale) > osc.schedule(scale)[-1][1]
+FF_SPEED = (0.4983, 0.2950)   # run at ff and -40 C: band 0 at 10.7 GHz, band 31 fine 255 at 3.19 GHz
+SPEEDS = [FF_SPEED, osc.MODEL_SPEED, (1.05, 1.1)]
+
+
+@pytest.mark.parametrize("speed", SPEEDS)
+def test_windows_inside_dwell(speed):
+    for (start, end, _, _), (t_from, t_to) in zip(osc.schedule(speed), osc.windows(speed)):
+        assert start < t_from < t_to == pytest.approx(end, abs=1e-18)
+    assert osc.sweep_stop(speed) > osc.schedule(speed)[-1][1]
 
 
 def test_first_setting_does_not_scale():
-    slow, fast = osc.schedule(1.0), osc.schedule(0.5)
+    slow, fast = osc.schedule(osc.MODEL_SPEED), osc.schedule(FF_SPEED)
     assert slow[0] == fast[0]
-    assert osc.windows(1.0)[0] == osc.windows(0.5)[0]
-    assert osc.windows(1.0)[0][0] == pytest.approx(1.149875e-9)
+    assert osc.windows(osc.MODEL_SPEED)[0] == osc.windows(FF_SPEED)[0]
+    assert osc.windows(FF_SPEED)[0][0] == pytest.approx(1.149875e-9)
 
 
-def test_later_settings_scale():
-    slow, fast = osc.schedule(1.0), osc.schedule(0.5)
+def test_period_model_at_a_speed():
+    assert osc.period(0, 0) == osc.PERIOD_BAND0
+    assert osc.period(31, 255) == pytest.approx(0.1875e-9 * (1 + 0.1178 * 31 + 0.203))
+    # band 0 follows time_scale alone, the banks' share follows slope_scale
+    assert osc.period(0, 0, (0.5, 0.3)) == pytest.approx(0.5 * 0.1875e-9)
+    assert osc.period(10, 0, (0.5, 0.3)) == pytest.approx(0.1875e-9 * (0.5 + 0.3 * 1.178))
+    assert osc.period(0, 255, (0.5, 0.3)) == pytest.approx(0.1875e-9 * (0.5 + 0.3 * 0.203))
+
+
+def test_later_settings_follow_the_speed():
+    slow, fast = osc.schedule(osc.MODEL_SPEED), osc.schedule(FF_SPEED)
     first_end = slow[0][1]
-    # the window parts halve and the settling parts stay
     settles = sum(osc.settle(a, b) for a, b in zip(osc.settings(), osc.settings()[1:]))
-    assert fast[-1][1] - first_end == pytest.approx(settles + 0.5 * (slow[-1][1] - first_end - settles))
-    for (t_from, t_to), (_, _, band, fine) in zip(osc.windows(0.5)[1:], fast[1:]):
-        assert t_to - t_from == pytest.approx(0.5 * osc.WINDOW_PERIODS * osc.period(band, fine))
+    windows = sum(osc.WINDOW_PERIODS * osc.period(band, fine, FF_SPEED) for band, fine in osc.settings()[1:])
+    assert fast[-1][1] - first_end == pytest.approx(settles + windows)
+    assert slow[-1][1] - first_end > fast[-1][1] - first_end + 20e-9
+    for (t_from, t_to), (_, _, band, fine) in zip(osc.windows(FF_SPEED)[1:], fast[1:]):
+        assert t_to - t_from == pytest.approx(osc.WINDOW_PERIODS * osc.period(band, fine, FF_SPEED))
 
 
 def test_settle_follows_the_slowest_line():
@@ -58,30 +72,41 @@ def test_settle_follows_the_slowest_line():
         osc.settle((3, 0), (3, 0))
 
 
+def test_deck_times_follow_the_terms():
+    text = " ".join(osc.code_sources())
+    terms = osc.schedule_terms()[5][0]
+    fixed = terms[0] - osc.EDGE / 2
+    assert (f"{{{fixed * 1e9:.4f}e-9+{terms[1] * 1e9:.4f}e-9*time_scale+"
+            f"{terms[2] * 1e9:.4f}e-9*slope_scale}}") in text
+
+
 LOG = """No. of Data Rows : 480
 Total analysis time (seconds) = 6.5
-probe_first         =  5.61e-10
+probe_rise          =  6.375e-10
 time_scale = 0.4983
+slope_scale = 0.295
 Total analysis time (seconds) = 180.25
 Total analysis time (seconds) = 21.0
 """
 
 
-def test_scale_and_times_from_the_log():
-    assert osc.speed_scale(LOG) == 0.4983
+def test_speed_and_times_from_the_log():
+    assert osc.speed(LOG) == (0.4983, 0.295)
     assert osc.analysis_seconds(LOG) == [6.5, 180.25, 21.0]
 
 
 @pytest.mark.parametrize("log, message", [
-    (LOG.replace("time_scale = 0.4983\n", ""), "found 0"),
+    (LOG.replace("time_scale = 0.4983\n", ""), "one time_scale line.*found 0"),
+    (LOG.replace("slope_scale = 0.295\n", ""), "one slope_scale line.*found 0"),
     (LOG + "time_scale = 0.5\n", "found 2"),
-    (LOG.replace("0.4983", "0.0000"), "outside"),
+    (LOG.replace("0.4983", "0.0000"), "time_scale 0.0 outside"),
     (LOG.replace("0.4983", "1.8"), "outside"),
+    (LOG.replace("0.295", "-0.2"), "slope_scale -0.2 outside"),
     (LOG.replace("0.4983", "0.49.83"), "not a number"),
 ])
-def test_bad_scale_fails(log, message):
+def test_bad_speed_fails(log, message):
     with pytest.raises(MeasureError, match=message):
-        osc.speed_scale(log)
+        osc.speed(log)
 
 
 def test_missing_analysis_time_fails():
@@ -89,18 +114,18 @@ def test_missing_analysis_time_fails():
         osc.analysis_seconds(LOG.replace("Total analysis time (seconds) = 21.0\n", ""))
 
 
-def synthetic_wave(vdd=0.7, scale=1.0):
+def synthetic_wave(vdd=0.7, speed=osc.MODEL_SPEED):
     # ring slows by 2 % each setting; code nodes follow the schedule
     step = 1e-12
-    t = np.arange(0, osc.sweep_stop(scale), step)
+    t = np.arange(0, osc.sweep_stop(speed), step)
     frequency = np.zeros(t.size)
     band = np.zeros(t.size, int)
     fine = np.zeros(t.size, int)
-    for index, (start, end, code_band, code_fine) in enumerate(osc.schedule(scale)):
+    for index, (start, end, code_band, code_fine) in enumerate(osc.schedule(speed)):
         inside = (t >= start) & (t < end)
-        frequency[inside] = 5e9 * 0.98 ** index / scale
+        frequency[inside] = 5e9 * 0.98 ** index / speed[0]
         band[inside], fine[inside] = code_band, code_fine
-    frequency[t >= osc.schedule(scale)[-1][1]] = frequency[t < osc.schedule(scale)[-1][1]][-1]
+    frequency[t >= osc.schedule(speed)[-1][1]] = frequency[t < osc.schedule(speed)[-1][1]][-1]
     phase = 2 * np.pi * np.cumsum(frequency) * step
     wave = {"time": t}
     for k in range(8):
@@ -112,28 +137,28 @@ def synthetic_wave(vdd=0.7, scale=1.0):
     return wave
 
 
-@pytest.mark.parametrize("scale", [0.5, 1.0])
-def test_sweep_frequencies_known_answer(scale):
-    wave = synthetic_wave(scale=scale)
-    fine_zero, fine_top = osc.sweep_frequencies(wave, 0.7, scale)
-    expected = {setting: 5e9 * 0.98 ** index / scale for index, setting in enumerate(osc.settings())}
+@pytest.mark.parametrize("speed", [(0.5, 0.5), osc.MODEL_SPEED])
+def test_sweep_frequencies_known_answer(speed):
+    wave = synthetic_wave(speed=speed)
+    fine_zero, fine_top = osc.sweep_frequencies(wave, 0.7, speed)
+    expected = {setting: 5e9 * 0.98 ** index / speed[0] for index, setting in enumerate(osc.settings())}
     assert fine_zero[0] == pytest.approx(expected[(0, 0)], rel=2e-3)
     assert fine_top[31] == pytest.approx(expected[(31, 255)], rel=2e-3)
     assert fine_zero[7] == pytest.approx(expected[(7, 0)], rel=2e-3)
     assert fine_top[6] == pytest.approx(expected[(6, 255)], rel=2e-3)
 
 
-def test_wrong_scale_fails():
-    wave = synthetic_wave(scale=0.5)
+def test_wrong_speed_fails():
+    wave = synthetic_wave(speed=FF_SPEED)
     with pytest.raises(MeasureError):
-        osc.sweep_frequencies(wave, 0.7, 1.0)
+        osc.sweep_frequencies(wave, 0.7, osc.MODEL_SPEED)
 
 
 def test_codes_off_schedule_fail():
     wave = synthetic_wave()
     wave["v(band2)"] = np.zeros_like(wave["time"])
     with pytest.raises(MeasureError, match="schedule"):
-        osc.sweep_frequencies(wave, 0.7, 1.0)
+        osc.sweep_frequencies(wave, 0.7, osc.MODEL_SPEED)
 
 
 def test_unsettled_code_line_fails():
@@ -143,7 +168,7 @@ def test_unsettled_code_line_fails():
     wave["v(fine3)"] = wave["v(fine3)"].copy()
     wave["v(fine3)"][index - 5:index + 5] = 0.35
     with pytest.raises(MeasureError, match="still moving"):
-        osc.sweep_frequencies(wave, 0.7, 1.0)
+        osc.sweep_frequencies(wave, 0.7, osc.MODEL_SPEED)
 
 
 def ideal_edges(period, phase, t_stop):
@@ -151,11 +176,11 @@ def ideal_edges(period, phase, t_stop):
     return [np.arange(phase + k / 8, t_stop / period + 1) * period for k in range(8)]
 
 
-@pytest.mark.parametrize("scale", [0.5, 1.0])
+@pytest.mark.parametrize("speed", SPEEDS)
 @pytest.mark.parametrize("slower", [1.0, 1.035])
-def test_every_window_holds_two_whole_periods(slower, scale):
-    for (t_from, t_to), (_, _, band, fine) in zip(osc.windows(scale), osc.schedule(scale)):
-        true_period = slower * scale * osc.period(band, fine)
+def test_every_window_holds_two_whole_periods(slower, speed):
+    for index, ((t_from, t_to), (_, _, band, fine)) in enumerate(zip(osc.windows(speed), osc.schedule(speed))):
+        true_period = slower * osc.period(band, fine, speed if index else osc.MODEL_SPEED)
         for phase in np.linspace(0, 1, 24, endpoint=False):
             edges = ideal_edges(true_period, phase, t_to + true_period)
             assert window_frequency(edges, t_from, t_to) == pytest.approx(1 / true_period, rel=1e-9)
@@ -191,6 +216,9 @@ def test_divider_check_swaps_the_stand_in():
     assert osc.WHOLE_DIVIDER in whole and osc.STAND_IN + "\n" not in whole
     for text in (stand_in, whole):
         assert ".param sweep=0 hold_band=10 hold_fine=128" in text
+        assert ".param probe=0\n" in text and ".param probe=1" not in text
         assert text.count("tran ") == 1
     with pytest.raises(MeasureError, match="stand-in"):
         osc.check_deck(body.replace(osc.STAND_IN, "xdivider ph0 0 divider_input"), 10, 128, False)
+    with pytest.raises(MeasureError, match="probe"):
+        osc.check_deck(body.replace(".param probe=1\n", ""), 10, 128, False)
