@@ -46,9 +46,14 @@ CODE_SETTLED = 0.1           # of vdd from either rail at the start of a window
 
 # Code line settling after a change, from the middle of its edge. Each line drives its switch gates
 # through 1 kohm and came within 5 % of its rail in 8 to 121 ps at ff and -40 C and ss and 125 C
-# (run CI3's waveforms on commit 49cc7be), longest on band 4.
+# (run CI3's waveforms on commit 49cc7be), longest on band 4. A bit that turns on settles with its
+# line, because its switch holds the plate at vss. A bit that turns off leaves its plate at vss,
+# where the switch conducts on the ring's low half-cycles until the pull-up has raised it, so a
+# setting that turns any bit off waits OFF_SETTLE as every setting did before. Cut to the line
+# settling alone, it read band 1 at fine 0 10 MHz slow at ss and 125 C.
 SETTLE_BAND = (30e-12, 45e-12, 70e-12, 120e-12, 160e-12)
 SETTLE_FINE = 45e-12
+OFF_SETTLE = 0.15e-9
 
 # SPEED PROBE
 # A short cold start before the sweep reads the ring period at band 0 and fine 0 (two rising
@@ -103,12 +108,14 @@ def period(band, fine, speed=MODEL_SPEED):
 
 
 def settle(before, after):
-    """Settling time of the code lines that change between two settings."""
+    """Settling time between two settings: the code lines that change, or OFF_SETTLE if a bit turns off."""
     times = [SETTLE_BAND[bit] for bit in range(5) if (before[0] ^ after[0]) >> bit & 1]
     if before[1] != after[1]:
         times.append(SETTLE_FINE)
     if not times:
         raise MeasureError(f"settings {before} and {after} are the same")
+    if before[0] & ~after[0] or before[1] & ~after[1]:
+        times.append(OFF_SETTLE)
     return max(times)
 
 

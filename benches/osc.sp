@@ -7,7 +7,7 @@
 .param max_step=2p
 .csparam max_step={max_step}
 * BEGIN SWEEP STOP
-.param sweep_fixed=4.4630n sweep_time=15.3563n sweep_slope=30.0674n
+.param sweep_fixed=7.3630n sweep_time=15.3563n sweep_slope=30.0674n
 .param probe_from=0.5500n probe_switch=1.0000n
 .param probe_slow_from=1.1500n probe_stop=1.8500n
 .param probe_band=15 period_band0=0.1875n
@@ -89,100 +89,100 @@ cserial clkout 0 20f
 * turn on at probe_switch.
 * BEGIN SWEEP SOURCES
 vband0 band0_sweep 0 PWL(0.0000n 0 {1.4380e-9+0.2438e-9*time_scale+0.0495e-9*slope_scale} 0
-+ {1.4580e-9+0.2438e-9*time_scale+0.0495e-9*slope_scale} {vdd*sweep} {1.5130e-9+0.7313e-9*time_scale+0.1564e-9*slope_scale} {vdd*sweep}
-+ {1.5330e-9+0.7313e-9*time_scale+0.1564e-9*slope_scale} 0 {1.6030e-9+1.2188e-9*time_scale+0.3207e-9*slope_scale} 0
-+ {1.6230e-9+1.2188e-9*time_scale+0.3207e-9*slope_scale} {vdd*sweep} {1.6780e-9+1.7063e-9*time_scale+0.5425e-9*slope_scale} {vdd*sweep}
-+ {1.6980e-9+1.7063e-9*time_scale+0.5425e-9*slope_scale} 0 {1.7930e-9+2.1938e-9*time_scale+0.8217e-9*slope_scale} 0
-+ {1.8130e-9+2.1938e-9*time_scale+0.8217e-9*slope_scale} {vdd*sweep} {1.8680e-9+2.6813e-9*time_scale+1.1583e-9*slope_scale} {vdd*sweep}
-+ {1.8880e-9+2.6813e-9*time_scale+1.1583e-9*slope_scale} 0 {1.9580e-9+3.1688e-9*time_scale+1.5523e-9*slope_scale} 0
-+ {1.9780e-9+3.1688e-9*time_scale+1.5523e-9*slope_scale} {vdd*sweep} {2.0330e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} {vdd*sweep}
-+ {2.0530e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} 0 {2.1980e-9+4.1438e-9*time_scale+2.5127e-9*slope_scale} 0
-+ {2.2180e-9+4.1438e-9*time_scale+2.5127e-9*slope_scale} {vdd*sweep} {2.2730e-9+4.6313e-9*time_scale+3.0791e-9*slope_scale} {vdd*sweep}
-+ {2.2930e-9+4.6313e-9*time_scale+3.0791e-9*slope_scale} 0 {2.3630e-9+5.1188e-9*time_scale+3.7028e-9*slope_scale} 0
-+ {2.3830e-9+5.1188e-9*time_scale+3.7028e-9*slope_scale} {vdd*sweep} {2.4380e-9+5.6063e-9*time_scale+4.3840e-9*slope_scale} {vdd*sweep}
-+ {2.4580e-9+5.6063e-9*time_scale+4.3840e-9*slope_scale} 0 {2.5530e-9+6.0938e-9*time_scale+5.1226e-9*slope_scale} 0
-+ {2.5730e-9+6.0938e-9*time_scale+5.1226e-9*slope_scale} {vdd*sweep} {2.6280e-9+6.5813e-9*time_scale+5.9186e-9*slope_scale} {vdd*sweep}
-+ {2.6480e-9+6.5813e-9*time_scale+5.9186e-9*slope_scale} 0 {2.7180e-9+7.0688e-9*time_scale+6.7721e-9*slope_scale} 0
-+ {2.7380e-9+7.0688e-9*time_scale+6.7721e-9*slope_scale} {vdd*sweep} {2.7930e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep}
-+ {2.8130e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} 0 {2.9980e-9+8.0438e-9*time_scale+8.6513e-9*slope_scale} 0
-+ {3.0180e-9+8.0438e-9*time_scale+8.6513e-9*slope_scale} {vdd*sweep} {3.0730e-9+8.5313e-9*time_scale+9.6771e-9*slope_scale} {vdd*sweep}
-+ {3.0930e-9+8.5313e-9*time_scale+9.6771e-9*slope_scale} 0 {3.1630e-9+9.0188e-9*time_scale+10.7602e-9*slope_scale} 0
-+ {3.1830e-9+9.0188e-9*time_scale+10.7602e-9*slope_scale} {vdd*sweep} {3.2380e-9+9.5063e-9*time_scale+11.9008e-9*slope_scale} {vdd*sweep}
-+ {3.2580e-9+9.5063e-9*time_scale+11.9008e-9*slope_scale} 0 {3.3530e-9+9.9938e-9*time_scale+13.0989e-9*slope_scale} 0
-+ {3.3730e-9+9.9938e-9*time_scale+13.0989e-9*slope_scale} {vdd*sweep} {3.4280e-9+10.4813e-9*time_scale+14.3543e-9*slope_scale} {vdd*sweep}
-+ {3.4480e-9+10.4813e-9*time_scale+14.3543e-9*slope_scale} 0 {3.5180e-9+10.9688e-9*time_scale+15.6672e-9*slope_scale} 0
-+ {3.5380e-9+10.9688e-9*time_scale+15.6672e-9*slope_scale} {vdd*sweep} {3.5930e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} {vdd*sweep}
-+ {3.6130e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} 0 {3.7580e-9+11.9438e-9*time_scale+18.4653e-9*slope_scale} 0
-+ {3.7780e-9+11.9438e-9*time_scale+18.4653e-9*slope_scale} {vdd*sweep} {3.8330e-9+12.4313e-9*time_scale+19.9504e-9*slope_scale} {vdd*sweep}
-+ {3.8530e-9+12.4313e-9*time_scale+19.9504e-9*slope_scale} 0 {3.9230e-9+12.9188e-9*time_scale+21.4930e-9*slope_scale} 0
-+ {3.9430e-9+12.9188e-9*time_scale+21.4930e-9*slope_scale} {vdd*sweep} {3.9980e-9+13.4063e-9*time_scale+23.0931e-9*slope_scale} {vdd*sweep}
-+ {4.0180e-9+13.4063e-9*time_scale+23.0931e-9*slope_scale} 0 {4.1130e-9+13.8938e-9*time_scale+24.7505e-9*slope_scale} 0
-+ {4.1330e-9+13.8938e-9*time_scale+24.7505e-9*slope_scale} {vdd*sweep} {4.1880e-9+14.3813e-9*time_scale+26.4654e-9*slope_scale} {vdd*sweep}
-+ {4.2080e-9+14.3813e-9*time_scale+26.4654e-9*slope_scale} 0 {4.2780e-9+14.8688e-9*time_scale+28.2377e-9*slope_scale} 0
-+ {4.2980e-9+14.8688e-9*time_scale+28.2377e-9*slope_scale} {vdd*sweep})
-vband1 band1_sweep 0 PWL(0.0000n 0 {1.5130e-9+0.7313e-9*time_scale+0.1564e-9*slope_scale} 0
-+ {1.5330e-9+0.7313e-9*time_scale+0.1564e-9*slope_scale} {vdd*sweep} {1.6780e-9+1.7063e-9*time_scale+0.5425e-9*slope_scale} {vdd*sweep}
-+ {1.6980e-9+1.7063e-9*time_scale+0.5425e-9*slope_scale} 0 {1.8680e-9+2.6813e-9*time_scale+1.1583e-9*slope_scale} 0
-+ {1.8880e-9+2.6813e-9*time_scale+1.1583e-9*slope_scale} {vdd*sweep} {2.0330e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} {vdd*sweep}
-+ {2.0530e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} 0 {2.2730e-9+4.6313e-9*time_scale+3.0791e-9*slope_scale} 0
-+ {2.2930e-9+4.6313e-9*time_scale+3.0791e-9*slope_scale} {vdd*sweep} {2.4380e-9+5.6063e-9*time_scale+4.3840e-9*slope_scale} {vdd*sweep}
-+ {2.4580e-9+5.6063e-9*time_scale+4.3840e-9*slope_scale} 0 {2.6280e-9+6.5813e-9*time_scale+5.9186e-9*slope_scale} 0
-+ {2.6480e-9+6.5813e-9*time_scale+5.9186e-9*slope_scale} {vdd*sweep} {2.7930e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep}
-+ {2.8130e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} 0 {3.0730e-9+8.5313e-9*time_scale+9.6771e-9*slope_scale} 0
-+ {3.0930e-9+8.5313e-9*time_scale+9.6771e-9*slope_scale} {vdd*sweep} {3.2380e-9+9.5063e-9*time_scale+11.9008e-9*slope_scale} {vdd*sweep}
-+ {3.2580e-9+9.5063e-9*time_scale+11.9008e-9*slope_scale} 0 {3.4280e-9+10.4813e-9*time_scale+14.3543e-9*slope_scale} 0
-+ {3.4480e-9+10.4813e-9*time_scale+14.3543e-9*slope_scale} {vdd*sweep} {3.5930e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} {vdd*sweep}
-+ {3.6130e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} 0 {3.8330e-9+12.4313e-9*time_scale+19.9504e-9*slope_scale} 0
-+ {3.8530e-9+12.4313e-9*time_scale+19.9504e-9*slope_scale} {vdd*sweep} {3.9980e-9+13.4063e-9*time_scale+23.0931e-9*slope_scale} {vdd*sweep}
-+ {4.0180e-9+13.4063e-9*time_scale+23.0931e-9*slope_scale} 0 {4.1880e-9+14.3813e-9*time_scale+26.4654e-9*slope_scale} 0
-+ {4.2080e-9+14.3813e-9*time_scale+26.4654e-9*slope_scale} {vdd*sweep})
-vband2 band2_sweep 0 PWL(0.0000n 0 {1.6780e-9+1.7063e-9*time_scale+0.5425e-9*slope_scale} 0
-+ {1.6980e-9+1.7063e-9*time_scale+0.5425e-9*slope_scale} {vdd*sweep} {2.0330e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} {vdd*sweep}
-+ {2.0530e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} 0 {2.4380e-9+5.6063e-9*time_scale+4.3840e-9*slope_scale} 0
-+ {2.4580e-9+5.6063e-9*time_scale+4.3840e-9*slope_scale} {vdd*sweep} {2.7930e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep}
-+ {2.8130e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} 0 {3.2380e-9+9.5063e-9*time_scale+11.9008e-9*slope_scale} 0
-+ {3.2580e-9+9.5063e-9*time_scale+11.9008e-9*slope_scale} {vdd*sweep} {3.5930e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} {vdd*sweep}
-+ {3.6130e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} 0 {3.9980e-9+13.4063e-9*time_scale+23.0931e-9*slope_scale} 0
-+ {4.0180e-9+13.4063e-9*time_scale+23.0931e-9*slope_scale} {vdd*sweep})
-vband3 band3_sweep 0 PWL(0.0000n 0 {2.0330e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} 0
-+ {2.0530e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} {vdd*sweep} {2.7930e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep}
-+ {2.8130e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} 0 {3.5930e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} 0
-+ {3.6130e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} {vdd*sweep})
-vband4 band4_sweep 0 PWL(0.0000n 0 {2.7930e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} 0
-+ {2.8130e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep})
++ {1.4580e-9+0.2438e-9*time_scale+0.0495e-9*slope_scale} {vdd*sweep} {1.6180e-9+0.7313e-9*time_scale+0.1564e-9*slope_scale} {vdd*sweep}
++ {1.6380e-9+0.7313e-9*time_scale+0.1564e-9*slope_scale} 0 {1.8130e-9+1.2188e-9*time_scale+0.3207e-9*slope_scale} 0
++ {1.8330e-9+1.2188e-9*time_scale+0.3207e-9*slope_scale} {vdd*sweep} {1.9930e-9+1.7063e-9*time_scale+0.5425e-9*slope_scale} {vdd*sweep}
++ {2.0130e-9+1.7063e-9*time_scale+0.5425e-9*slope_scale} 0 {2.1880e-9+2.1938e-9*time_scale+0.8217e-9*slope_scale} 0
++ {2.2080e-9+2.1938e-9*time_scale+0.8217e-9*slope_scale} {vdd*sweep} {2.3680e-9+2.6813e-9*time_scale+1.1583e-9*slope_scale} {vdd*sweep}
++ {2.3880e-9+2.6813e-9*time_scale+1.1583e-9*slope_scale} 0 {2.5630e-9+3.1688e-9*time_scale+1.5523e-9*slope_scale} 0
++ {2.5830e-9+3.1688e-9*time_scale+1.5523e-9*slope_scale} {vdd*sweep} {2.7430e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} {vdd*sweep}
++ {2.7630e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} 0 {2.9380e-9+4.1438e-9*time_scale+2.5127e-9*slope_scale} 0
++ {2.9580e-9+4.1438e-9*time_scale+2.5127e-9*slope_scale} {vdd*sweep} {3.1180e-9+4.6313e-9*time_scale+3.0791e-9*slope_scale} {vdd*sweep}
++ {3.1380e-9+4.6313e-9*time_scale+3.0791e-9*slope_scale} 0 {3.3130e-9+5.1188e-9*time_scale+3.7028e-9*slope_scale} 0
++ {3.3330e-9+5.1188e-9*time_scale+3.7028e-9*slope_scale} {vdd*sweep} {3.4930e-9+5.6063e-9*time_scale+4.3840e-9*slope_scale} {vdd*sweep}
++ {3.5130e-9+5.6063e-9*time_scale+4.3840e-9*slope_scale} 0 {3.6880e-9+6.0938e-9*time_scale+5.1226e-9*slope_scale} 0
++ {3.7080e-9+6.0938e-9*time_scale+5.1226e-9*slope_scale} {vdd*sweep} {3.8680e-9+6.5813e-9*time_scale+5.9186e-9*slope_scale} {vdd*sweep}
++ {3.8880e-9+6.5813e-9*time_scale+5.9186e-9*slope_scale} 0 {4.0630e-9+7.0688e-9*time_scale+6.7721e-9*slope_scale} 0
++ {4.0830e-9+7.0688e-9*time_scale+6.7721e-9*slope_scale} {vdd*sweep} {4.2430e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep}
++ {4.2630e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} 0 {4.4480e-9+8.0438e-9*time_scale+8.6513e-9*slope_scale} 0
++ {4.4680e-9+8.0438e-9*time_scale+8.6513e-9*slope_scale} {vdd*sweep} {4.6280e-9+8.5313e-9*time_scale+9.6771e-9*slope_scale} {vdd*sweep}
++ {4.6480e-9+8.5313e-9*time_scale+9.6771e-9*slope_scale} 0 {4.8230e-9+9.0188e-9*time_scale+10.7602e-9*slope_scale} 0
++ {4.8430e-9+9.0188e-9*time_scale+10.7602e-9*slope_scale} {vdd*sweep} {5.0030e-9+9.5063e-9*time_scale+11.9008e-9*slope_scale} {vdd*sweep}
++ {5.0230e-9+9.5063e-9*time_scale+11.9008e-9*slope_scale} 0 {5.1980e-9+9.9938e-9*time_scale+13.0989e-9*slope_scale} 0
++ {5.2180e-9+9.9938e-9*time_scale+13.0989e-9*slope_scale} {vdd*sweep} {5.3780e-9+10.4813e-9*time_scale+14.3543e-9*slope_scale} {vdd*sweep}
++ {5.3980e-9+10.4813e-9*time_scale+14.3543e-9*slope_scale} 0 {5.5730e-9+10.9688e-9*time_scale+15.6672e-9*slope_scale} 0
++ {5.5930e-9+10.9688e-9*time_scale+15.6672e-9*slope_scale} {vdd*sweep} {5.7530e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} {vdd*sweep}
++ {5.7730e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} 0 {5.9480e-9+11.9438e-9*time_scale+18.4653e-9*slope_scale} 0
++ {5.9680e-9+11.9438e-9*time_scale+18.4653e-9*slope_scale} {vdd*sweep} {6.1280e-9+12.4313e-9*time_scale+19.9504e-9*slope_scale} {vdd*sweep}
++ {6.1480e-9+12.4313e-9*time_scale+19.9504e-9*slope_scale} 0 {6.3230e-9+12.9188e-9*time_scale+21.4930e-9*slope_scale} 0
++ {6.3430e-9+12.9188e-9*time_scale+21.4930e-9*slope_scale} {vdd*sweep} {6.5030e-9+13.4063e-9*time_scale+23.0931e-9*slope_scale} {vdd*sweep}
++ {6.5230e-9+13.4063e-9*time_scale+23.0931e-9*slope_scale} 0 {6.6980e-9+13.8938e-9*time_scale+24.7505e-9*slope_scale} 0
++ {6.7180e-9+13.8938e-9*time_scale+24.7505e-9*slope_scale} {vdd*sweep} {6.8780e-9+14.3813e-9*time_scale+26.4654e-9*slope_scale} {vdd*sweep}
++ {6.8980e-9+14.3813e-9*time_scale+26.4654e-9*slope_scale} 0 {7.0730e-9+14.8688e-9*time_scale+28.2377e-9*slope_scale} 0
++ {7.0930e-9+14.8688e-9*time_scale+28.2377e-9*slope_scale} {vdd*sweep})
+vband1 band1_sweep 0 PWL(0.0000n 0 {1.6180e-9+0.7313e-9*time_scale+0.1564e-9*slope_scale} 0
++ {1.6380e-9+0.7313e-9*time_scale+0.1564e-9*slope_scale} {vdd*sweep} {1.9930e-9+1.7063e-9*time_scale+0.5425e-9*slope_scale} {vdd*sweep}
++ {2.0130e-9+1.7063e-9*time_scale+0.5425e-9*slope_scale} 0 {2.3680e-9+2.6813e-9*time_scale+1.1583e-9*slope_scale} 0
++ {2.3880e-9+2.6813e-9*time_scale+1.1583e-9*slope_scale} {vdd*sweep} {2.7430e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} {vdd*sweep}
++ {2.7630e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} 0 {3.1180e-9+4.6313e-9*time_scale+3.0791e-9*slope_scale} 0
++ {3.1380e-9+4.6313e-9*time_scale+3.0791e-9*slope_scale} {vdd*sweep} {3.4930e-9+5.6063e-9*time_scale+4.3840e-9*slope_scale} {vdd*sweep}
++ {3.5130e-9+5.6063e-9*time_scale+4.3840e-9*slope_scale} 0 {3.8680e-9+6.5813e-9*time_scale+5.9186e-9*slope_scale} 0
++ {3.8880e-9+6.5813e-9*time_scale+5.9186e-9*slope_scale} {vdd*sweep} {4.2430e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep}
++ {4.2630e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} 0 {4.6280e-9+8.5313e-9*time_scale+9.6771e-9*slope_scale} 0
++ {4.6480e-9+8.5313e-9*time_scale+9.6771e-9*slope_scale} {vdd*sweep} {5.0030e-9+9.5063e-9*time_scale+11.9008e-9*slope_scale} {vdd*sweep}
++ {5.0230e-9+9.5063e-9*time_scale+11.9008e-9*slope_scale} 0 {5.3780e-9+10.4813e-9*time_scale+14.3543e-9*slope_scale} 0
++ {5.3980e-9+10.4813e-9*time_scale+14.3543e-9*slope_scale} {vdd*sweep} {5.7530e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} {vdd*sweep}
++ {5.7730e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} 0 {6.1280e-9+12.4313e-9*time_scale+19.9504e-9*slope_scale} 0
++ {6.1480e-9+12.4313e-9*time_scale+19.9504e-9*slope_scale} {vdd*sweep} {6.5030e-9+13.4063e-9*time_scale+23.0931e-9*slope_scale} {vdd*sweep}
++ {6.5230e-9+13.4063e-9*time_scale+23.0931e-9*slope_scale} 0 {6.8780e-9+14.3813e-9*time_scale+26.4654e-9*slope_scale} 0
++ {6.8980e-9+14.3813e-9*time_scale+26.4654e-9*slope_scale} {vdd*sweep})
+vband2 band2_sweep 0 PWL(0.0000n 0 {1.9930e-9+1.7063e-9*time_scale+0.5425e-9*slope_scale} 0
++ {2.0130e-9+1.7063e-9*time_scale+0.5425e-9*slope_scale} {vdd*sweep} {2.7430e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} {vdd*sweep}
++ {2.7630e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} 0 {3.4930e-9+5.6063e-9*time_scale+4.3840e-9*slope_scale} 0
++ {3.5130e-9+5.6063e-9*time_scale+4.3840e-9*slope_scale} {vdd*sweep} {4.2430e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep}
++ {4.2630e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} 0 {5.0030e-9+9.5063e-9*time_scale+11.9008e-9*slope_scale} 0
++ {5.0230e-9+9.5063e-9*time_scale+11.9008e-9*slope_scale} {vdd*sweep} {5.7530e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} {vdd*sweep}
++ {5.7730e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} 0 {6.5030e-9+13.4063e-9*time_scale+23.0931e-9*slope_scale} 0
++ {6.5230e-9+13.4063e-9*time_scale+23.0931e-9*slope_scale} {vdd*sweep})
+vband3 band3_sweep 0 PWL(0.0000n 0 {2.7430e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} 0
++ {2.7630e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} {vdd*sweep} {4.2430e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep}
++ {4.2630e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} 0 {5.7530e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} 0
++ {5.7730e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} {vdd*sweep})
+vband4 band4_sweep 0 PWL(0.0000n 0 {4.2430e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} 0
++ {4.2630e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep})
 vfine fine_sweep 0 PWL(0.0000n 0 1.3930n 0
 + 1.4130n {vdd*sweep} {1.4680e-9+0.4875e-9*time_scale+0.1277e-9*slope_scale} {vdd*sweep}
-+ {1.4880e-9+0.4875e-9*time_scale+0.1277e-9*slope_scale} 0 {1.5580e-9+0.9750e-9*time_scale+0.2138e-9*slope_scale} 0
-+ {1.5780e-9+0.9750e-9*time_scale+0.2138e-9*slope_scale} {vdd*sweep} {1.6330e-9+1.4625e-9*time_scale+0.4563e-9*slope_scale} {vdd*sweep}
-+ {1.6530e-9+1.4625e-9*time_scale+0.4563e-9*slope_scale} 0 {1.7480e-9+1.9500e-9*time_scale+0.6573e-9*slope_scale} 0
-+ {1.7680e-9+1.9500e-9*time_scale+0.6573e-9*slope_scale} {vdd*sweep} {1.8230e-9+2.4375e-9*time_scale+1.0147e-9*slope_scale} {vdd*sweep}
-+ {1.8430e-9+2.4375e-9*time_scale+1.0147e-9*slope_scale} 0 {1.9130e-9+2.9250e-9*time_scale+1.3306e-9*slope_scale} 0
-+ {1.9330e-9+2.9250e-9*time_scale+1.3306e-9*slope_scale} {vdd*sweep} {1.9880e-9+3.4125e-9*time_scale+1.8028e-9*slope_scale} {vdd*sweep}
-+ {2.0080e-9+3.4125e-9*time_scale+1.8028e-9*slope_scale} 0 {2.1530e-9+3.9000e-9*time_scale+2.2335e-9*slope_scale} 0
-+ {2.1730e-9+3.9000e-9*time_scale+2.2335e-9*slope_scale} {vdd*sweep} {2.2280e-9+4.3875e-9*time_scale+2.8206e-9*slope_scale} {vdd*sweep}
-+ {2.2480e-9+4.3875e-9*time_scale+2.8206e-9*slope_scale} 0 {2.3180e-9+4.8750e-9*time_scale+3.3662e-9*slope_scale} 0
-+ {2.3380e-9+4.8750e-9*time_scale+3.3662e-9*slope_scale} {vdd*sweep} {2.3930e-9+5.3625e-9*time_scale+4.0681e-9*slope_scale} {vdd*sweep}
-+ {2.4130e-9+5.3625e-9*time_scale+4.0681e-9*slope_scale} 0 {2.5080e-9+5.8500e-9*time_scale+4.7286e-9*slope_scale} 0
-+ {2.5280e-9+5.8500e-9*time_scale+4.7286e-9*slope_scale} {vdd*sweep} {2.5830e-9+6.3375e-9*time_scale+5.5454e-9*slope_scale} {vdd*sweep}
-+ {2.6030e-9+6.3375e-9*time_scale+5.5454e-9*slope_scale} 0 {2.6730e-9+6.8250e-9*time_scale+6.3206e-9*slope_scale} 0
-+ {2.6930e-9+6.8250e-9*time_scale+6.3206e-9*slope_scale} {vdd*sweep} {2.7480e-9+7.3125e-9*time_scale+7.2523e-9*slope_scale} {vdd*sweep}
-+ {2.7680e-9+7.3125e-9*time_scale+7.2523e-9*slope_scale} 0 {2.9530e-9+7.8000e-9*time_scale+8.1424e-9*slope_scale} 0
-+ {2.9730e-9+7.8000e-9*time_scale+8.1424e-9*slope_scale} {vdd*sweep} {3.0280e-9+8.2875e-9*time_scale+9.1889e-9*slope_scale} {vdd*sweep}
-+ {3.0480e-9+8.2875e-9*time_scale+9.1889e-9*slope_scale} 0 {3.1180e-9+8.7750e-9*time_scale+10.1939e-9*slope_scale} 0
-+ {3.1380e-9+8.7750e-9*time_scale+10.1939e-9*slope_scale} {vdd*sweep} {3.1930e-9+9.2625e-9*time_scale+11.3553e-9*slope_scale} {vdd*sweep}
-+ {3.2130e-9+9.2625e-9*time_scale+11.3553e-9*slope_scale} 0 {3.3080e-9+9.7500e-9*time_scale+12.4751e-9*slope_scale} 0
-+ {3.3280e-9+9.7500e-9*time_scale+12.4751e-9*slope_scale} {vdd*sweep} {3.3830e-9+10.2375e-9*time_scale+13.7514e-9*slope_scale} {vdd*sweep}
-+ {3.4030e-9+10.2375e-9*time_scale+13.7514e-9*slope_scale} 0 {3.4730e-9+10.7250e-9*time_scale+14.9860e-9*slope_scale} 0
-+ {3.4930e-9+10.7250e-9*time_scale+14.9860e-9*slope_scale} {vdd*sweep} {3.5480e-9+11.2125e-9*time_scale+16.3771e-9*slope_scale} {vdd*sweep}
-+ {3.5680e-9+11.2125e-9*time_scale+16.3771e-9*slope_scale} 0 {3.7130e-9+11.7000e-9*time_scale+17.7267e-9*slope_scale} 0
-+ {3.7330e-9+11.7000e-9*time_scale+17.7267e-9*slope_scale} {vdd*sweep} {3.7880e-9+12.1875e-9*time_scale+19.2326e-9*slope_scale} {vdd*sweep}
-+ {3.8080e-9+12.1875e-9*time_scale+19.2326e-9*slope_scale} 0 {3.8780e-9+12.6750e-9*time_scale+20.6970e-9*slope_scale} 0
-+ {3.8980e-9+12.6750e-9*time_scale+20.6970e-9*slope_scale} {vdd*sweep} {3.9530e-9+13.1625e-9*time_scale+22.3178e-9*slope_scale} {vdd*sweep}
-+ {3.9730e-9+13.1625e-9*time_scale+22.3178e-9*slope_scale} 0 {4.0680e-9+13.6500e-9*time_scale+23.8971e-9*slope_scale} 0
-+ {4.0880e-9+13.6500e-9*time_scale+23.8971e-9*slope_scale} {vdd*sweep} {4.1430e-9+14.1375e-9*time_scale+25.6327e-9*slope_scale} {vdd*sweep}
-+ {4.1630e-9+14.1375e-9*time_scale+25.6327e-9*slope_scale} 0 {4.2330e-9+14.6250e-9*time_scale+27.3268e-9*slope_scale} 0
-+ {4.2530e-9+14.6250e-9*time_scale+27.3268e-9*slope_scale} {vdd*sweep} {4.3080e-9+15.1125e-9*time_scale+29.1773e-9*slope_scale} {vdd*sweep}
-+ {4.3280e-9+15.1125e-9*time_scale+29.1773e-9*slope_scale} 0)
++ {1.4880e-9+0.4875e-9*time_scale+0.1277e-9*slope_scale} 0 {1.7680e-9+0.9750e-9*time_scale+0.2138e-9*slope_scale} 0
++ {1.7880e-9+0.9750e-9*time_scale+0.2138e-9*slope_scale} {vdd*sweep} {1.8430e-9+1.4625e-9*time_scale+0.4563e-9*slope_scale} {vdd*sweep}
++ {1.8630e-9+1.4625e-9*time_scale+0.4563e-9*slope_scale} 0 {2.1430e-9+1.9500e-9*time_scale+0.6573e-9*slope_scale} 0
++ {2.1630e-9+1.9500e-9*time_scale+0.6573e-9*slope_scale} {vdd*sweep} {2.2180e-9+2.4375e-9*time_scale+1.0147e-9*slope_scale} {vdd*sweep}
++ {2.2380e-9+2.4375e-9*time_scale+1.0147e-9*slope_scale} 0 {2.5180e-9+2.9250e-9*time_scale+1.3306e-9*slope_scale} 0
++ {2.5380e-9+2.9250e-9*time_scale+1.3306e-9*slope_scale} {vdd*sweep} {2.5930e-9+3.4125e-9*time_scale+1.8028e-9*slope_scale} {vdd*sweep}
++ {2.6130e-9+3.4125e-9*time_scale+1.8028e-9*slope_scale} 0 {2.8930e-9+3.9000e-9*time_scale+2.2335e-9*slope_scale} 0
++ {2.9130e-9+3.9000e-9*time_scale+2.2335e-9*slope_scale} {vdd*sweep} {2.9680e-9+4.3875e-9*time_scale+2.8206e-9*slope_scale} {vdd*sweep}
++ {2.9880e-9+4.3875e-9*time_scale+2.8206e-9*slope_scale} 0 {3.2680e-9+4.8750e-9*time_scale+3.3662e-9*slope_scale} 0
++ {3.2880e-9+4.8750e-9*time_scale+3.3662e-9*slope_scale} {vdd*sweep} {3.3430e-9+5.3625e-9*time_scale+4.0681e-9*slope_scale} {vdd*sweep}
++ {3.3630e-9+5.3625e-9*time_scale+4.0681e-9*slope_scale} 0 {3.6430e-9+5.8500e-9*time_scale+4.7286e-9*slope_scale} 0
++ {3.6630e-9+5.8500e-9*time_scale+4.7286e-9*slope_scale} {vdd*sweep} {3.7180e-9+6.3375e-9*time_scale+5.5454e-9*slope_scale} {vdd*sweep}
++ {3.7380e-9+6.3375e-9*time_scale+5.5454e-9*slope_scale} 0 {4.0180e-9+6.8250e-9*time_scale+6.3206e-9*slope_scale} 0
++ {4.0380e-9+6.8250e-9*time_scale+6.3206e-9*slope_scale} {vdd*sweep} {4.0930e-9+7.3125e-9*time_scale+7.2523e-9*slope_scale} {vdd*sweep}
++ {4.1130e-9+7.3125e-9*time_scale+7.2523e-9*slope_scale} 0 {4.4030e-9+7.8000e-9*time_scale+8.1424e-9*slope_scale} 0
++ {4.4230e-9+7.8000e-9*time_scale+8.1424e-9*slope_scale} {vdd*sweep} {4.4780e-9+8.2875e-9*time_scale+9.1889e-9*slope_scale} {vdd*sweep}
++ {4.4980e-9+8.2875e-9*time_scale+9.1889e-9*slope_scale} 0 {4.7780e-9+8.7750e-9*time_scale+10.1939e-9*slope_scale} 0
++ {4.7980e-9+8.7750e-9*time_scale+10.1939e-9*slope_scale} {vdd*sweep} {4.8530e-9+9.2625e-9*time_scale+11.3553e-9*slope_scale} {vdd*sweep}
++ {4.8730e-9+9.2625e-9*time_scale+11.3553e-9*slope_scale} 0 {5.1530e-9+9.7500e-9*time_scale+12.4751e-9*slope_scale} 0
++ {5.1730e-9+9.7500e-9*time_scale+12.4751e-9*slope_scale} {vdd*sweep} {5.2280e-9+10.2375e-9*time_scale+13.7514e-9*slope_scale} {vdd*sweep}
++ {5.2480e-9+10.2375e-9*time_scale+13.7514e-9*slope_scale} 0 {5.5280e-9+10.7250e-9*time_scale+14.9860e-9*slope_scale} 0
++ {5.5480e-9+10.7250e-9*time_scale+14.9860e-9*slope_scale} {vdd*sweep} {5.6030e-9+11.2125e-9*time_scale+16.3771e-9*slope_scale} {vdd*sweep}
++ {5.6230e-9+11.2125e-9*time_scale+16.3771e-9*slope_scale} 0 {5.9030e-9+11.7000e-9*time_scale+17.7267e-9*slope_scale} 0
++ {5.9230e-9+11.7000e-9*time_scale+17.7267e-9*slope_scale} {vdd*sweep} {5.9780e-9+12.1875e-9*time_scale+19.2326e-9*slope_scale} {vdd*sweep}
++ {5.9980e-9+12.1875e-9*time_scale+19.2326e-9*slope_scale} 0 {6.2780e-9+12.6750e-9*time_scale+20.6970e-9*slope_scale} 0
++ {6.2980e-9+12.6750e-9*time_scale+20.6970e-9*slope_scale} {vdd*sweep} {6.3530e-9+13.1625e-9*time_scale+22.3178e-9*slope_scale} {vdd*sweep}
++ {6.3730e-9+13.1625e-9*time_scale+22.3178e-9*slope_scale} 0 {6.6530e-9+13.6500e-9*time_scale+23.8971e-9*slope_scale} 0
++ {6.6730e-9+13.6500e-9*time_scale+23.8971e-9*slope_scale} {vdd*sweep} {6.7280e-9+14.1375e-9*time_scale+25.6327e-9*slope_scale} {vdd*sweep}
++ {6.7480e-9+14.1375e-9*time_scale+25.6327e-9*slope_scale} 0 {7.0280e-9+14.6250e-9*time_scale+27.3268e-9*slope_scale} 0
++ {7.0480e-9+14.6250e-9*time_scale+27.3268e-9*slope_scale} {vdd*sweep} {7.1030e-9+15.1125e-9*time_scale+29.1773e-9*slope_scale} {vdd*sweep}
++ {7.1230e-9+15.1125e-9*time_scale+29.1773e-9*slope_scale} 0)
 * END SWEEP SOURCES
 vband0_hold band0_code band0_probe {vdd*(floor(hold_band/1)-2*floor(hold_band/2))}
 vband1_hold band1_code band1_probe {vdd*(floor(hold_band/2)-2*floor(hold_band/4))}
@@ -278,7 +278,7 @@ wrdata osc_sweep.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(v
 * the band whose fine range holds 4 GHz nearest its middle, and the fine code by straight-line
 * interpolation. Two rising crossings would not both fit in the short windows at ss and 125 C.
 * BEGIN SWEEP WINDOWS
-compose window_fixed values 1.1499n 1.4480n 1.4780n 1.5230n 1.5680n 1.6130n 1.6430n 1.6880n 1.7580n 1.8030n 1.8330n 1.8780n 1.9230n 1.9680n 1.9980n 2.0430n 2.1630n 2.2080n 2.2380n 2.2830n 2.3280n 2.3730n 2.4030n 2.4480n 2.5180n 2.5630n 2.5930n 2.6380n 2.6830n 2.7280n 2.7580n 2.8030n 2.9630n 3.0080n 3.0380n 3.0830n 3.1280n 3.1730n 3.2030n 3.2480n 3.3180n 3.3630n 3.3930n 3.4380n 3.4830n 3.5280n 3.5580n 3.6030n 3.7230n 3.7680n 3.7980n 3.8430n 3.8880n 3.9330n 3.9630n 4.0080n 4.0780n 4.1230n 4.1530n 4.1980n 4.2430n 4.2880n 4.3180n 4.3630n
+compose window_fixed values 1.1499n 1.4480n 1.4780n 1.6280n 1.7780n 1.8230n 1.8530n 2.0030n 2.1530n 2.1980n 2.2280n 2.3780n 2.5280n 2.5730n 2.6030n 2.7530n 2.9030n 2.9480n 2.9780n 3.1280n 3.2780n 3.3230n 3.3530n 3.5030n 3.6530n 3.6980n 3.7280n 3.8780n 4.0280n 4.0730n 4.1030n 4.2530n 4.4130n 4.4580n 4.4880n 4.6380n 4.7880n 4.8330n 4.8630n 5.0130n 5.1630n 5.2080n 5.2380n 5.3880n 5.5380n 5.5830n 5.6130n 5.7630n 5.9130n 5.9580n 5.9880n 6.1380n 6.2880n 6.3330n 6.3630n 6.5130n 6.6630n 6.7080n 6.7380n 6.8880n 7.0380n 7.0830n 7.1130n 7.2630n
 compose window_time values 0.0000n 0.0000n 0.2438n 0.4875n 0.7313n 0.9750n 1.2188n 1.4625n 1.7063n 1.9500n 2.1938n 2.4375n 2.6813n 2.9250n 3.1688n 3.4125n 3.6563n 3.9000n 4.1438n 4.3875n 4.6313n 4.8750n 5.1188n 5.3625n 5.6063n 5.8500n 6.0938n 6.3375n 6.5813n 6.8250n 7.0688n 7.3125n 7.5563n 7.8000n 8.0438n 8.2875n 8.5313n 8.7750n 9.0188n 9.2625n 9.5063n 9.7500n 9.9938n 10.2375n 10.4813n 10.7250n 10.9688n 11.2125n 11.4563n 11.7000n 11.9438n 12.1875n 12.4313n 12.6750n 12.9188n 13.1625n 13.4063n 13.6500n 13.8938n 14.1375n 14.3813n 14.6250n 14.8688n 15.1125n
 compose window_slope values 0.0000n 0.0000n 0.0495n 0.1277n 0.1564n 0.2138n 0.3207n 0.4563n 0.5425n 0.6573n 0.8217n 1.0147n 1.1583n 1.3306n 1.5523n 1.8028n 2.0038n 2.2335n 2.5127n 2.8206n 3.0791n 3.3662n 3.7028n 4.0681n 4.3840n 4.7286n 5.1226n 5.5454n 5.9186n 6.3206n 6.7721n 7.2523n 7.6830n 8.1424n 8.6513n 9.1889n 9.6771n 10.1939n 10.7602n 11.3553n 11.9008n 12.4751n 13.0989n 13.7514n 14.3543n 14.9860n 15.6672n 16.3771n 17.0375n 17.7267n 18.4653n 19.2326n 19.9504n 20.6970n 21.4930n 22.3178n 23.0931n 23.8971n 24.7505n 25.6327n 26.4654n 27.3268n 28.2377n 29.1773n
 * END SWEEP WINDOWS

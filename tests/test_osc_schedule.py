@@ -64,10 +64,21 @@ def test_later_settings_follow_the_speed():
 
 
 def test_settle_follows_the_slowest_line():
-    assert osc.settle((7, 0), (8, 0)) == osc.SETTLE_BAND[3]
-    assert osc.settle((15, 255), (16, 255)) == osc.SETTLE_BAND[4]
-    assert osc.settle((2, 0), (2, 255)) == osc.SETTLE_FINE
+    assert osc.settle((8, 0), (24, 0)) == osc.SETTLE_BAND[4]
+    assert osc.settle((6, 255), (7, 255)) == osc.SETTLE_BAND[0]
     assert osc.settle((0, 255), (1, 255)) == osc.SETTLE_BAND[0]
+
+
+@pytest.mark.parametrize("before, after", [((7, 0), (8, 0)), ((1, 255), (2, 255)), ((2, 255), (2, 0)),
+                                           ((16, 0), (8, 0)), ((8, 0), (16, 0)), ((3, 0), (1, 0))])
+def test_a_bit_turning_off_waits_for_its_plate(before, after):
+    assert osc.settle(before, after) >= osc.OFF_SETTLE
+
+
+def test_bits_turning_on_wait_for_their_lines():
+    assert osc.settle((1, 0), (3, 0)) == osc.SETTLE_BAND[1]
+    assert osc.settle((0, 0), (16, 0)) == osc.SETTLE_BAND[4]
+    assert osc.settle((8, 0), (8, 255)) == osc.SETTLE_FINE
     with pytest.raises(MeasureError, match="same"):
         osc.settle((3, 0), (3, 0))
 
