@@ -709,3 +709,35 @@ Settling run pushed away from its start at tt
   the same start pulled in.
 - Fix: not made. Placing the settling run's start from the kick zero, as the whole loop now does,
   is the repair. lock_held at tt is pending for the sampler's skew in any case.
+
+Ring read slow just after a bank bit turns off
+----------------------------------------------
+
+- Symptom: with the osc sweep's wait after each code change cut from 0.15 ns to the settling of
+  the code lines alone (30 to 160 ps), band 1 at fine 0 read 10 MHz slow at ss and 125 C, and
+  bands 1 to 10 at fine 0 read 2 to 11 MHz slow at ff and -40 C, against the sweep of commit
+  49cc7be (schematic, osc bench, commit 6ff484e).
+- Cause: a bit that turns off leaves its plate at vss. The ring then pushes the plate below vss
+  on each low half-cycle and the switch conducts, until the pull-up of 2 Mohm a switch fin has
+  raised the plate, which takes about 1.5 ns. The ring is slowest in the first 0.1 to 0.2 ns and
+  recovers over the rest. Held at band 1 and fine 0 from the cold start, the ring at ff and
+  -40 C rose from 10.082 GHz (0.4 to 0.9 ns) to 10.119 GHz (after 5 ns), while at ss and 125 C
+  it stayed within 1 MHz of 4.859 GHz from 0.4 ns on (runs outside sign-off on commit 6ff484e).
+- Fix: a setting that turns any bit off waits 0.15 ns, as every setting did before, and a
+  setting that only turns bits on waits for its code lines. The slow part of the rise still
+  falls inside the windows that follow a turn-off, so at ff and -40 C those settings read a few
+  MHz below the settled ring, as they did before (10.106 GHz for band 1 at fine 0 with the old
+  sweep). The rows' own settings are not affected: band 0 at fine 0 keeps its cold-start timing,
+  and band 31 at fine 255 has every bit on.
+
+Speed scale lost after the sweep's reset
+----------------------------------------
+
+- Symptom: the first osc run with the speed probe (ff at -40 C, commit 98f9a90) finished its
+  sweep and then stopped at the window list with "vector time_scale is not available", and every
+  meas after it failed.
+- Cause: a vector made with let belongs to the plot that was current, and the sweep's tran
+  makes a new plot, so the scale computed after the probe was gone when the windows were
+  computed.
+- Fix: the scales pass to the window list through the string variables that alterparam already
+  takes, and the deck stops before the sweep when a scale is outside its limits.
