@@ -46,14 +46,17 @@ CODE_SETTLED = 0.1           # of vdd from either rail at the start of a window
 
 # Code line settling after a change, from the middle of its edge. Each line drives its switch gates
 # through 1 kohm and came within 5 % of its rail in 8 to 121 ps at ff and -40 C and ss and 125 C
-# (run CI3's waveforms on commit 49cc7be), longest on band 4. A bit that turns on settles with its
-# line, because its switch holds the plate at vss. A bit that turns off leaves its plate at vss,
-# where the switch conducts on the ring's low half-cycles until the pull-up has raised it, so a
-# setting that turns any bit off waits OFF_SETTLE as every setting did before. Cut to the line
-# settling alone, it read band 1 at fine 0 10 MHz slow at ss and 125 C.
+# (run CI3's waveforms on commit 49cc7be), longest on band 4.
+# A setting that turns any bit off waits OFF_SETTLE, as every setting did before, because the
+# plate is left at vss and its switch conducts on the ring's low half-cycles until the pull-up has
+# raised it. Cut to the code lines alone, band 1 at fine 0 read 10 MHz slow at ss and 125 C. A
+# setting that only turns bits on still starts with a short run of fast periods (24 MHz high in
+# the first period of band 3 at fine 255, ss and 125 C), so it waits ON_SETTLE scaled with the
+# ring's speed, which keeps the old timing at ss and 125 C.
 SETTLE_BAND = (30e-12, 45e-12, 70e-12, 120e-12, 160e-12)
 SETTLE_FINE = 45e-12
 OFF_SETTLE = 0.15e-9
+ON_SETTLE = 0.15e-9
 
 # SPEED PROBE
 # A short cold start before the sweep reads the ring period at band 0 and fine 0 (two rising
@@ -108,15 +111,17 @@ def period(band, fine, speed=MODEL_SPEED):
 
 
 def settle(before, after):
-    """Settling time between two settings: the code lines that change, or OFF_SETTLE if a bit turns off."""
-    times = [SETTLE_BAND[bit] for bit in range(5) if (before[0] ^ after[0]) >> bit & 1]
+    """Wait after a code change as (fixed, per time_scale) terms."""
+    lines = [SETTLE_BAND[bit] for bit in range(5) if (before[0] ^ after[0]) >> bit & 1]
     if before[1] != after[1]:
-        times.append(SETTLE_FINE)
-    if not times:
+        lines.append(SETTLE_FINE)
+    if not lines:
         raise MeasureError(f"settings {before} and {after} are the same")
     if before[0] & ~after[0] or before[1] & ~after[1]:
-        times.append(OFF_SETTLE)
-    return max(times)
+        return max(lines + [OFF_SETTLE]), 0.0
+    if max(lines) > ON_SETTLE * SPEED_LIMITS["time_scale"][0]:
+        raise MeasureError(f"code lines from {before} to {after} settle slower than the scaled wait")
+    return 0.0, ON_SETTLE
 
 
 def schedule_terms():
@@ -128,8 +133,9 @@ def schedule_terms():
         if index == 0:
             end = (round(START + FIRST_SETTLE + FIRST_WINDOW_PERIODS * period(band, fine), 12), 0.0, 0.0)
         else:
-            end = (round(now[0] + settle(order[index - 1], (band, fine)), 12),
-                   now[1] + WINDOW_PERIODS * PERIOD_BAND0,
+            fixed, per_time = settle(order[index - 1], (band, fine))
+            end = (round(now[0] + fixed, 12),
+                   now[1] + per_time + WINDOW_PERIODS * PERIOD_BAND0,
                    now[2] + WINDOW_PERIODS * PERIOD_BAND0 * bank_share(band, fine))
         rows.append((now, end, band, fine))
         now = end

@@ -7,7 +7,7 @@
 .param max_step=2p
 .csparam max_step={max_step}
 * BEGIN SWEEP STOP
-.param sweep_fixed=7.3630n sweep_time=15.3563n sweep_slope=30.0674n
+.param sweep_fixed=6.1630n sweep_time=20.1562n sweep_slope=30.0674n
 .param probe_from=0.5500n probe_switch=1.0000n
 .param probe_slow_from=1.1500n probe_stop=1.8500n
 .param probe_band=15 period_band0=0.1875n
@@ -88,101 +88,101 @@ cserial clkout 0 20f
 * time_scale and slope_scale, which the speed probe sets. In the probe (probe=1) band bits 0 to 3
 * turn on at probe_switch.
 * BEGIN SWEEP SOURCES
-vband0 band0_sweep 0 PWL(0.0000n 0 {1.4380e-9+0.2438e-9*time_scale+0.0495e-9*slope_scale} 0
-+ {1.4580e-9+0.2438e-9*time_scale+0.0495e-9*slope_scale} {vdd*sweep} {1.6180e-9+0.7313e-9*time_scale+0.1564e-9*slope_scale} {vdd*sweep}
-+ {1.6380e-9+0.7313e-9*time_scale+0.1564e-9*slope_scale} 0 {1.8130e-9+1.2188e-9*time_scale+0.3207e-9*slope_scale} 0
-+ {1.8330e-9+1.2188e-9*time_scale+0.3207e-9*slope_scale} {vdd*sweep} {1.9930e-9+1.7063e-9*time_scale+0.5425e-9*slope_scale} {vdd*sweep}
-+ {2.0130e-9+1.7063e-9*time_scale+0.5425e-9*slope_scale} 0 {2.1880e-9+2.1938e-9*time_scale+0.8217e-9*slope_scale} 0
-+ {2.2080e-9+2.1938e-9*time_scale+0.8217e-9*slope_scale} {vdd*sweep} {2.3680e-9+2.6813e-9*time_scale+1.1583e-9*slope_scale} {vdd*sweep}
-+ {2.3880e-9+2.6813e-9*time_scale+1.1583e-9*slope_scale} 0 {2.5630e-9+3.1688e-9*time_scale+1.5523e-9*slope_scale} 0
-+ {2.5830e-9+3.1688e-9*time_scale+1.5523e-9*slope_scale} {vdd*sweep} {2.7430e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} {vdd*sweep}
-+ {2.7630e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} 0 {2.9380e-9+4.1438e-9*time_scale+2.5127e-9*slope_scale} 0
-+ {2.9580e-9+4.1438e-9*time_scale+2.5127e-9*slope_scale} {vdd*sweep} {3.1180e-9+4.6313e-9*time_scale+3.0791e-9*slope_scale} {vdd*sweep}
-+ {3.1380e-9+4.6313e-9*time_scale+3.0791e-9*slope_scale} 0 {3.3130e-9+5.1188e-9*time_scale+3.7028e-9*slope_scale} 0
-+ {3.3330e-9+5.1188e-9*time_scale+3.7028e-9*slope_scale} {vdd*sweep} {3.4930e-9+5.6063e-9*time_scale+4.3840e-9*slope_scale} {vdd*sweep}
-+ {3.5130e-9+5.6063e-9*time_scale+4.3840e-9*slope_scale} 0 {3.6880e-9+6.0938e-9*time_scale+5.1226e-9*slope_scale} 0
-+ {3.7080e-9+6.0938e-9*time_scale+5.1226e-9*slope_scale} {vdd*sweep} {3.8680e-9+6.5813e-9*time_scale+5.9186e-9*slope_scale} {vdd*sweep}
-+ {3.8880e-9+6.5813e-9*time_scale+5.9186e-9*slope_scale} 0 {4.0630e-9+7.0688e-9*time_scale+6.7721e-9*slope_scale} 0
-+ {4.0830e-9+7.0688e-9*time_scale+6.7721e-9*slope_scale} {vdd*sweep} {4.2430e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep}
-+ {4.2630e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} 0 {4.4480e-9+8.0438e-9*time_scale+8.6513e-9*slope_scale} 0
-+ {4.4680e-9+8.0438e-9*time_scale+8.6513e-9*slope_scale} {vdd*sweep} {4.6280e-9+8.5313e-9*time_scale+9.6771e-9*slope_scale} {vdd*sweep}
-+ {4.6480e-9+8.5313e-9*time_scale+9.6771e-9*slope_scale} 0 {4.8230e-9+9.0188e-9*time_scale+10.7602e-9*slope_scale} 0
-+ {4.8430e-9+9.0188e-9*time_scale+10.7602e-9*slope_scale} {vdd*sweep} {5.0030e-9+9.5063e-9*time_scale+11.9008e-9*slope_scale} {vdd*sweep}
-+ {5.0230e-9+9.5063e-9*time_scale+11.9008e-9*slope_scale} 0 {5.1980e-9+9.9938e-9*time_scale+13.0989e-9*slope_scale} 0
-+ {5.2180e-9+9.9938e-9*time_scale+13.0989e-9*slope_scale} {vdd*sweep} {5.3780e-9+10.4813e-9*time_scale+14.3543e-9*slope_scale} {vdd*sweep}
-+ {5.3980e-9+10.4813e-9*time_scale+14.3543e-9*slope_scale} 0 {5.5730e-9+10.9688e-9*time_scale+15.6672e-9*slope_scale} 0
-+ {5.5930e-9+10.9688e-9*time_scale+15.6672e-9*slope_scale} {vdd*sweep} {5.7530e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} {vdd*sweep}
-+ {5.7730e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} 0 {5.9480e-9+11.9438e-9*time_scale+18.4653e-9*slope_scale} 0
-+ {5.9680e-9+11.9438e-9*time_scale+18.4653e-9*slope_scale} {vdd*sweep} {6.1280e-9+12.4313e-9*time_scale+19.9504e-9*slope_scale} {vdd*sweep}
-+ {6.1480e-9+12.4313e-9*time_scale+19.9504e-9*slope_scale} 0 {6.3230e-9+12.9188e-9*time_scale+21.4930e-9*slope_scale} 0
-+ {6.3430e-9+12.9188e-9*time_scale+21.4930e-9*slope_scale} {vdd*sweep} {6.5030e-9+13.4063e-9*time_scale+23.0931e-9*slope_scale} {vdd*sweep}
-+ {6.5230e-9+13.4063e-9*time_scale+23.0931e-9*slope_scale} 0 {6.6980e-9+13.8938e-9*time_scale+24.7505e-9*slope_scale} 0
-+ {6.7180e-9+13.8938e-9*time_scale+24.7505e-9*slope_scale} {vdd*sweep} {6.8780e-9+14.3813e-9*time_scale+26.4654e-9*slope_scale} {vdd*sweep}
-+ {6.8980e-9+14.3813e-9*time_scale+26.4654e-9*slope_scale} 0 {7.0730e-9+14.8688e-9*time_scale+28.2377e-9*slope_scale} 0
-+ {7.0930e-9+14.8688e-9*time_scale+28.2377e-9*slope_scale} {vdd*sweep})
-vband1 band1_sweep 0 PWL(0.0000n 0 {1.6180e-9+0.7313e-9*time_scale+0.1564e-9*slope_scale} 0
-+ {1.6380e-9+0.7313e-9*time_scale+0.1564e-9*slope_scale} {vdd*sweep} {1.9930e-9+1.7063e-9*time_scale+0.5425e-9*slope_scale} {vdd*sweep}
-+ {2.0130e-9+1.7063e-9*time_scale+0.5425e-9*slope_scale} 0 {2.3680e-9+2.6813e-9*time_scale+1.1583e-9*slope_scale} 0
-+ {2.3880e-9+2.6813e-9*time_scale+1.1583e-9*slope_scale} {vdd*sweep} {2.7430e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} {vdd*sweep}
-+ {2.7630e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} 0 {3.1180e-9+4.6313e-9*time_scale+3.0791e-9*slope_scale} 0
-+ {3.1380e-9+4.6313e-9*time_scale+3.0791e-9*slope_scale} {vdd*sweep} {3.4930e-9+5.6063e-9*time_scale+4.3840e-9*slope_scale} {vdd*sweep}
-+ {3.5130e-9+5.6063e-9*time_scale+4.3840e-9*slope_scale} 0 {3.8680e-9+6.5813e-9*time_scale+5.9186e-9*slope_scale} 0
-+ {3.8880e-9+6.5813e-9*time_scale+5.9186e-9*slope_scale} {vdd*sweep} {4.2430e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep}
-+ {4.2630e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} 0 {4.6280e-9+8.5313e-9*time_scale+9.6771e-9*slope_scale} 0
-+ {4.6480e-9+8.5313e-9*time_scale+9.6771e-9*slope_scale} {vdd*sweep} {5.0030e-9+9.5063e-9*time_scale+11.9008e-9*slope_scale} {vdd*sweep}
-+ {5.0230e-9+9.5063e-9*time_scale+11.9008e-9*slope_scale} 0 {5.3780e-9+10.4813e-9*time_scale+14.3543e-9*slope_scale} 0
-+ {5.3980e-9+10.4813e-9*time_scale+14.3543e-9*slope_scale} {vdd*sweep} {5.7530e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} {vdd*sweep}
-+ {5.7730e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} 0 {6.1280e-9+12.4313e-9*time_scale+19.9504e-9*slope_scale} 0
-+ {6.1480e-9+12.4313e-9*time_scale+19.9504e-9*slope_scale} {vdd*sweep} {6.5030e-9+13.4063e-9*time_scale+23.0931e-9*slope_scale} {vdd*sweep}
-+ {6.5230e-9+13.4063e-9*time_scale+23.0931e-9*slope_scale} 0 {6.8780e-9+14.3813e-9*time_scale+26.4654e-9*slope_scale} 0
-+ {6.8980e-9+14.3813e-9*time_scale+26.4654e-9*slope_scale} {vdd*sweep})
-vband2 band2_sweep 0 PWL(0.0000n 0 {1.9930e-9+1.7063e-9*time_scale+0.5425e-9*slope_scale} 0
-+ {2.0130e-9+1.7063e-9*time_scale+0.5425e-9*slope_scale} {vdd*sweep} {2.7430e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} {vdd*sweep}
-+ {2.7630e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} 0 {3.4930e-9+5.6063e-9*time_scale+4.3840e-9*slope_scale} 0
-+ {3.5130e-9+5.6063e-9*time_scale+4.3840e-9*slope_scale} {vdd*sweep} {4.2430e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep}
-+ {4.2630e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} 0 {5.0030e-9+9.5063e-9*time_scale+11.9008e-9*slope_scale} 0
-+ {5.0230e-9+9.5063e-9*time_scale+11.9008e-9*slope_scale} {vdd*sweep} {5.7530e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} {vdd*sweep}
-+ {5.7730e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} 0 {6.5030e-9+13.4063e-9*time_scale+23.0931e-9*slope_scale} 0
-+ {6.5230e-9+13.4063e-9*time_scale+23.0931e-9*slope_scale} {vdd*sweep})
-vband3 band3_sweep 0 PWL(0.0000n 0 {2.7430e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} 0
-+ {2.7630e-9+3.6563e-9*time_scale+2.0038e-9*slope_scale} {vdd*sweep} {4.2430e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep}
-+ {4.2630e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} 0 {5.7530e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} 0
-+ {5.7730e-9+11.4563e-9*time_scale+17.0375e-9*slope_scale} {vdd*sweep})
-vband4 band4_sweep 0 PWL(0.0000n 0 {4.2430e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} 0
-+ {4.2630e-9+7.5563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep})
+vband0 band0_sweep 0 PWL(0.0000n 0 {1.3930e-9+0.3937e-9*time_scale+0.0495e-9*slope_scale} 0
++ {1.4130e-9+0.3937e-9*time_scale+0.0495e-9*slope_scale} {vdd*sweep} {1.5430e-9+1.0313e-9*time_scale+0.1564e-9*slope_scale} {vdd*sweep}
++ {1.5630e-9+1.0313e-9*time_scale+0.1564e-9*slope_scale} 0 {1.6930e-9+1.6688e-9*time_scale+0.3207e-9*slope_scale} 0
++ {1.7130e-9+1.6688e-9*time_scale+0.3207e-9*slope_scale} {vdd*sweep} {1.8430e-9+2.3063e-9*time_scale+0.5425e-9*slope_scale} {vdd*sweep}
++ {1.8630e-9+2.3063e-9*time_scale+0.5425e-9*slope_scale} 0 {1.9930e-9+2.9438e-9*time_scale+0.8217e-9*slope_scale} 0
++ {2.0130e-9+2.9438e-9*time_scale+0.8217e-9*slope_scale} {vdd*sweep} {2.1430e-9+3.5813e-9*time_scale+1.1583e-9*slope_scale} {vdd*sweep}
++ {2.1630e-9+3.5813e-9*time_scale+1.1583e-9*slope_scale} 0 {2.2930e-9+4.2188e-9*time_scale+1.5523e-9*slope_scale} 0
++ {2.3130e-9+4.2188e-9*time_scale+1.5523e-9*slope_scale} {vdd*sweep} {2.4430e-9+4.8563e-9*time_scale+2.0038e-9*slope_scale} {vdd*sweep}
++ {2.4630e-9+4.8563e-9*time_scale+2.0038e-9*slope_scale} 0 {2.5930e-9+5.4938e-9*time_scale+2.5127e-9*slope_scale} 0
++ {2.6130e-9+5.4938e-9*time_scale+2.5127e-9*slope_scale} {vdd*sweep} {2.7430e-9+6.1313e-9*time_scale+3.0791e-9*slope_scale} {vdd*sweep}
++ {2.7630e-9+6.1313e-9*time_scale+3.0791e-9*slope_scale} 0 {2.8930e-9+6.7688e-9*time_scale+3.7028e-9*slope_scale} 0
++ {2.9130e-9+6.7688e-9*time_scale+3.7028e-9*slope_scale} {vdd*sweep} {3.0430e-9+7.4063e-9*time_scale+4.3840e-9*slope_scale} {vdd*sweep}
++ {3.0630e-9+7.4063e-9*time_scale+4.3840e-9*slope_scale} 0 {3.1930e-9+8.0438e-9*time_scale+5.1226e-9*slope_scale} 0
++ {3.2130e-9+8.0438e-9*time_scale+5.1226e-9*slope_scale} {vdd*sweep} {3.3430e-9+8.6813e-9*time_scale+5.9186e-9*slope_scale} {vdd*sweep}
++ {3.3630e-9+8.6813e-9*time_scale+5.9186e-9*slope_scale} 0 {3.4930e-9+9.3187e-9*time_scale+6.7721e-9*slope_scale} 0
++ {3.5130e-9+9.3187e-9*time_scale+6.7721e-9*slope_scale} {vdd*sweep} {3.6430e-9+9.9563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep}
++ {3.6630e-9+9.9563e-9*time_scale+7.6830e-9*slope_scale} 0 {3.8030e-9+10.5938e-9*time_scale+8.6513e-9*slope_scale} 0
++ {3.8230e-9+10.5938e-9*time_scale+8.6513e-9*slope_scale} {vdd*sweep} {3.9530e-9+11.2312e-9*time_scale+9.6771e-9*slope_scale} {vdd*sweep}
++ {3.9730e-9+11.2312e-9*time_scale+9.6771e-9*slope_scale} 0 {4.1030e-9+11.8688e-9*time_scale+10.7602e-9*slope_scale} 0
++ {4.1230e-9+11.8688e-9*time_scale+10.7602e-9*slope_scale} {vdd*sweep} {4.2530e-9+12.5062e-9*time_scale+11.9008e-9*slope_scale} {vdd*sweep}
++ {4.2730e-9+12.5062e-9*time_scale+11.9008e-9*slope_scale} 0 {4.4030e-9+13.1437e-9*time_scale+13.0989e-9*slope_scale} 0
++ {4.4230e-9+13.1437e-9*time_scale+13.0989e-9*slope_scale} {vdd*sweep} {4.5530e-9+13.7812e-9*time_scale+14.3543e-9*slope_scale} {vdd*sweep}
++ {4.5730e-9+13.7812e-9*time_scale+14.3543e-9*slope_scale} 0 {4.7030e-9+14.4187e-9*time_scale+15.6672e-9*slope_scale} 0
++ {4.7230e-9+14.4187e-9*time_scale+15.6672e-9*slope_scale} {vdd*sweep} {4.8530e-9+15.0563e-9*time_scale+17.0375e-9*slope_scale} {vdd*sweep}
++ {4.8730e-9+15.0563e-9*time_scale+17.0375e-9*slope_scale} 0 {5.0030e-9+15.6937e-9*time_scale+18.4653e-9*slope_scale} 0
++ {5.0230e-9+15.6937e-9*time_scale+18.4653e-9*slope_scale} {vdd*sweep} {5.1530e-9+16.3312e-9*time_scale+19.9504e-9*slope_scale} {vdd*sweep}
++ {5.1730e-9+16.3312e-9*time_scale+19.9504e-9*slope_scale} 0 {5.3030e-9+16.9687e-9*time_scale+21.4930e-9*slope_scale} 0
++ {5.3230e-9+16.9687e-9*time_scale+21.4930e-9*slope_scale} {vdd*sweep} {5.4530e-9+17.6062e-9*time_scale+23.0931e-9*slope_scale} {vdd*sweep}
++ {5.4730e-9+17.6062e-9*time_scale+23.0931e-9*slope_scale} 0 {5.6030e-9+18.2437e-9*time_scale+24.7505e-9*slope_scale} 0
++ {5.6230e-9+18.2437e-9*time_scale+24.7505e-9*slope_scale} {vdd*sweep} {5.7530e-9+18.8812e-9*time_scale+26.4654e-9*slope_scale} {vdd*sweep}
++ {5.7730e-9+18.8812e-9*time_scale+26.4654e-9*slope_scale} 0 {5.9030e-9+19.5187e-9*time_scale+28.2377e-9*slope_scale} 0
++ {5.9230e-9+19.5187e-9*time_scale+28.2377e-9*slope_scale} {vdd*sweep})
+vband1 band1_sweep 0 PWL(0.0000n 0 {1.5430e-9+1.0313e-9*time_scale+0.1564e-9*slope_scale} 0
++ {1.5630e-9+1.0313e-9*time_scale+0.1564e-9*slope_scale} {vdd*sweep} {1.8430e-9+2.3063e-9*time_scale+0.5425e-9*slope_scale} {vdd*sweep}
++ {1.8630e-9+2.3063e-9*time_scale+0.5425e-9*slope_scale} 0 {2.1430e-9+3.5813e-9*time_scale+1.1583e-9*slope_scale} 0
++ {2.1630e-9+3.5813e-9*time_scale+1.1583e-9*slope_scale} {vdd*sweep} {2.4430e-9+4.8563e-9*time_scale+2.0038e-9*slope_scale} {vdd*sweep}
++ {2.4630e-9+4.8563e-9*time_scale+2.0038e-9*slope_scale} 0 {2.7430e-9+6.1313e-9*time_scale+3.0791e-9*slope_scale} 0
++ {2.7630e-9+6.1313e-9*time_scale+3.0791e-9*slope_scale} {vdd*sweep} {3.0430e-9+7.4063e-9*time_scale+4.3840e-9*slope_scale} {vdd*sweep}
++ {3.0630e-9+7.4063e-9*time_scale+4.3840e-9*slope_scale} 0 {3.3430e-9+8.6813e-9*time_scale+5.9186e-9*slope_scale} 0
++ {3.3630e-9+8.6813e-9*time_scale+5.9186e-9*slope_scale} {vdd*sweep} {3.6430e-9+9.9563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep}
++ {3.6630e-9+9.9563e-9*time_scale+7.6830e-9*slope_scale} 0 {3.9530e-9+11.2312e-9*time_scale+9.6771e-9*slope_scale} 0
++ {3.9730e-9+11.2312e-9*time_scale+9.6771e-9*slope_scale} {vdd*sweep} {4.2530e-9+12.5062e-9*time_scale+11.9008e-9*slope_scale} {vdd*sweep}
++ {4.2730e-9+12.5062e-9*time_scale+11.9008e-9*slope_scale} 0 {4.5530e-9+13.7812e-9*time_scale+14.3543e-9*slope_scale} 0
++ {4.5730e-9+13.7812e-9*time_scale+14.3543e-9*slope_scale} {vdd*sweep} {4.8530e-9+15.0563e-9*time_scale+17.0375e-9*slope_scale} {vdd*sweep}
++ {4.8730e-9+15.0563e-9*time_scale+17.0375e-9*slope_scale} 0 {5.1530e-9+16.3312e-9*time_scale+19.9504e-9*slope_scale} 0
++ {5.1730e-9+16.3312e-9*time_scale+19.9504e-9*slope_scale} {vdd*sweep} {5.4530e-9+17.6062e-9*time_scale+23.0931e-9*slope_scale} {vdd*sweep}
++ {5.4730e-9+17.6062e-9*time_scale+23.0931e-9*slope_scale} 0 {5.7530e-9+18.8812e-9*time_scale+26.4654e-9*slope_scale} 0
++ {5.7730e-9+18.8812e-9*time_scale+26.4654e-9*slope_scale} {vdd*sweep})
+vband2 band2_sweep 0 PWL(0.0000n 0 {1.8430e-9+2.3063e-9*time_scale+0.5425e-9*slope_scale} 0
++ {1.8630e-9+2.3063e-9*time_scale+0.5425e-9*slope_scale} {vdd*sweep} {2.4430e-9+4.8563e-9*time_scale+2.0038e-9*slope_scale} {vdd*sweep}
++ {2.4630e-9+4.8563e-9*time_scale+2.0038e-9*slope_scale} 0 {3.0430e-9+7.4063e-9*time_scale+4.3840e-9*slope_scale} 0
++ {3.0630e-9+7.4063e-9*time_scale+4.3840e-9*slope_scale} {vdd*sweep} {3.6430e-9+9.9563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep}
++ {3.6630e-9+9.9563e-9*time_scale+7.6830e-9*slope_scale} 0 {4.2530e-9+12.5062e-9*time_scale+11.9008e-9*slope_scale} 0
++ {4.2730e-9+12.5062e-9*time_scale+11.9008e-9*slope_scale} {vdd*sweep} {4.8530e-9+15.0563e-9*time_scale+17.0375e-9*slope_scale} {vdd*sweep}
++ {4.8730e-9+15.0563e-9*time_scale+17.0375e-9*slope_scale} 0 {5.4530e-9+17.6062e-9*time_scale+23.0931e-9*slope_scale} 0
++ {5.4730e-9+17.6062e-9*time_scale+23.0931e-9*slope_scale} {vdd*sweep})
+vband3 band3_sweep 0 PWL(0.0000n 0 {2.4430e-9+4.8563e-9*time_scale+2.0038e-9*slope_scale} 0
++ {2.4630e-9+4.8563e-9*time_scale+2.0038e-9*slope_scale} {vdd*sweep} {3.6430e-9+9.9563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep}
++ {3.6630e-9+9.9563e-9*time_scale+7.6830e-9*slope_scale} 0 {4.8530e-9+15.0563e-9*time_scale+17.0375e-9*slope_scale} 0
++ {4.8730e-9+15.0563e-9*time_scale+17.0375e-9*slope_scale} {vdd*sweep})
+vband4 band4_sweep 0 PWL(0.0000n 0 {3.6430e-9+9.9563e-9*time_scale+7.6830e-9*slope_scale} 0
++ {3.6630e-9+9.9563e-9*time_scale+7.6830e-9*slope_scale} {vdd*sweep})
 vfine fine_sweep 0 PWL(0.0000n 0 1.3930n 0
-+ 1.4130n {vdd*sweep} {1.4680e-9+0.4875e-9*time_scale+0.1277e-9*slope_scale} {vdd*sweep}
-+ {1.4880e-9+0.4875e-9*time_scale+0.1277e-9*slope_scale} 0 {1.7680e-9+0.9750e-9*time_scale+0.2138e-9*slope_scale} 0
-+ {1.7880e-9+0.9750e-9*time_scale+0.2138e-9*slope_scale} {vdd*sweep} {1.8430e-9+1.4625e-9*time_scale+0.4563e-9*slope_scale} {vdd*sweep}
-+ {1.8630e-9+1.4625e-9*time_scale+0.4563e-9*slope_scale} 0 {2.1430e-9+1.9500e-9*time_scale+0.6573e-9*slope_scale} 0
-+ {2.1630e-9+1.9500e-9*time_scale+0.6573e-9*slope_scale} {vdd*sweep} {2.2180e-9+2.4375e-9*time_scale+1.0147e-9*slope_scale} {vdd*sweep}
-+ {2.2380e-9+2.4375e-9*time_scale+1.0147e-9*slope_scale} 0 {2.5180e-9+2.9250e-9*time_scale+1.3306e-9*slope_scale} 0
-+ {2.5380e-9+2.9250e-9*time_scale+1.3306e-9*slope_scale} {vdd*sweep} {2.5930e-9+3.4125e-9*time_scale+1.8028e-9*slope_scale} {vdd*sweep}
-+ {2.6130e-9+3.4125e-9*time_scale+1.8028e-9*slope_scale} 0 {2.8930e-9+3.9000e-9*time_scale+2.2335e-9*slope_scale} 0
-+ {2.9130e-9+3.9000e-9*time_scale+2.2335e-9*slope_scale} {vdd*sweep} {2.9680e-9+4.3875e-9*time_scale+2.8206e-9*slope_scale} {vdd*sweep}
-+ {2.9880e-9+4.3875e-9*time_scale+2.8206e-9*slope_scale} 0 {3.2680e-9+4.8750e-9*time_scale+3.3662e-9*slope_scale} 0
-+ {3.2880e-9+4.8750e-9*time_scale+3.3662e-9*slope_scale} {vdd*sweep} {3.3430e-9+5.3625e-9*time_scale+4.0681e-9*slope_scale} {vdd*sweep}
-+ {3.3630e-9+5.3625e-9*time_scale+4.0681e-9*slope_scale} 0 {3.6430e-9+5.8500e-9*time_scale+4.7286e-9*slope_scale} 0
-+ {3.6630e-9+5.8500e-9*time_scale+4.7286e-9*slope_scale} {vdd*sweep} {3.7180e-9+6.3375e-9*time_scale+5.5454e-9*slope_scale} {vdd*sweep}
-+ {3.7380e-9+6.3375e-9*time_scale+5.5454e-9*slope_scale} 0 {4.0180e-9+6.8250e-9*time_scale+6.3206e-9*slope_scale} 0
-+ {4.0380e-9+6.8250e-9*time_scale+6.3206e-9*slope_scale} {vdd*sweep} {4.0930e-9+7.3125e-9*time_scale+7.2523e-9*slope_scale} {vdd*sweep}
-+ {4.1130e-9+7.3125e-9*time_scale+7.2523e-9*slope_scale} 0 {4.4030e-9+7.8000e-9*time_scale+8.1424e-9*slope_scale} 0
-+ {4.4230e-9+7.8000e-9*time_scale+8.1424e-9*slope_scale} {vdd*sweep} {4.4780e-9+8.2875e-9*time_scale+9.1889e-9*slope_scale} {vdd*sweep}
-+ {4.4980e-9+8.2875e-9*time_scale+9.1889e-9*slope_scale} 0 {4.7780e-9+8.7750e-9*time_scale+10.1939e-9*slope_scale} 0
-+ {4.7980e-9+8.7750e-9*time_scale+10.1939e-9*slope_scale} {vdd*sweep} {4.8530e-9+9.2625e-9*time_scale+11.3553e-9*slope_scale} {vdd*sweep}
-+ {4.8730e-9+9.2625e-9*time_scale+11.3553e-9*slope_scale} 0 {5.1530e-9+9.7500e-9*time_scale+12.4751e-9*slope_scale} 0
-+ {5.1730e-9+9.7500e-9*time_scale+12.4751e-9*slope_scale} {vdd*sweep} {5.2280e-9+10.2375e-9*time_scale+13.7514e-9*slope_scale} {vdd*sweep}
-+ {5.2480e-9+10.2375e-9*time_scale+13.7514e-9*slope_scale} 0 {5.5280e-9+10.7250e-9*time_scale+14.9860e-9*slope_scale} 0
-+ {5.5480e-9+10.7250e-9*time_scale+14.9860e-9*slope_scale} {vdd*sweep} {5.6030e-9+11.2125e-9*time_scale+16.3771e-9*slope_scale} {vdd*sweep}
-+ {5.6230e-9+11.2125e-9*time_scale+16.3771e-9*slope_scale} 0 {5.9030e-9+11.7000e-9*time_scale+17.7267e-9*slope_scale} 0
-+ {5.9230e-9+11.7000e-9*time_scale+17.7267e-9*slope_scale} {vdd*sweep} {5.9780e-9+12.1875e-9*time_scale+19.2326e-9*slope_scale} {vdd*sweep}
-+ {5.9980e-9+12.1875e-9*time_scale+19.2326e-9*slope_scale} 0 {6.2780e-9+12.6750e-9*time_scale+20.6970e-9*slope_scale} 0
-+ {6.2980e-9+12.6750e-9*time_scale+20.6970e-9*slope_scale} {vdd*sweep} {6.3530e-9+13.1625e-9*time_scale+22.3178e-9*slope_scale} {vdd*sweep}
-+ {6.3730e-9+13.1625e-9*time_scale+22.3178e-9*slope_scale} 0 {6.6530e-9+13.6500e-9*time_scale+23.8971e-9*slope_scale} 0
-+ {6.6730e-9+13.6500e-9*time_scale+23.8971e-9*slope_scale} {vdd*sweep} {6.7280e-9+14.1375e-9*time_scale+25.6327e-9*slope_scale} {vdd*sweep}
-+ {6.7480e-9+14.1375e-9*time_scale+25.6327e-9*slope_scale} 0 {7.0280e-9+14.6250e-9*time_scale+27.3268e-9*slope_scale} 0
-+ {7.0480e-9+14.6250e-9*time_scale+27.3268e-9*slope_scale} {vdd*sweep} {7.1030e-9+15.1125e-9*time_scale+29.1773e-9*slope_scale} {vdd*sweep}
-+ {7.1230e-9+15.1125e-9*time_scale+29.1773e-9*slope_scale} 0)
++ 1.4130n {vdd*sweep} {1.3930e-9+0.7875e-9*time_scale+0.1277e-9*slope_scale} {vdd*sweep}
++ {1.4130e-9+0.7875e-9*time_scale+0.1277e-9*slope_scale} 0 {1.6930e-9+1.2750e-9*time_scale+0.2138e-9*slope_scale} 0
++ {1.7130e-9+1.2750e-9*time_scale+0.2138e-9*slope_scale} {vdd*sweep} {1.6930e-9+2.0625e-9*time_scale+0.4563e-9*slope_scale} {vdd*sweep}
++ {1.7130e-9+2.0625e-9*time_scale+0.4563e-9*slope_scale} 0 {1.9930e-9+2.5500e-9*time_scale+0.6573e-9*slope_scale} 0
++ {2.0130e-9+2.5500e-9*time_scale+0.6573e-9*slope_scale} {vdd*sweep} {1.9930e-9+3.3375e-9*time_scale+1.0147e-9*slope_scale} {vdd*sweep}
++ {2.0130e-9+3.3375e-9*time_scale+1.0147e-9*slope_scale} 0 {2.2930e-9+3.8250e-9*time_scale+1.3306e-9*slope_scale} 0
++ {2.3130e-9+3.8250e-9*time_scale+1.3306e-9*slope_scale} {vdd*sweep} {2.2930e-9+4.6125e-9*time_scale+1.8028e-9*slope_scale} {vdd*sweep}
++ {2.3130e-9+4.6125e-9*time_scale+1.8028e-9*slope_scale} 0 {2.5930e-9+5.1000e-9*time_scale+2.2335e-9*slope_scale} 0
++ {2.6130e-9+5.1000e-9*time_scale+2.2335e-9*slope_scale} {vdd*sweep} {2.5930e-9+5.8875e-9*time_scale+2.8206e-9*slope_scale} {vdd*sweep}
++ {2.6130e-9+5.8875e-9*time_scale+2.8206e-9*slope_scale} 0 {2.8930e-9+6.3750e-9*time_scale+3.3662e-9*slope_scale} 0
++ {2.9130e-9+6.3750e-9*time_scale+3.3662e-9*slope_scale} {vdd*sweep} {2.8930e-9+7.1625e-9*time_scale+4.0681e-9*slope_scale} {vdd*sweep}
++ {2.9130e-9+7.1625e-9*time_scale+4.0681e-9*slope_scale} 0 {3.1930e-9+7.6500e-9*time_scale+4.7286e-9*slope_scale} 0
++ {3.2130e-9+7.6500e-9*time_scale+4.7286e-9*slope_scale} {vdd*sweep} {3.1930e-9+8.4375e-9*time_scale+5.5454e-9*slope_scale} {vdd*sweep}
++ {3.2130e-9+8.4375e-9*time_scale+5.5454e-9*slope_scale} 0 {3.4930e-9+8.9250e-9*time_scale+6.3206e-9*slope_scale} 0
++ {3.5130e-9+8.9250e-9*time_scale+6.3206e-9*slope_scale} {vdd*sweep} {3.4930e-9+9.7125e-9*time_scale+7.2523e-9*slope_scale} {vdd*sweep}
++ {3.5130e-9+9.7125e-9*time_scale+7.2523e-9*slope_scale} 0 {3.8030e-9+10.2000e-9*time_scale+8.1424e-9*slope_scale} 0
++ {3.8230e-9+10.2000e-9*time_scale+8.1424e-9*slope_scale} {vdd*sweep} {3.8030e-9+10.9875e-9*time_scale+9.1889e-9*slope_scale} {vdd*sweep}
++ {3.8230e-9+10.9875e-9*time_scale+9.1889e-9*slope_scale} 0 {4.1030e-9+11.4750e-9*time_scale+10.1939e-9*slope_scale} 0
++ {4.1230e-9+11.4750e-9*time_scale+10.1939e-9*slope_scale} {vdd*sweep} {4.1030e-9+12.2625e-9*time_scale+11.3553e-9*slope_scale} {vdd*sweep}
++ {4.1230e-9+12.2625e-9*time_scale+11.3553e-9*slope_scale} 0 {4.4030e-9+12.7500e-9*time_scale+12.4751e-9*slope_scale} 0
++ {4.4230e-9+12.7500e-9*time_scale+12.4751e-9*slope_scale} {vdd*sweep} {4.4030e-9+13.5375e-9*time_scale+13.7514e-9*slope_scale} {vdd*sweep}
++ {4.4230e-9+13.5375e-9*time_scale+13.7514e-9*slope_scale} 0 {4.7030e-9+14.0250e-9*time_scale+14.9860e-9*slope_scale} 0
++ {4.7230e-9+14.0250e-9*time_scale+14.9860e-9*slope_scale} {vdd*sweep} {4.7030e-9+14.8125e-9*time_scale+16.3771e-9*slope_scale} {vdd*sweep}
++ {4.7230e-9+14.8125e-9*time_scale+16.3771e-9*slope_scale} 0 {5.0030e-9+15.3000e-9*time_scale+17.7267e-9*slope_scale} 0
++ {5.0230e-9+15.3000e-9*time_scale+17.7267e-9*slope_scale} {vdd*sweep} {5.0030e-9+16.0875e-9*time_scale+19.2326e-9*slope_scale} {vdd*sweep}
++ {5.0230e-9+16.0875e-9*time_scale+19.2326e-9*slope_scale} 0 {5.3030e-9+16.5750e-9*time_scale+20.6970e-9*slope_scale} 0
++ {5.3230e-9+16.5750e-9*time_scale+20.6970e-9*slope_scale} {vdd*sweep} {5.3030e-9+17.3625e-9*time_scale+22.3178e-9*slope_scale} {vdd*sweep}
++ {5.3230e-9+17.3625e-9*time_scale+22.3178e-9*slope_scale} 0 {5.6030e-9+17.8500e-9*time_scale+23.8971e-9*slope_scale} 0
++ {5.6230e-9+17.8500e-9*time_scale+23.8971e-9*slope_scale} {vdd*sweep} {5.6030e-9+18.6375e-9*time_scale+25.6327e-9*slope_scale} {vdd*sweep}
++ {5.6230e-9+18.6375e-9*time_scale+25.6327e-9*slope_scale} 0 {5.9030e-9+19.1250e-9*time_scale+27.3268e-9*slope_scale} 0
++ {5.9230e-9+19.1250e-9*time_scale+27.3268e-9*slope_scale} {vdd*sweep} {5.9030e-9+19.9125e-9*time_scale+29.1773e-9*slope_scale} {vdd*sweep}
++ {5.9230e-9+19.9125e-9*time_scale+29.1773e-9*slope_scale} 0)
 * END SWEEP SOURCES
 vband0_hold band0_code band0_probe {vdd*(floor(hold_band/1)-2*floor(hold_band/2))}
 vband1_hold band1_code band1_probe {vdd*(floor(hold_band/2)-2*floor(hold_band/4))}
@@ -278,8 +278,8 @@ wrdata osc_sweep.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(v
 * the band whose fine range holds 4 GHz nearest its middle, and the fine code by straight-line
 * interpolation. Two rising crossings would not both fit in the short windows at ss and 125 C.
 * BEGIN SWEEP WINDOWS
-compose window_fixed values 1.1499n 1.4480n 1.4780n 1.6280n 1.7780n 1.8230n 1.8530n 2.0030n 2.1530n 2.1980n 2.2280n 2.3780n 2.5280n 2.5730n 2.6030n 2.7530n 2.9030n 2.9480n 2.9780n 3.1280n 3.2780n 3.3230n 3.3530n 3.5030n 3.6530n 3.6980n 3.7280n 3.8780n 4.0280n 4.0730n 4.1030n 4.2530n 4.4130n 4.4580n 4.4880n 4.6380n 4.7880n 4.8330n 4.8630n 5.0130n 5.1630n 5.2080n 5.2380n 5.3880n 5.5380n 5.5830n 5.6130n 5.7630n 5.9130n 5.9580n 5.9880n 6.1380n 6.2880n 6.3330n 6.3630n 6.5130n 6.6630n 6.7080n 6.7380n 6.8880n 7.0380n 7.0830n 7.1130n 7.2630n
-compose window_time values 0.0000n 0.0000n 0.2438n 0.4875n 0.7313n 0.9750n 1.2188n 1.4625n 1.7063n 1.9500n 2.1938n 2.4375n 2.6813n 2.9250n 3.1688n 3.4125n 3.6563n 3.9000n 4.1438n 4.3875n 4.6313n 4.8750n 5.1188n 5.3625n 5.6063n 5.8500n 6.0938n 6.3375n 6.5813n 6.8250n 7.0688n 7.3125n 7.5563n 7.8000n 8.0438n 8.2875n 8.5313n 8.7750n 9.0188n 9.2625n 9.5063n 9.7500n 9.9938n 10.2375n 10.4813n 10.7250n 10.9688n 11.2125n 11.4563n 11.7000n 11.9438n 12.1875n 12.4313n 12.6750n 12.9188n 13.1625n 13.4063n 13.6500n 13.8938n 14.1375n 14.3813n 14.6250n 14.8688n 15.1125n
+compose window_fixed values 1.1499n 1.4030n 1.4030n 1.5530n 1.7030n 1.7030n 1.7030n 1.8530n 2.0030n 2.0030n 2.0030n 2.1530n 2.3030n 2.3030n 2.3030n 2.4530n 2.6030n 2.6030n 2.6030n 2.7530n 2.9030n 2.9030n 2.9030n 3.0530n 3.2030n 3.2030n 3.2030n 3.3530n 3.5030n 3.5030n 3.5030n 3.6530n 3.8130n 3.8130n 3.8130n 3.9630n 4.1130n 4.1130n 4.1130n 4.2630n 4.4130n 4.4130n 4.4130n 4.5630n 4.7130n 4.7130n 4.7130n 4.8630n 5.0130n 5.0130n 5.0130n 5.1630n 5.3130n 5.3130n 5.3130n 5.4630n 5.6130n 5.6130n 5.6130n 5.7630n 5.9130n 5.9130n 5.9130n 6.0630n
+compose window_time values 0.0000n 0.1500n 0.5437n 0.7875n 1.0313n 1.4250n 1.8188n 2.0625n 2.3063n 2.7000n 3.0938n 3.3375n 3.5813n 3.9750n 4.3688n 4.6125n 4.8563n 5.2500n 5.6438n 5.8875n 6.1313n 6.5250n 6.9188n 7.1625n 7.4063n 7.8000n 8.1937n 8.4375n 8.6813n 9.0750n 9.4688n 9.7125n 9.9563n 10.3500n 10.7438n 10.9875n 11.2312n 11.6250n 12.0187n 12.2625n 12.5062n 12.9000n 13.2937n 13.5375n 13.7812n 14.1750n 14.5687n 14.8125n 15.0563n 15.4500n 15.8438n 16.0875n 16.3312n 16.7250n 17.1187n 17.3625n 17.6062n 18.0000n 18.3937n 18.6375n 18.8812n 19.2750n 19.6687n 19.9125n
 compose window_slope values 0.0000n 0.0000n 0.0495n 0.1277n 0.1564n 0.2138n 0.3207n 0.4563n 0.5425n 0.6573n 0.8217n 1.0147n 1.1583n 1.3306n 1.5523n 1.8028n 2.0038n 2.2335n 2.5127n 2.8206n 3.0791n 3.3662n 3.7028n 4.0681n 4.3840n 4.7286n 5.1226n 5.5454n 5.9186n 6.3206n 6.7721n 7.2523n 7.6830n 8.1424n 8.6513n 9.1889n 9.6771n 10.1939n 10.7602n 11.3553n 11.9008n 12.4751n 13.0989n 13.7514n 14.3543n 14.9860n 15.6672n 16.3771n 17.0375n 17.7267n 18.4653n 19.2326n 19.9504n 20.6970n 21.4930n 22.3178n 23.0931n 23.8971n 24.7505n 25.6327n 26.4654n 27.3268n 28.2377n 29.1773n
 * END SWEEP WINDOWS
 let window_from = window_fixed + window_time*$time_scale_text + window_slope*$slope_scale_text

@@ -55,7 +55,8 @@ def test_period_model_at_a_speed():
 def test_later_settings_follow_the_speed():
     slow, fast = osc.schedule(osc.MODEL_SPEED), osc.schedule(FF_SPEED)
     first_end = slow[0][1]
-    settles = sum(osc.settle(a, b) for a, b in zip(osc.settings(), osc.settings()[1:]))
+    settles = sum(osc.at_speed(osc.settle(a, b) + (0.0,), FF_SPEED)
+                  for a, b in zip(osc.settings(), osc.settings()[1:]))
     windows = sum(osc.WINDOW_PERIODS * osc.period(band, fine, FF_SPEED) for band, fine in osc.settings()[1:])
     assert fast[-1][1] - first_end == pytest.approx(settles + windows)
     assert slow[-1][1] - first_end > fast[-1][1] - first_end + 20e-9
@@ -64,23 +65,34 @@ def test_later_settings_follow_the_speed():
 
 
 def test_settle_follows_the_slowest_line():
-    assert osc.settle((8, 0), (24, 0)) == osc.SETTLE_BAND[4]
-    assert osc.settle((6, 255), (7, 255)) == osc.SETTLE_BAND[0]
-    assert osc.settle((0, 255), (1, 255)) == osc.SETTLE_BAND[0]
+    assert osc.settle((15, 0), (16, 0)) == (osc.SETTLE_BAND[4], 0.0)
+    assert osc.settle((7, 0), (8, 0)) == (osc.OFF_SETTLE, 0.0)
 
 
 @pytest.mark.parametrize("before, after", [((7, 0), (8, 0)), ((1, 255), (2, 255)), ((2, 255), (2, 0)),
-                                           ((16, 0), (8, 0)), ((8, 0), (16, 0)), ((3, 0), (1, 0))])
+                                           ((16, 0), (8, 0)), ((3, 0), (1, 0))])
 def test_a_bit_turning_off_waits_for_its_plate(before, after):
-    assert osc.settle(before, after) >= osc.OFF_SETTLE
+    fixed, per_time = osc.settle(before, after)
+    assert fixed >= osc.OFF_SETTLE and per_time == 0
 
 
-def test_bits_turning_on_wait_for_their_lines():
-    assert osc.settle((1, 0), (3, 0)) == osc.SETTLE_BAND[1]
-    assert osc.settle((0, 0), (16, 0)) == osc.SETTLE_BAND[4]
-    assert osc.settle((8, 0), (8, 255)) == osc.SETTLE_FINE
+@pytest.mark.parametrize("before, after", [((0, 0), (1, 0)), ((8, 0), (8, 255)), ((6, 255), (7, 255))])
+def test_bits_turning_on_wait_with_the_ring(before, after):
+    assert osc.settle(before, after) == (0.0, osc.ON_SETTLE)
+
+
+def test_a_slow_line_turning_on_is_refused():
+    with pytest.raises(MeasureError, match="slower"):
+        osc.settle((0, 0), (16, 0))
     with pytest.raises(MeasureError, match="same"):
         osc.settle((3, 0), (3, 0))
+
+
+def test_settles_at_ss_match_the_old_sweep():
+    # at the model's speed every setting after the first waits 0.15 ns, or 0.16 ns for band 4
+    waits = [osc.at_speed(osc.settle(a, b) + (0.0,), osc.MODEL_SPEED)
+             for a, b in zip(osc.settings(), osc.settings()[1:])]
+    assert min(waits) == pytest.approx(0.15e-9) and max(waits) == pytest.approx(0.16e-9)
 
 
 def test_deck_times_follow_the_terms():
