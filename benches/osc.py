@@ -21,18 +21,17 @@ BANDS = 32
 FINE_TOP = 255
 
 # SWEEP SCHEDULE
-# The first setting (band 0, fine 0) holds from the cold start for START, then the code lines'
-# settling time and 1.35 periods of the ring at ss and 125 C, so its window is the same at every
-# corner. Every later setting dwells while the code lines that it changes settle and then for
-# WINDOW_PERIODS periods of the period model at the corner's speed. The eight crossing lists of the
-# four pairs lie an eighth of a period apart, so any window longer than 1.25 periods holds two whole
-# periods, and the rest is margin for the period model. The model is fitted to run CI2 at ss and
-# 125 C (5.334 GHz at band 0 and fine 0, 1.099 GHz at band 31 and fine 255, bands overlapping by
-# 0.42), with the band and fine banks adding to the period in proportion to their codes. The speed
-# probe scales its band 0 period and the banks' share apart, because the band 31 to band 0 period
-# ratio runs from 3.4 at ff and -40 C to 4.95 at ss and -40 C (run CI3). Scaled from band 0 and
-# band 15 in this way, run CI3's tables at ff -40 C, tt 25 C and ss 125 C lie within 2.4 % of the
-# model, and the margin covers that.
+# The first setting (band 0, fine 0) holds from the cold start for START, FIRST_SETTLE and 1.35
+# periods of the ring at ss and 125 C, at every corner, so osc_high keeps its timing. Every later
+# setting waits after its code change (below) and then measures for WINDOW_PERIODS periods of the
+# period model at the corner's speed. The eight crossing lists of the four pairs lie an eighth of
+# a period apart, so any window longer than 1.25 periods holds two whole periods, and the rest is
+# margin for the period model. The model is fitted to run CI2 at ss and 125 C (5.334 GHz at band 0
+# and fine 0, 1.099 GHz at band 31 and fine 255, bands overlapping by 0.42), with the band and fine
+# banks adding to the period in proportion to their codes. The speed probe scales its band 0
+# period and the banks' share apart, because the band 31 to band 0 period ratio runs from 3.4 at
+# ff and -40 C to 4.95 at ss and -40 C (run CI3). Scaled from band 0 and band 15 in this way, the
+# tables of commit 49cc7be at ff -40 C, tt 25 C and ss 125 C lie within 2.4 % of the model.
 START = 1.0e-9               # supply ramp and ring start, added to the first setting
 PERIOD_BAND0 = 0.1875e-9
 PERIOD_PER_BAND = 0.1178     # of the band 0 period, for each band code
@@ -46,7 +45,7 @@ CODE_SETTLED = 0.1           # of vdd from either rail at the start of a window
 
 # Code line settling after a change, from the middle of its edge. Each line drives its switch gates
 # through 1 kohm and came within 5 % of its rail in 8 to 121 ps at ff and -40 C and ss and 125 C
-# (run CI3's waveforms on commit 49cc7be), longest on band 4.
+# (osc runs on commit 49cc7be), longest on band 4.
 # A setting that turns any bit off waits OFF_SETTLE, as every setting did before, because the
 # plate is left at vss and its switch conducts on the ring's low half-cycles until the pull-up has
 # raised it. Cut to the code lines alone, band 1 at fine 0 read 10 MHz slow at ss and 125 C. A

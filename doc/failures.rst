@@ -723,10 +723,12 @@ Ring read slow just after a bank bit turns off
   recovers over the rest. Held at band 1 and fine 0 from the cold start, the ring at ff and
   -40 C rose from 10.082 GHz (0.4 to 0.9 ns) to 10.119 GHz (after 5 ns), while at ss and 125 C
   it stayed within 1 MHz of 4.859 GHz from 0.4 ns on (runs outside sign-off on commit 6ff484e).
-- Fix: a setting that turns any bit off waits 0.15 ns, as every setting did before, and a
-  setting that only turns bits on waits for its code lines. The slow part of the rise still
-  falls inside the windows that follow a turn-off, so at ff and -40 C those settings read a few
-  MHz below the settled ring, as they did before (10.106 GHz for band 1 at fine 0 with the old
+- Fix: a setting that turns any bit off waits 0.15 ns, as every setting did before. A setting
+  that only turns bits on is not settled at once either: band 3 at fine 255 read 24 MHz high in
+  its first period after band 0 turned on, at ss and 125 C, and within 1 MHz 0.2 ns later. It
+  waits 0.15 ns scaled with the ring's speed. The slow part of the plate's rise still falls
+  inside the windows that follow a turn-off, so at ff and -40 C those settings read a few MHz
+  below the settled ring, as they did before (10.106 GHz for band 1 at fine 0 with the old
   sweep). The rows' own settings are not affected: band 0 at fine 0 keeps its cold-start timing,
   and band 31 at fine 255 has every bit on.
 
