@@ -40,6 +40,7 @@ FIRST_SETTLE = 0.15e-9
 FIRST_WINDOW_PERIODS = 1.35
 WINDOW_PERIODS = 1.3
 TAIL = 0.1e-9                # keeps the last window's crossings inside the run
+STOP_ROUNDING = 1e-12
 EDGE = 20e-12
 CODE_SETTLED = 0.1           # of vdd from either rail at the start of a window
 
@@ -350,12 +351,17 @@ def speed(log):
     return tuple(values)
 
 
+def finished(wave, stop, name):
+    """The run must reach its stop time, within the 0.1 ps to which the deck rounds each term."""
+    if wave["time"][-1] < stop - STOP_ROUNDING:
+        raise MeasureError(f"{name} stopped at {wave['time'][-1] * 1e9:.4f} ns, before {stop * 1e9:.4f} ns")
+
+
 def figures(folder, vdd, log_text):
     scales = speed(log_text)
     seconds = analysis_seconds(log_text)
     sweep = read_wrdata(folder / "osc_sweep.txt", PHASE_VECTORS + CODE_VECTORS)
-    if sweep["time"][-1] < sweep_stop(scales) * (1 - 1e-6):
-        raise MeasureError(f"sweep stopped at {sweep['time'][-1] * 1e9:.3f} ns")
+    finished(sweep, sweep_stop(scales), "sweep")
     f_high, f_low = sweep_frequencies(sweep, vdd, scales)
     with open(folder / "osc_tuning.csv", "w") as handle:
         handle.write("band,f_fine0_ghz,f_fine255_ghz\n")
@@ -365,8 +371,7 @@ def figures(folder, vdd, log_text):
 
     supply = read_wrdata(folder / "osc_supply.txt",
                          PHASE_VECTORS + CODE_VECTORS + ["v(vdda)", "v(xring.vddr)", "i(vsupa)"])
-    if supply["time"][-1] < supply_stop() * (1 - 1e-6):
-        raise MeasureError(f"supply run stopped at {supply['time'][-1] * 1e9:.3f} ns")
+    finished(supply, supply_stop(), "supply run")
     near = supply_figures(supply, vdd)
 
     return [

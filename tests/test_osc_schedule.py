@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -245,3 +246,18 @@ def test_divider_check_swaps_the_stand_in():
         osc.check_deck(body.replace(osc.STAND_IN, "xdivider ph0 0 divider_input"), 10, 128, False)
     with pytest.raises(MeasureError, match="probe"):
         osc.check_deck(body.replace(".param probe=1\n", ""), 10, 128, False)
+
+
+@pytest.mark.parametrize("speed", SPEEDS + [(1.0001, 1.0005)])
+def test_the_deck_stop_passes_the_end_check(speed):
+    # the deck sums its stop from terms rounded to 0.1 ps
+    line = osc.generated_sections()["SWEEP STOP"][0]
+    terms = [float(value.rstrip("n")) * 1e-9 for value in re.findall(r"=([0-9.]+n)", line)]
+    deck_stop = osc.at_speed(terms, speed)
+    osc.finished({"time": np.array([0.0, deck_stop])}, osc.sweep_stop(speed), "sweep")
+
+
+def test_a_short_run_fails_the_end_check():
+    stop = osc.sweep_stop(FF_SPEED)
+    with pytest.raises(MeasureError, match="sweep stopped"):
+        osc.finished({"time": np.array([0.0, stop - 5e-12])}, stop, "sweep")
