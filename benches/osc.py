@@ -21,21 +21,56 @@ BANDS = 32
 FINE_TOP = 255
 
 # SWEEP SCHEDULE
-# Every setting dwells while its code lines settle and then for 1.35 periods of the ring at ss and
-# 125 C, the slowest case. The eight crossing lists of the four pairs lie an eighth of a period
-# apart, so any window longer than 1.25 periods holds two whole periods, and the rest is margin
-# for the period model. The model is fitted to run CI2 at ss and 125 C (5.334 GHz at band 0 and
-# fine 0, 1.099 GHz at band 31 and fine 255, bands overlapping by 0.42), with the band and fine
-# banks adding to the period in proportion to their codes. Faster corners get more periods.
+# The first setting (band 0, fine 0) holds from the cold start for START, FIRST_SETTLE and 1.35
+# periods of the ring at ss and 125 C, at every corner, so osc_high keeps its timing. Every later
+# setting waits after its code change (below) and then measures for WINDOW_PERIODS periods of the
+# period model at the corner's speed. The eight crossing lists of the four pairs lie an eighth of
+# a period apart, so any window longer than 1.25 periods holds two whole periods, and the rest is
+# margin for the period model. The model is fitted to run CI2 at ss and 125 C (5.334 GHz at band 0
+# and fine 0, 1.099 GHz at band 31 and fine 255, bands overlapping by 0.42), with the band and fine
+# banks adding to the period in proportion to their codes. The speed probe scales its band 0
+# period and the banks' share apart, because the band 31 to band 0 period ratio runs from 3.4 at
+# ff and -40 C to 4.95 at ss and -40 C (run CI3). Scaled from band 0 and band 15 in this way, the
+# tables of commit 49cc7be at ff -40 C, tt 25 C and ss 125 C lie within 2.4 % of the model.
 START = 1.0e-9               # supply ramp and ring start, added to the first setting
 PERIOD_BAND0 = 0.1875e-9
 PERIOD_PER_BAND = 0.1178     # of the band 0 period, for each band code
 PERIOD_FINE = 0.203          # of the band 0 period, fine 0 to 255
-SETTLE = 0.15e-9             # code lines through 1 kohm, left out of the measurement
-WINDOW_PERIODS = 1.35
+FIRST_SETTLE = 0.15e-9
+FIRST_WINDOW_PERIODS = 1.35
+WINDOW_PERIODS = 1.3
 TAIL = 0.1e-9                # keeps the last window's crossings inside the run
+STOP_ROUNDING = 1e-12
 EDGE = 20e-12
 CODE_SETTLED = 0.1           # of vdd from either rail at the start of a window
+
+# Code line settling after a change, from the middle of its edge. Each line drives its switch gates
+# through 1 kohm and came within 5 % of its rail in 8 to 121 ps at ff and -40 C and ss and 125 C
+# (osc runs on commit 49cc7be), longest on band 4.
+# A setting that turns any bit off waits OFF_SETTLE, as every setting did before, because the
+# plate is left at vss and its switch conducts on the ring's low half-cycles until the pull-up has
+# raised it. Cut to the code lines alone, band 1 at fine 0 read 10 MHz slow at ss and 125 C. A
+# setting that only turns bits on still starts with a short run of fast periods (24 MHz high in
+# the first period of band 3 at fine 255, ss and 125 C), so it waits ON_SETTLE scaled with the
+# ring's speed, which keeps the old timing at ss and 125 C.
+SETTLE_BAND = (30e-12, 45e-12, 70e-12, 120e-12, 160e-12)
+SETTLE_FINE = 45e-12
+OFF_SETTLE = 0.15e-9
+ON_SETTLE = 0.15e-9
+
+# SPEED PROBE
+# A short cold start before the sweep reads the ring period at band 0 and fine 0 (two rising
+# crossings), then turns band bits 0 to 3 on and reads band 15 (a rising and a falling crossing,
+# which fit in the run at a ring 30 % slower than the model). The ring oscillates from about
+# 0.25 ns at ss and 125 C and at ff and -40 C. The plates of the bits that are off are still
+# settling there, which makes the probe read slow and the windows longer.
+PROBE_FROM = 0.55e-9
+PROBE_SWITCH = 1.0e-9
+PROBE_SLOW_FROM = 1.15e-9
+PROBE_STOP = 1.85e-9
+PROBE_BAND = 15
+SPEED_LIMITS = {"time_scale": (0.3, 1.3), "slope_scale": (0.1, 1.5)}
+MODEL_SPEED = (1.0, 1.0)
 
 # SUPPLY STEP RUN
 SUPPLY_STEP = 0.02
@@ -66,31 +101,81 @@ def settings():
     return order
 
 
-def period(band, fine):
-    """Ring period that the schedule assumes, at ss and 125 C."""
-    return PERIOD_BAND0 * (1 + PERIOD_PER_BAND * band + PERIOD_FINE * fine / FINE_TOP)
+def bank_share(band, fine):
+    return PERIOD_PER_BAND * band + PERIOD_FINE * fine / FINE_TOP
 
 
-def schedule():
-    """(start, end, band, fine) of each setting."""
+def period(band, fine, speed=MODEL_SPEED):
+    """Ring period that the schedule assumes; speed (1, 1) is ss and 125 C."""
+    return PERIOD_BAND0 * (speed[0] + speed[1] * bank_share(band, fine))
+
+
+def settle(before, after):
+    """Wait after a code change as (fixed, per time_scale) terms."""
+    lines = [SETTLE_BAND[bit] for bit in range(5) if (before[0] ^ after[0]) >> bit & 1]
+    if before[1] != after[1]:
+        lines.append(SETTLE_FINE)
+    if not lines:
+        raise MeasureError(f"settings {before} and {after} are the same")
+    if before[0] & ~after[0] or before[1] & ~after[1]:
+        return max(lines + [OFF_SETTLE]), 0.0
+    if max(lines) > ON_SETTLE * SPEED_LIMITS["time_scale"][0]:
+        raise MeasureError(f"code lines from {before} to {after} settle slower than the scaled wait")
+    return 0.0, ON_SETTLE
+
+
+def schedule_terms():
+    """Start and end of each setting as (fixed, per time_scale, per slope_scale) terms."""
     rows = []
-    time = 0.0
-    for index, (band, fine) in enumerate(settings()):
-        dwell = round(SETTLE + WINDOW_PERIODS * period(band, fine), 12)
+    now = (0.0, 0.0, 0.0)
+    order = settings()
+    for index, (band, fine) in enumerate(order):
         if index == 0:
-            dwell += START
-        rows.append((time, time + dwell, band, fine))
-        time = round(time + dwell, 12)
+            end = (round(START + FIRST_SETTLE + FIRST_WINDOW_PERIODS * period(band, fine), 12), 0.0, 0.0)
+        else:
+            fixed, per_time = settle(order[index - 1], (band, fine))
+            end = (round(now[0] + fixed, 12),
+                   now[1] + per_time + WINDOW_PERIODS * PERIOD_BAND0,
+                   now[2] + WINDOW_PERIODS * PERIOD_BAND0 * bank_share(band, fine))
+        rows.append((now, end, band, fine))
+        now = end
     return rows
 
 
-def sweep_stop():
-    return schedule()[-1][1] + TAIL
+def at_speed(terms, speed):
+    return terms[0] + terms[1] * speed[0] + terms[2] * speed[1]
 
 
-def windows():
-    """Measurement window of each setting, the part of its dwell after the settling time."""
-    return [(end - WINDOW_PERIODS * period(band, fine), end) for _, end, band, fine in schedule()]
+def schedule(speed=MODEL_SPEED):
+    """(start, end, band, fine) of each setting at a speed (time_scale, slope_scale)."""
+    return [(at_speed(start, speed), at_speed(end, speed), band, fine)
+            for start, end, band, fine in schedule_terms()]
+
+
+def stop_terms():
+    fixed, per_time, per_slope = schedule_terms()[-1][1]
+    return fixed + TAIL, per_time, per_slope
+
+
+def sweep_stop(speed=MODEL_SPEED):
+    return at_speed(stop_terms(), speed)
+
+
+def window_terms():
+    """Start and end of each measurement window, the part of its dwell after the settling time."""
+    rows = []
+    for index, (_, end, band, fine) in enumerate(schedule_terms()):
+        if index == 0:
+            start = (end[0] - FIRST_WINDOW_PERIODS * period(band, fine), 0.0, 0.0)
+        else:
+            length = WINDOW_PERIODS * PERIOD_BAND0
+            start = (end[0], end[1] - length, end[2] - length * bank_share(band, fine))
+        rows.append((start, end))
+    return rows
+
+
+def windows(speed=MODEL_SPEED):
+    return [(at_speed(start, speed), at_speed(end, speed)) for start, end in window_terms()]
 
 
 def supply_stop():
@@ -99,20 +184,28 @@ def supply_stop():
 
 # DECK TEXT
 
+def time_text(terms):
+    fixed, per_time, per_slope = terms
+    if per_time == 0 and per_slope == 0:
+        return f"{fixed * 1e9:.4f}n"
+    return f"{{{fixed * 1e9:.4f}e-9+{per_time * 1e9:.4f}e-9*time_scale+{per_slope * 1e9:.4f}e-9*slope_scale}}"
+
+
 def pwl(points, per_line=6):
-    pairs = [f"{time * 1e9:.4f}n {level}" for time, level in points]
+    pairs = [f"{text} {level}" for text, level in points]
     rows = [" ".join(pairs[i:i + per_line]) for i in range(0, len(pairs), per_line)]
     return "PWL(" + "\n+ ".join(rows) + ")"
 
 
 def code_points(level_of):
     high = "{vdd*sweep}"
-    points = [(0.0, high if level_of(settings()[0]) else 0)]
-    for start, _, band, fine in schedule()[1:]:
+    points = [(time_text((0.0, 0.0, 0.0)), high if level_of(settings()[0]) else 0)]
+    for (fixed, per_time, per_slope), _, band, fine in schedule_terms()[1:]:
         old = points[-1][1]
         new = high if level_of((band, fine)) else 0
         if new != old:
-            points += [(start - EDGE / 2, old), (start + EDGE / 2, new)]
+            points += [(time_text((fixed - EDGE / 2, per_time, per_slope)), old),
+                       (time_text((fixed + EDGE / 2, per_time, per_slope)), new)]
     return points
 
 
@@ -120,14 +213,16 @@ def code_sources():
     lines = []
     for bit in range(5):
         points = code_points(lambda setting, bit=bit: (setting[0] >> bit) & 1)
-        lines += (f"vband{bit} band{bit}_sweep 0 " + pwl(points)).splitlines()
-    lines += ("vfine fine_sweep 0 " + pwl(code_points(lambda setting: setting[1] == FINE_TOP))).splitlines()
+        lines += (f"vband{bit} band{bit}_sweep 0 " + pwl(points, per_line=2)).splitlines()
+    points = code_points(lambda setting: setting[1] == FINE_TOP)
+    lines += ("vfine fine_sweep 0 " + pwl(points, per_line=2)).splitlines()
     return lines
 
 
 def window_vectors():
-    starts = [f"{start * 1e9:.4f}n" for start, _ in windows()]
-    return [f"compose window_from values " + " ".join(starts)]
+    starts = [start for start, _ in window_terms()]
+    return [f"compose window_{name} values " + " ".join(f"{terms[index] * 1e9:.4f}n" for terms in starts)
+            for index, name in enumerate(("fixed", "time", "slope"))]
 
 
 def supply_sources():
@@ -136,6 +231,7 @@ def supply_sources():
     for index, level in ((1, low), (2, high)):
         step = SUPPLY_START + index * SEGMENT
         points += [(step, points[-1][1]), (step + EDGE, level)]
+    points = [(time_text((time, 0.0, 0.0)), level) for time, level in points]
     lines = []
     for name in ("a", "d"):
         lines += (f"vsup{name} sup{name} 0 " + pwl(points, per_line=4)).splitlines()
@@ -145,7 +241,12 @@ def supply_sources():
 def generated_sections():
     """The blocks of benches/osc.sp that follow from the schedules above."""
     return {"SWEEP SOURCES": code_sources(), "SWEEP WINDOWS": window_vectors(),
-            "SWEEP STOP": [f".param sweep_stop={sweep_stop() * 1e9:.4f}n",
+            "SWEEP STOP": [".param " + " ".join(f"sweep_{name}={value * 1e9:.4f}n" for name, value in
+                                                zip(("fixed", "time", "slope"), stop_terms())),
+                           f".param probe_from={PROBE_FROM * 1e9:.4f}n probe_switch={PROBE_SWITCH * 1e9:.4f}n",
+                           f".param probe_slow_from={PROBE_SLOW_FROM * 1e9:.4f}n probe_stop={PROBE_STOP * 1e9:.4f}n",
+                           f".param probe_band={PROBE_BAND} period_band0={PERIOD_BAND0 * 1e9:.4f}n",
+                           f".param period_per_band={PERIOD_BAND0 * PERIOD_PER_BAND * 1e9:.6f}n",
                            f".param supply_stop={supply_stop() * 1e9:.4f}n"],
             "SUPPLY SOURCES": supply_sources()}
 
@@ -184,11 +285,11 @@ def decode(wave, time, vdd):
     return band, fine
 
 
-def sweep_frequencies(wave, vdd):
+def sweep_frequencies(wave, vdd, speed):
     edges = pair_crossings(wave["time"], [wave[name] for name in PHASE_VECTORS])
     high = {}
     low = {}
-    for (t_from, t_to), (_, _, band, fine) in zip(windows(), schedule()):
+    for (t_from, t_to), (_, _, band, fine) in zip(windows(speed), schedule(speed)):
         read = decode(wave, t_from, vdd)
         if read != (band, fine):
             raise MeasureError(f"codes read band {read[0]} fine {read[1]} where the schedule "
@@ -225,18 +326,43 @@ def supply_figures(wave, vdd):
 
 
 def analysis_seconds(log):
+    """CPU seconds of the probe, sweep and supply runs."""
     seconds = [float(value) for value in
                re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)]
-    if len(seconds) != 2:
-        raise MeasureError(f"expected two analysis times in the deck's log, found {len(seconds)}")
-    return sum(seconds)
+    if len(seconds) != 3:
+        raise MeasureError(f"expected three analysis times in the deck's log, found {len(seconds)}")
+    return seconds
+
+
+def speed(log):
+    """(time_scale, slope_scale) as the deck used them."""
+    values = []
+    for name, (low, high) in SPEED_LIMITS.items():
+        found = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise MeasureError(f"expected one {name} line in the deck's log, found {len(found)}")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise MeasureError(f"{name} '{found[0]}' is not a number") from None
+        if not low <= value <= high:
+            raise MeasureError(f"{name} {value} outside {low} to {high}")
+        values.append(value)
+    return tuple(values)
+
+
+def finished(wave, stop, name):
+    """The run must reach its stop time, within the 0.1 ps to which the deck rounds each term."""
+    if wave["time"][-1] < stop - STOP_ROUNDING:
+        raise MeasureError(f"{name} stopped at {wave['time'][-1] * 1e9:.4f} ns, before {stop * 1e9:.4f} ns")
 
 
 def figures(folder, vdd, log_text):
+    scales = speed(log_text)
+    seconds = analysis_seconds(log_text)
     sweep = read_wrdata(folder / "osc_sweep.txt", PHASE_VECTORS + CODE_VECTORS)
-    if sweep["time"][-1] < sweep_stop() * (1 - 1e-6):
-        raise MeasureError(f"sweep stopped at {sweep['time'][-1] * 1e9:.3f} ns")
-    f_high, f_low = sweep_frequencies(sweep, vdd)
+    finished(sweep, sweep_stop(scales), "sweep")
+    f_high, f_low = sweep_frequencies(sweep, vdd, scales)
     with open(folder / "osc_tuning.csv", "w") as handle:
         handle.write("band,f_fine0_ghz,f_fine255_ghz\n")
         for code in range(BANDS):
@@ -245,8 +371,7 @@ def figures(folder, vdd, log_text):
 
     supply = read_wrdata(folder / "osc_supply.txt",
                          PHASE_VECTORS + CODE_VECTORS + ["v(vdda)", "v(xring.vddr)", "i(vsupa)"])
-    if supply["time"][-1] < supply_stop() * (1 - 1e-6):
-        raise MeasureError(f"supply run stopped at {supply['time'][-1] * 1e9:.3f} ns")
+    finished(supply, supply_stop(), "supply run")
     near = supply_figures(supply, vdd)
 
     return [
@@ -260,7 +385,13 @@ def figures(folder, vdd, log_text):
         ("sens_ghz", f"{near['sens_ghz']:.5f}"),
         ("header_drop_mv", f"{near['header_drop_mv']:.2f}"),
         ("vdda_power_mw", f"{near['vdda_power_mw']:.4f}"),
-        ("cpu_min", f"{analysis_seconds(log_text) / 60:.3f}"),
+        ("time_scale", f"{scales[0]}"),
+        ("slope_scale", f"{scales[1]}"),
+        ("sweep_ns", f"{sweep_stop(scales) * 1e9:.3f}"),
+        ("cpu_probe_min", f"{seconds[0] / 60:.3f}"),
+        ("cpu_sweep_min", f"{seconds[1] / 60:.3f}"),
+        ("cpu_supply_min", f"{seconds[2] / 60:.3f}"),
+        ("cpu_min", f"{sum(seconds) / 60:.3f}"),
     ]
 
 
@@ -276,6 +407,9 @@ def check_deck(text, band, fine, whole_divider):
                           f"hold_fine={fine}", text, flags=re.M)
     if count != 1:
         raise MeasureError(f"{DECK.name}: no parameter line of the sweep and hold codes")
+    text, count = re.subn(r"^\.param probe=1$", ".param probe=0", text, flags=re.M)
+    if count != 1:
+        raise MeasureError(f"{DECK.name}: no parameter line of the speed probe")
     control = "\n".join([
         ".control",
         "set wr_singlescale",
