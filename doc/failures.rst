@@ -282,6 +282,7 @@ Transistor step not corrected at tt and ss
   4 ns period showed.
 - Fix: with the bank plates held, the step run at tt and ss removes the step with no wrong
   correction and a grid error of 3.6 ps at tt and 3.8 ps at ss.
+
 Tracker still moving after 100 periods
 --------------------------------------
 
