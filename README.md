@@ -171,9 +171,12 @@ holds the phase near the flip and the skew's share is part of the measurement.
 Every ring started from 0 V with no latch-up. The osc deck loads ph0 with the divider's input
 stage alone (its ph0 buffer and the prescaler's first stage with its inverter), every device whose
 gate is on ph0 at its own size and wire load. At tt, band 10, fine 128 that stand-in leaves the
-ring 0.053 MHz from its frequency with the whole divider (run P, commit f3902e1). Each setting
-dwells 0.15 ns for the code lines and 1.35 ring periods of the slowest corner, which holds two
-whole periods of the eight crossing lists. The header's gate is tied to vss, so it stays near
+ring 0.053 MHz from its frequency with the whole divider (run P, commit f3902e1). A short
+cold-start probe reads the ring at band 0 and band 15 first, and the sweep's period model (fitted
+at ss and 125 C) follows that corner's speed. Band 0 at fine 0 keeps its cold-start timing. Every
+later setting waits 0.15 ns after a bank bit turns off, or 0.15 ns scaled with the ring's speed
+when bits only turn on (Design failures, Ring read slow just after a bank bit turns off), and
+measures over 1.3 model periods, which holds two whole periods of the eight crossing lists. The header's gate is tied to vss, so it stays near
 triode (a drop of 28 to 40 mV at 4 GHz) and the ring follows its supply at 1.1 to 1.6 % per %.
 The tuning curves at tt and 25 C (single wire load) are in doc/plots/tuning_curves.png. The fine
 DAC's major-carry steps read 0.7, 0.6, 1.4 and 1.6 LSB at tt and 0.6, 0.3, 0.8 and 0.7 LSB at ff
