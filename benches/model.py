@@ -67,7 +67,7 @@ def supply_steps(env, run, params, lock_time):
     sens, frequencies, supplies, cpu = blocks.supply_sensitivity(env, params.band, params.fine0)
     log(f"ring at band {params.band} fine {params.fine0}: "
         + ", ".join(f"{f / 1e9:.5f} GHz at {v * 1e3:.2f} mV" for f, v in zip(frequencies, supplies))
-        + f", {sens:.3f} % per %")
+        + f", {sens:.3f} % per %, {cpu / 60:.2f} CPU minutes")
     figures["supply_sens_pct_per_pct"] = sens
     params = replace(params, supply_sens=sens)
     vdd = params.vdd
@@ -83,6 +83,7 @@ def supply_steps(env, run, params, lock_time):
         run / "model_supply", params, SUPPLY_WORD, [(at, mv * 1e-3) for at, mv in plan],
         plan[-1][0] + SUPPLY_HOLD, f"v(flag_lock) < {vdd / 2:.4f} when v(supply_arm) > 0.5", arm_at=small_from)
     cpu += result["cpu_s"]
+    log(f"supply run to {result['time'][-1] * 1e6:.3f} us, {result['cpu_s'] / 60:.2f} CPU minutes")
     time, flag = result["time"], result["lock"]
     if time[-1] < result["t_stop"] * (1 - 1e-6) and flag[-1] > vdd / 2:
         raise loop_model.ModelError(f"supply run ended at {time[-1] * 1e6:.3f} us without its stop")
@@ -186,7 +187,7 @@ def main():
         cpu += start["cpu_s"]
         cold_cpu += start["cpu_s"]
         raised = [flag for flag in ("cal_fail", "lol") if start["flags"][flag]]
-        log(f"cold start at word {word}: lock after "
+        log(f"cold start at word {word} ({start['cpu_s'] / 60:.2f} CPU minutes): lock after "
             + (f"{start['lock_time_s'] * 1e6:.3f} us" if start["lock_time_s"] is not None else "none")
             + f", band {start['band']} fine {start['fine']}"
             + (", flags " + " ".join(raised) if raised else ""))

@@ -506,7 +506,7 @@ def budget(env, band, fine, beta, fine_gain_hz, log):
     log("impulse sensitivity of ph0 (phase after its rising crossing: ps per fC): "
         + ", ".join(f"{kicked['phases'][i]:.3f}: {kicked['isf'][i] * 1e-3:+.3f}" for i in order))
     log(f"ring period {kicked['period'] * 1e12:.3f} ps, vddr mean sensitivity "
-        f"{kicked['mean_vddr'] * 1e-3:+.4f} ps per fC")
+        f"{kicked['mean_vddr'] * 1e-3:+.4f} ps per fC, kick run {kicked['cpu'] / 60:.2f} CPU minutes")
     (ring_white, ring_flicker), (header_white, header_flicker), seconds = ring_noise(
         env, band, fine, kicked["bias"], kicked["phases"], kicked["isf"], kicked["mean_vddr"], log)
     cpu += seconds

@@ -35,6 +35,11 @@ BRIDGE_DELAY = 1e-12
 DAC_EDGE = 10e-12
 RUN_DELAY = 50e-12            # codes that move with inj_en settle before the ring phase runs
 SUPPLY_EDGE = 100e-12         # supply step, 0 to 100 %
+RELTOL = 1e-6
+# Cold starts and the self-test are read only at flag and code events, which came out the same
+# at both tolerances at tt for less than half the CPU. The supply run keeps RELTOL, because its
+# 0.25 mV step lies at the edge of the hold range and dropped the flag at 1e-4.
+EVENT_RELTOL = 1e-4
 
 
 class ModelError(BenchError):
@@ -512,7 +517,7 @@ def _run(run_dir, params, start_error_s, periods, track, step_s=0.0, step_after=
 
     plusargs = {"fcw": int(round(params.n_word * 2 ** FRACTION_BITS)), "manual": 1, "band": params.band,
                 "fine": params.fine0, "str": params.strength, "track": 1 if track else 0, "pointer": 0}
-    text = "\n".join([f"* ricochet-edge loop model, {name} run", ".option method=trap reltol=1e-6", ""])
+    text = "\n".join([f"* ricochet-edge loop model, {name} run", f".option method=trap reltol={RELTOL:g}", ""])
     text += deck.reference(vdd, rises, t_stop)
     text += tsam_timing(tsams, t_stop)
     text += logic(params, plusargs, rises[arm] + ENABLE_AFTER_ARM)
@@ -596,7 +601,8 @@ def supply_source(vdd, steps, t_stop, arm_at=None):
     return text
 
 
-def _sequencer_run(run_dir, params, word, duration_s, selftest, vectors, stop_when, name, supply=(), arm_at=None):
+def _sequencer_run(run_dir, params, word, duration_s, selftest, vectors, stop_when, name, supply=(), arm_at=None,
+                   reltol=RELTOL):
     if not isinstance(params, Params):
         raise ModelError(f"params must be a Params, not {type(params).__name__}")
     params = replace(params, n_word=word)
@@ -611,7 +617,8 @@ def _sequencer_run(run_dir, params, word, duration_s, selftest, vectors, stop_wh
     t_stop = math.ceil((tsams[-1] + 0.5e-9) / record) * record
 
     plusargs = {"fcw": int(round(word * 2 ** FRACTION_BITS)), "manual": 0, "selftest": 1 if selftest else 0}
-    text = "\n".join([f"* ricochet-edge loop model, {name} at word {word}", ".option method=trap reltol=1e-6", ""])
+    text = "\n".join([f"* ricochet-edge loop model, {name} at word {word}", f".option method=trap reltol={reltol:g}",
+                       ""])
     text += deck.reference(vdd, rises, t_stop)
     text += tsam_timing(tsams, t_stop)
     text += logic(params, plusargs, RESET_UNTIL + 0.1e-9, run_from_start=True)
@@ -642,7 +649,7 @@ def cold_start_run(run_dir, params, word, duration_s, stop_at_lock=True):
     vectors = ["v(inj_en)", "fine_code", "band_code"] + [f"v(flag_{flag})" for flag in flag_names]
     wave, cpu, rises, t_stop = _sequencer_run(
         run_dir, params, word, duration_s, False, vectors,
-        f"v(flag_lock) > {vdd / 2:.4f}" if stop_at_lock else None, "cold")
+        f"v(flag_lock) > {vdd / 2:.4f}" if stop_at_lock else None, "cold", reltol=EVENT_RELTOL)
     t = wave["time"]
     locked = crossings(t, wave["v(flag_lock)"], vdd / 2, "rise", hysteresis=0.0)
     if t[-1] < t_stop * (1 - 1e-6) and not (stop_at_lock and wave["v(flag_lock)"][-1] > vdd / 2):
@@ -692,7 +699,7 @@ def self_test_run(run_dir, params, word, duration_s):
     flag_names = ["lock", "lol", "lor", "freq_err", "cal_fail", "test_done", "test_pass"]
     vectors = ["band_code"] + [f"v(flag_{flag})" for flag in flag_names]
     wave, cpu, _, t_stop = _sequencer_run(run_dir, params, word, duration_s, True, vectors,
-                                          f"v(flag_test_done) > {0.95 * vdd:.4f}", "selftest")
+                                          f"v(flag_test_done) > {0.95 * vdd:.4f}", "selftest", reltol=EVENT_RELTOL)
     t = wave["time"]
     # the resampled record runs on past a stop, so it is cut where test_done has risen
     finished = np.flatnonzero(wave["v(flag_test_done)"] > 0.95 * vdd)
