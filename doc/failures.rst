@@ -709,3 +709,16 @@ Settling run pushed away from its start at tt
   the same start pulled in.
 - Fix: not made. Placing the settling run's start from the kick zero, as the whole loop now does,
   is the repair. lock_held at tt is pending for the sampler's skew in any case.
+
+Supply step held only at a tight tolerance
+------------------------------------------
+
+- Symptom: the model bench's supply run at tt (deck of commit 49cc7be) dropped the lock flag on
+  the return from the +0.25 mV step when it ran at a relative tolerance of 1e-4 or 1e-5, so
+  0.25 mV read as lost. At 1e-6 and at 1e-7 the flag held through both 0.25 mV steps and first
+  fell on the +0.5 mV step, as in run CI3.
+- Cause: 0.25 mV moves the ring by about 1.8 MHz at 1.27 % per %, close to the roughly 2 MHz
+  that injection holds, so the lock sits near the edge of its hold range and a looser tolerance
+  on the ring's integrated phase is enough to tip it.
+- Fix: the supply run keeps the settling runs' 1e-6. Only the cold starts and the self-test,
+  which are read at flag and code events and came out the same at both tolerances, run at 1e-4.

@@ -274,6 +274,33 @@ def test_cold_start_needs_the_band_tuning(tmp_path):
         loop_model.cold_start_run(tmp_path / "cold", linear_params(), 16.0, 1e-6)
 
 
+class DeckWritten(Exception):
+    pass
+
+
+def written_tolerance(tmp_path, monkeypatch, runner):
+    def stop(deck_path, *args):
+        raise DeckWritten(deck_path.read_text())
+    monkeypatch.setattr(loop_model.deck, "ngspice", stop)
+    params = linear_params(band_period_s=10e-15)
+    with pytest.raises(DeckWritten) as written:
+        runner(tmp_path, params)
+    options = [line for line in str(written.value).splitlines() if line.startswith(".option")]
+    assert len(options) == 1
+    return options[0].split("reltol=")[1].split()[0]
+
+
+@pytest.mark.parametrize("runner, reltol", [
+    (lambda path, params: loop_model.cold_start_run(path / "cold", params, 16.0, 1e-6), 1e-4),
+    (lambda path, params: loop_model.self_test_run(path / "test", params, 16.0, 1e-6), 1e-4),
+    (lambda path, params: loop_model.supply_step_run(path / "supply", params, 16.0, [(0.5e-6, 1e-3)], 1e-6),
+     1e-6),
+    (lambda path, params: settling_run(path / "settle", params, START, periods=3), 1e-6),
+])
+def test_each_run_takes_its_own_tolerance(tmp_path, monkeypatch, runner, reltol):
+    assert float(written_tolerance(tmp_path, monkeypatch, runner)) == reltol
+
+
 # FLL BANDWIDTH
 
 @pytest.mark.parametrize("start", [150.0, 106.0])
