@@ -15,7 +15,7 @@ PYTHON := $(abspath $(VENV))/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 SIGNOFF ?= signoff
 
-.PHONY: all check test test-py loop-tt loop-full plots ring-bench kick-bench preset-bench mismatch-bench logic-bench divider-bench sampler-bench clean
+.PHONY: all check test test-py loop-tt loop-full model-pattern plots ring-bench kick-bench preset-bench mismatch-bench logic-bench divider-bench sampler-bench clean
 
 all: $(PYDEPS) rtl loop-tt plots
 
@@ -56,6 +56,10 @@ loop-full: $(PYDEPS)
 	@mkdir -p build
 	$(PYTHON) benches/loop_full.py --corner $(CORNER) > build/loop_full_$(CORNER).log 2>&1 || { cat build/loop_full_$(CORNER).log; exit 1; }
 	cat build/loop_full_$(CORNER).log
+
+# the model over one whole MASH pattern at word 16 + 2^-16, outside sign-off
+model-pattern: $(PYDEPS)
+	$(PYTHON) model/pattern_run.py --corner $(CORNER)
 
 plots: $(PLOTS)/lock_transient.png
 
