@@ -36,11 +36,14 @@ The runs that made the figures:
 
 | Run | What it is |
 |---|---|
-| CI3 | `.ci/run` on a clean clone of commit 34cfed3 with an empty HOME, started 13:26 on 8 cores |
-| L4 | `signoff sim signoff/ricochet.toml loop` at tt, ss and ff on commit 9459a81, three runs side by side while run CI3's faults ran, after run CI3 found the loop bench's step past the kick's reach |
+| CI4 | `.ci/run` on a clean clone of commit eb949fc with an empty HOME, started 18:40 on 8 cores |
+| P2 | `signoff sim signoff/ricochet.toml loop` at tt and ss on commit 968225f and at ff on 463a7a3, before run CI4, with the kick run beside the preset's timing runs |
+| W18 | `python3 benches/loop.py --word 18` at tt on commit 49cc7be, outside CI |
+| MP | `python3 model/pattern_run.py --corner tt` on commit 360d62b, outside CI |
+| L4 | `signoff sim signoff/ricochet.toml loop` at tt, ss and ff on commit 9459a81 |
+| CI3 | `.ci/run` on a clean clone of commit 34cfed3, the previous sign-off run, kept where a figure is compared with it |
 | LF | `python3 benches/loop_full.py --corner CORNER` at tt, ss and ff on commit 7b07347, three runs side by side |
 | P | single bench runs while the benches were reworked, on the commits named beside each figure |
-| CI2 | `.ci/run` on commit fc4a6d3, the previous sign-off run, kept where a figure has not been run since |
 | K2, K3 | the kick bench on commits 350541b, 94708ab and fc4a6d3 with the doubled wire loads |
 | X | the crossings, outside CI, on commits eda44e3 to 4132170, and the divider bench's on 2a5d210 and bc14a84 |
 | D | major-carry steps of the fine DAC at tt (band 10) and ff (band 23) on the reduced deck, commit a98bb82 |
@@ -58,51 +61,60 @@ co-simulated logic).
 
 The loop bench is the two-run alternative of the plan. Its settling run is the loop model (the
 Verilog-A ring fitted to block measurements on the reduced deck, with the logic co-simulated)
-from a 30 ps start for 100 reference periods with the tracker on. Its transistor run is the whole
+from a start 30 ps late of the kick zero for 100 reference periods with the tracker on. Its transistor run is the whole
 deck with the logic co-simulated, started at the lock point with the fine code held, with a 30 ps
 reference phase step after two periods toward the far side of the kick zero, for 22 periods.
 lock_start is read there, as the error at the first injection after the step against the settled
 error before it. A run of 22 periods started within the preset's tolerance cannot slip a cycle,
 so lock_count in this run checks the set-up, and the whole loop (run LF) carries the count.
 Every transistor run takes a 2 ps step limit (Design failures, Step limit against its half).
+The kick run of the loop bench goes alongside the preset's timing runs, at the fine code of the
+stepped search, which the timing runs leave within one code (at ss they moved it from 166 to 167,
+which shifts the ring by 0.06 % and the kicks by at most 0.02 ps against run L4).
 
-### Lock (loop bench, run L4)
+### Lock (loop bench, run CI4)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
 | error at the first injection after the step, against the settled error (ps) | lock_start | at least 25 | schematic, transistor run | 27.93 | 27.46 | 28.32 | met |
-| phase slope, last 40 of 100 periods (ps a period) | lock_held | at most 0.1 | model, settling run | 1.166 | 0.018 | 0.069 | missed at tt (pending) |
+| phase slope, last 40 of 100 periods (ps a period) | lock_held | at most 0.1 | model, settling run | 0.040 | 0.007 | 0.004 | met |
 | periods without exactly 16 ring cycles (a set-up check here) | lock_count | at most 0 | schematic, transistor run | 0 | 0 | 0 | met |
 | wrong corrections of the first five after the step | lock_correction | at most 0 | schematic, transistor run | 0 | 0 | 0 | met |
 | grid error, last ten periods (ps) | lock_typical, lock | at most 5 | schematic, transistor run | 3.36 | 4.19 | 2.55 | met |
-| reference spur, measured and skew parts summed in amplitude (dBc) | ref_spur | at most -32 | schematic, transistor run and kick curve | -41.6 | -47.4 | -48.1 | met |
-| measured part, skew part (dBc) | none | | | -47.1, -48.1 | -48.4, -66.9 | -57.1, -51.9 | |
+| reference spur, measured and skew parts summed in amplitude (dBc) | ref_spur | at most -32 | schematic, transistor run and kick curve | -41.6 | -47.3 | -48.1 | met |
+| measured part, skew part (dBc) | none | | | -47.1, -48.1 | -48.4, -66.0 | -57.1, -51.9 | |
 | shortest high or low time from enable (%) | pulse_enable | at least 45 | schematic, transistor run | 49.4 | 49.1 | 48.9 | met |
 | power, both supplies (mW) | power | at most 10 at tt | schematic, transistor run | 1.87 | 1.12 | 3.21 | met |
-| model against transistors after the step (% of step) | model_agreement | at most 20 | both | 8.8 | 8.7 | 6.8 | met |
+| model against transistors after the step (% of step) | model_agreement | at most 20 | both | 8.8 | 8.8 | 6.8 | met |
 | step of the reference (ps) | none | | | -30 | +30 | -30 | |
-| settling run's first error, the model's placement (ps) | none | | model | 30.0 | 30.0 | 30.0 | |
+| settling run's first error from the kick zero, the model's placement (ps) | none | | model | 30.0 | 30.0 | 30.0 | |
+| settled error of the settling run, snapshot flip (ps) | none | | model, schematic | -11.62, -11.76 | -18.24, -17.02 | -8.71, -9.01 | |
 | ring against the word at the preset (MHz) | none | larger of 1 and half a fine step | schematic, co-simulated deck | +0.73 | -1.15 | +0.16 | |
-| kick zero and snapshot flip against tsam (ps) | none | | schematic, reduced deck | -18.98, -11.76 | -16.25, -16.96 | -13.25, -9.01 | |
+| kick zero and snapshot flip against tsam (ps) | none | | schematic, reduced deck | -18.98, -11.76 | -16.24, -17.02 | -13.25, -9.01 | |
 | beta, kick curve at its zero; from successive changes after the step | none | | schematic | 0.136, 0.115 | 0.159, 0.057 | 0.150, 0.132 | |
 | codes (band, fine, strength) | none | | | 9, 181, 3 | 2, 167, 13 | 23, 87, 1 | |
-| CPU minutes: preset, kick, transistor run, total | none | | | 3.5, 5.5, 30.0, 39.1 | 4.8, 5.1, 27.2, 37.3 | 3.9, 5.8, 30.5, 40.4 | |
+| CPU minutes: preset, kick, transistor run, total | none | | | 2.9, 4.7, 25.0, 32.7 | 4.1, 4.5, 24.2, 33.0 | 3.0, 5.2, 24.3, 32.7 | |
+| CPU seconds a simulated ns, transistor run | none | | | 16.2 | 15.7 | 15.8 | |
 
 The reference spur is the spur the transistor run measures plus, in amplitude, the spur of the
 standing skew, 20 log10(f_out beta s) with beta and the skew s from the bench's own kick curve and
 snapshot flip: the run holds the fine code at the injection-only lock point, while the tracker
-would hold the phase where the snapshot flips. Run CI3, on the commit before, took the step in
-one direction at every corner and failed lock_correction and model_agreement at tt and lock at ff
-(Design failures, Step carried past the kick's reach at tt and ff). Its settling run at tt read
-lock_held 1.36 ps a period, because the run starts 49 ps late of the kick zero, where the kick
-no longer overcomes the ring's 0.73 MHz offset (Design failures, Settling run pushed away from
-its start at tt). lock_held at tt is pending.
+would hold the phase where the snapshot flips. The settling run starts 30 ps late of the kick
+zero that the bench's own kick table gives. Started 30 ps from the tsam-to-crossing axis, as
+before, it lay 49 ps from the zero at tt and read lock_held 1.166 ps a period in run L4 (Design
+failures, Settling run pushed away from its start at tt). The loop runs of run P2 read the same
+figures as run CI4 at every corner. The lock transient in doc/plots/lock_transient.png is drawn
+from run CI4 at tt.
 
-The loop bench at tt and word 14.0 (run P, commit 4e0a669, outside CI) met model_agreement
-(10.5 %) but made five wrong corrections, with a grid error of 5.92 ps: strength code 1 at band 12
-removes 3.8 % of the error a period, against the 5 % that the row asks (Design failures, Step
-removed too slowly at word 14). Word 18.0 was not run. Until the table is mended, the model's
-figures at other words than 16 rest on a kick that the transistors confirm only at word 16.
+The loop bench at tt outside CI, at word 14.0 (run P, commit 4e0a669) and at word 18.0 (run W18),
+read the right count and a start error of 28.7 and 29.2 ps, but made five wrong corrections at
+both words, with grid errors of 5.92 and 5.33 ps. The table's strength code at band 12 (code 1)
+and at band 7 (code 5) leaves a kick that saturates 25 ps from its zero and removes 3.8 and about
+4 % of the error a period, against the 5 % that lock_correction asks (Design failures, Step
+removed too slowly at word 14; at word 18). Model agreement read 10.5 and 17.1 %, and beta from
+successive changes read -0.026 at word 18, because the saturated kick removes nearly the same
+amount every period. Until the table is mended (pending, outer_words_lock), the model's figures at
+other words than 16 rest on a kick that the transistors confirm only at word 16.
 
 ### Whole transistor loop (run LF)
 
@@ -156,17 +168,17 @@ changes reads 0.39 and 0.51 at tt and ss, because the tracker's moving code adds
 drift inside its window. The reference spur is the measured one alone, because the tracker
 holds the phase near the flip and the skew's share is part of the measurement.
 
-### Oscillator (osc bench, run CI3)
+### Oscillator (osc bench, run CI4)
 
 | Figure | Row | Limit | Source | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | lowest frequency, band 31 fine 255 (GHz) | osc_low | at most 3.4 | schematic | 2.084 | 1.683 | 1.354 | 1.099 | 3.193 | 2.574 | met |
 | highest frequency, band 0 fine 0 (GHz) | osc_high | at least 4.6 | schematic | 8.632 | 6.852 | 6.701 | 5.334 | 10.724 | 8.542 | met |
-| least band overlap (of the smaller fine range) | band_overlap | at least 0.25 | schematic | 0.415 | 0.414 | 0.420 | 0.415 | 0.395 | 0.407 | met |
+| least band overlap (of the smaller fine range) | band_overlap | at least 0.25 | schematic | 0.410 | 0.410 | 0.409 | 0.415 | 0.390 | 0.407 | met |
 | supply sensitivity near 4 GHz (% per %) | none | | schematic | 1.34 | 1.20 | 1.56 | 1.29 | 1.13 | 1.09 | |
-| header drop near 4 GHz (mV) | none | | schematic | 30.3 | 37.7 | 27.5 | 34.8 | 33.0 | 39.6 | |
-| ring power near 4 GHz (mW) | none | | schematic | 1.93 | 1.64 | 1.25 | 1.06 | 3.01 | 2.52 | |
-| CPU minutes | none | | | 6.0 | 5.8 | 5.5 | 5.7 | 6.9 | 6.9 | |
+| header drop near 4 GHz (mV) | none | | schematic | 30.3 | 37.7 | 27.6 | 34.8 | 33.1 | 39.6 | |
+| ring power near 4 GHz (mW) | none | | schematic | 1.93 | 1.64 | 1.25 | 1.06 | 3.02 | 2.52 | |
+| CPU minutes | none | | | 5.2 | 5.3 | 6.1 | 7.4 | 4.5 | 4.7 | |
 
 Every ring started from 0 V with no latch-up. The osc deck loads ph0 with the divider's input
 stage alone (its ph0 buffer and the prescaler's first stage with its inverter), every device whose
@@ -182,7 +194,7 @@ The tuning curves at tt and 25 C (single wire load) are in doc/plots/tuning_curv
 DAC's major-carry steps read 0.7, 0.6, 1.4 and 1.6 LSB at tt and 0.6, 0.3, 0.8 and 0.7 LSB at ff
 (run D) for the 15-16, 31-32, 63-64 and 127-128 steps.
 
-### Phase select and loss of reference (run CI3)
+### Phase select and loss of reference (run CI4)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
@@ -195,7 +207,7 @@ DAC's major-carry steps read 0.7, 0.6, 1.4 and 1.6 LSB at tt and 0.6, 0.3, 0.8 a
 | code changes from the flag to the reference's return | lor_codes_held | at most 0 | same | 0 | 0 | 0 | met |
 | shortest high or low time through loss of reference and return (%) | pulse_lor | at least 45 | same | 49.43 | 49.06 | 49.35 | met |
 | codes (band, fine, strength) | none | | | 9, 181, 3 | 2, 166, 13 | 23, 87, 1 | |
-| CPU minutes (select, lor) | none | | | 4.27, 11.09 | 4.28, 10.69 | 4.70, 12.49 | |
+| CPU minutes (select, lor) | none | | | 4.50, 12.55 | 4.43, 11.67 | 4.83, 13.09 | |
 
 The select bench moves seld one kit flop delay after refb's rising edge, as the logic does, with
 its injection edges four ring periods apart. The lor bench runs four injections in lock, stops the
@@ -209,17 +221,21 @@ gating injection (tests/faults/hold_gate.patch) it read one pulse after the flag
 after the stray edge; with the hold not holding the codes (tests/faults/codes_hold.patch) it read
 one code change. Neither patch is a fault of the configuration.
 
-### Injection beta (beta bench, run CI3)
+### Injection beta (beta bench, run CI4)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
-| beta of the model fitted to the kick table, mean of 8 ps steps each way off its lock point | model_beta (project) | 0.10 to 0.16 | model | 0.1146 | 0.1354 | 0.1422 | met |
-| the same, late and early step | none | | model | 0.088, 0.142 | 0.104, 0.167 | 0.128, 0.156 | |
-| beta, slope of the kick curve at its zero | none | | schematic | 0.136 | 0.156 | 0.153 | |
-| snapshot flip against the kick zero (ps) | none | | schematic | +3.72 | -0.15 | +1.67 | |
-| CPU minutes (preset, kick, total) | none | | | 3.25, 3.05, 6.33 | 2.90, 2.73, 5.66 | 3.54, 3.63, 7.19 | |
+| beta of the model fitted to the kick table, mean of 8 ps steps each way off its lock point | model_beta (project) | 0.10 to 0.16 | model | 0.1172 | 0.1330 | 0.1433 | met |
+| the same, late and early step | none | | model | 0.089, 0.146 | 0.102, 0.164 | 0.132, 0.155 | |
+| beta, slope of the kick curve at its zero | none | | schematic | 0.134 | 0.161 | 0.148 | |
+| snapshot flip against the kick zero (ps) | none | | schematic | +3.81 | +0.45 | +1.83 | |
+| CPU minutes (preset, kick, total) | none | | | 2.65, 1.69, 4.36 | 2.50, 1.62, 4.14 | 2.10, 1.80, 3.92 | |
 
 The kick curve is steeper on its early side, so the model's step is taken both ways and averaged.
+The beta bench's kick run places its edges two ring periods apart (three after an edge aimed late
+of tsam) with the reference high for 0.2 ns, which moved the snapshot flip at ss from -0.15 to
++0.45 ps against run CI3 (Design failures, Beta bench skew moved at ss by the shorter kick
+spacing).
 The beta bench replaces the kick bench in sign-off. The kick bench (`make kick-bench`) keeps the
 whole curve, code 0 and the other codes, outside sign-off.
 
@@ -238,19 +254,27 @@ Beta is the slope of the kick curve within 6 ps of its zero. Every curve pulls t
 crossing from both sides out to 30 ps. These runs are from before the preset finder and the beta
 bench, whose figures at tt, ss and ff are above.
 
-### Loop model (model bench, run CI3)
+### Loop model (model bench, run CI4)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
 | reset to lock flag, worst of 14.0, 16 + 1/64, 18.0 (us) | lock_time | at most 5 | model | 2.95 | 3.10 | 2.89 | met |
-| integrated jitter, 10 kHz to 125 MHz, 4.0 GHz integer mode (ps rms) | jitter | at most 4 | model estimate from .noise and the impulse sensitivity | 0.96 | 1.26 | 0.58 | met |
-| worst fractional spur at 16 + 1/64 (dBc) | frac_spur | at most -30 | model | -38.8 | -37.4 | -37.8 | met |
-| FLL bandwidth, worst of the words that give a fit (MHz) | fll_bandwidth | at most 1 | model | 0.643 | 0.492 | 0.592 | met |
-| injection bandwidth (MHz) | injection_bandwidth | at most 25 | model | 4.82 | 6.03 | 6.12 | met |
+| integrated jitter, 10 kHz to 125 MHz, 4.0 GHz integer mode (ps rms) | jitter | at most 4 | model estimate from .noise and the impulse sensitivity | 0.95 | 1.27 | 0.57 | met |
+| worst fractional spur at 16 + 1/64 (dBc) | frac_spur | at most -30 | model | -38.7 | -37.4 | -37.3 | met |
+| FLL bandwidth, worst of the words that give a fit (MHz) | fll_bandwidth | at most 1 | model | 0.556 | 0.517 | 0.551 | met |
+| injection bandwidth (MHz) | injection_bandwidth | at most 25 | model | 4.89 | 5.99 | 6.16 | met |
 | self-test failures, items | selftest, selftest_items | 0, at least 5 | model with co-simulated logic | 0, 5 | 0, 5 | 0, 5 | met |
-| CPU minutes | none | | | 22.4 | 22.3 | 22.9 | |
+| CPU minutes | none | | | 17.6 | 17.4 | 15.9 | |
 
-### Noise budget (model bench, run CI3)
+The cold starts and the self-test run the model at a relative tolerance of 1e-4, the supply,
+settling and step runs at 1e-6, because at 1e-4 and 1e-5 the supply run lost the lock flag on a
+0.25 mV step that it holds at 1e-6 (Design failures, Supply step held only at a tight tolerance).
+The model over one whole MASH pattern at word 16 + 2^-16 (run MP, `make model-pattern`, 8192
+periods) read a worst spur of -22.37 dBc at 30.5 kHz, the pattern's fundamental, with the error
+between -44.9 and +16.2 ps; frac_spur is judged at 16 + 1/64, and this word's spur is pending
+(review_s3_model_run).
+
+### Noise budget (model bench, run CI4)
 
 The jitter is an estimate, as ngspice has no periodic noise analysis and its devices are silent
 in transient. Twenty 3 fC kicks on ph0 in one transient give the ring's impulse sensitivity, and
@@ -264,12 +288,12 @@ known-answer tests on a small netlist and a hand-derived cycle.
 
 | Source (ps rms, 10 kHz to 125 MHz) | tt | ss | ff |
 |---|---|---|---|
-| ring devices, white and flicker, after the injection high-pass | 0.765 | 0.895 | 0.497 |
-| header | 0.092 | 0.124 | 0.052 |
-| refbuf and injgen | 0.094 | 0.164 | 0.073 |
-| tracking dither | 0.552 | 0.860 | 0.271 |
+| ring devices, white and flicker, after the injection high-pass | 0.759 | 0.898 | 0.495 |
+| header | 0.091 | 0.125 | 0.052 |
+| refbuf and injgen | 0.095 | 0.163 | 0.073 |
+| tracking dither | 0.552 | 0.859 | 0.269 |
 | outbuf | 0.081 | 0.130 | 0.053 |
-| total | 0.956 | 1.264 | 0.576 |
+| total | 0.951 | 1.266 | 0.573 |
 
 The ring dominates at every corner, and the tracker's dither comes second, above the plan's
 0.35 ps at tt and ss, because it scales with the fine step. `make noise` at tt (run P, commit
@@ -277,36 +301,39 @@ eaaf30d, beta 0.13) gives the free-running ring L(1 MHz) of -92.6 dBc/Hz and a f
 -162.2 dBc/Hz, taken with the whole analog supply's 1.76 mW. Phase noise by source at tt (run N)
 is in doc/plots/phase_noise.png.
 
-### Supply steps (model bench, run CI3)
+### Supply steps (model bench, run CI4)
 
 | Figure | Source | tt | ss | ff |
 |---|---|---|---|---|
 | ring supply sensitivity at the model's codes (% per %) | schematic, reduced deck | 1.27 | 1.27 | 1.11 |
-| largest supply step that keeps the lock flag, both directions (mV) | model | 0.25 | 0.25 | 0.25 |
-| smallest step that drops it (mV) | model | 0.50 | 0.50 | 0.50 |
+| largest supply step that keeps the lock flag, both directions (mV) | model | none (0.25 lost) | 0.25 | 0.25 |
+| smallest step that drops it (mV) | model | 0.25 | 0.50 | 0.50 |
 | relock from the band search after a +7 mV step (us) | model with co-simulated logic | 2.91 | 3.05 | 2.91 |
 
 The steps are abrupt (100 ps edges) and are taken in one run at word 14.0 after its cold start's
 lock flag: first +7 mV for the relock time, then steps of 0.25 to 3.5 mV from the relocked level.
 Injection holds only about 2 MHz of frequency error, so a step of half a millivolt is already a
-loss of lock, which the logic flags and relocks from the band search. From the worst code that
+loss of lock, which the logic flags and relocks from the band search. At tt the model of run CI4,
+fitted to the beta bench's kick table with its shorter spacing, loses the flag at 0.25 mV, where
+run CI3's held it: the step sits at the edge of the hold range, which the sampler's skew narrows
+(pending, review_l3_tsam_skew). From the worst code that
 the band search can leave, the fine range keeps 1.67 % of headroom at tt, about 7.3 mV of supply
 or 16 C (doc/fine_range_drift.rst). No row of the specification judges these figures.
 
-### Mismatch (mismatch bench, run CI3, tt)
+### Mismatch (mismatch bench, run CI4, tt)
 
 | Figure | Row | Limit | Source | Value | Status |
 |---|---|---|---|---|---|
 | lowest output duty cycle over 10 seeds (%) | duty_low (stretch) | at least 48 | schematic | 46.72 | missed (stretch) |
 | highest output duty cycle over 10 seeds (%) | duty_high (stretch) | at most 52 | schematic | 51.30 | met (stretch) |
 | worst shift of the ring frequency (%) | none | | schematic | -2.15 | |
-| CPU minutes | none | | | 3.50 | |
+| CPU minutes | none | | | 3.76 | |
 
 Each seed draws a 15 mV sigma threshold offset (delvtrand) for every transistor of the ring and
 the output buffer. The stretch rows gate nothing. The bench runs at tt only, at band 10 fine 33,
 which its run without mismatch confirms within 2 % of 4 GHz (pending, mismatch_preset).
 
-### Logic (logic bench, run CI3)
+### Logic (logic bench, run CI4)
 
 | Figure | Row | Limit | Value | Status |
 |---|---|---|---|---|
@@ -358,12 +385,12 @@ What the crossings found and what was mended:
   refb lead of 201 ps against the 95 ps measured. ss and c3 were checked on the earlier runs'
   waveforms (every phase right up to 264 and 257 ps) and not rerun.
 
-### Faults (run CI3)
+### Faults (run CI4)
 
 | Fault | Aimed at | Caught |
 |---|---|---|
 | watchdog margin raised from 3 to 12 | logic_bench | yes, 6 failures in the logic bench |
-| varactor bits reversed | model_beta | yes at tt, model beta 0.1655 (0.1146 without); 0.1099 at ss and 0.1428 at ff stay inside the row (pending, varactor_fault_ss) |
+| varactor bits reversed | model_beta | yes at tt, model beta 0.1652 (0.1172 without); 0.1078 at ss and 0.1425 at ff stay inside the row (pending, varactor_fault_ss) |
 | retime flops clocked on refb | gate_pulse_area | yes, 26.21 % at tt and 5.46 % at ff; 86.67 % at ss stays inside the row |
 
 ### Block benches (run E, single wire load, and run X)
@@ -377,30 +404,34 @@ What the crossings found and what was mended:
 
 ### CI
 
-Run CI3 ran 466 unit tests and the RTL tests, then the spec check for 41 minutes on 8 cores and
-the faults for 14 more (three loop runs of run L4 shared the machine during the faults), 56
-minutes of `make check` in all. It ended SIGNOFF FAIL on the loop bench's lock_correction and
-model_agreement at tt and lock at ff, besides the pending lock_held and flow rows. The step toward
-the kick zero mends those three (run L4, every loop row met at every corner but lock_held at tt),
-and its wider kick table costs the loop bench about a minute more of kick run. .ci/run was not
-rerun after that change. The doc/plots/lock_transient.png plot is drawn from run L4 at tt.
+Run CI4 ran the unit and RTL tests (514 and 10, passed) while the spec check started, then the
+spec check for 36 minutes on 8 cores and the faults for 7.4 more, 44 minutes of `make check` and
+44.3 minutes of `.ci/run` in all. It ended SIGNOFF OPEN: every row is met but the three flow rows,
+which have no bench yet (pending). signoff starts the osc runs first and the loop bench's three
+corners next, so the loop at ff, the longest job, starts when the first osc run ends (4.5
+minutes in run CI4) and ends the spec check.
 
-| Bench | CPU minutes a corner (run CI3) | Sum | Plan's budget a corner |
+| Bench | CPU minutes a corner (run CI4) | Sum | Plan's budget a corner |
 |---|---|---|---|
-| loop | tt 34.1, ss 33.7, ff 34.5 (run L4, loaded: 39.1, 37.3, 40.4) | 102.3 | 32 |
-| model | tt 22.4, ss 22.3, ff 22.9 | 67.5 | 15 |
-| osc | tt 6.0 and 5.8, ss 5.5 and 5.7, ff 6.9 and 6.9 (-40 and 125 C) | 36.8 | 8 a temperature |
-| lor | tt 11.1, ss 10.7, ff 12.5 | 34.3 | 14 |
-| beta | tt 6.3, ss 5.7, ff 7.2 | 19.2 | 5 |
-| select | tt 4.3, ss 4.3, ff 4.7 | 13.3 | 5 |
-| mismatch | tt 3.5 | 3.5 | 4 |
-| logic | about 0.6 (the bench prints its CPU minutes from this commit on) | 0.6 | 1 |
-| faults | varactor bits (beta) 6.6, 6.1, 7.6; retime clock (select) 5.1, 4.8, 5.6; watchdog (logic) about 0.6 | 36.2 | 45 in all |
-| all | | about 314 | 300 |
+| loop | tt 32.7, ss 33.0, ff 32.7 | 98.3 | 32 |
+| model | tt 17.6, ss 17.4, ff 15.9 | 50.9 | 15 |
+| osc | tt 5.2 and 5.3, ss 6.1 and 7.4, ff 4.5 and 4.7 (-40 and 125 C) | 33.2 | 8 a temperature |
+| lor | tt 12.6, ss 11.7, ff 13.1 | 37.3 | 14 |
+| beta | tt 4.4, ss 4.1, ff 3.9 | 12.4 | 5 |
+| select | tt 4.5, ss 4.4, ff 4.8 | 13.8 | 5 |
+| mismatch | tt 3.8 | 3.8 | 4 |
+| logic | 0.4 | 0.4 | 1 |
+| faults | varactor bits (beta) 3.4, 3.2, 4.0; retime clock (select) 2.9, 2.7, 3.3; watchdog (logic) 0.3 | 19.9 | 45 in all |
+| unit and RTL tests | about 1.5 | 1.5 | |
+| all | | about 272 | 300 |
 
-The preset finder took 2.4 to 3.5 CPU minutes of each bench. The whole is about 5 % over the
-300 CPU minutes of the plan and over its 45-minute bound of wall time; the loop and model benches
-carry the excess (pending, bench_budgets).
+The whole is within the plan's 300 CPU minutes and its 45 minutes of wall time, with about a
+minute to spare on the wall time. The loop and model benches stay over their own budgets
+(pending, bench_budgets). The loop's transistor run alone is 24 to 25 of its minutes, 22
+reference periods of the whole deck at 16 CPU seconds a simulated ns, against the plan's 12 (the
+deck's 850 BSIM-CMG devices take 88 % of the run time in their evaluation, and neither own
+inverters in place of the kit's code drivers nor the co-simulated logic changed the rate, run P
+on commit 49cc7be).
 
 ## Use
 
