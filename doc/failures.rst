@@ -836,11 +836,12 @@ Supply step of 0.25 mV lost at tt
 - Symptom: in run CI4 the model bench at tt lost the lock flag on the 0.25 mV supply step, which
   run CI3 and the model bench's own runs on commit 32c2c3d held. ss and ff still hold 0.25 mV and
   lose 0.5 mV.
-- Cause: the model is fitted to the beta bench's kick table, whose edges now fall two ring periods
-  apart, and that table moved model_beta at tt from 0.1146 to 0.1172 and the early and late
-  steps with it. The 0.25 mV step sits at the edge of the hold range at every corner, because the
-  sampler's skew spends part of the saturated kick every period, so a small change of the fit
-  moves it across.
+- Cause: not isolated by a run. The model bench fits its model to a kick table measured as the
+  beta bench measures its own, and since commit f7fcbb6 those edges fall two ring periods apart,
+  which moved the beta bench's model_beta at tt from 0.1146 (run CI3) to 0.1172 (run CI4). The
+  0.25 mV step sits at the edge of the hold range at every corner, because the sampler's skew
+  spends part of the saturated kick every period, so a small change of the fit can move it
+  across.
 - Fix: not made. The tsam path at the kick zero, which widens the hold range, is the repair; the
   README states the step held at each corner as measured.
 
