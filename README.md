@@ -37,6 +37,7 @@ The runs that made the figures:
 | Run | What it is |
 |---|---|
 | CI4 | `.ci/run` on a clean clone of commit eb949fc with an empty HOME, started 18:40 on 8 cores |
+| CI5 | `.ci/run` on a clean clone of commit 8946651 (documents changed after run CI4), started 19:28 on 8 cores |
 | P2 | `signoff sim signoff/ricochet.toml loop` at tt and ss on commit 968225f and at ff on 463a7a3, before run CI4, with the kick run beside the preset's timing runs |
 | W18 | `python3 benches/loop.py --word 18` at tt on commit 49cc7be, outside CI |
 | MP | `python3 model/pattern_run.py --corner tt` on commit 360d62b, outside CI |
@@ -425,9 +426,12 @@ minutes in run CI4) and ends the spec check.
 | unit and RTL tests | about 1.5 | 1.5 | |
 | all | | about 272 | 300 |
 
-The whole is within the plan's 300 CPU minutes and its 45 minutes of wall time, with about a
-minute to spare on the wall time. The loop and model benches stay over their own budgets
-(pending, bench_budgets). The loop's transistor run alone is 24 to 25 of its minutes, 22
+Run CI5, on the same benches with only documents changed, read every figure as run CI4 did and
+used about 271 CPU minutes, but its loop bench at ff took 35.1 CPU minutes and its faults 8.5
+minutes, so its spec check took 39 minutes and `make check` 48. The whole stays within the plan's
+300 CPU minutes, but the 45 minutes of wall time are held in one run of two, because the loop at
+ff, which ends the spec check, has no room left for the machine's variation. The loop and model
+benches stay over their own budgets (pending, bench_budgets). The loop's transistor run alone is 24 to 25 of its minutes, 22
 reference periods of the whole deck at 16 CPU seconds a simulated ns, against the plan's 12 (the
 deck's 850 BSIM-CMG devices take 88 % of the run time in their evaluation, and neither own
 inverters in place of the kit's code drivers nor the co-simulated logic changed the rate, run P
