@@ -396,10 +396,12 @@ def find_preset(env, f_target, log=print, logic=None):
     return confirm_preset(env, f_target, search_codes(env, f_target, log), log, logic)
 
 
-def confirm_preset(env, f_target, searched, log=print, logic=None):
-    """find_preset's timing runs, from what search_codes returned."""
+def confirm_preset(env, f_target, searched, log=print, logic=None, strength=None):
+    """find_preset's timing runs, from what search_codes returned; strength, when given, is the
+    table's code for the searched band, already read by the caller."""
     band, fine, gain, cpu, bands = searched
-    strength = table_strength(env["dir"], band)
+    if strength is None:
+        strength = table_strength(env["dir"], band)
     tolerance = preset_tolerance(gain)
     measured = {}
     for _ in range(PRESET_TIMING_RUNS):

@@ -179,12 +179,12 @@ def block_measurements(env):
     with ThreadPoolExecutor(max_workers=1) as pool:
         kick_job = pool.submit(kick_at, kick_env, band, fine, strength, KICK_OFFSETS)
         preset = blocks.confirm_preset(env, F_OUT, searched, log, logic=lambda band, fine, strength: logic_args(
-            band, fine, strength, False))
+            band, fine, strength, False), strength=strength)
         kicks, kick_tsam_delay, flip = kick_job.result()
     kick_cpu = child_cpu() - before - (preset.cpu - searched[3])
     # One fine code moves the ring by 0.06 % at most, which the kick does not see; further off,
     # the kick runs again at the preset.
-    if abs(preset.fine - fine) > KICK_FINE_SPREAD or preset.strength != strength:
+    if abs(preset.fine - fine) > KICK_FINE_SPREAD:
         log(f"kick run at fine {fine} is {preset.fine - fine:+d} codes off the preset, run again")
         before = child_cpu()
         kicks, kick_tsam_delay, flip = kick_at(kick_env, preset.band, preset.fine, preset.strength, KICK_OFFSETS)
