@@ -7,8 +7,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[0] = str(ROOT)
 
+import itertools  # noqa: E402
 import math  # noqa: E402
+import queue  # noqa: E402
 import subprocess  # noqa: E402
+import threading  # noqa: E402
+import time  # noqa: E402
+from concurrent.futures import Future  # noqa: E402
 from dataclasses import replace  # noqa: E402
 
 import numpy as np  # noqa: E402
@@ -40,9 +45,117 @@ SUPPLY_AFTER_LOCK = 0.2e-6   # lock flag to the relock step
 RELOCK_MARGIN = 0.5e-6       # relock time allowed beyond the cold start's lock time
 SUPPLY_HOLD = 0.4e-6         # each smaller step and its return
 
+# POOL
+NGSPICE_AT_ONCE = 3
+# Queue order of the runs, lowest first. The cold start at the supply word and then the supply
+# run are the longest chain, so they go ahead of everything else once they can start.
+PRIORITY = {"supply": 0, "kick": 1, "supply cold start": 2, "supply sensitivity": 3, "noise": 4, "self-test": 5,
+            "cold start": 6, "beta": 7, "spur": 8}
+
 
 def log(text):
     print("# " + text, flush=True)
+
+
+# RUN POOL
+
+class PartOutput:
+    """Standard output that keeps the lines of each part of the bench apart while the parts run
+    side by side, so that they can be printed one part after another."""
+
+    def __init__(self, stream):
+        self.stream = stream
+        self.local = threading.local()
+
+    def attach(self, lines):
+        self.local.lines = lines
+
+    def lines(self):
+        return getattr(self.local, "lines", None)
+
+    def write(self, text):
+        lines = self.lines()
+        if lines is None:
+            return self.stream.write(text)
+        lines.append(text)
+        return len(text)
+
+    def flush(self):
+        self.stream.flush()
+
+
+class Pool:
+    """Worker threads that run at most `workers` jobs at once, in priority order and then in the
+    order submitted. A job runs its ngspice processes one after another, and what it prints goes
+    to the lines of the part that submitted it."""
+
+    def __init__(self, workers, output):
+        self.output = output
+        self.jobs = queue.PriorityQueue()
+        self.order = itertools.count()
+        self.closed = False
+        self.threads = [threading.Thread(target=self._work, daemon=True) for _ in range(workers)]
+        for thread in self.threads:
+            thread.start()
+
+    def submit(self, priority, function, *args, **keywords):
+        future = Future()
+        if self.closed:
+            future.set_exception(BenchError("a run was submitted after the pool was closed"))
+            return future
+        self.jobs.put((priority, next(self.order), future, (function, args, keywords, self.output.lines())))
+        return future
+
+    def _work(self):
+        while True:
+            _, _, future, job = self.jobs.get()
+            if future is None:
+                return
+            if not future.set_running_or_notify_cancel():
+                continue
+            function, args, keywords, lines = job
+            self.output.attach(lines)
+            try:
+                future.set_result(function(*args, **keywords))
+            except BaseException as error:
+                future.set_exception(error)
+            finally:
+                self.output.attach(None)
+
+    def close(self):
+        """Cancels the jobs still queued and waits for the running ones to end."""
+        self.closed = True
+        while True:
+            try:
+                _, _, future, _ = self.jobs.get_nowait()
+            except queue.Empty:
+                break
+            if future is not None:
+                future.cancel()
+        for _ in self.threads:
+            self.jobs.put((math.inf, next(self.order), None, None))
+        for thread in self.threads:
+            thread.join()
+
+
+class Part:
+    """One part of the bench on its own thread, its printed lines held until the part's turn."""
+
+    def __init__(self, output, function, *args):
+        self.lines = []
+        self.future = Future()
+        self.thread = threading.Thread(target=self._run, args=(output, function, args), daemon=True)
+        self.thread.start()
+
+    def _run(self, output, function, args):
+        output.attach(self.lines)
+        try:
+            self.future.set_result(function(*args))
+        except BaseException as error:
+            self.future.set_exception(error)
+
+    def result(self):
+        return self.future.result()
 
 
 def fractional_params(params, word):
@@ -53,18 +166,18 @@ def fractional_params(params, word):
                    f_free_hz=params.f_free_hz + params.fine_gain_hz * (fine - params.fine0))
 
 
-def supply_steps(env, run, params, lock_time):
-    """Supply sensitivity of the ring on transistors, and the model's lock flag through supply steps,
-    all in one run from reset at SUPPLY_WORD.
+def supply_steps(run, params, lock_time, sensitivity, submit):
+    """The model's lock flag through supply steps, all in one run from reset at SUPPLY_WORD, with
+    the ring's supply sensitivity on transistors as measured by blocks.supply_sensitivity.
 
     The run repeats the cold start at that word, whose lock flag came lock_time after reset, so the
     relock step comes a fixed time after the flag. The smaller sizes follow, up and back in rising
     order from the relocked level, once the relock has had the cold start's time and a margin. The
     run stops where the flag first falls among them, because the sizes after it would land in a
-    second relock.
+    second relock. submit takes the supply run to the pool.
     """
     figures = {}
-    sens, frequencies, supplies, cpu = blocks.supply_sensitivity(env, params.band, params.fine0)
+    sens, frequencies, supplies, cpu = sensitivity
     log(f"ring at band {params.band} fine {params.fine0}: "
         + ", ".join(f"{f / 1e9:.5f} GHz at {v * 1e3:.2f} mV" for f, v in zip(frequencies, supplies))
         + f", {sens:.3f} % per %, {cpu / 60:.2f} CPU minutes")
@@ -79,9 +192,9 @@ def supply_steps(env, run, params, lock_time):
     for index, size in enumerate(SUPPLY_SIZES_MV):
         plan += [(small_from + 2 * index * SUPPLY_HOLD, RELOCK_MV + size),
                  (small_from + (2 * index + 1) * SUPPLY_HOLD, RELOCK_MV)]
-    result = loop_model.supply_step_run(
-        run / "model_supply", params, SUPPLY_WORD, [(at, mv * 1e-3) for at, mv in plan],
-        plan[-1][0] + SUPPLY_HOLD, f"v(flag_lock) < {vdd / 2:.4f} when v(supply_arm) > 0.5", arm_at=small_from)
+    result = submit(loop_model.supply_step_run, run / "model_supply", params, SUPPLY_WORD,
+                    [(at, mv * 1e-3) for at, mv in plan], plan[-1][0] + SUPPLY_HOLD,
+                    f"v(flag_lock) < {vdd / 2:.4f} when v(supply_arm) > 0.5", arm_at=small_from).result()
     cpu += result["cpu_s"]
     log(f"supply run to {result['time'][-1] * 1e6:.3f} us, {result['cpu_s'] / 60:.2f} CPU minutes")
     time, flag = result["time"], result["lock"]
@@ -118,106 +231,95 @@ def supply_steps(env, run, params, lock_time):
     return figures, cpu
 
 
-def main():
-    env = deck.environment()
-    run = env["dir"]
-    vdd = env["vdd"]
-    deck.prepare(run)
-    figures = {}
-    cpu = 0.0
+# PARTS
+# Each part runs on its own thread and takes its ngspice runs to the pool. A part that needs
+# another's result waits for that part.
 
-    # preset codes and the kick curve on the reduced deck
-    preset = blocks.find_preset(env, F_OUT, log)
-    cpu += preset.cpu
+def kick_part(pool, env, preset):
     guess = beta_bench.ZERO_GUESS.get(env["corner"], kick.ZERO_GUESS)
-    measured = beta_bench.measure_kick(env, preset, [guess + aim * 1e-12 for aim in KICK_AIMS_PS], tag="model_kick")
-    cpu += measured["cpu"]
+    measured = pool.submit(PRIORITY["kick"], beta_bench.measure_kick, env, preset,
+                           [guess + aim * 1e-12 for aim in KICK_AIMS_PS], tag="model_kick").result()
     beta_bench.print_kick(measured)
-    params = beta_bench.model_params(preset, measured, vdd)
+    params = beta_bench.model_params(preset, measured, env["vdd"])
     log(f"model: ring {params.f_free_hz / 1e9:.5f} GHz at band {params.band} fine {params.fine0}, "
         f"{params.fine_gain_hz / 1e6:.3f} MHz per code, strength {params.strength}, "
         f"refb to tsam {params.tsam_delay_s * 1e12:.1f} ps, snapshot flip {params.sample_offset_s * 1e12:+.2f} ps")
-    figures["cpu_preset_min"] = preset.cpu / 60
-    figures["cpu_kick_min"] = measured["cpu"] / 60
+    return params, measured["cpu"]
 
+
+def beta_part(pool, run, kicked):
     # The model_beta row is judged by the beta bench. This beta sets the injection bandwidth and
     # the noise budget's loop.
-    beta, _, beta_cpu = beta_bench.model_step_beta(run, params)
-    cpu += beta_cpu
-    figures["step_beta"] = beta
-    figures["inj_bw_mhz"] = -math.log(1 - beta) * F_REF / (2 * math.pi) / 1e6
+    params, _ = kicked.result()
+    beta, _, cpu = pool.submit(PRIORITY["beta"], beta_bench.model_step_beta, run, params).result()
+    return beta, cpu
 
-    # noise budget at the measured codes, through the loop at this beta
+
+def noise_part(pool, env, preset, kicked, stepped):
+    # noise budget at the measured codes, through the loop at the model's beta
     log("jitter is an estimate from .noise and the impulse sensitivity function, not from a noisy run")
-    jitter = noise.budget(env, preset.band, preset.fine, beta, params.fine_gain_hz, log)
-    noise_cpu = jitter.pop("cpu_s")
-    cpu += noise_cpu
-    figures.update(jitter)
-    figures["cpu_noise_min"] = noise_cpu / 60
+    measured = noise.measure(env, preset.band, preset.fine, log,
+                             lambda function, *args: pool.submit(PRIORITY["noise"], function, *args))
+    params, _ = kicked.result()
+    beta, _ = stepped.result()
+    return noise.assemble(env, measured, beta, params.fine_gain_hz, log)
 
+
+def spur_part(pool, run, kicked):
     # fractional lock at 16 + 1/64 with the tracker on
+    params, _ = kicked.result()
     fractional = fractional_params(params, FRACTIONAL_WORD)
     log(f"fractional word {FRACTIONAL_WORD}: fine {fractional.fine0}, ring {fractional.f_free_hz / 1e9:.5f} GHz")
-    spur_run = loop_model.settling_run(run / "model_spur", fractional, 0.0,
-                                       periods=SPUR_SETTLE + SPUR_RECORD + 1, track=True)
-    cpu += spur_run["cpu_s"]
-    figures["cpu_spur_min"] = spur_run["cpu_s"] / 60
+    spur_run = pool.submit(PRIORITY["spur"], loop_model.settling_run, run / "model_spur", fractional, 0.0,
+                           periods=SPUR_SETTLE + SPUR_RECORD + 1, track=True).result()
     level, offset = loop_model.worst_spur_dbc(spur_run["time"], spur_run["lead"], FRACTIONAL_WORD * F_REF,
                                               spur_run["tsam"][SPUR_SETTLE] - T_REF / 2, SPUR_RECORD)
     errors = spur_run["error"][SPUR_SETTLE:]
     log(f"fractional lock: error {np.min(errors) * 1e12:+.2f} to {np.max(errors) * 1e12:+.2f} ps, "
         f"fine {np.min(spur_run['fine'][SPUR_SETTLE:])} to {np.max(spur_run['fine'][SPUR_SETTLE:])}, "
         f"worst spur at {offset / 1e6:.3f} MHz")
-    figures["frac_spur_dbc"] = level
+    return level, spur_run["cpu_s"]
 
+
+def bands_part(preset, kicked):
     # band tuning for the sequencer's search, from the preset's stepped bands
+    params, _ = kicked.result()
     bands = sorted(preset.bands)
     if len(bands) < 2:
         raise BenchError(f"the preset stepped {len(bands)} band, two are needed for the band tuning")
     band_period = (1 / preset.bands[bands[-1]] - 1 / preset.bands[bands[0]]) / (bands[-1] - bands[0])
     log("bands " + ", ".join(f"{band}: {preset.bands[band] / 1e9:.4f} GHz" for band in bands)
         + f" at fine {blocks.FINE_MID}, {band_period * 1e12:.3f} ps of period per band")
-    params = replace(params, band_period_s=band_period)
+    return replace(params, band_period_s=band_period)
 
-    # cold start from reset at three words, the whole sequencer co-simulated
-    lock_times, bandwidths = [], []
-    cold_cpu = 0.0
-    for word in LOCK_WORDS:
-        start = loop_model.cold_start_run(run / f"model_cold_{word:.6f}", params, word, LOCK_RUN)
-        cpu += start["cpu_s"]
-        cold_cpu += start["cpu_s"]
-        raised = [flag for flag in ("cal_fail", "lol") if start["flags"][flag]]
-        log(f"cold start at word {word} ({start['cpu_s'] / 60:.2f} CPU minutes): lock after "
-            + (f"{start['lock_time_s'] * 1e6:.3f} us" if start["lock_time_s"] is not None else "none")
-            + f", band {start['band']} fine {start['fine']}"
-            + (", flags " + " ".join(raised) if raised else ""))
-        lock_times.append(start["lock_time_s"])
-        times, codes = loop_model.fll_codes(start)
-        try:
-            bandwidths.append(loop_model.settling_bandwidth_mhz(times, codes))
-            log(f"FLL at word {word}: fine " + " ".join(str(code) for code in codes)
-                + f", {bandwidths[-1]:.3f} MHz")
-        except loop_model.ModelError as error:
-            log(f"FLL at word {word}: no bandwidth ({error})")
-            bandwidths.append(None)
-    figures["cpu_cold_min"] = cold_cpu / 60
-    if all(time is not None for time in lock_times):
-        figures["lock_time_us"] = max(lock_times) * 1e6
-    else:
-        log(f"no lock flag within {LOCK_RUN * 1e6:.2f} us at every word, so lock_time_us is not printed")
-    # A word whose FLL ends only a few codes from mid-scale leaves too few codes for a fit, so
-    # the figure is the worst of the words that settled far enough, and at least two must.
-    fitted = [bandwidth for bandwidth in bandwidths if bandwidth is not None]
-    figures["fll_fits"] = len(fitted)
-    if len(fitted) >= 2:
-        figures["fll_bw_mhz"] = max(fitted)
-    else:
-        log(f"only {len(fitted)} of {len(bandwidths)} words gave an FLL bandwidth, so fll_bw_mhz is not printed")
 
+def cold_part(pool, run, tuned, word):
+    # cold start from reset, the whole sequencer co-simulated
+    params = tuned.result()
+    priority = PRIORITY["supply cold start" if word == SUPPLY_WORD else "cold start"]
+    start = pool.submit(priority, loop_model.cold_start_run, run / f"model_cold_{word:.6f}", params, word,
+                        LOCK_RUN).result()
+    raised = [flag for flag in ("cal_fail", "lol") if start["flags"][flag]]
+    log(f"cold start at word {word} ({start['cpu_s'] / 60:.2f} CPU minutes): lock after "
+        + (f"{start['lock_time_s'] * 1e6:.3f} us" if start["lock_time_s"] is not None else "none")
+        + f", band {start['band']} fine {start['fine']}"
+        + (", flags " + " ".join(raised) if raised else ""))
+    times, codes = loop_model.fll_codes(start)
+    try:
+        bandwidth = loop_model.settling_bandwidth_mhz(times, codes)
+        log(f"FLL at word {word}: fine " + " ".join(str(code) for code in codes) + f", {bandwidth:.3f} MHz")
+    except loop_model.ModelError as error:
+        log(f"FLL at word {word}: no bandwidth ({error})")
+        bandwidth = None
+    return start["lock_time_s"], bandwidth, start["cpu_s"]
+
+
+def self_test_part(pool, run, tuned):
     # self-test from reset, each item shown by its own status flag
-    test = loop_model.self_test_run(run / "model_selftest", params, SELFTEST_WORD, SELFTEST_RUN)
-    cpu += test["cpu_s"]
-    figures["cpu_selftest_min"] = test["cpu_s"] / 60
+    params = tuned.result()
+    test = pool.submit(PRIORITY["self-test"], loop_model.self_test_run, run / "model_selftest", params,
+                       SELFTEST_WORD, SELFTEST_RUN).result()
+    figures = {"cpu_selftest_min": test["cpu_s"] / 60}
     seen, later = test["seen"], test["seen_after_lock"]
     items = {
         "calibration": test["band_moved"] and not seen["cal_fail"],
@@ -234,23 +336,127 @@ def main():
         figures["selftest_items"] = sum(items.values())
         # a failed self-test counts each item whose flag never showed, and at least one
         figures["selftest_failures"] = 0 if test["passed"] else max(1, len(items) - sum(items.values()))
+    return figures, test["cpu_s"]
 
+
+def supply_part(pool, env, run, preset, tuned, supply_start):
     # supply steps in lock, integer mode
-    supply_lock = lock_times[LOCK_WORDS.index(SUPPLY_WORD)]
+    # The sensitivity runs need only the preset's codes, so they start at once and are counted
+    # even when no supply step follows.
+    sensitivity = pool.submit(PRIORITY["supply sensitivity"], blocks.supply_sensitivity, env, preset.band,
+                              preset.fine)
+    params = tuned.result()
+    supply_lock, _, _ = supply_start.result()
     if supply_lock is None:
         log(f"no lock at word {SUPPLY_WORD} in the cold start, so no supply step was run")
-    else:
         try:
-            supply, supply_cpu = supply_steps(env, run, params, supply_lock)
-            cpu += supply_cpu
-            figures.update(supply)
-            figures["cpu_supply_min"] = supply_cpu / 60
-        except (BenchError, MeasureError) as error:
-            log(f"supply steps failed, so their figures are not printed: {error}")
+            cpu = sensitivity.result()[3]
+        except BenchError as error:
+            log(f"the supply sensitivity runs failed: {error}")
+            return {}, 0.0
+        return {"cpu_supply_min": cpu / 60}, cpu
+    try:
+        supply, cpu = supply_steps(run, params, supply_lock, sensitivity.result(),
+                                   lambda function, *args, **keywords: pool.submit(PRIORITY["supply"], function,
+                                                                                   *args, **keywords))
+    except (BenchError, MeasureError) as error:
+        log(f"supply steps failed, so their figures are not printed: {error}")
+        return {}, 0.0
+    supply["cpu_supply_min"] = cpu / 60
+    return supply, cpu
+
+
+def main():
+    env = deck.environment()
+    run = env["dir"]
+    deck.prepare(run)
+    started = time.monotonic()
+
+    # preset codes on the reduced deck, then the model's images compiled once for every run
+    preset = blocks.find_preset(env, F_OUT, log)
+    loop_model.compile_shared(run / "model_images")
+
+    output = PartOutput(sys.stdout)
+    sys.stdout = output
+    pool = Pool(NGSPICE_AT_ONCE, output)
+    try:
+        kicked = Part(output, kick_part, pool, env, preset)
+        stepped = Part(output, beta_part, pool, run, kicked)
+        budget = Part(output, noise_part, pool, env, preset, kicked, stepped)
+        spur = Part(output, spur_part, pool, run, kicked)
+        tuned = Part(output, bands_part, preset, kicked)
+        starts = [Part(output, cold_part, pool, run, tuned, word) for word in LOCK_WORDS]
+        test = Part(output, self_test_part, pool, run, tuned)
+        supply = Part(output, supply_part, pool, env, run, preset, tuned, starts[LOCK_WORDS.index(SUPPLY_WORD)])
+
+        def finished(part):
+            """The part's result once its lines are printed, in the order of the parts."""
+            try:
+                return part.result()
+            finally:
+                output.stream.write("".join(part.lines))
+                output.stream.flush()
+
+        figures = {"cpu_preset_min": preset.cpu / 60}
+        _, kick_cpu = finished(kicked)
+        figures["cpu_kick_min"] = kick_cpu / 60
+        cpu = preset.cpu + kick_cpu
+
+        beta, beta_cpu = finished(stepped)
+        cpu += beta_cpu
+        figures["step_beta"] = beta
+        figures["inj_bw_mhz"] = -math.log(1 - beta) * F_REF / (2 * math.pi) / 1e6
+
+        jitter = finished(budget)
+        noise_cpu = jitter.pop("cpu_s")
+        cpu += noise_cpu
+        figures.update(jitter)
+        figures["cpu_noise_min"] = noise_cpu / 60
+
+        level, spur_cpu = finished(spur)
+        cpu += spur_cpu
+        figures["cpu_spur_min"] = spur_cpu / 60
+        figures["frac_spur_dbc"] = level
+
+        finished(tuned)
+        lock_times, bandwidths = [], []
+        cold_cpu = 0.0
+        for start in starts:
+            lock_time, bandwidth, seconds = finished(start)
+            lock_times.append(lock_time)
+            bandwidths.append(bandwidth)
+            cold_cpu += seconds
+        cpu += cold_cpu
+        figures["cpu_cold_min"] = cold_cpu / 60
+        if all(value is not None for value in lock_times):
+            figures["lock_time_us"] = max(lock_times) * 1e6
+        else:
+            log(f"no lock flag within {LOCK_RUN * 1e6:.2f} us at every word, so lock_time_us is not printed")
+        # A word whose FLL ends only a few codes from mid-scale leaves too few codes for a fit, so
+        # the figure is the worst of the words that settled far enough, and at least two must.
+        fitted = [bandwidth for bandwidth in bandwidths if bandwidth is not None]
+        figures["fll_fits"] = len(fitted)
+        if len(fitted) >= 2:
+            figures["fll_bw_mhz"] = max(fitted)
+        else:
+            log(f"only {len(fitted)} of {len(bandwidths)} words gave an FLL bandwidth, so fll_bw_mhz is not printed")
+
+        found, test_cpu = finished(test)
+        cpu += test_cpu
+        figures.update(found)
+
+        found, supply_cpu = finished(supply)
+        cpu += supply_cpu
+        figures.update(found)
+    finally:
+        pool.close()
+        sys.stdout = output.stream
 
     # The 16 + 2^-16 pattern and the reference return are not run by this bench yet, so it
     # prints no figure for them.
     log("not run: 16 + 2^-16 pattern, reference return")
+    log(f"{cpu / 60:.2f} CPU minutes in {(time.monotonic() - started) / 60:.2f} minutes of wall time, "
+        f"at most {NGSPICE_AT_ONCE} ngspice runs at once")
 
     figures["cpu_min"] = cpu / 60
     for name, value in figures.items():

@@ -8,9 +8,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[0] = str(ROOT)
 
 import argparse  # noqa: E402
+import os  # noqa: E402
 import re  # noqa: E402
-import resource  # noqa: E402
 import subprocess  # noqa: E402
+from concurrent.futures import Future  # noqa: E402
 
 import numpy as np  # noqa: E402
 
@@ -50,9 +51,14 @@ INJGEN_NODES = (["xinjgen.refn"] + [f"xinjgen.{side}{stage}" for stage in range(
 OUTBUF_NODES = ["xtop.xoutbuf.ph0b", "xtop.xoutbuf.ph4b", "xtop.xoutbuf.early", "xtop.xoutbuf.late", "clkout"]
 
 
-def cpu_of(start):
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime)
+def run_now(function, *args):
+    """Runs function at once and returns its finished future, for a caller with no pool of runs."""
+    future = Future()
+    try:
+        future.set_result(function(*args))
+    except Exception as error:
+        future.set_exception(error)
+    return future
 
 
 def level_codes(vdd, band, fine):
@@ -147,15 +153,17 @@ def kick_figures(wave, vectors, kicks, bias_from, step, period):
 
 def run_noise_deck(path):
     """Runs a .noise deck and returns its per-generator table, its printed lines and CPU seconds."""
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
     log_path = path.with_suffix(".log")
+    # the run's own usage, so that runs in parallel threads are not counted twice
     with open(log_path, "w") as log_file:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=log_file,
-                                stderr=subprocess.STDOUT)
-    cpu = cpu_of(start)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=log_file,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     log = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode}, see {log_path}")
+    if returncode != 0:
+        raise BenchError(f"ngspice exited {returncode}, see {log_path}")
     for pattern in (r"\berror\b", r"aborted", r"no such plot", r"not found", r"solution failed",
                     r"could not be simulated"):
         match = re.search(pattern, log, re.IGNORECASE)
@@ -281,12 +289,11 @@ def ring_sums(kept, gains, whites, flickers):
             pn.cyclostationary(gains[header], whites[header], flickers[header]))
 
 
-def ring_noise(env, band, fine, bias, period_phases, isf, mean_vddr, log):
+def ring_decks(env, band, fine, bias):
+    """One .noise deck of the ring a bias point, written to the run folder; returns their paths."""
     run = env["dir"]
     vdd = env["vdd"]
-    devices = ring_devices(deck.inline_includes(env["netlist"]))
-    tables = []
-    cpu = 0.0
+    paths = []
     for point in range(BIAS_POINTS):
         lines = [f"* ring noise at bias point {point} of {BIAS_POINTS}", env["header"], env["netlist"],
                  f".option {NOISE_OPTIONS}", f"vdda vdda 0 dc {vdd} ac 1",
@@ -304,16 +311,18 @@ def ring_noise(env, band, fine, bias, period_phases, isf, mean_vddr, log):
         lines.append(noise_control("sum9", "vdda", f"{name}.txt"))
         path = run / f"{name}.sp"
         path.write_text("\n".join(lines))
-        table, _, seconds = run_noise_deck(path)
-        cpu += seconds
-        tables.append(table)
+        paths.append(path)
+    return paths
 
+
+def ring_noise(devices, tables, period_phases, isf, mean_vddr, log):
+    """White and flicker sums of the ring and of its header from the ring decks' tables."""
     kept, gains, whites, flickers = ring_terms(devices, tables, period_phases, isf, mean_vddr)
     ring_part, header_part = ring_sums(kept, gains, whites, flickers)
     log(f"ring devices: white {ring_part[0]:.4e} s^2/Hz, flicker {ring_part[1]:.4e} s^2 "
-        f"({len(kept) - 1} devices and resistors over {BIAS_POINTS} bias points)")
+        f"({len(kept) - 1} devices and resistors over {len(tables)} bias points)")
     log(f"header: white {header_part[0]:.4e} s^2/Hz, flicker {header_part[1]:.4e} s^2")
-    return ring_part, header_part, cpu
+    return ring_part, header_part
 
 
 # SWITCHING EDGES
@@ -322,13 +331,13 @@ def source_name(node):
     return re.sub(r"\W", "_", node)
 
 
-def edge_noise(env, tag, instance_lines, forced, measured, node_waves, time, window, rate, source, log,
+def edge_decks(env, tag, instance_lines, forced, measured, node_waves, time, window, rate, source,
                guesses=None):
-    """Timing PSD terms of every crossing of the listed nodes inside window, one .noise deck each."""
+    """One .noise deck for every crossing of the listed nodes inside window, written to the run
+    folder; returns each crossing's node, time, window, rate and deck."""
     run = env["dir"]
     vdd = env["vdd"]
-    terms = []
-    cpu = 0.0
+    decks = []
     inside = (time >= window[0] - 0.3e-9) & (time <= window[1] + 0.1e-9)
     for node in measured:
         wave = node_waves[node]
@@ -360,24 +369,35 @@ def edge_noise(env, tag, instance_lines, forced, measured, node_waves, time, win
             lines.append(control)
             path = run / f"{name}.sp"
             path.write_text("\n".join(lines))
-            table, printed, seconds = run_noise_deck(path)
-            cpu += seconds
-            found = re.search(rf"i\(vf_{safe}\)\s*=\s*(\S+)", printed, re.IGNORECASE)
-            if not found:
-                raise BenchError(f"{name}: no held current printed")
-            current = float(found.group(1))
-            total = table.get("onoise_spectrum")
-            if total is None:
-                raise BenchError(f"{name}: no output noise")
-            flicker_parts = [values for key, values in table.items() if key.endswith("_1overf")]
-            flicker = sum(values[0] ** 2 for values in flicker_parts) * F_FLICKER
-            white = max(total[1] ** 2 - sum(values[1] ** 2 for values in flicker_parts), 0.0)
-            terms.append((node, swing / slope, current, white, flicker, rate))
-            log(f"{tag} {node} at {at * 1e12:.1f} ps: window {swing / slope * 1e12:.1f} ps, "
-                f"current {current * 1e6:.1f} uA, white {white:.3e} A^2/Hz, flicker {flicker:.3e} A^2")
-    if not terms:
+            decks.append({"tag": tag, "node": node, "at": at, "window": swing / slope, "rate": rate,
+                          "source": f"vf_{safe}", "path": path})
+    if not decks:
         raise BenchError(f"no {tag} node crosses inside its window")
-    return terms, cpu
+    return decks
+
+
+def edge_terms(decks, results, log):
+    """Timing PSD terms of the crossings from their decks' results (table, printed lines, CPU)."""
+    if len(results) != len(decks):
+        raise BenchError(f"{len(results)} noise results for {len(decks)} crossings")
+    terms = []
+    for crossing, (table, printed, _) in zip(decks, results):
+        name = crossing["path"].stem
+        found = re.search(rf"i\({crossing['source']}\)\s*=\s*(\S+)", printed, re.IGNORECASE)
+        if not found:
+            raise BenchError(f"{name}: no held current printed")
+        current = float(found.group(1))
+        total = table.get("onoise_spectrum")
+        if total is None:
+            raise BenchError(f"{name}: no output noise")
+        flicker_parts = [values for key, values in table.items() if key.endswith("_1overf")]
+        flicker = sum(values[0] ** 2 for values in flicker_parts) * F_FLICKER
+        white = max(total[1] ** 2 - sum(values[1] ** 2 for values in flicker_parts), 0.0)
+        terms.append((crossing["node"], crossing["window"], current, white, flicker, crossing["rate"]))
+        log(f"{crossing['tag']} {crossing['node']} at {crossing['at'] * 1e12:.1f} ps: window "
+            f"{crossing['window'] * 1e12:.1f} ps, current {current * 1e6:.1f} uA, white {white:.3e} A^2/Hz, "
+            f"flicker {flicker:.3e} A^2")
+    return terms
 
 
 def node_voltages(path):
@@ -396,7 +416,8 @@ def node_voltages(path):
     return data[:, 0], voltages
 
 
-def reference_path(env, band, strength, log):
+def reference_run(env, band, strength):
+    """Transient of the reference path through one edge, with what its .noise decks need."""
     run = env["dir"]
     vdd = env["vdd"]
     t_stop = REF_RISES[-1] + REF_AFTER
@@ -445,13 +466,18 @@ def reference_path(env, band, strength, log):
 
     instance = [f"vsupa vdda 0 dc {vdd} ac 1", f"vsupd vddd 0 dc {vdd}"]
     instance += [line for line in blocks if not line.startswith("xretime")] + sel + codes + ring
+    return {"instance": instance, "nodes": nodes, "waves": waves, "time": time, "window": window,
+            "guesses": guesses, "cpu": cpu}
+
+
+def reference_decks(env, reference):
     # the reference source is a bench stimulus, so its node is held but not counted
-    terms, noise_cpu = edge_noise(env, "ref", instance, ["ref"] + nodes, nodes, waves, time, window, F_REF,
-                                  "vsupa", log, guesses)
-    return terms, cpu + noise_cpu
+    nodes = reference["nodes"]
+    return edge_decks(env, "ref", reference["instance"], ["ref"] + nodes, nodes, reference["waves"],
+                      reference["time"], reference["window"], F_REF, "vsupa", reference["guesses"])
 
 
-def output_buffer(env, kicked, log):
+def output_buffer_decks(env, kicked):
     vdd = env["vdd"]
     time = kicked["time"]
     waves = dict(kicked["waves"])
@@ -471,7 +497,7 @@ def output_buffer(env, kicked, log):
     measured = [rename[node] for node in OUTBUF_NODES]
     forced = [f"ph{k}" for k in range(8)] + measured
     # the ring's nodes are held at their waveforms, and their noise is the ring's own
-    return edge_noise(env, "outbuf", instance, forced, measured, waves, time, window, F_OUT, "vsupd", log)
+    return edge_decks(env, "outbuf", instance, forced, measured, waves, time, window, F_OUT, "vsupd")
 
 
 # BUDGET
@@ -488,8 +514,9 @@ def dither_density(beta, fine_gain_hz, edges, fractions=DITHER_FRACTIONS):
     return pn.rebin(lines, np.mean(densities, axis=0), edges)
 
 
-def budget(env, band, fine, beta, fine_gain_hz, log):
-    """Phase noise by source and integrated jitter at 4.0 GHz integer mode (model estimate)."""
+def measure(env, band, fine, log, submit=run_now):
+    """Every run of the noise budget at the measured codes, each handed to submit (function and
+    arguments to a future), so that a caller with a pool can run them side by side."""
     from benches.blocks import table_strength
     run = env["dir"]
     try:
@@ -498,23 +525,50 @@ def budget(env, band, fine, beta, fine_gain_hz, log):
         strength = table_strength(run, band)
     except subprocess.CalledProcessError as error:
         raise BenchError(f"noise bench set-up failed: {error}") from None
-    cpu = 0.0
+    devices = ring_devices(deck.inline_includes(env["netlist"]))
 
-    kicked = kick_run(env, band, fine)
-    cpu += kicked["cpu"]
+    # transients first, then the .noise decks that each one sets up
+    kick_job = submit(kick_run, env, band, fine)
+    reference_job = submit(reference_run, env, band, strength)
+    kicked = kick_job.result()
     order = np.argsort(kicked["phases"])
     log("impulse sensitivity of ph0 (phase after its rising crossing: ps per fC): "
         + ", ".join(f"{kicked['phases'][i]:.3f}: {kicked['isf'][i] * 1e-3:+.3f}" for i in order))
     log(f"ring period {kicked['period'] * 1e12:.3f} ps, vddr mean sensitivity "
         f"{kicked['mean_vddr'] * 1e-3:+.4f} ps per fC, kick run {kicked['cpu'] / 60:.2f} CPU minutes")
-    (ring_white, ring_flicker), (header_white, header_flicker), seconds = ring_noise(
-        env, band, fine, kicked["bias"], kicked["phases"], kicked["isf"], kicked["mean_vddr"], log)
-    cpu += seconds
+    ring_jobs = [submit(run_noise_deck, path) for path in ring_decks(env, band, fine, kicked["bias"])]
+    outbuf = output_buffer_decks(env, kicked)
+    outbuf_jobs = [submit(run_noise_deck, crossing["path"]) for crossing in outbuf]
+    reference = reference_job.result()
+    ref = reference_decks(env, reference)
+    ref_jobs = [submit(run_noise_deck, crossing["path"]) for crossing in ref]
 
-    reference_terms, seconds = reference_path(env, band, strength, log)
-    cpu += seconds
-    outbuf_terms, seconds = output_buffer(env, kicked, log)
-    cpu += seconds
+    # results in the order of the log
+    ring_results = [job.result() for job in ring_jobs]
+    ring_part, header_part = ring_noise(devices, [table for table, _, _ in ring_results], kicked["phases"],
+                                        kicked["isf"], kicked["mean_vddr"], log)
+    ref_results = [job.result() for job in ref_jobs]
+    reference_terms = edge_terms(ref, ref_results, log)
+    outbuf_results = [job.result() for job in outbuf_jobs]
+    outbuf_terms = edge_terms(outbuf, outbuf_results, log)
+    cpu = kicked["cpu"] + reference["cpu"] + sum(seconds for _, _, seconds in
+                                                  ring_results + ref_results + outbuf_results)
+    return {"kicked": kicked, "ring": ring_part, "header": header_part, "ref": reference_terms,
+            "outbuf": outbuf_terms, "cpu_s": cpu}
+
+
+def budget(env, band, fine, beta, fine_gain_hz, log, submit=run_now):
+    """Phase noise by source and integrated jitter at 4.0 GHz integer mode (model estimate)."""
+    return assemble(env, measure(env, band, fine, log, submit), beta, fine_gain_hz, log)
+
+
+def assemble(env, measured, beta, fine_gain_hz, log):
+    """The budget through the loop at beta from measure's results, with the phase noise table
+    written to the run folder."""
+    run = env["dir"]
+    kicked = measured["kicked"]
+    (ring_white, ring_flicker), (header_white, header_flicker) = measured["ring"], measured["header"]
+    reference_terms, outbuf_terms = measured["ref"], measured["outbuf"]
 
     edges, offsets = pn.offset_bins(BAND[0], BAND[1], BINS)
     high = pn.high_pass(offsets, beta, F_REF)
@@ -558,7 +612,7 @@ def budget(env, band, fine, beta, fine_gain_hz, log):
     table = np.column_stack([offsets] + [pn.phase_noise_dbc(densities[name], F_OUT) for name in columns])
     np.savetxt(run / "phase_noise.csv", table, delimiter=",", fmt="%.6g",
                header="offset_hz," + ",".join(f"{name}_dbc_hz" for name in columns), comments="")
-    figures["cpu_s"] = cpu
+    figures["cpu_s"] = measured["cpu_s"]
     return figures
 
 

@@ -316,22 +316,51 @@ def supply_step_figures(steps, vdd, relock_mv=None, relock_both=True):
 
 # RUN FOLDER
 
-def prepare(run_dir):
-    run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
+# Images that compile_shared built, linked into every later run folder instead of compiled there
+_shared_images = None
+
+
+def compile_images(directory):
+    """Compiles the Verilog-A ring and the logic into directory and returns both paths."""
+    directory = Path(directory).resolve()
+    directory.mkdir(parents=True, exist_ok=True)
     for tool in ("openvaf", "iverilog", "ngspice"):
         if shutil.which(tool) is None:
             raise ModelError(f"{tool} is not on PATH")
-    osdi = run_dir / "ring_phase.osdi"
+    osdi = directory / "ring_phase.osdi"
     result = subprocess.run(["openvaf", str(VERILOG_A), "-o", str(osdi)], capture_output=True, text=True)
     if result.returncode != 0 or not osdi.is_file():
         raise ModelError(f"openvaf failed on {VERILOG_A.name}:\n{result.stdout}{result.stderr}")
     # ngspice lowers the case of sim_args, so the image gets a lower-case name
+    image = directory / "loop_logic.vvp"
     sources = sorted(RTL_DIR.glob("*.sv")) + [LOGIC_WRAPPER]
-    result = subprocess.run(["iverilog", "-g2012", "-s", "loop_logic", "-o", str(run_dir / "loop_logic.vvp")]
+    result = subprocess.run(["iverilog", "-g2012", "-s", "loop_logic", "-o", str(image)]
                             + [str(path) for path in sources], capture_output=True, text=True)
-    if result.returncode != 0:
+    if result.returncode != 0 or not image.is_file():
         raise ModelError(f"iverilog failed on the logic:\n{result.stdout}{result.stderr}")
+    return osdi, image
+
+
+def compile_shared(directory):
+    """Compiles the images once into directory for every run folder prepared after it, so that
+    runs in parallel do not compile the same sources side by side."""
+    global _shared_images
+    _shared_images = compile_images(directory)
+    return _shared_images
+
+
+def prepare(run_dir):
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if _shared_images is None:
+        osdi, _ = compile_images(run_dir)
+    else:
+        osdi, image = _shared_images
+        if not (osdi.is_file() and image.is_file()):
+            raise ModelError(f"the shared images in {image.parent} are gone")
+        link = run_dir / "loop_logic.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(image)
     (run_dir / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
     return run_dir
 
