@@ -10,6 +10,7 @@ sys.path[0] = str(ROOT)
 import itertools  # noqa: E402
 import math  # noqa: E402
 import queue  # noqa: E402
+import re  # noqa: E402
 import subprocess  # noqa: E402
 import threading  # noqa: E402
 import time  # noqa: E402
@@ -21,7 +22,9 @@ import numpy as np  # noqa: E402
 from benches import beta as beta_bench, blocks, deck, kick, noise  # noqa: E402
 from benches.deck import BenchError, F_REF, T_REF  # noqa: E402
 from model import loop_model  # noqa: E402
+from tools.edges import crossings  # noqa: E402
 from tools.measure_error import MeasureError  # noqa: E402
+from tools.waveform import read_wrdata  # noqa: E402
 
 F_OUT = 16 * F_REF
 
@@ -47,10 +50,10 @@ SUPPLY_HOLD = 0.4e-6         # each smaller step and its return
 
 # POOL
 NGSPICE_AT_ONCE = 3
-# Queue order of the runs, lowest first. The cold start at the supply word and then the supply
-# run are the longest chain, so they go ahead of everything else once they can start.
-PRIORITY = {"supply": 0, "kick": 1, "supply cold start": 2, "supply sensitivity": 3, "noise": 4, "self-test": 5,
-            "cold start": 6, "beta": 7, "spur": 8}
+# Queue order of the runs, lowest first. The supply run, with the cold start at its word, is the
+# longest, so it goes ahead of everything else once it can start.
+PRIORITY = {"supply": 0, "kick": 1, "supply sensitivity": 2, "noise": 3, "self-test": 4, "cold start": 5,
+            "beta": 6, "spur": 7}
 
 
 def log(text):
@@ -166,39 +169,212 @@ def fractional_params(params, word):
                    f_free_hz=params.f_free_hz + params.fine_gain_hz * (fine - params.fine0))
 
 
-def supply_steps(run, params, lock_time, sensitivity, submit):
-    """The model's lock flag through supply steps, all in one run from reset at SUPPLY_WORD, with
-    the ring's supply sensitivity on transistors as measured by blocks.supply_sensitivity.
+# SUPPLY STEPS
+# The cold start at the supply word runs on into the supply steps, so that the steps start from
+# the lock that the cold start reached and no second cold start is run. The steps are placed a
+# fixed time after its lock flag. The smaller sizes follow, up and back in rising order from the
+# relocked level, once the relock has had the cold start's time and a margin. The run stops where
+# the flag first falls among them, because the sizes after it would land in a second relock.
 
-    The run repeats the cold start at that word, whose lock flag came lock_time after reset, so the
-    relock step comes a fixed time after the flag. The smaller sizes follow, up and back in rising
-    order from the relocked level, once the relock has had the cold start's time and a margin. The
-    run stops where the flag first falls among them, because the sizes after it would land in a
-    second relock. submit takes the supply run to the pool.
-    """
-    figures = {}
-    sens, frequencies, supplies, cpu = sensitivity
-    log(f"ring at band {params.band} fine {params.fine0}: "
-        + ", ".join(f"{f / 1e9:.5f} GHz at {v * 1e3:.2f} mV" for f, v in zip(frequencies, supplies))
-        + f", {sens:.3f} % per %, {cpu / 60:.2f} CPU minutes")
-    figures["supply_sens_pct_per_pct"] = sens
-    params = replace(params, supply_sens=sens)
-    vdd = params.vdd
-
-    # plan in mV from vdd, each level held to the next
+def supply_plan(lock_time):
+    """Relock step, start of the smaller steps, and (time, mV from vdd) of every level, each held
+    to the next, for a lock flag lock_time after reset."""
     relock_at = lock_time + loop_model.RESET_UNTIL + SUPPLY_AFTER_LOCK
     small_from = relock_at + lock_time + RELOCK_MARGIN
     plan = [(relock_at, RELOCK_MV)]
     for index, size in enumerate(SUPPLY_SIZES_MV):
         plan += [(small_from + 2 * index * SUPPLY_HOLD, RELOCK_MV + size),
                  (small_from + (2 * index + 1) * SUPPLY_HOLD, RELOCK_MV)]
-    result = submit(loop_model.supply_step_run, run / "model_supply", params, SUPPLY_WORD,
-                    [(at, mv * 1e-3) for at, mv in plan], plan[-1][0] + SUPPLY_HOLD,
-                    f"v(flag_lock) < {vdd / 2:.4f} when v(supply_arm) > 0.5", arm_at=small_from).result()
-    cpu += result["cpu_s"]
-    log(f"supply run to {result['time'][-1] * 1e6:.3f} us, {result['cpu_s'] / 60:.2f} CPU minutes")
-    time, flag = result["time"], result["lock"]
-    if time[-1] < result["t_stop"] * (1 - 1e-6) and flag[-1] > vdd / 2:
+    return relock_at, small_from, plan
+
+
+def sequencer_timing(params, duration_s, record=100e-12):
+    """Reference edges, tsam edges and stop time of a run from reset, as the model's cold starts take them."""
+    count = int(math.ceil(duration_s / T_REF))
+    rises = [loop_model.FIRST_EDGE + index * T_REF for index in range(count)]
+    tsams = [rise + params.tsam_delay_s for rise in rises]
+    return rises, tsams, math.ceil((tsams[-1] + 0.5e-9) / record) * record
+
+
+def supply_control(vdd, cold_stop, t_stop, cold_vectors, supply_vectors):
+    """Control block that stops at the lock flag, writes the cold start's record, sets the supply
+    steps from the flag's crossing as supply_plan does and runs on to the stop among the smaller
+    sizes."""
+    half = f"{vdd / 2:.4f}"
+    codes = [f"let fine_code = ({' + '.join(f'{2 ** i}*v(fine{i})' for i in range(8))}) / {vdd:.6g}",
+             f"let band_code = ({' + '.join(f'{2 ** i}*v(band{i})' for i in range(5))}) / {vdd:.6g}"]
+    saved = sorted({vector for vector in cold_vectors + supply_vectors if vector.startswith("v(")}
+                   | {f"v(fine{i})" for i in range(8)} | {f"v(sel{k})" for k in range(8)}
+                   | {f"v(band{i})" for i in range(5)})
+
+    # step times from relock_at and small_from, in the order of supply_plan
+    times = [("relock_at", 0.0)]
+    for index in range(len(SUPPLY_SIZES_MV)):
+        times += [("small_from", 2 * index * SUPPLY_HOLD), ("small_from", (2 * index + 1) * SUPPLY_HOLD)]
+    _, _, plan = supply_plan(0.0)
+    levels = [0.0] + [mv for _, mv in plan]
+    lines = ["let last = length(time) - 1", "let flag = v(flag_lock)",
+             f"let crossing = time[last - 1] + ({half} - flag[last - 1]) * (time[last] - time[last - 1])"
+             " / (flag[last] - flag[last - 1])",
+             # the same sums in the same order as supply_plan, so that the times round alike
+             f"let relock_at = crossing - {loop_model.RESET_UNTIL!r} + {loop_model.RESET_UNTIL!r}"
+             f" + {SUPPLY_AFTER_LOCK!r}",
+             f"let small_from = relock_at + (crossing - {loop_model.RESET_UNTIL!r}) + {RELOCK_MARGIN!r}",
+             f"let supply_pwl = vector({4 * len(times)})"]
+    # the altered points hold vdd up to the relock step and become breakpoints from the held
+    # source's next corner on
+    for index, (base, offset) in enumerate(times):
+        lines += [f"let supply_pwl[{4 * index}] = {base} + {offset!r}",
+                  f"let supply_pwl[{4 * index + 1}] = {vdd + levels[index] * 1e-3:.9g}",
+                  f"let supply_pwl[{4 * index + 2}] = {base} + {offset!r} + {loop_model.SUPPLY_EDGE!r}",
+                  f"let supply_pwl[{4 * index + 3}] = {vdd + levels[index + 1] * 1e-3:.9g}"]
+    lines += ["let arm_pwl = vector(4)", "let arm_pwl[0] = small_from", "let arm_pwl[1] = 0",
+              "let arm_pwl[2] = small_from + 1e-12", "let arm_pwl[3] = 1",
+              "alter @vsense[pwl] = supply_pwl", "alter @vsupply_arm[pwl] = arm_pwl",
+              "delete all", f"stop when v(flag_lock) < {half} when v(supply_arm) > 0.5", "resume"]
+    lines += codes + [f"wrdata supply.txt {' '.join(supply_vectors)}"]
+    return "\n".join([
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "save " + " ".join(saved),
+        f"stop when v(flag_lock) > {half}",
+        f"stop when time > {cold_stop!r}",
+        f"tran 1.000e-10 {t_stop:.9e} 0 {loop_model.T_STEP_MAX:.3e} uic",
+        *codes,
+        f"wrdata cold.txt {' '.join(cold_vectors)}",
+        "let locked = v(flag_lock)",
+        f"if locked[length(time) - 1] > {half}",
+        *lines,
+        "end",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def held_source(instance, value, reference):
+    """A source held at value, with a corner at every corner of the reference source's PWL.
+
+    A source keeps the time of its next corner when its points are altered during a run, so the
+    steps set after the stop take effect as breakpoints only from the next old corner on. Corners
+    on the reference source's own add no breakpoint and no time point to the run.
+    """
+    points = re.search(r"^vrefsrc refsrc 0 PWL\(([^)]*)\)", reference, re.MULTILINE)
+    if not points:
+        raise BenchError("no reference source to place the held corners on")
+    times = points.group(1).split()[::2]
+    return f"{instance} 0 PWL(" + " ".join(f"{time} {value:.9g}" for time in times) + ")\n"
+
+
+def supply_from_cold_start(run_dir, params, word):
+    """The cold start at word from reset, run on into the supply steps when the lock flag rose.
+
+    Returns the cold start as loop_model.cold_start_run does, with the CPU seconds of the whole
+    run, and the supply record (time, lock flag, supply, stop time) cut where a run of the steps
+    alone would have stopped, or the error that the supply record gave.
+    """
+    params = replace(params, n_word=word)
+    if params.band_period_s <= 0:
+        raise loop_model.ModelError("a cold start needs the band tuning (band_period_s)")
+    run_dir = loop_model.prepare(run_dir)
+    vdd = params.vdd
+    _, _, cold_stop = sequencer_timing(params, LOCK_RUN)
+    _, _, latest = supply_plan(cold_stop - loop_model.RESET_UNTIL)
+    rises, tsams, t_stop = sequencer_timing(params, latest[-1][0] + SUPPLY_HOLD)
+
+    flag_names = ["lock", "lol", "cal_fail"]
+    cold_vectors = ["v(inj_en)", "fine_code", "band_code"] + [f"v(flag_{flag})" for flag in flag_names]
+    supply_vectors = ["v(flag_lock)", "v(flag_lol)", "v(vsense)", "band_code", "fine_code", "v(supply_arm)"]
+    plusargs = {"fcw": int(round(word * 2 ** loop_model.FRACTION_BITS)), "manual": 0, "selftest": 0}
+    text = "\n".join([f"* ricochet-edge loop model, cold start and supply steps at word {word}",
+                      f".option method=trap reltol={loop_model.RELTOL:g}", ""])
+    reference = deck.reference(vdd, rises, t_stop)
+    text += reference
+    text += loop_model.tsam_timing(tsams, t_stop)
+    text += loop_model.logic(params, plusargs, loop_model.RESET_UNTIL + 0.1e-9, run_from_start=True)
+    text += held_source("vsense vsense", vdd, reference)
+    text += held_source("vsupply_arm supply_arm", 0.0, reference)
+    text += loop_model.ring_instance()
+    text += loop_model.model_card(params, 0.0, strength_scaled=True)
+    text += supply_control(vdd, cold_stop, t_stop, cold_vectors, supply_vectors)
+    deck_path = run_dir / "supply.sp"
+    deck_path.write_text(text)
+    # the finish is checked here, because both parts of the run end on a condition
+    wave, cpu = deck.ngspice(deck_path, run_dir / "supply.log", 0.0, run_dir / "cold.txt")
+    if "non-increasing" in (run_dir / "supply.log").read_text(errors="replace"):
+        raise loop_model.ModelError(f"the supply steps set after the lock are out of order, see {run_dir / 'supply.log'}")
+
+    # cold start, read as loop_model.cold_start_run reads its own run
+    kept = wave["time"] <= cold_stop
+    wave = {name: values[kept] for name, values in wave.items()}
+    t = wave["time"]
+    locked = crossings(t, wave["v(flag_lock)"], vdd / 2, "rise", hysteresis=0.0)
+    if t[-1] < cold_stop * (1 - 1e-6) and wave["v(flag_lock)"][-1] <= vdd / 2:
+        raise loop_model.ModelError(f"cold start: analysis stopped at {t[-1]:.4e} s of {cold_stop:.4e} s "
+                                    "without a lock flag")
+    edges = np.asarray(rises)
+    edges = edges[edges < t[-1]]
+    start = {
+        "lock_time_s": float(locked[0] - loop_model.RESET_UNTIL) if locked.size else None,
+        "band": int(round(wave["band_code"][-1])),
+        "fine": int(round(wave["fine_code"][-1])),
+        "flags": {flag: bool(wave[f"v(flag_{flag})"][-1] > vdd / 2) for flag in flag_names},
+        "edges": edges,
+        "band_codes": np.rint(np.interp(edges, t, wave["band_code"])).astype(int),
+        "fine_codes": np.rint(np.interp(edges, t, wave["fine_code"])).astype(int),
+        "injecting": np.interp(edges, t, wave["v(inj_en)"]) > vdd / 2,
+        "cpu_s": cpu, "time": t, "wave": wave,
+    }
+    if start["lock_time_s"] is None:
+        return start, None
+    try:
+        return start, supply_record(run_dir / "supply.txt", params, start["lock_time_s"])
+    except (BenchError, MeasureError) as error:
+        return start, error
+
+
+def supply_record(path, params, lock_time):
+    """The supply record of the run, checked against the plan for lock_time and cut at the stop
+    time of a run of the steps alone."""
+    vdd = params.vdd
+    _, small_from, plan = supply_plan(lock_time)
+    _, _, t_stop = sequencer_timing(params, plan[-1][0] + SUPPLY_HOLD)
+    wave = read_wrdata(path, ["v(flag_lock)", "v(vsense)", "v(supply_arm)"])
+    names = ["time", "v(flag_lock)", "v(vsense)", "v(supply_arm)"]
+    kept = wave["time"] < t_stop
+    record = {name: wave[name][kept] for name in names}
+    if wave["time"][-1] >= t_stop:
+        # a run of the steps alone ends on t_stop itself
+        for name in names:
+            record[name] = np.append(record[name], np.interp(t_stop, wave["time"], wave[name]))
+    time, flag, supply = record["time"], record["v(flag_lock)"], record["v(vsense)"]
+
+    # every level that the run reached, held at its planned value from its edge to the next step
+    held = [(0.0, 0.0)] + plan
+    for (at, mv), (following, _) in zip(held, held[1:] + [(time[-1], None)]):
+        begin, end = (at + loop_model.SUPPLY_EDGE if at else 0.0), min(following, time[-1])
+        if begin >= end:
+            break
+        for when in (begin + 1e-12, end - 1e-12):
+            if abs(np.interp(when, time, supply) - (vdd + mv * 1e-3)) > 1e-6:
+                raise loop_model.ModelError(f"the supply at {when * 1e6:.6f} us reads "
+                                            f"{np.interp(when, time, supply) * 1e3:.4f} mV, not the planned "
+                                            f"{(vdd + mv * 1e-3) * 1e3:.4f} mV")
+    armed = np.interp([small_from - 1e-9, small_from + 1e-9], time, record["v(supply_arm)"])
+    if small_from + 1e-9 < time[-1] and not (armed[0] < 0.5 < armed[1]):
+        raise loop_model.ModelError(f"the stop was not armed at {small_from * 1e6:.3f} us as planned")
+    return {"time": time, "lock": flag, "supply": supply, "t_stop": t_stop}
+
+
+def supply_figures(record, vdd, lock_time):
+    """Largest step held, smallest lost and the relock time from the supply record."""
+    figures = {}
+    relock_at, small_from, plan = supply_plan(lock_time)
+    time, flag = record["time"], record["lock"]
+    if time[-1] < record["t_stop"] * (1 - 1e-6) and flag[-1] > vdd / 2:
         raise loop_model.ModelError(f"supply run ended at {time[-1] * 1e6:.3f} us without its stop")
     if np.interp(relock_at, time, flag) < vdd / 2:
         raise loop_model.ModelError(f"the lock flag was down when the relock step came at {relock_at * 1e6:.3f} us, "
@@ -228,7 +404,7 @@ def supply_steps(run, params, lock_time, sensitivity, submit):
             figures["supply_step_lost_mv"] = found["lost_mv"]
     if found["relock_s"] is not None:
         figures["supply_relock_us"] = found["relock_s"] * 1e6
-    return figures, cpu
+    return figures
 
 
 # PARTS
@@ -293,14 +469,38 @@ def bands_part(preset, kicked):
     return replace(params, band_period_s=band_period)
 
 
-def cold_part(pool, run, tuned, word):
-    # cold start from reset, the whole sequencer co-simulated
+def supply_word_run(pool, env, run, preset, tuned):
+    """The supply sensitivity, then the cold start at the supply word run on into the supply steps,
+    or the cold start alone when the sensitivity failed."""
+    # The sensitivity runs need only the preset's codes, so they start at once.
+    sensitivity = pool.submit(PRIORITY["supply sensitivity"], blocks.supply_sensitivity, env, preset.band,
+                              preset.fine)
     params = tuned.result()
-    priority = PRIORITY["supply cold start" if word == SUPPLY_WORD else "cold start"]
-    start = pool.submit(priority, loop_model.cold_start_run, run / f"model_cold_{word:.6f}", params, word,
-                        LOCK_RUN).result()
+    try:
+        measured = sensitivity.result()
+    except (BenchError, MeasureError) as error:
+        start = pool.submit(PRIORITY["supply"], loop_model.cold_start_run, run / f"model_cold_{SUPPLY_WORD:.6f}",
+                            params, SUPPLY_WORD, LOCK_RUN).result()
+        return start, None, error
+    start, supply = pool.submit(PRIORITY["supply"], supply_from_cold_start, run / "model_supply",
+                                replace(params, supply_sens=measured[0]), SUPPLY_WORD).result()
+    return start, supply, measured
+
+
+def cold_part(pool, run, tuned, word, supply_word):
+    # cold start from reset, the whole sequencer co-simulated
+    if word == SUPPLY_WORD:
+        start, _, measured = supply_word.result()
+        with_supply = not isinstance(measured, Exception)
+    else:
+        start = pool.submit(PRIORITY["cold start"], loop_model.cold_start_run, run / f"model_cold_{word:.6f}",
+                            tuned.result(), word, LOCK_RUN).result()
+        with_supply = False
     raised = [flag for flag in ("cal_fail", "lol") if start["flags"][flag]]
-    log(f"cold start at word {word} ({start['cpu_s'] / 60:.2f} CPU minutes): lock after "
+    log(f"cold start at word {word} "
+        + ("(run on into the supply steps, CPU counted there)" if with_supply
+           else f"({start['cpu_s'] / 60:.2f} CPU minutes)")
+        + ": lock after "
         + (f"{start['lock_time_s'] * 1e6:.3f} us" if start["lock_time_s"] is not None else "none")
         + f", band {start['band']} fine {start['fine']}"
         + (", flags " + " ".join(raised) if raised else ""))
@@ -311,7 +511,7 @@ def cold_part(pool, run, tuned, word):
     except loop_model.ModelError as error:
         log(f"FLL at word {word}: no bandwidth ({error})")
         bandwidth = None
-    return start["lock_time_s"], bandwidth, start["cpu_s"]
+    return start["lock_time_s"], bandwidth, 0.0 if with_supply else start["cpu_s"]
 
 
 def self_test_part(pool, run, tuned):
@@ -339,31 +539,33 @@ def self_test_part(pool, run, tuned):
     return figures, test["cpu_s"]
 
 
-def supply_part(pool, env, run, preset, tuned, supply_start):
+def supply_part(tuned, supply_word):
     # supply steps in lock, integer mode
-    # The sensitivity runs need only the preset's codes, so they start at once and are counted
-    # even when no supply step follows.
-    sensitivity = pool.submit(PRIORITY["supply sensitivity"], blocks.supply_sensitivity, env, preset.band,
-                              preset.fine)
     params = tuned.result()
-    supply_lock, _, _ = supply_start.result()
-    if supply_lock is None:
+    start, supply, measured = supply_word.result()
+    if isinstance(measured, Exception):
+        log(f"supply steps failed, so their figures are not printed: {measured}")
+        return {}, 0.0
+    sens, frequencies, supplies, sens_cpu = measured
+    log(f"ring at band {params.band} fine {params.fine0}: "
+        + ", ".join(f"{f / 1e9:.5f} GHz at {v * 1e3:.2f} mV" for f, v in zip(frequencies, supplies))
+        + f", {sens:.3f} % per %, {sens_cpu / 60:.2f} CPU minutes")
+    cpu = sens_cpu + start["cpu_s"]
+    figures = {"cpu_supply_min": cpu / 60}
+    if start["lock_time_s"] is None:
         log(f"no lock at word {SUPPLY_WORD} in the cold start, so no supply step was run")
-        try:
-            cpu = sensitivity.result()[3]
-        except BenchError as error:
-            log(f"the supply sensitivity runs failed: {error}")
-            return {}, 0.0
-        return {"cpu_supply_min": cpu / 60}, cpu
+        return figures, cpu
+    if isinstance(supply, Exception):
+        log(f"supply steps failed, so their figures are not printed: {supply}")
+        return figures, cpu
+    log(f"supply run to {supply['time'][-1] * 1e6:.3f} us, {start['cpu_s'] / 60:.2f} CPU minutes "
+        f"with the cold start at word {SUPPLY_WORD}")
     try:
-        supply, cpu = supply_steps(run, params, supply_lock, sensitivity.result(),
-                                   lambda function, *args, **keywords: pool.submit(PRIORITY["supply"], function,
-                                                                                   *args, **keywords))
+        found = supply_figures(supply, params.vdd, start["lock_time_s"])
     except (BenchError, MeasureError) as error:
         log(f"supply steps failed, so their figures are not printed: {error}")
-        return {}, 0.0
-    supply["cpu_supply_min"] = cpu / 60
-    return supply, cpu
+        return figures, cpu
+    return {"supply_sens_pct_per_pct": sens, **found, **figures}, cpu
 
 
 def main():
@@ -385,9 +587,10 @@ def main():
         budget = Part(output, noise_part, pool, env, preset, kicked, stepped)
         spur = Part(output, spur_part, pool, run, kicked)
         tuned = Part(output, bands_part, preset, kicked)
-        starts = [Part(output, cold_part, pool, run, tuned, word) for word in LOCK_WORDS]
+        supply_word = Part(output, supply_word_run, pool, env, run, preset, tuned)
+        starts = [Part(output, cold_part, pool, run, tuned, word, supply_word) for word in LOCK_WORDS]
         test = Part(output, self_test_part, pool, run, tuned)
-        supply = Part(output, supply_part, pool, env, run, preset, tuned, starts[LOCK_WORDS.index(SUPPLY_WORD)])
+        supply = Part(output, supply_part, tuned, supply_word)
 
         def finished(part):
             """The part's result once its lines are printed, in the order of the parts."""
