@@ -845,3 +845,39 @@ Supply step of 0.25 mV lost at tt
 - Fix: not made. The tsam path at the kick zero, which widens the hold range, is the repair; the
   README states the step held at each corner as measured.
 
+
+Tolerance kept through a resumed run
+------------------------------------
+
+- Symptom: a supply run at ff (deck of run CI5) that ran the cold start at 1e-4, stopped at the
+  lock flag, set reltol to 1e-6 and resumed kept 58,000 to 60,000 time points a microsecond after
+  the lock, as before it, where the supply run at 1e-6 takes 125,000 to 136,000. It took 1.73 CPU
+  minutes against the 3.88 of run CI5.
+- Cause: ngspice copies the options into the analysis when the analysis starts, and resume goes
+  on with the same analysis, so an option set while it is stopped waits for the next tran. The
+  run was in effect at 1e-4 throughout. It gave the same three supply figures at ff, but 1e-4
+  loses the 0.25 mV step at tt (see "Supply step held only at a tight tolerance").
+- Fix: none in the run. A start from the cold start's lock with its codes and phase cannot be
+  built either, because the sequencer has no way to start in its tracking state. The cold start
+  at the supply word now runs on into the supply steps at 1e-6 instead, which drops the separate
+  cold start at that word.
+
+Supply steps altered after the lock without breakpoints
+-------------------------------------------------------
+
+- Symptom: in the stand-in test of the cold start that runs on into the supply steps, the steps
+  set with alter after the stop at the lock flag had no time point of their own (the nearest lay
+  25 ps from a corner), where a supply source written into the deck puts one on every corner.
+- Cause: a PWL source keeps the time of its next corner from the points it had and sets a
+  breakpoint only when the run reaches that time. The held source had one corner, at the end of
+  the run, so the altered corners were never reached as breakpoints.
+- Fix: the supply source and the stop's arming source hold their value with a corner on every
+  corner of the reference source, which are breakpoints already. At ff (commit da3c946) the run's
+  time points are the same as those of run CI5's separate supply run through the lock up to
+  1.1 ns after the relock step and differ after it. The step times that the run computes are
+  not rounded to the nine digits of a deck, which is the likely cause, not isolated by a run.
+  Every figure of the bench is the same as in run CI5 at ff and at tt. The cold start at the
+  supply word now runs at the supply run's 1e-6, and at tt its FLL stepped to fine 161 where the
+  1e-4 run stepped to 162, so the fit at word 14 reads 0.512 MHz against 0.517. fll_bw_mhz takes
+  the largest word (0.556 MHz at 16 + 1/64) and did not move, but at a corner where word 14 sets
+  it the figure can read a little differently.
