@@ -876,7 +876,7 @@ Supply steps altered after the lock without breakpoints
   time points are the same as those of run CI5's separate supply run through the lock up to
   1.1 ns after the relock step and differ after it. The step times that the run computes are
   not rounded to the nine digits of a deck, which is the likely cause, not isolated by a run.
-  Every figure of the bench is the same as in run CI5 at ff and at tt. The cold start at the
+  Every figure of the bench is the same as in run CI5 at ff, tt and ss. The cold start at the
   supply word now runs at the supply run's 1e-6, and at tt its FLL stepped to fine 161 where the
   1e-4 run stepped to 162, so the fit at word 14 reads 0.512 MHz against 0.517. fll_bw_mhz takes
   the largest word (0.556 MHz at 16 + 1/64) and did not move, but at a corner where word 14 sets
