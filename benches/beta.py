@@ -27,6 +27,9 @@ ZERO_GUESS = {"tt": -19e-12, "ss": -16e-12, "ff": -12e-12}
 # 16 ps to either side.
 AIMS_PS = [-3, 3, -9, 9, -16, 16]
 ZERO_FIT = kick.ZERO_FIT
+# The last two kicks and the closing quiet edge go in a second run beside the rest, so that the
+# points either side of the zero and the sampler's flip land where one run put them.
+SECOND_RUN = 3
 
 # MODEL STEP
 MODEL_STEPS = [8e-12, -8e-12]   # the kick is steeper on its early side, so both are averaged
@@ -71,11 +74,18 @@ def kick_table(errors, kicks):
     return errors, kicks
 
 
-def measure_kick(env, preset, aims_s, tag="beta_kick"):
-    """One kick run at the preset strength, placed from the preset's timing run."""
+def measure_kick(env, preset, aims_s, tag="beta_kick", split=False):
+    """Kick table at the preset strength, placed from the preset's timing run, in one run or in
+    two parallel runs (kick.kick_runs)."""
     start = kick.start_from_preset(preset)
     plan = kick.Plan([(aim, preset.strength, True) for aim in aims_s])
-    result, cpu = kick.kick_run(env, preset.band, preset.fine, plan, start, tag=tag, short=True)
+    if not split:
+        result, cpu = kick.kick_run(env, preset.band, preset.fine, plan, start, tag=tag, short=True)
+    else:
+        result, cpus, walls = kick.kick_runs(env, preset.band, preset.fine, plan, start, tag, SECOND_RUN, short=True)
+        log("kick runs " + ", ".join(f"{cpu / 60:.2f}" for cpu in cpus) + " CPU minutes, "
+            + ", ".join(f"{wall / 60:.2f}" for wall in walls) + " wall minutes")
+        cpu = sum(cpus)
     enabled = result["enabled"]
     errors, kicks = kick_table(result["errors"][enabled], result["kicks"][enabled])
     zero, slope = slope_near(errors, kicks, ZERO_FIT)
@@ -146,7 +156,7 @@ def main():
                    ring_offset_mhz=(preset.f_ring - F_TARGET) / 1e6, cpu_preset_min=preset.cpu / 60)
 
     guess = ZERO_GUESS.get(env["corner"], kick.ZERO_GUESS)
-    measured = measure_kick(env, preset, [guess + aim * 1e-12 for aim in AIMS_PS])
+    measured = measure_kick(env, preset, [guess + aim * 1e-12 for aim in AIMS_PS], split=True)
     cpu += measured["cpu"]
     print_kick(measured)
     figures.update(beta_transistor=-measured["slope"], kick_zero_ps=measured["zero"] * 1e12,

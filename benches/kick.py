@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -46,6 +48,10 @@ CODE0 = 2e-12                # code 0 points, which also place the sampler's dec
 QUIET_SPREAD = 8e-12         # quiet edges either side of the sampler's decision
 BETA_GUESS = 0.13            # only places the pulses
 SPAN_GUESS = 20e-12          # the placing model saturates the kick beyond this
+# kick_at runs its last group of kicks and the closing quiet edge beside the rest. Every edge that
+# bounded the sampler's flip in run CI5 (the quiet edges and the kicks from -20 to -10 ps) stays
+# in the first run, which lands them where one run did.
+SECOND_RUN = QUIET_EVERY
 
 
 class Plan:
@@ -54,6 +60,8 @@ class Plan:
     An edge with injection off follows every two kicked edges, alternately on either side of
     the sampler's decision, and the run opens and closes with one.
     """
+
+    open_end = False             # the last point is placed and its phase before read, but not run
 
     def __init__(self, kicked):
         self.points = []
@@ -141,6 +149,17 @@ def pulse_table(ring, tsam, rises, snap_at):
     return np.array(rows)
 
 
+def crossing_near(ring, expected, period):
+    """The ring crossing within a quarter period of where it was placed."""
+    ring = np.asarray(ring, dtype=float)
+    if ring.size == 0:
+        raise MeasureError("no ring crossings")
+    nearest = ring[np.argmin(np.abs(ring - expected))]
+    if not abs(nearest - expected) < period / 4:
+        raise MeasureError(f"no ring crossing within a quarter period of {expected * 1e9:.4f} ns")
+    return float(nearest)
+
+
 def kicks_from_phases(before, times, period, quiet, snaps):
     """Kick of every edge but the last, from the phase before it and the next one.
 
@@ -151,17 +170,32 @@ def kicks_from_phases(before, times, period, quiet, snaps):
     quiet step is fitted as a quadratic in time plus a term for the snapshot, and that fit is
     the reference for every edge.
     """
-    before = np.asarray(before, dtype=float)
-    times = np.asarray(times, dtype=float)
-    if before.size < 2 or times.size != before.size:
-        raise MeasureError("fewer than two reference edges, or edge times that do not match them")
-    if np.any(np.diff(before) <= 0):
-        raise MeasureError("ring phases are not increasing")
-    spans = np.diff(before)
-    step = np.round(spans / period) * period - spans
-    quiet = np.asarray(quiet[:-1], dtype=bool)
-    snaps = np.asarray(snaps[:-1], dtype=float)
-    scale = times[:-1] / max(times[-1], 1e-30)
+    return joined_kicks([(before, times, quiet, snaps)], period)[0]
+
+
+def joined_kicks(runs, period):
+    """kicks_from_phases over several runs from the same start, (before, times, quiet, snaps) each,
+    with one quiet reference fitted over the quiet edges of them all, because the drift and the
+    kickback belong to the ring and not to the run."""
+    steps, stamps, masks, decisions = [], [], [], []
+    for before, times, quiet, snaps in runs:
+        before = np.asarray(before, dtype=float)
+        times = np.asarray(times, dtype=float)
+        if before.size < 2 or times.size != before.size or len(quiet) != before.size or len(snaps) != before.size:
+            raise MeasureError("fewer than two reference edges, or edge times that do not match them")
+        if np.any(np.diff(before) <= 0):
+            raise MeasureError("ring phases are not increasing")
+        spans = np.diff(before)
+        steps.append(np.round(spans / period) * period - spans)
+        stamps.append(times)
+        masks.append(np.asarray(quiet[:-1], dtype=bool))
+        decisions.append(np.asarray(snaps[:-1], dtype=float))
+    last = max(float(times[-1]) for _, times, _, _ in runs)
+    sizes = np.cumsum([step.size for step in steps])[:-1]
+    step = np.concatenate(steps)
+    scale = np.concatenate([times[:-1] for times in stamps]) / max(last, 1e-30)
+    quiet = np.concatenate(masks)
+    snaps = np.concatenate(decisions)
     columns = [np.ones_like(scale)]
     if 0 < snaps[quiet].sum() < quiet.sum():
         columns.append(snaps)
@@ -173,7 +207,7 @@ def kicks_from_phases(before, times, period, quiet, snaps):
     if quiet.sum() < terms.shape[1] + 1:
         raise MeasureError(f"{quiet.sum()} edges with injection off, too few for the quiet reference")
     fit, *_ = np.linalg.lstsq(terms[quiet], step[quiet], rcond=None)
-    return step - terms @ fit
+    return np.split(step - terms @ fit, sizes)
 
 
 def zero_crossing(errors, kicks):
@@ -326,14 +360,24 @@ def place(plan, start, short=False):
     return rises, codes, enables
 
 
-def kick_run(env, band, fine, plan, start, tag="kicked", short=False):
-    """Runs the pilot's quiet edges and then one edge for each plan point, placed by prediction.
-    With short, the plan's edges follow at SHORT_SPACING."""
+def run_plan(env, band, fine, plan, start, tag, short=False):
+    """Runs the start's quiet edges and then one edge for each plan point, placed by prediction,
+    and returns the table of the run before its kicks are taken. With short, the plan's edges
+    follow at SHORT_SPACING.
+
+    The table's rows run from the first plan edge to the last, whose phase before closes the
+    kick of the edge ahead of it. A plan with an open end stops half a period after that phase,
+    before the last edge's own reference edge, and reads it at the placed crossing.
+    """
     vdd = env["vdd"]
     period, delay = start["period"], start["delay"]
     spacing, high = (SHORT_SPACING, SHORT_HIGH) if short else (SPACING, REF_HIGH)
     rises, codes, enables = place(plan, start, short)
-    t_stop = rises[-1] + spacing
+    if plan.open_end:
+        expected = rises[-1] + delay - plan.points[-1][0] - period
+        t_stop = expected + period / 2
+    else:
+        t_stop = rises[-1] + spacing
     wave, cpu = run_deck(env, band, fine, rises, codes, enables, t_stop, tag, spacing, high)
     ring, tsam = edge_times(wave, vdd)
     t = wave["time"]
@@ -347,26 +391,94 @@ def kick_run(env, band, fine, plan, start, tag="kicked", short=False):
 
     # the pilot's edges are left out, because the ring is still starting then
     first = len(start["rises"])
-    table = pulse_table(ring, tsam, rises[first:], lambda index: snap_at(index + first - 1))
+    measured = rises[first:-1] if plan.open_end else rises[first:]
+    table = pulse_table(ring, tsam, measured, lambda index: snap_at(index + first - 1))
+    if plan.open_end:
+        table = np.vstack([table, [np.nan, crossing_near(ring, expected, period), rises[-1] + delay, 0.0]])
     opens = crossings(t, wave["v(xtop.xinjgen.b1)"], vdd / 2, "rise")
     closes = crossings(t, wave["v(xtop.xinjgen.b4)"], vdd / 2, "fall")
     windows = [closes[closes > rise][0] - opens[opens > rise][0] for rise in rises[first:-1]]
     gate = wave[f"v(xtop.ig{POINTER})"]
     peaks = np.array([gate[(t > rise) & (t < rise + SPACING / 2)].max() for rise in rises[first:-1]])
-    quiet = ~np.array(enables[first:])
-    kicks = kicks_from_phases(table[:, 1], table[:, 2], period, quiet, table[:, 3])
-    return {"errors": table[:-1, 0], "kicks": kicks, "snaps": table[:-1, 3], "codes": np.array(codes[first:-1]),
-            "enabled": np.array(enables[first:-1]), "peaks": peaks,
-            "window": float(np.mean(windows)), "refb_tsam": start["refb_tsam"], "delay": delay, "period": period, "t_stop": t_stop}, cpu
+    return {"errors": table[:-1, 0], "snaps": table[:-1, 3], "codes": np.array(codes[first:-1]),
+            "enabled": np.array(enables[first:-1]), "peaks": peaks, "windows": np.array(windows),
+            "before": table[:, 1], "times": table[:, 2], "quiet": ~np.array(enables[first:]),
+            "decisions": table[:, 3], "refb_tsam": start["refb_tsam"], "delay": delay, "period": period,
+            "t_stop": t_stop}, cpu
 
 
-def kick_at(env, band, fine, strength, offsets_s):
+def kick_run(env, band, fine, plan, start, tag="kicked", short=False):
+    """One run of a plan (run_plan) and its kicks."""
+    result, cpu = run_plan(env, band, fine, plan, start, tag, short)
+    kicks = kicks_from_phases(result["before"], result["times"], result["period"], result["quiet"],
+                              result["decisions"])
+    return dict(result, kicks=kicks, window=float(np.mean(result["windows"]))), cpu
+
+
+# PARALLEL RUNS
+
+def split_plan(plan, second):
+    """Cuts a closed plan into two runs that together measure the same edges, the second run
+    taking the last `second` of them.
+
+    The first run takes the second run's first point as its open end, and the second run the
+    plan's own closing edge, so that every edge keeps the edge that followed it, up to the phase
+    before. The first run is the plan's own run up to that point, edge for edge. The second run's
+    edges land closer to their aims, because they no longer carry the placement error of the kicks
+    ahead of them.
+    """
+    if plan.open_end:
+        raise BenchError("a plan with an open end cannot be split")
+    measured = len(plan.points) - 1
+    if not 0 < second < measured:
+        raise BenchError(f"{measured} measured edges cannot give {second} to a second run")
+    cut = measured - second
+    parts = []
+    for points in (plan.points[:cut + 1], plan.points[cut:]):
+        part = Plan([])
+        part.points = points
+        part.open_end = True
+        parts.append(part)
+    return parts
+
+
+def kick_runs(env, band, fine, plan, start, tag, second, short=False):
+    """kick_run of a plan cut into two runs (split_plan) that go in parallel from the same start,
+    their tables joined in plan order over one quiet reference; the CPU and wall seconds of each run."""
+    parts = split_plan(plan, second)
+
+    def timed(index, part):
+        began = time.monotonic()
+        result, cpu = run_plan(env, band, fine, part, start, f"{tag}_{index}", short)
+        return result, cpu, time.monotonic() - began
+
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        jobs = [pool.submit(timed, index, part) for index, part in enumerate(parts)]
+        done = [job.result() for job in jobs]
+    results = [result for result, _, _ in done]
+    kicks = joined_kicks([(result["before"], result["times"], result["quiet"], result["decisions"])
+                          for result in results], start["period"])
+    joined = {key: np.concatenate([result[key] for result in results])
+              for key in ("errors", "snaps", "codes", "enabled", "peaks", "windows")}
+    joined.update(kicks=np.concatenate(kicks), window=float(np.mean(joined["windows"])),
+                  refb_tsam=start["refb_tsam"], delay=start["delay"], period=start["period"],
+                  t_stop=sum(result["t_stop"] for result in results))
+    return joined, [cpu for _, cpu, _ in done], [wall for _, _, wall in done]
+
+
+def kick_at(env, band, fine, strength, offsets_s, log=None):
     """Kick (s) at each phase error e (s), the delay from a refb edge to tsam, and the e at which
     the snapshot flips."""
     deck.prepare(env["dir"], logic=False)
-    start, _ = pilot(env, band, fine)
+    began = time.monotonic()
+    start, cpu = pilot(env, band, fine)
+    pilot_wall = time.monotonic() - began
     plan = Plan([(offset, strength, True) for offset in offsets_s])
-    result, _ = kick_run(env, band, fine, plan, start, tag=f"kick_at_{strength}")
+    result, cpus, walls = kick_runs(env, band, fine, plan, start, f"kick_at_{strength}", SECOND_RUN)
+    if log:
+        log(f"kick pilot {cpu / 60:.2f} CPU minutes, {pilot_wall / 60:.2f} wall minutes; kick runs "
+            + ", ".join(f"{cpu / 60:.2f}" for cpu in cpus) + " CPU minutes, "
+            + ", ".join(f"{wall / 60:.2f}" for wall in walls) + " wall minutes")
     # edges land within a few ps of their aim, so the measured curve is read at the offsets asked for
     kicked = result["enabled"]
     order = np.argsort(result["errors"][kicked])

@@ -177,7 +177,7 @@ def block_measurements(env):
     # take this bench's co-simulated deck so that their crossings place the transistor run.
     before = child_cpu()
     with ThreadPoolExecutor(max_workers=1) as pool:
-        kick_job = pool.submit(kick_at, kick_env, band, fine, strength, KICK_OFFSETS)
+        kick_job = pool.submit(kick_at, kick_env, band, fine, strength, KICK_OFFSETS, log)
         preset = blocks.confirm_preset(env, F_OUT, searched, log, logic=lambda band, fine, strength: logic_args(
             band, fine, strength, False), strength=strength)
         kicks, kick_tsam_delay, flip = kick_job.result()
@@ -187,7 +187,8 @@ def block_measurements(env):
     if abs(preset.fine - fine) > KICK_FINE_SPREAD:
         log(f"kick run at fine {fine} is {preset.fine - fine:+d} codes off the preset, run again")
         before = child_cpu()
-        kicks, kick_tsam_delay, flip = kick_at(kick_env, preset.band, preset.fine, preset.strength, KICK_OFFSETS)
+        kicks, kick_tsam_delay, flip = kick_at(kick_env, preset.band, preset.fine, preset.strength, KICK_OFFSETS,
+                                               log)
         kick_cpu += child_cpu() - before
         fine = preset.fine
     log(f"kick table at band {band} fine {fine} strength {strength}")
