@@ -845,3 +845,23 @@ Supply step of 0.25 mV lost at tt
 - Fix: not made. The tsam path at the kick zero, which widens the hold range, is the repair; the
   README states the step held at each corner as measured.
 
+
+Kick table moved by halving the kick run
+----------------------------------------
+
+- Symptom: the loop bench's kick table in two parallel runs of seven and six edges (a first cut
+  of the parallel kick runs, not committed, on the reduced deck) read the snapshot flip at
+  -17.79 ps at ss and -9.65 ps at ff, against -17.02 and -9.01 ps from one run in run CI5, and
+  the kick at -10 ps at ss 0.065 ps stronger. The kicks of the first run's edges moved by
+  0.03 ps at most.
+- Cause: the first run is the one-run plan edge for edge, but the second run's edges no longer
+  carry the placement error of the kicks ahead of them, so at ss they landed 1.7 to 1.8 ps from
+  where one run put them. The flip is the middle of a gap of about 4 ps between the decisions
+  either side of it, and the table is read between points up to 10 ps apart, so both follow the
+  landing.
+- Fix: the second run takes only the last group of kicks (0, 15 and 30 ps) and the closing quiet
+  edge, and every edge that bounded the flip in run CI5 stays in the first run. The flip then
+  reads as in run CI5 at tt, ss and ff. The kick at 0 ps at ss still reads 0.14 ps stronger
+  (-1.79 against -1.65 ps), because it is read between points at -6.8 and +0.9 ps in place of
+  -6.8 and +2.9 ps, and the quiet reference fitted over both runs moves the point at -6.8 ps by
+  0.05 ps. This is not fixed.

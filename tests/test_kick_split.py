@@ -124,3 +124,69 @@ def test_crossing_far_from_the_placed_one_or_missing_fails():
         crossing_near(ring, 1e-9 + 7 * PERIOD, PERIOD)
     with pytest.raises(MeasureError):
         crossing_near([], 1e-9, PERIOD)
+
+
+# OPEN END OF A RUN
+
+VDD = 0.7
+DELAY = 120e-12
+
+
+def synthetic_deck(kicks, calls):
+    """Stand-in for run_deck: a ring of PERIOD from a crossing at 0.013 ns, advanced by kicks
+    (edge index to seconds) 40 ps after those edges' tsam, with tsam DELAY after every edge."""
+
+    def run(env, band, fine, rises, codes, enables, t_stop, tag, spacing, high):
+        calls.append((rises, t_stop))
+        t = np.arange(0.0, t_stop, 1e-12)
+        shift = np.zeros_like(t)
+        for index, size in kicks.items():
+            shift[t > rises[index] + DELAY + 40e-12] += size
+        phase = 2 * np.pi * (t - 0.013e-9 + shift) / PERIOD
+        tsam = np.zeros_like(t)
+        for rise in rises:
+            ramp = np.clip((t - rise - DELAY) / 10e-12 + 0.5, 0, 1)
+            tsam += VDD * np.where(t < rise + DELAY + 100e-12, ramp, 0)
+        pulse = np.zeros_like(t)
+        for rise in rises:
+            pulse[(t > rise + 10e-12) & (t < rise + 60e-12)] = VDD
+        wave = {"time": t, "v(xtop.ph0)": VDD / 2 * (1 + np.sin(phase)), "v(xtop.ph4)": VDD / 2 * (1 - np.sin(phase)),
+                "v(tsam)": tsam, "v(snap0)": np.zeros_like(t), "v(xtop.ig0)": pulse,
+                "v(xtop.xinjgen.b1)": pulse, "v(xtop.xinjgen.b4)": pulse, "v(refb)": pulse}
+        return wave, 0.0
+
+    return run
+
+
+def ring_start():
+    return {"period": PERIOD, "cycles": 3, "delay": DELAY, "refb_tsam": 80e-12,
+            "last": (np.nan, 0.013e-9 + 5 * PERIOD), "rises": [0.05e-9, 0.8e-9, 1.55e-9]}
+
+
+def open_plan():
+    """Two quiet edges and a kick, closed by a quiet edge that is placed but not run."""
+    plan = kick.Plan([])
+    plan.points = [(-21e-12, 0, False), (-5e-12, 0, False), (-20e-12, 3, True), (-13e-12, 0, False)]
+    plan.open_end = True
+    return plan
+
+
+@pytest.mark.parametrize("size", [1.5e-12, -0.8e-12])
+def test_open_end_reads_the_last_kick_before_its_edge(monkeypatch, size):
+    calls = []
+    monkeypatch.setattr(kick, "run_deck", synthetic_deck({5: size}, calls))
+    result, _ = kick.run_plan({"vdd": VDD}, 9, 181, open_plan(), ring_start(), "open")
+    rises, t_stop = calls[0]
+    assert len(rises) == 7
+    assert t_stop < rises[-1] + DELAY - PERIOD / 4
+    assert result["errors"] * 1e12 == pytest.approx([-21, -5, -20], abs=0.01)
+    kicks = kicks_from_phases(result["before"], result["times"], PERIOD, result["quiet"], result["decisions"])
+    assert kicks[-1] == pytest.approx(size, abs=2e-15)
+    assert np.allclose(kicks[:-1], 0, atol=2e-15)
+
+
+def test_open_end_far_from_its_placed_crossing_fails(monkeypatch):
+    # half a period of advance moves the phase before out of reach
+    monkeypatch.setattr(kick, "run_deck", synthetic_deck({5: PERIOD / 2}, []))
+    with pytest.raises(MeasureError):
+        kick.run_plan({"vdd": VDD}, 9, 181, open_plan(), ring_start(), "open")
