@@ -173,8 +173,9 @@ def block_measurements(env):
     strength = table_strength(env["dir"], band)
     kick_env = dict(env, dir=env["dir"] / "kick")
 
-    # The kick run, on its own static-code deck, goes alongside the preset's timing runs, which
-    # take this bench's co-simulated deck so that their crossings place the transistor run.
+    # The kick table, on its own static-code deck, goes alongside the preset's timing runs, which
+    # take this bench's co-simulated deck so that their crossings place the transistor run. Its
+    # two kick runs after the pilot make three ngspice processes at most.
     before = child_cpu()
     with ThreadPoolExecutor(max_workers=1) as pool:
         kick_job = pool.submit(kick_at, kick_env, band, fine, strength, KICK_OFFSETS, log)
