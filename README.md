@@ -69,9 +69,15 @@ lock_start is read there, as the error at the first injection after the step aga
 error before it. A run of 22 periods started within the preset's tolerance cannot slip a cycle,
 so lock_count in this run checks the set-up, and the whole loop (run LF) carries the count.
 Every transistor run takes a 2 ps step limit (Design failures, Step limit against its half).
-The kick run of the loop bench goes alongside the preset's timing runs, at the fine code of the
+The kick table of the loop bench goes alongside the preset's timing runs, at the fine code of the
 stepped search, which the timing runs leave within one code (at ss they moved it from 166 to 167,
-which shifts the ring by 0.06 % and the kicks by at most 0.02 ps against run L4).
+which shifts the ring by 0.06 % and the kicks by at most 0.02 ps against run L4). After a pilot
+run it is taken in two kick runs side by side, the second holding the last group of kicks and the
+closing quiet edge, joined over one quiet reference, so the bench runs up to three ngspice
+processes at once. The beta bench splits its table the same way, with its last two kicks in the
+second run. Against one run, the split moved the kick at 0 ps at ss by 0.14 ps and left the
+snapshot flip and every loop row as they were (Design failures, Kick table moved by halving the
+kick run).
 
 ### Lock (loop bench, run CI4)
 
@@ -267,8 +273,9 @@ bench, whose figures at tt, ss and ff are above.
 | self-test failures, items | selftest, selftest_items | 0, at least 5 | model with co-simulated logic | 0, 5 | 0, 5 | 0, 5 | met |
 | CPU minutes | none | | | 17.6 | 17.4 | 15.9 | |
 
-The cold starts and the self-test run the model at a relative tolerance of 1e-4, the supply,
-settling and step runs at 1e-6, because at 1e-4 and 1e-5 the supply run lost the lock flag on a
+The cold starts at words 16 + 1/64 and 18.0 and the self-test run the model at a relative
+tolerance of 1e-4. The cold start at word 14.0 runs on into the supply steps, and it and the
+settling and step runs take 1e-6, because at 1e-4 and 1e-5 the supply run lost the lock flag on a
 0.25 mV step that it holds at 1e-6 (Design failures, Supply step held only at a tight tolerance).
 The model over one whole MASH pattern at word 16 + 2^-16 (run MP, `make model-pattern`, 8192
 periods) read a worst spur of -22.37 dBc at 30.5 kHz, the pattern's fundamental, with the error
@@ -311,8 +318,8 @@ is in doc/plots/phase_noise.png.
 | smallest step that drops it (mV) | model | 0.25 | 0.50 | 0.50 |
 | relock from the band search after a +7 mV step (us) | model with co-simulated logic | 2.91 | 3.05 | 2.91 |
 
-The steps are abrupt (100 ps edges) and are taken in one run at word 14.0 after its cold start's
-lock flag: first +7 mV for the relock time, then steps of 0.25 to 3.5 mV from the relocked level.
+The steps are abrupt (100 ps edges) and are taken in the cold start's own run at word 14.0, after
+its lock flag: first +7 mV for the relock time, then steps of 0.25 to 3.5 mV from the relocked level.
 Injection holds only about 2 MHz of frequency error, so a step of half a millivolt is already a
 loss of lock, which the logic flags and relocks from the band search. At tt the model of run CI4,
 fitted to the beta bench's kick table with its shorter spacing, loses the flag at 0.25 mV, where
