@@ -36,9 +36,9 @@ The runs that made the figures:
 
 | Run | What it is |
 |---|---|
-| CI4 | `.ci/run` on a clean clone of commit eb949fc with an empty HOME, started 18:40 on 8 cores |
-| CI5 | `.ci/run` on a clean clone of commit 8946651 (documents changed after run CI4), started 19:28 on 8 cores |
-| P2 | `signoff sim signoff/ricochet.toml loop` at tt and ss on commit 968225f and at ff on 463a7a3, before run CI4, with the kick run beside the preset's timing runs |
+| CI6 | `.ci/run` on a clean clone of commit 87be9a9 with an empty HOME, started 23:16 on 8 cores |
+| CI4 | `.ci/run` on a clean clone of commit eb949fc with an empty HOME, started 18:40 on 8 cores, kept where a figure is compared with it |
+| CI5 | `.ci/run` on a clean clone of commit 8946651 (documents changed after run CI4), started 19:28 on 8 cores, kept for its wall time |
 | W18 | `python3 benches/loop.py --word 18` at tt on commit 49cc7be, outside CI |
 | MP | `python3 model/pattern_run.py --corner tt` on commit 360d62b, outside CI |
 | L4 | `signoff sim signoff/ricochet.toml loop` at tt, ss and ff on commit 9459a81 |
@@ -79,29 +79,29 @@ second run. Against one run, the split moved the kick at 0 ps at ss by 0.14 ps a
 snapshot flip and every loop row as they were (Design failures, Kick table moved by halving the
 kick run).
 
-### Lock (loop bench, run CI4)
+### Lock (loop bench, run CI6)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
-| error at the first injection after the step, against the settled error (ps) | lock_start | at least 25 | schematic, transistor run | 27.93 | 27.46 | 28.32 | met |
-| phase slope, last 40 of 100 periods (ps a period) | lock_held | at most 0.1 | model, settling run | 0.040 | 0.007 | 0.004 | met |
+| error at the first injection after the step, against the settled error (ps) | lock_start | at least 25 | schematic, transistor run | 27.92 | 27.45 | 28.32 | met |
+| phase slope, last 40 of 100 periods (ps a period) | lock_held | at most 0.1 | model, settling run | 0.030 | 0.016 | 0.004 | met |
 | periods without exactly 16 ring cycles (a set-up check here) | lock_count | at most 0 | schematic, transistor run | 0 | 0 | 0 | met |
 | wrong corrections of the first five after the step | lock_correction | at most 0 | schematic, transistor run | 0 | 0 | 0 | met |
-| grid error, last ten periods (ps) | lock_typical, lock | at most 5 | schematic, transistor run | 3.36 | 4.19 | 2.55 | met |
-| reference spur, measured and skew parts summed in amplitude (dBc) | ref_spur | at most -32 | schematic, transistor run and kick curve | -41.6 | -47.3 | -48.1 | met |
-| measured part, skew part (dBc) | none | | | -47.1, -48.1 | -48.4, -66.0 | -57.1, -51.9 | |
+| grid error, last ten periods (ps) | lock_typical, lock | at most 5 | schematic, transistor run | 3.37 | 4.19 | 2.55 | met |
+| reference spur, measured and skew parts summed in amplitude (dBc) | ref_spur | at most -32 | schematic, transistor run and kick curve | -41.5 | -47.5 | -48.0 | met |
+| measured part, skew part (dBc) | none | | | -47.1, -48.0 | -48.4, -68.0 | -57.1, -51.8 | |
 | shortest high or low time from enable (%) | pulse_enable | at least 45 | schematic, transistor run | 49.4 | 49.1 | 48.9 | met |
 | power, both supplies (mW) | power | at most 10 at tt | schematic, transistor run | 1.87 | 1.12 | 3.21 | met |
-| model against transistors after the step (% of step) | model_agreement | at most 20 | both | 8.8 | 8.8 | 6.8 | met |
+| model against transistors after the step (% of step) | model_agreement | at most 20 | both | 8.7 | 8.5 | 6.8 | met |
 | step of the reference (ps) | none | | | -30 | +30 | -30 | |
 | settling run's first error from the kick zero, the model's placement (ps) | none | | model | 30.0 | 30.0 | 30.0 | |
-| settled error of the settling run, snapshot flip (ps) | none | | model, schematic | -11.62, -11.76 | -18.24, -17.02 | -8.71, -9.01 | |
+| settled error of the settling run, snapshot flip (ps) | none | | model, schematic | -11.15, -11.76 | -17.07, -17.02 | -8.77, -9.01 | |
 | ring against the word at the preset (MHz) | none | larger of 1 and half a fine step | schematic, co-simulated deck | +0.73 | -1.15 | +0.16 | |
-| kick zero and snapshot flip against tsam (ps) | none | | schematic, reduced deck | -18.98, -11.76 | -16.24, -17.02 | -13.25, -9.01 | |
-| beta, kick curve at its zero; from successive changes after the step | none | | schematic | 0.136, 0.115 | 0.159, 0.057 | 0.150, 0.132 | |
+| kick zero and snapshot flip against tsam (ps) | none | | schematic, reduced deck | -19.01, -11.76 | -16.41, -17.02 | -13.27, -9.01 | |
+| beta, kick curve at its zero; from successive changes after the step | none | | schematic | 0.138, 0.115 | 0.164, 0.057 | 0.151, 0.132 | |
 | codes (band, fine, strength) | none | | | 9, 181, 3 | 2, 167, 13 | 23, 87, 1 | |
-| CPU minutes: preset, kick, transistor run, total | none | | | 2.9, 4.7, 25.0, 32.7 | 4.1, 4.5, 24.2, 33.0 | 3.0, 5.2, 24.3, 32.7 | |
-| CPU seconds a simulated ns, transistor run | none | | | 16.2 | 15.7 | 15.8 | |
+| CPU minutes: preset, kick, transistor run, total | none | | | 2.7, 4.4, 21.9, 29.1 | 3.7, 4.2, 20.0, 28.0 | 2.4, 4.2, 22.4, 29.0 | |
+| CPU seconds a simulated ns, transistor run | none | | | 14.2 | 13.0 | 14.5 | |
 
 The reference spur is the spur the transistor run measures plus, in amplitude, the spur of the
 standing skew, 20 log10(f_out beta s) with beta and the skew s from the bench's own kick curve and
@@ -109,9 +109,9 @@ snapshot flip: the run holds the fine code at the injection-only lock point, whi
 would hold the phase where the snapshot flips. The settling run starts 30 ps late of the kick
 zero that the bench's own kick table gives. Started 30 ps from the tsam-to-crossing axis, as
 before, it lay 49 ps from the zero at tt and read lock_held 1.166 ps a period in run L4 (Design
-failures, Settling run pushed away from its start at tt). The loop runs of run P2 read the same
-figures as run CI4 at every corner. The lock transient in doc/plots/lock_transient.png is drawn
-from run CI4 at tt.
+failures, Settling run pushed away from its start at tt). The lock transient in doc/plots/lock_transient.png
+is drawn from run CI4 at tt, whose transistor run is the same as run CI6's within 0.02 ps of
+lock error.
 
 The loop bench at tt outside CI, at word 14.0 (run P, commit 4e0a669) and at word 18.0 (run W18),
 read the right count and a start error of 28.7 and 29.2 ps, but made five wrong corrections at
@@ -175,7 +175,7 @@ changes reads 0.39 and 0.51 at tt and ss, because the tracker's moving code adds
 drift inside its window. The reference spur is the measured one alone, because the tracker
 holds the phase near the flip and the skew's share is part of the measurement.
 
-### Oscillator (osc bench, run CI4)
+### Oscillator (osc bench, run CI6)
 
 | Figure | Row | Limit | Source | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -185,7 +185,7 @@ holds the phase near the flip and the skew's share is part of the measurement.
 | supply sensitivity near 4 GHz (% per %) | none | | schematic | 1.34 | 1.20 | 1.56 | 1.29 | 1.13 | 1.09 | |
 | header drop near 4 GHz (mV) | none | | schematic | 30.3 | 37.7 | 27.6 | 34.8 | 33.1 | 39.6 | |
 | ring power near 4 GHz (mW) | none | | schematic | 1.93 | 1.64 | 1.25 | 1.06 | 3.02 | 2.52 | |
-| CPU minutes | none | | | 5.2 | 5.3 | 6.1 | 7.4 | 4.5 | 4.7 | |
+| CPU minutes | none | | | 4.8 | 5.2 | 5.6 | 6.6 | 4.2 | 4.4 | |
 
 Every ring started from 0 V with no latch-up. The osc deck loads ph0 with the divider's input
 stage alone (its ph0 buffer and the prescaler's first stage with its inverter), every device whose
@@ -201,7 +201,7 @@ The tuning curves at tt and 25 C (single wire load) are in doc/plots/tuning_curv
 DAC's major-carry steps read 0.7, 0.6, 1.4 and 1.6 LSB at tt and 0.6, 0.3, 0.8 and 0.7 LSB at ff
 (run D) for the 15-16, 31-32, 63-64 and 127-128 steps.
 
-### Phase select and loss of reference (run CI4)
+### Phase select and loss of reference (run CI6)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
@@ -214,7 +214,7 @@ DAC's major-carry steps read 0.7, 0.6, 1.4 and 1.6 LSB at tt and 0.6, 0.3, 0.8 a
 | code changes from the flag to the reference's return | lor_codes_held | at most 0 | same | 0 | 0 | 0 | met |
 | shortest high or low time through loss of reference and return (%) | pulse_lor | at least 45 | same | 49.43 | 49.06 | 49.35 | met |
 | codes (band, fine, strength) | none | | | 9, 181, 3 | 2, 166, 13 | 23, 87, 1 | |
-| CPU minutes (select, lor) | none | | | 4.50, 12.55 | 4.43, 11.67 | 4.83, 13.09 | |
+| CPU minutes (select, lor) | none | | | 3.41, 8.97 | 3.12, 8.28 | 3.67, 9.48 | |
 
 The select bench moves seld one kit flop delay after refb's rising edge, as the logic does, with
 its injection edges four ring periods apart. The lor bench runs four injections in lock, stops the
@@ -228,21 +228,21 @@ gating injection (tests/faults/hold_gate.patch) it read one pulse after the flag
 after the stray edge; with the hold not holding the codes (tests/faults/codes_hold.patch) it read
 one code change. Neither patch is a fault of the configuration.
 
-### Injection beta (beta bench, run CI4)
+### Injection beta (beta bench, run CI6)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
-| beta of the model fitted to the kick table, mean of 8 ps steps each way off its lock point | model_beta (project) | 0.10 to 0.16 | model | 0.1172 | 0.1330 | 0.1433 | met |
-| the same, late and early step | none | | model | 0.089, 0.146 | 0.102, 0.164 | 0.132, 0.155 | |
-| beta, slope of the kick curve at its zero | none | | schematic | 0.134 | 0.161 | 0.148 | |
-| snapshot flip against the kick zero (ps) | none | | schematic | +3.81 | +0.45 | +1.83 | |
-| CPU minutes (preset, kick, total) | none | | | 2.65, 1.69, 4.36 | 2.50, 1.62, 4.14 | 2.10, 1.80, 3.92 | |
+| beta of the model fitted to the kick table, mean of 8 ps steps each way off its lock point | model_beta (project) | 0.10 to 0.16 | model | 0.1133 | 0.1365 | 0.1431 | met |
+| the same, late and early step | none | | model | 0.081, 0.145 | 0.106, 0.167 | 0.131, 0.155 | |
+| beta, slope of the kick curve at its zero | none | | schematic | 0.136 | 0.168 | 0.149 | |
+| snapshot flip against the kick zero (ps) | none | | schematic | +3.71 | +0.33 | +1.81 | |
+| CPU minutes (preset, kick, total) | none | | | 2.32, 2.42, 4.76 | 2.16, 2.16, 4.33 | 2.45, 2.43, 4.91 | |
 
 The kick curve is steeper on its early side, so the model's step is taken both ways and averaged.
 The beta bench's kick run places its edges two ring periods apart (three after an edge aimed late
-of tsam) with the reference high for 0.2 ns, which moved the snapshot flip at ss from -0.15 to
-+0.45 ps against run CI3 (Design failures, Beta bench skew moved at ss by the shorter kick
-spacing).
+of tsam) with the reference high for 0.2 ns, which moved the skew at ss from -0.15 ps in run CI3
+to +0.45 ps in run CI4 (Design failures, Beta bench skew moved at ss by the shorter kick
+spacing). Split into two runs side by side, the table reads +0.33 ps there in run CI6.
 The beta bench replaces the kick bench in sign-off. The kick bench (`make kick-bench`) keeps the
 whole curve, code 0 and the other codes, outside sign-off.
 
@@ -261,7 +261,7 @@ Beta is the slope of the kick curve within 6 ps of its zero. Every curve pulls t
 crossing from both sides out to 30 ps. These runs are from before the preset finder and the beta
 bench, whose figures at tt, ss and ff are above.
 
-### Loop model (model bench, run CI4)
+### Loop model (model bench, run CI6)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
@@ -271,7 +271,7 @@ bench, whose figures at tt, ss and ff are above.
 | FLL bandwidth, worst of the words that give a fit (MHz) | fll_bandwidth | at most 1 | model | 0.556 | 0.517 | 0.551 | met |
 | injection bandwidth (MHz) | injection_bandwidth | at most 25 | model | 4.89 | 5.99 | 6.16 | met |
 | self-test failures, items | selftest, selftest_items | 0, at least 5 | model with co-simulated logic | 0, 5 | 0, 5 | 0, 5 | met |
-| CPU minutes | none | | | 17.6 | 17.4 | 15.9 | |
+| CPU minutes | none | | | 12.9 | 13.2 | 15.1 | |
 
 The cold starts at words 16 + 1/64 and 18.0 and the self-test run the model at a relative
 tolerance of 1e-4. The cold start at word 14.0 runs on into the supply steps, and it and the
@@ -282,7 +282,7 @@ periods) read a worst spur of -22.37 dBc at 30.5 kHz, the pattern's fundamental,
 between -44.9 and +16.2 ps; frac_spur is judged at 16 + 1/64, and this word's spur is pending
 (review_s3_model_run).
 
-### Noise budget (model bench, run CI4)
+### Noise budget (model bench, run CI6)
 
 The jitter is an estimate, as ngspice has no periodic noise analysis and its devices are silent
 in transient. Twenty 3 fC kicks on ph0 in one transient give the ring's impulse sensitivity, and
@@ -309,7 +309,7 @@ eaaf30d, beta 0.13) gives the free-running ring L(1 MHz) of -92.6 dBc/Hz and a f
 -162.2 dBc/Hz, taken with the whole analog supply's 1.76 mW. Phase noise by source at tt (run N)
 is in doc/plots/phase_noise.png.
 
-### Supply steps (model bench, run CI4)
+### Supply steps (model bench, run CI6)
 
 | Figure | Source | tt | ss | ff |
 |---|---|---|---|---|
@@ -321,27 +321,27 @@ is in doc/plots/phase_noise.png.
 The steps are abrupt (100 ps edges) and are taken in the cold start's own run at word 14.0, after
 its lock flag: first +7 mV for the relock time, then steps of 0.25 to 3.5 mV from the relocked level.
 Injection holds only about 2 MHz of frequency error, so a step of half a millivolt is already a
-loss of lock, which the logic flags and relocks from the band search. At tt the model of run CI4,
+loss of lock, which the logic flags and relocks from the band search. At tt the model of runs CI4 and CI6,
 fitted to the beta bench's kick table with its shorter spacing, loses the flag at 0.25 mV, where
 run CI3's held it: the step sits at the edge of the hold range, which the sampler's skew narrows
 (pending, review_l3_tsam_skew). From the worst code that
 the band search can leave, the fine range keeps 1.67 % of headroom at tt, about 7.3 mV of supply
 or 16 C (doc/fine_range_drift.rst). No row of the specification judges these figures.
 
-### Mismatch (mismatch bench, run CI4, tt)
+### Mismatch (mismatch bench, run CI6, tt)
 
 | Figure | Row | Limit | Source | Value | Status |
 |---|---|---|---|---|---|
 | lowest output duty cycle over 10 seeds (%) | duty_low (stretch) | at least 48 | schematic | 46.72 | missed (stretch) |
 | highest output duty cycle over 10 seeds (%) | duty_high (stretch) | at most 52 | schematic | 51.30 | met (stretch) |
 | worst shift of the ring frequency (%) | none | | schematic | -2.15 | |
-| CPU minutes | none | | | 3.76 | |
+| CPU minutes | none | | | 2.95 | |
 
 Each seed draws a 15 mV sigma threshold offset (delvtrand) for every transistor of the ring and
 the output buffer. The stretch rows gate nothing. The bench runs at tt only, at band 10 fine 33,
 which its run without mismatch confirms within 2 % of 4 GHz (pending, mismatch_preset).
 
-### Logic (logic bench, run CI4)
+### Logic (logic bench, run CI6)
 
 | Figure | Row | Limit | Value | Status |
 |---|---|---|---|---|
@@ -393,12 +393,12 @@ What the crossings found and what was mended:
   refb lead of 201 ps against the 95 ps measured. ss and c3 were checked on the earlier runs'
   waveforms (every phase right up to 264 and 257 ps) and not rerun.
 
-### Faults (run CI4)
+### Faults (run CI6)
 
 | Fault | Aimed at | Caught |
 |---|---|---|
 | watchdog margin raised from 3 to 12 | logic_bench | yes, 6 failures in the logic bench |
-| varactor bits reversed | model_beta | yes at tt, model beta 0.1652 (0.1172 without); 0.1078 at ss and 0.1425 at ff stay inside the row (pending, varactor_fault_ss) |
+| varactor bits reversed | model_beta | yes at tt, model beta 0.1687 (0.1133 without); 0.1109 at ss and 0.1432 at ff stay inside the row (pending, varactor_fault_ss) |
 | retime flops clocked on refb | gate_pulse_area | yes, 26.21 % at tt and 5.46 % at ff; 86.67 % at ss stays inside the row |
 
 ### Block benches (run E, single wire load, and run X)
@@ -412,37 +412,42 @@ What the crossings found and what was mended:
 
 ### CI
 
-Run CI4 ran the unit and RTL tests (514 and 10, passed) while the spec check started, then the
-spec check for 36 minutes on 8 cores and the faults for 7.4 more, 44 minutes of `make check` and
-44.3 minutes of `.ci/run` in all. It ended SIGNOFF OPEN: every row is met but the three flow rows,
+Run CI6 ran the unit and RTL tests (559 and 10, passed) while the spec check started, then the
+spec check for 33.4 minutes on 8 cores and the faults for 7.9 more, 41 minutes of `make check` and
+42.0 minutes of `.ci/run` in all. It ended SIGNOFF OPEN: every row is met but the three flow rows,
 which have no bench yet (pending). signoff starts the osc runs first and the loop bench's three
-corners next, so the loop at ff, the longest job, starts when the first osc run ends (4.5
-minutes in run CI4) and ends the spec check.
+corners next, so the loop at ff, the longest job, starts when the first osc run ends (4.2
+minutes in run CI6) and ends the spec check. The loop and beta benches take their kick tables in
+two runs side by side, and the model bench runs its parts after the kick run in a pool of at most
+three ngspice runs, so these benches use more than the one core that signoff counts for them for
+part of their time. That took the model bench at ff, which started 16.4 minutes in, from 23
+minutes of wall time in run CI5 to 9.1.
 
-| Bench | CPU minutes a corner (run CI4) | Sum | Plan's budget a corner |
+| Bench | CPU minutes a corner (run CI6) | Sum | Plan's budget a corner |
 |---|---|---|---|
-| loop | tt 32.7, ss 33.0, ff 32.7 | 98.3 | 32 |
-| model | tt 17.6, ss 17.4, ff 15.9 | 50.9 | 15 |
-| osc | tt 5.2 and 5.3, ss 6.1 and 7.4, ff 4.5 and 4.7 (-40 and 125 C) | 33.2 | 8 a temperature |
-| lor | tt 12.6, ss 11.7, ff 13.1 | 37.3 | 14 |
-| beta | tt 4.4, ss 4.1, ff 3.9 | 12.4 | 5 |
-| select | tt 4.5, ss 4.4, ff 4.8 | 13.8 | 5 |
-| mismatch | tt 3.8 | 3.8 | 4 |
-| logic | 0.4 | 0.4 | 1 |
-| faults | varactor bits (beta) 3.4, 3.2, 4.0; retime clock (select) 2.9, 2.7, 3.3; watchdog (logic) 0.3 | 19.9 | 45 in all |
+| loop | tt 29.1, ss 28.0, ff 29.0 | 86.1 | 32 |
+| model | tt 12.9, ss 13.2, ff 15.1 | 41.2 | 15 |
+| osc | tt 4.8 and 5.2, ss 5.6 and 6.6, ff 4.2 and 4.4 (-40 and 125 C) | 30.9 | 8 a temperature |
+| lor | tt 9.0, ss 8.3, ff 9.5 | 26.7 | 14 |
+| beta | tt 4.8, ss 4.3, ff 4.9 | 14.0 | 5 |
+| select | tt 3.4, ss 3.1, ff 3.7 | 10.2 | 5 |
+| mismatch | tt 3.0 | 3.0 | 4 |
+| logic | 0.3 | 0.3 | 1 |
+| faults | varactor bits (beta) 4.7, 4.4, 5.1; retime clock (select) 3.7, 3.5, 4.2; watchdog (logic) 0.5 | 26.0 | 45 in all |
 | unit and RTL tests | about 1.5 | 1.5 | |
-| all | | about 272 | 300 |
+| all | | about 240 | 300 |
 
-Run CI5, on the same benches with only documents changed, read every figure as run CI4 did and
-used about 271 CPU minutes, but its loop bench at ff took 35.1 CPU minutes and its faults 8.5
-minutes, so its spec check took 39 minutes and `make check` 48. The whole stays within the plan's
-300 CPU minutes, but the 45 minutes of wall time are held in one run of two, because the loop at
-ff, which ends the spec check, has no room left for the machine's variation. The loop and model
-benches stay over their own budgets (pending, bench_budgets). The loop's transistor run alone is 24 to 25 of its minutes, 22
-reference periods of the whole deck at 16 CPU seconds a simulated ns, against the plan's 12 (the
-deck's 850 BSIM-CMG devices take 88 % of the run time in their evaluation, and neither own
-inverters in place of the kit's code drivers nor the co-simulated logic changed the rate, run P
-on commit 49cc7be).
+The CPU minutes of one bench move with the machine's load by up to a fifth: the loop's transistor
+run took 13.0 to 14.5 CPU seconds a simulated ns in run CI6 and 15.7 to 18.1 in runs CI4 and CI5,
+with the same deck and step. Runs CI4 and CI5, before the split kick tables and the model bench's
+pool, used about 272 and 271 CPU minutes and 44 and 48 minutes of `make check`, with the loop at
+ff and the model at ff both ending the spec check near 39 minutes in run CI5. The model bench at
+ff stays over its own budget by 0.1 CPU minutes in run CI6 and by up to 4 in runs CI4 and CI5
+(pending, bench_budgets). The loop's transistor run is 20 to 22 of its minutes, 22 reference
+periods of the whole deck, against the plan's 12 CPU seconds a simulated ns (the deck's 850
+BSIM-CMG devices take 88 % of the run time in their evaluation, and neither own inverters in
+place of the kit's code drivers nor the co-simulated logic changed the rate, run P on commit
+49cc7be).
 
 ## Use
 
