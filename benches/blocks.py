@@ -95,6 +95,18 @@ class Preset:
     cpu: float = 0.0
 
 
+def ring_crossing_after(ring, earliest, period):
+    """First ring crossing of a timing run at or after earliest, carried on at period past the
+    run's end."""
+    ring = np.asarray(ring, dtype=float)
+    if ring.size == 0:
+        raise BenchError("the timing run shows no ring crossing")
+    later = ring[ring >= earliest]
+    if later.size:
+        return float(later[0])
+    return float(ring[-1] + np.ceil((earliest - ring[-1]) / period) * period)
+
+
 def table_strength(run, band):
     """Strength target that the logic's band-indexed table gives, read from the RTL itself."""
     bench = run / "strength_query.sv"

@@ -14,6 +14,7 @@ from benches import blocks, deck  # noqa: E402
 from benches.deck import BenchError  # noqa: E402
 from tools.edges import crossings, crossings_diff  # noqa: E402
 from tools.measure_error import MeasureError  # noqa: E402
+from tools.spur import kick_zero_and_beta  # noqa: E402
 
 F_TARGET = 4.0e9
 POINTER = 0                  # injector on the ph0/ph4 pair
@@ -213,13 +214,8 @@ def joined_kicks(runs, period):
 def zero_crossing(errors, kicks):
     """e where the kick changes sign from positive to negative, between the two points either side."""
     order = np.argsort(errors)
-    errors = np.asarray(errors, dtype=float)[order]
-    kicks = np.asarray(kicks, dtype=float)[order]
-    change = np.flatnonzero((kicks[:-1] > 0) & (kicks[1:] <= 0))
-    if change.size != 1:
-        raise MeasureError(f"the kick changes sign from positive to negative {change.size} times")
-    i = change[0]
-    return errors[i] - kicks[i] * (errors[i + 1] - errors[i]) / (kicks[i + 1] - kicks[i])
+    zero, _ = kick_zero_and_beta(np.asarray(errors, dtype=float)[order], np.asarray(kicks, dtype=float)[order])
+    return zero
 
 
 def near_zero(errors, kicks, fit):

@@ -69,13 +69,10 @@ def first_injection_edge(ring, tsam_delay, error):
     if ring.size < 11:
         raise BenchError(f"{ring.size} ring crossings in the timing run, too few to place the first injection")
     period = (ring[-1] - ring[-11]) / 10
-    crossing = ring[0]
-    for index in range(ring.size + int(T_REF / period) + 1):
-        crossing = ring[index] if index < ring.size else ring[-1] + (index - ring.size + 1) * period
-        edge = crossing + error - tsam_delay
-        if edge >= EARLIEST_EDGE + T_REF:
-            return edge
-    raise BenchError("the timing run is too short to place the first injection")
+    crossing = blocks.ring_crossing_after(ring, EARLIEST_EDGE + T_REF + tsam_delay - error, period)
+    if crossing > ring[-1] + (int(T_REF / period) + 1) * period:
+        raise BenchError("the timing run is too short to place the first injection")
+    return crossing + error - tsam_delay
 
 
 def step_toward_zero(lock_offset, zero, size=STEP):

@@ -63,21 +63,9 @@ def written_band(band):
 
 # SCHEDULE
 
-def ring_crossing_after(preset, earliest):
-    """First rising ph0 - ph4 crossing of the preset's timing run at or after earliest, carried on
-    at f_ring past the end of the run."""
-    ring = np.asarray(preset.ring, dtype=float)
-    later = ring[ring >= earliest]
-    if later.size:
-        return float(later[0])
-    if ring.size == 0:
-        raise BenchError("the preset's timing run shows no ring crossing")
-    periods = np.ceil((earliest - ring[-1]) * preset.f_ring)
-    return float(ring[-1] + periods / preset.f_ring)
-
-
 def schedule(preset):
-    first = ring_crossing_after(preset, EARLIEST_INJECTION + preset.tsam_delay) - preset.tsam_delay
+    first = blocks.ring_crossing_after(preset.ring, EARLIEST_INJECTION + preset.tsam_delay,
+                                       1 / preset.f_ring) - preset.tsam_delay
     injections = [first + k * T_REF for k in range(INJECTIONS)]
     last = injections[-1]
     stray = last + STRAY_AFTER * T_REF

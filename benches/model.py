@@ -22,7 +22,6 @@ import numpy as np  # noqa: E402
 from benches import beta as beta_bench, blocks, deck, kick, noise  # noqa: E402
 from benches.deck import BenchError, F_REF, T_REF  # noqa: E402
 from model import loop_model  # noqa: E402
-from tools.edges import crossings  # noqa: E402
 from tools.measure_error import MeasureError  # noqa: E402
 from tools.waveform import read_wrdata  # noqa: E402
 
@@ -311,23 +310,10 @@ def supply_from_cold_start(run_dir, params, word):
     kept = wave["time"] <= cold_stop
     wave = {name: values[kept] for name, values in wave.items()}
     t = wave["time"]
-    locked = crossings(t, wave["v(flag_lock)"], vdd / 2, "rise", hysteresis=0.0)
     if t[-1] < cold_stop * (1 - 1e-6) and wave["v(flag_lock)"][-1] <= vdd / 2:
         raise loop_model.ModelError(f"cold start: analysis stopped at {t[-1]:.4e} s of {cold_stop:.4e} s "
                                     "without a lock flag")
-    edges = np.asarray(rises)
-    edges = edges[edges < t[-1]]
-    start = {
-        "lock_time_s": float(locked[0] - loop_model.RESET_UNTIL) if locked.size else None,
-        "band": int(round(wave["band_code"][-1])),
-        "fine": int(round(wave["fine_code"][-1])),
-        "flags": {flag: bool(wave[f"v(flag_{flag})"][-1] > vdd / 2) for flag in flag_names},
-        "edges": edges,
-        "band_codes": np.rint(np.interp(edges, t, wave["band_code"])).astype(int),
-        "fine_codes": np.rint(np.interp(edges, t, wave["fine_code"])).astype(int),
-        "injecting": np.interp(edges, t, wave["v(inj_en)"]) > vdd / 2,
-        "cpu_s": cpu, "time": t, "wave": wave,
-    }
+    start = loop_model.cold_start_record(wave, rises, vdd, flag_names, cpu)
     if start["lock_time_s"] is None:
         return start, None
     try:

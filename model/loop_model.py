@@ -680,11 +680,18 @@ def cold_start_run(run_dir, params, word, duration_s, stop_at_lock=True):
         run_dir, params, word, duration_s, False, vectors,
         f"v(flag_lock) > {vdd / 2:.4f}" if stop_at_lock else None, "cold", reltol=EVENT_RELTOL)
     t = wave["time"]
-    locked = crossings(t, wave["v(flag_lock)"], vdd / 2, "rise", hysteresis=0.0)
     if t[-1] < t_stop * (1 - 1e-6) and not (stop_at_lock and wave["v(flag_lock)"][-1] > vdd / 2):
         raise ModelError(f"cold start: analysis stopped at {t[-1]:.4e} s of {t_stop:.4e} s without a lock flag")
+    return cold_start_record(wave, rises, vdd, flag_names, cpu)
+
+
+def cold_start_record(wave, rises, vdd, flag_names, cpu):
+    """Lock time, final codes and flags of a cold start's waveforms, and its codes once a period."""
+    t = wave["time"]
+    locked = crossings(t, wave["v(flag_lock)"], vdd / 2, "rise", hysteresis=0.0)
 
     # codes once a period, at the rising reference edge, half a period from any change
+    rises = np.asarray(rises)
     rises = rises[rises < t[-1]]
     return {
         "lock_time_s": float(locked[0] - RESET_UNTIL) if locked.size else None,
