@@ -358,9 +358,9 @@ V2, V3, V5, V8 and V9 are circuit and logic repairs that come after the sign-off
        runs. The varactor fault moves to a short beta bench, osc takes the divider's input stage
        only, and every bench keeps a CPU budget, 300 CPU minutes for the whole of CI.
      - CPU minutes of every bench printed by the bench and summed in the README; CI's wall time.
-     - built; run CI6 used about 240 CPU minutes and 41 minutes of make check (runs CI4 and
-       CI5: 272 and 271, 44 and 48), with the model bench at ff 0.1 CPU minutes over its own
-       budget (pending)
+     - built; runs CI6 and CI7 used about 240 and 265 CPU minutes and 41 and 43 minutes of
+       make check (runs CI4 and CI5: 272 and 271, 44 and 48), with the model bench and at
+       times the beta bench over their own budgets (pending)
    * - V2
      - high
      - The sampler decides 7.5 ps (tt, -40 C) to -1.7 ps (ss, 125 C) from the kick zero, so the

@@ -37,6 +37,7 @@ The runs that made the figures:
 | Run | What it is |
 |---|---|
 | CI6 | `.ci/run` on a clean clone of commit 87be9a9 with an empty HOME, started 23:16 on 8 cores |
+| CI7 | `.ci/run` on a clean clone of commit fd8d1ec (clean-ups after run CI6) with an empty HOME, started 00:24 on 8 cores |
 | CI4 | `.ci/run` on a clean clone of commit eb949fc with an empty HOME, started 18:40 on 8 cores, kept where a figure is compared with it |
 | CI5 | `.ci/run` on a clean clone of commit 8946651 (documents changed after run CI4), started 19:28 on 8 cores, kept for its wall time |
 | W18 | `python3 benches/loop.py --word 18` at tt on commit 49cc7be, outside CI |
@@ -437,12 +438,16 @@ minutes of wall time in run CI5 to 9.1.
 | unit and RTL tests | about 1.5 | 1.5 | |
 | all | | about 240 | 300 |
 
-The CPU minutes of one bench move with the machine's load by up to a fifth: the loop's transistor
-run took 13.0 to 14.5 CPU seconds a simulated ns in run CI6 and 15.7 to 18.1 in runs CI4 and CI5,
-with the same deck and step. Runs CI4 and CI5, before the split kick tables and the model bench's
+Run CI7 read every one of the 368 figures as run CI6 did. Under a heavier load its spec check
+took 36.2 minutes and its faults 6.8, 43 minutes of `make check` and 43.7 of `.ci/run`, and it used
+about 265 CPU minutes (loop 31.0 to 31.4 a corner, model 15.3 to 16.4, beta 4.8 to 5.2, lor 10.4
+to 11.8). The CPU minutes of one bench move with the machine's load by up to a fifth: the loop's
+transistor run took 13.0 to 14.5 CPU seconds a simulated ns in run CI6, 14.5 to 15.0 in run CI7
+and 15.7 to 18.1 in runs CI4 and CI5, with the same deck and step. Runs CI4 and CI5, before the split kick tables and the model bench's
 pool, used about 272 and 271 CPU minutes and 44 and 48 minutes of `make check`, with the loop at
-ff and the model at ff both ending the spec check near 39 minutes in run CI5. The model bench at
-ff stays over its own budget by 0.1 CPU minutes in run CI6 and by up to 4 in runs CI4 and CI5
+ff and the model at ff both ending the spec check near 39 minutes in run CI5. The model bench stays
+over its own budget at ff in run CI6 (15.1 CPU minutes), at every corner in run CI7 (15.3 to 16.4)
+and by up to 4 in runs CI4 and CI5, and the beta bench at tt and ff in run CI7 (5.1 and 5.2)
 (pending, bench_budgets). The loop's transistor run is 20 to 22 of its minutes, 22 reference
 periods of the whole deck, against the plan's 12 CPU seconds a simulated ns (the deck's 850
 BSIM-CMG devices take 88 % of the run time in their evaluation, and neither own inverters in
