@@ -298,25 +298,32 @@ def control(wr_path, vectors, t_stop, t_step_max):
 
 # RUNNING
 
-def ngspice(deck_path, log_path, t_stop, wr_path):
-    """Runs a deck to its end and returns its waveforms and the CPU seconds it took."""
+def batch(deck_path, log_path, failures):
+    """Runs ngspice in batch mode on a deck and returns its log and the CPU seconds it took; an
+    exit code or a log line that matches one of the failure patterns raises."""
     # the run's own usage, so that runs in parallel threads of one bench are not counted twice
     with open(log_path, "w") as log_file:
         process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
                                    stdout=log_file, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     log = log_path.read_text(errors="replace")
-    if process.returncode != 0:
-        raise BenchError(f"ngspice exited {process.returncode}, see {log_path}")
-    # d_cosim keeps running with dead outputs when the logic image fails to load
-    for pattern in (r"\berror\b", r"aborted", r"timestep too small", r"doAnalyses: .*failed",
-                    r"unable to open", r"mismatched XSPICE"):
+    if returncode != 0:
+        raise BenchError(f"ngspice exited {returncode}, see {log_path}")
+    for pattern in failures:
         match = re.search(pattern, log, re.IGNORECASE)
         if match:
             line = log[log.rfind("\n", 0, match.start()) + 1:log.find("\n", match.end())]
             raise BenchError(f"ngspice reported '{line.strip()}', see {log_path}")
+    return log, cpu
+
+
+def ngspice(deck_path, log_path, t_stop, wr_path):
+    """Runs a deck to its end and returns its waveforms and the CPU seconds it took."""
+    # d_cosim keeps running with dead outputs when the logic image fails to load
+    _, cpu = batch(deck_path, log_path, (r"\berror\b", r"aborted", r"timestep too small", r"doAnalyses: .*failed",
+                                         r"unable to open", r"mismatched XSPICE"))
     wave = read_wrdata(wr_path)
     if wave["time"][-1] < t_stop * (1 - 1e-6):
         raise BenchError(f"{deck_path.name}: analysis stopped at {wave['time'][-1]:.4e} s of {t_stop:.4e} s")

@@ -187,21 +187,12 @@ def supply_plan(lock_time):
     return relock_at, small_from, plan
 
 
-def sequencer_timing(params, duration_s, record=100e-12):
-    """Reference edges, tsam edges and stop time of a run from reset, as the model's cold starts take them."""
-    count = int(math.ceil(duration_s / T_REF))
-    rises = [loop_model.FIRST_EDGE + index * T_REF for index in range(count)]
-    tsams = [rise + params.tsam_delay_s for rise in rises]
-    return rises, tsams, math.ceil((tsams[-1] + 0.5e-9) / record) * record
-
-
 def supply_control(vdd, cold_stop, t_stop, cold_vectors, supply_vectors):
     """Control block that stops at the lock flag, writes the cold start's record, sets the supply
     steps from the flag's crossing as supply_plan does and runs on to the stop among the smaller
     sizes."""
     half = f"{vdd / 2:.4f}"
-    codes = [f"let fine_code = ({' + '.join(f'{2 ** i}*v(fine{i})' for i in range(8))}) / {vdd:.6g}",
-             f"let band_code = ({' + '.join(f'{2 ** i}*v(band{i})' for i in range(5))}) / {vdd:.6g}"]
+    codes = loop_model.code_lets(vdd)
     saved = sorted({vector for vector in cold_vectors + supply_vectors if vector.startswith("v(")}
                    | {f"v(fine{i})" for i in range(8)} | {f"v(sel{k})" for k in range(8)}
                    | {f"v(band{i})" for i in range(5)})
@@ -280,9 +271,9 @@ def supply_from_cold_start(run_dir, params, word):
         raise loop_model.ModelError("a cold start needs the band tuning (band_period_s)")
     run_dir = loop_model.prepare(run_dir)
     vdd = params.vdd
-    _, _, cold_stop = sequencer_timing(params, LOCK_RUN)
+    _, _, cold_stop = loop_model.sequencer_timing(params, LOCK_RUN)
     _, _, latest = supply_plan(cold_stop - loop_model.RESET_UNTIL)
-    rises, tsams, t_stop = sequencer_timing(params, latest[-1][0] + SUPPLY_HOLD)
+    rises, tsams, t_stop = loop_model.sequencer_timing(params, latest[-1][0] + SUPPLY_HOLD)
 
     flag_names = ["lock", "lol", "cal_fail"]
     cold_vectors = ["v(inj_en)", "fine_code", "band_code"] + [f"v(flag_{flag})" for flag in flag_names]
@@ -327,7 +318,7 @@ def supply_record(path, params, lock_time):
     time of a run of the steps alone."""
     vdd = params.vdd
     _, small_from, plan = supply_plan(lock_time)
-    _, _, t_stop = sequencer_timing(params, plan[-1][0] + SUPPLY_HOLD)
+    _, _, t_stop = loop_model.sequencer_timing(params, plan[-1][0] + SUPPLY_HOLD)
     wave = read_wrdata(path, ["v(flag_lock)", "v(vsense)", "v(supply_arm)"])
     names = ["time", "v(flag_lock)", "v(vsense)", "v(supply_arm)"]
     kept = wave["time"] < t_stop

@@ -8,7 +8,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[0] = str(ROOT)
 
 import argparse  # noqa: E402
-import os  # noqa: E402
 import re  # noqa: E402
 import subprocess  # noqa: E402
 from concurrent.futures import Future  # noqa: E402
@@ -153,23 +152,8 @@ def kick_figures(wave, vectors, kicks, bias_from, step, period):
 
 def run_noise_deck(path):
     """Runs a .noise deck and returns its per-generator table, its printed lines and CPU seconds."""
-    log_path = path.with_suffix(".log")
-    # the run's own usage, so that runs in parallel threads are not counted twice
-    with open(log_path, "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=log_file,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    log = log_path.read_text(errors="replace")
-    if returncode != 0:
-        raise BenchError(f"ngspice exited {returncode}, see {log_path}")
-    for pattern in (r"\berror\b", r"aborted", r"no such plot", r"not found", r"solution failed",
-                    r"could not be simulated"):
-        match = re.search(pattern, log, re.IGNORECASE)
-        if match:
-            line = log[log.rfind("\n", 0, match.start()) + 1:log.find("\n", match.end())]
-            raise BenchError(f"ngspice reported '{line.strip()}', see {log_path}")
+    log, cpu = deck.batch(path, path.with_suffix(".log"), (r"\berror\b", r"aborted", r"no such plot", r"not found",
+                                                           r"solution failed", r"could not be simulated"))
     table = pn.read_noise_table(path.with_suffix(".txt"))
     return table, log, cpu
 

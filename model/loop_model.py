@@ -473,15 +473,20 @@ def ring_instance():
     return "* RING\nnring " + " ".join(ports) + " ring\n"
 
 
+def code_lets(vdd):
+    """Control lines that read the fine and band codes from their bit lines as numbers."""
+    fine = " + ".join(f"{2 ** i}*v(fine{i})" for i in range(8))
+    band = " + ".join(f"{2 ** i}*v(band{i})" for i in range(5))
+    return [f"let fine_code = ({fine}) / {vdd:.6g}", f"let band_code = ({band}) / {vdd:.6g}"]
+
+
 def control(wr_name, vectors, t_stop, record=T_RECORD, vdd=0.7, stop_when=None):
     # The written record is resampled on a uniform grid, because the solver's own points
     # are far too many for a long run, and the codes are written as numbers. A run that
     # stops on a condition keeps its own points, because the resampled grid would run on
     # to t_stop past the stop.
-    fine = " + ".join(f"{2 ** i}*v(fine{i})" for i in range(8))
     pointer = " + ".join(f"{k}*v(sel{k})" for k in range(1, 8))
     selected = " + ".join(f"v(sel{k})" for k in range(8))
-    band = " + ".join(f"{2 ** i}*v(band{i})" for i in range(5))
     # only what is written is kept, which holds the memory of a long run down
     saved = ([vector for vector in vectors if vector.startswith("v(")] + [f"v(fine{i})" for i in range(8)]
              + [f"v(sel{k})" for k in range(8)] + [f"v(band{i})" for i in range(5)])
@@ -494,10 +499,9 @@ def control(wr_name, vectors, t_stop, record=T_RECORD, vdd=0.7, stop_when=None):
         f"stop when {stop_when}" if stop_when else "",
         f"tran {record:.3e} {t_stop:.9e} 0 {T_STEP_MAX:.3e} uic",
         "" if stop_when else "linearize",
-        f"let fine_code = ({fine}) / {vdd:.6g}",
+        *code_lets(vdd),
         f"let pointer_code = ({pointer}) / {vdd:.6g}",
         f"let sel_count = ({selected}) / {vdd:.6g}",
-        f"let band_code = ({band}) / {vdd:.6g}",
         f"wrdata {wr_name} " + " ".join(vectors),
         "quit",
         ".endc",
@@ -630,6 +634,17 @@ def supply_source(vdd, steps, t_stop, arm_at=None):
     return text
 
 
+SEQUENCER_RECORD = 100e-12
+
+
+def sequencer_timing(params, duration_s, record=SEQUENCER_RECORD):
+    """Reference edges, tsam edges and stop time of a run from reset for duration_s."""
+    count = int(math.ceil(duration_s / T_REF))
+    rises = [FIRST_EDGE + index * T_REF for index in range(count)]
+    tsams = [rise + params.tsam_delay_s for rise in rises]
+    return rises, tsams, math.ceil((tsams[-1] + 0.5e-9) / record) * record
+
+
 def _sequencer_run(run_dir, params, word, duration_s, selftest, vectors, stop_when, name, supply=(), arm_at=None,
                    reltol=RELTOL):
     if not isinstance(params, Params):
@@ -639,11 +654,7 @@ def _sequencer_run(run_dir, params, word, duration_s, selftest, vectors, stop_wh
         raise ModelError("a cold start needs the band tuning (band_period_s)")
     run_dir = prepare(run_dir)
     vdd = params.vdd
-    record = 100e-12
-    count = int(math.ceil(duration_s / T_REF))
-    rises = [FIRST_EDGE + index * T_REF for index in range(count)]
-    tsams = [rise + params.tsam_delay_s for rise in rises]
-    t_stop = math.ceil((tsams[-1] + 0.5e-9) / record) * record
+    rises, tsams, t_stop = sequencer_timing(params, duration_s)
 
     plusargs = {"fcw": int(round(word * 2 ** FRACTION_BITS)), "manual": 0, "selftest": 1 if selftest else 0}
     text = "\n".join([f"* ricochet-edge loop model, {name} at word {word}", f".option method=trap reltol={reltol:g}",
@@ -654,7 +665,7 @@ def _sequencer_run(run_dir, params, word, duration_s, selftest, vectors, stop_wh
     text += supply_source(vdd, supply, t_stop, arm_at)
     text += ring_instance()
     text += model_card(params, 0.0, strength_scaled=True)
-    text += control(f"{name}.txt", vectors, t_stop, record, vdd, stop_when=stop_when)
+    text += control(f"{name}.txt", vectors, t_stop, SEQUENCER_RECORD, vdd, stop_when=stop_when)
     deck_path = run_dir / f"{name}.sp"
     deck_path.write_text(text)
     # the finish is checked by the caller, because a run that stops on a flag ends early

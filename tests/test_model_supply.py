@@ -46,7 +46,7 @@ def test_plan_from_the_lock_flag():
 
 
 def test_sequencer_timing_matches_a_cold_start():
-    rises, tsams, t_stop = model.sequencer_timing(PARAMS, 1.0e-6)
+    rises, tsams, t_stop = loop_model.sequencer_timing(PARAMS, 1.0e-6)
     assert len(rises) == 250 and rises[0] == loop_model.FIRST_EDGE
     assert tsams[-1] - rises[-1] == pytest.approx(60e-12, abs=0, rel=1e-9)
     assert t_stop == pytest.approx(1.0e-9 + 249 * 4e-9 + 60e-12 + 0.5e-9 + 40e-12, abs=0, rel=1e-9)
