@@ -273,56 +273,56 @@ Cw_strb1 strb1 vss {0.15f*cfac*wire}
 Cw_strb2 strb2 vss {0.15f*cfac*wire}
 Cw_strb3 strb3 vss {0.15f*cfac*wire}
 Cw_refn refn vss {0.15f*cfac*wire}
-Cw_a1 a1 vss {0.15f*cfac*wire}
-Cw_b1 b1 vss {0.15f*cfac*wire}
-Cw_a2 a2 vss {0.15f*cfac*wire}
-Cw_b2 b2 vss {0.15f*cfac*wire}
-Cw_a3 a3 vss {0.15f*cfac*wire}
-Cw_b3 b3 vss {0.15f*cfac*wire}
-Cw_a4 a4 vss {0.15f*cfac*wire}
-Cw_b4 b4 vss {0.15f*cfac*wire}
-Cw_da da vss {0.15f*cfac*wire}
-Cw_db db vss {0.15f*cfac*wire}
-Cw_a1_0 a1_0 vss {0.15f*cfac*wire}
-Cw_a1_1 a1_1 vss {0.15f*cfac*wire}
-Cw_a1_2 a1_2 vss {0.15f*cfac*wire}
-Cw_a1_3 a1_3 vss {0.15f*cfac*wire}
-Cw_a1_4 a1_4 vss {0.15f*cfac*wire}
-Cw_b1_0 b1_0 vss {0.15f*cfac*wire}
-Cw_b1_1 b1_1 vss {0.15f*cfac*wire}
-Cw_b1_2 b1_2 vss {0.15f*cfac*wire}
-Cw_b1_3 b1_3 vss {0.15f*cfac*wire}
-Cw_b1_4 b1_4 vss {0.15f*cfac*wire}
-Cw_a2_0 a2_0 vss {0.15f*cfac*wire}
-Cw_a2_1 a2_1 vss {0.15f*cfac*wire}
-Cw_a2_2 a2_2 vss {0.15f*cfac*wire}
-Cw_a2_3 a2_3 vss {0.15f*cfac*wire}
-Cw_a2_4 a2_4 vss {0.15f*cfac*wire}
-Cw_b2_0 b2_0 vss {0.15f*cfac*wire}
-Cw_b2_1 b2_1 vss {0.15f*cfac*wire}
-Cw_b2_2 b2_2 vss {0.15f*cfac*wire}
-Cw_b2_3 b2_3 vss {0.15f*cfac*wire}
-Cw_b2_4 b2_4 vss {0.15f*cfac*wire}
-Cw_a3_0 a3_0 vss {0.15f*cfac*wire}
-Cw_a3_1 a3_1 vss {0.15f*cfac*wire}
-Cw_a3_2 a3_2 vss {0.15f*cfac*wire}
-Cw_a3_3 a3_3 vss {0.15f*cfac*wire}
-Cw_a3_4 a3_4 vss {0.15f*cfac*wire}
-Cw_b3_0 b3_0 vss {0.15f*cfac*wire}
-Cw_b3_1 b3_1 vss {0.15f*cfac*wire}
-Cw_b3_2 b3_2 vss {0.15f*cfac*wire}
-Cw_b3_3 b3_3 vss {0.15f*cfac*wire}
-Cw_b3_4 b3_4 vss {0.15f*cfac*wire}
-Cw_a4_0 a4_0 vss {0.15f*cfac*wire}
-Cw_a4_1 a4_1 vss {0.15f*cfac*wire}
-Cw_a4_2 a4_2 vss {0.15f*cfac*wire}
-Cw_a4_3 a4_3 vss {0.15f*cfac*wire}
-Cw_a4_4 a4_4 vss {0.15f*cfac*wire}
-Cw_b4_0 b4_0 vss {0.15f*cfac*wire}
-Cw_b4_1 b4_1 vss {0.15f*cfac*wire}
-Cw_b4_2 b4_2 vss {0.15f*cfac*wire}
-Cw_b4_3 b4_3 vss {0.15f*cfac*wire}
-Cw_b4_4 b4_4 vss {0.15f*cfac*wire}
+Cw_a1 a1 vss {0.15f*cfac*wire_ring}
+Cw_b1 b1 vss {0.15f*cfac*wire_ring}
+Cw_a2 a2 vss {0.15f*cfac*wire_ring}
+Cw_b2 b2 vss {0.15f*cfac*wire_ring}
+Cw_a3 a3 vss {0.15f*cfac*wire_ring}
+Cw_b3 b3 vss {0.15f*cfac*wire_ring}
+Cw_a4 a4 vss {0.15f*cfac*wire_ring}
+Cw_b4 b4 vss {0.15f*cfac*wire_ring}
+Cw_da da vss {0.15f*cfac*wire_ring}
+Cw_db db vss {0.15f*cfac*wire_ring}
+Cw_a1_0 a1_0 vss {0.15f*cfac*wire_ring}
+Cw_a1_1 a1_1 vss {0.15f*cfac*wire_ring}
+Cw_a1_2 a1_2 vss {0.15f*cfac*wire_ring}
+Cw_a1_3 a1_3 vss {0.15f*cfac*wire_ring}
+Cw_a1_4 a1_4 vss {0.15f*cfac*wire_ring}
+Cw_b1_0 b1_0 vss {0.15f*cfac*wire_ring}
+Cw_b1_1 b1_1 vss {0.15f*cfac*wire_ring}
+Cw_b1_2 b1_2 vss {0.15f*cfac*wire_ring}
+Cw_b1_3 b1_3 vss {0.15f*cfac*wire_ring}
+Cw_b1_4 b1_4 vss {0.15f*cfac*wire_ring}
+Cw_a2_0 a2_0 vss {0.15f*cfac*wire_ring}
+Cw_a2_1 a2_1 vss {0.15f*cfac*wire_ring}
+Cw_a2_2 a2_2 vss {0.15f*cfac*wire_ring}
+Cw_a2_3 a2_3 vss {0.15f*cfac*wire_ring}
+Cw_a2_4 a2_4 vss {0.15f*cfac*wire_ring}
+Cw_b2_0 b2_0 vss {0.15f*cfac*wire_ring}
+Cw_b2_1 b2_1 vss {0.15f*cfac*wire_ring}
+Cw_b2_2 b2_2 vss {0.15f*cfac*wire_ring}
+Cw_b2_3 b2_3 vss {0.15f*cfac*wire_ring}
+Cw_b2_4 b2_4 vss {0.15f*cfac*wire_ring}
+Cw_a3_0 a3_0 vss {0.15f*cfac*wire_ring}
+Cw_a3_1 a3_1 vss {0.15f*cfac*wire_ring}
+Cw_a3_2 a3_2 vss {0.15f*cfac*wire_ring}
+Cw_a3_3 a3_3 vss {0.15f*cfac*wire_ring}
+Cw_a3_4 a3_4 vss {0.15f*cfac*wire_ring}
+Cw_b3_0 b3_0 vss {0.15f*cfac*wire_ring}
+Cw_b3_1 b3_1 vss {0.15f*cfac*wire_ring}
+Cw_b3_2 b3_2 vss {0.15f*cfac*wire_ring}
+Cw_b3_3 b3_3 vss {0.15f*cfac*wire_ring}
+Cw_b3_4 b3_4 vss {0.15f*cfac*wire_ring}
+Cw_a4_0 a4_0 vss {0.15f*cfac*wire_ring}
+Cw_a4_1 a4_1 vss {0.15f*cfac*wire_ring}
+Cw_a4_2 a4_2 vss {0.15f*cfac*wire_ring}
+Cw_a4_3 a4_3 vss {0.15f*cfac*wire_ring}
+Cw_a4_4 a4_4 vss {0.15f*cfac*wire_ring}
+Cw_b4_0 b4_0 vss {0.15f*cfac*wire_ring}
+Cw_b4_1 b4_1 vss {0.15f*cfac*wire_ring}
+Cw_b4_2 b4_2 vss {0.15f*cfac*wire_ring}
+Cw_b4_3 b4_3 vss {0.15f*cfac*wire_ring}
+Cw_b4_4 b4_4 vss {0.15f*cfac*wire_ring}
 Cw_fire fire vss {0.15f*cfac*wire}
 Cw_fs1 fs1 vss {0.15f*cfac*wire}
 Cw_fs2 fs2 vss {0.15f*cfac*wire}
@@ -336,6 +336,6 @@ Cw_v1 v1 vss {0.15f*cfac*wire}
 Cw_v2 v2 vss {0.15f*cfac*wire}
 Cw_v3 v3 vss {0.15f*cfac*wire}
 Cw_tsam_b tsam_b vss {0.15f*cfac*wire}
-Cw_pulse pulse vss {1f*cfac*wire}
+Cw_pulse pulse vss {1f*cfac*wire_gating}
 Cw_tsam tsam vss {1f*cfac*wire}
 .ends injgen

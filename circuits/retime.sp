@@ -23,8 +23,8 @@ Cw_seldn0 seldn0 vss {0.15f*cfac*wire}
 Cw_pre0 pre0 vss {0.15f*cfac*wire}
 Cw_stack0a stack0a vss {0.15f*cfac*wire}
 Cw_stack0b stack0b vss {0.15f*cfac*wire}
-Cw_selb0 selb0 vss {0.15f*cfac*wire}
-Cw_sel0 sel0 vss {0.15f*cfac*wire}
+Cw_selb0 selb0 vss {0.15f*cfac*wire_gating}
+Cw_sel0 sel0 vss {0.15f*cfac*wire_gating}
 
 * BIT 1
 Ninp1 seldn1 seld1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ninp0
@@ -44,8 +44,8 @@ Cw_seldn1 seldn1 vss {0.15f*cfac*wire}
 Cw_pre1 pre1 vss {0.15f*cfac*wire}
 Cw_stack1a stack1a vss {0.15f*cfac*wire}
 Cw_stack1b stack1b vss {0.15f*cfac*wire}
-Cw_selb1 selb1 vss {0.15f*cfac*wire}
-Cw_sel1 sel1 vss {0.15f*cfac*wire}
+Cw_selb1 selb1 vss {0.15f*cfac*wire_gating}
+Cw_sel1 sel1 vss {0.15f*cfac*wire_gating}
 
 * BIT 2
 Ninp2 seldn2 seld2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ninp0
@@ -65,8 +65,8 @@ Cw_seldn2 seldn2 vss {0.15f*cfac*wire}
 Cw_pre2 pre2 vss {0.15f*cfac*wire}
 Cw_stack2a stack2a vss {0.15f*cfac*wire}
 Cw_stack2b stack2b vss {0.15f*cfac*wire}
-Cw_selb2 selb2 vss {0.15f*cfac*wire}
-Cw_sel2 sel2 vss {0.15f*cfac*wire}
+Cw_selb2 selb2 vss {0.15f*cfac*wire_gating}
+Cw_sel2 sel2 vss {0.15f*cfac*wire_gating}
 
 * BIT 3
 Ninp3 seldn3 seld3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ninp0
@@ -86,8 +86,8 @@ Cw_seldn3 seldn3 vss {0.15f*cfac*wire}
 Cw_pre3 pre3 vss {0.15f*cfac*wire}
 Cw_stack3a stack3a vss {0.15f*cfac*wire}
 Cw_stack3b stack3b vss {0.15f*cfac*wire}
-Cw_selb3 selb3 vss {0.15f*cfac*wire}
-Cw_sel3 sel3 vss {0.15f*cfac*wire}
+Cw_selb3 selb3 vss {0.15f*cfac*wire_gating}
+Cw_sel3 sel3 vss {0.15f*cfac*wire_gating}
 
 * BIT 4
 Ninp4 seldn4 seld4 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ninp0
@@ -107,8 +107,8 @@ Cw_seldn4 seldn4 vss {0.15f*cfac*wire}
 Cw_pre4 pre4 vss {0.15f*cfac*wire}
 Cw_stack4a stack4a vss {0.15f*cfac*wire}
 Cw_stack4b stack4b vss {0.15f*cfac*wire}
-Cw_selb4 selb4 vss {0.15f*cfac*wire}
-Cw_sel4 sel4 vss {0.15f*cfac*wire}
+Cw_selb4 selb4 vss {0.15f*cfac*wire_gating}
+Cw_sel4 sel4 vss {0.15f*cfac*wire_gating}
 
 * BIT 5
 Ninp5 seldn5 seld5 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ninp0
@@ -128,8 +128,8 @@ Cw_seldn5 seldn5 vss {0.15f*cfac*wire}
 Cw_pre5 pre5 vss {0.15f*cfac*wire}
 Cw_stack5a stack5a vss {0.15f*cfac*wire}
 Cw_stack5b stack5b vss {0.15f*cfac*wire}
-Cw_selb5 selb5 vss {0.15f*cfac*wire}
-Cw_sel5 sel5 vss {0.15f*cfac*wire}
+Cw_selb5 selb5 vss {0.15f*cfac*wire_gating}
+Cw_sel5 sel5 vss {0.15f*cfac*wire_gating}
 
 * BIT 6
 Ninp6 seldn6 seld6 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ninp0
@@ -149,8 +149,8 @@ Cw_seldn6 seldn6 vss {0.15f*cfac*wire}
 Cw_pre6 pre6 vss {0.15f*cfac*wire}
 Cw_stack6a stack6a vss {0.15f*cfac*wire}
 Cw_stack6b stack6b vss {0.15f*cfac*wire}
-Cw_selb6 selb6 vss {0.15f*cfac*wire}
-Cw_sel6 sel6 vss {0.15f*cfac*wire}
+Cw_selb6 selb6 vss {0.15f*cfac*wire_gating}
+Cw_sel6 sel6 vss {0.15f*cfac*wire_gating}
 
 * BIT 7
 Ninp7 seldn7 seld7 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ninp0
@@ -170,6 +170,6 @@ Cw_seldn7 seldn7 vss {0.15f*cfac*wire}
 Cw_pre7 pre7 vss {0.15f*cfac*wire}
 Cw_stack7a stack7a vss {0.15f*cfac*wire}
 Cw_stack7b stack7b vss {0.15f*cfac*wire}
-Cw_selb7 selb7 vss {0.15f*cfac*wire}
-Cw_sel7 sel7 vss {0.15f*cfac*wire}
+Cw_selb7 selb7 vss {0.15f*cfac*wire_gating}
+Cw_sel7 sel7 vss {0.15f*cfac*wire_gating}
 .ends

@@ -42,19 +42,19 @@ xdrv_seld7 vss vddd seld_b7 seld7 INVx1_ASAP7_75t_R
 xdrv_rst vss vddd rst_b rst INVx1_ASAP7_75t_R
 
 * DRIVER WIRE LOADS
-cw_band0 band0 vss {0.15f*cfac*wire}
-cw_band1 band1 vss {0.15f*cfac*wire}
-cw_band2 band2 vss {0.15f*cfac*wire}
-cw_band3 band3 vss {0.15f*cfac*wire}
-cw_band4 band4 vss {0.15f*cfac*wire}
-cw_fine0 fine0 vss {0.15f*cfac*wire}
-cw_fine1 fine1 vss {0.15f*cfac*wire}
-cw_fine2 fine2 vss {0.15f*cfac*wire}
-cw_fine3 fine3 vss {0.15f*cfac*wire}
-cw_fine4 fine4 vss {0.15f*cfac*wire}
-cw_fine5 fine5 vss {0.15f*cfac*wire}
-cw_fine6 fine6 vss {0.15f*cfac*wire}
-cw_fine7 fine7 vss {0.15f*cfac*wire}
+cw_band0 band0 vss {0.15f*cfac*wire_ring}
+cw_band1 band1 vss {0.15f*cfac*wire_ring}
+cw_band2 band2 vss {0.15f*cfac*wire_ring}
+cw_band3 band3 vss {0.15f*cfac*wire_ring}
+cw_band4 band4 vss {0.15f*cfac*wire_ring}
+cw_fine0 fine0 vss {0.15f*cfac*wire_ring}
+cw_fine1 fine1 vss {0.15f*cfac*wire_ring}
+cw_fine2 fine2 vss {0.15f*cfac*wire_ring}
+cw_fine3 fine3 vss {0.15f*cfac*wire_ring}
+cw_fine4 fine4 vss {0.15f*cfac*wire_ring}
+cw_fine5 fine5 vss {0.15f*cfac*wire_ring}
+cw_fine6 fine6 vss {0.15f*cfac*wire_ring}
+cw_fine7 fine7 vss {0.15f*cfac*wire_ring}
 cw_str0 str0 vss {0.15f*cfac*wire}
 cw_str1 str1 vss {0.15f*cfac*wire}
 cw_str2 str2 vss {0.15f*cfac*wire}
