@@ -15,7 +15,7 @@ PYTHON := $(abspath $(VENV))/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 SIGNOFF ?= signoff
 
-.PHONY: all check test test-py loop-tt loop-full model-pattern plots ring-bench kick-bench preset-bench mismatch-bench logic-bench divider-bench sampler-bench clean
+.PHONY: all check test test-py loop-tt loop-full model-pattern plots ring-bench kick-bench preset-bench mismatch-bench logic-bench synth divider-bench sampler-bench clean
 
 all: $(PYDEPS) rtl loop-tt plots
 
@@ -82,6 +82,10 @@ mismatch-bench: $(PYDEPS)
 
 logic-bench: $(PYDEPS)
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# the logic on the kit's flops, where no flop may stay unmapped
+synth: $(PYDEPS)
+	$(PYTHON) tests/rtl/synth.py
 
 sampler-bench: $(PYDEPS)
 	tools/run_deck.sh benches/sampler.sp build/benches/sampler

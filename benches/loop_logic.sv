@@ -73,7 +73,8 @@ module loop_logic (
     end
 
     // ngspice sets the ports before any process runs, so the reset edge at time zero
-    // is lost. This pulse, after every process has started, loads the presets instead.
+    // is lost. This pulse, after every process has started, resets the logic instead, and
+    // its codes show the presets from then on.
     #0 boot_n = 1'b0;
     #0 boot_n = 1'b1;
   end

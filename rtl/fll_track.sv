@@ -24,6 +24,7 @@ module fll_track (
   logic        [6:0]  dither_sum;
   logic        [8:0]  fine_sum;
   logic        [4:0]  pulled;
+  logic               primed;          // first edge since reset
 
   // CORRECTED SIGN
   // Removing the sign that the MASH alone would cause keeps the code on the mean phase.
@@ -44,15 +45,18 @@ module fll_track (
   assign dither_sum = {1'b0, dither} + {1'b0, code[5:0]};
   assign fine_sum   = {1'b0, code[13:6]} + dither_sum[6];
 
-  // Code and output take the preset asynchronously under reset, so a bench that starts
-  // in lock sees its code from the first instant and can track from the first pulse.
+  // Code and output reset to mid-scale and take the preset on the first edge as under a load,
+  // so a bench that starts in lock tracks from its own code at the first pulse. The preset is
+  // a signal, which the kit's flop cannot load asynchronously.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      code   <= {preset, 6'd0};
+      primed <= 1'b0;
+      code   <= {8'd128, 6'd0};
       dither <= '0;
-      fine   <= preset;
+      fine   <= 8'd128;
       pulled <= '0;
-    end else if (load) begin
+    end else if (load || !primed) begin
+      primed <= 1'b1;
       code   <= {preset, 6'd0};
       dither <= '0;
       fine   <= preset;

@@ -16,20 +16,34 @@ module inj_pointer (
 );
 
   logic [2:0] next;
+  logic       primed;                  // first edge since reset
+  logic [2:0] pointer_q;
+  logic [7:0] seld_q;
+
+  // The flops reset to pair 0, and the preset, a strap, stands in for them until the first edge.
+  assign pointer = primed ? pointer_q : preset;
+  assign seld    = primed ? seld_q : 8'b0000_0001 << preset;
 
   // Three-bit wrap gives the modulo 8 for the whole step range of -1 to 9.
   assign next = pointer + m + y[2:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      pointer <= preset;
-      seld    <= 8'b0000_0001 << preset;
-    end else if (clear) begin
-      pointer <= start;
-      seld    <= 8'b0000_0001 << start;
-    end else if (advance) begin
-      pointer <= next;
-      seld    <= 8'b0000_0001 << next;
+      primed    <= 1'b0;
+      pointer_q <= '0;
+      seld_q    <= 8'b0000_0001;
+    end else begin
+      primed <= 1'b1;
+      if (clear) begin
+        pointer_q <= start;
+        seld_q    <= 8'b0000_0001 << start;
+      end else if (advance) begin
+        pointer_q <= next;
+        seld_q    <= 8'b0000_0001 << next;
+      end else if (!primed) begin
+        pointer_q <= preset;
+        seld_q    <= 8'b0000_0001 << preset;
+      end
     end
   end
 

@@ -44,6 +44,8 @@ module reg_block (
   logic        fcw_pending;
   logic        reset_pending;
   logic        changed;
+  logic        pclk_primed;          // first pclk edge since reset
+  logic        refb_primed;          // first refb edge since reset
 
   logic [3:0]  ctrl_shadow;
   logic [20:0] fcw_shadow;
@@ -62,19 +64,30 @@ module reg_block (
   logic [6:0]  status_sync;
   logic [12:0] codes_meta;
   logic [12:0] codes_sync;
+  logic [3:0]  ctrl_q;
+  logic [20:0] fcw_q;
+  logic [7:0]  strength_q;
+  logic [12:0] codes_q;
 
   // WRITES
-  // A write while a transfer is in flight is kept and sent after it.
+  // Every flop resets to a constant, and the reset values, which are straps, load on the first
+  // edge. A write while a transfer is in flight is kept and sent after it.
   always_ff @(posedge pclk or negedge rst_n) begin
     if (!rst_n) begin
-      ctrl_register     <= ctrl_preset;
-      fcw_register      <= fcw_preset;
-      strength_register <= strength_preset;
-      codes_register    <= codes_preset;
+      ctrl_register     <= '0;
+      fcw_register      <= '0;
+      strength_register <= '0;
+      codes_register    <= '0;
       fcw_pending       <= 1'b0;
       reset_pending     <= 1'b0;
       changed           <= 1'b0;
     end else begin
+      if (!pclk_primed) begin
+        ctrl_register     <= ctrl_preset;
+        fcw_register      <= fcw_preset;
+        strength_register <= strength_preset;
+        codes_register    <= codes_preset;
+      end
       if (write) begin
         changed <= 1'b1;
         case (address)
@@ -106,16 +119,24 @@ module reg_block (
 
   always_ff @(posedge pclk or negedge rst_n) begin
     if (!rst_n) begin
+      pclk_primed      <= 1'b0;
       request          <= 1'b0;
       acknowledge_sync <= '0;
-      ctrl_shadow      <= ctrl_preset;
-      fcw_shadow       <= fcw_preset;
-      strength_shadow  <= strength_preset;
-      codes_shadow     <= codes_preset;
+      ctrl_shadow      <= '0;
+      fcw_shadow       <= '0;
+      strength_shadow  <= '0;
+      codes_shadow     <= '0;
       fcw_flag         <= 1'b0;
       reset_flag       <= 1'b0;
     end else begin
+      pclk_primed      <= 1'b1;
       acknowledge_sync <= {acknowledge_sync[0], acknowledge};
+      if (!pclk_primed) begin
+        ctrl_shadow     <= ctrl_preset;
+        fcw_shadow      <= fcw_preset;
+        strength_shadow <= strength_preset;
+        codes_shadow    <= codes_preset;
+      end
       if (!busy && changed && !write) begin
         ctrl_shadow     <= ctrl_register;
         fcw_shadow      <= fcw_register;
@@ -128,25 +149,40 @@ module reg_block (
     end
   end
 
+  // The reference domain reads the straps until its own first edge, which may come after the
+  // sequencer's first falling edge.
+  assign ctrl     = refb_primed ? ctrl_q : ctrl_preset;
+  assign fcw      = refb_primed ? fcw_q : fcw_preset;
+  assign strength = refb_primed ? strength_q : strength_preset;
+  assign codes    = refb_primed ? codes_q : codes_preset;
+
   always_ff @(posedge refb or negedge rst_n) begin
     if (!rst_n) begin
+      refb_primed  <= 1'b0;
       request_sync <= '0;
       acknowledge  <= 1'b0;
-      ctrl         <= ctrl_preset;
-      fcw          <= fcw_preset;
-      strength     <= strength_preset;
-      codes        <= codes_preset;
+      ctrl_q       <= '0;
+      fcw_q        <= '0;
+      strength_q   <= '0;
+      codes_q      <= '0;
       fcw_written  <= 1'b0;
       soft_reset   <= 1'b0;
     end else begin
+      refb_primed  <= 1'b1;
       request_sync <= {request_sync[1:0], request};
       fcw_written  <= 1'b0;
       soft_reset   <= 1'b0;
+      if (!refb_primed) begin
+        ctrl_q     <= ctrl_preset;
+        fcw_q      <= fcw_preset;
+        strength_q <= strength_preset;
+        codes_q    <= codes_preset;
+      end
       if (request_sync[2] != request_sync[1]) begin
-        ctrl        <= {1'b0, ctrl_shadow[2:0]};
-        fcw         <= fcw_shadow;
-        strength    <= strength_shadow;
-        codes       <= codes_shadow;
+        ctrl_q      <= {1'b0, ctrl_shadow[2:0]};
+        fcw_q       <= fcw_shadow;
+        strength_q  <= strength_shadow;
+        codes_q     <= codes_shadow;
         fcw_written <= fcw_flag;
         soft_reset  <= reset_flag;
         acknowledge <= !acknowledge;

@@ -55,7 +55,6 @@ module ricochet_ctrl (
   logic               period_valid;
   logic [1:0]         hold_sync;
   logic               hold;
-  logic               hold_load;
   logic               pointer_run;
   logic [2:0]         pointer_start;
   logic [15:0]        frac;
@@ -76,6 +75,9 @@ module ricochet_ctrl (
   logic               loss;
   logic               force_error;
   logic               detune;
+  logic [1:0]         force_error_sync;
+  logic [1:0]         detune_sync;
+  logic               lock_judged;
   logic [3:0]         table_reset;
 
   // REGISTERS
@@ -121,18 +123,17 @@ module ricochet_ctrl (
   );
 
   // HOLD
-  // Set at once by the watchdog, released on the second falling edge after it clears.
-  // Reset and the flag share one asynchronous load, because the flag is low in reset.
-  assign hold_load = lor || !rst_n;
-
-  always_ff @(negedge refb or posedge hold_load) begin
-    if (hold_load)
-      hold_sync <= {lor, lor};
+  // Set at once by the watchdog's flag and released on the second falling edge of refb after
+  // the flag clears. The flag sets the hold through the OR, because a flop with both an
+  // asynchronous set and a reset does not pass read_slang.
+  always_ff @(negedge refb or negedge rst_n) begin
+    if (!rst_n)
+      hold_sync <= '0;
     else
-      hold_sync <= {hold_sync[0], 1'b0};
+      hold_sync <= {hold_sync[0], lor};
   end
 
-  assign hold = hold_sync[1];
+  assign hold = lor || hold_sync != 2'b00;
 
   // PHASE DETECTOR
   phase_detector detector (
@@ -175,7 +176,7 @@ module ricochet_ctrl (
     .eighth         (eighth),
     .locked         (lock),
     .loss           (loss),
-    .detune         (detune),
+    .detune         (detune_sync[1]),
     .fine_track     (fine_track),
     .band           (band),
     .fine           (fine),
@@ -191,10 +192,11 @@ module ricochet_ctrl (
   );
 
   // MASH AND POINTER
+  // A word written in manual mode reaches the MASH while the pointer runs on.
   always_ff @(posedge refb or negedge rst_n) begin
     if (!rst_n)
       frac <= '0;
-    else if (!pointer_run)
+    else if (!pointer_run || fcw_written)
       frac <= fcw[15:0];
   end
 
@@ -252,6 +254,7 @@ module ricochet_ctrl (
   );
 
   // LOCK
+  // The hold clears lock at once, because no refb edge follows a lost reference.
   lock_detect judge_lock (
     .refb    (refb),
     .rst_n   (rst_n),
@@ -259,9 +262,11 @@ module ricochet_ctrl (
     .eighth  (eighth),
     .pointer (pointer_last),
     .residue (residue_last),
-    .lock    (lock),
+    .lock    (lock_judged),
     .loss    (loss)
   );
+
+  assign lock = lock_judged && !hold;
 
   always_ff @(negedge refb or negedge rst_n) begin
     if (!rst_n)
@@ -278,13 +283,24 @@ module ricochet_ctrl (
     .rst_n          (rst_n),
     .run            (running && !hold),
     .fcw            (fcw),
-    .force_error    (force_error),
+    .force_error    (force_error_sync[1]),
     .period_eighths (period_eighths),
     .valid          (period_valid),
     .error          (freq_err)
   );
 
   // SELF-TEST
+  // Its requests cross from clk_div into the reference domain through two flops each.
+  always_ff @(negedge refb or negedge rst_n) begin
+    if (!rst_n) begin
+      force_error_sync <= '0;
+      detune_sync      <= '0;
+    end else begin
+      force_error_sync <= {force_error_sync[0], force_error};
+      detune_sync      <= {detune_sync[0], detune};
+    end
+  end
+
   self_test tester (
     .clk_div     (clk_div),
     .refb        (refb),

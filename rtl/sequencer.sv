@@ -76,6 +76,22 @@ module sequencer (
   logic signed [28:0] fine_next;        // in 1/64 of a fine code
   logic               fine_low;
   logic               fine_high;
+  logic               primed;           // first falling edge since reset
+  logic [4:0]         band_q;
+  logic [7:0]         fine_q;
+  logic [7:0]         command_q;
+  logic [3:0]         str_q;
+  logic [2:0]         start_q;
+
+  // RESET VALUES
+  // The code flops reset to constants, and the reset values, which are straps, stand in for
+  // them until the first falling edge of refb loads them. The kit's flop with asynchronous
+  // pins cannot load a signal.
+  assign band          = primed ? band_q : band_reset;
+  assign fine          = primed ? fine_q : fine_reset;
+  assign fine_command  = primed ? command_q : fine_reset;
+  assign str           = primed ? str_q : manual_reset ? str_reset : 4'd0;
+  assign pointer_start = primed ? start_q : pointer_preset;
 
   // TARGETS
   // 32 periods of FCW*8 eighths is fcw/256.
@@ -140,15 +156,16 @@ module sequencer (
   // until its synchronous release, and acquisition then restarts from the band search.
   always_ff @(negedge refb or negedge rst_n) begin
     if (!rst_n) begin
-      state         <= state_t'(manual_reset ? Manual : Idle);
-      band          <= band_reset;
-      fine          <= fine_reset;
-      fine_command  <= fine_reset;
+      state         <= Idle;
+      primed        <= 1'b0;
+      band_q        <= '0;
+      fine_q        <= '0;
+      command_q     <= '0;
       fine_fraction <= 6'd32;
-      str           <= manual_reset ? str_reset : 4'd0;
+      str_q         <= '0;
       inj_request   <= 1'b0;
       run_request   <= 1'b0;
-      pointer_start <= pointer_preset;
+      start_q       <= '0;
       periods       <= '0;
       sum           <= '0;
       bit_index     <= '0;
@@ -160,12 +177,23 @@ module sequencer (
       elapsed       <= '0;
       cal_fail      <= 1'b0;
     end else if (hold) begin
+      primed      <= 1'b1;
+      band_q      <= band;
+      fine_q      <= fine;
+      command_q   <= fine_command;
+      str_q       <= str;
+      start_q     <= pointer_start;
       inj_request <= 1'b0;
       run_request <= 1'b0;
       if (state != Manual)
         state <= Idle;
     end else begin
-      fine <= tracking ? fine_track : fine_command;
+      primed    <= 1'b1;
+      band_q    <= band;
+      command_q <= fine_command;
+      str_q     <= str;
+      start_q   <= pointer_start;
+      fine_q    <= tracking ? fine_track : fine_command;
 
       // measurement window
       if (period_valid && periods != 6'd33) begin
@@ -174,17 +202,19 @@ module sequencer (
           sum <= sum + 14'(period_eighths);
       end
 
+      // The timeout restarts at every entry to the band search and stands still under the
+      // hold, so a reference that comes late still gets a whole acquisition.
       if (state != Idle && state != Fail && state != Manual && !locked && !timed_out)
         elapsed <= elapsed + 11'd1;
 
       if (manual) begin
         state         <= Manual;
-        band          <= band_preset;
-        fine_command  <= fine_preset;
-        str           <= str_target;
+        band_q        <= band_preset;
+        command_q     <= fine_preset;
+        str_q         <= str_target;
         inj_request   <= enable;
         run_request   <= enable;
-        pointer_start <= pointer_preset;
+        start_q       <= pointer_preset;
         cal_fail      <= 1'b0;
       end else if (!enable || restart || state == Manual) begin
         state       <= Idle;
@@ -203,14 +233,17 @@ module sequencer (
       end else begin
         case (state)
 
-          Idle: begin
+          // The search waits for a second reference edge, so a reference that gives one edge
+          // and stops leaves the ring at the reset codes, which the watchdog's arming count
+          // is sized for.
+          Idle: if (period_valid) begin
             state         <= Search;
             bit_index     <= 3'd4;
             band_search   <= '0;
-            band          <= 5'd16;
-            fine_command  <= 8'd128;
+            band_q        <= 5'd16;
+            command_q     <= 8'd128;
             fine_fraction <= 6'd32;
-            str           <= 4'd0;
+            str_q         <= 4'd0;
             elapsed       <= '0;
             periods       <= '0;
             sum           <= '0;
@@ -225,11 +258,11 @@ module sequencer (
             if (error < 0)
               band_search <= band;
             if (bit_index == 3'd0) begin
-              state <= Neighbour;
-              band  <= (error < 0) ? band : band_search;
+              state  <= Neighbour;
+              band_q <= (error < 0) ? band : band_search;
             end else begin
               bit_index <= bit_index - 3'd1;
-              band      <= ((error < 0) ? band : band_search) | (5'd1 << (bit_index - 3'd1));
+              band_q    <= ((error < 0) ? band : band_search) | (5'd1 << (bit_index - 3'd1));
             end
           end
 
@@ -241,7 +274,7 @@ module sequencer (
             sum     <= '0;
             if (band == band_search && band != 5'd31) begin
               error_first <= error;
-              band        <= band + 5'd1;
+              band_q      <= band + 5'd1;
             end else begin
               state   <= Settle;
               updates <= '0;
@@ -253,7 +286,7 @@ module sequencer (
                 end
               end else if ((error < 0 ? -error : error)
                            > (error_first < 0 ? -error_first : error_first)) begin
-                band <= band_search;
+                band_q <= band_search;
                 if (band_search == 5'd0 && error_first > $signed(15'(target >> 5))) begin
                   state    <= Fail;
                   cal_fail <= 1'b1;
@@ -270,11 +303,11 @@ module sequencer (
               updates <= updates + 4'd1;
 
             if (fine_low || fine_high) begin
-              fine_command  <= fine_low ? 8'd0 : 8'd255;
+              command_q     <= fine_low ? 8'd0 : 8'd255;
               fine_fraction <= 6'd32;
               rail          <= rail + 4'd1;
             end else begin
-              fine_command  <= fine_next[13:6];
+              command_q     <= fine_next[13:6];
               fine_fraction <= fine_next[5:0];
               rail          <= '0;
             end
@@ -291,10 +324,10 @@ module sequencer (
           // The pointer loads on the next rising edge and the first pulse comes one
           // period later, so it is set two word advances ahead of this snapshot.
           Align: if (period_valid) begin
-            pointer_start <= eighth + 3'd1 + fcw[14:12];
-            state         <= Ramp;
-            ramp_wait     <= '0;
-            str           <= 4'd0;
+            start_q   <= eighth + 3'd1 + fcw[14:12];
+            state     <= Ramp;
+            ramp_wait <= '0;
+            str_q     <= 4'd0;
           end
 
           // STRENGTH RAMP
@@ -307,7 +340,7 @@ module sequencer (
                 if (str == str_target)
                   state <= Track;
                 else
-                  str <= str + 4'd1;
+                  str_q <= str + 4'd1;
               end else begin
                 ramp_wait <= ramp_wait + 3'd1;
               end
@@ -316,16 +349,16 @@ module sequencer (
 
           // TRACKING
           Track: begin
-            fine_command <= fine_track;
+            command_q <= fine_track;
             if (loss) begin
               state       <= Idle;
               inj_request <= 1'b0;
               run_request <= 1'b0;
             end else if (detune && locked) begin
-              state        <= Detune;
-              inj_request  <= 1'b0;
-              fine_command <= detuned;
-              fine         <= detuned;
+              state       <= Detune;
+              inj_request <= 1'b0;
+              command_q   <= detuned;
+              fine_q      <= detuned;
             end
           end
 

@@ -12,11 +12,20 @@ module watchdog #(
   output logic flag
 );
 
+  // ARMING COUNT
+  // The last full count starts from this constant and keeps it until the first full interval,
+  // so a reference missing from power-up is flagged. The reset codes are band 0 and fine 0,
+  // which run at most 10.72 GHz on transistors (ff, -40 C, osc bench run CI6) and 11.74 GHz on
+  // the logic bench's ff ring, 11.7 pre1 cycles a reference period. The first interval after
+  // reset can also hold the synchroniser's three cycles, so with Margin it must stay below 16.
+  // The slowest ring at those codes (5.33 GHz, ss, 125 C) is then flagged 3.4 periods after reset.
+  localparam logic [7:0] Armed = 8'd13;
+
   logic       toggle;
   logic [2:0] toggle_sync;
   logic [7:0] count;
   logic [7:0] last;
-  logic [1:0] seen;                   // full intervals since reset
+  logic       full;                   // the partial first interval has ended
   logic [4:0] returned;
   logic       change;
   logic       overdue;
@@ -38,21 +47,21 @@ module watchdog #(
   end
 
   assign change  = toggle_sync[2] ^ toggle_sync[1];
-  assign overdue = (seen == 2'd2) && ({1'b0, count} > {1'b0, last} + 9'(Margin));
+  assign overdue = {1'b0, count} > {1'b0, last} + 9'(Margin);
 
   always_ff @(posedge pre1 or negedge rst_n) begin
     if (!rst_n) begin
       count    <= '0;
-      last     <= '0;
-      seen     <= '0;
+      last     <= Armed;
+      full     <= 1'b0;
       returned <= '0;
       flag     <= 1'b0;
     end else begin
       if (change) begin
         count <= 8'd1;
-        last  <= count;
-        if (seen != 2'd2)
-          seen <= seen + 2'd1;
+        full  <= 1'b1;
+        if (full)
+          last <= count;
       end else if (count != 8'hff) begin
         count <= count + 8'd1;
       end
