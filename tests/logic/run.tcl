@@ -10,6 +10,8 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 file mkdir $build
 
 set sources [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
+
+source [file join $here dump.tcl]
 set bench [file join $here tb_logic.sv]
 set image [file join $build tb_logic.vvp]
 
@@ -52,7 +54,19 @@ lappend runs {lor_manual_w14 lor_manual tt 14.0}
 lappend runs {lor_manual_w16f64 lor_manual tt 16.015625}
 lappend runs {lor_manual_w18 lor_manual tt 18.0}
 lappend runs {self_test self_test tt 16.0}
-lappend runs {reset reset tt 16.0}
+lappend runs {self_test_edges self_test_edges tt 16.1171875}
+lappend runs [list reset reset tt 16.0 +vcd=[file join $build reset.vcd]]
+foreach corner {tt ss ff} {
+    lappend runs [list no_reference_$corner no_reference $corner 16.0]
+    lappend runs [list one_edge_$corner one_edge $corner 16.0]
+}
+lappend runs {late_reference_tt late_reference tt 16.0}
+lappend runs {late_reference_ss late_reference ss 16.0}
+lappend runs {reset_phases_tt reset_phases tt 16.0}
+lappend runs {reset_phases_ss reset_phases ss 14.0}
+lappend runs {reset_phases_ff reset_phases ff 18.0}
+lappend runs {lock_clear lock_clear tt 16.0}
+lappend runs {manual_word manual_word tt 16.0}
 
 set failures 0
 set unknowns 0
@@ -60,10 +74,14 @@ set flag_worst 0.0
 set lock_worst 0.0
 set align_worst 0.0
 set fll_worst 0.0
+set reset_flag_worst 0.0
+set late_worst 0.0
+set state_bits 0
 set figures {}
 
 foreach run $runs {
     lassign $run name test corner word extra
+    file delete [file join $build reset.vcd]
     set status [catch {exec vvp -n $image +case=$test +corner=$corner +word=$word {*}$extra 2>@1} log]
     set text [string map {\n "\n    "} [string trimright $log]]
     set logfile [open [file join $build $name.log] w]
@@ -82,6 +100,18 @@ foreach run $runs {
 
     incr failures $errors
     incr unknowns $reset_count
+    if {$test eq "reset"} {
+        if {[catch {dump_unknowns [file join $build reset.vcd]} counted]} {
+            puts "$name: no result"
+            puts "    $counted"
+            exit 1
+        }
+        lassign $counted state_unknowns state_bits
+        incr unknowns $state_unknowns
+        if {$state_unknowns > 0} {
+            puts "$name: $state_unknowns unknown bits of the logic's state"
+        }
+    }
     foreach line [split $log \n] {
         if {[regexp {^ERROR: (.*)$} $line -> message]} {
             puts "$name: $message"
@@ -108,6 +138,12 @@ foreach run $runs {
     }
     foreach {line value} [regexp -all -inline -line {^RESULT lor_flag_periods ([0-9.]+)$} $log] {
         if {$value > $flag_worst} {set flag_worst $value}
+        if {$test in {no_reference one_edge late_reference} && $value > $reset_flag_worst} {
+            set reset_flag_worst $value
+        }
+    }
+    if {[regexp -line {^RESULT late_lock_us ([0-9.]+)$} $log -> took] && $took > $late_worst} {
+        set late_worst $took
     }
     if {$test eq "self_test" && [regexp -line {^RESULT selftest_items (\d+)$} $log -> items]} {
         lappend figures "selftest_items = $items"
@@ -119,9 +155,12 @@ foreach figure $figures {
 }
 puts "lock_time_us_worst = $lock_worst"
 puts "lor_flag_periods_worst = $flag_worst"
+puts "reset_flag_periods_worst = $reset_flag_worst"
+puts "late_reference_lock_us_worst = $late_worst"
 puts "align_error_cycles_worst = $align_worst"
 puts "fll_bandwidth_mhz_worst = $fll_worst"
 puts "runs = [llength $runs]"
+puts "reset_state_bits = $state_bits"
 puts "reset_unknowns = $unknowns"
 puts "failures = $failures"
 

@@ -5,7 +5,6 @@ module tb_logic;
   localparam real RefPeriod = 4000.0;     // ps
   localparam real TsamDelay = 60.0;       // refb to tsam
   localparam real DividerDelay = 20.0;    // ph0 to prescaler state
-  localparam real KickLimit = 3.0;        // ps, edge of the kick's linear range
 
   // CASE
   string case_name = "lock";
@@ -30,7 +29,7 @@ module tb_logic;
   logic [3:0]  ctrl_preset = 4'b0001;
   logic [20:0] fcw_preset = 21'd16 << 16;
   logic [7:0]  strength_preset = {1'b0, 3'd3, 4'd0};
-  logic [12:0] codes_preset = {5'd16, 8'd128};
+  logic [12:0] codes_preset = {5'd0, 8'd0};  // the watchdog's arming count assumes these
   logic        track_enable = 1'b1;
   logic [2:0]  pointer_preset = '0;
   logic [4:0]  band;
@@ -112,6 +111,40 @@ module tb_logic;
     if (corner == "ff")
       return beta_scale * ff_beta[code];
     return beta_scale * tt_beta[code];
+  endfunction
+
+  // SATURATED KICK
+  // The kick is beta times the error up to a ceiling that the transistors set, weaker on the
+  // late side (ring behind the pulse) and falling with the error. Review X3's run of 26 offsets
+  // at the loop bench's preset gives tt and ss: early peaks of 2.5 and 3.0 ps, late 1.60 and
+  // 1.86 ps at 19 ps, 1.37 and 1.70 at 29 ps, 0.93 and 1.15 at 40 ps. Run LF (commit 7b07347)
+  // gives the early kick 30 ps out: 1.28, 1.59 and 1.57 ps at tt, ss and ff. ff has no late
+  // curve and no early peak, so it takes tt's late curve, the weaker one, and 1.57 ps early.
+  // The early peak is held out to 19 ps, and each curve is held beyond its last point.
+  function automatic real kick_ceiling(input real error_ps);
+    real distance;
+    real early [2];                       // peak to 19 ps, then at 30 ps
+    real late [3];                        // at 19, 29 and 40 ps
+    distance = (error_ps < 0.0) ? -error_ps : error_ps;
+    if (corner == "ss") begin
+      early = '{3.00, 1.59};
+      late  = '{1.86, 1.70, 1.15};
+    end else if (corner == "ff") begin
+      early = '{1.57, 1.57};
+      late  = '{1.60, 1.37, 0.93};
+    end else begin
+      early = '{2.50, 1.28};
+      late  = '{1.60, 1.37, 0.93};
+    end
+    if (error_ps >= 0.0) begin
+      if (distance <= 19.0) return early[0];
+      if (distance >= 30.0) return early[1];
+      return early[0] + (early[1] - early[0]) * (distance - 19.0) / 11.0;
+    end
+    if (distance <= 19.0) return late[0];
+    if (distance <= 29.0) return late[0] + (late[1] - late[0]) * (distance - 19.0) / 10.0;
+    if (distance <= 40.0) return late[1] + (late[2] - late[1]) * (distance - 29.0) / 11.0;
+    return late[2];
   endfunction
 
   function automatic real wrap(input real x);
@@ -245,7 +278,7 @@ module tb_logic;
       end
       first_pulse = 1'b0;
       kick = -beta_of(str) * x;
-      limit = KickLimit * frequency;
+      limit = kick_ceiling(x / frequency) * frequency;
       if (kick > limit) kick = limit;
       if (kick < -limit) kick = -limit;
       theta_base = th + kick;
@@ -296,7 +329,43 @@ module tb_logic;
     held_codes = {band, fine, str};
     #1;
     if (inj_en) fail("inj_en still high 1 ps after the watchdog flag");
+    if (lock) fail("lock still high 1 ps after the watchdog flag");
   end
+
+  real lock_rise = -1.0;
+  real lock_fall = -1.0;
+  int  cal_fail_rises = 0;
+
+  always @(posedge lock) lock_rise = $realtime;
+  always @(negedge lock) lock_fall = $realtime;
+  always @(posedge cal_fail) cal_fail_rises++;
+
+  // REFERENCE GATE AND CLK_DIV
+  // ref_en may fall only while the reference is low, so no high phase is cut short. The
+  // distance between clk_div edges and refb's falling edges is kept for the self-test cases.
+  real refb_fall = -1e9;
+  real clk_div_edge = -1e9;
+  real edge_nearest = 1e9;
+  int  restores_high = 0;
+  real refb_rise = 0.0;
+
+  always @(posedge refb) refb_rise = $realtime;
+
+  always @(negedge refb) begin
+    refb_fall = $realtime;
+    if ($realtime - clk_div_edge < edge_nearest) edge_nearest = $realtime - clk_div_edge;
+  end
+
+  always @(clk_div) begin
+    clk_div_edge = $realtime;
+    if ($realtime - refb_fall < edge_nearest) edge_nearest = $realtime - refb_fall;
+  end
+
+  always @(negedge ref_en)
+    if (checking && ref_clock === 1'b1) fail("ref_en fell while the reference was high");
+
+  always @(posedge ref_en)
+    if (checking && ref_clock === 1'b1) restores_high++;
 
   always @(negedge lor) lor_fall = $realtime;
 
@@ -402,20 +471,43 @@ module tb_logic;
   // RESET
   // Outputs are counted unknown 1 ps into reset and at the first falling edge of the
   // reference after it.
+  // With +vcd= the first reset also dumps every variable of the logic under reset and at the
+  // first falling edge after it, which the runner reads for unknown bits.
+  real   release_phase = -1.0;           // of a period after a rising edge, or at once
+  real   released_at = 0.0;
+  int    reset_unknown_bits = 0;
+  string vcd_path = "";
+
   task automatic reset_dut();
     int unknown_bits;
+    checking = 1'b0;
     #1 rst_n = 1'b0;
     #1;
     unknown_bits = unknown_count();
     if (unknown_bits != 0)
       $display("NOTE: outputs under reset %b %b %b %b %b %b %b %b %b %b %b %b %b %b", band, fine, str,
                inj_en, seld, ref_en, clk_div, lock, lol, lor, freq_err, cal_fail, test_done, test_pass);
+    if (vcd_path != "") begin
+      $dumpfile(vcd_path);
+      $dumpvars(0, dut);
+    end
     #(3 * RefPeriod);
+    if (release_phase >= 0.0) begin
+      @(posedge ref_clock);
+      #(release_phase * RefPeriod);
+    end
     rst_n = 1'b1;
+    released_at = $realtime;
     checking = 1'b1;
-    @(negedge ref_clock);
+    if (ref_running) @(negedge ref_clock);
+    else #(RefPeriod / 2);
     unknown_bits += unknown_count();
-    $display("RESULT reset_unknowns %0d", unknown_bits);
+    reset_unknown_bits += unknown_bits;
+    if (vcd_path != "") begin
+      $dumpall;
+      $dumpoff;
+      vcd_path = "";
+    end
   endtask
 
   // Band and fine for a ring frequency, by the model itself, for manual starts.
@@ -649,8 +741,181 @@ module tb_logic;
     $display("RESULT selftest_items %0d", $countones(dut.tester.items));
   endtask
 
+  // LOSS OF REFERENCE FROM RESET
+  // The reference is missing from power-up, or gives one edge after the reset and stops. The
+  // flag must come within 4 periods of the release, or of that edge.
+  task automatic case_no_reference(input logic one_edge);
+    real since;
+    ref_running = 1'b0;
+    reset_dut();
+    enable = 1'b1;
+    since = released_at;
+    if (one_edge) begin
+      #(RefPeriod / 3);
+      ref_running = 1'b1;
+      @(negedge ref_clock);
+      ref_running = 1'b0;
+      since = last_ref_rise;
+    end
+    fork : flagging
+      begin
+        wait (lor === 1'b1);
+        disable flagging;
+      end
+      begin
+        #(8 * RefPeriod);
+        disable flagging;
+      end
+    join
+    $display("RESULT lor_flag_periods %0.2f", lor ? (lor_rise - since) / RefPeriod : 99.0);
+    if (!lor) fail("no flag with the reference missing");
+    else if ((lor_rise - since) / RefPeriod > 4.0)
+      fail($sformatf("flagged %0.2f periods after the last edge", (lor_rise - since) / RefPeriod));
+    run_periods_missing(4);
+    if (inj_en || lock) fail("injection or lock with no reference");
+  endtask
+
+  // Periods of the reference as it would have run, for waits while it is missing.
+  task automatic run_periods_missing(input int count);
+    #(count * RefPeriod);
+  endtask
+
+  // The reference arrives 2 us after the reset release. The flag must come first, and the
+  // acquisition after it must lock with no calibration failure.
+  task automatic case_late_reference();
+    real arrival;
+    real took;
+    ref_running = 1'b0;
+    reset_dut();
+    enable = 1'b1;
+    arrival = released_at + 2e6;
+    #(arrival - $realtime);
+    $display("RESULT lor_flag_periods %0.2f", lor ? (lor_rise - released_at) / RefPeriod : 99.0);
+    if (!lor) fail("no flag before the reference arrived");
+    else if ((lor_rise - released_at) / RefPeriod > 4.0)
+      fail($sformatf("flagged %0.2f periods after the release", (lor_rise - released_at) / RefPeriod));
+    ref_running = 1'b1;
+    wait_for_lock(8.0, took);
+    $display("RESULT late_lock_us %0.3f", took);
+    if (!lock) fail("no lock after the late reference");
+    else if (took > 5.0) fail($sformatf("lock %0.3f us after the late reference", took));
+    else check_held(200, "late");
+    if (cal_fail_rises != 0) fail("cal_fail with a late reference");
+  endtask
+
+  // Reset released at sixteen phases of a running reference, each followed by the first band
+  // step of the search, and then a whole cold start. None may raise the flag.
+  task automatic case_reset_phases();
+    real took;
+    for (int k = 0; k < 16; k++) begin
+      enable = 1'b0;
+      release_phase = (k + 0.3) / 16.0;
+      reset_dut();
+      enable = 1'b1;
+      run_periods(40);
+      if (lor_flags != 0) begin
+        fail($sformatf("flag after a reset released %0.3f of a period after the edge", release_phase));
+        return;
+      end
+    end
+    wait_for_lock(8.0, took);
+    $display("RESULT lock_time_us %0.3f", took);
+    if (!lock) fail("no lock after the reset phases");
+    else if (took > 5.0) fail("lock took longer than 5 us");
+    run_periods(100);
+    if (lor_flags != 0) fail("flag in a cold start");
+  endtask
+
+  // Lock must fall with the flag itself, not at a later edge of refb.
+  task automatic case_lock_clear();
+    real took;
+    reset_dut();
+    enable = 1'b1;
+    wait_for_lock(8.0, took);
+    if (!lock) begin
+      fail("no lock before the reference cut");
+      return;
+    end
+    run_periods(20);
+    @(negedge ref_clock);
+    ref_running = 1'b0;
+    wait (lor === 1'b1);
+    #1;
+    $display("RESULT lock_clear_ps %0.1f", lock_fall - lor_rise);
+    if (lock_fall != lor_rise) fail($sformatf("lock fell %0.1f ps after the flag", lock_fall - lor_rise));
+  endtask
+
+  // A word written in manual mode reaches the MASH: three eighths step the pointer by three
+  // every period.
+  task automatic case_manual_word();
+    int   band_code;
+    int   fine_code;
+    logic [20:0] written;
+    logic [2:0]  pointer_before;
+    model_codes(word * 250e6 * 1e-12, band_code, fine_code);
+    ctrl_preset  = 4'b0011;
+    codes_preset = {5'(band_code), 8'(fine_code)};
+    reset_dut();
+    enable = 1'b1;
+    run_periods(400);
+    if (!lock) fail("manual mode did not lock");
+    written = word_code(word + 0.375);
+    register_write(3'd1, written);
+    fork : loading
+      begin
+        wait (dut.frac === written[15:0]);
+        disable loading;
+      end
+      begin
+        #(20 * RefPeriod);
+        disable loading;
+      end
+    join
+    if (dut.frac !== written[15:0]) begin
+      fail("the word written in manual mode did not reach the MASH");
+      return;
+    end
+    @(posedge ref_clock);
+    #1 pointer_before = dut.pointer;
+    for (int k = 1; k <= 8; k++) begin
+      @(posedge ref_clock);
+      #1;
+      if (dut.pointer !== 3'(pointer_before + 3 * k))
+        fail($sformatf("pointer %0d, %0d periods after %0d at three eighths a period", dut.pointer, k,
+                       pointer_before));
+    end
+    if (!inj_en) fail("the word write dropped injection in manual mode");
+  endtask
+
+  // Self-test at a word whose clk_div slides against the reference, so that its edges pass
+  // refb's falling edge while the requests cross and while the reference is cut.
+  task automatic case_self_test_edges();
+    ctrl_preset = 4'b0101;
+    reset_dut();
+    edge_nearest = 1e9;
+    enable = 1'b1;
+    fork : testing
+      begin
+        wait (test_done === 1'b1);
+        disable testing;
+      end
+      begin
+        #(60e6);
+        disable testing;
+      end
+    join
+    $display("RESULT selftest_time_us %0.3f", $realtime / 1e6);
+    $display("RESULT clk_div_nearest_ps %0.1f", edge_nearest);
+    $display("RESULT restores_in_high_phase %0d", restores_high);
+    if (!test_done) fail("self-test did not finish");
+    else if (!test_pass) fail($sformatf("self-test failed, items %b", dut.tester.items));
+    if (edge_nearest > 10.0) fail($sformatf("clk_div came no nearer than %0.1f ps to refb's fall", edge_nearest));
+    if (!ref_en) fail("ref_en not restored");
+  endtask
+
   initial begin
     void'($value$plusargs("case=%s", case_name));
+    void'($value$plusargs("vcd=%s", vcd_path));
     void'($value$plusargs("corner=%s", corner));
     void'($value$plusargs("word=%f", word));
     // Corner models take the fitted ring and beta table of their own corner. Icarus
@@ -666,8 +931,11 @@ module tb_logic;
     end else if (corner != "tt") begin
       fail($sformatf("unknown corner %s", corner));
     end
-    // A ring model of another speed puts the word at the ends of the band range.
+    // A ring model of another speed puts the word at the ends of the band range. Sped up, it
+    // runs faster at the reset codes than any corner (17 GHz at tt and speed 2.06), beyond
+    // the watchdog's arming count, so it starts from band 16 at mid-scale.
     void'($value$plusargs("speed=%f", speed));
+    if (speed > 1.0) codes_preset = {5'd16, 8'd128};
 
     // Rings that cannot lock: too slow for the word at band 0, too fast at band 31 by
     // more than the fine code reaches, and one with no injection at all. The second is
@@ -693,7 +961,14 @@ module tb_logic;
     else if (case_name == "lor_detuned") case_lor("detuned");
     else if (case_name == "lor_manual")  case_lor_manual();
     else if (case_name == "self_test")   case_self_test();
+    else if (case_name == "self_test_edges") case_self_test_edges();
     else if (case_name == "reset")       reset_dut();
+    else if (case_name == "no_reference")  case_no_reference(1'b0);
+    else if (case_name == "one_edge")      case_no_reference(1'b1);
+    else if (case_name == "late_reference") case_late_reference();
+    else if (case_name == "reset_phases")  case_reset_phases();
+    else if (case_name == "lock_clear")    case_lock_clear();
+    else if (case_name == "manual_word")   case_manual_word();
     else fail($sformatf("unknown case %s", case_name));
 
     if (code_moves_high != 0) fail($sformatf("%0d code or inj_en moves while refb was high", code_moves_high));
@@ -702,6 +977,7 @@ module tb_logic;
     if (align_worst > 0.135) fail($sformatf("first pulse %0.3f cycles from its pair", align_worst));
     $display("RESULT count_slips %0d of %0d", count_slips, count_checks);
     if (count_slips != 0) fail($sformatf("%0d period advances read wrong after the band search", count_slips));
+    $display("RESULT reset_unknowns %0d", reset_unknown_bits);
     $display("RESULT errors %0d", errors);
     $display("RESULT sim_time_us %0.3f", $realtime / 1e6);
     $display("DONE");
