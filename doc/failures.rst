@@ -901,3 +901,40 @@ Kick table moved by halving the kick run
   (-1.79 against -1.65 ps), because it is read between points at -6.8 and +0.9 ps in place of
   -6.8 and +2.9 ps, and the quiet reference fitted over both runs moves the point at -6.8 ps by
   0.05 ps. This is not fixed.
+
+Flop with an asynchronous set and reset rejected by read_slang
+--------------------------------------------------------------
+
+- Symptom: with the hold written as one flop that the watchdog's flag sets and rst_n resets, both
+  asynchronously, Yosys stopped in read_slang with "multiple asynchronous loads unsupported".
+- Cause: the slang front end built into Yosys 0.69 takes one asynchronous load a process, so it
+  cannot describe the kit's DFFASRHQNx1 with both pins used, although read_verilog would.
+- Fix: the two release flops shift the flag in on refb's falling edge and reset to zero, and the
+  hold is the flag ORed with them. It still rises with the flag and falls on the second falling
+  edge of refb after the flag clears.
+
+Reference stopping after one edge flagged late at ss
+----------------------------------------------------
+
+- Symptom: in the logic bench at ss, before commit b718a6d, a reference that gave one
+  edge after reset and stopped raised no flag within 8 periods, although a reference missing
+  from reset was flagged after 3.03 periods.
+- Cause: the sequencer left Idle on that first falling edge and set band 16, fine 128, so the
+  ring slowed from 5.7 GHz at the reset codes to 1.9 GHz, while the watchdog's threshold was
+  still the arming count sized for band 0 at ff. 17 pre1 cycles then took about 9 periods.
+- Fix: the band search waits for a second reference edge, so a single edge leaves the ring at
+  the reset codes (flag after 3.42 periods at ss, 2.31 at tt, 1.66 at ff). This is not fixed for
+  a reference that stops after two or three edges, just after the search's first step: the last
+  full count is then the fast ring's, and a probe of the bench outside CI read the flag after
+  5.56 and 5.76 periods at ss and 4.21 at tt (2 and 3 edges; 3.01 at ff).
+
+Sped-up ring faster than the arming count
+-----------------------------------------
+
+- Symptom: with the reset codes at band 0 and fine 0, lock_band_last (the tt ring at speed 2.06,
+  so that the word needs band 31) raised the watchdog's flag with the reference running.
+- Cause: that ring runs 17.3 GHz at band 0, 17.3 pre1 cycles a period, above the 16 that the
+  arming count and margin allow in the first interval. The count is sized for the fastest
+  corner at the reset codes (10.72 GHz on transistors at ff and -40 C, 11.74 GHz on the bench's
+  ff ring), and no corner runs the ring this fast.
+- Fix: the sped-up rings start from band 16 at mid-scale, which they reach within the count.

@@ -332,11 +332,9 @@ module tb_logic;
     if (lock) fail("lock still high 1 ps after the watchdog flag");
   end
 
-  real lock_rise = -1.0;
   real lock_fall = -1.0;
   int  cal_fail_rises = 0;
 
-  always @(posedge lock) lock_rise = $realtime;
   always @(negedge lock) lock_fall = $realtime;
   always @(posedge cal_fail) cal_fail_rises++;
 
@@ -347,9 +345,6 @@ module tb_logic;
   real clk_div_edge = -1e9;
   real edge_nearest = 1e9;
   int  restores_high = 0;
-  real refb_rise = 0.0;
-
-  always @(posedge refb) refb_rise = $realtime;
 
   always @(negedge refb) begin
     refb_fall = $realtime;
