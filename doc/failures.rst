@@ -938,3 +938,28 @@ Sped-up ring faster than the arming count
   corner at the reset codes (10.72 GHz on transistors at ff and -40 C, 11.74 GHz on the bench's
   ff ring), and no corner runs the ring this fast.
 - Fix: the sped-up rings start from band 16 at mid-scale, which they reach within the count.
+
+Reference stopping in the band search's first step flagged late
+---------------------------------------------------------------
+
+- Symptom: in the logic bench, a reference that stops two or three edges after reset is flagged
+  5.56 and 5.76 periods after its last edge at ss, and 4.21 at tt after two edges, against 4.
+  ff reads 3.01 and 2.85. A sweep of 1 to 40 edges outside the runner found the flag late at ss
+  over most of the first search step as well, 4.29 to 4.71 periods for a reference stopping 5 to
+  35 edges after reset (3.71 at every tenth edge), and within 4 periods from 36 edges on. From
+  the fourth edge on, tt and ff stay within 3.6 periods.
+- Cause: the search's first step moves the ring from the reset codes (band 0, fine 0) to band 16
+  at fine 128, which at ss runs 1.9 GHz, 1.9 pre1 cycles a reference period. After two or three
+  edges the last full count is still that of the band-0 ring (5 or 6 at ss), so the slow count
+  must pass it by 3. Even with the slow ring's own count of 2, the flag needs the sampling phase
+  (up to one pre1 cycle), two cycles of synchroniser and edge detection, 5 cycles for the last
+  count and the margin, and one for the flag register, up to 9 cycles or 4.7 periods.
+- Fix: none. The count of the first whole interval after a code change can do no better than
+  the steady count, which already misses at ss, and a reference that stops inside that interval
+  has no count of the new speed. Setting the flag on the edge that takes the count past its
+  threshold, a cycle earlier with the same margin, was tried on a copy of the logic. It raised no
+  false flag in the bench and brought tt to 3.89, but ss still read 5.06, 5.24 and 4.18 periods
+  after 2, 3 and 13 edges, so it was not kept. Meeting 4 periods at band 16 at ss needs a smaller
+  margin or a faster counting clock than pre1. The runs after 2, 3 and 13 edges stay in the bench
+  at every corner, and the runner lists the late ones as known misses, each up to its recorded
+  time.
