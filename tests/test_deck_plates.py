@@ -33,13 +33,35 @@ def test_plate_names_exist_in_the_circuits():
         assert node in {"ring": ring, "injgen": injgen}[cell], plate
 
 
-def test_every_plate_set_to_vdd_has_its_pull_up():
-    pulled = set()
-    for cell in ("ring", "injgen"):
-        for line in (CIRCUITS / f"{cell}.sp").read_text().splitlines():
-            fields = line.split()
-            if line.startswith("R") and fields[2] == "vdd":
-                pulled.add((cell, fields[1]))
+def held_plates(cell):
+    """Plates with a pull-up to vdd, or with a divider from a PMOS-held bias line to vss."""
+    lines = [line.split() for line in (CIRCUITS / f"{cell}.sp").read_text().splitlines()]
+    held_lines = {fields[1] for fields in lines if fields[:1] and fields[0].startswith("N")
+                  and "pmos" in fields[5] and fields[3] == "vdd" and fields[2].startswith(("band", "fine"))}
+    up, down = set(), set()
+    for fields in lines:
+        if fields[:1] and fields[0].startswith("R"):
+            if fields[2] == "vdd" or fields[2] in held_lines:
+                up.add(fields[1])
+            elif fields[2] == "vss":
+                down.add(fields[1])
+    return up, up & down
+
+
+def test_every_plate_set_by_a_bench_has_its_bias():
     for plate in off_plates(0, 0):
         cell, node = re.match(r"xtop\.x(\w+)\.(\w+)$", plate).groups()
-        assert (cell, node) in pulled, plate
+        held, _ = held_plates(cell)
+        assert node in held, plate
+
+
+def test_ring_plates_sit_between_equal_resistors():
+    _, divided = held_plates("ring")
+    plates = {plate.split(".")[-1] for plate in off_plates(0, 0) if ".xring." in plate}
+    assert divided == plates
+    values = {}
+    for line in (CIRCUITS / "ring.sp").read_text().splitlines():
+        fields = line.split()
+        if fields[:1] and fields[0].startswith("R") and fields[1] in plates:
+            values.setdefault(fields[1], []).append(fields[3])
+    assert all(len(pair) == 2 and pair[0] == pair[1] for pair in values.values())
