@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from benches import blocks, deck  # noqa: E402
 from benches.deck import BenchError  # noqa: E402
 from tools.measure_error import MeasureError  # noqa: E402
+from tools.switch_stress import control_lines, read_extremes, save_lines, switch_stress  # noqa: E402
 from tools.tuning import band_overlap, pair_crossings, supply_sensitivity, window_frequency  # noqa: E402
 from tools.waveform import read_wrdata  # noqa: E402
 
@@ -48,8 +49,8 @@ CODE_SETTLED = 0.1           # of vdd from either rail at the start of a window
 # through 1 kohm and came within 5 % of its rail in 8 to 121 ps at ff and -40 C and ss and 125 C
 # (osc runs on commit 49cc7be), longest on band 4.
 # A setting that turns any bit off waits OFF_SETTLE, as every setting did before, because the
-# plate is left at vss and its switch conducts on the ring's low half-cycles until the pull-up has
-# raised it. Cut to the code lines alone, band 1 at fine 0 read 10 MHz slow at ss and 125 C. A
+# plate is left at vss and its switch conducts on the ring's low half-cycles until the plate's
+# divider has raised it toward vdd/2. Cut to the code lines alone, band 1 at fine 0 read 10 MHz slow at ss and 125 C. A
 # setting that only turns bits on still starts with a short run of fast periods (24 MHz high in
 # the first period of band 3 at fine 255, ss and 125 C), so it waits ON_SETTLE scaled with the
 # ring's speed, which keeps the old timing at ss and 125 C.
@@ -90,6 +91,12 @@ WHOLE_DIVIDER = "xdivider ph0 0 0 pre1 spre0 spre1 vddd 0 divider"
 
 CODE_VECTORS = [f"v(band{i})" for i in range(5)] + [f"v(fine{i})" for i in range(8)]
 PHASE_VECTORS = [f"v(ph{k})" for k in range(8)]
+
+# BANK SWITCHES
+# Every coarse and fine switch, as its plate in the ring and its code line. The sweep visits each
+# in both states, so its extremes hold the largest drain-source and drain-gate voltages.
+SWITCHES = ([(f"b{k}_{bit}", f"band{bit}") for k in range(8) for bit in range(5)]
+            + [(f"f{k}_{bit}", f"fine{bit}") for k in range(8) for bit in range(8)])
 
 
 def settings():
@@ -248,7 +255,9 @@ def generated_sections():
                            f".param probe_band={PROBE_BAND} period_band0={PERIOD_BAND0 * 1e9:.4f}n",
                            f".param period_per_band={PERIOD_BAND0 * PERIOD_PER_BAND * 1e9:.6f}n",
                            f".param supply_stop={supply_stop() * 1e9:.4f}n"],
-            "SUPPLY SOURCES": supply_sources()}
+            "SUPPLY SOURCES": supply_sources(),
+            "SWITCH SAVES": save_lines(SWITCHES, "xring"),
+            "SWITCH STRESS": control_lines(SWITCHES, "xring")}
 
 
 def deck_section(text, name):
@@ -369,6 +378,11 @@ def figures(folder, vdd, log_text):
             handle.write(f"{code},{f_high[code] / 1e9:.6f},{f_low[code] / 1e9:.6f}\n")
     overlap, worst = band_overlap(f_low, f_high)
 
+    stress = switch_stress(read_extremes(log_text, SWITCHES), vdd)
+    worst_pair = max(stress, key=lambda pair: stress[pair][0])
+    print(f"largest switch voltage: {stress[worst_pair][0]:.2f} % of vdd, {worst_pair} of "
+          f"xring.{stress[worst_pair][1]}'s switch", file=sys.stderr)
+
     supply = read_wrdata(folder / "osc_supply.txt",
                          PHASE_VECTORS + CODE_VECTORS + ["v(vdda)", "v(xring.vddr)", "i(vsupa)"])
     finished(supply, supply_stop(), "supply run")
@@ -385,6 +399,9 @@ def figures(folder, vdd, log_text):
         ("sens_ghz", f"{near['sens_ghz']:.5f}"),
         ("header_drop_mv", f"{near['header_drop_mv']:.2f}"),
         ("vdda_power_mw", f"{near['vdda_power_mw']:.4f}"),
+        ("switch_v_pct", f"{stress[worst_pair][0]:.2f}"),
+        ("switch_ds_pct", f"{stress['drain to source'][0]:.2f}"),
+        ("switch_dg_pct", f"{stress['drain to gate'][0]:.2f}"),
         ("time_scale", f"{scales[0]}"),
         ("slope_scale", f"{scales[1]}"),
         ("sweep_ns", f"{sweep_stop(scales) * 1e9:.3f}"),
