@@ -901,3 +901,36 @@ Kick table moved by halving the kick run
   (-1.79 against -1.65 ps), because it is read between points at -6.8 and +0.9 ps in place of
   -6.8 and +2.9 ps, and the quiet reference fitted over both runs moves the point at -6.8 ps by
   0.05 ps. This is not fixed.
+
+Off plates creeping on a shared mid-rail bias
+---------------------------------------------
+
+- Symptom: with every off plate of the ring's banks biased through 2 Mohm a switch fin from one
+  mid-rail node (a 20 kohm divider from vdd to vss, each bit's resistors gated by a PMOS on its
+  code line), the ring at ss and 125 C (band 2, fine 128, scratch ring deck with 2 fF node loads)
+  still moved 0.2 to 0.5 MHz a nanosecond after 20 ns, up or down with the plates' starting
+  voltage, and the mid-rail node sat 30 to 50 mV from vdd/2.
+- Cause: the plates of all off bits hang from the one node, about 0.9 pF at that code, so the
+  divider's 10 kohm gives them a common time constant near 10 ns on top of each plate's own
+  1.5 ns. A plate that a bit leaves at vss is raised by the switch's rectification almost to the
+  middle, and the last tens of millivolts drain through the common node.
+- Fix: each plate sits between its own two resistors of 4 Mohm a switch fin, one to vss and one
+  to its bit's bias line, which a PMOS on the bit's code line holds at vdd while the bit is off.
+  There is no common node but the bias line, which the PMOS holds within 4 % of vdd. From a cold
+  start the ring then holds within 0.05 MHz from 5 ns to 12 ns at the same code.
+
+On bank switches overstressed from drain to gate
+------------------------------------------------
+
+- Symptom: with the off plates at vdd/2, the osc bench's largest bank switch voltage reads
+  117 to 120 % of vdd from drain to gate, against at most 95 % from drain to source (runs O1 on
+  commit 94b61b0, every corner at both temperature ends).
+- Cause: an on switch holds its plate at vss through a resistance that gives 2.3 to 6.2 ps of RC
+  with its capacitor. On each falling edge of the node the capacitor's current pulls the plate
+  0.12 to 0.14 V below vss while the gate sits at vdd. The edges are fastest at the low bands, so
+  the worst reading comes from band bit 0. The plate bias does not bear on it, and the design
+  with the plates at vdd had the same drain-gate voltage on its on switches.
+- Fix: not made. Halving the dip needs about twice the switch fins on every coarse bit, which
+  adds about 7 fF of off capacitance to every node (186 more fins at about 38 aF each, from the
+  small-signal drain capacitance) and lowers the top of the range, where ss at 125 C reads
+  5.28 GHz against the 4.6 of osc_high. It was not tried. The row switch_v is pending.
