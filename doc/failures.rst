@@ -923,8 +923,8 @@ On bank switches overstressed from drain to gate
 ------------------------------------------------
 
 - Symptom: with the off plates at vdd/2, the osc bench's largest bank switch voltage reads
-  117 to 120 % of vdd from drain to gate, against at most 95 % from drain to source (runs O1 on
-  commit 94b61b0, every corner at both temperature ends).
+  115.8 to 121.1 % of vdd from drain to gate, against at most 95.7 % from drain to source (runs
+  O1 on commit 94b61b0, every corner at both temperature ends).
 - Cause: an on switch holds its plate at vss through a resistance that gives 2.3 to 6.2 ps of RC
   with its capacitor. On each falling edge of the node the capacitor's current pulls the plate
   0.12 to 0.14 V below vss while the gate sits at vdd. The edges are fastest at the low bands, so

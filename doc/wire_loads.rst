@@ -3,15 +3,80 @@ Doubled wire loads
 
 Nothing analog is drawn on ASAP7, so the layout step of ricochet-edge is a doubled wire load. The
 estimate is 0.15 fF on every local net and 1 fF on every phase bus, scaled by cfac. For the layout
-step the ring's nets (phase buses, bank plates and the header's source node) and the gating
-array's injector gate lines carry twice that. The injector array has no net of its own, because
-its gates are the gating array's lines and its drains and sources are the ring's phase buses, so
-it is covered by those two. Every other block keeps the estimate. The factors are parameters in
+step every net of the ring, the injector and the gating array carries twice that, and so does
+every net that runs across those blocks. The injector array has no net of its own, because its
+gates are the gating array's lines and its drains and sources are the ring's phase buses, so it is
+covered by those two. Every other block keeps the estimate. The factors are parameters in
 circuits/wire_loads.sp, which the sign-off configuration includes, so every bench judges the
 doubled design.
 
+Doubled nets
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net group
+     - Nets
+     - Estimate
+     - Parameter
+     - Where
+   * - ring phase buses
+     - ph0 to ph7
+     - 1 fF
+     - wire_ring
+     - circuits/ring.sp
+   * - ring supply behind the header
+     - vddr
+     - 0.15 fF
+     - wire_ring
+     - circuits/ring.sp
+   * - bank plates
+     - b0_0 to b7_4, f0_0 to f7_7
+     - 0.15 fF
+     - wire_ring
+     - circuits/ring.sp
+   * - plate bias lines
+     - biasb0 to biasb4, biasf0 to biasf7
+     - 0.15 fF
+     - wire_ring
+     - circuits/ring.sp
+   * - band and fine code lines over the ring
+     - band0 to band4, fine0 to fine7
+     - 0.15 fF
+     - wire_ring
+     - circuits/ricochet.sp
+   * - replica copies of ring nets
+     - a1 to a4, b1 to b4, da, db, and the replica plates a1_0 to b4_4
+     - 0.15 fF
+     - wire_ring
+     - circuits/injgen.sp
+   * - injector gate lines
+     - ig0 to ig7
+     - 1 fF
+     - wire_gating
+     - circuits/gating.sp
+   * - pulse bus into the gating array
+     - pulse
+     - 1 fF
+     - wire_gating
+     - circuits/injgen.sp
+   * - select lines
+     - sel0 to sel7, selb0 to selb7
+     - 0.15 fF
+     - wire_gating
+     - circuits/retime.sp
+
+The ring, the injector and the gating array were doubled first (commit fc4a6d3, run CI2). The
+lines that run across them, the pulse bus, the select lines, the code lines and the replica's
+copies of ring nets, kept the single estimate until commit 4ee5f0c. The osc bench instantiates
+the ring alone and drives its code lines from sources behind 1 kohm, so it carries no code line
+wire load, which changes only how fast a code settles.
+
 What the doubled loads changed
 ------------------------------
+
+The first step, on the ring and the gating array:
 
 - The ring runs about 2.3 % slower at a given code (tt, band 10, fine 128: 3.992 GHz before,
   3.902 GHz after). 4.0 GHz moved from band 3 to band 2 or 3 at ss and from fine 124 to fine
@@ -26,13 +91,29 @@ What the doubled loads changed
 - The calibration's band guesses follow the new bands, and its band runs hold 1.1 ns, because the
   slow bands at ss no longer gave three edges in 0.85 ns.
 
+The second step, on the lines across them, was measured on its own only where a bench is short.
+Runs S1 and B1 below are on commits 94b61b0 and fe4d6ce, which also hold the ring's off plates at
+vdd/2 (V5), so they show both changes together:
+
+- The select bench at ss (run S1) read the smallest scheduled gate pulse at 98.91 % of the
+  largest (98.68 % in run CI6), no wrong and no missing gate pulse, and the shortest high or low
+  time at 48.17 % (48.46 % in run CI6). The doubled sel and selb lines leave the gate pulses as
+  they were.
+- The beta bench at ss (run B1) read the model's beta at 0.1421 (0.1365 in run CI6) and the
+  transistor beta at 0.168 (0.168). The snapshot flip moved from 0.33 to 1.10 ps late of the kick
+  zero. The replica's doubled nets and the ring's plates at vdd/2, whose copies in the pulse
+  generator still sit at vdd, both move the window against the ring, and this run does not
+  separate them.
+
 Margins before and after
 ------------------------
 
-Each row is shown at its worst corner. Before is run CI of the README on commit 16fb01f, with the
-single wire load. After is run CI2 on commit fc4a6d3, with the doubled loads. Both are sign-off
-runs of every bench at every corner; the figures come from the schematic, or from the loop model
-where the row says model. The margin is the distance from the
+Each row is shown at its worst corner. Before is run CI6 of the README on commit 87be9a9, with the
+ring, injector and gating array doubled and the lines across them at the single estimate, and with
+the off bank plates held at vdd. After is the final CI run on the merged design, with every
+doubled net of the table above and the plates at vdd/2; its cells are left to be filled from that
+run. Both are sign-off runs of every bench at every corner; the figures come from the schematic,
+or from the loop model where the row's bench says model. The margin is the distance from the
 figure to the limit (positive when met), and the change is the move of the margin in percent of
 the limit (of the band's width for a row with two limits).
 
@@ -48,273 +129,361 @@ the limit (of the band's width for a row with two limits).
      - Change, % of limit
    * - osc_low
      - <= 3.4 GHz
-     - 3.238 (ff temp=-40)
-     - 0.1623
      - 3.193 (ff temp=-40)
-     - 0.2068
-     - +1.3
+     - 0.207
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - osc_high
      - >= 4.6 GHz
-     - 5.718 (ss temp=125)
-     - 1.118
      - 5.334 (ss temp=125)
-     - 0.7337
-     - -8.4
+     - 0.734
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - band_overlap
      - >= 0.25 of fine range
-     - 0.3865 (ff temp=-40)
-     - 0.1365
-     - 0.3988 (ff temp=-40)
-     - 0.1488
-     - +4.9
+     - 0.390 (ff temp=-40)
+     - 0.140
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
+   * - switch_v (project)
+     - <= 110 % of vdd
+     - not measured
+     - 
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - lock_start
      - >= 25 ps
-     - 30 (ff)
-     - 5
-     - 30 (ss)
-     - 4.999
-     - -0.0
+     - 27.45 (ss)
+     - 2.45
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - lock_typical
      - <= 5 ps
-     - 3.783 (tt)
-     - 1.217
-     - 3.605 (tt)
-     - 1.395
-     - +3.6
+     - 3.37 (tt)
+     - 1.63
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - lock
      - <= 5 ps
-     - 4.519 (ff)
-     - 0.4805
-     - 4.859 (ss)
-     - 0.1407
-     - -6.8
+     - 4.19 (ss)
+     - 0.81
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - lock_count
      - <= 0 reference periods
      - 0 (tt)
      - 0
-     - 0 (tt)
-     - 0
-     - +0.0
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - lock_correction
      - <= 0 injections
      - 0 (tt)
      - 0
-     - 0 (tt)
-     - 0
-     - +0.0
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - lock_held
      - <= 0.1 ps per reference period
-     - 0.0196 (tt)
-     - 0.0804
-     - 0.1757 (tt)
-     - -0.0757
-     - -156.1
+     - 0.030 (tt)
+     - 0.070
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - ref_spur
      - <= -32 dBc
-     - -54.47 (ss)
-     - 22.47
-     - -53.44 (ff)
-     - 21.44
-     - -3.2
+     - -41.5 (tt)
+     - 9.5
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - pulse_enable
      - >= 45 % of period
-     - 49.07 (ss)
-     - 4.073
-     - 49.07 (ss)
-     - 4.067
-     - -0.0
+     - 48.9 (ff)
+     - 3.9
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - power
      - <= 10 mW
-     - 1.876 (tt)
-     - 8.124
-     - 1.874 (tt)
-     - 8.126
-     - +0.0
+     - 1.87 (tt)
+     - 8.13
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - model_agreement
      - <= 20 % of step
-     - 12.3 (ss)
-     - 7.705
-     - 11.17 (ss)
-     - 8.829
-     - +5.6
+     - 8.7 (tt)
+     - 11.3
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - pulse_select
      - >= 45 % of period
-     - 47.76 (ss)
-     - 2.764
-     - 47.87 (ss)
-     - 2.869
-     - +0.2
+     - 48.46 (ss)
+     - 3.46
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - lor_flag
      - <= 4 reference periods
-     - 2.742 (ff)
-     - 1.258
-     - 2.743 (ff)
-     - 1.257
-     - -0.0
+     - 2.763 (ss)
+     - 1.237
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - lor_injection_off
      - <= 0 pulses
      - 0 (tt)
      - 0
-     - 0 (tt)
-     - 0
-     - +0.0
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - lor_codes_held
      - <= 0 changes
      - 0 (tt)
      - 0
-     - 0 (tt)
-     - 0
-     - +0.0
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - pulse_lor
      - >= 45 % of period
-     - 49.01 (ss)
-     - 4.013
-     - 49.03 (ss)
-     - 4.026
-     - +0.0
+     - 49.06 (ss)
+     - 4.06
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - lock_time
      - <= 5 us
-     - 3.099 (ss)
-     - 1.901
-     - 3.099 (ss)
-     - 1.901
-     - +0.0
+     - 3.10 (ss)
+     - 1.90
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - jitter
      - <= 4 ps rms
-     - not measured
-     - 
-     - 1.189 (ss)
-     - 2.811
-     - n/a
+     - 1.27 (ss)
+     - 2.73
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - frac_spur
      - <= -30 dBc
-     - -37.65 (ss)
-     - 7.653
-     - -37.44 (ss)
-     - 7.439
-     - -0.7
+     - -37.3 (ff)
+     - 7.3
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - frac_spur_stretch
      - <= -35 dBc
-     - -37.65 (ss)
-     - 2.653
-     - -37.44 (ss)
-     - 2.439
-     - -0.6
+     - -37.3 (ff)
+     - 2.3
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - fll_bandwidth
      - <= 1 MHz
-     - 0.5961 (ss)
-     - 0.4039
-     - 0.5267 (ff)
-     - 0.4733
-     - +6.9
+     - 0.556 (tt)
+     - 0.444
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - injection_bandwidth
      - <= 25 MHz
-     - 6.228 (tt)
-     - 18.77
-     - 6.175 (ff)
-     - 18.82
-     - +0.2
+     - 6.16 (ff)
+     - 18.84
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - selftest
      - <= 0 failures
      - 0 (tt)
      - 0
-     - 0 (tt)
-     - 0
-     - +0.0
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - selftest_items
      - >= 5 items
      - 5 (tt)
      - 0
-     - 5 (tt)
-     - 0
-     - +0.0
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - duty_low
      - >= 48 %
-     - not measured
-     - 
      - 46.72 (tt)
-     - -1.285
-     - n/a
+     - -1.28
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - duty_high
      - <= 52 %
-     - not measured
-     - 
-     - 51.3 (tt)
-     - 0.7
-     - n/a
+     - 51.30 (tt)
+     - 0.70
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - logic_bench
      - <= 0 failures
      - 0 (tt)
      - 0
-     - 0 (tt)
-     - 0
-     - +0.0
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - logic_reset
      - <= 0 outputs
      - 0 (tt)
      - 0
-     - 0 (tt)
-     - 0
-     - +0.0
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - flow_route
      - <= 0 violations
      - not measured
      - 
-     - not measured
-     - 
-     - n/a
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - flow_setup
      - >= 0 ns
      - not measured
      - 
-     - not measured
-     - 
-     - n/a
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
    * - flow_hold
      - >= 0 ns
      - not measured
      - 
-     - not measured
-     - 
-     - n/a
-   * - model_beta
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
+   * - model_beta (project)
      - >= 0.1, <= 0.16 of the error
-     - 0.1449 (tt)
-     - 0.0151
-     - 0.1438 (ff)
-     - 0.0162
-     - +1.8
-   * - gate_pulse_area
+     - 0.1133 (tt)
+     - 0.0133
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
+   * - gate_pulse_area (project)
      - >= 85 % of the largest
-     - 93.73 (ss)
-     - 8.73
-     - 93.59 (ss)
-     - 8.59
-     - -0.2
-   * - gate_pulse_wrong
+     - 98.68 (ss)
+     - 13.68
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
+   * - gate_pulse_wrong (project)
      - <= 0 pulses
      - 0 (tt)
      - 0
-     - 0 (tt)
-     - 0
-     - +0.0
-   * - gate_pulse_missing
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
+   * - gate_pulse_missing (project)
      - <= 0 pulses
      - 0 (tt)
      - 0
-     - 0 (tt)
+     - to fill from the final CI run
+     - to fill from the final CI run
+     - to fill from the final CI run
+
+Margins measured before the final run
+-------------------------------------
+
+These single-bench runs were made on commits 94b61b0 and fe4d6ce, whose circuits differ in
+comments only, each at one corner, outside CI. They are not the final run, and the table above is
+not filled from them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Run CI6 (corner)
+     - Margin in run CI6
+     - This run (corner)
+     - Margin now
+     - Run
+   * - osc_low
+     - <= 3.4 GHz
+     - 3.193 (ff temp=-40)
+     - 0.207
+     - 3.197 (ff temp=-40)
+     - 0.203
+     - O1
+   * - osc_high
+     - >= 4.6 GHz
+     - 5.334 (ss temp=125)
+     - 0.734
+     - 5.282 (ss temp=125)
+     - 0.682
+     - O1
+   * - band_overlap
+     - >= 0.25 of fine range
+     - 0.390 (ff temp=-40)
+     - 0.140
+     - 0.369 (ss temp=125)
+     - 0.119
+     - O1
+   * - switch_v (project)
+     - <= 110 % of vdd
+     - not measured
+     -
+     - 121.06 (ss temp=-40)
+     - -11.06
+     - O1
+   * - model_beta (project)
+     - >= 0.1, <= 0.16 of the error
+     - 0.1365 (ss)
+     - 0.0235
+     - 0.1421 (ss)
+     - 0.0179
+     - B1
+   * - pulse_select
+     - >= 45 % of period
+     - 48.46 (ss)
+     - 3.46
+     - 48.17 (ss)
+     - 3.17
+     - S1
+   * - gate_pulse_area (project)
+     - >= 85 % of the largest
+     - 98.68 (ss)
+     - 13.68
+     - 98.91 (ss)
+     - 13.91
+     - S1
+   * - gate_pulse_wrong (project)
+     - <= 0 pulses
+     - 0 (ss)
      - 0
-     - +0.0
+     - 0 (ss)
+     - 0
+     - S1
+   * - gate_pulse_missing (project)
+     - <= 0 pulses
+     - 0 (ss)
+     - 0
+     - 0 (ss)
+     - 0
+     - S1
 
-One margin moved by more than 10 % of its limit:
+- O1: `signoff sim signoff/ricochet.toml osc --corner C --at temp=T` at each corner and both
+  temperature ends, one run at a time. The rows of this table take the worst of the six.
+- B1: `signoff sim signoff/ricochet.toml beta --corner ss`. The model_beta margin is taken at ss
+  alone, where run CI6 read 0.1365; the row's worst corner in run CI6 was tt.
+- S1: `signoff sim signoff/ricochet.toml select --corner ss`.
 
-- lock_held (model, settling run at tt) went from 0.020 to 0.176 ps a period and now misses its
-  limit of 0.1. With the doubled loads the sampler flips 12.4 ps from the point where injection
-  alone holds the ring at tt (8.8 ps before), so the tracker has further to move the phase. It
-  reaches the flip only after about 90 of the 100 periods and overshoots it by 1.8 ps, and the
-  last 40 periods hold part of that swing. The row is listed in signoff/pending until the tracker
-  is mended (Design failures, Tracker still moving at tt with the doubled wire loads).
-
-The other margins moved by less than 10 % of their limits. The lock error's worst corner moved
-from ff to ss, where 0.14 ps of margin is left after the strength code at band 3 was raised.
-Jitter and the duty rows were not measured before and have no change.
+The osc rows move with the plate bias, not with the wire loads: the off switches' drains sit at
+less reverse bias, so the ring runs 0.7 to 1.0 % slower at band 0 and the fine range shrinks
+against the band step, which takes the least band overlap from 0.390 to 0.369. The switch_v row
+is new and misses its limit on the on switches (Design failures, On bank switches overstressed
+from drain to gate); held at vdd, the off plates read 145.43 % at ff and -40 C in the same bench
+(run O0, the same commit with the ring of commit 4ee5f0c).
