@@ -94,8 +94,8 @@ Cw_biasf7 biasf7 vss {0.15f*cfac*wire_ring}
 * on each low half-cycle, the switch rectifies, and the plate creeps up over microseconds, which moved
 * the ring 2.7 MHz in 26 ns at tt. Held at vdd, it swung up to 1.5 times vdd. Each resistor of the
 * divider is 4 Mohm a switch fin, 2 Mohm a fin seen from the plate, so a bit settles in about 1.5 ns
-* after its code changes. The divider draws 0.09 uA a fin while its bit is off and nothing while it
-* is on, at most 0.15 mA with every bit off.
+* after its code changes. The divider draws vdd/8 Mohm a fin while its bit is off (0.09 uA at tt) and
+* nothing while it is on, 0.15 mA at tt and 0.19 mA at ff with every bit off.
 * Each capacitor is sized so that its on-to-off change, C^2/(C+Cp) with Cp the switch drain and wire load, is binary weighted.
 * Switch RC and on-to-off ratios beside the devices are small-signal values at 4 GHz with the node at
 * vdd/2 and an off plate on its divider, over the three corners at -40 and 125 C. The capacitors were

@@ -97,11 +97,11 @@ vdd/2 (V5), so they show both changes together:
 
 - The select bench at ss (run S1) read the smallest scheduled gate pulse at 98.91 % of the
   largest (98.68 % in run CI6), no wrong and no missing gate pulse, and the shortest high or low
-  time at 48.17 % (48.46 % in run CI6). The doubled sel and selb lines leave the gate pulses as
-  they were.
+  time at 48.17 % (48.46 % in run CI6). The doubled pulse bus and select lines leave the gate
+  pulses within 0.3 % of where they were.
 - The beta bench at ss (run B1) read the model's beta at 0.1421 (0.1365 in run CI6) and the
-  transistor beta at 0.168 (0.168). The snapshot flip moved from 0.33 to 1.10 ps late of the kick
-  zero. The replica's doubled nets and the ring's plates at vdd/2, whose copies in the pulse
+  transistor beta at 0.168 (0.168). The snapshot flip against the kick zero moved from +0.33 to
+  +1.10 ps. The replica's doubled nets and the ring's plates at vdd/2, whose copies in the pulse
   generator still sit at vdd, both move the window against the ring, and this run does not
   separate them.
 
