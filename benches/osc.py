@@ -50,7 +50,8 @@ CODE_SETTLED = 0.1           # of vdd from either rail at the start of a window
 # (osc runs on commit 49cc7be), longest on band 4.
 # A setting that turns any bit off waits OFF_SETTLE, as every setting did before, because the
 # plate is left at vss and its switch conducts on the ring's low half-cycles until the plate's
-# divider has raised it toward vdd/2. Cut to the code lines alone, band 1 at fine 0 read 10 MHz slow at ss and 125 C. A
+# divider has raised it toward vdd/2. Cut to the code lines alone, band 1 at fine 0 read 10 MHz
+# slow at ss and 125 C (plates pulled up to vdd then). A
 # setting that only turns bits on still starts with a short run of fast periods (24 MHz high in
 # the first period of band 3 at fine 255, ss and 125 C), so it waits ON_SETTLE scaled with the
 # ring's speed, which keeps the old timing at ss and 125 C.

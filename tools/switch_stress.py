@@ -49,7 +49,8 @@ def read_extremes(text, switches):
         try:
             numbers = [float(value) for value in values]
         except ValueError:
-            raise MeasureError(f"switch line for {plate} holds '{' '.join(values)}', not four numbers") from None
+            raise MeasureError(f"switch line for {plate} holds '{' '.join(values)}', "
+                               "not four numbers") from None
         if not all(math.isfinite(number) for number in numbers):
             raise MeasureError(f"switch line for {plate} holds a value that is not finite")
         if numbers[0] < numbers[1] or numbers[2] < numbers[3]:
