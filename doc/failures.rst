@@ -908,8 +908,9 @@ Off plates creeping on a shared mid-rail bias
 - Symptom: with every off plate of the ring's banks biased through 2 Mohm a switch fin from one
   mid-rail node (a 20 kohm divider from vdd to vss, each bit's resistors gated by a PMOS on its
   code line), the ring at ss and 125 C (band 2, fine 128, scratch ring deck with 2 fF node loads)
-  still moved 0.2 to 0.5 MHz a nanosecond after 20 ns, up or down with the plates' starting
-  voltage, and the mid-rail node sat 30 to 50 mV from vdd/2.
+  was still moving at 20 ns: up by 0.2 MHz a nanosecond from plates started at 0 V, down by 0.4 to
+  0.5 MHz a nanosecond from plates started at vdd. The mid-rail node then sat 48 and 47 mV from
+  vdd/2, and 21 mV from plates started at vdd/2.
 - Cause: the plates of all off bits hang from the one node, about 0.9 pF at that code, so the
   divider's 10 kohm gives them a common time constant near 10 ns on top of each plate's own
   1.5 ns. A plate that a bit leaves at vss is raised by the switch's rectification almost to the
