@@ -963,3 +963,37 @@ Reference stopping in the band search's first step flagged late
   margin or a faster counting clock than pre1. The runs after 2, 3 and 13 edges stay in the bench
   at every corner, and the runner lists the late ones as known misses, each up to its recorded
   time.
+
+Off plates creeping on a shared mid-rail bias
+---------------------------------------------
+
+- Symptom: with every off plate of the ring's banks biased through 2 Mohm a switch fin from one
+  mid-rail node (a 20 kohm divider from vdd to vss, each bit's resistors gated by a PMOS on its
+  code line), the ring at ss and 125 C (band 2, fine 128, scratch ring deck with 2 fF node loads)
+  was still moving at 20 ns: up by 0.2 MHz a nanosecond from plates started at 0 V, down by 0.4 to
+  0.5 MHz a nanosecond from plates started at vdd. The mid-rail node then sat 48 and 47 mV from
+  vdd/2, and 21 mV from plates started at vdd/2.
+- Cause: the plates of all off bits hang from the one node, about 0.9 pF at that code, so the
+  divider's 10 kohm gives them a common time constant near 10 ns on top of each plate's own
+  1.5 ns. A plate that a bit leaves at vss is raised by the switch's rectification almost to the
+  middle, and the last tens of millivolts drain through the common node.
+- Fix: each plate sits between its own two resistors of 4 Mohm a switch fin, one to vss and one
+  to its bit's bias line, which a PMOS on the bit's code line holds at vdd while the bit is off.
+  There is no common node but the bias line, which the PMOS holds within 4 % of vdd. From a cold
+  start the ring then holds within 0.05 MHz from 5 ns to 12 ns at the same code.
+
+On bank switches overstressed from drain to gate
+------------------------------------------------
+
+- Symptom: with the off plates at vdd/2, the osc bench's largest bank switch voltage reads
+  115.8 to 121.1 % of vdd from drain to gate, against at most 95.7 % from drain to source (runs
+  O1 on commit 94b61b0, every corner at both temperature ends).
+- Cause: an on switch holds its plate at vss through a resistance that gives 2.3 to 6.2 ps of RC
+  with its capacitor. On each falling edge of the node the capacitor's current pulls the plate
+  0.12 to 0.14 V below vss while the gate sits at vdd. The edges are fastest at the low bands, so
+  the worst reading comes from band bit 0. The plate bias does not bear on it, and the design
+  with the plates at vdd had the same drain-gate voltage on its on switches.
+- Fix: not made. Halving the dip needs about twice the switch fins on every coarse bit, which
+  adds about 7 fF of off capacitance to every node (186 more fins at about 38 aF each, from the
+  small-signal drain capacitance) and lowers the top of the range, where ss at 125 C reads
+  5.28 GHz against the 4.6 of osc_high. It was not tried. The row switch_v is pending.
