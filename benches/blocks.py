@@ -182,7 +182,7 @@ SUPPLY_EXPONENT = 1.3         # ring frequency against its supply, from the osc 
 SEARCH_FINE = (0, FINE_MID, 255)
 SEARCH_DWELL = 0.6e-9         # measured part of a setting, two crossings down to 3.35 GHz
 SETTLE_ON = 0.2e-9            # after a change that only turns bits on
-SETTLE_OFF = 0.75e-9          # an off plate charges to vdd through its pull-up
+SETTLE_OFF = 0.75e-9          # an off plate charges to its bias through its resistors
 SETTLE_COARSE = 0.6e-9        # the same, before a band that only picks the band and its neighbours
 # The ring reads up to 5 MHz slow in the first nanosecond after the start (ss, band 2) and then
 # creeps up by 0.3 to 0.4 MHz a nanosecond, so the fine codes are measured from this time on.
@@ -244,8 +244,8 @@ def settle_time(previous, setting, profiles):
 def search_order(settings, profiles=()):
     """Settings in the order that gives the shortest run.
 
-    The first setting starts with its off plates at vdd, a step that only turns bits on settles at
-    once, and a step that turns a bit off leaves a plate to charge through its pull-up. The bands
+    The first setting starts with its off plates at rest, a step that only turns bits on settles at
+    once, and a step that turns a bit off leaves a plate to charge to its bias. The bands
     in profiles carry fine codes and are measured settled, after the ring's own start.
     """
     from itertools import permutations

@@ -191,13 +191,25 @@ def ring_kick(vdd, band=None, fine=None):
     text = (f".ic v(vdda)={vdd} v(vddd)={vdd} "
             + " ".join(f"v(xtop.ph{k})={level:.4f}" for k, level in enumerate(levels)) + "\n")
     if band is not None and fine is not None:
-        text += "".join(f".ic v({node})={vdd}\n" for node in off_plates(band, fine))
+        text += "".join(f".ic v({node})={plate_rest(node, vdd):.4f}\n" for node in off_plates(band, fine))
     return text
 
 
+# Where an off plate rests, as a fraction of vdd: the ring's plates sit on their vdd/2 dividers,
+# the replica's are pulled up to vdd.
+PLATE_REST = {"xring": 0.5, "xinjgen": 1.0}
+
+
+def plate_rest(node, vdd):
+    cell = node.split(".")[-2]
+    if cell not in PLATE_REST:
+        raise BenchError(f"no rest level for the plate {node}")
+    return PLATE_REST[cell] * vdd
+
+
 def off_plates(band, fine):
-    """Bank plates whose switch is off at these codes. They rest at vdd, where their pull-up holds
-    them, so a run that sets them there starts with the banks settled."""
+    """Bank plates whose switch is off at these codes. A run that starts them at their rest level
+    (plate_rest) starts with the banks settled."""
     plates = []
     for bit in range(5):
         if not (band >> bit) & 1:

@@ -149,8 +149,8 @@ def build(env, band, fine, tsam_rises, tsam_high, resets, t_stop, tag):
     ]
     lines += [f"cl_{node} {node} 0 0.5f" for node in
               ["pre1", "spre0", "spre1"] + [f"snap{k}" for k in range(8)]]
-    lines += ["", "* OFF PLATES", "* Off bank plates start at vdd, where their pull-ups settle them, so the period holds from the start."]
-    lines += [f".ic v({plate})={vdd}" for plate in off_plates(band, fine)]
+    lines += ["", "* OFF PLATES", "* Off bank plates start where their bias settles them, so the period holds from the start."]
+    lines += [f".ic v({plate})={deck.plate_rest('xtop.' + plate, vdd):.4f}" for plate in off_plates(band, fine)]
     lines += ["", "* STATIC CODES"]
     for name, value, width in codes:
         for bit in range(width):

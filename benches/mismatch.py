@@ -103,9 +103,9 @@ def with_offsets(netlist, offsets, ends):
 def ring_start(env, band, fine):
     """Initial conditions: ring_kick's travelling wave, and the off bank plates where it leaves them.
 
-    A plate rests at vdd on average, but at the start its node stands away from mid-rail, and the
-    coupling capacitor carries that step. Started at vdd, the plates settle through their pull-ups
-    over about 1.5 ns and move the output duty by 0.7 %. An AC run of the ring alone, with each node
+    A plate rests at its bias on average, but at the start its node stands away from mid-rail, and
+    the coupling capacitor carries that step. Started at the bias, the plates settle through their
+    resistors over about 1.5 ns and move the output duty by 0.7 %. An AC run of the ring alone, with each node
     driven by its start offset from mid-rail, gives each plate's offset by superposition.
     """
     vdd = env["vdd"]
@@ -154,9 +154,9 @@ def ring_start(env, band, fine):
     if result.returncode != 0 or re.search(r"\berror\b|aborted|unable to open", log, re.IGNORECASE):
         raise BenchError(f"the plate coupling run failed, see {log_path}")
     wave = read_wrdata(run / "plates.txt", [f"real(v({name}))" for name in inner])
-    text = kick + "".join(f".ic v({node})={vdd}\n" for node in others)
+    text = kick + "".join(f".ic v({node})={deck.plate_rest(node, vdd):.4f}\n" for node in others)
     for node, name in zip(plates, inner):
-        start = vdd + float(wave[f"real(v({name}))"][0])
+        start = deck.plate_rest(node, vdd) + float(wave[f"real(v({name}))"][0])
         if not 0 < start < 2 * vdd:
             raise BenchError(f"{node} would start at {start:.3f} V")
         text += f".ic v({node})={start:.4f}\n"

@@ -1,7 +1,9 @@
 import re
 from pathlib import Path
 
-from benches.deck import off_plates
+import pytest
+
+from benches.deck import BenchError, off_plates, plate_rest
 
 CIRCUITS = Path(__file__).resolve().parents[1] / "circuits"
 
@@ -65,3 +67,17 @@ def test_ring_plates_sit_between_equal_resistors():
         if fields[:1] and fields[0].startswith("R") and fields[1] in plates:
             values.setdefault(fields[1], []).append(fields[3])
     assert all(len(pair) == 2 and pair[0] == pair[1] for pair in values.values())
+
+
+def test_plate_rest_follows_the_bias_in_the_circuits():
+    vdd = 0.7
+    for plate in off_plates(0, 0):
+        cell, node = re.match(r"xtop\.x(\w+)\.(\w+)$", plate).groups()
+        _, divided = held_plates(cell)
+        expected = vdd / 2 if node in divided else vdd
+        assert plate_rest(plate, vdd) == pytest.approx(expected, abs=1e-12), plate
+
+
+def test_plate_rest_of_an_unknown_cell_fails():
+    with pytest.raises(BenchError):
+        plate_rest("xtop.xoutbuf.b0_0", 0.7)
