@@ -479,11 +479,12 @@ Other targets run one bench while designing:
 | `make divider-bench` | prescaler state against the ring's count and the phase detector's corrected phase, tsam stepped by 5 ps at ss and ff (`python3 benches/divider.py --corners ss --at temp=-40` for a crossing) |
 | `make sampler-bench`, `make ring-bench` | sampler aperture and load, ring tuning at tt |
 | `make logic-bench`, `make test-rtl` | the logic bench and the RTL unit tests in Icarus |
+| `make synth` | the logic through Yosys onto the kit's flops, failing on any unmapped cell (also run by the unit tests) |
 | `make model-behav` | the loop model's bring-up run |
 
 The project needs these tools on the machine: ngspice 45 with OSDI and d_cosim, OpenVAF,
-Icarus Verilog 13, Tcl 8.6, GNU make and patch, Python 3.11 with its venv module, the ASAP7 kit
-under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` compares the locked limits, runs every bench at
+Icarus Verilog 13, Yosys with its built-in read_slang, Tcl 8.6, GNU make and patch, Python 3.11 with its venv module, the ASAP7 kit
+under `$PDK_ROOT` and the flow's asap7 platform under `$FLOW_HOME` (for the kit's Liberty), and `signoff`, the sign-off command of this machine. `signoff run` compares the locked limits, runs every bench at
 the tt, ss and ff corners and judges each figure against the specification. Only a last line of
 `SIGNOFF PASS` is signed off. Until every row is met the run ends `SIGNOFF OPEN`, and everything
 that is still open is listed, with its reason, in signoff/pending. CI (`.ci/run`) installs make,
