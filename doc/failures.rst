@@ -997,3 +997,43 @@ On bank switches overstressed from drain to gate
   adds about 7 fF of off capacitance to every node (186 more fins at about 38 aF each, from the
   small-signal drain capacitance) and lowers the top of the range, where ss at 125 C reads
   5.28 GHz against the 4.6 of osc_high. It was not tried. The row switch_v is pending.
+
+Kick zero carried off by a pulse at the rail
+--------------------------------------------
+
+- Symptom: with tsam and the window close on one gate path, the sampler decided 5.4 and 5.2 ps
+  before the kick zero at tt and ss, but 16.5 ps before it at ff (beta bench on trial netlists of
+  injgen, branch inj, not in the product).
+- Cause: at ff, band 23, even code 1 drove the injector gate to 0.97 of vdd, so the injector
+  conducted over a plateau, and the kick zero sat 12 ps before the conduction's centroid against
+  4 ps at tt and ss. The sampler's aperture delay is also smaller at ff (10.6 against 13.9 ps).
+- Fix on the branch: the pulse's bank copy at four times the replica's sixth and the driver at
+  24 fins, so that the gate peaks near 0.77 of vdd at every sign-off corner.
+
+Window closed late through a loaded inverter
+--------------------------------------------
+
+- Symptom: a trial injgen that closed the window from an inverter on a4 shared with the tsam
+  driver read beta 0.067 at ss (code 13) and 0.092 at tt (code 3), against 0.158 and 0.136 before.
+- Cause: a4 rises 6 to 7 ps after b4 falls, and slowly, and the small inverter that also drove
+  the tsam driver closed the window 30 ps later than the window NAND had on b4, so the gate sat at
+  the rail for most of the window and conducted on both sides of the crossing.
+- Fix on the branch: the window opens and closes through matched NAND gates on b1 and b4, and
+  tsam takes a copy of the close path.
+
+Repaired tsam path moved the lock point onto the kick's weak side
+-----------------------------------------------------------------
+
+- Symptom: with the replica behind a copy of the header, the ring's loads at a sixth, the window
+  edges and tsam from one gate path and the strength table retuned (branch inj, commit d52be19,
+  run INJ), the beta bench read a skew of 0.00, +2.12 and -1.48 ps at tt, ss and ff, and -3.9 to
+  +5.3 ps at both temperature ends and words 14 and 18. The loop bench at tt then made five wrong
+  corrections of five and read a grid error of 5.36 ps, where run CI6 had met both rows. model_beta
+  fell to 0.083 to 0.099 at six off-corner points.
+- Cause: the lock point now sits early of the kick zero, so the loop bench's 30 ps step lands on
+  the kick's late side, which restores only 1.33 ps at 15 ps and 0.75 ps at 30 ps (review X3). The
+  sampler's aperture also moves with temperature and the ring's slope, which no fixed path
+  follows: the flip moves from -17.5 to -14 ps at ss between 125 and -40 C.
+- Fix: not in the product. The path waits for a kick that removes a step from either side
+  (kick_margin) and for a trim that the chip sets at calibration. The pending rows
+  review_l3_tsam_skew and tsam_path keep the figures.
