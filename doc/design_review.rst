@@ -371,7 +371,9 @@ V2, V3, V5, V8 and V9 are circuit and logic repairs that come after the sign-off
        loop bench adds the skew's spur term to the measured spur.
      - Row tsam_skew on the beta bench at every corner and a recorded run at both temperature
        ends and words 14 and 18; lock_held; ref_spur with the skew term.
-     - spur term built; tsam path not yet built
+     - spur term built; a repaired tsam path was tried on its own branch and kept out, because
+       it moved the lock point onto the kick's weak side (Design failures, Repaired tsam path moved
+       the lock point onto the kick's weak side); not yet built (pending)
    * - V3
      - high
      - The pulse bus, the sel and selb lines and the code lines across the ring carry the single
@@ -380,7 +382,8 @@ V2, V3, V5, V8 and V9 are circuit and logic repairs that come after the sign-off
      - Doubled loads on every net of the ring, injector and gating array, and strength headroom
        at bands 2 and 3.
      - Kick and loop benches at ss with the doubled loads; doc/wire_loads.rst.
-     - not yet built
+     - loads doubled on every named net (commit 4ee5f0c), margins in doc/wire_loads.rst from the
+       sign-off run; strength headroom not yet built (pending, tsam_path)
    * - V4
      - high
      - A supply step of 0.5 mV drops lock at every corner and relock takes 2.9 to 3.5 us,
@@ -395,7 +398,9 @@ V2, V3, V5, V8 and V9 are circuit and logic repairs that come after the sign-off
        bank switches see up to 1.5 times vdd.
      - Off plates biased inside the rails, no device above vdd + 10 %.
      - Ring run printing the largest voltage across any bank switch.
-     - not yet built
+     - built for the off plates, which sit on vdd/2 dividers and read at most 95.7 % of vdd in the
+       osc bench (145.4 % before); the on switches read up to 121 % from drain to gate (pending,
+       switch_v)
    * - V6
      - high
      - lock_start read back the model's own placement, lor_injection_off and lor_codes_held read
@@ -419,7 +424,8 @@ V2, V3, V5, V8 and V9 are circuit and logic repairs that come after the sign-off
      - Constant reset values, presets loaded synchronously, hold_sync set and reset
        asynchronously; the reset test checks internal state.
      - Yosys mapping with no unmapped cell; flow rows.
-     - not yet built
+     - built; make synth maps 564 flops with none unmapped, and the reset test checks every
+       state bit; flow rows pending
    * - V9
      - high
      - lock stays high through a loss of reference, the watchdog never flags after a reset with
@@ -428,7 +434,8 @@ V2, V3, V5, V8 and V9 are circuit and logic repairs that come after the sign-off
      - lock cleared on hold, watchdog armed at reset, two-flop synchronisers, FCW loads in
        manual mode.
      - Logic bench cases for each.
-     - not yet built
+     - built; a reference stopping in the band search's first step is flagged up to 5.76
+       periods late at ss (listed known misses, pending)
    * - V10
      - medium
      - The noise budget's assembly had no test and the dither test passed anything from 0.05 to
@@ -480,7 +487,7 @@ Review of the plan as changed for V1 to V10
        and a table written from the sign-off points meets the row by construction.
      - Repair the path, or let the chip set the trim at calibration.
      - tsam_skew row and the recorded off-corner run.
-     - not yet built
+     - not yet built; the off-corner run of the repaired path is recorded in Design failures
    * - W5
      - high
      - Synchronising every crossing would stop self-test's restore of ref_en and delay the
@@ -489,4 +496,4 @@ Review of the plan as changed for V1 to V10
      - Synchronisers on data crossings only, the three asynchronous paths kept, the arming
        constant held until the first full interval, reset released at several phases.
      - Logic bench cases.
-     - not yet built
+     - built; reset released at 16 phases raises no flag at tt, ss and ff
