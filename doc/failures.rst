@@ -1037,3 +1037,21 @@ Repaired tsam path moved the lock point onto the kick's weak side
 - Fix: not in the product. The path waits for a kick that removes a step from either side
   (kick_margin) and for a trim that the chip sets at calibration. The pending rows
   review_l3_tsam_skew and tsam_path keep the figures.
+
+Lock point moved onto the kick's late side by the plate bias
+------------------------------------------------------------
+
+- Symptom: the CI run of commit ef6a92c, the first with the off plates at vdd/2, failed lock
+  (5.54 ps at tt), lock_correction (five wrong corrections of five at tt) and model_agreement
+  (28.2 % at ss), all met in run CI6. The loop bench on commit 951f4ce (run L14) read the same at
+  tt, and at ss a grid error of 5.06 ps with one wrong correction and a loop beta of 0.012. ff
+  met every row.
+- Cause: the plate bias lowered the off capacitance, so the presets moved (tt band 9 fine 172,
+  0.17 MHz slow, ss band 2 fine 155, 0.85 MHz slow). A slow ring puts the injection-only lock
+  point early of the kick zero (1.2 ps at tt, 5.4 ps at ss), and the bench's 30 ps step, taken
+  toward the zero, now lands 28.9 ps late of it. There the kick restores 1.4 ps a period at tt and
+  1.8 ps at ss, against the co-simulated deck's ring that runs about 1 MHz faster than the static
+  kick deck. ff, whose lock point stays late of the zero, steps onto the strong early side. This
+  is the weak late side of design review X3 showing in sign-off.
+- Fix: not made yet. The window that removes a step from either side (kick_margin) is the fix,
+  and the rows stay pending until it is built.
