@@ -1046,12 +1046,14 @@ Lock point moved onto the kick's late side by the plate bias
   (28.2 % at ss), all met in run CI6. The loop bench on commit 951f4ce (run L14) read the same at
   tt, and at ss a grid error of 5.06 ps with one wrong correction and a loop beta of 0.012. ff
   met every row.
-- Cause: the plate bias lowered the off capacitance, so the presets moved (tt band 9 fine 172,
-  0.17 MHz slow, ss band 2 fine 155, 0.85 MHz slow). A slow ring puts the injection-only lock
-  point early of the kick zero (1.2 ps at tt, 5.4 ps at ss), and the bench's 30 ps step, taken
-  toward the zero, now lands 28.9 ps late of it. There the kick restores 1.4 ps a period at tt and
-  1.8 ps at ss, against the co-simulated deck's ring that runs about 1 MHz faster than the static
-  kick deck. ff, whose lock point stays late of the zero, steps onto the strong early side. This
-  is the weak late side of design review X3 showing in sign-off.
+- Cause: with the plates and the doubled wire loads the presets moved. At tt the ring went from
+  0.73 MHz fast of the word (run CI6) to 0.17 MHz slow (band 9 fine 172), and a slow ring puts the
+  injection-only lock point early of the kick zero (1.2 ps at tt, 5.4 ps at ss, which was slow in
+  run CI6 as well). The bench's 30 ps step, taken toward the zero, then lands 28.9 ps late of it.
+  There the kick restores 1.4 ps a period at tt and 1.8 ps at ss, against the co-simulated deck's
+  ring, which runs about 1 MHz faster than the static kick deck. At ss the late step met the rows
+  in run CI6 (4.19 ps) and now misses by 0.06 ps. ff, whose lock point stays late of the zero,
+  steps onto the strong early side. This is the weak late side of design review X3 showing in
+  sign-off.
 - Fix: not made yet. The window that removes a step from either side (kick_margin) is the fix,
   and the rows stay pending until it is built.
