@@ -62,15 +62,15 @@ Cph7 ph7 vss {1f*cfac*wire_ring}
 * off and releases while it is on, so an on switch draws no current through the divider. At band 0
 * and fine 0 the PMOS drops 4.4 % of vdd on its line at ss and 125 C and 2.9 % at ff and -40 C, which
 * leaves the plates up to 2.2 % of vdd below the middle.
-Npb0 biasb0 band0 vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins: a quarter of one plate's switch or more, for a drop under 5 % of vdd
+Npb0 biasb0 band0 vdd vdd pmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ 2 fins: a quarter of one plate's switch or more, for a drop under 5 % of vdd
 Cw_biasb0 biasb0 vss {0.15f*cfac*wire_ring}
-Npb1 biasb1 band1 vdd vdd pmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Npb0
+Npb1 biasb1 band1 vdd vdd pmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Npb0
 Cw_biasb1 biasb1 vss {0.15f*cfac*wire_ring}
-Npb2 biasb2 band2 vdd vdd pmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ as Npb0
+Npb2 biasb2 band2 vdd vdd pmos_lvt l=20n nfin=12 asej=1.44e-14 adej=1.44e-14 psej=7.36e-07 pdej=7.36e-07 $ as Npb0
 Cw_biasb2 biasb2 vss {0.15f*cfac*wire_ring}
-Npb3 biasb3 band3 vdd vdd pmos_lvt l=20n nfin=12 asej=1.44e-14 adej=1.44e-14 psej=7.36e-07 pdej=7.36e-07 $ as Npb0
+Npb3 biasb3 band3 vdd vdd pmos_lvt l=20n nfin=21 asej=2.52e-14 adej=2.52e-14 psej=1.222e-06 pdej=1.222e-06 $ as Npb0
 Cw_biasb3 biasb3 vss {0.15f*cfac*wire_ring}
-Npb4 biasb4 band4 vdd vdd pmos_lvt l=20n nfin=24 asej=2.88e-14 adej=2.88e-14 psej=1.384e-06 pdej=1.384e-06 $ as Npb0
+Npb4 biasb4 band4 vdd vdd pmos_lvt l=20n nfin=27 asej=3.24e-14 adej=3.24e-14 psej=1.546e-06 pdej=1.546e-06 $ as Npb0
 Cw_biasb4 biasb4 vss {0.15f*cfac*wire_ring}
 Npf0 biasf0 fine0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: as Npb0
 Cw_biasf0 biasf0 vss {0.15f*cfac*wire_ring}
@@ -103,213 +103,213 @@ Cw_biasf7 biasf7 vss {0.15f*cfac*wire_ring}
 * plates at vdd/2 the changes stay binary within 0.5 % over the same range.
 * An on switch's plate dips 0.12 to 0.14 V below vss on each falling edge of its node through that RC,
 * so its drain-gate voltage reaches 1.2 times vdd at the low bands, where the edges are fastest.
-Cb0_0 ph0 b0_0 {4.407f*cfac}
+Cb0_0 ph0 b0_0 {4.705f*cfac}
 Cwb0_0 b0_0 vss {0.15f*cfac*wire_ring}
-Nb0_0 b0_0 band0 vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ 6 fins: 2.5 to 6.2 ps RC, on-to-off 8.1 to 9.3
-Rb0_0 b0_0 biasb0 {666.7k*rfac} $ 666.7k: 4 Mohm a switch fin
-Rb0_0d b0_0 vss {666.7k*rfac} $ as Rb0_0
-Cb0_1 ph0 b0_1 {8.525f*cfac}
+Nb0_0 b0_0 band0 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ 6 fins: 2.5 to 6.2 ps RC, on-to-off 8.1 to 9.3
+Rb0_0 b0_0 biasb0 {222.2k*rfac} $ 666.7k: 4 Mohm a switch fin
+Rb0_0d b0_0 vss {222.2k*rfac} $ as Rb0_0
+Cb0_1 ph0 b0_1 {9.002f*cfac}
 Cwb0_1 b0_1 vss {0.15f*cfac*wire_ring}
-Nb0_1 b0_1 band1 vss vss nmos_lvt l=20n nfin=12 asej=1.44e-14 adej=1.44e-14 psej=7.36e-07 pdej=7.36e-07 $ 12 fins: 2.4 to 6.0 ps RC, on-to-off 10.6 to 12.8
-Rb0_1 b0_1 biasb1 {333.3k*rfac} $ 333.3k: 4 Mohm a switch fin
-Rb0_1d b0_1 vss {333.3k*rfac} $ as Rb0_1
-Cb0_2 ph0 b0_2 {16.75f*cfac}
+Nb0_1 b0_1 band1 vss vss nmos_lvt l=20n nfin=30 asej=3.6e-14 adej=3.6e-14 psej=1.708e-06 pdej=1.708e-06 $ 12 fins: 2.4 to 6.0 ps RC, on-to-off 10.6 to 12.8
+Rb0_1 b0_1 biasb1 {133.3k*rfac} $ 333.3k: 4 Mohm a switch fin
+Rb0_1d b0_1 vss {133.3k*rfac} $ as Rb0_1
+Cb0_2 ph0 b0_2 {17.40f*cfac}
 Cwb0_2 b0_2 vss {0.15f*cfac*wire_ring}
-Nb0_2 b0_2 band2 vss vss nmos_lvt l=20n nfin=24 asej=2.88e-14 adej=2.88e-14 psej=1.384e-06 pdej=1.384e-06 $ 24 fins: 2.4 to 5.9 ps RC, on-to-off 12.8 to 16.2
-Rb0_2 b0_2 biasb2 {166.7k*rfac} $ 166.7k: 4 Mohm a switch fin
-Rb0_2d b0_2 vss {166.7k*rfac} $ as Rb0_2
-Cb0_3 ph0 b0_3 {33.18f*cfac}
+Nb0_2 b0_2 band2 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ 24 fins: 2.4 to 5.9 ps RC, on-to-off 12.8 to 16.2
+Rb0_2 b0_2 biasb2 {83.33k*rfac} $ 166.7k: 4 Mohm a switch fin
+Rb0_2d b0_2 vss {83.33k*rfac} $ as Rb0_2
+Cb0_3 ph0 b0_3 {34.16f*cfac}
 Cwb0_3 b0_3 vss {0.15f*cfac*wire_ring}
-Nb0_3 b0_3 band3 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ 48 fins: 2.3 to 5.8 ps RC, on-to-off 14.3 to 18.8
-Rb0_3 b0_3 biasb3 {83.33k*rfac} $ 83.33k: 4 Mohm a switch fin
-Rb0_3d b0_3 vss {83.33k*rfac} $ as Rb0_3
-Cb0_4 ph0 b0_4 {66.06f*cfac}
+Nb0_3 b0_3 band3 vss vss nmos_lvt l=20n nfin=84 asej=1.008e-13 adej=1.008e-13 psej=4.624e-06 pdej=4.624e-06 $ 48 fins: 2.3 to 5.8 ps RC, on-to-off 14.3 to 18.8
+Rb0_3 b0_3 biasb3 {47.62k*rfac} $ 83.33k: 4 Mohm a switch fin
+Rb0_3d b0_3 vss {47.62k*rfac} $ as Rb0_3
+Cb0_4 ph0 b0_4 {66.35f*cfac}
 Cwb0_4 b0_4 vss {0.15f*cfac*wire_ring}
-Nb0_4 b0_4 band4 vss vss nmos_lvt l=20n nfin=96 asej=1.152e-13 adej=1.152e-13 psej=5.272e-06 pdej=5.272e-06 $ 96 fins: 2.3 to 5.8 ps RC, on-to-off 15.2 to 20.5
-Rb0_4 b0_4 biasb4 {41.67k*rfac} $ 41.67k: 4 Mohm a switch fin
-Rb0_4d b0_4 vss {41.67k*rfac} $ as Rb0_4
+Nb0_4 b0_4 band4 vss vss nmos_lvt l=20n nfin=108 asej=1.296e-13 adej=1.296e-13 psej=5.92e-06 pdej=5.92e-06 $ 96 fins: 2.3 to 5.8 ps RC, on-to-off 15.2 to 20.5
+Rb0_4 b0_4 biasb4 {37.04k*rfac} $ 41.67k: 4 Mohm a switch fin
+Rb0_4d b0_4 vss {37.04k*rfac} $ as Rb0_4
 
-Cb1_0 ph1 b1_0 {4.407f*cfac}
+Cb1_0 ph1 b1_0 {4.705f*cfac}
 Cwb1_0 b1_0 vss {0.15f*cfac*wire_ring}
-Nb1_0 b1_0 band0 vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ as Nb0_0
-Rb1_0 b1_0 biasb0 {666.7k*rfac} $ as Rb0_0
-Rb1_0d b1_0 vss {666.7k*rfac} $ as Rb1_0
-Cb1_1 ph1 b1_1 {8.525f*cfac}
+Nb1_0 b1_0 band0 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nb0_0
+Rb1_0 b1_0 biasb0 {222.2k*rfac} $ as Rb0_0
+Rb1_0d b1_0 vss {222.2k*rfac} $ as Rb1_0
+Cb1_1 ph1 b1_1 {9.002f*cfac}
 Cwb1_1 b1_1 vss {0.15f*cfac*wire_ring}
-Nb1_1 b1_1 band1 vss vss nmos_lvt l=20n nfin=12 asej=1.44e-14 adej=1.44e-14 psej=7.36e-07 pdej=7.36e-07 $ as Nb0_1
-Rb1_1 b1_1 biasb1 {333.3k*rfac} $ as Rb0_1
-Rb1_1d b1_1 vss {333.3k*rfac} $ as Rb1_1
-Cb1_2 ph1 b1_2 {16.75f*cfac}
+Nb1_1 b1_1 band1 vss vss nmos_lvt l=20n nfin=30 asej=3.6e-14 adej=3.6e-14 psej=1.708e-06 pdej=1.708e-06 $ as Nb0_1
+Rb1_1 b1_1 biasb1 {133.3k*rfac} $ as Rb0_1
+Rb1_1d b1_1 vss {133.3k*rfac} $ as Rb1_1
+Cb1_2 ph1 b1_2 {17.40f*cfac}
 Cwb1_2 b1_2 vss {0.15f*cfac*wire_ring}
-Nb1_2 b1_2 band2 vss vss nmos_lvt l=20n nfin=24 asej=2.88e-14 adej=2.88e-14 psej=1.384e-06 pdej=1.384e-06 $ as Nb0_2
-Rb1_2 b1_2 biasb2 {166.7k*rfac} $ as Rb0_2
-Rb1_2d b1_2 vss {166.7k*rfac} $ as Rb1_2
-Cb1_3 ph1 b1_3 {33.18f*cfac}
+Nb1_2 b1_2 band2 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_2
+Rb1_2 b1_2 biasb2 {83.33k*rfac} $ as Rb0_2
+Rb1_2d b1_2 vss {83.33k*rfac} $ as Rb1_2
+Cb1_3 ph1 b1_3 {34.16f*cfac}
 Cwb1_3 b1_3 vss {0.15f*cfac*wire_ring}
-Nb1_3 b1_3 band3 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_3
-Rb1_3 b1_3 biasb3 {83.33k*rfac} $ as Rb0_3
-Rb1_3d b1_3 vss {83.33k*rfac} $ as Rb1_3
-Cb1_4 ph1 b1_4 {66.06f*cfac}
+Nb1_3 b1_3 band3 vss vss nmos_lvt l=20n nfin=84 asej=1.008e-13 adej=1.008e-13 psej=4.624e-06 pdej=4.624e-06 $ as Nb0_3
+Rb1_3 b1_3 biasb3 {47.62k*rfac} $ as Rb0_3
+Rb1_3d b1_3 vss {47.62k*rfac} $ as Rb1_3
+Cb1_4 ph1 b1_4 {66.35f*cfac}
 Cwb1_4 b1_4 vss {0.15f*cfac*wire_ring}
-Nb1_4 b1_4 band4 vss vss nmos_lvt l=20n nfin=96 asej=1.152e-13 adej=1.152e-13 psej=5.272e-06 pdej=5.272e-06 $ as Nb0_4
-Rb1_4 b1_4 biasb4 {41.67k*rfac} $ as Rb0_4
-Rb1_4d b1_4 vss {41.67k*rfac} $ as Rb1_4
+Nb1_4 b1_4 band4 vss vss nmos_lvt l=20n nfin=108 asej=1.296e-13 adej=1.296e-13 psej=5.92e-06 pdej=5.92e-06 $ as Nb0_4
+Rb1_4 b1_4 biasb4 {37.04k*rfac} $ as Rb0_4
+Rb1_4d b1_4 vss {37.04k*rfac} $ as Rb1_4
 
-Cb2_0 ph2 b2_0 {4.407f*cfac}
+Cb2_0 ph2 b2_0 {4.705f*cfac}
 Cwb2_0 b2_0 vss {0.15f*cfac*wire_ring}
-Nb2_0 b2_0 band0 vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ as Nb0_0
-Rb2_0 b2_0 biasb0 {666.7k*rfac} $ as Rb0_0
-Rb2_0d b2_0 vss {666.7k*rfac} $ as Rb2_0
-Cb2_1 ph2 b2_1 {8.525f*cfac}
+Nb2_0 b2_0 band0 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nb0_0
+Rb2_0 b2_0 biasb0 {222.2k*rfac} $ as Rb0_0
+Rb2_0d b2_0 vss {222.2k*rfac} $ as Rb2_0
+Cb2_1 ph2 b2_1 {9.002f*cfac}
 Cwb2_1 b2_1 vss {0.15f*cfac*wire_ring}
-Nb2_1 b2_1 band1 vss vss nmos_lvt l=20n nfin=12 asej=1.44e-14 adej=1.44e-14 psej=7.36e-07 pdej=7.36e-07 $ as Nb0_1
-Rb2_1 b2_1 biasb1 {333.3k*rfac} $ as Rb0_1
-Rb2_1d b2_1 vss {333.3k*rfac} $ as Rb2_1
-Cb2_2 ph2 b2_2 {16.75f*cfac}
+Nb2_1 b2_1 band1 vss vss nmos_lvt l=20n nfin=30 asej=3.6e-14 adej=3.6e-14 psej=1.708e-06 pdej=1.708e-06 $ as Nb0_1
+Rb2_1 b2_1 biasb1 {133.3k*rfac} $ as Rb0_1
+Rb2_1d b2_1 vss {133.3k*rfac} $ as Rb2_1
+Cb2_2 ph2 b2_2 {17.40f*cfac}
 Cwb2_2 b2_2 vss {0.15f*cfac*wire_ring}
-Nb2_2 b2_2 band2 vss vss nmos_lvt l=20n nfin=24 asej=2.88e-14 adej=2.88e-14 psej=1.384e-06 pdej=1.384e-06 $ as Nb0_2
-Rb2_2 b2_2 biasb2 {166.7k*rfac} $ as Rb0_2
-Rb2_2d b2_2 vss {166.7k*rfac} $ as Rb2_2
-Cb2_3 ph2 b2_3 {33.18f*cfac}
+Nb2_2 b2_2 band2 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_2
+Rb2_2 b2_2 biasb2 {83.33k*rfac} $ as Rb0_2
+Rb2_2d b2_2 vss {83.33k*rfac} $ as Rb2_2
+Cb2_3 ph2 b2_3 {34.16f*cfac}
 Cwb2_3 b2_3 vss {0.15f*cfac*wire_ring}
-Nb2_3 b2_3 band3 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_3
-Rb2_3 b2_3 biasb3 {83.33k*rfac} $ as Rb0_3
-Rb2_3d b2_3 vss {83.33k*rfac} $ as Rb2_3
-Cb2_4 ph2 b2_4 {66.06f*cfac}
+Nb2_3 b2_3 band3 vss vss nmos_lvt l=20n nfin=84 asej=1.008e-13 adej=1.008e-13 psej=4.624e-06 pdej=4.624e-06 $ as Nb0_3
+Rb2_3 b2_3 biasb3 {47.62k*rfac} $ as Rb0_3
+Rb2_3d b2_3 vss {47.62k*rfac} $ as Rb2_3
+Cb2_4 ph2 b2_4 {66.35f*cfac}
 Cwb2_4 b2_4 vss {0.15f*cfac*wire_ring}
-Nb2_4 b2_4 band4 vss vss nmos_lvt l=20n nfin=96 asej=1.152e-13 adej=1.152e-13 psej=5.272e-06 pdej=5.272e-06 $ as Nb0_4
-Rb2_4 b2_4 biasb4 {41.67k*rfac} $ as Rb0_4
-Rb2_4d b2_4 vss {41.67k*rfac} $ as Rb2_4
+Nb2_4 b2_4 band4 vss vss nmos_lvt l=20n nfin=108 asej=1.296e-13 adej=1.296e-13 psej=5.92e-06 pdej=5.92e-06 $ as Nb0_4
+Rb2_4 b2_4 biasb4 {37.04k*rfac} $ as Rb0_4
+Rb2_4d b2_4 vss {37.04k*rfac} $ as Rb2_4
 
-Cb3_0 ph3 b3_0 {4.407f*cfac}
+Cb3_0 ph3 b3_0 {4.705f*cfac}
 Cwb3_0 b3_0 vss {0.15f*cfac*wire_ring}
-Nb3_0 b3_0 band0 vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ as Nb0_0
-Rb3_0 b3_0 biasb0 {666.7k*rfac} $ as Rb0_0
-Rb3_0d b3_0 vss {666.7k*rfac} $ as Rb3_0
-Cb3_1 ph3 b3_1 {8.525f*cfac}
+Nb3_0 b3_0 band0 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nb0_0
+Rb3_0 b3_0 biasb0 {222.2k*rfac} $ as Rb0_0
+Rb3_0d b3_0 vss {222.2k*rfac} $ as Rb3_0
+Cb3_1 ph3 b3_1 {9.002f*cfac}
 Cwb3_1 b3_1 vss {0.15f*cfac*wire_ring}
-Nb3_1 b3_1 band1 vss vss nmos_lvt l=20n nfin=12 asej=1.44e-14 adej=1.44e-14 psej=7.36e-07 pdej=7.36e-07 $ as Nb0_1
-Rb3_1 b3_1 biasb1 {333.3k*rfac} $ as Rb0_1
-Rb3_1d b3_1 vss {333.3k*rfac} $ as Rb3_1
-Cb3_2 ph3 b3_2 {16.75f*cfac}
+Nb3_1 b3_1 band1 vss vss nmos_lvt l=20n nfin=30 asej=3.6e-14 adej=3.6e-14 psej=1.708e-06 pdej=1.708e-06 $ as Nb0_1
+Rb3_1 b3_1 biasb1 {133.3k*rfac} $ as Rb0_1
+Rb3_1d b3_1 vss {133.3k*rfac} $ as Rb3_1
+Cb3_2 ph3 b3_2 {17.40f*cfac}
 Cwb3_2 b3_2 vss {0.15f*cfac*wire_ring}
-Nb3_2 b3_2 band2 vss vss nmos_lvt l=20n nfin=24 asej=2.88e-14 adej=2.88e-14 psej=1.384e-06 pdej=1.384e-06 $ as Nb0_2
-Rb3_2 b3_2 biasb2 {166.7k*rfac} $ as Rb0_2
-Rb3_2d b3_2 vss {166.7k*rfac} $ as Rb3_2
-Cb3_3 ph3 b3_3 {33.18f*cfac}
+Nb3_2 b3_2 band2 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_2
+Rb3_2 b3_2 biasb2 {83.33k*rfac} $ as Rb0_2
+Rb3_2d b3_2 vss {83.33k*rfac} $ as Rb3_2
+Cb3_3 ph3 b3_3 {34.16f*cfac}
 Cwb3_3 b3_3 vss {0.15f*cfac*wire_ring}
-Nb3_3 b3_3 band3 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_3
-Rb3_3 b3_3 biasb3 {83.33k*rfac} $ as Rb0_3
-Rb3_3d b3_3 vss {83.33k*rfac} $ as Rb3_3
-Cb3_4 ph3 b3_4 {66.06f*cfac}
+Nb3_3 b3_3 band3 vss vss nmos_lvt l=20n nfin=84 asej=1.008e-13 adej=1.008e-13 psej=4.624e-06 pdej=4.624e-06 $ as Nb0_3
+Rb3_3 b3_3 biasb3 {47.62k*rfac} $ as Rb0_3
+Rb3_3d b3_3 vss {47.62k*rfac} $ as Rb3_3
+Cb3_4 ph3 b3_4 {66.35f*cfac}
 Cwb3_4 b3_4 vss {0.15f*cfac*wire_ring}
-Nb3_4 b3_4 band4 vss vss nmos_lvt l=20n nfin=96 asej=1.152e-13 adej=1.152e-13 psej=5.272e-06 pdej=5.272e-06 $ as Nb0_4
-Rb3_4 b3_4 biasb4 {41.67k*rfac} $ as Rb0_4
-Rb3_4d b3_4 vss {41.67k*rfac} $ as Rb3_4
+Nb3_4 b3_4 band4 vss vss nmos_lvt l=20n nfin=108 asej=1.296e-13 adej=1.296e-13 psej=5.92e-06 pdej=5.92e-06 $ as Nb0_4
+Rb3_4 b3_4 biasb4 {37.04k*rfac} $ as Rb0_4
+Rb3_4d b3_4 vss {37.04k*rfac} $ as Rb3_4
 
-Cb4_0 ph4 b4_0 {4.407f*cfac}
+Cb4_0 ph4 b4_0 {4.705f*cfac}
 Cwb4_0 b4_0 vss {0.15f*cfac*wire_ring}
-Nb4_0 b4_0 band0 vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ as Nb0_0
-Rb4_0 b4_0 biasb0 {666.7k*rfac} $ as Rb0_0
-Rb4_0d b4_0 vss {666.7k*rfac} $ as Rb4_0
-Cb4_1 ph4 b4_1 {8.525f*cfac}
+Nb4_0 b4_0 band0 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nb0_0
+Rb4_0 b4_0 biasb0 {222.2k*rfac} $ as Rb0_0
+Rb4_0d b4_0 vss {222.2k*rfac} $ as Rb4_0
+Cb4_1 ph4 b4_1 {9.002f*cfac}
 Cwb4_1 b4_1 vss {0.15f*cfac*wire_ring}
-Nb4_1 b4_1 band1 vss vss nmos_lvt l=20n nfin=12 asej=1.44e-14 adej=1.44e-14 psej=7.36e-07 pdej=7.36e-07 $ as Nb0_1
-Rb4_1 b4_1 biasb1 {333.3k*rfac} $ as Rb0_1
-Rb4_1d b4_1 vss {333.3k*rfac} $ as Rb4_1
-Cb4_2 ph4 b4_2 {16.75f*cfac}
+Nb4_1 b4_1 band1 vss vss nmos_lvt l=20n nfin=30 asej=3.6e-14 adej=3.6e-14 psej=1.708e-06 pdej=1.708e-06 $ as Nb0_1
+Rb4_1 b4_1 biasb1 {133.3k*rfac} $ as Rb0_1
+Rb4_1d b4_1 vss {133.3k*rfac} $ as Rb4_1
+Cb4_2 ph4 b4_2 {17.40f*cfac}
 Cwb4_2 b4_2 vss {0.15f*cfac*wire_ring}
-Nb4_2 b4_2 band2 vss vss nmos_lvt l=20n nfin=24 asej=2.88e-14 adej=2.88e-14 psej=1.384e-06 pdej=1.384e-06 $ as Nb0_2
-Rb4_2 b4_2 biasb2 {166.7k*rfac} $ as Rb0_2
-Rb4_2d b4_2 vss {166.7k*rfac} $ as Rb4_2
-Cb4_3 ph4 b4_3 {33.18f*cfac}
+Nb4_2 b4_2 band2 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_2
+Rb4_2 b4_2 biasb2 {83.33k*rfac} $ as Rb0_2
+Rb4_2d b4_2 vss {83.33k*rfac} $ as Rb4_2
+Cb4_3 ph4 b4_3 {34.16f*cfac}
 Cwb4_3 b4_3 vss {0.15f*cfac*wire_ring}
-Nb4_3 b4_3 band3 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_3
-Rb4_3 b4_3 biasb3 {83.33k*rfac} $ as Rb0_3
-Rb4_3d b4_3 vss {83.33k*rfac} $ as Rb4_3
-Cb4_4 ph4 b4_4 {66.06f*cfac}
+Nb4_3 b4_3 band3 vss vss nmos_lvt l=20n nfin=84 asej=1.008e-13 adej=1.008e-13 psej=4.624e-06 pdej=4.624e-06 $ as Nb0_3
+Rb4_3 b4_3 biasb3 {47.62k*rfac} $ as Rb0_3
+Rb4_3d b4_3 vss {47.62k*rfac} $ as Rb4_3
+Cb4_4 ph4 b4_4 {66.35f*cfac}
 Cwb4_4 b4_4 vss {0.15f*cfac*wire_ring}
-Nb4_4 b4_4 band4 vss vss nmos_lvt l=20n nfin=96 asej=1.152e-13 adej=1.152e-13 psej=5.272e-06 pdej=5.272e-06 $ as Nb0_4
-Rb4_4 b4_4 biasb4 {41.67k*rfac} $ as Rb0_4
-Rb4_4d b4_4 vss {41.67k*rfac} $ as Rb4_4
+Nb4_4 b4_4 band4 vss vss nmos_lvt l=20n nfin=108 asej=1.296e-13 adej=1.296e-13 psej=5.92e-06 pdej=5.92e-06 $ as Nb0_4
+Rb4_4 b4_4 biasb4 {37.04k*rfac} $ as Rb0_4
+Rb4_4d b4_4 vss {37.04k*rfac} $ as Rb4_4
 
-Cb5_0 ph5 b5_0 {4.407f*cfac}
+Cb5_0 ph5 b5_0 {4.705f*cfac}
 Cwb5_0 b5_0 vss {0.15f*cfac*wire_ring}
-Nb5_0 b5_0 band0 vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ as Nb0_0
-Rb5_0 b5_0 biasb0 {666.7k*rfac} $ as Rb0_0
-Rb5_0d b5_0 vss {666.7k*rfac} $ as Rb5_0
-Cb5_1 ph5 b5_1 {8.525f*cfac}
+Nb5_0 b5_0 band0 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nb0_0
+Rb5_0 b5_0 biasb0 {222.2k*rfac} $ as Rb0_0
+Rb5_0d b5_0 vss {222.2k*rfac} $ as Rb5_0
+Cb5_1 ph5 b5_1 {9.002f*cfac}
 Cwb5_1 b5_1 vss {0.15f*cfac*wire_ring}
-Nb5_1 b5_1 band1 vss vss nmos_lvt l=20n nfin=12 asej=1.44e-14 adej=1.44e-14 psej=7.36e-07 pdej=7.36e-07 $ as Nb0_1
-Rb5_1 b5_1 biasb1 {333.3k*rfac} $ as Rb0_1
-Rb5_1d b5_1 vss {333.3k*rfac} $ as Rb5_1
-Cb5_2 ph5 b5_2 {16.75f*cfac}
+Nb5_1 b5_1 band1 vss vss nmos_lvt l=20n nfin=30 asej=3.6e-14 adej=3.6e-14 psej=1.708e-06 pdej=1.708e-06 $ as Nb0_1
+Rb5_1 b5_1 biasb1 {133.3k*rfac} $ as Rb0_1
+Rb5_1d b5_1 vss {133.3k*rfac} $ as Rb5_1
+Cb5_2 ph5 b5_2 {17.40f*cfac}
 Cwb5_2 b5_2 vss {0.15f*cfac*wire_ring}
-Nb5_2 b5_2 band2 vss vss nmos_lvt l=20n nfin=24 asej=2.88e-14 adej=2.88e-14 psej=1.384e-06 pdej=1.384e-06 $ as Nb0_2
-Rb5_2 b5_2 biasb2 {166.7k*rfac} $ as Rb0_2
-Rb5_2d b5_2 vss {166.7k*rfac} $ as Rb5_2
-Cb5_3 ph5 b5_3 {33.18f*cfac}
+Nb5_2 b5_2 band2 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_2
+Rb5_2 b5_2 biasb2 {83.33k*rfac} $ as Rb0_2
+Rb5_2d b5_2 vss {83.33k*rfac} $ as Rb5_2
+Cb5_3 ph5 b5_3 {34.16f*cfac}
 Cwb5_3 b5_3 vss {0.15f*cfac*wire_ring}
-Nb5_3 b5_3 band3 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_3
-Rb5_3 b5_3 biasb3 {83.33k*rfac} $ as Rb0_3
-Rb5_3d b5_3 vss {83.33k*rfac} $ as Rb5_3
-Cb5_4 ph5 b5_4 {66.06f*cfac}
+Nb5_3 b5_3 band3 vss vss nmos_lvt l=20n nfin=84 asej=1.008e-13 adej=1.008e-13 psej=4.624e-06 pdej=4.624e-06 $ as Nb0_3
+Rb5_3 b5_3 biasb3 {47.62k*rfac} $ as Rb0_3
+Rb5_3d b5_3 vss {47.62k*rfac} $ as Rb5_3
+Cb5_4 ph5 b5_4 {66.35f*cfac}
 Cwb5_4 b5_4 vss {0.15f*cfac*wire_ring}
-Nb5_4 b5_4 band4 vss vss nmos_lvt l=20n nfin=96 asej=1.152e-13 adej=1.152e-13 psej=5.272e-06 pdej=5.272e-06 $ as Nb0_4
-Rb5_4 b5_4 biasb4 {41.67k*rfac} $ as Rb0_4
-Rb5_4d b5_4 vss {41.67k*rfac} $ as Rb5_4
+Nb5_4 b5_4 band4 vss vss nmos_lvt l=20n nfin=108 asej=1.296e-13 adej=1.296e-13 psej=5.92e-06 pdej=5.92e-06 $ as Nb0_4
+Rb5_4 b5_4 biasb4 {37.04k*rfac} $ as Rb0_4
+Rb5_4d b5_4 vss {37.04k*rfac} $ as Rb5_4
 
-Cb6_0 ph6 b6_0 {4.407f*cfac}
+Cb6_0 ph6 b6_0 {4.705f*cfac}
 Cwb6_0 b6_0 vss {0.15f*cfac*wire_ring}
-Nb6_0 b6_0 band0 vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ as Nb0_0
-Rb6_0 b6_0 biasb0 {666.7k*rfac} $ as Rb0_0
-Rb6_0d b6_0 vss {666.7k*rfac} $ as Rb6_0
-Cb6_1 ph6 b6_1 {8.525f*cfac}
+Nb6_0 b6_0 band0 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nb0_0
+Rb6_0 b6_0 biasb0 {222.2k*rfac} $ as Rb0_0
+Rb6_0d b6_0 vss {222.2k*rfac} $ as Rb6_0
+Cb6_1 ph6 b6_1 {9.002f*cfac}
 Cwb6_1 b6_1 vss {0.15f*cfac*wire_ring}
-Nb6_1 b6_1 band1 vss vss nmos_lvt l=20n nfin=12 asej=1.44e-14 adej=1.44e-14 psej=7.36e-07 pdej=7.36e-07 $ as Nb0_1
-Rb6_1 b6_1 biasb1 {333.3k*rfac} $ as Rb0_1
-Rb6_1d b6_1 vss {333.3k*rfac} $ as Rb6_1
-Cb6_2 ph6 b6_2 {16.75f*cfac}
+Nb6_1 b6_1 band1 vss vss nmos_lvt l=20n nfin=30 asej=3.6e-14 adej=3.6e-14 psej=1.708e-06 pdej=1.708e-06 $ as Nb0_1
+Rb6_1 b6_1 biasb1 {133.3k*rfac} $ as Rb0_1
+Rb6_1d b6_1 vss {133.3k*rfac} $ as Rb6_1
+Cb6_2 ph6 b6_2 {17.40f*cfac}
 Cwb6_2 b6_2 vss {0.15f*cfac*wire_ring}
-Nb6_2 b6_2 band2 vss vss nmos_lvt l=20n nfin=24 asej=2.88e-14 adej=2.88e-14 psej=1.384e-06 pdej=1.384e-06 $ as Nb0_2
-Rb6_2 b6_2 biasb2 {166.7k*rfac} $ as Rb0_2
-Rb6_2d b6_2 vss {166.7k*rfac} $ as Rb6_2
-Cb6_3 ph6 b6_3 {33.18f*cfac}
+Nb6_2 b6_2 band2 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_2
+Rb6_2 b6_2 biasb2 {83.33k*rfac} $ as Rb0_2
+Rb6_2d b6_2 vss {83.33k*rfac} $ as Rb6_2
+Cb6_3 ph6 b6_3 {34.16f*cfac}
 Cwb6_3 b6_3 vss {0.15f*cfac*wire_ring}
-Nb6_3 b6_3 band3 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_3
-Rb6_3 b6_3 biasb3 {83.33k*rfac} $ as Rb0_3
-Rb6_3d b6_3 vss {83.33k*rfac} $ as Rb6_3
-Cb6_4 ph6 b6_4 {66.06f*cfac}
+Nb6_3 b6_3 band3 vss vss nmos_lvt l=20n nfin=84 asej=1.008e-13 adej=1.008e-13 psej=4.624e-06 pdej=4.624e-06 $ as Nb0_3
+Rb6_3 b6_3 biasb3 {47.62k*rfac} $ as Rb0_3
+Rb6_3d b6_3 vss {47.62k*rfac} $ as Rb6_3
+Cb6_4 ph6 b6_4 {66.35f*cfac}
 Cwb6_4 b6_4 vss {0.15f*cfac*wire_ring}
-Nb6_4 b6_4 band4 vss vss nmos_lvt l=20n nfin=96 asej=1.152e-13 adej=1.152e-13 psej=5.272e-06 pdej=5.272e-06 $ as Nb0_4
-Rb6_4 b6_4 biasb4 {41.67k*rfac} $ as Rb0_4
-Rb6_4d b6_4 vss {41.67k*rfac} $ as Rb6_4
+Nb6_4 b6_4 band4 vss vss nmos_lvt l=20n nfin=108 asej=1.296e-13 adej=1.296e-13 psej=5.92e-06 pdej=5.92e-06 $ as Nb0_4
+Rb6_4 b6_4 biasb4 {37.04k*rfac} $ as Rb0_4
+Rb6_4d b6_4 vss {37.04k*rfac} $ as Rb6_4
 
-Cb7_0 ph7 b7_0 {4.407f*cfac}
+Cb7_0 ph7 b7_0 {4.705f*cfac}
 Cwb7_0 b7_0 vss {0.15f*cfac*wire_ring}
-Nb7_0 b7_0 band0 vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ as Nb0_0
-Rb7_0 b7_0 biasb0 {666.7k*rfac} $ as Rb0_0
-Rb7_0d b7_0 vss {666.7k*rfac} $ as Rb7_0
-Cb7_1 ph7 b7_1 {8.525f*cfac}
+Nb7_0 b7_0 band0 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nb0_0
+Rb7_0 b7_0 biasb0 {222.2k*rfac} $ as Rb0_0
+Rb7_0d b7_0 vss {222.2k*rfac} $ as Rb7_0
+Cb7_1 ph7 b7_1 {9.002f*cfac}
 Cwb7_1 b7_1 vss {0.15f*cfac*wire_ring}
-Nb7_1 b7_1 band1 vss vss nmos_lvt l=20n nfin=12 asej=1.44e-14 adej=1.44e-14 psej=7.36e-07 pdej=7.36e-07 $ as Nb0_1
-Rb7_1 b7_1 biasb1 {333.3k*rfac} $ as Rb0_1
-Rb7_1d b7_1 vss {333.3k*rfac} $ as Rb7_1
-Cb7_2 ph7 b7_2 {16.75f*cfac}
+Nb7_1 b7_1 band1 vss vss nmos_lvt l=20n nfin=30 asej=3.6e-14 adej=3.6e-14 psej=1.708e-06 pdej=1.708e-06 $ as Nb0_1
+Rb7_1 b7_1 biasb1 {133.3k*rfac} $ as Rb0_1
+Rb7_1d b7_1 vss {133.3k*rfac} $ as Rb7_1
+Cb7_2 ph7 b7_2 {17.40f*cfac}
 Cwb7_2 b7_2 vss {0.15f*cfac*wire_ring}
-Nb7_2 b7_2 band2 vss vss nmos_lvt l=20n nfin=24 asej=2.88e-14 adej=2.88e-14 psej=1.384e-06 pdej=1.384e-06 $ as Nb0_2
-Rb7_2 b7_2 biasb2 {166.7k*rfac} $ as Rb0_2
-Rb7_2d b7_2 vss {166.7k*rfac} $ as Rb7_2
-Cb7_3 ph7 b7_3 {33.18f*cfac}
+Nb7_2 b7_2 band2 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_2
+Rb7_2 b7_2 biasb2 {83.33k*rfac} $ as Rb0_2
+Rb7_2d b7_2 vss {83.33k*rfac} $ as Rb7_2
+Cb7_3 ph7 b7_3 {34.16f*cfac}
 Cwb7_3 b7_3 vss {0.15f*cfac*wire_ring}
-Nb7_3 b7_3 band3 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_3
-Rb7_3 b7_3 biasb3 {83.33k*rfac} $ as Rb0_3
-Rb7_3d b7_3 vss {83.33k*rfac} $ as Rb7_3
-Cb7_4 ph7 b7_4 {66.06f*cfac}
+Nb7_3 b7_3 band3 vss vss nmos_lvt l=20n nfin=84 asej=1.008e-13 adej=1.008e-13 psej=4.624e-06 pdej=4.624e-06 $ as Nb0_3
+Rb7_3 b7_3 biasb3 {47.62k*rfac} $ as Rb0_3
+Rb7_3d b7_3 vss {47.62k*rfac} $ as Rb7_3
+Cb7_4 ph7 b7_4 {66.35f*cfac}
 Cwb7_4 b7_4 vss {0.15f*cfac*wire_ring}
-Nb7_4 b7_4 band4 vss vss nmos_lvt l=20n nfin=96 asej=1.152e-13 adej=1.152e-13 psej=5.272e-06 pdej=5.272e-06 $ as Nb0_4
-Rb7_4 b7_4 biasb4 {41.67k*rfac} $ as Rb0_4
-Rb7_4d b7_4 vss {41.67k*rfac} $ as Rb7_4
+Nb7_4 b7_4 band4 vss vss nmos_lvt l=20n nfin=108 asej=1.296e-13 adej=1.296e-13 psej=5.92e-06 pdej=5.92e-06 $ as Nb0_4
+Rb7_4 b7_4 biasb4 {37.04k*rfac} $ as Rb0_4
+Rb7_4d b7_4 vss {37.04k*rfac} $ as Rb7_4
 
 * FINE BANK
 * The LSB changes the node by 23 to 32 aF over the corners. A switch drain with its doubled wire load is
@@ -338,16 +338,16 @@ Cwf0_2 f0_2 vss {0.15f*cfac*wire_ring}
 Nf0_2 f0_2 fine2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: 0.9 to 2.2 ps RC
 Rf0_2 f0_2 biasf2 {4meg*rfac} $ 4meg: 4 Mohm a switch fin
 Rf0_2d f0_2 vss {4meg*rfac} $ as Rf0_2
-Cf0_3 ph0 f0_3 {0.4019f*cfac}
+Cf0_3 ph0 f0_3 {0.4126f*cfac}
 Cwf0_3 f0_3 vss {0.15f*cfac*wire_ring}
-Nf0_3 f0_3 fine3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: 1.4 to 3.4 ps RC
-Rf0_3 f0_3 biasf3 {4meg*rfac} $ 4meg: 4 Mohm a switch fin
-Rf0_3d f0_3 vss {4meg*rfac} $ as Rf0_3
-Cf0_4 ph0 f0_4 {0.6604f*cfac}
+Nf0_3 f0_3 fine3 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 1 fin: 1.4 to 3.4 ps RC
+Rf0_3 f0_3 biasf3 {2meg*rfac} $ 4meg: 4 Mohm a switch fin
+Rf0_3d f0_3 vss {2meg*rfac} $ as Rf0_3
+Cf0_4 ph0 f0_4 {0.6757f*cfac}
 Cwf0_4 f0_4 vss {0.15f*cfac*wire_ring}
-Nf0_4 f0_4 fine4 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins: 1.1 to 2.8 ps RC
-Rf0_4 f0_4 biasf4 {2meg*rfac} $ 2meg: 4 Mohm a switch fin
-Rf0_4d f0_4 vss {2meg*rfac} $ as Rf0_4
+Nf0_4 f0_4 fine4 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ 2 fins: 1.1 to 2.8 ps RC
+Rf0_4 f0_4 biasf4 {1.333meg*rfac} $ 2meg: 4 Mohm a switch fin
+Rf0_4d f0_4 vss {1.333meg*rfac} $ as Rf0_4
 Cf0_5 ph0 f0_5 {1.139f*cfac}
 Cwf0_5 f0_5 vss {0.15f*cfac*wire_ring}
 Nf0_5 f0_5 fine5 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: 1.0 to 2.4 ps RC
@@ -379,16 +379,16 @@ Cwf1_2 f1_2 vss {0.15f*cfac*wire_ring}
 Nf1_2 f1_2 fine2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_2
 Rf1_2 f1_2 biasf2 {4meg*rfac} $ as Rf0_2
 Rf1_2d f1_2 vss {4meg*rfac} $ as Rf1_2
-Cf1_3 ph1 f1_3 {0.4019f*cfac}
+Cf1_3 ph1 f1_3 {0.4126f*cfac}
 Cwf1_3 f1_3 vss {0.15f*cfac*wire_ring}
-Nf1_3 f1_3 fine3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_3
-Rf1_3 f1_3 biasf3 {4meg*rfac} $ as Rf0_3
-Rf1_3d f1_3 vss {4meg*rfac} $ as Rf1_3
-Cf1_4 ph1 f1_4 {0.6604f*cfac}
+Nf1_3 f1_3 fine3 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_3
+Rf1_3 f1_3 biasf3 {2meg*rfac} $ as Rf0_3
+Rf1_3d f1_3 vss {2meg*rfac} $ as Rf1_3
+Cf1_4 ph1 f1_4 {0.6757f*cfac}
 Cwf1_4 f1_4 vss {0.15f*cfac*wire_ring}
-Nf1_4 f1_4 fine4 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_4
-Rf1_4 f1_4 biasf4 {2meg*rfac} $ as Rf0_4
-Rf1_4d f1_4 vss {2meg*rfac} $ as Rf1_4
+Nf1_4 f1_4 fine4 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nf0_4
+Rf1_4 f1_4 biasf4 {1.333meg*rfac} $ as Rf0_4
+Rf1_4d f1_4 vss {1.333meg*rfac} $ as Rf1_4
 Cf1_5 ph1 f1_5 {1.139f*cfac}
 Cwf1_5 f1_5 vss {0.15f*cfac*wire_ring}
 Nf1_5 f1_5 fine5 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nf0_5
@@ -420,16 +420,16 @@ Cwf2_2 f2_2 vss {0.15f*cfac*wire_ring}
 Nf2_2 f2_2 fine2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_2
 Rf2_2 f2_2 biasf2 {4meg*rfac} $ as Rf0_2
 Rf2_2d f2_2 vss {4meg*rfac} $ as Rf2_2
-Cf2_3 ph2 f2_3 {0.4019f*cfac}
+Cf2_3 ph2 f2_3 {0.4126f*cfac}
 Cwf2_3 f2_3 vss {0.15f*cfac*wire_ring}
-Nf2_3 f2_3 fine3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_3
-Rf2_3 f2_3 biasf3 {4meg*rfac} $ as Rf0_3
-Rf2_3d f2_3 vss {4meg*rfac} $ as Rf2_3
-Cf2_4 ph2 f2_4 {0.6604f*cfac}
+Nf2_3 f2_3 fine3 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_3
+Rf2_3 f2_3 biasf3 {2meg*rfac} $ as Rf0_3
+Rf2_3d f2_3 vss {2meg*rfac} $ as Rf2_3
+Cf2_4 ph2 f2_4 {0.6757f*cfac}
 Cwf2_4 f2_4 vss {0.15f*cfac*wire_ring}
-Nf2_4 f2_4 fine4 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_4
-Rf2_4 f2_4 biasf4 {2meg*rfac} $ as Rf0_4
-Rf2_4d f2_4 vss {2meg*rfac} $ as Rf2_4
+Nf2_4 f2_4 fine4 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nf0_4
+Rf2_4 f2_4 biasf4 {1.333meg*rfac} $ as Rf0_4
+Rf2_4d f2_4 vss {1.333meg*rfac} $ as Rf2_4
 Cf2_5 ph2 f2_5 {1.139f*cfac}
 Cwf2_5 f2_5 vss {0.15f*cfac*wire_ring}
 Nf2_5 f2_5 fine5 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nf0_5
@@ -461,16 +461,16 @@ Cwf3_2 f3_2 vss {0.15f*cfac*wire_ring}
 Nf3_2 f3_2 fine2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_2
 Rf3_2 f3_2 biasf2 {4meg*rfac} $ as Rf0_2
 Rf3_2d f3_2 vss {4meg*rfac} $ as Rf3_2
-Cf3_3 ph3 f3_3 {0.4019f*cfac}
+Cf3_3 ph3 f3_3 {0.4126f*cfac}
 Cwf3_3 f3_3 vss {0.15f*cfac*wire_ring}
-Nf3_3 f3_3 fine3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_3
-Rf3_3 f3_3 biasf3 {4meg*rfac} $ as Rf0_3
-Rf3_3d f3_3 vss {4meg*rfac} $ as Rf3_3
-Cf3_4 ph3 f3_4 {0.6604f*cfac}
+Nf3_3 f3_3 fine3 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_3
+Rf3_3 f3_3 biasf3 {2meg*rfac} $ as Rf0_3
+Rf3_3d f3_3 vss {2meg*rfac} $ as Rf3_3
+Cf3_4 ph3 f3_4 {0.6757f*cfac}
 Cwf3_4 f3_4 vss {0.15f*cfac*wire_ring}
-Nf3_4 f3_4 fine4 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_4
-Rf3_4 f3_4 biasf4 {2meg*rfac} $ as Rf0_4
-Rf3_4d f3_4 vss {2meg*rfac} $ as Rf3_4
+Nf3_4 f3_4 fine4 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nf0_4
+Rf3_4 f3_4 biasf4 {1.333meg*rfac} $ as Rf0_4
+Rf3_4d f3_4 vss {1.333meg*rfac} $ as Rf3_4
 Cf3_5 ph3 f3_5 {1.139f*cfac}
 Cwf3_5 f3_5 vss {0.15f*cfac*wire_ring}
 Nf3_5 f3_5 fine5 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nf0_5
@@ -502,16 +502,16 @@ Cwf4_2 f4_2 vss {0.15f*cfac*wire_ring}
 Nf4_2 f4_2 fine2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_2
 Rf4_2 f4_2 biasf2 {4meg*rfac} $ as Rf0_2
 Rf4_2d f4_2 vss {4meg*rfac} $ as Rf4_2
-Cf4_3 ph4 f4_3 {0.4019f*cfac}
+Cf4_3 ph4 f4_3 {0.4126f*cfac}
 Cwf4_3 f4_3 vss {0.15f*cfac*wire_ring}
-Nf4_3 f4_3 fine3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_3
-Rf4_3 f4_3 biasf3 {4meg*rfac} $ as Rf0_3
-Rf4_3d f4_3 vss {4meg*rfac} $ as Rf4_3
-Cf4_4 ph4 f4_4 {0.6604f*cfac}
+Nf4_3 f4_3 fine3 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_3
+Rf4_3 f4_3 biasf3 {2meg*rfac} $ as Rf0_3
+Rf4_3d f4_3 vss {2meg*rfac} $ as Rf4_3
+Cf4_4 ph4 f4_4 {0.6757f*cfac}
 Cwf4_4 f4_4 vss {0.15f*cfac*wire_ring}
-Nf4_4 f4_4 fine4 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_4
-Rf4_4 f4_4 biasf4 {2meg*rfac} $ as Rf0_4
-Rf4_4d f4_4 vss {2meg*rfac} $ as Rf4_4
+Nf4_4 f4_4 fine4 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nf0_4
+Rf4_4 f4_4 biasf4 {1.333meg*rfac} $ as Rf0_4
+Rf4_4d f4_4 vss {1.333meg*rfac} $ as Rf4_4
 Cf4_5 ph4 f4_5 {1.139f*cfac}
 Cwf4_5 f4_5 vss {0.15f*cfac*wire_ring}
 Nf4_5 f4_5 fine5 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nf0_5
@@ -543,16 +543,16 @@ Cwf5_2 f5_2 vss {0.15f*cfac*wire_ring}
 Nf5_2 f5_2 fine2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_2
 Rf5_2 f5_2 biasf2 {4meg*rfac} $ as Rf0_2
 Rf5_2d f5_2 vss {4meg*rfac} $ as Rf5_2
-Cf5_3 ph5 f5_3 {0.4019f*cfac}
+Cf5_3 ph5 f5_3 {0.4126f*cfac}
 Cwf5_3 f5_3 vss {0.15f*cfac*wire_ring}
-Nf5_3 f5_3 fine3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_3
-Rf5_3 f5_3 biasf3 {4meg*rfac} $ as Rf0_3
-Rf5_3d f5_3 vss {4meg*rfac} $ as Rf5_3
-Cf5_4 ph5 f5_4 {0.6604f*cfac}
+Nf5_3 f5_3 fine3 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_3
+Rf5_3 f5_3 biasf3 {2meg*rfac} $ as Rf0_3
+Rf5_3d f5_3 vss {2meg*rfac} $ as Rf5_3
+Cf5_4 ph5 f5_4 {0.6757f*cfac}
 Cwf5_4 f5_4 vss {0.15f*cfac*wire_ring}
-Nf5_4 f5_4 fine4 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_4
-Rf5_4 f5_4 biasf4 {2meg*rfac} $ as Rf0_4
-Rf5_4d f5_4 vss {2meg*rfac} $ as Rf5_4
+Nf5_4 f5_4 fine4 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nf0_4
+Rf5_4 f5_4 biasf4 {1.333meg*rfac} $ as Rf0_4
+Rf5_4d f5_4 vss {1.333meg*rfac} $ as Rf5_4
 Cf5_5 ph5 f5_5 {1.139f*cfac}
 Cwf5_5 f5_5 vss {0.15f*cfac*wire_ring}
 Nf5_5 f5_5 fine5 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nf0_5
@@ -584,16 +584,16 @@ Cwf6_2 f6_2 vss {0.15f*cfac*wire_ring}
 Nf6_2 f6_2 fine2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_2
 Rf6_2 f6_2 biasf2 {4meg*rfac} $ as Rf0_2
 Rf6_2d f6_2 vss {4meg*rfac} $ as Rf6_2
-Cf6_3 ph6 f6_3 {0.4019f*cfac}
+Cf6_3 ph6 f6_3 {0.4126f*cfac}
 Cwf6_3 f6_3 vss {0.15f*cfac*wire_ring}
-Nf6_3 f6_3 fine3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_3
-Rf6_3 f6_3 biasf3 {4meg*rfac} $ as Rf0_3
-Rf6_3d f6_3 vss {4meg*rfac} $ as Rf6_3
-Cf6_4 ph6 f6_4 {0.6604f*cfac}
+Nf6_3 f6_3 fine3 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_3
+Rf6_3 f6_3 biasf3 {2meg*rfac} $ as Rf0_3
+Rf6_3d f6_3 vss {2meg*rfac} $ as Rf6_3
+Cf6_4 ph6 f6_4 {0.6757f*cfac}
 Cwf6_4 f6_4 vss {0.15f*cfac*wire_ring}
-Nf6_4 f6_4 fine4 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_4
-Rf6_4 f6_4 biasf4 {2meg*rfac} $ as Rf0_4
-Rf6_4d f6_4 vss {2meg*rfac} $ as Rf6_4
+Nf6_4 f6_4 fine4 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nf0_4
+Rf6_4 f6_4 biasf4 {1.333meg*rfac} $ as Rf0_4
+Rf6_4d f6_4 vss {1.333meg*rfac} $ as Rf6_4
 Cf6_5 ph6 f6_5 {1.139f*cfac}
 Cwf6_5 f6_5 vss {0.15f*cfac*wire_ring}
 Nf6_5 f6_5 fine5 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nf0_5
@@ -625,16 +625,16 @@ Cwf7_2 f7_2 vss {0.15f*cfac*wire_ring}
 Nf7_2 f7_2 fine2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_2
 Rf7_2 f7_2 biasf2 {4meg*rfac} $ as Rf0_2
 Rf7_2d f7_2 vss {4meg*rfac} $ as Rf7_2
-Cf7_3 ph7 f7_3 {0.4019f*cfac}
+Cf7_3 ph7 f7_3 {0.4126f*cfac}
 Cwf7_3 f7_3 vss {0.15f*cfac*wire_ring}
-Nf7_3 f7_3 fine3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_3
-Rf7_3 f7_3 biasf3 {4meg*rfac} $ as Rf0_3
-Rf7_3d f7_3 vss {4meg*rfac} $ as Rf7_3
-Cf7_4 ph7 f7_4 {0.6604f*cfac}
+Nf7_3 f7_3 fine3 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_3
+Rf7_3 f7_3 biasf3 {2meg*rfac} $ as Rf0_3
+Rf7_3d f7_3 vss {2meg*rfac} $ as Rf7_3
+Cf7_4 ph7 f7_4 {0.6757f*cfac}
 Cwf7_4 f7_4 vss {0.15f*cfac*wire_ring}
-Nf7_4 f7_4 fine4 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_4
-Rf7_4 f7_4 biasf4 {2meg*rfac} $ as Rf0_4
-Rf7_4d f7_4 vss {2meg*rfac} $ as Rf7_4
+Nf7_4 f7_4 fine4 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nf0_4
+Rf7_4 f7_4 biasf4 {1.333meg*rfac} $ as Rf0_4
+Rf7_4d f7_4 vss {1.333meg*rfac} $ as Rf7_4
 Cf7_5 ph7 f7_5 {1.139f*cfac}
 Cwf7_5 f7_5 vss {0.15f*cfac*wire_ring}
 Nf7_5 f7_5 fine5 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nf0_5
