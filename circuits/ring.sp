@@ -62,7 +62,7 @@ Cph7 ph7 vss {1f*cfac*wire_ring}
 * off and releases while it is on, so an on switch draws no current through the divider. At band 0
 * and fine 0 the PMOS drops 4.4 % of vdd on its line at ss and 125 C and 2.9 % at ff and -40 C, which
 * leaves the plates up to 2.2 % of vdd below the middle.
-Npb0 biasb0 band0 vdd vdd pmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ 2 fins: a quarter of one plate's switch or more, for a drop under 5 % of vdd
+Npb0 biasb0 band0 vdd vdd pmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ 6 fins: a quarter of one plate's switch or more, for a drop under 5 % of vdd
 Cw_biasb0 biasb0 vss {0.15f*cfac*wire_ring}
 Npb1 biasb1 band1 vdd vdd pmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Npb0
 Cw_biasb1 biasb1 vss {0.15f*cfac*wire_ring}
@@ -93,219 +93,222 @@ Cw_biasf7 biasf7 vss {0.15f*cfac*wire_ring}
 * Every off plate is held at vdd/2 by its divider (PLATE BIAS). Left floating, the plate dips below vss
 * on each low half-cycle, the switch rectifies, and the plate creeps up over microseconds, which moved
 * the ring 2.7 MHz in 26 ns at tt. Held at vdd, it swung up to 1.5 times vdd. Each resistor of the
-* divider is 4 Mohm a switch fin, 2 Mohm a fin seen from the plate, so a bit settles in about 1.5 ns
+* divider is 4 Mohm a switch fin, 2 Mohm a fin seen from the plate, so a bit settles in about 1.4 ns
 * after its code changes. The divider draws vdd/8 Mohm a fin while its bit is off (0.09 uA at tt) and
-* nothing while it is on, 0.15 mA at tt and 0.19 mA at ff with every bit off.
+* nothing while it is on, 0.23 mA at tt and 0.28 mA at ff with every bit off.
 * Each capacitor is sized so that its on-to-off change, C^2/(C+Cp) with Cp the switch drain and wire load, is binary weighted.
 * Switch RC and on-to-off ratios beside the devices are small-signal values at 4 GHz with the node at
-* vdd/2 and an off plate on its divider, over the three corners at -40 and 125 C. The capacitors were
-* resized for the doubled wire load so that every bit keeps the on-to-off change it had. With the
-* plates at vdd/2 the changes stay binary within 0.5 % over the same range.
-* An on switch's plate dips 0.12 to 0.14 V below vss on each falling edge of its node through that RC,
-* so its drain-gate voltage reaches 1.2 times vdd at the low bands, where the edges are fastest.
-Cb0_0 ph0 b0_0 {4.705f*cfac}
+* vdd/2 and an off plate on its divider, over the three corners at -40 and 125 C. Each capacitor was
+* last resized with its switch so that its bit keeps the on-to-off change it had at tt. The changes
+* stay binary within 2 % over the same range, and the whole bank's on-to-off ratio is 10 to 13.
+* The switch fins are set by the on switch's drain-gate voltage, not by the RC at 4 GHz. On each
+* falling edge of its node an on plate is pulled below vss by about the switch's RC times the edge's
+* slope while the gate sits at vdd. The edges are fastest at the lowest band where a bit is on, so
+* bit 0 carries three times its binary share of fins and the higher bits less. With a binary 6 fins
+* on bit 0 the plate dipped 0.14 V and the drain-gate voltage reached 1.21 times vdd (ss, -40 C).
+Cb0_0 ph0 b0_0 {4.705f*cfac} $ on-to-off change of 3.863 fF at tt, kept when its switch was resized
 Cwb0_0 b0_0 vss {0.15f*cfac*wire_ring}
-Nb0_0 b0_0 band0 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ 6 fins: 2.5 to 6.2 ps RC, on-to-off 8.1 to 9.3
-Rb0_0 b0_0 biasb0 {222.2k*rfac} $ 666.7k: 4 Mohm a switch fin
+Nb0_0 b0_0 band0 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ 18 fins: 0.9 to 2.2 ps RC, so the on plate's dip at band 1 keeps drain to gate within 1.08 of vdd; on-to-off 5.0 to 6.2
+Rb0_0 b0_0 biasb0 {222.2k*rfac} $ 222.2k: 4 Mohm a switch fin
 Rb0_0d b0_0 vss {222.2k*rfac} $ as Rb0_0
-Cb0_1 ph0 b0_1 {9.002f*cfac}
+Cb0_1 ph0 b0_1 {9.002f*cfac} $ on-to-off change of 7.727 fF at tt, kept when its switch was resized
 Cwb0_1 b0_1 vss {0.15f*cfac*wire_ring}
-Nb0_1 b0_1 band1 vss vss nmos_lvt l=20n nfin=30 asej=3.6e-14 adej=3.6e-14 psej=1.708e-06 pdej=1.708e-06 $ 12 fins: 2.4 to 6.0 ps RC, on-to-off 10.6 to 12.8
-Rb0_1 b0_1 biasb1 {133.3k*rfac} $ 333.3k: 4 Mohm a switch fin
+Nb0_1 b0_1 band1 vss vss nmos_lvt l=20n nfin=30 asej=3.6e-14 adej=3.6e-14 psej=1.708e-06 pdej=1.708e-06 $ 30 fins: 1.0 to 2.5 ps RC, drain to gate within 1.08 of vdd from band 2; on-to-off 6.2 to 8.0
+Rb0_1 b0_1 biasb1 {133.3k*rfac} $ 133.3k: 4 Mohm a switch fin
 Rb0_1d b0_1 vss {133.3k*rfac} $ as Rb0_1
-Cb0_2 ph0 b0_2 {17.40f*cfac}
+Cb0_2 ph0 b0_2 {17.40f*cfac} $ on-to-off change of 15.46 fF at tt, kept when its switch was resized
 Cwb0_2 b0_2 vss {0.15f*cfac*wire_ring}
-Nb0_2 b0_2 band2 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ 24 fins: 2.4 to 5.9 ps RC, on-to-off 12.8 to 16.2
-Rb0_2 b0_2 biasb2 {83.33k*rfac} $ 166.7k: 4 Mohm a switch fin
+Nb0_2 b0_2 band2 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ 48 fins: 1.2 to 3.1 ps RC, drain to gate within 1.08 of vdd from band 4; on-to-off 7.9 to 10.4
+Rb0_2 b0_2 biasb2 {83.33k*rfac} $ 83.33k: 4 Mohm a switch fin
 Rb0_2d b0_2 vss {83.33k*rfac} $ as Rb0_2
-Cb0_3 ph0 b0_3 {34.16f*cfac}
+Cb0_3 ph0 b0_3 {34.16f*cfac} $ on-to-off change of 30.90 fF at tt, kept when its switch was resized
 Cwb0_3 b0_3 vss {0.15f*cfac*wire_ring}
-Nb0_3 b0_3 band3 vss vss nmos_lvt l=20n nfin=84 asej=1.008e-13 adej=1.008e-13 psej=4.624e-06 pdej=4.624e-06 $ 48 fins: 2.3 to 5.8 ps RC, on-to-off 14.3 to 18.8
-Rb0_3 b0_3 biasb3 {47.62k*rfac} $ 83.33k: 4 Mohm a switch fin
+Nb0_3 b0_3 band3 vss vss nmos_lvt l=20n nfin=84 asej=1.008e-13 adej=1.008e-13 psej=4.624e-06 pdej=4.624e-06 $ 84 fins: 1.4 to 3.5 ps RC, drain to gate within 1.08 of vdd from band 8; on-to-off 9.2 to 12.4
+Rb0_3 b0_3 biasb3 {47.62k*rfac} $ 47.62k: 4 Mohm a switch fin
 Rb0_3d b0_3 vss {47.62k*rfac} $ as Rb0_3
-Cb0_4 ph0 b0_4 {66.35f*cfac}
+Cb0_4 ph0 b0_4 {66.35f*cfac} $ on-to-off change of 61.82 fF at tt, kept when its switch was resized
 Cwb0_4 b0_4 vss {0.15f*cfac*wire_ring}
-Nb0_4 b0_4 band4 vss vss nmos_lvt l=20n nfin=108 asej=1.296e-13 adej=1.296e-13 psej=5.92e-06 pdej=5.92e-06 $ 96 fins: 2.3 to 5.8 ps RC, on-to-off 15.2 to 20.5
-Rb0_4 b0_4 biasb4 {37.04k*rfac} $ 41.67k: 4 Mohm a switch fin
+Nb0_4 b0_4 band4 vss vss nmos_lvt l=20n nfin=108 asej=1.296e-13 adej=1.296e-13 psej=5.92e-06 pdej=5.92e-06 $ 108 fins: 2.1 to 5.2 ps RC, drain to gate within 1.08 of vdd from band 16; on-to-off 13.8 to 18.6
+Rb0_4 b0_4 biasb4 {37.04k*rfac} $ 37.04k: 4 Mohm a switch fin
 Rb0_4d b0_4 vss {37.04k*rfac} $ as Rb0_4
 
-Cb1_0 ph1 b1_0 {4.705f*cfac}
+Cb1_0 ph1 b1_0 {4.705f*cfac} $ as Cb0_0
 Cwb1_0 b1_0 vss {0.15f*cfac*wire_ring}
 Nb1_0 b1_0 band0 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nb0_0
 Rb1_0 b1_0 biasb0 {222.2k*rfac} $ as Rb0_0
 Rb1_0d b1_0 vss {222.2k*rfac} $ as Rb1_0
-Cb1_1 ph1 b1_1 {9.002f*cfac}
+Cb1_1 ph1 b1_1 {9.002f*cfac} $ as Cb0_1
 Cwb1_1 b1_1 vss {0.15f*cfac*wire_ring}
 Nb1_1 b1_1 band1 vss vss nmos_lvt l=20n nfin=30 asej=3.6e-14 adej=3.6e-14 psej=1.708e-06 pdej=1.708e-06 $ as Nb0_1
 Rb1_1 b1_1 biasb1 {133.3k*rfac} $ as Rb0_1
 Rb1_1d b1_1 vss {133.3k*rfac} $ as Rb1_1
-Cb1_2 ph1 b1_2 {17.40f*cfac}
+Cb1_2 ph1 b1_2 {17.40f*cfac} $ as Cb0_2
 Cwb1_2 b1_2 vss {0.15f*cfac*wire_ring}
 Nb1_2 b1_2 band2 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_2
 Rb1_2 b1_2 biasb2 {83.33k*rfac} $ as Rb0_2
 Rb1_2d b1_2 vss {83.33k*rfac} $ as Rb1_2
-Cb1_3 ph1 b1_3 {34.16f*cfac}
+Cb1_3 ph1 b1_3 {34.16f*cfac} $ as Cb0_3
 Cwb1_3 b1_3 vss {0.15f*cfac*wire_ring}
 Nb1_3 b1_3 band3 vss vss nmos_lvt l=20n nfin=84 asej=1.008e-13 adej=1.008e-13 psej=4.624e-06 pdej=4.624e-06 $ as Nb0_3
 Rb1_3 b1_3 biasb3 {47.62k*rfac} $ as Rb0_3
 Rb1_3d b1_3 vss {47.62k*rfac} $ as Rb1_3
-Cb1_4 ph1 b1_4 {66.35f*cfac}
+Cb1_4 ph1 b1_4 {66.35f*cfac} $ as Cb0_4
 Cwb1_4 b1_4 vss {0.15f*cfac*wire_ring}
 Nb1_4 b1_4 band4 vss vss nmos_lvt l=20n nfin=108 asej=1.296e-13 adej=1.296e-13 psej=5.92e-06 pdej=5.92e-06 $ as Nb0_4
 Rb1_4 b1_4 biasb4 {37.04k*rfac} $ as Rb0_4
 Rb1_4d b1_4 vss {37.04k*rfac} $ as Rb1_4
 
-Cb2_0 ph2 b2_0 {4.705f*cfac}
+Cb2_0 ph2 b2_0 {4.705f*cfac} $ as Cb0_0
 Cwb2_0 b2_0 vss {0.15f*cfac*wire_ring}
 Nb2_0 b2_0 band0 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nb0_0
 Rb2_0 b2_0 biasb0 {222.2k*rfac} $ as Rb0_0
 Rb2_0d b2_0 vss {222.2k*rfac} $ as Rb2_0
-Cb2_1 ph2 b2_1 {9.002f*cfac}
+Cb2_1 ph2 b2_1 {9.002f*cfac} $ as Cb0_1
 Cwb2_1 b2_1 vss {0.15f*cfac*wire_ring}
 Nb2_1 b2_1 band1 vss vss nmos_lvt l=20n nfin=30 asej=3.6e-14 adej=3.6e-14 psej=1.708e-06 pdej=1.708e-06 $ as Nb0_1
 Rb2_1 b2_1 biasb1 {133.3k*rfac} $ as Rb0_1
 Rb2_1d b2_1 vss {133.3k*rfac} $ as Rb2_1
-Cb2_2 ph2 b2_2 {17.40f*cfac}
+Cb2_2 ph2 b2_2 {17.40f*cfac} $ as Cb0_2
 Cwb2_2 b2_2 vss {0.15f*cfac*wire_ring}
 Nb2_2 b2_2 band2 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_2
 Rb2_2 b2_2 biasb2 {83.33k*rfac} $ as Rb0_2
 Rb2_2d b2_2 vss {83.33k*rfac} $ as Rb2_2
-Cb2_3 ph2 b2_3 {34.16f*cfac}
+Cb2_3 ph2 b2_3 {34.16f*cfac} $ as Cb0_3
 Cwb2_3 b2_3 vss {0.15f*cfac*wire_ring}
 Nb2_3 b2_3 band3 vss vss nmos_lvt l=20n nfin=84 asej=1.008e-13 adej=1.008e-13 psej=4.624e-06 pdej=4.624e-06 $ as Nb0_3
 Rb2_3 b2_3 biasb3 {47.62k*rfac} $ as Rb0_3
 Rb2_3d b2_3 vss {47.62k*rfac} $ as Rb2_3
-Cb2_4 ph2 b2_4 {66.35f*cfac}
+Cb2_4 ph2 b2_4 {66.35f*cfac} $ as Cb0_4
 Cwb2_4 b2_4 vss {0.15f*cfac*wire_ring}
 Nb2_4 b2_4 band4 vss vss nmos_lvt l=20n nfin=108 asej=1.296e-13 adej=1.296e-13 psej=5.92e-06 pdej=5.92e-06 $ as Nb0_4
 Rb2_4 b2_4 biasb4 {37.04k*rfac} $ as Rb0_4
 Rb2_4d b2_4 vss {37.04k*rfac} $ as Rb2_4
 
-Cb3_0 ph3 b3_0 {4.705f*cfac}
+Cb3_0 ph3 b3_0 {4.705f*cfac} $ as Cb0_0
 Cwb3_0 b3_0 vss {0.15f*cfac*wire_ring}
 Nb3_0 b3_0 band0 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nb0_0
 Rb3_0 b3_0 biasb0 {222.2k*rfac} $ as Rb0_0
 Rb3_0d b3_0 vss {222.2k*rfac} $ as Rb3_0
-Cb3_1 ph3 b3_1 {9.002f*cfac}
+Cb3_1 ph3 b3_1 {9.002f*cfac} $ as Cb0_1
 Cwb3_1 b3_1 vss {0.15f*cfac*wire_ring}
 Nb3_1 b3_1 band1 vss vss nmos_lvt l=20n nfin=30 asej=3.6e-14 adej=3.6e-14 psej=1.708e-06 pdej=1.708e-06 $ as Nb0_1
 Rb3_1 b3_1 biasb1 {133.3k*rfac} $ as Rb0_1
 Rb3_1d b3_1 vss {133.3k*rfac} $ as Rb3_1
-Cb3_2 ph3 b3_2 {17.40f*cfac}
+Cb3_2 ph3 b3_2 {17.40f*cfac} $ as Cb0_2
 Cwb3_2 b3_2 vss {0.15f*cfac*wire_ring}
 Nb3_2 b3_2 band2 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_2
 Rb3_2 b3_2 biasb2 {83.33k*rfac} $ as Rb0_2
 Rb3_2d b3_2 vss {83.33k*rfac} $ as Rb3_2
-Cb3_3 ph3 b3_3 {34.16f*cfac}
+Cb3_3 ph3 b3_3 {34.16f*cfac} $ as Cb0_3
 Cwb3_3 b3_3 vss {0.15f*cfac*wire_ring}
 Nb3_3 b3_3 band3 vss vss nmos_lvt l=20n nfin=84 asej=1.008e-13 adej=1.008e-13 psej=4.624e-06 pdej=4.624e-06 $ as Nb0_3
 Rb3_3 b3_3 biasb3 {47.62k*rfac} $ as Rb0_3
 Rb3_3d b3_3 vss {47.62k*rfac} $ as Rb3_3
-Cb3_4 ph3 b3_4 {66.35f*cfac}
+Cb3_4 ph3 b3_4 {66.35f*cfac} $ as Cb0_4
 Cwb3_4 b3_4 vss {0.15f*cfac*wire_ring}
 Nb3_4 b3_4 band4 vss vss nmos_lvt l=20n nfin=108 asej=1.296e-13 adej=1.296e-13 psej=5.92e-06 pdej=5.92e-06 $ as Nb0_4
 Rb3_4 b3_4 biasb4 {37.04k*rfac} $ as Rb0_4
 Rb3_4d b3_4 vss {37.04k*rfac} $ as Rb3_4
 
-Cb4_0 ph4 b4_0 {4.705f*cfac}
+Cb4_0 ph4 b4_0 {4.705f*cfac} $ as Cb0_0
 Cwb4_0 b4_0 vss {0.15f*cfac*wire_ring}
 Nb4_0 b4_0 band0 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nb0_0
 Rb4_0 b4_0 biasb0 {222.2k*rfac} $ as Rb0_0
 Rb4_0d b4_0 vss {222.2k*rfac} $ as Rb4_0
-Cb4_1 ph4 b4_1 {9.002f*cfac}
+Cb4_1 ph4 b4_1 {9.002f*cfac} $ as Cb0_1
 Cwb4_1 b4_1 vss {0.15f*cfac*wire_ring}
 Nb4_1 b4_1 band1 vss vss nmos_lvt l=20n nfin=30 asej=3.6e-14 adej=3.6e-14 psej=1.708e-06 pdej=1.708e-06 $ as Nb0_1
 Rb4_1 b4_1 biasb1 {133.3k*rfac} $ as Rb0_1
 Rb4_1d b4_1 vss {133.3k*rfac} $ as Rb4_1
-Cb4_2 ph4 b4_2 {17.40f*cfac}
+Cb4_2 ph4 b4_2 {17.40f*cfac} $ as Cb0_2
 Cwb4_2 b4_2 vss {0.15f*cfac*wire_ring}
 Nb4_2 b4_2 band2 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_2
 Rb4_2 b4_2 biasb2 {83.33k*rfac} $ as Rb0_2
 Rb4_2d b4_2 vss {83.33k*rfac} $ as Rb4_2
-Cb4_3 ph4 b4_3 {34.16f*cfac}
+Cb4_3 ph4 b4_3 {34.16f*cfac} $ as Cb0_3
 Cwb4_3 b4_3 vss {0.15f*cfac*wire_ring}
 Nb4_3 b4_3 band3 vss vss nmos_lvt l=20n nfin=84 asej=1.008e-13 adej=1.008e-13 psej=4.624e-06 pdej=4.624e-06 $ as Nb0_3
 Rb4_3 b4_3 biasb3 {47.62k*rfac} $ as Rb0_3
 Rb4_3d b4_3 vss {47.62k*rfac} $ as Rb4_3
-Cb4_4 ph4 b4_4 {66.35f*cfac}
+Cb4_4 ph4 b4_4 {66.35f*cfac} $ as Cb0_4
 Cwb4_4 b4_4 vss {0.15f*cfac*wire_ring}
 Nb4_4 b4_4 band4 vss vss nmos_lvt l=20n nfin=108 asej=1.296e-13 adej=1.296e-13 psej=5.92e-06 pdej=5.92e-06 $ as Nb0_4
 Rb4_4 b4_4 biasb4 {37.04k*rfac} $ as Rb0_4
 Rb4_4d b4_4 vss {37.04k*rfac} $ as Rb4_4
 
-Cb5_0 ph5 b5_0 {4.705f*cfac}
+Cb5_0 ph5 b5_0 {4.705f*cfac} $ as Cb0_0
 Cwb5_0 b5_0 vss {0.15f*cfac*wire_ring}
 Nb5_0 b5_0 band0 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nb0_0
 Rb5_0 b5_0 biasb0 {222.2k*rfac} $ as Rb0_0
 Rb5_0d b5_0 vss {222.2k*rfac} $ as Rb5_0
-Cb5_1 ph5 b5_1 {9.002f*cfac}
+Cb5_1 ph5 b5_1 {9.002f*cfac} $ as Cb0_1
 Cwb5_1 b5_1 vss {0.15f*cfac*wire_ring}
 Nb5_1 b5_1 band1 vss vss nmos_lvt l=20n nfin=30 asej=3.6e-14 adej=3.6e-14 psej=1.708e-06 pdej=1.708e-06 $ as Nb0_1
 Rb5_1 b5_1 biasb1 {133.3k*rfac} $ as Rb0_1
 Rb5_1d b5_1 vss {133.3k*rfac} $ as Rb5_1
-Cb5_2 ph5 b5_2 {17.40f*cfac}
+Cb5_2 ph5 b5_2 {17.40f*cfac} $ as Cb0_2
 Cwb5_2 b5_2 vss {0.15f*cfac*wire_ring}
 Nb5_2 b5_2 band2 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_2
 Rb5_2 b5_2 biasb2 {83.33k*rfac} $ as Rb0_2
 Rb5_2d b5_2 vss {83.33k*rfac} $ as Rb5_2
-Cb5_3 ph5 b5_3 {34.16f*cfac}
+Cb5_3 ph5 b5_3 {34.16f*cfac} $ as Cb0_3
 Cwb5_3 b5_3 vss {0.15f*cfac*wire_ring}
 Nb5_3 b5_3 band3 vss vss nmos_lvt l=20n nfin=84 asej=1.008e-13 adej=1.008e-13 psej=4.624e-06 pdej=4.624e-06 $ as Nb0_3
 Rb5_3 b5_3 biasb3 {47.62k*rfac} $ as Rb0_3
 Rb5_3d b5_3 vss {47.62k*rfac} $ as Rb5_3
-Cb5_4 ph5 b5_4 {66.35f*cfac}
+Cb5_4 ph5 b5_4 {66.35f*cfac} $ as Cb0_4
 Cwb5_4 b5_4 vss {0.15f*cfac*wire_ring}
 Nb5_4 b5_4 band4 vss vss nmos_lvt l=20n nfin=108 asej=1.296e-13 adej=1.296e-13 psej=5.92e-06 pdej=5.92e-06 $ as Nb0_4
 Rb5_4 b5_4 biasb4 {37.04k*rfac} $ as Rb0_4
 Rb5_4d b5_4 vss {37.04k*rfac} $ as Rb5_4
 
-Cb6_0 ph6 b6_0 {4.705f*cfac}
+Cb6_0 ph6 b6_0 {4.705f*cfac} $ as Cb0_0
 Cwb6_0 b6_0 vss {0.15f*cfac*wire_ring}
 Nb6_0 b6_0 band0 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nb0_0
 Rb6_0 b6_0 biasb0 {222.2k*rfac} $ as Rb0_0
 Rb6_0d b6_0 vss {222.2k*rfac} $ as Rb6_0
-Cb6_1 ph6 b6_1 {9.002f*cfac}
+Cb6_1 ph6 b6_1 {9.002f*cfac} $ as Cb0_1
 Cwb6_1 b6_1 vss {0.15f*cfac*wire_ring}
 Nb6_1 b6_1 band1 vss vss nmos_lvt l=20n nfin=30 asej=3.6e-14 adej=3.6e-14 psej=1.708e-06 pdej=1.708e-06 $ as Nb0_1
 Rb6_1 b6_1 biasb1 {133.3k*rfac} $ as Rb0_1
 Rb6_1d b6_1 vss {133.3k*rfac} $ as Rb6_1
-Cb6_2 ph6 b6_2 {17.40f*cfac}
+Cb6_2 ph6 b6_2 {17.40f*cfac} $ as Cb0_2
 Cwb6_2 b6_2 vss {0.15f*cfac*wire_ring}
 Nb6_2 b6_2 band2 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_2
 Rb6_2 b6_2 biasb2 {83.33k*rfac} $ as Rb0_2
 Rb6_2d b6_2 vss {83.33k*rfac} $ as Rb6_2
-Cb6_3 ph6 b6_3 {34.16f*cfac}
+Cb6_3 ph6 b6_3 {34.16f*cfac} $ as Cb0_3
 Cwb6_3 b6_3 vss {0.15f*cfac*wire_ring}
 Nb6_3 b6_3 band3 vss vss nmos_lvt l=20n nfin=84 asej=1.008e-13 adej=1.008e-13 psej=4.624e-06 pdej=4.624e-06 $ as Nb0_3
 Rb6_3 b6_3 biasb3 {47.62k*rfac} $ as Rb0_3
 Rb6_3d b6_3 vss {47.62k*rfac} $ as Rb6_3
-Cb6_4 ph6 b6_4 {66.35f*cfac}
+Cb6_4 ph6 b6_4 {66.35f*cfac} $ as Cb0_4
 Cwb6_4 b6_4 vss {0.15f*cfac*wire_ring}
 Nb6_4 b6_4 band4 vss vss nmos_lvt l=20n nfin=108 asej=1.296e-13 adej=1.296e-13 psej=5.92e-06 pdej=5.92e-06 $ as Nb0_4
 Rb6_4 b6_4 biasb4 {37.04k*rfac} $ as Rb0_4
 Rb6_4d b6_4 vss {37.04k*rfac} $ as Rb6_4
 
-Cb7_0 ph7 b7_0 {4.705f*cfac}
+Cb7_0 ph7 b7_0 {4.705f*cfac} $ as Cb0_0
 Cwb7_0 b7_0 vss {0.15f*cfac*wire_ring}
 Nb7_0 b7_0 band0 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nb0_0
 Rb7_0 b7_0 biasb0 {222.2k*rfac} $ as Rb0_0
 Rb7_0d b7_0 vss {222.2k*rfac} $ as Rb7_0
-Cb7_1 ph7 b7_1 {9.002f*cfac}
+Cb7_1 ph7 b7_1 {9.002f*cfac} $ as Cb0_1
 Cwb7_1 b7_1 vss {0.15f*cfac*wire_ring}
 Nb7_1 b7_1 band1 vss vss nmos_lvt l=20n nfin=30 asej=3.6e-14 adej=3.6e-14 psej=1.708e-06 pdej=1.708e-06 $ as Nb0_1
 Rb7_1 b7_1 biasb1 {133.3k*rfac} $ as Rb0_1
 Rb7_1d b7_1 vss {133.3k*rfac} $ as Rb7_1
-Cb7_2 ph7 b7_2 {17.40f*cfac}
+Cb7_2 ph7 b7_2 {17.40f*cfac} $ as Cb0_2
 Cwb7_2 b7_2 vss {0.15f*cfac*wire_ring}
 Nb7_2 b7_2 band2 vss vss nmos_lvt l=20n nfin=48 asej=5.76e-14 adej=5.76e-14 psej=2.68e-06 pdej=2.68e-06 $ as Nb0_2
 Rb7_2 b7_2 biasb2 {83.33k*rfac} $ as Rb0_2
 Rb7_2d b7_2 vss {83.33k*rfac} $ as Rb7_2
-Cb7_3 ph7 b7_3 {34.16f*cfac}
+Cb7_3 ph7 b7_3 {34.16f*cfac} $ as Cb0_3
 Cwb7_3 b7_3 vss {0.15f*cfac*wire_ring}
 Nb7_3 b7_3 band3 vss vss nmos_lvt l=20n nfin=84 asej=1.008e-13 adej=1.008e-13 psej=4.624e-06 pdej=4.624e-06 $ as Nb0_3
 Rb7_3 b7_3 biasb3 {47.62k*rfac} $ as Rb0_3
 Rb7_3d b7_3 vss {47.62k*rfac} $ as Rb7_3
-Cb7_4 ph7 b7_4 {66.35f*cfac}
+Cb7_4 ph7 b7_4 {66.35f*cfac} $ as Cb0_4
 Cwb7_4 b7_4 vss {0.15f*cfac*wire_ring}
 Nb7_4 b7_4 band4 vss vss nmos_lvt l=20n nfin=108 asej=1.296e-13 adej=1.296e-13 psej=5.92e-06 pdej=5.92e-06 $ as Nb0_4
 Rb7_4 b7_4 biasb4 {37.04k*rfac} $ as Rb0_4
@@ -320,8 +323,12 @@ Rb7_4d b7_4 vss {37.04k*rfac} $ as Rb7_4
 * so every bit was resized to keep its on-to-off change, and bits 6 and 7 were raised 1.3 and 1.8 % more
 * from ring runs at tt (band 10) and ff (band 23). With the plates at vdd/2 the 15-16, 31-32, 63-64 and
 * 127-128 steps measure 0.8, 0.7, 1.4 and 1.6 LSB at tt and 0.7, 0.4, 0.9 and 0.8 LSB at ff, within 0.1 LSB
-* of their steps with the plates at vdd, so the DAC stays monotonic at both and no bit was resized.
-* Switch RC beside the devices is as for the coarse bank.
+* of their steps with the plates at vdd, so the DAC stays monotonic at both and no bit was resized for the plates.
+* Switch RC beside the devices is as for the coarse bank. Bits 3 and 4 carry more fins than their
+* binary share, against the drain-gate voltage of their on switches at band 0 as in the coarse bank,
+* and their capacitors were resized so that each keeps its on-to-off change at tt. In small-signal
+* branch decks the resize moves the major-carry steps by at most 0.3 LSB over the six corner points.
+* The ring runs above were not repeated after it.
 * The off plates are held at vdd/2 as in the coarse bank.
 Cf0_0 ph0 f0_0 {0.1162f*cfac}
 Cwf0_0 f0_0 vss {0.15f*cfac*wire_ring}
@@ -338,15 +345,15 @@ Cwf0_2 f0_2 vss {0.15f*cfac*wire_ring}
 Nf0_2 f0_2 fine2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: 0.9 to 2.2 ps RC
 Rf0_2 f0_2 biasf2 {4meg*rfac} $ 4meg: 4 Mohm a switch fin
 Rf0_2d f0_2 vss {4meg*rfac} $ as Rf0_2
-Cf0_3 ph0 f0_3 {0.4126f*cfac}
+Cf0_3 ph0 f0_3 {0.4126f*cfac} $ on-to-off change of 0.2053 fF at tt, kept when its switch was resized
 Cwf0_3 f0_3 vss {0.15f*cfac*wire_ring}
-Nf0_3 f0_3 fine3 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 1 fin: 1.4 to 3.4 ps RC
-Rf0_3 f0_3 biasf3 {2meg*rfac} $ 4meg: 4 Mohm a switch fin
+Nf0_3 f0_3 fine3 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins: 0.7 to 1.8 ps RC, drain to gate within 1.08 of vdd at band 0
+Rf0_3 f0_3 biasf3 {2meg*rfac} $ 2meg: 4 Mohm a switch fin
 Rf0_3d f0_3 vss {2meg*rfac} $ as Rf0_3
-Cf0_4 ph0 f0_4 {0.6757f*cfac}
+Cf0_4 ph0 f0_4 {0.6757f*cfac} $ on-to-off change of 0.4039 fF at tt, kept when its switch was resized
 Cwf0_4 f0_4 vss {0.15f*cfac*wire_ring}
-Nf0_4 f0_4 fine4 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ 2 fins: 1.1 to 2.8 ps RC
-Rf0_4 f0_4 biasf4 {1.333meg*rfac} $ 2meg: 4 Mohm a switch fin
+Nf0_4 f0_4 fine4 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ 3 fins: 0.8 to 1.9 ps RC, drain to gate within 1.08 of vdd at band 0
+Rf0_4 f0_4 biasf4 {1.333meg*rfac} $ 1.333meg: 4 Mohm a switch fin
 Rf0_4d f0_4 vss {1.333meg*rfac} $ as Rf0_4
 Cf0_5 ph0 f0_5 {1.139f*cfac}
 Cwf0_5 f0_5 vss {0.15f*cfac*wire_ring}
@@ -379,12 +386,12 @@ Cwf1_2 f1_2 vss {0.15f*cfac*wire_ring}
 Nf1_2 f1_2 fine2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_2
 Rf1_2 f1_2 biasf2 {4meg*rfac} $ as Rf0_2
 Rf1_2d f1_2 vss {4meg*rfac} $ as Rf1_2
-Cf1_3 ph1 f1_3 {0.4126f*cfac}
+Cf1_3 ph1 f1_3 {0.4126f*cfac} $ as Cf0_3
 Cwf1_3 f1_3 vss {0.15f*cfac*wire_ring}
 Nf1_3 f1_3 fine3 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_3
 Rf1_3 f1_3 biasf3 {2meg*rfac} $ as Rf0_3
 Rf1_3d f1_3 vss {2meg*rfac} $ as Rf1_3
-Cf1_4 ph1 f1_4 {0.6757f*cfac}
+Cf1_4 ph1 f1_4 {0.6757f*cfac} $ as Cf0_4
 Cwf1_4 f1_4 vss {0.15f*cfac*wire_ring}
 Nf1_4 f1_4 fine4 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nf0_4
 Rf1_4 f1_4 biasf4 {1.333meg*rfac} $ as Rf0_4
@@ -420,12 +427,12 @@ Cwf2_2 f2_2 vss {0.15f*cfac*wire_ring}
 Nf2_2 f2_2 fine2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_2
 Rf2_2 f2_2 biasf2 {4meg*rfac} $ as Rf0_2
 Rf2_2d f2_2 vss {4meg*rfac} $ as Rf2_2
-Cf2_3 ph2 f2_3 {0.4126f*cfac}
+Cf2_3 ph2 f2_3 {0.4126f*cfac} $ as Cf0_3
 Cwf2_3 f2_3 vss {0.15f*cfac*wire_ring}
 Nf2_3 f2_3 fine3 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_3
 Rf2_3 f2_3 biasf3 {2meg*rfac} $ as Rf0_3
 Rf2_3d f2_3 vss {2meg*rfac} $ as Rf2_3
-Cf2_4 ph2 f2_4 {0.6757f*cfac}
+Cf2_4 ph2 f2_4 {0.6757f*cfac} $ as Cf0_4
 Cwf2_4 f2_4 vss {0.15f*cfac*wire_ring}
 Nf2_4 f2_4 fine4 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nf0_4
 Rf2_4 f2_4 biasf4 {1.333meg*rfac} $ as Rf0_4
@@ -461,12 +468,12 @@ Cwf3_2 f3_2 vss {0.15f*cfac*wire_ring}
 Nf3_2 f3_2 fine2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_2
 Rf3_2 f3_2 biasf2 {4meg*rfac} $ as Rf0_2
 Rf3_2d f3_2 vss {4meg*rfac} $ as Rf3_2
-Cf3_3 ph3 f3_3 {0.4126f*cfac}
+Cf3_3 ph3 f3_3 {0.4126f*cfac} $ as Cf0_3
 Cwf3_3 f3_3 vss {0.15f*cfac*wire_ring}
 Nf3_3 f3_3 fine3 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_3
 Rf3_3 f3_3 biasf3 {2meg*rfac} $ as Rf0_3
 Rf3_3d f3_3 vss {2meg*rfac} $ as Rf3_3
-Cf3_4 ph3 f3_4 {0.6757f*cfac}
+Cf3_4 ph3 f3_4 {0.6757f*cfac} $ as Cf0_4
 Cwf3_4 f3_4 vss {0.15f*cfac*wire_ring}
 Nf3_4 f3_4 fine4 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nf0_4
 Rf3_4 f3_4 biasf4 {1.333meg*rfac} $ as Rf0_4
@@ -502,12 +509,12 @@ Cwf4_2 f4_2 vss {0.15f*cfac*wire_ring}
 Nf4_2 f4_2 fine2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_2
 Rf4_2 f4_2 biasf2 {4meg*rfac} $ as Rf0_2
 Rf4_2d f4_2 vss {4meg*rfac} $ as Rf4_2
-Cf4_3 ph4 f4_3 {0.4126f*cfac}
+Cf4_3 ph4 f4_3 {0.4126f*cfac} $ as Cf0_3
 Cwf4_3 f4_3 vss {0.15f*cfac*wire_ring}
 Nf4_3 f4_3 fine3 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_3
 Rf4_3 f4_3 biasf3 {2meg*rfac} $ as Rf0_3
 Rf4_3d f4_3 vss {2meg*rfac} $ as Rf4_3
-Cf4_4 ph4 f4_4 {0.6757f*cfac}
+Cf4_4 ph4 f4_4 {0.6757f*cfac} $ as Cf0_4
 Cwf4_4 f4_4 vss {0.15f*cfac*wire_ring}
 Nf4_4 f4_4 fine4 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nf0_4
 Rf4_4 f4_4 biasf4 {1.333meg*rfac} $ as Rf0_4
@@ -543,12 +550,12 @@ Cwf5_2 f5_2 vss {0.15f*cfac*wire_ring}
 Nf5_2 f5_2 fine2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_2
 Rf5_2 f5_2 biasf2 {4meg*rfac} $ as Rf0_2
 Rf5_2d f5_2 vss {4meg*rfac} $ as Rf5_2
-Cf5_3 ph5 f5_3 {0.4126f*cfac}
+Cf5_3 ph5 f5_3 {0.4126f*cfac} $ as Cf0_3
 Cwf5_3 f5_3 vss {0.15f*cfac*wire_ring}
 Nf5_3 f5_3 fine3 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_3
 Rf5_3 f5_3 biasf3 {2meg*rfac} $ as Rf0_3
 Rf5_3d f5_3 vss {2meg*rfac} $ as Rf5_3
-Cf5_4 ph5 f5_4 {0.6757f*cfac}
+Cf5_4 ph5 f5_4 {0.6757f*cfac} $ as Cf0_4
 Cwf5_4 f5_4 vss {0.15f*cfac*wire_ring}
 Nf5_4 f5_4 fine4 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nf0_4
 Rf5_4 f5_4 biasf4 {1.333meg*rfac} $ as Rf0_4
@@ -584,12 +591,12 @@ Cwf6_2 f6_2 vss {0.15f*cfac*wire_ring}
 Nf6_2 f6_2 fine2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_2
 Rf6_2 f6_2 biasf2 {4meg*rfac} $ as Rf0_2
 Rf6_2d f6_2 vss {4meg*rfac} $ as Rf6_2
-Cf6_3 ph6 f6_3 {0.4126f*cfac}
+Cf6_3 ph6 f6_3 {0.4126f*cfac} $ as Cf0_3
 Cwf6_3 f6_3 vss {0.15f*cfac*wire_ring}
 Nf6_3 f6_3 fine3 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_3
 Rf6_3 f6_3 biasf3 {2meg*rfac} $ as Rf0_3
 Rf6_3d f6_3 vss {2meg*rfac} $ as Rf6_3
-Cf6_4 ph6 f6_4 {0.6757f*cfac}
+Cf6_4 ph6 f6_4 {0.6757f*cfac} $ as Cf0_4
 Cwf6_4 f6_4 vss {0.15f*cfac*wire_ring}
 Nf6_4 f6_4 fine4 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nf0_4
 Rf6_4 f6_4 biasf4 {1.333meg*rfac} $ as Rf0_4
@@ -625,12 +632,12 @@ Cwf7_2 f7_2 vss {0.15f*cfac*wire_ring}
 Nf7_2 f7_2 fine2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nf0_2
 Rf7_2 f7_2 biasf2 {4meg*rfac} $ as Rf0_2
 Rf7_2d f7_2 vss {4meg*rfac} $ as Rf7_2
-Cf7_3 ph7 f7_3 {0.4126f*cfac}
+Cf7_3 ph7 f7_3 {0.4126f*cfac} $ as Cf0_3
 Cwf7_3 f7_3 vss {0.15f*cfac*wire_ring}
 Nf7_3 f7_3 fine3 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nf0_3
 Rf7_3 f7_3 biasf3 {2meg*rfac} $ as Rf0_3
 Rf7_3d f7_3 vss {2meg*rfac} $ as Rf7_3
-Cf7_4 ph7 f7_4 {0.6757f*cfac}
+Cf7_4 ph7 f7_4 {0.6757f*cfac} $ as Cf0_4
 Cwf7_4 f7_4 vss {0.15f*cfac*wire_ring}
 Nf7_4 f7_4 fine4 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nf0_4
 Rf7_4 f7_4 biasf4 {1.333meg*rfac} $ as Rf0_4
