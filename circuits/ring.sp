@@ -323,7 +323,8 @@ Rb7_4d b7_4 vss {37.04k*rfac} $ as Rb7_4
 * so every bit was resized to keep its on-to-off change, and bits 6 and 7 were raised 1.3 and 1.8 % more
 * from ring runs at tt (band 10) and ff (band 23). With the plates at vdd/2 the 15-16, 31-32, 63-64 and
 * 127-128 steps measure 0.8, 0.7, 1.4 and 1.6 LSB at tt and 0.7, 0.4, 0.9 and 0.8 LSB at ff, within 0.1 LSB
-* of their steps with the plates at vdd, so the DAC stays monotonic at both and no bit was resized for the plates.
+* of their steps with the plates at vdd, so the DAC stays monotonic at both, and no bit was resized
+* for the plates.
 * Switch RC beside the devices is as for the coarse bank. Bits 3 and 4 carry more fins than their
 * binary share, against the drain-gate voltage of their on switches at band 0 as in the coarse bank,
 * and their capacitors were resized so that each keeps its on-to-off change at tt. In small-signal

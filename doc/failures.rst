@@ -993,10 +993,18 @@ On bank switches overstressed from drain to gate
   0.12 to 0.14 V below vss while the gate sits at vdd. The edges are fastest at the low bands, so
   the worst reading comes from band bit 0. The plate bias does not bear on it, and the design
   with the plates at vdd had the same drain-gate voltage on its on switches.
-- Fix: not made. Halving the dip needs about twice the switch fins on every coarse bit, which
-  adds about 7 fF of off capacitance to every node (186 more fins at about 38 aF each, from the
-  small-signal drain capacitance) and lowers the top of the range, where ss at 125 C reads
-  5.28 GHz against the 4.6 of osc_high. It was not tried. The row switch_v is pending.
+- Fix: the switches carry more fins where their first band is fast. Band bits 0 to 4 have 18,
+  30, 48, 84 and 108 fins (6, 12, 24, 48 and 96 before), and fine bits 3 and 4 have 2 and 3
+  (1 and 2 before). Each resized bit's capacitor was raised to keep its on-to-off change at tt,
+  and its divider resistors and bias PMOS follow its fins. The osc bench then reads 106.5 to
+  107.7 % of vdd at the six points, worst at ss and -40 C on band bits 1 and 2 and fine bit 5
+  (runs SW1 on commit 6c06952 and SW2 on commit 4774d06, schematic, the same figures in both,
+  against 115.8 to 121.1 % in run SW0 on commit 951f4ce).
+  The added off capacitance, 2.8 to 3.8 fF a node in small-signal branch decks, lowers band 0 at
+  fine 0 by 6.1 to 7.6 % (ss at 125 C reads 4.90 GHz against the 4.6 of osc_high) and moves the
+  bands that cover 4.0 GHz down by one at tt 25 C, ss 125 C and ff -40 C. slvt switches were not
+  used, because at the same fins they lower the on resistance by only 5 to 8 % and leak 10 to
+  25 nA a fin at 125 C into the plate dividers (scratch DC decks, not recorded).
 
 Kick zero carried off by a pulse at the rail
 --------------------------------------------
