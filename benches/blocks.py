@@ -19,7 +19,7 @@ from tools.edges import crossings, crossings_diff  # noqa: E402
 T_STEP_MAX = 2e-12
 FIRST_SETTLE = 0.35e-9       # ring start-up from the travelling-wave start
 FINE_MID = 128
-BAND_GUESS = {"tt": 10, "ss": 2, "ff": 23}   # 4.0 GHz near fine 128 with the doubled wire loads
+BAND_GUESS = {"tt": 9, "ss": 1, "ff": 22}    # 4.0 GHz near fine 128 with the larger low-bit switches
 
 
 def supply_sensitivity(env, band, fine, step=0.01, segment=0.75e-9):
@@ -173,9 +173,10 @@ def preset_timing(env, band, fine, strength, logic=None):
 # PRESET SEARCH
 
 # Band nearest 4 GHz at fine 128 by corner and temperature, from the kick runs K2 and K3 with the
-# doubled wire loads, at each corner's own supply.
-BAND_AT_TEMP = {("tt", 25): 9, ("tt", -40): 12, ("tt", 125): 7, ("ss", 125): 2, ("ss", -40): 5,
-                ("ff", -40): 23, ("ff", 125): 16}
+# doubled wire loads, at each corner's own supply, each one band lower since the low bits' switches
+# grew (osc bench run SW2 moved the bands at 4 GHz down by one at tt 25 C, ss 125 C and ff -40 C).
+BAND_AT_TEMP = {("tt", 25): 8, ("tt", -40): 11, ("tt", 125): 6, ("ss", 125): 1, ("ss", -40): 4,
+                ("ff", -40): 22, ("ff", 125): 15}
 F_GUESS = 4.0e9
 BAND_PERIOD = 0.095           # period added by one band code, of the band 0 fine 0 period
 SUPPLY_EXPONENT = 1.3         # ring frequency against its supply, from the osc bench near 4 GHz

@@ -84,136 +84,136 @@ Ndnb db b4 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-0
 * Each replica node carries a sixth of the ring's coarse bank on the same band code, and Cfix
 * stands for a sixth of the fine bank at mid-scale and of the phase-bus loads.
 * Off plates are held at vdd through R, as in the ring, so that the window does not drift with them.
-Cba1_0 a1 a1_0 {0.7123f*cfac}
-Nba1_0 a1_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: a sixth of the ring switch, same RC
-Rba1_0 a1_0 vdd {2meg*rfac} $ 2meg: 2 Mohm a switch fin, as in the ring
-Cba1_1 a1 a1_1 {1.398f*cfac}
-Nba1_1 a1_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins: a sixth of the ring switch, same RC
-Rba1_1 a1_1 vdd {1meg*rfac} $ 1meg: 2 Mohm a switch fin, as in the ring
-Cba1_2 a1 a1_2 {2.768f*cfac}
-Nba1_2 a1_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: a sixth of the ring switch, same RC
-Rba1_2 a1_2 vdd {500k*rfac} $ 500k: 2 Mohm a switch fin, as in the ring
-Cba1_3 a1 a1_3 {5.507f*cfac}
-Nba1_3 a1_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ 8 fins: a sixth of the ring switch, same RC
-Rba1_3 a1_3 vdd {250k*rfac} $ 250k: 2 Mohm a switch fin, as in the ring
-Cba1_4 a1 a1_4 {10.99f*cfac}
-Nba1_4 a1_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ 16 fins: a sixth of the ring switch, same RC
-Rba1_4 a1_4 vdd {125k*rfac} $ 125k: 2 Mohm a switch fin, as in the ring
+Cba1_0 a1 a1_0 {0.7605f*cfac}
+Nba1_0 a1_0 band0 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ 3 fins: a sixth of the ring switch, same RC
+Rba1_0 a1_0 vdd {666.7k*rfac} $ 666.7k: 2 Mohm a switch fin
+Cba1_1 a1 a1_1 {1.476f*cfac}
+Nba1_1 a1_1 band1 vss vss nmos_lvt l=20n nfin=5 asej=6e-15 adej=6e-15 psej=3.58e-07 pdej=3.58e-07 $ 5 fins: a sixth of the ring switch, same RC
+Rba1_1 a1_1 vdd {400k*rfac} $ 400k: 2 Mohm a switch fin
+Cba1_2 a1 a1_2 {2.875f*cfac}
+Nba1_2 a1_2 band2 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ 8 fins: a sixth of the ring switch, same RC
+Rba1_2 a1_2 vdd {250k*rfac} $ 250k: 2 Mohm a switch fin
+Cba1_3 a1 a1_3 {5.670f*cfac}
+Nba1_3 a1_3 band3 vss vss nmos_lvt l=20n nfin=14 asej=1.68e-14 adej=1.68e-14 psej=8.44e-07 pdej=8.44e-07 $ 14 fins: a sixth of the ring switch, same RC
+Rba1_3 a1_3 vdd {142.9k*rfac} $ 142.9k: 2 Mohm a switch fin
+Cba1_4 a1 a1_4 {11.04f*cfac}
+Nba1_4 a1_4 band4 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ 18 fins: a sixth of the ring switch, same RC
+Rba1_4 a1_4 vdd {111.1k*rfac} $ 111.1k: 2 Mohm a switch fin
 Cfixa1 a1 vss {1f*cfac}
-Cbb1_0 b1 b1_0 {0.7123f*cfac}
-Nbb1_0 b1_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
-Rbb1_0 b1_0 vdd {2meg*rfac} $ as Rba1_0
-Cbb1_1 b1 b1_1 {1.398f*cfac}
-Nbb1_1 b1_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nba1_1
-Rbb1_1 b1_1 vdd {1meg*rfac} $ as Rba1_1
-Cbb1_2 b1 b1_2 {2.768f*cfac}
-Nbb1_2 b1_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nba1_2
-Rbb1_2 b1_2 vdd {500k*rfac} $ as Rba1_2
-Cbb1_3 b1 b1_3 {5.507f*cfac}
-Nbb1_3 b1_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_3
-Rbb1_3 b1_3 vdd {250k*rfac} $ as Rba1_3
-Cbb1_4 b1 b1_4 {10.99f*cfac}
-Nbb1_4 b1_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_4
-Rbb1_4 b1_4 vdd {125k*rfac} $ as Rba1_4
+Cbb1_0 b1 b1_0 {0.7605f*cfac}
+Nbb1_0 b1_0 band0 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nba1_0
+Rbb1_0 b1_0 vdd {666.7k*rfac} $ as Rba1_0
+Cbb1_1 b1 b1_1 {1.476f*cfac}
+Nbb1_1 b1_1 band1 vss vss nmos_lvt l=20n nfin=5 asej=6e-15 adej=6e-15 psej=3.58e-07 pdej=3.58e-07 $ as Nba1_1
+Rbb1_1 b1_1 vdd {400k*rfac} $ as Rba1_1
+Cbb1_2 b1 b1_2 {2.875f*cfac}
+Nbb1_2 b1_2 band2 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_2
+Rbb1_2 b1_2 vdd {250k*rfac} $ as Rba1_2
+Cbb1_3 b1 b1_3 {5.670f*cfac}
+Nbb1_3 b1_3 band3 vss vss nmos_lvt l=20n nfin=14 asej=1.68e-14 adej=1.68e-14 psej=8.44e-07 pdej=8.44e-07 $ as Nba1_3
+Rbb1_3 b1_3 vdd {142.9k*rfac} $ as Rba1_3
+Cbb1_4 b1 b1_4 {11.04f*cfac}
+Nbb1_4 b1_4 band4 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nba1_4
+Rbb1_4 b1_4 vdd {111.1k*rfac} $ as Rba1_4
 Cfixb1 b1 vss {1f*cfac}
 
-Cba2_0 a2 a2_0 {0.7123f*cfac}
-Nba2_0 a2_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
-Rba2_0 a2_0 vdd {2meg*rfac} $ as Rba1_0
-Cba2_1 a2 a2_1 {1.398f*cfac}
-Nba2_1 a2_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nba1_1
-Rba2_1 a2_1 vdd {1meg*rfac} $ as Rba1_1
-Cba2_2 a2 a2_2 {2.768f*cfac}
-Nba2_2 a2_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nba1_2
-Rba2_2 a2_2 vdd {500k*rfac} $ as Rba1_2
-Cba2_3 a2 a2_3 {5.507f*cfac}
-Nba2_3 a2_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_3
-Rba2_3 a2_3 vdd {250k*rfac} $ as Rba1_3
-Cba2_4 a2 a2_4 {10.99f*cfac}
-Nba2_4 a2_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_4
-Rba2_4 a2_4 vdd {125k*rfac} $ as Rba1_4
+Cba2_0 a2 a2_0 {0.7605f*cfac}
+Nba2_0 a2_0 band0 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nba1_0
+Rba2_0 a2_0 vdd {666.7k*rfac} $ as Rba1_0
+Cba2_1 a2 a2_1 {1.476f*cfac}
+Nba2_1 a2_1 band1 vss vss nmos_lvt l=20n nfin=5 asej=6e-15 adej=6e-15 psej=3.58e-07 pdej=3.58e-07 $ as Nba1_1
+Rba2_1 a2_1 vdd {400k*rfac} $ as Rba1_1
+Cba2_2 a2 a2_2 {2.875f*cfac}
+Nba2_2 a2_2 band2 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_2
+Rba2_2 a2_2 vdd {250k*rfac} $ as Rba1_2
+Cba2_3 a2 a2_3 {5.670f*cfac}
+Nba2_3 a2_3 band3 vss vss nmos_lvt l=20n nfin=14 asej=1.68e-14 adej=1.68e-14 psej=8.44e-07 pdej=8.44e-07 $ as Nba1_3
+Rba2_3 a2_3 vdd {142.9k*rfac} $ as Rba1_3
+Cba2_4 a2 a2_4 {11.04f*cfac}
+Nba2_4 a2_4 band4 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nba1_4
+Rba2_4 a2_4 vdd {111.1k*rfac} $ as Rba1_4
 Cfixa2 a2 vss {1f*cfac}
-Cbb2_0 b2 b2_0 {0.7123f*cfac}
-Nbb2_0 b2_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
-Rbb2_0 b2_0 vdd {2meg*rfac} $ as Rba1_0
-Cbb2_1 b2 b2_1 {1.398f*cfac}
-Nbb2_1 b2_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nba1_1
-Rbb2_1 b2_1 vdd {1meg*rfac} $ as Rba1_1
-Cbb2_2 b2 b2_2 {2.768f*cfac}
-Nbb2_2 b2_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nba1_2
-Rbb2_2 b2_2 vdd {500k*rfac} $ as Rba1_2
-Cbb2_3 b2 b2_3 {5.507f*cfac}
-Nbb2_3 b2_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_3
-Rbb2_3 b2_3 vdd {250k*rfac} $ as Rba1_3
-Cbb2_4 b2 b2_4 {10.99f*cfac}
-Nbb2_4 b2_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_4
-Rbb2_4 b2_4 vdd {125k*rfac} $ as Rba1_4
+Cbb2_0 b2 b2_0 {0.7605f*cfac}
+Nbb2_0 b2_0 band0 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nba1_0
+Rbb2_0 b2_0 vdd {666.7k*rfac} $ as Rba1_0
+Cbb2_1 b2 b2_1 {1.476f*cfac}
+Nbb2_1 b2_1 band1 vss vss nmos_lvt l=20n nfin=5 asej=6e-15 adej=6e-15 psej=3.58e-07 pdej=3.58e-07 $ as Nba1_1
+Rbb2_1 b2_1 vdd {400k*rfac} $ as Rba1_1
+Cbb2_2 b2 b2_2 {2.875f*cfac}
+Nbb2_2 b2_2 band2 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_2
+Rbb2_2 b2_2 vdd {250k*rfac} $ as Rba1_2
+Cbb2_3 b2 b2_3 {5.670f*cfac}
+Nbb2_3 b2_3 band3 vss vss nmos_lvt l=20n nfin=14 asej=1.68e-14 adej=1.68e-14 psej=8.44e-07 pdej=8.44e-07 $ as Nba1_3
+Rbb2_3 b2_3 vdd {142.9k*rfac} $ as Rba1_3
+Cbb2_4 b2 b2_4 {11.04f*cfac}
+Nbb2_4 b2_4 band4 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nba1_4
+Rbb2_4 b2_4 vdd {111.1k*rfac} $ as Rba1_4
 Cfixb2 b2 vss {1f*cfac}
 
-Cba3_0 a3 a3_0 {0.7123f*cfac}
-Nba3_0 a3_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
-Rba3_0 a3_0 vdd {2meg*rfac} $ as Rba1_0
-Cba3_1 a3 a3_1 {1.398f*cfac}
-Nba3_1 a3_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nba1_1
-Rba3_1 a3_1 vdd {1meg*rfac} $ as Rba1_1
-Cba3_2 a3 a3_2 {2.768f*cfac}
-Nba3_2 a3_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nba1_2
-Rba3_2 a3_2 vdd {500k*rfac} $ as Rba1_2
-Cba3_3 a3 a3_3 {5.507f*cfac}
-Nba3_3 a3_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_3
-Rba3_3 a3_3 vdd {250k*rfac} $ as Rba1_3
-Cba3_4 a3 a3_4 {10.99f*cfac}
-Nba3_4 a3_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_4
-Rba3_4 a3_4 vdd {125k*rfac} $ as Rba1_4
+Cba3_0 a3 a3_0 {0.7605f*cfac}
+Nba3_0 a3_0 band0 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nba1_0
+Rba3_0 a3_0 vdd {666.7k*rfac} $ as Rba1_0
+Cba3_1 a3 a3_1 {1.476f*cfac}
+Nba3_1 a3_1 band1 vss vss nmos_lvt l=20n nfin=5 asej=6e-15 adej=6e-15 psej=3.58e-07 pdej=3.58e-07 $ as Nba1_1
+Rba3_1 a3_1 vdd {400k*rfac} $ as Rba1_1
+Cba3_2 a3 a3_2 {2.875f*cfac}
+Nba3_2 a3_2 band2 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_2
+Rba3_2 a3_2 vdd {250k*rfac} $ as Rba1_2
+Cba3_3 a3 a3_3 {5.670f*cfac}
+Nba3_3 a3_3 band3 vss vss nmos_lvt l=20n nfin=14 asej=1.68e-14 adej=1.68e-14 psej=8.44e-07 pdej=8.44e-07 $ as Nba1_3
+Rba3_3 a3_3 vdd {142.9k*rfac} $ as Rba1_3
+Cba3_4 a3 a3_4 {11.04f*cfac}
+Nba3_4 a3_4 band4 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nba1_4
+Rba3_4 a3_4 vdd {111.1k*rfac} $ as Rba1_4
 Cfixa3 a3 vss {1f*cfac}
-Cbb3_0 b3 b3_0 {0.7123f*cfac}
-Nbb3_0 b3_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
-Rbb3_0 b3_0 vdd {2meg*rfac} $ as Rba1_0
-Cbb3_1 b3 b3_1 {1.398f*cfac}
-Nbb3_1 b3_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nba1_1
-Rbb3_1 b3_1 vdd {1meg*rfac} $ as Rba1_1
-Cbb3_2 b3 b3_2 {2.768f*cfac}
-Nbb3_2 b3_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nba1_2
-Rbb3_2 b3_2 vdd {500k*rfac} $ as Rba1_2
-Cbb3_3 b3 b3_3 {5.507f*cfac}
-Nbb3_3 b3_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_3
-Rbb3_3 b3_3 vdd {250k*rfac} $ as Rba1_3
-Cbb3_4 b3 b3_4 {10.99f*cfac}
-Nbb3_4 b3_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_4
-Rbb3_4 b3_4 vdd {125k*rfac} $ as Rba1_4
+Cbb3_0 b3 b3_0 {0.7605f*cfac}
+Nbb3_0 b3_0 band0 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nba1_0
+Rbb3_0 b3_0 vdd {666.7k*rfac} $ as Rba1_0
+Cbb3_1 b3 b3_1 {1.476f*cfac}
+Nbb3_1 b3_1 band1 vss vss nmos_lvt l=20n nfin=5 asej=6e-15 adej=6e-15 psej=3.58e-07 pdej=3.58e-07 $ as Nba1_1
+Rbb3_1 b3_1 vdd {400k*rfac} $ as Rba1_1
+Cbb3_2 b3 b3_2 {2.875f*cfac}
+Nbb3_2 b3_2 band2 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_2
+Rbb3_2 b3_2 vdd {250k*rfac} $ as Rba1_2
+Cbb3_3 b3 b3_3 {5.670f*cfac}
+Nbb3_3 b3_3 band3 vss vss nmos_lvt l=20n nfin=14 asej=1.68e-14 adej=1.68e-14 psej=8.44e-07 pdej=8.44e-07 $ as Nba1_3
+Rbb3_3 b3_3 vdd {142.9k*rfac} $ as Rba1_3
+Cbb3_4 b3 b3_4 {11.04f*cfac}
+Nbb3_4 b3_4 band4 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nba1_4
+Rbb3_4 b3_4 vdd {111.1k*rfac} $ as Rba1_4
 Cfixb3 b3 vss {1f*cfac}
 
-Cba4_0 a4 a4_0 {0.7123f*cfac}
-Nba4_0 a4_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
-Rba4_0 a4_0 vdd {2meg*rfac} $ as Rba1_0
-Cba4_1 a4 a4_1 {1.398f*cfac}
-Nba4_1 a4_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nba1_1
-Rba4_1 a4_1 vdd {1meg*rfac} $ as Rba1_1
-Cba4_2 a4 a4_2 {2.768f*cfac}
-Nba4_2 a4_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nba1_2
-Rba4_2 a4_2 vdd {500k*rfac} $ as Rba1_2
-Cba4_3 a4 a4_3 {5.507f*cfac}
-Nba4_3 a4_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_3
-Rba4_3 a4_3 vdd {250k*rfac} $ as Rba1_3
-Cba4_4 a4 a4_4 {10.99f*cfac}
-Nba4_4 a4_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_4
-Rba4_4 a4_4 vdd {125k*rfac} $ as Rba1_4
+Cba4_0 a4 a4_0 {0.7605f*cfac}
+Nba4_0 a4_0 band0 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nba1_0
+Rba4_0 a4_0 vdd {666.7k*rfac} $ as Rba1_0
+Cba4_1 a4 a4_1 {1.476f*cfac}
+Nba4_1 a4_1 band1 vss vss nmos_lvt l=20n nfin=5 asej=6e-15 adej=6e-15 psej=3.58e-07 pdej=3.58e-07 $ as Nba1_1
+Rba4_1 a4_1 vdd {400k*rfac} $ as Rba1_1
+Cba4_2 a4 a4_2 {2.875f*cfac}
+Nba4_2 a4_2 band2 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_2
+Rba4_2 a4_2 vdd {250k*rfac} $ as Rba1_2
+Cba4_3 a4 a4_3 {5.670f*cfac}
+Nba4_3 a4_3 band3 vss vss nmos_lvt l=20n nfin=14 asej=1.68e-14 adej=1.68e-14 psej=8.44e-07 pdej=8.44e-07 $ as Nba1_3
+Rba4_3 a4_3 vdd {142.9k*rfac} $ as Rba1_3
+Cba4_4 a4 a4_4 {11.04f*cfac}
+Nba4_4 a4_4 band4 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nba1_4
+Rba4_4 a4_4 vdd {111.1k*rfac} $ as Rba1_4
 Cfixa4 a4 vss {1f*cfac}
-Cbb4_0 b4 b4_0 {0.7123f*cfac}
-Nbb4_0 b4_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
-Rbb4_0 b4_0 vdd {2meg*rfac} $ as Rba1_0
-Cbb4_1 b4 b4_1 {1.398f*cfac}
-Nbb4_1 b4_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nba1_1
-Rbb4_1 b4_1 vdd {1meg*rfac} $ as Rba1_1
-Cbb4_2 b4 b4_2 {2.768f*cfac}
-Nbb4_2 b4_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nba1_2
-Rbb4_2 b4_2 vdd {500k*rfac} $ as Rba1_2
-Cbb4_3 b4 b4_3 {5.507f*cfac}
-Nbb4_3 b4_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_3
-Rbb4_3 b4_3 vdd {250k*rfac} $ as Rba1_3
-Cbb4_4 b4 b4_4 {10.99f*cfac}
-Nbb4_4 b4_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_4
-Rbb4_4 b4_4 vdd {125k*rfac} $ as Rba1_4
+Cbb4_0 b4 b4_0 {0.7605f*cfac}
+Nbb4_0 b4_0 band0 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nba1_0
+Rbb4_0 b4_0 vdd {666.7k*rfac} $ as Rba1_0
+Cbb4_1 b4 b4_1 {1.476f*cfac}
+Nbb4_1 b4_1 band1 vss vss nmos_lvt l=20n nfin=5 asej=6e-15 adej=6e-15 psej=3.58e-07 pdej=3.58e-07 $ as Nba1_1
+Rbb4_1 b4_1 vdd {400k*rfac} $ as Rba1_1
+Cbb4_2 b4 b4_2 {2.875f*cfac}
+Nbb4_2 b4_2 band2 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_2
+Rbb4_2 b4_2 vdd {250k*rfac} $ as Rba1_2
+Cbb4_3 b4 b4_3 {5.670f*cfac}
+Nbb4_3 b4_3 band3 vss vss nmos_lvt l=20n nfin=14 asej=1.68e-14 adej=1.68e-14 psej=8.44e-07 pdej=8.44e-07 $ as Nba1_3
+Rbb4_3 b4_3 vdd {142.9k*rfac} $ as Rba1_3
+Cbb4_4 b4 b4_4 {11.04f*cfac}
+Nbb4_4 b4_4 band4 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nba1_4
+Rbb4_4 b4_4 vdd {111.1k*rfac} $ as Rba1_4
 Cfixb4 b4 vss {1f*cfac}
 
 * WINDOW NAND
@@ -230,16 +230,16 @@ Nfiren3 fs2 arm vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5
 * so the peak, which sets beta. The bank copy slows the ramp with the band as the ring slows.
 Ndrvp pulse fire vdd vdd pmos_lvt l=40n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ 18 fins, ring device and length: the peak stays below vdd at code 15 and ss
 Ndrvn pulse fire vss vss nmos_lvt l=40n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ 18 fins: falls at the rate of the rise, holds vss between pulses
-Cbp_0 pulse p_0 {0.7123f*cfac}
-Nbp_0 p_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
-Cbp_1 pulse p_1 {1.398f*cfac}
-Nbp_1 p_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nba1_1
-Cbp_2 pulse p_2 {2.768f*cfac}
-Nbp_2 p_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nba1_2
-Cbp_3 pulse p_3 {5.507f*cfac}
-Nbp_3 p_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_3
-Cbp_4 pulse p_4 {10.99f*cfac}
-Nbp_4 p_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_4
+Cbp_0 pulse p_0 {0.7605f*cfac}
+Nbp_0 p_0 band0 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nba1_0
+Cbp_1 pulse p_1 {1.476f*cfac}
+Nbp_1 p_1 band1 vss vss nmos_lvt l=20n nfin=5 asej=6e-15 adej=6e-15 psej=3.58e-07 pdej=3.58e-07 $ as Nba1_1
+Cbp_2 pulse p_2 {2.875f*cfac}
+Nbp_2 p_2 band2 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_2
+Cbp_3 pulse p_3 {5.670f*cfac}
+Nbp_3 p_3 band3 vss vss nmos_lvt l=20n nfin=14 asej=1.68e-14 adej=1.68e-14 psej=8.44e-07 pdej=8.44e-07 $ as Nba1_3
+Cbp_4 pulse p_4 {11.04f*cfac}
+Nbp_4 p_4 band4 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nba1_4
 
 * STRENGTH VARACTOR
 Cstr0 pulse v0 {1.5f*cfac}

@@ -15,11 +15,11 @@ module watchdog #(
   // ARMING COUNT
   // The last full count starts from this constant and keeps it until the first full interval,
   // so a reference missing from power-up is flagged. The reset codes are band 0 and fine 0,
-  // which run at most 10.72 GHz on transistors (ff, -40 C, osc bench run CI6) and 11.74 GHz on
+  // which run at most 9.98 GHz on transistors (ff, -40 C, osc bench run SW2) and 11.74 GHz on
   // the logic bench's ff ring, 11.7 pre1 cycles a reference period. With the synchroniser's
   // three cycles the first interval after reset can hold about 15, within the 16 that the
-  // count and Margin allow. The slowest ring at those codes (5.33 GHz, ss, 125 C) is then
-  // flagged 3.4 periods after reset.
+  // count and Margin allow. The slowest ring at those codes (4.90 GHz, ss, 125 C) is then
+  // flagged about 3.7 periods after reset.
   localparam logic [7:0] Armed = 8'd13;
 
   logic       toggle;

@@ -129,9 +129,9 @@ def test_walk_jumps_toward_a_target_far_outside():
 
 
 def test_band_estimate_from_the_table_and_the_supply():
-    assert blocks.band_estimate("tt", 25, 0.70, 0.70, 4e9) == 9
-    assert blocks.band_estimate("ss", -40, 0.665, 0.665, 4e9) == 5
-    assert blocks.band_estimate("tt", 0, 0.70, 0.70, 4e9) in (10, 11)
+    assert blocks.band_estimate("tt", 25, 0.70, 0.70, 4e9) == 8
+    assert blocks.band_estimate("ss", -40, 0.665, 0.665, 4e9) == 4
+    assert blocks.band_estimate("tt", 0, 0.70, 0.70, 4e9) in (9, 10)
     # a lower supply slows the ring, so fewer band codes
     assert blocks.band_estimate("ff", 125, 0.665, 0.735, 4e9) < 16
     with pytest.raises(BenchError):
