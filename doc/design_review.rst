@@ -398,9 +398,10 @@ V2, V3, V5, V8 and V9 are circuit and logic repairs that come after the sign-off
        bank switches see up to 1.5 times vdd.
      - Off plates biased inside the rails, no device above vdd + 10 %.
      - Ring run printing the largest voltage across any bank switch.
-     - built for the off plates, which sit on vdd/2 dividers and read at most 95.7 % of vdd in the
-       osc bench (145.4 % before); the on switches read up to 121 % from drain to gate (pending,
-       switch_v)
+     - built: the off plates sit on vdd/2 dividers and read at most 95.7 % of vdd in the osc bench
+       (145.4 % before), and with more switch fins on band bits 0 to 4 and fine bits 3 and 4 the
+       on switches read at most 107.7 % from drain to gate (121.1 % before) at all six points of
+       the osc bench (run SW2), judged by the project row switch_v
    * - V6
      - high
      - lock_start read back the model's own placement, lor_injection_off and lor_codes_held read
