@@ -1063,5 +1063,8 @@ Lock point moved onto the kick's late side by the plate bias
   in run CI6 (4.19 ps) and now misses by 0.06 ps. ff, whose lock point stays late of the zero,
   steps onto the strong early side. This is the weak late side of design review X3 showing in
   sign-off.
-- Fix: not made yet. The window that removes a step from either side (kick_margin) is the fix,
-  and the rows stay pending until it is built.
+- Fix: not made yet. The window that removes a step from either side (kick_margin) is the fix.
+  After the low bits' switches grew (run L15, commit 7567f38) the presets moved again, and lock,
+  lock_typical and lock_correction were met at every corner, tt with its step on the late side
+  (grid error 4.72 ps, but a loop beta of only 0.025), ss and ff on the early side. Which side a
+  corner steps to still follows the preset's offset, so those rows pass by where the preset lands.
