@@ -36,8 +36,8 @@ Nrinp refn refb vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.
 Nrinn refn refb vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nrinp
 
 * REPLICA STAGES
-* Four stages of the ring at a sixth of its width. The window runs from the stage 1 output to the
-* stage 4 output, three stage delays or 0.375 of the ring period.
+* Five stages of the ring at a sixth of its width. The window opens on the stage 1 output and
+* closes on the output of stage 5's load, so both its edges follow the ring over corners and bands.
 Nspa1 a1 refb vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ 10 fins at 2x length: a sixth of the ring stage, same flavour and length
 Nsna1 a1 refb vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ 10 fins at 2x length: a sixth of the ring stage
 Nspb1 b1 refn vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nspa1
@@ -74,11 +74,20 @@ Nlna4 a4 b4 vss vss nmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-0
 Nlpb4 b4 a4 vdd vdd pmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlpa1
 Nlnb4 b4 a4 vss vss nmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlna1
 
-* STAGE 4 LOAD
-Ndpa da a4 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ next-stage gate load that every ring node carries
-Ndna da a4 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Ndpa
-Ndpb db b4 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ next-stage gate load that every ring node carries
-Ndnb db b4 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Ndpb
+Nspa5 a5 a4 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nspa1
+Nsna5 a5 a4 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nsna1
+Nspb5 b5 b4 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nspa1
+Nsnb5 b5 b4 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nsna1
+Nlpa5 a5 b5 vdd vdd pmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlpa1
+Nlna5 a5 b5 vss vss nmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlna1
+Nlpb5 b5 a5 vdd vdd pmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlpa1
+Nlnb5 b5 a5 vss vss nmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlna1
+
+* STAGE 5 LOAD
+Ndpa da a5 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ next-stage gate load that every ring node carries
+Ndna da a5 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Ndpa
+Ndpb db b5 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ next-stage gate load that every ring node carries
+Ndnb db b5 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Ndpb
 
 * REPLICA BANDS
 * Each replica node carries a sixth of the ring's coarse bank on the same band code, and Cfix
@@ -216,20 +225,58 @@ Nbb4_4 b4_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 pse
 Rbb4_4 b4_4 vdd {125k*rfac} $ as Rba1_4
 Cfixb4 b4 vss {1f*cfac}
 
+Cba5_0 a5 a5_0 {0.7123f*cfac}
+Nba5_0 a5_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
+Rba5_0 a5_0 vdd {2meg*rfac} $ as Rba1_0
+Cba5_1 a5 a5_1 {1.398f*cfac}
+Nba5_1 a5_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nba1_1
+Rba5_1 a5_1 vdd {1meg*rfac} $ as Rba1_1
+Cba5_2 a5 a5_2 {2.768f*cfac}
+Nba5_2 a5_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nba1_2
+Rba5_2 a5_2 vdd {500k*rfac} $ as Rba1_2
+Cba5_3 a5 a5_3 {5.507f*cfac}
+Nba5_3 a5_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_3
+Rba5_3 a5_3 vdd {250k*rfac} $ as Rba1_3
+Cba5_4 a5 a5_4 {10.99f*cfac}
+Nba5_4 a5_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_4
+Rba5_4 a5_4 vdd {125k*rfac} $ as Rba1_4
+Cfixa5 a5 vss {1f*cfac}
+Cbb5_0 b5 b5_0 {0.7123f*cfac}
+Nbb5_0 b5_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
+Rbb5_0 b5_0 vdd {2meg*rfac} $ as Rba1_0
+Cbb5_1 b5 b5_1 {1.398f*cfac}
+Nbb5_1 b5_1 band1 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nba1_1
+Rbb5_1 b5_1 vdd {1meg*rfac} $ as Rba1_1
+Cbb5_2 b5 b5_2 {2.768f*cfac}
+Nbb5_2 b5_2 band2 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nba1_2
+Rbb5_2 b5_2 vdd {500k*rfac} $ as Rba1_2
+Cbb5_3 b5 b5_3 {5.507f*cfac}
+Nbb5_3 b5_3 band3 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_3
+Rbb5_3 b5_3 vdd {250k*rfac} $ as Rba1_3
+Cbb5_4 b5 b5_4 {10.99f*cfac}
+Nbb5_4 b5_4 band4 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_4
+Rbb5_4 b5_4 vdd {125k*rfac} $ as Rba1_4
+Cfixb5 b5 vss {1f*cfac}
+
 * WINDOW NAND
 Nfirep1 fire b1 vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins: ends the window into the driver gates within a few ps
-Nfirep2 fire b4 vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nfirep1
+Nfirep2 fire db vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nfirep1
 Nfirep3 fire arm vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nfirep1
 Nfiren1 fire b1 fs1 vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ 3 fins: the series stack opens the window as fast as the pull-up ends it
-Nfiren2 fs1 b4 fs2 vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nfiren1
+Nfiren2 fs1 db fs2 vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nfiren1
 Nfiren3 fs2 arm vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nfiren1
 
 * GATE DRIVER
-* The driver ramps pulse up for the whole window and down at the same rate after it, so the
-* injector conducts in a triangle centred on the window end. The varactor sets the ramp rate and
-* so the peak, which sets beta. The bank copy slows the ramp with the band as the ring slows.
-Ndrvp pulse fire vdd vdd pmos_lvt l=40n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ 18 fins, ring device and length: the peak stays below vdd at code 15 and ss
-Ndrvn pulse fire vss vss nmos_lvt l=40n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ 18 fins: falls at the rate of the rise, holds vss between pulses
+* A follower lifts pulse to about vdd less its threshold within a few ps of the window opening and
+* holds it there, so the injector conducts over a flat top that spans the window rather than a
+* triangle at its end. The flat top gives a kick that stays linear out to about 36 ps on both
+* sides of its zero, and its level sits below the rail at every corner without a ramp rate that
+* sets it. The pull-down ends the conduction at the window's close. The varactor and the bank copy
+* slow the rise, most at the low codes and bands.
+Nfbp fireb fire vdd vdd pmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: turns the follower on within a few ps of fire against its 36-fin gate
+Nfbn fireb fire vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nfbp
+Nfol vdd fireb pulse vss nmos_slvt l=20n nfin=36 asej=4.32e-14 adej=4.32e-14 psej=2.032e-06 pdej=2.032e-06 $ 36 fins slvt: the highest flat top under vdd, reached early in the window at every corner; 18 fins left the late side weak
+Ndrvn pulse fire vss vss nmos_lvt l=40n nfin=36 asej=4.32e-14 adej=4.32e-14 psej=2.032e-06 pdej=2.032e-06 $ 36 fins: ends the flat top within about 10 ps of the window's close, holds vss between pulses
 Cbp_0 pulse p_0 {0.7123f*cfac}
 Nbp_0 p_0 band0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Nba1_0
 Cbp_1 pulse p_1 {1.398f*cfac}
@@ -252,11 +299,16 @@ Cstr3 pulse v3 {12f*cfac}
 Nstr3 v3 strb3 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ 16 fins: as Nstr0
 
 * TSAM BUFFER
-* tsam is tapped one replica stage before the window end. That stage delay stands in for the
-* driver delay plus the sampler's aperture delay, and it follows the ring over corners where they
-* do not, so the skew still moves by a few ps.
-Ntsambp tsam_b b3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: light load on the replica, sets the last few ps of tsam
-Ntsambn tsam_b b3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntsambp
+* tsam is four inverters from the stage 3 output. Those gate delays stand in for the open and
+* close paths of the window (NAND, follower and pull-down), which do not follow the ring over
+* corners, less the sampler's aperture delay, so the skew still moves by a few ps.
+Ntdp1 t1 b3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: light load on the replica
+Ntdn1 t1 b3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntdp1
+Ntdp2 t2 t1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: a gate delay that slows with the corner as the window's driver does
+Ntdn2 t2 t1 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntdp2
+Ctd t2 vss {0.35f*cfac} $ 0.35 fF: about 4 ps at tt, more at ss and less at ff, sets tsam against the window's centre
+Ntsambp tsam_b t2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntdp2
+Ntsambn tsam_b t2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntdp2
 Ntsamp tsam tsam_b vdd vdd pmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ 6 fins: eight sampler clocks and the divider flops
 Ntsamn tsam tsam_b vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ as Ntsamp
 
@@ -281,6 +333,18 @@ Cw_a3 a3 vss {0.15f*cfac*wire_ring}
 Cw_b3 b3 vss {0.15f*cfac*wire_ring}
 Cw_a4 a4 vss {0.15f*cfac*wire_ring}
 Cw_b4 b4 vss {0.15f*cfac*wire_ring}
+Cw_a5 a5 vss {0.15f*cfac*wire_ring}
+Cw_b5 b5 vss {0.15f*cfac*wire_ring}
+Cw_a5_0 a5_0 vss {0.15f*cfac*wire_ring}
+Cw_a5_1 a5_1 vss {0.15f*cfac*wire_ring}
+Cw_a5_2 a5_2 vss {0.15f*cfac*wire_ring}
+Cw_a5_3 a5_3 vss {0.15f*cfac*wire_ring}
+Cw_a5_4 a5_4 vss {0.15f*cfac*wire_ring}
+Cw_b5_0 b5_0 vss {0.15f*cfac*wire_ring}
+Cw_b5_1 b5_1 vss {0.15f*cfac*wire_ring}
+Cw_b5_2 b5_2 vss {0.15f*cfac*wire_ring}
+Cw_b5_3 b5_3 vss {0.15f*cfac*wire_ring}
+Cw_b5_4 b5_4 vss {0.15f*cfac*wire_ring}
 Cw_da da vss {0.15f*cfac*wire_ring}
 Cw_db db vss {0.15f*cfac*wire_ring}
 Cw_a1_0 a1_0 vss {0.15f*cfac*wire_ring}
@@ -324,6 +388,7 @@ Cw_b4_2 b4_2 vss {0.15f*cfac*wire_ring}
 Cw_b4_3 b4_3 vss {0.15f*cfac*wire_ring}
 Cw_b4_4 b4_4 vss {0.15f*cfac*wire_ring}
 Cw_fire fire vss {0.15f*cfac*wire}
+Cw_fireb fireb vss {0.15f*cfac*wire}
 Cw_fs1 fs1 vss {0.15f*cfac*wire}
 Cw_fs2 fs2 vss {0.15f*cfac*wire}
 Cw_p_0 p_0 vss {0.15f*cfac*wire}
@@ -335,7 +400,9 @@ Cw_v0 v0 vss {0.15f*cfac*wire}
 Cw_v1 v1 vss {0.15f*cfac*wire}
 Cw_v2 v2 vss {0.15f*cfac*wire}
 Cw_v3 v3 vss {0.15f*cfac*wire}
-Cw_tsam_b tsam_b vss {0.15f*cfac*wire}
 Cw_pulse pulse vss {1f*cfac*wire_gating}
+Cw_t1 t1 vss {0.15f*cfac*wire}
+Cw_t2 t2 vss {0.15f*cfac*wire}
+Cw_tsam_b tsam_b vss {0.15f*cfac*wire}
 Cw_tsam tsam vss {1f*cfac*wire}
 .ends injgen

@@ -2,17 +2,15 @@
 
 `timescale 1ps/1ps
 
-// Entries come from the kick bench on the reduced transistor deck, beta read as the chord
-// of the kick curve 9 to 17 ps before tsam, with the doubled wire loads: band 2 (ss, 125 C)
-// needs code 13 for 0.150 (code 14 gave 0.165), band 5 (ss, -40 C) code 8 for 0.146, band 7
-// (tt, 125 C) code 5 for 0.125, band 10 (tt, 25 C) code 3 for 0.132, band 12 (tt, -40 C)
-// code 1 for 0.145, band 16 (ff, 125 C) code 1 for 0.141 and band 23 (ff, -40 C) code 1 for
-// 0.152. Band 3 also serves ss at 125 C, where the loop's grid error after a 23 ps step
-// read 5.51, 5.30, 5.10 and 4.86 ps on codes 11 to 14, because the saturated kick sets how
-// fast the step is removed, so it takes code 14.
-// Between those bands the code is interpolated, and outside them it is held. From band 12 up
-// the pulse reaches the rail and beta hardly moves with the code, so code 1 serves; code 0
-// turns injection off.
+// Entries come from the kick bench on the reduced transistor deck with the doubled wire loads,
+// chosen for the triangle driver: band 2 (ss, 125 C) code 13, band 5 (ss, -40 C) code 8, band 7
+// (tt, 125 C) code 5, band 10 (tt, 25 C) code 3, band 12 (tt, -40 C) code 1, band 16 (ff, 125 C)
+// and band 23 (ff, -40 C) code 1, interpolated between them and held outside them.
+// The flat-top driver that replaced it sets beta with the injector and the follower's level, and
+// the code only sets how fast the top is reached. On its kick runs (run KT) the same codes read
+// beta 0.121 at band 9 (tt), 0.145 at band 2 (ss) and 0.124 at band 23 (ff), and codes 9 and 13
+// at band 2 differ by less than 0.01, so no code is spare at either end of the row. A code
+// moves the kick zero instead, by about 0.3 to 1 ps a code. Code 0 turns injection off.
 module strength_table (
   input  logic [4:0] band,
   output logic [3:0] target
