@@ -47,6 +47,9 @@ The runs that made the figures:
 | LF | `python3 benches/loop_full.py --corner CORNER` at tt, ss and ff on commit 7b07347, three runs side by side |
 | P | single bench runs while the benches were reworked, on the commits named beside each figure |
 | K2, K3 | the kick bench on commits 350541b, 94708ab and fc4a6d3 with the doubled wire loads |
+| KT | kick runs of benches/kick.py (its pilot and two split runs, 13 to 15 kicks from about 60 ps early to 60 ps late of the zero) outside CI, at band 9 fine 172 code 3 (tt), band 2 fine 154 code 13 (ss) and band 23 fine 85 code 1 (ff), on trial netlists of injgen and the injector with the bench code of commit 65c8b05, and on the netlists of commit 1b63c40 |
+| BK | the beta bench run standalone (benches/beta.py's main on a standalone environment) at ff on commit 1b63c40 (18 injector fins) and at tt and ss on commit b430f32 (19 fins) |
+| LK | the loop bench run standalone (`loop.main(deck.standalone_environment(...))`) at tt and ss on commit 1b63c40 (18 injector fins, ss stopped in the preset finder, and a probe with its fine code forced to 127) and at ss and ff on commit b430f32 (19 fins) |
 | X | the crossings, outside CI, on commits eda44e3 to 4132170, and the divider bench's on 2a5d210 and bc14a84 |
 | D | major-carry steps of the fine DAC at tt (band 10) and ff (band 23) on the reduced deck, commit a98bb82 |
 | N | `make noise` at tt on commit 5bdef85, for the phase noise plot |
@@ -65,7 +68,9 @@ The loop bench is the two-run alternative of the plan. Its settling run is the l
 Verilog-A ring fitted to block measurements on the reduced deck, with the logic co-simulated)
 from a start 30 ps late of the kick zero for 100 reference periods with the tracker on. Its transistor run is the whole
 deck with the logic co-simulated, started at the lock point with the fine code held, with a 30 ps
-reference phase step after two periods toward the far side of the kick zero, for 22 periods.
+reference phase step after two periods toward the kick's weaker side, for 22 periods. The
+weaker side is the one with the lower least ratio of net correction to error, 10 to 36 ps from
+the model's lock point, in the bench's own kick table (tools/kick_margin.py).
 lock_start is read there, as the error at the first injection after the step against the settled
 error before it. A run of 22 periods started within the preset's tolerance cannot slip a cycle,
 so lock_count in this run checks the set-up, and the whole loop (run LF) carries the count.
@@ -81,6 +86,9 @@ snapshot flip and every loop row as they were (Design failures, Kick table moved
 kick run).
 
 ### Lock (loop bench, run CI6)
+
+These figures are from the triangle driver that commit 1b63c40 replaced. The flat-top driver's
+loop figures are under Kick margin (run LK).
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
@@ -231,6 +239,8 @@ one code change. Neither patch is a fault of the configuration.
 
 ### Injection beta (beta bench, run CI6)
 
+These figures are from the triangle driver. The flat-top driver's are under Kick margin (run BK).
+
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
 | beta of the model fitted to the kick table, mean of 8 ps steps each way off its lock point | model_beta (project) | 0.10 to 0.16 | model | 0.1133 | 0.1365 | 0.1431 | met |
@@ -246,6 +256,79 @@ to +0.45 ps in run CI4 (Design failures, Beta bench skew moved at ss by the shor
 spacing). Split into two runs side by side, the table reads +0.33 ps there in run CI6.
 The beta bench replaces the kick bench in sign-off. The kick bench (`make kick-bench`) keeps the
 whole curve, code 0 and the other codes, outside sign-off.
+
+### Kick margin (runs KT, BK and LK)
+
+The injection driver holds the injector gate on a flat top for the whole window. A source
+follower (36 slvt fins) lifts pulse to about vdd less its threshold within a few ps of the window
+opening, and a 36-fin pull-down ends it when the window closes. The window opens on replica stage
+1 and closes on the load of a fifth replica stage, about four stage delays, so both edges follow
+the ring. tsam comes from replica stage 3 through four gate delays, which follow the window's own
+gate delays over corners. The injector has 19 fins, because the flat top sits near 0.75 of vdd
+where seven fins carry little current. A flat top gives a kick that stays close to linear out to
+36 ps on both sides of its zero, where the triangle's late side fell away 20 to 30 ps out.
+
+| Figure | Row | Limit | Source | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|---|
+| least ratio of net correction to error, 10 to 36 ps either side of the lock point (beta bench) | kick_margin (project) | at least 0.05 | schematic kick table, model lock point | 0.092 | 0.112 | 0.042 (18 fins) | missed at ff |
+| late side, early side | none | | | 0.092, 0.144 | 0.121, 0.112 | 0.042, 0.116 | |
+| lock point and kick zero against tsam (ps) | none | | model, schematic | -15.34, -13.93 | -18.21, -11.37 | -6.01, -7.93 | |
+| beta of the model, late and early step | model_beta (project) | 0.10 to 0.16 | model | 0.131 (0.117, 0.146) | 0.187 (0.158, 0.216) | 0.132 (0.153, 0.112) | missed at ss |
+| beta, slope of the kick curve at its zero | none | | schematic | 0.122 | 0.159 | 0.123 | |
+| snapshot flip against the kick zero (ps) | none | | schematic | -0.86 | -6.86 | -2.77 | |
+| codes (band, fine, strength) | none | | | 9, 136, 3 | 2, 126, 13 | 22, 198, 1 | |
+| CPU minutes (preset, kick, total) | none | | | 1.07, 1.70, 2.78 | 1.57, 1.97, 3.56 | 1.63, 1.74, 3.39 | |
+
+The tt and ss columns are on commit b430f32 (19 injector fins) and the ff column on commit
+1b63c40 (18 fins). The beta bench's table now reaches 50 ps either side of its zero guess, and a
+side that still falls short of 36 ps from the model's lock point gets four more kicks in a run of
+its own. The lock point sits where the kick cancels the preset's drift, up to 7 ps off the zero
+(ss, with the ring 1.13 MHz slow), so the margin is read from there.
+
+The kick runs of run KT at the committed presets, on the netlists of commit 1b63c40 (18 fins),
+give the margin with the lock point placed at the zero and 5 ps to either side:
+
+| Figure (run KT) | tt | ss | ff |
+|---|---|---|---|
+| margin, lock point at the zero, 5 ps late, 5 ps early | 0.081, 0.052, 0.104 | 0.105, 0.084, 0.118 | 0.052, 0.012, 0.082 |
+| kick at 36 ps late and early of the zero (ps) | -2.95, +5.36 | -3.81, +5.66 | -1.88, +4.66 |
+| beta at the zero | 0.121 | 0.145 | 0.124 |
+| pulse top (V, share of vdd) | 0.518, 0.74 | 0.522, 0.78 | 0.552, 0.75 |
+| snapshot flip against the kick zero (ps) | -0.53 | -7.57 | -4.50 |
+
+At ff the late side turns back 17 to 25 ps from the zero and crosses zero again about 47 ps out,
+against about 56 ps at tt and beyond 51 ps at ss, so the margin falls fast as the lock point
+moves late (Design failures, Late side turning back early at ff). Beta no
+longer follows the strength code, because the follower reaches its top early at every code: codes
+9 and 13 at ss read 0.165 and 0.169 (21 fins). It is set by the injector and the top's level, and
+ss reads the steepest kick (Design failures, Strength code without a hold on beta).
+
+The loop bench steps toward the weaker side. The table below is run LK, tt on commit 1b63c40 (18
+fins) and ss and ff on commit b430f32 (19 fins):
+
+| Figure | Row | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| step of the reference (ps) | none | | +30 | -30 | +30 |
+| lock point from the model, kick zero (ps) | none | | -17.13, -13.22 | -17.70, -10.69 | -3.83, -7.94 |
+| margin late, early on the bench's kick table | none | | 0.093, 0.120 | 0.124, 0.112 | 0.024, 0.127 |
+| error at the first injection after the step (ps) | lock_start | at least 25 | 26.59 | 28.56 | 26.94 |
+| wrong corrections of the first five | lock_correction | at most 0 | 0 | 0 | 0 |
+| grid error, last ten periods (ps) | lock | at most 5 | 5.12 | 2.27 | -3.83, -7.94ERR |
+| model against transistors (% of step) | model_agreement | at most 20 | 11.3 | 7.7 | 11.9 |
+| phase slope of the settling run (ps a period) | lock_held | at most 0.1 | 0.0135 | 0.0076 | 0.0087 |
+| reference spur with the skew part (dBc) | ref_spur | at most -32 | -48.2 | -46.5 | -45.3 |
+| periods without 16 ring cycles | lock_count | at most 0 | 0 | 0 | 0 |
+| beta from successive changes after the step | none | | 0.095 | 0.222 | -0.029 |
+| codes (band, fine, strength) | none | | 9, 139, 3 | 2, 126, 13 | 22, 194, 1 |
+| CPU minutes | none | | 15.2 | 16.8 | 16.1 |
+
+At tt the step now lands on the late side and is removed without a wrong correction, but the
+error still moves 0.45 ps a period after 20 periods (beta from the changes 0.095), so the grid
+error reads 5.12 ps against 5. At ff the lock point lies 4.1 ps late of the zero and the late side
+keeps a least ratio of only 0.024, so the step is removed at a nearly constant rate (beta from
+the changes -0.029) and the grid error reads 6.03 ps. At ss the preset sits 1.15 MHz slow, just inside the 1.16 MHz
+tolerance, because the 7 MHz step of the fine DAC's major carry at band 2 leaves no code nearer
+(pending, preset_fine_carry).
 
 ### Injection path (kick bench, runs K2 and K3)
 
