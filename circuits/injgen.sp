@@ -269,9 +269,9 @@ Nfiren3 fs2 arm vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5
 * GATE DRIVER
 * A follower lifts pulse to about vdd less its threshold within a few ps of the window opening and
 * holds it there, so the injector conducts over a flat top that spans the window rather than a
-* triangle at its end. The flat top gives a kick that stays linear out to about 36 ps on both
-* sides of its zero, and its level sits below the rail at every corner without a ramp rate that
-* sets it. The pull-down ends the conduction at the window's close. The varactor and the bank copy
+* triangle at its end. The flat top gives a kick that stays close to linear out to about 36 ps on
+* both sides of its zero at tt and ss, and its level sits below the rail at every corner without a
+* ramp rate that sets it. The pull-down ends the conduction at the window's close. The varactor and the bank copy
 * slow the rise, most at the low codes and bands.
 Nfbp fireb fire vdd vdd pmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: turns the follower on within a few ps of fire against its 36-fin gate
 Nfbn fireb fire vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nfbp
@@ -306,7 +306,7 @@ Ntdp1 t1 b3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-0
 Ntdn1 t1 b3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntdp1
 Ntdp2 t2 t1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: a gate delay that slows with the corner as the window's driver does
 Ntdn2 t2 t1 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntdp2
-Ctd t2 vss {0.35f*cfac} $ 0.35 fF: about 4 ps at tt, more at ss and less at ff, sets tsam against the window's centre
+Ctd t2 vss {0.35f*cfac} $ 0.35 fF: delays tsam by about 3.4 ps at tt, more at ss and less at ff, as the window's gate delays move
 Ntsambp tsam_b t2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntdp2
 Ntsambn tsam_b t2 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntdp2
 Ntsamp tsam tsam_b vdd vdd pmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ 6 fins: eight sampler clocks and the divider flops
