@@ -1161,3 +1161,15 @@ Late side turning back early at ff
   56 ps at tt and beyond 51 ps at ss (run KT), so it turns back before 36 ps. It was not found
   why ff differs.
 - Fix: none yet.
+
+Step removed too slowly on the flat top's late side
+---------------------------------------------------
+
+- Symptom: the loop bench on commit b430f32 (run LK) stepped toward the late side at tt and ff
+  and made no wrong correction, but read a grid error of 5.07 ps at tt (5.12 ps on commit
+  1b63c40) and 6.03 ps at ff, against 5. ss stepped early and read 2.27 ps.
+- Cause: at tt beta from the changes after the step is 0.092, so after 20 periods the error still
+  moves about 0.4 ps a period. At ff the lock point lies 4.1 ps late of the zero, where the late
+  side's least ratio is 0.024, and the step goes out at a nearly constant rate.
+- Fix: none yet. It waits for a late side that holds at ff (Late side turning back early at ff)
+  and a beta near 0.14 at tt that does not take ss over 0.16.

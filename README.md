@@ -49,7 +49,7 @@ The runs that made the figures:
 | K2, K3 | the kick bench on commits 350541b, 94708ab and fc4a6d3 with the doubled wire loads |
 | KT | kick runs of benches/kick.py (its pilot and two split runs, 13 to 15 kicks from about 60 ps early to 60 ps late of the zero) outside CI, at band 9 fine 172 code 3 (tt), band 2 fine 154 code 13 (ss) and band 23 fine 85 code 1 (ff), on trial netlists of injgen and the injector with the bench code of commit 65c8b05, and on the netlists of commit 1b63c40 |
 | BK | the beta bench run standalone (benches/beta.py's main on a standalone environment) at ff on commit 1b63c40 (18 injector fins) and at tt and ss on commit b430f32 (19 fins) |
-| LK | the loop bench run standalone (`loop.main(deck.standalone_environment(...))`) at tt and ss on commit 1b63c40 (18 injector fins, ss stopped in the preset finder, and a probe with its fine code forced to 127) and at ss and ff on commit b430f32 (19 fins) |
+| LK | the loop bench run standalone (`loop.main(deck.standalone_environment(...))`) at tt and ss on commit 1b63c40 (18 injector fins, ss stopped in the preset finder, and a probe with its fine code forced to 127) and at tt, ss and ff on commit b430f32 (19 fins) |
 | X | the crossings, outside CI, on commits eda44e3 to 4132170, and the divider bench's on 2a5d210 and bc14a84 |
 | D | major-carry steps of the fine DAC at tt (band 10) and ff (band 23) on the reduced deck, commit a98bb82 |
 | N | `make noise` at tt on commit 5bdef85, for the phase noise plot |
@@ -303,31 +303,32 @@ longer follows the strength code, because the follower reaches its top early at 
 9 and 13 at ss read 0.165 and 0.169 (21 fins). It is set by the injector and the top's level, and
 ss reads the steepest kick (Design failures, Strength code without a hold on beta).
 
-The loop bench steps toward the weaker side. The table below is run LK, tt on commit 1b63c40 (18
-fins) and ss and ff on commit b430f32 (19 fins):
+The loop bench steps toward the weaker side. The table below is run LK on commit b430f32 (19
+fins):
 
 | Figure | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | step of the reference (ps) | none | | +30 | -30 | +30 |
-| lock point from the model, kick zero (ps) | none | | -17.13, -13.22 | -17.70, -10.69 | -3.83, -7.94 |
-| margin late, early on the bench's kick table | none | | 0.093, 0.120 | 0.124, 0.112 | 0.024, 0.127 |
-| error at the first injection after the step (ps) | lock_start | at least 25 | 26.59 | 28.56 | 26.94 |
+| lock point from the model, kick zero (ps) | none | | -15.24, -13.52 | -17.70, -10.69 | -3.83, -7.94 |
+| margin late, early on the bench's kick table | none | | 0.090, 0.134 | 0.124, 0.112 | 0.024, 0.127 |
+| error at the first injection after the step (ps) | lock_start | at least 25 | 26.46 | 28.56 | 26.94 |
 | wrong corrections of the first five | lock_correction | at most 0 | 0 | 0 | 0 |
-| grid error, last ten periods (ps) | lock | at most 5 | 5.12 | 2.27 | -3.83, -7.94ERR |
-| model against transistors (% of step) | model_agreement | at most 20 | 11.3 | 7.7 | 11.9 |
-| phase slope of the settling run (ps a period) | lock_held | at most 0.1 | 0.0135 | 0.0076 | 0.0087 |
-| reference spur with the skew part (dBc) | ref_spur | at most -32 | -48.2 | -46.5 | -45.3 |
+| grid error, last ten periods (ps) | lock | at most 5 | 5.07 | 2.27 | 6.03 |
+| model against transistors (% of step) | model_agreement | at most 20 | 11.8 | 7.7 | 11.9 |
+| phase slope of the settling run (ps a period) | lock_held | at most 0.1 | 0.0053 | 0.0076 | 0.0087 |
+| reference spur with the skew part (dBc) | ref_spur | at most -32 | -46.7 | -46.5 | -45.3 |
 | periods without 16 ring cycles | lock_count | at most 0 | 0 | 0 | 0 |
-| beta from successive changes after the step | none | | 0.095 | 0.222 | -0.029 |
-| codes (band, fine, strength) | none | | 9, 139, 3 | 2, 126, 13 | 22, 194, 1 |
-| CPU minutes | none | | 15.2 | 16.8 | 16.1 |
+| beta from successive changes after the step | none | | 0.092 | 0.222 | -0.029 |
+| codes (band, fine, strength) | none | | 9, 136, 3 | 2, 126, 13 | 22, 194, 1 |
+| CPU minutes | none | | 15.1 | 16.8 | 16.1 |
 
 At tt the step now lands on the late side and is removed without a wrong correction, but the
-error still moves 0.45 ps a period after 20 periods (beta from the changes 0.095), so the grid
-error reads 5.12 ps against 5. At ff the lock point lies 4.1 ps late of the zero and the late side
-keeps a least ratio of only 0.024, so the step is removed at a nearly constant rate (beta from
-the changes -0.029) and the grid error reads 6.03 ps. At ss the preset sits 1.15 MHz slow, just inside the 1.16 MHz
-tolerance, because the 7 MHz step of the fine DAC's major carry at band 2 leaves no code nearer
+error still moves about 0.4 ps a period after 20 periods (beta from the changes 0.092), so the
+grid error reads 5.07 ps against 5 (5.12 ps with 18 fins on commit 1b63c40, run LK). At ff the
+lock point lies 4.1 ps late of the zero and the late side keeps a least ratio of only 0.024, so
+the step is removed at a nearly constant rate (beta from the changes -0.029) and the grid error
+reads 6.03 ps. At ss the preset sits 1.15 MHz slow, just inside the 1.16 MHz tolerance, because
+the 7 MHz step of the fine DAC's major carry at band 2 leaves no code nearer
 (pending, preset_fine_carry).
 
 ### Injection path (kick bench, runs K2 and K3)
