@@ -1068,3 +1068,156 @@ Lock point moved onto the kick's late side by the plate bias
   lock_typical and lock_correction were met at every corner, tt with its step on the late side
   (grid error 4.72 ps, but a loop beta of only 0.025), ss and ff on the early side. Which side a
   corner steps to still follows the preset's offset, so those rows pass by where the preset lands.
+
+Flat-top injection driver kept off the product
+----------------------------------------------
+
+- Symptom: the flat-top driver built on branch kick2 (commits 1b63c40 and b430f32, merged with
+  its changes discarded) read kick_margin 0.092 at tt and 0.112 at ss but 0.042 at ff (beta
+  bench, run BK), model_beta 0.187 at ss against at most 0.16, and in the loop bench stepped
+  toward the weaker side (run LK) a grid error of 5.07 ps at tt and 6.03 ps at ff against 5, with
+  no wrong correction at any corner. The triangle driver in the product reads about 0.03 at tt
+  (design review X3). The notes that follow are the steps that led there, in the order they were
+  run, on the ring of commit 951f4ce, before the low bits' switches grew.
+- Cause: a flat top near 0.75 of vdd makes the kick nearly linear out to 36 ps at tt and ss, but
+  it needs a 19-fin injector, its beta no longer follows the strength code, and at ff its late
+  side turns back 17 to 25 ps late of the zero for a reason not found.
+- Fix: none in the product. The branch's driver, kick_margin measurement and weaker-side step
+  wait for a strength control on the flat top's level and a late side that holds at ff (pending,
+  kick_margin).
+
+Late side left short by the ramp rates
+--------------------------------------
+
+- Symptom: the kick runs of run KT at tt (band 9, fine 172, code 3) on trial netlists of the
+  triangle driver all read a kick_margin below 0.05 with the lock point at the zero. A pull-down of
+  36 fins read beta 0.070 and a margin of 0.013, with the pulse down to 0.41 V. The window opened
+  on refb with the same pull-down read beta 0.127 and 0.043 with the pulse at 0.62 V (0.89 of
+  vdd), and with equal ramps it read beta 0.087 and 0.040 with the pulse at the rail (0.67 V). A
+  pull-down of 8 fins read beta 0.033, the varactor at 1.5 times read beta 0.113 and 0.035, and
+  the window from refb to stage 4's load with the varactor doubled read beta 0.103 and 0.030.
+  The committed driver read 0.032 in the same runs.
+- Cause: the injector conducts only near the top of the triangle. Its late side (the ring early of
+  the pulse) peaks 20 to 30 ps from the zero at 1.6 to 1.9 ps and falls to 1.2 to 1.6 ps at
+  36 ps, while the early side keeps rising to 2.7 to 3.4 ps. A slower or longer ramp spreads the
+  conduction but lowers its top, so the late side fades as early.
+- Fix: the flat-top driver of commit 1b63c40 (follower pull-up, window of about four stage
+  delays from the replica, 18 injector fins).
+
+Flat top too weak on the seven-fin injector
+-------------------------------------------
+
+- Symptom: a source follower in place of the PMOS pull-up (run KT, tt, window from refb) held
+  the pulse flat at 0.47 V (slvt, 18 fins) or 0.415 V (lvt), and read beta 0.045 and 0.039 and
+  a margin of 0.024 and 0.017. With a PMOS of 6 or 10 fins beside the follower, the pulse rose to
+  0.59 and 0.61 V, beta to 0.060 and 0.085 and the margin to 0.036 and 0.042.
+- Cause: the top sits about a threshold under vdd, where seven fins carry little current. The
+  shape was right: the late side at 36 ps was 20 times beta in ps against 8 times for the
+  triangle. The PMOS turned the top back into a ramp, and the late side faded again.
+- Fix: the injector at 18 fins under the follower's flat top.
+
+Strength by sinks on the flat top
+---------------------------------
+
+- Symptom: with the varactor's switches turned into sinks on the pulse (1, 2, 4 and 8 fins),
+  codes 3 and 8 at tt (run KT, 21 and 14 injector fins) held the top at 0.34 and 0.39 V and read
+  beta about 0.11 and a margin of 0.028 and 0.029.
+- Cause: a lower top gives a kick that saturates 13 ps from its zero at 1.1 to 1.3 ps.
+- Fix: none kept. The varactor stays, and the strength code no longer trims beta (Strength code
+  without a hold on beta, below).
+
+Window opened by refb
+---------------------
+
+- Symptom: the flat top from refb to stage 4's load (21 injector fins, run KT) read a margin of
+  0.074, 0.089 and 0.057 at tt, ss and ff with an 18-fin follower and 0.097 and 0.061 at tt and
+  ff with 36 fins, but the sampler flipped -6.9, -12.9 and -17.3 ps and -17.5 and -27.5 ps from
+  the kick zero.
+- Cause: the window's opening edge comes from the reference buffer, whose delay does not follow
+  the replica, so the conduction's centre moved 10 ps between tt and ff against tsam.
+- Fix: the window opens on the stage 1 output and closes on the load of a fifth replica stage,
+  the same length of about four stage delays, with both edges from the replica.
+
+Window of four replica stages too steep
+---------------------------------------
+
+- Symptom: the flat top from stage 1 to stage 4's load read beta 0.264 and 0.276 at tt and ff
+  (run KT, 21 injector fins). At 12 injector fins it read beta 0.163 and 0.167 and a margin of
+  0.042 and 0.035, with the sampler within 1 ps of the zero.
+- Cause: a top shorter by a stage delay gives a kick that is steep at its zero and saturates
+  20 ps from it. Fewer fins lower the whole curve.
+- Fix: the fifth replica stage lengthens the window by a stage delay, and beta comes down to
+  0.12 to 0.15 with a late side that holds to 36 ps.
+
+tsam one gate after stage 4
+---------------------------
+
+- Symptom: with the fifth stage and tsam taken through one inverter from the stage 4 output, the
+  sampler flipped +2.7, +11.4 and -10.2 ps from the kick zero at tt, ss and ff (run KT, 21
+  injector fins).
+- Cause: the window's open and close paths (NAND, follower gate and pull-down) are gate delays
+  that slow at ss and speed up at ff, and one inverter on tsam did not follow them.
+- Fix: tsam goes through four gate delays from the stage 3 output with 0.35 fF on the second,
+  which read +4.8 and +1.2 ps at tt and ss (code 9) at 21 fins.
+
+Strength code without a hold on beta
+------------------------------------
+
+- Symptom: on the flat-top driver, codes 9 and 13 at ss (band 2, run KT, 21 injector fins) read
+  beta 0.165 and 0.169, and the table's codes read 0.121, 0.145 and 0.124 at tt, ss and ff at
+  18 fins (commit 1b63c40). Codes 1 and 6 at ff moved the kick zero by 1.5 ps, and codes 9 and
+  13 at ss by several ps, which moves the skew.
+- Cause: the follower reaches its top early in the window at every code, so the varactor only
+  sets how early. Beta comes from the injector and the top's level.
+- Fix: none. The table keeps its codes, which hold beta in its row at the three sign-off points.
+  The varactor fault (bits reversed) may no longer take model_beta out of its row; it was not
+  rerun.
+
+ss preset on the fine DAC's major carry
+---------------------------------------
+
+- Symptom: with 18 injector fins (commit 1b63c40) the preset finder stopped at ss in the loop
+  bench and in the preset bench: band 2 fine 126 ran +4.73 MHz (+4.75 on static codes) and fine
+  128 -4.87 MHz, against 1.16 MHz. A probe with the searched code forced to 127 read +2.26 MHz
+  (run LK).
+- Cause: the injector's larger drains slow the ring by about 4 MHz a fin, which moved the ss
+  target from fine 154 to the major carry at 127 to 128, where the fine DAC steps about 7 MHz
+  against 2.3 MHz elsewhere.
+- Fix: 19 fins (commit b430f32), which put the target at fine 126, -1.15 MHz on the co-simulated
+  deck and -1.13 MHz on static codes. This only moves the target off the carry, and any change of
+  the ring's load can move it back.
+
+Beta above its row at ss on the flat top
+----------------------------------------
+
+- Symptom: the beta bench at ss on commit b430f32 (run BK) read model_beta 0.187 (0.158 and
+  0.216 for the late and early step) and a kick slope of 0.159 at the zero, against at most 0.16.
+  tt read 0.131 and ff 0.132 (18 fins).
+- Cause: the ss preset sits 1.13 MHz slow, so the model's lock point lies 6.8 ps early of the
+  zero, where the kick is steeper, and the flat top's beta is 20 % higher at ss than at tt and
+  ff. The strength code no longer trims it.
+- Fix: none yet. A strength control that sets the top's level without lowering it as the sinks
+  did, or fewer injector fins with a kick that still holds ff's late side, was not tried.
+
+Late side turning back early at ff
+----------------------------------
+
+- Symptom: the beta bench at ff on commit 1b63c40 (run BK) read kick_margin 0.042, limited by the
+  late side, with the lock point 1.9 ps late of the zero. The kick peaks at -2.78 ps 25 ps late of
+  the zero, reads -1.85 ps 37 ps out and +1.13 ps 52 ps out.
+- Cause: at ff the late side crosses zero again about 47 ps from the stable zero, against about
+  56 ps at tt and beyond 51 ps at ss (run KT), so it turns back before 36 ps. It was not found
+  why ff differs.
+- Fix: none yet.
+
+Step removed too slowly on the flat top's late side
+---------------------------------------------------
+
+- Symptom: the loop bench on commit b430f32 (run LK) stepped toward the late side at tt and ff
+  and made no wrong correction, but read a grid error of 5.07 ps at tt (5.12 ps on commit
+  1b63c40) and 6.03 ps at ff, against 5. ss stepped early and read 2.27 ps.
+- Cause: at tt beta from the changes after the step is 0.092, so after 20 periods the error still
+  moves about 0.4 ps a period. At ff the lock point lies 4.1 ps late of the zero, where the late
+  side's least ratio is 0.024, and the step goes out at a nearly constant rate.
+- Fix: none yet. It waits for a late side that holds at ff (Late side turning back early at ff)
+  and a beta near 0.14 at tt that does not take ss over 0.16.
