@@ -24,9 +24,9 @@ CELLS = ("ring", "outbuf")
 PARAMETER = "delvtrand"      # BSIM-CMG instance parameter; +15 mV lowers |Vth| by 15 mV in this kit
 
 # CODES
-# 4.0 GHz at tt, with the band from calibrate_bands and the fine code from a run with settled plates.
-# The run without mismatch is checked against the target.
-BAND = 10
+# Near 4.0 GHz at tt. Band 10 read 3.776 GHz at fine 33 once the low bits' switches grew, so the
+# band moved down by one with the band map. The run without mismatch is checked against the target.
+BAND = 9
 FINE = 33
 F_TARGET = 4.0e9
 F_TOLERANCE = 0.02           # of the target

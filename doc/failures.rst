@@ -1221,3 +1221,28 @@ Step removed too slowly on the flat top's late side
   side's least ratio is 0.024, and the step goes out at a nearly constant rate.
 - Fix: none yet. It waits for a late side that holds at ff (Late side turning back early at ff)
   and a beta near 0.14 at tt that does not take ss over 0.16.
+
+FLL bandwidth with nothing to fit at ss
+---------------------------------------
+
+- Symptom: in run CI9 (commit 4f350c5) the model bench at ss printed no fll_bw_mhz, so the row
+  fll_bandwidth had no value there. The cold starts at words 14.0 and 18.0 ended within 2 and 0
+  fine codes of mid-scale, and the fit takes only codes 3 or more from the last.
+- Cause: the FLL starts every band from fine 128, so its trajectory is only as long as the
+  target's distance from mid-scale. With the low bits' larger switches the bands moved, and at
+  ss word 18.0 now lands at band 0 fine 128 and word 14.0 at band 3 fine 120. Only word 16 + 1/64
+  (fine 140 to 170, 0.404 MHz) gave a fit. tt and ff read 0.462 and 0.550 MHz.
+- Fix: not made. The bandwidth needs a run that starts the FLL a fixed distance from its end at
+  every corner, so that the stimulus does not depend on where a word's target falls in the fine
+  range. The row is pending until then.
+
+Mismatch bench off its word after the band map moved
+----------------------------------------------------
+
+- Symptom: in run CI9 the mismatch bench stopped at its check of the run without mismatch: band
+  10 fine 33 read 3.776 GHz, outside 2 % of 4 GHz, so duty_low and duty_high were not measured.
+- Cause: the bench runs at committed codes, and the low bits' larger switches moved every band at
+  4 GHz down by one.
+- Fix: band 9 fine 33, which reads 3.964 GHz (signoff sim at tt on the working copy of commit
+  4f350c5 with the new band). The bench still does not find its own preset (pending,
+  mismatch_preset).

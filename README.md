@@ -36,6 +36,7 @@ The runs that made the figures:
 
 | Run | What it is |
 |---|---|
+| CI9 | `.ci/run` on a clean clone of commit 4f350c5 with an empty HOME, started 16:12 on 8 cores, the sign-off run of the figures below unless a section names another |
 | CI6 | `.ci/run` on a clean clone of commit 87be9a9 with an empty HOME, started 23:16 on 8 cores |
 | CI7 | `.ci/run` on a clean clone of commit fd8d1ec (clean-ups after run CI6) with an empty HOME, started 00:24 on 8 cores |
 | CI4 | `.ci/run` on a clean clone of commit eb949fc with an empty HOME, started 18:40 on 8 cores, kept where a figure is compared with it |
@@ -47,6 +48,10 @@ The runs that made the figures:
 | LF | `python3 benches/loop_full.py --corner CORNER` at tt, ss and ff on commit 7b07347, three runs side by side |
 | P | single bench runs while the benches were reworked, on the commits named beside each figure |
 | K2, K3 | the kick bench on commits 350541b, 94708ab and fc4a6d3 with the doubled wire loads |
+| SW0, SW2 | the osc bench at its six points and at tt 25 C, before (commit 951f4ce) and after (commit 4774d06) the low bits' larger switches, outside CI |
+| B2 | `signoff sim signoff/ricochet.toml beta --corner X` at tt, ss and ff on commit 7567f38, the strength table one band down |
+| L14, L15 | `signoff sim signoff/ricochet.toml loop --corner X` at tt, ss and ff on commits 951f4ce (plates at vdd/2) and 7567f38 (larger low-bit switches) |
+| KT, BK, LK | kick, beta and loop runs outside CI of the flat-top driver on branch kick2 (commits 1b63c40 and b430f32), kept off the product (Design failures, Flat-top injection driver kept off the product) |
 | X | the crossings, outside CI, on commits eda44e3 to 4132170, and the divider bench's on 2a5d210 and bc14a84 |
 | D | major-carry steps of the fine DAC at tt (band 10) and ff (band 23) on the reduced deck, commit a98bb82 |
 | N | `make noise` at tt on commit 5bdef85, for the phase noise plot |
