@@ -360,7 +360,8 @@ V2, V3, V5, V8 and V9 are circuit and logic repairs that come after the sign-off
      - CPU minutes of every bench printed by the bench and summed in the README; CI's wall time.
      - built; runs CI6 and CI7 used about 240 and 265 CPU minutes and 41 and 43 minutes of
        make check (runs CI4 and CI5: 272 and 271, 44 and 48), with the model bench and at
-       times the beta bench over their own budgets (pending)
+       times the beta bench over their own budgets; run CI9 used about 138 and 22, with every
+       bench within its budget on a less loaded machine
    * - V2
      - high
      - The sampler decides 7.5 ps (tt, -40 C) to -1.7 ps (ss, 125 C) from the kick zero, so the
@@ -382,8 +383,10 @@ V2, V3, V5, V8 and V9 are circuit and logic repairs that come after the sign-off
      - Doubled loads on every net of the ring, injector and gating array, and strength headroom
        at bands 2 and 3.
      - Kick and loop benches at ss with the doubled loads; doc/wire_loads.rst.
-     - loads doubled on every named net (commit 4ee5f0c), margins in doc/wire_loads.rst from the
-       sign-off run; strength headroom not yet built (pending, tsam_path)
+     - loads doubled on every named net (commit 4ee5f0c), margins in doc/wire_loads.rst from
+       run CI9, where lock_start, lock, lock_count, lock_correction and lock_held hold at ss
+       (grid error 4.54 ps) and model_agreement does not (pending); strength headroom not yet
+       built (pending, tsam_path)
    * - V4
      - high
      - A supply step of 0.5 mV drops lock at every corner and relock takes 2.9 to 3.5 us,

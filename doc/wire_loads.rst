@@ -110,12 +110,13 @@ Margins before and after
 
 Each row is shown at its worst corner. Before is run CI6 of the README on commit 87be9a9, with the
 ring, injector and gating array doubled and the lines across them at the single estimate, and with
-the off bank plates held at vdd. After is the final CI run on the merged design, with every
-doubled net of the table above and the plates at vdd/2; its cells are left to be filled from that
-run. Both are sign-off runs of every bench at every corner; the figures come from the schematic,
-or from the loop model where the row's bench says model. The margin is the distance from the
-figure to the limit (positive when met), and the change is the move of the margin in percent of
-the limit (of the band's width for a row with two limits).
+the off bank plates held at vdd. After is run CI9 of the README on commit 4f350c5, with every
+doubled net of the table above, the plates at vdd/2 and the larger switches on the low bank bits,
+and the duty rows from run CI10 on commit 2873975, where the mismatch bench found its word again.
+Both are sign-off runs of every bench at every corner; the figures come from the schematic, or from
+the loop model where the row's bench says model. The margin is the distance from the figure to the
+limit (positive when met), and the change is the move of the margin in percent of the limit (of the
+band's width for a row with two limits), or the move itself for a limit of 0.
 
 .. list-table::
    :header-rows: 1
@@ -131,268 +132,275 @@ the limit (of the band's width for a row with two limits).
      - <= 3.4 GHz
      - 3.193 (ff temp=-40)
      - 0.207
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 3.124 (ff temp=-40)
+     - 0.276
+     - +2.0
    * - osc_high
      - >= 4.6 GHz
      - 5.334 (ss temp=125)
      - 0.734
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 4.895 (ss temp=125)
+     - 0.295
+     - -9.5
    * - band_overlap
      - >= 0.25 of fine range
      - 0.390 (ff temp=-40)
      - 0.140
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 0.390 (tt temp=125)
+     - 0.140
+     - -0.1
    * - switch_v (project)
      - <= 110 % of vdd
      - not measured
-     - 
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     -
+     - 107.73 (ss temp=-40)
+     - 2.27
+     - new row
    * - lock_start
      - >= 25 ps
      - 27.45 (ss)
      - 2.45
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 26.61 (ss)
+     - 1.61
+     - -3.4
    * - lock_typical
      - <= 5 ps
      - 3.37 (tt)
      - 1.63
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 4.72 (tt)
+     - 0.28
+     - -27.0
    * - lock
      - <= 5 ps
      - 4.19 (ss)
      - 0.81
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 4.72 (tt)
+     - 0.28
+     - -10.6
    * - lock_count
      - <= 0 reference periods
      - 0 (tt)
      - 0
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 0 (tt)
+     - 0
+     - 0
    * - lock_correction
      - <= 0 injections
      - 0 (tt)
      - 0
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 0 (tt)
+     - 0
+     - 0
    * - lock_held
      - <= 0.1 ps per reference period
      - 0.030 (tt)
      - 0.070
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 0.028 (tt)
+     - 0.072
+     - +2.0
    * - ref_spur
      - <= -32 dBc
      - -41.5 (tt)
      - 9.5
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - -41.0 (ss)
+     - 9.0
+     - -1.7
    * - pulse_enable
      - >= 45 % of period
      - 48.9 (ff)
      - 3.9
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 48.9 (ff)
+     - 3.9
+     - +0.1
    * - power
      - <= 10 mW
      - 1.87 (tt)
      - 8.13
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 1.83 (tt)
+     - 8.17
+     - +0.4
    * - model_agreement
      - <= 20 % of step
      - 8.7 (tt)
      - 11.3
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 22.8 (ss)
+     - -2.8
+     - -70.7
    * - pulse_select
      - >= 45 % of period
      - 48.46 (ss)
      - 3.46
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 48.14 (ss)
+     - 3.14
+     - -0.7
    * - lor_flag
      - <= 4 reference periods
      - 2.763 (ss)
      - 1.237
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 2.764 (ss)
+     - 1.236
+     - 0.0
    * - lor_injection_off
      - <= 0 pulses
      - 0 (tt)
      - 0
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 0 (tt)
+     - 0
+     - 0
    * - lor_codes_held
      - <= 0 changes
      - 0 (tt)
      - 0
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 0 (tt)
+     - 0
+     - 0
    * - pulse_lor
      - >= 45 % of period
      - 49.06 (ss)
      - 4.06
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 49.05 (ss)
+     - 4.05
+     - 0.0
    * - lock_time
      - <= 5 us
      - 3.10 (ss)
      - 1.90
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 3.09 (ss)
+     - 1.91
+     - +0.1
    * - jitter
      - <= 4 ps rms
      - 1.27 (ss)
      - 2.73
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 1.29 (ss)
+     - 2.71
+     - -0.5
    * - frac_spur
      - <= -30 dBc
      - -37.3 (ff)
      - 7.3
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - -36.3 (ss)
+     - 6.3
+     - -3.2
    * - frac_spur_stretch
      - <= -35 dBc
      - -37.3 (ff)
      - 2.3
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - -36.3 (ss)
+     - 1.3
+     - -2.8
    * - fll_bandwidth
      - <= 1 MHz
      - 0.556 (tt)
      - 0.444
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 0.550 (ff), no value at ss
+     - 0.450 where measured
+     - +0.6 where measured
    * - injection_bandwidth
      - <= 25 MHz
      - 6.16 (ff)
      - 18.84
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 5.85 (ff)
+     - 19.15
+     - +1.2
    * - selftest
      - <= 0 failures
      - 0 (tt)
      - 0
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 0 (tt)
+     - 0
+     - 0
    * - selftest_items
      - >= 5 items
      - 5 (tt)
      - 0
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 5 (tt)
+     - 0
+     - 0.0
    * - duty_low
      - >= 48 %
      - 46.72 (tt)
      - -1.28
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 46.27 (tt)
+     - -1.73
+     - -0.9
    * - duty_high
      - <= 52 %
      - 51.30 (tt)
      - 0.70
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 51.23 (tt)
+     - 0.77
+     - +0.1
    * - logic_bench
      - <= 0 failures
      - 0 (tt)
      - 0
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 0 (tt)
+     - 0
+     - 0
    * - logic_reset
      - <= 0 outputs
      - 0 (tt)
      - 0
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 0 (tt)
+     - 0
+     - 0
    * - flow_route
      - <= 0 violations
      - not measured
      - 
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - not measured
+     - 
+     - 
    * - flow_setup
      - >= 0 ns
      - not measured
      - 
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - not measured
+     - 
+     - 
    * - flow_hold
      - >= 0 ns
      - not measured
      - 
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - not measured
+     - 
+     - 
    * - model_beta (project)
      - >= 0.1, <= 0.16 of the error
      - 0.1133 (tt)
      - 0.0133
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 0.1250 (tt)
+     - 0.0250
+     - +19.5
    * - gate_pulse_area (project)
      - >= 85 % of the largest
      - 98.68 (ss)
      - 13.68
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 98.41 (ss)
+     - 13.41
+     - -0.3
    * - gate_pulse_wrong (project)
      - <= 0 pulses
      - 0 (tt)
      - 0
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 0 (tt)
+     - 0
+     - 0
    * - gate_pulse_missing (project)
      - <= 0 pulses
      - 0 (tt)
      - 0
-     - to fill from the final CI run
-     - to fill from the final CI run
-     - to fill from the final CI run
+     - 0 (tt)
+     - 0
+     - 0
+
+The rows that lost most of their margin are lock and lock_typical, whose worst corner is now tt
+with its step on the kick's weak late side (4.72 ps, Design failures, Lock point moved onto the
+kick's late side by the plate bias), model_agreement, which misses at ss with the co-simulated
+deck's drift before the step (pending), and osc_high, which the larger switches took from 5.334
+to 4.895 GHz at ss and 125 C. fll_bandwidth had no value at ss (pending), and the stretch row
+duty_low moved from 46.72 to 46.27 % at a new band.
 
 Margins measured before the final run
 -------------------------------------
@@ -487,3 +495,7 @@ against the band step, which takes the least band overlap from 0.390 to 0.369. T
 is new and misses its limit on the on switches (Design failures, On bank switches overstressed
 from drain to gate); held at vdd, the off plates read 145.43 % at ff and -40 C in the same bench
 (run O0, the same commit with the ring of commit 4ee5f0c).
+
+The larger switches on band bits 0 to 4 and fine bits 3 and 4 came after these runs. They take
+switch_v to at most 107.73 % of vdd (run CI9) and band 0 down by 6 to 8 %, which is the move of
+osc_high in the final table, and they moved every band at 4 GHz down by one.

@@ -37,6 +37,7 @@ The runs that made the figures:
 | Run | What it is |
 |---|---|
 | CI9 | `.ci/run` on a clean clone of commit 4f350c5 with an empty HOME, started 16:12 on 8 cores, the sign-off run of the figures below unless a section names another |
+| CI10 | `.ci/run` on a clean clone of commit 2873975 (the mismatch bench's band and the pending list after run CI9) with an empty HOME, started 16:43 on 8 cores; every figure that both runs made read the same |
 | CI6 | `.ci/run` on a clean clone of commit 87be9a9 with an empty HOME, started 23:16 on 8 cores |
 | CI7 | `.ci/run` on a clean clone of commit fd8d1ec (clean-ups after run CI6) with an empty HOME, started 00:24 on 8 cores |
 | CI4 | `.ci/run` on a clean clone of commit eb949fc with an empty HOME, started 18:40 on 8 cores, kept where a figure is compared with it |
@@ -85,29 +86,42 @@ second run. Against one run, the split moved the kick at 0 ps at ss by 0.14 ps a
 snapshot flip and every loop row as they were (Design failures, Kick table moved by halving the
 kick run).
 
-### Lock (loop bench, run CI6)
+### Lock (loop bench, run CI9)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
-| error at the first injection after the step, against the settled error (ps) | lock_start | at least 25 | schematic, transistor run | 27.92 | 27.45 | 28.32 | met |
-| phase slope, last 40 of 100 periods (ps a period) | lock_held | at most 0.1 | model, settling run | 0.030 | 0.016 | 0.004 | met |
+| error at the first injection after the step, against the settled error (ps) | lock_start | at least 25 | schematic, transistor run | 28.40 | 26.61 | 28.22 | met |
+| phase slope, last 40 of 100 periods (ps a period) | lock_held | at most 0.1 | model, settling run | 0.028 | 0.007 | 0.004 | met |
 | periods without exactly 16 ring cycles (a set-up check here) | lock_count | at most 0 | schematic, transistor run | 0 | 0 | 0 | met |
 | wrong corrections of the first five after the step | lock_correction | at most 0 | schematic, transistor run | 0 | 0 | 0 | met |
-| grid error, last ten periods (ps) | lock_typical, lock | at most 5 | schematic, transistor run | 3.37 | 4.19 | 2.55 | met |
-| reference spur, measured and skew parts summed in amplitude (dBc) | ref_spur | at most -32 | schematic, transistor run and kick curve | -41.5 | -47.5 | -48.0 | met |
-| measured part, skew part (dBc) | none | | | -47.1, -48.0 | -48.4, -68.0 | -57.1, -51.8 | |
+| grid error, last ten periods (ps) | lock_typical, lock | at most 5 | schematic, transistor run | 4.72 | 4.54 | 2.72 | met |
+| reference spur, measured and skew parts summed in amplitude (dBc) | ref_spur | at most -32 | schematic, transistor run and kick curve | -48.1 | -41.0 | -47.8 | met |
+| measured part, skew part (dBc) | none | | | -56.1, -52.6 | -42.2, -58.1 | -55.6, -52.4 | |
 | shortest high or low time from enable (%) | pulse_enable | at least 45 | schematic, transistor run | 49.4 | 49.1 | 48.9 | met |
-| power, both supplies (mW) | power | at most 10 at tt | schematic, transistor run | 1.87 | 1.12 | 3.21 | met |
-| model against transistors after the step (% of step) | model_agreement | at most 20 | both | 8.7 | 8.5 | 6.8 | met |
-| step of the reference (ps) | none | | | -30 | +30 | -30 | |
+| power, both supplies (mW) | power | at most 10 at tt | schematic, transistor run | 1.83 | 1.17 | 2.93 | met |
+| model against transistors after the step (% of step) | model_agreement | at most 20 | both | 9.9 | 22.8 | 6.7 | missed at ss (pending) |
+| step of the reference (ps) | none | | | +30 | -30 | -30 | |
 | settling run's first error from the kick zero, the model's placement (ps) | none | | model | 30.0 | 30.0 | 30.0 | |
-| settled error of the settling run, snapshot flip (ps) | none | | model, schematic | -11.15, -11.76 | -17.07, -17.02 | -8.77, -9.01 | |
-| ring against the word at the preset (MHz) | none | larger of 1 and half a fine step | schematic, co-simulated deck | +0.73 | -1.15 | +0.16 | |
-| kick zero and snapshot flip against tsam (ps) | none | | schematic, reduced deck | -19.01, -11.76 | -16.41, -17.02 | -13.27, -9.01 | |
-| beta, kick curve at its zero; from successive changes after the step | none | | schematic | 0.138, 0.115 | 0.164, 0.057 | 0.151, 0.132 | |
-| codes (band, fine, strength) | none | | | 9, 181, 3 | 2, 167, 13 | 23, 87, 1 | |
-| CPU minutes: preset, kick, transistor run, total | none | | | 2.7, 4.4, 21.9, 29.1 | 3.7, 4.2, 20.0, 28.0 | 2.4, 4.2, 22.4, 29.0 | |
-| CPU seconds a simulated ns, transistor run | none | | | 14.2 | 13.0 | 14.5 | |
+| settled error of the settling run, snapshot flip (ps) | none | | model, schematic | -15.11, -14.96 | -19.43, -18.82 | -8.80, -8.86 | |
+| ring against the word at the preset (MHz) | none | larger of 1 and half a fine step | schematic, co-simulated deck | -0.98 | +0.30 | +0.19 | |
+| transistor run's phase drift before the step (ps a period) | none | | schematic | +0.18 | +1.02 | -0.24 | |
+| kick zero and snapshot flip against tsam (ps) | none | | schematic, reduced deck | -19.30, -14.96 | -16.86, -18.82 | -13.01, -8.86 | |
+| beta, kick curve at its zero; from successive changes after the step | none | | schematic | 0.136, 0.025 | 0.158, 0.139 | 0.144, 0.132 | |
+| codes (band, fine, strength) | none | | | 8, 159, 3 | 1, 172, 13 | 22, 73, 1 | |
+| CPU minutes: preset, kick, transistor run, total | none | | | 1.39, 2.58, 12.21, 16.23 | 1.26, 2.20, 11.71, 15.21 | 1.51, 2.91, 12.21, 16.68 | |
+| CPU seconds a simulated ns, transistor run | none | | | 7.9 | 7.6 | 7.9 | |
+
+Which side of the kick the step lands on follows the preset's offset. At tt the ring sits
+0.98 MHz slow of the word, so the injection-only lock point lies early of the kick zero and the
+step goes 23 ps late of it, onto the kick's weak late side (design review X3). There the run made
+no wrong correction and met the grid error at 4.72 ps, but beta from successive changes reads only
+0.025, so the error was still leaving slowly at the end. ss and ff stepped onto the early side. In
+the CI run of commit ef6a92c, with the plates at vdd/2 but the smaller switches, tt and ss both
+stepped late and lock, lock_typical, lock_correction and model_agreement missed (Design failures,
+Lock point moved onto the kick's late side by the plate bias). A kick that removes a step from
+either side (kick_margin) is pending. model_agreement misses at ss because the transistor run's
+ring drifts 1.02 ps a period before the step on the co-simulated deck, which the model, fitted on
+the static deck, does not have (pending, logic_deck_offset).
 
 The reference spur is the spur the transistor run measures plus, in amplitude, the spur of the
 standing skew, 20 log10(f_out beta s) with beta and the skew s from the bench's own kick curve and
@@ -116,8 +130,8 @@ would hold the phase where the snapshot flips. The settling run starts 30 ps lat
 zero that the bench's own kick table gives. Started 30 ps from the tsam-to-crossing axis, as
 before, it lay 49 ps from the zero at tt and read lock_held 1.166 ps a period in run L4 (Design
 failures, Settling run pushed away from its start at tt). The lock transient in doc/plots/lock_transient.png
-is drawn from run CI4 at tt, whose transistor run is the same as run CI6's within 0.02 ps of
-lock error.
+is drawn from run CI4 at tt, before the plate bias and the larger switches, and was not redrawn
+from run CI9.
 
 The loop bench at tt outside CI, at word 14.0 (run P, commit 4e0a669) and at word 18.0 (run W18),
 read the right count and a start error of 28.7 and 29.2 ps, but made five wrong corrections at
@@ -181,17 +195,29 @@ changes reads 0.39 and 0.51 at tt and ss, because the tracker's moving code adds
 drift inside its window. The reference spur is the measured one alone, because the tracker
 holds the phase near the flip and the skew's share is part of the measurement.
 
-### Oscillator (osc bench, run CI6)
+### Oscillator (osc bench, run CI9)
 
 | Figure | Row | Limit | Source | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lowest frequency, band 31 fine 255 (GHz) | osc_low | at most 3.4 | schematic | 2.084 | 1.683 | 1.354 | 1.099 | 3.193 | 2.574 | met |
-| highest frequency, band 0 fine 0 (GHz) | osc_high | at least 4.6 | schematic | 8.632 | 6.852 | 6.701 | 5.334 | 10.724 | 8.542 | met |
-| least band overlap (of the smaller fine range) | band_overlap | at least 0.25 | schematic | 0.410 | 0.410 | 0.409 | 0.415 | 0.390 | 0.407 | met |
-| supply sensitivity near 4 GHz (% per %) | none | | schematic | 1.34 | 1.20 | 1.56 | 1.29 | 1.13 | 1.09 | |
-| header drop near 4 GHz (mV) | none | | schematic | 30.3 | 37.7 | 27.6 | 34.8 | 33.1 | 39.6 | |
-| ring power near 4 GHz (mW) | none | | schematic | 1.93 | 1.64 | 1.25 | 1.06 | 3.02 | 2.52 | |
-| CPU minutes | none | | | 4.8 | 5.2 | 5.6 | 6.6 | 4.2 | 4.4 | |
+| lowest frequency, band 31 fine 255 (GHz) | osc_low | at most 3.4 | schematic | 2.038 | 1.646 | 1.324 | 1.075 | 3.124 | 2.520 | met |
+| highest frequency, band 0 fine 0 (GHz) | osc_high | at least 4.6 | schematic | 7.965 | 6.332 | 6.141 | 4.895 | 9.982 | 7.959 | met |
+| least band overlap (of the smaller fine range) | band_overlap | at least 0.25 | schematic | 0.402 | 0.390 | 0.401 | 0.398 | 0.399 | 0.395 | met |
+| largest voltage across a bank switch (% of vdd) | switch_v (project) | at most 110 | schematic | 107.46 | 106.89 | 107.73 | 107.30 | 107.01 | 106.46 | met |
+| largest drain-source voltage of an off switch (% of vdd) | none | | schematic | 95.1 | 93.1 | 95.5 | 93.6 | 94.3 | 92.4 | |
+| supply sensitivity near 4 GHz (% per %) | none | | schematic | 1.29 | 1.16 | 1.50 | 1.26 | 1.11 | 1.06 | |
+| header drop near 4 GHz (mV) | none | | schematic | 30.4 | 37.9 | 28.0 | 35.9 | 33.1 | 39.4 | |
+| ring power near 4 GHz (mW) | none | | schematic | 1.81 | 1.57 | 1.22 | 1.06 | 2.70 | 2.29 | |
+| CPU minutes | none | | | 2.5 | 2.6 | 3.3 | 3.8 | 2.1 | 2.5 | |
+
+Every off bank plate sits at vdd/2 between two resistors of 4 Mohm a switch fin, the upper one on
+a bias line for its bit that a PMOS holds at vdd while the bit is off, so no off switch sees more
+than 95.5 % of vdd (145.4 % with the plates pulled to vdd). An on switch holds its plate at vss
+only through its RC with the capacitor, and each falling node edge pulls the plate below vss
+while the gate sits at vdd. Band bits 0 to 4 therefore carry 18, 30, 48, 84 and 108 switch fins
+and fine bits 3 and 4 two and three, which holds the drain-gate voltage to 107.7 % of vdd (121.1 %
+with 6 to 96 fins, runs SW0 and SW2). The larger switches cost 6 to 8 % of band 0's frequency
+and moved every band at 4 GHz down by one, and the replica bands in injgen, the strength table
+and the band guesses moved with them.
 
 Every ring started from 0 V with no latch-up. The osc deck loads ph0 with the divider's input
 stage alone (its ph0 buffer and the prescaler's first stage with its inverter), every device whose
@@ -207,20 +233,20 @@ The tuning curves at tt and 25 C (single wire load) are in doc/plots/tuning_curv
 DAC's major-carry steps read 0.7, 0.6, 1.4 and 1.6 LSB at tt and 0.6, 0.3, 0.8 and 0.7 LSB at ff
 (run D) for the 15-16, 31-32, 63-64 and 127-128 steps.
 
-### Phase select and loss of reference (run CI6)
+### Phase select and loss of reference (run CI9)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
-| shortest high or low time, select -1 to +2 eighths (%) | pulse_select | at least 45 | schematic | 48.79 | 48.46 | 48.60 | met |
-| smallest scheduled injector gate pulse area (% of the largest) | gate_pulse_area (project) | at least 85 | schematic | 99.28 | 98.68 | 99.84 | met |
+| shortest high or low time, select -1 to +2 eighths (%) | pulse_select | at least 45 | schematic | 48.63 | 48.14 | 48.54 | met |
+| smallest scheduled injector gate pulse area (% of the largest) | gate_pulse_area (project) | at least 85 | schematic | 99.08 | 98.41 | 99.75 | met |
 | gate pulses on an unscheduled injector | gate_pulse_wrong (project) | at most 0 | schematic | 0 | 0 | 0 | met |
 | scheduled gates without a pulse | gate_pulse_missing (project) | at most 0 | schematic | 0 | 0 | 0 | met |
-| last reference edge to flag (periods) | lor_flag | at most 4 | schematic with co-simulated logic | 2.746 | 2.763 | 2.713 | met |
+| last reference edge to flag (periods) | lor_flag | at most 4 | schematic with co-simulated logic | 2.747 | 2.764 | 2.733 | met |
 | gate pulses from the flag to the re-enable of injection | lor_injection_off | at most 0 | same | 0 | 0 | 0 | met |
 | code changes from the flag to the reference's return | lor_codes_held | at most 0 | same | 0 | 0 | 0 | met |
-| shortest high or low time through loss of reference and return (%) | pulse_lor | at least 45 | same | 49.43 | 49.06 | 49.35 | met |
-| codes (band, fine, strength) | none | | | 9, 181, 3 | 2, 166, 13 | 23, 87, 1 | |
-| CPU minutes (select, lor) | none | | | 3.41, 8.97 | 3.12, 8.28 | 3.67, 9.48 | |
+| shortest high or low time through loss of reference and return (%) | pulse_lor | at least 45 | same | 49.45 | 49.05 | 49.70 | met |
+| codes (band, fine, strength) | none | | | 8, 159, 3 | 1, 172, 13 | 22, 73, 1 | |
+| CPU minutes (select, lor) | none | | | 2.50, 6.13 | 2.06, 5.80 | 2.43, 6.01 | |
 
 The select bench moves seld one kit flop delay after refb's rising edge, as the logic does, with
 its injection edges four ring periods apart. The lor bench runs four injections in lock, stops the
@@ -234,23 +260,32 @@ gating injection (tests/faults/hold_gate.patch) it read one pulse after the flag
 after the stray edge; with the hold not holding the codes (tests/faults/codes_hold.patch) it read
 one code change. Neither patch is a fault of the configuration.
 
-### Injection beta (beta bench, run CI6)
+### Injection beta (beta bench, run CI9)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
-| beta of the model fitted to the kick table, mean of 8 ps steps each way off its lock point | model_beta (project) | 0.10 to 0.16 | model | 0.1133 | 0.1365 | 0.1431 | met |
-| the same, late and early step | none | | model | 0.081, 0.145 | 0.106, 0.167 | 0.131, 0.155 | |
-| beta, slope of the kick curve at its zero | none | | schematic | 0.136 | 0.168 | 0.149 | |
-| snapshot flip against the kick zero (ps) | none | | schematic | +3.71 | +0.33 | +1.81 | |
-| CPU minutes (preset, kick, total) | none | | | 2.32, 2.42, 4.76 | 2.16, 2.16, 4.33 | 2.45, 2.43, 4.91 | |
+| beta of the model fitted to the kick table, mean of 8 ps steps each way off its lock point | model_beta (project) | 0.10 to 0.16 | model | 0.1250 | 0.1329 | 0.1346 | met |
+| the same, late and early step | none | | model | 0.136, 0.114 | 0.104, 0.161 | 0.123, 0.147 | |
+| beta, slope of the kick curve at its zero | none | | schematic | 0.135 | 0.158 | 0.143 | |
+| snapshot flip against the kick zero (ps) | none | | schematic | +4.08 | +0.73 | +1.48 | |
+| CPU minutes (preset, kick, total) | none | | | 1.45, 1.23, 2.69 | 1.21, 1.11, 2.33 | 1.36, 1.32, 2.69 | |
 
-The kick curve is steeper on its early side, so the model's step is taken both ways and averaged.
+The kick's slope differs on its two sides, so the model's step is taken both ways and averaged.
 The beta bench's kick run places its edges two ring periods apart (three after an edge aimed late
 of tsam) with the reference high for 0.2 ns, which moved the skew at ss from -0.15 ps in run CI3
 to +0.45 ps in run CI4 (Design failures, Beta bench skew moved at ss by the shorter kick
 spacing). Split into two runs side by side, the table reads +0.33 ps there in run CI6.
 The beta bench replaces the kick bench in sign-off. The kick bench (`make kick-bench`) keeps the
 whole curve, code 0 and the other codes, outside sign-off.
+
+A driver that holds the injector gate on a flat top for the whole window (a source follower in
+place of the PMOS pull-up, a window of about four replica stage delays and a 19-fin injector) was
+built on branch kick2 and kept off the product. On the ring before the larger switches it read a
+kick_margin (least ratio of net correction to error 10 to 36 ps either side of the lock point) of
+0.092 at tt and 0.112 at ss but 0.042 at ff, model_beta 0.187 at ss, and in the loop bench,
+stepped toward the weaker side, a grid error of 5.07 and 6.03 ps at tt and ff (runs BK and LK;
+Design failures, Flat-top injection driver kept off the product). The triangle driver reads
+about 0.03 at tt (design review X3). The row kick_margin is pending.
 
 ### Injection path (kick bench, runs K2 and K3)
 
@@ -267,18 +302,21 @@ Beta is the slope of the kick curve within 6 ps of its zero. Every curve pulls t
 crossing from both sides out to 30 ps. These runs are from before the preset finder and the beta
 bench, whose figures at tt, ss and ff are above.
 
-### Loop model (model bench, run CI6)
+### Loop model (model bench, run CI9)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
-| reset to lock flag, worst of 14.0, 16 + 1/64, 18.0 (us) | lock_time | at most 5 | model | 2.95 | 3.10 | 2.89 | met |
-| integrated jitter, 10 kHz to 125 MHz, 4.0 GHz integer mode (ps rms) | jitter | at most 4 | model estimate from .noise and the impulse sensitivity | 0.95 | 1.27 | 0.57 | met |
-| worst fractional spur at 16 + 1/64 (dBc) | frac_spur | at most -30 | model | -38.7 | -37.4 | -37.3 | met |
-| FLL bandwidth, worst of the words that give a fit (MHz) | fll_bandwidth | at most 1 | model | 0.556 | 0.517 | 0.551 | met |
-| injection bandwidth (MHz) | injection_bandwidth | at most 25 | model | 4.89 | 5.99 | 6.16 | met |
+| reset to lock flag, worst of 14.0, 16 + 1/64, 18.0 (us) | lock_time | at most 5 | model | 2.95 | 3.09 | 2.89 | met |
+| integrated jitter, 10 kHz to 125 MHz, 4.0 GHz integer mode (ps rms) | jitter | at most 4 | model estimate from .noise and the impulse sensitivity | 0.89 | 1.29 | 0.58 | met |
+| worst fractional spur at 16 + 1/64 (dBc) | frac_spur | at most -30 | model | -38.8 | -36.3 | -37.5 | met |
+| FLL bandwidth, worst of the words that give a fit (MHz) | fll_bandwidth | at most 1 | model | 0.462 | no value, 1 word of 3 fits (0.404) | 0.550 | not measured at ss (pending) |
+| injection bandwidth (MHz) | injection_bandwidth | at most 25 | model | 5.47 | 5.77 | 5.85 | met |
 | self-test failures, items | selftest, selftest_items | 0, at least 5 | model with co-simulated logic | 0, 5 | 0, 5 | 0, 5 | met |
-| CPU minutes | none | | | 12.9 | 13.2 | 15.1 | |
+| CPU minutes | none | | | 8.5 | 8.5 | 7.7 | |
 
+The FLL starts every band from fine 128, so its bandwidth can be fitted only where a word's
+target lies some codes from mid-scale. At ss the band search now leaves words 14.0 and 18.0 within
+2 and 0 codes of the end (Design failures, FLL bandwidth with nothing to fit at ss).
 The cold starts at words 16 + 1/64 and 18.0 and the self-test run the model at a relative
 tolerance of 1e-4. The cold start at word 14.0 runs on into the supply steps, and it and the
 settling and step runs take 1e-6, because at 1e-4 and 1e-5 the supply run lost the lock flag on a
@@ -288,7 +326,7 @@ periods) read a worst spur of -22.37 dBc at 30.5 kHz, the pattern's fundamental,
 between -44.9 and +16.2 ps; frac_spur is judged at 16 + 1/64, and this word's spur is pending
 (review_s3_model_run).
 
-### Noise budget (model bench, run CI6)
+### Noise budget (model bench, run CI9)
 
 The jitter is an estimate, as ngspice has no periodic noise analysis and its devices are silent
 in transient. Twenty 3 fC kicks on ph0 in one transient give the ring's impulse sensitivity, and
@@ -302,12 +340,12 @@ known-answer tests on a small netlist and a hand-derived cycle.
 
 | Source (ps rms, 10 kHz to 125 MHz) | tt | ss | ff |
 |---|---|---|---|
-| ring devices, white and flicker, after the injection high-pass | 0.759 | 0.898 | 0.495 |
-| header | 0.091 | 0.125 | 0.052 |
-| refbuf and injgen | 0.095 | 0.163 | 0.073 |
-| tracking dither | 0.552 | 0.859 | 0.269 |
-| outbuf | 0.081 | 0.130 | 0.053 |
-| total | 0.951 | 1.266 | 0.573 |
+| ring devices, white and flicker, after the injection high-pass | 0.722 | 0.957 | 0.503 |
+| header | 0.083 | 0.122 | 0.051 |
+| refbuf and injgen | 0.101 | 0.162 | 0.072 |
+| tracking dither | 0.496 | 0.834 | 0.263 |
+| outbuf | 0.080 | 0.129 | 0.053 |
+| total | 0.889 | 1.292 | 0.577 |
 
 The ring dominates at every corner, and the tracker's dither comes second, above the plan's
 0.35 ps at tt and ss, because it scales with the fine step. `make noise` at tt (run P, commit
@@ -315,45 +353,52 @@ eaaf30d, beta 0.13) gives the free-running ring L(1 MHz) of -92.6 dBc/Hz and a f
 -162.2 dBc/Hz, taken with the whole analog supply's 1.76 mW. Phase noise by source at tt (run N)
 is in doc/plots/phase_noise.png.
 
-### Supply steps (model bench, run CI6)
+### Supply steps (model bench, runs CI6 and CI9)
 
 | Figure | Source | tt | ss | ff |
 |---|---|---|---|---|
-| ring supply sensitivity at the model's codes (% per %) | schematic, reduced deck | 1.27 | 1.27 | 1.11 |
-| largest supply step that keeps the lock flag, both directions (mV) | model | none (0.25 lost) | 0.25 | 0.25 |
-| smallest step that drops it (mV) | model | 0.25 | 0.50 | 0.50 |
-| relock from the band search after a +7 mV step (us) | model with co-simulated logic | 2.91 | 3.05 | 2.91 |
+| ring supply sensitivity at the model's codes (% per %), CI6 and CI9 | schematic, reduced deck | 1.27, 1.24 | 1.27, 1.26 | 1.11, 1.10 |
+| largest supply step that keeps the lock flag, both directions (mV), CI6 and CI9 | model | none (0.25 lost), 0.25 | 0.25, 0.25 | 0.25, 0.25 |
+| smallest step that drops it (mV), CI6 and CI9 | model | 0.25, 0.50 | 0.50, 0.50 | 0.50, 0.50 |
+| relock from the band search after a +7 mV step (us), CI6 and CI9 | model with co-simulated logic | 2.91, 2.91 | 3.05, 3.05 | 2.91, 2.91 |
 
 The steps are abrupt (100 ps edges) and are taken in the cold start's own run at word 14.0, after
 its lock flag: first +7 mV for the relock time, then steps of 0.25 to 3.5 mV from the relocked level.
 Injection holds only about 2 MHz of frequency error, so a step of half a millivolt is already a
-loss of lock, which the logic flags and relocks from the band search. At tt the model of runs CI4 and CI6,
-fitted to the beta bench's kick table with its shorter spacing, loses the flag at 0.25 mV, where
-run CI3's held it: the step sits at the edge of the hold range, which the sampler's skew narrows
-(pending, review_l3_tsam_skew). From the worst code that
+loss of lock, which the logic flags and relocks from the band search. Run CI6 is before the
+doubled lines across the ring, the plate bias and the larger switches, and run CI9 after them.
+At tt runs CI4 and CI6 lost the flag at 0.25 mV, and run CI9 holds it there. The step still sits
+at the edge of the hold range, which the sampler's skew narrows (pending, review_l3_tsam_skew),
+and the repaired tsam path that should widen it is not in the product, so no supply step is
+shown after it. From the worst code that
 the band search can leave, the fine range keeps 1.67 % of headroom at tt, about 7.3 mV of supply
 or 16 C (doc/fine_range_drift.rst). No row of the specification judges these figures.
 
-### Mismatch (mismatch bench, run CI6, tt)
+### Mismatch (mismatch bench, run CI10, tt)
 
 | Figure | Row | Limit | Source | Value | Status |
 |---|---|---|---|---|---|
-| lowest output duty cycle over 10 seeds (%) | duty_low (stretch) | at least 48 | schematic | 46.72 | missed (stretch) |
-| highest output duty cycle over 10 seeds (%) | duty_high (stretch) | at most 52 | schematic | 51.30 | met (stretch) |
-| worst shift of the ring frequency (%) | none | | schematic | -2.15 | |
-| CPU minutes | none | | | 2.95 | |
+| lowest output duty cycle over 10 seeds (%) | duty_low (stretch) | at least 48 | schematic | 46.27 | missed (stretch) |
+| highest output duty cycle over 10 seeds (%) | duty_high (stretch) | at most 52 | schematic | 51.23 | met (stretch) |
+| worst shift of the ring frequency (%) | none | | schematic | -2.11 | |
+| ring without mismatch (GHz) | none | within 2 % of 4.0 | schematic | 3.964 | |
+| CPU minutes | none | | | 1.78 | |
 
 Each seed draws a 15 mV sigma threshold offset (delvtrand) for every transistor of the ring and
-the output buffer. The stretch rows gate nothing. The bench runs at tt only, at band 10 fine 33,
-which its run without mismatch confirms within 2 % of 4 GHz (pending, mismatch_preset).
+the output buffer. The stretch rows gate nothing. The bench runs at tt only, at band 9 fine 33,
+which its run without mismatch confirms within 2 % of 4 GHz (pending, mismatch_preset). Its
+committed band 10 read 3.776 GHz in run CI9 after the band map moved, and the bench stopped there.
 
-### Logic (logic bench, run CI6)
+### Logic (logic bench, run CI9)
 
 | Figure | Row | Limit | Value | Status |
 |---|---|---|---|---|
-| failures over 48 runs (words 14.0 to 18.0 in half steps, 16 + 1/64, 16 + 15/128, calibration failure, word change, loss of reference and return, self-test; rings fitted at ss, tt and ff) | logic_bench | at most 0 | 0 | met |
-| outputs unknown after reset | logic_reset | at most 0 | 0 | met |
+| failures over 71 runs (words 14.0 to 18.0 in half steps, 16 + 1/64, 16 + 15/128, calibration failure, word change, loss of reference and return, self-test with clk_div near refb's falling edge, reset with no reference, reference stopping 2, 3 and 13 edges after reset, a late reference, reset at sixteen refb phases, lock at the flag and a manual word write; rings fitted at ss, tt and ff, kick ceilings by corner from the kick curves) | logic_bench | at most 0 | 0, with 4 listed known misses | met |
+| outputs and flops unknown after reset, of 3422 state bits | logic_reset | at most 0 | 0 | met |
 
+The known misses are the reference stopping in the band search's first step, flagged 5.56, 5.76
+and 4.71 periods after 2, 3 and 13 edges at ss and 4.21 after 2 at tt, against 4 (pending,
+logic_lor_search_step). `make synth` maps the logic onto the kit's flops with no unmapped cell.
 The phase detector reads the rising pre1 count in prescaler states 0 and 1 and the falling count
 in states 2 and 3, so every state uses a count that stepped two ring edges before tsam (Design
 failures, Count captured on refb too late at ss).
@@ -399,13 +444,13 @@ What the crossings found and what was mended:
   refb lead of 201 ps against the 95 ps measured. ss and c3 were checked on the earlier runs'
   waveforms (every phase right up to 264 and 257 ps) and not rerun.
 
-### Faults (run CI6)
+### Faults (run CI9)
 
 | Fault | Aimed at | Caught |
 |---|---|---|
-| watchdog margin raised from 3 to 12 | logic_bench | yes, 6 failures in the logic bench |
-| varactor bits reversed | model_beta | yes at tt, model beta 0.1687 (0.1133 without); 0.1109 at ss and 0.1432 at ff stay inside the row (pending, varactor_fault_ss) |
-| retime flops clocked on refb | gate_pulse_area | yes, 26.21 % at tt and 5.46 % at ff; 86.67 % at ss stays inside the row |
+| watchdog margin raised from 3 to 12 | logic_bench | yes, 18 failures in the logic bench |
+| varactor bits reversed | model_beta | yes at tt, model beta 0.1693 (0.1250 without); 0.1121 at ss and 0.1355 at ff stay inside the row (pending, varactor_fault_ss) |
+| retime flops clocked on refb | gate_pulse_area | yes at every corner, 23.26 % at tt, 74.33 % at ss and 5.49 % at ff |
 
 ### Block benches (run E, single wire load, and run X)
 
@@ -418,46 +463,42 @@ What the crossings found and what was mended:
 
 ### CI
 
-Run CI6 ran the unit and RTL tests (559 and 10, passed) while the spec check started, then the
-spec check for 33.4 minutes on 8 cores and the faults for 7.9 more, 41 minutes of `make check` and
-42.0 minutes of `.ci/run` in all. It ended SIGNOFF OPEN: every row is met but the three flow rows,
-which have no bench yet (pending). signoff starts the osc runs first and the loop bench's three
-corners next, so the loop at ff, the longest job, starts when the first osc run ends (4.2
-minutes in run CI6) and ends the spec check. The loop and beta benches take their kick tables in
-two runs side by side, and the model bench runs its parts after the kick run in a pool of at most
-three ngspice runs, so these benches use more than the one core that signoff counts for them for
-part of their time. That took the model bench at ff, which started 16.4 minutes in, from 23
-minutes of wall time in run CI5 to 9.1.
+Run CI9 ran the unit and RTL tests (612 and 10, passed) while the spec check started, then the
+spec check for 18.7 minutes on 8 cores and the faults for 3.7 more, 22 minutes of `make check`.
+It ended SIGNOFF FAIL on two rows that were not on the pending list: fll_bandwidth, which had no
+value at ss, and the mismatch bench, which stopped at its committed codes and left the stretch
+rows duty_low and duty_high unmeasured. Both followed the band map's move, and both are mended or
+listed (Design failures, FLL bandwidth with nothing to fit at ss; Mismatch bench off its word
+after the band map moved). Run CI10, on those changes, took 22 minutes of `make check`
+and 22.7 of `.ci/run` and ended SIGNOFF OPEN, with model_agreement at ss, fll_bandwidth at
+ss and the three flow rows failing and pending. Every figure of run CI9 that run CI10 also
+produced read the same. signoff starts the osc runs first and the loop bench's three corners next.
+The loop and beta benches take their kick tables in two runs side by side, and the model bench
+runs its parts after the kick run in a pool of at most three ngspice runs, so these benches use
+more than the one core that signoff counts for them for part of their time.
 
-| Bench | CPU minutes a corner (run CI6) | Sum | Plan's budget a corner |
+| Bench | CPU minutes a corner (run CI9) | Sum | Plan's budget a corner |
 |---|---|---|---|
-| loop | tt 29.1, ss 28.0, ff 29.0 | 86.1 | 32 |
-| model | tt 12.9, ss 13.2, ff 15.1 | 41.2 | 15 |
-| osc | tt 4.8 and 5.2, ss 5.6 and 6.6, ff 4.2 and 4.4 (-40 and 125 C) | 30.9 | 8 a temperature |
-| lor | tt 9.0, ss 8.3, ff 9.5 | 26.7 | 14 |
-| beta | tt 4.8, ss 4.3, ff 4.9 | 14.0 | 5 |
-| select | tt 3.4, ss 3.1, ff 3.7 | 10.2 | 5 |
-| mismatch | tt 3.0 | 3.0 | 4 |
-| logic | 0.3 | 0.3 | 1 |
-| faults | varactor bits (beta) 4.7, 4.4, 5.1; retime clock (select) 3.7, 3.5, 4.2; watchdog (logic) 0.5 | 26.0 | 45 in all |
+| loop | tt 16.2, ss 15.2, ff 16.7 | 48.1 | 32 |
+| model | tt 8.5, ss 8.5, ff 7.7 | 24.7 | 15 |
+| osc | tt 2.5 and 2.6, ss 3.3 and 3.8, ff 2.1 and 2.5 (-40 and 125 C) | 16.9 | 8 a temperature |
+| lor | tt 6.1, ss 5.8, ff 6.0 | 17.9 | 14 |
+| beta | tt 2.7, ss 2.3, ff 2.7 | 7.7 | 5 |
+| select | tt 2.5, ss 2.1, ff 2.4 | 7.0 | 5 |
+| mismatch | tt 1.8 (run CI10) | 1.8 | 4 |
+| logic | 0.2 | 0.2 | 1 |
+| faults | varactor bits (beta) 2.4, 2.1, 2.5; retime clock (select) 1.8, 1.7, 1.9; watchdog (logic) 0.3 | 12.6 | 45 in all |
 | unit and RTL tests | about 1.5 | 1.5 | |
-| all | | about 240 | 300 |
+| all | | about 138 | 300 |
 
-Run CI7 read every one of the 368 figures as run CI6 did. Under a heavier load its spec check
-took 36.2 minutes and its faults 6.8, 43 minutes of `make check` and 43.7 of `.ci/run`, and it used
-about 265 CPU minutes (loop 31.0 to 31.4 a corner, model 15.3 to 16.4, beta 4.8 to 5.2, lor 10.4
-to 11.8). The CPU minutes of one bench move with the machine's load by up to a fifth: the loop's
-transistor run took 13.0 to 14.5 CPU seconds a simulated ns in run CI6, 14.5 to 15.0 in run CI7
-and 15.7 to 18.1 in runs CI4 and CI5, with the same deck and step. Runs CI4 and CI5, before the split kick tables and the model bench's
-pool, used about 272 and 271 CPU minutes and 44 and 48 minutes of `make check`, with the loop at
-ff and the model at ff both ending the spec check near 39 minutes in run CI5. The model bench stays
-over its own budget at ff in run CI6 (15.1 CPU minutes), at every corner in run CI7 (15.3 to 16.4)
-and by up to 4 in runs CI4 and CI5, and the beta bench at tt and ff in run CI7 (5.1 and 5.2)
-(pending, bench_budgets). The loop's transistor run is 20 to 22 of its minutes, 22 reference
-periods of the whole deck, against the plan's 12 CPU seconds a simulated ns (the deck's 850
-BSIM-CMG devices take 88 % of the run time in their evaluation, and neither own inverters in
-place of the kit's code drivers nor the co-simulated logic changed the rate, run P on commit
-49cc7be).
+Every bench kept within its budget in run CI9. The loop's transistor run took 7.6 to 7.9 CPU
+seconds a simulated ns, against 13.0 to 14.5 in run CI6 and the plan's 12, with the same deck and
+step. The machine of run CI9 was less loaded than that of runs CI6 and CI7, where the model bench
+took 12.9 to 16.4 CPU minutes a corner and the beta bench up to 5.2, and the CPU minutes of one
+bench have moved with the load by up to a fifth between runs, so a slower or busier machine can
+take the model and beta benches back to their budgets. The loop's transistor run is 12 of its
+minutes, 22 reference periods of the whole deck (the deck's 850 BSIM-CMG devices take 88 % of the
+run time in their evaluation, run P on commit 49cc7be).
 
 ## Use
 
