@@ -83,7 +83,8 @@ Ndnb db b4 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-0
 * REPLICA BANDS
 * Each replica node carries a sixth of the ring's coarse bank on the same band code, and Cfix
 * stands for a sixth of the fine bank at mid-scale and of the phase-bus loads.
-* Off plates are held at vdd through R, as in the ring, so that the window does not drift with them.
+* Off plates are held at vdd through R, so that the window does not drift with them. The ring holds
+* its off plates at vdd/2 instead, which this copy does not follow.
 Cba1_0 a1 a1_0 {0.7605f*cfac}
 Nba1_0 a1_0 band0 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ 3 fins: a sixth of the ring switch, same RC
 Rba1_0 a1_0 vdd {666.7k*rfac} $ 666.7k: 2 Mohm a switch fin
