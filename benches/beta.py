@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +16,7 @@ from model import loop_model  # noqa: E402
 from tools.loop_measure import beta_from_changes  # noqa: E402
 from tools.measure_error import MeasureError  # noqa: E402
 
+F_REF = 250e6
 F_TARGET = 4.0e9
 N_WORD = 16.0
 
@@ -144,8 +146,16 @@ def print_kick(measured):
 
 # BENCH
 
-def main():
-    env = deck.environment()
+def set_word(word):
+    """Integer word of the run, 16 in sign-off."""
+    global F_TARGET, N_WORD
+    if word != int(word) or not 14 <= word <= 18:
+        raise BenchError(f"the beta bench runs integer words from 14 to 18, not {word}")
+    N_WORD = float(word)
+    F_TARGET = N_WORD * F_REF
+
+
+def main(env):
     run = env["dir"]
     deck.prepare(run, logic=False)
     figures = {}
@@ -162,6 +172,8 @@ def main():
     figures.update(beta_transistor=-measured["slope"], kick_zero_ps=measured["zero"] * 1e12,
                    sampler_flip_ps=measured["flip"] * 1e12, sampler_gap_ps=measured["gap"] * 1e12,
                    tsam_skew_ps=(measured["flip"] - measured["zero"]) * 1e12,
+                   window_fraction=measured["window"] * preset.f_ring,
+                   pulse_peak_of_vdd=float(np.max(measured["peaks"][measured["enabled"]])) / env["vdd"],
                    cpu_kick_min=measured["cpu"] / 60)
 
     params = model_params(preset, measured, env["vdd"])
@@ -176,8 +188,15 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="beta bench; run by signoff, or at another word outside sign-off")
+    parser.add_argument("--word", type=float, help="integer word, outside sign-off")
+    parser.add_argument("--corner", default="tt", help="corner of the limits for --word (default tt)")
+    args = parser.parse_args()
     try:
-        sys.exit(main())
+        if args.word is None:
+            sys.exit(main(deck.environment()))
+        set_word(args.word)
+        sys.exit(main(deck.standalone_environment(args.corner, ROOT / f"build/beta_word/{args.corner}_{args.word:g}")))
     except (BenchError, MeasureError, subprocess.CalledProcessError, OSError) as error:
         print(f"beta bench failed: {error}", file=sys.stderr)
         sys.exit(1)

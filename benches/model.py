@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[0] = str(ROOT)
 
+import argparse  # noqa: E402
 import itertools  # noqa: E402
 import math  # noqa: E402
 import queue  # noqa: E402
@@ -388,12 +389,17 @@ def supply_figures(record, vdd, lock_time):
 # Each part runs on its own thread and takes its ngspice runs to the pool. A part that needs
 # another's result waits for that part.
 
-def kick_part(pool, env, preset):
+def kick_part(pool, env, preset, sample_at_zero=False):
     guess = beta_bench.ZERO_GUESS.get(env["corner"], kick.ZERO_GUESS)
     measured = pool.submit(PRIORITY["kick"], beta_bench.measure_kick, env, preset,
                            [guess + aim * 1e-12 for aim in KICK_AIMS_PS], tag="model_kick").result()
     beta_bench.print_kick(measured)
     params = beta_bench.model_params(preset, measured, env["vdd"])
+    if sample_at_zero:
+        # outside sign-off only: the sampler as a repaired tsam path would place it
+        log(f"snapshot flip {params.sample_offset_s * 1e12:+.2f} ps moved to the kick zero "
+            f"{measured['zero'] * 1e12:+.2f} ps")
+        params = replace(params, sample_offset_s=measured["zero"])
     log(f"model: ring {params.f_free_hz / 1e9:.5f} GHz at band {params.band} fine {params.fine0}, "
         f"{params.fine_gain_hz / 1e6:.3f} MHz per code, strength {params.strength}, "
         f"refb to tsam {params.tsam_delay_s * 1e12:.1f} ps, snapshot flip {params.sample_offset_s * 1e12:+.2f} ps")
@@ -545,8 +551,7 @@ def supply_part(tuned, supply_word):
     return {"supply_sens_pct_per_pct": sens, **found, **figures}, cpu
 
 
-def main():
-    env = deck.environment()
+def main(env, sample_at_zero=False):
     run = env["dir"]
     deck.prepare(run)
     started = time.monotonic()
@@ -559,7 +564,7 @@ def main():
     sys.stdout = output
     pool = Pool(NGSPICE_AT_ONCE, output)
     try:
-        kicked = Part(output, kick_part, pool, env, preset)
+        kicked = Part(output, kick_part, pool, env, preset, sample_at_zero)
         stepped = Part(output, beta_part, pool, run, kicked)
         budget = Part(output, noise_part, pool, env, preset, kicked, stepped)
         spur = Part(output, spur_part, pool, run, kicked)
@@ -644,8 +649,17 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="model bench; run by signoff, or outside sign-off with the "
+                                     "snapshot's flip moved to the kick zero")
+    parser.add_argument("--sample-at-zero", metavar="CORNER",
+                        help="outside sign-off: run at CORNER with the model's sampler at the kick zero")
+    args = parser.parse_args()
     try:
-        main()
+        if args.sample_at_zero is None:
+            main(deck.environment())
+        else:
+            main(deck.standalone_environment(args.sample_at_zero, ROOT / f"build/model_at_zero/{args.sample_at_zero}"),
+                 sample_at_zero=True)
     except (BenchError, MeasureError, subprocess.CalledProcessError, OSError, ImportError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -37,7 +37,8 @@ Nrinn refn refb vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.
 
 * REPLICA STAGES
 * Four stages of the ring at a sixth of its width. The window runs from the stage 1 output to the
-* stage 4 output, three stage delays or 0.375 of the ring period.
+* stage 4 output, three stage delays: 0.356, 0.367 and 0.352 of the ring period at the tt, ss and ff
+* presets (beta bench, run B3), against the 0.375 of three of the ring's own stages.
 Nspa1 a1 refb vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ 10 fins at 2x length: a sixth of the ring stage, same flavour and length
 Nsna1 a1 refb vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ 10 fins at 2x length: a sixth of the ring stage
 Nspb1 b1 refn vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nspa1
@@ -255,7 +256,8 @@ Nstr3 v3 strb3 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9
 * TSAM BUFFER
 * tsam is tapped one replica stage before the window end. That stage delay stands in for the
 * driver delay plus the sampler's aperture delay, and it follows the ring over corners where they
-* do not, so the skew still moves by a few ps.
+* do not, so the sampler decides +0.7 to +8.5 ps late of the kick zero over both temperature ends
+* of every corner and words 14 and 18 (beta bench, run SK), against the 2 ps of tsam_skew.
 Ntsambp tsam_b b3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: light load on the replica, sets the last few ps of tsam
 Ntsambn tsam_b b3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntsambp
 Ntsamp tsam tsam_b vdd vdd pmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ 6 fins: eight sampler clocks and the divider flops

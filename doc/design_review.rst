@@ -372,9 +372,13 @@ V2, V3, V5, V8 and V9 are circuit and logic repairs that come after the sign-off
        loop bench adds the skew's spur term to the measured spur.
      - Row tsam_skew on the beta bench at every corner and a recorded run at both temperature
        ends and words 14 and 18; lock_held; ref_spur with the skew term.
-     - spur term built; a repaired tsam path was tried on its own branch and kept out, because
-       it moved the lock point onto the kick's weak side (Design failures, Repaired tsam path moved
-       the lock point onto the kick's weak side); not yet built (pending)
+     - spur term built; row tsam_skew built on the beta bench (+4.08, +0.73, +1.48 ps at tt, ss
+       and ff in run B3, missed at tt) and the off-corner run recorded (run SK: +0.73 to +8.47 ps
+       over both temperature ends and words 14 and 18, README); three fixed paths have missed the
+       row (Design failures, Sampler skew spread too wide for a fixed tsam path) and the
+       calibration trim is not built (pending, tsam_skew); lock_held is met at every corner in
+       run CI9; the model with its flip moved to the kick zero (run MZ) holds the same supply
+       steps at ss and ff and none at tt
    * - V3
      - high
      - The pulse bus, the sel and selb lines and the code lines across the ring carry the single
@@ -385,8 +389,9 @@ V2, V3, V5, V8 and V9 are circuit and logic repairs that come after the sign-off
      - Kick and loop benches at ss with the doubled loads; doc/wire_loads.rst.
      - loads doubled on every named net (commit 4ee5f0c), margins in doc/wire_loads.rst from
        run CI9, where lock_start, lock, lock_count, lock_correction and lock_held hold at ss
-       (grid error 4.54 ps) and model_agreement does not (pending); strength headroom not yet
-       built (pending, tsam_path)
+       (grid error 4.54 ps) and model_agreement does not (pending); the table keeps code 15 spare
+       above bands 0 and 2 (at ss, 125 C, band 1 takes code 13) but no code below the fast bands'
+       code 1, and the stronger driver is not built (pending, strength_table_spare)
    * - V4
      - high
      - A supply step of 0.5 mV drops lock at every corner and relock takes 2.9 to 3.5 us,
@@ -491,7 +496,8 @@ Review of the plan as changed for V1 to V10
        and a table written from the sign-off points meets the row by construction.
      - Repair the path, or let the chip set the trim at calibration.
      - tsam_skew row and the recorded off-corner run.
-     - not yet built; the off-corner run of the repaired path is recorded in Design failures
+     - the trim is not built; the tsam_skew row and the off-corner run (run SK) are, and no trim
+       table by band is used
    * - W5
      - high
      - Synchronising every crossing would stop self-test's restore of ref_en and delay the

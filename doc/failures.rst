@@ -1043,8 +1043,8 @@ Repaired tsam path moved the lock point onto the kick's weak side
   sampler's aperture also moves with temperature and the ring's slope, which no fixed path
   follows: the flip moves from -17.5 to -14 ps at ss between 125 and -40 C.
 - Fix: not in the product. The path waits for a kick that removes a step from either side
-  (kick_margin) and for a trim that the chip sets at calibration. The pending rows
-  review_l3_tsam_skew and tsam_path keep the figures.
+  (kick_margin) and for a trim that the chip sets at calibration. The pending row tsam_skew keeps
+  the figures.
 
 Lock point moved onto the kick's late side by the plate bias
 ------------------------------------------------------------
@@ -1246,3 +1246,30 @@ Mismatch bench off its word after the band map moved
 - Fix: band 9 fine 33, which reads 3.964 GHz (signoff sim at tt on the working copy of commit
   4f350c5 with the new band). The bench still does not find its own preset (pending,
   mismatch_preset).
+
+Sampler skew spread too wide for a fixed tsam path
+--------------------------------------------------
+
+- Symptom: with the project row tsam_skew added (at most 2 ps either way), the beta bench reads
+  +4.08, +0.73 and +1.48 ps at tt, ss and ff (run B3), so the row misses at tt. Run SK, the beta
+  bench at both temperature ends of every corner and at words 14 and 18, reads +0.73 to +8.47 ps,
+  late of the kick zero at every point (README, Sampler skew over temperature and word).
+- Cause: tsam is one replica stage ahead of the window end, and that stage stands in for gate
+  delays (the window NAND, the driver, the sampler's aperture) that move differently with
+  temperature and frequency: band 6 with the same strength code reads +2.42 ps at tt 125 C and
+  +6.70 ps at tt, word 18. A spread of 7.7 ps cannot be held to 2 ps by any fixed shift; centred,
+  it leaves about 3.9 ps either way. The repaired path of run INJ (Repaired tsam path moved the
+  lock point onto the kick's weak side) spread -3.9 to +5.3 ps over the same kind of points, and
+  on branch kick2 tsam one gate after stage 4 read +2.7, +11.4 and -10.2 ps at tt, ss and ff, and
+  four gate delays from stage 3 read +4.8 and +1.2 ps at tt and ss (tsam one gate after stage 4).
+  Three fixed paths have now missed the row.
+- What the skew costs, in the model: run MZ moved the model's snapshot flip onto the kick zero
+  at each corner and ran the model bench's supply steps. The largest step held stayed 0.25 mV at
+  ss and ff and fell to none at tt (lost at 0.25 mV), against 0.25 mV held at every corner in run
+  CI9. At beta 0.13 a 4 ps skew costs about 0.5 ps a period, near 0.07 mV of supply, below the
+  0.25 mV between the bench's steps, so the supply steps do not show it.
+- Fix: not made. The plan's remaining route is a trim that the chip sets at calibration, from the
+  drift with injection off at the tracker's fine code. It is not built: it adds logic, a trim on
+  the tsam path and calibration time against lock_time, and with the skew removed the lock point
+  moves onto the kick's weak late side as in run INJ, so it waits for a kick that removes a step
+  from either side (kick_margin). The row stays pending.

@@ -287,6 +287,39 @@ stepped toward the weaker side, a grid error of 5.07 and 6.03 ps at tt and ff (r
 Design failures, Flat-top injection driver kept off the product). The triangle driver reads
 about 0.03 at tt (design review X3). The row kick_margin is pending.
 
+### Sampler skew over temperature and word (beta bench, run SK, outside CI)
+
+The beta bench ran once at both temperature ends of every corner (`signoff sim ... beta --corner X
+--at temp=T`) and at words 14 and 18 at each corner's sign-off temperature (`python3
+benches/beta.py --word W --corner X`), on the circuits of commit 04ee460, each finding its own
+preset. The skew is the snapshot's flip less the kick zero, both against tsam, from the
+schematic; the limit of the project row tsam_skew is 2 ps either way.
+
+| Point | Band | Strength | Ring off the word (MHz) | model_beta | Kick zero (ps) | Flip (ps) | Skew (ps) | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt 25 C, word 16 | 8 | 3 | -0.91 | 0.125 | -19.48 | -15.40 | +4.08 | 2.40 |
+| tt -40 C, word 16 | 11 | 1 | -0.01 | 0.136 | -19.83 | -11.37 | +8.47 | 2.44 |
+| tt 125 C, word 16 | 6 | 5 | -0.59 | 0.124 | -17.66 | -15.24 | +2.42 | 2.26 |
+| ss 125 C, word 16 | 1 | 13 | +0.28 | 0.133 | -17.42 | -16.69 | +0.73 | 2.17 |
+| ss -40 C, word 16 | 4 | 8 | +0.24 | 0.130 | -22.09 | -17.47 | +4.63 | 2.88 |
+| ff -40 C, word 16 | 22 | 1 | +0.21 | 0.135 | -13.08 | -11.60 | +1.48 | 2.46 |
+| ff 125 C, word 16 | 14 | 1 | -0.26 | 0.134 | -15.55 | -12.49 | +3.06 | 3.72 |
+| tt 25 C, word 14 | 11 | 1 | +0.16 | 0.143 | -21.32 | -15.57 | +5.75 | 2.56 |
+| tt 25 C, word 18 | 6 | 5 | +0.75 | 0.106 | -17.51 | -10.80 | +6.70 | 2.41 |
+| ss 125 C, word 14 | 3 | 10 | -0.19 | 0.122 | -21.01 | -17.06 | +3.96 | 3.15 |
+| ss 125 C, word 18 | 0 | 14 | not run | | | | | |
+| ff -40 C, word 14 | 27 | 1 | +0.19 | 0.138 | -11.72 | -10.99 | +0.73 | 2.91 |
+| ff -40 C, word 18 | 18 | 1 | -0.43 | 0.141 | -13.84 | -8.48 | +5.35 | 2.53 |
+
+The sampler decides late of the kick zero at every point, by +0.73 to +8.47 ps, a spread of
+7.7 ps, so no fixed shift of tsam holds 2 ps over them: centred on the spread it would leave about
+3.9 ps either way, and the points at the sign-off corners alone (+4.08, +0.73, +1.48) differ by
+3.4 ps. The skew does not follow the band: band 6 reads +2.42 at tt 125 C and +6.70 at tt, word
+18, with the same strength code. At ss, word 18, the bench stopped before its kick run: band 0
+reads 4.50152 GHz at fine 128 and 4.49853 GHz at fine 129, a step of 2.99 MHz at the fine DAC's
+major carry, wider than twice the finder's tolerance of 1.41 MHz, so no code lies within it.
+model_beta stays inside 0.10 to 0.16 at every point that ran, lowest at tt, word 18 (0.106).
+
 ### Injection path (kick bench, runs K2 and K3)
 
 | Figure | tt -40 (K2) | tt 25 (K3) | tt 125 (K2) | ss -40 (K2) | ss 125 (K3) | ff -40 (K3) | ff 125 (K2) |
@@ -353,7 +386,7 @@ eaaf30d, beta 0.13) gives the free-running ring L(1 MHz) of -92.6 dBc/Hz and a f
 -162.2 dBc/Hz, taken with the whole analog supply's 1.76 mW. Phase noise by source at tt (run N)
 is in doc/plots/phase_noise.png.
 
-### Supply steps (model bench, runs CI6 and CI9)
+### Supply steps (model bench, runs CI6, CI9 and MZ)
 
 | Figure | Source | tt | ss | ff |
 |---|---|---|---|---|
@@ -361,16 +394,24 @@ is in doc/plots/phase_noise.png.
 | largest supply step that keeps the lock flag, both directions (mV), CI6 and CI9 | model | none (0.25 lost), 0.25 | 0.25, 0.25 | 0.25, 0.25 |
 | smallest step that drops it (mV), CI6 and CI9 | model | 0.25, 0.50 | 0.50, 0.50 | 0.50, 0.50 |
 | relock from the band search after a +7 mV step (us), CI6 and CI9 | model with co-simulated logic | 2.91, 2.91 | 3.05, 3.05 | 2.91, 2.91 |
+| largest step held and smallest lost (mV) with the model's sampler moved to the kick zero (run MZ) | model | none, 0.25 | 0.25, 0.50 | 0.25, 0.50 |
 
 The steps are abrupt (100 ps edges) and are taken in the cold start's own run at word 14.0, after
 its lock flag: first +7 mV for the relock time, then steps of 0.25 to 3.5 mV from the relocked level.
 Injection holds only about 2 MHz of frequency error, so a step of half a millivolt is already a
 loss of lock, which the logic flags and relocks from the band search. Run CI6 is before the
 doubled lines across the ring, the plate bias and the larger switches, and run CI9 after them.
-At tt runs CI4 and CI6 lost the flag at 0.25 mV, and run CI9 holds it there. The step still sits
-at the edge of the hold range, which the sampler's skew narrows (pending, review_l3_tsam_skew),
-and the repaired tsam path that should widen it is not in the product, so no supply step is
-shown after it. From the worst code that
+At tt runs CI4 and CI6 lost the flag at 0.25 mV, and run CI9 holds it there. The step sits at
+the edge of the hold range: 0.25 mV moves the ring about 1.8 MHz at 1.24 % per %, against the
+1.5 to 2 ps a period (1.5 to 2 MHz) that the kick gives at its peak. No repaired tsam path is in
+the product (pending, tsam_skew), so the effect of one was taken from the model alone: run MZ is
+the model bench outside sign-off (`python3 benches/model.py --sample-at-zero X`, commit 04ee460
+with that option added) with the model's snapshot flip moved onto the kick zero that its own kick
+run measured, everything else as in sign-off. It holds 0.25 mV at ss and ff as before, and at tt
+it holds no step and loses the flag at 0.25 mV, as runs CI4 and CI6 did. A skew of 4 ps at beta
+0.13 is about 0.5 ps a period, near 0.07 mV of supply, below the 0.25 mV between the steps, so
+these steps cannot show what the skew costs; the hold range is set by the ring's supply
+sensitivity, which a regulated ring supply is planned to cut (design review V4). From the worst code that
 the band search can leave, the fine range keeps 1.67 % of headroom at tt, about 7.3 mV of supply
 or 16 C (doc/fine_range_drift.rst). No row of the specification judges these figures.
 
@@ -416,7 +457,7 @@ minutes).
 | Bench (blocks) | Figure | c1 | c2 | c3 | c4 | Status |
 |---|---|---|---|---|---|---|
 | kick (refbuf, injgen, gating, injector, sampler) | beta | 0.146 | 0.137 | 0.144 | 0.147 | within 0.10 to 0.16, curve restoring from both sides |
-| kick | tsam skew (ps) | +4.6 | +5.7 | +1.8 | +4.1 | over the 2 ps aim (pending, review_l3_tsam_skew) |
+| kick | tsam skew (ps) | +4.6 | +5.7 | +1.8 | +4.1 | over the 2 ps of tsam_skew (pending) |
 | select (injgen, gating, retime) | pulse_select (%) | 48.46 | 48.45 | 47.85 | 48.70 | met |
 | select | gate_pulse_area (%), wrong, missing | 95.0, 0, 0 | 96.1, 0, 0 | 90.9, 0, 0 | 98.8, 0, 0 | met |
 | lor (whole deck, watchdog co-simulated) | lor_flag (periods), pulse_lor (%) | 2.567, 49.33 | 2.559, 49.45 | 2.567, 48.98 | 2.744, 49.72 | met, with no pulse or code change after the flag |
