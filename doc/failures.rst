@@ -1273,3 +1273,38 @@ Sampler skew spread too wide for a fixed tsam path
   the tsam path and calibration time against lock_time, and with the skew removed the lock point
   moves onto the kick's weak late side as in run INJ, so it waits for a kick that removes a step
   from either side (kick_margin). The row stays pending.
+
+Fast bands kept on the rail with a larger bank copy on pulse
+------------------------------------------------------------
+
+- Symptom: strength_table_spare has no code below the fast bands' code 1, where the pulse peaks
+  near the rail (0.94 of vdd at ff, -40 C, band 22). A trial injgen with band bits 2 to 4 of the
+  bank copy on pulse doubled (capacitors and switch fins), so that only the bands from 4 up carry
+  more load, read at ff, -40 C, band 22 model_beta 0.127, 0.131 and 0.135 at codes 1, 4 and 8 with
+  the peak at 0.87 to 0.93 of vdd, and at tt, band 8, model_beta 0.106, 0.116 and 0.126 at codes 3,
+  5 and 7 (run SP, a trial script around the beta bench's kick and model step, branch spare, not in
+  the product). The same script on the product read 0.135 at ff, code 1, and 0.129 at tt, code 3
+  (run BL).
+- Cause: at ff the code still moves beta by only 0.008 over seven codes, because the copy slows
+  the whole ramp while the varactor's range is the same 22.5 fF, so the peak stays near the rail.
+  The slower ramp also moved the kick zero early of the flip: the sampler's skew read +8.4 to
+  +6.1 ps at ff and +9.6 to +8.7 ps at tt against +1.5 and +4.2 ps on the product.
+- Fix: none; the copy stays at a sixth of the ring's bank. The trial is recorded under the
+  pending row strength_table_spare.
+
+Slow bands' headroom from a stronger pulse driver
+-------------------------------------------------
+
+- Symptom: a trial injgen with the pulse driver at 24 fins against 18 (branch drv, not in the
+  product) read at ss, 125 C, band 1 model_beta 0.097, 0.116 and 0.137 at codes 9, 11 and 13,
+  against 0.129 at code 13 on the product, so the table's ss codes would have moved down by about
+  one. At ff, -40 C, code 1 it read 0.152 against 0.135, 0.008 below the row's ceiling with no
+  weaker code, and the skew rose to +9.2 ps at tt (code 3), +1.6 ps at ss and +2.6 ps at ff
+  (run DR, the same trial script as run SP).
+- Cause: at the slow bands the varactor is nearly all off (3 fF at code 13), so the pulse's load
+  is mostly the driver's own drains and the gating bus, and more fins add their own load; at the
+  fast bands the 21 fF of varactor at code 1 dominates, so the stronger driver lifts beta there,
+  at the end that has no code to spare.
+- Fix: none. Headroom at the slow end needs less fixed load on pulse rather than a stronger
+  driver, and the fast end needs a varactor whose range reaches below the rail; neither is built
+  (pending, strength_table_spare).

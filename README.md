@@ -36,6 +36,11 @@ The runs that made the figures:
 
 | Run | What it is |
 |---|---|
+| CI13 | `.ci/run` on a clean clone of commit c74205e (the row tsam_skew added) with an empty HOME, started 19:27 on 8 cores with up to three trial runs beside it; every figure that it shares with run CI9 reads the same, and it gives the tsam_skew, window and pulse peak figures |
+| SK | `signoff sim signoff/ricochet.toml beta --corner X --at temp=T` at both temperature ends of every corner, and `python3 benches/beta.py --word W --corner X` at words 14 and 18, on commit 04ee460 with the beta bench's word option, outside CI |
+| B3 | `signoff sim signoff/ricochet.toml beta --corner X` at tt, ss and ff with the window and pulse peak printed, outside CI; its figures equal run CI13's |
+| MZ | `python3 benches/model.py --sample-at-zero X` at tt, ss and ff, the model bench with its flip moved to the kick zero, outside CI |
+| SP, DR, BL | a trial script around the beta bench's kick run and model step at several strength codes: a larger bank copy on pulse (SP, branch spare), a 24-fin pulse driver (DR, branch drv) and the product (BL), kept off the product (Design failures, Fast bands kept on the rail with a larger bank copy on pulse; Slow bands' headroom from a stronger pulse driver) |
 | CI9 | `.ci/run` on a clean clone of commit 4f350c5 with an empty HOME, started 16:12 on 8 cores, the sign-off run of the figures below unless a section names another |
 | CI10 | `.ci/run` on a clean clone of commit 2873975 (the mismatch bench's band and the pending list after run CI9) with an empty HOME, started 16:43 on 8 cores; every figure that both runs made read the same |
 | CI6 | `.ci/run` on a clean clone of commit 87be9a9 with an empty HOME, started 23:16 on 8 cores |
@@ -260,15 +265,21 @@ gating injection (tests/faults/hold_gate.patch) it read one pulse after the flag
 after the stray edge; with the hold not holding the codes (tests/faults/codes_hold.patch) it read
 one code change. Neither patch is a fault of the configuration.
 
-### Injection beta (beta bench, run CI9)
+### Injection beta (beta bench, run CI13)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
 | beta of the model fitted to the kick table, mean of 8 ps steps each way off its lock point | model_beta (project) | 0.10 to 0.16 | model | 0.1250 | 0.1329 | 0.1346 | met |
 | the same, late and early step | none | | model | 0.136, 0.114 | 0.104, 0.161 | 0.123, 0.147 | |
 | beta, slope of the kick curve at its zero | none | | schematic | 0.135 | 0.158 | 0.143 | |
-| snapshot flip against the kick zero (ps) | none | | schematic | +4.08 | +0.73 | +1.48 | |
-| CPU minutes (preset, kick, total) | none | | | 1.45, 1.23, 2.69 | 1.21, 1.11, 2.33 | 1.36, 1.32, 2.69 | |
+| snapshot flip against the kick zero (ps) | tsam_skew (project) | -2 to 2 | schematic | +4.08 | +0.73 | +1.48 | missed at tt (pending) |
+| injection window (b1 rise to b4 fall) against the ring period | none | | schematic | 0.356 | 0.367 | 0.352 | |
+| injector gate's highest peak against vdd | none | | schematic | 0.81 | 0.83 | 0.94 | |
+| CPU minutes (preset, kick, total) | none | | | 1.31, 1.32, 2.64 | 1.22, 1.19, 2.42 | 1.33, 1.41, 2.75 | |
+
+Every figure that run CI13 shares with run CI9 reads the same. The skew at both temperature ends
+and at words 14 and 18 is in the next section; no fixed tsam path has held the row (Design
+failures, Sampler skew spread too wide for a fixed tsam path).
 
 The kick's slope differs on its two sides, so the model's step is taken both ways and averaged.
 The beta bench's kick run places its edges two ring periods apart (three after an edge aimed late
@@ -513,7 +524,10 @@ listed (Design failures, FLL bandwidth with nothing to fit at ss; Mismatch bench
 after the band map moved). Run CI10, on those changes, took 22 minutes of `make check`
 and 22.7 of `.ci/run` and ended SIGNOFF OPEN, with model_agreement at ss, fll_bandwidth at
 ss and the three flow rows failing and pending. Every figure of run CI9 that run CI10 also
-produced read the same. signoff starts the osc runs first and the loop bench's three corners next.
+produced read the same. Run CI13, with the row tsam_skew added, took 22 minutes of `make check`
+with up to three trial runs on the same machine and ended SIGNOFF OPEN, with tsam_skew at tt
+pending beside the rows above; its 102 other figures equal run CI12's (on commit 04ee460), which
+equal run CI10's. signoff starts the osc runs first and the loop bench's three corners next.
 The loop and beta benches take their kick tables in two runs side by side, and the model bench
 runs its parts after the kick run in a pool of at most three ngspice runs, so these benches use
 more than the one core that signoff counts for them for part of their time.
