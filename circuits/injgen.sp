@@ -236,12 +236,12 @@ Cbp_0 pulse p_0 {0.7605f*cfac}
 Nbp_0 p_0 band0 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nba1_0
 Cbp_1 pulse p_1 {1.476f*cfac}
 Nbp_1 p_1 band1 vss vss nmos_lvt l=20n nfin=5 asej=6e-15 adej=6e-15 psej=3.58e-07 pdej=3.58e-07 $ as Nba1_1
-Cbp_2 pulse p_2 {2.875f*cfac}
-Nbp_2 p_2 band2 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_2
-Cbp_3 pulse p_3 {5.670f*cfac}
-Nbp_3 p_3 band3 vss vss nmos_lvt l=20n nfin=14 asej=1.68e-14 adej=1.68e-14 psej=8.44e-07 pdej=8.44e-07 $ as Nba1_3
-Cbp_4 pulse p_4 {11.04f*cfac}
-Nbp_4 p_4 band4 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nba1_4
+Cbp_2 pulse p_2 {5.75f*cfac}
+Nbp_2 p_2 band2 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ as Nba1_2
+Cbp_3 pulse p_3 {11.34f*cfac}
+Nbp_3 p_3 band3 vss vss nmos_lvt l=20n nfin=28 asej=3.36e-14 adej=3.36e-14 psej=1.64e-06 pdej=1.64e-06 $ as Nba1_3
+Cbp_4 pulse p_4 {22.08f*cfac}
+Nbp_4 p_4 band4 vss vss nmos_lvt l=20n nfin=36 asej=4.32e-14 adej=4.32e-14 psej=2.0e-06 pdej=2.0e-06 $ as Nba1_4
 
 * STRENGTH VARACTOR
 Cstr0 pulse v0 {1.5f*cfac}
