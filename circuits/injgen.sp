@@ -230,8 +230,8 @@ Nfiren3 fs2 arm vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5
 * The driver ramps pulse up for the whole window and down at the same rate after it, so the
 * injector conducts in a triangle centred on the window end. The varactor sets the ramp rate and
 * so the peak, which sets beta. The bank copy slows the ramp with the band as the ring slows.
-Ndrvp pulse fire vdd vdd pmos_lvt l=40n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ 18 fins, ring device and length: the peak stays below vdd at code 15 and ss
-Ndrvn pulse fire vss vss nmos_lvt l=40n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ 18 fins: falls at the rate of the rise, holds vss between pulses
+Ndrvp pulse fire vdd vdd pmos_lvt l=40n nfin=24 asej=2.88e-14 adej=2.88e-14 psej=1.4e-06 pdej=1.4e-06 $ 18 fins, ring device and length: the peak stays below vdd at code 15 and ss
+Ndrvn pulse fire vss vss nmos_lvt l=40n nfin=24 asej=2.88e-14 adej=2.88e-14 psej=1.4e-06 pdej=1.4e-06 $ 18 fins: falls at the rate of the rise, holds vss between pulses
 Cbp_0 pulse p_0 {0.7605f*cfac}
 Nbp_0 p_0 band0 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nba1_0
 Cbp_1 pulse p_1 {1.476f*cfac}
