@@ -1308,3 +1308,21 @@ Slow bands' headroom from a stronger pulse driver
 - Fix: none. Headroom at the slow end needs less fixed load on pulse rather than a stronger
   driver, and the fast end needs a varactor whose range reaches below the rail; neither is built
   (pending, strength_table_spare).
+
+Fast bands still off the code with a larger strength varactor
+-------------------------------------------------------------
+
+- Symptom: a trial injgen with every strength varactor capacitor and its switch fins at 1.5 times
+  (2.25 to 18 fF, junction areas left as before; branch var, not in the product) read at ff,
+  -40 C, band 22 model_beta 0.130, 0.135 and 0.134 at codes 1, 4 and 7 with the peak at 0.89 to
+  0.96 of vdd, at ss, 125 C, band 1 0.118 and 0.144 at codes 13 and 15, and at tt, band 8 0.097
+  and 0.120 at codes 3 and 6 (run VR, the trial script of runs SP and DR). The skew read +7.5,
+  +2.8 and +0.8 ps at ff over those codes and +9.7 and +8.8 ps at tt.
+- Cause: the wider range takes the fast bands' pulse below the rail at code 1, but their beta
+  stays within 0.130 to 0.135 however the code moves the peak, while the slow bands lose the beta
+  that each code gave: ss at 125 C would need code 14 and the band next to it code 15, so the top
+  loses its spare code. Over runs SP, DR and VR every change to the ramp moved the kick zero at
+  tt by 4.5 to 5.6 ps against the flip, so the strength path and tsam_skew cannot be designed
+  apart.
+- Fix: none. Three trials have missed strength_table_spare (this and the two before); the row
+  stays pending with the product's table, one code spare above and none below.

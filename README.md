@@ -40,7 +40,7 @@ The runs that made the figures:
 | SK | `signoff sim signoff/ricochet.toml beta --corner X --at temp=T` at both temperature ends of every corner, and `python3 benches/beta.py --word W --corner X` at words 14 and 18, on commit 04ee460 with the beta bench's word option, outside CI |
 | B3 | `signoff sim signoff/ricochet.toml beta --corner X` at tt, ss and ff with the window and pulse peak printed, outside CI; its figures equal run CI13's |
 | MZ | `python3 benches/model.py --sample-at-zero X` at tt, ss and ff, the model bench with its flip moved to the kick zero, outside CI |
-| SP, DR, BL | a trial script around the beta bench's kick run and model step at several strength codes: a larger bank copy on pulse (SP, branch spare), a 24-fin pulse driver (DR, branch drv) and the product (BL), kept off the product (Design failures, Fast bands kept on the rail with a larger bank copy on pulse; Slow bands' headroom from a stronger pulse driver) |
+| SP, DR, VR, BL | a trial script around the beta bench's kick run and model step at several strength codes: a larger bank copy on pulse (SP, branch spare), a 24-fin pulse driver (DR, branch drv), a strength varactor at 1.5 times (VR, branch var) and the product (BL), the trials kept off the product (Design failures, from Fast bands kept on the rail with a larger bank copy on pulse to Fast bands still off the code with a larger strength varactor) |
 | CI9 | `.ci/run` on a clean clone of commit 4f350c5 with an empty HOME, started 16:12 on 8 cores, the sign-off run of the figures below unless a section names another |
 | CI10 | `.ci/run` on a clean clone of commit 2873975 (the mismatch bench's band and the pending list after run CI9) with an empty HOME, started 16:43 on 8 cores; every figure that both runs made read the same |
 | CI6 | `.ci/run` on a clean clone of commit 87be9a9 with an empty HOME, started 23:16 on 8 cores |
