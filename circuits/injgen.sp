@@ -244,14 +244,14 @@ Cbp_4 pulse p_4 {11.04f*cfac}
 Nbp_4 p_4 band4 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nba1_4
 
 * STRENGTH VARACTOR
-Cstr0 pulse v0 {1.5f*cfac}
-Nstr0 v0 strb0 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins: RC about 6 ps, well inside the ramp
-Cstr1 pulse v1 {3f*cfac}
-Nstr1 v1 strb1 vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: as Nstr0
-Cstr2 pulse v2 {6f*cfac}
-Nstr2 v2 strb2 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ 8 fins: as Nstr0
-Cstr3 pulse v3 {12f*cfac}
-Nstr3 v3 strb3 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ 16 fins: as Nstr0
+Cstr0 pulse v0 {2.25f*cfac}
+Nstr0 v0 strb0 vss vss nmos_lvt l=20n nfin=3 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins: RC about 6 ps, well inside the ramp
+Cstr1 pulse v1 {4.5f*cfac}
+Nstr1 v1 strb1 vss vss nmos_lvt l=20n nfin=6 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: as Nstr0
+Cstr2 pulse v2 {9f*cfac}
+Nstr2 v2 strb2 vss vss nmos_lvt l=20n nfin=12 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ 8 fins: as Nstr0
+Cstr3 pulse v3 {18f*cfac}
+Nstr3 v3 strb3 vss vss nmos_lvt l=20n nfin=24 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ 16 fins: as Nstr0
 
 * TSAM BUFFER
 * tsam is tapped one replica stage before the window end. That stage delay stands in for the
