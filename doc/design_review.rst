@@ -391,7 +391,8 @@ V2, V3, V5, V8 and V9 are circuit and logic repairs that come after the sign-off
        run CI9, where lock_start, lock, lock_count, lock_correction and lock_held hold at ss
        (grid error 4.54 ps) and model_agreement does not (pending); the table keeps code 15 spare
        above bands 0 and 2 (at ss, 125 C, band 1 takes code 13) but no code below the fast bands'
-       code 1, and the stronger driver is not built (pending, strength_table_spare)
+       code 1; a larger bank copy on pulse, a stronger driver and a larger varactor were tried
+       (runs SP, DR, VR) and kept out (pending, strength_table_spare)
    * - V4
      - high
      - A supply step of 0.5 mV drops lock at every corner and relock takes 2.9 to 3.5 us,
