@@ -36,7 +36,7 @@ The runs that made the figures:
 
 | Run | What it is |
 |---|---|
-| CI13 | `.ci/run` on a clean clone of commit c74205e (the row tsam_skew added) with an empty HOME, started 19:27 on 8 cores with up to three trial runs beside it; every figure that it shares with run CI9 reads the same, and it gives the tsam_skew, window and pulse peak figures |
+| CI13 | `.ci/run` on a clean clone of commit c74205e (the row tsam_skew added) with an empty HOME, started 19:27 on 8 cores with up to three trial runs beside it; every row figure that it shares with run CI9 reads the same, and it gives the tsam_skew, window and pulse peak figures |
 | SK | `signoff sim signoff/ricochet.toml beta --corner X --at temp=T` at both temperature ends of every corner, and `python3 benches/beta.py --word W --corner X` at words 14 and 18, on commit 04ee460 with the beta bench's word option, outside CI |
 | B3 | `signoff sim signoff/ricochet.toml beta --corner X` at tt, ss and ff with the window and pulse peak printed, outside CI; its figures equal run CI13's |
 | MZ | `python3 benches/model.py --sample-at-zero X` at tt, ss and ff, the model bench with its flip moved to the kick zero, outside CI |
@@ -277,7 +277,7 @@ one code change. Neither patch is a fault of the configuration.
 | injector gate's highest peak against vdd | none | | schematic | 0.81 | 0.83 | 0.94 | |
 | CPU minutes (preset, kick, total) | none | | | 1.31, 1.32, 2.64 | 1.22, 1.19, 2.42 | 1.33, 1.41, 2.75 | |
 
-Every figure that run CI13 shares with run CI9 reads the same. The skew at both temperature ends
+Every figure other than CPU minutes that run CI13 shares with run CI9 reads the same. The skew at both temperature ends
 and at words 14 and 18 is in the next section; no fixed tsam path has held the row (Design
 failures, Sampler skew spread too wide for a fixed tsam path).
 
