@@ -11,12 +11,11 @@ sys.path[0] = str(ROOT)
 import numpy as np  # noqa: E402
 
 from benches import blocks, deck, kick  # noqa: E402
-from benches.deck import BenchError  # noqa: E402
+from benches.deck import BenchError, F_REF  # noqa: E402
 from model import loop_model  # noqa: E402
 from tools.loop_measure import beta_from_changes  # noqa: E402
 from tools.measure_error import MeasureError  # noqa: E402
 
-F_REF = 250e6
 F_TARGET = 4.0e9
 N_WORD = 16.0
 
@@ -149,9 +148,7 @@ def print_kick(measured):
 def set_word(word):
     """Integer word of the run, 16 in sign-off."""
     global F_TARGET, N_WORD
-    if word != int(word) or not 14 <= word <= 18:
-        raise BenchError(f"the beta bench runs integer words from 14 to 18, not {word}")
-    N_WORD = float(word)
+    N_WORD = float(deck.integer_word(word, "beta"))
     F_TARGET = N_WORD * F_REF
 
 
@@ -172,7 +169,7 @@ def main(env):
     figures.update(beta_transistor=-measured["slope"], kick_zero_ps=measured["zero"] * 1e12,
                    sampler_flip_ps=measured["flip"] * 1e12, sampler_gap_ps=measured["gap"] * 1e12,
                    tsam_skew_ps=(measured["flip"] - measured["zero"]) * 1e12,
-                   window_fraction=measured["window"] * preset.f_ring,
+                   window_fraction=measured["window"] / measured["period"],
                    pulse_peak_of_vdd=float(np.max(measured["peaks"][measured["enabled"]])) / env["vdd"],
                    cpu_kick_min=measured["cpu"] / 60)
 

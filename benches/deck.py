@@ -29,6 +29,13 @@ class BenchError(RuntimeError):
     pass
 
 
+def integer_word(word, bench):
+    """word as an int, for a bench that runs integer words from 14 to 18 outside sign-off."""
+    if word != int(word) or not 14 <= word <= 18:
+        raise BenchError(f"the {bench} bench runs integer words from 14 to 18, not {word}")
+    return int(word)
+
+
 def environment():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
     missing = [name for name in names if not os.environ.get(name)]

@@ -229,9 +229,7 @@ def model_params(blocks_measured, vdd):
 def set_word(word):
     """Integer word of the run, 16 in sign-off."""
     global N_INT, F_OUT, T_OUT
-    if word != int(word) or not 14 <= word <= 18:
-        raise BenchError(f"the loop bench runs integer words from 14 to 18, not {word}")
-    N_INT = int(word)
+    N_INT = deck.integer_word(word, "loop")
     F_OUT = N_INT * F_REF
     T_OUT = 1 / F_OUT
 
