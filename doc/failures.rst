@@ -1326,3 +1326,16 @@ Fast bands still off the code with a larger strength varactor
   apart.
 - Fix: none. Three trials have missed strength_table_spare (this and the two before); the row
   stays pending with the product's table, one code spare above and none below.
+
+Preset at ss, word 18, inside a fine step
+-----------------------------------------
+
+- Symptom: the beta bench at ss, 125 C, word 18 (run SK, outside CI) stopped before its kick
+  run: "no preset within 1.41 MHz of 4.5000 GHz: band 0 fine 129 runs -1.470 MHz off".
+- Cause: band 0 reads 4.50152 GHz at fine 128 and 4.49853 GHz at fine 129, a step of 2.99 MHz at
+  the fine DAC's major carry, wider than twice the finder's tolerance (half the mean fine step,
+  1.41 MHz), so no code lies within it. The loop itself would dither the fine code across the
+  step; the bench's fixed codes cannot.
+- Fix: not made; the point is left out of the skew table (README, Sampler skew over temperature
+  and word). A finder that accepts the nearer of two codes straddling the word, within half of
+  their own step, is not built.
