@@ -13,6 +13,7 @@ import numpy as np  # noqa: E402
 from benches import blocks, deck, kick  # noqa: E402
 from benches.deck import BenchError, F_REF  # noqa: E402
 from model import loop_model  # noqa: E402
+from tools.kick_margin import FARTHEST, kick_margin  # noqa: E402
 from tools.loop_measure import beta_from_changes  # noqa: E402
 from tools.measure_error import MeasureError  # noqa: E402
 
@@ -23,10 +24,12 @@ N_WORD = 16.0
 # Kick zero against tsam by corner from runs K3 and CI2 (flip less skew), so that a handful of
 # points lands on both sides of it.
 ZERO_GUESS = {"tt": -19e-12, "ss": -16e-12, "ff": -12e-12}
-# The zero has landed up to 6 ps from these guesses (the varactor fault at tt), the lock point
-# lies a few ps off the zero and the model steps 8 ps either way from it, so the points reach
-# 16 ps to either side.
-AIMS_PS = [-3, 3, -9, 9, -16, 16]
+# The zero has landed up to 6 ps from these guesses (the varactor fault at tt), and the lock point
+# lies up to about 8 ps off the zero, so the table reaches 50 ps either side of the guess for the
+# margin's 36 ps from the lock point. The model steps 8 ps either way from the lock point.
+AIMS_PS = [-3, 3, -9, 9, -16, 16, -26, 26, -38, 38, -50, 50]
+# A side that still falls short of 36 ps from the lock point gets more kicks in a run of their own.
+EXTRA_AIMS_PS = [38, 42, 46, 50]
 ZERO_FIT = kick.ZERO_FIT
 # The last two kicks and the closing quiet edge go in a second run beside the rest, so that the
 # points either side of the zero and the sampler's flip land where one run put them.
@@ -95,6 +98,18 @@ def measure_kick(env, preset, aims_s, tag="beta_kick", split=False):
                 cpu=cpu)
 
 
+def extend_table(env, preset, measured, aims_s):
+    """The kick table with the kicks of one more run at aims_s, each run on its own quiet reference."""
+    start = kick.start_from_preset(preset)
+    plan = kick.Plan([(aim, preset.strength, True) for aim in aims_s])
+    extra, cpu = kick.kick_run(env, preset.band, preset.fine, plan, start, tag="beta_extra", short=True)
+    print_kick(extra)
+    enabled = extra["enabled"]
+    errors, kicks = kick_table(np.concatenate([measured["table_errors"], extra["errors"][enabled]]),
+                               np.concatenate([measured["table_kicks"], extra["kicks"][enabled]]))
+    return dict(measured, table_errors=errors, table_kicks=kicks), cpu
+
+
 def model_params(preset, measured, vdd):
     return loop_model.Params(
         f_free_hz=preset.f_ring,
@@ -111,10 +126,11 @@ def model_params(preset, measured, vdd):
     )
 
 
-def model_step_beta(run, params):
+def model_step_beta(run, params, locked=None):
     """Beta of the model from steps off its lock point with the fine code held, one each way,
     with each step's own beta and the CPU seconds."""
-    locked = loop_model.lock_error(params)
+    if locked is None:
+        locked = loop_model.lock_error(params)
     offsets = params.kick_offsets_s
     log(f"model lock point {locked * 1e12:+.2f} ps, kicked points from {offsets[0] * 1e12:+.2f} to "
         f"{offsets[-1] * 1e12:+.2f} ps")
@@ -174,7 +190,23 @@ def main(env):
                    cpu_kick_min=measured["cpu"] / 60)
 
     params = model_params(preset, measured, env["vdd"])
-    beta, betas, model_cpu = model_step_beta(run, params)
+    locked = loop_model.lock_error(params)
+    for side in (1, -1):
+        errors = measured["table_errors"]
+        reach = errors[-1] - locked if side > 0 else locked - errors[0]
+        if reach >= FARTHEST:
+            continue
+        log(f"the table reaches {reach * 1e12:.1f} ps {'late' if side > 0 else 'early'} of the lock point at "
+            f"{locked * 1e12:+.2f} ps, more kicks beyond it")
+        measured, extra_cpu = extend_table(env, preset, measured, [locked + side * aim * 1e-12 for aim in EXTRA_AIMS_PS])
+        cpu += extra_cpu
+        params = model_params(preset, measured, env["vdd"])
+        locked = loop_model.lock_error(params)
+    margin, late, early = kick_margin(measured["table_errors"], measured["table_kicks"], locked)
+    figures.update(lock_point_ps=locked * 1e12, kick_margin=margin, kick_margin_late=late,
+                   kick_margin_early=early)
+
+    beta, betas, model_cpu = model_step_beta(run, params, locked)
     cpu += model_cpu
     figures.update(model_beta=beta, model_beta_late=betas[0], model_beta_early=betas[1],
                    cpu_model_min=model_cpu / 60, cpu_min=cpu / 60)

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from benches import blocks, deck  # noqa: E402
 from benches.deck import BenchError, F_REF, T_REF  # noqa: E402
 from tools.edges import crossings, crossings_diff  # noqa: E402
+from tools.kick_margin import kick_margin  # noqa: E402
 from tools.lock_error import lock_error_ps  # noqa: E402
 from tools.loop_measure import (beta_from_changes, count_errors, counts_per_period, mean_slope,  # noqa: E402
                                 phase_errors, response_difference_pct, wrong_corrections)
@@ -39,7 +40,9 @@ CORRECTIONS = 5
 AGREEMENT_PERIODS = 20
 EARLIEST_EDGE = 0.4e-9
 KICK_FINE_SPREAD = 1        # fine codes between the kick run and the preset
-KICK_OFFSETS = [x * 1e-12 for x in (-50, -40, -30, -20, -15, -10, 0, 15, 30)]   # dense where the kick crosses zero
+# The table reaches 36 ps and a few more from the lock point on both sides, for the step toward the
+# kick's weaker side, with the zero near -13 to -26 ps.
+KICK_OFFSETS = [x * 1e-12 for x in (-65, -55, -45, -35, -25, -18, -12, -6, 0, 10, 20, 30, 40)]
 
 
 def log(text):
@@ -75,13 +78,11 @@ def first_injection_edge(ring, tsam_delay, error):
     return crossing + error - tsam_delay
 
 
-def step_toward_zero(lock_offset, zero, size=STEP):
-    """Reference step that carries the error across the kick zero from the lock point.
-
-    The injection-only lock point sits a few ps to one side of the zero (5.5 ps late of it at tt),
-    and a step away from the zero left the error past the 30 ps that the kick restores at tt and ff.
-    """
-    return -size if lock_offset > zero else size
+def step_toward_weaker_side(lock_offset, offsets, kicks, size=STEP):
+    """Reference step from the lock point toward the side of the kick that removes the smaller
+    share of a large error (tools.kick_margin), late (a positive step) on a tie."""
+    _, late, early = kick_margin(offsets, kicks, lock_offset)
+    return size if late <= early else -size
 
 
 def reference_edges(first_injection, periods, step):
@@ -276,7 +277,9 @@ def main(env):
                          f"{tolerance / 1e6:.2f} MHz")
     # the error where the measured kick cancels the drift of one period, as the model's step run starts
     lock_offset = lock_error(params)
-    step = step_toward_zero(lock_offset, zero)
+    _, margin_late, margin_early = kick_margin(KICK_OFFSETS, measured["kicks"], lock_offset)
+    figures.update(lock_offset_ps=lock_offset * 1e12, kick_margin_late=margin_late, kick_margin_early=margin_early)
+    step = step_toward_weaker_side(lock_offset, KICK_OFFSETS, measured["kicks"])
     first = first_injection_edge(measured["ring"], measured["tsam_delay"], lock_offset)
     edges = reference_edges(first, RUN_PERIODS, step)
     t_stop = edges[1] + RUN_PERIODS * T_REF + abs(step)
