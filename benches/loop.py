@@ -333,14 +333,17 @@ def print_figures(figures):
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="loop bench; run by signoff, or at another word outside sign-off")
-    parser.add_argument("--word", type=float, help="integer word at tt, outside sign-off")
+    parser.add_argument("--word", type=float, help="integer word, outside sign-off")
+    parser.add_argument("--corner", default="tt", help="corner of a run at --word (tt)")
+    parser.add_argument("--out", type=Path, help="run folder of a run at --word (build/loop_word/CORNER_WORD)")
     args = parser.parse_args()
     try:
         if args.word is None:
             main(deck.environment())
         else:
             set_word(args.word)
-            main(deck.standalone_environment("tt", ROOT / f"build/loop_word/{args.word:g}"))
+            out = args.out or ROOT / f"build/loop_word/{args.corner}_{args.word:g}"
+            main(deck.standalone_environment(args.corner, out))
     except (BenchError, MeasureError, subprocess.CalledProcessError, OSError, ImportError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
