@@ -11,6 +11,7 @@ module inj_pointer (
   input  logic              advance,
   input  logic       [2:0]  m,
   input  logic signed [2:0] y,
+  input  logic              relabel,       // add four eighths with this advance
   output logic       [2:0]  pointer,
   output logic       [7:0]  seld
 );
@@ -24,8 +25,8 @@ module inj_pointer (
   assign pointer = primed ? pointer_q : preset;
   assign seld    = primed ? seld_q : 8'b0000_0001 << preset;
 
-  // Three-bit wrap gives the modulo 8 for the whole step range of -1 to 9.
-  assign next = pointer + m + y[2:0];
+  // Three-bit wrap gives the modulo 8 for the whole step range.
+  assign next = pointer + m + y[2:0] + {relabel, 2'b00};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -78,6 +78,8 @@ module ricochet_ctrl (
   logic [1:0]         force_error_sync;
   logic [1:0]         detune_sync;
   logic               lock_judged;
+  logic               other_half;
+  logic               relabel;
   logic [3:0]         table_reset;
 
   // REGISTERS
@@ -221,6 +223,7 @@ module ricochet_ctrl (
     .advance (pointer_run),
     .m       (m),
     .y       (y),
+    .relabel (relabel),
     .pointer (pointer),
     .seld    (seld)
   );
@@ -241,12 +244,14 @@ module ricochet_ctrl (
   end
 
   // TRACKING FILTER
+  // The tracker holds while the ring lies nearer the pair's other crossing, where its sign
+  // bit would push against the injection.
   fll_track tracker (
     .clk          (refb),
     .rst_n        (rst_n),
     .load         (tracker_load),
     .preset       (fine_command),
-    .track        (tracking),
+    .track        (tracking && !other_half),
     .early        (snap[pointer_last]),
     .residue_sign (residue_sign_last),
     .code         (code),
@@ -256,14 +261,17 @@ module ricochet_ctrl (
   // LOCK
   // The hold clears lock at once, because no refb edge follows a lost reference.
   lock_detect judge_lock (
-    .refb    (refb),
-    .rst_n   (rst_n),
-    .run     (judge && !hold),
-    .eighth  (eighth),
-    .pointer (pointer_last),
-    .residue (residue_last),
-    .lock    (lock_judged),
-    .loss    (loss)
+    .refb       (refb),
+    .rst_n      (rst_n),
+    .run        (judge && !hold),
+    .inject     (inj_en),
+    .eighth     (eighth),
+    .pointer    (pointer_last),
+    .residue    (residue_last),
+    .lock       (lock_judged),
+    .loss       (loss),
+    .other_half (other_half),
+    .relabel    (relabel)
   );
 
   assign lock = lock_judged && !hold;

@@ -63,11 +63,24 @@ foreach corner {tt ss ff} {
         lappend runs [list lor_after_${edges}_edges_$corner no_reference $corner 16.0 +edges=$edges]
     }
 }
-lappend runs {late_reference_tt late_reference tt 16.0}
-lappend runs {late_reference_ss late_reference ss 16.0}
+foreach corner {tt ss ff} {
+    lappend runs [list late_reference_$corner late_reference $corner 16.0]
+}
+lappend runs {lor_long_tt lor_long tt 16.0}
+lappend runs {lor_long_ss lor_long ss 16.0}
 lappend runs {reset_phases_tt reset_phases tt 16.0}
 lappend runs {reset_phases_ss reset_phases ss 14.0}
 lappend runs {reset_phases_ff reset_phases ff 18.0}
+# The ring past the kick's late unstable zero: at the start of injection from a cold start and
+# from manual codes, and moved there after lock, at the word of the measured kick.
+foreach corner {tt ss ff} {
+    foreach variant {start manual hit} {
+        foreach start {70 110} {
+            lappend runs [list other_${variant}_${start}_$corner other_$variant $corner 16.0 +displace_ps=$start]
+        }
+    }
+}
+lappend runs {other_start_110_w16f15 other_start tt 16.1171875 +displace_ps=110}
 lappend runs {lock_clear lock_clear tt 16.0}
 lappend runs {manual_word manual_word tt 16.0}
 
@@ -93,6 +106,8 @@ set align_worst 0.0
 set fll_worst 0.0
 set reset_flag_worst 0.0
 set late_worst 0.0
+set other_worst 0.0
+set relabel_runs 0
 set state_bits 0
 set figures {}
 
@@ -172,6 +187,12 @@ foreach run $runs {
     if {[regexp -line {^RESULT late_lock_us ([0-9.]+)$} $log -> took] && $took > $late_worst} {
         set late_worst $took
     }
+    if {[regexp -line {^RESULT other_lock_us ([0-9.]+)$} $log -> took] && $took > $other_worst} {
+        set other_worst $took
+    }
+    if {[regexp -line {^RESULT relabels ([0-9]+)$} $log -> count] && $count > 0} {
+        incr relabel_runs
+    }
     if {$test eq "self_test" && [regexp -line {^RESULT selftest_items (\d+)$} $log -> items]} {
         lappend figures "selftest_items = $items"
     }
@@ -184,6 +205,8 @@ puts "lock_time_us_worst = $lock_worst"
 puts "lor_flag_periods_worst = $flag_worst"
 puts "reset_flag_periods_worst = $reset_flag_worst"
 puts "late_reference_lock_us_worst = $late_worst"
+puts "other_crossing_lock_us_worst = $other_worst"
+puts "other_crossing_relabel_runs = $relabel_runs"
 puts "align_error_cycles_worst = $align_worst"
 puts "fll_bandwidth_mhz_worst = $fll_worst"
 puts "runs = [llength $runs]"

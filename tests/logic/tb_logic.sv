@@ -113,38 +113,71 @@ module tb_logic;
     return beta_scale * tt_beta[code];
   endfunction
 
-  // SATURATED KICK
-  // The kick is beta times the error up to a ceiling that the transistors set, weaker on the
-  // late side (ring behind the pulse) and falling with the error. Review X3's run of 26 offsets
-  // at the loop bench's preset gives tt and ss: early peaks of 2.5 and 3.0 ps, late 1.60 and
-  // 1.86 ps at 19 ps, 1.37 and 1.70 at 29 ps, 0.93 and 1.15 at 40 ps. Run LF (commit 7b07347)
-  // gives the early kick 30 ps out: 1.28, 1.59 and 1.57 ps at tt, ss and ff. ff has no late
-  // curve and no early peak, so it takes tt's late curve, the weaker one, and 1.57 ps early.
-  // The early peak is held out to 19 ps, and each curve is held beyond its last point.
-  function automatic real kick_ceiling(input real error_ps);
+  // KICK TABLE
+  // The saturated kick in ps against the error at the loop bench's preset, from the lock point
+  // out to the unstable zero on each side, as distances and kicks on the early and late sides.
+  // tt is the design review's measured kick at tt (X2, X3): early peak 2.5 ps, late 1.60 ps at
+  // 19 ps, 1.37 at 29 and 0.93 at 40, zeros 67 ps early and 59 ps late. ss takes the review's
+  // ss kicks (3.0 ps early, 1.86, 1.70 and 1.15 late) on the same zeros, which X2 measured at tt
+  // and ss. Run LF (commit 7b07347) gives the early kick at 30 ps: 1.28, 1.59 and 1.57 ps at tt,
+  // ss and ff. ff has no late curve, no early peak and no zeros of its own, so it takes tt's
+  // late side and zeros and 1.57 ps early. Each peak is held from the zero out to 19 ps.
+  localparam real TablePeriod = 250.0;    // ps, ring period of the measurement (word 16)
+
+  function automatic real kick_table(input real error_ps);
+    real early_at [4] = '{0.0, 19.0, 30.0, 67.0};
+    real late_at  [5] = '{0.0, 19.0, 29.0, 40.0, 59.0};
+    real early [4];
+    real late [5];
     real distance;
-    real early [2];                       // peak to 19 ps, then at 30 ps
-    real late [3];                        // at 19, 29 and 40 ps
-    distance = (error_ps < 0.0) ? -error_ps : error_ps;
     if (corner == "ss") begin
-      early = '{3.00, 1.59};
-      late  = '{1.86, 1.70, 1.15};
+      early = '{3.00, 3.00, 1.59, 0.0};
+      late  = '{1.86, 1.86, 1.70, 1.15, 0.0};
     end else if (corner == "ff") begin
-      early = '{1.57, 1.57};
-      late  = '{1.60, 1.37, 0.93};
+      early = '{1.57, 1.57, 1.57, 0.0};
+      late  = '{1.60, 1.60, 1.37, 0.93, 0.0};
     end else begin
-      early = '{2.50, 1.28};
-      late  = '{1.60, 1.37, 0.93};
+      early = '{2.50, 2.50, 1.28, 0.0};
+      late  = '{1.60, 1.60, 1.37, 0.93, 0.0};
     end
+    distance = (error_ps < 0.0) ? -error_ps : error_ps;
     if (error_ps >= 0.0) begin
-      if (distance <= 19.0) return early[0];
-      if (distance >= 30.0) return early[1];
-      return early[0] + (early[1] - early[0]) * (distance - 19.0) / 11.0;
+      for (int i = 1; i < 4; i++)
+        if (distance <= early_at[i])
+          return early[i - 1] + (early[i] - early[i - 1]) * (distance - early_at[i - 1])
+                 / (early_at[i] - early_at[i - 1]);
+      return 0.0;
     end
-    if (distance <= 19.0) return late[0];
-    if (distance <= 29.0) return late[0] + (late[1] - late[0]) * (distance - 19.0) / 10.0;
-    if (distance <= 40.0) return late[1] + (late[2] - late[1]) * (distance - 29.0) / 11.0;
-    return late[2];
+    for (int i = 1; i < 5; i++)
+      if (distance <= late_at[i])
+        return late[i - 1] + (late[i] - late[i - 1]) * (distance - late_at[i - 1])
+               / (late_at[i] - late_at[i - 1]);
+    return 0.0;
+  endfunction
+
+  // HALF-PERIOD KICK
+  // The kick is beta times the error up to the table's saturated kick. Pairs k and k + 4 short
+  // the same complementary pair, so the kick repeats every half period: past either unstable
+  // zero it pushes the ring on to the pair's other crossing. The error is folded into the half
+  // period that starts at the late zero. The window is a fixed fraction of the ring period, so
+  // other words read the table at the same fraction of their own period. Phases are in cycles,
+  // positive when the ring is early.
+  localparam real LateZero = -59.0 / TablePeriod;
+
+  function automatic real fold(input real x);
+    return x - 0.5 * $floor((x - LateZero) / 0.5);
+  endfunction
+
+  function automatic real kick_of(input real x, input int code);
+    real folded;
+    real kick;
+    real limit;
+    folded = fold(x);
+    kick = -beta_of(code) * folded;
+    limit = kick_table(folded * TablePeriod) / TablePeriod;
+    if (kick > limit) kick = limit;
+    if (kick < -limit) kick = -limit;
+    return kick;
   endfunction
 
   function automatic real wrap(input real x);
@@ -209,10 +242,58 @@ module tb_logic;
 
   always @(negedge refb) sel <= seld;
 
+  // DISPLACEMENT
+  // Once armed, the ring is moved on the first falling edge of refb with injection on, so that
+  // the next pulse finds it displace_ps late of its pair's crossing. The falling edge lies half a
+  // period from every count and sample, so the logic reads the move as a phase step.
+  real  displace_ps = 0.0;
+  logic displace_armed = 1'b0;
+  logic displaced_pulse = 1'b0;
+  real  displaced_at = -1.0;
+  logic last_other = 1'b0;                // the last pulse kicked from past an unstable zero
+
+  always @(negedge refb) begin
+    real th_next;
+    int  pair;
+    #1;
+    if (displace_armed && inj_en) begin
+      pair = -1;
+      for (int k = 0; k < 8; k++)
+        if (seld[k]) pair = k;
+      th_next = theta_at(last_ref_rise + RefPeriod + TsamDelay);
+      $display("NOTE: ring moved from %0.1f ps to %0.1f ps of pair %0d", wrap(th_next - pair / 8.0) / frequency,
+               -displace_ps, pair);
+      theta_base = theta_base + wrap(pair / 8.0 - displace_ps * frequency - th_next);
+      displace_armed = 1'b0;
+      displaced_pulse = 1'b1;
+      displaced_at = $realtime;
+    end
+  end
+
+  // TRACKER AGAINST INJECTION
+  // Updates of the tracker's integrator on the sign of a pulse that kicked the ring from past
+  // an unstable zero, where its sign pushes against the kick.
+  int  against = 0;
+  int  relabels = 0;
+  real relabel_first = -1.0;
+
+  always @(posedge refb)
+    if (dut.tracker.primed && !dut.tracker.load && dut.tracker.track
+        && dut.tracker.pulled == dut.tracker.PullIn && last_other)
+      against++;
+
+  always @(posedge dut.relabel) begin
+    relabels++;
+    if (relabel_first < 0.0) relabel_first = $realtime;
+  end
+
   // PHASE DETECTOR CHECK
   // The advance that the logic reads must equal the model's own, in whole eighths,
   // once the band is chosen. During the band search a ring cycle more or less at a
-  // band step moves a 32-period count by 0.2%, far below a band step.
+  // band step moves a 32-period count by 0.2%, far below a band step. The three advances
+  // after a displacement are left out. The phase detector takes a step of about half a
+  // cycle that lands in the last eighth for a count read one cycle high, reads the next
+  // advance a cycle low and the one after a cycle high, and the two cancel.
   int tsam_eighths = 0;
   int tsam_eighths_last = 0;
   int count_slips = 0;
@@ -220,6 +301,7 @@ module tb_logic;
 
   always @(negedge refb) begin
     if (checking && dut.period_valid && !lor
+        && !(displaced_at >= 0.0 && $realtime - displaced_at < 3.5 * RefPeriod)
         && (dut.control.state == dut.control.Settle && dut.control.updates >= 4'd2
             || dut.control.state >= dut.control.Align && dut.control.state <= dut.control.Track)) begin
       count_checks++;
@@ -236,7 +318,6 @@ module tb_logic;
     real th;
     real x;
     real kick;
-    real limit;
     int  pair;
     logic pulse;
     pulse = inj_en;
@@ -266,6 +347,7 @@ module tb_logic;
     end
 
     if (!pulse) first_pulse = 1'b1;
+    last_other = 1'b0;
     if (pulse) begin
       pair = -1;
       for (int k = 0; k < 8; k++)
@@ -273,14 +355,13 @@ module tb_logic;
       if (!$onehot(sel)) fail("select is not one-hot");
       x = wrap(th - pair / 8.0);
       last_error = x;
-      if (first_pulse && !dut.ctrl[1]) begin
+      last_other = fold(x) != x && beta_of(str) > 0.0;
+      if (first_pulse && !dut.ctrl[1] && !displaced_pulse) begin
         if ((x < 0 ? -x : x) > align_worst) align_worst = (x < 0 ? -x : x);
       end
       first_pulse = 1'b0;
-      kick = -beta_of(str) * x;
-      limit = kick_ceiling(x / frequency) * frequency;
-      if (kick > limit) kick = limit;
-      if (kick < -limit) kick = -limit;
+      displaced_pulse = 1'b0;
+      kick = kick_of(x, str);
       theta_base = th + kick;
       time_base = $realtime;
       pulses++;
@@ -660,6 +741,11 @@ module tb_logic;
       run_periods(150);
       if (lock || inj_en) fail("search case: already locked");
       cut_reference(12, 0.0);
+    end else if (variant == "long") begin
+      // An outage longer than the calibration timeout, from inside the FLL's settling.
+      run_periods(400);
+      if (lock || inj_en) fail("long case: already locked");
+      cut_reference(1500, 0.0);
     end else begin
       wait_for_lock(8.0, took);
       if (!lock) begin
@@ -675,6 +761,8 @@ module tb_logic;
       return;
     end
     $display("RESULT relock_time_us %0.3f", took);
+    if (variant == "long" && took > 5.0) fail($sformatf("relock %0.3f us after the outage", took));
+    if (cal_fail_rises != 0) fail("cal_fail after the reference returned");
     check_held(300, "relock");
     if (hold_breaks != 0) fail($sformatf("%0d code or injection moves under the watchdog flag", hold_breaks));
   endtask
@@ -694,6 +782,71 @@ module tb_logic;
     if (!lock) fail("manual mode did not lock");
     cut_reference(8, 0.0);
     if (hold_breaks != 0) fail($sformatf("%0d code or injection moves under the watchdog flag", hold_breaks));
+  endtask
+
+  // OTHER CROSSING
+  // Injection starts with the ring past the kick's late unstable zero, from a cold start or from
+  // manual codes, or a locked ring is moved there. The ring must lock at its own pair's crossing
+  // within 5 us of the release or of the move, or flag the loss of lock and relock within 5 us.
+  task automatic case_other_crossing(input string variant);
+    int  band_code;
+    int  fine_code;
+    real took;
+    real moved;
+    if (variant == "manual") begin
+      model_codes(word * 250e6 * 1e-12, band_code, fine_code);
+      ctrl_preset  = 4'b0011;
+      codes_preset = {5'(band_code), 8'(fine_code)};
+    end
+    reset_dut();
+    if (variant != "hit") displace_armed = 1'b1;
+    enable = 1'b1;
+    if (variant == "hit") begin
+      wait_for_lock(8.0, took);
+      if (!lock) begin
+        fail("no lock before the move");
+        return;
+      end
+      run_periods(100);
+      displace_armed = 1'b1;
+      wait (displaced_at >= 0.0);
+      fork : judging
+        begin
+          wait (lol === 1'b1);
+          disable judging;
+        end
+        begin
+          run_periods(200);
+          disable judging;
+        end
+      join
+      $display("RESULT other_lol %0d", lol);
+      if (lol) begin
+        $display("RESULT other_lol_periods %0.2f", ($realtime - displaced_at) / RefPeriod);
+        wait_for_lock(8.0, took);
+      end
+    end else begin
+      wait_for_lock(8.0, took);
+    end
+    moved = (variant == "hit") ? displaced_at : released_at;
+    took = ($realtime - moved) / 1e6;
+    if (displaced_at < 0.0) fail("the ring was never moved");
+    if (!lock) begin
+      fail($sformatf("no lock after the move to %0.1f ps (%s)", displace_ps, variant));
+      return;
+    end
+    $display("RESULT other_lock_us %0.3f", took);
+    $display("RESULT relabels %0d", relabels);
+    if (relabel_first >= 0.0)
+      $display("RESULT relabel_periods %0.2f", (relabel_first - displaced_at) / RefPeriod);
+    if (took > 5.0) fail($sformatf("lock %0.3f us after the move", took));
+    run_periods(2);
+    $display("RESULT lock_error_cycles %0.4f", last_error);
+    if ((last_error < 0 ? -last_error : last_error) > 0.125)
+      fail($sformatf("locked %0.3f cycles from its pair's crossing", last_error));
+    check_held(600, "other");
+    if (cal_fail_rises != 0) fail("cal_fail with the ring at the other crossing");
+    if (lor_flags != 0) fail("watchdog flagged with the reference running");
   endtask
 
   // Free-running ring in manual mode with no injection, 2% and then 0.5% off the word.
@@ -924,6 +1077,7 @@ module tb_logic;
     void'($value$plusargs("word=%f", word));
     void'($value$plusargs("edges=%d", edges));
     void'($value$plusargs("known_miss=%f", known_miss));
+    void'($value$plusargs("displace_ps=%f", displace_ps));
     // Corner models take the fitted ring and beta table of their own corner. Icarus
     // does not take a string as a case expression, hence the if chains.
     if (corner == "ss") begin
@@ -965,6 +1119,10 @@ module tb_logic;
     else if (case_name == "lor_quarter") case_lor("quarter");
     else if (case_name == "lor_search")  case_lor("search");
     else if (case_name == "lor_detuned") case_lor("detuned");
+    else if (case_name == "lor_long")    case_lor("long");
+    else if (case_name == "other_start")  case_other_crossing("start");
+    else if (case_name == "other_manual") case_other_crossing("manual");
+    else if (case_name == "other_hit")    case_other_crossing("hit");
     else if (case_name == "lor_manual")  case_lor_manual();
     else if (case_name == "self_test")   case_self_test();
     else if (case_name == "self_test_edges") case_self_test_edges();
@@ -980,6 +1138,8 @@ module tb_logic;
     if (unknown_outputs != 0) fail($sformatf("unknown outputs at %0d edges after reset", unknown_outputs));
     $display("RESULT align_error_cycles %0.4f", align_worst);
     if (align_worst > 0.135) fail($sformatf("first pulse %0.3f cycles from its pair", align_worst));
+    $display("RESULT tracker_against %0d", against);
+    if (against != 0) fail($sformatf("%0d tracker updates against the injection", against));
     $display("RESULT count_slips %0d of %0d", count_slips, count_checks);
     if (count_slips != 0) fail($sformatf("%0d period advances read wrong after the band search", count_slips));
     $display("RESULT reset_unknowns %0d", reset_unknown_bits);

@@ -10,6 +10,7 @@ module tb_inj_pointer;
   logic              advance = 1'b0;
   logic       [2:0]  m = '0;
   logic signed [2:0] y = '0;
+  logic              relabel = 1'b0;
   logic       [2:0]  pointer;
   logic       [7:0]  seld;
   int                errors = 0;
@@ -74,6 +75,30 @@ module tb_inj_pointer;
     tick();
     expected = 0;
     check("clear");
+
+    // RELABEL
+    // Four eighths on top of the step, with the advance only.
+    clear = 1'b0;
+    advance = 1'b1;
+    for (int whole = 0; whole < 8; whole++) begin
+      m = 3'(whole);
+      y = 3'sd2;
+      relabel = 1'b1;
+      expected = (pointer + whole + 2 + 4) % 8;
+      tick();
+      relabel = 1'b0;
+      check($sformatf("relabel m %0d", whole));
+    end
+    advance = 1'b0;
+    relabel = 1'b1;
+    expected = pointer;
+    tick();
+    relabel = 1'b0;
+    check("relabel without an advance");
+    clear = 1'b1;
+    tick();
+    expected = 0;
+    check("clear after relabel");
 
     // LONG WALK
     clear = 1'b0;
