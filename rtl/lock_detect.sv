@@ -1,4 +1,4 @@
-// Lock and loss-of-lock detection on the snapshot against the expected pair.
+// Lock, loss of lock and the other crossing, judged on the snapshot against the expected pair.
 
 `timescale 1ps/1ps
 
@@ -39,7 +39,8 @@ module lock_detect (
   // a period from the pointer, where the pair's snapshot bit reads the opposite sign. Offsets 2
   // to 5 lie in that crossing's half of the period, and 3 and 4 within an eighth of it. A ring
   // held there for eight periods is re-labelled by four eighths, which moves the pulse to the
-  // other device of the same pair and leaves the injection as it was.
+  // other device of the same pair and leaves the injection as it was. A locked ring that moves
+  // there reports a loss of lock first, four periods out.
   assign other_half = offset[2] ^ offset[1];
   assign opposite   = (offset == 3'd3) || (offset == 3'd4);
 
