@@ -1339,3 +1339,25 @@ Preset at ss, word 18, inside a fine step
 - Fix: not made; the point is left out of the skew table (README, Sampler skew over temperature
   and word). A finder that accepts the nearer of two codes straddling the word, within half of
   their own step, is not built.
+
+Ring held at its pair's other crossing
+--------------------------------------
+
+- Symptom: with the half-period kick in the logic bench (run OC, the bench of commit 7cd95fc on
+  the logic of commit 69860dc), a ring that injection found 110 ps late of its pair's crossing
+  never locked within 8 us, from a cold start or from manual codes, at tt, ss and ff, and the
+  tracker updated 335 to 1100 times on the sign of a pulse that kicked from past an unstable
+  zero. From 70 ps late the ring locked after 3 to 87 such updates (none from the cold start at
+  ss), and a locked ring moved 70 or 110 ps drew 4 before the loss of lock.
+- Cause: injectors k and k + 4 short the same complementary pair, so injection holds the ring at
+  either crossing of the pair. Lock detection and the tracker judged the ring against the
+  pointer alone, so a ring held half a period away read four eighths off and never counted as
+  locked, and the pointer's snapshot bit read the opposite sign there, so the tracker pushed the
+  ring away against the kick.
+- Fix: lock detection re-labels the pointer by four eighths after eight periods at an offset of
+  3 or 4 eighths with injection on, and the tracker holds at offsets of 2 to 5 eighths (commit
+  bba71fd). In run LB every such case locks at its own pair's crossing within 3.32 us of the
+  release, or flags the loss of lock and relocks within 3.05 us of the move, with no tracker
+  update against the kick. The eighths put the edge of the other half at the quarter period, so
+  for a ring between the late unstable zero and the quarter period the tracker can still push
+  against a kick of about 0.2 ps at most.

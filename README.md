@@ -37,6 +37,8 @@ The runs that made the figures:
 | Run | What it is |
 |---|---|
 | CI13 | `.ci/run` on a clean clone of commit c74205e (the row tsam_skew added) with an empty HOME, started 19:27 on 8 cores with up to three trial runs beside it; every row figure that it shares with run CI9 reads the same, and it gives the tsam_skew, window and pulse peak figures |
+| LB | `tclsh tests/logic/run.tcl` on commit 7cd95fc (the other crossing re-labelled, the half-period kick in the logic bench), outside CI, 93 runs in 0.42 CPU minutes |
+| OC | the 18 other-crossing cases of the logic bench of commit 7cd95fc on the logic of commit 69860dc, outside the runner |
 | SK | `signoff sim signoff/ricochet.toml beta --corner X --at temp=T` at both temperature ends of every corner, and `python3 benches/beta.py --word W --corner X` at words 14 and 18, on commit 04ee460 with the beta bench's word option, outside CI |
 | B3 | `signoff sim signoff/ricochet.toml beta --corner X` at tt, ss and ff with the window and pulse peak printed, outside CI; its figures equal run CI13's |
 | MZ | `python3 benches/model.py --sample-at-zero X` at tt, ss and ff, the model bench with its flip moved to the kick zero, outside CI |
@@ -454,6 +456,78 @@ logic_lor_search_step). `make synth` maps the logic onto the kit's flops with no
 The phase detector reads the rising pre1 count in prescaler states 0 and 1 and the falling count
 in states 2 and 3, so every state uses a count that stepped two ring edges before tsam (Design
 failures, Count captured on refb too late at ss).
+
+### The pair's other crossing (logic bench, run LB, outside CI)
+
+Injectors k and k + 4 short the same complementary pair, so the kick repeats every half ring
+period and injection holds the ring at either crossing of the pair. At the second one the
+pointer's snapshot bit reads the opposite sign, and the tracker would push the ring away against
+the kick (design review X2). The snapshot gives the ring's phase in eighths over the whole
+period, and lock detection already compares it with the pointer corrected by the MASH residue,
+so the logic can tell the two crossings apart:
+
+- An offset of 2 to 5 eighths puts the ring in the other crossing's half of the period. The
+  tracker's integrator holds there.
+- An offset of 3 or 4 eighths for eight periods in a row, with injection on, re-labels the
+  pointer by four eighths. The pulse then goes to the other device of the same pair, so the
+  injection is unchanged, and the tracker and lock detection read the ring against its own
+  crossing.
+- A locked ring that moves there reports a loss of lock after four periods, before any relabel,
+  and acquisition restarts from the band search.
+
+We re-label rather than drop injection and realign, because the snapshot already places the ring
+four eighths from the pointer, and a realignment would end on the same device as the relabel,
+only after a ramp and a pull-in. The eighths put the edge of that half at the quarter period, so between the late
+unstable zero (59 ps) and the quarter period (62.5 ps at 4 GHz) the tracker can still update
+against a kick of at most about 0.2 ps in the bench's tables. No case of the bench dwells there.
+
+The logic bench's ring takes the kick from a table of the saturated kick against the error, with
+the half-period repeat k(e + T/2) = k(e). At tt it is the design review's measured kick at tt
+(early peak 2.5 ps, late 1.60, 1.37 and 0.93 ps at 19, 29 and 40 ps, unstable zeros 67 ps early
+and 59 ps late), at ss the review's ss kick on the same zeros, and the early kick 30 ps out comes
+from run LF. The table sits in one function of tests/logic/tb_logic.sv (kick_table). Its repeat
+puts the second stable zero at 125 ps late, against the 123.5 ps measured. The new cases run at
+word 16, from a cold start (start), from manual codes (manual), and with a locked ring moved
+(hit). Each places the ring 70 or 110 ps late of its pair's crossing at the next pulse. Lock is
+timed from the reset release, or from the move for the hit cases. Every run also counts the
+tracker's updates on a pulse that kicked from past an unstable zero, and fails on any.
+
+| Case | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| start, 70 ps | lock (us), relabel (periods after the move) | 3.318, 115 | 3.030, no relabel (back at its own crossing) | 3.098, 60 |
+| start, 110 ps | lock (us), relabel (periods) | 2.938, 20 | 3.066, 52 | 2.922, 16 |
+| manual, 70 ps | lock (us), relabel (periods) | 0.594, 82 | 0.406, no relabel (back at its own crossing) | 0.466, 50 |
+| manual, 110 ps | lock (us), relabel (periods) | 0.298, 8 | 0.298, 8 | 0.298, 8 |
+| hit, 70 and 110 ps | loss of lock (periods after the move), relock (us after the move) | 5, 2.920 | 5, 3.048 | 5, 2.904 |
+| every case | tracker updates against the kick | 0 | 0 | 0 |
+
+A start 110 ps late at word 16 + 15/128 (tt) re-labels after 20 periods and locks at 2.938 us.
+The logic before the change (run OC) never locked from 110 ps within 8 us at any corner, with 335
+to 1100 tracker updates against the kick, locked from 70 ps after 3 to 87 such updates (none at
+ss from a cold start), and made 4 in the hit cases before the loss of lock (Design failures, Ring
+held at its pair's other crossing). The hit cases relock through a whole acquisition after one of
+about 2.9 us, so they also show that the calibration timeout restarts at the band search.
+
+The missing and late reference cases of run LB:
+
+| Case | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| refb low from reset | flag (periods after the release) | 2.07 | 3.03 | 1.48 |
+| refb stopping after one edge | flag (periods after the edge) | 2.31 | 3.42 | 1.66 |
+| refb stopping after 2, 3 and 13 edges | flag (periods after the last edge) | 4.21 (known miss), 3.62, 3.08 | 5.56, 5.76, 4.71 (known misses) | 3.01, 2.85, 2.26 |
+| reference 2 us after the release | flag (periods), lock (us after arrival) | 2.07, 2.974 | 3.03, 3.102 | 1.48, 2.958 |
+| reference stopped 6 us during the FLL's settling | flag (periods), relock (us after the flag clears) | 2.74, 2.908 | 2.57, 3.036 | not run |
+| reset at 16 refb phases, reference running | flags, lock of the cold start after them (us) | none, 2.742 | none, 2.838 | none, 2.726 |
+
+No case raised cal_fail. Its timer restarts at every entry to the band search and stands still
+under the watchdog's hold, so the late reference and the 6 us outage both get a whole
+acquisition. The four known misses are those of run CI9, unchanged (pending,
+logic_lor_search_step). The move in the bench is a phase step of about half a cycle, which the
+phase detector's one-cycle correction reads as a count error when it lands in the last eighth,
+so the bench leaves the three period advances after a move out of its count check. Two planted
+bugs, applied to copies by tests/test_other_crossing.py, show that the cases catch a pointer that
+ignores the relabel (tests/faults/relabel_ignored.patch, no lock from 110 ps) and a tracker that
+keeps integrating in the other half (tests/faults/tracker_ungated.patch).
 
 ### Crossings (run X, outside CI)
 
