@@ -1361,3 +1361,18 @@ Ring held at its pair's other crossing
   update against the kick. The eighths put the edge of the other half at the quarter period, so
   for a ring between the late unstable zero and the quarter period the tracker can still push
   against a kick of about 0.2 ps at most.
+
+Period advance misread after a half-cycle phase step
+----------------------------------------------------
+
+- Symptom: in a probe of the logic bench before commit bba71fd (case other_hit, 110 ps, ss), a
+  locked ring moved 110 ps late on a falling edge of refb read its next period advances as 120
+  and 136 eighths where the ring advanced 128, and the bench's count check failed.
+- Cause: the move is a step of about half a cycle, and it left the snapshot in the last eighth.
+  The phase detector takes an advance that differs from the last one by 4 to 12 eighths there for
+  a count read one ring cycle high and removes a cycle, and the advance after that differs by a
+  cycle the other way and is read as it comes. No ring moves half a cycle within one period, but
+  a step of that size cannot be told from a count error by the advance alone.
+- Fix: none in the logic. The two misreads cancel over the frequency monitor's 256 periods, and
+  the FLL's count is not used while injection is on. The logic bench leaves the three advances
+  after a move out of its count check, and the move is made only in the other-crossing cases.
