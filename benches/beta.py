@@ -25,15 +25,18 @@ N_WORD = 16.0
 # points lands on both sides of it.
 ZERO_GUESS = {"tt": -19e-12, "ss": -16e-12, "ff": -12e-12}
 # The zero has landed up to 6 ps from these guesses (the varactor fault at tt), and the lock point
-# lies up to about 8 ps off the zero, so the table reaches 50 ps either side of the guess for the
+# lies up to about 8 ps off the zero, so the core reaches 50 ps either side of the guess for the
 # margin's 36 ps from the lock point. The model steps 8 ps either way from the lock point.
-AIMS_PS = [-3, 3, -9, 9, -16, 16, -26, 26, -38, 38, -50, 50]
+# The last four reach past both unstable zeros (67 ps early and 59 ps late of the zero at tt and
+# ss), which the model needs to close its table with the half-period repeat. Folded by half a
+# period they land between the core points around the unstable zero.
+AIMS_PS = [-3, 3, -9, 9, -16, 16, -26, 26, -38, 38, -50, 50, -70, 60, -80, 80]
 # A side that still falls short of 36 ps from the lock point gets more kicks in a run of their own.
 EXTRA_AIMS_PS = [38, 42, 46, 50]
 ZERO_FIT = kick.ZERO_FIT
-# The last two kicks and the closing quiet edge go in a second run beside the rest, so that the
+# The four outer kicks and the closing quiet edges go in a second run beside the rest, so that the
 # points either side of the zero and the sampler's flip land where one run put them.
-SECOND_RUN = 3
+SECOND_RUN = 6
 
 # MODEL STEP
 MODEL_STEPS = [8e-12, -8e-12]   # the kick is steeper on its early side, so both are averaged
@@ -137,8 +140,8 @@ def model_step_beta(run, params, locked=None):
     betas, cpu = [], 0.0
     for step in MODEL_STEPS:
         if not offsets[0] <= locked + step <= offsets[-1]:
-            log(f"the step to {(locked + step) * 1e12:+.2f} ps leaves the kicked points, where the model closes "
-                "the curve toward zero")
+            log(f"the step to {(locked + step) * 1e12:+.2f} ps leaves the kicked points, where the model reads "
+                "the curve folded by half a period")
         result = loop_model.step_run(run / f"model_step_{'late' if step > 0 else 'early'}", params, step,
                                      periods=MODEL_PERIODS, step_after=STEP_AFTER)
         cpu += result["cpu_s"]

@@ -41,8 +41,10 @@ AGREEMENT_PERIODS = 20
 EARLIEST_EDGE = 0.4e-9
 KICK_FINE_SPREAD = 1        # fine codes between the kick run and the preset
 # The table reaches 36 ps and a few more from the lock point on both sides, for the step toward the
-# kick's weaker side, with the zero near -13 to -26 ps.
-KICK_OFFSETS = [x * 1e-12 for x in (-65, -55, -45, -35, -25, -18, -12, -6, 0, 10, 20, 30, 40)]
+# kick's weaker side, with the zero near -13 to -26 ps. The four outer points take it past a quarter
+# period from the zero on both sides for the model's half-period closure, and folded by half a
+# period they fall between the others.
+KICK_OFFSETS = [x * 1e-12 for x in (-93, -80, -65, -55, -45, -35, -25, -18, -12, -6, 0, 10, 20, 30, 40, 52, 66)]
 
 
 def log(text):

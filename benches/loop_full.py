@@ -35,8 +35,9 @@ DRIFT_MAX = 0.1e-12         # lock_held row, ps a period
 
 # KICK CURVE
 # Dense from -22 to -6 ps, where the kick zero lay at every corner so far, and out to +30 ps so
-# that the start is read from the curve itself.
-KICK_OFFSETS = [x * 1e-12 for x in (-30, -22, -18, -14, -10, -6, 0, 10, 20, 30)]
+# that the start is read from the curve itself. The outer points reach past both unstable zeros,
+# as the loop model's table does.
+KICK_OFFSETS = [x * 1e-12 for x in (-95, -80, -55, -30, -22, -18, -14, -10, -6, 0, 10, 20, 30, 45, 60, 72)]
 ZERO_FIT = 6e-12            # slope fitted this far either side of the zero
 LINEAR = 8e-12              # run's beta from errors this close to the zero
 BETA_POINTS = 8

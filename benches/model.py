@@ -48,6 +48,11 @@ SUPPLY_AFTER_LOCK = 0.2e-6   # lock flag to the relock step
 RELOCK_MARGIN = 0.5e-6       # relock time allowed beyond the cold start's lock time
 SUPPLY_HOLD = 0.4e-6         # each smaller step and its return
 
+# CROSSING STARTS, OUTSIDE SIGN-OFF
+START_PERIODS = 500          # long enough for the tracker to walk a held ring off the other crossing
+SETTLED_WITHIN = 10e-12      # error from a crossing's kick zero that counts as held there
+TRACKER_WINDOW = 50          # periods over which the tracker's direction is read
+
 # POOL
 NGSPICE_AT_ONCE = 3
 # Queue order of the runs, lowest first. The supply run, with the cold start at its word, is the
@@ -551,6 +556,123 @@ def supply_part(tuned, supply_word):
     return {"supply_sens_pct_per_pct": sens, **found, **figures}, cpu
 
 
+# CROSSING STARTS
+
+def crossing_of(errors, zero, period):
+    """For each error, 0 when it lies nearer the intended crossing's kick zero than the other's
+    (half a period away) and 1 when nearer the other, with the distance from that zero."""
+    errors = np.asarray(errors, dtype=float)
+    if not (np.all(np.isfinite(errors)) and math.isfinite(zero) and period > 0):
+        raise MeasureError("errors, kick zero and period must be finite")
+    offset = np.mod(errors - zero + period / 2, period) - period / 2
+    other = np.abs(offset) > period / 4
+    distance = np.where(other, np.mod(offset, period) - period / 2, offset)
+    return other.astype(int), distance
+
+
+def tracker_push(fines, kicks, gain_hz, f_nom):
+    """Change of the ring's drift (s a period) that the tracker made over the fine codes given, and
+    whether it works against the mean kick over them, which then has to grow to hold the ring."""
+    fines = np.asarray(fines, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    if fines.size < 2 or kicks.size != fines.size or not (np.all(np.isfinite(fines)) and np.all(np.isfinite(kicks))):
+        raise MeasureError("the tracker is read over at least two periods of fine codes and kicks")
+    change = gain_hz * (fines[-1] - fines[0]) / f_nom * T_REF
+    return change, bool(change * np.mean(kicks) < 0 and abs(fines[-1] - fines[0]) >= 2)
+
+
+def start_summary(result, params, zero, start):
+    """Where a start from the crossing ended, the lock flag's time and the tracker's direction."""
+    period = 1 / (params.n_word * F_REF)
+    errors, fines, pointers = result["error"], result["fine"], result["pointer"]
+    sides, distances = crossing_of(errors, zero, period)
+    held = np.abs(distances) <= SETTLED_WITHIN
+    lines = [f"start {start * 1e12:+.1f} ps from the crossing, {(start - zero) * 1e12:+.1f} ps from the kick zero"]
+    for index in list(range(0, errors.size, 25)) + [errors.size - 1]:
+        lines.append(f"  period {index:4d}: error {errors[index] * 1e12:+8.2f} ps, "
+                     f"{'other' if sides[index] else 'intended'} crossing {distances[index] * 1e12:+7.2f} ps "
+                     f"from its zero, fine {fines[index]}, pointer {pointers[index]}"
+                     + ("" if result["injecting"][index] else ", injection off"))
+
+    # where the ring was held, in stretches
+    stretches = []
+    index = 0
+    while index < errors.size:
+        end = index
+        while end + 1 < errors.size and sides[end + 1] == sides[index] and held[end + 1] == held[index]:
+            end += 1
+        if held[index] and end > index:
+            window = slice(max(index, end + 1 - TRACKER_WINDOW), end + 1)
+            kicks = loop_model.kick_at(params, errors[window])
+            change, against = tracker_push(fines[window], kicks, params.fine_gain_hz, params.n_word * F_REF)
+            stretches.append((index, end, int(sides[index]), change, against, fines[index], fines[end]))
+        index = end + 1
+    for first, last, side, change, against, fine_first, fine_last in stretches:
+        lines.append(f"  held at the {'other' if side else 'intended'} crossing from period {first} to {last}: "
+                     f"fine {fine_first} to {fine_last}, tracker moved the drift by {change * 1e12:+.3f} ps a period "
+                     f"over its last {min(TRACKER_WINDOW, last - first + 1)} periods, "
+                     + ("against injection" if against else "not against injection"))
+    flags = result["lock_flag_at"]
+    lock_at = float(flags[0] - result["enabled_at"][0]) if flags.size else None
+    end_side = "other" if sides[-1] else "intended"
+    summary = {
+        "start_ps": start * 1e12,
+        "end_crossing": end_side if held[-1] else f"none (nearest the {end_side}, "
+                                                  f"{distances[-1] * 1e12:+.1f} ps from its zero)",
+        "lock_flag_us": None if lock_at is None else lock_at * 1e6,
+        "lock_flag_end": result["lock_flag_end"],
+        "lock_flag_rises": int(flags.size),
+        "pointer_end": int(pointers[-1]),
+        "tracker_against": any(against for *_, against, _, _ in stretches),
+        "cpu_min": result["cpu_s"] / 60,
+    }
+    return summary, lines
+
+
+def crossing_starts(env, starts_ps):
+    """The model started starts_ps (late) from the crossing at word 16, tracker on, each start for
+    START_PERIODS reference periods, on the kick table and codes that this run measures."""
+    run = env["dir"]
+    deck.prepare(run)
+    preset = blocks.find_preset(env, F_OUT, log)
+    loop_model.compile_shared(run / "model_images")
+    guess = beta_bench.ZERO_GUESS.get(env["corner"], kick.ZERO_GUESS)
+    measured = beta_bench.measure_kick(env, preset, [guess + aim * 1e-12 for aim in KICK_AIMS_PS], tag="model_kick")
+    beta_bench.print_kick(measured)
+    params = beta_bench.model_params(preset, measured, env["vdd"])
+    zero = measured["zero"]
+    cpu = preset.cpu + measured["cpu"]
+    log(f"model: ring {params.f_free_hz / 1e9:.5f} GHz at band {params.band} fine {params.fine0}, kick zero "
+        f"{zero * 1e12:+.2f} ps, snapshot flip {params.sample_offset_s * 1e12:+.2f} ps, lock point "
+        f"{loop_model.lock_error(params) * 1e12:+.2f} ps")
+    half = 0.5 / (params.n_word * F_REF)
+    grid = np.linspace(zero - half, zero + half, 2001)
+    kicks = loop_model.kick_at(params, grid)
+    unstable = grid[np.flatnonzero((kicks[:-1] <= 0) & (kicks[1:] > 0))]
+    log("model kick: unstable zeros at " + ", ".join(f"{(value - zero) * 1e12:+.1f}" for value in unstable)
+        + " ps from the kick zero")
+
+    figures = {}
+    for start_ps in starts_ps:
+        start = start_ps * 1e-12
+        result = loop_model.settling_run(run / f"model_start_{start_ps:g}", params, start, periods=START_PERIODS,
+                                         track=True, reenable=True)
+        cpu += result["cpu_s"]
+        summary, lines = start_summary(result, params, zero, start)
+        for line in lines:
+            log(line)
+        name = f"start_{start_ps:g}"
+        figures[f"{name}_crossing"] = summary["end_crossing"]
+        figures[f"{name}_lock_flag_us"] = "none" if summary["lock_flag_us"] is None else summary["lock_flag_us"]
+        figures[f"{name}_lock_flag_at_end"] = int(summary["lock_flag_end"])
+        figures[f"{name}_lock_flag_rises"] = summary["lock_flag_rises"]
+        figures[f"{name}_pointer_end"] = summary["pointer_end"]
+        figures[f"{name}_tracker_against_injection"] = int(summary["tracker_against"])
+    figures["cpu_min"] = cpu / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(env, sample_at_zero=False):
     run = env["dir"]
     deck.prepare(run)
@@ -653,9 +775,15 @@ if __name__ == "__main__":
                                      "snapshot's flip moved to the kick zero")
     parser.add_argument("--sample-at-zero", metavar="CORNER",
                         help="outside sign-off: run at CORNER with the model's sampler at the kick zero")
+    parser.add_argument("--start-ps", type=float, nargs="+", metavar="PS",
+                        help="outside sign-off: start the model this far late of the crossing, tracker on")
+    parser.add_argument("--corner", default="tt", help="corner of --start-ps (default tt)")
     args = parser.parse_args()
     try:
-        if args.sample_at_zero is None:
+        if args.start_ps:
+            crossing_starts(deck.standalone_environment(args.corner, ROOT / f"build/model_starts/{args.corner}"),
+                            args.start_ps)
+        elif args.sample_at_zero is None:
             main(deck.environment())
         else:
             main(deck.standalone_environment(args.sample_at_zero, ROOT / f"build/model_at_zero/{args.sample_at_zero}"),

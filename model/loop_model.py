@@ -18,7 +18,8 @@ from tools.edges import crossings  # noqa: E402
 VERILOG_A = ROOT / "model/ring_phase.va"
 RTL_DIR = ROOT / "rtl"
 LOGIC_WRAPPER = ROOT / "benches/loop_logic.sv"
-KICK_POINTS_MAX = 16          # table size of the Verilog-A model
+KICK_POINTS_MAX = 24          # table size of the Verilog-A model
+KICK_MERGE = 1e-12            # folded points closer than this are averaged
 FRACTION_BITS = 16
 
 # RUN SETTINGS
@@ -103,43 +104,87 @@ class Params:
 
 
 def kick_table(params):
-    """The measured kick curve as arrays, checked: increasing offsets inside half a ring period."""
+    """The measured kick curve folded onto one half ring period, checked.
+
+    Injectors k and k + 4 short the same pair, so the kick repeats every half ring period. The
+    measured points must reach past a quarter period on both sides of the restoring zero, which
+    takes them past both unstable zeros, and every point is folded into the half period that
+    starts at the first one. Points that land within KICK_MERGE of each other are averaged.
+    """
     try:
         offsets = np.asarray(params.kick_offsets_s, dtype=float)
         kicks = np.asarray(params.kick_s, dtype=float)
     except (TypeError, ValueError):
         raise ModelError("the kick curve holds a value that is not a number") from None
+    return fold_kick(offsets, kicks, params.n_word)
+
+
+def restoring_zero(offsets, kicks):
+    """Error where the kick falls through zero most steeply, between the two points either side."""
+    change = np.flatnonzero((kicks[:-1] > 0) & (kicks[1:] <= 0))
+    if change.size == 0:
+        raise ModelError("the kick curve never falls through zero, so it has no lock point")
+    i = change[np.argmax(kicks[change] - kicks[change + 1])]
+    return offsets[i] - kicks[i] * (offsets[i + 1] - offsets[i]) / (kicks[i + 1] - kicks[i])
+
+
+def fold_kick(offsets, kicks, n_word):
+    offsets = np.asarray(offsets, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
     if offsets.ndim != 1 or kicks.ndim != 1 or offsets.size != kicks.size:
         raise ModelError(f"kick curve: {offsets.size} offsets and {kicks.size} kicks")
-    if not 2 <= offsets.size <= KICK_POINTS_MAX:
-        raise ModelError(f"kick curve has {offsets.size} points, 2 to {KICK_POINTS_MAX} are needed")
+    if offsets.size < 4:
+        raise ModelError(f"kick curve has {offsets.size} points, at least 4 are needed")
     if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(kicks))):
         raise ModelError("kick curve holds a value that is not finite")
     if np.any(np.diff(offsets) <= 0):
         raise ModelError("kick offsets must increase")
-    half = 0.5 / (params.n_word * F_REF)
+    half = 0.5 / (n_word * F_REF)
     if offsets[0] <= -half or offsets[-1] >= half:
         raise ModelError("kick offsets must lie within half a ring period")
     if np.any(np.abs(kicks) >= half):
         raise ModelError("a kick of half a ring period or more is not a measured kick")
-    return offsets, kicks
+    zero = restoring_zero(offsets, kicks)
+    quarter = half / 2
+    if offsets[0] > zero - quarter or offsets[-1] < zero + quarter:
+        raise ModelError(f"the kick curve from {offsets[0] * 1e12:+.2f} to {offsets[-1] * 1e12:+.2f} ps does not "
+                         f"reach a quarter period ({quarter * 1e12:.2f} ps) past its zero at {zero * 1e12:+.2f} ps "
+                         "on both sides")
+
+    # FOLD ONTO ONE HALF PERIOD
+    start = offsets[0]
+    folded = start + np.mod(offsets - start, half)
+    order = np.argsort(folded, kind="stable")
+    points = [[x, y] for x, y in zip(folded[order], kicks[order])]
+    merged = True
+    while merged and len(points) > 1:
+        merged = False
+        for i in range(len(points)):
+            j = (i + 1) % len(points)
+            gap = points[j][0] - points[i][0] + (half if j == 0 else 0.0)
+            if gap < KICK_MERGE:
+                x = 0.5 * (points[i][0] + points[j][0] + (half if j == 0 else 0.0))
+                y = 0.5 * (points[i][1] + points[j][1])
+                points[i] = [x - half if x >= start + half else x, y]
+                del points[j]
+                points.sort()
+                merged = True
+                break
+    xs = np.array([x for x, _ in points])
+    ys = np.array([y for _, y in points])
+    if not 2 <= xs.size <= KICK_POINTS_MAX:
+        raise ModelError(f"the folded kick curve has {xs.size} points, 2 to {KICK_POINTS_MAX} are needed")
+    return xs, ys
 
 
-def kick_at(params, errors):
-    """Kick for the given errors, interpolated exactly as the Verilog-A model does.
-
-    The table is closed by zero kick at half a ring period on each side. Inside the measured
-    points it is a monotone cubic (Fritsch and Carlson slopes), with the measured secant as
-    the slope at its ends, so a straight table stays straight out to its last points.
-    """
-    offsets, kicks = kick_table(params)
-    half = 0.5 / (params.n_word * F_REF)
-    xs = np.concatenate([[-half], offsets, [half]])
-    ys = np.concatenate([[0.0], kicks, [0.0]])
-    secant = np.diff(ys) / np.diff(xs)
-    widths = np.diff(xs)
+def kick_slopes(xs, ys, half):
+    """Monotone cubic slopes (Fritsch and Carlson) of the folded curve, closed around the half period."""
+    x_next = np.append(xs[1:], xs[0] + half)
+    y_next = np.append(ys[1:], ys[0])
+    widths = x_next - xs
+    secant = (y_next - ys) / widths
     slopes = np.empty_like(xs)
-    for i in range(2, xs.size - 2):
+    for i in range(xs.size):
         left, right = secant[i - 1], secant[i]
         if left * right <= 0:
             slopes[i] = 0.0
@@ -147,16 +192,28 @@ def kick_at(params, errors):
             w_left = 2 * widths[i] + widths[i - 1]
             w_right = widths[i] + 2 * widths[i - 1]
             slopes[i] = (w_left + w_right) / (w_left / left + w_right / right)
-    slopes[1], slopes[-2] = secant[1], secant[-2]
-    slopes[0], slopes[-1] = secant[0], secant[-1]
+    return slopes
+
+
+def kick_at(params, errors):
+    """Kick for the given errors, interpolated exactly as the Verilog-A model does, on the folded
+    curve repeated every half ring period."""
+    xs, ys = kick_table(params)
+    return folded_kick_at(xs, ys, 0.5 / (params.n_word * F_REF), errors)
+
+
+def folded_kick_at(xs, ys, half, errors):
+    slopes = kick_slopes(xs, ys, half)
+    x_all = np.append(xs, xs[0] + half)
+    y_all = np.append(ys, ys[0])
+    s_all = np.append(slopes, slopes[0])
     errors = np.asarray(errors, dtype=float)
-    period = 2 * half
-    wrapped = errors - period * np.round(errors / period)
-    segment = np.clip(np.searchsorted(xs, wrapped, side="right") - 1, 0, xs.size - 2)
-    h = widths[segment]
-    t = (wrapped - xs[segment]) / h
-    return (ys[segment] * (2 * t**3 - 3 * t**2 + 1) + h * slopes[segment] * (t**3 - 2 * t**2 + t)
-            + ys[segment + 1] * (3 * t**2 - 2 * t**3) + h * slopes[segment + 1] * (t**3 - t**2))
+    wrapped = errors - half * np.floor((errors - xs[0]) / half)
+    segment = np.clip(np.searchsorted(x_all, wrapped, side="right") - 1, 0, xs.size - 1)
+    h = x_all[segment + 1] - x_all[segment]
+    t = (wrapped - x_all[segment]) / h
+    return (y_all[segment] * (2 * t**3 - 3 * t**2 + 1) + h * s_all[segment] * (t**3 - 2 * t**2 + t)
+            + y_all[segment + 1] * (3 * t**2 - 2 * t**3) + h * s_all[segment + 1] * (t**3 - t**2))
 
 
 def drift_per_period(params):
@@ -167,14 +224,17 @@ def drift_per_period(params):
 
 def lock_error(params):
     """Error that the held codes settle to, where the kick cancels the drift of one period."""
-    offsets, _ = kick_table(params)
+    kick_table(params)
+    zero = restoring_zero(np.asarray(params.kick_offsets_s, dtype=float), np.asarray(params.kick_s, dtype=float))
     drift = drift_per_period(params)
-    grid = np.linspace(offsets[0], offsets[-1], 4001)
+    quarter = 0.25 / (params.n_word * F_REF)
+    grid = np.linspace(zero - quarter, zero + quarter, 4001)
     balance = kick_at(params, grid) + drift
     change = np.flatnonzero((balance[:-1] > 0) & (balance[1:] <= 0))
     if change.size == 0:
         raise ModelError(f"no error inside the kick curve holds a drift of {drift * 1e12:.3f} ps a period")
-    low, high = grid[change[0]], grid[change[0] + 1]
+    nearest = change[np.argmin(np.abs(grid[change] - zero))]
+    low, high = grid[nearest], grid[nearest + 1]
     for _ in range(60):
         middle = 0.5 * (low + high)
         if kick_at(params, middle) + drift > 0:
@@ -527,7 +587,8 @@ def _plan(params, periods, step_s, step_after):
     return rises, tsams, arm, first, t_stop
 
 
-def _run(run_dir, params, start_error_s, periods, track, step_s=0.0, step_after=0, name="settle", supply_v=0.0):
+def _run(run_dir, params, start_error_s, periods, track, step_s=0.0, step_after=0, name="settle", supply_v=0.0,
+         reenable=False):
     if not isinstance(params, Params):
         raise ModelError(f"params must be a Params, not {type(params).__name__}")
     params.validate()
@@ -558,7 +619,7 @@ def _run(run_dir, params, start_error_s, periods, track, step_s=0.0, step_after=
     text += ring_instance()
     text += model_card(params, t_origin)
     vectors = ["v(inj_en)", "v(run)", "v(inj_error)", "v(lead)", "v(pre1)", "v(spre0)", "v(spre1)", "v(snap0)",
-               "fine_code", "pointer_code", "sel_count"]
+               "v(flag_lock)", "fine_code", "pointer_code", "sel_count"]
     text += control(f"{name}.txt", vectors, t_stop, vdd=vdd)
     deck_path = run_dir / f"{name}.sp"
     deck_path.write_text(text)
@@ -566,14 +627,14 @@ def _run(run_dir, params, start_error_s, periods, track, step_s=0.0, step_after=
     missing = [vector for vector in vectors if vector not in wave]
     if missing:
         raise ModelError(f"{name}: vectors {', '.join(missing)} missing from the run")
-    return _results(wave, params, tsams, first, periods, cpu, name)
+    return _results(wave, params, tsams, first, periods, cpu, name, reenable)
 
 
-def _results(wave, params, tsams, first, periods, cpu, name):
+def _results(wave, params, tsams, first, periods, cpu, name, reenable=False):
     t = wave["time"]
     vdd = params.vdd
     enabled = crossings(t, wave["v(inj_en)"], vdd / 2, "rise")
-    if enabled.size != 1:
+    if enabled.size == 0 or (enabled.size > 1 and not reenable):
         raise ModelError(f"{name}: inj_en rose {enabled.size} times, once is expected")
     tsams = np.asarray(tsams)
     injections = tsams[tsams > enabled[0]]
@@ -594,16 +655,20 @@ def _results(wave, params, tsams, first, periods, cpu, name):
         raise ModelError(f"{name}: the select is not one-hot at every injection")
     if not np.all(np.isfinite(error)):
         raise ModelError(f"{name}: the model's error is not finite")
+    locked = crossings(t, wave["v(flag_lock)"], vdd / 2, "rise", hysteresis=0.0)
     # the lead on the ideal ramp is the output's phase deviation, kept for spur analysis
     return {"tsam": injections, "error": error, "fine": fine, "pointer": pointer, "cpu_s": cpu,
-            "time": t, "lead": wave["v(lead)"] * 1e-12}
+            "time": t, "lead": wave["v(lead)"] * 1e-12, "enabled_at": enabled,
+            "injecting": np.interp(injections, t, wave["v(inj_en)"]) > vdd / 2,
+            "lock_flag_at": locked, "lock_flag_end": bool(wave["v(flag_lock)"][-1] > vdd / 2)}
 
 
-def settling_run(run_dir, params, start_error_s, periods=100, track=True, supply_v=0.0):
+def settling_run(run_dir, params, start_error_s, periods=100, track=True, supply_v=0.0, reenable=False):
     """The model with the logic in manual mode from start_error_s at the first injection, for periods
     reference periods, the ring's supply supply_v from vdd; the error (s) at each injection is
-    positive when the ring is early."""
-    return _run(run_dir, params, start_error_s, periods, track, name="settle", supply_v=supply_v)
+    positive when the ring is early. With reenable the logic may drop injection and enable it again."""
+    return _run(run_dir, params, start_error_s, periods, track, name="settle", supply_v=supply_v,
+                reenable=reenable)
 
 
 def step_run(run_dir, params, step_s, periods=22, step_after=2):
@@ -793,9 +858,12 @@ def main(argv=None):
     parser.add_argument("--hold", action="store_true", help="fine code held (+track=0)")
     args = parser.parse_args(argv)
 
-    offsets = [x * 1e-12 for x in (-60, -45, -30, -15, 0, 15, 30, 45, 60)]
+    # a sawtooth that repeats every half ring period
+    half = 0.5 / (args.word * F_REF)
+    offsets = [x * half / 125 for x in (-75, -60, -45, -30, -15, 0, 15, 30, 45, 60, 75)]
+    kicks = [-args.beta * (math.remainder(x, half)) for x in offsets]
     params = Params(f_free_hz=args.word * F_REF + args.offset_mhz * 1e6, fine0=128, fine_gain_hz=-1.25e6,
-                    kick_offsets_s=offsets, kick_s=[-args.beta * x for x in offsets], tsam_delay_s=60e-12,
+                    kick_offsets_s=offsets, kick_s=kicks, tsam_delay_s=60e-12,
                     band=10, strength=8, vdd=0.7, n_word=args.word)
     result = settling_run(args.run_dir, params, args.start_ps * 1e-12, periods=args.periods, track=not args.hold)
     for index, (error, fine) in enumerate(zip(result["error"], result["fine"])):

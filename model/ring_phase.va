@@ -49,7 +49,7 @@ module ring_phase(tdelta, window, run, inj_en,
   parameter integer strength_ref = 8;         // code at which the kick table was measured
   parameter integer strength_scaled = 0;      // 1 scales the kick by code / strength_ref
   parameter real pulse_sigma = 10e-12;
-  parameter integer kick_n = 2 from [2:16];
+  parameter integer kick_n = 2 from [2:24];      // folded points, one half period from kick_x0
   parameter real kick_x0 = -10e-12;
   parameter real kick_x1 = 10e-12;
   parameter real kick_x2 = 0;
@@ -66,6 +66,14 @@ module ring_phase(tdelta, window, run, inj_en,
   parameter real kick_x13 = 0;
   parameter real kick_x14 = 0;
   parameter real kick_x15 = 0;
+  parameter real kick_x16 = 0;
+  parameter real kick_x17 = 0;
+  parameter real kick_x18 = 0;
+  parameter real kick_x19 = 0;
+  parameter real kick_x20 = 0;
+  parameter real kick_x21 = 0;
+  parameter real kick_x22 = 0;
+  parameter real kick_x23 = 0;
   parameter real kick_y0 = 1e-12;
   parameter real kick_y1 = -1e-12;
   parameter real kick_y2 = 0;
@@ -82,6 +90,14 @@ module ring_phase(tdelta, window, run, inj_en,
   parameter real kick_y13 = 0;
   parameter real kick_y14 = 0;
   parameter real kick_y15 = 0;
+  parameter real kick_y16 = 0;
+  parameter real kick_y17 = 0;
+  parameter real kick_y18 = 0;
+  parameter real kick_y19 = 0;
+  parameter real kick_y20 = 0;
+  parameter real kick_y21 = 0;
+  parameter real kick_y22 = 0;
+  parameter real kick_y23 = 0;
 
   // DIVIDER AND SAMPLER
   parameter real divider_delay = 0;           // ph0 edge to prescaler state
@@ -91,13 +107,13 @@ module ring_phase(tdelta, window, run, inj_en,
   parameter real gate_edge = 2e-12;              // gate transitions
   parameter real sharpness = 20;
 
-  real xs[0:17];
-  real ys[0:17];
-  real slopes[0:17];
+  real xs[0:24];
+  real ys[0:24];
+  real slopes[0:24];
   real period, t_now, td, tnear, open, hold_gate, sample_gate;
   real fine, band, strength, scale, freq, run_level, inj_level, pulse;
   real theta_near, held, sampled, decided, theta_live, x, e, kick, drive, error_sum;
-  real drift, h, t, d_left, d_right, w_left, w_right, left, right;
+  real drift, h, t, d_left, d_right, w_left, w_right, left, right, half, width_left, width_right;
   real sel_level[0:7];
   integer count, i, k, segment;
 
@@ -105,47 +121,58 @@ module ring_phase(tdelta, window, run, inj_en,
     period = 1 / f_nom;
 
     // KICK TABLE
-    // The measured points are closed by zero kick at half a period on each side, where
-    // the injector sits on the opposite crossing, so the wrap of the error is smooth.
-    count = kick_n + 2;
-    xs[0] = -0.5 * period;
-    ys[0] = 0;
-    xs[1] = kick_x0;   ys[1] = kick_y0;
-    xs[2] = kick_x1;   ys[2] = kick_y1;
-    xs[3] = kick_x2;   ys[3] = kick_y2;
-    xs[4] = kick_x3;   ys[4] = kick_y3;
-    xs[5] = kick_x4;   ys[5] = kick_y4;
-    xs[6] = kick_x5;   ys[6] = kick_y5;
-    xs[7] = kick_x6;   ys[7] = kick_y6;
-    xs[8] = kick_x7;   ys[8] = kick_y7;
-    xs[9] = kick_x8;   ys[9] = kick_y8;
-    xs[10] = kick_x9;  ys[10] = kick_y9;
-    xs[11] = kick_x10; ys[11] = kick_y10;
-    xs[12] = kick_x11; ys[12] = kick_y11;
-    xs[13] = kick_x12; ys[13] = kick_y12;
-    xs[14] = kick_x13; ys[14] = kick_y13;
-    xs[15] = kick_x14; ys[15] = kick_y14;
-    xs[16] = kick_x15; ys[16] = kick_y15;
-    xs[count - 1] = 0.5 * period;
-    ys[count - 1] = 0;
+    // Injectors k and k + 4 short the same pair, so the kick repeats every half period. The
+    // points arrive folded onto the half period from kick_x0, and the table is closed by
+    // that repeat.
+    half = 0.5 * period;
+    count = kick_n;
+    xs[0] = kick_x0; ys[0] = kick_y0;
+    xs[1] = kick_x1; ys[1] = kick_y1;
+    xs[2] = kick_x2; ys[2] = kick_y2;
+    xs[3] = kick_x3; ys[3] = kick_y3;
+    xs[4] = kick_x4; ys[4] = kick_y4;
+    xs[5] = kick_x5; ys[5] = kick_y5;
+    xs[6] = kick_x6; ys[6] = kick_y6;
+    xs[7] = kick_x7; ys[7] = kick_y7;
+    xs[8] = kick_x8; ys[8] = kick_y8;
+    xs[9] = kick_x9; ys[9] = kick_y9;
+    xs[10] = kick_x10; ys[10] = kick_y10;
+    xs[11] = kick_x11; ys[11] = kick_y11;
+    xs[12] = kick_x12; ys[12] = kick_y12;
+    xs[13] = kick_x13; ys[13] = kick_y13;
+    xs[14] = kick_x14; ys[14] = kick_y14;
+    xs[15] = kick_x15; ys[15] = kick_y15;
+    xs[16] = kick_x16; ys[16] = kick_y16;
+    xs[17] = kick_x17; ys[17] = kick_y17;
+    xs[18] = kick_x18; ys[18] = kick_y18;
+    xs[19] = kick_x19; ys[19] = kick_y19;
+    xs[20] = kick_x20; ys[20] = kick_y20;
+    xs[21] = kick_x21; ys[21] = kick_y21;
+    xs[22] = kick_x22; ys[22] = kick_y22;
+    xs[23] = kick_x23; ys[23] = kick_y23;
+    xs[count] = xs[0] + half;
+    ys[count] = ys[0];
 
-    // monotone cubic slopes (Fritsch and Carlson) inside the measured points, the measured
-    // secant at its ends, and the closing secant at half a period
-    for (i = 2; i < count - 2; i = i + 1) begin
-      d_left = (ys[i] - ys[i - 1]) / (xs[i] - xs[i - 1]);
-      d_right = (ys[i + 1] - ys[i]) / (xs[i + 1] - xs[i]);
+    // monotone cubic slopes (Fritsch and Carlson) at every point, around the closure
+    for (i = 0; i < count; i = i + 1) begin
+      if (i == 0) begin
+        width_left = xs[count] - xs[count - 1];
+        d_left = (ys[0] - ys[count - 1]) / width_left;
+      end else begin
+        width_left = xs[i] - xs[i - 1];
+        d_left = (ys[i] - ys[i - 1]) / width_left;
+      end
+      width_right = xs[i + 1] - xs[i];
+      d_right = (ys[i + 1] - ys[i]) / width_right;
       if (d_left * d_right <= 0) begin
         slopes[i] = 0;
       end else begin
-        w_left = 2 * (xs[i + 1] - xs[i]) + (xs[i] - xs[i - 1]);
-        w_right = (xs[i + 1] - xs[i]) + 2 * (xs[i] - xs[i - 1]);
+        w_left = 2 * width_right + width_left;
+        w_right = width_right + 2 * width_left;
         slopes[i] = (w_left + w_right) / (w_left / d_left + w_right / d_right);
       end
     end
-    slopes[1] = (ys[2] - ys[1]) / (xs[2] - xs[1]);
-    slopes[count - 2] = (ys[count - 2] - ys[count - 3]) / (xs[count - 2] - xs[count - 3]);
-    slopes[0] = (ys[1] - ys[0]) / (xs[1] - xs[0]);
-    slopes[count - 1] = (ys[count - 1] - ys[count - 2]) / (xs[count - 1] - xs[count - 2]);
+    slopes[count] = slopes[0];
 
     // CODES
     fine = (V(fine0) + 2 * V(fine1) + 4 * V(fine2) + 8 * V(fine3) + 16 * V(fine4)
@@ -201,12 +228,13 @@ module ring_phase(tdelta, window, run, inj_en,
     for (k = 0; k < 8; k = k + 1) begin
       x = held - k / 8.0;
       e = atan2(sin(`M_TWO_PI * x), cos(`M_TWO_PI * x)) / `M_TWO_PI * period + drift;
+      t = e - half * floor((e - xs[0]) / half);
       segment = 0;
-      for (i = 0; i < count - 1; i = i + 1)
-        if (e >= xs[i]) segment = i;
-      if (segment > count - 2) segment = count - 2;
+      for (i = 0; i < count; i = i + 1)
+        if (t >= xs[i]) segment = i;
+      if (segment > count - 1) segment = count - 1;
       h = xs[segment + 1] - xs[segment];
-      t = (e - xs[segment]) / h;
+      t = (t - xs[segment]) / h;
       left = ys[segment] * (2 * t * t * t - 3 * t * t + 1) + h * slopes[segment] * (t * t * t - 2 * t * t + t);
       right = ys[segment + 1] * (3 * t * t - 2 * t * t * t) + h * slopes[segment + 1] * (t * t * t - t * t);
       kick = left + right;

@@ -83,10 +83,18 @@ def test_kick_table_with_a_repeated_error_fails():
 
 # MODEL STEP
 
+OFFSETS = [x * 1e-12 for x in (-75, -60, -30, -15, 0, 15, 30, 60, 75)]
+
+
+def sawtooth(offsets, early, late):
+    """Kick of slope early below its zero at 0 and late above it, repeating every half period."""
+    wrapped = np.mod(np.asarray(offsets) + 62.5e-12, 125e-12) - 62.5e-12
+    return list(np.where(wrapped < 0, -early * wrapped, -late * wrapped))
+
+
 def linear_params(beta, offset_hz):
-    offsets = [x * 1e-12 for x in (-60, -30, -15, 0, 15, 30, 60)]
-    return Params(f_free_hz=4e9 + offset_hz, fine0=128, fine_gain_hz=-1.25e6, kick_offsets_s=offsets,
-                  kick_s=[-beta * x for x in offsets], tsam_delay_s=60e-12, band=10, strength=3, vdd=0.7)
+    return Params(f_free_hz=4e9 + offset_hz, fine0=128, fine_gain_hz=-1.25e6, kick_offsets_s=OFFSETS,
+                  kick_s=sawtooth(OFFSETS, beta, beta), tsam_delay_s=60e-12, band=10, strength=3, vdd=0.7)
 
 
 @pytest.mark.parametrize("beta", [0.13, 0.06])
@@ -98,9 +106,7 @@ def test_model_beta_of_a_straight_kick_both_ways(tmp_path, beta):
 
 def test_model_beta_averages_a_steeper_early_side(tmp_path):
     # 0.16 on the early side and 0.10 on the late side of a zero at 0
-    offsets = [x * 1e-12 for x in (-60, -30, -15, 0, 15, 30, 60)]
-    kicks = [-(0.16 if x < 0 else 0.10) * x for x in offsets]
-    params = replace(linear_params(0.13, 0.0), kick_offsets_s=offsets, kick_s=kicks)
+    params = replace(linear_params(0.13, 0.0), kick_s=sawtooth(OFFSETS, 0.16, 0.10))
     found, (late, early), _ = model_step_beta(tmp_path, params)
     assert late < found < early
     assert late == pytest.approx(0.10, abs=0.015) and early == pytest.approx(0.16, abs=0.015)

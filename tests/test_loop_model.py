@@ -16,14 +16,33 @@ DRIFT = OFFSET_HZ / WORD_HZ * 4e-9          # 1 ps a reference period, ring earl
 START = 25e-12
 
 
+PERIOD = 250e-12
+
+
+def sawtooth(offsets, slope=BETA, zero=0.0):
+    """Kick falling by slope through zero and repeating every half period, as the pair's two
+    crossings give."""
+    wrapped = np.mod(np.asarray(offsets) - zero + PERIOD / 4, PERIOD / 2) - PERIOD / 4
+    return list(-slope * wrapped)
+
+
 def linear_params(**changes):
-    # points out to 60 ps keep the interpolated curve exactly linear within 45 ps
-    offsets = [x * 1e-12 for x in (-60, -45, -30, -15, 0, 15, 30, 45, 60)]
+    # Points out to 75 ps reach past a quarter period, and the folded curve stays exactly
+    # linear from -50 to +60 ps.
+    offsets = [x * 1e-12 for x in (-75, -60, -45, -30, -15, 0, 15, 30, 45, 60, 75)]
     values = dict(f_free_hz=WORD_HZ + OFFSET_HZ, fine0=128, fine_gain_hz=-1.25e6,
-                  kick_offsets_s=offsets, kick_s=[-BETA * x for x in offsets], tsam_delay_s=60e-12,
+                  kick_offsets_s=offsets, kick_s=sawtooth(offsets), tsam_delay_s=60e-12,
                   band=10, strength=8, vdd=0.7)
     values.update(changes)
     return Params(**values)
+
+
+def measured_like(zero=-19e-12):
+    """A smooth kick with its zero at zero, peaks of 2 ps and unstable zeros a quarter period off,
+    on points spaced as a bench measures them."""
+    offsets = [zero + x * 1e-12 for x in (-80, -66, -50, -38, -26, -16, -9, -3, 3, 9, 16, 26, 38, 50, 60, 80)]
+    kicks = [-2e-12 * math.sin(2 * math.pi * (x - zero) / (PERIOD / 2)) for x in offsets]
+    return offsets, kicks
 
 
 # KICK CURVE
@@ -34,10 +53,58 @@ def test_kick_is_linear_inside_the_table():
     assert kick_at(params, errors) == pytest.approx(-BETA * errors, abs=1e-18)
 
 
-def test_kick_closes_to_zero_at_half_a_period():
-    params = linear_params()
-    assert kick_at(params, [-125e-12, 125e-12]) == pytest.approx([0, 0], abs=1e-18)
-    assert kick_at(params, 100e-12) < 0 < kick_at(params, -100e-12)
+@pytest.mark.parametrize("zero", [-19e-12, 12e-12])
+def test_kick_reverses_past_a_quarter_period_and_repeats_every_half(zero):
+    offsets, kicks = measured_like(zero)
+    params = linear_params(kick_offsets_s=offsets, kick_s=kicks)
+    quarter = PERIOD / 4
+
+    # restoring inside the quarter period, reversed past it, on both sides
+    assert kick_at(params, zero - 30e-12) > 1e-12 and kick_at(params, zero + 30e-12) < -1e-12
+    assert kick_at(params, zero - quarter - 10e-12) < -0.2e-12
+    assert kick_at(params, zero + quarter + 10e-12) > 0.2e-12
+    assert kick_at(params, [zero - quarter, zero + quarter]) == pytest.approx([0, 0], abs=0.1e-12)
+
+    # the second stable zero half a period away, and the repeat
+    errors = np.linspace(-125e-12, 125e-12, 101)
+    assert kick_at(params, errors + PERIOD / 2) == pytest.approx(kick_at(params, errors), abs=1e-18)
+    assert kick_at(params, errors - PERIOD / 2) == pytest.approx(kick_at(params, errors), abs=1e-18)
+    assert kick_at(params, zero + PERIOD / 2 - 10e-12) > 0 > kick_at(params, zero + PERIOD / 2 + 10e-12)
+    expected = -2e-12 * np.sin(2 * np.pi * (errors - zero) / (PERIOD / 2))
+    assert kick_at(params, errors) == pytest.approx(expected, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("cut", ["early", "late"])
+def test_table_short_of_a_quarter_period_on_one_side_fails(cut):
+    offsets, kicks = measured_like()
+    zero = -19e-12
+    keep = [(x > zero - 60e-12) if cut == "early" else (x < zero + 60e-12) for x in offsets]
+    with pytest.raises(ModelError, match="quarter period"):
+        linear_params(kick_offsets_s=[x for x, k in zip(offsets, keep) if k],
+                      kick_s=[y for y, k in zip(kicks, keep) if k])
+
+
+def test_restoring_only_table_fails():
+    offsets = [x * 1e-12 for x in (-60, -45, -30, -15, 0, 15, 30, 45, 60)]
+    with pytest.raises(ModelError, match="quarter period"):
+        linear_params(kick_offsets_s=offsets, kick_s=[-BETA * x for x in offsets])
+
+
+def test_folded_points_that_meet_are_averaged():
+    # -75 ps and +50 ps are the same point of the half period
+    offsets = [x * 1e-12 for x in (-75, -60, -45, -30, -15, 0, 15, 30, 50.4, 60, 75)]
+    kicks = sawtooth(offsets)
+    kicks[8] += 0.2e-12
+    xs, ys = loop_model.kick_table(linear_params(kick_offsets_s=offsets, kick_s=kicks))
+    assert xs.size == 10 and np.all(np.diff(xs) > 0) and xs[-1] - xs[0] < PERIOD / 2
+    assert xs[0] == pytest.approx(50.2e-12 - PERIOD / 2, abs=1e-18)
+    assert ys[0] == pytest.approx(-BETA * 50.2e-12 + 0.1e-12, abs=0.01e-12)
+
+
+def test_too_many_folded_points_fail():
+    offsets = list(np.linspace(-75e-12, 75e-12, 40))
+    with pytest.raises(ModelError, match="points"):
+        linear_params(kick_offsets_s=offsets, kick_s=sawtooth(offsets))
 
 
 def test_lock_error_balances_the_drift():
@@ -83,24 +150,34 @@ def test_step_moves_the_error_by_the_step_and_decays(tmp_path):
 
 
 def test_curved_kick_follows_the_interpolated_map(tmp_path):
-    # a saturating curve, so the model's own interpolation between the points is exercised
-    offsets = [x * 1e-12 for x in (-30, -20, -10, -5, 5, 10, 20, 30)]
-    kicks = [-4e-12 * math.tanh(x / 15e-12) for x in offsets]
+    # a smooth curve, so the model's own interpolation between the points is exercised
+    offsets, kicks = measured_like()
     params = linear_params(kick_offsets_s=offsets, kick_s=kicks)
     error = settling_run(tmp_path / "curved", params, 28e-12, periods=15, track=False)["error"]
     expected = [28e-12]
     for _ in range(14):
         expected.append(expected[-1] + float(kick_at(params, expected[-1])) + DRIFT)
     assert error == pytest.approx(np.array(expected), abs=0.03e-12)
-    assert kick_at(params, 25e-12) < kick_at(params, 20e-12) < 0
+
+
+def test_start_past_the_unstable_zero_settles_on_the_other_crossing(tmp_path):
+    # ring slow, so the other crossing holds it about 10 ps short of half a period from the zero
+    offsets, kicks = measured_like()
+    params = linear_params(kick_offsets_s=offsets, kick_s=kicks, f_free_hz=WORD_HZ - OFFSET_HZ)
+    error = settling_run(tmp_path / "other", params, 60e-12, periods=40, track=False)["error"]
+    expected = [60e-12]
+    for _ in range(39):
+        expected.append(expected[-1] + float(kick_at(params, expected[-1])) - DRIFT)
+    assert error == pytest.approx(np.array(expected), abs=0.05e-12)
+    assert np.all(np.diff(error) > 0) and 85e-12 < error[-1] < 96.5e-12
 
 
 @pytest.mark.parametrize("flip", [-10e-12, 8e-12])
 def test_tracker_holds_the_phase_where_the_snapshot_flips(tmp_path, flip):
     # kick zero and snapshot flip at the same error, ring on the word
-    offsets = [x * 1e-12 for x in (-60, -45, -30, -15, 0, 15, 30, 45, 60)]
+    offsets = [x * 1e-12 for x in (-75, -60, -45, -30, -15, 0, 15, 30, 45, 60, 75)]
     params = linear_params(f_free_hz=WORD_HZ, kick_offsets_s=offsets,
-                           kick_s=[-BETA * (x - flip) for x in offsets], sample_offset_s=flip)
+                           kick_s=sawtooth(offsets, zero=flip), sample_offset_s=flip)
     error = settling_run(tmp_path / "flip", params, 0.0, periods=60, track=True)["error"]
     assert np.mean(error[-20:]) == pytest.approx(flip, abs=2e-12)
 
@@ -169,9 +246,10 @@ def test_missing_parameter_fails():
     {"tsam_delay_s": -5e-12},
     {"n_word": 16.1},
     {"kick_s": [0.0] * 8},
-    {"kick_s": ["a"] * 9},
-    {"kick_offsets_s": [x * 1e-12 for x in (-60, -45, -30, 0, -15, 15, 30, 45, 60)]},
-    {"kick_offsets_s": [x * 1e-12 for x in (-130, -45, -30, -15, 0, 15, 30, 45, 60)]},
+    {"kick_s": ["a"] * 11},
+    {"kick_offsets_s": [x * 1e-12 for x in (-75, -60, -45, -30, 0, -15, 15, 30, 45, 60, 75)]},
+    {"kick_offsets_s": [x * 1e-12 for x in (-130, -60, -45, -30, -15, 0, 15, 30, 45, 60, 75)]},
+    {"kick_s": [1e-12] * 11},
     {"supply_sens": -0.5},
     {"supply_sens": 128.0},
     {"supply_sens": math.nan},
