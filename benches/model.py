@@ -49,9 +49,9 @@ RELOCK_MARGIN = 0.5e-6       # relock time allowed beyond the cold start's lock 
 SUPPLY_HOLD = 0.4e-6         # each smaller step and its return
 
 # CROSSING STARTS, OUTSIDE SIGN-OFF
-START_PERIODS = 500          # long enough for the tracker to walk a held ring off the other crossing
+START_PERIODS = 1250         # 5 us, the lock-time limit
 SETTLED_WITHIN = 10e-12      # error from a crossing's kick zero that counts as held there
-TRACKER_WINDOW = 50          # periods over which the tracker's direction is read
+SIDE_SHORTEST = 10           # periods on one crossing's side over which the tracker is read
 
 # POOL
 NGSPICE_AT_ONCE = 3
@@ -581,6 +581,11 @@ def tracker_push(fines, kicks, gain_hz, f_nom):
     return change, bool(change * np.mean(kicks) < 0 and abs(fines[-1] - fines[0]) >= 2)
 
 
+def first_period(mask):
+    found = np.flatnonzero(mask)
+    return int(found[0]) if found.size else None
+
+
 def start_summary(result, params, zero, start):
     """Where a start from the crossing ended, the lock flag's time and the tracker's direction."""
     period = 1 / (params.n_word * F_REF)
@@ -588,30 +593,29 @@ def start_summary(result, params, zero, start):
     sides, distances = crossing_of(errors, zero, period)
     held = np.abs(distances) <= SETTLED_WITHIN
     lines = [f"start {start * 1e12:+.1f} ps from the crossing, {(start - zero) * 1e12:+.1f} ps from the kick zero"]
-    for index in list(range(0, errors.size, 25)) + [errors.size - 1]:
+    for index in list(range(0, errors.size, 50)) + [errors.size - 1]:
         lines.append(f"  period {index:4d}: error {errors[index] * 1e12:+8.2f} ps, "
                      f"{'other' if sides[index] else 'intended'} crossing {distances[index] * 1e12:+7.2f} ps "
                      f"from its zero, fine {fines[index]}, pointer {pointers[index]}"
                      + ("" if result["injecting"][index] else ", injection off"))
 
-    # where the ring was held, in stretches
+    # stretches on either crossing's side, and the tracker's direction over each
     stretches = []
     index = 0
     while index < errors.size:
         end = index
-        while end + 1 < errors.size and sides[end + 1] == sides[index] and held[end + 1] == held[index]:
+        while end + 1 < errors.size and sides[end + 1] == sides[index]:
             end += 1
-        if held[index] and end > index:
-            window = slice(max(index, end + 1 - TRACKER_WINDOW), end + 1)
-            kicks = loop_model.kick_at(params, errors[window])
-            change, against = tracker_push(fines[window], kicks, params.fine_gain_hz, params.n_word * F_REF)
-            stretches.append((index, end, int(sides[index]), change, against, fines[index], fines[end]))
+        if end + 1 - index >= SIDE_SHORTEST:
+            kicks = loop_model.kick_at(params, errors[index:end + 1])
+            change, against = tracker_push(fines[index:end + 1], kicks, params.fine_gain_hz, params.n_word * F_REF)
+            stretches.append((index, end, int(sides[index]), change, against, bool(np.any(held[index:end + 1]))))
         index = end + 1
-    for first, last, side, change, against, fine_first, fine_last in stretches:
-        lines.append(f"  held at the {'other' if side else 'intended'} crossing from period {first} to {last}: "
-                     f"fine {fine_first} to {fine_last}, tracker moved the drift by {change * 1e12:+.3f} ps a period "
-                     f"over its last {min(TRACKER_WINDOW, last - first + 1)} periods, "
-                     + ("against injection" if against else "not against injection"))
+    for first, last, side, change, against, settled in stretches:
+        lines.append(f"  periods {first} to {last} on the {'other' if side else 'intended'} crossing's side"
+                     + (f", within {SETTLED_WITHIN * 1e12:.0f} ps of its zero at times" if settled else "")
+                     + f": fine {fines[first]} to {fines[last]}, tracker moved the drift by {change * 1e12:+.3f} ps "
+                     + "a period, " + ("against injection" if against else "not against injection"))
     flags = result["lock_flag_at"]
     lock_at = float(flags[0] - result["enabled_at"][0]) if flags.size else None
     end_side = "other" if sides[-1] else "intended"
@@ -623,7 +627,10 @@ def start_summary(result, params, zero, start):
         "lock_flag_end": result["lock_flag_end"],
         "lock_flag_rises": int(flags.size),
         "pointer_end": int(pointers[-1]),
-        "tracker_against": any(against for *_, against, _, _ in stretches),
+        "first_held_other": first_period(held & (sides == 1)),
+        "first_held_intended": first_period(held & (sides == 0)),
+        "side_changes": int(np.count_nonzero(np.diff(sides))),
+        "tracker_against": any(against for _, _, side, _, against, _ in stretches if side),
         "cpu_min": result["cpu_s"] / 60,
     }
     return summary, lines
@@ -667,6 +674,9 @@ def crossing_starts(env, starts_ps):
         figures[f"{name}_lock_flag_at_end"] = int(summary["lock_flag_end"])
         figures[f"{name}_lock_flag_rises"] = summary["lock_flag_rises"]
         figures[f"{name}_pointer_end"] = summary["pointer_end"]
+        for key in ("first_held_other", "first_held_intended"):
+            figures[f"{name}_{key}"] = "none" if summary[key] is None else summary[key]
+        figures[f"{name}_side_changes"] = summary["side_changes"]
         figures[f"{name}_tracker_against_injection"] = int(summary["tracker_against"])
     figures["cpu_min"] = cpu / 60
     for name, value in figures.items():
