@@ -29,8 +29,9 @@ ZERO_GUESS = {"tt": -19e-12, "ss": -16e-12, "ff": -12e-12}
 # margin's 36 ps from the lock point. The model steps 8 ps either way from the lock point.
 # The last four reach past both unstable zeros (67 ps early and 59 ps late of the zero at tt and
 # ss), which the model needs to close its table with the half-period repeat. Folded by half a
-# period they land between the core points around the unstable zero.
-AIMS_PS = [-3, 3, -9, 9, -16, 16, -26, 26, -38, 38, -50, 50, -70, 60, -80, 80]
+# period they land between the core points. In one run the late points landed 7 to 11 ps short of
+# their aim at tt (model bench, run ST), so the outermost aims 92 ps late.
+AIMS_PS = [-3, 3, -9, 9, -16, 16, -26, 26, -38, 38, -50, 50, -70, 60, -80, 92]
 # A side that still falls short of 36 ps from the lock point gets more kicks in a run of their own.
 EXTRA_AIMS_PS = [38, 42, 46, 50]
 ZERO_FIT = kick.ZERO_FIT
