@@ -15,7 +15,7 @@ PYTHON := $(abspath $(VENV))/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 SIGNOFF ?= signoff
 
-.PHONY: all check test test-py loop-tt loop-full model-pattern plots ring-bench kick-bench preset-bench mismatch-bench logic-bench synth divider-bench sampler-bench clean
+.PHONY: all check test test-py loop-tt loop-full model-pattern model-starts plots ring-bench kick-bench preset-bench mismatch-bench logic-bench synth divider-bench sampler-bench clean
 
 all: $(PYDEPS) rtl loop-tt plots
 
@@ -57,9 +57,14 @@ loop-full: $(PYDEPS)
 	$(PYTHON) benches/loop_full.py --corner $(CORNER) > build/loop_full_$(CORNER).log 2>&1 || { cat build/loop_full_$(CORNER).log; exit 1; }
 	cat build/loop_full_$(CORNER).log
 
-# the model over one whole MASH pattern at word 16 + 2^-16, outside sign-off
+# the model over whole MASH patterns at WORD (16 + 2^-16 unless given), outside sign-off
+WORD ?= 16 + 1/65536
 model-pattern: $(PYDEPS)
-	$(PYTHON) model/pattern_run.py --corner $(CORNER)
+	$(PYTHON) model/pattern_run.py --corner $(CORNER) --word "$(WORD)"
+
+# the model started 70 and 110 ps late of the crossing with the tracker on, outside sign-off
+model-starts: $(PYDEPS)
+	$(PYTHON) benches/model.py --start-ps 70 110 --corner $(CORNER)
 
 plots: $(PLOTS)/lock_transient.png
 
