@@ -1339,3 +1339,21 @@ Preset at ss, word 18, inside a fine step
 - Fix: not made; the point is left out of the skew table (README, Sampler skew over temperature
   and word). A finder that accepts the nearer of two codes straddling the word, within half of
   their own step, is not built.
+
+Ring held at the other crossing walked off by the tracker
+---------------------------------------------------------
+
+- Symptom: the model at word 16 with the tracker on, started 70 and 110 ps late of the crossing
+  (run ST, `make model-starts` at tt, ss and ff, commits 8c70558 and d69291b, outside CI), sat on
+  the other crossing of the injected pair within 19 periods at every corner, then lost it after
+  73 to 237 periods and slipped a half period every 20 to 45 periods until the end of the 5 us
+  run, with no lock flag. The fine code moved 2 to 7 codes off the preset while the ring sat on
+  the other crossing and stayed there.
+- Cause: injectors k and k + 4 short the same pair, so the kick has a second stable zero half a
+  period from the first, and both starts lie past the unstable zero between them. On that
+  crossing the snapshot of the selected pair reads in the opposite sense, so the tracker adds
+  drift against the kick until the drift exceeds the 2 MHz that injection holds. While the ring
+  slips, the snapshot reads early and late in turn and the tracker cannot bring the code back.
+- Fix: planned in the logic, which is to recognise a ring held at the other crossing and relabel
+  the pointer by four or drop injection and realign (design review X2). Until that change is
+  merged the starts miss; `make model-starts CORNER=X` is their rerun.

@@ -36,6 +36,11 @@ The runs that made the figures:
 
 | Run | What it is |
 |---|---|
+| BM | `signoff sim signoff/ricochet.toml beta --corner tt` and `signoff sim signoff/ricochet.toml model --corner tt` on commit a17b381, the model's kick table closed with the half-period repeat, outside CI |
+| KC | the loop bench's kick table alone (its preset, then kick_at with the 13 offsets before and the 17 after) at tt on commit a17b381, by a script kept out of the repository, outside CI |
+| SC | the model bench's cold start and supply steps at word 14.0 alone, on run BM's kick table and fit rounded to its log, with the half-period closure (commit a17b381) and with the closure and 13 points of commit 69860dc, by a script kept out of the repository, outside CI |
+| PW | `python3 model/pattern_run.py --corner tt --word W` at five near-integer words, on commits 20ca3a7 and a17b381, outside CI |
+| ST | `python3 benches/model.py --start-ps 70 110 --corner X` at tt (commit 8c70558), ss and ff (commit d69291b), outside CI |
 | CI13 | `.ci/run` on a clean clone of commit c74205e (the row tsam_skew added) with an empty HOME, started 19:27 on 8 cores with up to three trial runs beside it; every row figure that it shares with run CI9 reads the same, and it gives the tsam_skew, window and pulse peak figures |
 | SK | `signoff sim signoff/ricochet.toml beta --corner X --at temp=T` at both temperature ends of every corner, and `python3 benches/beta.py --word W --corner X` at words 14 and 18, on commit 04ee460 with the beta bench's word option, outside CI |
 | B3 | `signoff sim signoff/ricochet.toml beta --corner X` at tt, ss and ff with the window and pulse peak printed, outside CI; its figures equal run CI13's |
@@ -277,6 +282,16 @@ one code change. Neither patch is a fault of the configuration.
 | injector gate's highest peak against vdd | none | | schematic | 0.81 | 0.83 | 0.94 | |
 | CPU minutes (preset, kick, total) | none | | | 1.31, 1.32, 2.64 | 1.22, 1.19, 2.42 | 1.33, 1.41, 2.75 | |
 
+The table now reaches past both unstable zeros, for the model's half-period closure: sixteen
+aims, the last four at -70, +60, -80 and +92 ps from the zero's guess, with the four outer kicks
+in the second run. At tt on commit a17b381 (run BM, on a machine shared with other runs) the
+outer kicks landed at -90.6, +36.7, -101.9 and +67.1 ps against tsam, and the bench read
+model_beta 0.1362 (late 0.1378, early 0.1346), beta 0.1366, kick zero -19.58 ps, tsam_skew
++4.18 ps and kick_margin 0.0287 (late 0.0636), in 2.17, 2.99 and 5.17 CPU minutes (preset, kick,
+total). model_beta moved from run CI13's 0.1250 with the wider table of commit 69860dc and not
+with the closure, because on run BM's table the kick map closed either way gives the same two
+steps (0.1381 and 0.1345, from kick_at of both versions).
+
 Every figure other than CPU minutes that run CI13 shares with run CI9 reads the same. The skew at both temperature ends
 and at words 14 and 18 is in the next section; no fixed tsam path has held the row (Design
 failures, Sampler skew spread too wide for a fixed tsam path).
@@ -365,10 +380,110 @@ The cold starts at words 16 + 1/64 and 18.0 and the self-test run the model at a
 tolerance of 1e-4. The cold start at word 14.0 runs on into the supply steps, and it and the
 settling and step runs take 1e-6, because at 1e-4 and 1e-5 the supply run lost the lock flag on a
 0.25 mV step that it holds at 1e-6 (Design failures, Supply step held only at a tight tolerance).
-The model over one whole MASH pattern at word 16 + 2^-16 (run MP, `make model-pattern`, 8192
-periods) read a worst spur of -22.37 dBc at 30.5 kHz, the pattern's fundamental, with the error
-between -44.9 and +16.2 ps; frac_spur is judged at 16 + 1/64, and this word's spur is pending
-(review_s3_model_run).
+The model over 8192 periods at word 16 + 2^-16 (run MP) read a worst spur of -22.37 dBc at
+30.5 kHz with the error between -44.9 and +16.2 ps. The MASH's whole pattern at that word is 16384
+periods, and run PW (next section) takes whole patterns; frac_spur is judged at 16 + 1/64, and the
+near-integer spur is pending (review_s3_model_run).
+
+The model's kick table is the measured one, folded onto one half ring period and closed by the
+half-period repeat k(e + T/2) = k(e), because injectors k and k + 4 short the same pair. Every
+bench that fits the model measures past both unstable zeros, and the model refuses a table that
+does not reach a quarter period past its zero on both sides. Folded points closer than 1 ps are
+averaged, and the folded table takes at most 24 points. kick_at in model/loop_model.py and the
+Verilog-A model interpolate it alike (a monotone cubic around the closure), which the unit tests
+check against a settling run, together with the kick's reversal past a quarter period and its
+repeat after half a period. Until commit 20ca3a7 the table was closed by zero kick at half a
+period with the restoring sign kept everywhere, wrong in sign over most of the rest of the period
+(design review X2).
+
+The model bench at tt on commit a17b381 (run BM) read lock_time 2.95 us, jitter 0.862 ps rms,
+frac_spur -38.97 dBc, fll_bandwidth 0.462 MHz, injection_bandwidth 5.83 MHz and the self-test at
+0 failures and 5 items, in 9.53 CPU minutes (kick 2.52). Against run CI9 the injection bandwidth
+rose from 5.47 MHz and the jitter fell from 0.89 ps with the model's step beta, 0.1362 against
+0.128, which follows the beta bench's wider table of commit 69860dc, as model_beta does. The
+supply steps at tt held none and lost the flag at 0.25 mV, where run CI9 held 0.25 and lost 0.5.
+Run SC repeated the cold start and supply steps alone on run BM's table with the fit rounded to
+its printed digits: the half-period closure held 0.25 mV and lost 0.5, and the old closure on
+the old 13 points held none and lost 0.25, the reverse of runs BM and CI9, so at 0.25 mV the
+outcome follows the fit's last digits and not the closure (Supply steps, below).
+
+The longer tables cost kick-run time. The beta bench's table went from 12 to 16 points. Its kick
+took 2.99 CPU minutes at tt in run BM against 1.32 in run CI13, while the same preset took 2.17
+against 1.31 on a machine shared with other runs; scaled by the preset's rise, the kick grew by
+about 0.5 minutes, a third, as its points did. The bench's 5.17 minutes in run BM stay within
+the plan's 6 with that load. The
+loop bench's table went from 13 to 17 points, 3.20 and 4.49 CPU minutes at tt for the same
+pilot and split kick runs at one preset (run KC), about 1.3 minutes more on its 16.2 in run CI9
+against a budget of 32. The model bench and the pattern runs take the beta bench's aims and one
+more point, one kick run without the split, 17 points in place of 13.
+
+### Near-integer words (model, run PW, outside CI)
+
+`make model-pattern WORD="16 + x/65536"` (`python3 model/pattern_run.py --corner tt --word ...`,
+the word as a sum of fractions or a decimal) finds its own preset at the word's frequency and its
+own kick table, moves the model to the word by the fine code and runs it with the tracker on for
+200 settling periods and then whole MASH patterns, at least 64 periods. The pattern is the period
+of the MASH 1-1 from reset, 2 x 8192 / gcd(x, 8192) reference periods for 16 + x/65536. The
+figures are from the model at tt, the worst spur from the output's phase over the patterns and
+the error at every injection after the settling periods.
+
+| Word | MASH pattern (periods) | Worst spur (dBc) | At (kHz) | Error (ps) | Fine codes | CPU minutes (model, whole run) | Commit |
+|---|---|---|---|---|---|---|---|
+| 16 + 1/65536 | 16384 | -21.33 | 30.518 | -42.37 to +18.13 | 157 to 158 | 20.92, 25.30 | 20ca3a7 |
+| 16 + 16/65536 | 1024 | -20.95 | 488.281 | -42.39 to +17.70 | 157 to 158 | 0.53, 4.65 | a17b381 |
+| 16 + 64/65536 | 256 | -19.39 | 1953.125 | -47.04 to +19.48 | 157 to 159 | 0.18, 4.56 | a17b381 |
+| 16 + 128/65536 | 128 | -25.97 | 3906.250 | -47.44 to +18.23 | 157 to 159 | 0.14, 5.22 | 20ca3a7 |
+| 17 + 7/8 - 1/65536 | 16384 | -30.97 | 30.518 | -40.84 to +19.59 | 132 to 134 | 49.49, 53.55 | 20ca3a7 |
+
+Every word reads its worst spur at twice the pattern's fundamental, the rate of the first
+accumulator (8192 / gcd(x, 8192) periods), and the error spans about 60 ps, two eighths of the
+ring period, so the injection rectifies the pointer's eighth steps into an offset that follows
+the first accumulator, as design review X1 expects. The four words next to 16 read -19.4 to
+-26.0 dBc. The word below 17 + 7/8 reads -30.97 dBc, about 10 dB lower with the same error span;
+it runs at band 6 and strength 5 (4.469 GHz), where the kick table was measured on its own
+preset, and why its spur is lower was not analysed. At 16 + 1/65536 the whole pattern reads about
+1 dB above run MP's half pattern. The model run over 16384 periods took 20.9 CPU minutes next to 16
+and 49.5 below 17 + 7/8, where the pointer moves five to eight eighths every period; the cause of
+the difference was not looked into. No row judges these words yet.
+
+### Starts beyond the unstable zero (model, run ST, outside CI)
+
+`make model-starts CORNER=X` (`python3 benches/model.py --start-ps 70 110 --corner X`) finds its
+own preset and kick table as the model bench does, then runs the model at word 16 in manual mode
+with the tracker on from 70 and 110 ps late of the crossing (tsam less the crossing of the
+selected pair), each for 1250 reference periods (5 us, the lock-time limit). It prints the error,
+fine code and pointer every 50 periods, the periods spent on either crossing's side with the
+tracker's direction over each, the lock flag and the count of half-period slips. A stretch counts
+as the tracker pushing against injection when the fine code moved by two codes or more and the
+drift that it added has the sign opposite to the mean kick. The runs were made on the present
+logic, which keeps its pointer wherever the ring settles.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| codes (band, fine, strength) | 8, 159, 3 | 1, 172, 13 | 22, 73, 1 |
+| kick zero against tsam, unstable zeros from it (ps) | -19.48, -68.0 and +57.0 | -17.24, -68.4 and +56.6 | -13.05, -71.5 and +53.5 |
+| 70 ps start: first period within 10 ps of the other crossing's zero | 19 | 10 | 10 |
+| 110 ps start (ps past the other crossing's zero), first period there | +4.5, 0 | +2.2, 0 | -2.0, 0 |
+| fine code while the ring sat on the other crossing's side (70 ps start) | 159 to 162 over 100 periods | 172 to 175 over 100 periods | 73 to 80 over 237 periods |
+| the same, 110 ps start | as the 70 ps start | 172 to 170 over 73 periods | as the 70 ps start |
+| tracker against injection there | yes | yes, both starts | yes |
+| lock flag within 5 us | none | none | none |
+| half-period slips in 5 us (70 ps, 110 ps) | 41, 41 | 58, 59 | 27, 27 |
+| fine code at the end (70 ps, 110 ps) | 164, 164 | 176, 168 | 82, 82 |
+| CPU minutes (preset, kick table and both starts) | 5.27 | 4.78 | 5.49 |
+
+Both starts lie past the late unstable zero, so injection pulls the ring onto the other crossing
+within 19 periods at every corner, as the measured half-period kick says it must. There the
+snapshot reads the pair in the opposite sense, and the tracker walks the fine code 2 to 7 codes
+away from the preset, 3.9 to 6.8 MHz, which is more than the 2 MHz that injection holds. The ring
+then slips a half period every 20 to 45 periods for the rest of the run. The tracker's steps
+nearly cancel over each slip, so the fine code stays within a few codes of where it was left and
+never returns to the preset, and no lock flag rises. The
+ring at tt was on commit 8c70558 and ss and ff on commit d69291b (the beta bench's last late aim
+moved from 80 to 92 ps, which moved only the table's outermost late point). These runs show the
+present logic, not the relabelling or realignment that is planned for a ring held at the other
+crossing (design review X2); `make model-starts` is the rerun after that change (Design
+failures, Ring held at the other crossing walked off by the tracker).
 
 ### Noise budget (model bench, run CI9)
 
@@ -406,6 +521,7 @@ is in doc/plots/phase_noise.png.
 | smallest step that drops it (mV), CI6 and CI9 | model | 0.25, 0.50 | 0.50, 0.50 | 0.50, 0.50 |
 | relock from the band search after a +7 mV step (us), CI6 and CI9 | model with co-simulated logic | 2.91, 2.91 | 3.05, 3.05 | 2.91, 2.91 |
 | largest step held and smallest lost (mV) with the model's sampler moved to the kick zero (run MZ) | model | none, 0.25 | 0.25, 0.50 | 0.25, 0.50 |
+| largest step held and smallest lost (mV) with the half-period closure (run BM, tt only; run SC, rounded fit) | model | none, 0.25; 0.25, 0.50 | not run | not run |
 
 The steps are abrupt (100 ps edges) and are taken in the cold start's own run at word 14.0, after
 its lock flag: first +7 mV for the relock time, then steps of 0.25 to 3.5 mV from the relocked level.
