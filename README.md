@@ -411,10 +411,9 @@ The longer tables cost kick-run time. The beta bench's table went from 12 to 16 
 took 2.99 CPU minutes at tt in run BM against 1.32 in run CI13, while the same preset took 2.17
 against 1.31 on a machine shared with other runs; scaled by the preset's rise, the kick grew by
 about 0.5 minutes, a third, as its points did. The bench's 5.17 minutes in run BM stay within
-the plan's 6 with that load. The
-loop bench's table went from 13 to 17 points, 3.20 and 4.49 CPU minutes at tt for the same
-pilot and split kick runs at one preset (run KC), about 1.3 minutes more on its 16.2 in run CI9
-against a budget of 32. The model bench and the pattern runs take the beta bench's aims and one
+the plan's 6 with that load. The loop bench's table went from 13 to 17 points, 3.20 and 4.49 CPU
+minutes at tt for the same pilot and split kick runs at one preset (run KC), about 1.3 minutes
+more on its 16.2 in run CI9 against a budget of 32; the loop bench itself was not run. The model bench and the pattern runs take the beta bench's aims and one
 more point, one kick run without the split, 17 points in place of 13.
 
 ### Near-integer words (model, run PW, outside CI)
@@ -478,9 +477,9 @@ snapshot reads the pair in the opposite sense, and the tracker walks the fine co
 away from the preset, 3.9 to 6.8 MHz, which is more than the 2 MHz that injection holds. The ring
 then slips a half period every 20 to 45 periods for the rest of the run. The tracker's steps
 nearly cancel over each slip, so the fine code stays within a few codes of where it was left and
-never returns to the preset, and no lock flag rises. The
-ring at tt was on commit 8c70558 and ss and ff on commit d69291b (the beta bench's last late aim
-moved from 80 to 92 ps, which moved only the table's outermost late point). These runs show the
+never returns to the preset, and no lock flag rises. The run at tt was on commit 8c70558 and
+those at ss and ff on commit d69291b, where the beta bench's last late aim moved from 80 to 92 ps,
+which moves only the table's outermost late point. These runs show the
 present logic, not the relabelling or realignment that is planned for a ring held at the other
 crossing (design review X2); `make model-starts` is the rerun after that change (Design
 failures, Ring held at the other crossing walked off by the tracker).
@@ -698,6 +697,8 @@ Other targets run one bench while designing:
 | `make logic-bench`, `make test-rtl` | the logic bench and the RTL unit tests in Icarus |
 | `make synth` | the logic through Yosys onto the kit's flops, failing on any unmapped cell (also run by the unit tests) |
 | `make model-behav` | the loop model's bring-up run |
+| `make model-pattern WORD="16 + 1/65536"` | the loop model over whole MASH patterns at one word, outside sign-off |
+| `make model-starts CORNER=ss` | the loop model started 70 and 110 ps late of the crossing with the tracker on, outside sign-off |
 
 The project needs these tools on the machine: ngspice 45 with OSDI and d_cosim, OpenVAF,
 Icarus Verilog 13, Yosys with its built-in read_slang, Tcl 8.6, GNU make and patch, Python 3.11 with its venv module, the ASAP7 kit
