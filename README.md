@@ -413,7 +413,10 @@ against 1.31 on a machine shared with other runs; scaled by the preset's rise, t
 about 0.5 minutes, a third, as its points did. The bench's 5.17 minutes in run BM stay within
 the plan's 6 with that load. The loop bench's table went from 13 to 17 points, 3.20 and 4.49 CPU
 minutes at tt for the same pilot and split kick runs at one preset (run KC), about 1.3 minutes
-more on its 16.2 in run CI9 against a budget of 32; the loop bench itself was not run. The model bench and the pattern runs take the beta bench's aims and one
+more on its 16.2 in run CI9 against a budget of 32; the loop bench itself was not run. The
+longer plan moves where the shared edges land, and the snapshot flip read -12.96 ps with the old
+offsets and -11.99 ps with the new ones in run KC, so the loop bench's skew figures can move by
+about 1 ps when it next runs. The model bench and the pattern runs take the beta bench's aims and one
 more point, one kick run without the split, 17 points in place of 13.
 
 ### Near-integer words (model, run PW, outside CI)
