@@ -1391,6 +1391,7 @@ Ring held at the other crossing walked off by the tracker
   crossing the snapshot of the selected pair reads in the opposite sense, so the tracker adds
   drift against the kick until the drift exceeds the 2 MHz that injection holds. While the ring
   slips, the snapshot reads early and late in turn and the tracker cannot bring the code back.
-- Fix: planned in the logic, which is to recognise a ring held at the other crossing and relabel
-  the pointer by four or drop injection and realign (design review X2). Until that change is
-  merged the starts miss; `make model-starts CORNER=X` is their rerun.
+- Fix: the logic re-labels the pointer by four eighths when the ring is held at the other
+  crossing and holds the tracker while the ring lies nearer it (commit bba71fd, Ring held at its
+  pair's other crossing). Run ST2 (commit d2e7ea9) locked every start at tt, ss and ff within
+  0.32 us, with no half-period slip and the fine code within one code of the preset.

@@ -41,6 +41,7 @@ The runs that made the figures:
 | SC | the model bench's cold start and supply steps at word 14.0 alone, on run BM's kick table and fit rounded to its log, with the half-period closure (commit a17b381) and with the closure and 13 points of commit 69860dc, by a script kept out of the repository, outside CI |
 | PW | `python3 model/pattern_run.py --corner tt --word W` at five near-integer words, on commits 20ca3a7 and a17b381, outside CI |
 | ST | `python3 benches/model.py --start-ps 70 110 --corner X` at tt (commit 8c70558), ss and ff (commit d69291b), outside CI |
+| ST2 | `make model-starts CORNER=X` at tt, ss and ff on commit d2e7ea9 (the relabelling logic merged), outside CI |
 | CI13 | `.ci/run` on a clean clone of commit c74205e (the row tsam_skew added) with an empty HOME, started 19:27 on 8 cores with up to three trial runs beside it; every row figure that it shares with run CI9 reads the same, and it gives the tsam_skew, window and pulse peak figures |
 | LB | `tclsh tests/logic/run.tcl` on commit 7cd95fc (the other crossing re-labelled, the half-period kick in the logic bench), outside CI, 93 runs in 0.42 CPU minutes |
 | OC | the 18 other-crossing cases of the logic bench of commit 7cd95fc on the logic of commit 69860dc, outside the runner |
@@ -488,6 +489,24 @@ which moves only the table's outermost late point. These runs show the
 present logic, not the relabelling or realignment that is planned for a ring held at the other
 crossing (design review X2); `make model-starts` is the rerun after that change (Design
 failures, Ring held at the other crossing walked off by the tracker).
+
+Run ST2 repeated the same command at tt, ss and ff on commit d2e7ea9, the first with the logic
+that re-labels the pointer by four eighths when the ring is held at its pair's other crossing and
+holds the tracker while the ring lies nearer that crossing (Logic, below). Every start now locks.
+
+| Figure (run ST2) | tt | ss | ff |
+|---|---|---|---|
+| lock flag (70 ps, 110 ps start), us | 0.316, 0.292 | 0.304, 0.292 | 0.308, 0.292 |
+| pointer at the end (both starts) | 4 | 4 | 4 |
+| tracker against injection | none | none | none |
+| half-period slips | none | none | none |
+| end, ps from the held crossing's zero (70 ps, 110 ps) | +4.24, +3.94 | +0.04, -1.05 | +2.12, +1.94 |
+| fine code at the end (70 ps, 110 ps) | 158, 158 | 172, 172 | 72, 73 |
+| CPU minutes | 4.61 | 3.96 | 4.42 |
+
+The ring settles half a period from where the pointer first put it, the pointer follows by four,
+and the fine code stays within one code of the preset. The end points sit at the sampler's skew
+from the kick zero (beta bench), as a tracker that holds the snapshot's flip must leave them.
 
 ### Noise budget (model bench, run CI9)
 
