@@ -508,3 +508,110 @@ Review of the plan as changed for V1 to V10
        constant held until the first full interval, reset released at several phases.
      - Logic bench cases.
      - built; reset released at 16 phases raises no flag at tt, ss and ff
+
+Review of the loop after the sign-off budget
+--------------------------------------------
+
+The loop as landed within the sign-off budget was read again with its kick measured over a whole
+ring period at tt and ss, the loop bench's step reversed at every corner, other integer words at tt
+and a bit-true model of MASH, tracker and saturated kick at near-integer words. X1 to X5 came from
+that reading and Y1 to Y6 from a second reading of the plan as changed for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25 10
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - X1
+     - high
+     - Near-integer words. Every pointer step of an eighth saturates the kick, so the injection
+       rectifies the steps into an offset that follows the first accumulator and the tracker adds
+       a dead band an eighth wide. The model over one pattern at 16 + 2^-16 read -22.4 dBc.
+     - A residue-steered delay of the injection edge with a full scale of one replica stage,
+       planned as a mode beyond the specification with its own row.
+     - Pattern runs at 16 + x/65536 (x = 1, 16, 64, 128) and just below 17 + 7/8.
+     - STATUS_X1
+   * - X2
+     - high
+     - The kick repeats every half ring period and has a second stable zero half a period late,
+       where the snapshot reads the opposite sign. The model closed its table with zero kick at
+       half a period and kept the restoring sign, so cold start and relock were judged on a curve
+       the transistors do not have.
+     - The model's table reaches past both unstable zeros and is closed with the half-period
+       repeat. The logic re-labels the pointer by four eighths when the ring is held at the
+       other crossing, and holds the tracker while the ring lies nearer that crossing.
+     - Unit tests of the model's kick; logic bench starts 70 and 110 ps from the crossing; the
+       same starts on the model once outside CI.
+     - STATUS_X2
+   * - X3
+     - high
+     - The kick is weaker on its late side, and the loop bench stepped toward whichever side lay
+       beyond the zero, the strong side at tt and ff. With the step reversed three binding rows
+       missed at two corners.
+     - The net correction at least 5 % of the error from 10 to 36 ps on both sides of the lock
+       point, from the window's width and timing.
+     - kick_margin on the beta bench; the loop bench's step toward the weaker side at every
+       corner; words 14 and 18 at tt, ss and ff once outside CI.
+     - STATUS_X3
+   * - X4
+     - medium
+     - With the reference missing from power-up or stopping after its first edge nothing was
+       flagged, and the cal_fail timeout counted refb edges.
+     - The watchdog's arming constant, and a cal_fail timer that restarts at every entry to the
+       band search and stops while the watchdog's flag is set.
+     - Logic bench cases: refb low from reset, refb stopping after one edge, reset released at 16
+       refb phases with the reference running.
+     - STATUS_X4
+   * - X5
+     - medium
+     - The kick table and presets came from static-code decks, the loop from a co-simulated deck
+       that ran the ring about 1 MHz faster, half the injection's hold range.
+     - Frequencies that are compared come from decks that agree within 0.1 MHz.
+     - Both ring frequencies shown at one corner; loop-full's pull-in against its kick curve.
+     - STATUS_X5
+   * - Y1
+     - high
+     - A kick row of 1.5 ps at 10 ps needs beta of 0.15 on both sides, against a ceiling of 0.16.
+     - The row is a ratio of net correction to error, at least 0.05.
+     - kick_margin.
+     - built: tools/kick_margin.py with its unit tests
+   * - Y2
+     - high
+     - A row judged from the kick zero can pass while the step from the lock point fails.
+     - The ratio is taken from the lock point out to 36 ps on either side, net of the standing
+       kick there, and the beta bench's table reaches that far.
+     - kick_margin from the lock point.
+     - built: the beta bench extends its table until it reaches 36 ps from the lock point
+   * - Y3
+     - high
+     - An on-chip strength calibration from the periods until the snapshot flips back measures
+       the tracker's parking point, not the kick, and adds up to 2 µs to the lock.
+     - Dropped from the plan. The margin must come from the window's shape.
+     - None needed.
+     - not built, by the plan
+   * - Y4
+     - medium
+     - Words 14 and 18 on the beta bench in CI would take CI to about 344 CPU minutes.
+     - Words 14 and 18 once outside CI at three corners; the 70 and 110 ps starts in the logic
+       bench's behavioural ring and once on the model outside CI.
+     - CPU minutes in the README.
+     - STATUS_Y4
+   * - Y5
+     - medium
+     - A cal_fail timer run from reset stops a start whose reference arrives 2 µs late.
+     - The timer restarts at every entry to the band search and stops while the watchdog's flag
+       is set.
+     - Logic bench case with the reference arriving 2 µs after reset.
+     - STATUS_Y5
+   * - Y6
+     - medium
+     - Gating the tracker to periods of small residue gains about 5 dB and leaves it shut for
+       about 25 µs at 16 + 2^-16.
+     - Dropped. The tracker keeps every period until the residue-steered delay is built.
+     - Pattern runs recorded before the delay.
+     - STATUS_Y6
