@@ -68,8 +68,13 @@ def supply_sensitivity(env, band, fine, step=0.01, segment=0.75e-9):
 # PRESET CODES
 
 PRESET_EDGE = 0.5e-9          # first reference edge of a preset timing run
-PRESET_STOP = PRESET_EDGE + T_REF + 0.4e-9     # second tsam edge and a ring period after it
+PRESET_TAIL = 0.4e-9          # after the last tsam edge, a ring period and more
 PRESET_TIMING_RUNS = 2
+# The ring still speeds up over the first reference period after the start: at ss, band 1 fine
+# 172, the period from 0.7 to 4.7 ns reads 1.7 MHz below every later one, which agree within
+# 0.06 MHz. A bench whose ring runs on for tens of periods (the loop benches) measures the
+# reference period after this many.
+LOOP_SETTLE_PERIODS = 1
 
 
 @dataclass
@@ -128,46 +133,56 @@ def table_strength(run, band):
     raise BenchError(f"strength table gave no target for band {band}: {output.strip()!r}")
 
 
-def preset_timing(env, band, fine, strength, logic=None):
+def preset_timing(env, band, fine, strength, logic=None, settle_periods=0):
     """The reduced deck with the reference running and injection off, codes from static sources
-    or, given logic (band, fine, strength to plusargs), from the co-simulated logic."""
+    or, given logic (band, fine, strength to plusargs), from the co-simulated logic. f_ring is
+    read over the reference period that follows settle_periods others."""
     run = env["dir"]
     vdd = env["vdd"]
     name = f"preset_b{band}_f{fine}"
     deck_path = run / f"{name}.sp"
     wr = run / f"{name}.txt"
+    edges = [PRESET_EDGE + k * T_REF for k in range(settle_periods + 2)]
+    t_stop = edges[-1] + PRESET_TAIL
     text = deck.deck_head(env, f"preset timing run, band {band} fine {fine}")
     text += deck.top_instance()
-    text += deck.reference(vdd, [PRESET_EDGE, PRESET_EDGE + T_REF], PRESET_STOP)
+    text += deck.reference(vdd, edges, t_stop)
     if logic is None:
         text += deck.static_codes(vdd, band, fine, strength)
     else:
         text += deck.cosim(vdd, logic(band, fine, strength))
     text += deck.ring_kick(vdd, band, fine)
-    text += deck.control(wr, ["v(xtop.ph0)", "v(xtop.ph4)", "v(tsam)", "v(refb)"], PRESET_STOP, T_STEP_MAX)
+    text += deck.control(wr, ["v(xtop.ph0)", "v(xtop.ph4)", "v(tsam)", "v(refb)"], t_stop, T_STEP_MAX)
     deck_path.write_text(text)
-    wave, cpu = deck.ngspice(deck_path, run / f"{name}.log", PRESET_STOP, wr)
+    wave, cpu = deck.ngspice(deck_path, run / f"{name}.log", t_stop, wr)
     t = wave["time"]
     tsam = crossings(t, wave["v(tsam)"], vdd / 2, "rise")
     tsam = tsam[tsam > PRESET_EDGE / 2]      # uic start-up can glitch tsam
-    if tsam.size != 2:
-        raise BenchError(f"expected two tsam edges in the preset timing run, found {tsam.size}")
+    if tsam.size != len(edges):
+        raise BenchError(f"expected {len(edges)} tsam edges in the preset timing run, found {tsam.size}")
     refb = crossings(t, wave["v(refb)"], vdd / 2, "rise")
     refb = refb[refb > PRESET_EDGE - 0.2e-9]
-    if refb.size != 2:
-        raise BenchError(f"expected two refb edges in the preset timing run, found {refb.size}")
+    if refb.size != len(edges):
+        raise BenchError(f"expected {len(edges)} refb edges in the preset timing run, found {refb.size}")
     late = (t > PRESET_EDGE - 0.2e-9) & (t < PRESET_EDGE + T_REF / 2)
     low = crossings(t[late], wave["v(refb)"][late], 0.1 * vdd, "rise")
     high = crossings(t[late], wave["v(refb)"][late], 0.9 * vdd, "rise")
     if low.size == 0 or high.size == 0:
         raise BenchError("no whole rising refb edge in the preset timing run")
     ring = crossings_diff(t, wave["v(xtop.ph0)"], wave["v(xtop.ph4)"], "rise")
-    period = ring[(ring >= tsam[0]) & (ring <= tsam[1])]
+    return {"ring": ring, "tsam_delay": tsam[0] - PRESET_EDGE, "refb_delay": refb[0] - PRESET_EDGE,
+            "refb_edge": abs(high[0] - low[0]), "f_ring": last_period_frequency(ring, tsam)}, cpu
+
+
+def last_period_frequency(ring, tsam):
+    """Ring frequency from the crossings between the last two tsam edges."""
+    ring = np.asarray(ring, dtype=float)
+    if len(tsam) < 2:
+        raise BenchError(f"{len(tsam)} tsam edges, a reference period needs two")
+    period = ring[(ring >= tsam[-2]) & (ring <= tsam[-1])]
     if period.size < 8:
         raise BenchError(f"only {period.size} ring crossings in one reference period")
-    f_ring = (period.size - 1) / (period[-1] - period[0])
-    return {"ring": ring, "tsam_delay": tsam[0] - PRESET_EDGE, "refb_delay": refb[0] - PRESET_EDGE,
-            "refb_edge": abs(high[0] - low[0]), "f_ring": f_ring}, cpu
+    return (period.size - 1) / (period[-1] - period[0])
 
 
 # PRESET SEARCH
@@ -397,19 +412,19 @@ def search_codes(env, f_target, log=print):
     return band, fine, gain, cpu, bands
 
 
-def find_preset(env, f_target, log=print, logic=None):
+def find_preset(env, f_target, log=print, logic=None, settle_periods=0):
     """Band, fine and strength for f_target, confirmed with the reference running.
 
     One stepped run gives the band and a first fine code, the strength comes from the RTL table,
     and at most two timing runs confirm the ring within the larger of 1 MHz and half a fine step.
     A bench that runs the logic co-simulated passes logic (band, fine, strength to plusargs), so
-    that the timing runs take its own deck, because that ring can run 1 MHz away from the static
-    codes' (ss, band 2 fine 166).
+    that the timing runs take its own deck. settle_periods goes to preset_timing.
     """
-    return confirm_preset(env, f_target, search_codes(env, f_target, log), log, logic)
+    return confirm_preset(env, f_target, search_codes(env, f_target, log), log, logic,
+                          settle_periods=settle_periods)
 
 
-def confirm_preset(env, f_target, searched, log=print, logic=None, strength=None):
+def confirm_preset(env, f_target, searched, log=print, logic=None, strength=None, settle_periods=0):
     """find_preset's timing runs, from what search_codes returned; strength, when given, is the
     table's code for the searched band, already read by the caller."""
     band, fine, gain, cpu, bands = searched
@@ -420,7 +435,7 @@ def confirm_preset(env, f_target, searched, log=print, logic=None, strength=None
     for _ in range(PRESET_TIMING_RUNS):
         if fine in measured:
             break
-        timing, seconds = preset_timing(env, band, fine, strength, logic)
+        timing, seconds = preset_timing(env, band, fine, strength, logic, settle_periods)
         cpu += seconds
         measured[fine] = timing
         log(f"preset band {band} fine {fine} strength {strength}: {timing['f_ring'] / 1e9:.5f} GHz "

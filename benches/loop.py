@@ -178,7 +178,7 @@ def block_measurements(env):
     with ThreadPoolExecutor(max_workers=1) as pool:
         kick_job = pool.submit(kick_at, kick_env, band, fine, strength, KICK_OFFSETS, log)
         preset = blocks.confirm_preset(env, F_OUT, searched, log, logic=lambda band, fine, strength: logic_args(
-            band, fine, strength, False), strength=strength)
+            band, fine, strength, False), strength=strength, settle_periods=blocks.LOOP_SETTLE_PERIODS)
         kicks, kick_tsam_delay, flip = kick_job.result()
     kick_cpu = child_cpu() - before - (preset.cpu - searched[3])
     # One fine code moves the ring by 0.06 % at most, which the kick does not see; further off,

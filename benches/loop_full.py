@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 from benches import blocks, deck  # noqa: E402
 from benches.deck import BenchError, T_REF  # noqa: E402
 from benches.kick import kick_at, zero_crossing  # noqa: E402
-from benches.loop import (F_OUT, N_INT, T_OUT, WINDOW, first_injection_edge, loop_errors,  # noqa: E402
-                          output_figures, reference_edges, transistor_run, write_phase)
+from benches.loop import (F_OUT, N_INT, T_OUT, WINDOW, first_injection_edge, logic_args,  # noqa: E402
+                          loop_errors, output_figures, reference_edges, transistor_run, write_phase)
 from tools.loop_measure import beta_from_changes, count_errors, counts_per_period, mean_slope  # noqa: E402
 from tools.measure_error import MeasureError  # noqa: E402
 
@@ -142,8 +142,9 @@ def main(corner, periods):
     vdd = env["vdd"]
     deck.prepare(run)
 
-    # preset codes
-    preset = blocks.find_preset(env, F_OUT, log)
+    # preset codes, confirmed on the run's own deck after the ring's start
+    preset = blocks.find_preset(env, F_OUT, log, logic=lambda band, fine, strength: logic_args(
+        band, fine, strength, False), settle_periods=blocks.LOOP_SETTLE_PERIODS)
     drift = T_REF * (1 - F_OUT / preset.f_ring)
     report("band", preset.band)
     report("fine", preset.fine)
@@ -175,10 +176,9 @@ def main(corner, periods):
     report("predicted_lock_ps", (predicted[-1] - zero) * 1e12)
 
     # pilot of the same deck up to the first injection
-    # The preset's crossings come from the deck with static codes. Under co-simulation the codes
-    # are undefined until the logic's reset, so the ring's phase at the first injection differs
-    # (by 15 ps at tt). A short run of the whole deck measures the start, and the edges are moved
-    # by what it missed.
+    # The preset's timing run holds injection off, and its start differed from the whole deck's
+    # by 15 ps at tt when it took static codes. A short run of the whole deck measures the start,
+    # and the edges are moved by what it missed.
     first = first_injection_edge(preset.ring, preset.tsam_delay, start)
     pilot_stop = first + PILOT_AFTER
     wave, cpu_pilot = transistor_run(env, preset.band, preset.fine, preset.strength,

@@ -144,3 +144,22 @@ def test_tolerance_is_the_larger_of_1_mhz_and_half_a_step():
     assert blocks.preset_tolerance(-1.25e6) == pytest.approx(1e6)
     assert blocks.preset_tolerance(-2.2e6) == pytest.approx(1.1e6)
     assert blocks.preset_tolerance(2.2e6) == pytest.approx(1.1e6)
+
+
+# TIMING RUN
+
+def test_frequency_is_read_over_the_last_reference_period():
+    slow = np.arange(0.7e-9, 4.7e-9, 1 / 3.99e9)
+    fast = slow[-1] + np.arange(1, 20000) / 4.0e9
+    ring = np.concatenate([slow, fast[fast < 12.8e-9]])
+    tsam = [0.68e-9, 4.68e-9, 8.68e-9]
+    assert blocks.last_period_frequency(ring, tsam) == pytest.approx(4.0e9, rel=1e-9)
+    assert blocks.last_period_frequency(ring, tsam[:2]) == pytest.approx(3.99e9, rel=1e-9)
+
+
+def test_last_period_without_its_crossings_fails():
+    ring = np.arange(0.7e-9, 4.7e-9, 0.25e-9)
+    with pytest.raises(BenchError):
+        blocks.last_period_frequency(ring, [0.68e-9, 4.68e-9, 8.68e-9])
+    with pytest.raises(BenchError):
+        blocks.last_period_frequency(ring, [0.68e-9])
