@@ -1339,3 +1339,80 @@ Preset at ss, word 18, inside a fine step
 - Fix: not made; the point is left out of the skew table (README, Sampler skew over temperature
   and word). A finder that accepts the nearer of two codes straddling the word, within half of
   their own step, is not built.
+
+Loop ring faster than its preset at ss
+--------------------------------------
+
+- Symptom: at ss the loop bench's transistor run drifted 1.02 ps a period before its step (run
+  CI13, commit c74205e), and after the step its error closed on about -1 ps where the kick table
+  puts the lock point at -15 ps. Run LF pulled in at 0.25 ps a period where its kick curve and
+  preset gave 1.31. Design review X5 put both on the time points that the co-simulated logic
+  adds to the deck, which at the 2 ps step limit would speed the ring up.
+- Runs: run DK, at ss, 125 C, band 1 fine 172 strength 13 (the loop bench's preset in run CI13),
+  2 ps step limit, schematic, on commit 69860dc. The preset's timing run on both decks
+  (build/dk/A), and 20.5 ns of each deck with the reference every 4 ns from 0.56 ns on
+  (build/dk/M), injection off, and again with injection enabled at strength 0. The ring is read
+  between successive tsam edges, as the timing run reads it. A short step is one under 1.99 ps.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Deck
+       - 0.74 to 4.74 ns (MHz)
+       - 4.74 to 8.74 ns
+       - 8.74 to 12.74 ns
+       - 12.74 to 16.74 ns
+       - Time points a ns
+       - Short steps a ns
+     * - static codes, injection off
+       - 4000.202
+       - 4001.866
+       - 4001.925
+       - 4001.921
+       - 502.8
+       - 4.7
+     * - co-simulated logic, injection off
+       - 4000.192
+       - 4001.839
+       - 4001.898
+       - 4001.895
+       - 504.2
+       - 7.0
+     * - static codes, injection enabled at strength 0
+       - 4000.202
+       - 4001.866
+       - 4001.925
+       - 4001.921
+       - 502.8
+       - 4.7
+     * - co-simulated logic, enabled at strength 0
+       - 4000.187
+       - 4001.839
+       - 4001.898
+       - 4001.895
+       - 504.3
+       - 7.1
+
+- Cause: the two decks run the ring within 0.03 MHz of each other in every reference period, so
+  the logic's time points do not set the offset. With the step on its limit, short steps come
+  only after breakpoints. The static deck has them at the reference source's corners, and the
+  co-simulated logic adds two more clusters a reference period, 0.30 ns after each reference
+  edge, 1.4 time points a ns in all (0.3 %), where the review's source every 5 ps adds 200. The
+  co-simulated deck's crossings lead the static deck's by 2.9 ps from the first one on and keep
+  that lead within 0.05 ps. What moved is the time of the reading. The ring is still speeding up after its start
+  (time constant about 1 ns), and its first reference period reads 1.66 MHz below the second and
+  1.72 MHz below the later ones. The preset's timing run reads that first period (0.68 to
+  4.68 ns, 4000.279 MHz static and 4000.297 MHz co-simulated in build/dk/A), while the loop's
+  first injection comes at 4.6 ns. The same start-up reads 0.75 MHz at tt (band 8 fine 159, static
+  codes, 3999.020 against 3999.767 to 3999.785 MHz) and 0.19 MHz at ff (band 22 fine 73, 4000.162
+  against 4000.347 to 4000.352 MHz) in build/dk/T and build/dk/F. Enabling injection at strength
+  0 moved neither deck by more than 0.001 MHz.
+- Fix: the timing runs of the loop bench and of loop_full run one more reference period and read
+  the ring over the second (blocks.LOOP_SETTLE_PERIODS), and loop_full confirms its preset on its
+  own co-simulated deck, as the loop bench does (commit 10e338b). In run LF2 the preset then read
+  3999.564 MHz at band 1 fine 173, and the same deck read 3999.638, 3999.649 and 3999.652 MHz over
+  the three periods after it (build/dk/N), 0.07 to 0.09 MHz away, where the first period's
+  3997.903 MHz lay 1.74 MHz away. The other benches still read the first period (pending,
+  logic_deck_offset). The kick table stays on the static deck. Its runs carry 519 to 522 time
+  points a ns against 505 on the loop's deck, from the code sources' steps, but each kick is taken
+  against the quiet edges of its own run, so the deck's own step error drops out.

@@ -36,6 +36,8 @@ The runs that made the figures:
 
 | Run | What it is |
 |---|---|
+| DK | the ring on the static-code and the co-simulated deck at the same codes, 2 ps step limit, outside CI: at ss, band 1 fine 172 on commit 69860dc and fine 173 on commit 10e338b, and on static codes at tt (band 8 fine 159) and ff (band 22 fine 73) on commit 10e338b |
+| LF2 | `make loop-full CORNER=ss` on commit 10e338b, with the preset confirmed on the co-simulated deck over the timing run's second reference period, outside CI |
 | CI13 | `.ci/run` on a clean clone of commit c74205e (the row tsam_skew added) with an empty HOME, started 19:27 on 8 cores with up to three trial runs beside it; every row figure that it shares with run CI9 reads the same, and it gives the tsam_skew, window and pulse peak figures |
 | SK | `signoff sim signoff/ricochet.toml beta --corner X --at temp=T` at both temperature ends of every corner, and `python3 benches/beta.py --word W --corner X` at words 14 and 18, on commit 04ee460 with the beta bench's word option, outside CI |
 | B3 | `signoff sim signoff/ricochet.toml beta --corner X` at tt, ss and ff with the window and pulse peak printed, outside CI; its figures equal run CI13's |
@@ -67,10 +69,13 @@ Every bench that runs the ring near the word finds its own codes with the preset
 (benches/blocks.py): one stepped transient of the reduced deck through the estimated band, its
 neighbours and three fine codes, the strength from the logic's table at run time, and at most two
 timing runs with the reference running that confirm the ring within the larger of 1 MHz and half
-a fine step. Nothing is shared between benches or cached. The loop bench confirms its codes on
-its own deck with the logic co-simulated, because that deck runs the ring about 1 MHz faster at
-ss than the deck with static codes (Design failures, Preset confirmed on static codes, loop run on
-co-simulated logic).
+a fine step. Nothing is shared between benches or cached. The loop bench and the whole loop
+confirm their codes on their own deck with the logic co-simulated, and their timing runs read the
+ring over the second reference period, not the first. The ring is still speeding up after its
+start, and its first period reads 1.66 MHz below the later ones at ss, 0.75 MHz at tt and
+0.19 MHz at ff, while the static-code and co-simulated decks run it within 0.03 MHz of each other
+at the same codes and step limit (run DK; Design failures, Loop ring faster than its preset at
+ss). The other benches still confirm on the first period (pending, logic_deck_offset).
 
 The loop bench is the two-run alternative of the plan. Its settling run is the loop model (the
 Verilog-A ring fitted to block measurements on the reduced deck, with the logic co-simulated)
@@ -125,8 +130,10 @@ the CI run of commit ef6a92c, with the plates at vdd/2 but the smaller switches,
 stepped late and lock, lock_typical, lock_correction and model_agreement missed (Design failures,
 Lock point moved onto the kick's late side by the plate bias). A kick that removes a step from
 either side (kick_margin) is pending. model_agreement misses at ss because the transistor run's
-ring drifts 1.02 ps a period before the step on the co-simulated deck, which the model, fitted on
-the static deck, does not have (pending, logic_deck_offset).
+ring drifts 1.02 ps a period before the step. Its preset read the ring over the timing run's first
+reference period, 1.7 MHz below the ring that the transistor run meets from 4.6 ns on, and the
+model took that reading (run DK; Design failures, Loop ring faster than its preset at ss). The
+loop bench now reads the second period, and no CI run has been made since.
 
 The reference spur is the spur the transistor run measures plus, in amplitude, the spur of the
 standing skew, 20 log10(f_out beta s) with beta and the skew s from the bench's own kick curve and
