@@ -1412,7 +1412,27 @@ Loop ring faster than its preset at ss
   own co-simulated deck, as the loop bench does (commit 10e338b). In run LF2 the preset then read
   3999.564 MHz at band 1 fine 173, and the same deck read 3999.638, 3999.649 and 3999.652 MHz over
   the three periods after it (build/dk/N), 0.07 to 0.09 MHz away, where the first period's
-  3997.903 MHz lay 1.74 MHz away. The other benches still read the first period (pending,
-  logic_deck_offset). The kick table stays on the static deck. Its runs carry 519 to 522 time
+  3997.903 MHz lay 1.74 MHz away. Over the 16 periods before its tracker starts, run LF2 then
+  pulled in by 1.78 ps a period, against 1.75 predicted from its kick curve and preset (run LF:
+  0.25 against 1.31). The other benches still read the first period (pending, logic_deck_offset). The kick table stays on the static deck. Its runs carry 519 to 522 time
   points a ns against 505 on the loop's deck, from the code sources' steps, but each kick is taken
   against the quiet edges of its own run, so the deck's own step error drops out.
+
+Whole loop between the tracker's steps at ss
+--------------------------------------------
+
+- Symptom: run LF2 (`make loop-full CORNER=ss` on commit 10e338b, folder build/loop_full/ss)
+  counted 16 cycles in every period, corrected toward the kick zero five times of five, pulled in
+  as its kick curve predicts and read a lock error of 2.38 ps, but its phase moved by -0.43 ps a
+  period over the last ten periods, against the 0.1 of lock_held, so the bench read not settled.
+- Cause: the preset's fine code 173 runs the ring 0.44 MHz slow and code 172 runs it 1.96 MHz fast
+  (the timing runs of the same run), so the tracker holds the mean frequency by moving to 172 for
+  one period at a time. Counting the first injection as period 0, it did so six times between
+  periods 33 and 50, after one step to 174 at period 27. Between its steps injection alone pulls
+  the phase toward its own lock point, 3.7 ps early of the snapshot flip, and the phase stayed
+  between -4.8 and +1.7 ps of the kick zero from period 19 on. The last step came at period 50,
+  the first of the last ten, and the nine periods after it hold only that pull (1.69 ps down to
+  -2.06 ps), not a drift of the ring.
+- Fix: not made. The run's count and the ten-period window were fixed before the run and are kept.
+  A slope over whole cycles of the tracker, or a longer run, would have to be set in advance for
+  every corner.

@@ -207,6 +207,20 @@ changes reads 0.39 and 0.51 at tt and ss, because the tracker's moving code adds
 drift inside its window. The reference spur is the measured one alone, because the tracker
 holds the phase near the flip and the skew's share is part of the measurement.
 
+Run LF2 repeated ss with the preset confirmed on the co-simulated deck over the timing run's
+second reference period (band 1, fine 173, strength 13, 0.44 MHz slow). Over the 16 periods
+before the tracker starts, the error fell by 1.78 ps a period, where the kick curve and the preset
+give 1.75, and it stayed within 1.5 ps of the predicted error up to period 26. Every period
+counted 16 cycles, the first five corrections moved toward the zero, and the last ten periods
+read a lock error of 2.38 ps, a spur of -58.2 dBc, a shortest pulse of 49.1 % and 1.17 mW. From
+period 27 on the tracker moves the fine code for one period at a time, once to 174 and then six
+times to 172 (1.96 MHz fast), which brings the ring's mean onto the word. Between its steps the
+phase walks toward the injection-only lock point, 3.7 ps early of the snapshot flip. No step came
+after period 50 (the first injection is period 0), so the last ten periods read a drift of
+-0.43 ps a period and the verdict is
+again not settled (Design failures, Whole loop between the tracker's steps at ss). It took 3.39,
+2.69, 0.83 and 35.68 CPU minutes for the preset, kick, pilot and run, 42.58 in all.
+
 ### Oscillator (osc bench, run CI9)
 
 | Figure | Row | Limit | Source | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 | Status |
