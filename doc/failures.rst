@@ -1344,15 +1344,16 @@ Loop ring faster than its preset at ss
 --------------------------------------
 
 - Symptom: at ss the loop bench's transistor run drifted 1.02 ps a period before its step (run
-  CI13, commit c74205e), and after the step its error closed on about -1 ps where the kick table
-  puts the lock point at -15 ps. Run LF pulled in at 0.25 ps a period where its kick curve and
-  preset gave 1.31. Design review X5 put both on the time points that the co-simulated logic
-  adds to the deck, which at the 2 ps step limit would speed the ring up.
-- Runs: run DK, at ss, 125 C, band 1 fine 172 strength 13 (the loop bench's preset in run CI13),
-  2 ps step limit, schematic, on commit 69860dc. The preset's timing run on both decks
-  (build/dk/A), and 20.5 ns of each deck with the reference every 4 ns from 0.56 ns on
-  (build/dk/M), injection off, and again with injection enabled at strength 0. The ring is read
-  between successive tsam edges, as the timing run reads it. A short step is one under 1.99 ps.
+  CI13, commit c74205e), and after the step its error was closing on about -1 ps (extrapolated from
+  its last changes) where the kick table puts the lock point at -15 ps. Run LF pulled in at 0.25 ps
+  a period where its kick curve and preset gave 1.31. Design review X5 put both on the time points
+  that the co-simulated logic adds to the deck, which at the 2 ps step limit would speed the ring
+  up.
+- Runs: run DK, at ss, 125 C, band 1 fine 172 strength 13 (the loop bench's preset in run CI13), 2
+  ps step limit, schematic, on commit 69860dc. The preset's timing run on both decks (build/dk/A),
+  and 20.5 ns of each deck with the reference every 4 ns from 0.56 ns on (build/dk/M), injection
+  off, and again with injection enabled at strength 0. The ring is read between successive tsam
+  edges, as the timing run reads it. A short step is one under 1.99 ps.
 
   .. list-table::
      :header-rows: 1
@@ -1393,30 +1394,32 @@ Loop ring faster than its preset at ss
        - 504.3
        - 7.1
 
-- Cause: the two decks run the ring within 0.03 MHz of each other in every reference period, so
-  the logic's time points do not set the offset. With the step on its limit, short steps come
-  only after breakpoints. The static deck has them at the reference source's corners, and the
-  co-simulated logic adds two more clusters a reference period, 0.30 ns after each reference
-  edge, 1.4 time points a ns in all (0.3 %), where the review's source every 5 ps adds 200. The
+- Cause: the two decks run the ring within 0.03 MHz of each other in every reference period, so the
+  logic's time points do not set the offset. With the step on its limit, short steps come only
+  after breakpoints. The static deck has them at the reference source's corners, and the
+  co-simulated logic adds two more clusters a reference period, 0.30 ns after each reference edge,
+  1.4 time points a ns in all (0.3 %), where the review's source every 5 ps adds 200. The
   co-simulated deck's crossings lead the static deck's by 2.9 ps from the first one on and keep
-  that lead within 0.05 ps. What moved is the time of the reading. The ring is still speeding up after its start
-  (time constant about 1 ns), and its first reference period reads 1.66 MHz below the second and
-  1.72 MHz below the later ones. The preset's timing run reads that first period (0.68 to
-  4.68 ns, 4000.279 MHz static and 4000.297 MHz co-simulated in build/dk/A), while the loop's
-  first injection comes at 4.6 ns. The same start-up reads 0.75 MHz at tt (band 8 fine 159, static
-  codes, 3999.020 against 3999.767 to 3999.785 MHz) and 0.19 MHz at ff (band 22 fine 73, 4000.162
-  against 4000.347 to 4000.352 MHz) in build/dk/T and build/dk/F. Enabling injection at strength
-  0 moved neither deck by more than 0.001 MHz.
+  that lead within 0.05 ps. What moved is the time of the reading. The ring is still speeding up
+  after its start (time constant about 1 ns), and its first reference period reads 1.66 MHz below
+  the second and 1.72 MHz below the later ones. The preset's timing run reads that first period
+  (0.68 to 4.68 ns, 4000.279 MHz static and 4000.297 MHz co-simulated in build/dk/A), while the
+  loop's first injection comes at 4.6 ns. The same start-up reads 0.75 MHz at tt (band 8 fine 159,
+  static codes, 3999.020 against 3999.767 to 3999.785 MHz) and 0.19 MHz at ff (band 22 fine 73,
+  4000.162 against 4000.347 to 4000.352 MHz) in build/dk/T and build/dk/F. Enabling injection at
+  strength 0 moved neither deck by more than 0.001 MHz.
 - Fix: the timing runs of the loop bench and of loop_full run one more reference period and read
   the ring over the second (blocks.LOOP_SETTLE_PERIODS), and loop_full confirms its preset on its
   own co-simulated deck, as the loop bench does (commit 10e338b). In run LF2 the preset then read
   3999.564 MHz at band 1 fine 173, and the same deck read 3999.638, 3999.649 and 3999.652 MHz over
-  the three periods after it (build/dk/N), 0.07 to 0.09 MHz away, where the first period's
-  3997.903 MHz lay 1.74 MHz away. Over the 16 periods before its tracker starts, run LF2 then
-  pulled in by 1.78 ps a period, against 1.75 predicted from its kick curve and preset (run LF:
-  0.25 against 1.31). The other benches still read the first period (pending, logic_deck_offset). The kick table stays on the static deck. Its runs carry 519 to 522 time
-  points a ns against 505 on the loop's deck, from the code sources' steps, but each kick is taken
-  against the quiet edges of its own run, so the deck's own step error drops out.
+  the three periods after it (build/dk/N), 0.07 to 0.09 MHz away, where the first period's 3997.903
+  MHz lay 1.74 MHz away. Over the 16 periods before its tracker starts, run LF2 then pulled in by
+  1.78 ps a period, against 1.75 predicted from its kick curve and preset (run LF: 0.25 against
+  1.31). The other benches still read the first period (pending, logic_deck_offset). The kick table
+  stays on the static deck. Its runs carry 519 to 522 time points a ns against 505 on the loop's
+  deck, from reference edges every 0.75 ns and the code sources' steps, but each kick is taken
+  against the quiet edges of its own run, so the deck's own step error drops out, as run LF2's
+  pull-in bears out.
 
 Whole loop between the tracker's steps at ss
 --------------------------------------------
@@ -1430,9 +1433,9 @@ Whole loop between the tracker's steps at ss
   one period at a time. Counting the first injection as period 0, it did so six times between
   periods 33 and 50, after one step to 174 at period 27. Between its steps injection alone pulls
   the phase toward its own lock point, 3.7 ps early of the snapshot flip, and the phase stayed
-  between -4.8 and +1.7 ps of the kick zero from period 19 on. The last step came at period 50,
-  the first of the last ten, and the nine periods after it hold only that pull (1.69 ps down to
-  -2.06 ps), not a drift of the ring.
+  between -4.8 and +1.7 ps of the kick zero from period 19 on. The last step came at period 50, the
+  first of the last ten, and the nine periods after it hold only that pull (1.69 ps down to -2.06
+  ps), not a drift of the ring.
 - Fix: not made. The run's count and the ten-period window were fixed before the run and are kept.
   A slope over whole cycles of the tracker, or a longer run, would have to be set in advance for
   every corner.
