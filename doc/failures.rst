@@ -1439,3 +1439,23 @@ Whole loop between the tracker's steps at ss
 - Fix: not made. The run's count and the ten-period window were fixed before the run and are kept.
   A slope over whole cycles of the tracker, or a longer run, would have to be set in advance for
   every corner.
+
+Loop bench at ss stepped onto the kick's late side
+--------------------------------------------------
+
+- Symptom: the loop bench at ss on commit 10e338b (run L19, folder build/loop_ss, outside sign-off)
+  read a grid error of 5.44 ps over the last ten periods against the 5 of lock, and beta 0.033
+  from successive changes. Its step went +30 ps, where run CI13 stepped -30 ps and read 4.54 ps.
+  Count, corrections and lock_start (27.15 ps) held, and model_agreement read 11.8 % against 22.8 %
+  in run CI13.
+- Cause: the preset now reads the settled ring (band 1 fine 173, 0.44 MHz slow) in place of the
+  start-up (fine 172, read 0.30 MHz fast while the transistor run met it about 1.9 MHz fast). The
+  injection-only lock point moves from -14.97 to -20.15 ps on the tsam axis, 3.0 ps early of the
+  kick zero, and from there the late side gives the smaller kick_margin (0.054 against 0.062), so
+  the bench steps late. On that side the kick falls off toward 36 ps from the lock point, and after
+  the step the error fell by 2.4 ps a period at first and by only 0.47 at the end, still 2.2 ps
+  from the lock point when the run ended. The run also started 3.7 ps late of its placed lock
+  point (-16.49 ps), as run CI13 started 3.2 ps late of its own, so the ring drifted -0.59 ps a
+  period before the step.
+- Fix: not made. The kick's weak late side is the open kick_margin item (design review X3), and the
+  step direction is the plan's rule. The model run of the same step agreed within 11.8 %.

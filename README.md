@@ -37,6 +37,7 @@ The runs that made the figures:
 | Run | What it is |
 |---|---|
 | DK | the ring on the static-code and the co-simulated deck at the same codes, 2 ps step limit, outside CI: at ss, band 1 fine 172 on commit 69860dc and fine 173 on commit 10e338b, and on static codes at tt (band 8 fine 159) and ff (band 22 fine 73) on commit 10e338b |
+| L19 | the loop bench at ss on commit 10e338b outside sign-off, through a script that calls benches/loop.py's main at the corner's locked settings and runs its kick table before its timing runs, not beside them, to keep to two ngspice processes |
 | LF2 | `make loop-full CORNER=ss` on commit 10e338b, with the preset confirmed on the co-simulated deck over the timing run's second reference period, outside CI |
 | CI13 | `.ci/run` on a clean clone of commit c74205e (the row tsam_skew added) with an empty HOME, started 19:27 on 8 cores with up to three trial runs beside it; every row figure that it shares with run CI9 reads the same, and it gives the tsam_skew, window and pulse peak figures |
 | SK | `signoff sim signoff/ricochet.toml beta --corner X --at temp=T` at both temperature ends of every corner, and `python3 benches/beta.py --word W --corner X` at words 14 and 18, on commit 04ee460 with the beta bench's word option, outside CI |
@@ -134,6 +135,17 @@ ring drifts 1.02 ps a period before the step. Its preset read the ring over the 
 reference period, 1.7 MHz below the ring that the transistor run meets from 4.6 ns on, and the
 model took that reading (run DK; Design failures, Loop ring faster than its preset at ss). The
 loop bench now reads the second period, and no CI run has been made since.
+
+Run L19 is the loop bench at ss with that change. The preset reads the ring 0.44 MHz slow at band
+1 fine 173 (it read 0.30 MHz fast at fine 172 before), the drift before the step falls from +1.02
+to -0.59 ps a period and model_agreement reads 11.8 %. The lock point moves to 3.0 ps early of
+the kick zero, from where the late side is the weaker (kick_margin 0.054 late and 0.062 early),
+so the step now goes late. There the error fell by 2.4 ps a period at first and by only 0.47 at
+the end, with beta from successive changes 0.033, and the grid error over the last ten periods
+read 5.44 ps against the 5 of lock (Design failures, Loop bench at ss stepped onto the kick's late
+side). Count, corrections and lock_start (27.15 ps) held, the spur read -47.9 dBc and the bench
+took 3.73, 2.68 and 14.52 CPU minutes for the preset, the kick table and the transistor run,
+20.99 in all (15.2 in run CI9, whose preset took 1.26).
 
 The reference spur is the spur the transistor run measures plus, in amplitude, the spur of the
 standing skew, 20 log10(f_out beta s) with beta and the skew s from the bench's own kick curve and
