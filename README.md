@@ -140,9 +140,9 @@ Run L19 is the loop bench at ss with that change. The preset reads the ring 0.44
 1 fine 173 (it read 0.30 MHz fast at fine 172 before), the drift before the step falls from +1.02
 to -0.59 ps a period and model_agreement reads 11.8 %. The lock point moves to 3.0 ps early of
 the kick zero, from where the late side is the weaker (kick_margin 0.054 late and 0.062 early),
-so the step now goes late. There the error fell by 2.4 ps a period at first and by only 0.47 at
-the end, with beta from successive changes 0.033, and the grid error over the last ten periods
-read 5.44 ps against the 5 of lock (Design failures, Loop bench at ss stepped onto the kick's late
+so the step now goes late. There the kick saturates near -1.8 ps, the error fell by 2.4 ps a
+period at first and by only 0.47 at the end, beta from successive changes read 0.033 on the
+saturated part, and the grid error over the last ten periods read 5.44 ps against the 5 of lock (Design failures, Loop bench at ss stepped onto the kick's late
 side). Count, corrections and lock_start (27.15 ps) held, the spur read -47.9 dBc and the bench
 took 3.73, 2.68 and 14.52 CPU minutes for the preset, the kick table and the transistor run,
 20.99 in all (15.2 in run CI9, whose preset took 1.26).
