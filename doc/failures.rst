@@ -1452,8 +1452,8 @@ Loop bench at ss stepped onto the kick's late side
   start-up (fine 172, read 0.30 MHz fast while the transistor run met it about 1.9 MHz fast). The
   injection-only lock point moves from -14.97 to -20.15 ps on the tsam axis, 3.0 ps early of the
   kick zero, and from there the late side gives the smaller kick_margin (0.054 against 0.062), so
-  the bench steps late. On that side the kick saturates near -1.8 ps (-1.77 at 0 and +10 ps on the
-  tsam axis), where the early side reaches +2.4 ps at -35 ps, so the error fell by 2.4 ps a period
+  the bench steps late. On that side the kick saturates near -1.8 ps (-1.80 and -1.77 ps at 0 and
+  +10 ps on the tsam axis), where the early side reaches +3.0 ps at -45 ps, so the error fell by 2.4 ps a period
   for the first five periods, the ring's slow drift included, and by 0.47 at the end, still 2.2 ps
   from the lock point when the run ended. The last ten periods moved 5.0 ps, and beta from
   successive changes reads low because its eight changes lie on the saturated part. The run also started 3.7 ps late of its placed lock
