@@ -688,7 +688,8 @@ Whole loop still moving at ss
   bench's curve, not in the ring's offset. Why the two decks differ there was not found. The kick
   deck spaces its edges 0.75 ns apart with refb high for 0.35 ns, where the loop runs 4 ns
   periods, and that is the first difference to test.
-- Fix: not made yet.
+- Fix: not made here. Run LF2 found the cause in the preset's reading (Loop ring faster than its
+  preset at ss).
 
 Kick steps biased by the start-up in the beta bench
 ---------------------------------------------------
@@ -1400,7 +1401,9 @@ Loop ring faster than its preset at ss
   co-simulated logic adds two more clusters a reference period, 0.30 ns after each reference edge,
   1.4 time points a ns in all (0.3 %), where the review's source every 5 ps adds 200. The
   co-simulated deck's crossings lead the static deck's by 2.9 ps from the first one on and keep
-  that lead within 0.05 ps. What moved is the time of the reading. The ring is still speeding up
+  that lead within 0.05 ps. The 1.08 MHz between the decks in Preset confirmed on static codes,
+  loop run on co-simulated logic (band 2 fine 166, earlier circuits) was not found again at these
+  codes. What moved is the time of the reading. The ring is still speeding up
   after its start (time constant about 1 ns), and its first reference period reads 1.66 MHz below
   the second and 1.72 MHz below the later ones. The preset's timing run reads that first period
   (0.68 to 4.68 ns, 4000.279 MHz static and 4000.297 MHz co-simulated in build/dk/A), while the
