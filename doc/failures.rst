@@ -688,8 +688,8 @@ Whole loop still moving at ss
   bench's curve, not in the ring's offset. Why the two decks differ there was not found. The kick
   deck spaces its edges 0.75 ns apart with refb high for 0.35 ns, where the loop runs 4 ns
   periods, and that is the first difference to test.
-- Fix: not made here. Run LF2 found the cause in the preset's reading (Loop ring faster than its
-  preset at ss).
+- Fix: the cause lay in the preset's reading of the ring's start-up, not in the kick, as run LF2
+  showed (Loop ring faster than its preset at ss).
 
 Kick steps biased by the start-up in the beta bench
 ---------------------------------------------------
