@@ -142,8 +142,8 @@ to -0.59 ps a period and model_agreement reads 11.8 %. The lock point moves to 3
 the kick zero, from where the late side is the weaker (kick_margin 0.054 late and 0.062 early),
 so the step now goes late. There the kick saturates near -1.8 ps, the error fell by 2.4 ps a
 period at first and by only 0.47 at the end, beta from successive changes read 0.033 on the
-saturated part, and the grid error over the last ten periods read 5.44 ps against the 5 of lock (Design failures, Loop bench at ss stepped onto the kick's late
-side). Count, corrections and lock_start (27.15 ps) held, the spur read -47.9 dBc and the bench
+saturated part, and the grid error over the last ten periods read 5.44 ps against the 5 of lock
+(Design failures, Loop bench at ss stepped onto the kick's late side). Count, corrections and lock_start (27.15 ps) held, the spur read -47.9 dBc and the bench
 took 3.73, 2.68 and 14.52 CPU minutes for the preset, the kick table and the transistor run,
 20.99 in all (15.2 in run CI9, whose preset took 1.26).
 
@@ -229,9 +229,9 @@ period 27 on the tracker moves the fine code for one period at a time, once to 1
 times to 172 (1.96 MHz fast), which brings the ring's mean onto the word. Between its steps the
 phase walks toward the injection-only lock point, 3.7 ps early of the snapshot flip. No step came
 after period 50 (the first injection is period 0), so the last ten periods read a drift of
--0.43 ps a period and the verdict is
-again not settled (Design failures, Whole loop between the tracker's steps at ss). It took 3.39,
-2.69, 0.83 and 35.68 CPU minutes for the preset, kick, pilot and run, 42.58 in all.
+-0.43 ps a period and the verdict is again not settled (Design failures, Whole loop between the
+tracker's steps at ss). It took 3.39, 2.69, 0.83 and 35.68 CPU minutes for the preset, kick, pilot
+and run, 42.58 in all.
 
 ### Oscillator (osc bench, run CI9)
 
