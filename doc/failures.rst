@@ -1443,24 +1443,27 @@ Whole loop between the tracker's steps at ss
   A slope over whole cycles of the tracker, or a longer run, would have to be set in advance for
   every corner.
 
-Loop bench at ss stepped onto the kick's late side
---------------------------------------------------
+Loop bench stepped onto the kick's late side at every corner
+------------------------------------------------------------
 
-- Symptom: the loop bench at ss on commit 10e338b (run L19, folder build/loop_ss, outside sign-off)
-  read a grid error of 5.44 ps over the last ten periods against the 5 of lock, and beta 0.033
-  from successive changes. Its step went +30 ps, where run CI13 stepped -30 ps and read 4.54 ps.
-  Count, corrections and lock_start (27.15 ps) held, and model_agreement read 11.8 % against 22.8 %
-  in run CI13.
-- Cause: the preset now reads the settled ring (band 1 fine 173, 0.44 MHz slow) in place of the
-  start-up (fine 172, read 0.30 MHz fast while the transistor run met it about 1.9 MHz fast). The
-  injection-only lock point moves from -14.97 to -20.15 ps on the tsam axis, 3.0 ps early of the
-  kick zero, and from there the late side gives the smaller kick_margin (0.054 against 0.062), so
-  the bench steps late. On that side the kick saturates near -1.8 ps (-1.80 and -1.77 ps at 0 and
-  +10 ps on the tsam axis), where the early side reaches +3.0 ps at -45 ps, so the error fell by 2.4 ps a period
-  for the first five periods, the ring's slow drift included, and by 0.47 at the end, still 2.2 ps
-  from the lock point when the run ended. The last ten periods moved 5.0 ps, and beta from
-  successive changes reads low because its eight changes lie on the saturated part. The run also started 3.7 ps late of its placed lock
-  point (-16.49 ps), as run CI13 started 3.2 ps late of its own, so the ring drifted -0.59 ps a
-  period before the step.
-- Fix: not made. The kick's weak late side is the open kick_margin item (design review X3), and the
-  step direction is the plan's rule. The model run of the same step agreed within 11.8 %.
+- Symptom: the loop bench on commit 10e338b (run L19, folders build/loop_tt, build/loop_ss and
+  build/loop_ff, outside sign-off) read a grid error of 5.82, 5.44 and 6.99 ps over the last ten
+  periods at tt, ss and ff against the 5 of lock, and two wrong corrections of five at ff. Every
+  step went +30 ps. Run CI13 stepped late at tt and early at ss and ff, and read 4.72, 4.54 and
+  2.72 ps. Count and lock_start held at every corner, and model_agreement read 10.4, 11.8 and
+  14.1 % (22.8 % at ss in run CI13).
+- Cause: the presets now read the settled ring (-0.19, -0.44 and +0.38 MHz), so the
+  injection-only lock points lie 1.42 ps early, 3.00 ps early and 2.67 ps late of the kick zero,
+  and from there the late side gives the smaller kick_margin at every corner (0.038, 0.054 and
+  0.019, against 0.058, 0.062 and 0.107 early). On that side the kick saturates near -1.6 to
+  -1.8 ps (the early side reaches +2.6 to +3.5 ps at -45 ps), so 20 periods after a 30 ps step
+  leave the error still moving: it fell by 7.5 to 10.4 ps over the last ten periods. Beta from
+  successive changes reads near zero because its eight changes lie on the saturated part. With
+  the first-period readings the same kick tables put the lock points at -26.61, -15.16 and
+  -11.67 ps and give the late side at ss and ff and the early side at tt (model, lock_error of the
+  loop model), so the step toward the weaker side of commit 69860dc already sends ss and ff late,
+  and the settled reading moves the step only at tt. Each run also started 2.3 to 3.7 ps late of
+  its placed lock point, as run CI13 did, so the drift before the step (-0.44, -0.59 and -0.40 ps
+  a period) is the pull back toward it.
+- Fix: not made. The kick's weak late side is the open kick_margin item (design review X3), and
+  the step direction is the plan's rule.

@@ -136,16 +136,34 @@ reference period, 1.7 MHz below the ring that the transistor run meets from 4.6 
 model took that reading (run DK; Design failures, Loop ring faster than its preset at ss). The
 loop bench now reads the second period, and no CI run has been made since.
 
-Run L19 is the loop bench at ss with that change. The preset reads the ring 0.44 MHz slow at band
-1 fine 173 (it read 0.30 MHz fast at fine 172 before), the drift before the step falls from +1.02
-to -0.59 ps a period and model_agreement reads 11.8 %. The lock point moves to 3.0 ps early of
-the kick zero, from where the late side is the weaker (kick_margin 0.054 late and 0.062 early),
-so the step now goes late. There the kick saturates near -1.8 ps, the error fell by 2.4 ps a
-period at first and by only 0.47 at the end, beta from successive changes read 0.033 on the
-saturated part, and the grid error over the last ten periods read 5.44 ps against the 5 of lock
-(Design failures, Loop bench at ss stepped onto the kick's late side). Count, corrections and lock_start (27.15 ps) held, the spur read -47.9 dBc and the bench
-took 3.73, 2.68 and 14.52 CPU minutes for the preset, the kick table and the transistor run,
-20.99 in all (15.2 in run CI9, whose preset took 1.26).
+Run L19 is the loop bench with that change at each corner, outside sign-off. Every figure is
+from the schematic but model_agreement, which compares it with the model.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| codes (band, fine, strength) | 8, 159, 3 | 1, 173, 13 | 22, 73, 1 |
+| ring against the word at the preset, second period (MHz) | -0.19 | -0.44 | +0.38 |
+| the same over the first period, as run CI9 read it (MHz) | -0.98 | +0.30 at fine 172 | +0.19 |
+| lock point against the kick zero (ps) | -1.42 | -3.00 | +2.67 |
+| kick_margin late, early | 0.038, 0.058 | 0.054, 0.062 | 0.019, 0.107 |
+| step of the reference (ps) | +30 | +30 | +30 |
+| drift before the step (ps a period) | -0.44 | -0.59 | -0.40 |
+| lock_start (ps) | 27.86 | 27.15 | 27.79 |
+| wrong corrections of five | 0 | 0 | 2 |
+| grid error, last ten periods (ps), against 5 | 5.82 | 5.44 | 6.99 |
+| model_agreement (%), against 20 | 10.4 | 11.8 | 14.1 |
+| reference spur (dBc) | -45.6 | -47.9 | -49.3 |
+| CPU minutes: preset, kick, transistor run, total | 2.25, 3.39, 12.29, 17.98 | 3.73, 2.68, 14.52, 20.99 | 1.92, 3.04, 14.06, 19.07 |
+
+model_agreement is met at every corner, and the drift before the step is now the pull toward the
+lock point from a start 2.3 to 3.7 ps late of it. The lock rows miss at every corner, and
+lock_correction at ff. Every step now goes onto the kick's late side, where the kick saturates
+near -1.6 to -1.8 ps and the error still moved 7.5 to 10.4 ps over the last ten periods (Design
+failures, Loop bench stepped onto the kick's late side at every corner). The step toward the
+weaker side came with commit 69860dc. With the first-period readings, the same kick tables give
+the late side at ss and ff as well and the early side at tt, so this change moves the step only
+at tt (model, lock_error of the loop model on the tables of run L19). The preset costs 0.4 to
+2.5 CPU minutes more than in run CI9 (1.39, 1.26 and 1.51), with a second timing run at ss.
 
 The reference spur is the spur the transistor run measures plus, in amplitude, the spur of the
 standing skew, 20 log10(f_out beta s) with beta and the skew s from the bench's own kick curve and
