@@ -37,7 +37,7 @@ The runs that made the figures:
 | Run | What it is |
 |---|---|
 | DK | the ring on the static-code and the co-simulated deck at the same codes, 2 ps step limit, outside CI: at ss, band 1 fine 172 on commit 69860dc and fine 173 on commit 10e338b, and on static codes at tt (band 8 fine 159) and ff (band 22 fine 73) on commit 10e338b |
-| L19 | the loop bench at ss on commit 10e338b outside sign-off, through a script that calls benches/loop.py's main at the corner's locked settings and runs its kick table before its timing runs, not beside them, to keep to two ngspice processes |
+| L19 | the loop bench at tt, ss and ff on commit 10e338b outside sign-off, through a script that calls benches/loop.py's main at each corner's locked settings and runs its kick table before its timing runs, not beside them, to keep to two ngspice processes |
 | LF2 | `make loop-full CORNER=ss` on commit 10e338b, with the preset confirmed on the co-simulated deck over the timing run's second reference period, outside CI |
 | CI13 | `.ci/run` on a clean clone of commit c74205e (the row tsam_skew added) with an empty HOME, started 19:27 on 8 cores with up to three trial runs beside it; every row figure that it shares with run CI9 reads the same, and it gives the tsam_skew, window and pulse peak figures |
 | SK | `signoff sim signoff/ricochet.toml beta --corner X --at temp=T` at both temperature ends of every corner, and `python3 benches/beta.py --word W --corner X` at words 14 and 18, on commit 04ee460 with the beta bench's word option, outside CI |
