@@ -688,7 +688,8 @@ Whole loop still moving at ss
   bench's curve, not in the ring's offset. Why the two decks differ there was not found. The kick
   deck spaces its edges 0.75 ns apart with refb high for 0.35 ns, where the loop runs 4 ns
   periods, and that is the first difference to test.
-- Fix: not made yet.
+- Fix: the cause lay in the preset's reading of the ring's start-up, not in the kick, as run LF2
+  showed (Loop ring faster than its preset at ss).
 
 Kick steps biased by the start-up in the beta bench
 ---------------------------------------------------
@@ -1395,3 +1396,130 @@ Ring held at the other crossing walked off by the tracker
   crossing and holds the tracker while the ring lies nearer it (commit bba71fd, Ring held at its
   pair's other crossing). Run ST2 (commit d2e7ea9) locked every start at tt, ss and ff within
   0.32 us, with no half-period slip and the fine code within one code of the preset.
+
+Loop ring faster than its preset at ss
+--------------------------------------
+
+- Symptom: at ss the loop bench's transistor run drifted 1.02 ps a period before its step (run
+  CI13, commit c74205e), and after the step its error was closing on about -1 ps (extrapolated from
+  its last changes) where the kick table puts the lock point at -15 ps. Run LF pulled in at 0.25 ps
+  a period where its kick curve and preset gave 1.31. Design review X5 put both on the time points
+  that the co-simulated logic adds to the deck, which at the 2 ps step limit would speed the ring
+  up.
+- Runs: run DK, at ss, 125 C, band 1 fine 172 strength 13 (the loop bench's preset in run CI13), 2
+  ps step limit, schematic, on commit 69860dc. The preset's timing run on both decks (build/dk/A),
+  and 20.5 ns of each deck with the reference every 4 ns from 0.56 ns on (build/dk/M), injection
+  off, and again with injection enabled at strength 0. The ring is read between successive tsam
+  edges, as the timing run reads it. A short step is one under 1.99 ps.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Deck
+       - 0.74 to 4.74 ns (MHz)
+       - 4.74 to 8.74 ns
+       - 8.74 to 12.74 ns
+       - 12.74 to 16.74 ns
+       - Time points a ns
+       - Short steps a ns
+     * - static codes, injection off
+       - 4000.202
+       - 4001.866
+       - 4001.925
+       - 4001.921
+       - 502.8
+       - 4.7
+     * - co-simulated logic, injection off
+       - 4000.192
+       - 4001.839
+       - 4001.898
+       - 4001.895
+       - 504.2
+       - 7.0
+     * - static codes, injection enabled at strength 0
+       - 4000.202
+       - 4001.866
+       - 4001.925
+       - 4001.921
+       - 502.8
+       - 4.7
+     * - co-simulated logic, enabled at strength 0
+       - 4000.187
+       - 4001.839
+       - 4001.898
+       - 4001.895
+       - 504.3
+       - 7.1
+
+- Cause: the two decks run the ring within 0.03 MHz of each other in every reference period, so the
+  logic's time points do not set the offset. With the step on its limit, short steps come only
+  after breakpoints. The static deck has them at the reference source's corners, and the
+  co-simulated logic adds two more clusters a reference period, 0.30 ns after each reference edge,
+  1.4 time points a ns in all (0.3 %), where the review's source every 5 ps adds 200. The
+  co-simulated deck's crossings lead the static deck's by 2.9 ps from the first one on and keep
+  that lead within 0.05 ps. The 1.08 MHz between the decks in Preset confirmed on static codes,
+  loop run on co-simulated logic (band 2 fine 166, earlier circuits) was not found again at these
+  codes. What moved is the time of the reading. The ring is still speeding up
+  after its start (time constant about 1 ns), and its first reference period reads 1.66 MHz below
+  the second and 1.72 MHz below the later ones. The preset's timing run reads that first period
+  (0.68 to 4.68 ns, 4000.279 MHz static and 4000.297 MHz co-simulated in build/dk/A), while the
+  loop's first injection comes at 4.6 ns. The same start-up reads 0.75 MHz at tt (band 8 fine 159,
+  static codes, 3999.020 against 3999.767 to 3999.785 MHz) and 0.19 MHz at ff (band 22 fine 73,
+  4000.162 against 4000.347 to 4000.352 MHz) in build/dk/T and build/dk/F. Enabling injection at
+  strength 0 moved neither deck by more than 0.001 MHz.
+- Fix: the timing runs of the loop bench and of loop_full run one more reference period and read
+  the ring over the second (blocks.LOOP_SETTLE_PERIODS), and loop_full confirms its preset on its
+  own co-simulated deck, as the loop bench does (commit 10e338b). In run LF2 the preset then read
+  3999.564 MHz at band 1 fine 173, and the same deck read 3999.638, 3999.649 and 3999.652 MHz over
+  the three periods after it (build/dk/N), 0.07 to 0.09 MHz away, where the first period's 3997.903
+  MHz lay 1.74 MHz away. Over the 16 periods before its tracker starts, run LF2 then pulled in by
+  1.78 ps a period, against 1.75 predicted from its kick curve and preset (run LF: 0.25 against
+  1.31). The other benches still read the first period (pending, logic_deck_offset). The kick table
+  stays on the static deck. Its runs carry 519 to 522 time points a ns against 505 on the loop's
+  deck, from reference edges every 0.75 ns and the code sources' steps, but each kick is taken
+  against the quiet edges of its own run, so the deck's own step error drops out, as run LF2's
+  pull-in bears out.
+
+Whole loop between the tracker's steps at ss
+--------------------------------------------
+
+- Symptom: run LF2 (`make loop-full CORNER=ss` on commit 10e338b, folder build/loop_full/ss)
+  counted 16 cycles in every period, corrected toward the kick zero five times of five, pulled in
+  as its kick curve predicts and read a lock error of 2.38 ps, but its phase moved by -0.43 ps a
+  period over the last ten periods, against the 0.1 of lock_held, so the bench read not settled.
+- Cause: the preset's fine code 173 runs the ring 0.44 MHz slow and code 172 runs it 1.96 MHz fast
+  (the timing runs of the same run), so the tracker holds the mean frequency by moving to 172 for
+  one period at a time. Counting the first injection as period 0, it did so six times between
+  periods 33 and 50, after one step to 174 at period 27. Between its steps injection alone pulls
+  the phase toward its own lock point, 3.7 ps early of the snapshot flip, and the phase stayed
+  between -4.8 and +1.7 ps of the kick zero from period 19 on. The last step came at period 50, the
+  first of the last ten, and the nine periods after it hold only that pull (1.69 ps down to -2.06
+  ps), not a drift of the ring.
+- Fix: not made. The run's count and the ten-period window were fixed before the run and are kept.
+  A slope over whole cycles of the tracker, or a longer run, would have to be set in advance for
+  every corner.
+
+Loop bench stepped onto the kick's late side at every corner
+------------------------------------------------------------
+
+- Symptom: the loop bench on commit 10e338b (run L19, folders build/loop_tt, build/loop_ss and
+  build/loop_ff, outside sign-off) read a grid error of 5.82, 5.44 and 6.99 ps over the last ten
+  periods at tt, ss and ff against the 5 of lock, and two wrong corrections of five at ff. Every
+  step went +30 ps. Run CI13 stepped late at tt and early at ss and ff, and read 4.72, 4.54 and
+  2.72 ps. Count and lock_start held at every corner, and model_agreement read 10.4, 11.8 and
+  14.1 % (22.8 % at ss in run CI13).
+- Cause: the presets now read the settled ring (-0.19, -0.44 and +0.38 MHz), so the
+  injection-only lock points lie 1.42 ps early, 3.00 ps early and 2.67 ps late of the kick zero,
+  and from there the late side gives the smaller kick_margin at every corner (0.038, 0.054 and
+  0.019, against 0.058, 0.062 and 0.107 early). On that side the kick saturates near -1.6 to
+  -1.8 ps (the early side reaches +2.6 to +3.5 ps at -45 ps), so 20 periods after a 30 ps step
+  leave the error still moving: it fell by 7.5 to 10.4 ps over the last ten periods. Beta from
+  successive changes reads near zero because its eight changes lie on the saturated part. With
+  the first-period readings the same kick tables put the lock points at -26.61, -15.16 and
+  -11.67 ps and give the late side at ss and ff and the early side at tt (model, lock_error of the
+  loop model), so the step toward the weaker side of commit 69860dc already sends ss and ff late,
+  and the settled reading moves the step only at tt. Each run also started 2.3 to 3.7 ps late of
+  its placed lock point, as run CI13 did, so the drift before the step (-0.44, -0.59 and -0.40 ps
+  a period) is the pull back toward it.
+- Fix: not made. The kick's weak late side is the open kick_margin item (design review X3), and
+  the step direction is the plan's rule.

@@ -42,6 +42,9 @@ The runs that made the figures:
 | PW | `python3 model/pattern_run.py --corner tt --word W` at five near-integer words, on commits 20ca3a7 and a17b381, outside CI |
 | ST | `python3 benches/model.py --start-ps 70 110 --corner X` at tt (commit 8c70558), ss and ff (commit d69291b), outside CI |
 | ST2 | `make model-starts CORNER=X` at tt, ss and ff on commit d2e7ea9 (the relabelling logic merged), outside CI |
+| DK | the ring on the static-code and the co-simulated deck at the same codes, 2 ps step limit, outside CI: at ss, band 1 fine 172 on commit 69860dc and fine 173 on commit 10e338b, and on static codes at tt (band 8 fine 159) and ff (band 22 fine 73) on commit 10e338b |
+| L19 | the loop bench at tt, ss and ff on commit 10e338b outside sign-off, through a script that calls benches/loop.py's main at each corner's locked settings and runs its kick table before its timing runs, not beside them, to keep to two ngspice processes |
+| LF2 | `make loop-full CORNER=ss` on commit 10e338b, with the preset confirmed on the co-simulated deck over the timing run's second reference period, outside CI |
 | CI13 | `.ci/run` on a clean clone of commit c74205e (the row tsam_skew added) with an empty HOME, started 19:27 on 8 cores with up to three trial runs beside it; every row figure that it shares with run CI9 reads the same, and it gives the tsam_skew, window and pulse peak figures |
 | LB | `tclsh tests/logic/run.tcl` on commit 7cd95fc (the other crossing re-labelled, the half-period kick in the logic bench), outside CI, 93 runs in 0.42 CPU minutes |
 | OC | the 18 other-crossing cases of the logic bench of commit 7cd95fc on the logic of commit 69860dc, outside the runner |
@@ -75,10 +78,13 @@ Every bench that runs the ring near the word finds its own codes with the preset
 (benches/blocks.py): one stepped transient of the reduced deck through the estimated band, its
 neighbours and three fine codes, the strength from the logic's table at run time, and at most two
 timing runs with the reference running that confirm the ring within the larger of 1 MHz and half
-a fine step. Nothing is shared between benches or cached. The loop bench confirms its codes on
-its own deck with the logic co-simulated, because that deck runs the ring about 1 MHz faster at
-ss than the deck with static codes (Design failures, Preset confirmed on static codes, loop run on
-co-simulated logic).
+a fine step. Nothing is shared between benches or cached. The loop bench and the whole loop
+confirm their codes on their own deck with the logic co-simulated, and their timing runs read the
+ring over the second reference period, not the first. The ring is still speeding up after its
+start, and its first period reads 1.66 MHz below the later ones at ss, 0.75 MHz at tt and
+0.19 MHz at ff, while the static-code and co-simulated decks run it within 0.03 MHz of each other
+at the same codes and step limit (run DK; Design failures, Loop ring faster than its preset at
+ss). The other benches still confirm on the first period (pending, logic_deck_offset).
 
 The loop bench is the two-run alternative of the plan. Its settling run is the loop model (the
 Verilog-A ring fitted to block measurements on the reduced deck, with the logic co-simulated)
@@ -133,8 +139,39 @@ the CI run of commit ef6a92c, with the plates at vdd/2 but the smaller switches,
 stepped late and lock, lock_typical, lock_correction and model_agreement missed (Design failures,
 Lock point moved onto the kick's late side by the plate bias). A kick that removes a step from
 either side (kick_margin) is pending. model_agreement misses at ss because the transistor run's
-ring drifts 1.02 ps a period before the step on the co-simulated deck, which the model, fitted on
-the static deck, does not have (pending, logic_deck_offset).
+ring drifts 1.02 ps a period before the step. Its preset read the ring over the timing run's first
+reference period, 1.7 MHz below the ring that the transistor run meets from 4.6 ns on, and the
+model took that reading (run DK; Design failures, Loop ring faster than its preset at ss). The
+loop bench now reads the second period, and no CI run has been made since.
+
+Run L19 is the loop bench with that change at each corner, outside sign-off. Every figure is
+from the schematic but model_agreement, which compares it with the model.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| codes (band, fine, strength) | 8, 159, 3 | 1, 173, 13 | 22, 73, 1 |
+| ring against the word at the preset, second period (MHz) | -0.19 | -0.44 | +0.38 |
+| the same over the first period, as run CI9 read it (MHz) | -0.98 | +0.30 at fine 172 | +0.19 |
+| lock point against the kick zero (ps) | -1.42 | -3.00 | +2.67 |
+| kick_margin late, early | 0.038, 0.058 | 0.054, 0.062 | 0.019, 0.107 |
+| step of the reference (ps) | +30 | +30 | +30 |
+| drift before the step (ps a period) | -0.44 | -0.59 | -0.40 |
+| lock_start (ps) | 27.86 | 27.15 | 27.79 |
+| wrong corrections of five | 0 | 0 | 2 |
+| grid error, last ten periods (ps), against 5 | 5.82 | 5.44 | 6.99 |
+| model_agreement (%), against 20 | 10.4 | 11.8 | 14.1 |
+| reference spur (dBc) | -45.6 | -47.9 | -49.3 |
+| CPU minutes: preset, kick, transistor run, total | 2.25, 3.39, 12.29, 17.98 | 3.73, 2.68, 14.52, 20.99 | 1.92, 3.04, 14.06, 19.07 |
+
+model_agreement is met at every corner, and the drift before the step is now the pull toward the
+lock point from a start 2.3 to 3.7 ps late of it. The lock rows miss at every corner, and
+lock_correction at ff. Every step now goes onto the kick's late side, where the kick saturates
+near -1.6 to -1.8 ps and the error still moved 7.5 to 10.4 ps over the last ten periods (Design
+failures, Loop bench stepped onto the kick's late side at every corner). The step toward the
+weaker side came with commit 69860dc. With the first-period readings, the same kick tables give
+the late side at ss and ff as well and the early side at tt, so this change moves the step only
+at tt (model, lock_error of the loop model on the tables of run L19). The preset costs 0.4 to
+2.5 CPU minutes more than in run CI9 (1.39, 1.26 and 1.51), with a second timing run at ss.
 
 The reference spur is the spur the transistor run measures plus, in amplitude, the spur of the
 standing skew, 20 log10(f_out beta s) with beta and the skew s from the bench's own kick curve and
@@ -207,6 +244,20 @@ not over by period 60 (Design failures, Whole loop still moving at ss). Beta fro
 changes reads 0.39 and 0.51 at tt and ss, because the tracker's moving code adds a changing
 drift inside its window. The reference spur is the measured one alone, because the tracker
 holds the phase near the flip and the skew's share is part of the measurement.
+
+Run LF2 repeated ss with the preset confirmed on the co-simulated deck over the timing run's
+second reference period (band 1, fine 173, strength 13, 0.44 MHz slow). Over the 16 periods
+before the tracker starts, the error fell by 1.78 ps a period, where the kick curve and the preset
+give 1.75, and it stayed within 1.5 ps of the predicted error up to period 26. Every period
+counted 16 cycles, the first five corrections moved toward the zero, and the last ten periods
+read a lock error of 2.38 ps, a spur of -58.2 dBc, a shortest pulse of 49.1 % and 1.17 mW. From
+period 27 on the tracker moves the fine code for one period at a time, once to 174 and then six
+times to 172 (1.96 MHz fast), which brings the ring's mean onto the word. Between its steps the
+phase walks toward the injection-only lock point, 3.7 ps early of the snapshot flip. No step came
+after period 50 (the first injection is period 0), so the last ten periods read a drift of
+-0.43 ps a period and the verdict is again not settled (Design failures, Whole loop between the
+tracker's steps at ss). It took 3.39, 2.69, 0.83 and 35.68 CPU minutes for the preset, kick, pilot
+and run, 42.58 in all.
 
 ### Oscillator (osc bench, run CI9)
 
