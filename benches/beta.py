@@ -21,9 +21,9 @@ F_TARGET = 4.0e9
 N_WORD = 16.0
 
 # KICK RUN
-# Kick zero against tsam by corner from runs K3 and CI2 (flip less skew), so that a handful of
-# points lands on both sides of it.
-ZERO_GUESS = {"tt": -19e-12, "ss": -16e-12, "ff": -12e-12}
+# Kick zero against tsam by corner from run IJ at the table's codes, so that a handful of points
+# lands on both sides of it.
+ZERO_GUESS = {"tt": -17e-12, "ss": -11e-12, "ff": -17e-12}
 # The zero has landed up to 6 ps from these guesses (the varactor fault at tt), and the lock point
 # lies up to about 8 ps off the zero, so the table reaches 50 ps either side of the guess for the
 # margin's 36 ps from the lock point. The model steps 8 ps either way from the lock point.

@@ -221,7 +221,7 @@ def off_plates(band, fine):
     for bit in range(5):
         if not (band >> bit) & 1:
             plates += [f"xtop.xring.b{k}_{bit}" for k in range(8)]
-            plates += [f"xtop.xinjgen.{side}{stage}_{bit}" for side in "ab" for stage in range(1, 5)]
+            plates += [f"xtop.xinjgen.{side}{stage}_{bit}" for side in "ab" for stage in range(1, 6)]
     for bit in range(8):
         if not (fine >> bit) & 1:
             plates += [f"xtop.xring.f{k}_{bit}" for k in range(8)]

@@ -113,7 +113,7 @@ def run_deck(env, band, fine, rises, codes, enables, t_stop, tag, spacing=SPACIN
     text += code_sources(vdd, band, fine, rises, codes, enables, t_stop, spacing)
     text += deck.ring_kick(vdd, band, fine)
     vectors = [f"v(xtop.ph{POINTER})", f"v(xtop.ph{POINTER + 4})", "v(tsam)", f"v(snap{POINTER})",
-               f"v(xtop.ig{POINTER})", "v(xtop.xinjgen.b1)", "v(xtop.xinjgen.b4)", "v(refb)"]
+               f"v(xtop.ig{POINTER})", "v(xtop.xinjgen.b1)", "v(xtop.xinjgen.a5)", "v(refb)"]
     text += deck.control(run / f"{tag}.txt", vectors, t_stop, T_STEP_MAX)
     path = run / f"{tag}.sp"
     path.write_text(text)
@@ -392,7 +392,7 @@ def run_plan(env, band, fine, plan, start, tag, short=False):
     if plan.open_end:
         table = np.vstack([table, [np.nan, crossing_near(ring, expected, period), rises[-1] + delay, 0.0]])
     opens = crossings(t, wave["v(xtop.xinjgen.b1)"], vdd / 2, "rise")
-    closes = crossings(t, wave["v(xtop.xinjgen.b4)"], vdd / 2, "fall")
+    closes = crossings(t, wave["v(xtop.xinjgen.a5)"], vdd / 2, "fall")
     windows = [closes[closes > rise][0] - opens[opens > rise][0] for rise in rises[first:-1]]
     gate = wave[f"v(xtop.ig{POINTER})"]
     peaks = np.array([gate[(t > rise) & (t < rise + SPACING / 2)].max() for rise in rises[first:-1]])

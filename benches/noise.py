@@ -45,8 +45,8 @@ NOISE_OPTIONS = "method=trap"    # KLU breaks .noise, so these decks keep the de
 REF_RISES = [0.6e-9]             # after the start from rest has settled
 REF_AFTER = 0.7e-9
 REFBUF_NODES = ["xrefbuf.gate", "xrefbuf.drive", "refbn", "refb"]
-INJGEN_NODES = (["xinjgen.refn"] + [f"xinjgen.{side}{stage}" for stage in range(1, 5) for side in "ab"]
-                + ["xinjgen.fire", "pulse"])
+INJGEN_NODES = (["xinjgen.refn"] + [f"xinjgen.{side}{stage}" for stage in range(1, 6) for side in "ab"]
+                + ["xinjgen.fire", "xinjgen.fireb", "pulse"])
 OUTBUF_NODES = ["xtop.xoutbuf.ph0b", "xtop.xoutbuf.ph4b", "xtop.xoutbuf.early", "xtop.xoutbuf.late", "clkout"]
 
 
@@ -419,7 +419,7 @@ def reference_run(env, band, strength):
     # The ring's nodes sit at mid-rail, where the injected pair crosses in lock.
     ring = [f"vph{k} ph{k} 0 {vdd / 2:.4f}" for k in range(8)]
     plates = [f"xinjgen.{side}{stage}_{bit}" for bit in range(5) if not (band >> bit) & 1
-              for side in "ab" for stage in range(1, 5)]
+              for side in "ab" for stage in range(1, 6)]
     nodes = REFBUF_NODES + INJGEN_NODES
     wr = run / "noise_reference.txt"
     text = deck.deck_head(env, "reference path edge for its timing noise")

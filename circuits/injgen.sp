@@ -36,9 +36,9 @@ Nrinp refn refb vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.
 Nrinn refn refb vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nrinp
 
 * REPLICA STAGES
-* Four stages of the ring at a sixth of its width. The window runs from the stage 1 output to the
-* stage 4 output, three stage delays: 0.356, 0.367 and 0.352 of the ring period at the tt, ss and ff
-* presets (beta bench, run B3), against the 0.375 of three of the ring's own stages.
+* Five stages of the ring at a sixth of its width. The window opens on the stage 1 output and
+* closes on the stage 5 output, four stage delays: 0.48, 0.50 and 0.46 of the ring period at the
+* tt, ss and ff presets (run IJ). Stage 5 carries the load that stage 4 carried before.
 Nspa1 a1 refb vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ 10 fins at 2x length: a sixth of the ring stage, same flavour and length
 Nsna1 a1 refb vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ 10 fins at 2x length: a sixth of the ring stage
 Nspb1 b1 refn vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nspa1
@@ -75,11 +75,20 @@ Nlna4 a4 b4 vss vss nmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-0
 Nlpb4 b4 a4 vdd vdd pmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlpa1
 Nlnb4 b4 a4 vss vss nmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlna1
 
-* STAGE 4 LOAD
-Ndpa da a4 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ next-stage gate load that every ring node carries
-Ndna da a4 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Ndpa
-Ndpb db b4 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ next-stage gate load that every ring node carries
-Ndnb db b4 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Ndpb
+Nspa5 a5 a4 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nspa1
+Nsna5 a5 a4 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nsna1
+Nspb5 b5 b4 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nspa1
+Nsnb5 b5 b4 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Nsna1
+Nlpa5 a5 b5 vdd vdd pmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlpa1
+Nlna5 a5 b5 vss vss nmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlna1
+Nlpb5 b5 a5 vdd vdd pmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlpa1
+Nlnb5 b5 a5 vss vss nmos_lvt l=40n nfin=7 asej=8.4e-15 adej=8.4e-15 psej=4.66e-07 pdej=4.66e-07 $ as Nlna1
+
+* STAGE 5 LOAD
+Ndpa da a5 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ next-stage gate load that every ring node carries
+Ndna da a5 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Ndpa
+Ndpb db b5 vdd vdd pmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ next-stage gate load that every ring node carries
+Ndnb db b5 vss vss nmos_lvt l=40n nfin=10 asej=1.2e-14 adej=1.2e-14 psej=6.28e-07 pdej=6.28e-07 $ as Ndpb
 
 * REPLICA BANDS
 * Each replica node carries a sixth of the ring's coarse bank on the same band code, and Cfix
@@ -218,20 +227,57 @@ Nbb4_4 b4_4 band4 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 pse
 Rbb4_4 b4_4 vdd {111.1k*rfac} $ as Rba1_4
 Cfixb4 b4 vss {1f*cfac}
 
+Cba5_0 a5 a5_0 {0.7605f*cfac}
+Nba5_0 a5_0 band0 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nba1_0
+Rba5_0 a5_0 vdd {666.7k*rfac} $ as Rba1_0
+Cba5_1 a5 a5_1 {1.476f*cfac}
+Nba5_1 a5_1 band1 vss vss nmos_lvt l=20n nfin=5 asej=6e-15 adej=6e-15 psej=3.58e-07 pdej=3.58e-07 $ as Nba1_1
+Rba5_1 a5_1 vdd {400k*rfac} $ as Rba1_1
+Cba5_2 a5 a5_2 {2.875f*cfac}
+Nba5_2 a5_2 band2 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_2
+Rba5_2 a5_2 vdd {250k*rfac} $ as Rba1_2
+Cba5_3 a5 a5_3 {5.670f*cfac}
+Nba5_3 a5_3 band3 vss vss nmos_lvt l=20n nfin=14 asej=1.68e-14 adej=1.68e-14 psej=8.44e-07 pdej=8.44e-07 $ as Nba1_3
+Rba5_3 a5_3 vdd {142.9k*rfac} $ as Rba1_3
+Cba5_4 a5 a5_4 {11.04f*cfac}
+Nba5_4 a5_4 band4 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nba1_4
+Rba5_4 a5_4 vdd {111.1k*rfac} $ as Rba1_4
+Cfixa5 a5 vss {1f*cfac}
+Cbb5_0 b5 b5_0 {0.7605f*cfac}
+Nbb5_0 b5_0 band0 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nba1_0
+Rbb5_0 b5_0 vdd {666.7k*rfac} $ as Rba1_0
+Cbb5_1 b5 b5_1 {1.476f*cfac}
+Nbb5_1 b5_1 band1 vss vss nmos_lvt l=20n nfin=5 asej=6e-15 adej=6e-15 psej=3.58e-07 pdej=3.58e-07 $ as Nba1_1
+Rbb5_1 b5_1 vdd {400k*rfac} $ as Rba1_1
+Cbb5_2 b5 b5_2 {2.875f*cfac}
+Nbb5_2 b5_2 band2 vss vss nmos_lvt l=20n nfin=8 asej=9.6e-15 adej=9.6e-15 psej=5.2e-07 pdej=5.2e-07 $ as Nba1_2
+Rbb5_2 b5_2 vdd {250k*rfac} $ as Rba1_2
+Cbb5_3 b5 b5_3 {5.670f*cfac}
+Nbb5_3 b5_3 band3 vss vss nmos_lvt l=20n nfin=14 asej=1.68e-14 adej=1.68e-14 psej=8.44e-07 pdej=8.44e-07 $ as Nba1_3
+Rbb5_3 b5_3 vdd {142.9k*rfac} $ as Rba1_3
+Cbb5_4 b5 b5_4 {11.04f*cfac}
+Nbb5_4 b5_4 band4 vss vss nmos_lvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ as Nba1_4
+Rbb5_4 b5_4 vdd {111.1k*rfac} $ as Rba1_4
+Cfixb5 b5 vss {1f*cfac}
+
 * WINDOW NAND
 Nfirep1 fire b1 vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins: ends the window into the driver gates within a few ps
-Nfirep2 fire b4 vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nfirep1
+Nfirep2 fire a5 vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nfirep1
 Nfirep3 fire arm vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Nfirep1
 Nfiren1 fire b1 fs1 vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ 3 fins: the series stack opens the window as fast as the pull-up ends it
-Nfiren2 fs1 b4 fs2 vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nfiren1
+Nfiren2 fs1 a5 fs2 vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nfiren1
 Nfiren3 fs2 arm vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nfiren1
 
 * GATE DRIVER
-* The driver ramps pulse up for the whole window and down at the same rate after it, so the
-* injector conducts in a triangle centred on the window end. The varactor sets the ramp rate and
-* so the peak, which sets beta. The bank copy slows the ramp with the band as the ring slows.
-Ndrvp pulse fire vdd vdd pmos_lvt l=40n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ 18 fins, ring device and length: the peak stays below vdd at code 15 and ss
-Ndrvn pulse fire vss vss nmos_lvt l=40n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ 18 fins: falls at the rate of the rise, holds vss between pulses
+* A source follower lifts pulse to a threshold under vdd early in the window, and a small PMOS
+* keeps raising it until the pull-down ends it at the window's close, so the top rises through
+* the window. The late part of the window sets the late side of the kick, which a flat top left
+* short at ff. The varactor and the bank copy slow both rises.
+Ndrvp pulse fire vdd vdd pmos_lvt l=40n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: lifts the top from about 0.65 to 0.75 to 0.82 of vdd by the window's close; the follower alone left ff's margin at 0.048 (run IJ)
+Nfbp fireb fire vdd vdd pmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ 4 fins: turns the follower on about 30 ps into the window; the kick zero follows this edge, and a faster one moved it 17 ps and left ff's late side shorter (run IJ)
+Nfbn fireb fire vss vss nmos_lvt l=20n nfin=4 asej=4.8e-15 adej=4.8e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nfbp
+Nfol vdd fireb pulse vss nmos_slvt l=20n nfin=18 asej=2.16e-14 adej=2.16e-14 psej=1.06e-06 pdej=1.06e-06 $ 18 fins slvt: brings the top to about 0.65 of vdd at ff within 40 ps; 36 fins rose faster and left ff's late side shorter, 12 fins lowered the top too far (run IJ)
+Ndrvn pulse fire vss vss nmos_lvt l=40n nfin=36 asej=4.32e-14 adej=4.32e-14 psej=2.032e-06 pdej=2.032e-06 $ 36 fins: ends the top within about 20 ps of the window's close; 12 fins let the tail reach the pair's next crossing (run IJ)
 Cbp_0 pulse p_0 {0.7605f*cfac}
 Nbp_0 p_0 band0 vss vss nmos_lvt l=20n nfin=3 asej=3.6e-15 adej=3.6e-15 psej=2.5e-07 pdej=2.5e-07 $ as Nba1_0
 Cbp_1 pulse p_1 {1.476f*cfac}
@@ -254,12 +300,16 @@ Cstr3 pulse v3 {12f*cfac}
 Nstr3 v3 strb3 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ 16 fins: as Nstr0
 
 * TSAM BUFFER
-* tsam is tapped one replica stage before the window end. That stage delay stands in for the
-* driver delay plus the sampler's aperture delay, and it follows the ring over corners where they
-* do not, so the sampler decides +0.7 to +8.5 ps late of the kick zero over both temperature ends
-* of every corner and words 14 and 18 (beta bench, run SK), against the 2 ps of tsam_skew.
-Ntsambp tsam_b b3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: light load on the replica, sets the last few ps of tsam
-Ntsambn tsam_b b3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntsambp
+* tsam is tapped from the stage 3 output through two more inverters and a small load, which stand
+* in for the follower's turn-on. Gate delays spread wider over the corners than that turn-on does,
+* so the skew still spreads over about 11 ps.
+Ntdp0 t0 b3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: light load on the replica, a gate delay that slows with the corner as the follower's turn-on does
+Ntdn0 t0 b3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntdp0
+Ntdp1 t1 t0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntdp0
+Ntdn1 t1 t0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntdp0
+Ctd t1 vss {0.5f*cfac} $ 0.5 fF: moves tsam about 7, 12 and 6 ps later at tt, ss and ff, which brings the skew from +11.2, +7.5 and +12.0 ps to +4.0, -4.9 and +6.4 ps (run IJ)
+Ntsambp tsam_b t1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: light load on the replica, sets the last few ps of tsam
+Ntsambn tsam_b t1 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntsambp
 Ntsamp tsam tsam_b vdd vdd pmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ 6 fins: eight sampler clocks and the divider flops
 Ntsamn tsam tsam_b vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ as Ntsamp
 
@@ -284,6 +334,18 @@ Cw_a3 a3 vss {0.15f*cfac*wire_ring}
 Cw_b3 b3 vss {0.15f*cfac*wire_ring}
 Cw_a4 a4 vss {0.15f*cfac*wire_ring}
 Cw_b4 b4 vss {0.15f*cfac*wire_ring}
+Cw_a5 a5 vss {0.15f*cfac*wire_ring}
+Cw_b5 b5 vss {0.15f*cfac*wire_ring}
+Cw_a5_0 a5_0 vss {0.15f*cfac*wire_ring}
+Cw_a5_1 a5_1 vss {0.15f*cfac*wire_ring}
+Cw_a5_2 a5_2 vss {0.15f*cfac*wire_ring}
+Cw_a5_3 a5_3 vss {0.15f*cfac*wire_ring}
+Cw_a5_4 a5_4 vss {0.15f*cfac*wire_ring}
+Cw_b5_0 b5_0 vss {0.15f*cfac*wire_ring}
+Cw_b5_1 b5_1 vss {0.15f*cfac*wire_ring}
+Cw_b5_2 b5_2 vss {0.15f*cfac*wire_ring}
+Cw_b5_3 b5_3 vss {0.15f*cfac*wire_ring}
+Cw_b5_4 b5_4 vss {0.15f*cfac*wire_ring}
 Cw_da da vss {0.15f*cfac*wire_ring}
 Cw_db db vss {0.15f*cfac*wire_ring}
 Cw_a1_0 a1_0 vss {0.15f*cfac*wire_ring}
@@ -326,6 +388,7 @@ Cw_b4_1 b4_1 vss {0.15f*cfac*wire_ring}
 Cw_b4_2 b4_2 vss {0.15f*cfac*wire_ring}
 Cw_b4_3 b4_3 vss {0.15f*cfac*wire_ring}
 Cw_b4_4 b4_4 vss {0.15f*cfac*wire_ring}
+Cw_fireb fireb vss {0.15f*cfac*wire}
 Cw_fire fire vss {0.15f*cfac*wire}
 Cw_fs1 fs1 vss {0.15f*cfac*wire}
 Cw_fs2 fs2 vss {0.15f*cfac*wire}
@@ -338,6 +401,8 @@ Cw_v0 v0 vss {0.15f*cfac*wire}
 Cw_v1 v1 vss {0.15f*cfac*wire}
 Cw_v2 v2 vss {0.15f*cfac*wire}
 Cw_v3 v3 vss {0.15f*cfac*wire}
+Cw_t0 t0 vss {0.15f*cfac*wire}
+Cw_t1 t1 vss {0.15f*cfac*wire}
 Cw_tsam_b tsam_b vss {0.15f*cfac*wire}
 Cw_pulse pulse vss {1f*cfac*wire_gating}
 Cw_tsam tsam vss {1f*cfac*wire}

@@ -15,9 +15,9 @@ def nodes_of(cell):
 
 def test_off_plates_follow_the_codes():
     plates = off_plates(0b01010, 0b01100010)
-    # band bits 0, 2 and 4 off: eight ring nodes and eight replica nodes each
+    # band bits 0, 2 and 4 off: eight ring nodes and ten replica nodes each
     assert sum(p.startswith("xtop.xring.b") for p in plates) == 3 * 8
-    assert sum(p.startswith("xtop.xinjgen.") for p in plates) == 3 * 8
+    assert sum(p.startswith("xtop.xinjgen.") for p in plates) == 3 * 10
     # fine bits 0, 2, 3, 4 and 7 off
     assert sum(p.startswith("xtop.xring.f") for p in plates) == 5 * 8
     assert "xtop.xring.b0_0" in plates and "xtop.xring.b0_1" not in plates

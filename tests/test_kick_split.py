@@ -152,7 +152,7 @@ def synthetic_deck(kicks, calls):
             pulse[(t > rise + 10e-12) & (t < rise + 60e-12)] = VDD
         wave = {"time": t, "v(xtop.ph0)": VDD / 2 * (1 + np.sin(phase)), "v(xtop.ph4)": VDD / 2 * (1 - np.sin(phase)),
                 "v(tsam)": tsam, "v(snap0)": np.zeros_like(t), "v(xtop.ig0)": pulse,
-                "v(xtop.xinjgen.b1)": pulse, "v(xtop.xinjgen.b4)": pulse, "v(refb)": pulse}
+                "v(xtop.xinjgen.b1)": pulse, "v(xtop.xinjgen.a5)": pulse, "v(refb)": pulse}
         return wave, 0.0
 
     return run

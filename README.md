@@ -57,6 +57,7 @@ The runs that made the figures:
 | SW0, SW2 | the osc bench at its six points and at tt 25 C, before (commit 951f4ce) and after (commit 4774d06) the low bits' larger switches, outside CI |
 | B2 | `signoff sim signoff/ricochet.toml beta --corner X` at tt, ss and ff on commit 7567f38, the strength table one band down |
 | L14, L15 | `signoff sim signoff/ricochet.toml loop --corner X` at tt, ss and ff on commits 951f4ce (plates at vdd/2) and 7567f38 (larger low-bit switches) |
+| IJ | a trial script around the beta bench's preset, one unsplit kick run and the model step, at single corners on working copies of commit 69860dc with injgen and injector variants, outside CI (branch inj19); each trial is named in Design failures |
 | KT, BK, LK | kick, beta and loop runs outside CI of the flat-top driver on branch kick2 (commits 1b63c40 and b430f32), kept off the product (Design failures, Flat-top injection driver kept off the product) |
 | X | the crossings, outside CI, on commits eda44e3 to 4132170, and the divider bench's on 2a5d210 and bc14a84 |
 | D | major-carry steps of the fine DAC at tt (band 10) and ff (band 23) on the reduced deck, commit a98bb82 |
