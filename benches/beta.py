@@ -23,7 +23,7 @@ N_WORD = 16.0
 # KICK RUN
 # Kick zero against tsam by corner from run IJ at the table's codes, so that a handful of points
 # lands on both sides of it.
-ZERO_GUESS = {"tt": -17e-12, "ss": -11e-12, "ff": -17e-12}
+ZERO_GUESS = {"tt": -15e-12, "ss": -17e-12, "ff": -11e-12}
 # The zero has landed up to 6 ps from these guesses (the varactor fault at tt), and the lock point
 # lies up to about 8 ps off the zero, so the table reaches 50 ps either side of the guess for the
 # margin's 36 ps from the lock point. The model steps 8 ps either way from the lock point.

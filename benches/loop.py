@@ -41,7 +41,7 @@ AGREEMENT_PERIODS = 20
 EARLIEST_EDGE = 0.4e-9
 KICK_FINE_SPREAD = 1        # fine codes between the kick run and the preset
 # The table reaches 36 ps and a few more from the lock point on both sides, for the step toward the
-# kick's weaker side, with the zero near -13 to -26 ps.
+# kick's weaker side, with the zero near -11 to -17 ps (run IJ).
 KICK_OFFSETS = [x * 1e-12 for x in (-65, -55, -45, -35, -25, -18, -12, -6, 0, 10, 20, 30, 40)]
 
 

@@ -300,18 +300,19 @@ Cstr3 pulse v3 {12f*cfac}
 Nstr3 v3 strb3 vss vss nmos_lvt l=20n nfin=16 asej=1.92e-14 adej=1.92e-14 psej=9.52e-07 pdej=9.52e-07 $ 16 fins: as Nstr0
 
 * TSAM BUFFER
-* tsam is tapped from the stage 3 output through two more inverters and a small load, which stand
-* in for the follower's turn-on. Gate delays spread wider over the corners than that turn-on does,
-* so the skew still spreads over about 11 ps.
-Ntdp0 t0 b3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: light load on the replica, a gate delay that slows with the corner as the follower's turn-on does
-Ntdn0 t0 b3 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntdp0
-Ntdp1 t1 t0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntdp0
-Ntdn1 t1 t0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntdp0
-Ctd t1 vss {0.5f*cfac} $ 0.5 fF: moves tsam about 7, 12 and 6 ps later at tt, ss and ff, which brings the skew from +11.2, +7.5 and +12.0 ps to +4.0, -4.9 and +6.4 ps (run IJ)
-Ntsambp tsam_b t1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: light load on the replica, sets the last few ps of tsam
-Ntsambn tsam_b t1 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntsambp
-Ntsamp tsam tsam_b vdd vdd pmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ 6 fins: eight sampler clocks and the divider flops
-Ntsamn tsam tsam_b vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ as Ntsamp
+* Two inverters on the stage 3 and stage 4 outputs drive one node, so its edge falls part of the
+* way from stage 3 to stage 4 at every corner. Two more gates follow, which slow at ss as the
+* follower's turn-on does, so the skew spreads over about 4 ps at the sign-off presets (run IJ).
+Ntdp0 ti b3 vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins against Ntip's 2: sets where between stages 3 and 4 the edge falls; 3 fins left the skew at +6.1 to +6.7 ps, 1 fin at -4.6 to -10.7 ps (run IJ)
+Ntdn0 ti b3 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Ntdp0
+Ntip ti a4 vdd vdd pmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ 2 fins: a fifth of the replica's next-stage load on a4
+Ntin ti a4 vss vss nmos_lvt l=20n nfin=2 asej=2.4e-15 adej=2.4e-15 psej=1.96e-07 pdej=1.96e-07 $ as Ntip
+Ntxp t0 ti vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 fin: a gate delay that slows with the corner as the follower's turn-on does
+Ntxn t0 ti vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntxp
+Ntdp1 t1 t0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntxp
+Ntdn1 t1 t0 vss vss nmos_lvt l=20n nfin=1 asej=1.2e-15 adej=1.2e-15 psej=1.42e-07 pdej=1.42e-07 $ as Ntxp
+Ntsamp tsam t1 vdd vdd pmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ 6 fins: eight sampler clocks and the divider flops
+Ntsamn tsam t1 vss vss nmos_lvt l=20n nfin=6 asej=7.2e-15 adej=7.2e-15 psej=4.12e-07 pdej=4.12e-07 $ as Ntsamp
 
 * WIRE
 Cw_zs1 zs1 vss {0.15f*cfac*wire}
@@ -401,9 +402,9 @@ Cw_v0 v0 vss {0.15f*cfac*wire}
 Cw_v1 v1 vss {0.15f*cfac*wire}
 Cw_v2 v2 vss {0.15f*cfac*wire}
 Cw_v3 v3 vss {0.15f*cfac*wire}
+Cw_ti ti vss {0.15f*cfac*wire}
 Cw_t0 t0 vss {0.15f*cfac*wire}
 Cw_t1 t1 vss {0.15f*cfac*wire}
-Cw_tsam_b tsam_b vss {0.15f*cfac*wire}
 Cw_pulse pulse vss {1f*cfac*wire_gating}
 Cw_tsam tsam vss {1f*cfac*wire}
 .ends injgen

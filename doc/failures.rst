@@ -1339,3 +1339,122 @@ Preset at ss, word 18, inside a fine step
 - Fix: not made; the point is left out of the skew table (README, Sampler skew over temperature
   and word). A finder that accepts the nearer of two codes straddling the word, within half of
   their own step, is not built.
+
+Flat top on the present ring, late side still short at ff
+---------------------------------------------------------
+
+- Symptom: the flat-top driver of branch kick2 (36-fin slvt follower, 36-fin pull-down, 19
+  injector fins) on the present ring, with a fifth replica stage and the window from the stage 1
+  output to the stage 5 output, read a kick_margin of 0.0505 at tt (model_beta 0.128) and 0.104 at
+  ss at code 13 (model_beta 0.178), but 0.0386 at ff (model_beta 0.144), limited by the late side
+  at every corner. Closing on the stage 5 load instead, as kick2 did, read 0.0368 at ff
+  (run IJ, trials a5 and db, schematic, outside CI).
+- Cause: at ff the late side peaks at -2.86 ps 20 ps late of the zero and crosses zero again about
+  47 ps late of it, while the early side keeps rising to 5.6 ps 41 ps out. The waveforms show the
+  conduction running from about 55 to 155 ps after the window opens, with the ring's pair
+  saturated outside a transition of about 25 ps. A ring early of the zero meets the approach of
+  its pair's next crossing at the conduction's end, and a short of the pair there advances the
+  ring. The window's close moved by about 8 ps between the two trials and left the kick nearly as
+  it was.
+- Fix: none kept; see the trials that follow.
+
+Window edges moved against the ring
+-----------------------------------
+
+- Symptom: at ff (run IJ, 19 injector fins, window to stage 5) a window closed on stage 4 read
+  model_beta 0.242 and a margin of 0.0385 (trial b4). A faster window gate and follower inverter
+  (NAND at twice its fins, 8-fin inverter) moved the zero 17 ps and read a margin of -0.009
+  (trial fast). Opening on stage 2 with the fast path read 0.0426 at model_beta 0.224 (trial a2f).
+  Closing the pulse from the stage 5 load (24-fin NMOS on pulse, and 4 fins turning the follower
+  off) read 0.0467 and 0.0477 at model_beta 0.182 and 0.186, and 0.0502 at tt at 0.184 (trials dac
+  and dac2). A 12-fin pull-down read -0.055 (trial pd12).
+- Cause: the kick zero follows the start of conduction, and the late side's turning point follows
+  its end. An earlier start or a slow tail brings the end nearer the zero, a narrower window makes
+  the kick peak near 20 ps, and a sharp end lifts the whole kick with beta, so the ratio of margin
+  to model_beta stayed at 0.16 to 0.27 at ff against the 0.31 that a margin of 0.05 needs under a
+  model_beta of 0.16.
+- Fix: none kept.
+
+Slower follower on the flat top
+-------------------------------
+
+- Symptom: at ff (run IJ, code 1) an 18-fin follower read a margin of 0.0381 at model_beta 0.120,
+  a 12-fin follower 0.0299 at 0.114, and the strength varactor doubled 0.0375 at 0.125 (trials
+  f18, f12, v2). With the 18-fin follower and 24 injector fins ff read 0.0483 at model_beta 0.149
+  (trial f18i), 26 fins 0.0496 at 0.169 (trial g26) and 26 fins with the varactor doubled 0.0399 at
+  0.147 (trial h26v). The same 24-fin driver read 0.087 at tt at model_beta 0.170 (code 2, and 0.169
+  at code 3) and 0.040 and 0.051 at ss at code 4 (trials h24 and g24).
+- Cause: a slower rise raised the ratio of margin to model_beta at ff only from 0.27 to 0.32, and
+  more injector fins raised model_beta faster than the margin. On the follower the strength code
+  hardly moves beta at tt (codes 2 and 3), so tt stays above the row.
+- Fix: a small PMOS beside the follower, which raises the top through the window (Rising top at
+  24 injector fins).
+
+Strength code on the 36-fin follower
+------------------------------------
+
+- Symptom: with the 36-fin follower and 19 injector fins (run IJ, trial a5) ff read a margin of
+  0.0386, 0.0331 and 0.0326 at codes 1, 8 and 15 (model_beta 0.144, 0.150, 0.159), and ss 0.080,
+  0.088 and 0.104 at codes 1, 6 and 13 (model_beta 0.148, 0.158, 0.178).
+- Cause: the varactor sets the follower's rise. A slower rise lowers beta and at ff also helps
+  the margin, but code 1 is the slowest that ff has. At ss the code still trims beta over 0.03.
+- Fix: none kept. ss would need a code near 3.
+
+tsam through four inverters from stage 3
+----------------------------------------
+
+- Symptom: with four 1-fin inverters and 0.5 fF between the stage 3 output and the tsam buffer,
+  the skew read -14.5, -28.4 and -5.1 ps at tt, ss and ff, against about +20, +28 and +17.5 ps
+  with the buffer on stage 3 alone (run IJ, trials g24, g26 and f18i). Two inverters read +8.3 and
+  +5.4 ps at tt and ss (trial h24).
+- Cause: the chain adds about 35, 56 and 22 ps at tt, ss and ff, a spread of gate delays that is
+  wider than the follower's turn-on that it stands in for.
+- Fix: two inverters in the trial netlists. The row tsam_skew was not met.
+
+Rising top at 24 injector fins
+------------------------------
+
+- Symptom: a 4-fin PMOS pull-up on fire beside the 18-fin follower (24 injector fins, tsam two
+  inverters after stage 3) read at ff a margin of 0.0798 with model_beta 0.187, against at most
+  0.16, and the gate peaked at 0.82 of vdd (run IJ, trial p4).
+- Cause: the PMOS keeps raising the top until the window closes, so the late part of the window
+  carries more of the conduction. The late side then peaks at -3.9 ps 26 ps late of the zero and
+  crosses zero again about 55 ps late of it, and the ratio of margin to model_beta rose to 0.43 at
+  ff from 0.32 with the follower alone. At 24 fins the whole kick is too steep.
+- Fix: 19 injector fins, which read margins of 0.058, 0.075 and 0.058 at tt, ss and ff (codes
+  2, 4 and 1) with model_beta 0.148, 0.164 and 0.150 (trial q19). ss took a lower code and tsam a
+  0.5 fF load (Rising top with tsam two inverters later).
+
+Rising top with tsam two inverters later
+----------------------------------------
+
+- Symptom: on the 19-fin rising top (trial q19) the sampler decided +11.2, +7.5 and +12.0 ps from
+  the kick zero at tt, ss and ff, and ss read model_beta 0.164 at code 4 (run IJ).
+- Cause: the kick zero follows the follower's turn-on, which the two inverters on tsam do not
+  cover. The code moves ss's beta by about 0.003 a code.
+- Fix: 0.5 fF on the second inverter (trial r19), which read +4.0, -4.9 and +6.4 ps, margins of
+  0.060, 0.070 and 0.058 and model_beta 0.150, 0.158 (ss at code 2) and 0.148. The skew's spread
+  follows gate delays, so the row tsam_skew is still missed at ss and ff.
+
+tsam two inverters and a load after stage 3
+-------------------------------------------
+
+- Symptom: commit 2e08089 (the rising top with tsam through two 1-fin inverters and 0.5 fF after
+  the stage 3 output) read in the beta bench at tt a kick_margin of 0.0574 and model_beta 0.1516,
+  both met, but a skew of +5.63 ps against +4.08 ps before (run F1, signoff sim at tt). The trials
+  of the same netlist read -7.4 ps at ss (code 1) and +6.4 ps at ff (run IJ, trials fin and r19).
+- Cause: the chain's gate delays grow about twice as much from ff to ss as the follower's turn-on
+  that they stand in for, so the skew spreads over 14 ps.
+- Fix: tsam from an interpolation of stages 3 and 4 (tsam between stages 3 and 4, below).
+
+tsam between stages 3 and 4
+---------------------------
+
+- Symptom: tsam from an inverter pair driven by the stage 3 output (1 fin) and the stage 4 output
+  (2 fins), straight into the 6-fin buffer, read skews of +9.5, +15.0 and +5.2 ps at tt, ss and ff;
+  with two 1-fin inverters after the pair, -4.6, -10.7 and -9.1 ps (run IJ, trials pi and pj).
+- Cause: two thirds of a replica stage moves tsam by about 20 ps at every corner, and the kick zero
+  sits about 10 ps later against the replica at ss than at ff because the follower turns on later.
+  The two inverters cover that difference in part and add 14 to 26 ps.
+- Fix: the stage 3 input of the pair at 3 fins, so that the pair sits about 0.4 of the way to
+  stage 4.
