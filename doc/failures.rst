@@ -1441,7 +1441,8 @@ tsam two inverters and a load after stage 3
 
 - Symptom: commit 2e08089 (the rising top with tsam through two 1-fin inverters and 0.5 fF after
   the stage 3 output) read in the beta bench at tt a kick_margin of 0.0574 and model_beta 0.1516,
-  both met, but a skew of +5.63 ps against +4.08 ps before (run F1, signoff sim at tt). The trials
+  both met, but a skew of +5.63 ps against +4.08 ps before (run F1, signoff sim at tt; its folder
+  was later overwritten, and the figures are from its printed summary). The trials
   of the same netlist read -7.4 ps at ss (code 1) and +6.4 ps at ff (run IJ, trials fin and r19).
 - Cause: the chain's gate delays grow about twice as much from ff to ss as the follower's turn-on
   that they stand in for, so the skew spreads over 14 ps.
@@ -1456,5 +1457,5 @@ tsam between stages 3 and 4
 - Cause: two thirds of a replica stage moves tsam by about 20 ps at every corner, and the kick zero
   sits about 10 ps later against the replica at ss than at ff because the follower turns on later.
   The two inverters cover that difference in part and add 14 to 26 ps.
-- Fix: the stage 3 input of the pair at 3 fins, so that the pair sits about 0.4 of the way to
-  stage 4.
+- Fix: with the stage 3 input of the pair at 3 fins the skew read +6.1, +6.7 and +6.5 ps (trial pk),
+  and at 2 fins +3.6, +1.8 and -0.6 ps (trial pm), which is the product.

@@ -43,16 +43,8 @@ module tb_loop_logic;
   always #500 pre1 = ~pre1;
 
   function automatic logic [3:0] table_entry(input int b);
-    if (b == 0)  return 4'd14;
-    if (b == 1)  return 4'd13;
-    if (b == 2)  return 4'd14;
-    if (b == 3)  return 4'd10;
-    if (b == 4)  return 4'd8;
-    if (b == 5)  return 4'd6;
-    if (b == 6)  return 4'd5;
-    if (b == 7)  return 4'd4;
-    if (b <= 9)  return 4'd3;
-    if (b == 10) return 4'd2;
+    if (b <= 4)  return 4'd1;
+    if (b <= 14) return 4'd2;
     return 4'd1;
   endfunction
 

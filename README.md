@@ -57,6 +57,7 @@ The runs that made the figures:
 | SW0, SW2 | the osc bench at its six points and at tt 25 C, before (commit 951f4ce) and after (commit 4774d06) the low bits' larger switches, outside CI |
 | B2 | `signoff sim signoff/ricochet.toml beta --corner X` at tt, ss and ff on commit 7567f38, the strength table one band down |
 | L14, L15 | `signoff sim signoff/ricochet.toml loop --corner X` at tt, ss and ff on commits 951f4ce (plates at vdd/2) and 7567f38 (larger low-bit switches) |
+| F1, F2 | `signoff sim signoff/ricochet.toml beta --corner X`, outside CI: F1 at tt on commit 2e08089 (its folder later overwritten, figures from its printed summary), F2 at tt, ss and ff on commit 0f7f57d |
 | IJ | a trial script around the beta bench's preset, one unsplit kick run and the model step, at single corners on working copies of commit 69860dc with injgen and injector variants, outside CI (branch inj19); each trial is named in Design failures |
 | KT, BK, LK | kick, beta and loop runs outside CI of the flat-top driver on branch kick2 (commits 1b63c40 and b430f32), kept off the product (Design failures, Flat-top injection driver kept off the product) |
 | X | the crossings, outside CI, on commits eda44e3 to 4132170, and the divider bench's on 2a5d210 and bc14a84 |
@@ -124,8 +125,9 @@ no wrong correction and met the grid error at 4.72 ps, but beta from successive 
 0.025, so the error was still leaving slowly at the end. ss and ff stepped onto the early side. In
 the CI run of commit ef6a92c, with the plates at vdd/2 but the smaller switches, tt and ss both
 stepped late and lock, lock_typical, lock_correction and model_agreement missed (Design failures,
-Lock point moved onto the kick's late side by the plate bias). A kick that removes a step from
-either side (kick_margin) is pending. model_agreement misses at ss because the transistor run's
+Lock point moved onto the kick's late side by the plate bias). The rising-top driver removes a
+step from either side (kick_margin, run F2), but the loop bench has not run on it, so this table
+is the triangle driver's. model_agreement misses at ss because the transistor run's
 ring drifts 1.02 ps a period before the step on the co-simulated deck, which the model, fitted on
 the static deck, does not have (pending, logic_deck_offset).
 
@@ -266,45 +268,52 @@ gating injection (tests/faults/hold_gate.patch) it read one pulse after the flag
 after the stray edge; with the hold not holding the codes (tests/faults/codes_hold.patch) it read
 one code change. Neither patch is a fault of the configuration.
 
-### Injection beta (beta bench, run CI13)
+### Injection beta (beta bench, run F2)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
-| beta of the model fitted to the kick table, mean of 8 ps steps each way off its lock point | model_beta (project) | 0.10 to 0.16 | model | 0.1250 | 0.1329 | 0.1346 | met |
-| the same, late and early step | none | | model | 0.136, 0.114 | 0.104, 0.161 | 0.123, 0.147 | |
-| beta, slope of the kick curve at its zero | none | | schematic | 0.135 | 0.158 | 0.143 | |
-| snapshot flip against the kick zero (ps) | tsam_skew (project) | -2 to 2 | schematic | +4.08 | +0.73 | +1.48 | missed at tt (pending) |
-| injection window (b1 rise to b4 fall) against the ring period | none | | schematic | 0.356 | 0.367 | 0.352 | |
-| injector gate's highest peak against vdd | none | | schematic | 0.81 | 0.83 | 0.94 | |
-| CPU minutes (preset, kick, total) | none | | | 1.31, 1.32, 2.64 | 1.22, 1.19, 2.42 | 1.33, 1.41, 2.75 | |
+| least ratio of net correction to error 10 to 36 ps either side of the lock point | kick_margin | at least 0.05 | schematic, kick table | 0.0596 | 0.0673 | 0.0596 | met |
+| the same, late and early side | none | | schematic | 0.060, 0.166 | 0.067, 0.107 | 0.060, 0.160 | |
+| beta of the model fitted to the kick table, mean of 8 ps steps each way off its lock point | model_beta (project) | 0.10 to 0.16 | model | 0.1478 | 0.1529 | 0.1485 | met |
+| the same, late and early step | none | | model | 0.123, 0.173 | 0.131, 0.175 | 0.137, 0.160 | |
+| beta, slope of the kick curve at its zero | none | | schematic | 0.147 | 0.162 | 0.141 | |
+| snapshot flip against the kick zero (ps) | tsam_skew (project) | -2 to 2 | schematic | +2.11 | +0.16 | +1.63 | missed at tt (pending) |
+| lock point against tsam (ps) | none | | model | -12.15 | -17.62 | -9.02 | |
+| injection window (b1 rise to a5 fall) against the ring period | none | | schematic | 0.483 | 0.499 | 0.463 | |
+| injector gate's highest peak against vdd | none | | schematic | 0.75 | 0.66 | 0.82 | |
+| codes (band, fine, strength) | none | | | 8, 123, 2 | 1, 141, 1 | 21, 185, 1 | |
+| CPU minutes (preset, kick, total) | none | | | 1.36, 2.14, 3.52 | 1.96, 1.90, 3.87 | 1.93, 2.22, 4.17 | |
 
-Every figure other than CPU minutes that run CI13 shares with run CI9 reads the same. The skew at both temperature ends
-and at words 14 and 18 is in the next section; no fixed tsam path has held the row (Design
-failures, Sampler skew spread too wide for a fixed tsam path).
+Run F2 is `signoff sim signoff/ricochet.toml beta --corner X` at tt, ss and ff on commit 0f7f57d,
+outside CI. The driver holds the injector gate on a rising top for the whole window: a source
+follower lifts it a threshold under vdd about 30 ps into the window, a 4-fin PMOS keeps raising it,
+and a 36-fin pull-down ends it at the window's close. The window runs four replica stage delays,
+from the stage 1 output to the stage 5 output, and the injector has 19 fins. The late side of the
+kick, which limits the margin at every corner, now peaks 25 to 40 ps late of the zero and holds
+its ratio out to 36 ps from the lock point. The strength code only slows the follower's and the
+PMOS's rise, so beta moves by about 0.003 a code, and the table gives codes 1 and 2. tsam comes
+from an interpolation of replica stages 3 and 4 followed by two gates. The trials that led there
+are in Design failures, from Flat top on the present ring, late side still short at ff, to tsam
+between stages 3 and 4.
 
 The kick's slope differs on its two sides, so the model's step is taken both ways and averaged.
 The beta bench's kick run places its edges two ring periods apart (three after an edge aimed late
-of tsam) with the reference high for 0.2 ns, which moved the skew at ss from -0.15 ps in run CI3
-to +0.45 ps in run CI4 (Design failures, Beta bench skew moved at ss by the shorter kick
-spacing). Split into two runs side by side, the table reads +0.33 ps there in run CI6.
-The beta bench replaces the kick bench in sign-off. The kick bench (`make kick-bench`) keeps the
-whole curve, code 0 and the other codes, outside sign-off.
+of tsam) with the reference high for 0.2 ns, in two runs side by side. The beta bench replaces
+the kick bench in sign-off. The kick bench (`make kick-bench`) keeps the whole curve, code 0 and
+the other codes, outside sign-off.
 
-A driver that holds the injector gate on a flat top for the whole window (a source follower in
-place of the PMOS pull-up, a window of about four replica stage delays and a 19-fin injector) was
-built on branch kick2 and kept off the product. On the ring before the larger switches it read a
-kick_margin (least ratio of net correction to error 10 to 36 ps either side of the lock point) of
-0.092 at tt and 0.112 at ss but 0.042 at ff, model_beta 0.187 at ss, and in the loop bench,
-stepped toward the weaker side, a grid error of 5.07 and 6.03 ps at tt and ff (runs BK and LK;
-Design failures, Flat-top injection driver kept off the product). The triangle driver reads
-about 0.03 at tt (design review X3). The row kick_margin is pending.
+Only the beta bench has run on the rising-top driver. The lock, model, select, lor, noise and
+mismatch figures above and below are from the triangle driver (runs CI9, CI10, CI13, LF), and the
+19-fin injector moves the ring's presets (tt band 8 from fine 159 to 123). The varactor fault has
+not been rerun: with beta moving about 0.003 a code, reversed strength bits may no longer take
+model_beta out of its row.
 
 ### Sampler skew over temperature and word (beta bench, run SK, outside CI)
 
 The beta bench ran once at both temperature ends of every corner (`signoff sim ... beta --corner X
 --at temp=T`) and at words 14 and 18 at each corner's sign-off temperature (`python3
-benches/beta.py --word W --corner X`), on the circuits of commit 04ee460, each finding its own
-preset. The skew is the snapshot's flip less the kick zero, both against tsam, from the
+benches/beta.py --word W --corner X`), on the circuits of commit 04ee460 (the triangle driver,
+not rerun on the rising top), each finding its own preset. The skew is the snapshot's flip less the kick zero, both against tsam, from the
 schematic; the limit of the project row tsam_skew is 2 ps either way.
 
 | Point | Band | Strength | Ring off the word (MHz) | model_beta | Kick zero (ps) | Flip (ps) | Skew (ps) | CPU minutes |
