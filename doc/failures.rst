@@ -1459,3 +1459,18 @@ tsam between stages 3 and 4
   The two inverters cover that difference in part and add 14 to 26 ps.
 - Fix: with the stage 3 input of the pair at 3 fins the skew read +6.1, +6.7 and +6.5 ps (trial pk),
   and at 2 fins +3.6, +1.8 and -0.6 ps (trial pm), which is the product.
+
+Loop bench at tt on the rising top
+----------------------------------
+
+- Symptom: the loop bench at tt on commit e7cb6e3 (run L1, `signoff sim signoff/ricochet.toml loop
+  --corner tt`, outside CI) stepped 30 ps toward the kick's late side and read a grid error of
+  5.42 ps, so lock and lock_typical missed at 5, where run CI9 read 4.72 ps on the triangle driver.
+  lock_start (27.09 ps), lock_correction (no wrong correction), lock_count, lock_held,
+  model_agreement (9.7 %) and ref_spur (-41.8 dBc, against -48.1) were met. Beta from successive
+  changes after the step read 0.0375, the kick table's late margin 0.060 and its early margin
+  0.158.
+- Cause: not analysed. The late side removes about 6 % of the error a period, which leaves about
+  9 ps of a 30 ps step after 20 periods if it stays at that rate. ss and ff were not run.
+- Fix: none yet. The lock rows at tt wait for a late side stronger than the 0.05 of kick_margin,
+  or a step that the loop removes faster.
