@@ -1470,7 +1470,9 @@ Loop bench at tt on the rising top
   model_agreement (9.7 %) and ref_spur (-41.8 dBc, against -48.1) were met. Beta from successive
   changes after the step read 0.0375, the kick table's late margin 0.060 and its early margin
   0.158.
+  The same bench at ff (run L1, commit d067549, same circuits) also stepped late and read 6.02 ps,
+  with lock_start 25.81 ps, no wrong correction, model_agreement 14.5 % and ref_spur -45.7 dBc.
 - Cause: not analysed. The late side removes about 6 % of the error a period, which leaves about
-  9 ps of a 30 ps step after 20 periods if it stays at that rate. ss and ff were not run.
+  9 ps of a 30 ps step after 20 periods if it stays at that rate. ss was not run.
 - Fix: none yet. The lock rows at tt wait for a late side stronger than the 0.05 of kick_margin,
   or a step that the loop removes faster.

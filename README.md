@@ -58,7 +58,7 @@ The runs that made the figures:
 | B2 | `signoff sim signoff/ricochet.toml beta --corner X` at tt, ss and ff on commit 7567f38, the strength table one band down |
 | L14, L15 | `signoff sim signoff/ricochet.toml loop --corner X` at tt, ss and ff on commits 951f4ce (plates at vdd/2) and 7567f38 (larger low-bit switches) |
 | F1, F2 | `signoff sim signoff/ricochet.toml beta --corner X`, outside CI: F1 at tt on commit 2e08089 (its folder later overwritten, figures from its printed summary), F2 at tt, ss and ff on commit 0f7f57d |
-| L1 | `signoff sim signoff/ricochet.toml loop --corner tt` on commit e7cb6e3, outside CI |
+| L1 | `signoff sim signoff/ricochet.toml loop --corner X` at tt on commit e7cb6e3 and at ff on commit d067549 (same circuits), outside CI |
 | IJ | a trial script around the beta bench's preset, one unsplit kick run and the model step, at single corners on working copies of commit 69860dc with injgen and injector variants, outside CI (branch inj19); each trial is named in Design failures |
 | KT, BK, LK | kick, beta and loop runs outside CI of the flat-top driver on branch kick2 (commits 1b63c40 and b430f32), kept off the product (Design failures, Flat-top injection driver kept off the product) |
 | X | the crossings, outside CI, on commits eda44e3 to 4132170, and the divider bench's on 2a5d210 and bc14a84 |
@@ -303,9 +303,9 @@ of tsam) with the reference high for 0.2 ns, in two runs side by side. The beta 
 the kick bench in sign-off. The kick bench (`make kick-bench`) keeps the whole curve, code 0 and
 the other codes, outside sign-off.
 
-Only the beta bench at three corners and the loop bench at tt have run on the rising-top driver.
-The loop bench at tt (run L1) stepped toward the late side and missed lock and lock_typical at
-5.42 ps against 5, with the other loop rows met (Design failures, Loop bench at tt on the rising
+Only the beta bench at three corners and the loop bench at tt and ff have run on the rising-top
+driver. The loop bench (run L1) stepped toward the late side and missed lock and lock_typical at
+5.42 ps at tt and 6.02 ps at ff against 5, with the other loop rows met (Design failures, Loop bench at tt on the rising
 top). The lock, model, select, lor, noise and mismatch figures above and below are from the
 triangle driver (runs CI9, CI10, CI13, LF), and the
 19-fin injector moves the ring's presets (tt band 8 from fine 159 to 123). The varactor fault has
