@@ -24,10 +24,10 @@ CELLS = ("ring", "outbuf")
 PARAMETER = "delvtrand"      # BSIM-CMG instance parameter; +15 mV lowers |Vth| by 15 mV in this kit
 
 # CODES
-# Near 4.0 GHz at tt. Band 10 read 3.776 GHz at fine 33 once the low bits' switches grew, so the
-# band moved down by one with the band map. The run without mismatch is checked against the target.
-BAND = 9
-FINE = 33
+# Near 4.0 GHz at tt, the beta bench's preset at tt on the 19-fin injector (band 9 fine 33 read
+# 3.919 GHz there, run CI16). The run without mismatch is checked against the target.
+BAND = 8
+FINE = 123
 F_TARGET = 4.0e9
 F_TOLERANCE = 0.02           # of the target
 

@@ -535,7 +535,7 @@ that reading and Y1 to Y6 from a second reading of the plan as changed for them.
      - A residue-steered delay of the injection edge with a full scale of one replica stage,
        planned as a mode beyond the specification with its own row.
      - Pattern runs at 16 + x/65536 (x = 1, 16, 64, 128) and just below 17 + 7/8.
-     - STATUS_X1
+     - measured, not built: runs PW at tt (-19.4 to -31.0 dBc); the delay and its row are not built (pending, review_s3_model_run)
    * - X2
      - high
      - The kick repeats every half ring period and has a second stable zero half a period late,
@@ -547,7 +547,7 @@ that reading and Y1 to Y6 from a second reading of the plan as changed for them.
        other crossing, and holds the tracker while the ring lies nearer that crossing.
      - Unit tests of the model's kick; logic bench starts 70 and 110 ps from the crossing; the
        same starts on the model once outside CI.
-     - STATUS_X2
+     - built: the half-period closure with its unit tests (commit 20ca3a7), the relabel and tracker hold (commit bba71fd), run LB at tt, ss and ff, and run ST2, where every model start locks at tt, ss and ff
    * - X3
      - high
      - The kick is weaker on its late side, and the loop bench stepped toward whichever side lay
@@ -557,7 +557,7 @@ that reading and Y1 to Y6 from a second reading of the plan as changed for them.
        point, from the window's width and timing.
      - kick_margin on the beta bench; the loop bench's step toward the weaker side at every
        corner; words 14 and 18 at tt, ss and ff once outside CI.
-     - STATUS_X3
+     - built in part: kick_margin reads 0.060, 0.069 and 0.060 at tt, ss and ff on the rising-top driver (run CI16) and the loop bench steps toward the weaker side, but lock misses at tt and ff and at words 14 and 18 (runs CI16 and OW3, pending lock, lock_typical and outer_words_lock)
    * - X4
      - medium
      - With the reference missing from power-up or stopping after its first edge nothing was
@@ -566,14 +566,14 @@ that reading and Y1 to Y6 from a second reading of the plan as changed for them.
        band search and stops while the watchdog's flag is set.
      - Logic bench cases: refb low from reset, refb stopping after one edge, reset released at 16
        refb phases with the reference running.
-     - STATUS_X4
+     - built: in run LB both cases flag within 3.42 periods at tt, ss and ff, and reset at 16 phases raises no flag
    * - X5
      - medium
      - The kick table and presets came from static-code decks, the loop from a co-simulated deck
        that ran the ring about 1 MHz faster, half the injection's hold range.
      - Frequencies that are compared come from decks that agree within 0.1 MHz.
      - Both ring frequencies shown at one corner; loop-full's pull-in against its kick curve.
-     - STATUS_X5
+     - built in part: the decks agree within 0.03 MHz at ss (run DK), and the 1 to 1.7 MHz came from the preset reading the ring's start-up, which the loop benches no longer do; loop-full at ss still ends unsettled (pending, loop_full_runs, logic_deck_offset)
    * - Y1
      - high
      - A kick row of 1.5 ps at 10 ps needs beta of 0.15 on both sides, against a ceiling of 0.16.
@@ -600,18 +600,18 @@ that reading and Y1 to Y6 from a second reading of the plan as changed for them.
      - Words 14 and 18 once outside CI at three corners; the 70 and 110 ps starts in the logic
        bench's behavioural ring and once on the model outside CI.
      - CPU minutes in the README.
-     - STATUS_Y4
+     - built: words 14 and 18 at tt, ss and ff in run OW3; the starts in run LB and run ST2
    * - Y5
      - medium
      - A cal_fail timer run from reset stops a start whose reference arrives 2 µs late.
      - The timer restarts at every entry to the band search and stops while the watchdog's flag
        is set.
      - Logic bench case with the reference arriving 2 µs after reset.
-     - STATUS_Y5
+     - built: the timer already restarted at each band search entry; in run LB the reference 2 µs late locks with no cal_fail at tt, ss and ff
    * - Y6
      - medium
      - Gating the tracker to periods of small residue gains about 5 dB and leaves it shut for
        about 25 µs at 16 + 2^-16.
      - Dropped. The tracker keeps every period until the residue-steered delay is built.
      - Pattern runs recorded before the delay.
-     - STATUS_Y6
+     - built: the tracker keeps every period; runs PW recorded

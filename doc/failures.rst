@@ -1660,3 +1660,21 @@ Loop bench at tt on the rising top
   9 ps of a 30 ps step after 20 periods if it stays at that rate. ss was not run.
 - Fix: none yet. The lock rows at tt wait for a late side stronger than the 0.05 of kick_margin,
   or a step that the loop removes faster.
+
+Lock rows missed with the step on the weaker side
+-------------------------------------------------
+
+- Symptom: with the loop bench's 30 ps step toward the kick's weaker side, the grid error over
+  the last ten of 22 periods stayed above the 5 ps of lock on every driver tried. Triangle driver:
+  3.67 ps at tt (early step), five wrong corrections at ss and 6.58 ps at ff (run LW, commit
+  c8fafaa), then 5.82, 5.44 and 6.99 ps once the preset read the settled ring (run L19). Flat top:
+  5.07 and 6.03 ps at tt and ff (run LK). Rising top: 6.01, 2.15 and 6.22 ps at tt, ss and ff
+  (run CI16, commit e97dd9a), with no wrong correction, and 5.34 to 7.10 ps at words 14 and 18 at
+  tt, ss and ff (run OW3).
+- Cause: the weaker side removes 6 to 7 % of the error a period (kick_margin 0.060, 0.069 and
+  0.060 in run CI16), so a 30 ps step still leaves about 13 ps at the start of the last ten
+  periods, moving 0.8 ps a period, and the fitted grid reads 5 to 7 ps. Meeting lock within the
+  bench's 22 periods needs about 10 % a period on the weaker side out to 36 ps, close to beta's
+  ceiling of 0.16 held over the whole span.
+- Fix: none yet. lock and lock_typical stay pending at tt and ff with these three drivers
+  recorded.

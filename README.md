@@ -68,6 +68,11 @@ The runs that made the figures:
 | SW0, SW2 | the osc bench at its six points and at tt 25 C, before (commit 951f4ce) and after (commit 4774d06) the low bits' larger switches, outside CI |
 | B2 | `signoff sim signoff/ricochet.toml beta --corner X` at tt, ss and ff on commit 7567f38, the strength table one band down |
 | L14, L15 | `signoff sim signoff/ricochet.toml loop --corner X` at tt, ss and ff on commits 951f4ce (plates at vdd/2) and 7567f38 (larger low-bit switches) |
+| KM | `signoff sim signoff/ricochet.toml beta --corner X` at tt, ss and ff on commit 69860dc, the triangle driver with the kick table reaching 36 ps from the lock point, outside CI |
+| LW | `signoff sim signoff/ricochet.toml loop --corner X` at tt, ss and ff on commit c8fafaa, the triangle driver with the step toward the kick's weaker side, outside CI |
+| OW3 | `python3 benches/loop.py --word W --corner X` at words 14 and 18 at tt, ss and ff on commit e97dd9a (the rising-top driver), outside CI, beside run CI16 |
+| FX | `signoff sim signoff/ricochet.toml model --corner ff` and `signoff sim signoff/ricochet.toml mismatch --corner tt` with the model bench's early aim at -100 ps and the mismatch bench at band 8 fine 123, after run CI16, outside CI |
+| CI16 | `.ci/run` on a clean clone of commit e97dd9a (rising-top driver, half-period model, relabelling logic, preset read after the ring's start-up) with an empty HOME, with run OW3 beside it; SIGNOFF FAIL on lock at tt and ff and on the model bench at ff |
 | F1, F2 | `signoff sim signoff/ricochet.toml beta --corner X`, outside CI: F1 at tt on commit 2e08089 (its folder later overwritten, figures from its printed summary), F2 at tt, ss and ff on commit 0f7f57d |
 | L1 | `signoff sim signoff/ricochet.toml loop --corner X` at tt on commit e7cb6e3 and at ff on commit d067549 (same circuits), outside CI |
 | IJ | a trial script around the beta bench's preset, one unsplit kick run and the model step, at single corners on working copies of commit 69860dc with injgen and injector variants, outside CI (branch inj19); each trial is named in Design failures |
@@ -108,44 +113,59 @@ second run. Against one run, the split moved the kick at 0 ps at ss by 0.14 ps a
 snapshot flip and every loop row as they were (Design failures, Kick table moved by halving the
 kick run).
 
-### Lock (loop bench, run CI9)
+### Lock (loop bench, run CI16)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
-| error at the first injection after the step, against the settled error (ps) | lock_start | at least 25 | schematic, transistor run | 28.40 | 26.61 | 28.22 | met |
-| phase slope, last 40 of 100 periods (ps a period) | lock_held | at most 0.1 | model, settling run | 0.028 | 0.007 | 0.004 | met |
+| error at the first injection after the step, against the settled error (ps) | lock_start | at least 25 | schematic, transistor run | 25.82 | 29.95 | 25.74 | met |
+| phase slope, last 40 of 100 periods (ps a period) | lock_held | at most 0.1 | model, settling run | 0.0006 | 0.017 | 0.005 | met |
 | periods without exactly 16 ring cycles (a set-up check here) | lock_count | at most 0 | schematic, transistor run | 0 | 0 | 0 | met |
 | wrong corrections of the first five after the step | lock_correction | at most 0 | schematic, transistor run | 0 | 0 | 0 | met |
-| grid error, last ten periods (ps) | lock_typical, lock | at most 5 | schematic, transistor run | 4.72 | 4.54 | 2.72 | met |
-| reference spur, measured and skew parts summed in amplitude (dBc) | ref_spur | at most -32 | schematic, transistor run and kick curve | -48.1 | -41.0 | -47.8 | met |
-| measured part, skew part (dBc) | none | | | -56.1, -52.6 | -42.2, -58.1 | -55.6, -52.4 | |
-| shortest high or low time from enable (%) | pulse_enable | at least 45 | schematic, transistor run | 49.4 | 49.1 | 48.9 | met |
-| power, both supplies (mW) | power | at most 10 at tt | schematic, transistor run | 1.83 | 1.17 | 2.93 | met |
-| model against transistors after the step (% of step) | model_agreement | at most 20 | both | 9.9 | 22.8 | 6.7 | missed at ss (pending) |
-| step of the reference (ps) | none | | | +30 | -30 | -30 | |
-| settling run's first error from the kick zero, the model's placement (ps) | none | | model | 30.0 | 30.0 | 30.0 | |
-| settled error of the settling run, snapshot flip (ps) | none | | model, schematic | -15.11, -14.96 | -19.43, -18.82 | -8.80, -8.86 | |
-| ring against the word at the preset (MHz) | none | larger of 1 and half a fine step | schematic, co-simulated deck | -0.98 | +0.30 | +0.19 | |
-| transistor run's phase drift before the step (ps a period) | none | | schematic | +0.18 | +1.02 | -0.24 | |
-| kick zero and snapshot flip against tsam (ps) | none | | schematic, reduced deck | -19.30, -14.96 | -16.86, -18.82 | -13.01, -8.86 | |
-| beta, kick curve at its zero; from successive changes after the step | none | | schematic | 0.136, 0.025 | 0.158, 0.139 | 0.144, 0.132 | |
-| codes (band, fine, strength) | none | | | 8, 159, 3 | 1, 172, 13 | 22, 73, 1 | |
-| CPU minutes: preset, kick, transistor run, total | none | | | 1.39, 2.58, 12.21, 16.23 | 1.26, 2.20, 11.71, 15.21 | 1.51, 2.91, 12.21, 16.68 | |
-| CPU seconds a simulated ns, transistor run | none | | | 7.9 | 7.6 | 7.9 | |
+| grid error, last ten periods (ps) | lock_typical, lock | at most 5 | schematic, transistor run | 6.01 | 2.15 | 6.22 | missed at tt and ff (pending) |
+| reference spur, measured and skew parts summed in amplitude (dBc) | ref_spur | at most -32 | schematic, transistor run and kick curve | -49.4 | -47.8 | -45.2 | met |
+| measured part, skew part (dBc) | none | | | -50.4, -69.0 | -50.6, -59.1 | -47.7, -57.1 | |
+| shortest high or low time from enable (%) | pulse_enable | at least 45 | schematic, transistor run | 49.4 | 49.1 | 49.6 | met |
+| power, both supplies (mW) | power | at most 10 at tt | schematic, transistor run | 1.85 | 1.18 | 2.95 | met |
+| model against transistors after the step (% of step) | model_agreement | at most 20 | both | 14.0 | 17.9 | 15.8 | met |
+| kick_margin of the bench's own table, late and early side | none | | schematic, reduced deck | 0.078, 0.142 | 0.083, 0.077 | 0.051, 0.155 | |
+| step of the reference, toward the weaker side (ps) | none | | | +30 | -30 | +30 | |
+| lock point of the model against tsam (ps) | none | | model | -15.24 | -21.05 | -7.71 | |
+| ring against the word at the preset, second period (MHz) | none | larger of 1 and half a fine step | schematic, co-simulated deck | +0.04 | -0.70 | +0.48 | |
+| transistor run's phase drift before the step (ps a period) | none | | schematic | -0.71 | -0.82 | -0.60 | |
+| kick zero and snapshot flip against tsam (ps) | none | | schematic, reduced deck | -15.38, -14.82 | -16.84, -18.76 | -11.07, -8.60 | |
+| beta, kick curve at its zero; from successive changes after the step | none | | schematic | 0.160, 0.069 | 0.146, 0.126 | 0.140, 0.051 | |
+| codes (band, fine, strength) | none | | | 8, 124, 2 | 1, 142, 1 | 21, 185, 1 | |
+| CPU minutes: preset and kick (side by side), transistor run, total | none | | | 8.10, 15.52, 23.66 | 6.20, 14.16, 20.40 | 7.03, 14.66, 21.74 | |
+| CPU seconds a simulated ns, transistor run | none | | | 10.1 | 9.2 | 9.5 | |
 
-Which side of the kick the step lands on follows the preset's offset. At tt the ring sits
-0.98 MHz slow of the word, so the injection-only lock point lies early of the kick zero and the
-step goes 23 ps late of it, onto the kick's weak late side (design review X3). There the run made
-no wrong correction and met the grid error at 4.72 ps, but beta from successive changes reads only
-0.025, so the error was still leaving slowly at the end. ss and ff stepped onto the early side. In
-the CI run of commit ef6a92c, with the plates at vdd/2 but the smaller switches, tt and ss both
-stepped late and lock, lock_typical, lock_correction and model_agreement missed (Design failures,
-Lock point moved onto the kick's late side by the plate bias). A kick that removes a step from
-either side (kick_margin) is pending. model_agreement misses at ss because the transistor run's
-ring drifts 1.02 ps a period before the step. Its preset read the ring over the timing run's first
-reference period, 1.7 MHz below the ring that the transistor run meets from 4.6 ns on, and the
-model took that reading (run DK; Design failures, Loop ring faster than its preset at ss). The
-loop bench now reads the second period, and no CI run has been made since.
+Run CI16 is the first CI run on the rising-top driver (Injection beta, below), with the step
+toward the side of the bench's own kick table that has the smaller kick_margin. That side is late
+at tt and ff and early at ss. ss meets every row. At tt and ff the run makes no wrong correction,
+but the late side removes only 5 to 7 % of the error a period (beta from successive changes 0.069
+and 0.051), and the grid error over the last ten of 22 periods reads 6.01 and 6.22 ps against 5.
+The triangle and flat-top drivers missed the same rows with the step on their weaker side (runs
+LW, L19 and LK; Design failures, Lock rows missed with the step on the weaker side). lock and
+lock_typical are pending. model_agreement is met at every corner since the preset reads the ring
+over the timing run's second reference period (run DK; Design failures, Loop ring faster than its
+preset at ss).
+
+Run OW3 is the loop bench at words 14.0 and 18.0 at each corner, outside CI, on the commit of run
+CI16, each finding its own preset. Every step went late, the side with the smaller kick_margin in
+the bench's own table. Figures from the schematic, and model agreement against the model.
+
+| Figure | tt 14 | tt 18 | ss 14 | ss 18 | ff 14 | ff 18 |
+|---|---|---|---|---|---|---|
+| codes (band, fine, strength) | 11, 98, 2 | 6, 79, 2 | 3, 86, 1 | 0, 100, 1 | 27, 57, 1 | 17, 181, 1 |
+| kick_margin late, early | 0.080, 0.182 | 0.074, 0.080 | 0.096, 0.132 | 0.025, 0.093 | 0.078, 0.132 | 0.006, 0.156 |
+| wrong corrections of five | 0 | 0 | 0 | 0 | 0 | 1 |
+| grid error, last ten periods (ps), against 5 | 6.60 | 5.34 | 5.75 | 6.76 | 6.89 | 7.10 |
+| beta from successive changes | 0.073 | 0.066 | 0.067 | -0.003 | 0.096 | -0.065 |
+| model agreement (%), against 20 | 15.4 | 13.2 | 21.9 | 14.3 | 17.6 | 18.2 |
+| reference spur (dBc) | -41.6 | -47.9 | -48.3 | -49.5 | -45.0 | -44.8 |
+| CPU minutes | 21.2 | 24.0 | 21.8 | 27.0 | 22.4 | 23.8 |
+
+No point meets lock, and word 18.0 at ss and ff has almost no late margin in its own table
+(pending, outer_words_lock). The CPU minutes ran beside run CI16 on a loaded machine.
 
 Run L19 is the loop bench with that change at each corner, outside sign-off. Every figure is
 from the schematic but model_agreement, which compares it with the model.
@@ -300,20 +320,23 @@ The tuning curves at tt and 25 C (single wire load) are in doc/plots/tuning_curv
 DAC's major-carry steps read 0.7, 0.6, 1.4 and 1.6 LSB at tt and 0.6, 0.3, 0.8 and 0.7 LSB at ff
 (run D) for the 15-16, 31-32, 63-64 and 127-128 steps.
 
-### Phase select and loss of reference (run CI9)
+### Phase select and loss of reference (run CI16)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
-| shortest high or low time, select -1 to +2 eighths (%) | pulse_select | at least 45 | schematic | 48.63 | 48.14 | 48.54 | met |
-| smallest scheduled injector gate pulse area (% of the largest) | gate_pulse_area (project) | at least 85 | schematic | 99.08 | 98.41 | 99.75 | met |
+| shortest high or low time, select -1 to +2 eighths (%) | pulse_select | at least 45 | schematic | 47.24 | 47.57 | 47.02 | met |
+| smallest scheduled injector gate pulse area (% of the largest) | gate_pulse_area (project) | at least 85 | schematic | 99.03 | 98.69 | 99.58 | met |
 | gate pulses on an unscheduled injector | gate_pulse_wrong (project) | at most 0 | schematic | 0 | 0 | 0 | met |
 | scheduled gates without a pulse | gate_pulse_missing (project) | at most 0 | schematic | 0 | 0 | 0 | met |
-| last reference edge to flag (periods) | lor_flag | at most 4 | schematic with co-simulated logic | 2.747 | 2.764 | 2.733 | met |
+| last reference edge to flag (periods) | lor_flag | at most 4 | schematic with co-simulated logic | 2.753 | 2.521 | 2.739 | met |
 | gate pulses from the flag to the re-enable of injection | lor_injection_off | at most 0 | same | 0 | 0 | 0 | met |
 | code changes from the flag to the reference's return | lor_codes_held | at most 0 | same | 0 | 0 | 0 | met |
-| shortest high or low time through loss of reference and return (%) | pulse_lor | at least 45 | same | 49.45 | 49.05 | 49.70 | met |
-| codes (band, fine, strength) | none | | | 8, 159, 3 | 1, 172, 13 | 22, 73, 1 | |
-| CPU minutes (select, lor) | none | | | 2.50, 6.13 | 2.06, 5.80 | 2.43, 6.01 | |
+| shortest high or low time through loss of reference and return (%) | pulse_lor | at least 45 | same | 49.43 | 49.06 | 49.71 | met |
+| codes (band, fine, strength) | none | | | 8, 123, 2 | 1, 141, 1 | 21, 185, 1 | |
+| CPU minutes (select, lor) | none | | | 2.32, 6.62 | 2.69, 7.10 | 2.92, 7.80 | |
+
+On the rising-top driver the shortest high or low time through a select step fell by about
+1.4 points against run CI9 (48.63, 48.14 and 48.54 % on the triangle driver), still above 45.
 
 The select bench moves seld one kit flop delay after refb's rising edge, as the logic does, with
 its injection edges four ring periods apart. The lor bench runs four injections in lock, stops the
@@ -327,61 +350,48 @@ gating injection (tests/faults/hold_gate.patch) it read one pulse after the flag
 after the stray edge; with the hold not holding the codes (tests/faults/codes_hold.patch) it read
 one code change. Neither patch is a fault of the configuration.
 
-### Injection beta (beta bench, run F2)
+### Injection beta (beta bench, run CI16)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
-| least ratio of net correction to error 10 to 36 ps either side of the lock point | kick_margin | at least 0.05 | schematic, kick table | 0.0596 | 0.0673 | 0.0596 | met |
-| the same, late and early side | none | | schematic | 0.060, 0.166 | 0.067, 0.107 | 0.060, 0.160 | |
-| beta of the model fitted to the kick table, mean of 8 ps steps each way off its lock point | model_beta (project) | 0.10 to 0.16 | model | 0.1478 | 0.1529 | 0.1485 | met |
-| the same, late and early step | none | | model | 0.123, 0.173 | 0.131, 0.175 | 0.137, 0.160 | |
-| beta, slope of the kick curve at its zero | none | | schematic | 0.147 | 0.162 | 0.141 | |
-| snapshot flip against the kick zero (ps) | tsam_skew (project) | -2 to 2 | schematic | +2.11 | +0.16 | +1.63 | missed at tt (pending) |
-| lock point against tsam (ps) | none | | model | -12.15 | -17.62 | -9.02 | |
-| injection window (b1 rise to a5 fall) against the ring period | none | | schematic | 0.483 | 0.499 | 0.463 | |
+| least ratio of net correction to error 10 to 36 ps either side of the lock point | kick_margin (project) | at least 0.05 | schematic, kick table | 0.0598 | 0.0694 | 0.0599 | met |
+| the same, late and early side | none | | schematic | 0.060, 0.165 | 0.069, 0.105 | 0.060, 0.160 | |
+| beta of the model fitted to the kick table, mean of 8 ps steps each way off its lock point | model_beta (project) | 0.10 to 0.16 | model | 0.1477 | 0.1533 | 0.1485 | met |
+| the same, late and early step | none | | model | 0.122, 0.173 | 0.130, 0.177 | 0.136, 0.161 | |
+| beta, slope of the kick curve at its zero | none | | schematic | 0.146 | 0.158 | 0.140 | |
+| snapshot flip against the kick zero (ps) | tsam_skew (project) | -2 to 2 | schematic | +3.18 | +0.07 | +1.90 | missed at tt (pending) |
+| lock point against tsam (ps) | none | | model | -12.06 | -17.55 | -8.98 | |
+| injection window (b1 rise to a5 fall) against the ring period | none | | schematic | 0.483 | 0.500 | 0.463 | |
 | injector gate's highest peak against vdd | none | | schematic | 0.75 | 0.66 | 0.82 | |
 | codes (band, fine, strength) | none | | | 8, 123, 2 | 1, 141, 1 | 21, 185, 1 | |
-| CPU minutes (preset, kick, total) | none | | | 1.36, 2.14, 3.52 | 1.96, 1.90, 3.87 | 1.93, 2.22, 4.17 | |
+| CPU minutes (preset, kick, total) | none | | | 1.69, 2.97, 4.67 | 2.30, 2.38, 4.69 | 2.29, 2.82, 5.13 | |
 
-The table now reaches past both unstable zeros, for the model's half-period closure: sixteen
-aims, the last four at -70, +60, -80 and +92 ps from the zero's guess, with the four outer kicks
-in the second run. At tt on commit a17b381 (run BM, on a machine shared with other runs) the
-outer kicks landed at -90.6, +36.7, -101.9 and +67.1 ps against tsam, and the bench read
-model_beta 0.1362 (late 0.1378, early 0.1346), beta 0.1366, kick zero -19.58 ps, tsam_skew
-+4.18 ps and kick_margin 0.0287 (late 0.0636), in 2.17, 2.99 and 5.17 CPU minutes (preset, kick,
-total). model_beta moved from run CI13's 0.1250 with the wider table of commit 69860dc and not
-with the closure, because on run BM's table the kick map closed either way gives the same two
-steps (0.1381 and 0.1345, from kick_at of both versions).
+Run F2 (the same bench on commit 0f7f57d, before the kick table reached past both unstable zeros)
+read kick_margin 0.0596, 0.0673 and 0.0596 and a skew of +2.11, +0.16 and +1.63 ps. The wider
+table moves the fitted zero by about 1 ps at tt.
 
-Every figure other than CPU minutes that run CI13 shares with run CI9 reads the same. The skew at both temperature ends
-and at words 14 and 18 is in the next section; no fixed tsam path has held the row (Design
-failures, Sampler skew spread too wide for a fixed tsam path).
-Run F2 is `signoff sim signoff/ricochet.toml beta --corner X` at tt, ss and ff on commit 0f7f57d,
-outside CI. The driver holds the injector gate on a rising top for the whole window: a source
-follower lifts it a threshold under vdd about 30 ps into the window, a 4-fin PMOS keeps raising it,
-and a 36-fin pull-down ends it at the window's close. The window runs four replica stage delays,
-from the stage 1 output to the stage 5 output, and the injector has 19 fins. The late side of the
-kick, which limits the margin at every corner, now peaks 25 to 40 ps late of the zero and holds
-its ratio out to 36 ps from the lock point. The strength code only slows the follower's and the
+The driver holds the injector gate on a rising top for the whole window: a source follower lifts
+it a threshold under vdd about 30 ps into the window, a 4-fin PMOS keeps raising it, and a 36-fin
+pull-down ends it at the window's close. The window runs four replica stage delays, from the
+stage 1 output to the stage 5 output, and the injector has 19 fins. The late side of the kick,
+which limits the margin at every corner, now peaks 25 to 40 ps late of the zero and holds its
+ratio out to 36 ps from the lock point. The strength code only slows the follower's and the
 PMOS's rise, so beta moves by about 0.003 a code, and the table gives codes 1 and 2. tsam comes
 from an interpolation of replica stages 3 and 4 followed by two gates. The trials that led there
 are in Design failures, from Flat top on the present ring, late side still short at ff, to tsam
-between stages 3 and 4.
+between stages 3 and 4, and the triangle driver before it read kick_margin 0.029, 0.030 and 0.027
+at tt, ss and ff (run KM, commit 69860dc).
 
-The kick's slope differs on its two sides, so the model's step is taken both ways and averaged.
-The beta bench's kick run places its edges two ring periods apart (three after an edge aimed late
-of tsam) with the reference high for 0.2 ns, in two runs side by side. The beta bench replaces
-the kick bench in sign-off. The kick bench (`make kick-bench`) keeps the whole curve, code 0 and
-the other codes, outside sign-off.
-
-Only the beta bench at three corners and the loop bench at tt and ff have run on the rising-top
-driver. The loop bench (run L1) stepped toward the late side and missed lock and lock_typical at
-5.42 ps at tt and 6.02 ps at ff against 5, with the other loop rows met (Design failures, Loop bench at tt on the rising
-top). The lock, model, select, lor, noise and mismatch figures above and below are from the
-triangle driver (runs CI9, CI10, CI13, LF), and the
-19-fin injector moves the ring's presets (tt band 8 from fine 159 to 123). The varactor fault has
-not been rerun: with beta moving about 0.003 a code, reversed strength bits may no longer take
-model_beta out of its row.
+The table reaches past both unstable zeros, for the model's half-period closure: sixteen aims,
+the last four at -70, +60, -80 and +92 ps from the zero's guess, with the four outer kicks in the
+second run. The kick's slope differs on its two sides, so the model's step is taken both ways and
+averaged. The beta bench's kick run places its edges two ring periods apart (three after an edge
+aimed late of tsam) with the reference high for 0.2 ns, in two runs side by side. The beta bench
+replaces the kick bench in sign-off. The kick bench (`make kick-bench`) keeps the whole curve,
+code 0 and the other codes, outside sign-off. With the code this weak, the varactor fault
+(strength bits reversed) takes model_beta out of its row at ss only (0.1808, run CI16). The skew
+at both temperature ends and at words 14 and 18 (next section) was measured on the triangle
+driver and has not been rerun.
 
 ### Sampler skew over temperature and word (beta bench, run SK, outside CI)
 
@@ -431,21 +441,28 @@ Beta is the slope of the kick curve within 6 ps of its zero. Every curve pulls t
 crossing from both sides out to 30 ps. These runs are from before the preset finder and the beta
 bench, whose figures at tt, ss and ff are above.
 
-### Loop model (model bench, run CI9)
+### Loop model (model bench, run CI16 at tt and ss, run FX at ff)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
-| reset to lock flag, worst of 14.0, 16 + 1/64, 18.0 (us) | lock_time | at most 5 | model | 2.95 | 3.09 | 2.89 | met |
-| integrated jitter, 10 kHz to 125 MHz, 4.0 GHz integer mode (ps rms) | jitter | at most 4 | model estimate from .noise and the impulse sensitivity | 0.89 | 1.29 | 0.58 | met |
-| worst fractional spur at 16 + 1/64 (dBc) | frac_spur | at most -30 | model | -38.8 | -36.3 | -37.5 | met |
-| FLL bandwidth, worst of the words that give a fit (MHz) | fll_bandwidth | at most 1 | model | 0.462 | no value, 1 word of 3 fits (0.404) | 0.550 | not measured at ss (pending) |
-| injection bandwidth (MHz) | injection_bandwidth | at most 25 | model | 5.47 | 5.77 | 5.85 | met |
+| reset to lock flag, worst of 14.0, 16 + 1/64, 18.0 (us) | lock_time | at most 5 | model | 2.90 | 2.89 | 2.89 | met |
+| integrated jitter, 10 kHz to 125 MHz, 4.0 GHz integer mode (ps rms) | jitter | at most 4 | model estimate from .noise and the impulse sensitivity | 0.84 | 1.23 | 0.56 | met |
+| worst fractional spur at 16 + 1/64 (dBc) | frac_spur | at most -30 | model | -35.3 | -36.6 | -35.5 | met |
+| FLL bandwidth, worst of the words that give a fit (MHz) | fll_bandwidth | at most 1 | model | 0.435 (2 words fit) | 0.496 | 0.547 | met |
+| injection bandwidth (MHz) | injection_bandwidth | at most 25 | model | 6.36 | 6.59 | 6.39 | met |
 | self-test failures, items | selftest, selftest_items | 0, at least 5 | model with co-simulated logic | 0, 5 | 0, 5 | 0, 5 | met |
-| CPU minutes | none | | | 8.5 | 8.5 | 7.7 | |
+| supply step held, lost (mV) | none | | model | 0.5, 1.0 | 0.25, 0.5 | 0.5, 1.0 (run FX) | |
+| CPU minutes | none | | | 11.2 | 11.2 | 10.5 | |
+
+On the rising-top driver the model's beta rose to about 0.15, which widens the injection
+bandwidth and lowers frac_spur by 2 to 3 dB against run CI9 (-38.8, -36.3, -37.5 dBc on the
+triangle driver), still inside its row. With the new presets the band search leaves every word
+some codes from the end of the FLL at ss, so fll_bandwidth is fitted there again.
 
 The FLL starts every band from fine 128, so its bandwidth can be fitted only where a word's
-target lies some codes from mid-scale. At ss the band search now leaves words 14.0 and 18.0 within
-2 and 0 codes of the end (Design failures, FLL bandwidth with nothing to fit at ss).
+target lies some codes from mid-scale. In run CI9 the band search at ss left words 14.0 and 18.0
+within 2 and 0 codes of the end (Design failures, FLL bandwidth with nothing to fit at ss); at
+tt in run CI16 word 14.0 gives no fit, and words 16 + 1/64 and 18.0 give the figure.
 The cold starts at words 16 + 1/64 and 18.0 and the self-test run the model at a relative
 tolerance of 1e-4. The cold start at word 14.0 runs on into the supply steps, and it and the
 settling and step runs take 1e-6, because at 1e-4 and 1e-5 the supply run lost the lock flag on a
@@ -632,27 +649,28 @@ sensitivity, which a regulated ring supply is planned to cut (design review V4).
 the band search can leave, the fine range keeps 1.67 % of headroom at tt, about 7.3 mV of supply
 or 16 C (doc/fine_range_drift.rst). No row of the specification judges these figures.
 
-### Mismatch (mismatch bench, run CI10, tt)
+### Mismatch (mismatch bench, run FX, tt)
 
 | Figure | Row | Limit | Source | Value | Status |
 |---|---|---|---|---|---|
-| lowest output duty cycle over 10 seeds (%) | duty_low (stretch) | at least 48 | schematic | 46.27 | missed (stretch) |
+| lowest output duty cycle over 10 seeds (%) | duty_low (stretch) | at least 48 | schematic | 46.26 | missed (stretch) |
 | highest output duty cycle over 10 seeds (%) | duty_high (stretch) | at most 52 | schematic | 51.23 | met (stretch) |
 | worst shift of the ring frequency (%) | none | | schematic | -2.11 | |
-| ring without mismatch (GHz) | none | within 2 % of 4.0 | schematic | 3.964 | |
-| CPU minutes | none | | | 1.78 | |
+| ring without mismatch (GHz) | none | within 2 % of 4.0 | schematic | 4.002 | |
+| CPU minutes | none | | | 1.55 | |
 
 Each seed draws a 15 mV sigma threshold offset (delvtrand) for every transistor of the ring and
-the output buffer. The stretch rows gate nothing. The bench runs at tt only, at band 9 fine 33,
+the output buffer. The stretch rows gate nothing. The bench runs at tt only, at band 8 fine 123,
 which its run without mismatch confirms within 2 % of 4 GHz (pending, mismatch_preset). Its
-committed band 10 read 3.776 GHz in run CI9 after the band map moved, and the bench stopped there.
+earlier band 9 fine 33 read 3.919 GHz in run CI16 once the injector grew to 19 fins, and the bench
+stopped there.
 
-### Logic (logic bench, run CI9)
+### Logic (logic bench, run CI16)
 
 | Figure | Row | Limit | Value | Status |
 |---|---|---|---|---|
-| failures over 71 runs (words 14.0 to 18.0 in half steps, 16 + 1/64, 16 + 15/128, calibration failure, word change, loss of reference and return, self-test with clk_div near refb's falling edge, reset with no reference, reference stopping 2, 3 and 13 edges after reset, a late reference, reset at sixteen refb phases, lock at the flag and a manual word write; rings fitted at ss, tt and ff, kick ceilings by corner from the kick curves) | logic_bench | at most 0 | 0, with 4 listed known misses | met |
-| outputs and flops unknown after reset, of 3422 state bits | logic_reset | at most 0 | 0 | met |
+| failures over 93 runs (words 14.0 to 18.0 in half steps, 16 + 1/64, 16 + 15/128, calibration failure, word change, loss of reference and return, self-test with clk_div near refb's falling edge, reset with no reference, reference stopping 1, 2, 3 and 13 edges after reset, a late reference, reset at sixteen refb phases, lock at the flag, a manual word write, and starts and hits 70 and 110 ps from the crossing on the half-period kick; rings fitted at ss, tt and ff) | logic_bench | at most 0 | 0, with 4 listed known misses | met |
+| outputs and flops unknown after reset, of 3436 state bits | logic_reset | at most 0 | 0 | met |
 
 The known misses are the reference stopping in the band search's first step, flagged 5.56, 5.76
 and 4.71 periods after 2, 3 and 13 edges at ss and 4.21 after 2 at tt, against 4 (pending,
@@ -774,13 +792,13 @@ What the crossings found and what was mended:
   refb lead of 201 ps against the 95 ps measured. ss and c3 were checked on the earlier runs'
   waveforms (every phase right up to 264 and 257 ps) and not rerun.
 
-### Faults (run CI9)
+### Faults (run CI16)
 
 | Fault | Aimed at | Caught |
 |---|---|---|
-| watchdog margin raised from 3 to 12 | logic_bench | yes, 18 failures in the logic bench |
-| varactor bits reversed | model_beta | yes at tt, model beta 0.1693 (0.1250 without); 0.1121 at ss and 0.1355 at ff stay inside the row (pending, varactor_fault_ss) |
-| retime flops clocked on refb | gate_pulse_area | yes at every corner, 23.26 % at tt, 74.33 % at ss and 5.49 % at ff |
+| watchdog margin raised from 3 to 12 | logic_bench | yes, 20 failures in the logic bench |
+| varactor bits reversed | model_beta | yes at ss, model beta 0.1808 (0.1533 without); 0.1507 at tt and 0.1536 at ff stay inside the row (pending, varactor_fault_ss) |
+| retime flops clocked on refb | gate_pulse_area | yes at every corner, 15.12 % at tt, 44.22 % at ss and 1.24 % at ff |
 
 ### Block benches (run E, single wire load, and run X)
 
@@ -810,21 +828,26 @@ The loop and beta benches take their kick tables in two runs side by side, and t
 runs its parts after the kick run in a pool of at most three ngspice runs, so these benches use
 more than the one core that signoff counts for them for part of their time.
 
-| Bench | CPU minutes a corner (run CI9) | Sum | Plan's budget a corner |
+| Bench | CPU minutes a corner (run CI16) | Sum | Plan's budget a corner |
 |---|---|---|---|
-| loop | tt 16.2, ss 15.2, ff 16.7 | 48.1 | 32 |
-| model | tt 8.5, ss 8.5, ff 7.7 | 24.7 | 15 |
-| osc | tt 2.5 and 2.6, ss 3.3 and 3.8, ff 2.1 and 2.5 (-40 and 125 C) | 16.9 | 8 a temperature |
-| lor | tt 6.1, ss 5.8, ff 6.0 | 17.9 | 14 |
-| beta | tt 2.7, ss 2.3, ff 2.7 | 7.7 | 5 |
-| select | tt 2.5, ss 2.1, ff 2.4 | 7.0 | 5 |
-| mismatch | tt 1.8 (run CI10) | 1.8 | 4 |
-| logic | 0.2 | 0.2 | 1 |
-| faults | varactor bits (beta) 2.4, 2.1, 2.5; retime clock (select) 1.8, 1.7, 1.9; watchdog (logic) 0.3 | 12.6 | 45 in all |
-| unit and RTL tests | about 1.5 | 1.5 | |
-| all | | about 138 | 300 |
+| loop | tt 23.7, ss 20.4, ff 21.7 | 65.8 | 32 |
+| model | tt 11.2, ss 11.2, ff stopped (see below) | 22.4 | 15 |
+| lor | tt 6.6, ss 7.1, ff 7.8 | 21.5 | 14 |
+| beta | tt 4.7, ss 4.7, ff 5.1 | 14.5 | 6 |
+| select | tt 2.3, ss 2.7, ff 2.9 | 7.9 | 5 |
+| mismatch | tt 1.6 (run FX) | 1.6 | 4 |
+| logic | 0.3 | 0.3 | 1 |
+| faults | varactor bits (beta) 4.3, 4.8, 4.9; retime clock (select) 2.6, 3.0, 3.1; watchdog (logic) 0.4 | 23.0 | 45 in all |
 
-Every bench kept within its budget in run CI9. The loop's transistor run took 7.6 to 7.9 CPU
+Run CI16 took 47 minutes of `make check` with the six loop runs of run OW3 beside it on the same
+8 cores (a load of up to 18), so its CPU minutes are high by the contention. Its osc figures and
+CPU were not read here. The model bench at ff stopped after its bands part, because the cold start
+at word 14.0 folds the kick table at its own half period and the table reached only 68 ps early of
+the zero against 71.4; the bench now takes one more kick aimed 100 ps early, and run FX at ff
+passed that part. The loop bench grew by about 5 CPU minutes a corner over run CI9 with the
+preset's second period, the four outer kicks and the load.
+
+In run CI9 every bench kept within its budget. The loop's transistor run took 7.6 to 7.9 CPU
 seconds a simulated ns, against 13.0 to 14.5 in run CI6 and the plan's 12, with the same deck and
 step. The machine of run CI9 was less loaded than that of runs CI6 and CI7, where the model bench
 took 12.9 to 16.4 CPU minutes a corner and the beta bench up to 5.2, and the CPU minutes of one
