@@ -1678,3 +1678,15 @@ Lock rows missed with the step on the weaker side
   ceiling of 0.16 held over the whole span.
 - Fix: none yet. lock and lock_typical stay pending at tt and ff with these three drivers
   recorded.
+
+Model bench table past word 18's half period
+--------------------------------------------
+
+- Symptom: with the model bench's extra kick aimed 100 ps early of the zero's guess (commit
+  350b097, run CI17), the point landed at -115.7 ps at tt, beyond the half period of word 18.0
+  (111.1 ps), and the model refused the table at tt and ss; without it (run CI16) the table
+  reached only 68 ps early of the zero at ff, short of the quarter period of word 14.0 (71.4 ps).
+- Cause: the model runs words 14.0 and 18.0 on the table measured at word 16, folded at each
+  word's own half period, so one table must reach past 71.4 ps early and stay inside 111.1 ps.
+- Fix: not made. The table's time axis should scale with the ring period at each word, as the
+  replica-timed window does, in place of one table folded at three periods.
