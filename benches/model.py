@@ -30,10 +30,10 @@ F_OUT = 16 * F_REF
 
 # KICK RUN
 # Alignment leaves tsam within 15.6 ps of a crossing, which lies up to 35 ps late of the kick
-# zero, so one point reaches further than the beta bench's on that side. The cold start at word
-# 14 folds the table at its own half period, so the early side must reach 71.4 ps past the zero;
-# the -80 ps aim landed only 68 ps early of it at ff (run CI16), hence the point at -100.
-KICK_AIMS_PS = beta_bench.AIMS_PS + [30, -100]
+# zero, so one point reaches further than the beta bench's on that side. The model moves the
+# table to each word with the ring period, so the cold starts at words 14 and 18 need no reach
+# beyond the quarter period at word 16 (runs CI16 and CI17 failed without that move).
+KICK_AIMS_PS = beta_bench.AIMS_PS + [30]
 
 # RUNS
 FRACTIONAL_WORD = 16 + 1 / 64

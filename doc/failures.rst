@@ -1688,5 +1688,9 @@ Model bench table past word 18's half period
   reached only 68 ps early of the zero at ff, short of the quarter period of word 14.0 (71.4 ps).
 - Cause: the model runs words 14.0 and 18.0 on the table measured at word 16, folded at each
   word's own half period, so one table must reach past 71.4 ps early and stay inside 111.1 ps.
-- Fix: not made. The table's time axis should scale with the ring period at each word, as the
-  replica-timed window does, in place of one table folded at three periods.
+- Fix: the model moves the table from the word it was measured at (Params.kick_word) to the word
+  it runs, scaling offsets and kicks by the ratio of the ring periods, since the replica-timed
+  window lasts a fixed fraction of the period (loop_model.scaled_kick, with unit tests at words 14
+  and 18 and the -115.7 ps point). The model bench's kick at -100 ps is removed again. This is a
+  first-order model: the injector's strength against the ring's drive at another word is not
+  scaled, and the loop bench at words 14 and 18 (run OW3) remains the transistor-level check.

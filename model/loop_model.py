@@ -63,14 +63,17 @@ class Params:
     sample_offset_s: float = 0.0  # error at which the snapshot flips
     band_period_s: float = 0.0    # ring period per band code, used when the logic moves the band
     supply_sens: float = 0.0      # fraction of ring frequency per fraction of vdd
+    kick_word: float = None       # word at which the kick curve was measured; n_word when not given
 
     def __post_init__(self):
+        if self.kick_word is None:
+            self.kick_word = self.n_word
         self.validate()
 
     def validate(self):
         for item in fields(self):
             value = getattr(self, item.name)
-            if item.name.startswith("kick"):
+            if item.name in ("kick_offsets_s", "kick_s"):
                 continue
             if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
                 raise ModelError(f"parameter {item.name} is not a number ({value!r})")
@@ -84,6 +87,8 @@ class Params:
             raise ModelError(f"fine_gain_hz must be negative, the ring slows as fine rises ({self.fine_gain_hz})")
         if not 13.875 <= self.n_word <= 18.25:
             raise ModelError(f"n_word {self.n_word} is outside the word range")
+        if not 13.875 <= self.kick_word <= 18.25:
+            raise ModelError(f"kick_word {self.kick_word} is outside the word range")
         if abs(self.n_word * 2 ** FRACTION_BITS - round(self.n_word * 2 ** FRACTION_BITS)) > 1e-6:
             raise ModelError(f"n_word {self.n_word} is not a multiple of 2^-{FRACTION_BITS}")
         if abs(self.f_free_hz / (self.n_word * F_REF) - 1) > 0.2:
@@ -103,19 +108,32 @@ class Params:
         kick_table(self)
 
 
-def kick_table(params):
-    """The measured kick curve folded onto one half ring period, checked.
+def scaled_kick(params):
+    """The measured kick curve moved from kick_word to n_word with the ring period.
 
-    Injectors k and k + 4 short the same pair, so the kick repeats every half ring period. The
-    measured points must reach past a quarter period on both sides of the restoring zero, which
-    takes them past both unstable zeros, and every point is folded into the half period that
-    starts at the first one. Points that land within KICK_MERGE of each other are averaged.
+    The injection window opens and closes on replica stages of the ring, so it lasts a fixed
+    fraction of the ring period at every word, and the kick is taken as a fixed curve of phase:
+    offsets and kicks both scale with the period, by kick_word / n_word. This is the first-order
+    model; the injector's strength against the ring's own drive at another word is not modelled.
     """
     try:
         offsets = np.asarray(params.kick_offsets_s, dtype=float)
         kicks = np.asarray(params.kick_s, dtype=float)
     except (TypeError, ValueError):
         raise ModelError("the kick curve holds a value that is not a number") from None
+    scale = params.kick_word / params.n_word
+    return offsets * scale, kicks * scale
+
+
+def kick_table(params):
+    """The measured kick curve at n_word folded onto one half ring period, checked.
+
+    Injectors k and k + 4 short the same pair, so the kick repeats every half ring period. The
+    measured points must reach past a quarter period on both sides of the restoring zero, which
+    takes them past both unstable zeros, and every point is folded into the half period that
+    starts at the first one. Points that land within KICK_MERGE of each other are averaged.
+    """
+    offsets, kicks = scaled_kick(params)
     return fold_kick(offsets, kicks, params.n_word)
 
 
@@ -225,7 +243,7 @@ def drift_per_period(params):
 def lock_error(params):
     """Error that the held codes settle to, where the kick cancels the drift of one period."""
     kick_table(params)
-    zero = restoring_zero(np.asarray(params.kick_offsets_s, dtype=float), np.asarray(params.kick_s, dtype=float))
+    zero = restoring_zero(*scaled_kick(params))
     drift = drift_per_period(params)
     quarter = 0.25 / (params.n_word * F_REF)
     grid = np.linspace(zero - quarter, zero + quarter, 4001)

@@ -101,6 +101,42 @@ def test_folded_points_that_meet_are_averaged():
     assert ys[0] == pytest.approx(-BETA * 50.2e-12 + 0.1e-12, abs=0.01e-12)
 
 
+@pytest.mark.parametrize("word", [14.0, 18.0])
+def test_kick_moves_with_the_ring_period_to_another_word(word):
+    # measured at word 16; at word 14 the period is 16/14 as long, at 18 16/18, and the curve of
+    # phase stays put: the zero, the peaks and the half-period repeat all scale by 16 / word
+    offsets, kicks = measured_like()
+    measured = linear_params(kick_offsets_s=offsets, kick_s=kicks, f_free_hz=WORD_HZ)
+    moved = replace(measured, n_word=word, f_free_hz=word * 250e6)
+    assert moved.kick_word == 16.0
+    scale = 16.0 / word
+    errors = np.linspace(-100e-12, 100e-12, 41)
+    # within 0.02 ps: points that fold within KICK_MERGE of each other merge alike only at one word
+    assert kick_at(moved, errors * scale) == pytest.approx(scale * kick_at(measured, errors), abs=0.02e-12)
+    half = 0.5 / (word * 250e6)
+    assert kick_at(moved, errors + half) == pytest.approx(kick_at(moved, errors), abs=1e-18)
+    assert lock_error(moved) == pytest.approx(scale * lock_error(measured), abs=0.05e-12)
+
+
+
+def test_word_16_point_past_word_18s_half_period_is_moved_inside_it():
+    # a point measured 115.7 ps early at word 16 lies past word 18's half period (111.1 ps)
+    # unless it moves with the period (run CI17 stopped on it)
+    offsets, kicks = measured_like()
+    offsets = [-115.7e-12] + offsets
+    kicks = [-2e-12 * math.sin(2 * math.pi * (-115.7e-12 + 19e-12) / (PERIOD / 2))] + kicks
+    measured = linear_params(kick_offsets_s=offsets, kick_s=kicks, f_free_hz=WORD_HZ)
+    moved = replace(measured, n_word=18.0, f_free_hz=18 * 250e6)
+    assert lock_error(moved) == pytest.approx(16 / 18 * lock_error(measured), abs=0.05e-12)
+    with pytest.raises(ModelError, match="half a ring period"):
+        replace(measured, n_word=18.0, f_free_hz=18 * 250e6, kick_word=18.0)
+
+
+def test_kick_word_outside_the_word_range_fails():
+    with pytest.raises(ModelError, match="kick_word"):
+        linear_params(kick_word=12.0)
+
+
 def test_too_many_folded_points_fail():
     offsets = list(np.linspace(-75e-12, 75e-12, 40))
     with pytest.raises(ModelError, match="points"):
