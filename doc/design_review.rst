@@ -547,7 +547,7 @@ that reading and Y1 to Y6 from a second reading of the plan as changed for them.
        other crossing, and holds the tracker while the ring lies nearer that crossing.
      - Unit tests of the model's kick; logic bench starts 70 and 110 ps from the crossing; the
        same starts on the model once outside CI.
-     - built: the half-period closure with its unit tests (commit 20ca3a7), the relabel and tracker hold (commit bba71fd), run LB at tt, ss and ff, and run ST2, where every model start locks at tt, ss and ff
+     - built: the half-period closure with its unit tests (commit 20ca3a7), moved to each word with the ring period (commit ee405df, run CI18), the relabel and tracker hold (commit bba71fd), run LB at tt, ss and ff, and run ST2, where every model start locks at tt, ss and ff
    * - X3
      - high
      - The kick is weaker on its late side, and the loop bench stepped toward whichever side lay

@@ -1691,6 +1691,7 @@ Model bench table past word 18's half period
 - Fix: the model moves the table from the word it was measured at (Params.kick_word) to the word
   it runs, scaling offsets and kicks by the ratio of the ring periods, since the replica-timed
   window lasts a fixed fraction of the period (loop_model.scaled_kick, with unit tests at words 14
-  and 18 and the -115.7 ps point). The model bench's kick at -100 ps is removed again. This is a
+  and 18 and the -115.7 ps point). The model bench's kick at -100 ps is removed again. The model
+  bench then met every row at ff (run MS) and at every corner in run CI18. This is a
   first-order model: the injector's strength against the ring's drive at another word is not
   scaled, and the loop bench at words 14 and 18 (run OW3) remains the transistor-level check.

@@ -72,6 +72,9 @@ The runs that made the figures:
 | LW | `signoff sim signoff/ricochet.toml loop --corner X` at tt, ss and ff on commit c8fafaa, the triangle driver with the step toward the kick's weaker side, outside CI |
 | OW3 | `python3 benches/loop.py --word W --corner X` at words 14 and 18 at tt, ss and ff on commit e97dd9a (the rising-top driver), outside CI, beside run CI16 |
 | FX | `signoff sim signoff/ricochet.toml model --corner ff` and `signoff sim signoff/ricochet.toml mismatch --corner tt` with the model bench's early aim at -100 ps and the mismatch bench at band 8 fine 123, after run CI16, outside CI |
+| CI18 | `.ci/run` on a clean clone of commit ee405df (the model's kick table moved to each word with the ring period) with an empty HOME, started 03:47 on 8 cores with nothing beside it; SIGNOFF OPEN, failing only pending rows; every row figure equals run CI16's, or run FX's where CI16 made none; the sign-off run of the figures below unless a section names another |
+| CI17 | `.ci/run` on a clean clone of commit 350b097 with an empty HOME; SIGNOFF FAIL, the model bench stopped at tt and ss on a kick point past word 18's half period |
+| MS | `signoff sim signoff/ricochet.toml model --corner ff` on the working copy that became commit ee405df, outside CI; every model row met, 11.3 CPU minutes |
 | CI16 | `.ci/run` on a clean clone of commit e97dd9a (rising-top driver, half-period model, relabelling logic, preset read after the ring's start-up) with an empty HOME, with run OW3 beside it; SIGNOFF FAIL on lock at tt and ff and on the model bench at ff |
 | F1, F2 | `signoff sim signoff/ricochet.toml beta --corner X`, outside CI: F1 at tt on commit 2e08089 (its folder later overwritten, figures from its printed summary), F2 at tt, ss and ff on commit 0f7f57d |
 | L1 | `signoff sim signoff/ricochet.toml loop --corner X` at tt on commit e7cb6e3 and at ff on commit d067549 (same circuits), outside CI |
@@ -113,7 +116,7 @@ second run. Against one run, the split moved the kick at 0 ps at ss by 0.14 ps a
 snapshot flip and every loop row as they were (Design failures, Kick table moved by halving the
 kick run).
 
-### Lock (loop bench, run CI16)
+### Lock (loop bench, run CI18)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
@@ -135,10 +138,11 @@ kick run).
 | kick zero and snapshot flip against tsam (ps) | none | | schematic, reduced deck | -15.38, -14.82 | -16.84, -18.76 | -11.07, -8.60 | |
 | beta, kick curve at its zero; from successive changes after the step | none | | schematic | 0.160, 0.069 | 0.146, 0.126 | 0.140, 0.051 | |
 | codes (band, fine, strength) | none | | | 8, 124, 2 | 1, 142, 1 | 21, 185, 1 | |
-| CPU minutes: preset and kick (side by side), transistor run, total | none | | | 8.10, 15.52, 23.66 | 6.20, 14.16, 20.40 | 7.03, 14.66, 21.74 | |
-| CPU seconds a simulated ns, transistor run | none | | | 10.1 | 9.2 | 9.5 | |
+| CPU minutes: preset and kick (side by side), transistor run, total | none | | | 8.62, 16.33, 25.01 | 6.21, 15.58, 21.86 | 8.39, 16.09, 24.53 | |
+| CPU seconds a simulated ns, transistor run | none | | | 10.6 | 10.1 | 10.4 | |
 
-Run CI16 is the first CI run on the rising-top driver (Injection beta, below), with the step
+Every figure of this table equals run CI16's but the CPU minutes. Run CI16 was the first CI run
+on the rising-top driver (Injection beta, below), with the step
 toward the side of the bench's own kick table that has the smaller kick_margin. That side is late
 at tt and ff and early at ss. ss meets every row. At tt and ff the run makes no wrong correction,
 but the late side removes only 5 to 7 % of the error a period (beta from successive changes 0.069
@@ -320,7 +324,7 @@ The tuning curves at tt and 25 C (single wire load) are in doc/plots/tuning_curv
 DAC's major-carry steps read 0.7, 0.6, 1.4 and 1.6 LSB at tt and 0.6, 0.3, 0.8 and 0.7 LSB at ff
 (run D) for the 15-16, 31-32, 63-64 and 127-128 steps.
 
-### Phase select and loss of reference (run CI16)
+### Phase select and loss of reference (run CI18)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
@@ -333,7 +337,7 @@ DAC's major-carry steps read 0.7, 0.6, 1.4 and 1.6 LSB at tt and 0.6, 0.3, 0.8 a
 | code changes from the flag to the reference's return | lor_codes_held | at most 0 | same | 0 | 0 | 0 | met |
 | shortest high or low time through loss of reference and return (%) | pulse_lor | at least 45 | same | 49.43 | 49.06 | 49.71 | met |
 | codes (band, fine, strength) | none | | | 8, 123, 2 | 1, 141, 1 | 21, 185, 1 | |
-| CPU minutes (select, lor) | none | | | 2.32, 6.62 | 2.69, 7.10 | 2.92, 7.80 | |
+| CPU minutes (select, lor) | none | | | 2.60, 7.68 | 3.30, 7.63 | 3.69, 8.01 | |
 
 On the rising-top driver the shortest high or low time through a select step fell by about
 1.4 points against run CI9 (48.63, 48.14 and 48.54 % on the triangle driver), still above 45.
@@ -350,7 +354,7 @@ gating injection (tests/faults/hold_gate.patch) it read one pulse after the flag
 after the stray edge; with the hold not holding the codes (tests/faults/codes_hold.patch) it read
 one code change. Neither patch is a fault of the configuration.
 
-### Injection beta (beta bench, run CI16)
+### Injection beta (beta bench, run CI18)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
@@ -364,7 +368,7 @@ one code change. Neither patch is a fault of the configuration.
 | injection window (b1 rise to a5 fall) against the ring period | none | | schematic | 0.483 | 0.500 | 0.463 | |
 | injector gate's highest peak against vdd | none | | schematic | 0.75 | 0.66 | 0.82 | |
 | codes (band, fine, strength) | none | | | 8, 123, 2 | 1, 141, 1 | 21, 185, 1 | |
-| CPU minutes (preset, kick, total) | none | | | 1.69, 2.97, 4.67 | 2.30, 2.38, 4.69 | 2.29, 2.82, 5.13 | |
+| CPU minutes (preset, kick, total) | none | | | 1.48, 3.22, 4.71 | 2.14, 2.88, 5.04 | 2.40, 3.35, 5.77 | |
 
 Run F2 (the same bench on commit 0f7f57d, before the kick table reached past both unstable zeros)
 read kick_margin 0.0596, 0.0673 and 0.0596 and a skew of +2.11, +0.16 and +1.63 ps. The wider
@@ -389,7 +393,7 @@ averaged. The beta bench's kick run places its edges two ring periods apart (thr
 aimed late of tsam) with the reference high for 0.2 ns, in two runs side by side. The beta bench
 replaces the kick bench in sign-off. The kick bench (`make kick-bench`) keeps the whole curve,
 code 0 and the other codes, outside sign-off. With the code this weak, the varactor fault
-(strength bits reversed) takes model_beta out of its row at ss only (0.1808, run CI16). The skew
+(strength bits reversed) takes model_beta out of its row at ss only (0.1808, runs CI16 and CI18). The skew
 at both temperature ends and at words 14 and 18 (next section) was measured on the triangle
 driver and has not been rerun.
 
@@ -441,7 +445,7 @@ Beta is the slope of the kick curve within 6 ps of its zero. Every curve pulls t
 crossing from both sides out to 30 ps. These runs are from before the preset finder and the beta
 bench, whose figures at tt, ss and ff are above.
 
-### Loop model (model bench, run CI16 at tt and ss, run FX at ff)
+### Loop model (model bench, run CI18)
 
 | Figure | Row | Limit | Source | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|---|
@@ -451,8 +455,18 @@ bench, whose figures at tt, ss and ff are above.
 | FLL bandwidth, worst of the words that give a fit (MHz) | fll_bandwidth | at most 1 | model | 0.435 (2 words fit) | 0.496 | 0.547 | met |
 | injection bandwidth (MHz) | injection_bandwidth | at most 25 | model | 6.36 | 6.59 | 6.39 | met |
 | self-test failures, items | selftest, selftest_items | 0, at least 5 | model with co-simulated logic | 0, 5 | 0, 5 | 0, 5 | met |
-| supply step held, lost (mV) | none | | model | 0.5, 1.0 | 0.25, 0.5 | 0.5, 1.0 (run FX) | |
-| CPU minutes | none | | | 11.2 | 11.2 | 10.5 | |
+| supply step held, lost (mV) | none | | model | 0.5, 1.0 | 0.25, 0.5 | 0.5, 1.0 | |
+| CPU minutes | none | | | 11.7 | 11.5 | 12.3 | |
+
+Every figure of this table but the CPU minutes equals, to the digits shown, run CI16's at tt and
+ss and run FX's at ff, which ran the word-16 kick table unscaled at words 14.0 and 18.0: the FLL
+settles before injection, and the lock flag rises on a reference edge, so the small change of the
+kick at those words moved neither. The model moves the kick table from the word
+it was measured at to the word it runs, scaling offsets and kicks by the ratio of the ring
+periods, because the replica-timed window lasts a fixed fraction of the period (Design failures,
+Model bench table past word 18's half period). The injector's strength against the ring's drive
+at another word is not scaled; the loop bench at words 14.0 and 18.0 (run OW3) is the transistor
+check there.
 
 On the rising-top driver the model's beta rose to about 0.15, which widens the injection
 bandwidth and lowers frac_spur by 2 to 3 dB against run CI9 (-38.8, -36.3, -37.5 dBc on the
@@ -462,7 +476,7 @@ some codes from the end of the FLL at ss, so fll_bandwidth is fitted there again
 The FLL starts every band from fine 128, so its bandwidth can be fitted only where a word's
 target lies some codes from mid-scale. In run CI9 the band search at ss left words 14.0 and 18.0
 within 2 and 0 codes of the end (Design failures, FLL bandwidth with nothing to fit at ss); at
-tt in run CI16 word 14.0 gives no fit, and words 16 + 1/64 and 18.0 give the figure.
+tt in runs CI16 and CI18 word 14.0 gives no fit, and words 16 + 1/64 and 18.0 give the figure.
 The cold starts at words 16 + 1/64 and 18.0 and the self-test run the model at a relative
 tolerance of 1e-4. The cold start at word 14.0 runs on into the supply steps, and it and the
 settling and step runs take 1e-6, because at 1e-4 and 1e-5 the supply run lost the lock flag on a
@@ -649,7 +663,7 @@ sensitivity, which a regulated ring supply is planned to cut (design review V4).
 the band search can leave, the fine range keeps 1.67 % of headroom at tt, about 7.3 mV of supply
 or 16 C (doc/fine_range_drift.rst). No row of the specification judges these figures.
 
-### Mismatch (mismatch bench, run FX, tt)
+### Mismatch (mismatch bench, run CI18, tt)
 
 | Figure | Row | Limit | Source | Value | Status |
 |---|---|---|---|---|---|
@@ -657,7 +671,7 @@ or 16 C (doc/fine_range_drift.rst). No row of the specification judges these fig
 | highest output duty cycle over 10 seeds (%) | duty_high (stretch) | at most 52 | schematic | 51.23 | met (stretch) |
 | worst shift of the ring frequency (%) | none | | schematic | -2.11 | |
 | ring without mismatch (GHz) | none | within 2 % of 4.0 | schematic | 4.002 | |
-| CPU minutes | none | | | 1.55 | |
+| CPU minutes | none | | | 1.94 | |
 
 Each seed draws a 15 mV sigma threshold offset (delvtrand) for every transistor of the ring and
 the output buffer. The stretch rows gate nothing. The bench runs at tt only, at band 8 fine 123,
@@ -665,7 +679,7 @@ which its run without mismatch confirms within 2 % of 4 GHz (pending, mismatch_p
 earlier band 9 fine 33 read 3.919 GHz in run CI16 once the injector grew to 19 fins, and the bench
 stopped there.
 
-### Logic (logic bench, run CI16)
+### Logic (logic bench, run CI18)
 
 | Figure | Row | Limit | Value | Status |
 |---|---|---|---|---|
@@ -792,7 +806,7 @@ What the crossings found and what was mended:
   refb lead of 201 ps against the 95 ps measured. ss and c3 were checked on the earlier runs'
   waveforms (every phase right up to 264 and 257 ps) and not rerun.
 
-### Faults (run CI16)
+### Faults (run CI18, equal to run CI16)
 
 | Fault | Aimed at | Caught |
 |---|---|---|
@@ -828,24 +842,30 @@ The loop and beta benches take their kick tables in two runs side by side, and t
 runs its parts after the kick run in a pool of at most three ngspice runs, so these benches use
 more than the one core that signoff counts for them for part of their time.
 
-| Bench | CPU minutes a corner (run CI16) | Sum | Plan's budget a corner |
+| Bench | CPU minutes a corner (run CI18) | Sum | Plan's budget a corner |
 |---|---|---|---|
-| loop | tt 23.7, ss 20.4, ff 21.7 | 65.8 | 32 |
-| model | tt 11.2, ss 11.2, ff stopped (see below) | 22.4 | 15 |
-| lor | tt 6.6, ss 7.1, ff 7.8 | 21.5 | 14 |
-| beta | tt 4.7, ss 4.7, ff 5.1 | 14.5 | 6 |
-| select | tt 2.3, ss 2.7, ff 2.9 | 7.9 | 5 |
-| mismatch | tt 1.6 (run FX) | 1.6 | 4 |
-| logic | 0.3 | 0.3 | 1 |
-| faults | varactor bits (beta) 4.3, 4.8, 4.9; retime clock (select) 2.6, 3.0, 3.1; watchdog (logic) 0.4 | 23.0 | 45 in all |
+| loop | tt 25.0, ss 21.9, ff 24.5 | 71.4 | 32 |
+| model | tt 11.7, ss 11.5, ff 12.3 | 35.5 | 15 |
+| lor | tt 7.7, ss 7.6, ff 8.0 | 23.3 | 14 |
+| osc | tt 3.0 and 3.2, ss 3.9 and 4.5, ff 2.4 and 2.8 (at -40 and 125 C) | 19.7 | 8 a temperature |
+| beta | tt 4.7, ss 5.0, ff 5.8 | 15.5 | 6 |
+| select | tt 2.6, ss 3.3, ff 3.7 | 9.6 | 5 |
+| mismatch | tt 1.9 | 1.9 | 4 |
+| logic | 0.4 | 0.4 | 1 |
+| faults | varactor bits (beta) 4.3, 5.6, 4.9; retime clock (select) 2.3, 3.1, 2.8; watchdog (logic) 0.4 | 23.5 | 45 in all |
+| all benches and faults | | 200.8 | 280 and 45 |
 
-Run CI16 took 47 minutes of `make check` with the six loop runs of run OW3 beside it on the same
-8 cores (a load of up to 18), so its CPU minutes are high by the contention. Its osc figures and
-CPU were not read here. The model bench at ff stopped after its bands part, because the cold start
-at word 14.0 folds the kick table at its own half period and the table reached only 68 ps early of
-the zero against 71.4; the bench now takes one more kick aimed 100 ps early, and run FX at ff
-passed that part. The loop bench grew by about 5 CPU minutes a corner over run CI9 with the
-preset's second period, the four outer kicks and the load.
+Run CI18 took 34 minutes of `make check` and 34.8 of `.ci/run` (195 CPU minutes of user time
+counted by the shell, the unit and RTL tests included) with nothing else on the 8 cores, and ended
+SIGNOFF OPEN: the rows that failed (lock, lock_typical, tsam_skew and the three flow rows) are
+every one on the pending list, and the three faults were caught. Every bench kept within its
+budget. Run CI16 took 47 minutes of `make check` with the six loop runs of run OW3 beside it on
+the same 8 cores (a load of up to 18), and its model bench at ff stopped on the word-14 fold that
+run CI18 no longer has. Run CI17 (commit 350b097, the model bench's kick aimed 100 ps early) ended
+SIGNOFF FAIL, because that point landed past word 18's half period at tt and ss (Design failures,
+Model bench table past word 18's half period). The loop bench grew by about 5 CPU minutes a
+corner over run CI9 with the preset's second period, the four outer kicks and the larger kick
+tables.
 
 In run CI9 every bench kept within its budget. The loop's transistor run took 7.6 to 7.9 CPU
 seconds a simulated ns, against 13.0 to 14.5 in run CI6 and the plan's 12, with the same deck and
