@@ -118,7 +118,6 @@ def test_kick_moves_with_the_ring_period_to_another_word(word):
     assert lock_error(moved) == pytest.approx(scale * lock_error(measured), abs=0.05e-12)
 
 
-
 def test_word_16_point_past_word_18s_half_period_is_moved_inside_it():
     # a point measured 115.7 ps early at word 16 lies past word 18's half period (111.1 ps)
     # unless it moves with the period (run CI17 stopped on it)
