@@ -852,7 +852,7 @@ more than the one core that signoff counts for them for part of their time.
 | select | tt 2.6, ss 3.3, ff 3.7 | 9.6 | 5 |
 | mismatch | tt 1.9 | 1.9 | 4 |
 | logic | 0.4 | 0.4 | 1 |
-| faults | varactor bits (beta) 4.3, 5.6, 4.9; retime clock (select) 2.3, 3.1, 2.8; watchdog (logic) 0.4 | 23.5 | 45 in all |
+| faults | varactor bits (beta) tt 4.3, ss 4.9, ff 5.6; retime clock (select) tt 2.3, ss 2.8, ff 3.1; watchdog (logic) 0.4 | 23.5 | 45 in all |
 | all benches and faults | | 200.8 | 280 and 45 |
 
 Run CI18 took 34 minutes of `make check` and 34.8 of `.ci/run` (195 CPU minutes of user time
